@@ -1,0 +1,44 @@
+# Read slice: build, benches and sign-off
+
+PYTHON ?= python3
+CONFIG := signoff/read_slice.toml
+CORNER ?= tt
+export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
+
+.PHONY: all setup build lane delay blocks tables plots test pytest signoff clean
+
+all: build
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
+
+# Generated sources
+build: setup
+	$(PYTHON) channel/rlgc.py
+
+# Transistor lane at one corner
+lane: build
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+delay: build
+	signoff sim $(CONFIG) delay --corner $(CORNER)
+
+tables: setup
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) sizing/sweep.py
+
+test: pytest signoff
+
+pytest: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

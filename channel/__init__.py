@@ -1,0 +1,1 @@
+"""Interposer channel of the read slice benches."""

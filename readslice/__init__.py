@@ -1,0 +1,1 @@
+"""Measurement, model and bench support of the read slice."""

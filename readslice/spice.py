@@ -1,0 +1,128 @@
+"""Running ngspice for the benches of the read slice.
+
+Under `signoff` a bench gets its corner header and cell netlist from $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST. Run by hand, the same corner is written from the locked limits file and
+the cells are included from circuits/.
+"""
+
+import os
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "read_slice.limits.toml"
+CIRCUITS = ROOT / "circuits"
+OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def corner(name=None):
+    """Supply, temperature and parameters of a corner of the limits file."""
+    name = name or corner_name()
+    with open(LIMITS, "rb") as handle:
+        corners = tomllib.load(handle)["corner"]
+    for entry in corners:
+        if entry["name"] == name:
+            values = {"process": entry["process"], "vdd": entry["vdd"], "temp": entry["temp"]}
+            values.update(entry.get("params", {}))
+            if "SIGNOFF_WIRE" in os.environ:
+                values["wire"] = float(os.environ["SIGNOFF_WIRE"])
+            return values
+    raise SimulationError(f"no corner named {name} in {LIMITS}")
+
+
+def header(workdir):
+    """Path of the corner header: signoff's, or one written from the limits file."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return Path(os.environ["SIGNOFF_HEADER"])
+    values = corner()
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "ngspice"
+    lines = [f"* {corner_name()}", f".include {models / MODELS[values['process']]}",
+             f".temp {values['temp']}", f".param vdd={values['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in values.items()
+              if key not in ("process", "vdd", "temp")]
+    path = Path(workdir) / "header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def netlist(workdir, cells):
+    """Path of the cell netlist: signoff's, or one that includes circuits/CELL.sp."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return Path(os.environ["SIGNOFF_NETLIST"])
+    path = Path(workdir) / "cells.spice"
+    path.write_text("".join(f".include {CIRCUITS / (cell + '.sp')}\n" for cell in cells))
+    return path
+
+
+def workdir(name):
+    """Run folder: signoff's, or build/NAME/CORNER."""
+    if os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / name
+    else:
+        path = ROOT / "build" / name / corner_name()
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+# Gmin stepping prints "singular matrix" warnings on its way to an operating point, so
+# those are not fatal; a run that never gets there is caught by the failures below.
+FATAL = ("error", "aborted", "timestep too small", "no such vector", "could not find",
+         "unknown subckt", "fatal", "transient solution failed", "no simulations run",
+         "unknown parameter")
+
+
+def run(deck, folder, name, timeout=3600):
+    """Write DECK to FOLDER/NAME.sp and run ngspice in batch mode on one thread.
+
+    ASAP7 runs can end early with exit code 0, so the log is searched for errors and
+    the caller must check that its data reach the end of the run.
+    """
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(f"osdi {OSDI}\nset num_threads=1\n")
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                            text=True, timeout=timeout)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if any(word in line.lower() for word in FATAL) and "reference value" not in line.lower()]
+    if result.returncode != 0 or bad:
+        raise SimulationError(f"ngspice failed on {path}: " + "; ".join(bad[:5]))
+    return log
+
+
+def read(path, columns=None):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise SimulationError(f"{path} holds {data.shape} values for columns {names}")
+    table = {name: data[:, i] for i, name in enumerate(names)}
+    if columns is not None:
+        missing = [column for column in columns if column not in table]
+        if missing:
+            raise SimulationError(f"{path} lacks {missing}")
+    return table
+
+
+def reaches(time, tstop, name):
+    """Fail unless a transient reached its stop time."""
+    if len(time) == 0 or time[-1] < tstop * (1 - 1e-6):
+        raise SimulationError(f"{name} stopped at {time[-1] if len(time) else 0:.4g} s of {tstop:.4g} s")

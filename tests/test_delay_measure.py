@@ -1,0 +1,176 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+PATH = Path(__file__).resolve().parent.parent / "benches" / "delay.py"
+SPEC = importlib.util.spec_from_file_location("delay_bench", PATH)
+delay = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(delay)
+
+PS = 1e-12
+PERIOD = 156.25 * PS
+
+
+def square(time, delay_time, high, period=PERIOD, edge=10 * PS):
+    """Trapezoid clock from 0 to 1 with its first rise centred at delay_time."""
+    phase = (time - delay_time + edge / 2) % period
+    rising = np.clip(phase / edge, 0, 1)
+    falling = np.clip((phase - high) / edge, 0, 1)
+    return np.where(time < delay_time - edge / 2, 0.0, rising - falling)
+
+
+TIME = np.arange(0, 800 * PS, 0.5 * PS)
+
+
+def edges_of(wave):
+    return delay.measure.edges(TIME, wave, 0.5, rising=True)
+
+
+def test_first_delay_known():
+    reference = edges_of(square(TIME, 20 * PS, PERIOD / 2))
+    output = edges_of(square(TIME, 87 * PS, PERIOD / 2))
+    assert delay.first_delay(reference, output) == pytest.approx(67 * PS, abs=0.01 * PS)
+
+
+def test_first_delay_ignores_earlier_output():
+    reference = edges_of(square(TIME, 50 * PS, PERIOD / 2))
+    output = np.concatenate([[10 * PS], edges_of(square(TIME, 80 * PS, PERIOD / 2))])
+    assert delay.first_delay(reference, output) == pytest.approx(30 * PS, abs=0.01 * PS)
+
+
+def test_first_delay_needs_edges():
+    clock = edges_of(square(TIME, 20 * PS, PERIOD / 2))
+    with pytest.raises(ValueError):
+        delay.first_delay([], clock)
+    with pytest.raises(ValueError):
+        delay.first_delay(clock, [])
+
+
+def test_tracked_delays_follow_a_delay_beyond_a_period():
+    launches = 100 * PS + PERIOD * np.arange(6)
+    wanted = np.array([200, 201, 203, 206, 204, 209]) * PS
+    arrivals = np.sort(launches + wanted)
+    found = delay.tracked_delays(launches, arrivals, 199 * PS, PERIOD)
+    assert found == pytest.approx(wanted, abs=1e-3 * PS)
+
+
+def test_tracked_delays_fail_on_a_lost_edge():
+    launches = 100 * PS + PERIOD * np.arange(4)
+    arrivals = launches + 200 * PS
+    with pytest.raises(ValueError):
+        delay.tracked_delays(launches, np.delete(arrivals, 2), 200 * PS, PERIOD)
+    with pytest.raises(ValueError):
+        delay.tracked_delays(launches, [], 200 * PS, PERIOD)
+
+
+def test_delays_near_skip_corrupt_edges():
+    launches = 100 * PS + PERIOD * np.arange(5)
+    wanted = np.array([200, 201, 203, 206, 209]) * PS
+    arrivals = np.sort(np.concatenate([launches + wanted, [250 * PS + 2 * PERIOD]]))
+    found = delay.delays_near(launches[[0, 3, 4]], arrivals, wanted[[0, 3, 4]] - 2 * PS, 10 * PS)
+    assert found == pytest.approx(wanted[[0, 3, 4]], abs=1e-3 * PS)
+    with pytest.raises(ValueError):
+        delay.delays_near(launches, arrivals, wanted + 20 * PS, 10 * PS)
+    with pytest.raises(ValueError):
+        delay.delays_near(launches, [], wanted, 10 * PS)
+
+
+def test_schedule_holds_binary_codes_one_period_and_carries_longer():
+    launches, changes = delay.schedule(lambda code: 100 * PS + 0.8 * PS * code, PERIOD, 10 * PS)
+    steps = np.diff(launches)
+    assert launches[0] == delay.WARM_PERIODS
+    assert np.all(steps[[c - 1 for c in range(1, 256) if c % 32]] == 1)
+    carries = steps[[c - 1 for c in range(32, 256, 32)]]
+    assert np.all(carries >= 2)
+    for code in range(32, 256, 32):
+        launch = delay.PREAMBLE + launches[code] * PERIOD + 10 * PS
+        assert launch >= changes[code] + delay.SETTLE
+        previous = delay.PREAMBLE + launches[code - 1] * PERIOD + 10 * PS + 100 * PS + 0.8 * PS * (code - 1)
+        assert changes[code] > previous
+    for code in (1, 100, 255):
+        arrival = delay.PREAMBLE + launches[code] * PERIOD + 10 * PS + 100 * PS + 0.8 * PS * code
+        assert arrival - changes[code] == pytest.approx(delay.FOLLOW * PERIOD)
+
+
+def test_code_waves_levels():
+    changes = np.arange(256) * 1e-9
+    waves = delay.code_waves(changes, 0.7)
+    bit0 = [float(x) for x in waves[0].split()]
+    # bit 0 rises at code 1 and falls at code 2
+    assert bit0[:2] == [0.0, 0.0]
+    assert bit0[2:6] == pytest.approx([1e-9 - delay.EDGE / 2, 0, 1e-9 + delay.EDGE / 2, 0.7])
+    bit7 = [float(x) for x in waves[7].split()]
+    assert len(bit7) == 6
+    assert bit7[4:] == pytest.approx([128e-9 + delay.EDGE / 2, 0.7])
+
+
+def test_step_figures_linear():
+    table = 100 * PS + 0.5 * PS * np.arange(256)
+    figures = delay.step_figures(table)
+    assert figures["step_max"] == pytest.approx(0.5 * PS)
+    assert figures["step_min"] == pytest.approx(0.5 * PS)
+    assert figures["monotonic"] == 1
+    assert figures["range"] == pytest.approx(127.5 * PS)
+    assert figures["delay0"] == pytest.approx(100 * PS)
+    assert figures["carry_step"] == pytest.approx(0.5 * PS)
+
+
+def test_step_figures_worst_carry_both_orders():
+    steps = np.full(255, 0.5 * PS)
+    steps[31] = 2.0 * PS
+    steps[159] = 3.0 * PS
+    figures = delay.step_figures(np.concatenate([[0.0], np.cumsum(steps)]))
+    assert figures["carry_step"] == pytest.approx(3.0 * PS)
+    assert figures["step_max"] == pytest.approx(3.0 * PS)
+    steps[31], steps[159] = 3.0 * PS, 2.0 * PS
+    figures = delay.step_figures(np.concatenate([[0.0], np.cumsum(steps)]))
+    assert figures["carry_step"] == pytest.approx(3.0 * PS)
+
+
+def test_step_figures_catch_a_reversal():
+    steps = np.full(255, 0.5 * PS)
+    steps[100] = -0.2 * PS
+    figures = delay.step_figures(np.concatenate([[0.0], np.cumsum(steps)]))
+    assert figures["monotonic"] == 0
+    assert figures["step_min"] == pytest.approx(-0.2 * PS)
+    steps[100] = 0.0
+    assert delay.step_figures(np.concatenate([[0.0], np.cumsum(steps)]))["monotonic"] == 0
+
+
+def test_step_figures_reject_bad_tables():
+    with pytest.raises(ValueError):
+        delay.step_figures([1.0, 2.0])
+    table = 0.5 * PS * np.arange(256)
+    table[7] = np.nan
+    with pytest.raises(ValueError):
+        delay.step_figures(table)
+
+
+def test_duty_error_sign_and_size():
+    long_high = square(TIME, 20 * PS, PERIOD / 2 + 3 * PS)
+    short_high = square(TIME, 20 * PS, PERIOD / 2 - 2 * PS)
+    assert delay.duty_error(TIME, long_high, 0.5, PERIOD, 0) == pytest.approx(3 * PS, abs=0.01 * PS)
+    assert delay.duty_error(TIME, short_high, 0.5, PERIOD, 0) == pytest.approx(-2 * PS, abs=0.01 * PS)
+    with pytest.raises(ValueError):
+        delay.duty_error(TIME, np.zeros_like(TIME), 0.5, PERIOD, 0)
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert delay.worst([0.5, -2.0]) == pytest.approx(-2.0)
+    assert delay.worst([-2.0, 0.5]) == pytest.approx(-2.0)
+    assert delay.worst([3.0, -1.0]) == pytest.approx(3.0)
+    with pytest.raises(ValueError):
+        delay.worst([])
+    with pytest.raises(ValueError):
+        delay.worst([1.0, np.nan])
+
+
+def test_average_power():
+    time = np.linspace(0, 1e-9, 101)
+    current = np.where(time < 0.5e-9, -1e-3, -3e-3)
+    assert delay.average_power(time, [current], 0.7, 0, 1e-9) == pytest.approx(1.4e-3, rel=0.02)
+    assert delay.average_power(time, [current, current], 0.7, 0.6e-9, 1e-9) == pytest.approx(4.2e-3)
+    with pytest.raises(ValueError):
+        delay.average_power(time, [current[:-1]], 0.7, 0, 1e-9)

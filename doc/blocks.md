@@ -1,0 +1,40 @@
+# Blocks and ports
+
+Each leaf block is one subcircuit in circuits/NAME.sp, and the subcircuit has the name of its file. The port order below is binding, because circuits/read_slice.sp wires the blocks by position. Supplies come first. Every block has vdd and vss ports, and the blocks that touch the interposer I/O supply also have vddq. Buses are single ports, bit 0 first (code0 is the LSB).
+
+| block | ports, in order |
+|---|---|
+| vref_gen | vddq vss vref |
+| bias_gen | vdd vss en pbias nbias |
+| strobe_rx | vdd vss rdqs_t rdqs_c en ck ckb |
+| delay_line | vdd vss cki ckib code0 code1 code2 code3 code4 code5 code6 code7 half cko ckob |
+| divider | vdd vss ck ckb rst p0 p1 p2 p3 |
+| window_gen | vdd vss pm1 pk pp1 pp2 win_b sclk dump |
+| integrator | vdd vss dq vref win_b dump half pbias outp outn |
+| slicer | vdd vss inp inn sclk q qb |
+| retimer | vdd vss d0 d1 d2 d3 p0 p1 p2 p3 r0 r1 r2 r3 |
+| demux | vdd vss r0 r1 r2 r3 p0 p1 p2 p3 rst rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 ck_rd2 ck_rd4 |
+| tx_driver | vdd vss vddq d seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 oe dq |
+
+Logic levels are 0 V and vdd. The pad dq and the strobe pins swing between 0 V and vddq around vref = vddq/2.
+
+## Clocks and path timing
+
+The forwarded strobe is edge-aligned with the data, so each strobe edge marks a bit boundary. strobe_rx makes ck in phase with rdqs_t and ckb in phase with rdqs_c. The delay line delays both by its fixed delay plus the code's delay, which grows with the code.
+
+The divider holds p0 and p1 low and p2 and p3 high while rst is high. rst is released while the strobe is static with ck low. After release, p0 rises on the first rising edge of ck, p1 on the next rising edge of ckb, p2 on the next rising edge of ck and p3 on the next rising edge of ckb, so pk rises k UI after p0 and each phase is high for 2 UI. p2 is the complement of p0 and p3 the complement of p1.
+
+Path k (0 to 3) takes window_gen inputs pm1 = p(k-1), pk = pk, pp1 = p(k+1), pp2 = p(k+2), indices modulo 4. Times are in UI after pk rises.
+
+| interval | 0 to 1 | 1 to 2 | 2 to 3 | 3 to 4 |
+|---|---|---|---|---|
+| phases high | p(k-1) and pk | pk and p(k+1) | p(k+1) and p(k+2) | p(k+2) and p(k+3) |
+| window_gen | win_b low | sclk high | dump high | all inactive |
+| integrator | integrates | holds | resets outputs to 0 V | waits |
+| slicer | latch holds the last decision | decides on the rising edge of sclk | latch holds | latch holds |
+
+The integrator's outputs rise from 0 V during the window, and outp less outn is the gain times the window average of dq less vref. The slicer's q goes high when inp is above inn at the rising edge of sclk, and its SR latch holds q and qb until the next decision. Slicer output k is therefore valid from its decision, about 1.5 UI after pk rises, until the next decision 4 UI later.
+
+The retimer brings the four slicer outputs to one clock phase, and the demux gathers two such 4-bit groups into rx0 to rx7 at 1.6 GHz. rx0 is the earliest bit of the word. The demux launches rx0 to rx7 on the rising edge of ck_rd2 (1.6 GHz), and the logic captures them on its falling edge. ck_rd4 (800 MHz) is the word clock of the deserialiser. The demux's own dividers are held by rst with the divider, so the bit that each rx output carries is fixed by the strobe path's delay alone.
+
+The tx_driver is high-Z while oe is low. In the read lane it sits on the pad with oe low, because its drain capacitance loads the read.
