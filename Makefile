@@ -5,7 +5,7 @@ CONFIG := signoff/read_slice.toml
 CORNER ?= tt
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all setup build lane delay blocks tables plots test pytest signoff clean
+.PHONY: all setup build lane delay blocks tables test pytest signoff clean
 
 all: build
 
@@ -26,6 +26,11 @@ lane: build
 
 delay: build
 	signoff sim $(CONFIG) delay --corner $(CORNER)
+
+# Block benches at one corner, outside the sign-off run
+BLOCK_BENCHES := integrator clocking slicer tx_driver demux
+blocks: build
+	for bench in $(BLOCK_BENCHES); do SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/$$bench.py || exit 1; done
 
 tables: setup
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) sizing/sweep.py

@@ -5,15 +5,19 @@ each carry 2 fF for the divider's clock inputs, and ck, ckb, cko and ckob carry 
 wire estimates of circuits/read_slice.sp. The code, en and half pins are driven through
 300 ohm.
 
-Five runs first hold codes 0, 31, 32, 128 and 255 static for six strobe periods. Their
-steady delays set the schedule of the stepped run and check it, and the code 128 run gives
-the duty error and the power of strobe_rx and delay_line. One transient then steps
-through all 256 codes in order. A code that moves no thermometer unit changes only the last
-pair of the line, so it is applied 0.85 periods before its measured edge arrives and held
-one period. A code that moves a unit is applied just after the previous measured edge and
-measured on the first edge launched 40 ps after it. Each measured edge must arrive within a
-tenth of a period of the static estimate. Run with --half to add the sweep at 3.2 GHz with
-half = 1.
+Five runs first hold codes 0, 31, 32, 128 and 255 static for eight strobe periods. Their
+steady delays set the schedule of the stepped run and check it, and codes 0, 128 and 255
+give the duty error of cko and ckob and the power of strobe_rx and delay_line. One
+transient then steps through all 256 codes in order. A code that moves no thermometer unit
+changes only the last pair of the line, so it is applied 0.85 periods before its measured
+edge arrives and held one period. A code that moves a unit is applied just after the
+previous measured edge and measured on the first edge launched 250 ps after it, since at
+ss a new unit is not settled 60 ps after its change. Each measured edge must arrive within
+a quarter period of the static estimate, so a lost edge fails the run. The run's tail
+covers the longest static delay. Run with --half to add the sweep at 3.2 GHz with half = 1.
+
+duty_error_ps is the worst high time less half a period, and power_mw the largest power,
+over codes 0, 128 and 255. The bench takes about 13 CPU minutes a corner.
 """
 
 import argparse
@@ -32,15 +36,15 @@ CODES = 256
 UNIT = 32
 MIDDLE = 128
 STATIC_CODES = (0, UNIT - 1, UNIT, MIDDLE, CODES - 1)
+DUTY_CODES = (0, MIDDLE, CODES - 1)
 WARM_PERIODS = 3
-TAIL_PERIODS = 4
 FOLLOW = 0.85
-SETTLE = 40 * PS
-ESTIMATE_TOLERANCE = 0.1
+SETTLE = 250 * PS
+ESTIMATE_TOLERANCE = 0.25
 PREAMBLE = 300 * PS
 RAMP = 50 * PS
-STATIC_PERIODS = 6
-STATIC_SKIP = 3
+STATIC_PERIODS = 8
+STATIC_SKIP = 4
 PIN_OHMS = 300
 DIVIDER_LOAD = "2f"
 WIRE_LOAD = "{4f*wire*cscale}"
@@ -99,7 +103,19 @@ def delays_near(launches, arrivals, estimates, tolerance):
         if abs(nearest - launch - estimate) > tolerance:
             raise ValueError(f"no output edge within {tolerance:.3g} s of {launch + estimate:.4g} s")
         delays.append(nearest - launch)
-    return np.array(delays)
+    delays = np.array(delays)
+    if np.any(np.diff(launches + delays) <= 0):
+        raise ValueError("two launches took the same output edge")
+    return delays
+
+
+def tail_periods(longest, period):
+    """Whole periods after the last launch for its edge and one spare."""
+    longest = measure._scalar("longest", longest)
+    period = measure._scalar("period", period)
+    if longest <= 0 or period <= 0:
+        raise ValueError("delay and period must be positive")
+    return int(np.ceil(longest / period)) + 2
 
 
 def step_figures(delays):
@@ -270,7 +286,7 @@ def edge_table(path, tstop, columns):
 
 
 def static_runs(folder, prefix, period, half):
-    """Steady delay of each static code, and duty error and power at code 128."""
+    """Steady delay of each static code, worst duty error and largest power of DUTY_CODES."""
     reference_level, output_level, vdd = levels()
     stop = PREAMBLE + STATIC_PERIODS * period
     control = []
@@ -279,7 +295,7 @@ def static_runs(folder, prefix, period, half):
         control += ["reset", f"tran 1p {stop:.6e} 0 1p",
                     f"wrdata {prefix}static{code:03d} v(rdqs_t) v(cko) v(ckob) i(vsupply_rx) i(vsupply_line)"]
     spice.run(deck(folder, period, half, static_lines(), control), folder, f"{prefix}static")
-    delays, offsets = {}, []
+    delays, offsets, duty, power = {}, [], [], []
     for code in STATIC_CODES:
         steady = edge_table(folder / f"{prefix}static{code:03d}", stop,
                             ["v(rdqs_t)", "v(cko)", "v(ckob)", "i(vsupply_rx)", "i(vsupply_line)"])
@@ -290,12 +306,12 @@ def static_runs(folder, prefix, period, half):
         usable = launches[launches + start + period / 4 < time[-1]]
         delays[code] = tracked_delays(usable, arrivals, start, period)[-1]
         offsets.append(launches[0] - PREAMBLE)
-        if code == MIDDLE:
+        if code in DUTY_CODES:
             settled = PREAMBLE + STATIC_SKIP * period
             whole = settled + period * np.floor((time[-1] - settled) / period)
-            duty = [duty_error(time, steady[name], output_level, period, settled) for name in ("v(cko)", "v(ckob)")]
-            power = average_power(time, [steady["i(vsupply_rx)"], steady["i(vsupply_line)"]], vdd, settled, whole)
-    return delays, float(np.mean(offsets)), worst(duty), power
+            duty += [duty_error(time, steady[name], output_level, period, settled) for name in ("v(cko)", "v(ckob)")]
+            power.append(average_power(time, [steady["i(vsupply_rx)"], steady["i(vsupply_line)"]], vdd, settled, whole))
+    return delays, float(np.mean(offsets)), worst(duty), max(power)
 
 
 def sweep(folder, prefix, period, half):
@@ -307,9 +323,7 @@ def sweep(folder, prefix, period, half):
         return float(np.interp(code, known, [static[code] for code in known]))
     launch_indices, changes = schedule(estimate, period, offset)
 
-    if max(static.values()) > (TAIL_PERIODS - 1) * period:
-        raise ValueError(f"delay {max(static.values()) / PS:.1f} ps outlasts the run's tail")
-    tstop = PREAMBLE + (launch_indices[-1] + TAIL_PERIODS) * period
+    tstop = PREAMBLE + (launch_indices[-1] + tail_periods(max(static.values()), period)) * period
     control = [f"tran 1p {tstop:.6e} 0 1p", f"wrdata {prefix}sweep v(rdqs_t) v(cko)"]
     spice.run(deck(folder, period, half, sweep_lines(changes), control), folder, f"{prefix}sweep")
     table = edge_table(folder / f"{prefix}sweep", tstop, ["v(rdqs_t)", "v(cko)"])

@@ -21,10 +21,10 @@ CELLS = ["vref_gen", "bias_gen", "strobe_rx", "delay_line", "divider", "window_g
          "integrator", "slicer", "retimer", "demux", "tx_driver"]
 TOP = spice.CIRCUITS / "read_slice.sp"
 
-# Delay code, fixed until the training logic finds it. It puts the start of path 0's
-# window on a bit boundary at the pad at tt, from the strobe path delay that the clock
-# run below measures (see doc/lane.md).
-CODE = 97
+# Delay codes, fixed until the training logic finds them. Each puts the start of path 0's
+# window on a bit boundary at the pad at its corner, from the strobe path delay that
+# benches/strobe_phase.py measures (doc/lane.md).
+CODES = {"tt": 116, "ss": 94, "ff": 65}
 
 # Bench timing
 RAMP = 100e-12            # supplies rise from 0 V
@@ -70,7 +70,7 @@ def loads():
     return lines
 
 
-def deck(folder, bits, stop, probes, step="1p"):
+def deck(folder, bits, stop, probes, code, step="1p"):
     """The lane from power-up.
 
     The operating point of the whole lane does not converge, so the run starts at 0 V and
@@ -85,18 +85,18 @@ def deck(folder, bits, stop, probes, step="1p"):
              f".include {TOP}",
              f"vdd vdd 0 pwl(0 0 {RAMP:.4e} {{vdd}})", f"vddq vddq 0 pwl(0 0 {RAMP:.4e} {{vddq}})",
              ".ic v(xslice.vref)={vddq/2}"]
-    lines += run.lines + controls(CODE) + [top_instance()] + loads()
+    lines += run.lines + controls(code) + [top_instance()] + loads()
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {step} {stop:.6e} 0 {step} uic",
               "wrdata lane.txt " + " ".join(probes), ".endc", ".end"]
     return "\n".join(lines) + "\n", run
 
 
-def clock_delay(folder):
+def clock_delay(folder, code):
     """Delay from the strobe's first rising crossing at the pad to path 0's window."""
     stop = START + 12 * UI
     text, run = deck(folder, 16, stop, ["v(rdqs_t)", "v(rdqs_c)", "v(xslice.win_b0)",
-                                        "v(xslice.p0)"])
+                                        "v(xslice.p0)"], code)
     spice.run(text, folder, "clock")
     table = spice.read(folder / "lane.txt")
     spice.reaches(table["time"], stop, "clock run")
@@ -116,11 +116,12 @@ def main():
     args = parser.parse_args()
 
     folder = spice.workdir("lane")
+    code = CODES[spice.corner_name()]
     vdd = spice.corner()["vdd"]
     vddq = spice.corner()["vddq"]
 
     # rotation from the strobe path delay
-    delay, _ = clock_delay(folder)
+    delay, _ = clock_delay(folder, code)
     first_bit = int(round(delay / UI))
     print(f"strobe_path_delay_ps = {delay * 1e12:.2f}")
     print(f"window_phase_ui = {delay / UI - first_bit:.3f}")
@@ -135,7 +136,7 @@ def main():
     for path in range(4):
         probes += [f"v(xslice.outp{path})", f"v(xslice.outn{path})", f"v(xslice.sclk{path})"]
     probes += ["i(vdd)", "i(vddq)"]
-    text, run = deck(folder, bits, stop, probes)
+    text, run = deck(folder, bits, stop, probes, code)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run(text, folder, "lane")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
@@ -179,7 +180,7 @@ def main():
     energy = (measure.energy_per_bit(t, table["i(vdd)"], vdd, compared, t0, t1)
               + measure.energy_per_bit(t, table["i(vddq)"], vddq, compared, t0, t1))
 
-    print(f"code = {CODE}")
+    print(f"code = {code}")
     print(f"rotation = {offset % 16}")
     print(f"simulated_bits = {bits}")
     print(f"cpu_seconds_per_bit = {cpu / bits:.3f}")

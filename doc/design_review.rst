@@ -45,7 +45,9 @@ the case at present.
      - MOS-gate loads, an 8-bit code with 3 thermometer MSBs, and a 140 ps range target
        at ff.
      - ``benches/delay.py`` sweeps every code at each corner and prints the worst step,
-       the worst carry step and the range (bench ``delay`` of the sign-off run).
+       the worst carry step and the range (bench ``delay`` of the sign-off run). The line
+       is monotonic with a worst step of 1.9 ps and a range of at least 133 ps at every
+       corner.
    * - R4
      - A mismatch bench that searches 16 seeds one decision at a time takes about
        29 minutes a corner.

@@ -174,3 +174,25 @@ def test_average_power():
     assert delay.average_power(time, [current, current], 0.7, 0.6e-9, 1e-9) == pytest.approx(4.2e-3)
     with pytest.raises(ValueError):
         delay.average_power(time, [current[:-1]], 0.7, 0, 1e-9)
+
+
+def test_delays_near_refuse_a_shared_edge():
+    launches = 100 * PS + PERIOD * np.arange(3)
+    arrivals = np.array([300, 300 + 156.25, 300 + 2 * 156.25]) * PS
+    estimates = np.array([200, 200, 200]) * PS
+    assert delay.delays_near(launches, arrivals, estimates, 10 * PS) == pytest.approx(estimates)
+    # a lost edge: the second launch would borrow the first launch's edge
+    with pytest.raises(ValueError):
+        delay.delays_near(launches[:2], arrivals[[0, 0]], np.array([200, 44]) * PS, 10 * PS)
+    with pytest.raises(ValueError):
+        delay.delays_near(launches, np.delete(arrivals, 1), estimates, PERIOD / 4)
+
+
+def test_tail_periods_cover_the_longest_delay():
+    assert delay.tail_periods(584.3 * PS, PERIOD) == 6
+    assert delay.tail_periods(100 * PS, PERIOD) == 3
+    assert delay.tail_periods(100 * PS, 2 * PERIOD) == 3
+    assert delay.tail_periods(400 * PS, 2 * PERIOD) == 4
+    for bad in (-5 * PS, 0.0, np.nan, None):
+        with pytest.raises(ValueError):
+            delay.tail_periods(bad, PERIOD)

@@ -35,6 +35,6 @@ Path k (0 to 3) takes window_gen inputs pm1 = p(k-1), pk = pk, pp1 = p(k+1), pp2
 
 The integrator's outputs rise from 0 V during the window, and outp less outn is the gain times the window average of dq less vref. The slicer's q goes high when inp is above inn at the rising edge of sclk, and its SR latch holds q and qb until the next decision. Slicer output k is therefore valid from its decision, about 1.5 UI after pk rises, until the next decision 4 UI later.
 
-The retimer brings the four slicer outputs to one clock phase, and the demux gathers two such 4-bit groups into rx0 to rx7 at 1.6 GHz. rx0 is the earliest bit of the word. The demux launches rx0 to rx7 on the rising edge of ck_rd2 (1.6 GHz), and the logic captures them on its falling edge. ck_rd4 (800 MHz) is the word clock of the deserialiser. The demux's own dividers are held by rst with the divider, so the bit that each rx output carries is fixed by the strobe path's delay alone.
+The retimer brings the four slicer outputs to one clock phase, and the demux gathers two such 4-bit groups into rx0 to rx7 at 1.6 GHz. rx0 is the earliest bit of the word. The demux launches rx0 to rx7 on the rising edge of ck_rd2 (1.6 GHz), and the logic captures them on its falling edge. ck_rd4 (800 MHz) is the word clock of the deserialiser. The demux's own dividers are held by rst with the divider, so the bit that each rx output carries is fixed by the strobe path's delay alone. ck_rd2 first rises on the first rising edge of p3 after release, and its second rising edge, 11 UI after p0 first rises, launches the word whose rx0 is path 0's first decision. ck_rd4 is high during even words.
 
 The tx_driver is high-Z while oe is low. In the read lane it sits on the pad with oe low, because its drain capacitance loads the read.

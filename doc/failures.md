@@ -43,10 +43,18 @@ Each failure met while building the read slice, with its cause and fix, newest a
 
 ## Strobe receiver and delay line
 - strobe_rx with resistor loads swung only 0 to 0.25 V, below the NAND threshold, and ck never toggled. The loads are NMOS with their gates at vdd.
-- The first delay line (17 inverters a side with one-fin varactor loads) had a code-0 delay of 269 ps and a range of only 95 ps at tt, because an off varactor still loads its node with about half its on capacitance. It is being redesigned with an NMOS switch and a gate capacitor behind it.
+- The first delay line (17 inverters a side with one-fin varactor loads) had a code-0 delay of 269 ps and a range of only 95 ps at tt, because an off varactor still loads its node with about half its on capacitance. The loads became NMOS switches with a PMOS gate capacitor behind them.
+- With two thermometer units on each of four node pairs, the line swung only 0.17 to 0.69 V at code 128 and stalled at code 255, because the rising node of a pair takes about two thirds of the pair's load. Each unit got its own pair.
+- With the binary bits on the same pair as unit 7, the line stalled at code 255 at ss. The bits moved to an eighth pair.
+- The line was not monotonic: bit 4 was worth about 15 codes, units further down the chain weigh more, and a 1-fin LSB carried its node's fixed wire load, so bit 0 was worth 1.3 to 1.6 LSB. The LSB is 2 fins, the bits are 2, 4, 8, 17 and 35 fins, and each unit's fins are set to 1.06 times the binary worth ahead of it at its place in the chain.
+- A first calibration of the units gave carry steps of 3.2 ps at tt and 4.4 ps at ss. Rescaling to 1.06 times the binary worth brought the worst carry to 1.9 ps.
+- With the old output inverter (p 6, n 4) and a 4/4 input buffer the duty error was 7.4 ps at tt. A p 5, n 3 buffer, a p 6, n 5 output and 7 fins of unit 1 moved from node 2 to node 1 brought it under 1 ps at tt. At ss it is still -11 ps. Open.
+- The gated half stages that should double the delay at half rate are starved by their shared 16-fin enables, so half = 1 moves the delay by under 4 %. Open.
+- The delay bench first measured carry codes 60 ps after the code changed, before the loads settled, and read carries of -5.6 ps at ss. It waits 250 ps.
 - Code pins driven through 500 ohm broke the operating point. Static code pins are driven by 2-fin inverters in the benches.
-- Each code simulated from its own operating point took 5 s, so a sweep of 256 codes took 21 CPU minutes a corner.
+- Each code simulated from its own operating point took 5 s, so a sweep of 256 codes took 21 CPU minutes a corner. The bench steps through every code in one transient and checks it against five static runs (about 13 CPU minutes a corner).
 
 ## Lane
 - The operating point of the whole lane did not converge with KLU or the default solver, even with gmin stepping. The lane starts from 0 V with its supplies ramped in 100 ps, and vref starts at its final value.
 - A maximum step of 0.5 ps took 6.7 times as long as 1 ps on the lane (24,577 against 3,947 iterations over 1.5 ns), and KLU was slower than the default solver. The lane uses 1 ps and the default solver.
+- With the second delay line design the ss lane was error-free but held only 29 mV of eye, against 64 mV with the third design at the same window phase. The cause was not isolated.
