@@ -46,7 +46,7 @@ doc/held_eye_tt.png shows the held outputs of the four paths at their decisions 
 
 The rows that are not met yet, and every block and fault of the specification that is not built yet, are listed in signoff/pending with their reasons, and `make test` prints that list. The largest open items are the integrator's gain and headroom (doc/design_review.rst, S2), the delay line's duty error at ss and its half-rate mode, and the model, logic, write path and mismatch bench, which are not built yet.
 
-The lane costs about 4.1 CPU seconds a simulated bit at tt on this machine, four times the planning figure of one second, so a lane run of 587 bits takes about 40 CPU minutes a corner. The three corners run side by side, and the lane sets the length of the sign-off run.
+The lane costs about 4.1 CPU seconds a simulated bit at tt on this machine, four times the planning figure of one second, so a lane run of 587 bits takes about 40 CPU minutes a corner. The three corners run side by side, and the lane sets the length of the sign-off run: `.ci/run` on a clean clone took 45 minutes on 8 cores, 2,684 s of it in the spec check, and ended with SIGNOFF OPEN.
 
 ## Using it
 
