@@ -5,7 +5,7 @@ CONFIG := signoff/read_slice.toml
 CORNER ?= tt
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all setup build lane delay blocks tables test pytest signoff clean
+.PHONY: all setup build lane delay blocks logic synth crossed tables test pytest signoff clean
 
 all: build
 
@@ -31,6 +31,13 @@ delay: build
 BLOCK_BENCHES := integrator clocking slicer tx_driver demux
 blocks: build
 	for bench in $(BLOCK_BENCHES); do SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/$$bench.py || exit 1; done
+
+# Training logic around the lane stand-in, and its synthesis
+logic: build
+	signoff sim $(CONFIG) logic --corner tt
+
+synth:
+	yosys -p "read_slang rtl/*.sv; synth -top slice_logic; stat"
 
 tables: setup
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) sizing/sweep.py

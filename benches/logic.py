@@ -1,0 +1,238 @@
+"""Logic bench: slice_logic in Icarus through cocotb, around the lane stand-in.
+
+Runs the cases of tests/logic/cases.py in one simulation and the reset test in a fresh one,
+and prints one line a case with failures, cases and wake_latency_words. A case that fails
+counts as a failure; a simulation that cannot be built or leaves no results ends the bench
+with an error. `--train CORNER` runs the training case alone and prints its delay code
+and rotation. `--trace CORNER` runs it with the delay-centring sweep recorded from the
+sequencer into training_trace_CORNER.csv in the run folder, and `--plot PNG` draws that
+trace.
+"""
+
+import argparse
+import json
+import os
+import resource
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TESTS = ROOT / "tests" / "logic"
+# the simulator's Python takes its path from this process
+for path in (ROOT, TESTS):
+    if str(path) not in sys.path:
+        sys.path.insert(0, str(path))
+
+from cocotb_tools.runner import get_runner  # noqa: E402
+
+from readslice import spice  # noqa: E402
+import sweep_trace  # noqa: E402
+
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+TOP = "slice_logic"
+PREAMBLE_WORDS = 2
+CASES = ["train_tt", "train_ss", "train_ff", "offset_beyond_range", "pad_stuck_low",
+         "pad_stuck_high", "strobe_stopped", "all_rotations", "recalibration_rotation",
+         "rate_change"]
+RESET_CASE = "reset_outputs"
+CORNERS = ("tt", "ss", "ff")
+
+
+def output_ports(folder):
+    """Output ports of the top, from yosys's JSON netlist."""
+    netlist = folder / "ports.json"
+    sources = " ".join(str(path) for path in RTL)
+    subprocess.run(["yosys", "-q", "-p",
+                    f"read_slang {sources}; hierarchy -top {TOP}; write_json {netlist}"],
+                   check=True, timeout=300)
+    module = json.loads(netlist.read_text())["modules"][TOP]
+    names = [name for name, port in module["ports"].items() if port["direction"] == "output"]
+    if not names:
+        raise SystemExit("the top has no output port")
+    return names
+
+
+def case_results(results_xml):
+    """Names of the cases that ran and of those that passed, from the xUnit file."""
+    if not Path(results_xml).is_file():
+        raise SystemExit(f"no results file {results_xml}: the simulation ended abnormally")
+    ran, passed = set(), set()
+    for case in ElementTree.parse(results_xml).getroot().iter("testcase"):
+        name = case.get("name")
+        ran.add(name)
+        if case.find("failure") is None and case.find("error") is None \
+                and case.find("skipped") is None:
+            passed.add(name)
+    return ran, passed
+
+
+def simulate(folder, module, cases, environment):
+    runner = get_runner("icarus")
+    build = folder / "sim_build"
+    runner.build(sources=RTL, hdl_toplevel=TOP, build_dir=build, always=True,
+                 parameters={"PREAMBLE_WORDS": PREAMBLE_WORDS}, timescale=("1ps", "1fs"),
+                 log_file=folder / "build.log")
+    results = folder / f"{module}.xml"
+    if results.exists():
+        results.unlink()
+    runner.test(test_module=module, hdl_toplevel=TOP, build_dir=build, test_dir=folder,
+                testcase=cases, seed=1, results_xml=str(results), extra_env=environment,
+                log_file=folder / f"{module}.log")
+    return case_results(results)
+
+
+def figures(folder, name):
+    path = folder / "results" / f"{name}.json"
+    if not path.is_file():
+        return None
+    return json.loads(path.read_text())
+
+
+def plot_trace(rows, corner, rotation, path):
+    """Pass and fail against code, the widest passing run, the chosen centre and rotation."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(8, 3), dpi=90)
+    styles = {"pass": ("tab:green", "o"), "fail": ("tab:red", "o"), "timeout": ("black", "x")}
+    for outcome, (colour, marker) in styles.items():
+        codes = [row["code"] for row in rows if row["dwell"] == outcome]
+        if codes:
+            axes.scatter(codes, [int(outcome == "pass")] * len(codes), s=6, color=colour,
+                         marker=marker, label=f"{outcome} ({len(codes)})")
+    best = sweep_trace.widest_run(sweep_trace.passing_runs(rows))
+    if best is not None:
+        axes.axvspan(best[0] - 0.5, best[0] + best[1] - 0.5, color="tab:green", alpha=0.15,
+                     label=f"widest run {best[0]} to {best[0] + best[1] - 1}")
+    chosen = sweep_trace.chosen_code(rows)
+    if chosen is not None:
+        axes.axvline(chosen, color="tab:blue",
+                     label=f"centre {chosen}, rotation {rotation}")
+    axes.set_xlim(-2, sweep_trace.CODES + 1)
+    axes.set_ylim(-0.4, 1.4)
+    axes.set_yticks([0, 1], ["fail", "pass"])
+    axes.set_xlabel("delay code")
+    axes.set_title(f"Delay centring at {corner}: RTL in Icarus with the lane stand-in at the "
+                   f"model's lane parameters (provisional)", fontsize=9)
+    axes.legend(loc="center right", fontsize=7)
+    figure.text(0.01, 0.01, f"python3 benches/logic.py --trace {corner} "
+                f"(model/lane_parameters.toml [{corner}])", fontsize=6, color="grey")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90, metadata={"Software": f"benches/logic.py --trace {corner}"})
+    pyplot.close(figure)
+
+
+def trace(folder, corner, plot, environment):
+    """Runs the training case with the sweep recorded, and draws it if asked."""
+    name = f"train_{corner}"
+    path = folder / f"training_trace_{corner}.csv"
+    if path.exists():
+        path.unlink()
+    ran, passed = simulate(folder, "cases", [name], dict(environment, LOGIC_TRACE=str(path)))
+    record = figures(folder, name)
+    if record is None or "rotation" not in record["figures"]:
+        raise SystemExit(f"{name} left no codes")
+    rows = sweep_trace.read_trace(path)
+    best = sweep_trace.widest_run(sweep_trace.passing_runs(rows))
+    rotation = record["figures"]["rotation"]
+    print(f"trace = {path}")
+    print(f"codes = {len(rows)}")
+    print(f"passing_codes = {sum(row['dwell'] == 'pass' for row in rows)}")
+    print(f"widest_run = {best[0]} to {best[0] + best[1] - 1}" if best else "widest_run = none")
+    print(f"delay_code = {sweep_trace.chosen_code(rows)}")
+    print(f"rotation = {rotation}")
+    if plot:
+        plot_trace(rows, corner, rotation, plot)
+        print(f"plot = {plot}")
+    if name not in passed:
+        print(f"{name} failed: {'; '.join(record['misses'])}")
+        return 1
+    return 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    modes = parser.add_mutually_exclusive_group()
+    modes.add_argument("--train", choices=CORNERS, help="run only the training case there")
+    modes.add_argument("--trace", choices=CORNERS,
+                       help="run the training case there and record the delay sweep")
+    parser.add_argument("--plot", type=Path, help="PNG of the sweep trace, with --trace")
+    arguments = parser.parse_args()
+    if arguments.plot and not arguments.trace:
+        parser.error("--plot needs --trace")
+
+    folder = spice.workdir("logic")
+    results = folder / "results"
+    results.mkdir(exist_ok=True)
+    for old in results.glob("*.json"):
+        old.unlink()
+    environment = {
+        "LOGIC_RESULTS": str(results),
+        "LOGIC_PREAMBLE_WORDS": str(PREAMBLE_WORDS),
+        "LOGIC_OUTPUTS": " ".join(output_ports(folder)),
+    }
+
+    if arguments.trace:
+        return trace(folder, arguments.trace, arguments.plot, environment)
+
+    if arguments.train:
+        name = f"train_{arguments.train}"
+        ran, passed = simulate(folder, "cases", [name], environment)
+        record = figures(folder, name)
+        if record is None or "delay_code" not in record["figures"]:
+            raise SystemExit(f"{name} left no codes")
+        print(f"delay_code = {record['figures']['delay_code']}")
+        print(f"rotation = {record['figures']['rotation']}")
+        if name not in passed:
+            print(f"{name} failed: {'; '.join(record['misses'])}")
+            return 1
+        return 0
+
+    ran, passed = simulate(folder, "cases", CASES, environment)
+    reset_ran, reset_passed = simulate(folder, "reset_check", [RESET_CASE], environment)
+    ran |= reset_ran
+    passed |= reset_passed
+
+    failures = 0
+    for name in CASES + [RESET_CASE]:
+        record = figures(folder, name)
+        if name in passed:
+            verdict = "pass"
+        elif name in ran:
+            verdict = "FAIL"
+        else:
+            verdict = "FAIL (did not run)"
+        failures += verdict != "pass"
+        detail = ""
+        if record and record["misses"]:
+            detail = ": " + "; ".join(record["misses"])
+        print(f"case {name}: {verdict}{detail}")
+
+    for corner in CORNERS:
+        record = figures(folder, f"train_{corner}")
+        if record and "delay_code" in record["figures"]:
+            print(f"delay_code_{corner} = {record['figures']['delay_code']}")
+            print(f"rotation_{corner} = {record['figures']['rotation']}")
+    rate = figures(folder, "rate_change")
+    if rate:
+        for key, value in sorted(rate["figures"].items()):
+            if key.startswith("wake") and key.endswith("_latency_words") \
+                    and key != "wake_latency_words":
+                print(f"{key} = {value}")
+    if rate and "wake_latency_words" in rate["figures"]:
+        print(f"wake_latency_words = {rate['figures']['wake_latency_words']}")
+    else:
+        print("wake latency not measured: the rate change case did not finish")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cases = {len(CASES) + 1}")
+    print(f"failures = {failures}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

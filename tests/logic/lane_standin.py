@@ -1,0 +1,156 @@
+"""Word-level stand-in of the analog read lane for the logic bench."""
+
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from readslice import prbs  # noqa: E402
+
+PARAMETERS = ROOT / "model" / "lane_parameters.toml"
+KEYS = ("fixed_delay_ps", "code_step_ps", "eye_width_ui", "held_eye_mv", "trim_step_mv",
+        "trim_range_mv")
+UI_FULL_PS = 78.125
+TRIM_CODES = 31
+CODES = 256
+# share of decisions that are wrong while the window lies outside the eye
+ERROR_SHARE = 0.25
+ERROR_SEED = 7
+NOISE_SEED = 11
+NOISE_MV = 1.0
+PATTERN = prbs.prbs7(127)
+
+
+def load_parameters(corner, path=PARAMETERS):
+    """The lane parameters of CORNER, read by key. A missing corner or key fails."""
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    if corner not in table:
+        raise KeyError(f"{path}: no corner [{corner}]")
+    section = table[corner]
+    values = {}
+    for key in KEYS:
+        if key not in section:
+            raise KeyError(f"{path}: [{corner}] has no {key}")
+        value = section[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise ValueError(f"{path}: [{corner}] {key} is not a number")
+        values[key] = float(value)
+    for key in ("code_step_ps", "eye_width_ui", "trim_step_mv", "trim_range_mv"):
+        if values[key] <= 0:
+            raise ValueError(f"{path}: [{corner}] {key} must be positive")
+    return values
+
+
+def widest_run_centre(passes):
+    """Centre of the widest run of passing codes, the first of equals, or None.
+
+    The centre of an even run is its lower middle code, as the sequencer takes it.
+    """
+    best_start, best_length, start, length = 0, 0, 0, 0
+    for code, passed in enumerate(passes):
+        if passed:
+            if length == 0:
+                start = code
+            length += 1
+            if length > best_length:
+                best_start, best_length = start, length
+        else:
+            length = 0
+    if best_length == 0:
+        return None
+    return best_start + (best_length - 1) // 2
+
+
+def nearest(value):
+    """Round half up, so a phase of exactly -0.5 UI belongs to the later bit."""
+    return math.floor(value + 0.5)
+
+
+class Lane:
+    """The lane at one corner and rate.
+
+    At 6.4 Gb/s the UI and the delay line's code step both double, and the fixed delay
+    stays. Offsets are input-referred, in mV, one a path.
+    """
+
+    def __init__(self, parameters, half=False, offsets_mv=(0.0, 0.0, 0.0, 0.0),
+                 preamble_words=2):
+        self.parameters = dict(parameters)
+        self.half = half
+        self.offsets_mv = tuple(float(offset) for offset in offsets_mv)
+        if len(self.offsets_mv) != 4:
+            raise ValueError("four path offsets are needed")
+        self.preamble_bits = 16 * preamble_words
+        scale = 2 if half else 1
+        self.ui_ps = UI_FULL_PS * scale
+        self.step_ps = self.parameters["code_step_ps"] * scale
+        self.errors = np.random.default_rng(ERROR_SEED).random(8192) < ERROR_SHARE
+
+    # strobe path
+    def delay_ps(self, code):
+        return self.parameters["fixed_delay_ps"] + code * self.step_ps
+
+    def first_bit(self, code):
+        return nearest(self.delay_ps(code) / self.ui_ps)
+
+    def phase_ui(self, code):
+        return self.delay_ps(code) / self.ui_ps - self.first_bit(code)
+
+    def passes(self, code):
+        return abs(self.phase_ui(code)) <= self.parameters["eye_width_ui"] / 2
+
+    def centre(self):
+        return widest_run_centre([self.passes(code) for code in range(CODES)])
+
+    def rotation(self):
+        """Rotation that aligns path 0's first bit to a word at the centre code."""
+        centre = self.centre()
+        if centre is None:
+            return None
+        return self.first_bit(centre) % 16
+
+    # data
+    def sent(self, index):
+        """Bit INDEX of the burst: preamble 0s, then PRBS7 from the fixed seed."""
+        if index < self.preamble_bits:
+            return 0
+        return int(PATTERN[(index - self.preamble_bits) % len(PATTERN)])
+
+    def received(self, index, code):
+        """Decision INDEX after release, path 0's first window being decision 0."""
+        bit = self.sent(self.first_bit(code) + index)
+        if not self.passes(code) and self.errors[index % len(self.errors)]:
+            bit ^= 1
+        return bit
+
+    # calibration
+    def trim_mv(self, sign, code):
+        if not 0 <= code <= TRIM_CODES:
+            raise ValueError(f"trim code {code} outside 0 to {TRIM_CODES}")
+        return (-1 if sign else 1) * code * self.parameters["trim_step_mv"]
+
+    def residual_mv(self, path, sign, code):
+        return self.offsets_mv[path] + self.trim_mv(sign, code)
+
+    def beyond_range(self, path):
+        return abs(self.offsets_mv[path]) > TRIM_CODES * self.parameters["trim_step_mv"]
+
+    def cal_decision(self, path, sign, code, noise_mv):
+        """Decision with dq tied to vref: the sign of offset, trim and noise."""
+        return int(self.residual_mv(path, sign, code) + noise_mv > 0)
+
+
+def word_bits(word):
+    """Bits of an integer word, bit 0 first (rx0 is the earliest)."""
+    return [(word >> index) & 1 for index in range(8)]
+
+
+def bits_word(bits):
+    return sum(bit << index for index, bit in enumerate(bits))

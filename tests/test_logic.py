@@ -1,0 +1,239 @@
+"""Known answers of the logic bench's lane stand-in and result reading."""
+
+import importlib.util
+import sys
+from pathlib import Path
+from xml.etree.ElementTree import ParseError
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tests" / "logic"))
+
+import lane_standin  # noqa: E402
+import sweep_trace  # noqa: E402
+from lane_standin import Lane, load_parameters, widest_run_centre  # noqa: E402
+from readslice import prbs  # noqa: E402
+
+SPEC = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+TOML = """
+[tt]
+fixed_delay_ps = 0.0
+code_step_ps = 0.78125
+eye_width_ui = 0.5
+held_eye_mv = 90.0
+trim_step_mv = 4.0
+trim_range_mv = 60.0
+"""
+
+
+def write(tmp_path, text):
+    path = tmp_path / "lane_parameters.toml"
+    path.write_text(text)
+    return path
+
+
+def lane(tmp_path, **changes):
+    values = load_parameters("tt", write(tmp_path, TOML))
+    values.update(changes)
+    return Lane(values, offsets_mv=(10.0, -10.0, 0.5, -130.0))
+
+
+def test_project_parameters_read_at_every_corner():
+    for corner in ("tt", "ss", "ff"):
+        values = load_parameters(corner)
+        assert set(values) == set(lane_standin.KEYS)
+
+
+def test_missing_key_fails(tmp_path):
+    with pytest.raises(KeyError, match="trim_step_mv"):
+        load_parameters("tt", write(tmp_path, TOML.replace("trim_step_mv = 4.0\n", "")))
+
+
+def test_missing_corner_fails(tmp_path):
+    with pytest.raises(KeyError, match="ss"):
+        load_parameters("ss", write(tmp_path, TOML))
+
+
+def test_garbled_parameters_fail(tmp_path):
+    with pytest.raises(ValueError):
+        load_parameters("tt", write(tmp_path, TOML.replace("= 0.5", "= 'half'")))
+    with pytest.raises(Exception):
+        load_parameters("tt", write(tmp_path, TOML.replace("= 0.5", "= ")))
+
+
+def test_widest_run_unequal_both_orders():
+    assert widest_run_centre([1, 1, 1, 0, 1, 1]) == 1
+    assert widest_run_centre([1, 1, 0, 1, 1, 1]) == 4
+    assert widest_run_centre([0, 1, 1, 0, 1, 1]) == 1
+    assert widest_run_centre([0, 0, 0]) is None
+    assert widest_run_centre([1] * 256) == 127
+
+
+def test_strobe_path_known_answers(tmp_path):
+    model = lane(tmp_path)
+    # 100 codes are one UI
+    assert model.delay_ps(100) == pytest.approx(78.125)
+    assert model.first_bit(149) == 1 and model.first_bit(151) == 2
+    assert model.phase_ui(120) == pytest.approx(0.2)
+    assert model.passes(125) and not model.passes(126)
+    assert model.centre() == 100
+    assert model.rotation() == 1
+
+
+def test_half_rate_doubles_ui_and_step(tmp_path):
+    values = load_parameters("tt", write(tmp_path, TOML))
+    values["fixed_delay_ps"] = 50.0
+    full, half = Lane(values), Lane(values, half=True)
+    assert half.ui_ps == 2 * full.ui_ps
+    assert half.delay_ps(10) - half.delay_ps(0) == pytest.approx(2 * (full.delay_ps(10) - 50.0))
+    assert half.delay_ps(0) == full.delay_ps(0) == 50.0
+
+
+def test_sent_bits_preamble_then_prbs7(tmp_path):
+    model = lane(tmp_path)
+    pattern = prbs.prbs7(200)
+    assert [model.sent(index) for index in range(32)] == [0] * 32
+    assert [model.sent(32 + index) for index in range(200)] == list(pattern)
+
+
+def test_received_bits_follow_first_bit_and_error_share(tmp_path):
+    model = lane(tmp_path)
+    assert [model.received(index, 100) for index in range(64)] == \
+        [model.sent(1 + index) for index in range(64)]
+    flipped = sum(model.received(index, 150) != model.sent(model.first_bit(150) + index)
+                  for index in range(4096))
+    assert 0.2 * 4096 < flipped < 0.3 * 4096
+
+
+def test_trim_sign_and_range(tmp_path):
+    model = lane(tmp_path)
+    assert model.residual_mv(0, 1, 2) == pytest.approx(2.0)
+    assert model.residual_mv(0, 0, 2) == pytest.approx(18.0)
+    assert model.residual_mv(1, 0, 2) == pytest.approx(-2.0)
+    assert model.cal_decision(2, 0, 0, 0.0) == 1
+    assert model.cal_decision(2, 0, 0, -0.6) == 0
+    assert model.beyond_range(3) and not model.beyond_range(1)
+    with pytest.raises(ValueError):
+        model.trim_mv(0, 32)
+
+
+def test_case_results_pass_and_fail(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text('<testsuites><testsuite name="all">'
+                    '<testcase name="train_tt"/>'
+                    '<testcase name="train_ss"><failure message="rotation"/></testcase>'
+                    '</testsuite></testsuites>')
+    ran, passed = bench.case_results(path)
+    assert ran == {"train_tt", "train_ss"}
+    assert passed == {"train_tt"}
+
+
+def test_case_results_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(SystemExit):
+        bench.case_results(tmp_path / "none.xml")
+    path = tmp_path / "results.xml"
+    path.write_text("<testsuites><testsuite")
+    with pytest.raises(ParseError):
+        bench.case_results(path)
+
+
+def sweep_rows(outcomes, chosen=None):
+    """Rows as the sequencer gives them: P pass, F fail, T timeout."""
+    rows, start, length = [], 0, 0
+    names = {"P": "pass", "F": "fail", "T": "timeout"}
+    for code, letter in enumerate(outcomes):
+        if letter == "P":
+            start = code if length == 0 else start
+            length += 1
+        else:
+            length = 0
+        rows.append({"code": code, "dwell": names[letter], "run_start": start,
+                     "run_length": length, "chosen": int(code == chosen)})
+    return rows
+
+
+def test_trace_file_round_trip(tmp_path):
+    rows = sweep_rows("FPPTP", chosen=1)
+    path = tmp_path / "trace.csv"
+    sweep_trace.write_trace(path, rows)
+    assert path.read_text().splitlines()[:3] == [
+        "code,dwell,run_start,run_length,chosen", "0,fail,0,0,0", "1,pass,1,1,1"]
+    assert sweep_trace.read_trace(path) == rows
+    assert sweep_trace.chosen_code(rows) == 1
+
+
+def test_trace_file_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        sweep_trace.read_trace(tmp_path / "none.csv")
+    header = "code,dwell,run_start,run_length,chosen\n"
+    garbled = {
+        "dwell": header + "0,maybe,0,0,0\n",
+        "number": header + "0,pass,0,one,0\n",
+        "column": "code,dwell,run_start,run_length\n0,pass,0,1\n",
+        "short row": header + "0,pass,0,1\n",
+        "long row": header + "0,pass,0,1,0,9\n",
+        "skipped code": header + "0,pass,0,1,0\n2,pass,0,2,0\n",
+        "two chosen": header + "0,pass,0,1,1\n1,pass,0,2,1\n",
+        "chosen flag": header + "0,pass,0,1,2\n",
+        "empty": header,
+        "nothing": "",
+    }
+    for name, text in garbled.items():
+        path = tmp_path / f"{name}.csv"
+        path.write_text(text)
+        with pytest.raises(ValueError):
+            sweep_trace.read_trace(path)
+
+
+def test_passing_runs_and_widest_both_orders():
+    rows = sweep_rows("PPFFPPPTP")
+    assert sweep_trace.passing_runs(rows) == [(0, 2), (4, 3), (8, 1)]
+    assert sweep_trace.widest_run([(0, 2), (4, 3), (8, 1)]) == (4, 3)
+    assert sweep_trace.widest_run([(0, 3), (4, 2)]) == (0, 3)
+    assert sweep_trace.widest_run([(0, 2), (5, 2)]) == (0, 2)
+    assert sweep_trace.widest_run([]) is None
+    assert sweep_trace.passing_runs(sweep_rows("FTF")) == []
+
+
+def test_centre_of_odd_and_even_runs():
+    assert sweep_trace.centre((79, 76)) == 116
+    assert sweep_trace.centre((10, 5)) == 12
+    assert sweep_trace.centre((10, 1)) == 10
+
+
+def test_trace_agrees_with_sequencer():
+    outcomes = "F" * 10 + "P" * 20 + "F" * 200 + "P" * 26
+    rows = sweep_rows(outcomes, chosen=242)
+    assert sweep_trace.trace_misses(rows, 230, 26, 242) == []
+
+
+def test_trace_disagreements_found():
+    outcomes = "F" * 10 + "P" * 20 + "F" * 200 + "P" * 26
+    rows = sweep_rows(outcomes, chosen=242)
+    assert any("chose code 19" in miss
+               for miss in sweep_trace.trace_misses(rows, 230, 26, 19))
+    assert any("widest run 10+20" in miss
+               for miss in sweep_trace.trace_misses(rows, 10, 20, 242))
+    broken = [dict(row) for row in rows]
+    broken[12]["run_length"] = 5
+    assert any(miss.startswith("code 12:")
+               for miss in sweep_trace.trace_misses(broken, 230, 26, 242))
+    broken = [dict(row) for row in rows]
+    broken[3]["run_length"] = 1
+    assert any(miss.startswith("code 3: fail")
+               for miss in sweep_trace.trace_misses(broken, 230, 26, 242))
+    assert any("255 codes" in miss
+               for miss in sweep_trace.trace_misses(rows[:-1], 230, 25, 242))
+    assert "no passing code in the sweep" in sweep_trace.trace_misses(
+        sweep_rows("F" * 256), 0, 0, 0)
+
+
+def test_plot_size(tmp_path):
+    from matplotlib import image
+    path = tmp_path / "trace.png"
+    bench.plot_trace(sweep_rows("F" * 10 + "P" * 20 + "F" * 226, chosen=19), "tt", 3, path)
+    assert image.imread(path).shape[:2] == (270, 720)

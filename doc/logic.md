@@ -1,0 +1,179 @@
+# Read slice logic
+
+The logic (rtl/) takes the demux's 8-bit words, makes 16-bit words, brings them to the controller's 800 MHz word clock and checks them against PRBS7. It also trains the lane: it sets the four paths' offset trims, centres the strobe delay code and finds the word rotation, and it keeps every code through idle. It is synthesisable SystemVerilog. The 16:8 write stage (tx_ser) is not built yet.
+
+```
+ rx_data[7:0], ck_rd2, ck_rd4                    word clock (800 MHz)
+ ──► rx_deser ──► rx_fifo ─┬─ aligned word ─► prbs_check ◄─ prbs_gen
+     8:16, rotation  Gray  │                      │
+                           └─ raw word ─► train_seq ◄──┘ ──► slice_regs ◄─► register bus
+                                          (votes, sweeps)        codes, status, counts
+```
+
+| module | function |
+|---|---|
+| rx_deser | captures rx_data on the falling edge of ck_rd2, makes a 16-bit word on each rising edge of ck_rd4 and rotates it by 0 to 15 bits over two words |
+| rx_fifo | 4-entry mesochronous FIFO from ck_rd4 to the word clock, Gray pointers through two flip-flops, a valid flag on every word read |
+| prbs_gen | 16-bit parallel PRBS7 (x^7 + x^6 + 1) from the fixed seed 0x7F, started at the first PRBS word of a burst and stepped on valid words |
+| prbs_check | checks valid words that hold both 0s and 1s, against the generator or, during delay centring, self-synchronising |
+| train_seq | idle and wake control, offset calibration, delay centring, rotation search, time-outs and failure flags |
+| slice_regs | register block |
+| slice_logic | top level |
+
+## Words and rotation
+
+rx0 is the earliest bit, and the word launched while ck_rd4 is high is the even one, so the 16-bit word is {odd word, even word} with rx0 of the even word as bit 0. Path k decides the bits whose index is k mod 4. The first 16-bit word written to the FIFO is the demux's second complete word pair, because the write enable is released through two ck_rd4 flip-flops after the dividers are released.
+
+Path 0's first window takes bit n0 = round(delay / UI) of the burst, where the delay is the strobe path's at the present code. The aligned word at rotation r takes bits 16 − r to 31 − r of {current word, previous word}, so at r = n0 mod 16 each aligned word starts on a 16-bit boundary of what the DRAM sent. The DRAM sends PREAMBLE_WORDS 16-bit words of preamble (parameter of slice_logic, 2) and then PRBS7 from the fixed seed, so the generator starts at the valid word PREAMBLE_WORDS − 1 after each release. A wrong rotation never matches, because the dwell covers more than one PRBS7 period.
+
+Offset calibration votes on the raw word, before the rotation, so each path's votes are its own decisions at any stored rotation (doc/design_review.rst, S1).
+
+## Clock domains
+
+| domain | clock | contents |
+|---|---|---|
+| capture | ck_rd2, falling edge | two 8-bit capture registers |
+| deserialiser | ck_rd4, rising edge | 16-bit word, rotation, write side of the FIFO |
+| word | clock, 800 MHz | read side of the FIFO, checker, generator, sequencer, registers |
+
+The capture registers are read by ck_rd4 half a ck_rd2 period after the later one is written. The rotation crosses into ck_rd4 through two flip-flops a bit. It changes only between dwells, and the dwell's settling words cover a word taken during a change. divider_reset, a word clock register, resets the capture and deserialiser domains asynchronously, and both of their clocks are stopped while it is high. reset_n is asserted asynchronously and released through two word clock flip-flops.
+
+## Ports
+
+| port | direction | width | function |
+|---|---|---|---|
+| clock | in | 1 | 800 MHz word clock, free-running |
+| reset_n | in | 1 | reset, active low |
+| reg_write | in | 1 | register write strobe |
+| reg_address | in | 5 | register address |
+| reg_write_data | in | 16 | register write data |
+| reg_read_data | out | 16 | register read data, one word clock after the address |
+| rx_data | in | 8 | demux outputs rx0 to rx7 |
+| ck_rd2 | in | 1 | demux clock, 1.6 GHz at 12.8 Gb/s |
+| ck_rd4 | in | 1 | demux word clock, 800 MHz at 12.8 Gb/s |
+| bias_enable | out | 1 | bias_gen enable |
+| strobe_enable | out | 1 | strobe_rx enable |
+| divider_reset | out | 1 | rst of the divider and the demux |
+| cal | out | 1 | cal switch and clock select (local clock) |
+| half | out | 1 | 6.4 Gb/s mode of the delay line and the integrators |
+| delay_code | out | 8 | delay line code |
+| trim_sign | out | 4 | trim sign of each path, 1 for a negative trim |
+| trim_code | out | 20 | trim code of each path, path k in bits 5k to 5k + 4 |
+| segment | out | 8 | tx_driver segment code |
+| word_checked | out | 1 | a word was checked in the last word clock |
+| word_error | out | 1 | that word had a bit error |
+
+## Registers
+
+Registers are 16 bits wide. Unused bits read 0.
+
+| address | name | access | reset | fields |
+|---|---|---|---|---|
+| 0 | CONTROL | rw | 0x0001 | [0] idle, [1] half (6.4 Gb/s), [2] train (write 1), [3] calibrate (write 1), [4] clear counts (write 1) |
+| 1 | STATUS | r | 0 | see below |
+| 2 to 5 | TRIM0 to TRIM3 | rw | 0 | [4:0] trim code, [5] sign (1 for a negative trim) |
+| 6 | DELAY_FULL | rw | 0 | [7:0] delay code at 12.8 Gb/s |
+| 7 | DELAY_HALF | rw | 0 | [7:0] delay code at 6.4 Gb/s |
+| 8 | ROTATION_FULL | rw | 0 | [3:0] rotation at 12.8 Gb/s |
+| 9 | ROTATION_HALF | rw | 0 | [3:0] rotation at 6.4 Gb/s |
+| 10 | SEGMENT | rw | 0x00FF | [7:0] write driver segments |
+| 11 | ERROR_COUNT | r | 0 | bit errors in the run state, saturating |
+| 12 | CHECKED_WORDS | r | 0 | words checked in the run state, saturating |
+| 13 | WAKE_WORDS | r | 0 | [7:0] word clocks from idle exit to the first error-free word, [15] valid |
+| 14 | BIAS_WAIT | rw | 4 | [7:0] word clocks from idle exit to the divider release |
+| 15 | DWELL_TIMEOUT | rw | 64 | [7:0] word clocks a dwell may take |
+| 16 | LOOP_TIMEOUT | rw | 128 | [7:0] word clocks a loop may take, in units of 256 |
+
+| STATUS bit | meaning |
+|---|---|
+| 0 to 3 | path k's offset lies beyond the trim range, or its calibration timed out |
+| 4 | a calibration dwell or the calibration loop timed out |
+| 5 | delay centring found no passing code or timed out |
+| 6 | a delay dwell or the delay loop timed out |
+| 7 | no rotation matched |
+| 8 | a rotation dwell or the rotation loop timed out |
+| 9 | busy |
+| 10 | done |
+| 11 | pass: done, not busy and bits 0 to 8 clear |
+| 12 | run state: the dividers are released and words are checked |
+
+Training writes TRIM0 to TRIM3 when calibration ends, and the delay code and rotation of the present rate when the rotation search passes. Software may write every code, and idle keeps them all.
+
+## Training sequence
+
+Writing train with idle clear runs the whole sequence. Writing calibrate runs offset calibration alone and then restarts the burst with the stored codes. Each step below holds the dividers for 4 word clocks, releases them and then measures. A dwell drops its first 8 valid words, which can still carry the previous code, and then counts.
+
+| step | lane | measurement | result | ends by time-out |
+|---|---|---|---|---|
+| offset sign | cal = 1, trims 0 | 8 words, 32 votes a path, majority | sign = majority (1 for a positive offset) | DWELL_TIMEOUT, LOOP_TIMEOUT |
+| offset code bits 4 to 0 | trial code with the tested bit set | same | bit kept while the decision keeps its first sign | same |
+| second look | code + 1 | same | code + 1 if the decision still keeps its sign | same |
+| delay sweep, codes 0 to 255 | cal = 0, strobe | 8 checked words, self-synchronising | pass if none has an error | DWELL_TIMEOUT for each code, LOOP_TIMEOUT |
+| delay centre | | widest run of passing codes, the first of equals | delay code = first + (length − 1) / 2 | |
+| rotation search, 0 to 15 | centre code | 8 checked words against the generator | first rotation with no error | DWELL_TIMEOUT for each rotation, LOOP_TIMEOUT |
+
+The four paths calibrate at once. A path whose code reaches 31 with its decision still on its first sign lies beyond the trim range, and its flag is set while the others go on. The second look costs one vote and catches a vote that noise turned at a near tie, which would otherwise leave the path more than one step off. An all-0 or all-1 word is never checked, so a stuck pad or a stopped strobe makes every dwell time out, and the loop ends with its failure and time-out flags. A failed delay loop leaves the stored delay code for the rotation search.
+
+A training at 12.8 Gb/s takes about 3,800 word clocks (4.8 us), and about 7,200 at 6.4 Gb/s. With every dwell timing out at the reset time-outs, it ends after about 18,200 word clocks.
+
+## Idle and wake
+
+Idle turns off bias_enable and strobe_enable and holds divider_reset, and it keeps every code. At idle exit the sequencer waits BIAS_WAIT word clocks, then releases the dividers in the static part of the read preamble and checks words with the stored codes. WAKE_WORDS counts from the word clock edge that writes idle = 0 to the edge that registers the first error-free checked word.
+
+| rate | word clocks, idle exit to the first error-free word | of which BIAS_WAIT |
+|---|---|---|
+| 12.8 Gb/s | 14 | 4 |
+| 6.4 Gb/s | 19 | 4 |
+
+These come from the logic bench at the tt lane parameters (delay codes 116 and 121). Both the bench's own count and WAKE_WORDS gave them. The lane stand-in starts the strobe 4 UI after the release, and the demux launches the first word 11 UI after path 0's first phase. From the release to the deserialiser edge that takes the first PRBS7 word is 79 UI plus the strobe path delay, 6.4 ns at 12.8 Gb/s, and the FIFO crossing, read and checker add 3 to 4 word clocks. The DRAM's read latency is not in the count. A bias that settles in more than 4 word clocks needs a larger BIAS_WAIT, which adds to the count one for one.
+
+## Logic bench
+
+`python3 benches/logic.py` builds slice_logic in Icarus through cocotb's Python runner and runs the cases of tests/logic/cases.py in one simulation and the reset test (tests/logic/reset_check.py) in a fresh one. It prints one line a case and the figures `failures`, `cases` and `wake_latency_words`. A case that fails is counted, and a simulation that leaves no results ends the bench with an error. `python3 benches/logic.py --train tt` runs the training case alone at a corner's parameters and prints `delay_code` and `rotation`. `--trace tt` runs the same case with the delay sweep recorded (see below). Its run folder is $SIGNOFF_DIR/logic, or build/logic/tt.
+
+The lane stand-in (tests/logic/lane_standin.py and the driver in tests/logic/harness.py) is a word-level model of the analog lane, read from model/lane_parameters.toml by key at one corner. The strobe path delay at a code is fixed_delay_ps + code × code_step_ps, and path 0's first window takes bit round(delay / UI). A decision is right while the window phase (delay / UI less that bit) lies within ±eye_width_ui / 2, and otherwise one bit in four is wrong, drawn from a fixed seed. In calibration each path decides the sign of its offset plus its trim (sign × code × trim_step_mv) plus 1 mV rms of seeded noise, and an offset beyond 31 × trim_step_mv cannot be trimmed. The driver starts ck_rd2 and ck_rd4 after each release as the demux does (doc/blocks.md) and launches one 8-bit word on each rising edge of ck_rd2. The DRAM sends 2 words of 0s and then PRBS7 from the fixed seed. A code change moves the bits at once but not the clock edges, since the logic sees only the bits.
+
+At 6.4 Gb/s the stand-in doubles the UI and the code step, because the delay line's loads double, and keeps the fixed delay. This is an assumption of the stand-in until the delay bench measures the half-rate mode.
+
+| case | what it does | result (tt parameters unless named) |
+|---|---|---|
+| train_tt, train_ss, train_ff | training with offsets of 0.38, −0.62, 0.15 and −0.85 of trim_range_mv | pass, residuals 2.8, −1.2, 1.0, −3.0 mV, codes 116, 96, 66, rotations 3, 4, 2 as the stand-in expects (ss and ff differ), then 132 words without error |
+| offset_beyond_range | path 2 at 33 trim steps | pass, path 2 flagged at code 31, the others within one step, delay and rotation trained |
+| pad_stuck_low, pad_stuck_high | the pad shorted through calibration and data | pass, every path flagged, delay and rotation failed by time-out, no word checked |
+| strobe_stopped | the strobe never starts, calibration on the local clock | pass, paths calibrated, delay and rotation failed by time-out, no word checked |
+| all_rotations | fixed delay n UI less 117 codes, n = 0 to 15 | pass, all 16 rotations found, each at the expected centre code |
+| recalibration_rotation | calibration alone at stored rotation 3 with offsets of −0.71, 0.47, −0.22 and 0.93 of the range | pass, residuals −2.6, 0.2, −1.2, 3.8 mV, codes kept, no error after |
+| rate_change | trains 12.8 and 6.4 Gb/s, then 12.8, 6.4, 12.8 through idle | pass, codes (116, 3) and (121, 2) kept, wake 14, 19, 14 word clocks, no error after each wake |
+| reset_outputs | every output port (from yosys's port list) after reset in idle and for 2,000 word clocks through idle exit and calibration | pass, no X or Z |
+
+The whole bench took 53 CPU seconds. The rotation case needs a fixed delay below zero for rotation 0, which the stand-in accepts as it is only a reference for path 0.
+
+tests/faults/logic_votes_after_rotation.patch is a deliberate test bug that takes the calibration votes from the rotated word. With it, recalibration_rotation and all_rotations fail and `failures` is 2.
+
+## Delay sweep trace
+
+`python3 benches/logic.py --trace CORNER --plot doc/training_trace_CORNER.png` runs the training case at one corner with a monitor on the sequencer (SweepMonitor in tests/logic/harness.py). On each falling word clock edge it reads the sequencer's own signals: the dwell's end (dwell_passed, dwell_failed, dwell_expired, loop_expired) in DELAY_MEASURE, then in DELAY_DECIDE the code under trial, dwell_good and the next values of the run registers, and after the last code the centre it chose. It writes training_trace_CORNER.csv to the run folder and the case also fails if the trace disagrees with the sequencer.
+
+| column | content |
+|---|---|
+| code | delay code tried, 0 to 255 |
+| dwell | pass, fail or timeout |
+| run_start, run_length | the sequencer's run registers after this code (run_start is stale where run_length is 0) |
+| chosen | 1 on the code the sequencer set for the rotation search |
+
+tests/logic/sweep_trace.py reads the file back and finds the passing runs and the widest from the dwell column alone. The case checks them against the sequencer's run registers, its widest run and its chosen code, and the chosen code against DELAY_FULL.
+
+| corner | passing codes | passing runs | widest run | centre | rotation |
+|---|---|---|---|---|---|
+| tt | 156 | 0 to 28, 79 to 154, 205 to 255 | 79 to 154 | 116 | 3 |
+| ss | 122 | 0 to 28, 74 to 118, 163 to 207, 253 to 255 | 74 to 118 | 96 | 4 |
+
+![Delay sweep at tt](training_trace_tt.png)
+
+![Delay sweep at ss](training_trace_ss.png)
+
+The figures come from the RTL in Icarus around the lane stand-in at the model's lane parameters, not from the schematic. They were made by `python3 benches/logic.py --trace tt --plot doc/training_trace_tt.png` and the same with ss. model/lane_parameters.toml is provisional: its values are typed in from single schematic runs, and its eye widths are estimates with no run yet, so the run widths and centres move when the blocks bench writes that file.
+
+## Synthesis
+
+`yosys -p "read_slang rtl/*.sv; synth -top slice_logic"` synthesises the top into 3,203 generic cells, 585 of them flip-flops. The kit's OpenROAD flow and its timing constraints (the ck_rd2 falling edge capture, the half-period path to ck_rd4, the FIFO crossing) are not set up yet.
