@@ -1,13 +1,16 @@
 """Transistor read lane: PRBS7 from the DRAM bench through the interposer into the read slice.
 
-A short run of the strobe path first measures its delay at this corner, and the bit that
-path 0 takes is predicted from it. The lane is then compared at that one rotation, with no
-alignment search, so a wrong prediction shows as errors.
+The lane runs as four read bursts side by side, each from power-up through its own preamble.
+Burst b sends the sequences from bit 128·b on, so over the four bursts every bit of PRBS7
+meets each of the four paths. The window phase, each path's window width and the bit that
+path 0 takes first come from settled windows of the bursts themselves, and the received
+words are compared at that one alignment, with no search.
 """
 
 import argparse
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -21,22 +24,27 @@ CELLS = ["vref_gen", "bias_gen", "strobe_rx", "delay_line", "divider", "window_g
          "integrator", "slicer", "retimer", "demux", "tx_driver"]
 TOP = spice.CIRCUITS / "read_slice.sp"
 
-# Delay codes, fixed until the training logic finds them. Each puts the start of path 0's
-# window on a bit boundary at the pad at its corner, from the strobe path delay that
-# benches/strobe_phase.py measures (doc/lane.md).
+# Delay codes, fixed until the training logic finds them (doc/lane.md)
 CODES = {"tt": 116, "ss": 94, "ff": 65}
 
 # Bench timing
 RAMP = 100e-12            # supplies rise from 0 V
 RELEASE = 2.0e-9          # rst falls while the strobe is static, after the bias settles
 START = 2.5e-9            # first strobe edge and first data bit at the DRAM
-SKIPPED_WORDS = 3         # preamble words, dropped before the comparison
-COMPARED_WORDS = 64       # 512 bits, four PRBS7 periods and more
 WORD = 8
+LEAD_IN_WORDS = 3         # preamble words, dropped before the comparison
+COMPARED_WORDS = 16       # 128 bits a burst
+TAIL_WORDS = 2            # words in flight through the retimer and demux at the end
+BURSTS = 4
+BURST_BITS = WORD * COMPARED_WORDS
+MAX_FIRST_BIT = 8         # bits allowed for the strobe path's fixed delay
+SETTLED_WINDOWS = 6       # windows of path 0 after release before phases are read
 
 # The demux launches the word that starts with path 0's first window this many words
 # after its first ck_rd2 edge (doc/blocks.md, measured by benches/demux.py).
 DEMUX_FIRST_WORD = 1
+
+SIMULATED_BITS = MAX_FIRST_BIT + WORD * (LEAD_IN_WORDS + COMPARED_WORDS + DEMUX_FIRST_WORD + TAIL_WORDS)
 
 
 def controls(code, half=0):
@@ -50,8 +58,10 @@ def controls(code, half=0):
     lines += [f"vseg{bit} seg{bit} 0 0" for bit in range(8)]
     lines += ["* rst from a logic inverter",
               f"vrst_b rst_b 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 20e-12:.4e} {{vdd}})",
-              "nrst_p rst rst_b vdd_logic vdd_logic pmos_lvt l=20n nfin=2",
-              "nrst_n rst rst_b 0 0 nmos_lvt l=20n nfin=2",
+              "nrst_p rst rst_b vdd_logic vdd_logic pmos_lvt l=20n nfin=2"
+              " asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07",
+              "nrst_n rst rst_b 0 0 nmos_lvt l=20n nfin=2"
+              " asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07",
               f"vdd_logic vdd_logic 0 pwl(0 0 {RAMP:.4e} {{vdd}})"]
     return lines
 
@@ -70,16 +80,25 @@ def loads():
     return lines
 
 
-def deck(folder, bits, stop, probes, code, step="1p"):
-    """The lane from power-up.
+def probes():
+    names = ["v(dq)", "v(xslice.vref)", "v(rdqs_t)", "v(rdqs_c)", "v(ck_rd2)"]
+    names += [f"v(rx{bit})" for bit in range(8)]
+    for path in range(4):
+        names += [f"v(xslice.outp{path})", f"v(xslice.outn{path})", f"v(xslice.sclk{path})",
+                  f"v(xslice.win_b{path})"]
+    return names + ["i(vdd)", "i(vddq)"]
+
+
+def deck(folder, bits, stop, code, first=0, step="1p"):
+    """One burst from power-up, sending the sequences from bit FIRST.
 
     The operating point of the whole lane does not converge, so the run starts at 0 V and
     ramps the supplies. vref starts at its final value, as after a long time powered, because
     its decoupling would take 25 ns to charge. A step of at most 1 ps keeps the ASAP7 models
     accurate, and a smaller one made ngspice take six times as long.
     """
-    run = sources.dram(START, bits)
-    lines = [f"* read lane, {bits} bits",
+    run = sources.dram(START, bits, first=first)
+    lines = [f"* read lane, burst from bit {first}, {bits} bits",
              f".include {spice.header(folder)}",
              f".include {spice.netlist(folder, CELLS)}",
              f".include {TOP}",
@@ -88,26 +107,114 @@ def deck(folder, bits, stop, probes, code, step="1p"):
     lines += run.lines + controls(code) + [top_instance()] + loads()
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {step} {stop:.6e} 0 {step} uic",
-              "wrdata lane.txt " + " ".join(probes), ".endc", ".end"]
+              "wrdata lane.txt " + " ".join(probes()), ".endc", ".end"]
     return "\n".join(lines) + "\n", run
 
 
+def window_timing(t, table, vdd):
+    """First bit of path 0, window phase and widths, from settled windows.
+
+    Path 0's window i after release covers bit n0 + 4i. Its phase is the time from the
+    strobe's crossing at the start of that bit to the window's start, in UI. n0 and the
+    phase come from settled windows, and the first window must give the same n0.
+    """
+    difference = table["v(rdqs_t)"] - table["v(rdqs_c)"]
+    strobe = np.sort(np.concatenate([measure.edges(t, difference, 0.0, rising=True),
+                                     measure.edges(t, difference, 0.0, rising=False)]))
+    strobe = strobe[strobe > START]
+    starts = measure.edges(t, table["v(xslice.win_b0)"], vdd / 2, rising=False)
+    starts = starts[starts > RELEASE + 20e-12]
+    if strobe.size < 2 * MAX_FIRST_BIT or starts.size <= SETTLED_WINDOWS + 4:
+        raise spice.SimulationError("too few strobe crossings or windows at path 0")
+    window = np.arange(starts.size)
+    position = (starts - strobe[0]) / UI - 4 * window
+    settled = position[SETTLED_WINDOWS:-1]
+    first_bit = int(np.round(np.median(settled)))
+    first_window_bit = int(np.round(position[0]))
+    if first_window_bit != first_bit:
+        raise spice.SimulationError(f"the first window takes bit {first_window_bit} and the settled "
+                                    f"windows bit {first_bit}")
+    if not 0 <= first_bit < MAX_FIRST_BIT:
+        raise spice.SimulationError(f"path 0 takes bit {first_bit} first, beyond the bench's allowance")
+    covered = first_bit + 4 * window[SETTLED_WINDOWS:-1]
+    covered = covered[covered < strobe.size]
+    phase = (starts[SETTLED_WINDOWS:SETTLED_WINDOWS + covered.size] - strobe[covered]) / UI
+
+    widths = []
+    for path in range(4):
+        wave = table[f"v(xslice.win_b{path})"]
+        falls = measure.edges(t, wave, vdd / 2, rising=False)
+        rises = measure.edges(t, wave, vdd / 2, rising=True)
+        falls = falls[falls > starts[SETTLED_WINDOWS]]
+        width = []
+        for fall in falls:
+            after = rises[rises > fall]
+            if after.size:
+                width.append(after[0] - fall)
+        if len(width) < 4:
+            raise spice.SimulationError(f"path {path} has {len(width)} settled windows")
+        widths.append(np.array(width))
+    return first_bit, float(np.mean(phase)), widths
+
+
 def clock_delay(folder, code):
-    """Delay from the strobe's first rising crossing at the pad to path 0's window."""
-    stop = START + 12 * UI
-    text, run = deck(folder, 16, stop, ["v(rdqs_t)", "v(rdqs_c)", "v(xslice.win_b0)",
-                                        "v(xslice.p0)"], code)
+    """Settled delay from the strobe's crossing at a bit's start to path 0's window on it.
+
+    A short run of the same deck, for choosing codes and for the strobe phase bench.
+    """
+    bits = MAX_FIRST_BIT + 4 * (SETTLED_WINDOWS + 6)
+    stop = START + bits * UI
+    text, _ = deck(folder, bits, stop, code)
     spice.run(text, folder, "clock")
-    table = spice.read(folder / "lane.txt")
+    table = spice.read(folder / "lane.txt", probes())
     spice.reaches(table["time"], stop, "clock run")
+    first_bit, phase, _ = window_timing(table["time"], table, spice.corner()["vdd"])
+    return (first_bit + phase) * UI, first_bit
+
+
+def analyse(folder, run, first, code, vdd, vddq):
+    """Errors, held values, pad eye and energy of one burst."""
+    table = spice.read(folder / "lane.txt", probes())
+    stop = START + (SIMULATED_BITS - 4) * UI
+    spice.reaches(table["time"], stop, f"burst from bit {first}")
     t = table["time"]
-    vdd = spice.corner()["vdd"]
-    strobe = measure.edges(t, table["v(rdqs_t)"] - table["v(rdqs_c)"], 0.0, rising=True)
-    window = measure.edges(t, table["v(xslice.win_b0)"], vdd / 2, rising=False)
-    window = window[window > RELEASE + 20e-12]
-    if len(strobe) == 0 or len(window) == 0:
-        raise spice.SimulationError("clock run: no strobe edge or no window at path 0")
-    return window[0] - strobe[0], strobe[0]
+    first_bit, phase, widths = window_timing(t, table, vdd)
+
+    # received words at the alignment of the settled windows
+    after = t > RELEASE
+    received = measure.word_bits(t[after], [table[f"v(rx{bit})"][after] for bit in range(8)],
+                                 table["v(ck_rd2)"][after], vdd / 2)
+    offset = first_bit + WORD * (LEAD_IN_WORDS - DEMUX_FIRST_WORD)
+    received = received[WORD * LEAD_IN_WORDS:WORD * (LEAD_IN_WORDS + COMPARED_WORDS)]
+    if len(received) < BURST_BITS:
+        raise spice.SimulationError(f"burst from bit {first} gave {len(received)} bits, {BURST_BITS} expected")
+    errors = int(np.count_nonzero(received != run.bits[offset:offset + BURST_BITS]))
+    compared = np.arange(offset, offset + BURST_BITS)
+
+    # held values at each slicer's decision, each mapped to the bit its window covered
+    starts = measure.edges(t, table["v(xslice.win_b0)"], vdd / 2, rising=False)
+    reference = starts[starts > RELEASE + 20e-12][SETTLED_WINDOWS]
+    reference_bit = first_bit + 4 * SETTLED_WINDOWS
+    held = {}
+    for path in range(4):
+        values, times = measure.held_values(t, table[f"v(xslice.outp{path})"], table[f"v(xslice.outn{path})"],
+                                            table[f"v(xslice.sclk{path})"], vdd / 2)
+        index = reference_bit + np.round((times - reference) / UI).astype(int) - 1
+        keep = measure.path_decisions(index, path, first_bit, compared[0], compared[-1] + 1)
+        values, index = values[keep], index[keep]
+        held[path] = (values, run.bits[index], index)
+
+    # pad eye and energy over the compared bits
+    t0 = START + compared[0] * UI
+    t1 = START + (compared[-1] + 1) * UI
+    dq, vref = table["v(dq)"], table["v(xslice.vref)"]
+    delay = measure.channel_delay(t, dq, vref, run.bits, run.times, initial=0)
+    width = measure.pad_eye_width(t, dq, vref, run.bits[compared], run.times[compared] + delay, UI)
+    energy = (measure.energy_per_bit(t, table["i(vdd)"], vdd, BURST_BITS, t0, t1)
+              + measure.energy_per_bit(t, table["i(vddq)"], vddq, BURST_BITS, t0, t1))
+    return {"first_bit": first_bit, "phase": phase, "widths": widths, "errors": errors,
+            "sent": run.bits[offset:offset + BURST_BITS], "received": received,
+            "compared": compared, "delay": delay, "held": held, "pad_width": width, "energy": energy}
 
 
 def main():
@@ -119,80 +226,68 @@ def main():
     code = CODES[spice.corner_name()]
     vdd = spice.corner()["vdd"]
     vddq = spice.corner()["vddq"]
+    stop = START + (SIMULATED_BITS - 4) * UI
 
-    # rotation from the strobe path delay
-    delay, _ = clock_delay(folder, code)
-    first_bit = int(round(delay / UI))
-    print(f"strobe_path_delay_ps = {delay * 1e12:.2f}")
-    print(f"window_phase_ui = {delay / UI - first_bit:.3f}")
-    print(f"first_bit = {first_bit}")
-
-    # lane run
-    words = SKIPPED_WORDS + COMPARED_WORDS + DEMUX_FIRST_WORD + 4
-    bits = words * WORD + first_bit + 8
-    stop = START + (bits - 4) * UI
-    probes = ["v(dq)", "v(xslice.vref)", "v(rdqs_t)", "v(rdqs_c)", "v(ck_rd2)", "v(xslice.p0)"]
-    probes += [f"v(rx{bit})" for bit in range(8)]
-    for path in range(4):
-        probes += [f"v(xslice.outp{path})", f"v(xslice.outn{path})", f"v(xslice.sclk{path})"]
-    probes += ["i(vdd)", "i(vddq)"]
-    text, run = deck(folder, bits, stop, probes, code)
+    # four bursts side by side
+    firsts = [BURST_BITS * burst for burst in range(BURSTS)]
+    folders, runs = [], []
+    for first in firsts:
+        burst_folder = folder / f"burst{first}"
+        burst_folder.mkdir(parents=True, exist_ok=True)
+        text, run = deck(burst_folder, SIMULATED_BITS, stop, code, first)
+        folders.append((burst_folder, text))
+        runs.append(run)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run(text, folder, "lane")
+    with ThreadPoolExecutor(BURSTS) as pool:
+        list(pool.map(lambda job: spice.run(job[1], job[0], "lane"), folders))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    table = spice.read(folder / "lane.txt")
-    spice.reaches(table["time"], stop, "lane run")
-    t = table["time"]
+    bursts = [analyse(burst_folder, run, first, code, vdd, vddq)
+              for (burst_folder, _), run, first in zip(folders, runs, firsts)]
 
-    # received words at the predicted rotation
-    after = t > RELEASE
-    received = measure.word_bits(t[after], [table[f"v(rx{bit})"][after] for bit in range(8)],
-                                 table["v(ck_rd2)"][after], vdd / 2)
-    offset = first_bit + WORD * (SKIPPED_WORDS - DEMUX_FIRST_WORD)
-    received = received[WORD * SKIPPED_WORDS:WORD * (SKIPPED_WORDS + COMPARED_WORDS)]
-    if len(received) < WORD * COMPARED_WORDS:
-        raise spice.SimulationError(f"lane gave {len(received)} bits, {WORD * COMPARED_WORDS} expected")
-    errors, compared = measure.compare(run.bits, received, offset)
+    # the bursts share one timing
+    first_bit = bursts[0]["first_bit"]
+    phases = [burst["phase"] for burst in bursts]
+    if any(burst["first_bit"] != first_bit for burst in bursts) or np.ptp(phases) > 0.05:
+        raise spice.SimulationError(f"bursts disagree on timing: first bits "
+                                    f"{[burst['first_bit'] for burst in bursts]}, phases {phases}")
+    missed = len(measure.coverage_holes(measure.path_coverage(
+        [(first + burst["first_bit"], first + burst["compared"]) for burst, first in zip(bursts, firsts)])))
+    if missed:
+        raise spice.SimulationError(f"{missed} pairs of PRBS7 bit and path were never compared")
 
-    # held eye of each path at its slicer's decision
-    p0 = measure.edges(t, table["v(xslice.p0)"], vdd / 2, rising=True)
-    p0 = p0[p0 > RELEASE]
-    first_compared = first_bit + WORD * SKIPPED_WORDS
-    last_compared = first_compared + compared
-    eyes, held = [], {}
+    errors = sum(burst["errors"] for burst in bursts)
+    compared = BURSTS * BURST_BITS
+    eyes = []
     for path in range(4):
-        values, times = measure.held_values(t, table[f"v(xslice.outp{path})"], table[f"v(xslice.outn{path})"],
-                                            table[f"v(xslice.sclk{path})"], vdd / 2)
-        index = np.round((times - p0[0]) / UI).astype(int) - 1 + first_bit
-        keep = (index >= first_compared) & (index < last_compared)
-        values, index = values[keep], index[keep]
-        sent = run.bits[index]
-        held[path] = (values, sent)
+        values = np.concatenate([burst["held"][path][0] for burst in bursts])
+        sent = np.concatenate([burst["held"][path][1] for burst in bursts])
         eyes.append(measure.held_eye(values, sent))
         print(f"held_eye_path{path}_mv = {eyes[-1] * 1e3:.2f}")
     worst, worst_index = measure.worst_path(eyes)
-
-    # pad eye and energy over the compared bits
-    t0 = START + first_compared * UI
-    t1 = START + last_compared * UI
-    pad = (t >= t0) & (t <= t1)
-    width = measure.pad_eye_width(t[pad], table["v(dq)"][pad], vddq / 2, UI, START)
-    energy = (measure.energy_per_bit(t, table["i(vdd)"], vdd, compared, t0, t1)
-              + measure.energy_per_bit(t, table["i(vddq)"], vddq, compared, t0, t1))
+    widths = [np.concatenate([burst["widths"][path] for burst in bursts]) for path in range(4)]
+    for path in range(4):
+        print(f"window_width_path{path}_ps = {np.mean(widths[path]) * 1e12:.2f}")
+    width_error = max(np.max(np.abs(width - UI)) for width in widths)
 
     print(f"code = {code}")
-    print(f"rotation = {offset % 16}")
-    print(f"simulated_bits = {bits}")
-    print(f"cpu_seconds_per_bit = {cpu / bits:.3f}")
+    print(f"first_bit = {first_bit}")
+    print(f"window_phase_ui = {np.mean(phases):.3f}")
+    print(f"window_width_error_ps = {width_error * 1e12:.2f}")
+    print(f"simulated_bits = {BURSTS * SIMULATED_BITS}")
+    print(f"cpu_seconds_per_bit = {cpu / (BURSTS * SIMULATED_BITS):.3f}")
+    print(f"cpu_seconds = {cpu:.0f}")
+    print(f"uncovered_bit_paths = {missed}")
     print(f"bits = {compared}")
     print(f"errors = {errors}")
     print(f"held_eye_mv = {worst * 1e3:.2f}")
     print(f"held_eye_worst_path = {worst_index}")
-    print(f"pad_eye_width_ui = {width:.4f}")
-    print(f"read_energy_pj = {energy:.4f}")
+    print(f"pad_eye_width_ui = {min(burst['pad_width'] for burst in bursts):.4f}")
+    print(f"read_energy_pj = {np.mean([burst['energy'] for burst in bursts]):.4f}")
 
     if args.plot:
-        plot(held, args.plot)
+        plot({path: (np.concatenate([burst["held"][path][0] for burst in bursts]),
+                     np.concatenate([burst["held"][path][1] for burst in bursts])) for path in range(4)},
+             args.plot)
 
 
 def plot(held, path):

@@ -160,24 +160,202 @@ def worst_path(eyes):
     return float(eyes[index]), index
 
 
-def pad_eye_width(t, v, level, ui, t_ref):
-    """Eye width at level in UI: the largest gap between crossings folded onto one UI.
-
-    Crossings of both senses are taken modulo ui from t_ref and placed on a circle, so
-    the gap across the wrap counts like any other.
-    """
-    time = _time(t)
-    wave = _waveform("v", v, time)
+def _bit_times(bits, times, ui):
+    """Sent bits, their start times spaced by one ui, and the ui."""
+    bits = _bits("bits", bits)
+    times = _vector("times", times)
     ui = _scalar("ui", ui)
-    t_ref = _scalar("t_ref", t_ref)
     if ui <= 0:
         raise ValueError(f"ui is {ui}, not positive")
-    crossings = np.concatenate([edges(time, wave, level, True), edges(time, wave, level, False)])
+    if bits.size != times.size:
+        raise ValueError(f"bits has {bits.size} entries, times has {times.size}")
+    if bits.size < 2 or np.all(bits == bits[0]):
+        raise ValueError("bits need a transition")
+    if np.any(np.abs(np.diff(times) - ui) > 1e-3 * ui):
+        raise ValueError("times are not consecutive bits one ui apart")
+    return bits, times, ui
+
+
+def _intervals(time, difference):
+    """Times where difference is below zero and where it is at or above, as (start, end) arrays."""
+    above = difference >= 0
+    rising = edges(time, difference, 0.0, rising=True)
+    falling = edges(time, difference, 0.0, rising=False)
+    first, last = time[:1], time[-1:]
+    below = (np.concatenate([first if not above[0] else [], falling]),
+             np.concatenate([rising, last if not above[-1] else []]))
+    over = (np.concatenate([first if above[0] else [], rising]),
+            np.concatenate([falling, last if above[-1] else []]))
+    return below, over
+
+
+def pad_eye_span(t, dq, vref, bits, times, ui):
+    """Sampling phases where every sent 1 has dq above vref and every 0 below, in UI.
+
+    bits are consecutive sent bits and times their starts at the pad, so phase 0 is the
+    start of each bit. The result is the longest span (start, end) of phases, or None when
+    no phase reads every bit right. The phases scanned run from -0.5 to 1.5 UI, and an eye
+    that reaches either end means that the times do not match the pad, which raises.
+
+    The span is taken rather than counting one crossing for each transition because it is
+    the eye that a sampler at a fixed phase against the probed vref sees: a runt bit that
+    never crosses closes it, and a glitch or ringing closes exactly the phases it spoils
+    instead of closing the whole eye or none of it. It needs no rule that assigns a
+    crossing to a transition, so a late crossing cannot be credited to the wrong one.
+    """
+    time = _time(t)
+    difference = _waveform("dq", dq, time) - _waveform("vref", vref, time)
+    bits, times, ui = _bit_times(bits, times, ui)
+    low, high = -0.5 * ui, 1.5 * ui
+    if times[0] + low < time[0] or times[-1] + high > time[-1]:
+        raise ValueError("t does not cover the bits from half a UI before to 1.5 UI after")
+    below, over = _intervals(time, difference)
+    spoiled = []
+    for bit, start in zip(bits, times):
+        # wrong-level stretches that overlap this bit's scanned phases
+        begin, end = below if bit == 1 else over
+        overlap = (end > start + low) & (begin < start + high)
+        spoiled += zip(begin[overlap] - start, end[overlap] - start)
+    best = None
+    cursor = low
+    for begin, end in sorted(spoiled):
+        if begin > cursor and (best is None or begin - cursor > best[1] - best[0]):
+            best = (cursor, begin)
+        cursor = max(cursor, end)
+    if cursor < high and (best is None or high - cursor > best[1] - best[0]):
+        best = (cursor, high)
+    if best is None:
+        return None
+    if best[0] <= low or best[1] >= high:
+        raise ValueError("the eye reaches the end of the scanned phases, so times do not match the pad")
+    return best[0] / ui, best[1] / ui
+
+
+def pad_eye_width(t, dq, vref, bits, times, ui):
+    """Width of pad_eye_span in UI, 0 for a closed eye."""
+    span = pad_eye_span(t, dq, vref, bits, times, ui)
+    return 0.0 if span is None else float(span[1] - span[0])
+
+
+def channel_delay(t, dq, vref, bits, times, initial=None):
+    """Delay to the pad: first crossing of dq through vref less its sent transition's time.
+
+    bits are the sent bits and times their starts at the DRAM, the 50 % point of each edge.
+    initial is the level sent before the first bit, if known, so that bit 0 can be the
+    first transition. The crossing taken is the first of the transition's sense after it
+    leaves the DRAM, and the pad must still hold the level before it at that time.
+    """
+    time = _time(t)
+    difference = _waveform("dq", dq, time) - _waveform("vref", vref, time)
+    bits = _bits("bits", bits)
+    times = _vector("times", times)
+    if bits.size != times.size:
+        raise ValueError(f"bits has {bits.size} entries, times has {times.size}")
+    if initial is not None:
+        if bits.size < 2:
+            raise ValueError("bits need two entries to place the initial level")
+        bits = np.concatenate([_bits("initial", [initial]), bits])
+        times = np.concatenate([[2 * times[0] - times[1]], times])
+    change = np.flatnonzero(np.diff(bits) != 0)
+    if change.size == 0:
+        raise ValueError("bits need a transition")
+    first = change[0] + 1
+    boundary = times[first]
+    if not time[0] <= boundary <= time[-1]:
+        raise ValueError("the first transition falls outside t")
+    if (np.interp(boundary, time, difference) >= 0) != (bits[first - 1] == 1):
+        raise ValueError("the pad does not hold the bit before the first transition")
+    crossings = edges(time, difference, 0.0, rising=bool(bits[first]))
+    crossings = crossings[crossings > boundary]
     if crossings.size == 0:
-        raise ValueError("v never crosses level")
-    phase = np.sort(np.mod(crossings - t_ref, ui) / ui)
-    gaps = np.append(np.diff(phase), phase[0] + 1.0 - phase[-1])
-    return float(gaps.max())
+        raise ValueError("the pad never follows the first transition")
+    return float(crossings[0] - boundary)
+
+
+def path_of_bits(bits, first_bit, paths=4):
+    """Path that decides each bit: (bit - first_bit) mod paths, first_bit one path 0 decides."""
+    bits = _vector("bits", bits)
+    if np.any(bits != np.round(bits)):
+        raise ValueError("bits are not whole bit indices")
+    first_bit = _integer("first_bit", first_bit)
+    paths = _integer("paths", paths)
+    if paths < 1:
+        raise ValueError(f"paths is {paths}, not positive")
+    return np.mod(bits.astype(int) - first_bit, paths)
+
+
+def decision_faults(decided, path, first_bit, first, last, paths=4):
+    """Compared bits one path missed, decided more than once, or took from another path.
+
+    decided holds the bit index of each decision of the path. The compared bits run from
+    first to last - 1, and the path owns those with (bit - first_bit) mod paths == path.
+    Returns a dict of index arrays under missing, repeated and stray.
+    """
+    decided = _vector("decided", decided)
+    if np.any(decided != np.round(decided)):
+        raise ValueError("decided holds indices that are not whole bits")
+    path = _integer("path", path)
+    first = _integer("first", first)
+    last = _integer("last", last)
+    if not 0 <= path < _integer("paths", paths):
+        raise ValueError(f"path {path} is not one of {paths} paths")
+    if last <= first:
+        raise ValueError(f"no compared bits from {first} to {last}")
+    decided = decided.astype(int)
+    compared = decided[(decided >= first) & (decided < last)]
+    every = np.arange(first, last)
+    owned = every[path_of_bits(every, first_bit, paths) == path]
+    found, counts = np.unique(compared, return_counts=True)
+    return {"missing": np.setdiff1d(owned, found),
+            "repeated": found[(counts > 1) & np.isin(found, owned)],
+            "stray": np.setdiff1d(found, owned)}
+
+
+def path_decisions(decided, path, first_bit, first, last, paths=4):
+    """Mask of the decisions on compared bits, after checking the path made each one once.
+
+    Raises ValueError naming the bits of any fault that decision_faults finds, so a dropped
+    or extra decision never passes silently.
+    """
+    faults = decision_faults(decided, path, first_bit, first, last, paths)
+    found = {name: bits.tolist() for name, bits in faults.items() if bits.size}
+    if found:
+        raise ValueError(f"path {path} decisions over bits {first} to {last - 1}: {found}")
+    decided = np.asarray(decided, dtype=float)
+    return (decided >= first) & (decided < last)
+
+
+def path_coverage(bursts, period=127, paths=4):
+    """How often each bit of the pattern's period met each path over the bursts.
+
+    bursts holds (first_bit, bits) for each burst: the pattern indices of the bits it
+    compares, and the index of a bit that path 0 decides in it. Bit n meets path
+    (n - first_bit) mod paths. Returns counts of shape (period, paths), row n mod period.
+    """
+    period = _integer("period", period)
+    paths = _integer("paths", paths)
+    if period < 1:
+        raise ValueError(f"period is {period}, not positive")
+    if bursts is None or len(bursts) == 0:
+        raise ValueError("bursts is missing")
+    counts = np.zeros((period, paths), dtype=int)
+    for number, burst in enumerate(bursts):
+        if len(burst) != 2:
+            raise ValueError(f"burst {number} is not (first_bit, bits)")
+        first_bit, bits = burst
+        taken = path_of_bits(bits, first_bit, paths)
+        np.add.at(counts, (np.mod(np.round(bits).astype(int), period), taken), 1)
+    return counts
+
+
+def coverage_holes(counts):
+    """(bit, path) pairs of a path_coverage table that never met, as rows of an array."""
+    if counts is None:
+        raise ValueError("counts is missing")
+    counts = np.asarray(counts)
+    if counts.ndim != 2 or counts.size == 0 or not np.issubdtype(counts.dtype, np.integer):
+        raise ValueError("counts is not a table of whole counts")
+    return np.argwhere(counts == 0)
 
 
 def energy_per_bit(t, current, voltage, bits, t0, t1):

@@ -83,17 +83,22 @@ def driver(name, levels, start, ui, high, ground, initial=0, final=0):
     return rows
 
 
-def dram(start, count, ui=UI, vddq="{vddq}", receivers=None, ground="0", include=True, tail=TAIL):
+def dram(start, count, ui=UI, vddq="{vddq}", receivers=None, ground="0", include=True, tail=TAIL,
+         first=0):
     """Deck lines of the DRAM, interposer and strobe lines for one run.
 
     Returns the lines with the victim's COUNT bits and the time each bit starts at the DRAM.
-    RECEIVERS maps v, n1, p1, n2, p2, rdqs_t and rdqs_c to the receiver-end nodes.
+    RECEIVERS maps v, n1, p1, n2, p2, rdqs_t and rdqs_c to the receiver-end nodes. Every
+    pattern starts at bit FIRST of its sequence, so a read burst can continue the sequences.
     """
     if count < 1:
         raise ValueError(f"bit count {count} must be positive")
+    if first < 0:
+        raise ValueError(f"first bit {first} must not be negative")
     nodes = dict(RECEIVERS, **(receivers or {}))
-    victim = prbs.prbs7(count)
-    patterns = {"v": victim, "n1": prbs.prbs9(count), "p1": prbs.prbs11(count)}
+    victim = prbs.prbs7(first + count)[first:]
+    patterns = {"v": victim, "n1": prbs.prbs9(first + count)[first:],
+                "p1": prbs.prbs11(first + count)[first:]}
     strobe = np.arange(count + tail) % 2 == 0
     rows = [f"* DRAM bench: 40 ohm drivers, {EDGE * 1e12:g} ps edges 0 to 100 %, data from "
             f"{start * 1e12:g} ps, {count} bits at {ui * 1e12:g} ps"]

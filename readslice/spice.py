@@ -27,19 +27,45 @@ def corner_name():
     return os.environ.get("SIGNOFF_CORNER", "tt")
 
 
-def corner(name=None):
-    """Supply, temperature and parameters of a corner of the limits file."""
-    name = name or corner_name()
+# Crossed corners, run outside the sign-off run: each starts from a locked corner and moves
+# supply, temperature or passives to the opposite end of the specification's ranges.
+CROSSED = {
+    "ss_cold": ("ss", {"temp": 0}),
+    "ff_hot_low": ("ff", {"vdd": 0.665, "vddq": 0.38, "temp": 105}),
+    "ff_slow_passives": ("ff", {"rscale": 1.2, "cscale": 1.2}),
+    "ss_fast_passives": ("ss", {"rscale": 0.8, "cscale": 0.8}),
+}
+
+
+def locked_corner(name):
     with open(LIMITS, "rb") as handle:
         corners = tomllib.load(handle)["corner"]
     for entry in corners:
         if entry["name"] == name:
             values = {"process": entry["process"], "vdd": entry["vdd"], "temp": entry["temp"]}
             values.update(entry.get("params", {}))
-            if "SIGNOFF_WIRE" in os.environ:
-                values["wire"] = float(os.environ["SIGNOFF_WIRE"])
             return values
     raise SimulationError(f"no corner named {name} in {LIMITS}")
+
+
+def corner(name=None):
+    """Supply, temperature and parameters of a locked or crossed corner.
+
+    Under signoff, SIGNOFF_VDD, SIGNOFF_TEMP and SIGNOFF_<PARAMETER> hold the values in
+    force (--at changes them), so they take precedence over the named corner.
+    """
+    name = name or corner_name()
+    if name in CROSSED:
+        base, changes = CROSSED[name]
+        values = locked_corner(base)
+        values.update(changes)
+    else:
+        values = locked_corner(name)
+    for key in list(values):
+        variable = "SIGNOFF_" + key.upper()
+        if key != "process" and os.environ.get(variable):
+            values[key] = float(os.environ[variable])
+    return values
 
 
 def header(workdir):

@@ -229,61 +229,284 @@ def test_worst_path_both_orders():
 
 # pad eye width
 
-JITTER_RISING = [5.0, 1.0, 3.0]  # ps, late
-JITTER_FALLING = [-3.0, -1.0, -2.0]  # ps, early
+RISING = [5.0, 1.0, 3.0]     # ps late, in turn over the rising transitions
+FALLING = [-3.0, -1.0, -2.0]  # ps early, over the falling ones
+PAD_START = 100 * PS
+SENT = prbs7()
 
 
-def jittered_pad(centre):
-    """0 to 0.4 V toggling every UI with 10 ps ramps, crossing 0.2 V at centre + n UI + jitter.
+def pad_times(count=SENT.size):
+    return PAD_START + UI * np.arange(count)
 
-    Rising crossings come up to 5 ps late and falling ones up to 3 ps early, so the crossings
-    spread over 8 ps and the eye is 1 - 8 ps / UI wide.
+
+def offsets(bits, rising=RISING, falling=FALLING):
+    """Crossing offset of each transition from its bit boundary, in ps, keyed by bit index."""
+    found, ups, downs = {}, 0, 0
+    for index in range(1, len(bits)):
+        if bits[index] > bits[index - 1]:
+            found[index] = rising[ups % len(rising)]
+            ups += 1
+        elif bits[index] < bits[index - 1]:
+            found[index] = falling[downs % len(falling)]
+            downs += 1
+    return found
+
+
+def pad_wave(time, bits, shifts, high=0.4, runt=None, ramp=10 * PS):
+    """Pad voltage: 0 or HIGH for each bit, 10 ps ramps centred on boundary plus shift.
+
+    An isolated 1 stops at RUNT when it is given. Ramps of 0 to 0.4 V cross 0.2 V at their
+    centres, so each transition crosses the 0.2 V reference at its boundary plus its shift.
     """
-    crossings = []
-    for index in range(12):
-        jitter = (JITTER_RISING if index % 2 == 0 else JITTER_FALLING)[(index // 2) % 3]
-        crossings.append(centre + (index + 1) * UI + jitter * PS)
-    points = [(0.0, 0.0)]
-    level = 0.0
-    for crossing in crossings:
-        new = 0.4 - level
-        points += [(crossing - 5 * PS, level), (crossing + 5 * PS, new)]
-        level = new
-    time = np.arange(0, 1100) * 0.9 * PS
-    return time, pwl(points, time), crossings
+    levels = [high if bit else 0.0 for bit in bits]
+    if runt is not None:
+        for index in range(1, len(bits) - 1):
+            if bits[index] and not bits[index - 1] and not bits[index + 1]:
+                levels[index] = runt
+    points = [(0.0, levels[0])]
+    for index in range(1, len(bits)):
+        if levels[index] != levels[index - 1]:
+            centre = PAD_START + index * UI + shifts.get(index, 0.0) * PS
+            points += [(centre - ramp / 2, levels[index - 1]), (centre + ramp / 2, levels[index])]
+    return pwl(points, time)
 
 
-def test_pad_eye_width_gap_inside():
-    time, wave, _ = jittered_pad(0.0)
-    width = measure.pad_eye_width(time, wave, 0.2, UI, 0.0)
-    assert width == pytest.approx(1 - 8 * PS / UI, abs=1e-9)
+def pad_case(**options):
+    time = np.arange(0, 15000) * 0.7 * PS  # grid off the crossings
+    return time, pad_wave(time, SENT, offsets(SENT), **options)
 
 
-def test_pad_eye_width_gap_across_wrap():
-    time, wave, _ = jittered_pad(0.0)
-    width = measure.pad_eye_width(time, wave, 0.2, UI, UI / 2)
-    assert width == pytest.approx(1 - 8 * PS / UI, abs=1e-9)
+def test_pad_eye_clean_prbs():
+    # latest rising crossing 5 ps late, earliest falling 3 ps early
+    time, wave = pad_case()
+    vref = np.full(time.size, 0.2)
+    span = measure.pad_eye_span(time, wave, vref, SENT, pad_times(), UI)
+    assert span == pytest.approx((5 * PS / UI, 1 - 3 * PS / UI), abs=1e-9)
+    assert measure.pad_eye_width(time, wave, vref, SENT, pad_times(), UI) \
+        == pytest.approx(1 - 8 * PS / UI, abs=1e-9)
 
 
-def test_pad_eye_width_counts_both_senses():
-    # rising crossings alone would spread over 4 ps, falling alone over 2 ps
-    time, wave, _ = jittered_pad(0.0)
-    assert measure.pad_eye_width(time, wave, 0.2, UI, 0.0) < 1 - 7 * PS / UI
+@pytest.mark.parametrize("rising, falling", [([9.0, 1.0, 2.0], [-1.0, -2.0, -6.0]),
+                                             ([1.0, 2.0, 9.0], [-6.0, -2.0, -1.0])])
+def test_pad_eye_worst_in_both_orders(rising, falling):
+    time = np.arange(0, 15000) * 0.7 * PS
+    wave = pad_wave(time, SENT, offsets(SENT, rising, falling))
+    width = measure.pad_eye_width(time, wave, np.full(time.size, 0.2), SENT, pad_times(), UI)
+    assert width == pytest.approx(1 - 15 * PS / UI, abs=1e-9)
 
 
-def test_pad_eye_width_at_other_level():
-    # 10 ps ramps of 0.4 V move a 0.3 V crossing 2.5 ps later on rising, earlier on falling
-    time, wave, _ = jittered_pad(0.0)
-    width = measure.pad_eye_width(time, wave, 0.3, UI, 0.0)
-    assert width == pytest.approx(1 - 13 * PS / UI, abs=1e-9)
+def test_pad_eye_runt_bits_close_it():
+    # every isolated 1 stops at 0.15 V: no phase reads it above the 0.2 V reference
+    time, wave = pad_case(runt=0.15)
+    vref = np.full(time.size, 0.2)
+    assert measure.pad_eye_span(time, wave, vref, SENT, pad_times(), UI) is None
+    assert measure.pad_eye_width(time, wave, vref, SENT, pad_times(), UI) == 0.0
 
 
-def test_pad_eye_width_without_crossing_raises():
-    time = np.linspace(0, 1e-9, 101)
+def test_pad_eye_short_bits_narrow_it():
+    # isolated 1s of 0.25 V cross 0.2 V 3 ps after the ramp's centre and 3 ps before it
+    time, wave = pad_case(runt=0.25)
+    vref = np.full(time.size, 0.2)
+    span = measure.pad_eye_span(time, wave, vref, SENT, pad_times(), UI)
+    shifts = offsets(SENT)
+    isolated = [index for index in range(1, SENT.size - 1)
+                if SENT[index] and not SENT[index - 1] and not SENT[index + 1]]
+    latest = max(max(shifts.values()), max(shifts[index] + 3 for index in isolated))
+    earliest = min(min(shifts.values()), min(shifts[index + 1] - 3 for index in isolated))
+    assert span == pytest.approx((latest * PS / UI, 1 + earliest * PS / UI), abs=1e-9)
+    assert span[1] - span[0] < 1 - 8.5 * PS / UI
+
+
+def glitch(time, centre, peak, base=0.0, width=8 * PS):
+    """Triangle of PEAK volts over BASE, WIDTH wide at its foot, centred on centre."""
+    return pwl([(0.0, 0.0), (centre - width / 2, 0.0), (centre, peak - base),
+                (centre + width / 2, 0.0), (time[-1], 0.0)], time)
+
+
+def test_pad_eye_glitch_is_caught():
+    # a 0.3 V triangle in the middle of bit 2 (a 0) is above 0.2 V for 8/3 ps
+    time, wave = pad_case()
+    vref = np.full(time.size, 0.2)
+    middle = PAD_START + 2.5 * UI
+    spoiled = wave + glitch(time, middle, 0.3)
+    span = measure.pad_eye_span(time, spoiled, vref, SENT, pad_times(), UI)
+    half = 4 / 3 * PS
+    assert span == pytest.approx((0.5 + half / UI, 1 - 3 * PS / UI), abs=1e-9)
+    # one below the reference changes nothing
+    harmless = wave + glitch(time, middle, 0.19)
+    assert measure.pad_eye_width(time, harmless, vref, SENT, pad_times(), UI) \
+        == pytest.approx(1 - 8 * PS / UI, abs=1e-9)
+
+
+def test_pad_eye_glitch_at_eye_edge():
+    # a dip of bit 13, the second 1 of a run, below 0.2 V 10 ps into the bit moves the eye's start past it
+    time, wave = pad_case()
+    vref = np.full(time.size, 0.2)
+    assert SENT[12] == 1 and SENT[13] == 1
+    spoiled = wave - glitch(time, PAD_START + 13 * UI + 10 * PS, 0.3)
+    span = measure.pad_eye_span(time, spoiled, vref, SENT, pad_times(), UI)
+    assert span == pytest.approx(((10 + 4 / 3) * PS / UI, 1 - 3 * PS / UI), abs=1e-9)
+
+
+def test_pad_eye_follows_probed_vref():
+    # 0.4 V over 10 ps ramps: 50 mV moves rising crossings 1.25 ps one way, falling the other
+    time, wave = pad_case()
+    high = measure.pad_eye_width(time, wave, np.full(time.size, 0.25), SENT, pad_times(), UI)
+    low = measure.pad_eye_width(time, wave, np.full(time.size, 0.15), SENT, pad_times(), UI)
+    assert high == pytest.approx(1 - 10.5 * PS / UI, abs=1e-9)
+    assert low == pytest.approx(1 - 5.5 * PS / UI, abs=1e-9)
+    # only dq less vref counts
+    moved = measure.pad_eye_width(time, wave + 0.05, np.full(time.size, 0.25), SENT, pad_times(), UI)
+    assert moved == pytest.approx(1 - 8 * PS / UI, abs=1e-9)
+
+
+def test_pad_eye_vref_bounce_at_one_edge():
+    # vref 0.25 V around the latest rising edge (bit 6, 5 ps late) delays it 1.25 ps more
+    time, wave = pad_case()
+    latest = PAD_START + 6 * UI + 5 * PS
+    vref = 0.2 + pwl([(0.0, 0.0), (latest - 20 * PS, 0.0), (latest - 15 * PS, 0.05),
+                      (latest + 15 * PS, 0.05), (latest + 20 * PS, 0.0), (time[-1], 0.0)], time)
+    span = measure.pad_eye_span(time, wave, vref, SENT, pad_times(), UI)
+    assert span == pytest.approx((6.25 * PS / UI, 1 - 3 * PS / UI), abs=1e-9)
+
+
+def test_pad_eye_times_must_match_pad():
+    time, wave = pad_case()
+    vref = np.full(time.size, 0.2)
+    with pytest.raises(ValueError):  # 0.6 UI early puts the eye past 1.5 UI
+        measure.pad_eye_span(time, wave, vref, SENT, pad_times() - 0.6 * UI, UI)
+    with pytest.raises(ValueError):  # times in ps
+        measure.pad_eye_span(time, wave, vref, SENT, pad_times() / PS, UI)
+    with pytest.raises(ValueError):  # not one UI apart
+        measure.pad_eye_span(time, wave, vref, SENT, pad_times() * 1.01, UI)
+    with pytest.raises(ValueError):  # record ends before the last bit
+        measure.pad_eye_span(time[:14000], wave[:14000], vref[:14000], SENT, pad_times(), UI)
+    with pytest.raises(ValueError):  # no transition
+        measure.pad_eye_span(time, wave, vref, np.zeros(10), pad_times(10), UI)
+    with pytest.raises(ValueError):  # bits and times differ in length
+        measure.pad_eye_span(time, wave, vref, SENT[:-1], pad_times(), UI)
+
+
+def test_channel_delay_from_first_transition():
+    # sent at the DRAM 31 ps before the pad times; PRBS7's first 1 is bit 6, 5 ps late
+    time, wave = pad_case()
+    vref = np.full(time.size, 0.2)
+    dram = pad_times() - 31 * PS
+    assert measure.channel_delay(time, wave, vref, SENT, dram) == pytest.approx(36 * PS, abs=1e-16)
+    assert measure.channel_delay(time, wave, vref + 0.05, SENT, dram) \
+        == pytest.approx(37.25 * PS, abs=1e-16)
+
+
+def test_channel_delay_from_initial_level():
+    # bits from 6 on start with the 1 of bit 6, sent after a low level
+    time, wave = pad_case()
+    vref = np.full(time.size, 0.2)
+    dram = pad_times() - 31 * PS
+    assert measure.channel_delay(time, wave, vref, SENT[6:], dram[6:], initial=0) \
+        == pytest.approx(36 * PS, abs=1e-16)
+    # without it the first transition is the fall into bit 7, 3 ps early
+    assert measure.channel_delay(time, wave, vref, SENT[6:], dram[6:]) \
+        == pytest.approx(28 * PS, abs=1e-16)
+    assert measure.channel_delay(time, wave, vref, SENT[6:], dram[6:], initial=1) \
+        == pytest.approx(28 * PS, abs=1e-16)
+    with pytest.raises(ValueError):  # pad high, not low, before bit 6 arrives
+        measure.channel_delay(time, 0.4 - wave, vref, SENT[6:], dram[6:], initial=0)
     with pytest.raises(ValueError):
-        measure.pad_eye_width(time, np.full(101, 0.1), 0.2, UI, 0.0)
+        measure.channel_delay(time, wave, vref, SENT[6:], dram[6:], initial=0.5)
+
+
+def test_channel_delay_fails_without_its_edge():
+    time, wave = pad_case()
+    vref = np.full(time.size, 0.2)
+    with pytest.raises(ValueError):  # pad high before the first 1
+        measure.channel_delay(time, 0.4 - wave, vref, SENT, pad_times() - 31 * PS)
+    with pytest.raises(ValueError):  # pad never rises
+        measure.channel_delay(time, np.zeros(time.size), vref, SENT, pad_times() - 31 * PS)
+    with pytest.raises(ValueError):  # no transition sent
+        measure.channel_delay(time, wave, vref, np.zeros(SENT.size), pad_times())
+
+
+# decision counts and coverage
+
+OWNED = list(range(12, 41, 4))  # path 1 with path 0 on bit 3: bits 12, 16 ... 40 of 10 to 42
+
+
+def test_path_of_bits():
+    assert list(measure.path_of_bits([5, 6, 7, 8, 9, 130], 6)) == [3, 0, 1, 2, 3, 0]
+    assert list(measure.path_of_bits([5, 6, 7], 6, paths=2)) == [1, 0, 1]
+
+
+def test_decisions_complete():
+    decided = [4, 8] + OWNED + [44, 48]  # outside the compared bits: not counted
+    faults = measure.decision_faults(decided, 1, 3, 10, 43)
+    assert all(bits.size == 0 for bits in faults.values()) and len(faults) == 3
+    keep = measure.path_decisions(decided, 1, 3, 10, 43)
+    assert keep.tolist() == [False, False] + [True] * len(OWNED) + [False, False]
+
+
+def test_decision_dropped():
+    decided = [bit for bit in OWNED if bit != 24]
+    faults = measure.decision_faults(decided, 1, 3, 10, 43)
+    assert faults["missing"].tolist() == [24]
+    assert faults["repeated"].size == 0 and faults["stray"].size == 0
+    with pytest.raises(ValueError, match="24"):
+        measure.path_decisions(decided, 1, 3, 10, 43)
+
+
+def test_decisions_repeated_and_stray():
+    faults = measure.decision_faults(OWNED + [28, 13], 1, 3, 10, 43)
+    assert faults["repeated"].tolist() == [28] and faults["stray"].tolist() == [13]
+    assert faults["missing"].size == 0
+    for decided in (OWNED + [28], OWNED + [13]):
+        with pytest.raises(ValueError):
+            measure.path_decisions(decided, 1, 3, 10, 43)
+
+
+def test_decisions_eight_of_128_dropped():
+    # a path that decides 120 of its 128 bits over 512 compared bits fails
+    owned = np.arange(7, 519, 4)
+    assert owned.size == 128
+    measure.path_decisions(owned, 0, 7, 7, 519)
     with pytest.raises(ValueError):
-        measure.pad_eye_width(time, np.linspace(0, 0.4, 101), 0.2, 0.0, 0.0)
+        measure.path_decisions(owned[8:], 0, 7, 7, 519)
+
+
+def plan(first_bits, length):
+    return [(first, np.arange(first, first + length)) for first in first_bits]
+
+
+def test_coverage_of_four_bursts_of_128():
+    counts = measure.path_coverage(plan([0, 128, 256, 384], 128))
+    assert counts.shape == (127, 4) and counts.sum() == 512
+    assert measure.coverage_holes(counts).shape == (0, 2)
+    # bit 0: path 0 and 3 in burst 0, then paths 2, 1, 0
+    assert counts[0].tolist() == [2, 1, 1, 1]
+    assert counts[5].tolist() == [1, 1, 1, 1]
+
+
+def test_coverage_of_127_bit_bursts_has_holes():
+    # each bit stays on one path
+    counts = measure.path_coverage(plan([0, 127, 254, 381], 127))
+    holes = measure.coverage_holes(counts)
+    assert len(holes) == 127 * 3
+    assert (counts > 0).sum(axis=1).tolist() == [1] * 127
+
+
+@pytest.mark.parametrize("burst, dropped, hole", [(3, 400, [19, 0]), (1, 146, [19, 2])])
+def test_coverage_hole_of_one_bit(burst, dropped, hole):
+    bursts = plan([0, 128, 256, 384], 128)
+    first, bits = bursts[burst]
+    bursts[burst] = (first, bits[bits != dropped])
+    assert measure.coverage_holes(measure.path_coverage(bursts)).tolist() == [hole]
+
+
+def test_coverage_rejects_bad_plans():
+    for bursts in (None, [], [(0,)], [(0, [1.5, 2])], [(0.5, [1, 2])], [(0, ["x"])]):
+        with pytest.raises(ValueError):
+            measure.path_coverage(bursts)
+    for counts in (None, [], [1, 2], [[0.5, 1.0]]):
+        with pytest.raises(ValueError):
+            measure.coverage_holes(counts)
 
 
 # energy
@@ -328,23 +551,51 @@ def test_energy_window_must_lie_inside():
 # bad input
 
 TIME = np.linspace(0, 1e-9, 201)
-CLOCK = square(TIME, 200 * PS, 100 * PS, 10 * PS, 20 * PS)
+CLOCK = square(TIME, 200 * PS, 100 * PS, 10 * PS, 20 * PS)  # crosses 0.35 V up at 25 ps, down at 125 ps
+WORD = [1, 0, 0, 1, 1, 1, 0, 1]
+PAD_BITS = [0, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1]
+PAD_TIMES = 40 * PS + UI * np.arange(len(PAD_BITS))
+PAD = pwl([(0.0, 0.0)] + [point for index in range(1, len(PAD_BITS))
+                          if PAD_BITS[index] != PAD_BITS[index - 1]
+                          for point in ((PAD_TIMES[index] + (3 if PAD_BITS[index] else -2) * PS - 5 * PS,
+                                         0.4 * PAD_BITS[index - 1]),
+                                        (PAD_TIMES[index] + (3 if PAD_BITS[index] else -2) * PS + 5 * PS,
+                                         0.4 * PAD_BITS[index]))], TIME)
+VREF = np.full(TIME.size, 0.2)
+PAD_EYE = dict(t=TIME, dq=PAD, vref=VREF, bits=PAD_BITS, times=PAD_TIMES, ui=UI)
+DECIDED = [2, 6, 10, 14]
 
+# function: (call, good arguments, expected result, arguments that must match in length)
 GOOD = {
-    "edges": (measure.edges, dict(t=TIME, v=CLOCK, level=0.35)),
-    "sample": (measure.sample, dict(t=TIME, v=CLOCK, times=[1e-10, 2e-10], level=0.35)),
-    "word_bits": (measure.word_bits, dict(t=TIME, rx=[CLOCK] * 8, ck=CLOCK, level=0.35)),
-    "compare": (measure.compare, dict(sent=[0, 1, 1], received=[1, 1, 0], offset=1)),
+    "edges": (measure.edges, dict(t=TIME, v=CLOCK, level=0.35),
+              (25 + 200 * np.arange(5)) * PS, {"t", "v"}),
+    "sample": (measure.sample, dict(t=TIME, v=CLOCK, times=[1e-10, 2e-10], level=0.35),
+               [1, 0], {"t", "v"}),
+    "word_bits": (measure.word_bits,
+                  dict(t=TIME, rx=[np.full(TIME.size, VDD * bit) for bit in WORD], ck=CLOCK, level=0.35),
+                  WORD * 5, {"t", "ck"}),
+    "compare": (measure.compare, dict(sent=[0, 1, 1], received=[1, 1, 0], offset=1), (0, 3), set()),
     "held_values": (measure.held_values,
-                    dict(t=TIME, outp=CLOCK, outn=0 * CLOCK, sclk=CLOCK, level=0.35)),
-    "held_eye": (measure.held_eye, dict(values=[0.1, -0.1], bits=[1, 0])),
-    "worst_path": (measure.worst_path, dict(eyes=[0.1, 0.2])),
-    "pad_eye_width": (measure.pad_eye_width, dict(t=TIME, v=CLOCK, level=0.35, ui=UI,
-                                                  t_ref=0.0)),
-    "energy_per_bit": (measure.energy_per_bit, dict(t=TIME, current=-CLOCK, voltage=CLOCK,
-                                                    bits=8, t0=0.0, t1=1e-9)),
+                    dict(t=TIME, outp=CLOCK, outn=0.1 + 0 * CLOCK, sclk=CLOCK, level=0.35),
+                    ([0.25] * 5, (25 + 200 * np.arange(5)) * PS), {"t", "outp", "outn", "sclk"}),
+    "held_eye": (measure.held_eye, dict(values=[0.1, -0.1], bits=[1, 0]), 0.2, {"values", "bits"}),
+    "worst_path": (measure.worst_path, dict(eyes=[0.2, 0.1]), (0.1, 1), set()),
+    "pad_eye_width": (measure.pad_eye_width, PAD_EYE, 1 - 5 * PS / UI,
+                      {"t", "dq", "vref", "bits", "times"}),
+    "pad_eye_span": (measure.pad_eye_span, PAD_EYE, (3 * PS / UI, 1 - 2 * PS / UI),
+                     {"t", "dq", "vref", "bits", "times"}),
+    "channel_delay": (measure.channel_delay,
+                      dict(t=TIME, dq=PAD, vref=VREF, bits=PAD_BITS, times=PAD_TIMES - 30 * PS),
+                      33 * PS, {"t", "dq", "vref", "bits", "times"}),
+    "path_of_bits": (measure.path_of_bits, dict(bits=[5, 6, 7, 8, 9], first_bit=6),
+                     [3, 0, 1, 2, 3], set()),
+    "path_decisions": (measure.path_decisions,
+                       dict(decided=DECIDED, path=2, first_bit=0, first=0, last=16),
+                       [True] * 4, set()),
+    "energy_per_bit": (measure.energy_per_bit, dict(t=TIME, current=-CLOCK, voltage=0.5,
+                                                    bits=8, t0=0.0, t1=1e-9),
+                       0.5 * 0.35 * 1e-9 / 8 * 1e12, {"t", "current"}),
 }
-MATCHED = {"t", "v", "ck", "outp", "outn", "sclk", "current", "voltage", "values", "bits"}
 
 
 def spoil(value, how):
@@ -363,29 +614,41 @@ def spoil(value, how):
 
 
 BAD = [(function, argument, how)
-       for function, (_, arguments) in GOOD.items()
+       for function, (_, arguments, _, matched) in GOOD.items()
        for argument, value in arguments.items()
        if argument != "rx" and np.ndim(value) == 1
-       for how in ["missing", "empty", "nan", "garbled"]
-       + (["short"] if argument in MATCHED else [])]
+       for how in ["missing", "empty", "nan", "garbled"] + (["short"] if argument in matched else [])]
 
 
 @pytest.mark.parametrize("function", sorted(GOOD))
-def test_good_call_runs(function):
-    call, arguments = GOOD[function]
-    call(**arguments)
+def test_good_call_gives_known_answer(function):
+    call, arguments, expected, _ = GOOD[function]
+    result = call(**arguments)
+    if isinstance(expected, tuple):
+        assert len(result) == len(expected)
+        for part, known in zip(result, expected):
+            assert np.asarray(part) == pytest.approx(np.asarray(known), rel=1e-9, abs=1e-15)
+    else:
+        assert np.asarray(result) == pytest.approx(np.asarray(expected), rel=1e-9, abs=1e-15)
+
+
+def test_decision_faults_good_call():
+    faults = measure.decision_faults(DECIDED, 2, 0, 0, 16)
+    assert sorted(faults) == ["missing", "repeated", "stray"]
+    assert all(bits.size == 0 for bits in faults.values())
+    assert measure.decision_faults(DECIDED, 1, 0, 0, 16)["missing"].tolist() == [1, 5, 9, 13]
 
 
 @pytest.mark.parametrize("function, argument, how", BAD)
 def test_bad_input_raises(function, argument, how):
-    call, arguments = GOOD[function]
+    call, arguments, _, _ = GOOD[function]
     with pytest.raises(ValueError):
         call(**{**arguments, argument: spoil(arguments[argument], how)})
 
 
 @pytest.mark.parametrize("function", [name for name in GOOD if "t" in GOOD[name][1]])
 def test_unsorted_time_raises(function):
-    call, arguments = GOOD[function]
+    call, arguments, _, _ = GOOD[function]
     time = TIME.copy()
     time[[50, 51]] = time[[51, 50]]
     with pytest.raises(ValueError):
@@ -402,6 +665,21 @@ def test_word_bits_bad_rx_raises(rx):
 @pytest.mark.parametrize("function", [name for name in GOOD if "level" in GOOD[name][1]])
 @pytest.mark.parametrize("level", [None, float("nan"), "0.35", [0.1, 0.2]])
 def test_bad_level_raises(function, level):
-    call, arguments = GOOD[function]
+    call, arguments, _, _ = GOOD[function]
     with pytest.raises(ValueError):
         call(**{**arguments, "level": level})
+
+
+@pytest.mark.parametrize("function", ["path_decisions", "path_of_bits"])
+@pytest.mark.parametrize("value", [None, 1.5, "0", True])
+def test_bad_bit_index_raises(function, value):
+    call, arguments, _, _ = GOOD[function]
+    with pytest.raises(ValueError):
+        call(**{**arguments, "first_bit": value})
+
+
+@pytest.mark.parametrize("change", [dict(path=4), dict(path=-1), dict(first=16, last=16),
+                                    dict(decided=[2, 6.5, 10, 14]), dict(first=None)])
+def test_bad_decision_query_raises(change):
+    with pytest.raises(ValueError):
+        measure.path_decisions(**{**GOOD["path_decisions"][1], **change})

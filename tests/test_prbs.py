@@ -52,6 +52,8 @@ def test_recurrence(polynomial, seed):
 def test_first_bits():
     assert prbs.prbs7(16).tolist() == [0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 1, 1, 0, 0]
     assert prbs.prbs9(12).tolist() == [0, 0, 0, 0, 0, 1, 1, 1, 1, 0, 1, 1]
+    # all-ones seed: taps 11 and 9 see the seed for nine bits
+    assert prbs.prbs11(20).tolist() == [0] * 9 + [1, 1] + [0] * 7 + [1, 1]
     assert prbs.prbs7(8, seed=0x01).tolist() == [0, 0, 0, 0, 0, 1, 1, 0]
 
 

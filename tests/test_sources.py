@@ -115,3 +115,145 @@ def test_pad_swing(deck_waveforms):
     _, table = deck_waveforms
     pad = table["v(dq)"]
     assert 0.3 < pad.max() < 0.45
+
+
+# aggressor patterns, read back from the deck lines
+
+AGGRESSOR_BITS = 300
+PATTERNS = {"v": (prbs.PRBS7, prbs.SEED_PRBS7), "n1": (prbs.PRBS9, prbs.SEED_PRBS9),
+            "p1": (prbs.PRBS11, prbs.SEED_PRBS11)}
+
+
+def pwl_corners(lines, name):
+    """(time, level) corners of source vdram_NAME as written: level 0 for 0, 1 for {vddq}."""
+    head = f"vdram_{name} dram_{name}_source 0 pwl("
+    found = [index for index, line in enumerate(lines) if line == head]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} sources vdram_{name}")
+    numbers = []
+    for line in lines[found[0] + 1:]:
+        if line == "+ )":
+            break
+        if not line.startswith("+ "):
+            raise ValueError(f"vdram_{name} ends without its closing line at {line!r}")
+        numbers += line[2:].split()
+    else:
+        raise ValueError(f"vdram_{name} has no closing line")
+    if len(numbers) % 2:
+        raise ValueError(f"vdram_{name} has an odd count of values")
+    levels = {"0": 0, "{vddq}": 1}
+    if any(value not in levels for value in numbers[1::2]):
+        raise ValueError(f"vdram_{name} has levels other than 0 and {{vddq}}")
+    return np.array([float(time) for time in numbers[0::2]]), np.array([levels[v] for v in numbers[1::2]])
+
+
+def sent_bits(lines, name, count, start=START):
+    """Bits of source vdram_NAME: its level at each bit's middle, each edge on a bit boundary."""
+    times, levels = pwl_corners(lines, name)
+    if np.any(np.diff(times) <= 0):
+        raise ValueError(f"vdram_{name} corners are not in time order")
+    edges = times[1:].reshape(-1, 2)
+    boundaries = (edges.mean(axis=1) - start) / UI
+    # corners are written to 7 digits, 1 fs at these times
+    if np.any(np.abs(boundaries - np.round(boundaries)) > 1e-4) \
+            or not np.allclose(edges[:, 1] - edges[:, 0], sources.EDGE, rtol=1e-4):
+        raise ValueError(f"vdram_{name} has an edge off a bit boundary or of another length")
+    return np.interp(start + (np.arange(count) + 0.5) * UI, times, levels).astype(int)
+
+
+def aggressor_faults(lines, count, first=0):
+    """What is wrong with the first and second neighbours of a DRAM deck, as sentences.
+
+    Every pattern must run from bit FIRST of its sequence.
+    """
+    faults = []
+    bits = {name: sent_bits(lines, name, count) for name in PATTERNS}
+    for name, (polynomial, seed) in PATTERNS.items():
+        if not np.array_equal(bits[name], prbs.prbs(polynomial, first + count, seed)[first:]):
+            faults.append(f"{name} is not PRBS{polynomial[0]} from its fixed seed")
+    for first, second in (("v", "n1"), ("v", "p1"), ("n1", "p1")):
+        for shift in range(-16, 17):
+            a = bits[first][max(shift, 0):count + min(shift, 0)]
+            b = bits[second][max(-shift, 0):count - max(shift, 0)]
+            if not 0.35 < np.mean(a != b) < 0.65:
+                faults.append(f"{first} and {second} agree at a shift of {shift} bits")
+                break
+    for name in ("n2", "p2"):
+        touching = [line for line in lines if f"dram_{name}" in line.split()]
+        if touching != [f"rdram_{name} dram_{name} 0 40"] + [line for line in touching
+                                                            if line.startswith("xinterposer ")]:
+            faults.append(f"{name} is not only held low through 40 ohm")
+        if any(line.startswith(f"vdram_{name} ") for line in lines):
+            faults.append(f"{name} has a source")
+    return faults
+
+
+def test_first_neighbours_carry_prbs9_and_prbs11():
+    run = sources.dram(START, AGGRESSOR_BITS)
+    assert aggressor_faults(run.lines, AGGRESSOR_BITS) == []
+    n1 = sent_bits(run.lines, "n1", AGGRESSOR_BITS)
+    p1 = sent_bits(run.lines, "p1", AGGRESSOR_BITS)
+    index = np.arange(11, AGGRESSOR_BITS)
+    assert np.array_equal(n1[index], n1[index - 9] ^ n1[index - 5])     # x^9 + x^5 + 1
+    assert np.array_equal(p1[index], p1[index - 11] ^ p1[index - 9])    # x^11 + x^9 + 1
+    assert n1[:12].tolist() == [0, 0, 0, 0, 0, 1, 1, 1, 1, 0, 1, 1]
+    assert p1[:20].tolist() == [0] * 9 + [1, 1] + [0] * 7 + [1, 1]
+    assert np.array_equal(sent_bits(run.lines, "v", AGGRESSOR_BITS), run.bits)
+
+
+@pytest.mark.parametrize("first", [128, 384])
+def test_burst_continues_every_sequence(first):
+    run = sources.dram(START, AGGRESSOR_BITS, first=first)
+    assert aggressor_faults(run.lines, AGGRESSOR_BITS, first) == []
+    assert np.array_equal(run.bits, prbs.prbs7(first + AGGRESSOR_BITS)[first:])
+    # a burst that restarts its aggressors is found
+    restarted = sources.dram(START, AGGRESSOR_BITS, first=0)
+    faults = aggressor_faults(restarted.lines, AGGRESSOR_BITS, first)
+    assert [fault.split()[0] for fault in faults] == ["v", "n1", "p1"]
+
+
+def test_second_neighbours_held_low():
+    run = sources.dram(START, AGGRESSOR_BITS)
+    for name in ("n2", "p2"):
+        touching = [line for line in run.lines if f"dram_{name}" in line.split()]
+        assert len(touching) == 2 and f"rdram_{name} dram_{name} 0 40" in touching
+
+
+@pytest.mark.parametrize("generator, pattern, fault", [
+    ("prbs9", lambda count: np.zeros(count, dtype=np.uint8), "n1 is not PRBS9"),
+    ("prbs11", lambda count: np.zeros(count, dtype=np.uint8), "p1 is not PRBS11"),
+    ("prbs9", lambda count: prbs.prbs7(count), "v and n1 agree"),
+    ("prbs11", lambda count: prbs.prbs7(count), "v and p1 agree"),
+    ("prbs11", lambda count: prbs.prbs(prbs.PRBS9, count, prbs.SEED_PRBS9), "n1 and p1 agree"),
+    ("prbs9", lambda count: prbs.prbs(prbs.PRBS9, count, 0x1F0), "n1 is not PRBS9"),
+])
+def test_wrong_aggressor_is_found(monkeypatch, generator, pattern, fault):
+    monkeypatch.setattr(sources.prbs, generator, pattern)
+    run = sources.dram(START, AGGRESSOR_BITS)
+    assert any(found.startswith(fault) for found in aggressor_faults(run.lines, AGGRESSOR_BITS))
+
+
+def test_driven_second_neighbour_is_found():
+    run = sources.dram(START, AGGRESSOR_BITS)
+    lines = [line for line in run.lines if line != "rdram_n2 dram_n2 0 40"]
+    lines += sources.driver("n2", prbs.prbs7(AGGRESSOR_BITS), START, UI, "{vddq}", "0")
+    assert "n2 is not only held low through 40 ohm" in aggressor_faults(lines, AGGRESSOR_BITS)
+
+
+def test_garbled_source_lines_fail():
+    run = sources.dram(START, AGGRESSOR_BITS)
+    head = run.lines.index("vdram_n1 dram_n1_source 0 pwl(")
+    for change in ({head + 1: "+ 0.000000e+00 0 1.0e-10"},      # odd count
+                   {head + 1: "+ 0.000000e+00 0.2"},            # unknown level
+                   {head: "vdram_n1 dram_n1_source 0 pulse("}):  # no such source
+        lines = [change.get(index, line) for index, line in enumerate(run.lines)]
+        with pytest.raises(ValueError):
+            sent_bits(lines, "n1", AGGRESSOR_BITS)
+    # first edge 5 ps late, then 25 ps long
+    for start_shift, end_shift in ((5e-12, 5e-12), (0.0, 5e-12)):
+        row = run.lines[head + 1].split()
+        row[3] = f"{float(row[3]) + start_shift:.6e}"
+        row[5] = f"{float(row[5]) + end_shift:.6e}"
+        lines = [" ".join(row) if index == head + 1 else line for index, line in enumerate(run.lines)]
+        with pytest.raises(ValueError):
+            sent_bits(lines, "n1", AGGRESSOR_BITS)
