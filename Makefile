@@ -5,7 +5,7 @@ CONFIG := signoff/read_slice.toml
 CORNER ?= tt
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all setup build lane delay blocks logic synth crossed tables test pytest signoff clean
+.PHONY: all setup build lane delay blocks parameters logic synth crossed tables test pytest signoff clean
 
 all: build
 
@@ -28,9 +28,20 @@ delay: build
 	signoff sim $(CONFIG) delay --corner $(CORNER)
 
 # Block benches at one corner, outside the sign-off run
-BLOCK_BENCHES := integrator clocking slicer tx_driver demux
+BLOCK_BENCHES := integrator clocking slicer tx_driver demux blocks
 blocks: build
 	for bench in $(BLOCK_BENCHES); do SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/$$bench.py || exit 1; done
+
+# Each block's shortest bench at the crossed corners, outside the sign-off run
+CROSSED := ss_cold ff_hot_low ff_slow_passives ss_fast_passives
+CROSSED_BENCHES := integrator clocking slicer tx_driver demux
+crossed: build
+	for corner in $(CROSSED); do for bench in $(CROSSED_BENCHES); do \
+		SIGNOFF_CORNER=$$corner $(PYTHON) benches/$$bench.py || exit 1; done; done
+
+# Lane parameters of the model at tt, ss and ff (regenerates model/lane_parameters.toml)
+parameters: build
+	$(PYTHON) benches/blocks.py --parameters
 
 # Training logic around the lane stand-in, and its synthesis
 logic: build

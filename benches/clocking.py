@@ -1,10 +1,17 @@
 """Divider and window_gen bench: reset release, quadrature, windows and power.
 
-The divider runs from ck and ckb at 6.4 GHz, each made by a kit inverter from a source
-with 20 ps edges. Four window_gen instances take the phases as paths 0 to 3 of
-doc/blocks.md. rst is high at the start while ck toggles twice, then ck stops low, rst
-falls, and ck starts again. Figures are printed as `name = number`. power_mw is the
-divider's supply alone and window_gen_power_mw one window_gen's.
+The divider runs from ck and ckb at 6.4 GHz, each a complementary source with 20 ps edges
+behind 500 ohm, so the clock at the divider input has ideal duty and real edges and
+source impedance. The duty error of the delay line belongs to its own bench, and
+clock_duty_error_ps shows what is left here. Four window_gen instances take the phases
+as paths 0 to 3 of doc/blocks.md. Supplies ramp from 0 V with rst high, ck toggles twice
+in reset, then ck stops low, rst falls, and ck starts again. Figures are printed as
+`name = number`. power_mw is the divider's supply alone and window_gen_power_mw one
+window_gen's.
+
+Window widths are the low times of win_b at vdd/2. The first SETTLED_WINDOWS windows of
+each path after release are left out of the settled figures and shown alone as
+first_window_error_ps.
 
 Loads, scaled by cscale like every ideal capacitor:
   ck, ckb: 4 fF, the wire of read_slice.sp
@@ -27,12 +34,15 @@ PS = 1e-12
 PERIOD = 156.25 * PS
 UI = PERIOD / 2
 EDGE = 20 * PS
+SOURCE_OHMS = 500
+RAMP = 100 * PS
 TOGGLES_IN_RESET = 2
-FIRST_TOGGLE = 100 * PS
+FIRST_TOGGLE = 200 * PS
 RELEASE = 600 * PS
 START = 1000 * PS
 CYCLES = 16
-SETTLE = 2 * 2 * PERIOD
+SETTLED_WINDOWS = 2
+SETTLE = SETTLED_WINDOWS * 2 * PERIOD
 TSTOP = START + CYCLES * PERIOD + 50 * PS
 PHASES = ["p0", "p1", "p2", "p3"]
 
@@ -154,6 +164,79 @@ def low_times(time, wave, level, start):
     return np.array(widths)
 
 
+def high_times(time, wave, level, start):
+    """Durations of the whole high pulses of wave that begin after start."""
+    return low_times(time, -np.asarray(wave, dtype=float), -level, start)
+
+
+def duty_error(time, waves, level, start, ui):
+    """Largest departure from ui of a whole high pulse of any of waves after start."""
+    if not waves:
+        raise ValueError("no clock waveform")
+    if ui <= 0:
+        raise ValueError(f"ui is {ui}, not positive")
+    return max(float(np.max(np.abs(high_times(time, wave, level, start) - ui)))
+               for wave in waves)
+
+
+def complement_skew(phase_rising, phase_falling, start, reach):
+    """Mean time from each rising edge of pk to the falling edge of p(k+2), for k = 0 to 3.
+
+    p(k+2) is the complement of pk, so each value is the divider's own share of window
+    error at the window's start. A falling edge further than reach from every rising
+    edge means the pair was not found.
+    """
+    phase_rising = _phases(phase_rising)
+    phase_falling = _phases(phase_falling)
+    skews = []
+    for index in range(4):
+        rising = phase_rising[index]
+        falling = phase_falling[(index + 2) % 4]
+        rising = rising[rising > start]
+        if rising.size == 0 or falling.size == 0:
+            raise ValueError(f"no edges of p{index} and its complement after start")
+        offsets = []
+        for moment in rising:
+            offset = falling[np.argmin(np.abs(falling - moment))] - moment
+            if abs(offset) > reach:
+                raise ValueError(f"p{(index + 2) % 4} has no falling edge within {reach} of {moment}")
+            offsets.append(offset)
+        skews.append(float(np.mean(offsets)))
+    return skews
+
+
+def window_summary(widths, ui, settled):
+    """Window figures of the four paths from their low times of win_b after release.
+
+    widths holds one array for each path, oldest first. The first `settled` windows of
+    each path are left out of every figure but first_error. Returns the settled mean of
+    each path, the worst settled departure from ui (error), the largest spread of settled
+    widths within one path (spread) and the first window's worst departure from ui
+    (first_error). Departures keep their sign, and the worst is the one of largest
+    magnitude.
+    """
+    if widths is None or len(widths) != 4:
+        raise ValueError("window widths must be given for paths 0 to 3")
+    if ui <= 0:
+        raise ValueError(f"ui is {ui}, not positive")
+    arrays = [_finite(f"path {index}", values) for index, values in enumerate(widths)]
+    means, departures, spreads, firsts = [], [], [], []
+    for index, values in enumerate(arrays):
+        later = values[settled:]
+        if later.size < 2:
+            raise ValueError(f"path {index} has {later.size} settled windows, fewer than 2")
+        means.append(float(later.mean()))
+        departures.append(later - ui)
+        spreads.append(float(later.max() - later.min()))
+        firsts.append(values[0] - ui)
+    departures = np.concatenate(departures)
+    firsts = np.array(firsts)
+    return {"means": means,
+            "error": float(departures[np.argmax(np.abs(departures))]),
+            "spread": max(spreads),
+            "first_error": float(firsts[np.argmax(np.abs(firsts))])}
+
+
 def worst_offset(reference, edges, start, reach):
     """Worst absolute time from each reference edge after start to the nearest edge.
 
@@ -206,10 +289,10 @@ def clock_levels():
 
 
 def pwl(changes, vdd, invert):
-    """PWL source text with 20 ps edges, centred on each change."""
+    """PWL source text with 20 ps edges, centred on each change, ramped up from 0 V."""
     def level(value):
         return vdd * (1 - value if invert else value)
-    points = [(0.0, level(0))]
+    points = [(0.0, 0.0), (RAMP, level(0))]
     for moment, value in changes:
         points += [(moment - EDGE / 2, level(1 - value)), (moment + EDGE / 2, level(value))]
     return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
@@ -221,21 +304,17 @@ def deck(folder, vdd):
         "* clocking bench",
         f".include {spice.header(folder)}",
         f".include {spice.netlist(folder, ['divider', 'window_gen'])}",
-        "vdd_divider vdd_divider 0 {vdd}",
-        "vdd_window vdd_window 0 {vdd}",
-        "vdd_bench vdd_bench 0 {vdd}",
-        "* clock sources, inverted by the kit inverters",
-        f"vck_source ck_source 0 {pwl(changes, vdd, invert=True)}",
-        f"vckb_source ckb_source 0 {pwl(changes, vdd, invert=False)}",
-        "* 6 n fins, 7 p fins: a delay line output stage",
-        "nck_up ck ck_source vdd_bench vdd_bench pmos_lvt l=20n nfin=7",
-        "nck_down ck ck_source 0 0 nmos_lvt l=20n nfin=6",
-        "nckb_up ckb ckb_source vdd_bench vdd_bench pmos_lvt l=20n nfin=7",
-        "nckb_down ckb ckb_source 0 0 nmos_lvt l=20n nfin=6",
+        f"vdd_divider vdd_divider 0 pwl(0 0 {RAMP:.6e} {{vdd}})",
+        f"vdd_window vdd_window 0 pwl(0 0 {RAMP:.6e} {{vdd}})",
+        "* complementary clocks with ideal duty",
+        f"vck_source ck_source 0 {pwl(changes, vdd, invert=False)}",
+        f"vckb_source ckb_source 0 {pwl(changes, vdd, invert=True)}",
+        f"rck ck_source ck {{{SOURCE_OHMS}*rscale}}",
+        f"rckb ckb_source ckb {{{SOURCE_OHMS}*rscale}}",
         "cw_ck ck 0 {4f*wire*cscale}",
         "cw_ckb ckb 0 {4f*wire*cscale}",
         "* reset through 300 ohm",
-        f"vrst_source rst_source 0 pwl(0 {{vdd}} {RELEASE - EDGE / 2:.6e} {{vdd}} "
+        f"vrst_source rst_source 0 pwl(0 0 {RAMP:.6e} {{vdd}} {RELEASE - EDGE / 2:.6e} {{vdd}} "
         f"{RELEASE + EDGE / 2:.6e} 0)",
         "rrst rst_source rst {300*rscale}",
         "xdivider vdd_divider 0 ck ckb rst p0 p1 p2 p3 divider",
@@ -254,7 +333,7 @@ def deck(folder, vdd):
                + [f"v({name}{index})" for index in range(4) for name in ("win_b", "sclk", "dump")]
                + ["i(vdd_divider)", "i(vdd_window)"])
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 0.5p {TSTOP:.6e}", "wrdata clocking.txt " + " ".join(vectors),
+              f"tran 0.5p {TSTOP:.6e} uic", "wrdata clocking.txt " + " ".join(vectors),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -287,17 +366,25 @@ def main():
         raise spice.SimulationError(f"rst falls {release.size} times, not once")
     release = release[0]
     rising = [measure.edges(time, wave(p), level) for p in PHASES]
+    falling = [measure.edges(time, wave(p), level, rising=False) for p in PHASES]
     settled = START + SETTLE
 
     figures = {}
     figures["reset_state_ok"] = reset_state_ok(time, [wave(p) for p in PHASES],
                                                FIRST_TOGGLE - 50 * PS, release, level)
     figures["first_edge_ok"] = first_edge_ok(ck, ckb, rising, release)
+    figures["clock_duty_error_ps"] = duty_error(time, [wave("ck"), wave("ckb")], level,
+                                                START - UI / 2, UI) / PS
     figures["quadrature_error_ps"] = quadrature_error(rising, UI, settled) / PS
-    widths = np.concatenate([low_times(time, wave(f"win_b{k}"), level, settled)
-                             for k in range(4)])
-    figures["window_width_min_ps"] = widths.min() / PS
-    figures["window_width_max_ps"] = widths.max() / PS
+    skews = complement_skew(rising, falling, settled, UI / 2)
+    figures["complement_skew_ps"] = skews[int(np.argmax(np.abs(skews)))] / PS
+    windows = window_summary([low_times(time, wave(f"win_b{k}"), level, release)
+                              for k in range(4)], UI, SETTLED_WINDOWS)
+    for k, mean in enumerate(windows["means"]):
+        figures[f"window_width_path{k}_ps"] = mean / PS
+    figures["window_error_ps"] = windows["error"] / PS
+    figures["window_spread_ps"] = windows["spread"] / PS
+    figures["first_window_error_ps"] = windows["first_error"] / PS
     skew = 0.0
     for k in range(4):
         win_rise = measure.edges(time, wave(f"win_b{k}"), level)

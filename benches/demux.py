@@ -1,8 +1,9 @@
 """Bench of the retimer and the demux, clocked by the divider.
 
 ck and ckb (6.4 GHz) and rst are sources with 20 ps edges, each buffered by a kit
-inverter. rst falls while ck is static and low, then ck starts and the divider makes
-p0 to p3. A short first run finds when p0 first rises. Slicer outputs d0 to d3 are
+inverter. Supplies and sources ramp from 0 V with rst high, because the operating point
+failed at slow process and 0 C. rst falls while ck is static and low, then ck starts and
+the divider makes p0 to p3. A short first run finds when p0 first rises. Slicer outputs d0 to d3 are
 sources behind 2-fin kit inverters, placed from that time. Each decision lands 1.2, 1.5
 or 1.8 UI after its phase rises, in an order that gives every path every pair of
 successive delays, so the slicer's delay spread of 0.3 UI either way is covered. rx
@@ -37,8 +38,9 @@ from readslice import measure, prbs, spice  # noqa: E402
 UI = 78.125e-12
 EDGE = 20e-12
 STEP = 0.5e-12
-RELEASE = 150e-12
-START = 300e-12
+RAMP = 100e-12
+RELEASE = 250e-12
+START = 400e-12
 LATENCY_UI = 11
 WORDS = 16
 # first word 11011110: mixed and not a palindrome
@@ -94,13 +96,16 @@ def slicer_delays(count, path):
 
 
 def inverter(name, a, y, fins):
-    return [f"n{name}_p {y} {a} vdd vdd pmos_lvt l=20n nfin={fins}",
-            f"n{name}_n {y} {a} 0 0 nmos_lvt l=20n nfin={fins}"]
+    """Kit inverter with contacted junctions."""
+    area, perimeter = fins * 918e-18, 2 * (fins * 27e-9 + 34e-9)
+    junctions = f"asej={area:.6g} adej={area:.6g} psej={perimeter:.6g} pdej={perimeter:.6g}"
+    return [f"n{name}_p {y} {a} vdd vdd pmos_lvt l=20n nfin={fins} {junctions}",
+            f"n{name}_n {y} {a} 0 0 nmos_lvt l=20n nfin={fins} {junctions}"]
 
 
 def pwl_source(name, node, changes, initial):
-    """Source of the complement of a logic waveform, CHANGES as (time, level)."""
-    points, level = [(0.0, 1 - initial)], 1 - initial
+    """Source of the complement of a logic waveform, CHANGES as (time, level), ramped in."""
+    points, level = [(0.0, 0), (RAMP, 1 - initial)], 1 - initial
     for when, bit in changes:
         if 1 - bit != level:
             points += [(when - EDGE / 2, level), (when + EDGE / 2, 1 - bit)]
@@ -111,7 +116,8 @@ def pwl_source(name, node, changes, initial):
 
 def deck(header, cells, bits, phase_delay, tstop):
     lines = ["* retimer and demux bench", f".include {header}", f".include {cells}",
-             "vsupply vdd 0 {vdd}", "vdut vdd_dut 0 {vdd}"]
+             f"vsupply vdd 0 pwl(0 0 {RAMP:.6e} {{vdd}})",
+             f"vdut vdd_dut 0 pwl(0 0 {RAMP:.6e} {{vdd}})"]
     # rst falls while ck is low, then ck runs from START
     lines.append(pwl_source("rst", "rst_source", [(RELEASE, 0)], 1))
     lines += inverter("rst", "rst_source", "rst", 2)
@@ -144,7 +150,7 @@ def deck(header, cells, bits, phase_delay, tstop):
     vectors = ["v(p0)", "v(ck_rd2)", "v(ck_rd4)"] + [f"v(rx{k})" for k in range(8)]
     vectors.append("i(vdut)")
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {STEP:.1e} {tstop:.6e}",
+              f"tran {STEP:.1e} {tstop:.6e} uic",
               "wrdata demux.txt " + " ".join(vectors), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -160,6 +160,8 @@ def main():
     modes.add_argument("--trace", choices=CORNERS,
                        help="run the training case there and record the delay sweep")
     parser.add_argument("--plot", type=Path, help="PNG of the sweep trace, with --trace")
+    parser.add_argument("--parameters", type=Path,
+                        help="lane parameters to train on, in place of model/lane_parameters.toml")
     arguments = parser.parse_args()
     if arguments.plot and not arguments.trace:
         parser.error("--plot needs --trace")
@@ -174,6 +176,10 @@ def main():
         "LOGIC_PREAMBLE_WORDS": str(PREAMBLE_WORDS),
         "LOGIC_OUTPUTS": " ".join(output_ports(folder)),
     }
+    if arguments.parameters:
+        if not arguments.parameters.is_file():
+            parser.error(f"no parameter file {arguments.parameters}")
+        environment["LOGIC_PARAMETERS"] = str(arguments.parameters.resolve())
 
     if arguments.trace:
         return trace(folder, arguments.trace, arguments.plot, environment)

@@ -2,9 +2,9 @@
 
 The pad is driven from a source through 100 ohm, and the bench reads the pad's own voltage,
 so the series resistor does not enter the figures. d, seg0 to seg7 and oe are static levels
-fed through 1 kohm each. The pad capacitance does not move with the pad voltage, which shows
-that the kit's device cards carry no drain junction capacitance, so pad_cap_ff holds overlap
-and gate-drain capacitance only.
+fed through 1 kohm each. pad_cap_ff is the largest of the pad capacitances at 0 V, vddq/2
+and vddq, and holds the output devices' drain junctions as well as their overlap and
+gate-drain capacitance.
 """
 
 import sys
@@ -106,8 +106,9 @@ def main():
     ohms = {}
     for data, label in ((True, "pullup"), (False, "pulldown")):
         name = f"sweep_{label}"
-        # the 100 ohm source divides the sweep, so it spans far beyond the pad range
-        commands = [f"dc vpad {vddq / 2 - 1:.4f} {vddq / 2 + 1:.4f} 0.002",
+        # The 100 ohm source divides the sweep, so it spans far beyond the pad range. With
+        # slow passives and a fast driver the pad needs 1.7 V at the source to reach vddq/2.
+        commands = [f"dc vpad {vddq / 2 - 2:.4f} {vddq / 2 + 2:.4f} 0.004",
                     f"wrdata {name}.txt v(dq) i(vpad)"]
         spice.run(deck(folder, data, True, True, commands), folder, name)
         table = spice.read(folder / f"{name}.txt", ["v(dq)", "i(vpad)"])

@@ -14,72 +14,72 @@
 
 * master data stage, master = not slave while ck is high
 * n 3 fins: each latch node about 1.5 fF, edge about 10 ps
-* p 5 fins: complement falls within 0.1 ps of the rising phase at tt
+* p 6 fins: complement falls within 0.1 ps of the rising phase at tt
 * enable 8 fins: series resistance small against the stack
-nmaster_enable_up master_supply rst vdd vdd pmos_lvt l=20n nfin=8
-nmaster_head master_head ckb master_supply vdd pmos_lvt l=20n nfin=5
-nmaster_up master slave master_head vdd pmos_lvt l=20n nfin=5
-nmaster_b_up master_b slave_b master_head vdd pmos_lvt l=20n nfin=5
-nmaster_down master slave master_tail vss nmos_lvt l=20n nfin=3
-nmaster_b_down master_b slave_b master_tail vss nmos_lvt l=20n nfin=3
-nmaster_tail master_tail ck master_ground vss nmos_lvt l=20n nfin=3
-nmaster_enable_down master_ground rst_b vss vss nmos_lvt l=20n nfin=8
+nmaster_enable_up master_supply rst vdd vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=3.672e-15 psej=5e-07 pdej=2.5e-07
+nmaster_head master_head ckb master_supply vdd pmos_lvt l=20n nfin=5 asej=2.295e-15 adej=4.59e-15 psej=1.69e-07 pdej=3.38e-07
+nmaster_up master slave master_head vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
+nmaster_b_up master_b slave_b master_head vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
+nmaster_down master slave master_tail vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
+nmaster_b_down master_b slave_b master_tail vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
+nmaster_tail master_tail ck master_ground vss nmos_lvt l=20n nfin=3 asej=1.377e-15 adej=2.754e-15 psej=1.15e-07 pdej=2.3e-07
+nmaster_enable_down master_ground rst_b vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=3.672e-15 psej=5e-07 pdej=2.5e-07
 
 * master keeper, on while ck is low
 * 1 fin: holds only, a third of the data stage
-nmaster_keep_head master_keep_head ck vdd vdd pmos_lvt l=20n nfin=1
-nmaster_keep_up master master_b master_keep_head vdd pmos_lvt l=20n nfin=1
-nmaster_b_keep_up master_b master master_keep_head vdd pmos_lvt l=20n nfin=1
-nmaster_keep_down master master_b master_keep_tail vss nmos_lvt l=20n nfin=1
-nmaster_b_keep_down master_b master master_keep_tail vss nmos_lvt l=20n nfin=1
-nmaster_keep_tail master_keep_tail ckb vss vss nmos_lvt l=20n nfin=1
+nmaster_keep_head master_keep_head ck vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+nmaster_keep_up master master_b master_keep_head vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+nmaster_b_keep_up master_b master master_keep_head vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+nmaster_keep_down master master_b master_keep_tail vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+nmaster_b_keep_down master_b master master_keep_tail vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+nmaster_keep_tail master_keep_tail ckb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 
 * slave data stage, slave = master while ckb is high
-nslave_enable_up slave_supply rst vdd vdd pmos_lvt l=20n nfin=8
-nslave_head slave_head ck slave_supply vdd pmos_lvt l=20n nfin=5
-nslave_up slave master_b slave_head vdd pmos_lvt l=20n nfin=5
-nslave_b_up slave_b master slave_head vdd pmos_lvt l=20n nfin=5
-nslave_down slave master_b slave_tail vss nmos_lvt l=20n nfin=3
-nslave_b_down slave_b master slave_tail vss nmos_lvt l=20n nfin=3
-nslave_tail slave_tail ckb slave_ground vss nmos_lvt l=20n nfin=3
-nslave_enable_down slave_ground rst_b vss vss nmos_lvt l=20n nfin=8
+nslave_enable_up slave_supply rst vdd vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=3.672e-15 psej=5e-07 pdej=2.5e-07
+nslave_head slave_head ck slave_supply vdd pmos_lvt l=20n nfin=5 asej=2.295e-15 adej=4.59e-15 psej=1.69e-07 pdej=3.38e-07
+nslave_up slave master_b slave_head vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
+nslave_b_up slave_b master slave_head vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
+nslave_down slave master_b slave_tail vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
+nslave_b_down slave_b master slave_tail vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
+nslave_tail slave_tail ckb slave_ground vss nmos_lvt l=20n nfin=3 asej=1.377e-15 adej=2.754e-15 psej=1.15e-07 pdej=2.3e-07
+nslave_enable_down slave_ground rst_b vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=3.672e-15 psej=5e-07 pdej=2.5e-07
 
 * slave keeper, on while ckb is low
-nslave_keep_head slave_keep_head ckb vdd vdd pmos_lvt l=20n nfin=1
-nslave_keep_up slave slave_b slave_keep_head vdd pmos_lvt l=20n nfin=1
-nslave_b_keep_up slave_b slave slave_keep_head vdd pmos_lvt l=20n nfin=1
-nslave_keep_down slave slave_b slave_keep_tail vss nmos_lvt l=20n nfin=1
-nslave_b_keep_down slave_b slave slave_keep_tail vss nmos_lvt l=20n nfin=1
-nslave_keep_tail slave_keep_tail ck vss vss nmos_lvt l=20n nfin=1
+nslave_keep_head slave_keep_head ckb vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+nslave_keep_up slave slave_b slave_keep_head vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+nslave_b_keep_up slave_b slave slave_keep_head vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+nslave_keep_down slave slave_b slave_keep_tail vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+nslave_b_keep_down slave_b slave slave_keep_tail vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+nslave_keep_tail slave_keep_tail ck vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 
 * reset inverter
 * 2 fins: drives 20 fins of static gates
-nreset_up rst_b rst vdd vdd pmos_lvt l=20n nfin=2
-nreset_down rst_b rst vss vss nmos_lvt l=20n nfin=2
+nreset_up rst_b rst vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+nreset_down rst_b rst vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 
 * reset devices
 * 2 fins: beat a 1 fin keeper
-nmaster_reset master rst vss vss nmos_lvt l=20n nfin=2
-nmaster_b_reset master_b rst_b vdd vdd pmos_lvt l=20n nfin=2
-nslave_reset slave rst vss vss nmos_lvt l=20n nfin=2
-nslave_b_reset slave_b rst_b vdd vdd pmos_lvt l=20n nfin=2
+nmaster_reset master rst vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+nmaster_b_reset master_b rst_b vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+nslave_reset slave rst vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+nslave_b_reset slave_b rst_b vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 
 * matching dummies, always off
-nmaster_dummy_n master_b vss vss vss nmos_lvt l=20n nfin=2
-nmaster_dummy_p master vdd vdd vdd pmos_lvt l=20n nfin=2
-nslave_dummy_n slave_b vss vss vss nmos_lvt l=20n nfin=2
-nslave_dummy_p slave vdd vdd vdd pmos_lvt l=20n nfin=2
+nmaster_dummy_n master_b vss vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+nmaster_dummy_p master vdd vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+nslave_dummy_n slave_b vss vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+nslave_dummy_p slave vdd vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 
 * output inverters
 * n 6, p 7 fins: about 8 fF of phase load, 20 to 80 % edge about 19 ps at tt
-np0_up p0 master_b vdd vdd pmos_lvt l=20n nfin=7
-np0_down p0 master_b vss vss nmos_lvt l=20n nfin=6
-np1_up p1 slave_b vdd vdd pmos_lvt l=20n nfin=7
-np1_down p1 slave_b vss vss nmos_lvt l=20n nfin=6
-np2_up p2 master vdd vdd pmos_lvt l=20n nfin=7
-np2_down p2 master vss vss nmos_lvt l=20n nfin=6
-np3_up p3 slave vdd vdd pmos_lvt l=20n nfin=7
-np3_down p3 slave vss vss nmos_lvt l=20n nfin=6
+np0_up p0 master_b vdd vdd pmos_lvt l=20n nfin=7 asej=6.426e-15 adej=6.426e-15 psej=4.46e-07 pdej=4.46e-07
+np0_down p0 master_b vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
+np1_up p1 slave_b vdd vdd pmos_lvt l=20n nfin=7 asej=6.426e-15 adej=6.426e-15 psej=4.46e-07 pdej=4.46e-07
+np1_down p1 slave_b vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
+np2_up p2 master vdd vdd pmos_lvt l=20n nfin=7 asej=6.426e-15 adej=6.426e-15 psej=4.46e-07 pdej=4.46e-07
+np2_down p2 master vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
+np3_up p3 slave vdd vdd pmos_lvt l=20n nfin=7 asej=6.426e-15 adej=6.426e-15 psej=4.46e-07 pdej=4.46e-07
+np3_down p3 slave vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
 
 * wire loads
 cw_master master vss {0.15f*wire*cscale}

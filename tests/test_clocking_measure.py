@@ -182,3 +182,118 @@ def test_power():
     assert clocking.power(time, current, VDD, 6e-10, 1e-9) == pytest.approx(0.7, rel=1e-9)
     with pytest.raises(ValueError):
         clocking.power(time, current, VDD, 0, 2e-9)
+
+
+# duty_error
+
+def square(high_times, period=PERIOD, start=1000 * PS, cycles=6, edge=10 * PS):
+    """Clock rising every period from start, high for each of high_times in turn."""
+    points_t, points_v = [0.0], [0.0]
+    for cycle in range(cycles):
+        rise = start + cycle * period
+        fall = rise + high_times[cycle % len(high_times)]
+        points_t += [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
+        points_v += [0.0, VDD, VDD, 0.0]
+    points_t.append(start + (cycles + 1) * period)
+    points_v.append(0.0)
+    time = np.arange(0, points_t[-1], 0.25 * PS)
+    return time, np.interp(time, points_t, points_v)
+
+
+def test_duty_error_ideal_and_uneven():
+    time, ck = square([UI])
+    assert clocking.duty_error(time, [ck], VDD / 2, 0, UI) == pytest.approx(0, abs=1e-15)
+    time, ck = square([UI + 2 * PS, UI - 1 * PS])
+    assert clocking.duty_error(time, [ck], VDD / 2, 0, UI) == pytest.approx(2 * PS, abs=1e-15)
+
+
+def test_duty_error_worst_of_two_clocks_in_both_orders():
+    time, ck = square([UI + 1 * PS])
+    _, ckb = square([UI - 3 * PS])
+    for waves in ([ck, ckb], [ckb, ck]):
+        assert clocking.duty_error(time, waves, VDD / 2, 0, UI) == pytest.approx(3 * PS, abs=1e-15)
+
+
+def test_duty_error_takes_high_not_low_time():
+    time, ck = square([UI + 4 * PS])
+    low = PERIOD - (UI + 4 * PS)
+    assert clocking.duty_error(time, [ck], VDD / 2, 0, low) == pytest.approx(8 * PS, abs=1e-15)
+
+
+def test_duty_error_garbled():
+    time, ck = square([UI])
+    with pytest.raises(ValueError):
+        clocking.duty_error(time, [], VDD / 2, 0, UI)
+    with pytest.raises(ValueError):
+        clocking.duty_error(time, [ck], VDD / 2, time[-1], UI)
+    ck[10] = np.nan
+    with pytest.raises(ValueError):
+        clocking.duty_error(time, [ck], VDD / 2, 0, UI)
+
+
+# complement_skew
+
+def falling_of(phases, late):
+    """Falling edges 2 UI after each rising edge, phase k later by late[k]."""
+    return [edges + 2 * UI + extra for edges, extra in zip(phases, late)]
+
+
+def test_complement_skew_signs_and_pairs():
+    rising = ideal_phases()
+    falling = falling_of(rising, [0, 0, 1 * PS, -2 * PS])
+    skews = clocking.complement_skew(rising, falling, 1200 * PS, 20 * PS)
+    # p2 falls 1 ps after p0 rises, p3 2 ps before p1 rises, p0 and p1 on time
+    assert skews == pytest.approx([1 * PS, -2 * PS, 0, 0], abs=1e-16)
+    falling = falling_of(rising, [3 * PS, 0, 0, 0])
+    assert clocking.complement_skew(rising, falling, 1200 * PS, 20 * PS) == pytest.approx(
+        [0, 0, 3 * PS, 0], abs=1e-16)
+
+
+def test_complement_skew_missing_pair():
+    rising = ideal_phases()
+    falling = falling_of(rising, [0, 0, 30 * PS, 0])
+    with pytest.raises(ValueError):
+        clocking.complement_skew(rising, falling, 1200 * PS, 20 * PS)
+    with pytest.raises(ValueError):
+        clocking.complement_skew(rising, falling[:3], 1200 * PS, 20 * PS)
+
+
+# window_summary
+
+def paths(widths):
+    return [np.array(values) * PS for values in widths]
+
+
+def test_window_summary_known_answer():
+    widths = paths([[70, 78, 78, 78], [80, 79, 79, 79], [78, 76, 76.5, 76], [78, 78, 78, 78]])
+    summary = clocking.window_summary(widths, UI, 1)
+    assert summary["means"] == pytest.approx(np.array([78, 79, 76 + 0.5 / 3, 78]) * PS, abs=1e-16)
+    assert summary["error"] == pytest.approx((76 - 78.125) * PS, abs=1e-16)
+    assert summary["spread"] == pytest.approx(0.5 * PS, abs=1e-16)
+    assert summary["first_error"] == pytest.approx((70 - 78.125) * PS, abs=1e-16)
+
+
+def test_window_summary_worst_in_both_orders():
+    long, short = [80.5, 80.5, 80.5], [77, 77, 77]
+    for order in ([long, short], [short, long]):
+        widths = paths(order + [[78.125] * 3, [78.125] * 3])
+        assert clocking.window_summary(widths, UI, 1)["error"] == pytest.approx(
+            (80.5 - 78.125) * PS, abs=1e-16)
+
+
+def test_window_summary_skips_only_the_first_windows():
+    widths = paths([[60, 61, 78, 78]] + [[78, 78, 78, 78]] * 3)
+    assert clocking.window_summary(widths, UI, 2)["error"] == pytest.approx(-0.125 * PS, abs=1e-16)
+    assert clocking.window_summary(widths, UI, 1)["error"] == pytest.approx((61 - 78.125) * PS,
+                                                                            abs=1e-16)
+
+
+def test_window_summary_garbled():
+    good = paths([[78, 78, 78]] * 4)
+    with pytest.raises(ValueError):
+        clocking.window_summary(good[:3], UI, 1)
+    with pytest.raises(ValueError):
+        clocking.window_summary(good, UI, 2)
+    broken = paths([[78, np.nan, 78]] + [[78, 78, 78]] * 3)
+    with pytest.raises(ValueError):
+        clocking.window_summary(broken, UI, 1)

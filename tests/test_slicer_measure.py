@@ -114,3 +114,96 @@ def test_departure_from_a_rail():
     assert slicer.departure(TIME, droop_late, 0.7, 40 * PS, 150 * PS) == pytest.approx(0.12, abs=1e-9)
     with pytest.raises(ValueError):
         slicer.departure(TIME, droop_late, 0.7, 150 * PS, 40 * PS)
+
+
+# held values and the aiming of the inputs
+
+GRID = np.arange(0, 1001) * PS
+
+
+def ramp_on_grid(start, stop, low=0.0, high=0.7):
+    """Wave on GRID that moves from low to high between start and stop."""
+    return np.interp(GRID, [start, stop], [low, high])
+
+
+def test_held_at_difference_and_common_mode():
+    positive = ramp_on_grid(0, 1000 * PS, 0.0, 0.2)
+    negative = ramp_on_grid(0, 1000 * PS, 0.0, 0.1)
+    difference, common = slicer.held_at(GRID, positive, negative, [500 * PS, 1000 * PS])
+    assert difference == pytest.approx([0.05, 0.1])
+    assert common == pytest.approx([0.075, 0.15])
+    difference, _ = slicer.held_at(GRID, negative, positive, [500 * PS])
+    assert difference == pytest.approx([-0.05])
+    with pytest.raises(ValueError):
+        slicer.held_at(GRID, positive, negative, [2000 * PS])
+    with pytest.raises(ValueError):
+        slicer.held_at(GRID, positive, negative, [])
+
+
+# input correction
+
+def test_fitted_gain():
+    inputs = np.array([-10e-3, 1e-3, -1e-3, 2e-3])
+    assert slicer.fitted_gain(inputs, 1.7 * inputs + 0.4e-3) == pytest.approx(1.7)
+    with pytest.raises(ValueError):
+        slicer.fitted_gain(inputs, -0.5 * inputs)
+    with pytest.raises(ValueError):
+        slicer.fitted_gain([1e-3, 1e-3], [1e-3, 2e-3])
+    with pytest.raises(ValueError):
+        slicer.fitted_gain(inputs, inputs[:3])
+
+
+def test_corrected_inputs_reach_a_linear_target():
+    gain, offset = 0.8, 0.3e-3
+    targets = np.array([-10e-3, 1e-3, -1e-3])
+    inputs = targets.copy()
+    held = gain * inputs + offset
+    moved = slicer.corrected_inputs(inputs, held, targets, gain)
+    assert gain * moved + offset == pytest.approx(targets)
+    with pytest.raises(ValueError):
+        slicer.corrected_inputs(inputs, held, targets, 0.0)
+    with pytest.raises(ValueError):
+        slicer.corrected_inputs(inputs, held[:2], targets, gain)
+
+
+def test_on_target():
+    targets = np.array([10e-3, -1e-3, 1e-3])
+    assert slicer.on_target([10.4e-3, -0.96e-3, 1.04e-3], targets, 0.05)
+    assert not slicer.on_target([10.4e-3, -0.94e-3, 1.04e-3], targets, 0.05)
+    assert not slicer.on_target([10e-3, 1e-3, 1e-3], targets, 0.05)
+    with pytest.raises(ValueError):
+        slicer.on_target([1e-3], [0.0], 0.05)
+
+
+def test_secant_gains_each_decision():
+    old_inputs = np.array([10e-3, 1e-3, -1e-3])
+    new_inputs = np.array([12e-3, 1.5e-3, -1.2e-3])
+    old_held = 0.9 * old_inputs + np.array([0.5e-3, -0.2e-3, 0.1e-3])
+    new_held = old_held + np.array([0.75, 1.5, 0.5]) * (new_inputs - old_inputs)
+    gains = slicer.secant_gains(old_inputs, old_held, new_inputs, new_held, 1.0)
+    assert gains == pytest.approx([0.75, 1.5, 0.5])
+
+
+def test_secant_gains_keep_the_previous_gain():
+    old_inputs = np.array([10e-3, 1e-3, -1e-3])
+    new_inputs = np.array([12e-3, 1e-3, -1.2e-3])
+    old_held = np.array([9e-3, 1e-3, -1e-3])
+    # second input unmoved, third held value moved against its input
+    new_held = old_held + np.array([1.6e-3, 0.3e-3, 0.1e-3])
+    gains = slicer.secant_gains(old_inputs, old_held, new_inputs, new_held, [0.9, 1.1, 1.3])
+    assert gains == pytest.approx([0.8, 1.1, 1.3])
+    with pytest.raises(ValueError):
+        slicer.secant_gains(old_inputs, old_held, new_inputs[:2], new_held[:2], 1.0)
+    with pytest.raises(ValueError):
+        slicer.secant_gains(old_inputs, old_held, new_inputs, new_held, -1.0)
+
+
+def test_corrected_inputs_with_a_gain_each():
+    gains = np.array([0.5, 2.0])
+    targets = np.array([1e-3, -1e-3])
+    inputs = np.array([1e-3, -1e-3])
+    held = gains * inputs - 0.2e-3
+    moved = slicer.corrected_inputs(inputs, held, targets, gains)
+    assert gains * moved - 0.2e-3 == pytest.approx(targets)
+    with pytest.raises(ValueError):
+        slicer.corrected_inputs(inputs, held, targets, np.array([0.5, 0.0]))

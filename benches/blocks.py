@@ -1,0 +1,602 @@
+"""Blocks bench: the runs that feed the peak-distortion model at one corner, then the model.
+
+Three ngspice runs, at most two at a time:
+  pulses    one-UI pulses on the victim, a first and a second neighbour through the
+            interposer into the pad's real load (disabled tx_driver, four integrators,
+            bias, reference and the strobe receiver on the strobe pins)
+  transfer  integrator with window_gen and the slicer as load: bias settling from en, then
+            held outp less outn at sclk's rise against constant levels of dq less vref
+  strobe    the whole read slice at code 0 with two more strobe receivers and delay lines
+            at codes 128 and 255 on the same pins: fixed delay, code step, window widths
+"""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import budget, eye, pulses, statistical  # noqa: E402
+from readslice import measure, prbs, sources, spice  # noqa: E402
+
+UI = sources.UI
+CYCLE = 4 * UI
+CELLS = ["vref_gen", "bias_gen", "strobe_rx", "delay_line", "divider", "window_gen",
+         "integrator", "slicer", "retimer", "demux", "tx_driver"]
+TOP = spice.CIRCUITS / "read_slice.sp"
+RAMP = 100e-12
+CLOCK_EDGE = 10e-12
+
+# Pulse run
+PULSE_START = 3.0e-9
+PULSE_SPAN_UI = 24
+PULSE_LEAD_UI = 2
+PULSE_LINES = {"victim": "v", "first_neighbour": "n1", "second_neighbour": "n2"}
+
+# Transfer run
+ENABLE_AT = 0.5e-9
+PHASES_FROM = 0.2e-9
+SETTLE_LEVEL = 0.1
+SETTLE_CYCLES = 24
+SETTLE_TOLERANCE = 0.05
+TRANSFER_LEVELS = [-0.24, -0.21, -0.18, -0.15, -0.12, -0.09, -0.06, -0.03, -0.01,
+                   0.0, 0.01, 0.03, 0.06, 0.09, 0.12, 0.15, 0.18, 0.21, 0.24]
+
+# Strobe run
+RELEASE = 0.4e-9
+STROBE_START = 0.6e-9
+STROBE_BITS = 20
+STROBE_TAIL_UI = 10
+SETTLED_WINDOWS = 3
+SETTLED_SPREAD = 1e-12
+EXTRA_CODES = (128, 255)
+
+# Model
+PHASES = np.round(np.arange(-0.5, 0.5001, 0.01), 3)
+LANE_BITS = 640
+LANE_FIRST_COMPARED = 32
+LANE_COMPARED = 512
+
+
+# Deck pieces
+
+def geometry(nfin):
+    """Junction areas and perimeters of doc/blocks.md for a device with both ends contacted."""
+    area = nfin * 918e-18
+    perimeter = 2 * (nfin * 27e-9 + 34e-9)
+    return f"asej={area:.4g} adej={area:.4g} psej={perimeter:.4g} pdej={perimeter:.4g}"
+
+
+def driver_subcircuit():
+    """Two kit-sized inverters, so bench clocks reach the blocks with real edges."""
+    return [".subckt bench_driver a y supply vss",
+            f"npa y1 a supply supply pmos_lvt l=20n nfin=2 {geometry(2)}",
+            f"nna y1 a vss vss nmos_lvt l=20n nfin=2 {geometry(2)}",
+            f"npb y y1 supply supply pmos_lvt l=20n nfin=3 {geometry(3)}",
+            f"nnb y y1 vss vss nmos_lvt l=20n nfin=3 {geometry(3)}",
+            "cw_y1 y1 vss {0.15f*wire*cscale}",
+            ".ends bench_driver"]
+
+
+def pwl(edges, start_value, edge_time):
+    """PWL source text from (time of the 50 % point, new value) pairs."""
+    points = [(0.0, start_value)]
+    value = start_value
+    for time, new in edges:
+        points += [(time - edge_time / 2, value), (time + edge_time / 2, new)]
+        value = new
+    return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
+
+
+def supplies():
+    return [f"vdd vdd 0 pwl(0 0 {RAMP:.4e} {{vdd}})", f"vddq vddq 0 pwl(0 0 {RAMP:.4e} {{vddq}})"]
+
+
+def subcircuit_ports(name):
+    """Port names of a subcircuit in circuits/."""
+    text = (spice.CIRCUITS / f"{name}.sp").read_text()
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*?)(?=^[^+])", text, re.M | re.S | re.I)
+    if not match:
+        raise spice.SimulationError(f"no .subckt {name} in circuits/{name}.sp")
+    return match.group(1).replace("\n+", " ").split()
+
+
+def instance(label, cell, **nets):
+    """Instance line that wires each port by name, vss to ground, failing on a port it lacks."""
+    ports = subcircuit_ports(cell)
+    unwired = [port for port in ports if port != "vss" and port not in nets]
+    if unwired:
+        raise spice.SimulationError(f"{cell} has ports {unwired} that the bench does not wire")
+    return f"{label} " + " ".join("0" if port == "vss" else nets[port] for port in ports) + f" {cell}"
+
+
+def local_clock():
+    """The controller's free-running 6.4 GHz clock for bias_gen, through bench inverters."""
+    period = 2 * UI
+    return [f"vlck lck_source 0 pulse(0 {{vdd}} 0 {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} "
+            f"{period / 2 - CLOCK_EDGE:.4e} {period:.6e})",
+            "xlck lck_source lck vdd 0 bench_driver", "cw_lck lck 0 {4f*wire*cscale}"]
+
+
+def bias(label="xbias"):
+    return instance(label, "bias_gen", vdd="vdd", en="en", lck="lck", pbias="pbias", nbias="nbias")
+
+
+def integrator(label, window, dump, outp, outn):
+    return instance(label, "integrator", vdd="vdd", dq="dq", vref="vref", win_b=window, dump=dump,
+                    half="half", pbias="pbias", outp=outp, outn=outn)
+
+
+def control(folder_file, probes, stop, step="1p"):
+    return [".control", "set wr_singlescale", "set wr_vecnames",
+            f"tran {step} {stop:.6e} 0 {step} uic",
+            *probes[0], f"wrdata {folder_file} " + " ".join(probes[1]), ".endc", ".end"]
+
+
+# Pulse run
+
+def pulse_deck(folder):
+    spacing = (PULSE_SPAN_UI + PULSE_LEAD_UI) * UI
+    starts = {line: PULSE_START + index * spacing for index, line in enumerate(PULSE_LINES)}
+    stop = starts["second_neighbour"] + (PULSE_SPAN_UI + 1) * UI
+    lines = ["* blocks bench: pulse responses at the pad",
+             f".include {spice.header(folder)}",
+             f".include {spice.netlist(folder, CELLS)}",
+             f".include {sources.CHANNEL}"]
+    lines += supplies() + [".ic v(vref)={vddq/2}"] + driver_subcircuit() + local_clock()
+
+    # DRAM side: one-UI pulses, the other lines held low, a strobe step with the victim's pulse
+    for line, name in PULSE_LINES.items():
+        lines += sources.driver(name, [1], starts[line], UI, "{vddq}", "0")
+    lines += [f"rdram_{name} dram_{name} 0 {sources.DRIVER_RESISTANCE:g}" for name in ("p1", "p2")]
+    lines += sources.driver("rdqs_t", [1], starts["victim"], UI, "{vddq}", "0", initial=0, final=None)
+    lines += sources.driver("rdqs_c", [0], starts["victim"], UI, "{vddq}", "0", initial=1, final=None)
+    lines += ["xinterposer dram_n2 dram_n1 dram_v dram_p1 dram_p2 dq_n2 dq_n1 dq dq_p1 dq_p2 0 interposer",
+              "xline_rdqs_t dram_rdqs_t rdqs_t 0 interposer_line",
+              "xline_rdqs_c dram_rdqs_c rdqs_c 0 interposer_line"]
+
+    # pad load: path 0 integrating with its outputs held by dump, the other three shut.
+    # ck and ckb carry the 4 fF wire of read_slice.sp and about 1 fF of delay line input.
+    lines += ["ven en 0 pwl(0 0 {:.4e} {{vdd}})".format(RAMP), "rhalf half 0 200",
+              instance("xvref", "vref_gen", vddq="vddq", vref="vref"), bias(),
+              instance("xstrobe", "strobe_rx", vdd="vdd", rdqs_t="rdqs_t", rdqs_c="rdqs_c", en="en",
+                       ck="ck", ckb="ckb"),
+              "cload_ck ck 0 {5f*wire*cscale}", "cload_ckb ckb 0 {5f*wire*cscale}",
+              instance("xdriver", "tx_driver", vdd="vdd", vddq="vddq", d="txd", oe="oe", dq="dq",
+                       **{f"seg{bit}": f"seg{bit}" for bit in range(8)}),
+              "voe oe 0 0", "vtxd txd 0 0"] + [f"vseg{bit} seg{bit} 0 0" for bit in range(8)]
+    for path in range(4):
+        window = "0" if path == 0 else "vdd"
+        lines += [f"rwin_b{path} win_b{path} {window} 200", f"rdump{path} dump{path} vdd 200",
+                  integrator(f"xintegrator{path}", f"win_b{path}", f"dump{path}", f"outp{path}", f"outn{path}")]
+    lines += ["cw_dq dq 0 {10f*wire*cscale}", "cw_vref vref 0 {10f*wire*cscale}",
+              "cw_pbias pbias 0 {6f*wire*cscale}"]
+    lines += control("pulses.txt", (["let dq_less_vref = v(dq) - v(vref)",
+                                     "let strobe = v(rdqs_t) - v(rdqs_c)"],
+                                    ["dq_less_vref", "strobe"]), stop)
+    return "\n".join(lines) + "\n", starts, stop
+
+
+def run_pulses(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    text, starts, stop = pulse_deck(folder)
+    spice.run(text, folder, "pulses")
+    table = spice.read(folder / "pulses.txt", ["time", "dq_less_vref", "strobe"])
+    spice.reaches(table["time"], stop, "pulse run")
+    crossing = measure.edges(table["time"], table["strobe"], 0.0, rising=True)
+    crossing = crossing[crossing > starts["victim"]]
+    if crossing.size != 1:
+        raise spice.SimulationError(f"the strobe step crossed {crossing.size} times at the pad")
+    strobe_delay = crossing[0] - starts["victim"]
+    pulses.write_side_file(folder, spice.corner_name(), "pulses.txt", "dq_less_vref", UI,
+                           PULSE_SPAN_UI, PULSE_LEAD_UI, strobe_delay, starts)
+    return pulses.read_pulses(folder)
+
+
+# Transfer run
+
+def transfer_deck(folder, corner):
+    vdd, middle = corner["vdd"], corner["vddq"] / 2
+    levels = [SETTLE_LEVEL] * SETTLE_CYCLES + TRANSFER_LEVELS
+    first = PHASES_FROM + CYCLE
+    cycles = len(levels) + 1
+    stop = first + cycles * CYCLE
+
+    # phase k rises k UI after p0 and stays high for 2 UI
+    phase_lines = []
+    for k in range(4):
+        edges = []
+        for cycle in range(-1, cycles + 1):
+            rise = first + cycle * CYCLE + k * UI
+            edges += [(rise, vdd), (rise + 2 * UI, 0)]
+        phase_lines += [f"vphase{k} phase_source{k} 0 {pwl(edges, 0, CLOCK_EDGE)}",
+                        f"xphase{k} phase_source{k} p{k} vdd 0 bench_driver",
+                        f"cw_p{k} p{k} 0 {{4f*wire*cscale}}"]
+
+    # dq changes in the idle quarter of each cycle, 3 UI after its window opens
+    changes = [(first + (index - 1) * CYCLE + 3 * UI, f"{middle + level:.6g}")
+               for index, level in enumerate(levels)]
+    lines = ["* blocks bench: integrator transfer with the slicer as load",
+             f".include {spice.header(folder)}",
+             f".include {spice.netlist(folder, CELLS)}"]
+    lines += driver_subcircuit() + supplies() + [".ic v(vref)={vddq/2}"] + local_clock()
+    lines += phase_lines
+    lines += [f"ven_source en_source 0 {pwl([(ENABLE_AT, vdd)], 0, 20e-12)}", "ren en_source en 200",
+              "rhalf half 0 200",
+              f"vdq dq_source 0 {pwl(changes, f'{middle:.6g}', 20e-12)}", "rdq dq_source dq 40",
+              instance("xvref", "vref_gen", vddq="vddq", vref="vref"), bias(),
+              instance("xwindow", "window_gen", vdd="vdd", pm1="p3", pk="p0", pp1="p1", pp2="p2",
+                       win_b="win_b", sclk="sclk", dump="dump"),
+              integrator("xintegrator", "win_b", "dump", "outp", "outn"),
+              instance("xslicer", "slicer", vdd="vdd", inp="outp", inn="outn", sclk="sclk", q="q", qb="qb"),
+              "cw_win_b win_b 0 {1f*wire*cscale}", "cw_sclk sclk 0 {1f*wire*cscale}",
+              "cw_dump dump 0 {1f*wire*cscale}", "cw_outp outp 0 {0.5f*wire*cscale}",
+              "cw_outn outn 0 {0.5f*wire*cscale}", "cw_q q 0 {2f*wire*cscale}",
+              "cw_qb qb 0 {0.15f*wire*cscale}", "cw_pbias pbias 0 {6f*wire*cscale}",
+              "cw_dq dq 0 {10f*wire*cscale}", "cw_vref vref 0 {10f*wire*cscale}"]
+    lines += control("transfer.txt", ([], ["v(en)", "v(dq)", "v(vref)", "v(win_b)", "v(sclk)",
+                                          "v(outp)", "v(outn)"]), stop)
+    return "\n".join(lines) + "\n", levels, stop
+
+
+def held_at_decisions(table, vdd):
+    """Window averages of dq less vref and outp less outn at each rising sclk after a window."""
+    time = table["time"]
+    falls = measure.edges(time, table["v(win_b)"], vdd / 2, rising=False)
+    rises = measure.edges(time, table["v(win_b)"], vdd / 2, rising=True)
+    decisions = measure.edges(time, table["v(sclk)"], vdd / 2, rising=True)
+    difference = table["v(outp)"] - table["v(outn)"]
+    pad = table["v(dq)"] - table["v(vref)"]
+    rows = []
+    for fall in falls:
+        rise = rises[rises > fall]
+        decision = decisions[decisions > fall]
+        if rise.size == 0 or decision.size == 0:
+            break
+        average = eye.window_average(time, pad, fall, rise[0] - fall)
+        rows.append((fall, average, decision[0], float(np.interp(decision[0], time, difference))))
+    return np.array(rows)
+
+
+def settle_time(decisions, held, enable_at, tolerance):
+    """Time from en to the first decision after which every held value stays within tolerance."""
+    final = np.mean(held[-4:])
+    outside = np.flatnonzero(np.abs(held - final) > tolerance * abs(final))
+    if outside.size and outside[-1] >= len(held) - 4:
+        raise ValueError("the held value never settles within the run")
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    return max(0.0, float(decisions[first] - enable_at))
+
+
+def run_transfer(folder, corner):
+    folder.mkdir(parents=True, exist_ok=True)
+    text, levels, stop = transfer_deck(folder, corner)
+    spice.run(text, folder, "transfer")
+    table = spice.read(folder / "transfer.txt")
+    spice.reaches(table["time"], stop, "transfer run")
+    vdd = corner["vdd"]
+    rows = held_at_decisions(table, vdd)
+    enable_at = measure.edges(table["time"], table["v(en)"], vdd / 2, rising=True)[0]
+
+    # each level's window is the one that opens 1 UI after its change
+    changes = PHASES_FROM + CYCLE + (np.arange(len(levels)) - 1) * CYCLE + 3 * UI
+    windows = []
+    for change in changes:
+        later = np.flatnonzero((rows[:, 0] > change) & (rows[:, 0] < change + 2 * UI))
+        if later.size != 1:
+            raise spice.SimulationError(f"no single window after the dq change at {change * 1e9:.3f} ns")
+        windows.append(later[0])
+    rows = rows[windows]
+    settle = rows[:SETTLE_CYCLES]
+    sweep = rows[SETTLE_CYCLES:]
+    if np.any(np.abs(sweep[:, 1] - np.array(TRANSFER_LEVELS)) > 0.01):
+        raise spice.SimulationError("a window average of dq less vref is more than 10 mV off its level")
+    order = np.argsort(sweep[:, 1])
+    transfer = pulses.Transfer(sweep[order, 1], sweep[order, 3])
+    settling = settle_time(settle[:, 2], settle[:, 3], enable_at, SETTLE_TOLERANCE)
+    return transfer, settling
+
+
+# Strobe run
+
+KNOWN_TOP_PORTS = ["vdd", "vss", "vddq", "dq", "rdqs_t", "rdqs_c", "en", "rst", "half",
+                   *[f"code{bit}" for bit in range(8)], "oe", "txd", *[f"seg{bit}" for bit in range(8)],
+                   *[f"rx{bit}" for bit in range(8)], "ck_rd2", "ck_rd4", "lck"]
+
+
+def top_instance():
+    """read_slice with each port on the net of its own name, vss on ground."""
+    ports = subcircuit_ports("read_slice")
+    unknown = [port for port in ports if port not in KNOWN_TOP_PORTS]
+    if unknown:
+        raise spice.SimulationError(f"read_slice has ports this bench does not drive: {unknown}")
+    return "xslice " + " ".join("0" if port == "vss" else port for port in ports) + " read_slice"
+
+
+def strobe_deck(folder):
+    stop = STROBE_START + (STROBE_BITS + STROBE_TAIL_UI) * UI
+    strobe = np.arange(STROBE_BITS) % 2 == 0
+    lines = ["* blocks bench: strobe path at codes 0, 128 and 255",
+             f".include {spice.header(folder)}",
+             f".include {spice.netlist(folder, CELLS)}",
+             f".include {TOP}",
+             f".include {sources.CHANNEL}"]
+    lines += supplies() + [".ic v(xslice.vref)={vddq/2}"] + driver_subcircuit() + local_clock()
+    lines += sources.driver("rdqs_t", strobe, STROBE_START, UI, "{vddq}", "0", initial=0, final=None)
+    lines += sources.driver("rdqs_c", ~strobe, STROBE_START, UI, "{vddq}", "0", initial=1, final=None)
+    lines += ["xline_rdqs_t dram_rdqs_t rdqs_t 0 interposer_line",
+              "xline_rdqs_c dram_rdqs_c rdqs_c 0 interposer_line",
+              "vdq dq_source 0 {vddq/2}", "rdq dq_source dq 40"]
+
+    # register outputs and rst from a logic inverter
+    lines += [f"vcode{bit} code{bit} 0 0" for bit in range(8)]
+    lines += ["vhalf half 0 0", "ven en 0 pwl(0 0 {:.4e} {{vdd}})".format(RAMP), "voe oe 0 0", "vtxd txd 0 0"]
+    lines += [f"vseg{bit} seg{bit} 0 0" for bit in range(8)]
+    lines += [f"vrst_b rst_b 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 20e-12:.4e} {{vdd}})",
+              f"nrst_p rst rst_b vdd vdd pmos_lvt l=20n nfin=2 {geometry(2)}",
+              f"nrst_n rst rst_b 0 0 nmos_lvt l=20n nfin=2 {geometry(2)}"]
+    lines += [top_instance()]
+    lines += [f"crx{bit} rx{bit} 0 {{1f*cscale}}" for bit in range(8)]
+    lines += ["cck_rd2 ck_rd2 0 {4f*cscale}", "cck_rd4 ck_rd4 0 {2f*cscale}"]
+
+    # two more strobe paths on the same pins, loaded as the slice loads its own
+    for code in EXTRA_CODES:
+        pins = {f"code{bit}": "vdd" if (code >> bit) & 1 else "0" for bit in range(8)}
+        lines += [instance(f"xstrobe{code}", "strobe_rx", vdd="vdd", rdqs_t="rdqs_t", rdqs_c="rdqs_c",
+                           en="en", ck=f"ck{code}", ckb=f"ckb{code}"),
+                  instance(f"xdelay{code}", "delay_line", vdd="vdd", cki=f"ck{code}", ckib=f"ckb{code}",
+                           half="0", cko=f"cko{code}", ckob=f"ckob{code}", **pins),
+                  f"cw_ck{code} ck{code} 0 {{4f*wire*cscale}}", f"cw_ckb{code} ckb{code} 0 {{4f*wire*cscale}}",
+                  f"cload_cko{code} cko{code} 0 {{2f*cscale+4f*wire*cscale}}",
+                  f"cload_ckob{code} ckob{code} 0 {{2f*cscale+4f*wire*cscale}}"]
+    probes = (["let strobe = v(rdqs_t) - v(rdqs_c)"],
+              ["strobe", "v(xslice.ckd)"] + [f"v(cko{code})" for code in EXTRA_CODES]
+              + [f"v(xslice.win_b{path})" for path in range(4)])
+    lines += control("strobe.txt", probes, stop)
+    return "\n".join(lines) + "\n", stop
+
+
+def delay_from_end(launches, arrivals, name):
+    """Mean delay of the last SETTLED_WINDOWS edges, pairing the last launch with the last arrival.
+
+    At ss the slow lines swallow the strobe's first edge, so edges are counted back from
+    the end of the burst, which every line has settled by.
+    """
+    if len(arrivals) > len(launches):
+        raise spice.SimulationError(f"{name} gave {len(arrivals)} edges for {len(launches)} strobe edges")
+    if len(arrivals) < SETTLED_WINDOWS:
+        raise spice.SimulationError(f"{name}: only {len(arrivals)} edges")
+    last = arrivals[-SETTLED_WINDOWS:] - launches[-SETTLED_WINDOWS:]
+    if np.ptp(last) > SETTLED_SPREAD:
+        raise spice.SimulationError(f"{name} has not settled: last delays {np.round(last * 1e12, 2)} ps")
+    return float(np.mean(last))
+
+
+def settled_delay(launches, arrivals, after, name):
+    """Mean of the last SETTLED_WINDOWS delays from launch n to arrival n, counted from AFTER.
+
+    The first windows after release run late while the delay line's nodes settle, so only
+    the last ones count, and they must agree within SETTLED_SPREAD.
+    """
+    arrivals = arrivals[arrivals > after]
+    count = min(len(launches), len(arrivals))
+    if count < SETTLED_WINDOWS + 2:
+        raise spice.SimulationError(f"{name}: only {count} edges to pair")
+    delays = arrivals[:count] - launches[:count]
+    last = delays[-SETTLED_WINDOWS:]
+    if np.ptp(last) > SETTLED_SPREAD:
+        raise spice.SimulationError(f"{name} has not settled: last delays {np.round(last * 1e12, 2)} ps")
+    return float(np.mean(last)), delays
+
+
+def run_strobe(folder, corner):
+    folder.mkdir(parents=True, exist_ok=True)
+    text, stop = strobe_deck(folder)
+    spice.run(text, folder, "strobe")
+    table = spice.read(folder / "strobe.txt")
+    spice.reaches(table["time"], stop, "strobe run")
+    time, vdd = table["time"], corner["vdd"]
+    strobe = measure.edges(time, table["strobe"], 0.0, rising=True)
+    strobe = strobe[strobe > STROBE_START]
+
+    # path 0's window falls every 4 UI, two strobe periods
+    falls = measure.edges(time, table["v(xslice.win_b0)"], vdd / 2, rising=False)
+    fixed, first_delays = settled_delay(strobe[::2], falls, RELEASE + 20e-12, "path 0's window")
+
+    # each delay line's last edges against the strobe's last edges
+    def line_delay(name, label):
+        edges = measure.edges(time, table[name], vdd / 2, rising=True)
+        return delay_from_end(strobe, edges[edges > STROBE_START], label)
+
+    code_zero = line_delay("v(xslice.ckd)", "code 0")
+    delays = {0: fixed}
+    for code in EXTRA_CODES:
+        delays[code] = fixed + line_delay(f"v(cko{code})", f"code {code}") - code_zero
+
+    widths = []
+    for path in range(4):
+        wave = table[f"v(xslice.win_b{path})"]
+        falls = measure.edges(time, wave, vdd / 2, rising=False)
+        rises = measure.edges(time, wave, vdd / 2, rising=True)
+        falls = falls[falls > RELEASE + 20e-12]
+        pairs = [(fall, rises[rises > fall][0]) for fall in falls if np.any(rises > fall)]
+        if len(pairs) < SETTLED_WINDOWS + 1:
+            raise spice.SimulationError(f"path {path} has only {len(pairs)} whole windows")
+        widths.append(np.mean([rise - fall for fall, rise in pairs[-SETTLED_WINDOWS:]]))
+    return {"delays": delays, "first_delay": float(first_delays[0]), "widths": np.array(widths)}
+
+
+# Model
+
+def lane_patterns(count):
+    """The lane's own patterns: PRBS7 on the victim, PRBS9 and PRBS11 on the first neighbours."""
+    return prbs.prbs7(count), {"n1": prbs.prbs9(count), "p1": prbs.prbs11(count)}
+
+
+def lane_eye(channel, transfer, phases):
+    """Held eye on the lane's patterns over the compared bits at each phase."""
+    victim, neighbours = lane_patterns(LANE_BITS)
+    held = eye.sequence_held(channel, transfer, victim, neighbours, phases)
+    compared = slice(LANE_FIRST_COMPARED, LANE_FIRST_COMPARED + LANE_COMPARED)
+    return np.array([eye.sequence_eye(row[compared], victim[compared]) for row in held])
+
+
+def run_model(channel, transfer, settling, strobe, corner, rtl_latency_words, folder):
+    figures = {}
+    eyes, width, centre = eye.bathtub(channel, transfer, budget.HELD_EYE_LIMIT, PHASES)
+    worst = eye.worst_case(channel, transfer, centre)
+    worst_dbi = eye.worst_case(channel, transfer, centre, eye.DBI_MOST_TOGGLES)
+    statistical_eye = statistical.statistical_eye(channel, transfer, centre)
+    pad_width = eye.pad_eye_width(channel)
+
+    lane_eyes = lane_eye(channel, transfer, PHASES)
+    lane_width, lane_centre = eye.open_span(PHASES, lane_eyes, 0.0)
+    lane_held = float(lane_eye(channel, transfer, np.array([lane_centre]))[0])
+
+    delays = strobe["delays"]
+    code_step = (delays[255] - delays[0]) / 255
+    window_error = float(np.max(np.abs(strobe["widths"] - UI)))
+    words = budget.wake_words(settling, rtl_latency_words)
+    if code_step <= 0:
+        raise spice.SimulationError("code 255 is not slower than code 0")
+    centre_code = int(round(((centre * UI - delays[0]) % UI) / code_step))
+
+    voltage = budget.voltage_budget(corner["vddq"], worst, transfer.gain())
+    timing = budget.timing_budget(UI, pad_width, width, window_error, budget.DELAY_STEP)
+    report = [f"# Model budgets, {spice.corner_name()}, from benches/blocks.py", "",
+              budget.table("voltage", "mV", voltage), "", budget.table("timing", "ps", timing), ""]
+    report += ["| window phase (UI) | worst-case held eye (mV) | held eye, lane patterns (mV) |", "|---|---|---|"]
+    report += [f"| {phase:+.2f} | {1e3 * value:.1f} | {1e3 * lane:.1f} |"
+               for phase, value, lane in zip(PHASES, eyes, lane_eyes)]
+    (folder / "budget.md").write_text("\n".join(report) + "\n")
+    for name, value in voltage + timing:
+        print(f"# {name}: {value:.1f}")
+
+    figures.update({
+        "transfer_gain": transfer.gain(),
+        "held_mv_at_200mv": 1e3 * min(transfer(0.2) - transfer(0.0), transfer(0.0) - transfer(-0.2)),
+        "bias_settle_ns": 1e9 * settling,
+        "strobe_delay_ps": 1e12 * channel.strobe_delay,
+        "fixed_delay_ps": 1e12 * delays[0],
+        "first_window_delay_ps": 1e12 * strobe["first_delay"],
+        "code_step_ps": 1e12 * code_step,
+        "code128_step_error_ps": 1e12 * (delays[128] - delays[0] - 128 * code_step),
+        "window_width_error_ps": 1e12 * window_error,
+        "pad_eye_width_ui": pad_width,
+        "worst_eye_mv": 1e3 * worst.eye,
+        "worst_eye_dbi_mv": 1e3 * worst_dbi.eye,
+        "worst_one_mv": 1e3 * worst.held_one,
+        "worst_zero_mv": 1e3 * worst.held_zero,
+        "isi_crosstalk_mv": 1e3 * (corner["vddq"] / 2 - worst.input_eye / 2),
+        "eye_1e12_mv": 1e3 * statistical_eye.held,
+        "bathtub_width_ui": width,
+        "bathtub_centre_ui": centre,
+        "centre_code": centre_code,
+        "lane_pattern_eye_mv": 1e3 * lane_held,
+        "lane_pattern_width_ui": lane_width,
+        "rtl_latency_words": rtl_latency_words,
+        "wake_words": words,
+    })
+    parameters = {
+        "fixed_delay_ps": round(1e12 * delays[0], 2),
+        "code_step_ps": round(1e12 * code_step, 4),
+        "eye_width_ui": round(lane_width, 3),
+        "held_eye_mv": round(1e3 * lane_held, 2),
+        "trim_step_mv": 1e3 * budget.TRIM_STEP,
+        "trim_range_mv": 1e3 * budget.TRIM_RANGE,
+        "centre_phase_ui": round(centre, 3),
+        "wake_words": words,
+    }
+    return figures, parameters
+
+
+# Runs
+
+def simulate(folder, corner):
+    """The three block runs, at most two at a time, and the CPU seconds they took."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with ThreadPoolExecutor(2) as pool:
+        strobe_job = pool.submit(run_strobe, folder / "strobe", corner)
+        pulse_job = pool.submit(run_pulses, folder / "pulses")
+        transfer_job = pool.submit(run_transfer, folder / "transfer", corner)
+        channel = pulse_job.result()
+        transfer, settling = transfer_job.result()
+        strobe = strobe_job.result()
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    pulses.write_transfer(folder, transfer, f"held outp less outn at sclk's rise against dq less vref, "
+                                            f"{spice.corner_name()}, benches/blocks.py")
+    return channel, pulses.read_transfer(folder), settling, strobe, cpu
+
+
+def measure_corner(rtl_latency_words):
+    corner = spice.corner()
+    folder = spice.workdir("blocks")
+    channel, transfer, settling, strobe, cpu = simulate(folder, corner)
+    figures, parameters = run_model(channel, transfer, settling, strobe, corner, rtl_latency_words, folder)
+    text = budget.parameters_text({spice.corner_name(): parameters}, "benches/blocks.py")
+    (folder / "lane_parameters.toml").write_text(text)
+    figures["cpu_seconds"] = cpu
+    print(f"corner {spice.corner_name()}: model on schematic block runs")
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise spice.SimulationError(f"{name} is not a number")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return parameters
+
+
+def regenerate(rtl_latency_words):
+    """Run tt, ss and ff one after another and rewrite model/lane_parameters.toml."""
+    base = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "blocks_parameters"))
+    corners = {}
+    for name in ("tt", "ss", "ff"):
+        environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+        environment.update(SIGNOFF_CORNER=name, SIGNOFF_DIR=str(base / name))
+        command = [sys.executable, str(Path(__file__).resolve()), "--rtl-latency-words", str(rtl_latency_words)]
+        result = subprocess.run(command, env=environment, capture_output=True, text=True)
+        sys.stdout.write(result.stdout)
+        if result.returncode != 0:
+            raise spice.SimulationError(f"{name} failed: {result.stderr.strip()}")
+        corners[name] = (base / name / "blocks" / "lane_parameters.toml").read_text()
+    path = ROOT / "model" / "lane_parameters.toml"
+    path.write_text(merge_parameters(corners))
+    print(f"wrote {path}")
+
+
+def merge_parameters(corners):
+    """One file from the per-corner files, keeping the first file's heading."""
+    heading = [line for line in next(iter(corners.values())).splitlines() if line.startswith("#")]
+    heading[0] = heading[0].replace("benches/blocks.py", "benches/blocks.py --parameters")
+    body = []
+    for text in corners.values():
+        body += [""] + [line for line in text.splitlines() if line and not line.startswith("#")]
+    return "\n".join(heading + body) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--parameters", action="store_true",
+                        help="run tt, ss and ff and rewrite model/lane_parameters.toml")
+    parser.add_argument("--rtl-latency-words", type=int, default=budget.RTL_LATENCY_WORDS,
+                        help="word clocks from idle exit to the first checked word in the RTL")
+    args = parser.parse_args()
+    if args.parameters:
+        regenerate(args.rtl_latency_words)
+    else:
+        measure_corner(args.rtl_latency_words)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, pulses.PulseFileError, ValueError, IndexError,
+            subprocess.TimeoutExpired) as error:
+        print(f"blocks bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

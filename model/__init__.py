@@ -1,0 +1,1 @@
+"""Peak-distortion model of the read slice's integrate-and-dump receiver."""

@@ -1,0 +1,62 @@
+# Clocking, slicer, demux and write driver benches
+
+Each of these benches drives its blocks the way the lane does and loads them with their next stage. The divider and four window_gen instances run from complementary 6.4 GHz clocks with 20 ps edges behind 500 ohm, so the clock at the divider input has ideal duty (the delay line's duty error is measured on its own bench). The slicer decides on the held outputs of the integrator, fed from bias_gen and vref_gen, with win_b, sclk and dump from window_gen. The retimer and demux run from the divider, with slicer outputs placed 1.2 to 1.8 UI after their phases. The write driver is measured at DC and at 1 GHz with static inputs. Every bench except the write driver's starts from supplies ramped from 0 V, because operating points failed or crawled at slow process and 0 °C.
+
+| bench | blocks | drive | load |
+|---|---|---|---|
+| benches/clocking.py | divider, window_gen | ck and ckb behind 500 ohm, rst behind 300 ohm | phases 4 fF wire and 2.5 fF of gates, win_b 2 fF, sclk 3 fF, dump 2 fF |
+| benches/slicer.py | slicer on integrator, bias_gen, vref_gen, window_gen | dq from 40 ohm, phases behind 500 ohm | q 2 fF wire and 0.2 fF retimer input, qb 0.15 fF |
+| benches/demux.py | retimer, demux, divider | ck, ckb, rst and d0 to d3 through kit inverters | rx 2.5 fF, ck_rd2 and ck_rd4 5 fF |
+| benches/tx_driver.py | tx_driver | pad through 100 ohm, inputs through 1 kohm | none |
+
+## Window width
+
+Path k integrates while win_b is low. The window opens when p(k+2) falls (the complement of pk rising) and closes when p(k+1) rises, each edge through two stages of window_gen. Its width is one UI less the divider's complement skew (p(k+2) falling less pk rising) plus the difference between window_gen's two edge paths. The divider's 6-fin latch PMOS holds the complement skew within 0.7 ps, and window_first_b carries as little load as its work allows, so window_gen adds under 1 ps. The settled figures leave out the first two windows of each path after release. The first window of path 0 is up to 7.9 ps short, because p0's first rise after a long reset is late, so no phase or bit may be taken from it.
+
+## Results
+
+All figures come from the schematic, each from `SIGNOFF_CORNER=CORNER python3 benches/BENCH.py` at the three locked corners and the four crossed corners of readslice/spice.py. The slicer's figures depend on the integrator and bias_gen of the same revision.
+
+| clocking (benches/clocking.py) | tt | ss | ff | ss_cold | ff_hot_low | ff_slow_passives | ss_fast_passives |
+|---|---|---|---|---|---|---|---|
+| worst settled window less one UI (ps) | -0.36 | -1.04 | -0.05 | -0.28 | -0.83 | -0.11 | -1.18 |
+| complement skew, worst (ps) | -0.04 | +0.35 | -0.19 | -0.20 | +0.28 | -0.20 | +0.66 |
+| first window after release less one UI (ps) | -3.0 | -7.9 | -1.4 | -4.4 | -3.5 | -1.7 | -6.8 |
+| window skew (ps) | 0.47 | 1.11 | 0.29 | 0.97 | 0.92 | 0.42 | 0.83 |
+| quadrature error (ps) | 0.004 | 0.004 | 0.001 | 0.003 | 0.003 | 0.001 | 0.007 |
+| clock duty error at the divider input (ps) | 0.02 | 0.02 | 0.02 | 0.02 | 0.02 | 0.04 | 0.01 |
+| ck to p0 (ps) | 36.2 | 51.0 | 27.2 | 47.7 | 31.9 | 31.0 | 43.5 |
+| divider power (mW) | 0.074 | 0.072 | 0.077 | 0.071 | 0.063 | 0.096 | 0.057 |
+| CPU time (s) | 15 | 18 | 17 | 19 | 17 | 17 | 16 |
+
+| slicer on the integrator (benches/slicer.py) | tt | ss | ff | ss_cold | ff_hot_low | ff_slow_passives | ss_fast_passives |
+|---|---|---|---|---|---|---|---|
+| decision time from 1 mV held (ps) | 39.7 | fails | 29.3 | 52.0 | 37.1 | 31.8 | fails |
+| smallest held input decided right (mV) | 0.999 | fails | 0.997 | 0.999 | 0.996 | 0.999 | fails |
+| every decision right | 1 | fails | 1 | 1 | 1 | 1 | fails |
+| integrator common mode, highest (mV) | 40 | fails | 36 | 35 | 45 | 42 | fails |
+| integrator gain | 0.99 | fails | 0.99 | 0.89 | 0.93 | 1.10 | fails |
+| kickback (mV) | 12.7 | fails | 13.1 | 13.1 | 15.3 | 13.1 | fails |
+| hold droop of q and qb (mV) | 35 | fails | 46 | 26 | 65 | 42 | fails |
+| energy a decision (fJ) | 7.21 | fails | 8.32 | 6.07 | 7.34 | 8.89 | fails |
+| CPU time (s) | 102 | 52 | 104 | 102 | 102 | 103 | 51 |
+
+| retimer and demux (benches/demux.py) | tt | ss | ff | ss_cold | ff_hot_low | ff_slow_passives | ss_fast_passives |
+|---|---|---|---|---|---|---|---|
+| bit errors of 128 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| ck_rd4 errors of 16 words | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| launch after p0 first rises (UI) | 11.73 | 12.07 | 11.51 | 12.02 | 11.62 | 11.61 | 11.90 |
+| setup to the capture edge (ps) | 289 | 278 | 296 | 279 | 294 | 293 | 285 |
+| hold from the capture edge (ps) | 329 | 335 | 324 | 335 | 326 | 326 | 332 |
+| power (uW) | 34.7 | 34.7 | 35.2 | 33.8 | 29.4 | 44.1 | 27.4 |
+| CPU time (s) | 96 | 103 | 100 | 95 | 101 | 100 | 94 |
+
+| write driver (benches/tx_driver.py) | tt | ss | ff | ss_cold | ff_hot_low | ff_slow_passives | ss_fast_passives |
+|---|---|---|---|---|---|---|---|
+| pad capacitance, oe low (fF) | 20.5 | 20.2 | 20.9 | 20.2 | 20.9 | 20.9 | 20.1 |
+| pad leakage, oe low (uA) | 0.030 | 0.304 | 0.015 | 0.005 | 0.722 | 0.015 | 0.304 |
+| pull-up resistance (ohm) | 40.0 | 55.7 | 30.2 | 49.9 | 35.8 | 30.2 | 55.8 |
+| pull-down resistance (ohm) | 40.3 | 55.4 | 29.4 | 53.9 | 33.4 | 29.4 | 55.6 |
+| CPU time (s) | 5 | 5 | 7 | 5 | 5 | 5 | 4 |
+
+Every settled window lies within 1.2 ps of one UI (78.125 ps), inside the 3 ps that the architecture budgets. The slicer's decision time from 1 mV at tt is 39.7 ps, 0.6 ps over the architecture's 0.5 UI (39.1 ps). At ss and ss_fast_passives the bench fails, because bias_gen had not settled by the first decision at 12 ns (pbias still moved 12.6 and 66.6 mV over the decisions), so the integrator's gain was still moving. On the previous slicer bench, with ideal held inputs, the same slicer decides in 54.9 ps at ss.

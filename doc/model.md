@@ -1,0 +1,107 @@
+# Peak-distortion model and the blocks bench
+
+## Design
+
+The receiver decides on the integral of the pad voltage over a one-UI window, so the model works on integrated pulse responses rather than on samples. For bits b on the victim and its four coupled neighbours, the pad voltage less vref is
+
+    x(t) = x_low + sum over lines and bits m of b[line][m] · p_line(t − m·UI)
+
+where x_low is the pad less vref with every line low and p_line is the line's one-UI pulse response above that level. The path that takes bit n integrates from t_n = d_strobe + (n + φ)·UI for one UI and holds
+
+    held[n] = (1/UI) ∫ g(x(t)) dt over [t_n, t_n + UI]
+
+Here d_strobe is the delay from a strobe edge at the DRAM to its crossing at the pad and φ is the window phase, so φ = 0 is a window that opens when the strobe edge of its bit arrives at the pad (the phase that the lane bench prints). g is the integrator's held output at the slicer's decision against a constant dq less vref, measured with the slicer as its load. The pair is degenerated but still compresses at ±190 mV, and g carries that compression. This is exact for a memoryless input stage.
+
+Peak-distortion analysis picks the bits from the linear cursors c_line[k] = (1/UI) ∫ p_line over the window k UI after bit 0's. The worst 1 sets every other bit whose cursor is negative and the worst 0 every bit whose cursor is positive. The byte's worst line sits in the middle of the 8 DQ and DBI, so it has two first and two second neighbours (n1 and p1 share one pulse response, n2 and p2 another). The DBI-AC bound lets at most four of the nine lines toggle between adjacent bits. Only the victim and its four neighbours move the held value, so the bound forbids all five toggling together, and the worst legal pattern is found by dynamic programming over the 32 states of the five lines. Each worst pattern's waveform x(t) then goes through g before it is integrated, and the held eye height is held(worst 1) less held(worst 0).
+
+| output | method |
+|---|---|
+| worst-case held eye, with and without DBI-AC | the two worst patterns through g at the centre phase |
+| timing bathtub | worst-case held eye at each window phase from −0.5 to +0.5 UI in steps of 0.01 UI. The width is the run of phases around the best eye at or above the 60 mV limit, and the centre is its middle. |
+| pad eye width | the same worst-case picks made at each instant of the UI on the pad voltage itself, open where the worst 1 is above vref and the worst 0 below it |
+| statistical eye at 1e-12 | below |
+| held eye on given bits | `model.eye.sequence_held(pulses, transfer, victim_bits, neighbours, phase)` gives every bit's held value, with every line low before bit 0, and `model.eye.sequence_eye` the lowest 1 less the highest 0 |
+| wake words | bias settling in word clocks (1.25 ns), rounded up, plus the RTL's latency from idle exit to the first checked word |
+
+The statistical eye treats every bit other than the victim's own as an independent fair coin. The density of the window average is the product of two-point factors, built by convolution on a 20 uV grid. Jitter of 1 ps rms moves the window phase (both edges together), so the density is a mixture over phase offsets out to ±8 σ in steps of σ/4 with Gaussian weights, and 1 mV rms of input noise is convolved in last. The inner levels x1 and x0 are where the 1 and the 0 each reach a tail of 1e-12, and the eye is g(x1) − g(x0). Passing the window average through g rather than each waveform is exact for a linear integrator and slightly understates the compression of the inner levels.
+
+The RTL latency defaults to 16 word clocks (`--rtl-latency-words`), an allowance for the preamble, the demux, the 8:16 stage, the FIFO and the checker until the logic's own count replaces it. The DRAM's read latency is not counted.
+
+## Files
+
+The blocks bench writes two files in `pulses/` of its run folder. pulses.txt is ngspice's wrdata output with a header line of column names: time, the pad voltage less vref (dq_less_vref) and the strobe at the pad (strobe). It holds three one-UI pulses of one run at least 26 UI apart, on the victim, on the first neighbour n1 and on the second neighbour n2, with every other line held low. pulses.toml names the table and column and gives the corner, ui_ps, span_ui (24), lead_ui (2), strobe_delay_ps and the start of each pulse at the DRAM source under `[start_ps]` (victim, first_neighbour, second_neighbour). The model reads each pulse from lead_ui before its start to span_ui after it, less the straight line through the pad's value at its start and at the end of its record. The pulse has died out by then (every cursor past 16 UI is under 0.05 mV at each corner), and the line takes out the slow settling of vref over the run, about 0.1 mV/ns, which the analysis would otherwise add up over 24 cursors. transfer.toml holds the held output against dq less vref as two lists, input_v and held_v.
+
+Reading fails with a clear error on a missing file, a missing key, a table that does not parse, a column that is not there, time that does not rise, or a table that ends before a pulse's record. A transfer that is not monotonic also fails, because no memoryless model fits it.
+
+## Blocks bench
+
+`benches/blocks.py` runs three decks at its corner, at most two ngspice processes at a time, then the model. It includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST through readslice/spice.py and wires each block by its port names in circuits/, so a block whose ports it does not wire stops the run with the port's name.
+
+| run | circuit | measures |
+|---|---|---|
+| pulses | one-UI pulses from the 40 ohm DRAM drivers through channel/interposer.sp. The pad carries the disabled tx_driver, four integrators (path 0 integrating with its outputs held by dump, the others shut), bias_gen, vref_gen and the wire loads of read_slice.sp, and the strobe pins carry strobe_rx. A strobe step starts with the victim's pulse. | pulse responses, the strobe's delay to the pad |
+| transfer | bias_gen (with its 6.4 GHz local clock), vref_gen, window_gen fed by four phases through bench inverters, one integrator and its slicer. dq comes from a 40 ohm source and changes in the idle quarter of each cycle. en rises at 0.5 ns with dq 100 mV above vref for 24 windows, then 19 levels from −240 to +240 mV take one window each. | held outp less outn at sclk's rise against the window average of dq less vref, bias settling |
+| strobe | the whole read slice at code 0 with rst released at 0.4 ns and 20 strobe edges from 0.6 ns, plus two more strobe_rx and delay_line pairs at codes 128 and 255 on the same pins | fixed delay, code step, the four window widths |
+
+The bias has settled at the first decision after which every held value stays within 5 % of its final value, and the settling time is counted from en. The fixed delay runs from a strobe edge's crossing at the pad to the fall of path 0's win_b, pairing the n-th window with the 2n-th rising strobe edge and averaging the last three windows, which must agree within 1 ps. The delay lines' edges are paired with the strobe's from the end of the burst, because at ss the line at code 255 swallows the strobe's first edge. The code step is the delay of code 255 less code 0, over 255.
+
+`python3 benches/blocks.py` runs one corner (SIGNOFF_CORNER) and writes budget.md and lane_parameters.toml to its run folder. `python3 benches/blocks.py --parameters` runs tt, ss and ff one after another and rewrites model/lane_parameters.toml, which the logic bench reads.
+
+| figure | meaning |
+|---|---|
+| wake_words | word clocks from idle exit to the first error-free word |
+| eye_1e12_mv | statistical held eye at 1e-12 at the centre phase |
+| worst_eye_mv, worst_eye_dbi_mv | worst-case held eye without and with DBI-AC at the centre phase |
+| bathtub_width_ui, bathtub_centre_ui | timing bathtub at the 60 mV limit |
+| pad_eye_width_ui | worst-case eye width at vref on the pad |
+| isi_crosstalk_mv | input-referred ISI and crosstalk of the worst case, each side |
+| lane_pattern_eye_mv, lane_pattern_width_ui | held eye on the lane's own patterns (PRBS7 victim, PRBS9 and PRBS11 first neighbours, bits 32 to 543) at the centre of the phases where it is open, and the width of those phases |
+| transfer_gain, held_mv_at_200mv | small-signal gain of g at 0 V, and the smaller of g(±200 mV) less g(0) |
+| bias_settle_ns, fixed_delay_ps, code_step_ps, window_width_error_ps, strobe_delay_ps | from the block runs |
+| centre_code | delay code that puts the window at the bathtub's centre |
+| cpu_seconds | CPU time of the ngspice runs |
+
+## Results
+
+Model on the schematic block runs, `benches/blocks.py` at each corner on the circuits of this tree. circuits/read_slice.sp does not yet pass bias_gen's new lck port through, so the strobe run used a copy of it with bias_gen wired to lck (doc/failures.md). model/lane_parameters.toml holds the same runs.
+
+| figure | tt | ss | ff | limit of the specification |
+|---|---|---|---|---|
+| wake words (bias settling plus 16 RTL words) | 18 | 18 | 18 | at most 64 |
+| held eye at 1e-12, 1 ps and 1 mV rms (estimate) | 170.7 mV | 105.4 mV | 171.4 mV | at least 40 mV (stretch) |
+| worst-case held eye, byte width | 158.6 mV | 104.0 mV | 152.6 mV | |
+| the same with DBI-AC | 164.2 mV | 108.5 mV | 156.9 mV | |
+| timing bathtub at 60 mV, width | 0.614 UI | 0.477 UI | 0.608 UI | |
+| its centre phase | +0.023 UI | +0.022 UI | +0.018 UI | |
+| worst-case pad eye width | 0.918 UI | 0.918 UI | 0.914 UI | |
+| ISI and crosstalk, input-referred, each side | 133.7 mV | 126.8 mV | 140.2 mV | |
+| held eye on the lane's patterns at its centre | 176.0 mV | 116.7 mV | 166.9 mV | |
+| phases where that eye is open | 0.905 UI | 0.885 UI | 0.915 UI | |
+| transfer gain at 0 V | 1.59 | 0.99 | 1.66 | |
+| g(±200 mV) less g(0), smaller side | 125.4 mV | 97.1 mV | 110.1 mV | |
+| bias settling from en | 1.70 ns | 2.35 ns | 1.69 ns | |
+| fixed delay at code 0, settled | 262.4 ps | 372.4 ps | 201.5 ps | |
+| the same, first window | 265.9 ps | 380.7 ps | 203.7 ps | |
+| code step | 0.710 ps | 0.884 ps | 0.620 ps | |
+| worst window width error | 0.35 ps | 0.64 ps | 0.88 ps | |
+| delay code at the centre phase | 73 | 22 | 55 | |
+| CPU time of the ngspice runs | 223 s | 205 s | 205 s | 5 minutes a corner (architecture) |
+
+The worst case at ss leaves the budget below. The voltage column is input-referred on each side of vref except the held rows, and offset and noise reach the output through the transfer's small-signal gain. In the timing column, half a step and the jitter can each move the window either way, so each counts twice against the opening of the held eye.
+
+| voltage at ss | mV | timing at ss | ps |
+|---|---|---|---|
+| pad signal, VDDQ/2 | 190.0 | UI | 78.1 |
+| ISI and crosstalk, worst case (model) | 126.8 | pad eye width, worst case (model) | 71.7 |
+| offset after trim | 10.0 | opening of the held eye at 60 mV (model) | 37.3 |
+| noise at 1e-12 (7.03 × 1 mV) | 7.0 | window width error (schematic) | 0.6 |
+| margin, input-referred | 46.1 | delay step / 2, largest step of the specification | 1.25 |
+| held eye, worst case (model) | 104.0 | jitter at 1e-12 (7.03 × 1 ps) | 7.0 |
+| held eye less offset and noise | 70.4 | margin | 20.1 |
+| held eye limit | 60.0 | | |
+
+The statistical eye at 1e-12 lies above the worst case at ss, because every worst pattern is rarer than 1e-12. The transfer gain spans 1.68 to 1 from ff to ss, against the architecture's 1.4 to 1. Neither the lane nor the model agreement row was run here.
+
+## Tests
+
+tests/test_model.py checks the model on known answers: a rectangular pulse whose worst-case eye is exact at two phases, both first and both second neighbours counted, a ramp through tanh whose integral is exact, each worst pick with unequal values in both orders, the DBI-AC bound on a five-line case worked by hand, the statistical eye against the Gaussian tail with and without an ISI cursor, the wake count's rounding and the budget rows. tests/test_model_files.py reads a good pulse record back and fails on missing, truncated, cut, garbled, unsorted and mislabelled files. tests/test_model_bench.py checks the bench's settling, delay pairing, decision readout and port wiring.
