@@ -5,19 +5,25 @@ each carry 2 fF for the divider's clock inputs, and ck, ckb, cko and ckob carry 
 wire estimates of circuits/read_slice.sp. The code, en and half pins are driven through
 300 ohm.
 
-Five runs first hold codes 0, 31, 32, 128 and 255 static for eight strobe periods. Their
-steady delays set the schedule of the stepped run and check it, and codes 0, 128 and 255
-give the duty error of cko and ckob and the power of strobe_rx and delay_line. One
-transient then steps through all 256 codes in order. A code that moves no thermometer unit
-changes only the last pair of the line, so it is applied 0.85 periods before its measured
-edge arrives and held one period. A code that moves a unit is applied just after the
-previous measured edge and measured on the first edge launched 250 ps after it, since at
-ss a new unit is not settled 60 ps after its change. Each measured edge must arrive within
-a quarter period of the static estimate, so a lost edge fails the run. The run's tail
-covers the longest static delay. Run with --half to add the sweep at 3.2 GHz with half = 1.
+Five runs first hold codes 0, 31, 32, 128 and 255 static for ten strobe periods. Each
+static delay is summed hop by hop along rdqs_t, ck, every second node of the t chain and
+cko from their settled edges, because the first strobe pulse after the static preamble can
+shrink and die in a heavily loaded line (lost_pulses counts such pulses). The static delays
+set the schedule of the stepped run and check it, and codes 0, 128 and 255 give the duty
+error of cko and ckob and the power of strobe_rx and delay_line. One transient then steps
+through all 256 codes in order. A code that moves no thermometer unit changes only the last
+pair of the line, so it is applied 0.85 periods before its measured edge arrives and held
+one period. A code that moves a unit is applied just after the previous measured edge and
+measured on the first edge launched 250 ps after it, since at ss a new unit is not settled
+60 ps after its change. Each measured edge must arrive within a quarter period of the
+static estimate, so a lost edge fails the run. The run's tail covers the longest static
+delay. Run with --half to add the sweep at 3.2 GHz with half = 1, and with --static to run
+only the five static codes.
 
-duty_error_ps is the worst high time less half a period, and power_mw the largest power,
-over codes 0, 128 and 255. The bench takes about 13 CPU minutes a corner.
+duty_error_ps is the worst high time less half a period of cko and ckob, and power_mw the
+largest power of both blocks, over codes 0, 128 and 255. receiver_duty_error_ps,
+receiver_swing_v and receiver_power_mw are the same for strobe_rx alone, on ck and ckb. The
+bench took about 7 CPU minutes a corner on this machine.
 """
 
 import argparse
@@ -43,8 +49,10 @@ SETTLE = 250 * PS
 ESTIMATE_TOLERANCE = 0.25
 PREAMBLE = 300 * PS
 RAMP = 50 * PS
-STATIC_PERIODS = 8
-STATIC_SKIP = 4
+STATIC_PERIODS = 10
+STATIC_SKIP = 6
+# t chain nodes between the strobe and cko, each hop shorter than a period
+CHAIN = [f"v(xline.line_t{node})" for node in range(2, 17, 2)]
 PIN_OHMS = 300
 DIVIDER_LOAD = "2f"
 WIRE_LOAD = "{4f*wire*cscale}"
@@ -52,38 +60,39 @@ WIRE_LOAD = "{4f*wire*cscale}"
 
 # Measurement
 
-def first_delay(launches, arrivals):
-    """Delay from the first launch to the first arrival after it."""
+def chain_delay(chain, period, settled):
+    """Delay through a chain of nodes from their settled edges, in seconds.
+
+    chain holds the edge times of each node in order, each in the direction that the
+    launched edge takes there. Every hop is shorter than a period, so it is the last edge
+    of a node less the last edge of the node before it, modulo the period. A pulse lost
+    after a long static time changes no settled edge, so it cannot add a period here.
+    """
+    period = measure._scalar("period", period)
+    settled = measure._scalar("settled", settled)
+    if len(chain) < 2:
+        raise ValueError("need at least two nodes")
+    last = []
+    for index, times in enumerate(chain):
+        times = np.asarray(times, dtype=float)
+        times = times[times >= settled]
+        if times.size < 2:
+            raise ValueError(f"node {index} has fewer than two settled edges")
+        if abs(times[-1] - times[-2] - period) > period / 20:
+            raise ValueError(f"node {index} is not periodic at its last edges")
+        last.append(times[-1])
+    return float(sum((later - earlier) % period for earlier, later in zip(last, last[1:])))
+
+
+def lost_pulses(launches, arrivals, delay, stop):
+    """Launches whose output edge is missing: launches due by stop less arrivals after the first."""
     launches = np.asarray(launches, dtype=float)
     arrivals = np.asarray(arrivals, dtype=float)
     if launches.size == 0:
         raise ValueError("the reference never rises")
-    later = arrivals[arrivals > launches[0]]
-    if later.size == 0:
-        raise ValueError("the output never rises after the reference")
-    return float(later[0] - launches[0])
-
-
-def tracked_delays(launches, arrivals, start, period):
-    """Delay of each launch, following the previous delay from start.
-
-    Each launch takes the arrival nearest to the launch plus the previous delay. Steps are
-    far below a quarter of the period, so a farther arrival means a lost or extra edge.
-    """
-    launches = np.asarray(launches, dtype=float)
-    arrivals = np.asarray(arrivals, dtype=float)
-    if launches.size == 0 or arrivals.size == 0:
-        raise ValueError("no edges to track")
-    delays = []
-    previous = float(start)
-    for launch in launches:
-        expected = launch + previous
-        nearest = arrivals[np.argmin(np.abs(arrivals - expected))]
-        if abs(nearest - expected) > period / 4:
-            raise ValueError(f"no output edge within a quarter period of {expected:.4g} s")
-        previous = float(nearest - launch)
-        delays.append(previous)
-    return np.array(delays)
+    due = launches[launches + delay < stop - 1e-12]
+    found = arrivals[(arrivals > launches[0] + delay / 2) & (arrivals < stop)]
+    return int(due.size - found.size)
 
 
 def delays_near(launches, arrivals, estimates, tolerance):
@@ -286,38 +295,63 @@ def edge_table(path, tstop, columns):
 
 
 def static_runs(folder, prefix, period, half):
-    """Steady delay of each static code, worst duty error and largest power of DUTY_CODES."""
+    """Steady delays of the static codes, and duty, power and swing figures of DUTY_CODES.
+
+    The delay is summed along the chain rdqs_t, ck, every second node of the t chain and
+    cko, because the first strobe pulse after the preamble can die in a heavily loaded line.
+    lost is the largest number of strobe pulses that never reached cko. The receiver's
+    figures are taken on ck and ckb, its swing as the smallest peak-to-peak of the two.
+    """
     reference_level, output_level, vdd = levels()
     stop = PREAMBLE + STATIC_PERIODS * period
+    settled = PREAMBLE + STATIC_SKIP * period
+    columns = ["v(rdqs_t)", "v(ck)", "v(ckb)", *CHAIN, "v(cko)", "v(ckob)", "i(vsupply_rx)", "i(vsupply_line)"]
     control = []
     for code in STATIC_CODES:
         control += [f"alterparam bit{b}={value}" for b, value in enumerate(bits(code))]
-        control += ["reset", f"tran 1p {stop:.6e} 0 1p",
-                    f"wrdata {prefix}static{code:03d} v(rdqs_t) v(cko) v(ckob) i(vsupply_rx) i(vsupply_line)"]
+        control += ["reset", f"tran 1p {stop:.6e} 0 1p", f"wrdata {prefix}static{code:03d} " + " ".join(columns)]
     spice.run(deck(folder, period, half, static_lines(), control), folder, f"{prefix}static")
-    delays, offsets, duty, power = {}, [], [], []
+    delays, offsets, duty, power, lost = {}, [], [], [], []
+    receiver_duty, receiver_swing, receiver_power = [], [], []
     for code in STATIC_CODES:
-        steady = edge_table(folder / f"{prefix}static{code:03d}", stop,
-                            ["v(rdqs_t)", "v(cko)", "v(ckob)", "i(vsupply_rx)", "i(vsupply_line)"])
+        steady = edge_table(folder / f"{prefix}static{code:03d}", stop, columns)
         time = steady["time"]
         launches = measure.edges(time, steady["v(rdqs_t)"], reference_level, rising=True)
         arrivals = measure.edges(time, steady["v(cko)"], output_level, rising=True)
-        start = first_delay(launches, arrivals)
-        usable = launches[launches + start + period / 4 < time[-1]]
-        delays[code] = tracked_delays(usable, arrivals, start, period)[-1]
+        chain = [launches, measure.edges(time, steady["v(ck)"], output_level, rising=True)]
+        chain += [measure.edges(time, steady[name], output_level, rising=False) for name in CHAIN]
+        chain.append(arrivals)
+        delays[code] = chain_delay(chain, period, settled)
+        lost.append(lost_pulses(launches, arrivals, delays[code], time[-1]))
         offsets.append(launches[0] - PREAMBLE)
         if code in DUTY_CODES:
-            settled = PREAMBLE + STATIC_SKIP * period
             whole = settled + period * np.floor((time[-1] - settled) / period)
+            keep = time >= settled
             duty += [duty_error(time, steady[name], output_level, period, settled) for name in ("v(cko)", "v(ckob)")]
             power.append(average_power(time, [steady["i(vsupply_rx)"], steady["i(vsupply_line)"]], vdd, settled, whole))
-    return delays, float(np.mean(offsets)), worst(duty), max(power)
+            receiver_duty += [duty_error(time, steady[name], output_level, period, settled) for name in ("v(ck)", "v(ckb)")]
+            receiver_swing += [np.ptp(steady[name][keep]) for name in ("v(ck)", "v(ckb)")]
+            receiver_power.append(average_power(time, [steady["i(vsupply_rx)"]], vdd, settled, whole))
+    return {"delays": delays, "offset": float(np.mean(offsets)), "duty": worst(duty), "power": max(power),
+            "lost": max(lost), "receiver_duty": worst(receiver_duty), "receiver_swing": min(receiver_swing),
+            "receiver_power": max(receiver_power)}
+
+
+def static_summary(prefix, results):
+    """Figures that the static runs alone give, with PREFIX on each name."""
+    return {f"{prefix}duty_error_ps": results["duty"] / PS,
+            f"{prefix}power_mw": results["power"] * 1e3,
+            f"{prefix}lost_pulses": results["lost"],
+            f"{prefix}receiver_duty_error_ps": results["receiver_duty"] / PS,
+            f"{prefix}receiver_swing_v": float(results["receiver_swing"]),
+            f"{prefix}receiver_power_mw": results["receiver_power"] * 1e3}
 
 
 def sweep(folder, prefix, period, half):
     """Delay of every code from one stepped run, checked against static codes."""
     reference_level, output_level, vdd = levels()
-    static, offset, duty, power = static_runs(folder, prefix, period, half)
+    results = static_runs(folder, prefix, period, half)
+    static, offset = results["delays"], results["offset"]
     known = sorted(static)
     def estimate(code):
         return float(np.interp(code, known, [static[code] for code in known]))
@@ -340,26 +374,34 @@ def sweep(folder, prefix, period, half):
     step = step_figures(delays)
     figures = {f"{prefix}{name}_ps": value / PS for name, value in step.items() if name != "monotonic"}
     figures[f"{prefix}monotonic"] = step["monotonic"]
-    figures[f"{prefix}duty_error_ps"] = duty / PS
-    figures[f"{prefix}power_mw"] = power * 1e3
+    figures.update(static_summary(prefix, results))
     figures[f"{prefix}static_error_ps"] = worst([delays[code] - static[code] for code in known]) / PS
+    return figures
+
+
+def static_figures(folder, prefix, period, half):
+    """Figures of the five static codes alone: delays, range, the first carry step and duty."""
+    results = static_runs(folder, prefix, period, half)
+    static = results["delays"]
+    figures = {f"{prefix}static_delay{code}_ps": static[code] / PS for code in STATIC_CODES}
+    figures[f"{prefix}static_range_ps"] = (static[CODES - 1] - static[0]) / PS
+    figures[f"{prefix}static_carry_step_ps"] = (static[UNIT] - static[UNIT - 1]) / PS
+    figures.update(static_summary(prefix, results))
     return figures
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--half", action="store_true", help="also sweep with half = 1 at 3.2 GHz")
+    parser.add_argument("--static", action="store_true", help="run only the five static codes")
     args = parser.parse_args()
     folder = spice.workdir("delay")
-    figures = sweep(folder, "", 156.25 * PS, half=False)
-    if args.half:
-        figures.update(sweep(folder, "half_", 312.5 * PS, half=True))
-    order = ["step_max_ps", "monotonic", "range_ps", "delay0_ps", "carry_step_ps", "duty_error_ps",
-             "power_mw", "step_min_ps", "static_error_ps"]
-    for prefix in ("", "half_") if args.half else ("",):
-        for name in order:
-            value = figures[prefix + name]
-            print(f"{prefix}{name} = {value:.4g}" if isinstance(value, float) else f"{prefix}{name} = {value}")
+    runs = [("", 156.25 * PS, False)] + ([("half_", 312.5 * PS, True)] if args.half else [])
+    figures = {}
+    for prefix, period, half in runs:
+        figures.update((static_figures if args.static else sweep)(folder, prefix, period, half))
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@
 
 Runs the lane's clock run (strobe from the DRAM bench through the line, strobe_rx, delay_line,
 divider and window_gen, with the whole slice as load) at each code given, one ngspice run a
-code in parallel, and prints the delay from the strobe's first crossing at the pad to the
+code, two at a time, and prints the delay from the strobe's first crossing at the pad to the
 first falling edge of win_b0, and its phase against the UI (0 is a window on a bit boundary).
 """
 
@@ -26,7 +26,7 @@ def measure(code):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("codes", type=int, nargs="+")
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
     args = parser.parse_args()
     with ThreadPoolExecutor(args.jobs) as pool:
         for code, delay in pool.map(measure, args.codes):

@@ -28,41 +28,59 @@ def edges_of(wave):
     return delay.measure.edges(TIME, wave, 0.5, rising=True)
 
 
-def test_first_delay_known():
-    reference = edges_of(square(TIME, 20 * PS, PERIOD / 2))
-    output = edges_of(square(TIME, 87 * PS, PERIOD / 2))
-    assert delay.first_delay(reference, output) == pytest.approx(67 * PS, abs=0.01 * PS)
+def periodic(first, count=8, period=PERIOD):
+    return first + period * np.arange(count)
 
 
-def test_first_delay_ignores_earlier_output():
-    reference = edges_of(square(TIME, 50 * PS, PERIOD / 2))
-    output = np.concatenate([[10 * PS], edges_of(square(TIME, 80 * PS, PERIOD / 2))])
-    assert delay.first_delay(reference, output) == pytest.approx(30 * PS, abs=0.01 * PS)
+def test_chain_delay_sums_hops_beyond_a_period():
+    hops = np.array([80, 70, 120, 35]) * PS
+    starts = 100 * PS + np.concatenate([[0], np.cumsum(hops)])
+    chain = [periodic(start) for start in starts]
+    found = delay.chain_delay(chain, PERIOD, 0)
+    assert found == pytest.approx(305 * PS, abs=1e-3 * PS)
+    assert found > PERIOD
 
 
-def test_first_delay_needs_edges():
-    clock = edges_of(square(TIME, 20 * PS, PERIOD / 2))
+def test_chain_delay_ignores_a_pulse_lost_at_the_start():
+    hops = np.array([80, 110, 60]) * PS
+    starts = 100 * PS + np.concatenate([[0], np.cumsum(hops)])
+    chain = [periodic(start) for start in starts]
+    chain[-1] = chain[-1][1:]
+    assert delay.chain_delay(chain, PERIOD, 0) == pytest.approx(250 * PS, abs=1e-3 * PS)
+
+
+def test_chain_delay_order_of_nodes_matters():
+    early, late = periodic(100 * PS), periodic(140 * PS)
+    assert delay.chain_delay([early, late], PERIOD, 0) == pytest.approx(40 * PS)
+    assert delay.chain_delay([late, early], PERIOD, 0) == pytest.approx(PERIOD - 40 * PS)
+
+
+def test_chain_delay_needs_settled_periodic_edges():
+    good = periodic(100 * PS)
     with pytest.raises(ValueError):
-        delay.first_delay([], clock)
+        delay.chain_delay([good], PERIOD, 0)
     with pytest.raises(ValueError):
-        delay.first_delay(clock, [])
-
-
-def test_tracked_delays_follow_a_delay_beyond_a_period():
-    launches = 100 * PS + PERIOD * np.arange(6)
-    wanted = np.array([200, 201, 203, 206, 204, 209]) * PS
-    arrivals = np.sort(launches + wanted)
-    found = delay.tracked_delays(launches, arrivals, 199 * PS, PERIOD)
-    assert found == pytest.approx(wanted, abs=1e-3 * PS)
-
-
-def test_tracked_delays_fail_on_a_lost_edge():
-    launches = 100 * PS + PERIOD * np.arange(4)
-    arrivals = launches + 200 * PS
+        delay.chain_delay([good, good[:1]], PERIOD, 0)
     with pytest.raises(ValueError):
-        delay.tracked_delays(launches, np.delete(arrivals, 2), 200 * PS, PERIOD)
+        delay.chain_delay([good, good + 30 * PS], PERIOD, good[-1])
+    stalled = np.concatenate([good[:-1], [good[-1] + 60 * PS]])
     with pytest.raises(ValueError):
-        delay.tracked_delays(launches, [], 200 * PS, PERIOD)
+        delay.chain_delay([good, stalled], PERIOD, 0)
+    with pytest.raises(ValueError):
+        delay.chain_delay([good, good], np.nan, 0)
+
+
+def test_lost_pulses_counts_missing_first_edges():
+    launches = periodic(300 * PS, 8)
+    stop = launches[-1] + PERIOD
+    arrivals = launches + 400 * PS
+    arrivals = arrivals[arrivals < stop]
+    startup = np.array([80 * PS])
+    assert delay.lost_pulses(launches, np.concatenate([startup, arrivals]), 400 * PS, stop) == 0
+    assert delay.lost_pulses(launches, np.concatenate([startup, arrivals[1:]]), 400 * PS, stop) == 1
+    assert delay.lost_pulses(launches, arrivals[2:], 400 * PS, stop) == 2
+    with pytest.raises(ValueError):
+        delay.lost_pulses([], arrivals, 400 * PS, stop)
 
 
 def test_delays_near_skip_corrupt_edges():
