@@ -5,7 +5,7 @@ CONFIG := signoff/read_slice.toml
 CORNER ?= tt
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all setup build lane delay blocks parameters logic synth crossed tables test pytest signoff clean
+.PHONY: all setup build lane delay blocks parameters logic synth crossed integrator_mismatch tables test pytest signoff clean
 
 all: build
 
@@ -38,6 +38,10 @@ CROSSED_BENCHES := integrator clocking slicer tx_driver demux
 crossed: build
 	for corner in $(CROSSED); do for bench in $(CROSSED_BENCHES); do \
 		SIGNOFF_CORNER=$$corner $(PYTHON) benches/$$bench.py || exit 1; done; done
+
+# 200-draw mismatch run of integrator and slicer at tt, outside the sign-off run
+integrator_mismatch: build
+	SIGNOFF_CORNER=tt $(PYTHON) benches/integrator_mismatch.py
 
 # Lane parameters of the model at tt, ss and ff (regenerates model/lane_parameters.toml)
 parameters: build

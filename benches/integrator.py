@@ -1,4 +1,9 @@
-"""Integrator bench: bias_gen and vref_gen feeding one integrator at one corner."""
+"""Integrator bench: bias_gen and vref_gen feeding one integrator, loaded by its slicer, at one corner.
+
+The window, dump and sclk come from PWL sources through two kit inverters each, with the
+timing of window_gen, and bias_gen's switched capacitor runs from a 6.4 GHz clock made the
+same way. The held value is read where the slicer decides, at sclk's rising crossing.
+"""
 
 import sys
 from pathlib import Path
@@ -6,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from readslice import spice  # noqa: E402
+from readslice import measure, prbs, spice  # noqa: E402
 
 UI = 78.125e-12
 CYCLE = 4 * UI
@@ -14,13 +19,20 @@ CLOCK_EDGE = 10e-12
 DATA_EDGE = 20e-12
 ENABLE_AT = 0.2e-9
 FIRST_WINDOW = 6e-9
+CLOCK_PERIOD = 2 * UI       # controller clock of bias_gen, 6.4 GHz
 SMALL_LEVEL = 0.01
-SWEEP_LEVELS = [-0.2, -0.15, -0.1, -0.05, 0.0, 0.05, 0.1, 0.15, 0.2]
+SWEEP_LEVELS = [-0.19, -0.15, -0.1, -0.05, 0.0, 0.05, 0.1, 0.15, 0.19]
+MARGIN_LEVELS = [-0.19, 0.0, 0.19]
+# (preceding level, level) pairs: each level follows both signs of the bit before its window
+HISTORY_PAIRS = [(0.19, 0.05), (-0.19, 0.05), (0.19, -0.05), (-0.19, -0.05)]
 STEP_LEVEL = 0.15
-HELD_DELAY = UI / 4
+PATTERN_WINDOWS = 40        # full-swing PRBS7 at the pad, every fourth bit on this path's window
+PATTERN_SEED = 0x5A
 
-PROBES = ["v(en)", "v(pbias)", "v(win_b)", "v(dump)", "v(dq)", "v(vref)", "v(outp)", "v(outn)",
-          "v(xi.sdq)", "@n.xi.ninputdq[ids]", "@n.xi.ninputdq[gm]", "i(vdd)", "i(vddq)"]
+PROBES = ["v(en)", "v(pbias)", "v(win_b)", "v(dump)", "v(sclk)", "v(dq)", "v(vref)", "v(outp)", "v(outn)",
+          "v(xi.win)", "v(xi.ddq)", "v(xi.tail)",
+          "@n.xi.ninputdq[ids]", "@n.xi.ninputdq[gm]",
+          "@n.xi.ntail_drain_end[ids]", "@n.xi.ntail_drain_end[gm]", "i(vdd)", "i(vddq)"]
 
 
 # Measurement
@@ -85,6 +97,41 @@ def step_error_pct(held_step, held_low, held_high):
     return 100 * (held_step - (held_low + held_high) / 2) / half_span
 
 
+def moving_mean(time, signal, span):
+    """Mean of SIGNAL over the SPAN before each sample, the first SPAN left as it is."""
+    if span <= 0:
+        raise ValueError("span must be positive")
+    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(time) * (signal[1:] + signal[:-1]) / 2)))
+    earlier = np.interp(time - span, time, cumulative)
+    result = (cumulative - earlier) / span
+    early = time < time[0] + span
+    result[early] = signal[early]
+    return result
+
+
+def history_change(held_after_positive, held_after_negative):
+    """Largest change of a held value with the same input when the preceding input flips sign."""
+    after_positive = np.asarray(held_after_positive, dtype=float)
+    after_negative = np.asarray(held_after_negative, dtype=float)
+    if after_positive.shape != after_negative.shape or after_positive.size == 0:
+        raise ValueError("held values must pair up")
+    return np.max(np.abs(after_positive - after_negative))
+
+
+def smallest_slope_ratio(inputs, held, gain):
+    """Smallest slope between neighbouring levels of the transfer, over the small-signal gain.
+
+    Negative when the transfer turns back, so a value above zero means it is monotonic.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    held = np.asarray(held, dtype=float)
+    order = np.argsort(inputs)
+    steps = np.diff(inputs[order])
+    if inputs.size < 2 or np.any(steps <= 0):
+        raise ValueError("levels must be distinct")
+    return np.min(np.diff(held[order]) / steps) / gain
+
+
 def settle_time(time, signal, start, final, tolerance):
     """Time from START until SIGNAL stays within TOLERANCE of FINAL."""
     after = time >= start
@@ -118,7 +165,7 @@ def pwl(edges, start_value, edge_time):
 
 
 def clock_edges(first, cycles, vdd, delay, low_for_window):
-    """Active-low window or active-high dump, one pulse of one UI per cycle."""
+    """Active-low window or active-high pulse, one pulse of one UI per cycle."""
     edges = []
     for k in range(cycles):
         begin = first + k * CYCLE + delay
@@ -132,50 +179,57 @@ def clock_edges(first, cycles, vdd, delay, low_for_window):
 def deck(folder, corner, dq_source, first, cycles, enable_source, tstop):
     vdd = corner["vdd"]
     window = pwl(clock_edges(first, cycles, vdd, 0.0, True), vdd, CLOCK_EDGE)
+    sclk = pwl(clock_edges(first, cycles, vdd, UI, False), 0.0, CLOCK_EDGE)
     dump = pwl([(first - UI, 0.0)] + clock_edges(first, cycles, vdd, 2 * UI, False),
                vdd, CLOCK_EDGE)
+    high = CLOCK_PERIOD / 2 - CLOCK_EDGE
     probes = " ".join(PROBES)
     return f"""* integrator bench
 .include {spice.header(folder)}
-.include {spice.netlist(folder, ["bias_gen", "vref_gen", "integrator"])}
+.include {spice.netlist(folder, ["bias_gen", "vref_gen", "integrator", "slicer"])}
 .subckt driver a y supply vss
-npa y1 a supply supply pmos_lvt l=20n nfin=2
-nna y1 a vss vss nmos_lvt l=20n nfin=2
-npb y y1 supply supply pmos_lvt l=20n nfin=3
-nnb y y1 vss vss nmos_lvt l=20n nfin=3
+npa y1 a supply supply pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+nna y1 a vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+npb y y1 supply supply pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
+nnb y y1 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
 cw_y1 y1 vss {{0.15f*wire*cscale}}
 .ends driver
 
 vdd vdd 0 {{vdd}}
 vddq vddq 0 {{vddq}}
 vdrive supply 0 {{vdd}}
+vslicer vdd_slicer 0 {{vdd}}
 
 * enable and half through source resistance
 ven enable_source 0 {enable_source}
 ren enable_source en 200
 rhalf half 0 200
 
-* window and dump through two kit inverters each, so both edges see one pull-up and one pull-down
+* window, dump, sclk and the controller clock through two kit inverters each
 vwindow window_source 0 {window}
 xwindow window_source win_b supply 0 driver
 vdump dump_source 0 {dump}
 xdump dump_source dump supply 0 driver
+vsclk sclk_source 0 {sclk}
+xsclk sclk_source sclk supply 0 driver
+vlck lck_source 0 pulse(0 {{vdd}} 0 {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {high:.4e} {CLOCK_PERIOD:.6e})
+xlck lck_source lck supply 0 driver
 
 * dq from the 40 ohm bench driver
 vdq dq_source 0 {dq_source}
 rdq dq_source dq 40
 
-xb vdd 0 en pbias nbias bias_gen
+xb vdd 0 en lck pbias nbias bias_gen
 xr vddq 0 vref vref_gen
 xi vdd 0 dq vref win_b dump half pbias outp outn integrator
 
-* slicer input, estimated 0.5 fF of PMOS gate on each side
-cslicerp outp 0 {{0.5f*cscale}}
-cslicern outn 0 {{0.5f*cscale}}
+* the slicer that decides on the held value, with the retimer's input on its outputs
+xs vdd_slicer 0 outp outn sclk q qb slicer
+cq q 0 {{1f*cscale}}
+cqb qb 0 {{1f*cscale}}
 
 * The first Newton step of the operating point meets nodes that only leakage defines
-* (pair sources while the window is shut) and reports a singular matrix, so the
-* operating point goes straight to gmin stepping.
+* and reports a singular matrix, so the operating point goes straight to gmin stepping.
 .option noopiter
 
 .control
@@ -208,12 +262,34 @@ def windows(data, vdd, count):
     return falls[:count], rises[:count]
 
 
-def held_values(data, falls, rises):
+def following(edges, times, name):
+    """The first of EDGES within half a UI either side of each of TIMES."""
+    found = []
+    for time in times:
+        near = edges[(edges > time - UI / 2) & (edges < time + UI / 2)]
+        if near.size == 0:
+            raise spice.SimulationError(f"no {name} within half a UI of {time:.4g} s")
+        found.append(near[0])
+    return np.array(found)
+
+
+def held_values(data, falls, rises, vdd):
+    """Window average of dq less vref, and outp less outn where the slicer decides."""
     time = data["time"]
     difference = data["v(outp)"] - data["v(outn)"]
     inputs = [window_mean(time, data["v(dq)"] - data["v(vref)"], a, b) for a, b in zip(falls, rises)]
-    held = [np.interp(b + HELD_DELAY, time, difference) for b in rises]
+    decisions = following(crossings(time, data["v(sclk)"], vdd / 2, rising=True), rises, "sclk rise")
+    held = [np.interp(t, time, difference) for t in decisions]
     return np.array(inputs), np.array(held)
+
+
+def tail_margin(data, vdd, start, stop):
+    """Worst source-drain margin of the tail over one window."""
+    time = data["time"]
+    inside = (time >= start) & (time <= stop)
+    margin = saturation_margin(vdd - data["v(xi.tail)"][inside], data["@n.xi.ntail_drain_end[ids]"][inside],
+                               data["@n.xi.ntail_drain_end[gm]"][inside])
+    return np.min(margin)
 
 
 def main():
@@ -222,11 +298,15 @@ def main():
     folder = spice.workdir("integrator")
     middle = vddq / 2
 
-    # DC levels, then dq at 0 V for a whole window
-    levels = [-SMALL_LEVEL, SMALL_LEVEL] + SWEEP_LEVELS
+    # small signal, sweep, history pairs, then dq at 0 V for a whole window
+    levels = [-SMALL_LEVEL, SMALL_LEVEL] + SWEEP_LEVELS + [level for pair in HISTORY_PAIRS for level in pair]
     values = [middle + level for level in levels] + [0.0]
     cycles = len(values)
-    changes = [(FIRST_WINDOW + (k - 0.5) * CYCLE, value) for k, value in enumerate(values)]
+    # a level that follows a history pair's preceding level starts where its window opens,
+    # as a bit boundary of the lane does; every other level starts half a cycle earlier
+    first_pair = 2 + len(SWEEP_LEVELS)
+    aligned = {first_pair + 2 * k + 1 for k in range(len(HISTORY_PAIRS))}
+    changes = [(FIRST_WINDOW + (k if k in aligned else k - 0.5) * CYCLE, value) for k, value in enumerate(values)]
     dq_source = pwl(changes[1:], values[0], DATA_EDGE)
     enable = pwl([(ENABLE_AT, vdd)], 0.0, DATA_EDGE)
     tstop = FIRST_WINDOW + cycles * CYCLE
@@ -234,19 +314,29 @@ def main():
                     deck(folder, corner, dq_source, FIRST_WINDOW, cycles, enable, tstop), tstop)
     time = data["time"]
     falls, rises = windows(data, vdd, cycles)
-    inputs, held = held_values(data, falls, rises)
+    inputs, held = held_values(data, falls, rises, vdd)
 
     gain = small_signal_gain(inputs[0], held[0], inputs[1], held[1])
     sweep = slice(2, 2 + len(SWEEP_LEVELS))
     zero = 2 + SWEEP_LEVELS.index(0.0)
     linearity = linearity_error_pct(inputs[sweep], held[sweep], gain, held[zero])
-    held_200 = worst_held(held[2 + SWEEP_LEVELS.index(0.2)], held[2 + SWEEP_LEVELS.index(-0.2)])
+    slope_ratio = smallest_slope_ratio(inputs[sweep], held[sweep], gain)
+    held_190 = worst_held(held[2 + SWEEP_LEVELS.index(0.19)], held[2 + SWEEP_LEVELS.index(-0.19)])
     common_mode = np.interp(rises[zero], time, (data["v(outp)"] + data["v(outn)"]) / 2)
 
-    # on-side device at the end of the dq = 0 V window
+    # tail at vref and vref +- 190 mV
+    tail_margins = {level: tail_margin(data, vdd, falls[2 + SWEEP_LEVELS.index(level)],
+                                       rises[2 + SWEEP_LEVELS.index(level)]) for level in MARGIN_LEVELS}
+
+    # held value after either sign of the preceding bit
+    pair_held = held[first_pair:first_pair + 2 * len(HISTORY_PAIRS)].reshape(-1, 2)[:, 1]
+    history = history_change(pair_held[0::2], pair_held[1::2])
+
+    # on-side device where the dq = 0 V window closes at the steering switches
     last = cycles - 1
-    end = rises[last]
-    source_drain = np.interp(end, time, data["v(xi.sdq)"] - data["v(outn)"])
+    closes = following(crossings(time, data["v(xi.win)"], vdd / 2, rising=False), rises[last:], "window close")
+    end = closes[0]
+    source_drain = np.interp(end, time, data["v(xi.tail)"] - data["v(xi.ddq)"])
     current = np.interp(end, time, data["@n.xi.ninputdq[ids]"])
     transconductance = np.interp(end, time, data["@n.xi.ninputdq[gm]"])
     onside_margin = saturation_margin(source_drain, current, transconductance)
@@ -257,31 +347,44 @@ def main():
                   for t in falls[1:])
     residue_difference = max(abs(np.interp(t, time, data["v(outp)"] - data["v(outn)"])) for t in falls[1:])
 
-    # supplies of the three blocks over whole cycles, drivers excluded
+    # supplies of the three blocks over whole cycles, drivers and slicer excluded
     begin, stop = falls[0], falls[0] + (cycles - 1) * CYCLE
     power = -(vdd * window_mean(time, data["i(vdd)"], begin, stop)
               + vddq * window_mean(time, data["i(vddq)"], begin, stop))
 
-    # bias settling, 1 % of the final gate drive
+    # bias settling, 1 % of the final gate drive, on the mean over one clock period
     enable_at = crossings(time, data["v(en)"], vdd / 2, rising=True)[0]
-    final = window_mean(time, data["v(pbias)"], FIRST_WINDOW - 0.3e-9, FIRST_WINDOW - 2 * UI)
     quiet = time < FIRST_WINDOW - 2 * UI
-    settle = settle_time(time[quiet], data["v(pbias)"][quiet], enable_at, final, 0.01 * (vdd - final))
+    pbias = moving_mean(time[quiet], data["v(pbias)"][quiet], CLOCK_PERIOD)
+    final = window_mean(time, data["v(pbias)"], FIRST_WINDOW - 2 * UI - 4 * CLOCK_PERIOD, FIRST_WINDOW - 2 * UI)
+    settle = settle_time(time[quiet], pbias, enable_at, final, 0.01 * (vdd - final))
 
     # mid-window step on the pin window measured above
     delay_fall = falls[0] - FIRST_WINDOW
     delay_rise = rises[0] - (FIRST_WINDOW + UI)
-    step_first = 0.6e-9
-    step_at = step_first + CYCLE + (delay_fall + UI + delay_rise) / 2
+    step_at = FIRST_WINDOW + CYCLE + (delay_fall + UI + delay_rise) / 2
     step_source = pwl([(step_at, middle + STEP_LEVEL)], middle - STEP_LEVEL, DATA_EDGE)
-    step_stop = step_first + 3 * CYCLE
-    step_data = simulate(folder, "step", deck(folder, corner, step_source, step_first, 3,
-                                              f"{vdd}", step_stop), step_stop)
+    step_stop = FIRST_WINDOW + 3 * CYCLE
+    step_data = simulate(folder, "step", deck(folder, corner, step_source, FIRST_WINDOW, 3,
+                                              enable, step_stop), step_stop)
     step_falls, step_rises = windows(step_data, vdd, 3)
-    _, step_held = held_values(step_data, step_falls, step_rises)
+    _, step_held = held_values(step_data, step_falls, step_rises, vdd)
     step_error = step_error_pct(step_held[1], step_held[0], step_held[2])
     dq_cross = crossings(step_data["time"], step_data["v(dq)"] - step_data["v(vref)"], 0.0, rising=True)
     step_offset = dq_cross[0] - (step_falls[1] + step_rises[1]) / 2
+
+    # held eye of full-swing PRBS7 bits on the windows, the lane's held eye without the channel
+    bits = prbs.prbs7(4 * PATTERN_WINDOWS + 8, PATTERN_SEED)
+    bit_start = FIRST_WINDOW - 4 * UI
+    bit_edges = [(bit_start + k * UI, vddq * bits[k]) for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
+    pattern_source = pwl(bit_edges, vddq * bits[0], DATA_EDGE)
+    pattern_stop = FIRST_WINDOW + PATTERN_WINDOWS * CYCLE
+    pattern_data = simulate(folder, "pattern", deck(folder, corner, pattern_source, FIRST_WINDOW, PATTERN_WINDOWS,
+                                                    enable, pattern_stop), pattern_stop)
+    pattern_falls, pattern_rises = windows(pattern_data, vdd, PATTERN_WINDOWS)
+    _, pattern_held = held_values(pattern_data, pattern_falls, pattern_rises, vdd)
+    sent = bits[4 + 4 * np.arange(PATTERN_WINDOWS)]
+    pattern_eye = measure.held_eye(pattern_held, sent)
 
     # transfer against the straight line
     print(f"corner {spice.corner_name()}, schematic")
@@ -290,13 +393,23 @@ def main():
         line = held[zero] + gain * x
         error = 100 * (h - line) / (gain * x) if abs(x) > 1e-3 else 0.0
         print(f"{1e3 * x:10.1f} {1e3 * h:10.1f} {1e3 * line:10.1f} {error:8.2f}")
+    for level, margin in tail_margins.items():
+        print(f"tail margin at vref {1e3 * level:+.0f} mV: {1e3 * margin:.1f} mV")
 
     figures = {
         "gain": gain,
-        "held_mv_at_200mv": 1e3 * held_200,
+        "held_mv_at_190mv": 1e3 * held_190,
         "linearity_error_pct": linearity,
+        "slope_ratio_min": slope_ratio,
         "step_error_pct": step_error,
         "step_offset_ps": 1e12 * step_offset,
+        "history_mv": 1e3 * history,
+        "pattern_eye_mv": 1e3 * pattern_eye,
+        "pattern_lowest_one_mv": 1e3 * np.min(pattern_held[sent == 1]),
+        "pattern_highest_zero_mv": 1e3 * np.max(pattern_held[sent == 0]),
+        "tail_margin_mv": 1e3 * min(tail_margins.values()),
+        "onside_margin_mv": 1e3 * onside_margin,
+        # the same figure under the name that signoff/read_slice.toml's integrator_headroom reads
         "onside_vds_margin_mv": 1e3 * onside_margin,
         "onside_output_mv": 1e3 * onside_output,
         "common_mode_mv": 1e3 * common_mode,

@@ -8,7 +8,10 @@ words are compared at that one alignment, with no search.
 """
 
 import argparse
+import os
+import re
 import resource
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,15 +20,15 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from readslice import measure, sources, spice  # noqa: E402
+from model import eye, pulses  # noqa: E402
+from readslice import measure, prbs, sources, spice  # noqa: E402
+
+BENCHES = Path(__file__).resolve().parent
 
 UI = sources.UI
 CELLS = ["vref_gen", "bias_gen", "strobe_rx", "delay_line", "divider", "window_gen",
          "integrator", "slicer", "retimer", "demux", "tx_driver"]
 TOP = spice.CIRCUITS / "read_slice.sp"
-
-# Delay codes, fixed until the training logic finds them (doc/lane.md)
-CODES = {"tt": 116, "ss": 94, "ff": 65}
 
 # Bench timing
 RAMP = 100e-12            # supplies rise from 0 V
@@ -58,18 +61,31 @@ def controls(code, half=0):
     lines += [f"vseg{bit} seg{bit} 0 0" for bit in range(8)]
     lines += ["* rst from a logic inverter",
               f"vrst_b rst_b 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 20e-12:.4e} {{vdd}})",
-              "nrst_p rst rst_b vdd_logic vdd_logic pmos_lvt l=20n nfin=2"
-              " asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07",
-              "nrst_n rst rst_b 0 0 nmos_lvt l=20n nfin=2"
-              " asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07",
+              f"nrst_p rst rst_b vdd_logic vdd_logic pmos_lvt l=20n nfin=2 {junctions(2)}",
+              f"nrst_n rst rst_b 0 0 nmos_lvt l=20n nfin=2 {junctions(2)}",
               f"vdd_logic vdd_logic 0 pwl(0 0 {RAMP:.4e} {{vdd}})"]
+    period = 2 * UI
+    lines += ["* controller's free-running 6.4 GHz clock for bias_gen, its last buffers counted in the read energy",
+              f"vlck lck_source 0 pulse(0 {{vdd}} 0 10p 10p {period / 2 - 10e-12:.4e} {period:.6e})",
+              f"nlck_p1 lck_b lck_source vdd vdd pmos_lvt l=20n nfin=2 {junctions(2)}",
+              f"nlck_n1 lck_b lck_source 0 0 nmos_lvt l=20n nfin=2 {junctions(2)}",
+              f"nlck_p2 lck lck_b vdd vdd pmos_lvt l=20n nfin=3 {junctions(3)}",
+              f"nlck_n2 lck lck_b 0 0 nmos_lvt l=20n nfin=3 {junctions(3)}",
+              "cw_lck_b lck_b 0 {0.15f*wire*cscale}"]
     return lines
+
+
+def junctions(fins):
+    """Junction areas of a bench device, by the rule of doc/blocks.md."""
+    area = fins * 27e-9 * 34e-9
+    perimeter = 2 * (fins * 27e-9 + 34e-9)
+    return f"asej={area:.4e} adej={area:.4e} psej={perimeter:.4e} pdej={perimeter:.4e}"
 
 
 def top_instance():
     ports = (["vdd", "0", "vddq", "dq", "rdqs_t", "rdqs_c", "en", "rst", "half"]
              + [f"code{bit}" for bit in range(8)] + ["oe", "txd"] + [f"seg{bit}" for bit in range(8)]
-             + [f"rx{bit}" for bit in range(8)] + ["ck_rd2", "ck_rd4"])
+             + [f"rx{bit}" for bit in range(8)] + ["ck_rd2", "ck_rd4", "lck"])
     return "xslice " + " ".join(ports) + " read_slice"
 
 
@@ -172,7 +188,56 @@ def clock_delay(folder, code):
     return (first_bit + phase) * UI, first_bit
 
 
-def analyse(folder, run, first, code, vdd, vddq):
+def command(arguments, folder, name):
+    """Run one of the project's benches as a child in FOLDER, keeping its output in NAME.log."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run([sys.executable] + arguments, cwd=BENCHES.parent, env=environment,
+                            capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise spice.SimulationError(f"{name} failed: {(result.stderr or result.stdout).strip()[-400:]}")
+    return result.stdout
+
+
+def figure(text, name):
+    found = re.findall(rf"^{name} = (-?\d+)$", text, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise spice.SimulationError(f"expected one line {name} = N, found {len(found)}")
+    return int(found[0])
+
+
+def train(folder):
+    """Block runs and the model at this corner, then the logic's training on the model.
+
+    Returns the delay code and rotation that the logic found, and the block run's folder,
+    whose pulse files the model reads again for the comparison with the lane.
+    """
+    command([str(BENCHES / "blocks.py")], folder, "blocks")
+    blocks = folder / "blocks"
+    parameters = blocks / "lane_parameters.toml"
+    if not parameters.is_file():
+        raise spice.SimulationError(f"the blocks bench wrote no {parameters}")
+    result = command([str(BENCHES / "logic.py"), "--train", spice.corner_name(),
+                      "--parameters", str(parameters)], folder, "train")
+    return figure(result, "delay_code"), figure(result, "rotation"), blocks
+
+
+def model_eye(blocks, bursts, phase):
+    """The model's held eye on the lane's own sent bits at the lane's window phase."""
+    channel = pulses.read_pulses(blocks / "pulses")
+    transfer = pulses.read_transfer(blocks)
+    held, sent = [], []
+    for first, burst in bursts:
+        victim = prbs.prbs7(first + SIMULATED_BITS)[first:]
+        neighbours = {"n1": prbs.prbs9(first + SIMULATED_BITS)[first:],
+                      "p1": prbs.prbs11(first + SIMULATED_BITS)[first:]}
+        values = eye.sequence_held(channel, transfer, victim, neighbours, phase)
+        held.append(values[burst["compared"]])
+        sent.append(victim[burst["compared"]])
+    return eye.sequence_eye(np.concatenate(held), np.concatenate(sent))
+
+
+def analyse(folder, run, first, code, rotation, vdd, vddq):
     """Errors, held values, pad eye and energy of one burst."""
     table = spice.read(folder / "lane.txt", probes())
     stop = START + (SIMULATED_BITS - 4) * UI
@@ -180,11 +245,11 @@ def analyse(folder, run, first, code, vdd, vddq):
     t = table["time"]
     first_bit, phase, widths = window_timing(t, table, vdd)
 
-    # received words at the alignment of the settled windows
+    # received words at the trained rotation, never at the measured first bit
     after = t > RELEASE
     received = measure.word_bits(t[after], [table[f"v(rx{bit})"][after] for bit in range(8)],
                                  table["v(ck_rd2)"][after], vdd / 2)
-    offset = first_bit + WORD * (LEAD_IN_WORDS - DEMUX_FIRST_WORD)
+    offset = rotation + WORD * (LEAD_IN_WORDS - DEMUX_FIRST_WORD)
     received = received[WORD * LEAD_IN_WORDS:WORD * (LEAD_IN_WORDS + COMPARED_WORDS)]
     if len(received) < BURST_BITS:
         raise spice.SimulationError(f"burst from bit {first} gave {len(received)} bits, {BURST_BITS} expected")
@@ -223,7 +288,7 @@ def main():
     args = parser.parse_args()
 
     folder = spice.workdir("lane")
-    code = CODES[spice.corner_name()]
+    code, rotation, blocks = train(folder)
     vdd = spice.corner()["vdd"]
     vddq = spice.corner()["vddq"]
     stop = START + (SIMULATED_BITS - 4) * UI
@@ -241,7 +306,7 @@ def main():
     with ThreadPoolExecutor(BURSTS) as pool:
         list(pool.map(lambda job: spice.run(job[1], job[0], "lane"), folders))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    bursts = [analyse(burst_folder, run, first, code, vdd, vddq)
+    bursts = [analyse(burst_folder, run, first, code, rotation, vdd, vddq)
               for (burst_folder, _), run, first in zip(folders, runs, firsts)]
 
     # the bursts share one timing
@@ -269,7 +334,11 @@ def main():
         print(f"window_width_path{path}_ps = {np.mean(widths[path]) * 1e12:.2f}")
     width_error = max(np.max(np.abs(width - UI)) for width in widths)
 
+    model = model_eye(blocks, list(zip(firsts, bursts)), float(np.mean(phases)))
+    print(f"model_held_eye_mv = {model * 1e3:.2f}")
+    print(f"model_error_pct = {abs(model - worst) / worst * 100:.2f}")
     print(f"code = {code}")
+    print(f"rotation = {rotation}")
     print(f"first_bit = {first_bit}")
     print(f"window_phase_ui = {np.mean(phases):.3f}")
     print(f"window_width_error_ps = {width_error * 1e12:.2f}")

@@ -1,41 +1,72 @@
-* integrator: degenerated PMOS current-integrating matched filter with hold and dump
+* integrator: PMOS current-integrating matched filter with drain steering, hold and dump
+*
+* The pair and its common tail conduct all the time. During the window (win_b low) the
+* steering switches pass the pair's drain currents to outp and outn; outside it the sink
+* switches take them to vss. The tail node and the sources therefore never switch.
+* dq above vref takes current from outn, so outp less outn follows dq less vref.
+* The tail mirrors bias_gen's pbias, whose core holds the pair's gm to a switched capacitor.
 .subckt integrator vdd vss dq vref win_b dump half pbias outp outn
 
-* tail halves, 7 uA each at tt
-ntaildq taildq pbias vdd vdd pmos_lvt l=40n nfin=2  $ 1:1 with the bias_gen diode, l=40n for output resistance
-ntailref tailref pbias vdd vdd pmos_lvt l=40n nfin=2
-nwindq sdq win_b taildq vdd pmos_lvt l=20n nfin=2  $ 30 mV drop at 7 uA
-nwinref sref win_b tailref vdd pmos_lvt l=20n nfin=2
+* window drive: win opens the steering switches, hold closes the sink switches one gate later
+nwindowp win win_b vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07  $ drives 24 fins of steering gates
+nwindown win win_b vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
+nholdp hold win vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07  $ break before make at the window end
+nholdn hold win vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 
-* input pair, split-source degeneration
-ninputdq outn dq sdq vdd pmos_lvt l=30n nfin=2  $ gm/ID 13 at 3.5 uA a fin, lvt because rvt runs out of tail headroom at dq = vref+200 mV
-ninputref outp vref sref vdd pmos_lvt l=30n nfin=2
-rdegen sdq sref {35k*rscale}  $ 1 + gm R/2 = 2.6, Gm about 36 uS
+* common tail, 4 times bias_gen's pbias diode
+ntail_source_end tail_mid pbias vdd vdd pmos_lvt l=20n nfin=64 asej=5.875e-14 adej=2.938e-14 psej=3.524e-06 pdej=1.762e-06  $ 62 mV of margin at ss with dq at vref + 190 mV
+ntail_drain_end tail pbias tail_mid vdd pmos_lvt l=20n nfin=64 asej=2.938e-14 adej=5.875e-14 psej=1.762e-06 pdej=3.524e-06
+
+* input pair
+ninputdq ddq dq tail vdd pmos_rvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1.796e-06 pdej=1.796e-06  $ rvt lifts the tail node for on-side headroom, 32 fins for offset
+ninputref dref vref tail vdd pmos_rvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1.796e-06 pdej=1.796e-06
+
+* The tail node follows the lower of dq and vref, and the tail current alone would take most
+* of a UI to lift it after a 0. This charge from dq lifts it with dq.
+cfeed dq tail {2f*cscale}  $ 2 fF: mid-window step error 18 % at ss against 10 % without, lane pattern eye symmetric
+
+* drain steering: outputs during the window, sink otherwise
+nsteerdq outn win ddq vss nmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=7.16e-07 pdej=7.16e-07  $ under 20 mV drop at the full tail current
+nsteerref outp win dref vss nmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=7.16e-07 pdej=7.16e-07
+nsinkdq ddq hold vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
+nsinkref dref hold vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
 
 * integrating capacitance
-ncapp outp vdd outp vss nmos_slvt l=20n nfin=56  $ 3.7 fF in inversion, rises at ff and falls at ss against rscale
-ncapn outn vdd outn vss nmos_slvt l=20n nfin=56
+* The ideal part follows cscale like bias_gen's switched capacitor, and the inverted NMOS gate
+* follows the process and temperature like the pair's gm/ID. Half of each holds the gain
+* within 1.3 to 1 over the corners and crossings, where either alone spreads it 1.5 to 1.
+cintp outp vss {8f*cscale}
+cintn outn vss {8f*cscale}
+ncapp_source_end capp_mid vdd outp vss nmos_slvt l=20n nfin=60 asej=5.508e-14 adej=2.754e-14 psej=3.308e-06 pdej=1.654e-06  $ about 8 fF of gate at tt, a stack shares one diffusion
+ncapp_drain_end outp vdd capp_mid vss nmos_slvt l=20n nfin=60 asej=2.754e-14 adej=5.508e-14 psej=1.654e-06 pdej=3.308e-06
+ncapn_source_end capn_mid vdd outn vss nmos_slvt l=20n nfin=60 asej=5.508e-14 adej=2.754e-14 psej=3.308e-06 pdej=1.654e-06
+ncapn_drain_end outn vdd capn_mid vss nmos_slvt l=20n nfin=60 asej=2.754e-14 adej=5.508e-14 psej=1.654e-06 pdej=3.308e-06
 
 * dump
-ndumpp outp dump vss vss nmos_lvt l=20n nfin=6  $ 0.2 V to under 1 mV in half a UI
-ndumpn outn dump vss vss nmos_lvt l=20n nfin=6
+ndumpp outp dump vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.32e-07 pdej=9.32e-07  $ under 1 % of the held value left at ss, 6 fins left 13 %
+ndumpn outn dump vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.32e-07 pdej=9.32e-07
 
-* half rate capacitance
-nhalfp outp half halfp vss nmos_lvt l=20n nfin=3
-nhalfn outn half halfn vss nmos_lvt l=20n nfin=3
-ncaphalfp halfp vdd halfp vss nmos_slvt l=20n nfin=70  $ main capacitance plus slicer, wire and drains
-ncaphalfn halfn vdd halfn vss nmos_slvt l=20n nfin=70
+* half rate capacitance, equal to the ideal part
+nhalfp outp half halfp vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
+nhalfn outn half halfn vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
+chalfp halfp vss {8f*cscale}
+chalfn halfn vss {8f*cscale}
 
 * idle half rate plates held at 0 V, a floating node leaves the operating point singular
-nhalfinvp half_b half vdd vdd pmos_lvt l=20n nfin=1
-nhalfinvn half_b half vss vss nmos_lvt l=20n nfin=1
-nkeepp halfp half_b vss vss nmos_lvt l=20n nfin=1
-nkeepn halfn half_b vss vss nmos_lvt l=20n nfin=1
+nhalfinvp half_b half vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+nhalfinvn half_b half vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+nkeepp halfp half_b vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+nkeepn halfn half_b vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 
-cw_taildq taildq vss {0.15f*wire*cscale}
-cw_tailref tailref vss {0.15f*wire*cscale}
-cw_sdq sdq vss {0.15f*wire*cscale}
-cw_sref sref vss {0.15f*wire*cscale}
+* wire loads
+cw_win win vss {0.15f*wire*cscale}
+cw_hold hold vss {0.15f*wire*cscale}
+cw_tail_mid tail_mid vss {0.15f*wire*cscale}
+cw_tail tail vss {0.15f*wire*cscale}
+cw_ddq ddq vss {0.15f*wire*cscale}
+cw_dref dref vss {0.15f*wire*cscale}
+cw_capp_mid capp_mid vss {0.15f*wire*cscale}
+cw_capn_mid capn_mid vss {0.15f*wire*cscale}
 cw_half_b half_b vss {0.15f*wire*cscale}
 cw_halfp halfp vss {0.15f*wire*cscale}
 cw_halfn halfn vss {0.15f*wire*cscale}

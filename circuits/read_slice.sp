@@ -5,11 +5,11 @@
 .subckt read_slice vdd vss vddq dq rdqs_t rdqs_c en rst half
 + code0 code1 code2 code3 code4 code5 code6 code7
 + oe txd seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7
-+ rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 ck_rd2 ck_rd4
++ rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 ck_rd2 ck_rd4 lck
 
 * references
 xvref vddq vss vref vref_gen
-xbias vdd vss en pbias nbias bias_gen
+xbias vdd vss en lck pbias nbias bias_gen
 
 * strobe path
 xstrobe vdd vss rdqs_t rdqs_c en ck ckb strobe_rx
@@ -46,6 +46,8 @@ xdriver vdd vss vddq txd seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 oe dq tx_driver
 cw_dq dq vss {10f*wire*cscale}
 cw_vref vref vss {10f*wire*cscale}
 cw_pbias pbias vss {6f*wire*cscale}
+* the controller's 6.4 GHz clock reaches bias_gen over 20 um
+cw_lck lck vss {4f*wire*cscale}
 * strobe and phases cross the slice, 20 um each
 cw_ck ck vss {4f*wire*cscale}
 cw_ckb ckb vss {4f*wire*cscale}

@@ -106,12 +106,73 @@ the case at present.
      - Not covered yet (no logic). Listed in signoff/pending.
    * - S2
      - At ff, dq at 0 V lies 210 mV below vref. A held difference of at least 1.3 times that
-       puts the on-side output above the PMOS's saturation limit near |Vtp|, so gain,
+       puts the on-side output above the PMOS's saturation limit near its threshold, so gain,
        linearity and saturation cannot all be met at ff.
      - high
-     - The case held on the schematic. The first-cut integrator runs at a gain of 0.81 at tt
-       to keep the on-side device near saturation (-12 mV at tt, -14 mV at ff). The gain
-       target of the architecture must be derived from the ff headroom, with the held eye
-       checked at ss at the lower gain.
-     - ``benches/integrator.py`` at ff, rows ``integrator_gain`` and
-       ``integrator_headroom``, both open in signoff/pending.
+     - The case held on the schematic, and the gain range of 1.3 to 3 was dropped. The
+       integrator now needs a gain of at least 0.85 at ss read at sclk with the slicer as
+       load, a spread within 1.4 to 1 over the corners and crossings, and the on-side
+       device saturated with dq at 0 V at every corner, ss binding. A compressive transfer
+       keeps the small-signal gain near 1 with the full-steer output under the ceiling
+       (doc/integrator.md).
+     - ``benches/integrator.py`` prints ``gain`` and ``onside_margin_mv`` at every corner
+       and crossed corner: gain 0.938 to 1.199, on-side margin at least 25.5 mV (ss).
+   * - T1
+     - The first cut's tails sat at about 0.1 V source-drain, so vdd less the source node
+       set the current, not pbias.
+     - high
+     - One common tail of 2 × 64 fins in weak to moderate inversion, a pair whose sources
+       stay put against the window, and a bias that follows C/T.
+     - ``benches/integrator.py`` prints ``tail_margin_mv``, the worst at vref and
+       vref ± 190 mV: 62.1 mV at ss, 56.3 mV at ss_cold.
+   * - T2
+     - 2-fin devices gave an integrator-plus-slicer offset σ of 35 to 40 mV against a
+       ±60 mV trim.
+     - high
+     - 32-fin input pair; the slicer's pair must grow as well (T15).
+     - ``benches/integrator_mismatch.py``, 200 draws at tt outside CI, recorded in
+       doc/integrator.md. The offset bench in CI is not built yet.
+   * - T8
+     - The integrator bench loaded the block with 0.5 fF and read a quarter UI after the
+       window, which overstated the gain.
+     - medium
+     - The bench loads the integrator with the slicer, clocks it with sclk through kit
+       inverters and reads the held value at sclk's rise.
+     - ``benches/integrator.py``. Read that way the first cut's gain was 0.698 at tt
+       against 0.81 printed before.
+   * - T12
+     - A switch between the tail and the sources let the sources drain between windows,
+       so the held value depended on the bits before it.
+     - high
+     - The window steers the drain currents between the outputs and vss; no switch sits in
+       the tail. The tail node still follows the lower of dq and vref, and 2 fF from dq
+       lifts it with dq.
+     - ``benches/integrator.py`` prints ``step_error_pct`` (at most 18.4 %, ss) and
+       ``history_mv`` (at most 9.2 mV, ff) at every corner and crossing, and
+       ``pattern_eye_mv`` for PRBS7 on the windows.
+   * - T13
+     - Saturation checked only at ff missed ss, where the on-side ceiling is lowest.
+     - high
+     - The full-steer output is held under the ceiling at every corner and crossing.
+     - ``benches/integrator.py`` prints ``onside_margin_mv`` with dq at 0 V for a whole
+       window at the seven corners: at least 25.5 mV (ss).
+   * - T14
+     - A switched-capacitor bias on the 800 MHz word clock needs about 24 ns to settle.
+     - high
+     - The switched capacitor runs from the controller's 6.4 GHz clock on the new port lck.
+     - ``benches/integrator.py`` prints ``bias_settle_ns`` from enable: 2.11 ns at ss.
+       The blocks bench and blocks.wake_words do not take it yet.
+   * - T15
+     - Growing only the integrator leaves about 18.5 mV of σ with the slicer's share.
+     - medium
+     - The slicer's pair must grow with the integrator's, or the trim widen to ±75 mV.
+     - ``benches/integrator_mismatch.py``, 200 draws at tt: σ of integrator plus slicer
+       35.2 mV, the integrator's own 7.0 mV and the slicer's share 33.0 mV. Open until the
+       slicer grows.
+
+The gain range of 1.3 to 3 in S2 came from a linear pair whose held value is gm·T/C times
+the window average up to ±190 mV. At ff that range puts the on-side output above the
+device's saturation limit with dq at 0 V, and the slow corner, where the ceiling is lowest,
+was not checked at all. The range is therefore replaced by what the lane needs: enough gain
+at ss to hold the held eye 20 % above its limit, read where the slicer decides and with the
+slicer as load, a spread within 1.4 to 1, and the on-side ceiling at every corner.

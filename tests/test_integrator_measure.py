@@ -78,3 +78,167 @@ def test_pwl_puts_edges_on_their_midpoints():
     text = bench.pwl([(1e-9, 0.7)], 0.0, 20e-12)
     values = [float(word) for word in text[4:-1].split()]
     assert values == pytest.approx([0.0, 0.0, 0.99e-9, 0.0, 1.01e-9, 0.7])
+
+
+def test_moving_mean_of_ramp_and_sine():
+    time = np.linspace(0, 2e-9, 2001)
+    ramp = bench.moving_mean(time, time / 1e-9, 0.2e-9)
+    later = time > 0.3e-9
+    assert ramp[later] == pytest.approx(time[later] / 1e-9 - 0.1, abs=1e-6)
+    assert ramp[:100] == pytest.approx(time[:100] / 1e-9)
+    sine = bench.moving_mean(time, 0.4 + 0.05 * np.sin(2 * np.pi * time / 0.25e-9), 0.25e-9)
+    assert sine[time > 0.3e-9] == pytest.approx(0.4, abs=1e-4)
+    with pytest.raises(ValueError):
+        bench.moving_mean(time, time, 0.0)
+
+
+def test_history_change_picks_the_largest_in_both_orders():
+    assert bench.history_change([0.030, -0.040], [0.026, -0.031]) == pytest.approx(0.009)
+    assert bench.history_change([0.026, -0.031], [0.030, -0.040]) == pytest.approx(0.009)
+    assert bench.history_change([-0.031, 0.026], [-0.040, 0.030]) == pytest.approx(0.009)
+    with pytest.raises(ValueError):
+        bench.history_change([0.03, 0.02], [0.03])
+    with pytest.raises(ValueError):
+        bench.history_change([], [])
+
+
+def test_smallest_slope_ratio():
+    inputs = np.array([-0.2, -0.1, 0.0, 0.1, 0.2])
+    assert bench.smallest_slope_ratio(inputs, 0.8 * inputs, 0.8) == pytest.approx(1.0)
+    compressed = np.array([-0.12, -0.09, 0.0, 0.09, 0.12])
+    assert bench.smallest_slope_ratio(inputs, compressed, 0.9) == pytest.approx(0.3 / 0.9)
+    shuffled = [2, 0, 4, 1, 3]
+    assert bench.smallest_slope_ratio(inputs[shuffled], compressed[shuffled], 0.9) == pytest.approx(0.3 / 0.9)
+    turned = np.array([-0.12, -0.09, 0.0, 0.13, 0.12])
+    assert bench.smallest_slope_ratio(inputs, turned, 0.9) < 0
+    with pytest.raises(ValueError):
+        bench.smallest_slope_ratio([0.1, 0.1, 0.2], [0.0, 0.1, 0.2], 1.0)
+
+
+def synthetic_windows():
+    """Two windows with outputs that keep moving after each window closes."""
+    time = np.linspace(0, 1.4e-9, 14001)
+    vdd = 0.7
+    falls = np.array([0.2e-9, 0.8e-9])
+    rises = falls + bench.UI
+    # sclk rises 5 ps after each window closes and falls a UI later
+    sclk = np.zeros_like(time)
+    for rise in rises:
+        sclk[(time > rise + 5e-12) & (time < rise + 5e-12 + bench.UI)] = vdd
+    difference = np.zeros_like(time)
+    for k, (fall, rise) in enumerate(zip(falls, rises)):
+        slope = (0.1 if k == 0 else -0.05) / bench.UI
+        inside = (time >= fall) & (time <= rise + bench.UI)
+        difference[inside] = slope * (time[inside] - fall)
+    dq = np.full_like(time, 0.2)
+    dq[time < 0.5e-9] = 0.3
+    return {"time": time, "v(outp)": 0.05 + difference / 2, "v(outn)": 0.05 - difference / 2,
+            "v(sclk)": sclk, "v(dq)": dq, "v(vref)": np.full_like(time, 0.2)}, falls, rises, vdd
+
+
+def test_held_values_read_at_the_sclk_rise():
+    data, falls, rises, vdd = synthetic_windows()
+    inputs, held = bench.held_values(data, falls, rises, vdd)
+    assert inputs == pytest.approx([0.1, 0.0], abs=1e-9)
+    # the rise sits between samples, 5 ps after the window plus half a sample
+    expected = [0.1 * (bench.UI + 5.05e-12) / bench.UI, -0.05 * (bench.UI + 5.05e-12) / bench.UI]
+    assert held == pytest.approx(expected, rel=2e-3)
+
+
+def test_held_values_fail_without_a_decision():
+    data, falls, rises, vdd = synthetic_windows()
+    data["v(sclk)"] = np.zeros_like(data["time"])
+    with pytest.raises(bench.spice.SimulationError):
+        bench.held_values(data, falls, rises, vdd)
+
+
+def test_tail_margin_is_the_worst_inside_the_window():
+    time = np.linspace(0, 1e-9, 1001)
+    tail = np.full_like(time, 0.45)
+    tail[(time > 0.3e-9) & (time < 0.35e-9)] = 0.5
+    tail[time > 0.8e-9] = 0.6
+    data = {"time": time, "v(xi.tail)": tail,
+            "@n.xi.ntail_drain_end[ids]": np.full_like(time, -20e-6),
+            "@n.xi.ntail_drain_end[gm]": np.full_like(time, 400e-6)}
+    # vdd less tail less 2 ID / gm = 0.7 - 0.5 - 0.1
+    assert bench.tail_margin(data, 0.7, 0.2e-9, 0.5e-9) == pytest.approx(0.1)
+    assert bench.tail_margin(data, 0.7, 0.4e-9, 0.7e-9) == pytest.approx(0.15)
+
+
+# The mismatch script
+
+MISMATCH_PATH = Path(__file__).resolve().parent.parent / "benches" / "integrator_mismatch.py"
+MISMATCH_SPEC = importlib.util.spec_from_file_location("integrator_mismatch", MISMATCH_PATH)
+mismatch = importlib.util.module_from_spec(MISMATCH_SPEC)
+MISMATCH_SPEC.loader.exec_module(mismatch)
+
+
+def staircase(gain, integrator_offset, slicer_trip):
+    levels = 0.009 * np.arange(-11, 12)
+    held = gain * (levels - integrator_offset)
+    return levels, held, (held > slicer_trip).astype(int)
+
+
+def test_pair_offset_adds_the_slicer_share_over_the_gain():
+    levels, held, decisions = staircase(0.9, 0.004, 0.0135)
+    result = mismatch.pair_offset(levels, held, decisions, 0.04)
+    assert result["gain"] == pytest.approx(0.9)
+    assert result["integrator"] == pytest.approx(0.004)
+    # q flips between the levels 0.018 and 0.027
+    assert result["offset"] == pytest.approx(0.0225)
+    assert result["slicer"] == pytest.approx(0.0185)
+    assert result["disorder"] == 0
+
+
+def test_pair_offset_signs_in_both_directions():
+    levels, held, decisions = staircase(1.2, -0.006, -0.03)
+    result = mismatch.pair_offset(levels, held, decisions, 0.04)
+    assert result["integrator"] == pytest.approx(-0.006)
+    assert result["offset"] == pytest.approx(-0.0315)
+    assert result["offset"] < result["integrator"] < 0
+
+
+def test_pair_offset_counts_a_decision_out_of_order():
+    levels, held, decisions = staircase(1.0, 0.0, 0.0135)
+    decisions[13], decisions[14] = 1, 0
+    result = mismatch.pair_offset(levels, held, decisions, 0.04)
+    assert result["offset"] == pytest.approx(0.0225)
+    assert result["disorder"] == 2
+
+
+def test_pair_offset_fails_without_a_flip_or_with_bad_input():
+    levels, held, decisions = staircase(1.0, 0.0, 0.2)
+    with pytest.raises(ValueError):
+        mismatch.pair_offset(levels, held, decisions, 0.04)
+    levels, held, decisions = staircase(1.0, 0.0, 0.0)
+    with pytest.raises(ValueError):
+        mismatch.pair_offset(levels, -held, decisions, 0.04)
+    with pytest.raises(ValueError):
+        mismatch.pair_offset(levels[:5], held, decisions, 0.04)
+    with pytest.raises(ValueError):
+        mismatch.pair_offset(levels[::-1], held, decisions, 0.04)
+
+
+def test_summary_takes_the_worst_magnitude():
+    sigma, worst = mismatch.summary([0.01, -0.03, 0.02])
+    assert sigma == pytest.approx(np.std([0.01, -0.03, 0.02], ddof=1))
+    assert worst == pytest.approx(0.03)
+    with pytest.raises(ValueError):
+        mismatch.summary([0.01])
+
+
+def test_draws_go_on_every_device_with_the_fin_sigma():
+    text = (".subckt slicer vdd vss inp\n"
+            "nm1 a b c d nmos_lvt l=20n nfin=16 asej=1 $ note nfin=1\n"
+            "cw a vss 1f\n"
+            "nm2 a b c d pmos_lvt l=20n nfin=1 asej=1\n"
+            ".ends slicer\n")
+    drawn = mismatch.with_draws(text, "slicer_7", np.random.default_rng(1))
+    lines = drawn.splitlines()
+    assert lines[0].startswith(".subckt slicer_7 ") and lines[-1] == ".ends slicer_7"
+    expected = np.random.default_rng(1).normal(0.0, 1.0, 2) * np.array([0.030 / 4, 0.030])
+    values = [float(line.split("delvtrand=")[1]) for line in lines if "delvtrand" in line]
+    assert values == pytest.approx(expected, rel=1e-5)
+    assert "cw a vss 1f" in lines and "$" not in drawn
+    with pytest.raises(ValueError):
+        mismatch.with_draws("nm1 a b c d nmos_lvt l=20n\n", "x", np.random.default_rng(1))

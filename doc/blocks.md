@@ -5,7 +5,7 @@ Each leaf block is one subcircuit in circuits/NAME.sp, and the subcircuit has th
 | block | ports, in order |
 |---|---|
 | vref_gen | vddq vss vref |
-| bias_gen | vdd vss en pbias nbias |
+| bias_gen | vdd vss en lck pbias nbias |
 | strobe_rx | vdd vss rdqs_t rdqs_c en ck ckb |
 | delay_line | vdd vss cki ckib code0 code1 code2 code3 code4 code5 code6 code7 half cko ckob |
 | divider | vdd vss ck ckb rst p0 p1 p2 p3 |
@@ -16,7 +16,7 @@ Each leaf block is one subcircuit in circuits/NAME.sp, and the subcircuit has th
 | demux | vdd vss r0 r1 r2 r3 p0 p1 p2 p3 rst rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 ck_rd2 ck_rd4 |
 | tx_driver | vdd vss vddq d seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 oe dq |
 
-Logic levels are 0 V and vdd. The pad dq and the strobe pins swing between 0 V and vddq around vref = vddq/2.
+Logic levels are 0 V and vdd. bias_gen's lck is the controller's free-running 6.4 GHz clock, which clocks its switched-capacitor resistor, and read_slice takes it as its last port. The pad dq and the strobe pins swing between 0 V and vddq around vref = vddq/2.
 
 ## Clocks and path timing
 
@@ -38,3 +38,16 @@ The integrator's outputs rise from 0 V during the window, and outp less outn is 
 The retimer brings the four slicer outputs to one clock phase, and the demux gathers two such 4-bit groups into rx0 to rx7 at 1.6 GHz. rx0 is the earliest bit of the word. The demux launches rx0 to rx7 on the rising edge of ck_rd2 (1.6 GHz), and the logic captures them on its falling edge. ck_rd4 (800 MHz) is the word clock of the deserialiser. The demux's own dividers are held by rst with the divider, so the bit that each rx output carries is fixed by the strobe path's delay alone. ck_rd2 first rises on the first rising edge of p3 after release, and its second rising edge, 11 UI after p0 first rises, launches the word whose rx0 is path 0's first decision. ck_rd4 is high during even words.
 
 The tx_driver is high-Z while oe is low. In the read lane it sits on the pad with oe low, because its drain capacitance loads the read.
+
+## Device geometry
+
+Every device is drawn at the kit's one gate length, l=20n, because the ASAP7 rules fix the gate length exactly and the model cards have no length bins. A device that needs more length is a series stack of 20 nm devices with their gates tied.
+
+The cards are bulk FinFETs, so a device without junction areas has no junction capacitance. Every device line carries asej, adej, psej and pdej from one rule. A diffusion is nfin·27 nm wide (the fin pitch) and 34 nm long (the 54 nm gate pitch less the 20 nm gate). A contacted source or drain belongs to one device. The uncontacted diffusion between two gates of a stack is shared, so each of the two devices carries half of it.
+
+| diffusion | area | perimeter |
+|---|---|---|
+| contacted, one device | nfin × 918e-18 m² | 2 × (nfin × 27 nm + 34 nm) |
+| shared between two stacked gates, each device's half | nfin × 459e-18 m² | nfin × 27 nm + 34 nm |
+
+For example a 4-fin device with both ends contacted carries asej=adej=3.672e-15 and psej=pdej=2.84e-07. tests/test_devices.py holds every device line of circuits/ to this rule.

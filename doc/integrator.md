@@ -1,69 +1,147 @@
 # Integrator, bias and reference
 
-The integrator is a PMOS differential pair whose drain currents charge two grounded capacitors for one UI. The tail is split into two halves, one for each source, and a resistor between the two sources degenerates the pair. Each tail half has a PMOS switch driven by win_b, so the pair conducts only while win_b is low. Two NMOS switches driven by dump reset the outputs to 0 V, and between window and dump the outputs hold. The dq device drains into outn, so dq above vref makes outp rise faster. The held outp less outn is Gm·T/C times the window average of dq less vref, which is the matched filter of "A CMOS Interface Circuit for Detection of 1.2Gb/s RZ Data" (integrate, hold and dump) with a hold made by switching the tail.
+The integrator is a PMOS differential pair on one common tail whose drain currents are steered, not switched. During the window (win_b low) two NMOS switches pass the drain currents to outp and outn, and two more switches take them to vss outside it. The tail, the tail node and the pair's sources therefore carry the same current all the time, and no charge is lost or stored when the window opens or closes (design review T12). Each output integrates on an ideal capacitor in parallel with an inverted NMOS gate. The dump switches reset the outputs to 0 V, and between window and dump the outputs hold for the slicer. dq above vref takes current from outn, so outp less outn follows the window average of dq less vref. This is the integrate, hold and dump matched filter of "A CMOS Interface Circuit for Detection of 1.2Gb/s RZ Data", with the hold made by steering.
 
-| port | direction | use |
-|---|---|---|
-| vdd, vss | supply | 0.7 V core supply |
-| dq, vref | input | pad and reference, gates of the pair |
-| win_b | input | integrates while low |
-| dump | input | outputs reset to 0 V while high |
-| half | input | high at 6.4 Gb/s, adds equal capacitance on each output |
-| pbias | input | tail bias from bias_gen |
-| outp, outn | output | held difference to the slicer |
+bias_gen sets the pair's gm with a constant-gm core whose resistor is a switched capacitor clocked by the controller's free-running 6.4 GHz clock (port lck). Its reference device has the pair's flavour and current density, so the pair's gm follows fclk·Cswitched. The integrating capacitance is half ideal, following cscale as Cswitched does, and half NMOS gate, following the process and temperature as the reference's gm/ID does. Together they hold the gain within 1.28 to 1 over the three corners and the four crossings.
+
+The tail node follows the lower of dq and vref. After a 0 the tail current alone lifts it within most of a UI, and the 1 that follows loses part of its charge. A 2 fF capacitor from dq to the tail node supplies that charge as dq rises. The pair runs at about 0.6 uA a fin at tt, three times the density of the first designs, so the tail current moves the node quickly.
+
+## Ports
+
+| block | port | direction | use |
+|---|---|---|---|
+| integrator | vdd, vss | supply | 0.7 V core supply |
+| | dq, vref | input | pad and reference, gates of the pair (dq also carries 2 fF to the tail node) |
+| | win_b | input | integrates while low |
+| | dump | input | outputs reset to 0 V while high |
+| | half | input | high at 6.4 Gb/s, adds 8 fF times cscale on each output |
+| | pbias | input | tail gate from bias_gen |
+| | outp, outn | output | held difference to the slicer |
+| bias_gen | vdd, vss | supply | |
+| | en | input | high to run; low pulls pbias to vdd and nbias to 0 V |
+| | lck | input | the controller's free-running 6.4 GHz clock, new in this design |
+| | pbias | output | gate of the four integrator tails |
+| | nbias | output | NMOS mirror gate for other users |
+| vref_gen | vddq, vss, vref | | vddq/2 from two 10 kohm resistors times rscale, 1 pF times cscale, unchanged |
+
+The integrator's ports are unchanged. bias_gen has the new port lck between en and pbias, and read_slice has lck as its last port (doc/blocks.md and benches/lane.py must follow).
 
 ## Sizes
 
 | device | size | reason |
 |---|---|---|
-| tail halves | pmos_lvt l=40n, 2 fins | 1:1 with the bias_gen diode, 7 uA each at tt, long for output resistance |
-| window switches | pmos_lvt, 2 fins | about 30 mV drop |
-| input pair | pmos_lvt l=30n, 2 fins | 3.5 uA a fin, gm/ID about 13 |
-| degeneration | 35 kohm times rscale | 1 + gm·R/2 about 2.6, Gm about 36 uS |
-| integrating capacitance | nmos_slvt 56 fins, gate at vdd | 3.7 fF in inversion at tt |
-| dump switches | nmos_lvt, 6 fins | 0.2 V to under 1 mV in half a UI |
-| half rate capacitance | nmos_slvt 70 fins behind a 3-fin switch | main capacitance plus slicer, wire and drains |
+| input pair | pmos_rvt, 32 fins each, single gates | rvt lifts the tail node, which sets the on-side headroom with dq at 0 V; 32 fins for an integrator offset of about 5 mV (σ = 30 mV/√fins) |
+| tail | pmos_lvt, 2 × 64 fins stacked | 4 times the pbias diode; 62 mV of source-drain margin at ss with dq at vref + 190 mV; a 96-fin tail had 10 mV more margin and more memory |
+| feedforward | 2 fF times cscale, dq to tail node | lifts the tail node with dq; 3 and 4 fF balance the PRBS7 eye better but raise the mid-window step error to 22 and 26 % at ss |
+| steering switches | nmos_lvt, 12 fins | under 20 mV drop at the full tail current, which counts against the on-side ceiling |
+| sink switches | nmos_lvt, 6 fins | hold the drains near 0 V outside the window |
+| window inverters | 3 and 2 fins | win drives the steering gates, hold the sink gates one gate later, so the outputs never see a path to vss |
+| integrating capacitance | 8 fF times cscale, and nmos_slvt 2 × 60 fins with its gate at vdd | half follows cscale, half follows the process, see below |
+| dump switches | nmos_lvt, 16 fins | under 1 % of the held value left at ss; 6 fins left 13 % on 27 fF |
+| half rate | 3-fin switch to 8 fF times cscale | doubles the ideal part; the NMOS part is not doubled, so half rate is not yet at the same gain |
+| bias reference | pmos_rvt, 16 fins, single gate | the pair's flavour and density, so the pair's gm follows the reference's |
+| bias ratio device | pmos_rvt, 64 fins | ratio 4 |
+| switched capacitor | 26 fF times cscale, 32-fin PMOS switches, 60 fF hold | about 6 kohm at tt; 6-fin switches moved only 40 % of the charge at ss |
+| pbias diode | pmos_lvt, 2 × 16 fins stacked | the tails' density |
 
-The integrating capacitance is the gate of an inverted NMOS rather than an ideal capacitor. Its capacitance a fin is 0.066 fF at tt, 0.055 fF at ss and 0.082 fF at ff (a DC sweep of CGG), so it moves against rscale, and Gm·T/C with a heavily degenerated pair stays nearly flat over the three corners. With ideal R and C the gain would move as 1/(rscale·cscale), 2.25 to 1. The cancellation depends on the corner file pairing slow devices with high passives. A corner with slow devices and low passives would not cancel. The capacitance falls by about 10 % from 0 V to 0.3 V, which expands the transfer slightly. The slicer's input is estimated at 0.5 fF of PMOS gate on each output.
+The core's gm·R moves from 0.93 at ss, where the reference is in moderate inversion, to 1.5 at ff, where it is in weak inversion, and the current also follows cscale through the switched capacitor. An ideal capacitor alone left the gain 1.5 to 1.6 times higher at ff than at ss. The inverted NMOS gate has 0.055 fF a fin at ss, 0.066 at tt and 0.082 at ff, which follows the same process and temperature trend, so half of each cancels the other's spread. The NMOS gate capacitance falls by about 10 % as the output rises to 0.1 V, which adds to the compression.
 
-The input pair is lvt, not rvt. An rvt pair would raise the on-side source and gain about 60 mV of headroom at ff with dq at 0 V, but with dq at vref+200 mV its source would have to sit above 0.65 V, which leaves the tail half no room at ss.
+The design keeps no triode degeneration. A triode device with its gate at vref limited the dq side to two thirds of the tail (the held value stopped at -55 mV on one sign), and with its gate at vss it added capacitance to the tail node, cost gain at ss and did not follow the core. The transfer is therefore compressive: the small-signal gain holds up to about 50 mV, and the held value at 190 mV is 45 to 65 % below the small-signal line. The architecture allows that compression if the transfer is memoryless and monotonic. It is monotonic at every corner (smallest slope ratio above 0), and its memory is the history and step rows below.
 
 ## Bias and reference
 
-bias_gen is a beta multiplier (ratio 8, 10 kohm times rscale) that sets 7 uA a branch at tt and gives pbias for the tails and nbias for other users. A start-up NOR pulls pbias down while nbias is low and en is high. With en low, pbias is pulled to vdd, nbias to 0 V, and the block draws 1.8 nA at tt (operating point). pbias has 20 fF to vdd against kick from the tail switches. The current moves with temperature and rscale rather than with C/T. A switched-capacitor reference clocked from the strobe would make it track C/T.
+The core is a beta multiplier of PMOS devices: the 16-fin reference is diode-connected at pcore, and the 64-fin ratio device has the switched capacitor between its source and vdd. Two NAND gates, each waiting for the other's buffered phase, make non-overlapping phases from lck, so the two switches never conduct together. 40 fF on pcore is the loop's dominant pole; without it the hold capacitor made the core oscillate. A second NMOS branch copies the core current into a 16-fin lvt diode at the tails' density, which makes pbias. The start-up pulls pcore down while nbias is low and en is high. With en low, pcore and pbias go to vdd and nbias to 0 V.
 
-vref_gen is two 10 kohm resistors (times rscale) from vddq, 20 uA at tt, with 1 pF (times cscale) to vss.
+vref_gen is two 10 kohm resistors (times rscale) from vddq, 20 uA at tt, with 1 pF (times cscale) to vss. It is unchanged.
 
 ## Results
 
-Schematic, benches/integrator.py, run as `SIGNOFF_CORNER=CORNER python3 benches/integrator.py`. The bench drives win_b and dump through two kit inverters each from 10 ps edges, dq from a 40 ohm source with 20 ps edges, and loads each output with 0.5 fF. The held value is read a quarter UI after the window closes.
+Schematic, `SIGNOFF_CORNER=CORNER python3 benches/integrator.py` with the circuits of this design, run on this machine. The bench drives win_b, dump, sclk and lck through two kit inverters each from 10 ps edges with window_gen's timing, and dq from a 40 ohm source with 20 ps edges. The real slicer loads the outputs and decides on them, and the held value is read at sclk's rising crossing. Each corner took 100 to 170 CPU seconds on this machine, depending on its load.
 
 | figure | tt | ss | ff | target |
 |---|---|---|---|---|
-| gain | 0.81 | 0.70 | 0.87 | 1.3 to 3 |
-| held at ±200 mV, worst sign (mV) | 138 | 117 | 156 | |
-| linearity error to ±200 mV (%) | 14.5 | 16.7 | 9.8 | 10 at tt |
-| mid-window step error (%) | 16.2 | 17.4 | 14.2 | |
-| on-side margin, dq at 0 V (mV) | -12 | -57 | -14 | above 0 at ff |
-| on-side output, dq at 0 V (mV) | 188 | 167 | 208 | |
-| common mode at dq = vref (mV) | 93 | 81 | 109 | |
-| outputs at next window start (mV) | 17.6 | 16.1 | 18.8 | |
-| differential residue (mV) | 2.3 | 4.0 | 1.5 | |
-| window at the pin (ps) | 78.2 | 77.9 | 78.2 | 78.1 |
-| power, three blocks (uW) | 25.4 | 21.3 | 33.6 | |
-| bias settling to 1 % (ns) | 1.08 | 2.38 | 0.17 | 5 |
+| gain at the decision | 1.089 | 0.960 | 1.056 | at least 0.85 at ss |
+| held at ±190 mV, worst sign (mV) | 83.2 | 97.0 | 69.3 | |
+| deviation from the small-signal line at 190 mV (%) | 59.8 | 46.7 | 65.5 | compression allowed |
+| smallest slope over the gain | 0.027 | 0.116 | 0.012 | above 0 (monotonic) |
+| mid-window step error (%) | 10.2 | 18.4 | 1.8 | |
+| history, preceding bit flipped (mV) | 5.7 | 2.2 | 9.2 | |
+| PRBS7 held eye on the windows, no channel (mV) | 109.7 | 108.7 | 99.1 | |
+| lowest 1 and highest 0 of that eye (mV) | 44.0, -65.7 | 46.0, -62.7 | 36.6, -62.5 | |
+| tail source-drain margin, worst of vref and vref ± 190 mV (mV) | 104.3 | 62.1 | 147.2 | at least 50 at ss |
+| on-side margin, dq at 0 V for a whole window (mV) | 130.8 | 25.5 | 174.3 | above 0 |
+| on-side output, dq at 0 V (mV) | 83.8 | 100.4 | 67.8 | |
+| common mode at dq = vref (mV) | 41.5 | 46.9 | 36.4 | |
+| outputs at the next window's start (mV) | 9.3 | 9.4 | 10.8 | |
+| window at the pin (ps) | 77.63 | 77.16 | 77.79 | 78.1 |
+| power, three blocks (uW) | 81.9 | 82.3 | 87.5 | |
+| bias settling from enable, 1 % (ns) | 1.49 | 2.11 | 1.40 | 5 |
 
-The on-side margin is the source-drain voltage less 2·ID/gm of the dq device at the end of the window, from the device's own operating-point values. The held eye at ss for the full ±190 mV swing is about 112 mV by interpolation of the ss sweep, below the 120 mV that twice the 60 mV limit asks for.
+At ss the tail's margin is 242.6 mV at vref - 190 mV, 102.5 mV at vref and 62.1 mV at vref + 190 mV.
 
-## Headroom
+| crossed corner | ss_cold | ff_hot_low | ff_slow_passives | ss_fast_passives |
+|---|---|---|---|---|
+| gain at the decision | 1.036 | 1.002 | 1.199 | 0.938 |
+| held at ±190 mV (mV) | 77.1 | 89.4 | 83.9 | 90.2 |
+| mid-window step error (%) | 16.4 | 7.0 | 11.2 | 11.7 |
+| history (mV) | 4.0 | 5.6 | 6.0 | 4.0 |
+| PRBS7 held eye, lowest 1, highest 0 (mV) | 88.9, 35.1, -53.8 | 121.7, 49.8, -71.9 | 120.9, 51.0, -69.8 | 103.1, 39.5, -63.6 |
+| tail margin (mV) | 56.3 | 117.0 | 129.6 | 84.5 |
+| on-side margin, dq at 0 V (mV) | 145.3 | 59.5 | 154.2 | 48.3 |
+| bias settling (ns) | 2.11 | 1.05 | 1.44 | 1.53 |
 
-At ff, dq at 0 V is 210 mV below vref. The held difference is gain × 0.21 V and the off-side output cannot go below 0 V, so the on-side output reaches at least gain × 0.21 V, and with the common mode added it reaches 208 mV at ff, 1.14 times gain × 0.21 V. The margin of -14 mV puts the dq device's saturation limit near 194 mV at ff. Scaling the present design to that limit gives a usable gain of about 0.81 at ff. The bench's gain ratios (ss to ff 0.81) then give about 0.65 at ss and a full-swing held eye at ss of about 105 mV. An rvt pair would add about 60 mV of headroom at ff but cannot be used, as explained above. The 1.3 lower bound on gain, saturation at ff with dq at 0 V and 120 mV of held eye at ss cannot all hold in this topology, and the present sizing meets none of them fully.
+The gain spans 0.938 (ss_fast_passives) to 1.199 (ff_slow_passives) over the seven corners, 1.28 to 1.
+
+The figures mean the following. The gain is outp less outn at the decision over the window average of dq less vref, from windows at vref ± 10 mV. The history is the largest change of a held value for ±50 mV when the bit before its window changes from +190 mV to -190 mV, with the change on the window's opening edge as in the lane. The step error is the held value of a window whose input steps from -150 to +150 mV at its middle, against the mean of the two steady held values, in percent of half their span. The PRBS7 eye drives the pad with full-swing PRBS7 (seed 0x5A) and takes every fourth bit on the window, which is the lane's held eye without the channel. The tail margin is the tail stack's source-drain voltage less 2·ID/gm of its drain-end device, the worst over each window. The on-side margin is the dq device's source-drain voltage less 2·ID/gm where the steering switches open with dq at 0 V, so the switch drop counts against it.
+
+## Mismatch
+
+`python3 benches/integrator_mismatch.py` draws delvtrand on every device of one integrator and its slicer with σ = 30 mV/√fins, 200 draws from seeds 1000 to 1199 at tt, 25 draws side by side in each deck and two decks at a time. A staircase of dq in 9 mV steps to ±99 mV gives each draw's gain and integrator offset from the held values, and the slicer's trip from its decisions. The offset of the pair is the dq level at which q flips, the integrator's offset plus the slicer's trip over the gain. The 9 mV step adds at most 2.6 mV rms of quantisation to the slicer's share.
+
+| figure, 200 draws at tt | value |
+|---|---|
+| offset σ of integrator plus slicer | 35.2 mV |
+| worst offset | at least 103.5 mV |
+| draws beyond the ±104 mV staircase | 3 (counted at the edge, so σ and the worst are lower bounds) |
+| integrator's own σ | 7.0 mV |
+| slicer's share σ, its offset over the gain | 33.0 mV |
+| mean gain | 1.041 |
+| decisions out of order near the trip | 58 of 4,600 |
+| CPU time | 32.8 minutes on this machine, two processes |
+
+The integrator's own σ of 7.0 mV is close to the 32-fin pair's 7.5 mV. The slicer's share is 33 mV, so the slicer's offset at its own input is about 34 mV: its 16-fin pair gives 10.6 mV and its 8-fin and 6-fin cross-coupled pairs most of the rest. The 15 mV budget leaves the slicer about 13 mV at its input with this integrator, so the slicer's pair and latch must grow (design review T15). The run took 32.8 CPU minutes against the planned 20, because the slicer with junction areas made each deck slower; 16 staircase levels instead of 23 would bring it near 20.
+
+## Requirements of the architecture
+
+| requirement | figure | met |
+|---|---|---|
+| current source saturated with 50 mV at ss over vref ± 190 mV | 62.1 mV at ss, 56.3 mV at ss_cold | yes |
+| window steers the drain currents, tail and sources still against the window | steering switches, no switch in the tail | yes, but the tail node follows dq (history up to 9.2 mV, step error up to 18.4 %) |
+| full-steer output under the on-side ceiling with dq at 0 V, every corner and crossing | lowest margin 25.5 mV at ss | yes |
+| gain at the decision with the slicer load at least 0.85 at ss | 0.960 | yes |
+| gain spread within 1.4 to 1 over the seven corners | 1.28 to 1 | yes |
+| bias gm follows C/T, switched capacitor from the 6.4 GHz clock | constant-gm core on lck | yes, with half of C following the process instead of cscale |
+| triode degeneration biased from the core | none | no, see Sizes |
+| bias settled within 5 ns of enable at ss | 2.11 ns | yes |
+| offset σ of integrator plus slicer at most 15 mV | 35.2 mV, of which the integrator's own 7.0 mV | no, the slicer's share is 33 mV |
+
+## The gain range of 1.3 to 3
+
+The architecture first asked for a gain between 1.3 and 3 with the on-side device saturated at ff. At ff dq at 0 V lies 210 mV below vref, so a held difference of 1.3 times that pushes the on-side output above the PMOS's saturation limit (design review S2), and the first cut met neither. The range is replaced by what the lane needs: at least 0.85 at ss read at sclk with the slicer load, which holds the ss held eye at least 20 % above its 60 mV limit (the first lane held 63.8 mV at a bench gain of 0.70 read without the slicer), a spread within 1.4 to 1, and the on-side ceiling checked at every corner with ss binding. A compressive transfer lets the small-signal gain stay near 1 while the full-steer output stays under the ceiling.
+
+## First cut and baseline
+
+| gain, read at sclk with the slicer load | tt | ss | ff |
+|---|---|---|---|
+| first cut (l=40n and l=30n, no junction areas) | 0.698 | 0.599 | 0.756 |
+| kit-true first cut (stacks of l=20n, junction areas) | 0.376 | 0.284 | 0.462 |
+| this design | 1.089 | 0.960 | 1.056 |
 
 ## Open
 
-- The gain is below 1.3 at every corner, and the on-side device leaves saturation at every corner with dq at 0 V.
-- Linearity at +200 mV is 14.5 % at tt. The dq-side tail half runs out of headroom when dq is high.
-- The mid-window step error is 14 to 17 %. The pair's sources charge up at the start of the window and discharge into the outputs after it closes, so the effective window runs late. Steering the drain currents instead of switching the tail would keep the sources still, but it changes the architecture.
-- Dump feedthrough leaves both outputs about 17 mV below 0 V at the next window.
-- The operating point needs `.option noopiter` in the deck, because its first Newton step finds a singular matrix at nodes that only leakage defines.
-- Half rate, mismatch and the trim DAC's loading were not simulated here.
+- The transistor lane was not run with this design. It needs lck driven (benches/lane.py), and the held eye at ss comes from the lane alone.
+- The offset of integrator plus slicer is 35.2 mV σ against 15 mV, set by the slicer (see Mismatch).
+- The tail node still follows dq: the mid-window step error is 18.4 % at ss and the history 9.2 mV at ff.
+- Half rate doubles only the ideal part of the capacitance, so the gain at 6.4 Gb/s is not equal to the full-rate gain. It was not simulated.
+- The dump leaves both outputs about 10 mV below 0 V at the next window (common mode, under 0.13 mV differential).
+- Mismatch of bias_gen itself moves the gain of all four paths together and was not simulated.

@@ -1,37 +1,38 @@
 # Read lane bench
 
-The lane bench (benches/lane.py) carries PRBS7 from the DRAM bench through the interposer into the whole read slice, every block as ASAP7 transistors, and compares the bits that leave the demux with those sent. It is the `lane` bench of the sign-off configuration and runs at every corner.
+The lane bench (benches/lane.py) carries PRBS7 from the DRAM bench through the interposer into the whole read slice, every block as ASAP7 transistors, and compares the bits that leave the demux with those sent. It is the `lane` bench of the sign-off configuration and runs at every corner. The delay code and the rotation it uses come from the training logic, run on the model at the same corner.
 
 ## Set-up
 
-The DRAM side is readslice/sources.py: 40 ohm drivers with 20 ps edges from 0 V to vddq, PRBS7 on the victim, PRBS9 and PRBS11 from fixed seeds on the first neighbours, and the second neighbours held low, all through the five coupled lines of channel/interposer.sp. The strobe pair comes from two more such drivers through two single lines. The slice (circuits/read_slice.sp) sees the pad with the disabled write driver on it, and the register outputs (delay code, half, enable, segment code) are static levels. rst comes from a kit inverter.
+The DRAM side is readslice/sources.py: 40 ohm drivers with 20 ps edges from 0 V to vddq, PRBS7 on the victim, PRBS9 and PRBS11 from fixed seeds on the first neighbours, and the second neighbours held low, all through the five coupled lines of channel/interposer.sp. The strobe pair comes from two more such drivers through two single lines. The slice (circuits/read_slice.sp) sees the pad with the disabled write driver on it, and the register outputs (delay code, half, enable, segment code) are static levels. rst comes from a kit inverter, and the controller's free-running 6.4 GHz clock reaches bias_gen through two kit inverters on the slice's supply.
 
-The whole lane's operating point does not converge, so the run starts at 0 V and ramps the supplies in 100 ps, with vref started at its final value. The bias settles while rst holds the dividers. rst falls at 2.0 ns while the strobe is static, and the strobe and the data start together at 2.5 ns at the DRAM, edge-aligned. The time step is at most 1 ps.
+The whole lane's operating point does not converge, so each run starts at 0 V and ramps the supplies in 100 ps, with vref started at its final value. The bias settles while rst holds the dividers. rst falls at 2.0 ns while the strobe is static, and the strobe and the data start together at 2.5 ns at the DRAM, edge-aligned. The time step is at most 1 ps.
 
-## Rotation
+## How the codes are found
 
-The strobe path's delay moves by more than one UI over the corners, so the bit that path 0 takes first is not known from the design alone. Before the lane run, the bench runs the same deck for 12 UI (the clock run) and measures the delay from the strobe's first crossing at the pad to the first falling edge of win_b0. Path 0's first window then covers bit n0 = round(delay / UI). The demux launches the word that starts with that bit on the second rising edge of ck_rd2 after release (benches/demux.py measures this latency), so the bench knows which sent bit each received bit must be. It compares at that one offset, with no alignment search, and a wrong prediction shows as errors.
+No code is chosen by hand. Before its transistor runs, the bench runs at its own corner:
 
-The first three words after release are dropped as preamble, and the next 64 words (512 bits, four PRBS7 periods and more) are compared. The words are sampled on the falling edge of ck_rd2, as the logic captures them.
+1. benches/blocks.py, which simulates the pad's pulse responses, the integrator's transfer with the slicer as load, the strobe path's delay against the code and the bias settling, runs the model and writes that corner's lane parameters (doc/model.md);
+2. benches/logic.py --train CORNER --parameters FILE, the training case of the logic bench on those parameters: the RTL in Icarus sweeps the delay code around the lane stand-in, takes the centre of the widest passing run and searches the 16 rotations against the fixed-seed PRBS7 (doc/logic.md).
 
-## Delay codes
+The lane then runs at the delay code that the RTL found, and compares the received words at the RTL's rotation with no alignment search, so a wrong rotation shows as errors.
 
-Until the training logic finds the delay code on the model, the bench holds a fixed code for each corner. Each was chosen with benches/strobe_phase.py, which runs the clock run at a few codes and prints the window's phase against the UI. The code whose phase is nearest 0 puts the start of path 0's window on a bit boundary at the pad, which is where an integrating receiver wants it because the strobe and the data share the same line.
+## Bursts
 
-| corner | code | strobe path delay at that code | window phase |
-|---|---|---|---|
-| tt | 116 | 233.9 ps | -0.006 UI |
-| ss | 94 | 310.9 ps | -0.020 UI |
-| ff | 65 | 155.8 ps | -0.005 UI |
+The lane runs as four read bursts side by side, four ngspice processes, each from power-up through its own preamble. Burst b sends every line's sequence from bit 128·b on. In each burst the first three words after release are dropped as lead-in, and the next 16 words (128 bits) are compared, 512 bits together. Over the four bursts every bit of PRBS7 meets each of the four paths, which the bench checks (uncovered_bit_paths), and it checks that each path decided each of its compared bits exactly once.
 
-The codes were interpolated from `benches/strobe_phase.py` at codes 0 and 128 (97 and 128 at tt), and the delays and phases in the table are those that the lane's own clock run printed at each corner. Path 0 takes bit 3 first at tt, bit 4 at ss and bit 2 at ff, so the rotation differs by a bit between neighbouring corners, as the design review expects.
+## Window timing
+
+The window phase, the bit that path 0 takes first and each path's window width come from settled windows, from the seventh window of path 0 after release on. Path 0's window i covers bit n0 + 4i, and its phase is the time from the strobe's crossing at the start of that bit at the pad to the window's start, in UI. The bench fails if the first window after release gives another n0 than the settled windows, or if the four bursts disagree on n0 or on the phase by more than 0.05 UI.
 
 ## Figures
 
 | figure | how it is measured |
 |---|---|
-| errors, bits | received bits against the sent PRBS7 at the predicted offset |
-| held_eye_mv | at each rising edge of a path's sclk, outp less outn, the lowest value of the 1 bits less the highest of the 0 bits over the compared bits, worst of the four paths (each path is also printed) |
-| pad_eye_width_ui | the crossings of the pad voltage through vddq/2 over the compared bits, folded onto one UI, and the largest gap between them |
-| read_energy_pj | energy from the slice's vdd and vddq over the compared bits, divided by the bits: strobe receiver, delay line, divider, window generators, integrators, slicers, retimer, demux, bias, vref and the write driver's leakage |
-| cpu_seconds_per_bit | CPU time of the lane's ngspice run over the bits simulated |
+| errors, bits | received bits against the sent PRBS7 at the trained rotation, over the four bursts |
+| held_eye_mv | at each rising edge of a path's sclk, outp less outn, the lowest value of the 1 bits less the highest of the 0 bits over the compared bits, worst of the four paths (each path is also printed); each path must decide each of its compared bits exactly once (measure.path_decisions) |
+| model_held_eye_mv, model_error_pct | the model's held eye on the same sent bits of the four bursts at the lane's window phase, from the pulse files and transfer of the block runs at this corner, and its error against held_eye_mv |
+| pad_eye_width_ui | the longest span of sampling phases, after each compared bit's start at the pad, where every 1 has v(dq) above the probed v(xslice.vref) and every 0 below (readslice.measure.pad_eye_span), worst burst; the starts at the pad are the DRAM's plus the delay of the data's first crossing |
+| window_phase_ui, window_width_pathK_ps, window_width_error_ps | settled windows, as above; the error is the largest magnitude of a settled window less one UI |
+| read_energy_pj | energy from the slice's vdd and vddq over the compared bits, divided by the bits, mean of the bursts: strobe receiver, delay line, divider, window generators, integrators, slicers, retimer, demux, bias, vref, the write driver's leakage and the last buffers of the 6.4 GHz clock into bias_gen |
+| cpu_seconds_per_bit | CPU time of the four bursts' ngspice runs over the bits they simulate |
