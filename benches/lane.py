@@ -32,6 +32,7 @@ TOP = spice.CIRCUITS / "read_slice.sp"
 
 # Bench timing
 RAMP = 100e-12            # supplies rise from 0 V
+ENABLE = 0.15e-9          # idle exit: en rises once the supplies are up
 RELEASE = 2.0e-9          # rst falls while the strobe is static, after the bias settles
 START = 2.5e-9            # first strobe edge and first data bit at the DRAM
 WORD = 8
@@ -57,8 +58,12 @@ def controls(code, half=0):
         level = "{vdd}" if (code >> bit) & 1 else "0"
         lines.append(f"vcode{bit} code{bit} 0 {level}")
     lines += [f"vhalf half 0 {'{vdd}' if half else '0'}",
-              "ven en 0 {vdd}", "voe oe 0 0", "vtxd txd 0 0"]
+              "voe oe 0 0", "vtxd txd 0 0"]
     lines += [f"vseg{bit} seg{bit} 0 0" for bit in range(8)]
+    lines += ["* en from a logic inverter, rising at idle exit after power-up",
+              f"ven_b en_b 0 pwl(0 {{vdd}} {ENABLE:.4e} {{vdd}} {ENABLE + 20e-12:.4e} 0)",
+              f"nen_p en en_b vdd_logic vdd_logic pmos_lvt l=20n nfin=2 {junctions(2)}",
+              f"nen_n en en_b 0 0 nmos_lvt l=20n nfin=2 {junctions(2)}"]
     lines += ["* rst from a logic inverter",
               f"vrst_b rst_b 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 20e-12:.4e} {{vdd}})",
               f"nrst_p rst rst_b vdd_logic vdd_logic pmos_lvt l=20n nfin=2 {junctions(2)}",

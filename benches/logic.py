@@ -116,7 +116,7 @@ def plot_trace(rows, corner, rotation, path):
     axes.set_yticks([0, 1], ["fail", "pass"])
     axes.set_xlabel("delay code")
     axes.set_title(f"Delay centring at {corner}: RTL in Icarus with the lane stand-in at the "
-                   f"model's lane parameters (provisional)", fontsize=9)
+                   f"model's lane parameters", fontsize=9)
     axes.legend(loc="center right", fontsize=7)
     figure.text(0.01, 0.01, f"python3 benches/logic.py --trace {corner} "
                 f"(model/lane_parameters.toml [{corner}])", fontsize=6, color="grey")

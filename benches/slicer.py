@@ -35,6 +35,7 @@ from readslice import spice  # noqa: E402
 UI = 78.125e-12
 PERIOD = 4 * UI
 RAMP = 100e-12
+ENABLE = 0.2e-9           # bias enabled once the supplies are up, as at idle exit
 EDGE = 20e-12
 SOURCE_OHMS = 500
 SETTLE_CYCLES = 38
@@ -292,8 +293,9 @@ def transient_deck(folder, values, levels):
              f"vslicer vdd_slicer 0 pwl(0 0 {RAMP:.6e} {{vdd}})",
              f"vddq vddq 0 pwl(0 0 {RAMP:.6e} {{vddq}})",
              ".ic v(vref)={vddq/2}",
-             "* bias enabled from power-up, half rate off, both through 200 ohm",
-             f"ven enable_source 0 pwl(0 0 {RAMP:.6e} {{vdd}})", "ren enable_source en 200",
+             "* bias enabled after power-up, half rate off, both through 200 ohm",
+             f"ven enable_source 0 pwl(0 0 {ENABLE:.6e} 0 {ENABLE + 20e-12:.6e} {{vdd}})",
+             "ren enable_source en 200",
              "rhalf half 0 200",
              "* controller clock of the bias's switched capacitor, 6.4 GHz through two kit inverters",
              f"vclock clock_source 0 pulse(0 {{vdd}} {RAMP:.6e} {EDGE / 2:.4e} {EDGE / 2:.4e} "

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through it by hand and reported only faults they could show. A second review
-of the plan added cases S1 and S2. The table keeps each failing case, the fix, and the test
+of the plan added cases S1 and S2, and the review of the first lane added T1 to T16. The table keeps each failing case, the fix, and the test
 or run that covers it now. "Not covered yet" means that no test or run in the project shows
 the case at present.
 
@@ -23,10 +23,11 @@ the case at present.
      - high
      - Source-degenerated pair, linear within 10 % to 200 mV at tt. The model passes each
        worst sequence's pad waveform through the measured transfer before integrating.
-     - ``benches/integrator.py`` prints the DC transfer beside the linear prediction and a
-       mid-window step at tt, ss and ff. The first cut is 14.5 % from linear at tt and the
-       step is 16 % off, both open (signoff/pending). The model's ramp test is not written
-       yet, because the model is not built.
+     - ``benches/integrator.py`` prints the transfer, its smallest slope
+       (``integrator_monotonic``) and the mid-window step at every corner. The transfer is
+       compressive but monotonic, and the model passes each worst sequence through the
+       transfer that ``benches/blocks.py`` measures with the slicer as load.
+       ``tests/test_model.py`` integrates a ramp through tanh against its exact integral.
    * - R2
      - The strobe path's fixed delay moves by more than one UI over the corners, so path 0
        takes another bit, and a self-synchronising checker passes every rotation.
@@ -34,10 +35,10 @@ the case at present.
      - The demux dividers are reset with the divider. Training matches a fixed-seed PRBS7
        at all 16 rotations and stores the rotation. The lane compares at its predicted
        rotation with no alignment search.
-     - ``benches/lane.py`` predicts the first bit of path 0 from a run of the strobe path
-       at the same corner and compares at that one offset. ``benches/demux.py`` checks the
-       reset release and the word latency. The logic bench case at ss and ff insertion
-       delays is not covered yet (no logic).
+     - The logic bench trains at the tt, ss and ff lane parameters and checks that the ss
+       and ff rotations differ, and finds all 16 rotations. ``benches/lane.py`` compares at
+       the rotation that the RTL found on the model at its corner, with no search.
+       ``benches/demux.py`` checks the reset release and the word latency.
    * - R3
      - 94 ps over 127 steps with ideal loads that follow cscale puts the ss step near
        2.3 ps, so small unevenness breaks 2.5 ps at a carry.
@@ -54,27 +55,30 @@ the case at present.
      - high
      - All seeds and paths side by side, each trim search in one transient, ``minutes`` on
        every bench, and the lane's CPU time per bit measured before the run plan is fixed.
-     - The lane prints ``cpu_seconds_per_bit`` and the README gives it. The offset bench is
-       not built yet.
+     - The lane prints ``cpu_seconds_per_bit`` and the README gives it with the whole run's
+       time. The offset bench is not built yet.
    * - R5
      - With ideal R and C at 20 %, gm T/C spans 1.39 to 3.13, and at ff the on-side output
        leaves saturation.
      - medium
      - Gain between 1.3 and 3, bias tracking C/T, saturation checked at ff with dq at 0 V.
-     - ``benches/integrator.py`` prints ``onside_vds_margin_mv`` with dq at 0 V for a whole
-       window, and rows ``integrator_gain`` and ``integrator_headroom`` hold it. Open, see S2.
+     - ``benches/integrator.py`` prints ``onside_margin_mv`` with dq at 0 V for a whole
+       window at every corner and crossing, held by row ``integrator_headroom``. The gain
+       range was replaced (S2).
    * - R6
      - At 6.4 Gb/s the FIFO empties and returns stale words, and one delay code cannot
        serve both rates.
      - medium
      - Valid flags through the FIFO, checker and generator, and codes stored for each rate.
-     - Not covered yet (no logic).
+     - Logic bench case ``rate_change``: 12.8, 6.4 and 12.8 Gb/s through idle on stored
+       codes, counting the wake words each time.
    * - R7
      - The checker passes all-zero data, so a stuck pad or a stopped strobe passes.
      - medium
      - Only valid words holding both 0s and 1s are checked, and too few checked words fail
        by time-out.
-     - Not covered yet (no logic).
+     - Logic bench cases with the pad stuck low, stuck high and a stopped strobe, each
+       expecting time-outs and failure flags.
    * - R8
      - The demux launches rx_data on a ck_rd2 edge that the logic would capture on, with
        5 to 40 ps of untimed margin at ff.
@@ -103,7 +107,9 @@ the case at present.
      - The votes must be taken before the barrel shift, or the rotation forced to 0 during
        calibration. The logic case must recalibrate with unequal path offsets at a stored
        rotation that is not a multiple of four.
-     - Not covered yet (no logic). Listed in signoff/pending.
+     - Logic bench case ``recalibration_rotation`` at stored rotation 3 with unequal path
+       offsets, and the planted fault ``logic_votes_after_rotation`` (votes taken after the
+       barrel shift), which that case catches in the sign-off run.
    * - S2
      - At ff, dq at 0 V lies 210 mV below vref. A held difference of at least 1.3 times that
        puts the on-side output above the PMOS's saturation limit near its threshold, so gain,
@@ -132,6 +138,40 @@ the case at present.
      - 32-fin input pair; the slicer's pair must grow as well (T15).
      - ``benches/integrator_mismatch.py``, 200 draws at tt outside CI, recorded in
        doc/integrator.md. The offset bench in CI is not built yet.
+   * - T3
+     - l=30n and l=40n devices simulate with extrapolated parameters and cannot be built.
+     - high
+     - Every device at l=20n, a long device as a stack.
+     - ``tests/test_devices.py`` fails on any device line in circuits/ without l=20n.
+   * - T4
+     - No device carried junction areas, so junction capacitance was zero.
+     - high
+     - Areas and perimeters on every device from the rule in doc/blocks.md.
+     - ``tests/test_devices.py`` holds every device line to the rule. Every block bench was
+       run again at tt, ss and ff, and doc/failures.md notes what moved.
+   * - T5
+     - At ss with every wire load doubled the strobe receiver swung 0.06 to 0.36 V and the
+       lane had no clock.
+     - high
+     - Matched NAND stages with a predriver and rail-to-rail drivers, cross-coupled at ck
+       and ckb.
+     - ``benches/delay.py`` at wire = 2 at tt, ss, ff and the four crossings (the static
+       codes): ck and ckb swing at least 0.674 V. Recorded in doc/failures.md. The lane at
+       wire = 2 is not run yet.
+   * - T6
+     - The delay line's half-rate mode did nothing.
+     - high
+     - Each stage has its own enable pair.
+     - Not covered yet. The half-rate sweep is later work, listed in signoff/pending with the
+       half-rate row.
+   * - T7
+     - Phases and codes were taken from the first window after release, which runs late.
+     - medium
+     - Phases and widths from settled windows, and every window within 3 ps of one UI.
+     - ``benches/lane.py`` reads the phase and the four window widths from settled windows,
+       fails if the first window gives another bit, and row ``window_width`` holds the
+       worst window within 3 ps. The ss duty error was fixed at its cause (row
+       ``strobe_duty``).
    * - T8
      - The integrator bench loaded the block with 0.5 fF and read a quarter UI after the
        window, which overstated the gain.
@@ -140,6 +180,29 @@ the case at present.
        inverters and reads the held value at sclk's rise.
      - ``benches/integrator.py``. Read that way the first cut's gain was 0.698 at tt
        against 0.81 printed before.
+   * - T9
+     - The pad eye width saw only crossings, so a runt bit was invisible.
+     - medium
+     - The eye is the span of phases where every 1 is above the probed vref and every 0
+       below.
+     - ``tests/test_measure.py``: a runt-bit case gives a closed eye, a glitch and a moved
+       vref move the answer.
+   * - T10
+     - The tests could not tell whether the aggressors switched, and decisions could be
+       dropped silently.
+     - medium
+     - Source tests on the deck's own PWL points, and decision counts in the lane.
+     - ``tests/test_sources.py`` reads n1 and p1 back as PRBS9 and PRBS11 and checks they
+       differ from the victim and each other. The lane checks that each path decides each
+       compared bit once.
+   * - T11
+     - At the crossed corners the first cut's gain fell to 0.548, its on-side device left
+       saturation, and two benches failed or crawled.
+     - medium
+     - The integrator requirements hold at the crossings, and benches ramp their supplies.
+     - ``make crossed`` runs each block's shortest bench at the four crossings, outside the
+       sign-off run, recorded in doc/integrator.md, doc/block_benches.md and
+       doc/failures.md. The slicer bench at ss and ss_fast_passives is open there.
    * - T12
      - A switch between the tail and the sources let the sources drain between windows,
        so the held value depended on the bits before it.
@@ -161,7 +224,8 @@ the case at present.
      - high
      - The switched capacitor runs from the controller's 6.4 GHz clock on the new port lck.
      - ``benches/integrator.py`` prints ``bias_settle_ns`` from enable: 2.11 ns at ss.
-       The blocks bench and blocks.wake_words do not take it yet.
+       ``benches/blocks.py`` measures the settling at its corner and adds what lies beyond
+       the RTL's 4-word bias wait to ``blocks.wake_words``.
    * - T15
      - Growing only the integrator leaves about 18.5 mV of σ with the slicer's share.
      - medium
@@ -169,6 +233,12 @@ the case at present.
      - ``benches/integrator_mismatch.py``, 200 draws at tt: σ of integrator plus slicer
        35.2 mV, the integrator's own 7.0 mV and the slicer's share 33.0 mV. Open until the
        slicer grows.
+   * - T16
+     - Four bursts of 127 bits put each bit on one path only.
+     - medium
+     - Bursts start at bit 128·b, and the run plan is made from total CPU.
+     - ``benches/lane.py`` prints ``uncovered_bit_paths`` and fails on a hole, and prints
+       its CPU time. The README gives the whole run's wall time.
 
 The gain range of 1.3 to 3 in S2 came from a linear pair whose held value is gm·T/C times
 the window average up to ±190 mV. At ff that range puts the on-side output above the

@@ -197,12 +197,17 @@ def test_jitter_closes_the_statistical_eye():
 # Budget and wake count
 
 def test_wake_words_round_up():
-    assert budget.RTL_LATENCY_WORDS == 16
-    assert budget.wake_words(2.5e-9) == 2 + 16
-    assert budget.wake_words(2.6e-9) == 3 + 16
+    # settling inside the RTL's bias wait adds nothing
+    assert budget.wake_words(2.5e-9) == 19
+    assert budget.wake_words(5.0e-9) == 19
+    assert budget.wake_words(5.1e-9) == 19 + 1
+    assert budget.wake_words(7.6e-9) == 19 + 3
     assert budget.wake_words(0.0, rtl_latency_words=9) == 9
+    assert budget.wake_words(3.0e-9, rtl_latency_words=9, bias_wait_words=1) == 9 + 2
     with pytest.raises(ValueError):
         budget.wake_words(-1e-9)
+    with pytest.raises(ValueError):
+        budget.wake_words(1e-9, bias_wait_words=-1)
 
 
 def test_voltage_budget_rows():

@@ -8,7 +8,8 @@ from cocotb.triggers import Timer
 from harness import (BUSY, CHECKED_WORDS, CONTROL, DELAY_FAIL, DELAY_FULL, DELAY_HALF,
                      DELAY_TIMEOUT, DONE, ERROR_COUNT, PASS, ROTATION_FAIL,
                      ROTATION_FULL, ROTATION_HALF, ROTATION_TIMEOUT, WAKE_WORDS,
-                     WORD_CLOCK_FS, Harness, LaneDriver, Record, SweepMonitor, parameters)
+                     WORD_CLOCK_FS, Harness, LaneDriver, Record, SweepMonitor, has_corner,
+                     parameters)
 from lane_standin import UI_FULL_PS, Lane
 import sweep_trace
 
@@ -101,7 +102,9 @@ async def training_case(dut, corner):
         check_trims(record, lane, await harness.trims())
         check_codes(record, lane, delay, rotation)
         # the slow and fast insertion delays put path 0 on different bits
-        if corner in OTHER_CORNER:
+        if corner in OTHER_CORNER and not has_corner(OTHER_CORNER[corner]):
+            record.figures["other_corner_rotation"] = "not compared: the parameter file holds one corner"
+        elif corner in OTHER_CORNER:
             other = Lane(parameters(OTHER_CORNER[corner])).rotation()
             record.figures["other_corner_rotation"] = other
             record.check(rotation != other,

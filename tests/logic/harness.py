@@ -2,6 +2,7 @@
 
 import json
 import os
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -35,9 +36,18 @@ def preamble_words():
     return int(os.environ.get("LOGIC_PREAMBLE_WORDS", "2"))
 
 
+def parameters_path():
+    return Path(os.environ.get("LOGIC_PARAMETERS", lane_standin.PARAMETERS))
+
+
 def parameters(corner):
-    path = Path(os.environ.get("LOGIC_PARAMETERS", lane_standin.PARAMETERS))
-    return lane_standin.load_parameters(corner, path)
+    return lane_standin.load_parameters(corner, parameters_path())
+
+
+def has_corner(corner):
+    """Whether the parameter file holds CORNER (one from a lane run holds only its own)."""
+    with open(parameters_path(), "rb") as handle:
+        return corner in tomllib.load(handle)
 
 
 class LaneDriver:

@@ -23,6 +23,15 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - The first sizing (40-fin capacitors) gave a gain of 1.08 at tt with the on-side output at 258 mV, 107 mV past saturation with dq at 0 V. With 56 fins the gain is 0.81 and the margin -12 mV. This still misses the gain target (see doc/integrator.md).
 - Doubling the dump switches to 6 fins raised the reset residue from clock feedthrough to about -17 mV of common mode. Open.
 - The held value of a mid-window step is 14 to 17 % off the linear prediction, because the pair's sources charge after the window opens and discharge into the outputs after it closes. Open.
+- The bench read the held value a quarter UI after the window on a 0.5 fF load. Read at sclk's rise with the real slicer as load, the first cut's gain was 0.698 at tt, 0.599 at ss and 0.756 at ff, against 0.81, 0.70 and 0.87 printed before (benches/integrator.py, schematic).
+- Kit-true first cut: the l=40n tails and bias devices and the l=30n pair became stacks of two l=20n gates, and every device got junction areas. Read the same way, the gain fell to 0.376 at tt, 0.284 at ss and 0.462 at ff, because the stacked 2-fin pair has about half the gm and the junctions add to the outputs. This was the baseline of the redesign.
+- A triode degeneration with its gate at vref saturated on the dq side when dq fell below vref, so that side never took more than about two thirds of the tail and the held value stopped at -55 mV while the other sign reached 119 mV. It was removed.
+- The constant-gm core oscillated near 0.4 GHz with its hold capacitor on the degeneration node and no dominant pole. 40 fF on pcore fixed it.
+- At ss, nbias sat at 0.25 V, at the threshold of the start-up sense device, so the start-up kicked the running core every 0.75 ns. A 1-fin nbias diode and a 4-fin slvt sense device fixed it.
+- The switched capacitor's 6-fin switches, driven by unbuffered NAND phases, moved only 40 % of the charge at ss, so the core ran 30 % below fclk·C·V there. Buffered non-overlapping phases and 32-fin switches bring it within 10 %.
+- With the core alone tracking C/T, the gain still spread 1.5 to 1 between ss and ff, because the reference's gm·R moves from 0.93 in moderate inversion at ss to 1.5 in weak inversion at ff. Half of the integrating capacitance is now an inverted NMOS gate, which follows the process the same way, and the spread over the seven corners is 1.28 to 1.
+- The common tail follows the lower of dq and vref. At 0.23 uA a fin the tail current took most of a UI to lift it after a 0, so a 1 after a 0 lost most of its held value: in a PRBS7 run on the windows the lowest 1 held -7.5 mV at ff (a bit error). A 3 times higher current density, a 64-fin tail instead of 96 and 2 fF from dq to the tail node bring the lowest 1 to 36.6 mV at ff and 46.0 mV at ss.
+- 6-fin dump switches left 13 % of the held value on 27 fF at ss, which showed as 13 to 17 mV of history. 16 fins leave under 1 %.
 
 ## Divider and window generator
 - NAND2 followed by inverters cannot give an active-low win_b and an active-high sclk and dump with the same number of stages. win_b is built from the complement phases.
@@ -30,16 +39,30 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - With ck high during reset, the reset devices fought the master's data stage and drew 150 uA. Series enable devices on rst and rst_b in both latches brought it to 11 nA.
 - sclk rose 2.4 ps before win_b because the input that switches at win_b's rising edge sat low in the NMOS stack. That input moved to the upper device (0.37 ps).
 - At ss, dump rose 5.3 ps after sclk fell, because the first stage switched late on the slow phase edges. One more fin on the upper first-stage NMOS gave 1.78 ps, and shortened the window from 78.4 to 76.3 ps at tt. Open.
+- Junction areas on every device (doc/blocks.md, "Device geometry") moved the settled window of the clocking bench as it then stood from 76.3 to 75.8 ps at tt, from 76.1 to 74.6 ps at ss and from 76.7 to 76.7 ps at ff, and ck to p0 from 29.8 to 36.0 ps at tt (schematic). The ss window was 3.6 ps short of one UI.
+- The clocking bench drove ck and ckb through kit inverters, whose unequal rise and fall gave the divider a duty error of the bench's own. ck and ckb are now complementary sources behind 500 ohm, which leave at most 0.04 ps of duty error at the divider input.
+- With junction areas the complement phase p(k+2) fell 0.6 ps after pk rose at tt, which shortened every window by as much. The latch PMOS went from 5 to 6 fins, and the complement now falls within 0.7 ps of the rising phase at every corner and crossed corner.
+- window_first_b's 1-fin pull-up opened every window about 2 ps late at tt, because its node also carried a 3-fin NMOS drain and a 2-fin PMOS gate that only holds win_b high. They went to 2 and 1 fins. Every settled window is now within 1.2 ps of one UI at every corner and crossed corner, which closes the short window above (doc/block_benches.md).
+- The first window after release is up to 7.9 ps short at ss, on path 0 only, because p0's first rise after a long reset comes 3.9 ps late and p2 falls 1.6 ps after it. The cause inside the divider was not isolated. The settled figures leave out the first two windows of each path. Open.
+- In the review of the first lane the clocking bench crawled on 5 fs steps at slow process and 0 °C (361 s against 22 s) while it found its operating point. It now starts from ramped supplies and takes 19 s there.
 
 ## Slicer and write driver
 - The slicer decided in 50.6 ps at tt because an NAND latch puts two slow gates in series. A latch driven directly from the StrongARM outputs, with slvt cross-coupled pairs, decides in 29.1 ps.
 - The common-mode kickback was 49 mV because the tail swings about 0.6 V through the input gate capacitance. 0.45 fF of cancellation to the inverted sclk reduced it to 18.5 mV at tt.
 - The starting state of q and qb made the operating point singular. The slicer bench ramps its supplies from 0 V.
 - The slicer bench's 4-fin dump left 13 % of the previous input at ss. An 8-fin dump over 1.5 UI with a correction run fixed it.
+- Junction areas moved the slicer's decision time from 1 mV on the bench with ideal held inputs from 29.1 to 39.8 ps at tt, 42.4 to 58.2 ps at ss and 21.8 to 29.3 ps at ff, and its energy from 5.0 to 7.3 fJ at tt (schematic). One-fin reset devices, cross-coupled pairs of 6 and 4 fins, 6-fin SR drivers and a 16 and 14 fin clock inverter brought it to 37.7 ps at tt and 54.9 ps at ss on that bench.
+- On the integrator, with sclk from window_gen, the decision takes 39.7 ps at tt against the architecture's 0.5 UI (39.1 ps). A 32-fin tail with 3-fin output inverters gained 0.9 ps with ideal held inputs but nothing on the integrator, so it was not kept. Open.
+- The slicer bench on the integrator first aimed every input with one fitted gain and missed 1 mV by 15 to 25 % at ss, because bias_gen had not settled by 6 ns and the gain moved from decision to decision. Decisions now start at 12 ns, and each decision's gain is measured again between runs. The aims still moved one another, because the integrator's held value depends on the window before it, so each aimed decision now follows one with a fixed input.
+- The slicer bench fails at ss and ss_fast_passives, because bias_gen had not settled by the first decision at 12 ns there (pbias still moved 12.6 and 66.6 mV over the decisions). The bench stops with that message rather than aim on a moving gain. Open.
+- The write driver's pad capacitance with oe low went from 5.9 to 20.5 fF at tt (5.6 to 20.2 fF at ss, 6.3 to 20.9 fF at ff), because the 64 fins a segment of output devices now carry drain junctions on dq. Its resistances did not move. The lane's pad carries the extra 15 fF. Not changed.
+- The write driver bench's resistance sweep stopped short of vddq/2 at ff_slow_passives, because the 120 ohm source divides the sweep and the driver is fast. It now sweeps 2 V either side of vddq/2.
 
 ## Retimer and demux
 - Static flip-flops put 324 devices in the retimer and demux and took 5 CPU minutes at tt for a short bench, about 20 CPU minutes in a lane. The data latches lost their keepers (188 devices), and only the dividers keep static latches.
 - PRBS7 from seed 0x7F starts with the word 00000010, which barely tests bit order. The demux bench uses seed 0x5A.
+- Junction areas moved the demux launch from 11.61 to 11.73 UI at tt, 11.90 to 12.07 UI at ss and 11.43 to 11.51 UI at ff, the worst setup and hold about the capture edge from 292 and 325 ps to 289 and 329 ps at tt (283 and 329 ps to 278 and 336 ps at ss), and the power from 28.5 to 35.0 uW at tt (schematic). Every corner still gave 0 errors in 16 words.
+- The demux bench's operating point failed at slow process and 0 °C in the review of the first lane. The bench now ramps its supplies from 0 V with rst high and passes at every crossed corner.
 
 ## Strobe receiver and delay line
 - strobe_rx with resistor loads swung only 0 to 0.25 V, below the NAND threshold, and ck never toggled. The loads are NMOS with their gates at vdd.
@@ -53,8 +76,29 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - The delay bench first measured carry codes 60 ps after the code changed, before the loads settled, and read carries of -5.6 ps at ss. It waits 250 ps.
 - Code pins driven through 500 ohm broke the operating point. Static code pins are driven by 2-fin inverters in the benches.
 - Each code simulated from its own operating point took 5 s, so a sweep of 256 codes took 21 CPU minutes a corner. The bench steps through every code in one transient and checks it against five static runs (about 13 CPU minutes a corner).
+- With junction areas on every device the line stopped at ss at code 255: in static runs node 8 swung only 0.10 to 0.64 V and cko gave two edges. The gated halves of all 32 stages drew their current through one shared 16-fin enable pair. Each stage now has its own pair, shared only with the same stage of the other chain, which switches the other way, and every node swings rail to rail at ss code 255. How far the shared supply sagged was not measured.
+- The duty error of -11 ps at ss had three parts, found with static runs that probe each node at codes 0 and 255. strobe_rx gave ck -5.1 ps, because its 3-fin NAND output stage and the cross-coupled keeper could not finish an edge in half a period at ss (ck swung 0.06 to 0.57 V). The line's input buffer (p 5, n 3), whose weak n had been sized to hold the duty cycle at tt, added about +3.6 ps at ss, and the output inverter about -1 ps. strobe_rx now squares the pair's outputs in two NAND stages with cross-coupled inverters between the sides and drives ck and ckb through inverters coupled the same way. The line has an even 4/4 buffer and a predriver and driver at its end.
+- The line then still lost 2 to 3 ps at ss code 255, alike in both chains. A loaded node rises more slowly than it falls, because the NMOS switch lets its load follow the node only up to about 0.5 V, and node 1, fed by a sharp edge, does not cancel its pair partner as the later pairs do. Cross-coupling the two chains at every second node did nothing. Cross-coupled inverters at the predriver, where the edges are sharp again, took it from -3.1 to -0.8 ps. Drivers of p 14 and n 12 fins with a 6-fin coupled pair on ck, ckb, cko and ckob took the duty error at ss with every wire load doubled from -2.5 to -0.9 ps.
+- With every wire load doubled, the old 6/5 output inverter swung cko only 0.02 to 0.54 V at ss into 12 fF of divider and wire. The new driver swings it rail to rail.
+- After the static preamble the first strobe pulse shrinks at each loaded node, because a load held high for a long time sits above its level in steady running and slows the node's first fall. At ss at code 255 that pulse dies before cko (lost_pulses = 1). The bench took the first output edge as the start of its delay tracking and would have read such a delay one period too long. It now sums the hops rdqs_t, ck, every second node of the t chain and cko from settled edges. The divider then starts one strobe period later at such codes, which only the lane's clock run sees.
+- The junction areas made the units light against the bits: with units of 69 to 74 fins every carry was -1 ps at tt and -2.2 ps at ss. The bits weigh about 5 % more against a unit at ss than at tt and 3 % less at ff, so the units are sized for carries between 0 and 2.5 ps at all three corners.
+- With every wire load doubled the carry from code 31 to 32 falls by 0.5 to 1.3 ps, to -0.6 ps at ss and -0.1 ps at ss_cold, so the line is not monotonic there. Each bit's load net carries 0.15 fF·wire·cscale, switched with the bit, which is about a third of the LSB's load but a small part of a unit's. An unloaded stage between the bits' pair and the predriver did not change it. Open.
 
 ## Lane
 - The operating point of the whole lane did not converge with KLU or the default solver, even with gmin stepping. The lane starts from 0 V with its supplies ramped in 100 ps, and vref starts at its final value.
 - A maximum step of 0.5 ps took 6.7 times as long as 1 ps on the lane (24,577 against 3,947 iterations over 1.5 ns), and KLU was slower than the default solver. The lane uses 1 ps and the default solver.
 - With the second delay line design the ss lane was error-free but held only 29 mV of eye, against 64 mV with the third design at the same window phase. The cause was not isolated.
+
+## Logic
+- A train request written together with idle = 0 was lost, because the sequencer cleared its pending requests while it still stood in the idle state. Pending requests are now cleared only while idle is set.
+- Recalibration left one path 4.2 mV off with a 4 mV step. The vote at code 7, which left 0.2 mV against 1 mV rms of noise, was a near tie, and a turned majority on the last bit leaves a successive approximation one step low. A second vote at the next code up after the last bit fixed it.
+
+## Model and blocks bench
+- The pulse records carried the slow settling of vref over the run, about 0.1 to 0.2 mV/ns, and peak-distortion analysis added it up over 30 cursors as 5 to 10 mV of false ISI on each line. The reader now takes each pulse less the straight line through its start and the end of its record.
+- The strobe's differential voltage crosses 0 V while the supplies ramp, so the first strobe crossing was found at 0 ps. Crossings before the strobe starts are dropped.
+- At ss the delay line at code 255 swallowed the strobe's first edge after a static period, so pairing the n-th output edge with the n-th strobe edge gave 363 ps for code 255 instead of 207 ps. The delay lines' edges are now paired from the end of the burst.
+- bias_gen gained a local clock port, lck, which circuits/read_slice.sp does not wire yet. The whole-slice strobe run fails on that until read_slice.sp passes lck through. Open.
+
+## Lane on trained codes
+- The first lane on trained codes held no eye at ss (held values within 2 mV, 9 errors of 512), although the model on the same corner's block runs expected 103 mV. pbias sat at 0.56 V and nbias at 0.185 V: bias_gen had started while its supply was still ramping, because the bench held en at vdd from time 0, and its core settled in the low-current state with the start-up device just off. The registers reset to idle, so en rises only at idle exit, after power-up. The bench now raises en through a logic inverter at 0.15 ns, and pbias settles to 0.41 V at ss. bias_gen's start-up should still recover from a start during the supply ramp, and that is open.
+- The logic's training case compared its rotation with the other extreme corner's, which a lane run's one-corner parameter file does not hold, so it failed there. That comparison is made only when the file holds both corners.

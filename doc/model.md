@@ -21,11 +21,11 @@ Peak-distortion analysis picks the bits from the linear cursors c_line[k] = (1/U
 | pad eye width | the same worst-case picks made at each instant of the UI on the pad voltage itself, open where the worst 1 is above vref and the worst 0 below it |
 | statistical eye at 1e-12 | below |
 | held eye on given bits | `model.eye.sequence_held(pulses, transfer, victim_bits, neighbours, phase)` gives every bit's held value, with every line low before bit 0, and `model.eye.sequence_eye` the lowest 1 less the highest 0 |
-| wake words | bias settling in word clocks (1.25 ns), rounded up, plus the RTL's latency from idle exit to the first checked word |
+| wake words | the RTL's count from idle exit to the first error-free word, plus the bias settling in word clocks (1.25 ns, rounded up) beyond the RTL's 4-word bias wait |
 
 The statistical eye treats every bit other than the victim's own as an independent fair coin. The density of the window average is the product of two-point factors, built by convolution on a 20 uV grid. Jitter of 1 ps rms moves the window phase (both edges together), so the density is a mixture over phase offsets out to ±8 σ in steps of σ/4 with Gaussian weights, and 1 mV rms of input noise is convolved in last. The inner levels x1 and x0 are where the 1 and the 0 each reach a tail of 1e-12, and the eye is g(x1) − g(x0). Passing the window average through g rather than each waveform is exact for a linear integrator and slightly understates the compression of the inner levels.
 
-The RTL latency defaults to 16 word clocks (`--rtl-latency-words`), an allowance for the preamble, the demux, the 8:16 stage, the FIFO and the checker until the logic's own count replaces it. The DRAM's read latency is not counted.
+The RTL latency is 19 word clocks (`--rtl-latency-words`), the worst of 12.8 and 6.4 Gb/s in the logic bench's rate_change case (doc/logic.md). That count already holds the 4 word clocks that the sequencer waits for the bias (BIAS_WAIT), so the block runs' settling adds only what lies beyond them. The DRAM's read latency is not counted.
 
 ## Files
 
@@ -63,44 +63,46 @@ The bias has settled at the first decision after which every held value stays wi
 
 ## Results
 
-Model on the schematic block runs, `benches/blocks.py` at each corner on the circuits of this tree. circuits/read_slice.sp does not yet pass bias_gen's new lck port through, so the strobe run used a copy of it with bias_gen wired to lck (doc/failures.md). model/lane_parameters.toml holds the same runs.
+Model on the schematic block runs: `make parameters` (benches/blocks.py --parameters) at tt, ss and ff on the circuits of this tree, which also wrote model/lane_parameters.toml. The sign-off run's blocks bench makes the same figures at each corner.
 
-| figure | tt | ss | ff | limit of the specification |
+| figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| wake words (bias settling plus 16 RTL words) | 18 | 18 | 18 | at most 64 |
-| held eye at 1e-12, 1 ps and 1 mV rms (estimate) | 170.7 mV | 105.4 mV | 171.4 mV | at least 40 mV (stretch) |
-| worst-case held eye, byte width | 158.6 mV | 104.0 mV | 152.6 mV | |
-| the same with DBI-AC | 164.2 mV | 108.5 mV | 156.9 mV | |
-| timing bathtub at 60 mV, width | 0.614 UI | 0.477 UI | 0.608 UI | |
-| its centre phase | +0.023 UI | +0.022 UI | +0.018 UI | |
-| worst-case pad eye width | 0.918 UI | 0.918 UI | 0.914 UI | |
-| ISI and crosstalk, input-referred, each side | 133.7 mV | 126.8 mV | 140.2 mV | |
-| held eye on the lane's patterns at its centre | 176.0 mV | 116.7 mV | 166.9 mV | |
-| phases where that eye is open | 0.905 UI | 0.885 UI | 0.915 UI | |
-| transfer gain at 0 V | 1.59 | 0.99 | 1.66 | |
-| g(±200 mV) less g(0), smaller side | 125.4 mV | 97.1 mV | 110.1 mV | |
+| wake words (RTL count of 19, bias settled inside its 4-word wait) | 19 | 19 | 19 | at most 64 (specification) |
+| held eye at 1e-12, 1 ps and 1 mV rms (estimate) | 107.2 mV | 92.4 mV | 103.8 mV | at least 40 mV (stretch) |
+| worst-case held eye, byte width | 98.3 mV | 91.3 mV | 92.1 mV | at least 60 mV (own row) |
+| the same with DBI-AC | 101.7 mV | 95.3 mV | 94.7 mV | |
+| timing bathtub at 60 mV, width | 0.448 UI | 0.420 UI | 0.413 UI | |
+| its centre phase | +0.017 UI | +0.020 UI | +0.012 UI | |
+| worst-case pad eye width | 0.918 UI | 0.914 UI | 0.918 UI | |
+| ISI and crosstalk, input-referred, each side | 134.2 mV | 127.2 mV | 140.4 mV | |
+| held eye on the lane's patterns at its centre | 108.7 mV | 102.4 mV | 100.4 mV | |
+| phases where that eye is open | 0.905 UI | 0.884 UI | 0.915 UI | |
+| transfer gain at 0 V | 1.01 | 0.85 | 1.01 | |
+| g(±200 mV) less g(0), smaller side | 77.3 mV | 86.1 mV | 66.2 mV | |
 | bias settling from en | 1.70 ns | 2.35 ns | 1.69 ns | |
-| fixed delay at code 0, settled | 262.4 ps | 372.4 ps | 201.5 ps | |
-| the same, first window | 265.9 ps | 380.7 ps | 203.7 ps | |
-| code step | 0.710 ps | 0.884 ps | 0.620 ps | |
-| worst window width error | 0.35 ps | 0.64 ps | 0.88 ps | |
-| delay code at the centre phase | 73 | 22 | 55 | |
-| CPU time of the ngspice runs | 223 s | 205 s | 205 s | 5 minutes a corner (architecture) |
+| fixed delay at code 0, settled | 264.1 ps | 374.6 ps | 202.6 ps | |
+| the same, first window | 267.5 ps | 382.7 ps | 204.8 ps | |
+| code step | 0.716 ps | 0.891 ps | 0.625 ps | |
+| worst window width error | 0.72 ps | 1.57 ps | 0.50 ps | |
+| delay code at the centre phase (first of the passing runs) | 69 | 20 | 52 | |
+| CPU time of the ngspice runs | 317 s | 288 s | 352 s | 5 minutes a corner (architecture) |
 
-The worst case at ss leaves the budget below. The voltage column is input-referred on each side of vref except the held rows, and offset and noise reach the output through the transfer's small-signal gain. In the timing column, half a step and the jitter can each move the window either way, so each counts twice against the opening of the held eye.
+The CPU times were taken with the three corners' lanes running beside them, so they are high.
+
+The worst case at ss leaves the budget below (the run's budget.md). The voltage column is input-referred on each side of vref except the held rows, and offset and noise reach the output through the transfer's small-signal gain. In the timing column, half a step and the jitter can each move the window either way, so each counts twice against the opening of the held eye.
 
 | voltage at ss | mV | timing at ss | ps |
 |---|---|---|---|
 | pad signal, VDDQ/2 | 190.0 | UI | 78.1 |
-| ISI and crosstalk, worst case (model) | 126.8 | pad eye width, worst case (model) | 71.7 |
-| offset after trim | 10.0 | opening of the held eye at 60 mV (model) | 37.3 |
-| noise at 1e-12 (7.03 × 1 mV) | 7.0 | window width error (schematic) | 0.6 |
-| margin, input-referred | 46.1 | delay step / 2, largest step of the specification | 1.25 |
-| held eye, worst case (model) | 104.0 | jitter at 1e-12 (7.03 × 1 ps) | 7.0 |
-| held eye less offset and noise | 70.4 | margin | 20.1 |
+| ISI and crosstalk, worst case (model) | 127.2 | pad eye width, worst case (model) | 71.4 |
+| offset after trim | 10.0 | opening of the held eye at 60 mV (model) | 32.8 |
+| noise at 1e-12 (7.03 × 1 mV) | 7.0 | window width error (schematic) | 1.6 |
+| margin, input-referred | 45.8 | delay step / 2, largest step | 1.2 |
+| held eye, worst case (model) | 91.3 | jitter at 1e-12 (7.03 × 1 ps) | 7.0 |
+| held eye less offset and noise | 62.2 | margin | 14.7 |
 | held eye limit | 60.0 | | |
 
-The statistical eye at 1e-12 lies above the worst case at ss, because every worst pattern is rarer than 1e-12. The transfer gain spans 1.68 to 1 from ff to ss, against the architecture's 1.4 to 1. Neither the lane nor the model agreement row was run here.
+The statistical eye at 1e-12 lies above the worst case, because every worst pattern is rarer than 1e-12. The transfer gain at 0 V spans 1.19 to 1 from tt to ss. The lane compares the model with the transistors on its own bits (doc/lane.md).
 
 ## Tests
 
