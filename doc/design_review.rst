@@ -202,7 +202,8 @@ the case at present.
      - The integrator requirements hold at the crossings, and benches ramp their supplies.
      - ``make crossed`` runs each block's shortest bench at the four crossings, outside the
        sign-off run, recorded in doc/integrator.md, doc/block_benches.md and
-       doc/failures.md. The slicer bench at ss and ss_fast_passives is open there.
+       doc/failures.md. The slicer's decision time there is over the architecture's
+       0.5 UI, listed in signoff/pending.
    * - T12
      - A switch between the tail and the sources let the sources drain between windows,
        so the held value depended on the bits before it.

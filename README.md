@@ -14,52 +14,63 @@ The receiver is four interleaved integrate-and-dump matched filters, after "A CM
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and names the bench that made it. The lane figures are from `benches/lane.py` at each corner (`make lane CORNER=...`), the delay line's from `benches/delay.py` and the integrator's from `benches/integrator.py`. The lane compares 512 bits of PRBS7, four periods, so it shows that the lane works and proves no low error rate.
+Every figure below comes from the schematic (no block is drawn yet) or from the model on schematic block runs, and names the bench that made it. The lane and block figures are those of the sign-off run (`signoff run signoff/read_slice.toml`, LANE_RUN). The lane compares 512 bits of PRBS7 in four bursts of 128, so it shows that the lane works and proves no low error rate; the rate at 1e-12 is the model's estimate with 1 ps rms jitter and 1 mV rms noise.
 
-| lane (benches/lane.py) | tt | ss | ff | limit of the specification |
-|---|---|---|---|---|
-| bit errors, PRBS7 with both aggressors switching | 0 | 0 | 0 | 0 |
-| bits compared | 512 | 512 | 512 | at least 508 |
-| held integrator eye height, worst path | 96.1 mV | 63.8 mV | 115.7 mV | at least 60 mV at ss |
-| eye width at the pad | 0.940 UI | 0.939 UI | 0.940 UI | at least 0.6 UI at ss |
-| read energy, clock buffers included | 0.086 pJ/bit | 0.068 pJ/bit | 0.092 pJ/bit | read plus write at most 1.5 pJ/bit at tt |
-| delay code (fixed, doc/lane.md) | 116 | 94 | 65 | |
-| window phase against the bits | -0.006 UI | -0.020 UI | -0.005 UI | |
-| CPU time a simulated bit | 4.10 s | 3.92 s | 4.33 s | |
+LANE_TABLE
 
-doc/held_eye_tt.png shows the held outputs of the four paths at their decisions in the tt lane run (`python3 benches/lane.py --plot doc/held_eye_tt.png`).
+The delay code and rotation are found by the training logic on the model at each corner (doc/lane.md), and no code is picked by hand. doc/training_trace_tt.png and doc/training_trace_ss.png show the RTL's delay sweep around the lane stand-in (`python3 benches/logic.py --trace tt --plot doc/training_trace_tt.png`).
+
+MODEL_TABLE
 
 | delay line (benches/delay.py) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| largest step | 1.19 ps | 1.49 ps | 1.92 ps | at most 2.5 ps |
+| largest step | 1.56 ps | 1.29 ps | 1.88 ps | at most 2.5 ps |
 | monotonic | yes | yes | yes | yes |
-| range, code 255 less code 0 | 158.1 ps | 222.6 ps | 133.5 ps | at least 94 ps |
-| delay at code 0 | 117.9 ps | 165.9 ps | 88.2 ps | |
-| duty error of the pair | 0.74 ps | -11.0 ps | 1.08 ps | under 1 ps (architecture) |
+| range, code 255 less code 0 | 181.2 ps | 224.6 ps | 158.8 ps | at least 94 ps (140 ps at ff, architecture) |
+| duty error of cko and ckob | 0.27 ps | -0.37 ps | 0.30 ps | within 1 ps (own row) |
 
-| integrator (benches/integrator.py) | tt | ss | ff | target of the architecture |
+| integrator (benches/integrator.py, slicer as load) | tt | ss | ff | target of the architecture |
 |---|---|---|---|---|
-| gain | 0.81 | 0.70 | 0.87 | 1.3 to 3 |
-| held difference at 200 mV | 138.5 mV | 116.8 mV | 156.2 mV | |
-| deviation from linear at 200 mV | 14.5 % | 16.7 % | 9.9 % | within 10 % at tt |
-| on-side saturation margin, dq at 0 V | -11.9 mV | -56.9 mV | -14.3 mV | at least 0 at ff |
+| gain at the slicer's decision | 1.089 | 0.960 | 1.056 | at least 0.85, spread within 1.4 to 1 (1.28 over seven corners) |
+| current source margin, dq at vref ± 190 mV | 104.3 mV | 62.1 mV | 147.2 mV | at least 50 mV at ss |
+| on-side margin, dq at 0 V for a window | 130.8 mV | 25.5 mV | 174.3 mV | above 0 |
+| held value change after the preceding bit flips | 5.7 mV | 2.2 mV | 9.2 mV | at most 10 mV (own row) |
+| offset σ of integrator and slicer, 200 draws at tt | 35.2 mV | | | at most 15 mV (open) |
 
-The rows that are not met yet, and every block and fault of the specification that is not built yet, are listed in signoff/pending with their reasons, and `make test` prints that list. The largest open items are the integrator's gain and headroom (doc/design_review.rst, S2), the delay line's duty error at ss and its half-rate mode, and the model, logic, write path and mismatch bench, which are not built yet.
+| logic (benches/logic.py, RTL in Icarus around the lane stand-in) | result |
+|---|---|
+| cases, reset test among them | 11, 0 failures |
+| codes found (tt, ss, ff) | 177 and 5, 105 and 6, 175 and 4 |
+| word clocks from idle exit to the first error-free word | 14 at 12.8 Gb/s, 19 at 6.4 Gb/s |
+| synthesis (`make synth`) | 3,203 generic cells, 585 flip-flops |
 
-The lane costs about 4.1 CPU seconds a simulated bit at tt on this machine, four times the planning figure of one second, so a lane run of 587 bits takes about 40 CPU minutes a corner. The three corners run side by side, and the lane sets the length of the sign-off run: `.ci/run` on a clean clone took 45 minutes on 8 cores, 2,684 s of it in the spec check, and ended with SIGNOFF OPEN.
+The rows that are not met yet, and every block and fault of the specification that is not built yet, are listed in signoff/pending with their reasons, and `make test` prints that list. The largest open items are the offset (the slicer's pair sets σ, and the trim DAC and mismatch bench are not built), the half-rate mode, the write path and the logic's OpenROAD flow. The crossed corners (`make crossed`) are recorded in doc/integrator.md, doc/block_benches.md and doc/failures.md.
+
+RUN_TIME
 
 ## Using it
 
-The project needs these tools on the machine: ngspice 45 with the ASAP7 kit under $PDK_ROOT (BSIM-CMG through OSDI), Python 3.11 with the packages of requirements.txt, GNU make, and `signoff`, the sign-off command of this workplace. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs these tools on the machine: ngspice 45 with the ASAP7 kit under $PDK_ROOT (BSIM-CMG through OSDI), Icarus Verilog 13, Yosys with read_slang, Python 3.11 with the packages of requirements.txt (cocotb among them), GNU make, and `signoff`, the sign-off command of this workplace. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Two commands do everything on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make lane` | installs the Python packages, regenerates the channel netlist and runs the transistor lane at tt, printing the bits compared and the errors (`make lane CORNER=ss` for another corner) |
-| `make test` | the same set-up, then pytest on the measurement code, channel and sizing tests, then `signoff run signoff/read_slice.toml` |
+| `make lane` | installs the Python packages, regenerates the channel netlist and runs the transistor lane at tt: the block runs, the model, the logic's training and four read bursts, printing the bits compared and the errors (`make lane CORNER=ss` for another corner) |
+| `make test` | the same set-up, then pytest on the measurement code, model, channel, devices and sizing, then `signoff run signoff/read_slice.toml` |
 
-Other targets: `make delay` (the delay line over every code at one corner) and `make tables` (the sizing tables). Each block bench also runs alone, for example `SIGNOFF_CORNER=ss python3 benches/integrator.py`.
+Other targets:
+
+| command | what it does |
+|---|---|
+| `make delay`, `make logic` | the delay line over every code at one corner, and the logic bench |
+| `make blocks` | every block bench at one corner, outside the sign-off run |
+| `make parameters` | the blocks bench and the model at tt, ss and ff, regenerating model/lane_parameters.toml for the logic bench |
+| `make crossed` | each block's shortest bench at the four crossed corners (slow and cold, fast and hot at 0.665 V, passives at the opposite extreme) |
+| `make integrator_mismatch` | 200 mismatch draws of integrator and slicer at tt, about 33 CPU minutes |
+| `make synth`, `make tables` | synthesis of the logic in Yosys, and the sizing tables |
+
+Each block bench also runs alone, for example `SIGNOFF_CORNER=ss python3 benches/integrator.py`, and SIGNOFF_CORNER may name a crossed corner of readslice/spice.py.
 
 ## Layout of the project
 
@@ -67,9 +78,11 @@ Other targets: `make delay` (the delay line over every code at one corner) and `
 |---|---|
 | circuits/ | one leaf block a file, and read_slice.sp, which wires them (doc/blocks.md gives the ports and the path timing) |
 | channel/ | the interposer model and its generator (doc/channel.md) |
-| benches/ | the lane bench and the block benches, each a Python script that writes and runs ngspice decks |
+| benches/ | the lane bench and the block benches, each a Python script that writes and runs ngspice decks, and the logic bench |
+| rtl/ | the training logic in SystemVerilog (doc/logic.md) |
+| model/ | the peak-distortion model and the lane parameters it writes (doc/model.md) |
 | readslice/ | the ngspice runner, PRBS generators, DRAM bench sources and measurement code |
 | sizing/ | gm/ID and inverter delay tables of the kit, with their generator |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | block notes, the design review and the design failures |
-| tests/ | pytest tests, with inputs written by the project in tests/cases/ |
+| tests/ | pytest tests, with inputs written by the project in tests/cases/, the cocotb cases of the logic in tests/logic/ and the planted faults in tests/faults/ |

@@ -31,14 +31,14 @@ All figures come from the schematic, each from `SIGNOFF_CORNER=CORNER python3 be
 
 | slicer on the integrator (benches/slicer.py) | tt | ss | ff | ss_cold | ff_hot_low | ff_slow_passives | ss_fast_passives |
 |---|---|---|---|---|---|---|---|
-| decision time from 1 mV held (ps) | 39.7 | fails | 29.3 | 52.0 | 37.1 | 31.8 | fails |
-| smallest held input decided right (mV) | 0.999 | fails | 0.997 | 0.999 | 0.996 | 0.999 | fails |
-| every decision right | 1 | fails | 1 | 1 | 1 | 1 | fails |
-| integrator common mode, highest (mV) | 40 | fails | 36 | 35 | 45 | 42 | fails |
-| integrator gain | 0.99 | fails | 0.99 | 0.89 | 0.93 | 1.10 | fails |
-| kickback (mV) | 12.7 | fails | 13.1 | 13.1 | 15.3 | 13.1 | fails |
-| hold droop of q and qb (mV) | 35 | fails | 46 | 26 | 65 | 42 | fails |
-| energy a decision (fJ) | 7.21 | fails | 8.32 | 6.07 | 7.34 | 8.89 | fails |
+| decision time from 1 mV held (ps) | 39.7 | 58.5 | 29.3 | 52.0 | 37.1 | 31.8 | 53.4 |
+| smallest held input decided right (mV) | 0.999 | 0.997 | 0.997 | 0.999 | 0.996 | 0.999 | 0.995 |
+| every decision right | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| integrator common mode, highest (mV) | 40 | 44 | 36 | 35 | 45 | 42 | 43 |
+| integrator gain | 0.99 | 0.82 | 0.99 | 0.89 | 0.93 | 1.10 | 0.84 |
+| kickback (mV) | 12.7 | 16.9 | 13.1 | 13.1 | 15.3 | 13.1 | 17.0 |
+| hold droop of q and qb (mV) | 35 | 43 | 46 | 26 | 65 | 42 | 46 |
+| energy a decision (fJ) | 7.21 | 6.80 | 8.32 | 6.07 | 7.34 | 8.89 | 6.30 |
 | CPU time (s) | 102 | 52 | 104 | 102 | 102 | 103 | 51 |
 
 | retimer and demux (benches/demux.py) | tt | ss | ff | ss_cold | ff_hot_low | ff_slow_passives | ss_fast_passives |
@@ -59,4 +59,4 @@ All figures come from the schematic, each from `SIGNOFF_CORNER=CORNER python3 be
 | pull-down resistance (ohm) | 40.3 | 55.4 | 29.4 | 53.9 | 33.4 | 29.4 | 55.6 |
 | CPU time (s) | 5 | 5 | 7 | 5 | 5 | 5 | 4 |
 
-Every settled window lies within 1.2 ps of one UI (78.125 ps), inside the 3 ps that the architecture budgets. The slicer's decision time from 1 mV at tt is 39.7 ps, 0.6 ps over the architecture's 0.5 UI (39.1 ps). At ss and ss_fast_passives the bench fails, because bias_gen had not settled by the first decision at 12 ns (pbias still moved 12.6 and 66.6 mV over the decisions), so the integrator's gain was still moving. On the previous slicer bench, with ideal held inputs, the same slicer decides in 54.9 ps at ss.
+Every settled window lies within 1.2 ps of one UI (78.125 ps), inside the 3 ps that the architecture budgets. The slicer's decision time from 1 mV at tt is 39.7 ps, 0.6 ps over the architecture's 0.5 UI (39.1 ps). At ss it takes 58.5 ps and at ss_fast_passives 53.4 ps, over that budget as well (listed in signoff/pending). The ss and ss_fast_passives columns come from a later run with the final bias_gen, after the bench was changed to enable the bias 0.2 ns after the supplies ramp, as idle exit does. With en rising together with the supplies, bias_gen settled in its low-current state and the bench stopped on a moving pbias. The other columns are from runs with en rising with the supplies on an earlier bias_gen.
