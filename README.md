@@ -14,13 +14,33 @@ The receiver is four interleaved integrate-and-dump matched filters, after "A CM
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) or from the model on schematic block runs, and names the bench that made it. The lane and block figures are those of the sign-off run (`signoff run signoff/read_slice.toml`, LANE_RUN). The lane compares 512 bits of PRBS7 in four bursts of 128, so it shows that the lane works and proves no low error rate; the rate at 1e-12 is the model's estimate with 1 ps rms jitter and 1 mV rms noise.
+Every figure below comes from the schematic (no block is drawn yet) or from the model on schematic block runs, and names the bench that made it. The lane and block figures are those of the sign-off run (`signoff run signoff/read_slice.toml` in `.ci/run` on a clean clone, on 8 cores). The lane compares 512 bits of PRBS7 in four bursts of 128, so it shows that the lane works and proves no low error rate. The eye at 1e-12 is the model's estimate with 1 ps rms jitter and 1 mV rms noise.
 
-LANE_TABLE
+| lane (benches/lane.py, schematic) | tt | ss | ff | limit of the specification |
+|---|---|---|---|---|
+| bit errors, PRBS7 with both aggressors switching | 0 | 0 | 0 | 0 |
+| bits compared, four bursts of 128 | 512 | 512 | 512 | at least 508 |
+| held integrator eye height, worst path | 121.3 mV | 119.4 mV | 99.6 mV | at least 60 mV at ss |
+| the model's held eye on the same bits (model) | 109.7 mV | 103.4 mV | 101.0 mV | |
+| model error against the lane | 9.6 % | 13.4 % | 1.4 % | at most 20 % |
+| eye width at the pad, dq less vref | 0.939 UI | 0.938 UI | 0.939 UI | at least 0.6 UI at ss |
+| read energy, clock buffers included | 0.166 pJ/bit | 0.124 pJ/bit | 0.201 pJ/bit | read plus write at most 1.5 pJ/bit at tt |
+| delay code and rotation, trained on the model | 177, 5 | 105, 6 | 175, 4 | |
+| window phase against the bits, settled | -0.016 UI | -0.026 UI | -0.021 UI | |
+| worst settled window less one UI | 1.09 ps | 2.07 ps | 0.74 ps | at most 3 ps (architecture) |
+| CPU time a simulated bit | 3.97 s | 3.58 s | 4.10 s | |
+
+doc/held_eye_tt.png shows the held outputs of the four paths at their decisions in the tt lane of that sign-off run, drawn by the lane bench's plot from the run's own output (`python3 benches/lane.py --plot doc/held_eye_tt.png` draws it from a new run). The 0s sit further from zero than the 1s, because the transfer is compressive and its common mode shifts with the input.
 
 The delay code and rotation are found by the training logic on the model at each corner (doc/lane.md), and no code is picked by hand. doc/training_trace_tt.png and doc/training_trace_ss.png show the RTL's delay sweep around the lane stand-in (`python3 benches/logic.py --trace tt --plot doc/training_trace_tt.png`).
 
-MODEL_TABLE
+| model on the block runs of each corner (benches/blocks.py) | tt | ss | ff | limit |
+|---|---|---|---|---|
+| worst-case held eye at byte width | 98.3 mV | 91.3 mV | 92.1 mV | at least 60 mV (own row) |
+| the same with DBI-AC | 101.7 mV | 95.3 mV | 94.7 mV | |
+| held eye at an estimated 1e-12, 1 ps and 1 mV rms | 107.2 mV | 92.4 mV | 103.8 mV | at least 40 mV (stretch) |
+| word clocks from idle exit to the first error-free word | 19 | 19 | 19 | at most 64 |
+| timing bathtub at 60 mV | 0.448 UI | 0.420 UI | 0.413 UI | |
 
 | delay line (benches/delay.py) | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -46,7 +66,7 @@ MODEL_TABLE
 
 The rows that are not met yet, and every block and fault of the specification that is not built yet, are listed in signoff/pending with their reasons, and `make test` prints that list. The largest open items are the offset (the slicer's pair sets σ, and the trim DAC and mismatch bench are not built), the half-rate mode, the write path and the logic's OpenROAD flow. The crossed corners (`make crossed`) are recorded in doc/integrator.md, doc/block_benches.md and doc/failures.md.
 
-RUN_TIME
+The lane runs as four read bursts of 184 simulated bits side by side at each corner, about 4 CPU seconds a simulated bit, so 44 to 50 CPU minutes a corner for the bursts alone. Every bench of every corner starts at once. In `.ci/run` on a clean clone (8 cores, empty HOME) the spec check took 1,658 s and the two faults 187 s, so the whole sign-off run took about 31 minutes, a minute over the 30 that the plan allows, and about 215 CPU minutes with the faults. The whole of `.ci/run`, with installation and pytest, took about 32 minutes and ended SIGNOFF OPEN.
 
 ## Using it
 
