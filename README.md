@@ -30,7 +30,7 @@ Every figure below comes from the schematic (no block is drawn yet) or from the 
 | worst settled window less one UI | 1.09 ps | 2.07 ps | 0.74 ps | at most 3 ps (architecture) |
 | CPU time a simulated bit | 3.97 s | 3.58 s | 4.10 s | |
 
-doc/held_eye_tt.png shows the held outputs of the four paths at their decisions in the tt lane of that sign-off run, drawn by the lane bench's plot from the run's own output (`python3 benches/lane.py --plot doc/held_eye_tt.png` draws it from a new run). The 0s sit further from zero than the 1s, because the transfer is compressive and its common mode shifts with the input.
+doc/held_eye_tt.png shows the held outputs of the four paths at their decisions in the tt lane of that sign-off run, drawn by the lane bench's plot from the run's own output (`python3 benches/lane.py --plot doc/held_eye_tt.png` draws it from a new run). The 0s sit further from zero than the 1s, as the integrator's transfer does for negative inputs (at ss it holds +87 mV at +240 mV and -97 mV at -240 mV in the blocks bench).
 
 The delay code and rotation are found by the training logic on the model at each corner (doc/lane.md), and no code is picked by hand. doc/training_trace_tt.png and doc/training_trace_ss.png show the RTL's delay sweep around the lane stand-in (`python3 benches/logic.py --trace tt --plot doc/training_trace_tt.png`).
 
