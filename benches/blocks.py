@@ -25,7 +25,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import budget, eye, pulses, statistical  # noqa: E402
-from readslice import measure, prbs, sources, spice  # noqa: E402
+from readslice import measure, sources, spice  # noqa: E402
 
 UI = sources.UI
 CYCLE = 4 * UI
@@ -68,32 +68,15 @@ LANE_COMPARED = 512
 
 # Deck pieces
 
-def geometry(nfin):
-    """Junction areas and perimeters of doc/blocks.md for a device with both ends contacted."""
-    area = nfin * 918e-18
-    perimeter = 2 * (nfin * 27e-9 + 34e-9)
-    return f"asej={area:.4g} adej={area:.4g} psej={perimeter:.4g} pdej={perimeter:.4g}"
-
-
 def driver_subcircuit():
     """Two kit-sized inverters, so bench clocks reach the blocks with real edges."""
     return [".subckt bench_driver a y supply vss",
-            f"npa y1 a supply supply pmos_lvt l=20n nfin=2 {geometry(2)}",
-            f"nna y1 a vss vss nmos_lvt l=20n nfin=2 {geometry(2)}",
-            f"npb y y1 supply supply pmos_lvt l=20n nfin=3 {geometry(3)}",
-            f"nnb y y1 vss vss nmos_lvt l=20n nfin=3 {geometry(3)}",
+            f"npa y1 a supply supply pmos_lvt l=20n nfin=2 {spice.junctions(2)}",
+            f"nna y1 a vss vss nmos_lvt l=20n nfin=2 {spice.junctions(2)}",
+            f"npb y y1 supply supply pmos_lvt l=20n nfin=3 {spice.junctions(3)}",
+            f"nnb y y1 vss vss nmos_lvt l=20n nfin=3 {spice.junctions(3)}",
             "cw_y1 y1 vss {0.15f*wire*cscale}",
             ".ends bench_driver"]
-
-
-def pwl(edges, start_value, edge_time):
-    """PWL source text from (time of the 50 % point, new value) pairs."""
-    points = [(0.0, start_value)]
-    value = start_value
-    for time, new in edges:
-        points += [(time - edge_time / 2, value), (time + edge_time / 2, new)]
-        value = new
-    return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
 
 
 def supplies():
@@ -217,7 +200,7 @@ def transfer_deck(folder, corner):
         for cycle in range(-1, cycles + 1):
             rise = first + cycle * CYCLE + k * UI
             edges += [(rise, vdd), (rise + 2 * UI, 0)]
-        phase_lines += [f"vphase{k} phase_source{k} 0 {pwl(edges, 0, CLOCK_EDGE)}",
+        phase_lines += [f"vphase{k} phase_source{k} 0 {spice.edge_pwl(edges, 0, CLOCK_EDGE)}",
                         f"xphase{k} phase_source{k} p{k} vdd 0 bench_driver",
                         f"cw_p{k} p{k} 0 {{4f*wire*cscale}}"]
 
@@ -229,9 +212,9 @@ def transfer_deck(folder, corner):
              f".include {spice.netlist(folder, CELLS)}"]
     lines += driver_subcircuit() + supplies() + [".ic v(vref)={vddq/2}"] + local_clock()
     lines += phase_lines
-    lines += [f"ven_source en_source 0 {pwl([(ENABLE_AT, vdd)], 0, 20e-12)}", "ren en_source en 200",
+    lines += [f"ven_source en_source 0 {spice.edge_pwl([(ENABLE_AT, vdd)], 0, 20e-12)}", "ren en_source en 200",
               "rhalf half 0 200",
-              f"vdq dq_source 0 {pwl(changes, f'{middle:.6g}', 20e-12)}", "rdq dq_source dq 40",
+              f"vdq dq_source 0 {spice.edge_pwl(changes, f'{middle:.6g}', 20e-12)}", "rdq dq_source dq 40",
               instance("xvref", "vref_gen", vddq="vddq", vref="vref"), bias(),
               instance("xwindow", "window_gen", vdd="vdd", pm1="p3", pk="p0", pp1="p1", pp2="p2",
                        win_b="win_b", sclk="sclk", dump="dump"),
@@ -341,8 +324,8 @@ def strobe_deck(folder):
     lines += ["vhalf half 0 0", "ven en 0 pwl(0 0 {:.4e} {{vdd}})".format(RAMP), "voe oe 0 0", "vtxd txd 0 0"]
     lines += [f"vseg{bit} seg{bit} 0 0" for bit in range(8)]
     lines += [f"vrst_b rst_b 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 20e-12:.4e} {{vdd}})",
-              f"nrst_p rst rst_b vdd vdd pmos_lvt l=20n nfin=2 {geometry(2)}",
-              f"nrst_n rst rst_b 0 0 nmos_lvt l=20n nfin=2 {geometry(2)}"]
+              f"nrst_p rst rst_b vdd vdd pmos_lvt l=20n nfin=2 {spice.junctions(2)}",
+              f"nrst_n rst rst_b 0 0 nmos_lvt l=20n nfin=2 {spice.junctions(2)}"]
     lines += [top_instance()]
     lines += [f"crx{bit} rx{bit} 0 {{1f*cscale}}" for bit in range(8)]
     lines += ["cck_rd2 ck_rd2 0 {4f*cscale}", "cck_rd4 ck_rd4 0 {2f*cscale}"]
@@ -436,15 +419,11 @@ def run_strobe(folder, corner):
 
 # Model
 
-def lane_patterns(count):
-    """The lane's own patterns: PRBS7 on the victim, PRBS9 and PRBS11 on the first neighbours."""
-    return prbs.prbs7(count), {"n1": prbs.prbs9(count), "p1": prbs.prbs11(count)}
-
-
 def lane_eye(channel, transfer, phases):
     """Held eye on the lane's patterns over the compared bits at each phase."""
-    victim, neighbours = lane_patterns(LANE_BITS)
-    held = eye.sequence_held(channel, transfer, victim, neighbours, phases)
+    sent = sources.patterns(LANE_BITS)
+    victim = sent["v"]
+    held = eye.sequence_held(channel, transfer, victim, sent, phases)
     compared = slice(LANE_FIRST_COMPARED, LANE_FIRST_COMPARED + LANE_COMPARED)
     return np.array([eye.sequence_eye(row[compared], victim[compared]) for row in held])
 

@@ -97,8 +97,7 @@ def slicer_delays(count, path):
 
 def inverter(name, a, y, fins):
     """Kit inverter with contacted junctions."""
-    area, perimeter = fins * 918e-18, 2 * (fins * 27e-9 + 34e-9)
-    junctions = f"asej={area:.6g} adej={area:.6g} psej={perimeter:.6g} pdej={perimeter:.6g}"
+    junctions = spice.junctions(fins)
     return [f"n{name}_p {y} {a} vdd vdd pmos_lvt l=20n nfin={fins} {junctions}",
             f"n{name}_n {y} {a} 0 0 nmos_lvt l=20n nfin={fins} {junctions}"]
 

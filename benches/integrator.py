@@ -153,17 +153,6 @@ def saturation_margin(source_drain, current, transconductance):
 
 # Stimulus
 
-def pwl(edges, start_value, edge_time):
-    """PWL points from (time of the 50 % point, new value) pairs."""
-    points = [(0.0, start_value)]
-    value = start_value
-    for time, new in edges:
-        points.append((time - edge_time / 2, value))
-        points.append((time + edge_time / 2, new))
-        value = new
-    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
-
-
 def clock_edges(first, cycles, vdd, delay, low_for_window):
     """Active-low window or active-high pulse, one pulse of one UI per cycle."""
     edges = []
@@ -178,9 +167,9 @@ def clock_edges(first, cycles, vdd, delay, low_for_window):
 
 def deck(folder, corner, dq_source, first, cycles, enable_source, tstop):
     vdd = corner["vdd"]
-    window = pwl(clock_edges(first, cycles, vdd, 0.0, True), vdd, CLOCK_EDGE)
-    sclk = pwl(clock_edges(first, cycles, vdd, UI, False), 0.0, CLOCK_EDGE)
-    dump = pwl([(first - UI, 0.0)] + clock_edges(first, cycles, vdd, 2 * UI, False),
+    window = spice.edge_pwl(clock_edges(first, cycles, vdd, 0.0, True), vdd, CLOCK_EDGE)
+    sclk = spice.edge_pwl(clock_edges(first, cycles, vdd, UI, False), 0.0, CLOCK_EDGE)
+    dump = spice.edge_pwl([(first - UI, 0.0)] + clock_edges(first, cycles, vdd, 2 * UI, False),
                vdd, CLOCK_EDGE)
     high = CLOCK_PERIOD / 2 - CLOCK_EDGE
     probes = " ".join(PROBES)
@@ -307,8 +296,8 @@ def main():
     first_pair = 2 + len(SWEEP_LEVELS)
     aligned = {first_pair + 2 * k + 1 for k in range(len(HISTORY_PAIRS))}
     changes = [(FIRST_WINDOW + (k if k in aligned else k - 0.5) * CYCLE, value) for k, value in enumerate(values)]
-    dq_source = pwl(changes[1:], values[0], DATA_EDGE)
-    enable = pwl([(ENABLE_AT, vdd)], 0.0, DATA_EDGE)
+    dq_source = spice.edge_pwl(changes[1:], values[0], DATA_EDGE)
+    enable = spice.edge_pwl([(ENABLE_AT, vdd)], 0.0, DATA_EDGE)
     tstop = FIRST_WINDOW + cycles * CYCLE
     data = simulate(folder, "sweep",
                     deck(folder, corner, dq_source, FIRST_WINDOW, cycles, enable, tstop), tstop)
@@ -363,7 +352,7 @@ def main():
     delay_fall = falls[0] - FIRST_WINDOW
     delay_rise = rises[0] - (FIRST_WINDOW + UI)
     step_at = FIRST_WINDOW + CYCLE + (delay_fall + UI + delay_rise) / 2
-    step_source = pwl([(step_at, middle + STEP_LEVEL)], middle - STEP_LEVEL, DATA_EDGE)
+    step_source = spice.edge_pwl([(step_at, middle + STEP_LEVEL)], middle - STEP_LEVEL, DATA_EDGE)
     step_stop = FIRST_WINDOW + 3 * CYCLE
     step_data = simulate(folder, "step", deck(folder, corner, step_source, FIRST_WINDOW, 3,
                                               enable, step_stop), step_stop)
@@ -377,7 +366,7 @@ def main():
     bits = prbs.prbs7(4 * PATTERN_WINDOWS + 8, PATTERN_SEED)
     bit_start = FIRST_WINDOW - 4 * UI
     bit_edges = [(bit_start + k * UI, vddq * bits[k]) for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
-    pattern_source = pwl(bit_edges, vddq * bits[0], DATA_EDGE)
+    pattern_source = spice.edge_pwl(bit_edges, vddq * bits[0], DATA_EDGE)
     pattern_stop = FIRST_WINDOW + PATTERN_WINDOWS * CYCLE
     pattern_data = simulate(folder, "pattern", deck(folder, corner, pattern_source, FIRST_WINDOW, PATTERN_WINDOWS,
                                                     enable, pattern_stop), pattern_stop)

@@ -111,16 +111,6 @@ def summary(offsets):
 
 # Deck
 
-def pwl(edges, start_value, edge_time):
-    points = [(0.0, start_value)]
-    value = start_value
-    for time, new in edges:
-        points.append((time - edge_time / 2, value))
-        points.append((time + edge_time / 2, new))
-        value = new
-    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
-
-
 def pulses(count, vdd, delay, active_low):
     edges = []
     for k in range(count):
@@ -140,12 +130,12 @@ def deck(folder, corner, first_draw, count):
         cells.append(with_draws(integrator, f"integrator_{draw}", rng))
         cells.append(with_draws(slicer, f"slicer_{draw}", rng))
     cell_file = Path(folder) / f"draws_{first_draw}.spice"
-    window = pwl(pulses(windows, vdd, 0.0, True), vdd, CLOCK_EDGE)
-    sclk = pwl(pulses(windows, vdd, UI, False), 0.0, CLOCK_EDGE)
-    dump = pwl([(FIRST_WINDOW - UI, 0.0)] + pulses(windows, vdd, 2 * UI, False), vdd, CLOCK_EDGE)
+    window = spice.edge_pwl(pulses(windows, vdd, 0.0, True), vdd, CLOCK_EDGE)
+    sclk = spice.edge_pwl(pulses(windows, vdd, UI, False), 0.0, CLOCK_EDGE)
+    dump = spice.edge_pwl([(FIRST_WINDOW - UI, 0.0)] + pulses(windows, vdd, 2 * UI, False), vdd, CLOCK_EDGE)
     middle = vddq / 2
     changes = [(FIRST_WINDOW + (k - 0.5) * CYCLE, middle + level) for k, level in enumerate(LEVELS)]
-    dq = pwl(changes[1:], changes[0][1], DATA_EDGE)
+    dq = spice.edge_pwl(changes[1:], changes[0][1], DATA_EDGE)
     high = CLOCK_PERIOD / 2 - CLOCK_EDGE
     lines = [f"* integrator and slicer mismatch, draws {first_draw} to {first_draw + count - 1}",
              f".include {spice.header(folder)}",

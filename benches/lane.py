@@ -21,7 +21,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import eye, pulses  # noqa: E402
-from readslice import measure, prbs, sources, spice  # noqa: E402
+from readslice import measure, sources, spice  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 
@@ -62,29 +62,22 @@ def controls(code, half=0):
     lines += [f"vseg{bit} seg{bit} 0 0" for bit in range(8)]
     lines += ["* en from a logic inverter, rising at idle exit after power-up",
               f"ven_b en_b 0 pwl(0 {{vdd}} {ENABLE:.4e} {{vdd}} {ENABLE + 20e-12:.4e} 0)",
-              f"nen_p en en_b vdd_logic vdd_logic pmos_lvt l=20n nfin=2 {junctions(2)}",
-              f"nen_n en en_b 0 0 nmos_lvt l=20n nfin=2 {junctions(2)}"]
+              f"nen_p en en_b vdd_logic vdd_logic pmos_lvt l=20n nfin=2 {spice.junctions(2)}",
+              f"nen_n en en_b 0 0 nmos_lvt l=20n nfin=2 {spice.junctions(2)}"]
     lines += ["* rst from a logic inverter",
               f"vrst_b rst_b 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 20e-12:.4e} {{vdd}})",
-              f"nrst_p rst rst_b vdd_logic vdd_logic pmos_lvt l=20n nfin=2 {junctions(2)}",
-              f"nrst_n rst rst_b 0 0 nmos_lvt l=20n nfin=2 {junctions(2)}",
+              f"nrst_p rst rst_b vdd_logic vdd_logic pmos_lvt l=20n nfin=2 {spice.junctions(2)}",
+              f"nrst_n rst rst_b 0 0 nmos_lvt l=20n nfin=2 {spice.junctions(2)}",
               f"vdd_logic vdd_logic 0 pwl(0 0 {RAMP:.4e} {{vdd}})"]
     period = 2 * UI
     lines += ["* controller's free-running 6.4 GHz clock for bias_gen, its last buffers counted in the read energy",
               f"vlck lck_source 0 pulse(0 {{vdd}} 0 10p 10p {period / 2 - 10e-12:.4e} {period:.6e})",
-              f"nlck_p1 lck_b lck_source vdd vdd pmos_lvt l=20n nfin=2 {junctions(2)}",
-              f"nlck_n1 lck_b lck_source 0 0 nmos_lvt l=20n nfin=2 {junctions(2)}",
-              f"nlck_p2 lck lck_b vdd vdd pmos_lvt l=20n nfin=3 {junctions(3)}",
-              f"nlck_n2 lck lck_b 0 0 nmos_lvt l=20n nfin=3 {junctions(3)}",
+              f"nlck_p1 lck_b lck_source vdd vdd pmos_lvt l=20n nfin=2 {spice.junctions(2)}",
+              f"nlck_n1 lck_b lck_source 0 0 nmos_lvt l=20n nfin=2 {spice.junctions(2)}",
+              f"nlck_p2 lck lck_b vdd vdd pmos_lvt l=20n nfin=3 {spice.junctions(3)}",
+              f"nlck_n2 lck lck_b 0 0 nmos_lvt l=20n nfin=3 {spice.junctions(3)}",
               "cw_lck_b lck_b 0 {0.15f*wire*cscale}"]
     return lines
-
-
-def junctions(fins):
-    """Junction areas of a bench device, by the rule of doc/blocks.md."""
-    area = fins * 27e-9 * 34e-9
-    perimeter = 2 * (fins * 27e-9 + 34e-9)
-    return f"asej={area:.4e} adej={area:.4e} psej={perimeter:.4e} pdej={perimeter:.4e}"
 
 
 def top_instance():
@@ -133,7 +126,7 @@ def deck(folder, bits, stop, code, first=0, step="1p"):
 
 
 def window_timing(t, table, vdd):
-    """First bit of path 0, window phase and widths, from settled windows.
+    """First bit of path 0, window phase, widths and the first settled window's start.
 
     Path 0's window i after release covers bit n0 + 4i. Its phase is the time from the
     strobe's crossing at the start of that bit to the window's start, in UI. n0 and the
@@ -175,7 +168,7 @@ def window_timing(t, table, vdd):
         if len(width) < 4:
             raise spice.SimulationError(f"path {path} has {len(width)} settled windows")
         widths.append(np.array(width))
-    return first_bit, float(np.mean(phase)), widths
+    return first_bit, float(np.mean(phase)), widths, starts[SETTLED_WINDOWS]
 
 
 def clock_delay(folder, code):
@@ -189,7 +182,7 @@ def clock_delay(folder, code):
     spice.run(text, folder, "clock")
     table = spice.read(folder / "lane.txt", probes())
     spice.reaches(table["time"], stop, "clock run")
-    first_bit, phase, _ = window_timing(table["time"], table, spice.corner()["vdd"])
+    first_bit, phase, _, _ = window_timing(table["time"], table, spice.corner()["vdd"])
     return (first_bit + phase) * UI, first_bit
 
 
@@ -233,22 +226,20 @@ def model_eye(blocks, bursts, phase):
     transfer = pulses.read_transfer(blocks)
     held, sent = [], []
     for first, burst in bursts:
-        victim = prbs.prbs7(first + SIMULATED_BITS)[first:]
-        neighbours = {"n1": prbs.prbs9(first + SIMULATED_BITS)[first:],
-                      "p1": prbs.prbs11(first + SIMULATED_BITS)[first:]}
-        values = eye.sequence_held(channel, transfer, victim, neighbours, phase)
+        lines = sources.patterns(SIMULATED_BITS, first)
+        values = eye.sequence_held(channel, transfer, lines["v"], lines, phase)
         held.append(values[burst["compared"]])
-        sent.append(victim[burst["compared"]])
+        sent.append(lines["v"][burst["compared"]])
     return eye.sequence_eye(np.concatenate(held), np.concatenate(sent))
 
 
-def analyse(folder, run, first, code, rotation, vdd, vddq):
+def analyse(folder, run, first, rotation, vdd, vddq):
     """Errors, held values, pad eye and energy of one burst."""
     table = spice.read(folder / "lane.txt", probes())
     stop = START + (SIMULATED_BITS - 4) * UI
     spice.reaches(table["time"], stop, f"burst from bit {first}")
     t = table["time"]
-    first_bit, phase, widths = window_timing(t, table, vdd)
+    first_bit, phase, widths, reference = window_timing(t, table, vdd)
 
     # received words at the trained rotation, never at the measured first bit
     after = t > RELEASE
@@ -262,8 +253,6 @@ def analyse(folder, run, first, code, rotation, vdd, vddq):
     compared = np.arange(offset, offset + BURST_BITS)
 
     # held values at each slicer's decision, each mapped to the bit its window covered
-    starts = measure.edges(t, table["v(xslice.win_b0)"], vdd / 2, rising=False)
-    reference = starts[starts > RELEASE + 20e-12][SETTLED_WINDOWS]
     reference_bit = first_bit + 4 * SETTLED_WINDOWS
     held = {}
     for path in range(4):
@@ -283,8 +272,7 @@ def analyse(folder, run, first, code, rotation, vdd, vddq):
     energy = (measure.energy_per_bit(t, table["i(vdd)"], vdd, BURST_BITS, t0, t1)
               + measure.energy_per_bit(t, table["i(vddq)"], vddq, BURST_BITS, t0, t1))
     return {"first_bit": first_bit, "phase": phase, "widths": widths, "errors": errors,
-            "sent": run.bits[offset:offset + BURST_BITS], "received": received,
-            "compared": compared, "delay": delay, "held": held, "pad_width": width, "energy": energy}
+            "compared": compared, "held": held, "pad_width": width, "energy": energy}
 
 
 def main():
@@ -311,7 +299,7 @@ def main():
     with ThreadPoolExecutor(BURSTS) as pool:
         list(pool.map(lambda job: spice.run(job[1], job[0], "lane"), folders))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    bursts = [analyse(burst_folder, run, first, code, rotation, vdd, vddq)
+    bursts = [analyse(burst_folder, run, first, rotation, vdd, vddq)
               for (burst_folder, _), run, first in zip(folders, runs, firsts)]
 
     # the bursts share one timing

@@ -239,12 +239,6 @@ def capacitance_deck(folder, values):
     return "\n".join(lines) + "\n"
 
 
-def junctions(fins):
-    """Junction parameters of a device with both ends contacted."""
-    area, perimeter = fins * 918e-18, 2 * (fins * 27e-9 + 34e-9)
-    return f" asej={area:.6g} adej={area:.6g} psej={perimeter:.6g} pdej={perimeter:.6g}"
-
-
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
 
@@ -300,10 +294,10 @@ def transient_deck(folder, values, levels):
              "* controller clock of the bias's switched capacitor, 6.4 GHz through two kit inverters",
              f"vclock clock_source 0 pulse(0 {{vdd}} {RAMP:.6e} {EDGE / 2:.4e} {EDGE / 2:.4e} "
              f"{UI - EDGE / 2:.6e} {2 * UI:.6e})",
-             "nclock_first_p clock_first clock_source vdd vdd pmos_lvt l=20n nfin=2" + junctions(2),
-             "nclock_first_n clock_first clock_source 0 0 nmos_lvt l=20n nfin=2" + junctions(2),
-             "nclock_second_p lck clock_first vdd vdd pmos_lvt l=20n nfin=3" + junctions(3),
-             "nclock_second_n lck clock_first 0 0 nmos_lvt l=20n nfin=3" + junctions(3),
+             "nclock_first_p clock_first clock_source vdd vdd pmos_lvt l=20n nfin=2 " + spice.junctions(2),
+             "nclock_first_n clock_first clock_source 0 0 nmos_lvt l=20n nfin=2 " + spice.junctions(2),
+             "nclock_second_p lck clock_first vdd vdd pmos_lvt l=20n nfin=3 " + spice.junctions(3),
+             "nclock_second_n lck clock_first 0 0 nmos_lvt l=20n nfin=3 " + spice.junctions(3),
              "cw_clock_first clock_first 0 {0.15f*wire*cscale}", "cw_lck lck 0 {0.15f*wire*cscale}",
              "xbias vdd 0 en lck pbias nbias bias_gen",
              "xreference vddq 0 vref vref_gen",

@@ -83,6 +83,14 @@ def driver(name, levels, start, ui, high, ground, initial=0, final=0):
     return rows
 
 
+def patterns(count, first=0):
+    """COUNT bits of the victim (v) and first neighbours (n1, p1) from bit FIRST of each sequence."""
+    if first < 0:
+        raise ValueError(f"first bit {first} must not be negative")
+    return {"v": prbs.prbs7(first + count)[first:], "n1": prbs.prbs9(first + count)[first:],
+            "p1": prbs.prbs11(first + count)[first:]}
+
+
 def dram(start, count, ui=UI, vddq="{vddq}", receivers=None, ground="0", include=True, tail=TAIL,
          first=0):
     """Deck lines of the DRAM, interposer and strobe lines for one run.
@@ -93,18 +101,15 @@ def dram(start, count, ui=UI, vddq="{vddq}", receivers=None, ground="0", include
     """
     if count < 1:
         raise ValueError(f"bit count {count} must be positive")
-    if first < 0:
-        raise ValueError(f"first bit {first} must not be negative")
     nodes = dict(RECEIVERS, **(receivers or {}))
-    victim = prbs.prbs7(first + count)[first:]
-    patterns = {"v": victim, "n1": prbs.prbs9(first + count)[first:],
-                "p1": prbs.prbs11(first + count)[first:]}
+    sent = patterns(count, first)
+    victim = sent["v"]
     strobe = np.arange(count + tail) % 2 == 0
     rows = [f"* DRAM bench: 40 ohm drivers, {EDGE * 1e12:g} ps edges 0 to 100 %, data from "
             f"{start * 1e12:g} ps, {count} bits at {ui * 1e12:g} ps"]
     if include:
         rows.append(f".include {CHANNEL}")
-    for name, bits in patterns.items():
+    for name, bits in sent.items():
         rows += driver(name, bits, start, ui, vddq, ground)
     for name in ("n2", "p2"):
         rows.append(f"rdram_{name} dram_{name} {ground} {DRIVER_RESISTANCE:g}")

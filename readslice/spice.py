@@ -68,6 +68,29 @@ def corner(name=None):
     return values
 
 
+def junctions(fins):
+    """Junction areas and perimeters of doc/blocks.md for a bench device with both ends contacted."""
+    area = fins * 27e-9 * 34e-9
+    perimeter = 2 * (fins * 27e-9 + 34e-9)
+    return f"asej={area:.6g} adej={area:.6g} psej={perimeter:.6g} pdej={perimeter:.6g}"
+
+
+def edge_pwl(edges, start_value, edge_time):
+    """PWL source text from (time of the 50 % point, new value) pairs, each edge edge_time long.
+
+    A value is a number or a brace expression such as {vdd}.
+    """
+    def text(value):
+        return value if isinstance(value, str) else f"{value:.6g}"
+
+    points = [(0.0, start_value)]
+    value = start_value
+    for time, new in edges:
+        points += [(time - edge_time / 2, value), (time + edge_time / 2, new)]
+        value = new
+    return "pwl(" + " ".join(f"{time:.6e} {text(value)}" for time, value in points) + ")"
+
+
 def header(workdir):
     """Path of the corner header: signoff's, or one written from the limits file."""
     if os.environ.get("SIGNOFF_HEADER"):

@@ -1,4 +1,4 @@
-"""Locked and crossed corners of the bench runner."""
+"""Locked and crossed corners of the bench runner, and its deck helpers."""
 
 import sys
 from pathlib import Path
@@ -49,3 +49,15 @@ def test_header_of_a_crossed_corner(monkeypatch, tmp_path):
 def test_unknown_corner_fails():
     with pytest.raises(spice.SimulationError):
         spice.corner("nokit")
+
+
+def test_pwl_puts_edges_on_their_midpoints():
+    text = spice.edge_pwl([(1e-9, 0.7)], 0.0, 20e-12)
+    values = [float(word) for word in text[4:-1].split()]
+    assert values == pytest.approx([0.0, 0.0, 0.99e-9, 0.0, 1.01e-9, 0.7])
+
+
+def test_pwl_keeps_expressions():
+    text = spice.edge_pwl([(1e-9, "{vdd}"), (2e-9, 0)], "0.2", 20e-12)
+    assert text.split()[5] == "{vdd}" and text.split()[1] == "0.2"
+    assert text.endswith("2.010000e-09 0)")

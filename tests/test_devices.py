@@ -1,9 +1,13 @@
 """Every device in circuits/ is at the kit's gate length and carries its junction areas."""
 
 import re
+import sys
 from pathlib import Path
 
 import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from readslice import spice  # noqa: E402
 
 CIRCUITS = Path(__file__).resolve().parent.parent / "circuits"
 
@@ -50,7 +54,7 @@ def check(line):
     for key in JUNCTIONS:
         allowed = choices["area" if key.startswith("a") else "perimeter"]
         value = float(values[key])
-        if not any(abs(value - choice) <= 0.01 * choice for choice in allowed):
+        if not any(abs(value - choice) <= 0.002 * choice for choice in allowed):
             problems.append(f"{key}={values[key]} fits neither a contacted nor a shared diffusion")
     return problems
 
@@ -103,3 +107,11 @@ def test_continuation_and_comment():
     text = "* title\nnm1 d g s b nmos_lvt l=20n nfin=4 $ note l=40n\n+ asej=1 adej=1\ncw a 0 1f\n"
     lines = device_lines(text)
     assert len(lines) == 1 and "asej=1" in lines[0] and "40n" not in lines[0]
+
+
+@pytest.mark.parametrize("fins", [1, 2, 3, 64])
+def test_bench_devices_follow_the_rule(fins):
+    line = f"nm1 d g s b nmos_lvt l=20n nfin={fins} {spice.junctions(fins)}"
+    assert check(line) == []
+    assert check(line.replace(f"nfin={fins}", f"nfin={2 * fins}"))
+    assert check(line.replace(f"nfin={fins}", f"nfin={fins + 1}"))

@@ -74,10 +74,6 @@ def test_saturation_margin():
         bench.saturation_margin(0.25, 10e-6, -100e-6)
 
 
-def test_pwl_puts_edges_on_their_midpoints():
-    text = bench.pwl([(1e-9, 0.7)], 0.0, 20e-12)
-    values = [float(word) for word in text[4:-1].split()]
-    assert values == pytest.approx([0.0, 0.0, 0.99e-9, 0.0, 1.01e-9, 0.7])
 
 
 def test_moving_mean_of_ramp_and_sine():
