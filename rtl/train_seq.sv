@@ -148,6 +148,24 @@ module train_seq #(
   assign self_sync   = (state == DELAY_MEASURE) || (state == DELAY_DECIDE);
   assign trim_active = cal;
 
+  // calibration over: delay centring follows in a full training, else the burst restarts
+  task automatic end_calibration();
+    cal   <= 1'b0;
+    state <= HOLD;
+    if (full_training) begin
+      after_hold      <= DELAY_MEASURE;
+      delay_code      <= 8'd0;
+      delay_active    <= 1'b1;
+      run_length      <= '0;
+      best_length     <= '0;
+      dwell_timed_out <= 1'b0;
+    end else begin
+      after_hold <= RUN;
+      busy       <= 1'b0;
+      done       <= 1'b1;
+    end
+  endtask
+
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
       state             <= OFF;
@@ -298,20 +316,7 @@ module train_seq #(
           else if (dwell_expired || loop_expired) begin
             path_fail      <= 4'hF;
             offset_timeout <= 1'b1;
-            cal            <= 1'b0;
-            state          <= HOLD;
-            if (full_training) begin
-              after_hold      <= DELAY_MEASURE;
-              delay_code      <= 8'd0;
-              delay_active    <= 1'b1;
-              run_length      <= '0;
-              best_length     <= '0;
-              dwell_timed_out <= 1'b0;
-            end else begin
-              after_hold <= RUN;
-              busy       <= 1'b0;
-              done       <= 1'b1;
-            end
+            end_calibration();
           end
         end
 
@@ -343,20 +348,7 @@ module train_seq #(
               path_fail[k] <= saturated[k] ||
                               (trim_code[5*k +: 5] == 5'd31 && majority[k] == polarity[k]);
             trim_store <= 1'b1;
-            cal        <= 1'b0;
-            state      <= HOLD;
-            if (full_training) begin
-              after_hold      <= DELAY_MEASURE;
-              delay_code      <= 8'd0;
-              delay_active    <= 1'b1;
-              run_length      <= '0;
-              best_length     <= '0;
-              dwell_timed_out <= 1'b0;
-            end else begin
-              after_hold <= RUN;
-              busy       <= 1'b0;
-              done       <= 1'b1;
-            end
+            end_calibration();
           end
         end
 
