@@ -5,7 +5,7 @@ CONFIG := signoff/read_slice.toml
 CORNER ?= tt
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all setup build lane delay blocks parameters logic synth crossed integrator_mismatch tables test pytest signoff clean
+.PHONY: all setup build lane delay blocks parameters logic synth crossed bias_startup integrator_mismatch slicer_offset tables test pytest signoff clean
 
 all: build
 
@@ -39,9 +39,18 @@ crossed: build
 	for corner in $(CROSSED); do for bench in $(CROSSED_BENCHES); do \
 		SIGNOFF_CORNER=$$corner $(PYTHON) benches/$$bench.py || exit 1; done; done
 
+# bias_gen start-up from ramped supplies at every corner and crossed corner, outside the sign-off run
+bias_startup: build
+	for corner in tt ss ff $(CROSSED); do \
+		SIGNOFF_CORNER=$$corner $(PYTHON) benches/bias_startup.py || exit 1; done
+
 # 200-draw mismatch run of integrator and slicer at tt, outside the sign-off run
 integrator_mismatch: build
 	SIGNOFF_CORNER=tt $(PYTHON) benches/integrator_mismatch.py
+
+# Trip shift of the slicer for one sigma on each device at tt, with four whole draws as a check
+slicer_offset: build
+	SIGNOFF_CORNER=tt $(PYTHON) benches/slicer_offset.py --jobs 2 --draws 4
 
 # Lane parameters of the model at tt, ss and ff (regenerates model/lane_parameters.toml)
 parameters: build

@@ -20,7 +20,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from readslice import spice  # noqa: E402
+from readslice import measure, spice  # noqa: E402
 
 UI = 78.125e-12
 CYCLE = 4 * UI
@@ -111,10 +111,20 @@ def summary(offsets):
 
 # Deck
 
-def pulses(count, vdd, delay, active_low):
+DRIVER = [".subckt driver a y supply vss",
+          "npa y1 a supply supply pmos_lvt l=20n nfin=2 " + spice.junctions(2),
+          "nna y1 a vss vss nmos_lvt l=20n nfin=2 " + spice.junctions(2),
+          "npb y y1 supply supply pmos_lvt l=20n nfin=12 " + spice.junctions(12),
+          "nnb y y1 vss vss nmos_lvt l=20n nfin=12 " + spice.junctions(12),
+          "cw_y1 y1 vss {0.15f*wire*cscale}",
+          ".ends driver"]
+
+
+def pulses(count, vdd, delay, active_low, first=FIRST_WINDOW):
+    """Edges of COUNT one-UI pulses, one a cycle from FIRST plus DELAY."""
     edges = []
     for k in range(count):
-        begin = FIRST_WINDOW + k * CYCLE + delay
+        begin = first + k * CYCLE + delay
         edges += [(begin, 0.0), (begin + UI, vdd)] if active_low else [(begin, vdd), (begin + UI, 0.0)]
     return edges
 
@@ -140,14 +150,7 @@ def deck(folder, corner, first_draw, count):
     lines = [f"* integrator and slicer mismatch, draws {first_draw} to {first_draw + count - 1}",
              f".include {spice.header(folder)}",
              f".include {spice.netlist(folder, ['bias_gen', 'vref_gen'])}",
-             f".include {cell_file}",
-             ".subckt driver a y supply vss",
-             "npa y1 a supply supply pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07",
-             "nna y1 a vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07",
-             "npb y y1 supply supply pmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=7.16e-07 pdej=7.16e-07",
-             "nnb y y1 vss vss nmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=7.16e-07 pdej=7.16e-07",
-             "cw_y1 y1 vss {0.15f*wire*cscale}",
-             ".ends driver",
+             f".include {cell_file}"] + DRIVER + [
              "vdd vdd 0 {vdd}", "vddq vddq 0 {vddq}", "vdrive supply 0 {vdd}",
              "ven en 0 {vdd}", "rhalf half 0 200",
              f"vwindow window_source 0 {window}", f"vdump dump_source 0 {dump}", f"vsclk sclk_source 0 {sclk}",
@@ -175,13 +178,6 @@ def deck(folder, corner, first_draw, count):
     return "\n".join(lines) + "\n", "".join(cells), cell_file, probes, stop
 
 
-def crossings(time, signal, level):
-    above = signal > level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def run_deck(corner, first_draw, count, reuse=False):
     folder = spice.workdir(f"integrator_mismatch/{first_draw}")
     text, cells, cell_file, probes, stop = deck(folder, corner, first_draw, count)
@@ -196,12 +192,12 @@ def run_deck(corner, first_draw, count, reuse=False):
     time, vdd = data["time"], corner["vdd"]
     results = []
     for index, draw in enumerate(range(first_draw, first_draw + count)):
-        rises = crossings(time, data[f"v(sclk{index // PAIRS_PER_BIAS})"], vdd / 2)
+        rises = measure.edges(time, data[f"v(sclk{index // PAIRS_PER_BIAS})"], vdd / 2)
         if rises.size != len(LEVELS):
             raise spice.SimulationError(f"draw {draw}: {rises.size} decisions of {len(LEVELS)}")
         held = np.interp(rises, time, data[f"v(outp{draw})"] - data[f"v(outn{draw})"])
-        # q settles well within the UI that sclk is high
-        q = np.interp(rises + UI / 2, time, data[f"v(q{draw})"])
+        # q read in the dump UI, after the slowest decision and before the next one
+        q = np.interp(rises + 1.5 * UI, time, data[f"v(q{draw})"])
         decisions = (q > vdd / 2).astype(int)
         if decisions.all() or not decisions.any():
             # beyond the staircase: kept at its edge, with the sign of the decisions, and counted

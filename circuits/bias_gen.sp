@@ -59,9 +59,9 @@ nnoff nbias en_b vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=
 
 * start-up, on only while nbias is low
 nsupen supmid en_b vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-nsupp_source_end supp_mid nbias supmid vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=1.22e-07 pdej=6.1e-08  $ weak, so sup falls once nbias passes about 0.2 V
+nsupp_source_end supp_mid nbias supmid vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=1.22e-07 pdej=6.1e-08  $ weak, so sup falls once nbias passes about 0.27 V
 nsupp_drain_end sup nbias supp_mid vdd pmos_rvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=6.1e-08 pdej=1.22e-07
-nsupn sup nbias vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07  $ slvt: an lvt pair of fins let sup rise at ss and kick the running core
+nsupn sup nbias vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07  $ one lvt fin: 4 slvt fins let go at 0.17 V, with the core still near 10 nA after a ramp
 nsupoff sup en_b vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 nkick pcore sup vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 

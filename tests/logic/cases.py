@@ -18,6 +18,7 @@ OFFSET_SHARES = (0.38, -0.62, 0.15, -0.85)
 RECAL_SHARES = (-0.71, 0.47, -0.22, 0.93)
 # centre code of the widest run in the rotation case
 ROTATION_CENTRE = 117
+RECAL_ROTATION = 5               # not a multiple of four (S1)
 ERROR_FREE_CLOCKS = 128
 OTHER_CORNER = {"ss": "ff", "ff": "ss"}
 
@@ -228,6 +229,8 @@ async def recalibration_rotation(dut):
     try:
         values = parameters("tt")
         driver = LaneDriver(dut, values, offsets(values, OFFSET_SHARES))
+        # the fixed delay that puts the widest run's centre at RECAL_ROTATION
+        driver.set_fixed_delay(RECAL_ROTATION * UI_FULL_PS - ROTATION_CENTRE * values["code_step_ps"])
         harness = Harness(dut)
         await harness.start(driver)
         status, delay, rotation = await train(harness, record)

@@ -31,15 +31,18 @@ All figures come from the schematic, each from `SIGNOFF_CORNER=CORNER python3 be
 
 | slicer on the integrator (benches/slicer.py) | tt | ss | ff | ss_cold | ff_hot_low | ff_slow_passives | ss_fast_passives |
 |---|---|---|---|---|---|---|---|
-| decision time from 1 mV held (ps) | 39.7 | 58.5 | 29.3 | 52.0 | 37.1 | 31.8 | 53.4 |
-| smallest held input decided right (mV) | 0.999 | 0.997 | 0.997 | 0.999 | 0.996 | 0.999 | 0.995 |
-| every decision right | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| integrator common mode, highest (mV) | 40 | 44 | 36 | 35 | 45 | 42 | 43 |
-| integrator gain | 0.99 | 0.82 | 0.99 | 0.89 | 0.93 | 1.10 | 0.84 |
-| kickback (mV) | 12.7 | 16.9 | 13.1 | 13.1 | 15.3 | 13.1 | 17.0 |
-| hold droop of q and qb (mV) | 35 | 43 | 46 | 26 | 65 | 42 | 46 |
-| energy a decision (fJ) | 7.21 | 6.80 | 8.32 | 6.07 | 7.34 | 8.89 | 6.30 |
-| CPU time (s) | 102 | 52 | 104 | 102 | 102 | 103 | 51 |
+| decision time from 1 mV held (ps) | 39.8 | 58.7 | 29.5 | not rerun | not rerun | not rerun | not rerun |
+| smallest held input decided right (mV) | 0.998 | 0.995 | 0.994 | | | | |
+| every decision right | 1 | 1 | 1 | | | | |
+| integrator common mode, highest (mV) | 36 | 36 | 32 | | | | |
+| integrator gain | 0.95 | 0.79 | 0.95 | | | | |
+| kickback (mV) | 25.3 | 22.8 | 37.9 | | | | |
+| input capacitance (fF) | 2.39 | 2.60 | 2.18 | | | | |
+| hold droop of q and qb (mV) | 99 | 104 | 126 | | | | |
+| energy a decision (fJ) | 21.8 | 20.8 | 25.0 | | | | |
+| CPU time (s) | 169 | 163 | 220 | | | | |
+
+The slicer was redesigned for offset (doc/integrator.md, Mismatch), and the columns above are from that design. The four crossed corners were not rerun with it. The previous slicer decided there in 52.0 ps (ss_cold), 37.1 ps (ff_hot_low), 31.8 ps (ff_slow_passives) and 53.4 ps (ss_fast_passives), and took 39.7 ps at tt, 58.5 ps at ss and 29.3 ps at ff, so the new design is 0.1 to 0.3 ps slower at the three locked corners. Its energy is about three times the previous 7.2 fJ at tt, its kickback about twice the previous 12.7 mV, and its hold droop about three times the previous 35 mV, because the tail, the pair and the cross-coupled PMOS grew three to seven times and the SR latch's pull-downs grew with them.
 
 | retimer and demux (benches/demux.py) | tt | ss | ff | ss_cold | ff_hot_low | ff_slow_passives | ss_fast_passives |
 |---|---|---|---|---|---|---|---|
@@ -59,4 +62,4 @@ All figures come from the schematic, each from `SIGNOFF_CORNER=CORNER python3 be
 | pull-down resistance (ohm) | 40.3 | 55.4 | 29.4 | 53.9 | 33.4 | 29.4 | 55.6 |
 | CPU time (s) | 5 | 5 | 7 | 5 | 5 | 5 | 4 |
 
-Every settled window lies within 1.2 ps of one UI (78.125 ps), inside the 3 ps that the architecture budgets. The slicer's decision time from 1 mV at tt is 39.7 ps, 0.6 ps over the architecture's 0.5 UI (39.1 ps). At ss it takes 58.5 ps and at ss_fast_passives 53.4 ps, over that budget as well (listed in signoff/pending). The ss and ss_fast_passives columns come from a later run with the final bias_gen, after the bench was changed to enable the bias 0.2 ns after the supplies ramp, as idle exit does. With en rising together with the supplies, bias_gen settled in its low-current state and the bench stopped on a moving pbias. The other columns are from runs with en rising with the supplies on an earlier bias_gen.
+Every settled window lies within 1.2 ps of one UI (78.125 ps), inside the 3 ps that the architecture budgets. The slicer's decision time from 1 mV at tt is 39.8 ps, 0.7 ps over the architecture's 0.5 UI (39.1 ps). At ss it takes 58.7 ps, over that budget as well (listed in signoff/pending). The slicer's columns come from runs with the final bias_gen, with the bias enabled 0.2 ns after the supplies ramp, as idle exit does.

@@ -55,6 +55,13 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - On the integrator, with sclk from window_gen, the decision takes 39.7 ps at tt against the architecture's 0.5 UI (39.1 ps). A 32-fin tail with 3-fin output inverters gained 0.9 ps with ideal held inputs but nothing on the integrator, so it was not kept. Open.
 - The slicer bench on the integrator first aimed every input with one fitted gain and missed 1 mV by 15 to 25 % at ss, because bias_gen had not settled by 6 ns and the gain moved from decision to decision. Decisions now start at 12 ns, and each decision's gain is measured again between runs. The aims still moved one another, because the integrator's held value depends on the window before it, so each aimed decision now follows one with a fixed input.
 - The slicer bench fails at ss and ss_fast_passives, because bias_gen had not settled by the first decision at 12 ns there (pbias still moved 12.6 and 66.6 mV over the decisions). The bench stops with that message rather than aim on a moving gain. Open.
+- The first slicer with junction areas had an offset of about 34 mV σ at its own input (200 draws at tt, doc/integrator.md), against about 12.5 mV that the 15 mV budget leaves it. The first suspect, the 1-fin reset devices, moved the trip by under 0.3 mV for one σ each (benches/slicer_offset.py at tt, schematic). The cause is the latch: the pair's drains rise to the tail's level within a few picoseconds, so the pair has little gain left when the cross-coupled PMOS turn on, and one σ on a cross-coupled PMOS moved the trip by 17.7 mV, 1.44 times its own σ. The input pair gave 7.1 mV and the cross-coupled NMOS 6.8 mV. The root sum of squares over every device was 28.5 mV, below the 34 mV of the draws (see the draws check in doc/integrator.md).
+- Each attempt below is scored by the root sum of squares of the input pair and both cross-coupled pairs (benches/slicer_offset.py with --devices on the p side at tt, times √2 for the n side) and by the decision time from 1 mV (benches/slicer.py at tt, against 39.7 ps). A 32-fin pair with 12-fin lvt cross-coupled PMOS and 8-fin NMOS gave 24.5 mV and 42.4 ps: the higher threshold moved the trip more (15.5 mV for one σ, against 11.0 mV with slvt), so the longer integration before the latch did not help. With slvt it gave 18.2 mV and 39.7 ps.
+- A 64-fin pair with 8-fin cross-coupled pairs gave 23.4 mV and 43.1 ps. A cross-coupled PMOS moves the trip by 1.05 to 1.47 times its σ at every pair size tried, so a larger pair does not divide the latch's offset, and the latch must grow. A 32-fin pair with 24-fin cross-coupled PMOS gave 14.1 mV and 40.7 ps.
+- A 64-fin pair, 40-fin cross-coupled PMOS, a 48-fin tail and 3 fF on each drain gave 9.1 mV, but decided in 43.4 ps and took the integrator's gain at tt from 0.99 to 0.90 in the slicer bench, through 3.2 fF of input capacitance with 1.8 fF of kickback cancellation. The capacitance on the drains keeps the pair's gain until the cross-coupled PMOS turn on (2 fF took one σ of a cross-coupled PMOS from 8.1 to 6.5 mV), and a stronger tail wins back its delay. Cross-coupled NMOS of 8 and 16 fins moved the trip alike (4.5 mV), so they stay small.
+- Output inverters skewed 6 fins n to 2 fins p fired set_b and clear_b together at ss on the common rise of out_p and out_n, in a deck with ideal inputs that was not kept. They are 4 and 4 fins.
+- With 1-fin reset devices on the larger drains (48-fin pair and 4 fF), that deck decided the same sign at ss for alternating inputs of ±1 mV, because the drains kept part of the last decision. The drains have 4-fin and the outputs 2-fin reset devices.
+- The design kept has a 48-fin pair, 40-fin cross-coupled PMOS, 6-fin cross-coupled NMOS, an 80-fin tail and 3 fF on each drain. An 80-fin tail and a 20 and 18 fin clock inverter, instead of 64 fins and 16 and 14 fins, bought back 1.2 ps in a deck with held inputs and raised a cross-coupled PMOS's shift from 5.3 to 5.8 mV. It gives 12.6 mV σ in 200 draws at tt, 13.8 mV with the slicer's share over the ss gain (doc/integrator.md, Mismatch), and decides 0.1 to 0.3 ps slower than the first slicer at tt, ss and ff (doc/block_benches.md). Its q droops 99 mV at tt while out_p and out_n rise together, against 35 mV before, because its 10-fin pull-downs conduct more. 2-fin keepers took it from 135 mV.
 - The write driver's pad capacitance with oe low went from 5.9 to 20.5 fF at tt (5.6 to 20.2 fF at ss, 6.3 to 20.9 fF at ff), because the 64 fins a segment of output devices now carry drain junctions on dq. Its resistances did not move. The lane's pad carries the extra 15 fF. Not changed.
 - The write driver bench's resistance sweep stopped short of vddq/2 at ff_slow_passives, because the 120 ohm source divides the sweep and the driver is fast. It now sweeps 2 V either side of vddq/2.
 
@@ -92,6 +99,7 @@ Each failure met while building the read slice, with its cause and fix, newest a
 ## Logic
 - A train request written together with idle = 0 was lost, because the sequencer cleared its pending requests while it still stood in the idle state. Pending requests are now cleared only while idle is set.
 - Recalibration left one path 4.2 mV off with a 4 mV step. The vote at code 7, which left 0.2 mV against 1 mV rms of noise, was a near tie, and a turned majority on the last bit leaves a successive approximation one step low. A second vote at the next code up after the last bit fixed it.
+- The recalibration case took the stored rotation from training on the tt lane parameters, and checks first that it is not a multiple of four, as S1 needs. With the redesigned slicer the tt parameters moved (held eye 108.7 to 104.5 mV, centre phase 0.017 to 0.016 UI), and the widest passing run moved one UI, from code 177 and rotation 5 to code 68 and rotation 4, so the case stopped on that check before it recalibrated. The two runs are within a code of each other in width. The case now sets the stand-in's fixed delay so that the centre lies at rotation 5, as the rotation case sets each rotation, and the planted vote fault still fails it.
 
 ## Model and blocks bench
 - The pulse records carried the slow settling of vref over the run, about 0.1 to 0.2 mV/ns, and peak-distortion analysis added it up over 30 cursors as 5 to 10 mV of false ISI on each line. The reader now takes each pulse less the straight line through its start and the end of its record.
@@ -100,5 +108,6 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - bias_gen gained a local clock port, lck, which circuits/read_slice.sp does not wire yet. The whole-slice strobe run fails on that until read_slice.sp passes lck through. Open.
 
 ## Lane on trained codes
-- The first lane on trained codes held no eye at ss (held values within 2 mV, 9 errors of 512), although the model on the same corner's block runs expected 103 mV. pbias sat at 0.56 V and nbias at 0.185 V: bias_gen had started while its supply was still ramping, because the bench held en at vdd from time 0, and its core settled in the low-current state with the start-up device just off. The registers reset to idle, so en rises only at idle exit, after power-up. The bench now raises en through a logic inverter at 0.15 ns, and pbias settles to 0.41 V at ss. bias_gen's start-up should still recover from a start during the supply ramp, and that is open.
+- The first lane on trained codes held no eye at ss (held values within 2 mV, 9 errors of 512), although the model on the same corner's block runs expected 103 mV. pbias sat at 0.56 V and nbias at 0.185 V: bias_gen had started while its supply was still ramping, because the bench held en at vdd from time 0, and its core settled in the low-current state with the start-up device just off. The registers reset to idle, so en rises only at idle exit, after power-up. The bench now raises en through a logic inverter at 0.15 ns, and pbias settles to 0.41 V at ss. bias_gen's start-up should still recover from a start during the supply ramp (next note).
 - The logic's training case compared its rotation with the other extreme corner's, which a lane run's one-corner parameter file does not hold, so it failed there. That comparison is made only when the file holds both corners.
+- With en high during the supply ramp, benches/bias_startup.py found 10 of its 42 cases out of the running state 8 ns after the ramp: every ramp at ss and ss_fast_passives, and the 100 ps and 1 ns ramps at ss_cold and ff_hot_low. At ss pbias sat at 0.570 V and nbias at 0.193 V, as in the lane. It was a slow start, not a second stable point. The core came out of the ramp with nbias at 0.21 to 0.47 V, higher after a faster ramp, coupled up from the rising supply through the ratio device, while the reference device carried under 60 nA. The start-up's 4-fin slvt sense trips at 0.16 to 0.20 V of nbias, below that state. At 105 °C the start-up never fired, and the core's own loop took about 7 ns to leave the state at ff_hot_low and had not left it 8 ns after the ramp at ss. At ss_cold it fired only when nbias had decayed below the trip, about 4 ns after the ramp. A 1-fin lvt sense device moves the trip to 0.26 to 0.29 V over the seven corners, and the running nbias (0.40 V at ff, the lowest) stays at least 105 mV above it. Every case now reaches the running state, the settled pbias and nbias moved by under 0.01 mV at every corner, and the settling from en at ss fell from 2.42 to 2.01 ns on that bench (schematic, `make bias_startup`).

@@ -52,11 +52,27 @@ The design keeps no triode degeneration. A triode device with its gate at vref l
 
 The core is a beta multiplier of PMOS devices: the 16-fin reference is diode-connected at pcore, and the 64-fin ratio device has the switched capacitor between its source and vdd. Two NAND gates, each waiting for the other's buffered phase, make non-overlapping phases from lck, so the two switches never conduct together. 40 fF on pcore is the loop's dominant pole; without it the hold capacitor made the core oscillate. A second NMOS branch copies the core current into a 16-fin lvt diode at the tails' density, which makes pbias. The start-up pulls pcore down while nbias is low and en is high. With en low, pcore and pbias go to vdd and nbias to 0 V.
 
+The start-up senses nbias with a weak inverter, a stack of two 1-fin rvt PMOS against one lvt NMOS fin, whose output sup drives a 1-fin NMOS from pcore to vss. Its trip lies at 0.26 to 0.29 V of nbias over the seven corners. That is above the 0.19 to 0.21 V where nbias sat at ss while the core carried about 20 nA after a start during the supply ramp, and at least 105 mV below the running nbias, so the start-up stays off in the running core (doc/failures.md). benches/bias_startup.py starts bias_gen with its real load, four idle integrators and the pbias wire, from supplies ramped from 0 V in 100 ps, 1 ns and 10 ns, with lck through two kit inverters on the ramped supply. en rises either together with the supply or 50 ps after the ramp, as at idle exit. The bench fails when any of these 6 cases ends outside the running state.
+
+Schematic, `make bias_startup`, which runs `SIGNOFF_CORNER=CORNER python3 benches/bias_startup.py` at each corner, with the circuits of this design. The previous columns come from the same bench on the previous sense device (4 slvt fins). Settling runs to 1 % of pbias's gate drive, from en, or from the end of the ramp when en rises with the supply. The whole target took 26.7 CPU minutes on this machine, two runs at a time.
+
+| corner | pbias (V) | nbias (V) | trip, previous (V) | trip (V) | settling from en, previous (ns) | settling from en (ns) | slowest start with en during the ramp (ns) | cases running, previous |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.4311 | 0.4490 | 0.193 | 0.280 | 1.77 | 1.75 | 1.54 | 6 of 6 |
+| ss | 0.4140 | 0.5226 | 0.168 | 0.264 | 2.42 | 2.01 | 2.78 | 3 of 6 |
+| ff | 0.4705 | 0.3964 | 0.202 | 0.291 | 1.74 | 1.72 | 1.00 | 6 of 6 |
+| ss_cold | 0.3732 | 0.4865 | 0.197 | 0.275 | 2.35 | 2.21 | 2.60 | 4 of 6 |
+| ff_hot_low | 0.4490 | 0.4163 | 0.160 | 0.257 | 1.32 | 1.15 | 1.63 | 4 of 6 |
+| ff_slow_passives | 0.4575 | 0.4333 | 0.202 | 0.291 | 1.68 | 1.70 | 1.19 | 6 of 6 |
+| ss_fast_passives | 0.4272 | 0.4818 | 0.168 | 0.264 | 1.83 | 1.59 | 2.04 | 3 of 6 |
+
+All 42 cases now end in the running state. The settled pbias and nbias are those of the previous design within 0.01 mV at every corner. The start-up device carries at most 2.87 nA in the running core (ff_hot_low, its leakage), under 0.04 % of the reference current. The blocks bench at ss (`SIGNOFF_CORNER=ss python3 benches/blocks.py`, schematic) gives a bias settling of 2.04 ns with this design and 2.35 ns with the previous sense device.
+
 vref_gen is two 10 kohm resistors (times rscale) from vddq, 20 uA at tt, with 1 pF (times cscale) to vss. It is unchanged.
 
 ## Results
 
-Schematic, `SIGNOFF_CORNER=CORNER python3 benches/integrator.py` with the circuits of this design, run on this machine. The bench drives win_b, dump, sclk and lck through two kit inverters each from 10 ps edges with window_gen's timing, and dq from a 40 ohm source with 20 ps edges. The real slicer loads the outputs and decides on them, and the held value is read at sclk's rising crossing. Each corner took 100 to 170 CPU seconds on this machine, depending on its load.
+Schematic, `SIGNOFF_CORNER=CORNER python3 benches/integrator.py` with the circuits of this design, run on this machine. The bench drives win_b, dump, sclk and lck through two kit inverters each from 10 ps edges with window_gen's timing, and dq from a 40 ohm source with 20 ps edges. The real slicer loads the outputs and decides on them, and the held value is read at sclk's rising crossing. Each corner took 100 to 170 CPU seconds on this machine, depending on its load. This table is from the first slicer, with a 16-fin pair. The tt, ss and ff figures with the present slicer are in Mismatch.
 
 | figure | tt | ss | ff | target |
 |---|---|---|---|---|
@@ -98,18 +114,51 @@ The figures mean the following. The gain is outp less outn at the decision over 
 
 `python3 benches/integrator_mismatch.py` draws delvtrand on every device of one integrator and its slicer with σ = 30 mV/√fins, 200 draws from seeds 1000 to 1199 at tt, 25 draws side by side in each deck and two decks at a time. A staircase of dq in 9 mV steps to ±99 mV gives each draw's gain and integrator offset from the held values, and the slicer's trip from its decisions. The offset of the pair is the dq level at which q flips, the integrator's offset plus the slicer's trip over the gain. The 9 mV step adds at most 2.6 mV rms of quantisation to the slicer's share.
 
-| figure, 200 draws at tt | value |
-|---|---|
-| offset σ of integrator plus slicer | 35.2 mV |
-| worst offset | at least 103.5 mV |
-| draws beyond the ±104 mV staircase | 3 (counted at the edge, so σ and the worst are lower bounds) |
-| integrator's own σ | 7.0 mV |
-| slicer's share σ, its offset over the gain | 33.0 mV |
-| mean gain | 1.041 |
-| decisions out of order near the trip | 58 of 4,600 |
-| CPU time | 32.8 minutes on this machine, two processes |
+The integrator's own σ of 7.0 mV is close to its 32-fin pair's 7.5 mV. The slicer was redesigned for offset (circuits/slicer.sp). The first column is the slicer with a 16-fin pair, the second the present one, both from this command on this machine (schematic).
 
-The integrator's own σ of 7.0 mV is close to the 32-fin pair's 7.5 mV. The slicer's share is 33 mV, so the slicer's offset at its own input is about 34 mV: its 16-fin pair gives 10.6 mV and its 8-fin and 6-fin cross-coupled pairs most of the rest. The 15 mV budget leaves the slicer about 13 mV at its input with this integrator, so the slicer's pair and latch must grow (design review T15). The run took 32.8 CPU minutes against the planned 20, because the slicer with junction areas made each deck slower; 16 staircase levels instead of 23 would bring it near 20.
+| figure, 200 draws at tt | first slicer | this slicer |
+|---|---|---|
+| offset σ of integrator plus slicer | 35.2 mV | 12.5 mV |
+| worst offset | at least 103.5 mV | 40.5 mV |
+| mean offset | not recorded | 2.0 mV |
+| draws beyond the ±104 mV staircase | 3 (counted at the edge, so σ and the worst are lower bounds) | 0 |
+| integrator's own σ | 7.0 mV | 7.0 mV |
+| slicer's share σ, its offset over the gain | 33.0 mV | 10.9 mV |
+| slicer's offset σ at its own input (share times gain) | about 34 mV | 10.9 mV |
+| mean gain | 1.041 | 0.999 |
+| decisions out of order near the trip | 58 of 4,600, q read half a UI after sclk's rise | 0 of 4,600, q read in the dump UI |
+| CPU time | 32.8 minutes, two processes | 75.7 minutes, two processes |
+
+The requirement divides the slicer's share by the lowest gain over the corners. The lowest gain with this slicer is 0.898 at ss_fast_passives (Results), so the slicer's 10.9 mV at its input counts as 12.1 mV, and with the integrator's 7.0 mV the budgeted σ is 14.0 mV, inside 15 mV. The staircase gives a mean gain of 0.999 at tt where the integrator bench gives 1.041, and scaling the lowest gain by that ratio would make it 14.4 mV. The run reads q 1.5 UI after sclk's rise, in the dump UI, where the first run read it half a UI after the rise, about when a decision from 1 mV ends. It took 75.7 CPU minutes, more than twice the first, because the larger slicer makes each deck slower.
+
+`python3 benches/slicer_offset.py` finds where the offset comes from. It decides on one integrator without mismatch and shifts one slicer device at a time by one σ of delvtrand, then finds the held difference at which q flips to within 0.39 mV of dq (three runs of 9 levels). Each device's trip shift is its contribution. The table gives both slicers at tt (schematic), each side of a pair as p and n.
+
+| devices | first slicer: fins, trip shift for one σ (mV) | this slicer: fins, trip shift for one σ (mV) |
+|---|---|---|
+| input pair, p and n | 16, +7.06 and -7.26 | 48, +4.13 and -4.18 |
+| cross-coupled PMOS | 6, +17.65 and -17.35 | 40, +5.62 and -6.07 |
+| cross-coupled NMOS | 4, -6.84 and +6.83 | 6, -2.81 and +2.37 |
+| output inverters | 2, under 0.8 | 4, under 0.5 |
+| reset devices | 1, under 0.3 | 4 and 2, under 0.5 |
+| tail, clock inverter, SR latch, keepers | under 0.1 | under 0.5 |
+| root sum of squares | 28.5 | 10.8 |
+
+The bench resolves about 0.4 mV, so the rows under 0.5 mV are at its resolution. A cross-coupled PMOS moved the trip by 1.44 times its own σ in the first slicer. The pair's drains rise to the tail's level within a few picoseconds, and the pair has little gain left when the cross-coupled PMOS turn on, so a larger pair alone does not divide the latch's offset (doc/failures.md). This slicer uses 40-fin cross-coupled PMOS, 3 fF on each drain, which keeps the pair's gain until they turn on, and a 48-fin pair. Four draws of every device at once moved the trip by -0.9, -20.1, -3.6 and -11.0 mV against -1.1, -18.5, -2.0 and -10.8 mV from the sum of the single shifts (`--draws 4`), and the 200 draws give 10.9 mV at the slicer's input against the 10.8 mV root sum of squares. For the first slicer the sum gave 28.5 mV against about 34 mV from the draws, whose 9 mV steps and reading of q half a UI after sclk add to it.
+
+The larger slicer loads the integrator with 2.4 fF at tt (ac, sclk low, with the 1.35 fF cancellation capacitors), and its kickback is larger. `signoff sim signoff/read_slice.toml integrator --corner CORNER` with this slicer gives the following (schematic). The Results table above is from the first slicer.
+
+| figure, integrator with this slicer as load | tt | ss | ff | target |
+|---|---|---|---|---|
+| gain at the decision | 1.041 | 0.918 | 1.014 | at least 0.85 at ss |
+| history, preceding bit flipped (mV) | 5.3 | 2.2 | 8.8 | at most 10 |
+| mid-window step error (%) | 11.4 | 20.1 | 2.9 | |
+| PRBS7 held eye on the windows, no channel (mV) | 99.6 | 96.9 | 90.7 | |
+| tail source-drain margin (mV) | 104.5 | 62.5 | 147.3 | at least 50 at ss |
+| on-side margin, dq at 0 V (mV) | 138.2 | 45.0 | 178.5 | above 0 |
+| outputs at the next window's start (mV) | 11.6 | 20.8 | 11.3 | |
+| CPU time (s) | 218 | 226 | 199 | |
+
+The gain spreads 1.13 to 1 over the three locked corners. The outputs sit 20.8 mV below 0 V at the next window at ss, against 9.4 mV with the first slicer.
 
 ## Requirements of the architecture
 
@@ -118,12 +167,12 @@ The integrator's own σ of 7.0 mV is close to the 32-fin pair's 7.5 mV. The slic
 | current source saturated with 50 mV at ss over vref ± 190 mV | 62.1 mV at ss, 56.3 mV at ss_cold | yes |
 | window steers the drain currents, tail and sources still against the window | steering switches, no switch in the tail | yes, but the tail node follows dq (history up to 9.2 mV, step error up to 18.4 %) |
 | full-steer output under the on-side ceiling with dq at 0 V, every corner and crossing | lowest margin 25.5 mV at ss | yes |
-| gain at the decision with the slicer load at least 0.85 at ss | 0.960 | yes |
-| gain spread within 1.4 to 1 over the seven corners | 1.28 to 1 | yes |
+| gain at the decision with the slicer load at least 0.85 at ss | 0.918 with the present slicer (0.960 with the first) | yes |
+| gain spread within 1.4 to 1 over the seven corners | 1.28 to 1 with the first slicer, 1.13 to 1 over tt, ss and ff with the present one (crossed corners not rerun) | yes on the locked corners |
 | bias gm follows C/T, switched capacitor from the 6.4 GHz clock | constant-gm core on lck | yes, with half of C following the process instead of cscale |
 | triode degeneration biased from the core | none | no, see Sizes |
 | bias settled within 5 ns of enable at ss | 2.11 ns | yes |
-| offset σ of integrator plus slicer at most 15 mV | 35.2 mV, of which the integrator's own 7.0 mV | no, the slicer's share is 33 mV |
+| offset σ of integrator plus slicer at most 15 mV | 13.8 mV with the slicer's share over the ss gain (12.6 mV at the tt gain), of which the integrator's own 7.0 mV. 35.2 mV with the first slicer | yes at tt, the draws were not run at other corners |
 
 ## The gain range of 1.3 to 3
 
@@ -140,7 +189,7 @@ The architecture first asked for a gain between 1.3 and 3 with the on-side devic
 ## Open
 
 - The transistor lane was not run with this design. It needs lck driven (benches/lane.py), and the held eye at ss comes from the lane alone.
-- The offset of integrator plus slicer is 35.2 mV σ against 15 mV, set by the slicer (see Mismatch).
+- The offset of integrator plus slicer was drawn at tt only (13.8 mV σ budgeted against 15 mV, see Mismatch). The crossed corners, the Results table and the lane were not rerun with the present slicer.
 - The tail node still follows dq: the mid-window step error is 18.4 % at ss and the history 9.2 mV at ff.
 - Half rate doubles only the ideal part of the capacitance, so the gain at 6.4 Gb/s is not equal to the full-rate gain. It was not simulated.
 - The dump leaves both outputs about 10 mV below 0 V at the next window (common mode, under 0.13 mV differential).
