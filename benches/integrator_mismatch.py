@@ -40,22 +40,32 @@ FIT_SPAN = 0.04                               # levels used for the integrator's
 
 # Draws
 
-def device_lines(text):
-    """Indices of the device lines of a subcircuit file (lines that start with n)."""
-    return [index for index, line in enumerate(text.splitlines()) if line[:1].lower() == "n"]
-
-
-def with_draws(text, name, rng):
-    """TEXT with its subcircuit renamed to NAME and delvtrand on every device line."""
-    lines = text.splitlines()
-    for index in device_lines(text):
-        line = lines[index]
-        body, _, _ = line.partition("$")
+def devices(text):
+    """(line index, name, fins) of each device line of a subcircuit file (lines that start with n)."""
+    found = []
+    for index, line in enumerate(text.splitlines()):
+        if line[:1].lower() != "n":
+            continue
+        body = line.partition("$")[0]
         fins = re.search(r"\bnfin\s*=\s*(\d+)", body, re.IGNORECASE)
         if not fins:
             raise ValueError(f"no nfin on {line}")
-        shift = rng.normal(0.0, SIGMA_ONE_FIN / np.sqrt(int(fins.group(1))))
-        lines[index] = f"{body.rstrip()} delvtrand={shift:.6e}"
+        found.append((index, body.split()[0], int(fins.group(1))))
+    if not found:
+        raise ValueError("no device lines")
+    return found
+
+
+def shifted(text, name, shifts):
+    """TEXT with its subcircuit renamed to NAME and delvtrand from SHIFTS (device name to volts)."""
+    lines = text.splitlines()
+    known = {device: index for index, device, _ in devices(text)}
+    unknown = set(shifts) - set(known)
+    if unknown:
+        raise ValueError(f"no devices named {sorted(unknown)}")
+    for device, shift in shifts.items():
+        body = lines[known[device]].partition("$")[0].rstrip()
+        lines[known[device]] = f"{body} delvtrand={shift:.6e}"
     renamed = []
     for line in lines:
         words = line.split()
@@ -65,6 +75,12 @@ def with_draws(text, name, rng):
             line = f".ends {name}"
         renamed.append(line)
     return "\n".join(renamed) + "\n"
+
+
+def with_draws(text, name, rng):
+    """TEXT with its subcircuit renamed to NAME and delvtrand drawn on every device line."""
+    return shifted(text, name, {device: rng.normal(0.0, SIGMA_ONE_FIN / np.sqrt(fins))
+                                for _, device, fins in devices(text)})
 
 
 # Measurement
@@ -129,6 +145,27 @@ def pulses(count, vdd, delay, active_low, first=FIRST_WINDOW):
     return edges
 
 
+def sources(windows, vdd, first=FIRST_WINDOW):
+    """Supplies, en, half and the shared window, dump, sclk and lck sources and drivers."""
+    window = spice.edge_pwl(pulses(windows, vdd, 0.0, True, first), vdd, CLOCK_EDGE)
+    sclk = spice.edge_pwl(pulses(windows, vdd, UI, False, first), 0.0, CLOCK_EDGE)
+    dump = spice.edge_pwl([(first - UI, 0.0)] + pulses(windows, vdd, 2 * UI, False, first), vdd, CLOCK_EDGE)
+    high = CLOCK_PERIOD / 2 - CLOCK_EDGE
+    return ["vdd vdd 0 {vdd}", "vddq vddq 0 {vddq}", "vdrive supply 0 {vdd}",
+            "ven en 0 {vdd}", "rhalf half 0 200",
+            f"vwindow window_source 0 {window}", f"vdump dump_source 0 {dump}", f"vsclk sclk_source 0 {sclk}",
+            f"vlck lck_source 0 pulse(0 {{vdd}} 0 {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {high:.4e} {CLOCK_PERIOD:.6e})",
+            "xlck lck_source lck supply 0 driver"]
+
+
+def bias_group(group):
+    """bias_gen and the window, dump and sclk drivers that four pairs share."""
+    return [f"xb{group} vdd 0 en lck pbias{group} nbias{group} bias_gen",
+            f"xwindow{group} window_source win_b{group} supply 0 driver",
+            f"xdump{group} dump_source dump{group} supply 0 driver",
+            f"xsclk{group} sclk_source sclk{group} supply 0 driver"]
+
+
 def deck(folder, corner, first_draw, count):
     vdd, vddq = corner["vdd"], corner["vddq"]
     windows = len(LEVELS)
@@ -140,32 +177,21 @@ def deck(folder, corner, first_draw, count):
         cells.append(with_draws(integrator, f"integrator_{draw}", rng))
         cells.append(with_draws(slicer, f"slicer_{draw}", rng))
     cell_file = Path(folder) / f"draws_{first_draw}.spice"
-    window = spice.edge_pwl(pulses(windows, vdd, 0.0, True), vdd, CLOCK_EDGE)
-    sclk = spice.edge_pwl(pulses(windows, vdd, UI, False), 0.0, CLOCK_EDGE)
-    dump = spice.edge_pwl([(FIRST_WINDOW - UI, 0.0)] + pulses(windows, vdd, 2 * UI, False), vdd, CLOCK_EDGE)
     middle = vddq / 2
     changes = [(FIRST_WINDOW + (k - 0.5) * CYCLE, middle + level) for k, level in enumerate(LEVELS)]
     dq = spice.edge_pwl(changes[1:], changes[0][1], DATA_EDGE)
-    high = CLOCK_PERIOD / 2 - CLOCK_EDGE
     lines = [f"* integrator and slicer mismatch, draws {first_draw} to {first_draw + count - 1}",
              f".include {spice.header(folder)}",
              f".include {spice.netlist(folder, ['bias_gen', 'vref_gen'])}",
              f".include {cell_file}"] + DRIVER + [
-             "vdd vdd 0 {vdd}", "vddq vddq 0 {vddq}", "vdrive supply 0 {vdd}",
-             "ven en 0 {vdd}", "rhalf half 0 200",
-             f"vwindow window_source 0 {window}", f"vdump dump_source 0 {dump}", f"vsclk sclk_source 0 {sclk}",
-             f"vlck lck_source 0 pulse(0 {{vdd}} 0 {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {high:.4e} {CLOCK_PERIOD:.6e})",
-             "xlck lck_source lck supply 0 driver",
+             *sources(windows, vdd),
              f"vdq dq_source 0 {dq}", "rdq dq_source dq 40",
              "xr vddq 0 vref vref_gen"]
     probes = ["v(dq)", "v(vref)"]
     for index, draw in enumerate(range(first_draw, first_draw + count)):
         group = index // PAIRS_PER_BIAS
         if index % PAIRS_PER_BIAS == 0:
-            lines += [f"xb{group} vdd 0 en lck pbias{group} nbias{group} bias_gen",
-                      f"xwindow{group} window_source win_b{group} supply 0 driver",
-                      f"xdump{group} dump_source dump{group} supply 0 driver",
-                      f"xsclk{group} sclk_source sclk{group} supply 0 driver"]
+            lines += bias_group(group)
             probes.append(f"v(sclk{group})")
         lines += [f"xi{draw} vdd 0 dq vref win_b{group} dump{group} half pbias{group} outp{draw} outn{draw} integrator_{draw}",
                   f"xs{draw} vdd 0 outp{draw} outn{draw} sclk{group} q{draw} qb{draw} slicer_{draw}",

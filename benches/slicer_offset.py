@@ -19,7 +19,6 @@ each shift. The draws show how far that holds.
 """
 
 import argparse
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -29,8 +28,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from readslice import measure, spice  # noqa: E402
-from integrator_mismatch import (CLOCK_EDGE, CLOCK_PERIOD, CYCLE, DATA_EDGE, DRIVER,  # noqa: E402
-                                 PAIRS_PER_BIAS, SIGMA_ONE_FIN, UI, pulses)
+from integrator_mismatch import (CYCLE, DATA_EDGE, DRIVER, PAIRS_PER_BIAS, SIGMA_ONE_FIN,  # noqa: E402
+                                 UI, bias_group, devices, shifted, sources)
 
 FIRST_WINDOW = 3e-9
 FIRST_SEED = 5000
@@ -44,43 +43,6 @@ LOAD_QB = "{0.15f*wire*cscale}"
 
 
 # Cases
-
-def devices(text):
-    """(line index, name, fins) of each device line of a subcircuit file."""
-    found = []
-    for index, line in enumerate(text.splitlines()):
-        if line[:1].lower() != "n":
-            continue
-        body = line.partition("$")[0]
-        fins = re.search(r"\bnfin\s*=\s*(\d+)", body, re.IGNORECASE)
-        if not fins:
-            raise ValueError(f"no nfin on {line}")
-        found.append((index, body.split()[0], int(fins.group(1))))
-    if not found:
-        raise ValueError("no device lines")
-    return found
-
-
-def shifted(text, name, shifts):
-    """TEXT with its subcircuit renamed to NAME and delvtrand from SHIFTS (device name to volts)."""
-    lines = text.splitlines()
-    known = {device: index for index, device, _ in devices(text)}
-    unknown = set(shifts) - set(known)
-    if unknown:
-        raise ValueError(f"no devices named {sorted(unknown)}")
-    for device, shift in shifts.items():
-        body = lines[known[device]].partition("$")[0].rstrip()
-        lines[known[device]] = f"{body} delvtrand={shift:.6e}"
-    renamed = []
-    for line in lines:
-        words = line.split()
-        if words[:1] == [".subckt"]:
-            line = " ".join([".subckt", name] + words[2:])
-        elif words[:1] == [".ends"]:
-            line = f".ends {name}"
-        renamed.append(line)
-    return "\n".join(renamed) + "\n"
-
 
 def sigma(fins):
     return SIGMA_ONE_FIN / np.sqrt(fins)
@@ -164,29 +126,17 @@ def deck(folder, corner, slicer_text, group, levels):
     cells = "".join(shifted(slicer_text, f"slicer_{number}", shifts) for number, (_, shifts) in enumerate(group))
     cell_file = Path(folder) / "slicers.spice"
     cell_file.write_text(cells)
-    window = spice.edge_pwl(pulses(windows, vdd, 0.0, True, FIRST_WINDOW), vdd, CLOCK_EDGE)
-    sclk = spice.edge_pwl(pulses(windows, vdd, UI, False, FIRST_WINDOW), 0.0, CLOCK_EDGE)
-    dump = spice.edge_pwl([(FIRST_WINDOW - UI, 0.0)] + pulses(windows, vdd, 2 * UI, False, FIRST_WINDOW),
-                          vdd, CLOCK_EDGE)
-    high = CLOCK_PERIOD / 2 - CLOCK_EDGE
     lines = ["* slicer offset by device", f".include {spice.header(folder)}",
              f".include {spice.netlist(folder, ['bias_gen', 'vref_gen', 'integrator'])}",
              f".include {cell_file}"] + DRIVER + [
-             "vdd vdd 0 {vdd}", "vddq vddq 0 {vddq}", "vdrive supply 0 {vdd}",
-             "ven en 0 {vdd}", "rhalf half 0 200",
-             f"vwindow window_source 0 {window}", f"vdump dump_source 0 {dump}", f"vsclk sclk_source 0 {sclk}",
-             f"vlck lck_source 0 pulse(0 {{vdd}} 0 {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {high:.4e} {CLOCK_PERIOD:.6e})",
-             "xlck lck_source lck supply 0 driver",
+             *sources(windows, vdd, FIRST_WINDOW),
              "xr vddq 0 vref vref_gen"]
     probes = []
     middle = vddq / 2
     for number in range(len(group)):
         bias = number // PAIRS_PER_BIAS
         if number % PAIRS_PER_BIAS == 0:
-            lines += [f"xb{bias} vdd 0 en lck pbias{bias} nbias{bias} bias_gen",
-                      f"xwindow{bias} window_source win_b{bias} supply 0 driver",
-                      f"xdump{bias} dump_source dump{bias} supply 0 driver",
-                      f"xsclk{bias} sclk_source sclk{bias} supply 0 driver"]
+            lines += bias_group(bias)
             probes.append(f"v(sclk{bias})")
         changes = [(FIRST_WINDOW + (k - 0.5) * CYCLE, middle + level) for k, level in enumerate(levels[number])]
         lines += [f"vdq{number} dq_source{number} 0 {spice.edge_pwl(changes, middle, DATA_EDGE)}",
