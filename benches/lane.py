@@ -32,7 +32,7 @@ TOP = spice.CIRCUITS / "read_slice.sp"
 
 # Bench timing
 # The bias settles 2.3 ns after power-up at ss, and the first compared window opens near 3 ns.
-# The last compared word leaves the demux 161 UI after START at ss, and the run stops at 172 UI.
+# The last compared word leaves the demux 161 UI after START at ss, and the run stops at 164 UI.
 RAMP = 100e-12            # supplies rise from 0 V
 ENABLE = 0.15e-9          # idle exit: en rises once the supplies are up
 RELEASE = 1.0e-9          # rst falls while the strobe is static
@@ -40,7 +40,7 @@ START = 1.5e-9            # first strobe edge and first data bit at the DRAM
 WORD = 8
 LEAD_IN_WORDS = 3         # preamble words, dropped before the comparison
 COMPARED_WORDS = 16       # 128 bits a burst
-TAIL_WORDS = 1            # words in flight through the retimer and demux at the end
+TAIL_WORDS = 0            # MAX_FIRST_BIT and DEMUX_FIRST_WORD already cover the words in flight
 BURSTS = 4
 BURST_BITS = WORD * COMPARED_WORDS
 MAX_FIRST_BIT = 8         # bits allowed for the strobe path's fixed delay
