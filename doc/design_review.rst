@@ -135,9 +135,10 @@ the case at present.
      - 2-fin devices gave an integrator-plus-slicer offset σ of 35 to 40 mV against a
        ±60 mV trim.
      - high
-     - 32-fin input pair; the slicer's pair must grow as well (T15).
-     - ``benches/integrator_mismatch.py``, 200 draws at tt outside CI, recorded in
-       doc/integrator.md. The offset bench in CI is not built yet.
+     - 32-fin input pair, with the slicer's pair and latch grown as well (T15).
+     - ``benches/integrator_mismatch.py``, 200 draws at tt outside CI: 12.5 mV σ, 14.0 mV
+       with the slicer's share over the lowest gain, recorded in doc/integrator.md. The
+       offset bench in CI is not built yet.
    * - T3
      - l=30n and l=40n devices simulate with extrapolated parameters and cannot be built.
      - high
@@ -224,7 +225,9 @@ the case at present.
      - A switched-capacitor bias on the 800 MHz word clock needs about 24 ns to settle.
      - high
      - The switched capacitor runs from the controller's 6.4 GHz clock on the new port lck.
-     - ``benches/integrator.py`` prints ``bias_settle_ns`` from enable: 2.11 ns at ss.
+     - ``benches/integrator.py`` prints ``bias_settle_ns`` from enable: 1.80 ns at ss.
+       ``make bias_startup`` starts bias_gen with en during and after supply ramps of
+       100 ps, 1 ns and 10 ns at every corner and crossed corner: 42 of 42 cases run.
        ``benches/blocks.py`` measures the settling at its corner and adds what lies beyond
        the RTL's 4-word bias wait to ``blocks.wake_words``.
    * - T15
@@ -232,8 +235,9 @@ the case at present.
      - medium
      - The slicer's pair must grow with the integrator's, or the trim widen to ±75 mV.
      - ``benches/integrator_mismatch.py``, 200 draws at tt: σ of integrator plus slicer
-       35.2 mV, the integrator's own 7.0 mV and the slicer's share 33.0 mV. Open until the
-       slicer grows.
+       12.5 mV, the integrator's own 7.0 mV and the slicer's share 10.9 mV (35.2, 7.0 and
+       33.0 mV with the first slicer). ``benches/slicer_offset.py`` gives each device's
+       share: the cross-coupled PMOS set it, and they grew from 6 to 40 fins.
    * - T16
      - Four bursts of 127 bits put each bit on one path only.
      - medium

@@ -20,27 +20,27 @@ Every figure below comes from the schematic (no block is drawn yet) or from the 
 |---|---|---|---|---|
 | bit errors, PRBS7 with both aggressors switching | 0 | 0 | 0 | 0 |
 | bits compared, four bursts of 128 | 512 | 512 | 512 | at least 508 |
-| held integrator eye height, worst path | 121.3 mV | 119.4 mV | 99.6 mV | at least 60 mV at ss |
-| the model's held eye on the same bits (model) | 109.7 mV | 103.4 mV | 101.0 mV | |
-| model error against the lane | 9.6 % | 13.4 % | 1.4 % | at most 20 % |
+| held integrator eye height, worst path | 113.9 mV | 113.4 mV | 93.9 mV | at least 60 mV at ss |
+| the model's held eye on the same bits (model) | 105.5 mV | 99.3 mV | 97.1 mV | |
+| model error against the lane | 7.4 % | 12.4 % | 3.4 % | at most 20 % |
 | eye width at the pad, dq less vref | 0.939 UI | 0.938 UI | 0.939 UI | at least 0.6 UI at ss |
-| read energy, clock buffers included | 0.166 pJ/bit | 0.124 pJ/bit | 0.201 pJ/bit | read plus write at most 1.5 pJ/bit at tt |
-| delay code and rotation, trained on the model | 177, 5 | 105, 6 | 175, 4 | |
-| window phase against the bits, settled | -0.016 UI | -0.026 UI | -0.021 UI | |
-| worst settled window less one UI | 1.09 ps | 2.07 ps | 0.74 ps | at most 3 ps (architecture) |
-| CPU time a simulated bit | 3.97 s | 3.58 s | 4.10 s | |
+| read energy, clock buffers included | 0.144 pJ/bit | 0.137 pJ/bit | 0.216 pJ/bit | read plus write at most 1.5 pJ/bit at tt |
+| delay code and rotation, trained on the model | 68, 4 | 105, 6 | 175, 4 | |
+| window phase against the bits, settled | -0.009 UI | -0.026 UI | -0.021 UI | |
+| worst settled window less one UI | 1.08 ps | 2.10 ps | 0.74 ps | at most 3 ps (architecture) |
+| CPU time a simulated bit | 3.58 s | 3.33 s | 3.82 s | |
 
-doc/held_eye_tt.png shows the held outputs of the four paths at their decisions in the tt lane of that sign-off run, drawn by the lane bench's plot from the run's own output (`python3 benches/lane.py --plot doc/held_eye_tt.png` draws it from a new run). The 0s sit further from zero than the 1s, as the integrator's transfer does for negative inputs (at ss it holds +87 mV at +240 mV and -97 mV at -240 mV in the blocks bench).
+doc/held_eye_tt.png shows the held outputs of the four paths at their decisions in a tt lane run of the same circuits, drawn by `python3 benches/lane.py --plot doc/held_eye_tt.png` on this machine. That run gave the sign-off run's figures (113.91 mV held eye, 0 errors, code 68 and rotation 4). The 0s sit further from zero than the 1s, as the integrator's transfer does for negative inputs (at ss it holds +84 mV at +240 mV and -93 mV at -240 mV in the blocks bench).
 
 The delay code and rotation are found by the training logic on the model at each corner (doc/lane.md), and no code is picked by hand. doc/training_trace_tt.png and doc/training_trace_ss.png show the RTL's delay sweep around the lane stand-in (`python3 benches/logic.py --trace tt --plot doc/training_trace_tt.png`).
 
 | model on the block runs of each corner (benches/blocks.py) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| worst-case held eye at byte width | 98.3 mV | 91.3 mV | 92.1 mV | at least 60 mV (own row) |
-| the same with DBI-AC | 101.7 mV | 95.3 mV | 94.7 mV | |
-| held eye at an estimated 1e-12, 1 ps and 1 mV rms | 107.2 mV | 92.4 mV | 103.8 mV | at least 40 mV (stretch) |
+| worst-case held eye at byte width | 94.8 mV | 87.6 mV | 88.7 mV | at least 60 mV (own row) |
+| the same with DBI-AC | 98.0 mV | 91.5 mV | 91.1 mV | |
+| held eye at an estimated 1e-12, 1 ps and 1 mV rms | 103.0 mV | 88.8 mV | 99.9 mV | at least 40 mV (stretch) |
 | word clocks from idle exit to the first error-free word | 19 | 19 | 19 | at most 64 |
-| timing bathtub at 60 mV | 0.448 UI | 0.420 UI | 0.413 UI | |
+| timing bathtub at 60 mV | 0.432 UI | 0.400 UI | 0.393 UI | |
 
 | delay line (benches/delay.py) | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -51,22 +51,24 @@ The delay code and rotation are found by the training logic on the model at each
 
 | integrator (benches/integrator.py, slicer as load) | tt | ss | ff | target of the architecture |
 |---|---|---|---|---|
-| gain at the slicer's decision | 1.089 | 0.960 | 1.056 | at least 0.85, spread within 1.4 to 1 (1.28 over seven corners) |
-| current source margin, dq at vref ± 190 mV | 104.3 mV | 62.1 mV | 147.2 mV | at least 50 mV at ss |
-| on-side margin, dq at 0 V for a window | 130.8 mV | 25.5 mV | 174.3 mV | above 0 |
-| held value change after the preceding bit flips | 5.7 mV | 2.2 mV | 9.2 mV | at most 10 mV (own row) |
-| offset σ of integrator and slicer, 200 draws at tt | 35.2 mV | | | at most 15 mV (open) |
+| gain at the slicer's decision | 1.040 | 0.917 | 1.014 | at least 0.85, spread within 1.4 to 1 (1.27 over seven corners) |
+| current source margin, dq at vref ± 190 mV | 104.5 mV | 62.5 mV | 147.3 mV | at least 50 mV at ss |
+| on-side margin, dq at 0 V for a window | 138.2 mV | 45.1 mV | 178.5 mV | above 0 |
+| held value change after the preceding bit flips | 5.3 mV | 2.2 mV | 8.8 mV | at most 10 mV (own row) |
+| offset σ of integrator and slicer, 200 draws at tt (`make integrator_mismatch`) | 12.5 mV, 14.0 mV with the slicer's share over the lowest gain | | | at most 15 mV (architecture) |
 
 | logic (benches/logic.py, RTL in Icarus around the lane stand-in) | result |
 |---|---|
 | cases, reset test among them | 11, 0 failures |
-| codes found (tt, ss, ff) | 177 and 5, 105 and 6, 175 and 4 |
+| codes found (tt, ss, ff) | 68 and 4, 105 and 6, 175 and 4 |
 | word clocks from idle exit to the first error-free word | 14 at 12.8 Gb/s, 19 at 6.4 Gb/s |
 | synthesis (`make synth`) | 3,203 generic cells, 585 flip-flops |
 
-The rows that are not met yet, and every block and fault of the specification that is not built yet, are listed in signoff/pending with their reasons, and `make test` prints that list. The largest open items are the offset (the slicer's pair sets σ, and the trim DAC and mismatch bench are not built), the half-rate mode, the write path and the logic's OpenROAD flow. The crossed corners (`make crossed`) are recorded in doc/integrator.md, doc/block_benches.md and doc/failures.md.
+The rows that are not met yet, and every block and fault of the specification that is not built yet, are listed in signoff/pending with their reasons, and `make test` prints that list. The largest open items are the sign-off run time, the trim DAC and the offset bench, the half-rate mode, the write path and the logic's OpenROAD flow. The crossed corners (`make crossed`) are recorded in doc/integrator.md, doc/block_benches.md and doc/failures.md.
 
-The lane runs as four read bursts of 184 simulated bits side by side at each corner, about 4 CPU seconds a simulated bit, so 44 to 50 CPU minutes a corner for the bursts alone. Every bench of every corner starts at once. In `.ci/run` on a clean clone (8 cores, empty HOME) the spec check took 1,658 s and the two faults 187 s, so the whole sign-off run took about 31 minutes, a minute over the 30 that the plan allows, and about 215 CPU minutes with the faults. The whole of `.ci/run`, with installation and pytest, took about 32 minutes and ended SIGNOFF OPEN.
+Three slips are planted as patches in tests/faults/, and the sign-off run applies each to a copy. Calibration votes taken after the barrel shift fail the logic bench, and the integrator's input pair written with 3 fins where 32 belong takes the model's worst eye below 60 mV at every corner. The integrating capacitors written as 22 fF are a listed miss: with the slicer grown for offset, the blocks bench stops at ss on a saturated transfer that falls back 0.36 mV, instead of printing a failing eye.
+
+The lane runs as four read bursts of 168 simulated bits side by side at each corner, 3.3 to 3.8 CPU seconds a simulated bit, so 37 to 43 CPU minutes a corner for the bursts alone. Every bench of every corner starts at once. In `.ci/run` on a clean clone (8 cores, empty HOME) the spec check took 1,481 s and the three faults 364 s, so the whole sign-off run took about 30.8 minutes, 0.8 minutes over the 30 that the plan allows (signoff/pending, doc/failures.md). The whole of `.ci/run`, with installation and pytest, took 31.1 minutes and 223 CPU minutes, and ended SIGNOFF OPEN.
 
 ## Using it
 
@@ -87,7 +89,9 @@ Other targets:
 | `make blocks` | every block bench at one corner, outside the sign-off run |
 | `make parameters` | the blocks bench and the model at tt, ss and ff, regenerating model/lane_parameters.toml for the logic bench |
 | `make crossed` | each block's shortest bench at the four crossed corners (slow and cold, fast and hot at 0.665 V, passives at the opposite extreme) |
-| `make integrator_mismatch` | 200 mismatch draws of integrator and slicer at tt, about 33 CPU minutes |
+| `make integrator_mismatch` | 200 mismatch draws of integrator and slicer at tt, about 76 CPU minutes |
+| `make slicer_offset` | the slicer's trip shift for one σ on each device at tt, with four whole draws as a check |
+| `make bias_startup` | bias_gen started from supplies ramped in 100 ps, 1 ns and 10 ns, with en during or after the ramp, at every corner and crossed corner |
 | `make synth`, `make tables` | synthesis of the logic in Yosys, and the sizing tables |
 
 Each block bench also runs alone, for example `SIGNOFF_CORNER=ss python3 benches/integrator.py`, and SIGNOFF_CORNER may name a crossed corner of readslice/spice.py.

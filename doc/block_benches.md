@@ -31,18 +31,18 @@ All figures come from the schematic, each from `SIGNOFF_CORNER=CORNER python3 be
 
 | slicer on the integrator (benches/slicer.py) | tt | ss | ff | ss_cold | ff_hot_low | ff_slow_passives | ss_fast_passives |
 |---|---|---|---|---|---|---|---|
-| decision time from 1 mV held (ps) | 39.8 | 58.7 | 29.5 | not rerun | not rerun | not rerun | not rerun |
-| smallest held input decided right (mV) | 0.998 | 0.995 | 0.994 | | | | |
-| every decision right | 1 | 1 | 1 | | | | |
-| integrator common mode, highest (mV) | 36 | 36 | 32 | | | | |
-| integrator gain | 0.95 | 0.79 | 0.95 | | | | |
-| kickback (mV) | 25.3 | 22.8 | 37.9 | | | | |
-| input capacitance (fF) | 2.39 | 2.60 | 2.18 | | | | |
-| hold droop of q and qb (mV) | 99 | 104 | 126 | | | | |
-| energy a decision (fJ) | 21.8 | 20.8 | 25.0 | | | | |
-| CPU time (s) | 169 | 163 | 220 | | | | |
+| decision time from 1 mV held (ps) | 39.8 | 58.7 | 29.5 | 52.5 | 39.2 | 31.6 | 54.9 |
+| smallest held input decided right (mV) | 0.998 | 0.995 | 0.994 | 0.997 | 0.994 | 0.999 | 0.992 |
+| every decision right | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| integrator common mode, highest (mV) | 36 | 36 | 32 | 30 | 40 | 38 | 36 |
+| integrator gain | 0.95 | 0.79 | 0.95 | 0.85 | 0.89 | 1.05 | 0.80 |
+| kickback (mV) | 25.3 | 22.8 | 37.9 | 28.1 | 38.2 | 26.7 | 31.6 |
+| input capacitance (fF) | 2.39 | 2.60 | 2.18 | 2.59 | 2.17 | 2.72 | 2.06 |
+| hold droop of q and qb (mV) | 99 | 104 | 126 | 48 | 193 | 118 | 111 |
+| energy a decision (fJ) | 21.8 | 20.8 | 25.0 | 18.7 | 22.5 | 26.9 | 19.2 |
+| CPU time (s) | 169 | 163 | 220 | not measured | not measured | not measured | not measured |
 
-The slicer was redesigned for offset (doc/integrator.md, Mismatch), and the columns above are from that design. The four crossed corners were not rerun with it. The previous slicer decided there in 52.0 ps (ss_cold), 37.1 ps (ff_hot_low), 31.8 ps (ff_slow_passives) and 53.4 ps (ss_fast_passives), and took 39.7 ps at tt, 58.5 ps at ss and 29.3 ps at ff, so the new design is 0.1 to 0.3 ps slower at the three locked corners. Its energy is about three times the previous 7.2 fJ at tt, its kickback about twice the previous 12.7 mV, and its hold droop about three times the previous 35 mV, because the tail, the pair and the cross-coupled PMOS grew three to seven times and the SR latch's pull-downs grew with them.
+The slicer was redesigned for offset (doc/integrator.md, Mismatch), and the columns above are from that design with the present bias_gen. The previous slicer decided in 39.7 ps at tt, 58.5 ps at ss, 29.3 ps at ff, 52.0 ps at ss_cold, 37.1 ps at ff_hot_low, 31.8 ps at ff_slow_passives and 53.4 ps at ss_fast_passives, so the new design is 0.1 to 2.1 ps slower. Its q droops 193 mV at ff_hot_low, to 0.47 V, which stays above the retimer's threshold at vdd/2 but leaves it 140 mV of margin. Its energy is about three times the previous 7.2 fJ at tt, its kickback about twice the previous 12.7 mV, and its hold droop about three times the previous 35 mV, because the tail, the pair and the cross-coupled PMOS grew three to seven times and the SR latch's pull-downs grew with them.
 
 | retimer and demux (benches/demux.py) | tt | ss | ff | ss_cold | ff_hot_low | ff_slow_passives | ss_fast_passives |
 |---|---|---|---|---|---|---|---|

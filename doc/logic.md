@@ -125,7 +125,7 @@ Idle turns off bias_enable and strobe_enable and holds divider_reset, and it kee
 | 12.8 Gb/s | 14 | 4 |
 | 6.4 Gb/s | 19 | 4 |
 
-These come from the logic bench at the tt lane parameters (delay codes 177 and 143). Both the bench's own count and WAKE_WORDS gave them. The lane stand-in starts the strobe 4 UI after the release, and the demux launches the first word 11 UI after path 0's first phase. From the release to the deserialiser edge that takes the first PRBS7 word is 79 UI plus the strobe path delay, 6.4 ns at 12.8 Gb/s, and the FIFO crossing, read and checker add 3 to 4 word clocks. The DRAM's read latency is not in the count. A bias that settles in more than 4 word clocks needs a larger BIAS_WAIT, which adds to the count one for one.
+These come from the logic bench at the tt lane parameters (delay codes 68 and 143). Both the bench's own count and WAKE_WORDS gave them. The lane stand-in starts the strobe 4 UI after the release, and the demux launches the first word 11 UI after path 0's first phase. From the release to the deserialiser edge that takes the first PRBS7 word is 79 UI plus the strobe path delay, 6.4 ns at 12.8 Gb/s, and the FIFO crossing, read and checker add 3 to 4 word clocks. The DRAM's read latency is not in the count. A bias that settles in more than 4 word clocks needs a larger BIAS_WAIT, which adds to the count one for one.
 
 ## Logic bench
 
@@ -137,16 +137,16 @@ At 6.4 Gb/s the stand-in doubles the UI and the code step, because the delay lin
 
 | case | what it does | result (tt parameters unless named) |
 |---|---|---|
-| train_tt, train_ss, train_ff | training with offsets of 0.38, −0.62, 0.15 and −0.85 of trim_range_mv | pass, residuals 2.8, −1.2, 1.0, −3.0 mV, codes 177, 105, 175, rotations 5, 6, 4 as the stand-in expects (ss and ff differ), then 132 words without error |
+| train_tt, train_ss, train_ff | training with offsets of 0.38, −0.62, 0.15 and −0.85 of trim_range_mv | pass, residuals 2.8, −1.2, 1.0, −3.0 mV, codes 68, 105, 175, rotations 4, 6, 4 as the stand-in expects (ss and ff differ), then 132 words without error |
 | offset_beyond_range | path 2 at 33 trim steps | pass, path 2 flagged at code 31, the others within one step, delay and rotation trained |
 | pad_stuck_low, pad_stuck_high | the pad shorted through calibration and data | pass, every path flagged, delay and rotation failed by time-out, no word checked |
 | strobe_stopped | the strobe never starts, calibration on the local clock | pass, paths calibrated, delay and rotation failed by time-out, no word checked |
 | all_rotations | fixed delay n UI less 117 codes, n = 0 to 15 | pass, all 16 rotations found, each at the expected centre code |
-| recalibration_rotation | calibration alone at stored rotation 3 with offsets of −0.71, 0.47, −0.22 and 0.93 of the range | pass, residuals −2.6, 0.2, −1.2, 3.8 mV, codes kept, no error after |
-| rate_change | trains 12.8 and 6.4 Gb/s, then 12.8, 6.4, 12.8 through idle | pass, codes (177, 5) and (143, 3) kept, wake 14, 19, 14 word clocks, no error after each wake |
+| recalibration_rotation | training with the fixed delay set for rotation 5, then calibration alone with offsets of −0.71, 0.47, −0.22 and 0.93 of the range | pass, residuals −2.6, 0.2, −1.2, 3.8 mV, codes kept, no error after |
+| rate_change | trains 12.8 and 6.4 Gb/s, then 12.8, 6.4, 12.8 through idle | pass, codes (68, 4) and (143, 3) kept, wake 14, 19, 14 word clocks, no error after each wake |
 | reset_outputs | every output port (from yosys's port list) after reset in idle and for 2,000 word clocks through idle exit and calibration | pass, no X or Z |
 
-The whole bench took 53 CPU seconds. The rotation case needs a fixed delay below zero for rotation 0, which the stand-in accepts as it is only a reference for path 0.
+The whole bench took 84 CPU seconds. The rotation case needs a fixed delay below zero for rotation 0, which the stand-in accepts as it is only a reference for path 0.
 
 tests/faults/logic_votes_after_rotation.patch is a deliberate test bug that takes the calibration votes from the rotated word. With it, recalibration_rotation and all_rotations fail and `failures` is 2.
 
@@ -165,8 +165,10 @@ tests/logic/sweep_trace.py reads the file back and finds the passing runs and th
 
 | corner | passing codes | passing runs | widest run | centre | rotation |
 |---|---|---|---|---|---|
-| tt | 224 | 0 to 7, 19 to 116, 128 to 226, 237 to 255 | 128 to 226 | 177 | 5 |
+| tt | 225 | 0 to 7, 19 to 117, 128 to 226, 237 to 255 | 19 to 117 | 68 | 4 |
 | ss | 226 | 0 to 56, 67 to 144, 155 to 232, 243 to 255 | 67 to 144 | 105 | 6 |
+
+At tt the two middle runs are both 99 codes wide, one UI apart, and the sequencer takes the first of equals. Either centre puts the window on the same phase of a bit, and the rotation follows the one chosen.
 
 ![Delay sweep at tt](training_trace_tt.png)
 

@@ -68,41 +68,41 @@ Model on the schematic block runs: `make parameters` (benches/blocks.py --parame
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | wake words (RTL count of 19, bias settled inside its 4-word wait) | 19 | 19 | 19 | at most 64 (specification) |
-| held eye at 1e-12, 1 ps and 1 mV rms (estimate) | 107.2 mV | 92.4 mV | 103.8 mV | at least 40 mV (stretch) |
-| worst-case held eye, byte width | 98.3 mV | 91.3 mV | 92.1 mV | at least 60 mV (own row) |
-| the same with DBI-AC | 101.7 mV | 95.3 mV | 94.7 mV | |
-| timing bathtub at 60 mV, width | 0.448 UI | 0.420 UI | 0.413 UI | |
-| its centre phase | +0.017 UI | +0.020 UI | +0.012 UI | |
-| worst-case pad eye width | 0.918 UI | 0.914 UI | 0.918 UI | |
-| ISI and crosstalk, input-referred, each side | 134.2 mV | 127.2 mV | 140.4 mV | |
-| held eye on the lane's patterns at its centre | 108.7 mV | 102.4 mV | 100.4 mV | |
-| phases where that eye is open | 0.905 UI | 0.884 UI | 0.915 UI | |
-| transfer gain at 0 V | 1.01 | 0.85 | 1.01 | |
-| g(±200 mV) less g(0), smaller side | 77.3 mV | 86.1 mV | 66.2 mV | |
-| bias settling from en | 1.70 ns | 2.35 ns | 1.69 ns | |
-| fixed delay at code 0, settled | 264.1 ps | 374.6 ps | 202.6 ps | |
+| held eye at 1e-12, 1 ps and 1 mV rms (estimate) | 103.0 mV | 88.8 mV | 99.9 mV | at least 40 mV (stretch) |
+| worst-case held eye, byte width | 94.8 mV | 87.6 mV | 88.7 mV | at least 60 mV (own row) |
+| the same with DBI-AC | 98.0 mV | 91.5 mV | 91.1 mV | |
+| timing bathtub at 60 mV, width | 0.432 UI | 0.400 UI | 0.393 UI | |
+| its centre phase | +0.016 UI | +0.019 UI | +0.011 UI | |
+| worst-case pad eye width | 0.914 UI | 0.914 UI | 0.918 UI | |
+| ISI and crosstalk, input-referred, each side | 133.9 mV | 127.3 mV | 140.4 mV | |
+| held eye on the lane's patterns at its centre | 104.5 mV | 98.4 mV | 96.6 mV | |
+| phases where that eye is open | 0.906 UI | 0.884 UI | 0.915 UI | |
+| transfer gain at 0 V | 0.97 | 0.82 | 0.97 | |
+| g(±200 mV) less g(0), smaller side | 74.2 mV | 82.8 mV | 63.7 mV | |
+| bias settling from en | 1.70 ns | 2.04 ns | 1.69 ns | |
+| fixed delay at code 0, settled | 264.1 ps | 374.5 ps | 202.6 ps | |
 | the same, first window | 267.5 ps | 382.7 ps | 204.8 ps | |
 | code step | 0.716 ps | 0.891 ps | 0.625 ps | |
-| worst window width error | 0.72 ps | 1.57 ps | 0.50 ps | |
+| worst window width error | 0.72 ps | 1.61 ps | 0.50 ps | |
 | delay code at the centre phase (first of the passing runs) | 69 | 20 | 52 | |
-| CPU time of the ngspice runs | 317 s | 288 s | 352 s | 5 minutes a corner (architecture) |
+| CPU time of the ngspice runs | 313 s | 361 s | 379 s | 5 minutes a corner (architecture) |
 
-The CPU times were taken with the three corners' lanes running beside them, so they are high.
+These are the figures of the circuits with the slicer grown for offset and the bias start-up of a 1-fin lvt sense, and the sign-off run's blocks bench gave the same model figures. The CPU times were taken with a lane and a mismatch run beside them, so they are high.
 
 The worst case at ss leaves the budget below (the run's budget.md). The voltage column is input-referred on each side of vref except the held rows, and offset and noise reach the output through the transfer's small-signal gain. In the timing column, half a step and the jitter can each move the window either way, so each counts twice against the opening of the held eye.
 
 | voltage at ss | mV | timing at ss | ps |
 |---|---|---|---|
 | pad signal, VDDQ/2 | 190.0 | UI | 78.1 |
-| ISI and crosstalk, worst case (model) | 127.2 | pad eye width, worst case (model) | 71.4 |
-| offset after trim | 10.0 | opening of the held eye at 60 mV (model) | 32.8 |
+| ISI and crosstalk, worst case (model) | 127.3 | pad eye width, worst case (model) | 71.4 |
+| offset after trim | 10.0 | opening of the held eye at 60 mV (model) | 31.3 |
 | noise at 1e-12 (7.03 × 1 mV) | 7.0 | window width error (schematic) | 1.6 |
-| margin, input-referred | 45.8 | delay step / 2, largest step | 1.2 |
-| held eye, worst case (model) | 91.3 | jitter at 1e-12 (7.03 × 1 ps) | 7.0 |
-| held eye less offset and noise | 62.2 | margin | 14.7 |
+| margin, input-referred | 45.7 | delay step / 2, largest step | 1.2 |
+| held eye, worst case (model) | 87.6 | jitter at 1e-12 (7.03 × 1 ps) | 7.0 |
+| held eye less offset and noise | 59.6 | margin | 13.1 |
 | held eye limit | 60.0 | | |
 
-The statistical eye at 1e-12 lies above the worst case, because every worst pattern is rarer than 1e-12. The transfer gain at 0 V spans 1.19 to 1 from tt to ss. The lane compares the model with the transistors on its own bits (doc/lane.md).
+With the slicer grown for offset the ss gain fell from 0.85 to 0.82, and the worst case less the trimmed offset and the noise at 1e-12 ends 0.4 mV under the 60 mV limit at ss. The worst case alone and the estimate at 1e-12 hold it. The statistical eye at 1e-12 lies above the worst case, because every worst pattern is rarer than 1e-12. The transfer gain at 0 V spans 1.18 to 1 from tt to ss. The lane compares the model with the transistors on its own bits (doc/lane.md).
 
 ## Tests
 
