@@ -85,6 +85,28 @@ def with_draws(text, name, rng):
 
 # Measurement
 
+def flip(levels, decisions):
+    """Index of the first decision of 1, taken as the count of 0 decisions, and the disorder.
+
+    LEVELS rise and DECISIONS are 0 or 1. The count of 0 decisions is where a single flip
+    would lie, and decisions that disagree with it are counted as disorder. A staircase
+    without a flip fails.
+    """
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions)
+    if levels.ndim != 1 or levels.shape != decisions.shape or levels.size < 2:
+        raise ValueError("levels and decisions must pair up, at least two of each")
+    if not np.all(np.isfinite(levels)) or np.any(np.diff(levels) <= 0):
+        raise ValueError("levels must rise")
+    if not np.all(np.isin(decisions, (0, 1))):
+        raise ValueError("decisions must be 0 or 1")
+    zeros = int(np.count_nonzero(decisions == 0))
+    if zeros in (0, levels.size):
+        raise ValueError("q does not flip inside the levels")
+    step = (np.arange(levels.size) >= zeros).astype(int)
+    return zeros, int(np.count_nonzero(step != decisions))
+
+
 def pair_offset(levels, held, decisions, fit_span):
     """Gain, integrator offset, slicer share and combined offset of one draw.
 
@@ -108,13 +130,10 @@ def pair_offset(levels, held, decisions, fit_span):
     if gain <= 0:
         raise ValueError(f"gain {gain:.3g} is not positive")
     integrator = -intercept / gain
-    zeros = int(np.count_nonzero(decisions == 0))
-    if zeros in (0, levels.size):
-        raise ValueError("the slicer never flips inside the staircase")
+    zeros, disorder = flip(levels, decisions)
     offset = (levels[zeros - 1] + levels[zeros]) / 2
-    step = (np.arange(levels.size) >= zeros).astype(int)
     return {"gain": gain, "integrator": integrator, "slicer": offset - integrator, "offset": offset,
-            "disorder": int(np.count_nonzero(step != decisions))}
+            "disorder": disorder}
 
 
 def summary(offsets):

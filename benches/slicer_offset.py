@@ -29,7 +29,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from readslice import measure, spice  # noqa: E402
 from integrator_mismatch import (CYCLE, DATA_EDGE, DRIVER, PAIRS_PER_BIAS, SIGMA_ONE_FIN,  # noqa: E402
-                                 UI, bias_group, devices, shifted, sources)
+                                 UI, bias_group, devices, flip, shifted, sources)
 
 FIRST_WINDOW = 3e-9
 FIRST_SEED = 5000
@@ -63,28 +63,6 @@ def cases(text, draws, chosen=None):
 
 
 # Measurement
-
-def flip(levels, decisions):
-    """Index of the first decision of 1, taken as the count of 0 decisions, and the disorder.
-
-    LEVELS rise and DECISIONS are 0 or 1. The count of 0 decisions is where a single flip
-    would lie, and decisions that disagree with it are counted as disorder. A staircase
-    without a flip fails.
-    """
-    levels = np.asarray(levels, dtype=float)
-    decisions = np.asarray(decisions)
-    if levels.ndim != 1 or levels.shape != decisions.shape or levels.size < 2:
-        raise ValueError("levels and decisions must pair up, at least two of each")
-    if not np.all(np.isfinite(levels)) or np.any(np.diff(levels) <= 0):
-        raise ValueError("levels must rise")
-    if not np.all(np.isin(decisions, (0, 1))):
-        raise ValueError("decisions must be 0 or 1")
-    zeros = int(np.count_nonzero(decisions == 0))
-    if zeros in (0, levels.size):
-        raise ValueError("q does not flip inside the levels")
-    step = (np.arange(levels.size) >= zeros).astype(int)
-    return zeros, int(np.count_nonzero(step != decisions))
-
 
 def next_bracket(levels, decisions):
     """The two levels on either side of the flip."""
@@ -170,7 +148,7 @@ def run_group(folder, corner, slicer_text, group, levels):
     return np.array(held), np.array(decisions)
 
 
-def measure(corner, slicer_text, all_cases, jobs, name):
+def find_trips(corner, slicer_text, all_cases, jobs, name):
     """Trip of every case after RUNS runs that narrow each case's bracket."""
     groups = [all_cases[start::jobs] for start in range(jobs)]
     groups = [group for group in groups if group]
@@ -214,7 +192,7 @@ def main():
     if chosen and args.draws:
         parser.error("--draws needs every device shifted one at a time")
     all_cases = cases(slicer_text, args.draws, chosen)
-    trips = measure(corner, slicer_text, all_cases, args.jobs, args.name)
+    trips = find_trips(corner, slicer_text, all_cases, args.jobs, args.name)
     found = [entry for entry in devices(slicer_text) if chosen is None or entry[1] in chosen]
     sigmas = {device: sigma(fins) for _, device, fins in found}
     single = {device: trips[device] for device in sigmas}

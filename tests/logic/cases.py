@@ -23,6 +23,11 @@ ERROR_FREE_CLOCKS = 128
 OTHER_CORNER = {"ss": "ff", "ff": "ss"}
 
 
+def fixed_delay_for(rotation, values):
+    """Fixed delay that puts the widest run's centre at ROTATION_CENTRE and ROTATION."""
+    return rotation * UI_FULL_PS - ROTATION_CENTRE * values["code_step_ps"]
+
+
 def offsets(values, shares):
     return tuple(share * values["trim_range_mv"] for share in shares)
 
@@ -205,7 +210,7 @@ async def all_rotations(dut):
         await harness.start(driver)
         found = []
         for target in range(16):
-            fixed = target * UI_FULL_PS - ROTATION_CENTRE * values["code_step_ps"]
+            fixed = fixed_delay_for(target, values)
             driver.set_fixed_delay(fixed)
             lane = driver.lanes[0]
             record.check(lane.rotation() == target,
@@ -229,8 +234,7 @@ async def recalibration_rotation(dut):
     try:
         values = parameters("tt")
         driver = LaneDriver(dut, values, offsets(values, OFFSET_SHARES))
-        # the fixed delay that puts the widest run's centre at RECAL_ROTATION
-        driver.set_fixed_delay(RECAL_ROTATION * UI_FULL_PS - ROTATION_CENTRE * values["code_step_ps"])
+        driver.set_fixed_delay(fixed_delay_for(RECAL_ROTATION, values))
         harness = Harness(dut)
         await harness.start(driver)
         status, delay, rotation = await train(harness, record)
