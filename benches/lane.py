@@ -45,6 +45,7 @@ BURSTS = 4
 BURST_BITS = WORD * COMPARED_WORDS
 MAX_FIRST_BIT = 8         # bits allowed for the strobe path's fixed delay
 SETTLED_WINDOWS = 6       # windows of path 0 after release before phases are read
+BURST_STEP = "2p"         # largest time step of the bursts (doc/lane.md)
 
 # The demux launches the word that starts with path 0's first window this many words
 # after its first ck_rd2 edge (doc/blocks.md, measured by benches/demux.py).
@@ -110,8 +111,8 @@ def deck(folder, bits, stop, code, first=0, step="1p"):
 
     The operating point of the whole lane does not converge, so the run starts at 0 V and
     ramps the supplies. vref starts at its final value, as after a long time powered, because
-    its decoupling would take 25 ns to charge. A step of at most 1 ps keeps the ASAP7 models
-    accurate, and a smaller one made ngspice take six times as long.
+    its decoupling would take 25 ns to charge. The short clock run keeps a step of at most
+    1 ps. The bursts take 2 ps, which moved no held value by more than 0.7 mV (doc/lane.md).
     """
     run = sources.dram(START, bits, first=first)
     lines = [f"* read lane, burst from bit {first}, {bits} bits",
@@ -294,7 +295,7 @@ def main():
     for first in firsts:
         burst_folder = folder / f"burst{first}"
         burst_folder.mkdir(parents=True, exist_ok=True)
-        text, run = deck(burst_folder, SIMULATED_BITS, stop, code, first)
+        text, run = deck(burst_folder, SIMULATED_BITS, stop, code, first, BURST_STEP)
         folders.append((burst_folder, text))
         runs.append(run)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
