@@ -153,6 +153,22 @@ def run(deck, folder, name, timeout=3600):
     return log
 
 
+def run_deck(deck, folder, cells, top=None, timeout=3600):
+    """Run the plain deck file DECK in FOLDER, unchanged.
+
+    A deck includes corner.spice (models, temperature, corner parameters) and circuits.spice
+    (the cells, and TOP if given) from its run folder, and any stimulus that its bench wrote
+    there. Both files are written here from signoff's header and netlist, or from the limits
+    file and circuits/ when the bench runs by hand.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "corner.spice").write_text(f".include {header(folder)}\n")
+    lines = [f".include {netlist(folder, cells)}"] + ([f".include {top}"] if top else [])
+    (folder / "circuits.spice").write_text("\n".join(lines) + "\n")
+    return run(Path(deck).read_text(), folder, Path(deck).stem, timeout)
+
+
 def read(path, columns=None):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)

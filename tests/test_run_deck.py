@@ -1,0 +1,33 @@
+import numpy as np
+import pytest
+
+from readslice import spice
+
+CASES = spice.ROOT / "tests" / "cases"
+
+
+def crossing_time(table, level):
+    return float(np.interp(level, table["v(out)"], table["time"]))
+
+
+@pytest.mark.parametrize("corner, vdd, tau", [("tt", 0.7, 100e-12), ("ss", 0.665, 144e-12)])
+def test_deck_runs_at_the_corner(tmp_path, monkeypatch, corner, vdd, tau):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_RSCALE",
+                     "SIGNOFF_CSCALE", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(variable, raising=False)
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    spice.run_deck(CASES / "run_deck_rc.sp", tmp_path, [])
+    table = spice.read(tmp_path / "run_deck_rc.txt", ["time", "v(out)"])
+    assert table["v(out)"][-1] == pytest.approx(vdd, rel=0.02)
+    # 63 % point one tau after the step's middle
+    assert crossing_time(table, vdd * (1 - np.exp(-1))) - 5e-12 == pytest.approx(tau, rel=0.03)
+    assert (tmp_path / "run_deck_rc.sp").read_text() == (CASES / "run_deck_rc.sp").read_text()
+
+
+def test_missing_include_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    deck = tmp_path / "broken.sp"
+    deck.write_text((CASES / "run_deck_rc.sp").read_text().replace("circuits.spice", "missing.spice"))
+    with pytest.raises(spice.SimulationError):
+        spice.run_deck(deck, tmp_path / "run", [])
