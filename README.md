@@ -20,17 +20,17 @@ Every figure below comes from the schematic (no block is drawn yet) or from the 
 |---|---|---|---|---|
 | bit errors, PRBS7 with both aggressors switching | 0 | 0 | 0 | 0 |
 | bits compared, four bursts of 128 | 512 | 512 | 512 | at least 508 |
-| held integrator eye height, worst path | 113.9 mV | 113.4 mV | 93.9 mV | at least 60 mV at ss |
-| the model's held eye on the same bits (model) | 105.5 mV | 99.3 mV | 97.1 mV | |
-| model error against the lane | 7.4 % | 12.4 % | 3.4 % | at most 20 % |
-| eye width at the pad, dq less vref | 0.939 UI | 0.938 UI | 0.939 UI | at least 0.6 UI at ss |
+| held integrator eye height, worst path | 113.3 mV | 113.2 mV | 93.5 mV | at least 60 mV at ss |
+| the model's held eye on the same bits (model) | 105.5 mV | 99.5 mV | 97.3 mV | |
+| model error against the lane | 6.9 % | 12.1 % | 4.1 % | at most 20 % |
+| eye width at the pad, dq less vref | 0.941 UI | 0.940 UI | 0.941 UI | at least 0.6 UI at ss |
 | read energy, clock buffers included | 0.144 pJ/bit | 0.137 pJ/bit | 0.216 pJ/bit | read plus write at most 1.5 pJ/bit at tt |
 | delay code and rotation, trained on the model | 68, 4 | 105, 6 | 175, 4 | |
-| window phase against the bits, settled | -0.009 UI | -0.026 UI | -0.021 UI | |
-| worst settled window less one UI | 1.08 ps | 2.10 ps | 0.74 ps | at most 3 ps (architecture) |
-| CPU time a simulated bit | 3.58 s | 3.33 s | 3.82 s | |
+| window phase against the bits, settled | -0.004 UI | -0.023 UI | -0.016 UI | |
+| worst settled window less one UI | 1.08 ps | 2.10 ps | 0.72 ps | at most 3 ps (architecture) |
+| CPU time a simulated bit | 2.37 s | 2.33 s | 2.49 s | |
 
-doc/held_eye_tt.png shows the held outputs of the four paths at their decisions in a tt lane run of the same circuits, drawn by `python3 benches/lane.py --plot doc/held_eye_tt.png` on this machine. That run gave the sign-off run's figures (113.91 mV held eye, 0 errors, code 68 and rotation 4). The 0s sit further from zero than the 1s, as the integrator's transfer does for negative inputs (at ss it holds +84 mV at +240 mV and -93 mV at -240 mV in the blocks bench).
+doc/held_eye_tt.png shows the held outputs of the four paths at their decisions in a tt lane run of the same circuits, drawn by `python3 benches/lane.py --plot doc/held_eye_tt.png` on this machine. That run took the 1 ps step of the earlier bursts and gave 113.91 mV of held eye with 0 errors on code 68 and rotation 4, where the sign-off run's 2 ps bursts give 113.30 mV. The 0s sit further from zero than the 1s, as the integrator's transfer does for negative inputs (at ss it holds +84 mV at +240 mV and -93 mV at -240 mV in the blocks bench).
 
 The delay code and rotation are found by the training logic on the model at each corner (doc/lane.md), and no code is picked by hand. doc/training_trace_tt.png and doc/training_trace_ss.png show the RTL's delay sweep around the lane stand-in (`python3 benches/logic.py --trace tt --plot doc/training_trace_tt.png`).
 
@@ -64,11 +64,11 @@ The delay code and rotation are found by the training logic on the model at each
 | word clocks from idle exit to the first error-free word | 14 at 12.8 Gb/s, 19 at 6.4 Gb/s |
 | synthesis (`make synth`) | 3,203 generic cells, 585 flip-flops |
 
-The rows that are not met yet, and every block and fault of the specification that is not built yet, are listed in signoff/pending with their reasons, and `make test` prints that list. The largest open items are the sign-off run time, the trim DAC and the offset bench, the half-rate mode, the write path and the logic's OpenROAD flow. The crossed corners (`make crossed`) are recorded in doc/integrator.md, doc/block_benches.md and doc/failures.md.
+The rows that are not met yet, and every block and fault of the specification that is not built yet, are listed in signoff/pending with their reasons, and `make test` prints that list. The largest open items are the trim DAC and the offset bench, the half-rate mode, the write path and the logic's OpenROAD flow. The crossed corners (`make crossed`) are recorded in doc/integrator.md, doc/block_benches.md and doc/failures.md.
 
 Three slips are planted as patches in tests/faults/, and the sign-off run applies each to a copy. Calibration votes taken after the barrel shift fail the logic bench, and the integrator's input pair written with 3 fins where 32 belong takes the model's worst eye below 60 mV at every corner. The integrating capacitors written as 22 fF are a listed miss: with the slicer grown for offset, the blocks bench stops at ss on a saturated transfer that falls back 0.36 mV, instead of printing a failing eye.
 
-The lane runs as four read bursts of 168 simulated bits side by side at each corner, 3.3 to 3.8 CPU seconds a simulated bit, so 37 to 43 CPU minutes a corner for the bursts alone. Every bench of every corner starts at once. In `.ci/run` on a clean clone (8 cores, empty HOME) the spec check took 1,481 s and the three faults 364 s, so the whole sign-off run took about 30.8 minutes, 0.8 minutes over the 30 that the plan allows (signoff/pending, doc/failures.md). The whole of `.ci/run`, with installation and pytest, took 31.1 minutes and 223 CPU minutes, and ended SIGNOFF OPEN.
+The lane runs as four read bursts of 168 simulated bits side by side at each corner, with a time step of at most 2 ps (doc/lane.md), at 2.3 to 2.5 CPU seconds a simulated bit, so 26 to 28 CPU minutes a corner for the bursts alone. Every bench of every corner starts at once. In `.ci/run` on a clean clone of this design (8 cores, empty HOME) the spec check took 1,290 s and the three faults 412 s, so the whole sign-off run took about 28.4 minutes against the 30 that the plan allows. The whole of `.ci/run`, with installation and pytest, took 28.8 minutes and 194 CPU minutes, and ended SIGNOFF OPEN.
 
 ## Using it
 

@@ -117,3 +117,4 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - The whole sign-off run took about 31 minutes on 8 cores and about 215 CPU minutes with the first slicer, against 30 minutes and about 200 CPU minutes. The lane's four bursts of 184 simulated bits at each corner took about 140 of those CPU minutes.
 - The lane bursts then started the strobe at 1.5 ns instead of 2.5 ns and stopped one word after the last compared word, which took the tt lane's four bursts from 2,922 to 2,634 CPU seconds with the first slicer. In the sign-off run with the slicer grown for offset, the tt lane cost 3.98 CPU seconds a simulated bit against 3.74 in that trial, the blocks bench 384 to 403 CPU seconds a corner against 306 at ss before, and the integrator bench about 220 CPU seconds a corner against 100 to 170. The whole run took about 32.5 minutes (spec 1,750 s, faults 197 s).
 - The bursts now stop 3 UI after the last compared word leaves the demux at ss (164 UI after the strobe starts), 168 simulated bits a burst. With that, the sign-off run on a clean clone took 1,481 s for the spec check and 364 s for the three faults, about 30.8 minutes, and `.ci/run` took 223 CPU minutes. The faults took 167 s more than the two of the first run, because the second circuit fault runs the blocks bench at three corners. Open. The delay code trained at tt moved from 177 to 68, which also lowers the delay line's power in the tt lane.
+- The bursts' time step was at most 1 ps, as in every bench, and in ngspice's output of a tt burst nearly every point was 1 ps from the last, so the step limit and not the truncation error set the run time. A 2 ps limit took a burst from 612 to 361 CPU seconds at tt and moved no held value by more than 0.7 mV at any corner (doc/lane.md). With it the sign-off run on a clean clone took 1,290 s for the spec check and 412 s for the three faults, about 28.4 minutes, and `.ci/run` took 194 CPU minutes. The delay bench, one process of about 450 CPU seconds at each corner, now ends with the lanes, since every bench starts at once and shares the 8 cores.
