@@ -54,7 +54,7 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - Junction areas moved the slicer's decision time from 1 mV on the bench with ideal held inputs from 29.1 to 39.8 ps at tt, 42.4 to 58.2 ps at ss and 21.8 to 29.3 ps at ff, and its energy from 5.0 to 7.3 fJ at tt (schematic). One-fin reset devices, cross-coupled pairs of 6 and 4 fins, 6-fin SR drivers and a 16 and 14 fin clock inverter brought it to 37.7 ps at tt and 54.9 ps at ss on that bench.
 - On the integrator, with sclk from window_gen, the decision takes 39.7 ps at tt against the architecture's 0.5 UI (39.1 ps). A 32-fin tail with 3-fin output inverters gained 0.9 ps with ideal held inputs but nothing on the integrator, so it was not kept. Open.
 - The slicer bench on the integrator first aimed every input with one fitted gain and missed 1 mV by 15 to 25 % at ss, because bias_gen had not settled by 6 ns and the gain moved from decision to decision. Decisions now start at 12 ns, and each decision's gain is measured again between runs. The aims still moved one another, because the integrator's held value depends on the window before it, so each aimed decision now follows one with a fixed input.
-- The slicer bench fails at ss and ss_fast_passives, because bias_gen had not settled by the first decision at 12 ns there (pbias still moved 12.6 and 66.6 mV over the decisions). The bench stops with that message rather than aim on a moving gain. Open.
+- The slicer bench fails at ss and ss_fast_passives, because bias_gen had not settled by the first decision at 12 ns there (pbias still moved 12.6 and 66.6 mV over the decisions). The bench stops with that message rather than aim on a moving gain. The cause was bias_gen's slow start during the supply ramp (Lane on trained codes below). With the 1-fin lvt start-up sense the slicer bench runs and decides right at every corner and crossed corner (doc/block_benches.md).
 - The first slicer with junction areas had an offset of about 34 mV σ at its own input (200 draws at tt, doc/integrator.md), against about 12.5 mV that the 15 mV budget leaves it. The first suspect, the 1-fin reset devices, moved the trip by under 0.3 mV for one σ each (benches/slicer_offset.py at tt, schematic). The cause is the latch: the pair's drains rise to the tail's level within a few picoseconds, so the pair has little gain left when the cross-coupled PMOS turn on, and one σ on a cross-coupled PMOS moved the trip by 17.7 mV, 1.44 times its own σ. The input pair gave 7.1 mV and the cross-coupled NMOS 6.8 mV. The root sum of squares over every device was 28.5 mV, below the 34 mV of the draws (see the draws check in doc/integrator.md).
 - Each attempt below is scored by the root sum of squares of the input pair and both cross-coupled pairs (benches/slicer_offset.py with --devices on the p side at tt, times √2 for the n side) and by the decision time from 1 mV (benches/slicer.py at tt, against 39.7 ps). A 32-fin pair with 12-fin lvt cross-coupled PMOS and 8-fin NMOS gave 24.5 mV and 42.4 ps: the higher threshold moved the trip more (15.5 mV for one σ, against 11.0 mV with slvt), so the longer integration before the latch did not help. With slvt it gave 18.2 mV and 39.7 ps.
 - A 64-fin pair with 8-fin cross-coupled pairs gave 23.4 mV and 43.1 ps. A cross-coupled PMOS moves the trip by 1.05 to 1.47 times its σ at every pair size tried, so a larger pair does not divide the latch's offset, and the latch must grow. A 32-fin pair with 24-fin cross-coupled PMOS gave 14.1 mV and 40.7 ps.
