@@ -161,7 +161,7 @@ def run_deck(deck, folder, cells, top=None, timeout=3600):
     there. Both files are written here from signoff's header and netlist, or from the limits
     file and circuits/ when the bench runs by hand.
     """
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "corner.spice").write_text(f".include {header(folder)}\n")
     lines = [f".include {netlist(folder, cells)}"] + ([f".include {top}"] if top else [])

@@ -31,3 +31,13 @@ def test_missing_include_fails(tmp_path, monkeypatch):
     deck.write_text((CASES / "run_deck_rc.sp").read_text().replace("circuits.spice", "missing.spice"))
     with pytest.raises(spice.SimulationError):
         spice.run_deck(deck, tmp_path / "run", [])
+
+
+def test_relative_folder(tmp_path, monkeypatch):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(variable, raising=False)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.chdir(tmp_path)
+    spice.run_deck(CASES / "run_deck_rc.sp", "run", [])
+    table = spice.read(tmp_path / "run" / "run_deck_rc.txt", ["time", "v(out)"])
+    assert table["v(out)"][-1] == pytest.approx(0.7, rel=0.02)
