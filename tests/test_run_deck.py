@@ -1,3 +1,5 @@
+import os
+
 import numpy as np
 import pytest
 
@@ -6,15 +8,19 @@ from readslice import spice
 CASES = spice.ROOT / "tests" / "cases"
 
 
+@pytest.fixture(autouse=True)
+def by_hand(monkeypatch):
+    """Every case runs as by hand, from the limits file and circuits/, whatever signoff set."""
+    for variable in [name for name in os.environ if name.startswith("SIGNOFF_")]:
+        monkeypatch.delenv(variable)
+
+
 def crossing_time(table, level):
     return float(np.interp(level, table["v(out)"], table["time"]))
 
 
 @pytest.mark.parametrize("corner, vdd, tau", [("tt", 0.7, 100e-12), ("ss", 0.665, 144e-12)])
 def test_deck_runs_at_the_corner(tmp_path, monkeypatch, corner, vdd, tau):
-    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_RSCALE",
-                     "SIGNOFF_CSCALE", "SIGNOFF_TEMP"):
-        monkeypatch.delenv(variable, raising=False)
     monkeypatch.setenv("SIGNOFF_CORNER", corner)
     spice.run_deck(CASES / "run_deck_rc.sp", tmp_path, [])
     table = spice.read(tmp_path / "run_deck_rc.txt", ["time", "v(out)"])
@@ -25,8 +31,6 @@ def test_deck_runs_at_the_corner(tmp_path, monkeypatch, corner, vdd, tau):
 
 
 def test_missing_include_fails(tmp_path, monkeypatch):
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     deck = tmp_path / "broken.sp"
     deck.write_text((CASES / "run_deck_rc.sp").read_text().replace("circuits.spice", "missing.spice"))
     with pytest.raises(spice.SimulationError):
@@ -34,8 +38,6 @@ def test_missing_include_fails(tmp_path, monkeypatch):
 
 
 def test_relative_folder(tmp_path, monkeypatch):
-    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        monkeypatch.delenv(variable, raising=False)
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.chdir(tmp_path)
     spice.run_deck(CASES / "run_deck_rc.sp", "run", [])
