@@ -472,6 +472,7 @@ def run_model(channel, transfer, settling, strobe, corner, rtl_latency_words, fo
         "pad_eye_width_ui": pad_width,
         "worst_eye_mv": 1e3 * worst.eye,
         "worst_eye_dbi_mv": 1e3 * worst_dbi.eye,
+        "budget_margin_mv": 1e3 * budget.budget_margin(worst.eye, transfer.gain()),
         "worst_one_mv": 1e3 * worst.held_one,
         "worst_zero_mv": 1e3 * worst.held_zero,
         "isi_crosstalk_mv": 1e3 * (corner["vddq"] / 2 - worst.input_eye / 2),

@@ -34,6 +34,16 @@ def wake_words(bias_settle, rtl_latency_words=RTL_LATENCY_WORDS, bias_wait_words
     return int(rtl_latency_words) + max(0, settle_words - int(bias_wait_words))
 
 
+def held_eye_left(eye, gain, noise_rms=1e-3, rate=1e-12):
+    """Held eye less the trimmed offset and the noise at RATE, both through the gain on each side."""
+    return eye - 2 * gain * (OFFSET_AFTER_TRIM + q_of(rate) * noise_rms)
+
+
+def budget_margin(eye, gain, noise_rms=1e-3, rate=1e-12):
+    """Held eye left at the end of the voltage budget less the held eye limit, in volts."""
+    return held_eye_left(eye, gain, noise_rms, rate) - HELD_EYE_LIMIT
+
+
 def voltage_budget(vddq, worst, gain, noise_rms=1e-3, rate=1e-12):
     """Rows (name, value in mV) of the input-referred budget and the held eye against its limit.
 
@@ -52,8 +62,9 @@ def voltage_budget(vddq, worst, gain, noise_rms=1e-3, rate=1e-12):
         (f"noise at {rate:g} ({q_of(rate):.2f} x {noise_rms * 1e3:g} mV)", noise),
         ("margin, input-referred, each side", margin),
         ("held eye height, worst case (model)", worst.eye),
-        ("held eye less offset and noise, output", worst.eye - 2 * gain * (OFFSET_AFTER_TRIM + noise)),
+        ("held eye less offset and noise, output", held_eye_left(worst.eye, gain, noise_rms, rate)),
         ("held eye height limit, output", HELD_EYE_LIMIT),
+        ("margin of the held eye, output", budget_margin(worst.eye, gain, noise_rms, rate)),
     ]
     return [(name, 1e3 * value) for name, value in rows]
 

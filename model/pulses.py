@@ -10,6 +10,9 @@ PULSES = "pulses.toml"
 TRANSFER = "transfer.toml"
 LINES = ("victim", "first_neighbour", "second_neighbour")
 SAMPLES_PER_UI = 128
+# The detrend takes out vref's slow settling, about 0.2 mV over a record. A larger end
+# level is a pulse that has not died out or a drifting run, so it fails.
+DETREND_LIMIT = 0.5e-3
 
 
 class PulseFileError(ValueError):
@@ -38,7 +41,11 @@ class Pulses:
 
 @dataclass
 class Transfer:
-    """Held output against a constant dq less vref, straight beyond the measured ends."""
+    """Held output against a constant dq less vref, straight beyond the measured ends.
+
+    The held values are used as measured. A transfer that folds back gives the eye that it
+    gives, and the integrator bench's own row judges monotonicity.
+    """
     input_v: np.ndarray
     held_v: np.ndarray
 
@@ -51,8 +58,6 @@ class Transfer:
             raise PulseFileError("the transfer holds NaN or infinite values")
         if np.any(np.diff(self.input_v) <= 0):
             raise PulseFileError("transfer inputs must rise")
-        if np.any(np.diff(self.held_v) <= 0):
-            raise PulseFileError("the transfer is not monotonic, so no memoryless model fits it")
 
     def __call__(self, x):
         x = np.asarray(x, dtype=float)
@@ -133,7 +138,11 @@ def read_pulses(folder):
                                  f"{(start + grid[-1]) * 1e12:.1f} ps")
         wave = np.interp(start + grid, time, value)
         before = float(np.interp(start, time, value))
-        drift = (wave[-1] - before) / grid[-1]
+        removed = wave[-1] - before
+        if abs(removed) > DETREND_LIMIT:
+            raise PulseFileError(f"{side_path}: the {line} record ends {removed * 1e3:+.3f} mV from its start, "
+                                 f"beyond the {DETREND_LIMIT * 1e3:g} mV that the detrend may remove")
+        drift = removed / grid[-1]
         if low_level is None:
             low_level = before
         responses[line] = wave - before - drift * grid

@@ -6,6 +6,7 @@ the cells are included from circuits/.
 """
 
 import os
+import re
 import subprocess
 import tomllib
 from pathlib import Path
@@ -15,7 +16,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "read_slice.limits.toml"
 CIRCUITS = ROOT / "circuits"
-OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
 
@@ -91,12 +91,20 @@ def edge_pwl(edges, start_value, edge_time):
     return "pwl(" + " ".join(f"{time:.6e} {text(value)}" for time, value in points) + ")"
 
 
+def kit_path(*parts):
+    """Path under $PDK_ROOT/asap7, failing when PDK_ROOT is unset."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set, so the ASAP7 models and bsimcmg.osdi cannot be found")
+    return Path(root) / "asap7" / Path(*parts)
+
+
 def header(workdir):
     """Path of the corner header: signoff's, or one written from the limits file."""
     if os.environ.get("SIGNOFF_HEADER"):
         return Path(os.environ["SIGNOFF_HEADER"])
     values = corner()
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "ngspice"
+    models = kit_path("models", "ngspice")
     lines = [f"* {corner_name()}", f".include {models / MODELS[values['process']]}",
              f".temp {values['temp']}", f".param vdd={values['vdd']}"]
     lines += [f".param {key}={value}" for key, value in values.items()
@@ -132,6 +140,17 @@ FATAL = ("error", "aborted", "timestep too small", "no such vector", "could not 
          "unknown parameter")
 
 
+def wrdata_files(deck):
+    """File names that the wrdata lines of DECK write."""
+    return [match.group(1) for match in re.finditer(r"^\s*wrdata\s+(\S+)", deck, re.M | re.I)]
+
+
+def remove_outputs(deck, folder):
+    """Delete every file that DECK's wrdata lines name in FOLDER, so none is left from an older run."""
+    for name in wrdata_files(deck):
+        (Path(folder) / name).unlink(missing_ok=True)
+
+
 def run(deck, folder, name, timeout=3600):
     """Write DECK to FOLDER/NAME.sp and run ngspice in batch mode on one thread.
 
@@ -139,7 +158,9 @@ def run(deck, folder, name, timeout=3600):
     the caller must check that its data reach the end of the run.
     """
     folder = Path(folder)
-    (folder / ".spiceinit").write_text(f"osdi {OSDI}\nset num_threads=1\n")
+    osdi = kit_path("models", "osdi", "bsimcmg.osdi")
+    (folder / ".spiceinit").write_text(f"osdi {osdi}\nset num_threads=1\n")
+    remove_outputs(deck, folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,

@@ -2,6 +2,7 @@
 
 import importlib.util
 import sys
+import tomllib
 from pathlib import Path
 from xml.etree.ElementTree import ParseError
 
@@ -61,7 +62,7 @@ def test_missing_corner_fails(tmp_path):
 def test_garbled_parameters_fail(tmp_path):
     with pytest.raises(ValueError):
         load_parameters("tt", write(tmp_path, TOML.replace("= 0.5", "= 'half'")))
-    with pytest.raises(Exception):
+    with pytest.raises(tomllib.TOMLDecodeError):
         load_parameters("tt", write(tmp_path, TOML.replace("= 0.5", "= ")))
 
 

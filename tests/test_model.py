@@ -99,15 +99,46 @@ def test_ramp_through_tanh_is_exact():
     assert eye.held_of_wave(transfer, wave) < np.tanh((low + high) / 2)
 
 
-def test_transfer_extends_straight_and_must_rise():
+def test_transfer_extends_straight():
     transfer = pulses.Transfer([-0.2, 0.0, 0.2], [-0.1, 0.0, 0.14])
     assert transfer(0.3) == pytest.approx(0.21)
     assert transfer(-0.3) == pytest.approx(-0.15)
     assert transfer.gain() == pytest.approx(0.6)
-    with pytest.raises(pulses.PulseFileError):
-        pulses.Transfer([-0.2, 0.0, 0.2], [0.0, 0.1, 0.05])
-    with pytest.raises(pulses.PulseFileError):
+
+
+def test_bad_transfer_fails():
+    with pytest.raises(pulses.PulseFileError, match="NaN"):
         pulses.Transfer([-0.2, 0.0, np.nan], [0.0, 0.1, 0.2])
+    with pytest.raises(pulses.PulseFileError, match="rise"):
+        pulses.Transfer([-0.2, 0.2, 0.0], [-0.1, 0.1, 0.0])
+    with pytest.raises(pulses.PulseFileError, match="three"):
+        pulses.Transfer([-0.2, 0.2], [-0.1, 0.1])
+    with pytest.raises(pulses.PulseFileError, match="three"):
+        pulses.Transfer([-0.2, 0.0, 0.2], [-0.1, 0.1])
+
+
+# Held values fall back below -0.2 V: -0.08 at -0.3 V against -0.1 at -0.2 V
+FOLDED_INPUTS = [-0.3, -0.2, -0.1, 0.1, 0.2, 0.3]
+FOLDED_HELD = [-0.08, -0.1, -0.06, 0.06, 0.1, 0.12]
+
+
+def test_folded_transfer_is_taken_as_measured():
+    transfer = pulses.Transfer(FOLDED_INPUTS, FOLDED_HELD)
+    # a quarter of the way from -0.3 V, where sorting would give -0.095 and clipping -0.1
+    assert transfer(-0.275) == pytest.approx(-0.085)
+    assert transfer(-0.4) == pytest.approx(-0.06)
+    assert transfer(0.25) == pytest.approx(0.11)
+
+
+def test_folded_transfer_gives_its_eye():
+    # the worst 0 sits at -0.275 V for the whole window, the worst 1 at +0.225 V but for the
+    # two window ends, which are at -0.275 V
+    flat = channel(victim=0.5)
+    flat.low_level = -0.275
+    worst = eye.worst_case(flat, pulses.Transfer(FOLDED_INPUTS, FOLDED_HELD), 0.0)
+    assert worst.held_zero == pytest.approx(-0.085, abs=1e-9)
+    assert worst.held_one == pytest.approx((-0.085 + 127 * 0.105) / 128, abs=1e-9)
+    assert worst.eye == pytest.approx(127 / 128 * (0.105 + 0.085), abs=1e-9)
 
 
 # Worst picks
@@ -218,6 +249,24 @@ def test_voltage_budget_rows():
     assert rows["margin, input-referred, each side"] == pytest.approx(190 - distortion - 10 - Q, abs=1e-3)
     assert rows["held eye less offset and noise, output"] == pytest.approx(
         1e3 * worst.eye - 2 * 2.0 * (10 + Q), abs=1e-3)
+
+
+def test_budget_margin_known_answer():
+    # 0.1 V of eye, gain 2: 4 x (10 mV + 7.034 mV) goes, and 60 mV is the limit
+    assert budget.budget_margin(0.1, 2.0) == pytest.approx(0.1 - 4 * (0.010 + Q * 1e-3) - 0.060, abs=1e-6)
+    assert budget.budget_margin(0.1, 2.0) == pytest.approx(-0.028138, abs=1e-6)
+    # 87.6 mV at a gain of 0.82 ends 0.34 mV under the limit
+    assert budget.budget_margin(0.0876, 0.82) == pytest.approx(-0.0003366, abs=1e-6)
+    assert budget.budget_margin(0.12, 0.5) == pytest.approx(0.042966, abs=1e-6)
+    assert budget.budget_margin(0.12, 0.5, noise_rms=0.0) == pytest.approx(0.05, abs=1e-9)
+
+
+def test_budget_margin_is_the_budget_end():
+    worst = eye.worst_case(channel(0.4, first=-0.03), linear(0.7), 0.0)
+    rows = dict(budget.voltage_budget(0.38, worst, 0.7))
+    left = rows["held eye less offset and noise, output"]
+    assert rows["margin of the held eye, output"] == pytest.approx(left - 60.0, abs=1e-9)
+    assert rows["margin of the held eye, output"] == pytest.approx(1e3 * budget.budget_margin(worst.eye, 0.7))
 
 
 def test_lane_parameters_file():

@@ -48,6 +48,19 @@ def test_slow_drift_is_taken_out(tmp_path):
     assert abs(record.second_neighbour[-100]) < 1e-9
 
 
+@pytest.mark.parametrize("level_mv, passes", [(0.49, True), (0.51, False), (-0.49, True), (-0.51, False)])
+def test_detrend_is_bounded(tmp_path, level_mv, passes):
+    # the drift moves each record's end by level_mv over its span of 32 UI
+    write_record(tmp_path, drift=level_mv * 1e-3 / (SPAN * UI))
+    if passes:
+        record = pulses.read_pulses(tmp_path)
+        assert record.victim.max() == pytest.approx(0.35, abs=1e-6)
+        assert abs(record.victim[-1]) < 1e-9
+    else:
+        with pytest.raises(pulses.PulseFileError, match="0.5 mV"):
+            pulses.read_pulses(tmp_path)
+
+
 def test_missing_files_fail(tmp_path):
     with pytest.raises(pulses.PulseFileError, match="missing"):
         pulses.read_pulses(tmp_path)
@@ -110,4 +123,24 @@ def test_transfer_file_round_trip_and_garbled(tmp_path):
         pulses.read_transfer(tmp_path)
     path.unlink()
     with pytest.raises(pulses.PulseFileError, match="missing"):
+        pulses.read_transfer(tmp_path)
+
+
+def test_folded_transfer_file_reads_as_written(tmp_path):
+    held = [-0.0896, -0.0900, -0.0899, 0.0, 0.08]
+    pulses.write_transfer(tmp_path, pulses.Transfer([-0.24, -0.21, -0.18, 0.0, 0.18], held), "folded")
+    back = pulses.read_transfer(tmp_path)
+    assert back.held_v.tolist() == pytest.approx(held)
+    assert back(-0.225) == pytest.approx(-0.0898)
+
+
+@pytest.mark.parametrize("text, match", [
+    ("input_v = [-0.2, 0.2, 0.0]\nheld_v = [-0.1, 0.1, 0.0]\n", "rise"),
+    ("input_v = [-0.2, 0.2]\nheld_v = [-0.1, 0.1]\n", "three"),
+    ("input_v = [-0.2, 0.0, 0.2]\nheld_v = [-0.1, 0.0, 0.1\n", "garbled"),
+    ("input_v = [-0.2, 0.0, 0.2]\nheld_v = [-0.1, 'zero', 0.1]\n", "transfer.toml"),
+])
+def test_bad_transfer_file_fails(tmp_path, text, match):
+    (tmp_path / "transfer.toml").write_text(text)
+    with pytest.raises(pulses.PulseFileError, match=match):
         pulses.read_transfer(tmp_path)
