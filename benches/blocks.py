@@ -282,8 +282,7 @@ def run_transfer(folder, corner):
     sweep = rows[SETTLE_CYCLES:]
     if np.any(np.abs(sweep[:, 1] - np.array(TRANSFER_LEVELS)) > 0.01):
         raise spice.SimulationError("a window average of dq less vref is more than 10 mV off its level")
-    order = np.argsort(sweep[:, 1])
-    transfer = pulses.Transfer(sweep[order, 1], sweep[order, 3])
+    transfer = pulses.Transfer(sweep[:, 1], sweep[:, 3])
     settling = settle_time(settle[:, 2], settle[:, 3], enable_at, SETTLE_TOLERANCE)
     return transfer, settling
 

@@ -10,8 +10,8 @@ PULSES = "pulses.toml"
 TRANSFER = "transfer.toml"
 LINES = ("victim", "first_neighbour", "second_neighbour")
 SAMPLES_PER_UI = 128
-# The detrend takes out vref's slow settling, about 0.2 mV over a record. A larger end
-# level is a pulse that has not died out or a drifting run, so it fails.
+# The detrend takes out vref's slow settling, 0.08 to 0.45 mV over a record in the blocks
+# bench. A larger end level is a pulse that has not died out or a drifting run, so it fails.
 DETREND_LIMIT = 0.5e-3
 
 

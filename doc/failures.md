@@ -106,12 +106,14 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - The strobe's differential voltage crosses 0 V while the supplies ramp, so the first strobe crossing was found at 0 ps. Crossings before the strobe starts are dropped.
 - At ss the delay line at code 255 swallowed the strobe's first edge after a static period, so pairing the n-th output edge with the n-th strobe edge gave 363 ps for code 255 instead of 207 ps. The delay lines' edges are now paired from the end of the burst.
 - bias_gen gained a local clock port, lck, which circuits/read_slice.sp does not wire yet. The whole-slice strobe run fails on that until read_slice.sp passes lck through. Open.
+- The voltage budget at ss ends at 59.64 mV of held eye after the trimmed offset and the noise at 1e-12, so the budget's margin is -0.36 mV against the 60 mV limit (budget_margin_mv, `signoff sim signoff/read_slice.toml blocks --corner ss`, model on schematic block runs). The ss transfer gain of 0.82 leaves it short: the worst case holds 87.6 mV, and the offset and noise take 27.9 mV of it through that gain. At ff the same budget ends at -4.42 mV (gain 0.97, worst case 88.7 mV), which model_budget_margin, held at ss only, does not judge. Open, and the row model_budget_margin stands in signoff/pending.
 
 ## Lane on trained codes
 - The first lane on trained codes held no eye at ss (held values within 2 mV, 9 errors of 512), although the model on the same corner's block runs expected 103 mV. pbias sat at 0.56 V and nbias at 0.185 V: bias_gen had started while its supply was still ramping, because the bench held en at vdd from time 0, and its core settled in the low-current state with the start-up device just off. The registers reset to idle, so en rises only at idle exit, after power-up. The bench now raises en through a logic inverter at 0.15 ns, and pbias settles to 0.41 V at ss. bias_gen's start-up should still recover from a start during the supply ramp (next note).
 - The logic's training case compared its rotation with the other extreme corner's, which a lane run's one-corner parameter file does not hold, so it failed there. That comparison is made only when the file holds both corners.
 - With en high during the supply ramp, benches/bias_startup.py found 10 of its 42 cases out of the running state 8 ns after the ramp: every ramp at ss and ss_fast_passives, and the 100 ps and 1 ns ramps at ss_cold and ff_hot_low. At ss pbias sat at 0.570 V and nbias at 0.193 V, as in the lane. It was a slow start, not a second stable point. The core came out of the ramp with nbias at 0.21 to 0.47 V, higher after a faster ramp, coupled up from the rising supply through the ratio device, while the reference device carried under 60 nA. The start-up's 4-fin slvt sense trips at 0.16 to 0.20 V of nbias, below that state. At 105 °C the start-up never fired, and the core's own loop took about 7 ns to leave the state at ff_hot_low and had not left it 8 ns after the ramp at ss. At ss_cold it fired only when nbias had decayed below the trip, about 4 ns after the ramp. A 1-fin lvt sense device moves the trip to 0.26 to 0.29 V over the seven corners, and the running nbias (0.40 V at ff, the lowest) stays at least 105 mV above it. Every case now reaches the running state, the settled pbias and nbias moved by under 0.01 mV at every corner, and the settling from en at ss fell from 2.42 to 2.01 ns on that bench (schematic, `make bias_startup`).
 - The planted fault integrator_capacitor_typo (22 fF integrating capacitors) was caught by model_worst_eye at ss (58 mV against 60) with the first slicer. With the slicer grown for offset, the same typo saturates the ss transfer beyond -180 mV, where the held value falls back 0.36 mV from -210 to -240 mV, and the blocks bench stops there because no memoryless model fits a transfer that is not monotonic. The sign-off run counts that stop as an error, not as a caught fault. The fault stays in as a listed miss (signoff/pending), and a second planted slip, the integrator's input pair written with 3 fins where 32 belong, moves the model's worst eye to 51.8, 35.0 and 59.7 mV at tt, ss and ff (blocks bench on a patched copy, schematic).
+- The model now takes the measured transfer as it is, folded or not, and leaves monotonicity to the integrator bench's own row. With that the typo gives an eye at every corner: the blocks bench on a patched copy (`signoff sim signoff/read_slice.toml blocks --corner C`, model on schematic block runs) gave transfer gains of 0.66, 0.54 and 0.70 and worst-case held eyes of 64.1, 57.2 and 64.1 mV at tt, ss and ff, so model_worst_eye fails at ss and the fault is caught there.
 
 ## Sign-off run time
 - The whole sign-off run took about 31 minutes on 8 cores and about 215 CPU minutes with the first slicer, against 30 minutes and about 200 CPU minutes. The lane's four bursts of 184 simulated bits at each corner took about 140 of those CPU minutes.

@@ -31,11 +31,13 @@ The RTL latency is 19 word clocks (`--rtl-latency-words`), the worst of 12.8 and
 
 The blocks bench writes two files in `pulses/` of its run folder. pulses.txt is ngspice's wrdata output with a header line of column names: time, the pad voltage less vref (dq_less_vref) and the strobe at the pad (strobe). It holds three one-UI pulses of one run at least 26 UI apart, on the victim, on the first neighbour n1 and on the second neighbour n2, with every other line held low. pulses.toml names the table and column and gives the corner, ui_ps, span_ui (24), lead_ui (2), strobe_delay_ps and the start of each pulse at the DRAM source under `[start_ps]` (victim, first_neighbour, second_neighbour). The model reads each pulse from lead_ui before its start to span_ui after it, less the straight line through the pad's value at its start and at the end of its record. The pulse has died out by then (every cursor past 16 UI is under 0.05 mV at each corner), and the line takes out the slow settling of vref over the run, about 0.1 mV/ns, which the analysis would otherwise add up over 24 cursors. transfer.toml holds the held output against dq less vref as two lists, input_v and held_v.
 
-Reading fails with a clear error on a missing file, a missing key, a table that does not parse, a column that is not there, time that does not rise, or a table that ends before a pulse's record. A transfer that is not monotonic also fails, because no memoryless model fits it.
+Reading fails with a clear error on a missing file, a missing key, a table that does not parse, a column that is not there, time that does not rise, or a table that ends before a pulse's record. It also fails when a pulse's record ends more than 0.5 mV from its start, because the straight line would then take out more than vref's settling. In `signoff sim signoff/read_slice.toml blocks --corner C` on these circuits (schematic) the line took out 0.12 to 0.25 mV at tt, 0.08 to 0.14 mV at ss and 0.13 to 0.45 mV at ff, the most on the victim's record, which comes first, so ff stands 0.05 mV inside the bound. A transfer fails with fewer than three levels, a value that is not a number, or inputs that do not rise.
+
+The model takes the transfer as measured. Between two levels it interpolates on a straight line, and beyond the ends it continues the end segments, so a transfer that folds back, as a saturated integrator's can, gives the eye that it gives and no level is sorted or clipped. Whether the integrator is monotonic is judged by the integrator bench's own row (integrator_monotonic), not by the model.
 
 ## Blocks bench
 
-`benches/blocks.py` runs three decks at its corner, at most two ngspice processes at a time, then the model. It includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST through readslice/spice.py and wires each block by its port names in circuits/, so a block whose ports it does not wire stops the run with the port's name.
+`benches/blocks.py` runs three decks at its corner, at most two ngspice processes at a time, then the model. It includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST through readslice/spice.py and wires each block by its port names in circuits/, so a block whose ports it does not wire stops the run with the port's name. The runner stops with an error when PDK_ROOT is unset, because the header and the .spiceinit name the kit's models and bsimcmg.osdi under it. Before ngspice starts, it deletes every file that the deck's wrdata lines name in the run folder, so a run that dies early cannot be read from an older file.
 
 | run | circuit | measures |
 |---|---|---|
@@ -52,6 +54,7 @@ The bias has settled at the first decision after which every held value stays wi
 | wake_words | word clocks from idle exit to the first error-free word |
 | eye_1e12_mv | statistical held eye at 1e-12 at the centre phase |
 | worst_eye_mv, worst_eye_dbi_mv | worst-case held eye without and with DBI-AC at the centre phase |
+| budget_margin_mv | held eye left at the end of the voltage budget at the bench's corner, less the specification's 60 mV held eye limit (model/budget.py budget_margin) |
 | bathtub_width_ui, bathtub_centre_ui | timing bathtub at the 60 mV limit |
 | pad_eye_width_ui | worst-case eye width at vref on the pad |
 | isi_crosstalk_mv | input-referred ISI and crosstalk of the worst case, each side |
@@ -101,9 +104,10 @@ The worst case at ss leaves the budget below (the run's budget.md). The voltage 
 | held eye, worst case (model) | 87.6 | jitter at 1e-12 (7.03 × 1 ps) | 7.0 |
 | held eye less offset and noise | 59.6 | margin | 13.1 |
 | held eye limit | 60.0 | | |
+| margin of the held eye (budget_margin_mv) | -0.4 | | |
 
-With the slicer grown for offset the ss gain fell from 0.85 to 0.82, and the worst case less the trimmed offset and the noise at 1e-12 ends 0.4 mV under the 60 mV limit at ss. The worst case alone and the estimate at 1e-12 hold it. The statistical eye at 1e-12 lies above the worst case, because every worst pattern is rarer than 1e-12. The transfer gain at 0 V spans 1.18 to 1 from tt to ss. The lane compares the model with the transistors on its own bits (doc/lane.md).
+With the slicer grown for offset the ss gain fell from 0.85 to 0.82, and the worst case less the trimmed offset and the noise at 1e-12 ends 0.4 mV under the 60 mV limit at ss. The blocks bench prints that margin as budget_margin_mv, -0.36 mV in `signoff sim signoff/read_slice.toml blocks --corner ss` on these circuits (model on schematic block runs). Its own row, model_budget_margin, holds it at 0 or more at ss, where the architecture's voltage budget is input-referred, and stands in signoff/pending until the ss gain closes it. The same budget gave +1.65 mV at tt and -4.42 mV at ff (gain 0.97, worst case 88.7 mV), which the row does not judge. The worst case alone and the estimate at 1e-12 hold it. The statistical eye at 1e-12 lies above the worst case, because every worst pattern is rarer than 1e-12. The transfer gain at 0 V spans 1.18 to 1 from tt to ss. The lane compares the model with the transistors on its own bits (doc/lane.md).
 
 ## Tests
 
-tests/test_model.py checks the model on known answers: a rectangular pulse whose worst-case eye is exact at two phases, both first and both second neighbours counted, a ramp through tanh whose integral is exact, each worst pick with unequal values in both orders, the DBI-AC bound on a five-line case worked by hand, the statistical eye against the Gaussian tail with and without an ISI cursor, the wake count's rounding and the budget rows. tests/test_model_files.py reads a good pulse record back and fails on missing, truncated, cut, garbled, unsorted and mislabelled files. tests/test_model_bench.py checks the bench's settling, delay pairing, decision readout and port wiring.
+tests/test_model.py checks the model on known answers: a rectangular pulse whose worst-case eye is exact at two phases, both first and both second neighbours counted, a ramp through tanh whose integral is exact, each worst pick with unequal values in both orders, the DBI-AC bound on a five-line case worked by hand, the statistical eye against the Gaussian tail with and without an ISI cursor, the wake count's rounding, the budget rows and the budget's margin on known answers. A transfer that folds back is checked at a level a quarter of the way into the fold, where sorting or clipping the held values would give another answer, and through a worst case whose held 0 sits there. tests/test_model_files.py reads a good pulse record back and fails on missing, truncated, cut, garbled, unsorted and mislabelled files, reads a record whose end lies 0.49 mV from its start and fails on one at 0.51 mV (both signs), reads a folded transfer file back as written, and fails on a transfer file with unsorted inputs, too few levels, a cut list or a word among the numbers. tests/test_model_bench.py checks the bench's settling, delay pairing, decision readout and port wiring.
