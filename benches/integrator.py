@@ -1,10 +1,17 @@
 """Integrator bench: bias_gen and vref_gen feeding one integrator, loaded by its slicer, at one corner.
 
-The window, dump and sclk come from PWL sources through two kit inverters each, with the
-timing of window_gen, and bias_gen's switched capacitor runs from a 6.4 GHz clock made the
-same way. The held value is read where the slicer decides, at sclk's rising crossing.
+win_b, dump and sclk come from window_gen, wired as path 0 of the lane. Its four quadrature
+phases at 3.2 GHz come from PWL sources through two kit inverters each, loaded as the
+divider's outputs are in the lane, and bias_gen's switched capacitor runs from a 6.4 GHz
+clock made the same way. The held value is read where the slicer decides, at sclk's rising
+crossing.
+
+A short timing run measures the window's delay after the phases. One transfer run then
+carries the level sweep, a mid-window step and a PRBS7 pattern, with dq's changes placed
+on the measured windows.
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -28,6 +35,10 @@ HISTORY_PAIRS = [(0.19, 0.05), (-0.19, 0.05), (0.19, -0.05), (-0.19, -0.05)]
 STEP_LEVEL = 0.15
 PATTERN_WINDOWS = 40        # full-swing PRBS7 at the pad, every fourth bit on this path's window
 PATTERN_SEED = 0x5A
+TIMING_FIRST = 0.6e-9       # first window of the short timing run
+TIMING_CYCLES = 2
+LEVEL_TOLERANCE = 0.01      # window average of dq less vref against its intended level
+ALIGN_TOLERANCE = 3e-12     # dq change against the window edge it is placed on
 
 PROBES = ["v(en)", "v(pbias)", "v(win_b)", "v(dump)", "v(sclk)", "v(dq)", "v(vref)", "v(outp)", "v(outn)",
           "v(xi.win)", "v(xi.ddq)", "v(xi.tail)",
@@ -151,31 +162,93 @@ def saturation_margin(source_drain, current, transconductance):
     return source_drain - 2 * current / transconductance
 
 
+def level_error(measured, intended):
+    """Largest difference between measured and intended levels, window by window."""
+    measured = np.asarray(measured, dtype=float)
+    intended = np.asarray(intended, dtype=float)
+    if measured.shape != intended.shape or measured.size == 0:
+        raise ValueError("measured and intended levels must pair up")
+    if not np.all(np.isfinite(measured)):
+        raise ValueError("a measured level is not a number")
+    return np.max(np.abs(measured - intended))
+
+
+def nearest_offsets(edges, references, reach):
+    """Signed time from each of REFERENCES to the nearest of EDGES, which must lie within REACH."""
+    edges = np.asarray(edges, dtype=float)
+    offsets = []
+    for reference in references:
+        if edges.size == 0:
+            raise ValueError("no edges")
+        nearest = edges[np.argmin(np.abs(edges - reference))]
+        if abs(nearest - reference) > reach:
+            raise ValueError(f"no edge within {reach:.3g} s of {reference:.4g} s")
+        offsets.append(nearest - reference)
+    return np.array(offsets)
+
+
+def window_delays(falls, rises, first):
+    """Mean delays of the measured window's opening and closing after the phases' nominal times."""
+    falls = np.asarray(falls, dtype=float)
+    rises = np.asarray(rises, dtype=float)
+    if falls.size == 0 or falls.shape != rises.shape:
+        raise ValueError("openings and closings must pair up")
+    nominal = first + CYCLE * np.arange(falls.size)
+    opening = falls - nominal
+    closing = rises - (nominal + UI)
+    if np.ptp(opening) > UI / 4 or np.ptp(closing) > UI / 4:
+        raise ValueError("the windows do not follow the phases cycle by cycle")
+    # ss delays the windows by more than a UI, and under 2 UI no cycle is taken for the next
+    if not (0 < np.mean(opening) < 2 * UI and 0 < np.mean(closing) < 2 * UI):
+        raise ValueError("the windows do not follow the phases cycle by cycle")
+    return np.mean(opening), np.mean(closing)
+
+
 # Stimulus
 
-def clock_edges(first, cycles, vdd, delay, low_for_window):
-    """Active-low window or active-high pulse, one pulse of one UI per cycle."""
-    edges = []
-    for k in range(cycles):
-        begin = first + k * CYCLE + delay
-        if low_for_window:
-            edges += [(begin, 0.0), (begin + UI, vdd)]
-        else:
-            edges += [(begin, vdd), (begin + UI, 0.0)]
-    return edges
+def phase_edges(first, cycles, vdd):
+    """Start levels and edges of p0 to p3, window m opening at FIRST + m CYCLE.
+
+    p0 to p3 are high for 2 UI from 0, 1, 2 and 3 UI after a window's nominal opening
+    (p3 from 1 UI before it). Before the first window they rest with p1 and p2 high,
+    which window_gen decodes as dump, so the outputs are held at 0 V while bias_gen settles.
+    """
+    starts = [0.0, vdd, vdd, 0.0]
+    edges = [[], [(first - UI, 0.0)], [(first, 0.0)], []]
+    for m in range(cycles):
+        opening = first + m * CYCLE
+        for k, rise in enumerate((opening, opening + UI, opening + 2 * UI, opening - UI)):
+            edges[k] += [(rise, vdd), (rise + 2 * UI, 0.0)]
+    return starts, edges
+
+
+def cell_includes(folder):
+    """Include lines of the bench's cells, with window_gen's schematic where the netlist lacks it.
+
+    The sign-off netlist of this bench is made from the cells that signoff/read_slice.toml
+    lists for it, and that list does not name window_gen yet.
+    """
+    cells = ["bias_gen", "vref_gen", "window_gen", "integrator", "slicer"]
+    path = spice.netlist(folder, cells)
+    lines = [f".include {path}"]
+    if not re.search(r"^\.subckt\s+window_gen\s", path.read_text(), re.M | re.I):
+        lines.append(f".include {spice.CIRCUITS / 'window_gen.sp'}")
+        print(f"window_gen included from {spice.CIRCUITS / 'window_gen.sp'}, which the netlist lacks")
+    return "\n".join(lines)
 
 
 def deck(folder, corner, dq_source, first, cycles, enable_source, tstop):
     vdd = corner["vdd"]
-    window = spice.edge_pwl(clock_edges(first, cycles, vdd, 0.0, True), vdd, CLOCK_EDGE)
-    sclk = spice.edge_pwl(clock_edges(first, cycles, vdd, UI, False), 0.0, CLOCK_EDGE)
-    dump = spice.edge_pwl([(first - UI, 0.0)] + clock_edges(first, cycles, vdd, 2 * UI, False),
-               vdd, CLOCK_EDGE)
+    starts, edges = phase_edges(first, cycles, vdd)
+    phases = "\n".join(f"vphase{k} phase_source{k} 0 {spice.edge_pwl(edges[k], starts[k], CLOCK_EDGE)}\n"
+                        f"xphase{k} phase_source{k} p{k} supply 0 phase_driver\n"
+                        f"cw_p{k} p{k} 0 {{4f*wire*cscale}}\n"
+                        f"cload_p{k} p{k} 0 {{3.8f*cscale}}" for k in range(4))
     high = CLOCK_PERIOD / 2 - CLOCK_EDGE
     probes = " ".join(PROBES)
     return f"""* integrator bench
 .include {spice.header(folder)}
-.include {spice.netlist(folder, ["bias_gen", "vref_gen", "integrator", "slicer"])}
+{cell_includes(folder)}
 .subckt driver a y supply vss
 npa y1 a supply supply pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 nna y1 a vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
@@ -184,23 +257,31 @@ nnb y y1 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-0
 cw_y1 y1 vss {{0.15f*wire*cscale}}
 .ends driver
 
+* Each phase leaves through the divider's output inverter, 7 p and 6 n fins, because the
+* bench driver's 3-fin stage on the phase load widened the window by 6 ps at ss.
+.subckt phase_driver a y supply vss
+npa y1 a supply supply pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
+nna y1 a vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
+npb y y1 supply supply pmos_lvt l=20n nfin=7 asej=6.426e-15 adej=6.426e-15 psej=4.46e-07 pdej=4.46e-07
+nnb y y1 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
+cw_y1 y1 vss {{0.15f*wire*cscale}}
+.ends phase_driver
+
 vdd vdd 0 {{vdd}}
 vddq vddq 0 {{vddq}}
 vdrive supply 0 {{vdd}}
 vslicer vdd_slicer 0 {{vdd}}
+vwindow vdd_window 0 {{vdd}}
 
 * enable and half through source resistance
 ven enable_source 0 {enable_source}
 ren enable_source en 200
 rhalf half 0 200
 
-* window, dump, sclk and the controller clock through two kit inverters each
-vwindow window_source 0 {window}
-xwindow window_source win_b supply 0 driver
-vdump dump_source 0 {dump}
-xdump dump_source dump supply 0 driver
-vsclk sclk_source 0 {sclk}
-xsclk sclk_source sclk supply 0 driver
+* quadrature phases and the controller clock through two kit inverters each.
+* Each phase carries the lane's 4 fF of wire, 2.5 fF of retimer and demux gates (estimate)
+* and 1.3 fF for the inputs of the three other window_gen instances.
+{phases}
 vlck lck_source 0 pulse(0 {{vdd}} 0 {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {high:.4e} {CLOCK_PERIOD:.6e})
 xlck lck_source lck supply 0 driver
 
@@ -210,6 +291,11 @@ rdq dq_source dq 40
 
 xb vdd 0 en lck pbias nbias bias_gen
 xr vddq 0 vref vref_gen
+* path 0 of the lane, with its local wires
+xw vdd_window 0 p3 p0 p1 p2 win_b sclk dump window_gen
+cw_win_b win_b 0 {{1f*wire*cscale}}
+cw_sclk sclk 0 {{1f*wire*cscale}}
+cw_dump dump 0 {{1f*wire*cscale}}
 xi vdd 0 dq vref win_b dump half pbias outp outn integrator
 
 * the slicer that decides on the held value, with the retimer's input on its outputs
@@ -287,7 +373,19 @@ def main():
     folder = spice.workdir("integrator")
     middle = vddq / 2
 
-    # small signal, sweep, history pairs, then dq at 0 V for a whole window
+    enable = spice.edge_pwl([(ENABLE_AT, vdd)], 0.0, DATA_EDGE)
+
+    # Window times come from a short timing run of the same deck, so that the transfer run
+    # places dq's changes on the measured windows and stays one ngspice run.
+    timing_stop = TIMING_FIRST + TIMING_CYCLES * CYCLE
+    timing = simulate(folder, "timing", deck(folder, corner, spice.edge_pwl([], middle, DATA_EDGE), TIMING_FIRST,
+                                             TIMING_CYCLES, enable, timing_stop), timing_stop)
+    open_delay, close_delay = window_delays(*windows(timing, vdd, TIMING_CYCLES), TIMING_FIRST)
+    print(f"window opens {1e12 * open_delay:.1f} ps after p2 falls and closes {1e12 * close_delay:.1f} ps "
+          "after p1 rises (timing run)")
+
+    # One run carries the sweep, the step and the pattern, so that bias_gen settles only once.
+    # sweep: small signal, levels, history pairs, then dq at 0 V for a whole window
     levels = [-SMALL_LEVEL, SMALL_LEVEL] + SWEEP_LEVELS + [level for pair in HISTORY_PAIRS for level in pair]
     values = [middle + level for level in levels] + [0.0]
     cycles = len(values)
@@ -295,15 +393,38 @@ def main():
     # as a bit boundary of the lane does; every other level starts half a cycle earlier
     first_pair = 2 + len(SWEEP_LEVELS)
     aligned = {first_pair + 2 * k + 1 for k in range(len(HISTORY_PAIRS))}
-    changes = [(FIRST_WINDOW + (k if k in aligned else k - 0.5) * CYCLE, value) for k, value in enumerate(values)]
+    changes = [(FIRST_WINDOW + (k if k in aligned else k - 0.5) * CYCLE + open_delay, value)
+               for k, value in enumerate(values)]
+
+    # step: a window at the low level, then the low level, the step at the window's middle
+    # and the high level, each in its own window
+    step_first = cycles + 1
+    opening = FIRST_WINDOW + step_first * CYCLE
+    changes.append((opening - 1.5 * CYCLE + open_delay, middle - STEP_LEVEL))
+    changes.append((opening + CYCLE + (open_delay + UI + close_delay) / 2, middle + STEP_LEVEL))
+
+    # pattern: full-swing PRBS7 from a window before its first, every fourth bit on a window
+    pattern_first = step_first + 4
+    bits = prbs.prbs7(4 * PATTERN_WINDOWS + 8, PATTERN_SEED)
+    bit_start = FIRST_WINDOW + pattern_first * CYCLE - 4 * UI + open_delay
+    changes.append((bit_start, vddq * bits[0]))
+    changes += [(bit_start + k * UI, vddq * bits[k]) for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
+
     dq_source = spice.edge_pwl(changes[1:], values[0], DATA_EDGE)
-    enable = spice.edge_pwl([(ENABLE_AT, vdd)], 0.0, DATA_EDGE)
-    tstop = FIRST_WINDOW + cycles * CYCLE
-    data = simulate(folder, "sweep",
-                    deck(folder, corner, dq_source, FIRST_WINDOW, cycles, enable, tstop), tstop)
+    total = pattern_first + PATTERN_WINDOWS
+    tstop = FIRST_WINDOW + total * CYCLE
+    data = simulate(folder, "transfer", deck(folder, corner, dq_source, FIRST_WINDOW, total, enable, tstop), tstop)
     time = data["time"]
-    falls, rises = windows(data, vdd, cycles)
-    inputs, held = held_values(data, falls, rises, vdd)
+    pad = data["v(dq)"] - data["v(vref)"]
+    all_falls, all_rises = windows(data, vdd, total)
+    all_inputs, all_held = held_values(data, all_falls, all_rises, vdd)
+    falls, rises, inputs, held = (array[:cycles] for array in (all_falls, all_rises, all_inputs, all_held))
+    if level_error(inputs, np.array(values) - middle) > LEVEL_TOLERANCE:
+        raise spice.SimulationError("a window average of dq less vref is more than 10 mV off its level")
+    for k in sorted(aligned):
+        boundary = crossings(time, data["v(dq)"], (values[k - 1] + values[k]) / 2, rising=values[k] > values[k - 1])
+        if abs(nearest_offsets(boundary, falls[k:k + 1], UI / 2)[0]) > ALIGN_TOLERANCE:
+            raise spice.SimulationError(f"the history level of window {k} does not change where its window opens")
 
     gain = small_signal_gain(inputs[0], held[0], inputs[1], held[1])
     sweep = slice(2, 2 + len(SWEEP_LEVELS))
@@ -349,30 +470,27 @@ def main():
     settle = settle_time(time[quiet], pbias, enable_at, final, 0.01 * (vdd - final))
 
     # mid-window step on the pin window measured above
-    delay_fall = falls[0] - FIRST_WINDOW
-    delay_rise = rises[0] - (FIRST_WINDOW + UI)
-    step_at = FIRST_WINDOW + CYCLE + (delay_fall + UI + delay_rise) / 2
-    step_source = spice.edge_pwl([(step_at, middle + STEP_LEVEL)], middle - STEP_LEVEL, DATA_EDGE)
-    step_stop = FIRST_WINDOW + 3 * CYCLE
-    step_data = simulate(folder, "step", deck(folder, corner, step_source, FIRST_WINDOW, 3,
-                                              enable, step_stop), step_stop)
-    step_falls, step_rises = windows(step_data, vdd, 3)
-    _, step_held = held_values(step_data, step_falls, step_rises, vdd)
+    step = slice(step_first, step_first + 3)
+    step_falls, step_rises, step_inputs, step_held = (array[step] for array in
+                                                      (all_falls, all_rises, all_inputs, all_held))
+    if level_error(step_inputs, [-STEP_LEVEL, 0.0, STEP_LEVEL]) > LEVEL_TOLERANCE:
+        raise spice.SimulationError("a step window's average of dq less vref is more than 10 mV off its level")
     step_error = step_error_pct(step_held[1], step_held[0], step_held[2])
-    dq_cross = crossings(step_data["time"], step_data["v(dq)"] - step_data["v(vref)"], 0.0, rising=True)
-    step_offset = dq_cross[0] - (step_falls[1] + step_rises[1]) / 2
+    step_middle = (step_falls[1] + step_rises[1]) / 2
+    step_offset = nearest_offsets(crossings(time, pad, 0.0, rising=True), [step_middle], UI / 2)[0]
 
     # held eye of full-swing PRBS7 bits on the windows, the lane's held eye without the channel
-    bits = prbs.prbs7(4 * PATTERN_WINDOWS + 8, PATTERN_SEED)
-    bit_start = FIRST_WINDOW - 4 * UI
-    bit_edges = [(bit_start + k * UI, vddq * bits[k]) for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
-    pattern_source = spice.edge_pwl(bit_edges, vddq * bits[0], DATA_EDGE)
-    pattern_stop = FIRST_WINDOW + PATTERN_WINDOWS * CYCLE
-    pattern_data = simulate(folder, "pattern", deck(folder, corner, pattern_source, FIRST_WINDOW, PATTERN_WINDOWS,
-                                                    enable, pattern_stop), pattern_stop)
-    pattern_falls, pattern_rises = windows(pattern_data, vdd, PATTERN_WINDOWS)
-    _, pattern_held = held_values(pattern_data, pattern_falls, pattern_rises, vdd)
+    pattern = slice(pattern_first, pattern_first + PATTERN_WINDOWS)
+    pattern_falls, pattern_rises, pattern_held = (array[pattern] for array in (all_falls, all_rises, all_held))
     sent = bits[4 + 4 * np.arange(PATTERN_WINDOWS)]
+    middles = np.interp((pattern_falls + pattern_rises) / 2, time, pad)
+    if level_error(middles, vddq * (sent - 0.5)) > LEVEL_TOLERANCE:
+        raise spice.SimulationError("dq less vref at a pattern window's middle is more than 10 mV off its bit")
+    changed = bits[4 + 4 * np.arange(PATTERN_WINDOWS)] != bits[3 + 4 * np.arange(PATTERN_WINDOWS)]
+    bit_changes = np.sort(np.concatenate([crossings(time, pad, 0.0, rising=True),
+                                          crossings(time, pad, 0.0, rising=False)]))
+    if np.max(np.abs(nearest_offsets(bit_changes, pattern_falls[changed], UI / 2))) > ALIGN_TOLERANCE:
+        raise spice.SimulationError("a pattern bit does not change where its window opens")
     pattern_eye = measure.held_eye(pattern_held, sent)
 
     # transfer against the straight line

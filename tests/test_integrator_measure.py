@@ -161,6 +161,102 @@ def test_tail_margin_is_the_worst_inside_the_window():
     assert bench.tail_margin(data, 0.7, 0.4e-9, 0.7e-9) == pytest.approx(0.15)
 
 
+def test_level_error_takes_the_largest_difference():
+    assert bench.level_error([0.1, -0.2, 0.004], [0.1, -0.19, 0.0]) == pytest.approx(0.01)
+    assert bench.level_error([-0.19, 0.1], [-0.2, 0.1]) == pytest.approx(0.01)
+    # a level at twice its intent, or of the wrong sign, is far off
+    assert bench.level_error([0.2], [0.1]) == pytest.approx(0.1)
+    assert bench.level_error([-0.1], [0.1]) == pytest.approx(0.2)
+
+
+def test_level_error_fails_on_bad_input():
+    with pytest.raises(ValueError):
+        bench.level_error([0.1, 0.2], [0.1])
+    with pytest.raises(ValueError):
+        bench.level_error([], [])
+    with pytest.raises(ValueError):
+        bench.level_error([np.nan], [0.1])
+
+
+def test_nearest_offsets_are_signed():
+    edges = np.array([1.002e-9, 2.0e-9, 2.997e-9])
+    offsets = bench.nearest_offsets(edges, [1e-9, 3e-9], 20e-12)
+    assert offsets == pytest.approx([2e-12, -3e-12])
+    # references in the other order give the offsets in the other order
+    assert bench.nearest_offsets(edges, [3e-9, 1e-9], 20e-12) == pytest.approx([-3e-12, 2e-12])
+
+
+def test_nearest_offsets_fail_beyond_reach_or_without_edges():
+    with pytest.raises(ValueError):
+        bench.nearest_offsets([1.05e-9], [1e-9], 20e-12)
+    with pytest.raises(ValueError):
+        bench.nearest_offsets([], [1e-9], 20e-12)
+
+
+def test_window_delays_from_the_phases():
+    first = 1e-9
+    falls = first + bench.CYCLE * np.arange(3) + 40e-12
+    rises = first + bench.CYCLE * np.arange(3) + bench.UI + 45e-12
+    opening, closing = bench.window_delays(falls, rises, first)
+    assert opening == pytest.approx(40e-12)
+    assert closing == pytest.approx(45e-12)
+    # ss delays the windows by more than a UI
+    opening, closing = bench.window_delays(falls + 60e-12, rises + 55e-12, first)
+    assert opening == pytest.approx(100e-12)
+    assert closing == pytest.approx(100e-12)
+
+
+def test_window_delays_fail_on_missing_or_misplaced_windows():
+    first = 1e-9
+    falls = first + bench.CYCLE * np.arange(3) + 40e-12
+    rises = falls + bench.UI
+    with pytest.raises(ValueError):
+        bench.window_delays(falls[:2], rises, first)
+    with pytest.raises(ValueError):
+        bench.window_delays([], [], first)
+    # a window missing in the middle shifts the later ones by a cycle
+    with pytest.raises(ValueError):
+        bench.window_delays(falls[[0, 2]], rises[[0, 2]], first)
+    # windows measured before the phases, or a cycle late
+    with pytest.raises(ValueError):
+        bench.window_delays(falls - 80e-12, rises - 80e-12, first)
+    with pytest.raises(ValueError):
+        bench.window_delays(falls + bench.CYCLE, rises + bench.CYCLE, first)
+
+
+def decoded(edges, start, time):
+    """Level of a phase from its start level and (time, level) edges."""
+    level = np.full_like(time, start)
+    for moment, value in edges:
+        level[time >= moment] = value
+    return level
+
+
+def test_phases_decode_to_the_windows_of_the_old_timing():
+    first, cycles, vdd = 1e-9, 3, 0.7
+    starts, edges = bench.phase_edges(first, cycles, vdd)
+    time = np.arange(0, first + cycles * bench.CYCLE, 1e-12) + 0.5e-12
+    p0, p1, p2, p3 = (decoded(edges[k], starts[k], time) > vdd / 2 for k in range(4))
+    # window_gen: win_b low with p1 and p2 low, sclk = p0 and p1, dump = p1 and p2
+    window = ~p1 & ~p2
+    sclk = p0 & p1
+    dump = p1 & p2
+    for m in range(cycles):
+        opening = first + m * bench.CYCLE
+        assert np.all(window[(time > opening) & (time < opening + bench.UI)])
+        assert np.all(sclk[(time > opening + bench.UI) & (time < opening + 2 * bench.UI)])
+        assert np.all(dump[(time > opening + 2 * bench.UI) & (time < opening + 3 * bench.UI)])
+    # one window, sclk and dump a cycle, and the next window opens at the end
+    for pulse in (window, sclk, dump):
+        assert np.sum(np.diff(pulse[time < first + cycles * bench.CYCLE - 1e-12].astype(int)) == 1) == cycles
+    # before the first window the outputs are held by dump, the window shut
+    before = time < first - bench.UI
+    assert np.all(dump[before]) and not np.any(window[before]) and not np.any(sclk[before])
+    # p3 leads p0 by a UI, p0 rises when the window opens
+    assert edges[3][0] == (first - bench.UI, vdd)
+    assert edges[0][0] == (first, vdd)
+
+
 # The mismatch script
 
 MISMATCH_PATH = Path(__file__).resolve().parent.parent / "benches" / "integrator_mismatch.py"
