@@ -1,10 +1,10 @@
 """Integrator bench: bias_gen and vref_gen feeding one integrator, loaded by its slicer, at one corner.
 
 win_b, dump and sclk come from window_gen, wired as path 0 of the lane. Its four quadrature
-phases at 3.2 GHz come from PWL sources through two kit inverters each, loaded as the
-divider's outputs are in the lane, and bias_gen's switched capacitor runs from a 6.4 GHz
-clock made the same way. The held value is read where the slicer decides, at sclk's rising
-crossing.
+phases at 3.2 GHz come from PWL sources through a kit inverter and an inverter of the
+divider's output size, loaded as the divider's outputs are in the lane. bias_gen's switched
+capacitor runs from a 6.4 GHz clock through two kit inverters. The held value is read where
+the slicer decides, at sclk's rising crossing.
 
 A short timing run measures the window's delay after the phases. One transfer run then
 carries the level sweep, a mid-window step and a PRBS7 pattern, with dq's changes placed
@@ -278,7 +278,7 @@ ven enable_source 0 {enable_source}
 ren enable_source en 200
 rhalf half 0 200
 
-* quadrature phases and the controller clock through two kit inverters each.
+* quadrature phases through the phase driver, the controller clock through two kit inverters.
 * Each phase carries the lane's 4 fF of wire, 2.5 fF of retimer and demux gates (estimate)
 * and 1.3 fF for the inputs of the three other window_gen instances.
 {phases}

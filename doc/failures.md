@@ -34,6 +34,7 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - 6-fin dump switches left 13 % of the held value on 27 fF at ss, which showed as 13 to 17 mV of history. 16 fins leave under 1 %.
 - The integrator bench made win_b, dump and sclk from PWL sources with window_gen's nominal timing and gave a gain of 0.917 at ss, while the blocks bench and the slicer bench, both clocked through window_gen, gave 0.82 and 0.79. The bench now takes them from window_gen on four phases and gives 0.789 at ss and 0.940 at tt. sclk rises 2.7 ps after win_b's rising crossing, but the integrator's own inverted window closes 16.2 ps after it at ss (11.7 ps at tt), so the slicer decides 13.5 ps before the outputs stop integrating at ss (9.0 ps at tt). With the PWL clocks at tt, win_b rose in 3.5 ps, sclk came 5.4 ps after it and the window inside closed 8.0 ps after it, so the decision came only 2.6 ps early. Open (integrator_gain misses at ss).
 - With the phases through the bench's 3-fin inverters on the lane's phase load, the window was 84.5 ps at ss, 6.4 ps over a UI, because the slow rising phase closed it late, and the gain read 0.90. The divider's clocking bench holds the settled window within 1.2 ps of a UI. The phases now leave through an inverter of the divider's output size (7 p and 6 n fins), and the window is 75.6 ps at ss.
+- At ss with vddq at 0.42 V (`signoff sim signoff/read_slice.toml integrator --corner ss --at vddq=0.42`, schematic), the tail's source-drain margin was 41.7 mV against the architecture's 50 mV, because vref 20 mV higher lifts the tail node. The seven corners keep at least 55.8 mV. Open.
 
 ## Divider and window generator
 - NAND2 followed by inverters cannot give an active-low win_b and an active-high sclk and dump with the same number of stages. win_b is built from the complement phases.

@@ -72,28 +72,37 @@ vref_gen is two 10 kohm resistors (times rscale) from vddq, 20 uA at tt, with 1 
 
 ## Results
 
-Schematic, with the circuits of this design and the slicer grown for offset. The tt, ss and ff columns come from the integrator bench of the sign-off run on a clean clone (`signoff run signoff/read_slice.toml` in `.ci/run`), and the crossed corners from `SIGNOFF_CORNER=CORNER python3 benches/integrator.py` on this machine. The bench drives win_b, dump, sclk and lck through two kit inverters each from 10 ps edges with window_gen's timing, and dq from a 40 ohm source with 20 ps edges. The real slicer loads the outputs and decides on them, and the held value is read at sclk's rising crossing. Each corner took about 200 to 230 CPU seconds.
+Schematic, with the circuits of this design. The tt, ss and ff columns come from `signoff sim signoff/read_slice.toml integrator --corner CORNER`, the crossed corners from `SIGNOFF_CORNER=CORNER python3 benches/integrator.py`, and the last column from `signoff sim signoff/read_slice.toml integrator --corner ss --at vddq=0.42`, all on this machine with the bench of this revision. The bench takes win_b, dump and sclk from window_gen, wired as path 0 of the lane (pm1 = p3, pk = p0, pp1 = p1, pp2 = p2). Each of the four 3.2 GHz phases comes from a PWL source with 10 ps edges through a 3-fin kit inverter and an inverter of the divider's output size (7 p and 6 n fins), and carries the lane's 4 fF of phase wire, 2.5 fF for the retimer and demux gates and 1.3 fF for the inputs of the other three window_gen instances. win_b, sclk and dump carry the lane's 1 fF of wire. lck comes through two kit inverters, and dq from a 40 ohm source with 20 ps edges. The real slicer loads the outputs and decides on them, and the held value is read at sclk's rising crossing. The row of the previous bench repeats the previous revision of this table, whose bench made win_b, dump and sclk from PWL sources with window_gen's nominal timing through two kit inverters each (sign-off run on a clean clone at tt, ss and ff, `python3 benches/integrator.py` at the crossed corners).
 
-| figure | tt | ss | ff | ss_cold | ff_hot_low | ff_slow_passives | ss_fast_passives |
-|---|---|---|---|---|---|---|---|
-| gain at the decision | 1.040 | 0.917 | 1.014 | 0.990 | 0.961 | 1.145 | 0.898 |
-| held at ±190 mV, worst sign (mV) | 79.7 | 92.7 | 66.6 | 73.6 | 85.9 | 80.2 | 86.6 |
-| deviation from the small-signal line at 190 mV (%) | 59.6 | 46.8 | 65.4 | 60.9 | 52.9 | 63.1 | 49.2 |
-| smallest slope over the gain | 0.028 | 0.116 | 0.012 | 0.021 | 0.072 | 0.016 | 0.096 |
-| mid-window step error (%) | 11.4 | 20.1 | 2.9 | 17.9 | 8.2 | 12.3 | 13.4 |
-| history, preceding bit flipped (mV) | 5.3 | 2.2 | 8.8 | 3.8 | 5.2 | 5.6 | 3.8 |
-| PRBS7 held eye on the windows, no channel (mV) | 99.5 | 96.9 | 90.6 | 79.6 | 111.4 | 110.1 | 92.5 |
-| lowest 1 and highest 0 of that eye (mV) | 38.8, -60.8 | 40.1, -56.8 | 31.9, -58.7 | 30.6, -49.0 | 44.4, -67.0 | 45.5, -64.6 | 34.1, -58.5 |
-| tail source-drain margin, worst of vref and vref ± 190 mV (mV) | 104.5 | 62.5 | 147.3 | 56.5 | 117.2 | 129.8 | 84.8 |
-| on-side margin, dq at 0 V for a whole window (mV) | 138.2 | 45.1 | 178.5 | 156.2 | 66.8 | 160.1 | 62.9 |
-| on-side output, dq at 0 V (mV) | 77.0 | 85.1 | 63.4 | 69.0 | 84.1 | 78.3 | 79.6 |
-| common mode at dq = vref (mV) | 37.3 | 35.0 | 33.9 | 30.2 | 41.5 | 39.7 | 34.3 |
-| outputs at the next window's start (mV) | 11.6 | 20.8 | 11.2 | 14.2 | 11.8 | 10.4 | 19.2 |
-| window at the pin (ps) | 77.63 | 77.16 | 77.79 | 77.42 | 77.66 | 77.78 | 77.27 |
-| power, three blocks (uW) | 81.9 | 82.3 | 87.5 | 71.6 | 82.8 | 98.4 | 73.9 |
-| bias settling from enable, 1 % (ns) | 1.40 | 1.80 | 1.45 | 1.96 | 0.89 | 1.43 | 1.30 |
+A short timing run (2 windows) measures how long after the phases the window opens and closes. One transfer run then carries the level sweep, the history pairs, dq at 0 V, the mid-window step and 40 windows of PRBS7, with every change of dq placed on the measured windows: levels change in the idle quarter, the second level of each history pair and every PRBS7 bit where the window opens, and the step at the window's measured middle. The bench fails if a window average of dq less vref lies more than 10 mV off its level, if dq less vref at a pattern window's middle lies more than 10 mV off its bit, or if a change placed on a window's opening lies more than 3 ps from it. The runs step at most 1 ps. At tt, 0.5 ps moved the gain by 0.02 % and no held value or margin by more than 0.4 mV, at twice the CPU time (287, 301 and 277 CPU seconds at tt, ss and ff in `signoff sim`). The CPU row is user and system time of the whole command, both runs, from `/usr/bin/time -v`, with other benches sharing the machine.
 
-The gain spans 0.898 (ss_fast_passives) to 1.145 (ff_slow_passives) over the seven corners, 1.27 to 1. The first slicer, with a 16-fin pair, gave 0.960 at ss and 1.28 to 1 over the seven corners. The larger slicer loads the outputs with 2.4 fF at tt and kicks them back further, so the outputs sit 20.8 mV below 0 V at the next window at ss, against 9.4 mV before.
+| figure | tt | ss | ff | ss_cold | ff_hot_low | ff_slow_passives | ss_fast_passives | ss, vddq = 0.42 V |
+|---|---|---|---|---|---|---|---|---|
+| gain at the decision | 0.940 | 0.789 | 0.951 | 0.839 | 0.893 | 1.048 | 0.805 | 0.784 |
+| gain on the previous bench, PWL clocks | 1.040 | 0.917 | 1.014 | 0.990 | 0.961 | 1.145 | 0.898 | not run |
+| held at ±190 mV, worst sign (mV) | 71.9 | 79.8 | 62.3 | 62.4 | 79.8 | 73.3 | 77.6 | 78.4 |
+| deviation from the small-signal line at 190 mV (%) | 59.7 | 46.7 | 65.5 | 60.8 | 53.0 | 63.1 | 49.2 | 47.2 |
+| smallest slope over the gain | 0.027 | 0.116 | 0.012 | 0.021 | 0.072 | 0.016 | 0.096 | 0.113 |
+| mid-window step error (%) | 14.2 | 24.8 | 4.6 | 23.1 | 10.5 | 14.6 | 16.7 | 24.9 |
+| history, preceding bit flipped (mV) | 6.06 | 2.91 | 9.96 | 4.48 | 7.07 | 5.74 | 5.36 | 2.90 |
+| PRBS7 held eye on the windows, no channel (mV) | 137.9 | 156.7 | 113.8 | 123.7 | 148.4 | 142.9 | 145.7 | 157.0 |
+| lowest 1 and highest 0 of that eye (mV) | 64.2, -73.8 | 74.5, -82.2 | 49.5, -64.3 | 58.3, -65.5 | 68.2, -80.2 | 66.8, -76.1 | 67.7, -77.9 | 73.8, -83.2 |
+| tail source-drain margin, worst of vref and vref ± 190 mV (mV) | 104.0 | 61.8 | 146.8 | 55.8 | 116.6 | 129.3 | 84.1 | 41.7 |
+| on-side margin, dq at 0 V for a whole window (mV) | 142.2 | 38.0 | 182.5 | 159.8 | 66.1 | 167.1 | 57.5 | 36.3 |
+| on-side output, dq at 0 V (mV) | 65.3 | 76.1 | 55.0 | 54.0 | 77.8 | 65.1 | 74.3 | 76.9 |
+| common mode at dq = vref (mV) | 36.2 | 35.2 | 33.5 | 29.5 | 40.8 | 38.4 | 35.3 | 34.8 |
+| outputs at the next window's start (mV) | 8.6 | 13.5 | 9.0 | 9.8 | 8.9 | 8.0 | 12.8 | 13.5 |
+| window at the pin (ps) | 75.98 | 75.62 | 76.73 | 75.14 | 76.50 | 76.07 | 76.04 | 75.62 |
+| window opening after p2's source edge, timing run (ps) | 46.8 | 70.1 | 32.6 | 65.7 | 38.8 | 39.7 | 56.6 | 70.1 |
+| power, three blocks (uW) | 81.9 | 82.4 | 87.5 | 71.6 | 82.9 | 98.4 | 73.9 | 83.5 |
+| bias settling from enable, 1 % (ns) | 1.40 | 1.80 | 1.45 | 1.96 | 0.89 | 1.43 | 1.30 | 1.80 |
+| CPU time (s) | 150 | 156 | 146 | 169 | 108 | 131 | 128 | 138 |
+
+The gain spans 0.789 (ss) to 1.048 (ff_slow_passives) over the seven corners, 1.33 to 1, and misses the architecture's 0.85 at ss (0.789). ss_cold (0.839) and ss_fast_passives (0.805) also lie below 0.85. It is 6 to 15 % below the PWL-clocked bench's gain, most at the slow corners, and the runs show two causes. sclk rises 2.7 ps after win_b's rising crossing, but the integrator's inverted window inside closes 11.7 ps after that crossing at tt and 16.2 ps at ss, so the slicer decides 9.0 ps (tt) and 13.5 ps (ss) before the outputs stop integrating. With the PWL clocks at tt the decision came 2.6 ps before that point, because win_b rose in 3.5 ps where window_gen's win_b takes 14.7 ps (20 to 80 %). The windows are also 1.4 to 3.0 ps shorter than a UI, where the PWL windows were 77.2 to 77.8 ps. The PRBS7 eye grew from 96.9 to 156.7 mV at ss, because the PWL bench changed the bits 9.7 ps before its windows opened at tt, so each window took 9.7 ps of the next bit, and the bits now change within 3 ps of the opening.
+
+The blocks bench's transfer run at ss (`signoff sim signoff/read_slice.toml blocks --corner ss`, schematic, the model's transfer) gives transfer_gain 0.822, 4.2 % above this bench's 0.789. Both decide 2.7 to 2.8 ps after win_b rises, but the blocks bench's windows are 81.2 ps wide at ss against 75.6 ps here (7.3 % longer), because its phases leave through the 3-fin bench inverters on 4 fF of wire. This bench drives the phases through an inverter of the divider's output size on the lane's phase load, and its window is 2.5 ps short of a UI at ss, where the whole slice's settled windows lie within 1.61 ps of a UI in the same blocks run and the clocking bench's are 1.04 ps short. The blocks bench also loads outp and outn with 0.5 fF of wire each, which this bench does not, and that lowers its gain a little. Design review V8 gives 0.79 at ss from the slicer bench (benches/slicer.py, not run here), close to this bench.
+
+With vddq at 0.42 V at ss, vref rises by 20 mV and lifts the tail node, and the tail margin falls to 41.7 mV, under the architecture's 50 mV. The seven corners keep at least 55.8 mV (ss_cold).
 
 The figures mean the following. The gain is outp less outn at the decision over the window average of dq less vref, from windows at vref ± 10 mV. The history is the largest change of a held value for ±50 mV when the bit before its window changes from +190 mV to -190 mV, with the change on the window's opening edge as in the lane. The step error is the held value of a window whose input steps from -150 to +150 mV at its middle, against the mean of the two steady held values, in percent of half their span. The PRBS7 eye drives the pad with full-swing PRBS7 (seed 0x5A) and takes every fourth bit on the window, which is the lane's held eye without the channel. The tail margin is the tail stack's source-drain voltage less 2·ID/gm of its drain-end device, the worst over each window. The on-side margin is the dq device's source-drain voltage less 2·ID/gm where the steering switches open with dq at 0 V, so the switch drop counts against it.
 
@@ -136,15 +145,15 @@ The bench resolves about 0.4 mV, so the rows under 0.5 mV are at its resolution.
 
 | requirement | figure | met |
 |---|---|---|
-| current source saturated with 50 mV at ss over vref ± 190 mV | 62.5 mV at ss, 56.5 mV at ss_cold | yes |
-| window steers the drain currents, tail and sources still against the window | steering switches, no switch in the tail | yes, but the tail node follows dq (history up to 8.8 mV, step error up to 20.1 %) |
-| full-steer output under the on-side ceiling with dq at 0 V, every corner and crossing | lowest margin 45.1 mV at ss | yes |
-| gain at the decision with the slicer load at least 0.85 at ss | 0.917 with the present slicer (0.960 with the first) | yes |
-| gain spread within 1.4 to 1 over the seven corners | 1.27 to 1 (1.28 to 1 with the first slicer) | yes |
+| current source saturated with 50 mV at ss over vref ± 190 mV | 61.8 mV at ss, 55.8 mV at ss_cold, 41.7 mV at ss with vddq at 0.42 V | yes at the seven corners, no at ss with vddq at 0.42 V |
+| window steers the drain currents, tail and sources still against the window | steering switches, no switch in the tail | yes, but the tail node follows dq (history up to 9.96 mV, step error up to 24.8 %) |
+| full-steer output under the on-side ceiling with dq at 0 V, every corner and crossing | lowest margin 38.0 mV at ss | yes |
+| gain at the decision with the slicer load at least 0.85 at ss | 0.789 clocked through window_gen (0.917 on PWL clocks, 0.960 with the first slicer) | no |
+| gain spread within 1.4 to 1 over the seven corners | 1.33 to 1 clocked through window_gen (1.27 to 1 on PWL clocks, 1.28 to 1 with the first slicer) | yes |
 | bias gm follows C/T, switched capacitor from the 6.4 GHz clock | constant-gm core on lck | yes, with half of C following the process instead of cscale |
 | triode degeneration biased from the core | none | no, see Sizes |
 | bias settled within 5 ns of enable at ss | 1.80 ns in the integrator bench, 2.04 ns in the blocks bench | yes |
-| offset σ of integrator plus slicer at most 15 mV | 14.0 mV with the slicer's share over the lowest gain (12.5 mV at the tt gain), of which the integrator's own 7.0 mV. 35.2 mV with the first slicer | yes, from draws at tt only |
+| offset σ of integrator plus slicer at most 15 mV | 15.5 mV with the slicer's 10.9 mV over the lowest gain clocked through window_gen (0.789 at ss), 14.0 mV over the lowest gain on PWL clocks (0.898), 12.5 mV at the tt gain, of which the integrator's own 7.0 mV. 35.2 mV with the first slicer | no with the lowest gain clocked through window_gen, from draws at tt only |
 
 ## The gain range of 1.3 to 3
 
@@ -158,11 +167,13 @@ The architecture first asked for a gain between 1.3 and 3 with the on-side devic
 | kit-true first cut (stacks of l=20n, junction areas) | 0.376 | 0.284 | 0.462 |
 | this design with the first slicer | 1.089 | 0.960 | 1.056 |
 | this design with the slicer grown for offset | 1.040 | 0.917 | 1.014 |
+| the same, clocked through window_gen (`signoff sim`, this revision) | 0.940 | 0.789 | 0.951 |
 
 ## Open
 
 - The offset was drawn at tt only. The offset bench of the sign-off run, with the trim DAC, is not built yet.
-- The tail node still follows dq: the mid-window step error is 20.1 % at ss and the history 8.8 mV at ff.
+- The tail node still follows dq: the mid-window step error is 24.8 % at ss and the history 9.96 mV at ff.
+- Clocked through window_gen, sclk rises before the integrator's own window closes, and the gain at ss is 0.789 against 0.85 (Results).
 - Half rate doubles only the ideal part of the capacitance, so the gain at 6.4 Gb/s is not equal to the full-rate gain. It was not simulated.
 - The dump leaves both outputs 10 to 21 mV below 0 V at the next window (common mode).
 - Mismatch of bias_gen itself moves the gain of all four paths together and was not simulated.
