@@ -231,7 +231,8 @@ def cell_includes(folder):
     cells = ["bias_gen", "vref_gen", "window_gen", "integrator", "slicer"]
     path = spice.netlist(folder, cells)
     lines = [f".include {path}"]
-    if not re.search(r"^\.subckt\s+window_gen\s", path.read_text(), re.M | re.I):
+    text = path.read_text()
+    if not re.search(r"^\.subckt\s+window_gen\s", text, re.M | re.I) and "window_gen.sp" not in text:
         lines.append(f".include {spice.CIRCUITS / 'window_gen.sp'}")
         print(f"window_gen included from {spice.CIRCUITS / 'window_gen.sp'}, which the netlist lacks")
     return "\n".join(lines)
