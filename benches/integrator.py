@@ -223,19 +223,9 @@ def phase_edges(first, cycles, vdd):
 
 
 def cell_includes(folder):
-    """Include lines of the bench's cells, with window_gen's schematic where the netlist lacks it.
-
-    The sign-off netlist of this bench is made from the cells that signoff/read_slice.toml
-    lists for it, and that list does not name window_gen yet.
-    """
-    cells = ["bias_gen", "vref_gen", "window_gen", "integrator", "slicer"]
-    path = spice.netlist(folder, cells)
-    lines = [f".include {path}"]
-    text = path.read_text()
-    if not re.search(r"^\.subckt\s+window_gen\s", text, re.M | re.I) and "window_gen.sp" not in text:
-        lines.append(f".include {spice.CIRCUITS / 'window_gen.sp'}")
-        print(f"window_gen included from {spice.CIRCUITS / 'window_gen.sp'}, which the netlist lacks")
-    return "\n".join(lines)
+    """Include line of the bench's cells."""
+    path = spice.netlist(folder, ["bias_gen", "vref_gen", "window_gen", "integrator", "slicer"])
+    return f".include {path}"
 
 
 def deck(folder, corner, dq_source, first, cycles, enable_source, tstop):

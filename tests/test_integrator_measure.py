@@ -257,16 +257,11 @@ def test_phases_decode_to_the_windows_of_the_old_timing():
     assert edges[0][0] == (first, vdd)
 
 
-def test_cell_includes_add_window_gen_only_where_the_netlist_lacks_it(tmp_path, monkeypatch):
-    netlist = tmp_path / "cells.spice"
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    netlist.write_text(".subckt integrator vdd vss\n.ends integrator\n")
-    assert bench.cell_includes(tmp_path).count(".include") == 2
-    netlist.write_text(".subckt integrator vdd vss\n.ends integrator\n.SUBCKT window_gen vdd vss\n.ends\n")
-    assert bench.cell_includes(tmp_path).count(".include") == 1
-    monkeypatch.delenv("SIGNOFF_NETLIST")
+def test_cell_includes_name_window_gen(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     lines = bench.cell_includes(tmp_path)
-    assert lines.count(".include") == 1 and "window_gen.sp" in (tmp_path / "cells.spice").read_text()
+    assert lines.count(".include") == 1
+    assert "window_gen.sp" in (tmp_path / "cells.spice").read_text()
 
 
 # The mismatch script
