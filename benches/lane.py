@@ -236,6 +236,45 @@ def model_eye(blocks, bursts, phase):
     return eye.sequence_eye(np.concatenate(held), np.concatenate(sent))
 
 
+def compare_words(received, sent, rotation, name="the burst"):
+    """Errors and the indices of the sent bits compared with the received words.
+
+    The lead-in words are dropped, and the next COMPARED_WORDS are compared at the trained
+    rotation, never at the measured first bit.
+    """
+    offset = rotation + WORD * (LEAD_IN_WORDS - DEMUX_FIRST_WORD)
+    received = received[WORD * LEAD_IN_WORDS:WORD * (LEAD_IN_WORDS + COMPARED_WORDS)]
+    if len(received) < BURST_BITS:
+        raise spice.SimulationError(f"{name} gave {len(received)} bits, {BURST_BITS} expected")
+    expected = sent[offset:offset + len(received)]
+    if len(expected) != len(received):
+        raise spice.SimulationError(f"{name} sent {len(expected)} bits to compare with {len(received)}")
+    return int(np.count_nonzero(received != expected)), np.arange(offset, offset + len(received))
+
+
+def held_bits(t, table, vdd, first_bit, reference, first, last):
+    """Each path's held outp less outn at its slicer's decisions on bits FIRST to LAST - 1.
+
+    Returns {path: (values, bit indices)}. A decision k UI after REFERENCE, the start of
+    path 0's settled window on bit first_bit + 4·SETTLED_WINDOWS, holds the bit that began
+    k - 1 UI after it. Each path must decide each of its bits exactly once.
+    """
+    reference_bit = first_bit + 4 * SETTLED_WINDOWS
+    held = {}
+    for path in range(4):
+        values, times = measure.held_values(t, table[f"v(xslice.outp{path})"], table[f"v(xslice.outn{path})"],
+                                            table[f"v(xslice.sclk{path})"], vdd / 2)
+        index = reference_bit + np.round((times - reference) / UI).astype(int) - 1
+        keep = measure.path_decisions(index, path, first_bit, first, last)
+        held[path] = (values[keep], index[keep])
+    return held
+
+
+def simulated_bits(run, t):
+    """Sent bits whose whole UI at the DRAM lies inside the simulated time."""
+    return int(np.count_nonzero(run.times + UI <= t[-1] + 1e-3 * UI))
+
+
 def analyse(folder, run, first, rotation, vdd, vddq):
     """Errors, held values, pad eye and energy of one burst."""
     table = spice.read(folder / "lane.txt", probes())
@@ -244,27 +283,15 @@ def analyse(folder, run, first, rotation, vdd, vddq):
     t = table["time"]
     first_bit, phase, widths, reference = window_timing(t, table, vdd)
 
-    # received words at the trained rotation, never at the measured first bit
     after = t > RELEASE
     received = measure.word_bits(t[after], [table[f"v(rx{bit})"][after] for bit in range(8)],
                                  table["v(ck_rd2)"][after], vdd / 2)
-    offset = rotation + WORD * (LEAD_IN_WORDS - DEMUX_FIRST_WORD)
-    received = received[WORD * LEAD_IN_WORDS:WORD * (LEAD_IN_WORDS + COMPARED_WORDS)]
-    if len(received) < BURST_BITS:
-        raise spice.SimulationError(f"burst from bit {first} gave {len(received)} bits, {BURST_BITS} expected")
-    errors = int(np.count_nonzero(received != run.bits[offset:offset + BURST_BITS]))
-    compared = np.arange(offset, offset + BURST_BITS)
+    errors, compared = compare_words(received, run.bits, rotation, f"burst from bit {first}")
 
     # held values at each slicer's decision, each mapped to the bit its window covered
-    reference_bit = first_bit + 4 * SETTLED_WINDOWS
-    held = {}
-    for path in range(4):
-        values, times = measure.held_values(t, table[f"v(xslice.outp{path})"], table[f"v(xslice.outn{path})"],
-                                            table[f"v(xslice.sclk{path})"], vdd / 2)
-        index = reference_bit + np.round((times - reference) / UI).astype(int) - 1
-        keep = measure.path_decisions(index, path, first_bit, compared[0], compared[-1] + 1)
-        values, index = values[keep], index[keep]
-        held[path] = (values, run.bits[index], index)
+    held = {path: (values, run.bits[index], index)
+            for path, (values, index) in held_bits(t, table, vdd, first_bit, reference,
+                                                   int(compared[0]), int(compared[-1]) + 1).items()}
 
     # pad eye and energy over the compared bits
     t0 = START + compared[0] * UI
@@ -272,9 +299,10 @@ def analyse(folder, run, first, rotation, vdd, vddq):
     dq, vref = table["v(dq)"], table["v(xslice.vref)"]
     delay = measure.channel_delay(t, dq, vref, run.bits, run.times, initial=0)
     width = measure.pad_eye_width(t, dq, vref, run.bits[compared], run.times[compared] + delay, UI)
-    energy = (measure.energy_per_bit(t, table["i(vdd)"], vdd, BURST_BITS, t0, t1)
-              + measure.energy_per_bit(t, table["i(vddq)"], vddq, BURST_BITS, t0, t1))
+    energy = (measure.energy_per_bit(t, table["i(vdd)"], vdd, len(compared), t0, t1)
+              + measure.energy_per_bit(t, table["i(vddq)"], vddq, len(compared), t0, t1))
     return {"first_bit": first_bit, "phase": phase, "widths": widths, "errors": errors,
+            "bits": len(compared), "simulated_bits": simulated_bits(run, t),
             "compared": compared, "held": held, "pad_width": width, "energy": energy}
 
 
@@ -317,7 +345,8 @@ def main():
         raise spice.SimulationError(f"{missed} pairs of PRBS7 bit and path were never compared")
 
     errors = sum(burst["errors"] for burst in bursts)
-    compared = BURSTS * BURST_BITS
+    compared = sum(burst["bits"] for burst in bursts)
+    simulated = sum(burst["simulated_bits"] for burst in bursts)
     eyes = []
     for path in range(4):
         values = np.concatenate([burst["held"][path][0] for burst in bursts])
@@ -338,8 +367,8 @@ def main():
     print(f"first_bit = {first_bit}")
     print(f"window_phase_ui = {np.mean(phases):.3f}")
     print(f"window_width_error_ps = {width_error * 1e12:.2f}")
-    print(f"simulated_bits = {BURSTS * SIMULATED_BITS}")
-    print(f"cpu_seconds_per_bit = {cpu / (BURSTS * SIMULATED_BITS):.3f}")
+    print(f"simulated_bits = {simulated}")
+    print(f"cpu_seconds_per_bit = {cpu / simulated:.3f}")
     print(f"cpu_seconds = {cpu:.0f}")
     print(f"uncovered_bit_paths = {missed}")
     print(f"bits = {compared}")

@@ -27,14 +27,18 @@ The lane runs as four read bursts side by side, four ngspice processes, each fro
 
 The window phase, the bit that path 0 takes first and each path's window width come from settled windows, from the seventh window of path 0 after release on. Path 0's window i covers bit n0 + 4i, and its phase is the time from the strobe's crossing at the start of that bit at the pad to the window's start, in UI. The bench fails if the first window after release gives another n0 than the settled windows, or if the four bursts disagree on n0 or on the phase by more than 0.05 UI.
 
+Each path's held value at a rising edge of its sclk belongs to the bit whose window ended just before it. A decision k UI after the start of path 0's seventh settled window, which covers bit n0 + 24, holds bit n0 + 23 + k, rounded to the nearest UI. tests/test_lane_timing.py checks window_timing and this mapping on a synthetic strobe with windows, slicer clocks and held outputs at a known phase (+0.23 and −0.18 UI), with the four window widths unequal and path 1 longer than path 2 in one case and shorter in the other, and held values that name their bit. The tests also show that exchanged outp and outn, inverted windows, two paths swapped, a UI scaled by 2 in a copy of the bench, a phase off by a factor of 2 and a first window on another bit are caught.
+
 ## Figures
 
 | figure | how it is measured |
 |---|---|
-| errors, bits | received bits against the sent PRBS7 at the trained rotation, over the four bursts |
+| errors, bits | received bits against the sent PRBS7 at the trained rotation; bits counts the received bits that were compared with sent bits, summed over the four bursts, and a burst that gives fewer than 128 stops the bench |
+| simulated_bits | sent bits whose whole UI at the DRAM lies inside each burst's transient, summed over the bursts (164 a burst, since each run stops 4 UI before the last of its 168 bits) |
+| uncovered_bit_paths | pairs of PRBS7 bit and path never compared over the bursts, from the bits that each burst compared and the path that decided them; the bench stops unless it is 0 |
 | held_eye_mv | at each rising edge of a path's sclk, outp less outn, the lowest value of the 1 bits less the highest of the 0 bits over the compared bits, worst of the four paths (each path is also printed); each path must decide each of its compared bits exactly once (measure.path_decisions) |
 | model_held_eye_mv, model_error_pct | the model's held eye on the same sent bits of the four bursts at the lane's window phase, from the pulse files and transfer of the block runs at this corner, and its error against held_eye_mv |
 | pad_eye_width_ui | the longest span of sampling phases, after each compared bit's start at the pad, where every 1 has v(dq) above the probed v(xslice.vref) and every 0 below (readslice.measure.pad_eye_span), worst burst; the starts at the pad are the DRAM's plus the delay of the data's first crossing |
 | window_phase_ui, window_width_pathK_ps, window_width_error_ps | settled windows, as above; the error is the largest magnitude of a settled window less one UI |
 | read_energy_pj | energy from the slice's vdd and vddq over the compared bits, divided by the bits, mean of the bursts: strobe receiver, delay line, divider, window generators, integrators, slicers, retimer, demux, bias, vref, the write driver's leakage and the last buffers of the 6.4 GHz clock into bias_gen |
-| cpu_seconds_per_bit | CPU time of the four bursts' ngspice runs over the bits they simulate |
+| cpu_seconds_per_bit | CPU time of the four bursts' ngspice runs over simulated_bits |
