@@ -1,9 +1,10 @@
 """Logic bench: slice_logic in Icarus through cocotb, around the lane stand-in.
 
 Runs the cases of tests/logic/cases.py in one simulation and the reset test in a fresh one,
-and prints one line a case with failures, cases and wake_latency_words. A case that fails
-counts as a failure; a simulation that cannot be built or leaves no results ends the bench
-with an error. `--train CORNER` runs the training case alone and prints its delay code
+and prints one line a case with failures, cases and wake_latency_words. cases counts the
+cases that ran, from the simulations' results, and a case that fails or did not run counts
+as a failure. A simulation that cannot be built or leaves no results ends the bench with
+an error. `--train CORNER` runs the training case alone and prints its delay code
 and rotation. `--trace CORNER` runs it with the delay-centring sweep recorded from the
 sequencer into training_trace_CORNER.csv in the run folder, and `--plot PNG` draws that
 trace.
@@ -55,17 +56,39 @@ def output_ports(folder):
 
 
 def case_results(results_xml):
-    """Names of the cases that ran and of those that passed, from the xUnit file."""
+    """Names of the cases that ran and of those that passed, from the xUnit file.
+
+    A skipped case did not run.
+    """
     if not Path(results_xml).is_file():
         raise SystemExit(f"no results file {results_xml}: the simulation ended abnormally")
     ran, passed = set(), set()
     for case in ElementTree.parse(results_xml).getroot().iter("testcase"):
         name = case.get("name")
+        if not name:
+            raise SystemExit(f"{results_xml} holds a test case without a name")
+        if case.find("skipped") is not None:
+            continue
         ran.add(name)
-        if case.find("failure") is None and case.find("error") is None \
-                and case.find("skipped") is None:
+        if case.find("failure") is None and case.find("error") is None:
             passed.add(name)
     return ran, passed
+
+
+def verdicts(expected, ran, passed):
+    """Verdict of each expected case and of any other that ran, the cases run and the failures.
+
+    A case that did not run is a failure and is not counted as run.
+    """
+    rows = {}
+    for name in list(expected) + sorted(set(ran) - set(expected)):
+        if name in passed and name in ran:
+            rows[name] = "pass"
+        elif name in ran:
+            rows[name] = "FAIL"
+        else:
+            rows[name] = "FAIL (did not run)"
+    return rows, len(ran), sum(verdict != "pass" for verdict in rows.values())
 
 
 def simulate(folder, module, cases, environment):
@@ -199,19 +222,10 @@ def main():
 
     ran, passed = simulate(folder, "cases", CASES, environment)
     reset_ran, reset_passed = simulate(folder, "reset_check", [RESET_CASE], environment)
-    ran |= reset_ran
-    passed |= reset_passed
+    rows, cases, failures = verdicts(CASES + [RESET_CASE], ran | reset_ran, passed | reset_passed)
 
-    failures = 0
-    for name in CASES + [RESET_CASE]:
+    for name, verdict in rows.items():
         record = figures(folder, name)
-        if name in passed:
-            verdict = "pass"
-        elif name in ran:
-            verdict = "FAIL"
-        else:
-            verdict = "FAIL (did not run)"
-        failures += verdict != "pass"
         detail = ""
         if record and record["misses"]:
             detail = ": " + "; ".join(record["misses"])
@@ -235,7 +249,7 @@ def main():
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
-    print(f"cases = {len(CASES) + 1}")
+    print(f"cases = {cases}")
     print(f"failures = {failures}")
     return 0
 

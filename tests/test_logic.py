@@ -132,12 +132,43 @@ def test_case_results_pass_and_fail(tmp_path):
     assert passed == {"train_tt"}
 
 
+def test_skipped_case_did_not_run(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text('<testsuites><testsuite name="all">'
+                    '<testcase name="train_tt"/>'
+                    '<testcase name="train_ff"><skipped/></testcase>'
+                    '</testsuite></testsuites>')
+    assert bench.case_results(path) == ({"train_tt"}, {"train_tt"})
+
+
+def test_verdicts_count_the_cases_that_ran():
+    expected = ["train_tt", "train_ss", "train_ff", "reset_outputs"]
+    rows, cases, failures = bench.verdicts(expected, {"train_tt", "train_ss", "reset_outputs"},
+                                           {"train_tt", "reset_outputs"})
+    assert rows == {"train_tt": "pass", "train_ss": "FAIL", "train_ff": "FAIL (did not run)",
+                    "reset_outputs": "pass"}
+    assert (cases, failures) == (3, 2)
+    # the reset test did not run
+    rows, cases, failures = bench.verdicts(expected, {"train_tt", "train_ss", "train_ff"},
+                                           {"train_tt", "train_ss", "train_ff"})
+    assert rows["reset_outputs"] == "FAIL (did not run)"
+    assert (cases, failures) == (3, 1)
+    # a case that ran unasked is counted and judged
+    rows, cases, failures = bench.verdicts(["train_tt"], {"train_tt", "rate_change"}, {"train_tt"})
+    assert list(rows) == ["train_tt", "rate_change"]
+    assert (cases, failures) == (2, 1)
+    assert bench.verdicts(expected, set(), set())[1:] == (0, 4)
+
+
 def test_case_results_missing_or_garbled_fail(tmp_path):
     with pytest.raises(SystemExit):
         bench.case_results(tmp_path / "none.xml")
     path = tmp_path / "results.xml"
     path.write_text("<testsuites><testsuite")
     with pytest.raises(ParseError):
+        bench.case_results(path)
+    path.write_text('<testsuites><testsuite name="all"><testcase/></testsuite></testsuites>')
+    with pytest.raises(SystemExit, match="without a name"):
         bench.case_results(path)
 
 

@@ -129,7 +129,7 @@ These come from the logic bench at the tt lane parameters (delay codes 68 and 14
 
 ## Logic bench
 
-`python3 benches/logic.py` builds slice_logic in Icarus through cocotb's Python runner and runs the cases of tests/logic/cases.py in one simulation and the reset test (tests/logic/reset_check.py) in a fresh one. It prints one line a case and the figures `failures`, `cases` and `wake_latency_words`. A case that fails is counted, and a simulation that leaves no results ends the bench with an error. `python3 benches/logic.py --train tt` runs the training case alone at a corner's parameters and prints `delay_code` and `rotation`. `--trace tt` runs the same case with the delay sweep recorded (see below). Its run folder is $SIGNOFF_DIR/logic, or build/logic/tt.
+`python3 benches/logic.py` builds slice_logic in Icarus through cocotb's Python runner and runs the cases of tests/logic/cases.py in one simulation and the reset test (tests/logic/reset_check.py) in a fresh one. It prints one line a case and the figures `failures`, `cases` and `wake_latency_words`. `cases` counts the cases that ran, read from the xUnit results of both simulations, so the reset test counts only when it ran. `failures` counts every case that failed and every case of the list that did not run (a skipped case did not run), and a simulation that leaves no results ends the bench with an error. `python3 benches/logic.py --train tt` runs the training case alone at a corner's parameters and prints `delay_code` and `rotation`. `--trace tt` runs the same case with the delay sweep recorded (see below). Its run folder is $SIGNOFF_DIR/logic, or build/logic/tt.
 
 The lane stand-in (tests/logic/lane_standin.py and the driver in tests/logic/harness.py) is a word-level model of the analog lane, read from model/lane_parameters.toml by key at one corner. The strobe path delay at a code is fixed_delay_ps + code × code_step_ps, and path 0's first window takes bit round(delay / UI). A decision is right while the window phase (delay / UI less that bit) lies within ±eye_width_ui / 2, and otherwise one bit in four is wrong, drawn from a fixed seed. In calibration each path decides the sign of its offset plus its trim (sign × code × trim_step_mv) plus 1 mV rms of seeded noise, and an offset beyond 31 × trim_step_mv cannot be trimmed. The driver starts ck_rd2 and ck_rd4 after each release as the demux does (doc/blocks.md) and launches one 8-bit word on each rising edge of ck_rd2. The DRAM sends 2 words of 0s and then PRBS7 from the fixed seed. A code change moves the bits at once but not the clock edges, since the logic sees only the bits.
 
