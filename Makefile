@@ -52,9 +52,13 @@ integrator_mismatch: build
 slicer_offset: build
 	SIGNOFF_CORNER=tt $(PYTHON) benches/slicer_offset.py --jobs 2 --draws 4
 
-# Lane parameters of the model at tt, ss and ff (regenerates model/lane_parameters.toml)
+# Lane parameters of the model at tt, ss and ff: the blocks bench at each corner writes
+# build/lane_parameters/CORNER.toml, which is copied to model/lane_parameters/
+PARAMETER_CORNERS := tt ss ff
 parameters: build
-	$(PYTHON) benches/blocks.py --parameters
+	for corner in $(PARAMETER_CORNERS); do signoff sim $(CONFIG) blocks --corner $$corner || exit 1; done
+	mkdir -p model/lane_parameters
+	for corner in $(PARAMETER_CORNERS); do cp build/lane_parameters/$$corner.toml model/lane_parameters/ || exit 1; done
 
 # Training logic around the lane stand-in, and its synthesis
 logic: build

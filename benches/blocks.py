@@ -65,6 +65,10 @@ LANE_BITS = 640
 LANE_FIRST_COMPARED = 32
 LANE_COMPARED = 512
 
+# Lane parameters of each locked corner, which `make parameters` copies to model/lane_parameters/
+BUILT_PARAMETERS = ROOT / "build" / "lane_parameters"
+BUILD_COMMAND = "signoff sim signoff/read_slice.toml blocks"
+
 
 # Deck pieces
 
@@ -515,12 +519,36 @@ def simulate(folder, corner):
     return channel, pulses.read_transfer(folder), settling, strobe, cpu
 
 
+def built_parameters(name, corner):
+    """build/lane_parameters/NAME.toml for a locked corner as it stands, else None.
+
+    A run with a corner parameter moved (--at wire=2) or at a crossed corner builds no view,
+    because its parameters are not the corner's.
+    """
+    if name not in ("tt", "ss", "ff") or corner != spice.locked_corner(name):
+        return None
+    return BUILT_PARAMETERS / f"{name}.toml"
+
+
+def publish(path, text):
+    """Write PATH whole, so two runs of one corner at once never leave half a file."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(f".{path.name}.{os.getpid()}")
+    partial.write_text(text)
+    os.replace(partial, path)
+
+
 def measure_corner(rtl_latency_words):
     corner = spice.corner()
+    built = built_parameters(spice.corner_name(), corner)
+    # a failed run must leave no view of an earlier one
+    if built is not None:
+        built.unlink(missing_ok=True)
     folder = spice.workdir("blocks")
     channel, transfer, settling, strobe, cpu = simulate(folder, corner)
     figures, parameters = run_model(channel, transfer, settling, strobe, corner, rtl_latency_words, folder)
-    text = budget.parameters_text({spice.corner_name(): parameters}, "benches/blocks.py")
+    text = budget.parameters_text({spice.corner_name(): parameters},
+                                  f"benches/blocks.py ({BUILD_COMMAND} --corner {spice.corner_name()})")
     (folder / "lane_parameters.toml").write_text(text)
     figures["cpu_seconds"] = cpu
     print(f"corner {spice.corner_name()}: model on schematic block runs")
@@ -528,48 +556,17 @@ def measure_corner(rtl_latency_words):
         if not np.isfinite(value):
             raise spice.SimulationError(f"{name} is not a number")
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if built is not None:
+        publish(built, text)
     return parameters
-
-
-def regenerate(rtl_latency_words):
-    """Run tt, ss and ff one after another and rewrite model/lane_parameters.toml."""
-    base = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "blocks_parameters"))
-    corners = {}
-    for name in ("tt", "ss", "ff"):
-        environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-        environment.update(SIGNOFF_CORNER=name, SIGNOFF_DIR=str(base / name))
-        command = [sys.executable, str(Path(__file__).resolve()), "--rtl-latency-words", str(rtl_latency_words)]
-        result = subprocess.run(command, env=environment, capture_output=True, text=True)
-        sys.stdout.write(result.stdout)
-        if result.returncode != 0:
-            raise spice.SimulationError(f"{name} failed: {result.stderr.strip()}")
-        corners[name] = (base / name / "blocks" / "lane_parameters.toml").read_text()
-    path = ROOT / "model" / "lane_parameters.toml"
-    path.write_text(merge_parameters(corners))
-    print(f"wrote {path}")
-
-
-def merge_parameters(corners):
-    """One file from the per-corner files, keeping the first file's heading."""
-    heading = [line for line in next(iter(corners.values())).splitlines() if line.startswith("#")]
-    heading[0] = heading[0].replace("benches/blocks.py", "benches/blocks.py --parameters")
-    body = []
-    for text in corners.values():
-        body += [""] + [line for line in text.splitlines() if line and not line.startswith("#")]
-    return "\n".join(heading + body) + "\n"
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("--parameters", action="store_true",
-                        help="run tt, ss and ff and rewrite model/lane_parameters.toml")
     parser.add_argument("--rtl-latency-words", type=int, default=budget.RTL_LATENCY_WORDS,
                         help="word clocks from idle exit to the first checked word in the RTL")
     args = parser.parse_args()
-    if args.parameters:
-        regenerate(args.rtl_latency_words)
-    else:
-        measure_corner(args.rtl_latency_words)
+    measure_corner(args.rtl_latency_words)
 
 
 if __name__ == "__main__":

@@ -142,7 +142,7 @@ def plot_trace(rows, corner, rotation, path):
                    f"model's lane parameters", fontsize=9)
     axes.legend(loc="center right", fontsize=7)
     figure.text(0.01, 0.01, f"python3 benches/logic.py --trace {corner} "
-                f"(model/lane_parameters.toml [{corner}])", fontsize=6, color="grey")
+                f"(model/lane_parameters/{corner}.toml)", fontsize=6, color="grey")
     figure.tight_layout()
     figure.savefig(path, dpi=90, metadata={"Software": f"benches/logic.py --trace {corner}"})
     pyplot.close(figure)
@@ -184,7 +184,7 @@ def main():
                        help="run the training case there and record the delay sweep")
     parser.add_argument("--plot", type=Path, help="PNG of the sweep trace, with --trace")
     parser.add_argument("--parameters", type=Path,
-                        help="lane parameters to train on, in place of model/lane_parameters.toml")
+                        help="lane parameters to train on, in place of model/lane_parameters/CORNER.toml")
     arguments = parser.parse_args()
     if arguments.plot and not arguments.trace:
         parser.error("--plot needs --trace")

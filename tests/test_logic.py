@@ -44,8 +44,15 @@ def lane(tmp_path, **changes):
 
 def test_project_parameters_read_at_every_corner():
     for corner in ("tt", "ss", "ff"):
+        assert lane_standin.parameters_file(corner) == ROOT / "model" / "lane_parameters" / f"{corner}.toml"
         values = load_parameters(corner)
         assert set(values) == set(lane_standin.KEYS)
+
+
+def test_missing_parameter_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane_standin, "PARAMETERS", tmp_path)
+    with pytest.raises(FileNotFoundError):
+        load_parameters("tt")
 
 
 def test_missing_key_fails(tmp_path):

@@ -36,17 +36,26 @@ def preamble_words():
     return int(os.environ.get("LOGIC_PREAMBLE_WORDS", "2"))
 
 
-def parameters_path():
-    return Path(os.environ.get("LOGIC_PARAMETERS", lane_standin.PARAMETERS))
+def parameters_path(corner):
+    """The file that the bench names, else the committed file of CORNER."""
+    if os.environ.get("LOGIC_PARAMETERS"):
+        return Path(os.environ["LOGIC_PARAMETERS"])
+    return lane_standin.parameters_file(corner)
 
 
 def parameters(corner):
-    return lane_standin.load_parameters(corner, parameters_path())
+    return lane_standin.load_parameters(corner, parameters_path(corner))
 
 
 def has_corner(corner):
-    """Whether the parameter file holds CORNER (one from a lane run holds only its own)."""
-    with open(parameters_path(), "rb") as handle:
+    """Whether CORNER has parameters.
+
+    A file that the bench names comes from a lane run and holds only its own corner. A
+    committed file that is missing fails when it is read, not here.
+    """
+    if not os.environ.get("LOGIC_PARAMETERS"):
+        return True
+    with open(parameters_path(corner), "rb") as handle:
         return corner in tomllib.load(handle)
 
 

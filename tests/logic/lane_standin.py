@@ -13,7 +13,7 @@ if str(ROOT) not in sys.path:
 
 from readslice import prbs  # noqa: E402
 
-PARAMETERS = ROOT / "model" / "lane_parameters.toml"
+PARAMETERS = ROOT / "model" / "lane_parameters"
 KEYS = ("fixed_delay_ps", "code_step_ps", "eye_width_ui", "held_eye_mv", "trim_step_mv",
         "trim_range_mv")
 UI_FULL_PS = 78.125
@@ -27,8 +27,14 @@ NOISE_MV = 1.0
 PATTERN = prbs.prbs7(127)
 
 
-def load_parameters(corner, path=PARAMETERS):
-    """The lane parameters of CORNER, read by key. A missing corner or key fails."""
+def parameters_file(corner):
+    """The committed lane parameters of CORNER."""
+    return PARAMETERS / f"{corner}.toml"
+
+
+def load_parameters(corner, path=None):
+    """The lane parameters of CORNER, read by key. A missing file, corner or key fails."""
+    path = parameters_file(corner) if path is None else path
     with open(path, "rb") as handle:
         table = tomllib.load(handle)
     if corner not in table:

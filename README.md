@@ -87,7 +87,7 @@ Other targets:
 |---|---|
 | `make delay`, `make logic` | the delay line over every code at one corner, and the logic bench |
 | `make blocks` | every block bench at one corner, outside the sign-off run |
-| `make parameters` | the blocks bench and the model at tt, ss and ff, regenerating model/lane_parameters.toml for the logic bench |
+| `make parameters` | the blocks bench and the model at tt, ss and ff, regenerating model/lane_parameters/CORNER.toml for the logic bench |
 | `make crossed` | each block's shortest bench at the four crossed corners (slow and cold, fast and hot at 0.665 V, passives at the opposite extreme) |
 | `make integrator_mismatch` | 200 mismatch draws of integrator and slicer at tt, about 76 CPU minutes |
 | `make slicer_offset` | the slicer's trip shift for one σ on each device at tt, with four whole draws as a check |
