@@ -43,4 +43,4 @@ Each path's held value at a rising edge of its sclk belongs to the bit whose win
 | read_energy_pj | energy from the slice's vdd and vddq over the compared bits, divided by the bits, mean of the bursts: strobe receiver, delay line, divider, window generators, integrators, slicers, retimer, demux, bias, vref, the write driver's leakage and the last buffers of the 6.4 GHz clock into bias_gen |
 | cpu_seconds_per_bit | CPU time of the four bursts' ngspice runs over simulated_bits |
 
-A tt run of the schematic lane with these counts (`signoff sim signoff/read_slice.toml lane --corner tt` on the circuits of the sign-off run) printed bits = 512, simulated_bits = 656, 0 errors and the sign-off run's held eye of 113.30 mV on code 68 and rotation 4. Its bursts took 1,940 CPU seconds on a shared machine, 2.96 s a simulated bit. The earlier count of 168 bits a burst (672) would have given 2.89 s, so the CPU a simulated bit in the sign-off figures is about 2.4 % low against the new count.
+A tt run of the schematic lane with these counts (`signoff sim signoff/read_slice.toml lane --corner tt` on the circuits of this tree) printed bits = 512, simulated_bits = 656, 0 errors and the sign-off run's held eye of 113.30 mV on code 68 and rotation 4. Its bursts took 1,940 CPU seconds on a shared machine, 2.96 s a simulated bit. The earlier count of 168 bits a burst (672) would have given 2.89 s, so the CPU a simulated bit in the sign-off figures is about 2.4 % low against the new count.
