@@ -5,7 +5,7 @@ CONFIG := signoff/read_slice.toml
 CORNER ?= tt
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all setup build lane delay blocks parameters logic synth crossed bias_startup integrator_mismatch slicer_offset tables test pytest signoff clean
+.PHONY: all setup build lane delay blocks parameters logic synth crossed bias_startup integrator_mismatch slicer_offset window_mismatch tables test pytest signoff clean
 
 all: build
 
@@ -51,6 +51,10 @@ integrator_mismatch: build
 # Trip shift of the slicer for one sigma on each device at tt, with four whole draws as a check
 slicer_offset: build
 	SIGNOFF_CORNER=tt $(PYTHON) benches/slicer_offset.py --jobs 2 --draws 4
+
+# Window width under mismatch of window_gen and the integrator's window drivers, 16 seeds at ss with every wire load doubled
+window_mismatch: build
+	SIGNOFF_CORNER=ss SIGNOFF_WIRE=2 $(PYTHON) benches/window_mismatch.py --jobs 2
 
 # Lane parameters of the model at tt, ss and ff (regenerates model/lane_parameters.toml)
 parameters: build
