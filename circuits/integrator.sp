@@ -8,10 +8,10 @@
 .subckt integrator vdd vss dq vref win_b dump half pbias outp outn
 
 * window drive: win opens the steering switches, hold closes the sink switches one gate later
-nwindowp win win_b vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07  $ drives 24 fins of steering gates
-nwindown win win_b vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
-nholdp hold win vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07  $ break before make at the window end
-nholdn hold win vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+nwindowp win win_b vdd vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.32e-07 pdej=9.32e-07  $ 16 fins for mismatch, drives 24 fins of steering gates
+nwindown win win_b vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.32e-07 pdej=9.32e-07
+nholdp hold win vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07  $ break before make at the window end, 4 fins for mismatch
+nholdn hold win vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
 
 * common tail, 4 times bias_gen's pbias diode
 ntail_source_end tail_mid pbias vdd vdd pmos_lvt l=20n nfin=64 asej=5.875e-14 adej=2.938e-14 psej=3.524e-06 pdej=1.762e-06  $ 62 mV of margin at ss with dq at vref + 190 mV

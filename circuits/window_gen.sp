@@ -1,77 +1,59 @@
 * window_gen: win_b, sclk and dump of one path from its four phases
 *
-* Every output is two NAND2 stages, so every edge passes the same gate types.
+* win_b is one NAND2 of pm1 and pk, which overlap for exactly the window, and the
+* integrator's inverter makes win from it. Each window edge therefore passes two stages,
+* one pull-down and one pull-up, as each edge of sclk and dump passes two NAND2 stages:
+*   win_b = nand(pm1, pk), then win = not win_b in the integrator
 *   sclk = nand(nand(pk, pp1), high)
 *   dump = nand(nand(pp1, pp2), high)
-*   win_b = nand(nand(pp1, high), nand(pp2, high)) = nand(pm1, pk)
-* win_b is active low and the others active high. With NAND2 only, that sense needs an
-* odd number of stages on one and an even number on the others, unless win_b is built from
-* pp1 and pp2, the complements of pm1 and pk. pm1 is therefore not connected.
-* A NAND2 with one input tied high stands in for an inverter so that each stage has the
-* same stack. The input that switches at the decisive edge is the upper device.
-* Stage 2 sizes follow the loads and stage 1 sizes follow stage 2, for equal fanout.
-* The upper nmos of stage 1 has one fin more than the lower one, except in window_first_b
-* (below). This lowers the switching level for the slow phase edges (33 ps at ss), which
-* otherwise delay dump's rise against sclk's fall by 5 ps at ss.
-* The window opens on window_first_b rising and closes on window_first_a falling, so only
-* those two edges set its width. window_first_b is loaded as lightly as its work allows,
-* because its 1-fin pull-up otherwise opened the window 2 ps late at tt.
+* The window opens when pk rises through the pull-down stack and closes when pm1 falls
+* through pm1's pull-up. The phase edges are slow (65 ps from 20 to 80 % at ss with every
+* wire load doubled), so the switching level of this NAND2, and the mismatch of its
+* devices, sets where each window edge falls. Its devices are large for that reason, and
+* their ratio sets the window's width. A NAND2 with one input tied high stands in for an
+* inverter so that each sclk and dump stage has the same stack. The input that switches at
+* the decisive edge is the upper device. pp2 only feeds dump.
+* sclk's first stage has a strong pull-down and a weak pp1 pull-up, so that sclk rises
+* about 7 ps after the window closes at ss, and a strong pk pull-up, so that sclk falls
+* 7 ps before dump rises.
 
 .subckt window_gen vdd vss pm1 pk pp1 pp2 win_b sclk dump
 
-* first stage of win_b: complements of pp1 and pp2
-* a: 3 and 2 n fins in series, 1 p fin, drives 6 fins of stage 2
-* b: 2 and 2 n fins, its fall decides nothing
-nwindow_first_a_up window_first_a pp1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-nwindow_first_a_tied_up window_first_a vdd vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-nwindow_first_a_down window_first_a pp1 window_first_a_stack vss nmos_lvt l=20n nfin=3 asej=1.377e-15 adej=2.754e-15 psej=1.15e-07 pdej=2.3e-07
-nwindow_first_a_tied_down window_first_a_stack vdd vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=9.18e-16 psej=1.76e-07 pdej=8.8e-08
-nwindow_first_b_up window_first_b pp2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-nwindow_first_b_tied_up window_first_b vdd vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-nwindow_first_b_down window_first_b pp2 window_first_b_stack vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=8.8e-08 pdej=1.76e-07
-nwindow_first_b_tied_down window_first_b_stack vdd vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=9.18e-16 psej=1.76e-07 pdej=8.8e-08
-
-* second stage of win_b
-* 4 n fins in series, 2 p fins: 2 fF load
-* 1 p fin on window_first_b: it only holds win_b high
-nwindow_a_up win_b window_first_a vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-nwindow_b_up win_b window_first_b vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-nwindow_a_down win_b window_first_a window_stack vss nmos_lvt l=20n nfin=4 asej=1.836e-15 adej=3.672e-15 psej=1.42e-07 pdej=2.84e-07
-nwindow_b_down window_stack window_first_b vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=1.836e-15 psej=2.84e-07 pdej=1.42e-07
+* win_b
+nwindow_k_up win_b pk vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07  $ holds win_b high, its ratio to the stack sets the opening edge
+nwindow_m_up win_b pm1 vdd vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.32e-07 pdej=9.32e-07  $ closes the window, 16 fins for mismatch
+nwindow_k_down win_b pk window_stack vss nmos_lvt l=20n nfin=20 asej=9.18e-15 adej=1.836e-14 psej=5.74e-07 pdej=1.148e-06  $ opens the window, 20 fins for mismatch
+nwindow_m_down window_stack pm1 vss vss nmos_lvt l=20n nfin=14 asej=1.285e-14 adej=6.426e-15 psej=8.24e-07 pdej=4.12e-07  $ series resistance of the opening edge
 
 * first stage of sclk
-* 4 and 3 n fins in series, 2 p fins: drives 9 fins of stage 2
-nsclk_first_k_up sclk_first pk vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+* 8 and 7 n fins in series against a 2-fin pp1 pull-up: sclk rises early on slow phases
+nsclk_first_k_up sclk_first pk vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07  $ sclk falls before dump rises
 nsclk_first_next_up sclk_first pp1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-nsclk_first_next_down sclk_first pp1 sclk_first_stack vss nmos_lvt l=20n nfin=4 asej=1.836e-15 adej=3.672e-15 psej=1.42e-07 pdej=2.84e-07
-nsclk_first_k_down sclk_first_stack pk vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=1.377e-15 psej=2.3e-07 pdej=1.15e-07
+nsclk_first_next_down sclk_first pp1 sclk_first_stack vss nmos_lvt l=20n nfin=8 asej=3.672e-15 adej=7.344e-15 psej=2.5e-07 pdej=5e-07
+nsclk_first_k_down sclk_first_stack pk vss vss nmos_lvt l=20n nfin=7 asej=6.426e-15 adej=3.213e-15 psej=4.46e-07 pdej=2.23e-07
 
 * second stage of sclk
-* 6 n fins in series, 3 p fins: 3 fF load
-nsclk_up sclk sclk_first vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
-nsclk_tied_up sclk vdd vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
-nsclk_down sclk sclk_first sclk_stack vss nmos_lvt l=20n nfin=6 asej=2.754e-15 adej=5.508e-15 psej=1.96e-07 pdej=3.92e-07
-nsclk_tied_down sclk_stack vdd vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=2.754e-15 psej=3.92e-07 pdej=1.96e-07
+* 8 n fins in series, 6 p fins: slicer clock and wire
+nsclk_up sclk sclk_first vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
+nsclk_tied_up sclk vdd vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
+nsclk_down sclk sclk_first sclk_stack vss nmos_lvt l=20n nfin=8 asej=3.672e-15 adej=7.344e-15 psej=2.5e-07 pdej=5e-07
+nsclk_tied_down sclk_stack vdd vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=3.672e-15 psej=5e-07 pdej=2.5e-07
 
 * first stage of dump
-* 3 and 2 n fins in series, 1 p fin: drives 6 fins of stage 2
+* 4 and 3 n fins in series, 1 p fin: drives 7 fins of stage 2
 ndump_first_next_up dump_first pp1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 ndump_first_after_up dump_first pp2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-ndump_first_after_down dump_first pp2 dump_first_stack vss nmos_lvt l=20n nfin=3 asej=1.377e-15 adej=2.754e-15 psej=1.15e-07 pdej=2.3e-07
-ndump_first_next_down dump_first_stack pp1 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=9.18e-16 psej=1.76e-07 pdej=8.8e-08
+ndump_first_after_down dump_first pp2 dump_first_stack vss nmos_lvt l=20n nfin=4 asej=1.836e-15 adej=3.672e-15 psej=1.42e-07 pdej=2.84e-07  $ dump rises about 7 ps after sclk falls at ss
+ndump_first_next_down dump_first_stack pp1 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=1.377e-15 psej=2.3e-07 pdej=1.15e-07
 
 * second stage of dump
-* 4 n fins in series, 2 p fins: 2 fF load
-ndump_up dump dump_first vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-ndump_tied_up dump vdd vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+* 4 n fins in series, 3 p fins: two reset switches and wire
+ndump_up dump dump_first vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
+ndump_tied_up dump vdd vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
 ndump_down dump dump_first dump_stack vss nmos_lvt l=20n nfin=4 asej=1.836e-15 adej=3.672e-15 psej=1.42e-07 pdej=2.84e-07
 ndump_tied_down dump_stack vdd vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=1.836e-15 psej=2.84e-07 pdej=1.42e-07
 
 * wire loads
-cw_window_first_a window_first_a vss {0.15f*wire*cscale}
-cw_window_first_b window_first_b vss {0.15f*wire*cscale}
-cw_window_first_a_stack window_first_a_stack vss {0.15f*wire*cscale}
-cw_window_first_b_stack window_first_b_stack vss {0.15f*wire*cscale}
 cw_window_stack window_stack vss {0.15f*wire*cscale}
 cw_sclk_first sclk_first vss {0.15f*wire*cscale}
 cw_sclk_first_stack sclk_first_stack vss {0.15f*wire*cscale}
