@@ -5,13 +5,40 @@ Each of these benches drives its blocks the way the lane does and loads them wit
 | bench | blocks | drive | load |
 |---|---|---|---|
 | benches/clocking.py | divider, window_gen | ck and ckb behind 500 ohm, rst behind 300 ohm | phases 4 fF wire and 2.5 fF of gates, win_b 2 fF, sclk 3 fF, dump 2 fF |
+| benches/window_mismatch.py | divider, four window_gen, integrator and slicer paths, bias_gen, vref_gen | as benches/clocking.py, dq 100 mV above vref from 40 ohm | phases 4 fF wire and 2.5 fF of gates, the blocks' own inputs, wires of read_slice.sp |
 | benches/slicer.py | slicer on integrator, bias_gen, vref_gen, window_gen | dq from 40 ohm, phases behind 500 ohm | q 2 fF wire and 0.2 fF retimer input, qb 0.15 fF |
 | benches/demux.py | retimer, demux, divider | ck, ckb, rst and d0 to d3 through kit inverters | rx 2.5 fF, ck_rd2 and ck_rd4 5 fF |
 | benches/tx_driver.py | tx_driver | pad through 100 ohm, inputs through 1 kohm | none |
 
 ## Window width
 
-Path k integrates while win_b is low. The window opens when p(k+2) falls (the complement of pk rising) and closes when p(k+1) rises, each edge through two stages of window_gen. Its width is one UI less the divider's complement skew (p(k+2) falling less pk rising) plus the difference between window_gen's two edge paths. The divider's 6-fin latch PMOS holds the complement skew within 0.7 ps, and window_first_b carries as little load as its work allows, so window_gen adds under 1 ps. The settled figures leave out the first two windows of each path after release. The first window of path 0 is up to 7.9 ps short, because p0's first rise after a long reset is late, so no phase or bit may be taken from it.
+Path k integrates while the integrator's win node is high, which is win_b low through the integrator's inverter. win_b is one NAND2 of p(k-1) and pk in window_gen. The window opens when pk rises, through the NAND2's pull-down stack and the inverter's pull-up, and closes when p(k-1) falls, through the NAND2's pull-up and the inverter's pull-down. Its width is one UI plus the divider's complement skew (p(k-1) falling less p(k+1) rising) plus the difference between the two edge paths. At ss with every wire load doubled the phases take 65 ps to rise from 20 to 80 % (benches/window_mismatch.sp), so each edge falls where the phase crosses the NAND2's switching level, and the ratio of its pull-up to its pull-down sets the width. benches/clocking.py measures win_b, loaded by 2 fF, while benches/window_mismatch.py measures win inside the integrator. The settled figures leave out the first two windows of each path after release.
+
+## Window edges
+
+benches/window_mismatch.py (`make window_mismatch`) runs 16 seeds at ss with every wire load doubled. Each seed draws delvtrand with σ = 30 mV/√(fins × fingers) on every device of the four window_gen copies and on the integrators' nwindowp, nwindown, nholdp and nholdn together. The integrator's core, the divider, bias_gen and the slicers stay undrawn, so the phases are common to the four paths. The window is the high time of the integrator's win node at vdd/2. The nominal deck has no draws.
+
+| window at ss, wire = 2 (`make window_mismatch`, schematic) | path 0 | path 1 | path 2 | path 3 | all paths |
+|---|---|---|---|---|---|
+| nominal window less one UI (ps) | -1.11 | -1.12 | -1.11 | -1.10 | -1.12 |
+| σ of the window over 16 draws (ps) | 1.15 | 1.52 | 1.71 | 1.21 | 1.42 (pooled) |
+| nominal magnitude plus 3 σ (ps) | 4.55 | 5.69 | 6.22 | 4.75 | 6.22 (worst path) |
+| σ of win_b's low time (ps) | 1.16 | 1.39 | 1.49 | 1.07 | 1.29 (pooled) |
+| the same before this revision, 1-fin window_gen edges (ps) | 6.61 | 6.72 | 5.56 | 6.76 | 6.43 (pooled) |
+
+The run took 14.6 CPU minutes, one deck of 0.9 CPU minutes a seed. The largest shares, from one σ on one device at a time at the same corner, are nwindow_k_down (0.85 ps) and nwindow_m_up (0.77 ps), the two devices whose switching level meets the slow phase edges, then nwindown (0.36 ps), nwindow_m_down (0.32 ps), nwindowp (0.30 ps) and nwindow_k_up (0.24 ps). The hold drivers move the window by under 0.01 ps.
+
+The architecture's check is the worst settled window error plus three σ, within 3 ps of one UI at every corner with every wire load doubled. It is not met.
+
+| worst settled window less one UI, with 3 σ = 4.25 ps of this draw run | error (ps) | error plus 3 σ (ps) | within 3 ps |
+|---|---|---|---|
+| this revision, win at ss, wire = 2 (benches/window_mismatch.py) | -1.12 | 5.36 | no |
+| this revision, win at tt, ss, ff, wire = 1 and 2 (nominal decks of the same bench) | -1.12 at ss, wire = 2 | 5.36 | no |
+| lane before this revision, sign-off run, wire = 1 (README) | 1.08 at tt, 2.10 at ss, 0.72 at ff | 5.33, 6.35 and 4.97 | no |
+
+The nominal windows of this revision on the same bench (`SIGNOFF_CORNER=C SIGNOFF_WIRE=W python3 benches/window_mismatch.py --draws 0`) are -1.12, +0.77, +0.48, +0.23, +0.02 and -0.14 ps at ss with wire = 2, ss, tt with wire = 2, tt, ff with wire = 2 and ff. The lane's own settled windows were not rerun with this revision.
+
+The phases limit it. Their edges at ss with every wire load doubled take 65 ps from 20 to 80 %, so one millivolt of switching level moves an edge by about 0.16 ps, and the window's input devices add to the load that slows them. Window NAND2s of 22 to 29 fins a device with a 20-fin inverter gave a one-σ sum of about 1.03 ps, but left p0's first edge after release 2.4 ps after the next ckb edge at ss with wire = 2 (first_edge_ok = 0). This revision leaves it 1.85 ps before that edge, against 7.2 ps before. With the divider's output inverters three times as strong (21 and 18 fins, a trial copy, not in circuits/), the phases rise in 30 ps and the same one-σ sum falls from 1.30 to 0.77 ps.
 
 ## Results
 
@@ -19,15 +46,16 @@ All figures come from the schematic, each from `SIGNOFF_CORNER=CORNER python3 be
 
 | clocking (benches/clocking.py) | tt | ss | ff | ss_cold | ff_hot_low | ff_slow_passives | ss_fast_passives |
 |---|---|---|---|---|---|---|---|
-| worst settled window less one UI (ps) | -0.36 | -1.04 | -0.05 | -0.28 | -0.83 | -0.11 | -1.18 |
-| complement skew, worst (ps) | -0.04 | +0.35 | -0.19 | -0.20 | +0.28 | -0.20 | +0.66 |
-| first window after release less one UI (ps) | -3.0 | -7.9 | -1.4 | -4.4 | -3.5 | -1.7 | -6.8 |
-| window skew (ps) | 0.47 | 1.11 | 0.29 | 0.97 | 0.92 | 0.42 | 0.83 |
-| quadrature error (ps) | 0.004 | 0.004 | 0.001 | 0.003 | 0.003 | 0.001 | 0.007 |
-| clock duty error at the divider input (ps) | 0.02 | 0.02 | 0.02 | 0.02 | 0.02 | 0.04 | 0.01 |
-| ck to p0 (ps) | 36.2 | 51.0 | 27.2 | 47.7 | 31.9 | 31.0 | 43.5 |
-| divider power (mW) | 0.074 | 0.072 | 0.077 | 0.071 | 0.063 | 0.096 | 0.057 |
-| CPU time (s) | 15 | 18 | 17 | 19 | 17 | 17 | 16 |
+| worst settled win_b window less one UI (ps) | +0.73 | +1.19 | +0.36 | +0.64 | +0.86 | +0.54 | +1.26 |
+| the same with every wire load doubled (ps) | +1.71 | +0.58 | +1.01 | not run | not run | not run | not run |
+| complement skew, worst (ps) | -0.86 | -0.44 | -1.02 | -0.67 | -0.80 | -0.99 | -0.34 |
+| first window after release less one UI (ps) | -0.8 | -2.0 | +0.4 | -1.5 | +0.9 | +0.5 | -1.8 |
+| window skew, win_b's rise to sclk's rise (ps) | 9.2 | 13.3 | 7.0 | 12.5 | 8.1 | 7.7 | 11.5 |
+| quadrature error (ps) | 0.005 | 0.006 | 0.002 | 0.001 | 0.004 | 0.002 | 0.008 |
+| clock duty error at the divider input (ps) | 0.02 | 0.02 | 0.03 | 0.02 | 0.02 | 0.04 | 0.01 |
+| ck to p0 (ps) | 40.7 | 56.9 | 31.1 | 52.5 | 36.8 | 34.9 | 49.7 |
+| divider power (mW) | 0.089 | 0.086 | 0.096 | 0.084 | 0.079 | 0.115 | 0.069 |
+| window_gen power, one instance (mW) | 0.026 | 0.026 | 0.027 | 0.024 | 0.024 | 0.033 | 0.021 |
 
 | slicer on the integrator (benches/slicer.py) | tt | ss | ff | ss_cold | ff_hot_low | ff_slow_passives | ss_fast_passives |
 |---|---|---|---|---|---|---|---|
@@ -62,4 +90,4 @@ The slicer was redesigned for offset (doc/integrator.md, Mismatch), and the colu
 | pull-down resistance (ohm) | 40.3 | 55.4 | 29.4 | 53.9 | 33.4 | 29.4 | 55.6 |
 | CPU time (s) | 5 | 5 | 7 | 5 | 5 | 5 | 4 |
 
-Every settled window lies within 1.2 ps of one UI (78.125 ps), inside the 3 ps that the architecture budgets. The slicer's decision time from 1 mV at tt is 39.8 ps, 0.7 ps over the architecture's 0.5 UI (39.1 ps). At ss it takes 58.7 ps, over that budget as well (listed in signoff/pending). The slicer's columns come from runs with the final bias_gen, with the bias enabled 0.2 ns after the supplies ramp, as idle exit does.
+The clocking columns come from this revision's window_gen and integrator window drivers, the doubled-wire row from the same command with SIGNOFF_WIRE=2, and their CPU time was not measured (15 to 19 s a corner before). Every settled win_b window lies within 1.8 ps of one UI on that bench, and every first window after release passes first_edge_ok. window skew grew from under 1.2 ps because win_b now passes one stage where sclk passes two, and the integrator's inverter, which the clocking bench leaves out, makes up the second: in benches/window_mismatch.sp at ss with every wire load doubled, sclk rises 6.8 ps after win falls and dump rises 7.4 ps after sclk falls. The slicer, demux and write driver columns below were not rerun with this revision's window_gen. The slicer's decision time from 1 mV at tt is 39.8 ps, 0.7 ps over the architecture's 0.5 UI (39.1 ps). At ss it takes 58.7 ps, over that budget as well (listed in signoff/pending). The slicer's columns come from runs with the final bias_gen, with the bias enabled 0.2 ns after the supplies ramp, as idle exit does.

@@ -45,6 +45,11 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - window_first_b's 1-fin pull-up opened every window about 2 ps late at tt, because its node also carried a 3-fin NMOS drain and a 2-fin PMOS gate that only holds win_b high. They went to 2 and 1 fins. Every settled window is now within 1.2 ps of one UI at every corner and crossed corner, which closes the short window above (doc/block_benches.md).
 - The first window after release is up to 7.9 ps short at ss, on path 0 only, because p0's first rise after a long reset comes 3.9 ps late and p2 falls 1.6 ps after it. The cause inside the divider was not isolated. The settled figures leave out the first two windows of each path. Open.
 - In the review of the first lane the clocking bench crawled on 5 fs steps at slow process and 0 °C (361 s against 22 s) while it found its operating point. It now starts from ramped supplies and takes 19 s there.
+- At ss with every wire load doubled the window drawn over 16 seeds (benches/window_mismatch.py) had a σ of 6.43 ps with window_gen's 1-fin and 2-fin window stages and the integrator's 3-fin window and 2-fin hold drivers. The phases took 57 to 65 ps from 20 to 80 % there with the window stages tried, so the switching level of each stage on them, and its mismatch, sets the window edges.
+- Two NAND2 stages of 4 to 8 fins a device with a 6 and 7-fin integrator inverter gave a one-σ sum over the window devices of 2.24 ps, and the nominal window moved by up to 12 ps for a 2-fin change of the first stages' ratio. One NAND2 of pm1 and pk (7 and 9 fins) with an 8-fin inverter gave 2.00 ps, the same with 16 and 20 fins 1.22 ps. win_b is now that single NAND2, whose edges pass one pull-down and one pull-up as sclk's and dump's do.
+- win_b from one stage closed the window 28 ps before sclk rose at ss with wire = 2, and the clocking bench found no sclk edge within half a UI of win_b's rise. sclk's first stage got an 8 and 7-fin pull-down against a 2-fin pp1 pull-up, so that it switches early on the rising phase, and a 6-fin pk pull-up, so that sclk falls before dump rises. With dump's stages as they were, dump rose 26 ps too early and then 18 ps after sclk fell, which left the clocking bench's last sclk fall without a dump edge before the run ended. dump's first stage of 4 and 3 n fins and 3-fin second-stage pull-up put it 7 ps after sclk's fall.
+- A window NAND2 of 22 and 29 fins loaded each phase with about 134 fins of gates, and p0's first edge after release came 2.4 ps after the next ckb edge at ss with wire = 2 (first_edge_ok = 0). The pk pull-up and the pm1 pull-down, whose mismatch moves the window least, went to 6 and 14 fins, which leaves that edge 1.85 ps early, against 7.2 ps before this revision.
+- The window budget of the architecture (worst settled window plus three σ within 3 ps) is not met: at ss with wire = 2 the window is 1.12 ps short with a σ of 1.42 ps over 16 draws, 5.36 ps in all. With the divider's output inverters three times as strong on a trial copy, the phases rise in 30 ps and the one-σ sum falls from 1.30 to 0.77 ps. Open.
 
 ## Slicer and write driver
 - The slicer decided in 50.6 ps at tt because an NAND latch puts two slow gates in series. A latch driven directly from the StrongARM outputs, with slvt cross-coupled pairs, decides in 29.1 ps.
