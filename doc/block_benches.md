@@ -90,4 +90,4 @@ The slicer was redesigned for offset (doc/integrator.md, Mismatch), and the colu
 | pull-down resistance (ohm) | 40.3 | 55.4 | 29.4 | 53.9 | 33.4 | 29.4 | 55.6 |
 | CPU time (s) | 5 | 5 | 7 | 5 | 5 | 5 | 4 |
 
-The clocking columns come from this revision's window_gen and integrator window drivers, the doubled-wire row from the same command with SIGNOFF_WIRE=2, and their CPU time was not measured (15 to 19 s a corner before). Every settled win_b window lies within 1.8 ps of one UI on that bench, and every first window after release passes first_edge_ok. window skew grew from under 1.2 ps because win_b now passes one stage where sclk passes two, and the integrator's inverter, which the clocking bench leaves out, makes up the second: in benches/window_mismatch.sp at ss with every wire load doubled, sclk rises 6.8 ps after win falls and dump rises 7.4 ps after sclk falls. The slicer, demux and write driver columns below were not rerun with this revision's window_gen. The slicer's decision time from 1 mV at tt is 39.8 ps, 0.7 ps over the architecture's 0.5 UI (39.1 ps). At ss it takes 58.7 ps, over that budget as well (listed in signoff/pending). The slicer's columns come from runs with the final bias_gen, with the bias enabled 0.2 ns after the supplies ramp, as idle exit does.
+The clocking columns come from this revision's window_gen and integrator window drivers, the doubled-wire row from the same command with SIGNOFF_WIRE=2, and their CPU time was not measured (15 to 19 s a corner before). Every settled win_b window lies within 1.8 ps of one UI on that bench, and every first window after release passes first_edge_ok. window skew grew from under 1.2 ps because win_b now passes one stage where sclk passes two, and the integrator's inverter, which the clocking bench leaves out, makes up the second: in benches/window_mismatch.sp at ss with every wire load doubled, sclk rises 6.8 ps after win falls and dump rises 7.4 ps after sclk falls. The slicer, demux and write driver columns below were not rerun with this revision's window_gen, except one slicer run at ss, which decided from 1 mV in 56.07 ps with an integrator gain of 0.98, against 58.7 ps and 0.79 in the table. The window now ends before sclk rises, where it ended 19 ps after sclk's rise with the previous window_gen (benches/window_mismatch.sp at ss with wire = 2), so the held value at the decision now holds the whole window. The slicer's decision time from 1 mV at tt is 39.8 ps, 0.7 ps over the architecture's 0.5 UI (39.1 ps). At ss it takes 58.7 ps, over that budget as well (listed in signoff/pending). The slicer's columns come from runs with the final bias_gen, with the bias enabled 0.2 ns after the supplies ramp, as idle exit does.
