@@ -5,7 +5,7 @@ CONFIG := signoff/read_slice.toml
 CORNER ?= tt
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all setup build lane delay blocks parameters logic synth crossed bias_startup integrator_mismatch slicer_offset tables test pytest signoff clean
+.PHONY: all setup build lane delay blocks parameters logic synth crossed bias_startup bias_sensitivity integrator_mismatch slicer_offset tables test pytest signoff clean
 
 all: build
 
@@ -33,7 +33,7 @@ blocks: build
 	for bench in $(BLOCK_BENCHES); do SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/$$bench.py || exit 1; done
 
 # Each block's shortest bench at the crossed corners, outside the sign-off run
-CROSSED := ss_cold ff_hot_low ff_slow_passives ss_fast_passives
+CROSSED := ss_cold ff_hot_low ff_slow_passives ss_fast_passives ss_high_vddq
 CROSSED_BENCHES := integrator clocking slicer tx_driver demux
 crossed: build
 	for corner in $(CROSSED); do for bench in $(CROSSED_BENCHES); do \
@@ -43,6 +43,10 @@ crossed: build
 bias_startup: build
 	for corner in tt ss ff $(CROSSED); do \
 		SIGNOFF_CORNER=$$corner $(PYTHON) benches/bias_startup.py || exit 1; done
+
+# Tail current shift for one sigma on each bias_gen device at ss, outside the sign-off run
+bias_sensitivity: build
+	SIGNOFF_CORNER=ss $(PYTHON) benches/bias_sensitivity.py --jobs 3
 
 # 200-draw mismatch run of integrator and slicer at tt, outside the sign-off run
 integrator_mismatch: build

@@ -3,7 +3,8 @@
 Every device of one integrator and its slicer gets delvtrand drawn with sigma = 30 mV/sqrt(fins)
 from a fixed seed. Each deck holds DRAWS_PER_DECK such pairs side by side. Four pairs share one
 bias_gen and one set of window, dump and sclk drivers, as the four paths of a slice share
-bias_gen (their window_gen outputs are separate there). dq climbs a
+bias_gen (their window_gen outputs are separate there). Every bias_gen is drawn too, from its
+own seed, so the gain of the four pairs of a group moves with their bias_gen. dq climbs a
 staircase of window averages. For each draw the held values at the slicer's decisions give
 the integrator's gain and input-referred offset, and the decisions give the held value at
 which the slicer trips. The offset of the pair is the dq level at which q flips:
@@ -29,9 +30,10 @@ CLOCK_EDGE = 10e-12
 DATA_EDGE = 20e-12
 FIRST_WINDOW = 2e-9
 DRAWS = 200
-DRAWS_PER_DECK = 25
+DRAWS_PER_DECK = 24                           # whole bias_gen groups in each deck
 PAIRS_PER_BIAS = 4
 FIRST_SEED = 1000
+FIRST_BIAS_SEED = 3000                        # bias_gen of group g of the whole run draws from seed 3000 + g
 SIGMA_ONE_FIN = 0.030
 STEP = 0.009
 LEVELS = STEP * np.arange(-11, 12)          # window averages of dq less vref, 23 levels to 99 mV
@@ -136,6 +138,29 @@ def pair_offset(levels, held, decisions, fit_span):
             "disorder": disorder}
 
 
+def bias_gain_spread(gains, groups):
+    """Spread of the mean gain of each bias_gen group: sigma in percent of the mean, lowest, highest.
+
+    Draws without a gain (NaN, beyond the staircase) are left out of their group's mean, and a
+    group without any gain fails.
+    """
+    gains = np.asarray(gains, dtype=float)
+    groups = np.asarray(groups)
+    if gains.shape != groups.shape:
+        raise ValueError("gains and groups must pair up")
+    means = []
+    for group in np.unique(groups):
+        inside = gains[(groups == group) & np.isfinite(gains)]
+        if inside.size == 0:
+            raise ValueError(f"bias_gen group {group} has no gain")
+        means.append(inside.mean())
+    means = np.array(means)
+    if means.size < 2:
+        raise ValueError("need at least two bias_gen groups")
+    return {"groups": int(means.size), "sigma_pct": float(100 * np.std(means, ddof=1) / np.mean(means)),
+            "lowest": float(means.min()), "highest": float(means.max())}
+
+
 def summary(offsets):
     """Standard deviation and worst magnitude of the offsets."""
     offsets = np.asarray(offsets, dtype=float)
@@ -177,9 +202,9 @@ def sources(windows, vdd, first=FIRST_WINDOW):
             "xlck lck_source lck supply 0 driver"]
 
 
-def bias_group(group):
-    """bias_gen and the window, dump and sclk drivers that four pairs share."""
-    return [f"xb{group} vdd 0 en lck pbias{group} nbias{group} bias_gen",
+def bias_group(group, cell="bias_gen"):
+    """bias_gen (subcircuit CELL) and the window, dump and sclk drivers that four pairs share."""
+    return [f"xb{group} vdd 0 en lck pbias{group} nbias{group} {cell}",
             f"xwindow{group} window_source win_b{group} supply 0 driver",
             f"xdump{group} dump_source dump{group} supply 0 driver",
             f"xsclk{group} sclk_source sclk{group} supply 0 driver"]
@@ -190,27 +215,33 @@ def deck(folder, corner, first_draw, count):
     windows = len(LEVELS)
     integrator = (spice.CIRCUITS / "integrator.sp").read_text()
     slicer = (spice.CIRCUITS / "slicer.sp").read_text()
+    bias = (spice.CIRCUITS / "bias_gen.sp").read_text()
     cells = []
     for draw in range(first_draw, first_draw + count):
         rng = np.random.default_rng(FIRST_SEED + draw)
         cells.append(with_draws(integrator, f"integrator_{draw}", rng))
         cells.append(with_draws(slicer, f"slicer_{draw}", rng))
+        if draw % PAIRS_PER_BIAS == 0:
+            group = draw // PAIRS_PER_BIAS
+            cells.append(with_draws(bias, f"bias_gen_{group}", np.random.default_rng(FIRST_BIAS_SEED + group)))
     cell_file = Path(folder) / f"draws_{first_draw}.spice"
     middle = vddq / 2
     changes = [(FIRST_WINDOW + (k - 0.5) * CYCLE, middle + level) for k, level in enumerate(LEVELS)]
     dq = spice.edge_pwl(changes[1:], changes[0][1], DATA_EDGE)
     lines = [f"* integrator and slicer mismatch, draws {first_draw} to {first_draw + count - 1}",
              f".include {spice.header(folder)}",
-             f".include {spice.netlist(folder, ['bias_gen', 'vref_gen'])}",
+             f".include {spice.netlist(folder, ['vref_gen'])}",
              f".include {cell_file}"] + DRIVER + [
              *sources(windows, vdd),
              f"vdq dq_source 0 {dq}", "rdq dq_source dq 40",
              "xr vddq 0 vref vref_gen"]
     probes = ["v(dq)", "v(vref)"]
+    if first_draw % PAIRS_PER_BIAS:
+        raise ValueError(f"a deck must start a bias_gen group, not at draw {first_draw}")
     for index, draw in enumerate(range(first_draw, first_draw + count)):
         group = index // PAIRS_PER_BIAS
         if index % PAIRS_PER_BIAS == 0:
-            lines += bias_group(group)
+            lines += bias_group(group, f"bias_gen_{draw // PAIRS_PER_BIAS}")
             probes.append(f"v(sclk{group})")
         lines += [f"xi{draw} vdd 0 dq vref win_b{group} dump{group} half pbias{group} outp{draw} outn{draw} integrator_{draw}",
                   f"xs{draw} vdd 0 outp{draw} outn{draw} sclk{group} q{draw} qb{draw} slicer_{draw}",
@@ -258,13 +289,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--draws", type=int, default=DRAWS, help="number of draws, 200 for the record")
     parser.add_argument("--per-deck", type=int, default=DRAWS_PER_DECK, help="draws side by side in one deck")
+    parser.add_argument("--jobs", type=int, default=3, help="decks run at once, one process each")
     parser.add_argument("--reuse", action="store_true",
                         help="measure a deck's earlier results when its deck text is unchanged")
     args = parser.parse_args()
     corner = spice.corner()
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     starts = list(range(0, args.draws, args.per_deck))
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         parts = list(pool.map(lambda first: run_deck(corner, first, min(args.per_deck, args.draws - first), args.reuse), starts))
     results = [result for part in parts for result in part]
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
@@ -284,6 +316,10 @@ def main():
     print(f"integrator_sigma_mv = {1e3 * np.std(table[inside, 1], ddof=1):.4g}")
     print(f"slicer_share_sigma_mv = {1e3 * np.std(table[inside, 2], ddof=1):.4g}")
     print(f"gain_mean = {np.mean(table[inside, 0]):.4g}")
+    spread = bias_gain_spread(table[:, 0], np.arange(len(results)) // PAIRS_PER_BIAS)
+    print(f"bias_groups = {spread['groups']}")
+    print(f"bias_gain_sigma_pct = {spread['sigma_pct']:.4g}")
+    print(f"bias_gain_range = {spread['lowest']:.4g} to {spread['highest']:.4g}")
     print(f"cpu_minutes = {cpu / 60:.3g}")
 
 

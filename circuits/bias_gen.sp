@@ -1,10 +1,11 @@
 * bias_gen: constant-gm core on a switched-capacitor resistor, with start-up
 *
-* pcore's device and the ratio-4 device on the switched capacitor set the reference's gm to
-* about 1.2 times fclk times cswitched. The reference runs at the input pair's current density
-* and flavour, so the pair's gm follows it and the gain follows cswitched over the
-* integrating capacitance. A second branch copies the current into a diode at the
-* tails' density, which makes pbias. lck is the controller's free-running 6.4 GHz clock.
+* pcore's device and the ratio-4 device on the switched capacitor set the reference's gm in
+* proportion to fclk times cswitched. The reference has the input pair's flavour at half its
+* current density, so the pair's gm follows it and the gain follows cswitched over the
+* integrating capacitance. A second branch copies the current into a diode of the tail's
+* size, which makes pbias. lck is the controller's free-running 6.4 GHz clock.
+* The devices that set the tails' current are sized for mismatch (benches/bias_sensitivity.py).
 .subckt bias_gen vdd vss en lck pbias nbias
 
 * enable inverter
@@ -19,38 +20,56 @@ nnanda_pa nanda lck vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 
 nnanda_pb nanda phaseb_b vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 nnanda_na nanda lck nanda_stack vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 nnanda_nb nanda_stack phaseb_b vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-nbuffera_p buffera nanda vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-nbuffera_n buffera nanda vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-nphasea_p phasea_b buffera vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07  $ drives the 32-fin switch in about 10 ps
-nphasea_n phasea_b buffera vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
+nbuffera_p buffera nanda vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ drives the 12-fin stage
+nbuffera_n buffera nanda vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
+nphasea_p phasea_b buffera vdd vdd pmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=7.16e-07 pdej=7.16e-07  $ twice the driver of the 32-fin switch
+nphasea_n phasea_b buffera vss vss nmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=7.16e-07 pdej=7.16e-07
 nnandb_pa nandb lck_b vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 nnandb_pb nandb phasea_b vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 nnandb_na nandb lck_b nandb_stack vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 nnandb_nb nandb_stack phasea_b vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-nbufferb_p bufferb nandb vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-nbufferb_n bufferb nandb vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-nphaseb_p phaseb_b bufferb vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
-nphaseb_n phaseb_b bufferb vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
+nbufferb_p bufferb nandb vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
+nbufferb_n bufferb nandb vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
+nphaseb_p phaseb_b bufferb vdd vdd pmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=7.16e-07 pdej=7.16e-07
+nphaseb_n phaseb_b bufferb vss vss nmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=7.16e-07 pdej=7.16e-07
 
-* switched-capacitor resistor from degen to vdd, 6 kohm at tt
-nswitcha switched phasea_b degen vdd pmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1.796e-06 pdej=1.796e-06  $ settles within a phase at ss, 6 fins left 40 % of the charge
-nswitchb switched phaseb_b vdd vdd pmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1.796e-06 pdej=1.796e-06
-cswitched switched vdd {26f*cscale}
-chold degen vdd {60f*cscale}  $ ripple under 10 mV on a 45 mV drop
+* switched-capacitor resistor from degen to vdd, 2.6 kohm at tt
+nswitcha switched phasea_b degen vdd pmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=3.524e-06 pdej=3.524e-06  $ twice the fins that settled 26 fF at ss, 6 fins left 40 % of the charge
+nswitchb switched phaseb_b vdd vdd pmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=3.524e-06 pdej=3.524e-06
+cswitched switched vdd {60f*cscale}
+chold degen vdd {130f*cscale}  $ twice cswitched, as before
 
-* core, about 8 uA a branch at tt
-npreference pcore pcore vdd vdd pmos_rvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.32e-07 pdej=9.32e-07  $ single rvt gates at the pair density, whose gm it sets
-npratio nbias pcore degen vdd pmos_rvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=3.524e-06 pdej=3.524e-06  $ ratio 4
-nndiode_source_end ndiode_mid nbias vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=1.22e-07 pdej=6.1e-08  $ one fin keeps nbias above the start-up threshold at ss
-nndiode_drain_end nbias nbias ndiode_mid vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=6.1e-08 pdej=1.22e-07
-nnmirror_source_end nmirror_mid nbias vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=1.22e-07 pdej=6.1e-08
-nnmirror_drain_end pcore nbias nmirror_mid vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=6.1e-08 pdej=1.22e-07
+* core, about 20 uA a branch at ss
+npreference pcore pcore vdd vdd pmos_rvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=5.252e-06 pdej=5.252e-06  $ the pair's flavour, 96 fins for 3.1 mV of sigma
+npratio nbias pcore degen vdd pmos_rvt l=20n nfin=384 asej=3.525e-13 adej=3.525e-13 psej=2.08e-05 pdej=2.08e-05  $ ratio 4
+nndiode_1 ndiode_mid1 nbias vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=3.672e-15 psej=5e-07 pdej=2.5e-07  $ 8 gates of 8 fins: nbias of the 1-fin pair at twice the current, a quarter of its sigma
+nndiode_2 ndiode_mid2 nbias ndiode_mid1 vss nmos_lvt l=20n nfin=8 asej=3.672e-15 adej=3.672e-15 psej=2.5e-07 pdej=2.5e-07
+nndiode_3 ndiode_mid3 nbias ndiode_mid2 vss nmos_lvt l=20n nfin=8 asej=3.672e-15 adej=3.672e-15 psej=2.5e-07 pdej=2.5e-07
+nndiode_4 ndiode_mid4 nbias ndiode_mid3 vss nmos_lvt l=20n nfin=8 asej=3.672e-15 adej=3.672e-15 psej=2.5e-07 pdej=2.5e-07
+nndiode_5 ndiode_mid5 nbias ndiode_mid4 vss nmos_lvt l=20n nfin=8 asej=3.672e-15 adej=3.672e-15 psej=2.5e-07 pdej=2.5e-07
+nndiode_6 ndiode_mid6 nbias ndiode_mid5 vss nmos_lvt l=20n nfin=8 asej=3.672e-15 adej=3.672e-15 psej=2.5e-07 pdej=2.5e-07
+nndiode_7 ndiode_mid7 nbias ndiode_mid6 vss nmos_lvt l=20n nfin=8 asej=3.672e-15 adej=3.672e-15 psej=2.5e-07 pdej=2.5e-07
+nndiode_8 nbias nbias ndiode_mid7 vss nmos_lvt l=20n nfin=8 asej=3.672e-15 adej=7.344e-15 psej=2.5e-07 pdej=5e-07
+nnmirror_1 nmirror_mid1 nbias vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=3.672e-15 psej=5e-07 pdej=2.5e-07
+nnmirror_2 nmirror_mid2 nbias nmirror_mid1 vss nmos_lvt l=20n nfin=8 asej=3.672e-15 adej=3.672e-15 psej=2.5e-07 pdej=2.5e-07
+nnmirror_3 nmirror_mid3 nbias nmirror_mid2 vss nmos_lvt l=20n nfin=8 asej=3.672e-15 adej=3.672e-15 psej=2.5e-07 pdej=2.5e-07
+nnmirror_4 nmirror_mid4 nbias nmirror_mid3 vss nmos_lvt l=20n nfin=8 asej=3.672e-15 adej=3.672e-15 psej=2.5e-07 pdej=2.5e-07
+nnmirror_5 nmirror_mid5 nbias nmirror_mid4 vss nmos_lvt l=20n nfin=8 asej=3.672e-15 adej=3.672e-15 psej=2.5e-07 pdej=2.5e-07
+nnmirror_6 nmirror_mid6 nbias nmirror_mid5 vss nmos_lvt l=20n nfin=8 asej=3.672e-15 adej=3.672e-15 psej=2.5e-07 pdej=2.5e-07
+nnmirror_7 nmirror_mid7 nbias nmirror_mid6 vss nmos_lvt l=20n nfin=8 asej=3.672e-15 adej=3.672e-15 psej=2.5e-07 pdej=2.5e-07
+nnmirror_8 pcore nbias nmirror_mid7 vss nmos_lvt l=20n nfin=8 asej=3.672e-15 adej=7.344e-15 psej=2.5e-07 pdej=5e-07
 
-* tail reference: pbias diode at the tails' density, a quarter of each tail
-nnbranch_source_end nbranch_mid nbias vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=1.22e-07 pdej=6.1e-08
-nnbranch_drain_end pbias nbias nbranch_mid vss nmos_lvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=6.1e-08 pdej=1.22e-07
-npdiode_source_end pdiode_mid pbias vdd vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=7.344e-15 psej=9.32e-07 pdej=4.66e-07
-npdiode_drain_end pbias pbias pdiode_mid vdd pmos_lvt l=20n nfin=16 asej=7.344e-15 adej=1.469e-14 psej=4.66e-07 pdej=9.32e-07
+* tail reference: pbias diode of the tail's size, carrying one tail's current
+nnbranch_1 nbranch_mid1 nbias vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=7.344e-15 psej=9.32e-07 pdej=4.66e-07  $ twice the diode's fins for twice its current
+nnbranch_2 nbranch_mid2 nbias nbranch_mid1 vss nmos_lvt l=20n nfin=16 asej=7.344e-15 adej=7.344e-15 psej=4.66e-07 pdej=4.66e-07
+nnbranch_3 nbranch_mid3 nbias nbranch_mid2 vss nmos_lvt l=20n nfin=16 asej=7.344e-15 adej=7.344e-15 psej=4.66e-07 pdej=4.66e-07
+nnbranch_4 nbranch_mid4 nbias nbranch_mid3 vss nmos_lvt l=20n nfin=16 asej=7.344e-15 adej=7.344e-15 psej=4.66e-07 pdej=4.66e-07
+nnbranch_5 nbranch_mid5 nbias nbranch_mid4 vss nmos_lvt l=20n nfin=16 asej=7.344e-15 adej=7.344e-15 psej=4.66e-07 pdej=4.66e-07
+nnbranch_6 nbranch_mid6 nbias nbranch_mid5 vss nmos_lvt l=20n nfin=16 asej=7.344e-15 adej=7.344e-15 psej=4.66e-07 pdej=4.66e-07
+nnbranch_7 nbranch_mid7 nbias nbranch_mid6 vss nmos_lvt l=20n nfin=16 asej=7.344e-15 adej=7.344e-15 psej=4.66e-07 pdej=4.66e-07
+nnbranch_8 pbias nbias nbranch_mid7 vss nmos_lvt l=20n nfin=16 asej=7.344e-15 adej=1.469e-14 psej=4.66e-07 pdej=9.32e-07
+npdiode_1 pdiode_mid1 pbias vdd vdd pmos_lvt l=20n nfin=64 asej=5.875e-14 adej=2.938e-14 psej=3.524e-06 pdej=1.762e-06  $ the tail's size: 2 x 16 fins moved the tails 7 % for one sigma
+npdiode_2 pbias pbias pdiode_mid1 vdd pmos_lvt l=20n nfin=64 asej=2.938e-14 adej=5.875e-14 psej=1.762e-06 pdej=3.524e-06
 
 * disabled state
 npoff pcore en vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
@@ -68,7 +87,7 @@ nkick pcore sup vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1
 * filters
 * pcore's capacitor is the loop's dominant pole: without it the hold capacitor on degen
 * made the core oscillate near 0.4 GHz
-cfiltercore vdd pcore {40f*cscale}
+cfiltercore vdd pcore {87f*cscale}  $ scaled with the core's current
 cfilter vdd pbias {20f*cscale}
 
 * wire loads
@@ -85,10 +104,28 @@ cw_phaseb_b phaseb_b vss {0.15f*wire*cscale}
 cw_switched switched vss {0.15f*wire*cscale}
 cw_degen degen vss {0.15f*wire*cscale}
 cw_pcore pcore vss {0.15f*wire*cscale}
-cw_ndiode_mid ndiode_mid vss {0.15f*wire*cscale}
-cw_nmirror_mid nmirror_mid vss {0.15f*wire*cscale}
-cw_nbranch_mid nbranch_mid vss {0.15f*wire*cscale}
-cw_pdiode_mid pdiode_mid vss {0.15f*wire*cscale}
+cw_ndiode_mid1 ndiode_mid1 vss {0.15f*wire*cscale}
+cw_ndiode_mid2 ndiode_mid2 vss {0.15f*wire*cscale}
+cw_ndiode_mid3 ndiode_mid3 vss {0.15f*wire*cscale}
+cw_ndiode_mid4 ndiode_mid4 vss {0.15f*wire*cscale}
+cw_ndiode_mid5 ndiode_mid5 vss {0.15f*wire*cscale}
+cw_ndiode_mid6 ndiode_mid6 vss {0.15f*wire*cscale}
+cw_ndiode_mid7 ndiode_mid7 vss {0.15f*wire*cscale}
+cw_nmirror_mid1 nmirror_mid1 vss {0.15f*wire*cscale}
+cw_nmirror_mid2 nmirror_mid2 vss {0.15f*wire*cscale}
+cw_nmirror_mid3 nmirror_mid3 vss {0.15f*wire*cscale}
+cw_nmirror_mid4 nmirror_mid4 vss {0.15f*wire*cscale}
+cw_nmirror_mid5 nmirror_mid5 vss {0.15f*wire*cscale}
+cw_nmirror_mid6 nmirror_mid6 vss {0.15f*wire*cscale}
+cw_nmirror_mid7 nmirror_mid7 vss {0.15f*wire*cscale}
+cw_nbranch_mid1 nbranch_mid1 vss {0.15f*wire*cscale}
+cw_nbranch_mid2 nbranch_mid2 vss {0.15f*wire*cscale}
+cw_nbranch_mid3 nbranch_mid3 vss {0.15f*wire*cscale}
+cw_nbranch_mid4 nbranch_mid4 vss {0.15f*wire*cscale}
+cw_nbranch_mid5 nbranch_mid5 vss {0.15f*wire*cscale}
+cw_nbranch_mid6 nbranch_mid6 vss {0.15f*wire*cscale}
+cw_nbranch_mid7 nbranch_mid7 vss {0.15f*wire*cscale}
+cw_pdiode_mid1 pdiode_mid1 vss {0.15f*wire*cscale}
 cw_supp_mid supp_mid vss {0.15f*wire*cscale}
 cw_supmid supmid vss {0.15f*wire*cscale}
 cw_sup sup vss {0.15f*wire*cscale}

@@ -13,13 +13,13 @@ nwindown win win_b vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 p
 nholdp hold win vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07  $ break before make at the window end
 nholdn hold win vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 
-* common tail, 4 times bias_gen's pbias diode
-ntail_source_end tail_mid pbias vdd vdd pmos_lvt l=20n nfin=64 asej=5.875e-14 adej=2.938e-14 psej=3.524e-06 pdej=1.762e-06  $ 62 mV of margin at ss with dq at vref + 190 mV
+* common tail, the size of bias_gen's pbias diode
+ntail_source_end tail_mid pbias vdd vdd pmos_lvt l=20n nfin=64 asej=5.875e-14 adej=2.938e-14 psej=3.524e-06 pdej=1.762e-06  $ 85 mV of margin at ss and 65 mV with vddq high, dq at vref + 190 mV
 ntail_drain_end tail pbias tail_mid vdd pmos_lvt l=20n nfin=64 asej=2.938e-14 adej=5.875e-14 psej=1.762e-06 pdej=3.524e-06
 
 * input pair
-ninputdq ddq dq tail vdd pmos_rvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1.796e-06 pdej=1.796e-06  $ rvt lifts the tail node for on-side headroom, 32 fins for offset
-ninputref dref vref tail vdd pmos_rvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1.796e-06 pdej=1.796e-06
+ninputdq ddq dq tail vdd pmos_rvt l=20n nfin=48 asej=4.406e-14 adej=4.406e-14 psej=2.66e-06 pdej=2.66e-06  $ rvt lifts the tail node for on-side headroom, 48 fins for gm/ID and offset
+ninputref dref vref tail vdd pmos_rvt l=20n nfin=48 asej=4.406e-14 adej=4.406e-14 psej=2.66e-06 pdej=2.66e-06
 
 * The tail node follows the lower of dq and vref, and the tail current alone would take most
 * of a UI to lift it after a 0. This charge from dq lifts it with dq.

@@ -34,6 +34,7 @@ CROSSED = {
     "ff_hot_low": ("ff", {"vdd": 0.665, "vddq": 0.38, "temp": 105}),
     "ff_slow_passives": ("ff", {"rscale": 1.2, "cscale": 1.2}),
     "ss_fast_passives": ("ss", {"rscale": 0.8, "cscale": 0.8}),
+    "ss_high_vddq": ("ss", {"vdd": 0.665, "vddq": 0.42, "temp": 105}),
 }
 
 
