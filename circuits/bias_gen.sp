@@ -82,12 +82,12 @@ nsupp_source_end supp_mid nbias supmid vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 a
 nsupp_drain_end sup nbias supp_mid vdd pmos_rvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=6.1e-08 pdej=1.22e-07
 nsupn sup nbias vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07  $ one lvt fin: 4 slvt fins let go at 0.17 V, with the core still near 10 nA after a ramp
 nsupoff sup en_b vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-nkick pcore sup vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+nkick pcore sup vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07  $ the core's pcore load grew with its devices
 
 * filters
 * pcore's capacitor is the loop's dominant pole: without it the hold capacitor on degen
 * made the core oscillate near 0.4 GHz
-cfiltercore vdd pcore {87f*cscale}  $ scaled with the core's current
+cfiltercore vdd pcore {40f*cscale}  $ 87 fF left the start during the supply ramp unsettled after 8 ns at ss
 cfilter vdd pbias {20f*cscale}
 
 * wire loads
