@@ -74,7 +74,7 @@ npdiode_2 pbias pbias pdiode_mid1 vdd pmos_lvt l=20n nfin=64 asej=2.938e-14 adej
 * disabled state
 npoff pcore en vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 npbiasoff pbias en vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-nnoff nbias en_b vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+nnoff nbias en_b vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07  $ a fast ramp couples nbias over the start-up trip, 1 fin left it there
 
 * start-up, on only while nbias is low
 nsupen supmid en_b vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
