@@ -23,7 +23,7 @@ ninputref dref vref tail vdd pmos_rvt l=20n nfin=48 asej=4.406e-14 adej=4.406e-1
 
 * The tail node follows the lower of dq and vref, and the tail current alone would take most
 * of a UI to lift it after a 0. This charge from dq lifts it with dq.
-cfeed dq tail {2f*cscale}  $ 2 fF: mid-window step error 18 % at ss against 10 % without, lane pattern eye symmetric
+cfeed dq tail {4f*cscale}  $ 4 fF: history at ff 6.6 mV, 11.4 mV with 2 fF on the 48-fin pair
 
 * drain steering: outputs during the window, sink otherwise
 nsteerdq outn win ddq vss nmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=7.16e-07 pdej=7.16e-07  $ under 20 mV drop at the full tail current
