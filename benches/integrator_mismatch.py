@@ -242,7 +242,7 @@ def deck(folder, corner, first_draw, count):
         group = index // PAIRS_PER_BIAS
         if index % PAIRS_PER_BIAS == 0:
             lines += bias_group(group, f"bias_gen_{draw // PAIRS_PER_BIAS}")
-            probes.append(f"v(sclk{group})")
+            probes += [f"v(sclk{group})", f"v(pbias{group})"]
         lines += [f"xi{draw} vdd 0 dq vref win_b{group} dump{group} half pbias{group} outp{draw} outn{draw} integrator_{draw}",
                   f"xs{draw} vdd 0 outp{draw} outn{draw} sclk{group} q{draw} qb{draw} slicer_{draw}",
                   f"cq{draw} q{draw} 0 {{1f*cscale}}", f"cqb{draw} qb{draw} 0 {{1f*cscale}}"]
