@@ -34,6 +34,15 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - 6-fin dump switches left 13 % of the held value on 27 fF at ss, which showed as 13 to 17 mV of history. 16 fins leave under 1 %.
 - The integrator bench made win_b, dump and sclk from PWL sources with window_gen's nominal timing and gave a gain of 0.917 at ss, while the blocks bench and the slicer bench, both clocked through window_gen, gave 0.82 and 0.79. The bench now takes them from window_gen on four phases and gives 0.789 at ss and 0.940 at tt. sclk rises 2.7 ps after win_b's rising crossing, but the integrator's own inverted window closes 16.2 ps after it at ss (11.7 ps at tt), so the slicer decides 13.5 ps before the outputs stop integrating at ss (9.0 ps at tt). With the PWL clocks at tt, win_b rose in 3.5 ps, sclk came 5.4 ps after it and the window inside closed 8.0 ps after it, so the decision came only 2.6 ps early. Open (integrator_gain misses at ss).
 - With the phases through the bench's 3-fin inverters on the lane's phase load, the window was 84.5 ps at ss, 6.4 ps over a UI, because the slow rising phase closed it late, and the gain read 0.90. The divider's clocking bench holds the settled window within 1.2 ps of a UI. The phases now leave through an inverter of the divider's output size (7 p and 6 n fins), and the window is 75.6 ps at ss.
+- bias_gen's tails' current came from 1-fin NMOS mirror stacks, a 16-fin reference and a 2 × 16-fin pbias diode. One σ of delvtrand on single devices moved it by up to 12.0 % at ss, 20.2 % as a root sum of squares (`SIGNOFF_CORNER=ss python3 benches/bias_sensitivity.py` on that design), and it moves the gain of all four paths together. The reference now has 96 fins at half the pair's density on a 60 fF switched capacitor, the NMOS mirrors are stacks of 8 gates of 8 and 16 fins, and the pbias diode has the tail's size (doc/integrator.md, Bias mismatch).
+- A first resizing, with a 48-fin reference and NMOS stacks of 4 gates of 4 fins, left 9.3 % over the largest devices. The drain-end gate of the NMOS diode moved the tails 4.6 %, more than the other three gates together, so the stacks grew to 8 gates of 8 fins.
+- With the resized core, 87 fF on pcore and a 1-fin kick, two of the six starts at ss during a supply ramp had not settled after 8 ns (pbias still moved 2.2 mV in the last ns), because nbias stalled at the start-up trip for about 2 ns while the core's current grew on its own. 40 fF on pcore and a 2-fin kick settle them by about 4.5 ns.
+- A 100 ps supply ramp then coupled nbias up to 0.43 V through the larger mirror and ratio devices, above the start-up trip, and the 1-fin pull-down had not taken it back below the trip when en rose 50 ps after the ramp. The start-up stayed off and pbias settled 5.7 ns after en at ss. An 8-fin pull-down leaves nbias at 0 V before en, and that start settles in about 2 ns.
+- At ss with vddq at 0.42 V (ss_high_vddq) vref rose 20 mV and the tail margin fell to 42.5 mV against the 50 mV that keeps pbias in charge of the tail current. The 48-fin pair sits about 20 mV lower on the tail node, and the margin there is 64.0 mV.
+- On the windows of window_gen the gain at ss was 0.789 against the 0.85 of integrator_gain. The 48-fin pair raises gm/ID at the same tail current, and the gain at ss is 0.872.
+- With the 48-fin pair and 2 fF from dq to the tail node, the history at ff on window_gen's windows was 11.4 mV against the 10 mV of integrator_history: after a -190 mV bit the held values of ±50 mV came out 9 to 11 mV smaller, because the larger pair's sources take more charge to lift. 4 fF gives 6.6 mV at ff.
+- The 48-fin pair raised the gain at ss from 0.789 to 0.872 on window_gen's windows, but the blocks bench at ss gives a model budget of 57.6 mV of held eye after offset and noise, against 59.6 mV before and a 60 mV limit: its worst-case held eye fell from 87.6 to 86.8 mV, as the transfer compresses more at large inputs. Open.
+- The 200 mismatch draws at tt, with bias_gen drawn, spread the mean gain of the 50 bias_gen groups by 10.5 % (σ), about 10 % from bias_gen, where the sensitivity run at ss gives 7.0 % of tail current. Open at tt.
 
 ## Divider and window generator
 - NAND2 followed by inverters cannot give an active-low win_b and an active-high sclk and dump with the same number of stages. win_b is built from the complement phases.

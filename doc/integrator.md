@@ -2,16 +2,16 @@
 
 The integrator is a PMOS differential pair on one common tail whose drain currents are steered, not switched. During the window (win_b low) two NMOS switches pass the drain currents to outp and outn, and two more switches take them to vss outside it. The tail, the tail node and the pair's sources therefore carry the same current all the time, and no charge is lost or stored when the window opens or closes (design review T12). Each output integrates on an ideal capacitor in parallel with an inverted NMOS gate. The dump switches reset the outputs to 0 V, and between window and dump the outputs hold for the slicer. dq above vref takes current from outn, so outp less outn follows the window average of dq less vref. This is the integrate, hold and dump matched filter of "A CMOS Interface Circuit for Detection of 1.2Gb/s RZ Data", with the hold made by steering.
 
-bias_gen sets the pair's gm with a constant-gm core whose resistor is a switched capacitor clocked by the controller's free-running 6.4 GHz clock (port lck). Its reference device has the pair's flavour and current density, so the pair's gm follows fclk·Cswitched. The integrating capacitance is half ideal, following cscale as Cswitched does, and half NMOS gate, following the process and temperature as the reference's gm/ID does. Together they hold the gain within 1.28 to 1 over the three corners and the four crossings.
+bias_gen sets the pair's gm with a constant-gm core whose resistor is a switched capacitor clocked by the controller's free-running 6.4 GHz clock (port lck). Its reference device has the pair's flavour at half its current density, so the pair's gm follows fclk·Cswitched. The integrating capacitance is half ideal, following cscale as Cswitched does, and half NMOS gate, following the process and temperature as the reference's gm/ID does. Together they hold the gain within the architecture's 1.4 to 1 over the three corners and the five crossings (Results).
 
-The tail node follows the lower of dq and vref. After a 0 the tail current alone lifts it within most of a UI, and the 1 that follows loses part of its charge. A 2 fF capacitor from dq to the tail node supplies that charge as dq rises. The pair runs at about 0.6 uA a fin at tt, three times the density of the first designs, so the tail current moves the node quickly.
+The tail node follows the lower of dq and vref. After a 0 the tail current alone lifts it within most of a UI, and the 1 that follows loses part of its charge. A 4 fF capacitor from dq to the tail node supplies that charge as dq rises. The pair runs at about 0.4 uA a fin at ss, twice the density of the first designs, so the tail current moves the node quickly.
 
 ## Ports
 
 | block | port | direction | use |
 |---|---|---|---|
 | integrator | vdd, vss | supply | 0.7 V core supply |
-| | dq, vref | input | pad and reference, gates of the pair (dq also carries 2 fF to the tail node) |
+| | dq, vref | input | pad and reference, gates of the pair (dq also carries 4 fF to the tail node) |
 | | win_b | input | integrates while low |
 | | dump | input | outputs reset to 0 V while high |
 | | half | input | high at 6.4 Gb/s, adds 8 fF times cscale on each output |
@@ -30,19 +30,21 @@ The integrator's ports are unchanged. bias_gen has the new port lck between en a
 
 | device | size | reason |
 |---|---|---|
-| input pair | pmos_rvt, 32 fins each, single gates | rvt lifts the tail node, which sets the on-side headroom with dq at 0 V; 32 fins for an integrator offset of about 5 mV (σ = 30 mV/√fins) |
-| tail | pmos_lvt, 2 × 64 fins stacked | 4 times the pbias diode; 62 mV of source-drain margin at ss with dq at vref + 190 mV; a 96-fin tail had 10 mV more margin and more memory |
-| feedforward | 2 fF times cscale, dq to tail node | lifts the tail node with dq; 3 and 4 fF balance the PRBS7 eye better but raise the mid-window step error to 22 and 26 % at ss |
+| input pair | pmos_rvt, 48 fins each, single gates | rvt lifts the tail node, which sets the on-side headroom with dq at 0 V; 48 fins raise gm/ID at the same current, so the gain at ss rose about 10 % and the tail node fell about 20 mV against 32 fins; σ of 4.3 mV a device (σ = 30 mV/√fins) |
+| tail | pmos_lvt, 2 × 64 fins stacked | the pbias diode's size; 2·ID/gm of about 107 mV at ss; a 96-fin tail had 10 mV more margin and more memory |
+| feedforward | 4 fF times cscale, dq to tail node | lifts the tail node with dq; with the 48-fin pair 2 fF left 11.4 mV of history at ff, 3 fF 9.1 mV and 4 fF 6.6 mV; it raises the mid-window step error at ss, which no row limits |
 | steering switches | nmos_lvt, 12 fins | under 20 mV drop at the full tail current, which counts against the on-side ceiling |
 | sink switches | nmos_lvt, 6 fins | hold the drains near 0 V outside the window |
 | window inverters | 3 and 2 fins | win drives the steering gates, hold the sink gates one gate later, so the outputs never see a path to vss |
 | integrating capacitance | 8 fF times cscale, and nmos_slvt 2 × 60 fins with its gate at vdd | half follows cscale, half follows the process, see below |
 | dump switches | nmos_lvt, 16 fins | under 1 % of the held value left at ss; 6 fins left 13 % on 27 fF |
 | half rate | 3-fin switch to 8 fF times cscale | doubles the ideal part; the NMOS part is not doubled, so half rate is not yet at the same gain |
-| bias reference | pmos_rvt, 16 fins, single gate | the pair's flavour and density, so the pair's gm follows the reference's |
-| bias ratio device | pmos_rvt, 64 fins | ratio 4 |
-| switched capacitor | 26 fF times cscale, 32-fin PMOS switches, 60 fF hold | about 6 kohm at tt; 6-fin switches moved only 40 % of the charge at ss |
-| pbias diode | pmos_lvt, 2 × 16 fins stacked | the tails' density |
+| bias reference | pmos_rvt, 96 fins, single gate | the pair's flavour at half its density, so the pair's gm follows the reference's; 96 fins for mismatch (Bias mismatch) |
+| bias ratio device | pmos_rvt, 384 fins | ratio 4 |
+| switched capacitor | 60 fF times cscale, 64-fin PMOS switches on 12-fin drivers, 130 fF hold | about 2.6 kohm at tt for twice the core current of the first bias_gen; each part twice that of the 26 fF design, whose 32-fin switches settled at ss (6 fins moved only 40 % of the charge) |
+| NMOS mirror | nmos_lvt, stacks of 8 gates: 8 fins for the diode and the core's mirror, 16 fins for the pbias branch | twice the W/L of the first design's 1-fin pairs at twice the current, so nbias stays where the start-up expects it; the drain-end gate moves the tails most, 2.3 % for one σ against 4.6 % in a trial of 4 gates of 4 fins and 12.0 % in the first design |
+| pbias diode | pmos_lvt, 2 × 64 fins stacked | the tail's size, carrying one tail's current; 2 × 16 fins moved the tails 6.0 and 4.1 % for one σ |
+| start-up kick | nmos_lvt, 2 fins | 1 fin left the start during the supply ramp unsettled at ss with the larger core |
 
 The core's gm·R moves from 0.93 at ss, where the reference is in moderate inversion, to 1.5 at ff, where it is in weak inversion, and the current also follows cscale through the switched capacitor. An ideal capacitor alone left the gain 1.5 to 1.6 times higher at ff than at ss. The inverted NMOS gate has 0.055 fF a fin at ss, 0.066 at tt and 0.082 at ff, which follows the same process and temperature trend, so half of each cancels the other's spread. The NMOS gate capacitance falls by about 10 % as the output rises to 0.1 V, which adds to the compression.
 
@@ -50,73 +52,100 @@ The design keeps no triode degeneration. A triode device with its gate at vref l
 
 ## Bias and reference
 
-The core is a beta multiplier of PMOS devices: the 16-fin reference is diode-connected at pcore, and the 64-fin ratio device has the switched capacitor between its source and vdd. Two NAND gates, each waiting for the other's buffered phase, make non-overlapping phases from lck, so the two switches never conduct together. 40 fF on pcore is the loop's dominant pole; without it the hold capacitor made the core oscillate. A second NMOS branch copies the core current into a 16-fin lvt diode at the tails' density, which makes pbias. The start-up pulls pcore down while nbias is low and en is high. With en low, pcore and pbias go to vdd and nbias to 0 V.
+The core is a beta multiplier of PMOS devices: the 96-fin reference is diode-connected at pcore, and the 384-fin ratio device has the switched capacitor between its source and vdd. Two NAND gates, each waiting for the other's buffered phase, make non-overlapping phases from lck, so the two switches never conduct together. 40 fF on pcore is the loop's dominant pole; without it the hold capacitor made the core oscillate. A second NMOS branch copies twice the core current into a 2 × 64-fin lvt diode of the tail's size, which makes pbias. The start-up pulls pcore down while nbias is low and en is high. With en low, pcore and pbias go to vdd and nbias to 0 V.
 
-The start-up senses nbias with a weak inverter, a stack of two 1-fin rvt PMOS against one lvt NMOS fin, whose output sup drives a 1-fin NMOS from pcore to vss. Its trip lies at 0.26 to 0.29 V of nbias over the seven corners. That is above the 0.19 to 0.21 V where nbias sat at ss while the core carried about 20 nA after a start during the supply ramp, and at least 105 mV below the running nbias, so the start-up stays off in the running core (doc/failures.md). benches/bias_startup.py starts bias_gen with its real load, four idle integrators and the pbias wire, from supplies ramped from 0 V in 100 ps, 1 ns and 10 ns, with lck through two kit inverters on the ramped supply. en rises either together with the supply or 50 ps after the ramp, as at idle exit. The bench fails when any of these 6 cases ends outside the running state.
+The start-up senses nbias with a weak inverter, a stack of two 1-fin rvt PMOS against one lvt NMOS fin, whose output sup drives a 2-fin NMOS from pcore to vss. Its trip lies at 0.26 to 0.29 V of nbias over the eight corners. That is above the 0.19 to 0.21 V where nbias sat at ss while the core carried about 20 nA after a start during the supply ramp, and at least 111 mV below the running nbias, so the start-up stays off in the running core (doc/failures.md). With en low an 8-fin NMOS holds nbias at 0 V, because a 100 ps supply ramp couples it above the trip through the mirror and ratio devices. benches/bias_startup.py starts bias_gen with its real load, four idle integrators and the pbias wire, from supplies ramped from 0 V in 100 ps, 1 ns and 10 ns, with lck through two kit inverters on the ramped supply. en rises either together with the supply or 50 ps after the ramp, as at idle exit. The bench fails when any of these 6 cases ends outside the running state.
 
-Schematic, `make bias_startup`, which runs `SIGNOFF_CORNER=CORNER python3 benches/bias_startup.py` at each corner, with the circuits of this design. The previous columns come from the same bench on the previous sense device (4 slvt fins). Settling runs to 1 % of pbias's gate drive, from en, or from the end of the ramp when en rises with the supply. The whole target took 26.7 CPU minutes on this machine, two runs at a time.
+Schematic, `make bias_startup`, which runs `SIGNOFF_CORNER=CORNER python3 benches/bias_startup.py` at each corner, with the circuits of this design. The last column comes from the same bench on the previous bias_gen (16-fin reference, 1-fin NMOS mirrors). Settling runs to 1 % of pbias's gate drive, from en, or from the end of the ramp when en rises with the supply. The eight corners ran one after another in about 24 minutes on this machine, two runs at a time, shared with other runs (CPU time not measured).
 
-| corner | pbias (V) | nbias (V) | trip, previous (V) | trip (V) | settling from en, previous (ns) | settling from en (ns) | slowest start with en during the ramp (ns) | cases running, previous |
+| corner | pbias (V) | nbias (V) | trip (V) | nbias above the trip (mV) | settling from en (ns) | slowest start with en during the ramp (ns) | cases running | settling from en, previous bias_gen (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.4311 | 0.4490 | 0.193 | 0.280 | 1.77 | 1.75 | 1.54 | 6 of 6 |
-| ss | 0.4140 | 0.5226 | 0.168 | 0.264 | 2.42 | 2.01 | 2.78 | 3 of 6 |
-| ff | 0.4705 | 0.3964 | 0.202 | 0.291 | 1.74 | 1.72 | 1.00 | 6 of 6 |
-| ss_cold | 0.3732 | 0.4865 | 0.197 | 0.275 | 2.35 | 2.21 | 2.60 | 4 of 6 |
-| ff_hot_low | 0.4490 | 0.4163 | 0.160 | 0.257 | 1.32 | 1.15 | 1.63 | 4 of 6 |
-| ff_slow_passives | 0.4575 | 0.4333 | 0.202 | 0.291 | 1.68 | 1.70 | 1.19 | 6 of 6 |
-| ss_fast_passives | 0.4272 | 0.4818 | 0.168 | 0.264 | 1.83 | 1.59 | 2.04 | 3 of 6 |
+| tt | 0.4302 | 0.4503 | 0.280 | 170.2 | 1.51 | 1.80 | 6 of 6 | 1.75 |
+| ss | 0.4177 | 0.5018 | 0.264 | 237.3 | 1.49 | 4.27 | 6 of 6 | 2.01 |
+| ff | 0.4692 | 0.4026 | 0.291 | 111.6 | 1.51 | 1.64 | 6 of 6 | 1.72 |
+| ss_cold | 0.3734 | 0.4811 | 0.275 | 205.8 | 1.72 | 2.62 | 6 of 6 | 2.21 |
+| ff_hot_low | 0.4469 | 0.4220 | 0.257 | 164.8 | 1.45 | 2.12 | 6 of 6 | 1.15 |
+| ff_slow_passives | 0.4566 | 0.4369 | 0.291 | 145.9 | 1.32 | 1.70 | 6 of 6 | 1.70 |
+| ss_fast_passives | 0.4261 | 0.4792 | 0.264 | 214.8 | 1.72 | 2.42 | 6 of 6 | 1.59 |
+| ss_high_vddq | 0.4177 | 0.5018 | 0.264 | 237.3 | 1.49 | 4.27 | 6 of 6 | not run |
 
-All 42 cases now end in the running state. The settled pbias and nbias are those of the previous design within 0.01 mV at every corner. The start-up device carries at most 2.87 nA in the running core (ff_hot_low, its leakage), under 0.04 % of the reference current. The blocks bench at ss (`SIGNOFF_CORNER=ss python3 benches/blocks.py`, schematic) gives a bias settling of 2.04 ns with this design and 2.35 ns with the previous sense device.
+All 48 cases end in the running state. The slowest start with en rising during the ramp takes 4.27 ns at ss, against 2.78 ns with the previous bias_gen: nbias rises with the supply above the trip, so the kick stays off and the larger core's current grows on its own. The start-up device carries at most 5.85 nA in the running core (ff_hot_low, its leakage), under 0.03 % of the reference current.
 
 vref_gen is two 10 kohm resistors (times rscale) from vddq, 20 uA at tt, with 1 pF (times cscale) to vss. It is unchanged.
 
+## Bias mismatch
+
+bias_gen's mismatch moves the tails' current, and with it the gain, of all four paths together, and no trim corrects it. The devices that set that current are therefore sized for a σ of at most 8 % from bias_gen's own mismatch at ss (design review V1). benches/bias_sensitivity.py shows it one device at a time. Each case is bias_gen, with its switched capacitor clocked from a 6.4 GHz lck through two kit inverters, feeding the tail of one integrator without mismatch, with the window closed and dq at vref. One bias_gen device is shifted by one σ of delvtrand, 30 mV/√fins (no device has fingers). The tail current, averaged over the 16 lck periods that end at 9 ns after a check that it moved by under 0.2 % from the 16 periods before, is compared with the unshifted case. The root sum of squares of the shifts is the σ of the tails' current from bias_gen's mismatch. `make bias_sensitivity` runs every device at ss.
+
+Schematic, ss, on this machine. The first column is `SIGNOFF_CORNER=ss python3 benches/bias_sensitivity.py --jobs 1` on the previous bias_gen, every one of its 42 devices. The second is `SIGNOFF_CORNER=ss python3 benches/bias_sensitivity.py --jobs 1 --devices DEVICES` on this bias_gen, with DEVICES its 32 devices of the current's path, the switches and the two start-up devices that changed. Shifts in percent of the tail current for one σ.
+
+| devices | previous bias_gen | this bias_gen |
+|---|---|---|
+| reference | 16 fins, -8.14 | 96 fins, -4.16 |
+| ratio device | 64 fins, +3.42 | 384 fins, +2.04 |
+| NMOS diode | 2 gates of 1 fin: nndiode_drain_end -11.98, nndiode_source_end -4.21, together 12.70 | 8 gates of 8 fins: nndiode_8 -2.31, nndiode_7 -1.30, together 3.01 |
+| NMOS core mirror | 2 gates of 1 fin: nnmirror_drain_end +4.17, nnmirror_source_end +1.68, together 4.50 | 8 gates of 8 fins: nnmirror_8 +1.00, nnmirror_7 +0.55, together 1.29 |
+| NMOS pbias branch | 2 gates of 1 fin: nnbranch_drain_end +9.12, nnbranch_source_end +3.36, together 9.72 | 8 gates of 16 fins: nnbranch_8 +1.25, nnbranch_7 +0.68, together 1.61 |
+| pbias diode | 2 gates of 16 fins: npdiode_drain_end -5.97, npdiode_source_end -4.07, together 7.23 | 2 gates of 64 fins: npdiode_2 -3.10, npdiode_1 -2.11, together 3.75 |
+| switched-capacitor switches | 2 devices: nswitcha +0.08, nswitchb +0.07, together 0.11 | 2 devices: nswitcha +0.08, nswitchb +0.08, together 0.11 |
+| start-up kick and nbias pull-down | 2 devices: nnoff -0.02, nkick +0.01, together 0.02 | 2 devices: nnoff -0.02, nkick +0.01, together 0.02 |
+| logic, enable and start-up sense | largest 0.19, together 0.34 | not run (see text) |
+| root sum of squares | 20.160 | 6.988 |
+| tail current (uA) | 38.91 | 40.06 |
+| bias_gen power (uW) | 46.6 | 97.54 |
+
+The tails' current moves by 6.99 % for one σ of bias_gen's mismatch at ss, against 20.16 % before, inside the 8 % of design review V1. The reference, now 96 fins at half the pair's density, and the pbias diode, now the tail's size, take the largest shares. In each NMOS stack the drain-end gate moves the current most, so the stacks grew in gates and fins together, which keeps their W/L and nbias. The 200-draw run at tt (Mismatch) shows a larger effect there: the 50 groups' mean gain spreads by 10.5 % (σ), of which the pairs' own gain spread (5.1 % a pair) explains 2.5 %, which leaves about 10.2 % from bias_gen. At tt the devices run in weaker inversion at a lower temperature, so each millivolt of threshold moves more current than at ss, and the tails' current from bias_gen's mismatch exceeds 8 % there. The logic, enable and start-up sense devices were not shifted in the second run. In the first run each moved the tails' current by under 0.2 %, 0.34 % together, and their sizes are unchanged or larger. bias_gen now takes 97.5 uW at ss against 46.6 uW, because the core carries twice its current on twice the switched capacitor, the pbias branch carries one tail's current instead of a quarter, and the switch drivers doubled. The second run took 16.6 CPU minutes, one process.
+
 ## Results
 
-Schematic, with the circuits of this design and the slicer grown for offset. The tt, ss and ff columns come from the integrator bench of the sign-off run on a clean clone (`signoff run signoff/read_slice.toml` in `.ci/run`), and the crossed corners from `SIGNOFF_CORNER=CORNER python3 benches/integrator.py` on this machine. The bench drives win_b, dump, sclk and lck through two kit inverters each from 10 ps edges with window_gen's timing, and dq from a 40 ohm source with 20 ps edges. The real slicer loads the outputs and decides on them, and the held value is read at sclk's rising crossing. Each corner took about 200 to 230 CPU seconds.
+Schematic, with the circuits of this design, from `SIGNOFF_CORNER=CORNER python3 benches/integrator.py` on this machine at each corner. The bench takes win_b, dump and sclk from window_gen, wired as path 0 of the lane, on four quadrature phases from PWL sources through kit inverters of the divider's output size, and drives dq from a 40 ohm source with 20 ps edges. bias_gen's lck comes through two kit inverters. The real slicer loads the outputs and decides on them, and the held value is read at sclk's rising crossing.
 
-| figure | tt | ss | ff | ss_cold | ff_hot_low | ff_slow_passives | ss_fast_passives |
-|---|---|---|---|---|---|---|---|
-| gain at the decision | 1.040 | 0.917 | 1.014 | 0.990 | 0.961 | 1.145 | 0.898 |
-| held at ±190 mV, worst sign (mV) | 79.7 | 92.7 | 66.6 | 73.6 | 85.9 | 80.2 | 86.6 |
-| deviation from the small-signal line at 190 mV (%) | 59.6 | 46.8 | 65.4 | 60.9 | 52.9 | 63.1 | 49.2 |
-| smallest slope over the gain | 0.028 | 0.116 | 0.012 | 0.021 | 0.072 | 0.016 | 0.096 |
-| mid-window step error (%) | 11.4 | 20.1 | 2.9 | 17.9 | 8.2 | 12.3 | 13.4 |
-| history, preceding bit flipped (mV) | 5.3 | 2.2 | 8.8 | 3.8 | 5.2 | 5.6 | 3.8 |
-| PRBS7 held eye on the windows, no channel (mV) | 99.5 | 96.9 | 90.6 | 79.6 | 111.4 | 110.1 | 92.5 |
-| lowest 1 and highest 0 of that eye (mV) | 38.8, -60.8 | 40.1, -56.8 | 31.9, -58.7 | 30.6, -49.0 | 44.4, -67.0 | 45.5, -64.6 | 34.1, -58.5 |
-| tail source-drain margin, worst of vref and vref ± 190 mV (mV) | 104.5 | 62.5 | 147.3 | 56.5 | 117.2 | 129.8 | 84.8 |
-| on-side margin, dq at 0 V for a whole window (mV) | 138.2 | 45.1 | 178.5 | 156.2 | 66.8 | 160.1 | 62.9 |
-| on-side output, dq at 0 V (mV) | 77.0 | 85.1 | 63.4 | 69.0 | 84.1 | 78.3 | 79.6 |
-| common mode at dq = vref (mV) | 37.3 | 35.0 | 33.9 | 30.2 | 41.5 | 39.7 | 34.3 |
-| outputs at the next window's start (mV) | 11.6 | 20.8 | 11.2 | 14.2 | 11.8 | 10.4 | 19.2 |
-| window at the pin (ps) | 77.63 | 77.16 | 77.79 | 77.42 | 77.66 | 77.78 | 77.27 |
-| power, three blocks (uW) | 81.9 | 82.3 | 87.5 | 71.6 | 82.8 | 98.4 | 73.9 |
-| bias settling from enable, 1 % (ns) | 1.40 | 1.80 | 1.45 | 1.96 | 0.89 | 1.43 | 1.30 |
+| figure | tt | ss | ff | ss_cold | ff_hot_low | ff_slow_passives | ss_fast_passives | ss_high_vddq |
+|---|---|---|---|---|---|---|---|---|
+| gain at the decision | 1.020 | 0.872 | 1.034 | 0.907 | 0.977 | 1.137 | 0.878 | 0.866 |
+| held at ±190 mV, worst sign (mV) | 72.4 | 81.6 | 63.8 | 61.9 | 82.2 | 74.0 | 78.6 | 80.5 |
+| deviation from the small-signal line at 190 mV (%) | 62.6 | 50.7 | 67.5 | 64.0 | 55.6 | 65.7 | 52.8 | 51.0 |
+| smallest slope over the gain | 0.020 | 0.085 | 0.009 | 0.014 | 0.057 | 0.011 | 0.071 | 0.083 |
+| mid-window step error (%) | 18.6 | 28.7 | 8.4 | 29.7 | 12.7 | 20.8 | 18.2 | 28.8 |
+| history, preceding bit flipped (mV) | 3.1 | 0.9 | 6.6 | 1.8 | 5.1 | 1.2 | 4.2 | 0.9 |
+| PRBS7 held eye on the windows, no channel (mV) | 144.8 | 162.4 | 125.2 | 125.1 | 160.1 | 148.6 | 153.4 | 162.7 |
+| lowest 1 and highest 0 of that eye (mV) | 69.7, -75.1 | 78.3, -84.0 | 58.2, -67.0 | 60.0, -65.1 | 76.5, -83.6 | 70.8, -77.8 | 73.8, -79.5 | 78.0, -84.8 |
+| tail source-drain margin, worst of vref and vref ± 190 mV (mV) | 119.8 | 84.0 | 159.2 | 73.3 | 133.4 | 143.4 | 104.8 | 64.1 |
+| on-side margin, dq at 0 V for a whole window (mV) | 136.9 | 35.0 | 174.8 | 159.2 | 56.4 | 161.1 | 53.0 | 34.1 |
+| on-side output, dq at 0 V (mV) | 64.7 | 76.4 | 55.3 | 52.0 | 79.2 | 64.7 | 73.9 | 76.8 |
+| common mode at dq = vref (mV) | 36.7 | 35.9 | 34.5 | 29.3 | 42.1 | 39.0 | 35.8 | 35.6 |
+| outputs at the next window's start (mV) | 8.6 | 13.5 | 9.0 | 9.8 | 8.9 | 8.0 | 12.8 | 13.5 |
+| window at the pin (ps) | 75.98 | 75.62 | 76.73 | 75.14 | 76.50 | 76.07 | 76.04 | 75.62 |
+| power, three blocks (uW) | 131.3 | 133.9 | 139.2 | 113.8 | 134.4 | 159.3 | 117.7 | 135.0 |
+| bias settling from enable, 1 % (ns) | 1.64 | 1.72 | 1.56 | 1.85 | 1.58 | 1.44 | 1.89 | 1.72 |
+| CPU time (s) | 167 | 145 | 204 | 253 | 182 | 193 | 175 | 123 |
 
-The gain spans 0.898 (ss_fast_passives) to 1.145 (ff_slow_passives) over the seven corners, 1.27 to 1. The first slicer, with a 16-fin pair, gave 0.960 at ss and 1.28 to 1 over the seven corners. The larger slicer loads the outputs with 2.4 fF at tt and kicks them back further, so the outputs sit 20.8 mV below 0 V at the next window at ss, against 9.4 mV before.
+The gain spans 0.866 (ss_high_vddq) to 1.137 (ff_slow_passives) over the eight corners, 1.31 to 1, and is at least 0.85 at every corner. On the same window_gen-clocked bench the previous integrator, with a 32-fin pair, gave 0.789 at ss (doc/failures.md). The 48-fin pair raises gm/ID at the same tail current: on the PWL-clocked bench it raised the gain by 10.6 % at ss and 8.7 % at ff. The tail keeps 64.1 mV of margin at ss_high_vddq, where vref is 20 mV higher than at ss, and 73.3 mV at ss_cold. The on-side margin is lowest at ss_high_vddq (34.1 mV) and ss (35.0 mV), and the history is highest at ff (6.6 mV). The model's voltage budget at ss, written by the blocks bench in budget.md (`signoff sim signoff/read_slice.toml blocks --corner ss`, model on schematic block runs), ends at 57.6 mV of held eye after the trimmed offset and the noise at 1e-12, -2.4 mV against the 60 mV limit (59.6 mV before), so the higher gain did not close it: the same run gives a transfer gain of 0.857 but a worst-case held eye of 86.8 mV against 87.6 mV before, because the transfer compresses more at large inputs (78.5 mV held at 200 mV). Open. The power of the three blocks is about 50 uW above the previous design's 82.3 uW at ss, nearly all of it in bias_gen.
 
 The figures mean the following. The gain is outp less outn at the decision over the window average of dq less vref, from windows at vref ± 10 mV. The history is the largest change of a held value for ±50 mV when the bit before its window changes from +190 mV to -190 mV, with the change on the window's opening edge as in the lane. The step error is the held value of a window whose input steps from -150 to +150 mV at its middle, against the mean of the two steady held values, in percent of half their span. The PRBS7 eye drives the pad with full-swing PRBS7 (seed 0x5A) and takes every fourth bit on the window, which is the lane's held eye without the channel. The tail margin is the tail stack's source-drain voltage less 2·ID/gm of its drain-end device, the worst over each window. The on-side margin is the dq device's source-drain voltage less 2·ID/gm where the steering switches open with dq at 0 V, so the switch drop counts against it.
 
 ## Mismatch
 
-`python3 benches/integrator_mismatch.py` draws delvtrand on every device of one integrator and its slicer with σ = 30 mV/√fins, 200 draws from seeds 1000 to 1199 at tt, 25 draws side by side in each deck and two decks at a time. A staircase of dq in 9 mV steps to ±99 mV gives each draw's gain and integrator offset from the held values, and the slicer's trip from its decisions. The offset of the pair is the dq level at which q flips, the integrator's offset plus the slicer's trip over the gain. The 9 mV step adds at most 2.6 mV rms of quantisation to the slicer's share.
+`python3 benches/integrator_mismatch.py` draws delvtrand on every device of one integrator and its slicer with σ = 30 mV/√fins, 200 draws from seeds 1000 to 1199 at tt, several draws side by side in each deck. Four pairs share one bias_gen, as the four paths of a slice do, and each group's bias_gen is drawn as well, group g from seed 3000 + g, so the 200 draws carry 50 bias_gen draws. The spread of the groups' mean gain is the gain spread from bias_gen's mismatch, with a quarter of the integrators' own gain spread in it. A staircase of dq in 9 mV steps to ±99 mV gives each draw's gain and integrator offset from the held values, and the slicer's trip from its decisions. The offset of the pair is the dq level at which q flips, the integrator's offset plus the slicer's trip over the gain. The 9 mV step adds at most 2.6 mV rms of quantisation to the slicer's share.
 
-The integrator's own σ of 7.0 mV is close to its 32-fin pair's 7.5 mV. The slicer was redesigned for offset (circuits/slicer.sp). The first column is the slicer with a 16-fin pair, the second the present one, both from this command on this machine (schematic).
+The slicer was redesigned for offset (circuits/slicer.sp). The first column is the slicer with a 16-fin pair, the second the present slicer on the previous integrator (32-fin pair) with bias_gen undrawn, and the third this design with bias_gen drawn (`SIGNOFF_CORNER=tt python3 benches/integrator_mismatch.py --jobs 2 --per-deck 52`, four decks of 52, 52, 52 and 44 draws), all from this bench on this machine (schematic).
 
-| figure, 200 draws at tt | first slicer | this slicer |
-|---|---|---|
-| offset σ of integrator plus slicer | 35.2 mV | 12.5 mV |
-| worst offset | at least 103.5 mV | 40.5 mV |
-| mean offset | not recorded | 2.0 mV |
-| draws beyond the ±104 mV staircase | 3 (counted at the edge, so σ and the worst are lower bounds) | 0 |
-| integrator's own σ | 7.0 mV | 7.0 mV |
-| slicer's share σ, its offset over the gain | 33.0 mV | 10.9 mV |
-| slicer's offset σ at its own input (share times gain) | about 34 mV | 10.9 mV |
-| mean gain | 1.041 | 0.999 |
-| decisions out of order near the trip | 58 of 4,600, q read half a UI after sclk's rise | 0 of 4,600, q read in the dump UI |
-| CPU time | 32.8 minutes, two processes | 75.7 minutes, two processes |
+| figure, 200 draws at tt | first slicer | this slicer, previous integrator | this design, bias_gen drawn |
+|---|---|---|---|
+| offset σ of integrator plus slicer | 35.2 mV | 12.5 mV | 11.7 mV |
+| worst offset | at least 103.5 mV | 40.5 mV | 40.5 mV |
+| mean offset | not recorded | 2.0 mV | 4.5 mV |
+| draws beyond the ±104 mV staircase | 3 (counted at the edge, so σ and the worst are lower bounds) | 0 | 0 |
+| integrator's own σ | 7.0 mV | 7.0 mV | 5.7 mV |
+| slicer's share σ, its offset over the gain | 33.0 mV | 10.9 mV | 10.3 mV |
+| slicer's offset σ at its own input (share times gain) | about 34 mV | 10.9 mV | 11.2 mV |
+| mean gain | 1.041 | 0.999 | 1.086 |
+| decisions out of order near the trip | 58 of 4,600, q read half a UI after sclk's rise | 0 of 4,600, q read in the dump UI | 0 of 4,600, q read in the dump UI |
+| CPU time | 32.8 minutes, two processes | 75.7 minutes, two processes | 114.0 minutes, two processes, 59 minutes on the clock |
+| gain σ of the 50 groups' means, from bias_gen | not drawn | not drawn | 10.47 % of the mean gain |
+| lowest and highest group mean gain | not drawn | not drawn | 0.8064 to 1.365 |
 
-The requirement divides the slicer's share by the lowest gain over the corners. The lowest gain with this slicer is 0.898 at ss_fast_passives (Results), so the slicer's 10.9 mV at its input counts as 12.1 mV, and with the integrator's 7.0 mV the budgeted σ is 14.0 mV, inside 15 mV. The staircase gives a mean gain of 0.999 at tt where the integrator bench gives 1.041, and scaling the lowest gain by that ratio would make it 14.4 mV. The run reads q 1.5 UI after sclk's rise, in the dump UI, where the first run read it half a UI after the rise, about when a decision from 1 mV ends. It took 75.7 CPU minutes, more than twice the first, because the larger slicer makes each deck slower.
+The requirement divides the slicer's share by the lowest gain over the corners. The lowest gain on window_gen's windows is 0.866 at ss_high_vddq (Results), so the slicer's 11.2 mV at its input counts as 13.0 mV, and with the integrator's 5.7 mV the budgeted σ is 14.2 mV, inside 15 mV. The integrator's own σ fell from 7.0 to 5.7 mV with the 48-fin pair, whose σ alone is 6.1 mV. The staircase reads the gain on PWL windows at tt, 1.086 on average. The 50 bias_gen draws spread the groups' mean gain by 10.47 % (σ), which also holds a quarter of the integrators' own gain spread.
 
 `python3 benches/slicer_offset.py` finds where the offset comes from. It decides on one integrator without mismatch and shifts one slicer device at a time by one σ of delvtrand, then finds the held difference at which q flips to within 0.39 mV of dq (three runs of 9 levels). Each device's trip shift is its contribution. The table gives both slicers at tt (schematic), each side of a pair as p and n.
 
@@ -136,15 +165,16 @@ The bench resolves about 0.4 mV, so the rows under 0.5 mV are at its resolution.
 
 | requirement | figure | met |
 |---|---|---|
-| current source saturated with 50 mV at ss over vref ± 190 mV | 62.5 mV at ss, 56.5 mV at ss_cold | yes |
-| window steers the drain currents, tail and sources still against the window | steering switches, no switch in the tail | yes, but the tail node follows dq (history up to 8.8 mV, step error up to 20.1 %) |
-| full-steer output under the on-side ceiling with dq at 0 V, every corner and crossing | lowest margin 45.1 mV at ss | yes |
-| gain at the decision with the slicer load at least 0.85 at ss | 0.917 with the present slicer (0.960 with the first) | yes |
-| gain spread within 1.4 to 1 over the seven corners | 1.27 to 1 (1.28 to 1 with the first slicer) | yes |
-| bias gm follows C/T, switched capacitor from the 6.4 GHz clock | constant-gm core on lck | yes, with half of C following the process instead of cscale |
+| current source saturated with 50 mV at ss over vref ± 190 mV, also with vddq high (ss_high_vddq) | 84.0 mV at ss, 64.1 mV at ss_high_vddq, 73.3 mV at ss_cold | yes |
+| window steers the drain currents, tail and sources still against the window | steering switches, no switch in the tail | yes, but the tail node follows dq (history up to 6.6 mV, step error up to 29.7 %) |
+| full-steer output under the on-side ceiling with dq at 0 V, every corner and crossing | lowest margin 34.1 mV at ss_high_vddq, 35.0 mV at ss | yes |
+| gain at the decision on window_gen's windows with the slicer load at least 0.85 at every corner | 0.872 at ss, lowest 0.866 at ss_high_vddq | yes |
+| gain spread within 1.4 to 1 over the eight corners | 1.31 to 1 (0.866 to 1.137) | yes |
+| bias gm follows C/T, switched capacitor from the 6.4 GHz clock | constant-gm core on lck | yes, with half of C following the process instead of cscale and the reference at half the pair's density |
+| σ of the tails' current from bias_gen's own mismatch at most 8 % at ss (design review V1) | 6.99 % at ss (20.16 % before), from the one-σ sensitivity run; at tt the 200 draws give about 10.2 % of gain σ from bias_gen | yes at ss, not at tt |
 | triode degeneration biased from the core | none | no, see Sizes |
-| bias settled within 5 ns of enable at ss | 1.80 ns in the integrator bench, 2.04 ns in the blocks bench | yes |
-| offset σ of integrator plus slicer at most 15 mV | 14.0 mV with the slicer's share over the lowest gain (12.5 mV at the tt gain), of which the integrator's own 7.0 mV. 35.2 mV with the first slicer | yes, from draws at tt only |
+| bias settled within 5 ns of enable at ss | 1.72 ns in the integrator bench, 1.42 ns in the blocks bench (`signoff sim signoff/read_slice.toml blocks --corner ss`) | yes |
+| offset σ of integrator plus slicer at most 15 mV | 14.2 mV with the slicer's share over the lowest gain (11.7 mV at the tt gain), of which the integrator's own 5.7 mV, bias_gen drawn | yes, from draws at tt only |
 
 ## The gain range of 1.3 to 3
 
@@ -157,12 +187,16 @@ The architecture first asked for a gain between 1.3 and 3 with the on-side devic
 | first cut (l=40n and l=30n, no junction areas) | 0.698 | 0.599 | 0.756 |
 | kit-true first cut (stacks of l=20n, junction areas) | 0.376 | 0.284 | 0.462 |
 | this design with the first slicer | 1.089 | 0.960 | 1.056 |
-| this design with the slicer grown for offset | 1.040 | 0.917 | 1.014 |
+| 32-fin pair, slicer grown for offset, PWL windows | 1.040 | 0.917 | 1.014 |
+| 32-fin pair on window_gen's windows (doc/failures.md) | 0.940 | 0.789 | not recorded |
+| this design, 48-fin pair on window_gen's windows | 1.020 | 0.872 | 1.034 |
 
 ## Open
 
 - The offset was drawn at tt only. The offset bench of the sign-off run, with the trim DAC, is not built yet.
-- The tail node still follows dq: the mid-window step error is 20.1 % at ss and the history 8.8 mV at ff.
+- The tail node still follows dq: the mid-window step error is 28.7 % at ss (29.7 % at ss_cold) and the history 6.6 mV at ff.
 - Half rate doubles only the ideal part of the capacitance, so the gain at 6.4 Gb/s is not equal to the full-rate gain. It was not simulated.
-- The dump leaves both outputs 10 to 21 mV below 0 V at the next window (common mode).
-- Mismatch of bias_gen itself moves the gain of all four paths together and was not simulated.
+- The dump leaves both outputs 8 to 14 mV below 0 V at the next window (common mode).
+- bias_gen draws about twice the power of the previous design (97.5 uW against 46.6 uW at ss in the sensitivity bench), most of it in the core's current, the pbias branch's current and the larger switch drivers.
+- The model's voltage budget at ss ends at 57.6 mV of held eye after the trimmed offset and the noise, under its 60 mV limit (blocks bench at ss). The higher small-signal gain did not raise the worst-case held eye.
+- At tt the 200 draws give about 10 % of gain σ from bias_gen's mismatch, above the 8 % met at ss.
