@@ -13,17 +13,17 @@ nwindown win win_b vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 
 nholdp hold win vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07  $ break before make at the window end, 4 fins for mismatch
 nholdn hold win vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
 
-* common tail, 4 times bias_gen's pbias diode
-ntail_source_end tail_mid pbias vdd vdd pmos_lvt l=20n nfin=64 asej=5.875e-14 adej=2.938e-14 psej=3.524e-06 pdej=1.762e-06  $ 62 mV of margin at ss with dq at vref + 190 mV
+* common tail, the size of bias_gen's pbias diode
+ntail_source_end tail_mid pbias vdd vdd pmos_lvt l=20n nfin=64 asej=5.875e-14 adej=2.938e-14 psej=3.524e-06 pdej=1.762e-06  $ 85 mV of margin at ss and 65 mV with vddq high, dq at vref + 190 mV
 ntail_drain_end tail pbias tail_mid vdd pmos_lvt l=20n nfin=64 asej=2.938e-14 adej=5.875e-14 psej=1.762e-06 pdej=3.524e-06
 
 * input pair
-ninputdq ddq dq tail vdd pmos_rvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1.796e-06 pdej=1.796e-06  $ rvt lifts the tail node for on-side headroom, 32 fins for offset
-ninputref dref vref tail vdd pmos_rvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1.796e-06 pdej=1.796e-06
+ninputdq ddq dq tail vdd pmos_rvt l=20n nfin=48 asej=4.406e-14 adej=4.406e-14 psej=2.66e-06 pdej=2.66e-06  $ rvt lifts the tail node for on-side headroom, 48 fins for gm/ID and offset
+ninputref dref vref tail vdd pmos_rvt l=20n nfin=48 asej=4.406e-14 adej=4.406e-14 psej=2.66e-06 pdej=2.66e-06
 
 * The tail node follows the lower of dq and vref, and the tail current alone would take most
 * of a UI to lift it after a 0. This charge from dq lifts it with dq.
-cfeed dq tail {2f*cscale}  $ 2 fF: mid-window step error 18 % at ss against 10 % without, lane pattern eye symmetric
+cfeed dq tail {4f*cscale}  $ 4 fF: history at ff 6.6 mV, 11.4 mV with 2 fF on the 48-fin pair
 
 * drain steering: outputs during the window, sink otherwise
 nsteerdq outn win ddq vss nmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=7.16e-07 pdej=7.16e-07  $ under 20 mV drop at the full tail current
