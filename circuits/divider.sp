@@ -5,7 +5,10 @@
 * tail are shared by its two sides, and a clocked cross-coupled keeper. The two sides are
 * identical, so p0 and p2 (and p1 and p3) come from matched edges. Every rising phase edge
 * is launched by a rising edge of ck or ckb through the same kind of devices.
-* p0 = master, p1 = slave, p2 = master_b and p3 = slave_b, each through one inverter.
+* p0 = master, p1 = slave, p2 = master_b and p3 = slave_b, each through a buffer of two
+* inverters, a small one on the latch node and a large one on the phase. The phases feed
+* window_gen's NAND2s, whose switching level and its mismatch set the window edges, so
+* they must be fast: one millivolt moves an edge by the edge time over the swing.
 * rst turns the data stages off and pulls master and slave low. Only the 1 fin keepers
 * oppose it, so reset holds with ck at either level and draws only leakage.
 * After release with ck low, slave follows master low and p0 rises on the next ck edge.
@@ -70,16 +73,29 @@ nmaster_dummy_p master vdd vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.8
 nslave_dummy_n slave_b vss vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 nslave_dummy_p slave vdd vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 
-* output inverters
-* n 6, p 7 fins: about 8 fF of phase load, 20 to 80 % edge about 19 ps at tt
-np0_up p0 master_b vdd vdd pmos_lvt l=20n nfin=7 asej=6.426e-15 adej=6.426e-15 psej=4.46e-07 pdej=4.46e-07
-np0_down p0 master_b vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
-np1_up p1 slave_b vdd vdd pmos_lvt l=20n nfin=7 asej=6.426e-15 adej=6.426e-15 psej=4.46e-07 pdej=4.46e-07
-np1_down p1 slave_b vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
-np2_up p2 master vdd vdd pmos_lvt l=20n nfin=7 asej=6.426e-15 adej=6.426e-15 psej=4.46e-07 pdej=4.46e-07
-np2_down p2 master vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
-np3_up p3 slave vdd vdd pmos_lvt l=20n nfin=7 asej=6.426e-15 adej=6.426e-15 psej=4.46e-07 pdej=4.46e-07
-np3_down p3 slave vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
+* output buffers, first stage
+* n 6, p 7 fins: loads each latch node as the single inverter did, the ratio matches
+* each phase's rise to its complement's fall within 0.7 ps
+np0_first_up p0_first master vdd vdd pmos_lvt l=20n nfin=7 asej=6.426e-15 adej=6.426e-15 psej=4.46e-07 pdej=4.46e-07
+np0_first_down p0_first master vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
+np1_first_up p1_first slave vdd vdd pmos_lvt l=20n nfin=7 asej=6.426e-15 adej=6.426e-15 psej=4.46e-07 pdej=4.46e-07
+np1_first_down p1_first slave vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
+np2_first_up p2_first master_b vdd vdd pmos_lvt l=20n nfin=7 asej=6.426e-15 adej=6.426e-15 psej=4.46e-07 pdej=4.46e-07
+np2_first_down p2_first master_b vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
+np3_first_up p3_first slave_b vdd vdd pmos_lvt l=20n nfin=7 asej=6.426e-15 adej=6.426e-15 psej=4.46e-07 pdej=4.46e-07
+np3_first_down p3_first slave_b vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
+
+* output buffers, second stage
+* n 24, p 28 fins: 10.5 fF of wire and gates and 90 window_gen fins with wire = 2,
+* 20 to 80 % edge 18 ps at ss
+np0_up p0 p0_first vdd vdd pmos_lvt l=20n nfin=28 asej=2.57e-14 adej=2.57e-14 psej=1.58e-06 pdej=1.58e-06
+np0_down p0 p0_first vss vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.364e-06 pdej=1.364e-06
+np1_up p1 p1_first vdd vdd pmos_lvt l=20n nfin=28 asej=2.57e-14 adej=2.57e-14 psej=1.58e-06 pdej=1.58e-06
+np1_down p1 p1_first vss vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.364e-06 pdej=1.364e-06
+np2_up p2 p2_first vdd vdd pmos_lvt l=20n nfin=28 asej=2.57e-14 adej=2.57e-14 psej=1.58e-06 pdej=1.58e-06
+np2_down p2 p2_first vss vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.364e-06 pdej=1.364e-06
+np3_up p3 p3_first vdd vdd pmos_lvt l=20n nfin=28 asej=2.57e-14 adej=2.57e-14 psej=1.58e-06 pdej=1.58e-06
+np3_down p3 p3_first vss vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.364e-06 pdej=1.364e-06
 
 * wire loads
 cw_master master vss {0.15f*wire*cscale}
@@ -99,6 +115,10 @@ cw_slave_tail slave_tail vss {0.15f*wire*cscale}
 cw_slave_keep_head slave_keep_head vss {0.15f*wire*cscale}
 cw_slave_keep_tail slave_keep_tail vss {0.15f*wire*cscale}
 cw_rst_b rst_b vss {0.15f*wire*cscale}
+cw_p0_first p0_first vss {0.15f*wire*cscale}
+cw_p1_first p1_first vss {0.15f*wire*cscale}
+cw_p2_first p2_first vss {0.15f*wire*cscale}
+cw_p3_first p3_first vss {0.15f*wire*cscale}
 cw_p0 p0 vss {0.15f*wire*cscale}
 cw_p1 p1 vss {0.15f*wire*cscale}
 cw_p2 p2 vss {0.15f*wire*cscale}

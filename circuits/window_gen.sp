@@ -7,15 +7,15 @@
 *   sclk = nand(nand(pk, pp1), high)
 *   dump = nand(nand(pp1, pp2), high)
 * The window opens when pk rises through the pull-down stack and closes when pm1 falls
-* through pm1's pull-up. The phase edges are slow (65 ps from 20 to 80 % at ss with every
-* wire load doubled), so the switching level of this NAND2, and the mismatch of its
-* devices, sets where each window edge falls. Its devices are large for that reason, and
-* their ratio sets the window's width. A NAND2 with one input tied high stands in for an
-* inverter so that each sclk and dump stage has the same stack. The input that switches at
-* the decisive edge is the upper device. pp2 only feeds dump.
+* through pm1's pull-up. Each edge falls where its phase crosses this NAND2's switching
+* level, so the mismatch of its devices moves the edges by the phase's edge time (18 ps
+* from 20 to 80 % at ss with every wire load doubled) over the swing. Its devices are
+* large for that reason, and their ratio sets the window's width. A NAND2 with one input
+* tied high stands in for an inverter so that each sclk and dump stage has the same stack.
+* The input that switches at the decisive edge is the upper device. pp2 only feeds dump.
 * sclk's first stage has a strong pull-down and a weak pp1 pull-up, so that sclk rises
-* about 7 ps after the window closes at ss, and a strong pk pull-up, so that sclk falls
-* 7 ps before dump rises.
+* after the window closes (3.5 ps at ff, 8.8 ps at ss with wire = 2), and a strong pk
+* pull-up, so that sclk falls before dump rises (2.4 ps at ff, 11 ps at ss with wire = 2).
 
 .subckt window_gen vdd vss pm1 pk pp1 pp2 win_b sclk dump
 
@@ -26,8 +26,8 @@ nwindow_k_down win_b pk window_stack vss nmos_lvt l=20n nfin=20 asej=9.18e-15 ad
 nwindow_m_down window_stack pm1 vss vss nmos_lvt l=20n nfin=14 asej=1.285e-14 adej=6.426e-15 psej=8.24e-07 pdej=4.12e-07  $ series resistance of the opening edge
 
 * first stage of sclk
-* 8 and 7 n fins in series against a 2-fin pp1 pull-up: sclk rises early on slow phases
-nsclk_first_k_up sclk_first pk vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07  $ sclk falls before dump rises
+* 8 and 7 n fins in series against a 2-fin pp1 pull-up
+nsclk_first_k_up sclk_first pk vdd vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07  $ sclk falls at least 2 ps before dump rises at ff
 nsclk_first_next_up sclk_first pp1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 nsclk_first_next_down sclk_first pp1 sclk_first_stack vss nmos_lvt l=20n nfin=8 asej=3.672e-15 adej=7.344e-15 psej=2.5e-07 pdej=5e-07
 nsclk_first_k_down sclk_first_stack pk vss vss nmos_lvt l=20n nfin=7 asej=6.426e-15 adej=3.213e-15 psej=4.46e-07 pdej=2.23e-07
