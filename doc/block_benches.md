@@ -12,7 +12,7 @@ Each of these benches drives its blocks the way the lane does and loads them wit
 
 ## Window width
 
-Path k integrates while the integrator's win node is high, which is win_b low through the integrator's inverter. win_b is one NAND2 of p(k-1) and pk in window_gen. The window opens when pk rises, through the NAND2's pull-down stack and the inverter's pull-up, and closes when p(k-1) falls, through the NAND2's pull-up and the inverter's pull-down. Its width is one UI plus the divider's complement skew (p(k-1) falling less p(k+1) rising) plus the difference between the two edge paths. At ss with every wire load doubled the phases take 65 ps to rise from 20 to 80 % (benches/window_mismatch.sp), so each edge falls where the phase crosses the NAND2's switching level, and the ratio of its pull-up to its pull-down sets the width. benches/clocking.py measures win_b, loaded by 2 fF, while benches/window_mismatch.py measures win inside the integrator. The settled figures leave out the first two windows of each path after release.
+Path k integrates while the integrator's win node is high, which is win_b low through the integrator's inverter. win_b is one NAND2 of p(k-1) and pk in window_gen. The window opens when pk rises, through the NAND2's pull-down stack and the inverter's pull-up, and closes when p(k-1) falls, through the NAND2's pull-up and the inverter's pull-down. Its width is one UI plus the divider's complement skew (p(k-1) falling less p(k+1) rising) plus the difference between the two edge paths. Each edge falls where the phase crosses the NAND2's switching level, so the ratio of its pull-up to its pull-down sets the width, and the phase's edge time sets how far a shift of that level moves the edge. The divider drives each phase through a buffer of two inverters (7 p and 6 n fins on the latch node, 28 p and 24 n fins on the phase), and the phases take 17.8 ps to rise from 20 to 80 % at ss with every wire load doubled (benches/clocking.py), against 65 ps with the single 7 p and 6 n inverter before. benches/clocking.py measures win_b, loaded by 2 fF, while benches/window_mismatch.py measures win inside the integrator. The settled figures leave out the first two windows of each path after release.
 
 ## Window edges
 
@@ -20,25 +20,30 @@ benches/window_mismatch.py (`make window_mismatch`) runs 16 seeds at ss with eve
 
 | window at ss, wire = 2 (`make window_mismatch`, schematic) | path 0 | path 1 | path 2 | path 3 | all paths |
 |---|---|---|---|---|---|
-| nominal window less one UI (ps) | -1.11 | -1.12 | -1.11 | -1.10 | -1.12 |
-| σ of the window over 16 draws (ps) | 1.15 | 1.52 | 1.71 | 1.21 | 1.42 (pooled) |
-| nominal magnitude plus 3 σ (ps) | 4.55 | 5.69 | 6.22 | 4.75 | 6.22 (worst path) |
-| σ of win_b's low time (ps) | 1.16 | 1.39 | 1.49 | 1.07 | 1.29 (pooled) |
-| the same before this revision, 1-fin window_gen edges (ps) | 6.61 | 6.72 | 5.56 | 6.76 | 6.43 (pooled) |
+| nominal window less one UI (ps) | -0.35 | -0.36 | -0.36 | -0.35 | -0.36 |
+| σ of the window over 16 draws (ps) | 0.48 | 0.70 | 0.76 | 0.55 | 0.63 (pooled) |
+| nominal magnitude plus 3 σ (ps) | 1.79 | 2.46 | 2.64 | 2.01 | 2.64 (worst path) |
+| σ of win_b's low time (ps) | 0.44 | 0.53 | 0.56 | 0.38 | 0.48 (pooled) |
+| σ of the window with the single-inverter phases before (ps) | 1.15 | 1.52 | 1.71 | 1.21 | 1.42 (pooled) |
 
-The run took 14.6 CPU minutes, one deck of 0.9 CPU minutes a seed. The largest shares, from one σ on one device at a time at the same corner, are nwindow_k_down (0.85 ps) and nwindow_m_up (0.77 ps), the two devices whose switching level meets the slow phase edges, then nwindown (0.36 ps), nwindow_m_down (0.32 ps), nwindowp (0.30 ps) and nwindow_k_up (0.24 ps). The hold drivers move the window by under 0.01 ps.
+The run took 14.1 CPU minutes. The per-device shares were not rerun with the buffered phases. With the single-inverter phases the largest were nwindow_k_down (0.85 ps) and nwindow_m_up (0.77 ps), the two devices whose switching level meets the phase edges. The draw run is at ss alone, and its σ stands for the other corners in the check below.
 
-The architecture's check is the worst settled window error plus three σ, within 3 ps of one UI at every corner with every wire load doubled. It is not met.
+The architecture's check is the worst settled window error plus three σ, within 3 ps of one UI at every corner with every wire load doubled. On this bench it is met: the worst nominal window, 0.56 ps long at ff with wire = 2, plus three pooled σ gives 2.46 ps, and plus three σ of the worst path (0.76 ps) 2.85 ps.
 
-| worst settled window less one UI, with 3 σ = 4.25 ps of this draw run | error (ps) | error plus 3 σ (ps) | within 3 ps |
+| worst settled window less one UI, with 3 σ = 1.90 ps of this draw run | error (ps) | error plus 3 σ (ps) | within 3 ps |
 |---|---|---|---|
-| this revision, win at ss, wire = 2 (benches/window_mismatch.py) | -1.12 | 5.36 | no |
-| this revision, win at tt, ss, ff, wire = 1 and 2 (nominal decks of the same bench) | -1.12 at ss, wire = 2 | 5.36 | no |
-| lane before this revision, sign-off run, wire = 1 (README) | 1.08 at tt, 2.10 at ss, 0.72 at ff | 5.33, 6.35 and 4.97 | no |
+| this revision, win at ss, wire = 2 (`make window_mismatch`) | -0.36 | 2.26 | yes |
+| this revision, win at tt, ss, ff, wire = 1 and 2 (nominal decks of the same bench) | +0.56 at ff, wire = 2 | 2.46 | yes |
+| previous revision, single-inverter phases, same bench | -1.12 at ss, wire = 2 | 5.36 | no |
 
-The nominal windows of this revision on the same bench (`SIGNOFF_CORNER=C SIGNOFF_WIRE=W python3 benches/window_mismatch.py --draws 0`) are -1.12, +0.77, +0.48, +0.23, +0.02 and -0.14 ps at ss with wire = 2, ss, tt with wire = 2, tt, ff with wire = 2 and ff. The lane's own settled windows were not rerun with this revision.
+| nominal window less one UI (`SIGNOFF_CORNER=C SIGNOFF_WIRE=W python3 benches/window_mismatch.py --draws 0`, schematic) | tt | ss | ff |
+|---|---|---|---|
+| wire = 1 (ps) | +0.22 | -0.40 | +0.43 |
+| wire = 2 (ps) | +0.33 | -0.36 | +0.56 |
+| wire = 1, single-inverter phases before (ps) | +0.23 | +0.77 | -0.14 |
+| wire = 2, single-inverter phases before (ps) | +0.48 | -1.12 | +0.02 |
 
-The phases limit it. Their edges at ss with every wire load doubled take 65 ps from 20 to 80 %, so one millivolt of switching level moves an edge by about 0.16 ps, and the window's input devices add to the load that slows them. Window NAND2s of 22 to 29 fins a device with a 20-fin inverter gave a one-σ sum of about 1.03 ps, but left p0's first edge after release 2.4 ps after the next ckb edge at ss with wire = 2 (first_edge_ok = 0). This revision leaves it 1.85 ps before that edge, against 7.2 ps before. With the divider's output inverters three times as strong (21 and 18 fins, a trial copy, not in circuits/), the phases rise in 30 ps and the same one-σ sum falls from 1.30 to 0.77 ps.
+The windows run from 0.40 ps short to 0.56 ps long over these six decks, so window_gen was not recentred. In the same decks sclk rises at least 3.5 ps after win falls (8.8 ps at ss with wire = 2) and dump rises at least 2.4 ps after sclk falls (11.3 ps at ss with wire = 2), both smallest at ff with wire = 1, measured at vdd/2 on the nominal decks' waveforms. sclk's first stage got an 8-fin pk pull-up, from 6, because the faster phases had left dump only 1.3 ps after sclk at ff. The lane's own settled windows were not rerun with this revision, so the check holds on this bench and not yet in the lane.
 
 ## Results
 
@@ -46,16 +51,24 @@ All figures come from the schematic, each from `SIGNOFF_CORNER=CORNER python3 be
 
 | clocking (benches/clocking.py) | tt | ss | ff | ss_cold | ff_hot_low | ff_slow_passives | ss_fast_passives |
 |---|---|---|---|---|---|---|---|
-| worst settled win_b window less one UI (ps) | +0.73 | +1.19 | +0.36 | +0.64 | +0.86 | +0.54 | +1.26 |
-| the same with every wire load doubled (ps) | +1.71 | +0.58 | +1.01 | not run | not run | not run | not run |
-| complement skew, worst (ps) | -0.86 | -0.44 | -1.02 | -0.67 | -0.80 | -0.99 | -0.34 |
-| first window after release less one UI (ps) | -0.8 | -2.0 | +0.4 | -1.5 | +0.9 | +0.5 | -1.8 |
-| window skew, win_b's rise to sclk's rise (ps) | 9.2 | 13.3 | 7.0 | 12.5 | 8.1 | 7.7 | 11.5 |
-| quadrature error (ps) | 0.005 | 0.006 | 0.002 | 0.001 | 0.004 | 0.002 | 0.008 |
-| clock duty error at the divider input (ps) | 0.02 | 0.02 | 0.03 | 0.02 | 0.02 | 0.04 | 0.01 |
-| ck to p0 (ps) | 40.7 | 56.9 | 31.1 | 52.5 | 36.8 | 34.9 | 49.7 |
-| divider power (mW) | 0.089 | 0.086 | 0.096 | 0.084 | 0.079 | 0.115 | 0.069 |
-| window_gen power, one instance (mW) | 0.026 | 0.026 | 0.027 | 0.024 | 0.024 | 0.033 | 0.021 |
+| worst settled win_b window less one UI (ps) | +0.58 | -0.10 | +0.74 | +0.66 | +0.34 | +0.78 | -0.04 |
+| the same with every wire load doubled (ps) | +1.11 | +0.56 | +1.18 | not run | not run | not run | not run |
+| complement skew, worst (ps) | +0.32 | -0.27 | +0.48 | +0.55 | +0.03 | +0.62 | -0.39 |
+| first window after release less one UI (ps) | -1.7 | -5.5 | +0.8 | -2.9 | -1.9 | +0.8 | -4.9 |
+| first_edge_ok | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| the same with every wire load doubled | 1 | 1 | 1 | not run | not run | not run | not run |
+| first-edge margin, p0's first rise before the next ckb edge (ps) | 40.7 | 26.0 | 48.8 | 31.3 | 42.3 | 47.2 | 29.1 |
+| the same with every wire load doubled (ps) | 36.5 | 18.6 | 46.4 | not run | not run | not run | not run |
+| phase rise from 20 to 80 % (ps) | 9.1 | 13.9 | 6.7 | 11.6 | 8.6 | 7.7 | 12.0 |
+| the same with every wire load doubled (ps) | 11.3 | 17.8 | 8.0 | not run | not run | not run | not run |
+| window skew, win_b's rise to sclk's rise (ps) | 9.3 | 14.9 | 6.3 | 12.7 | 8.2 | 7.4 | 12.5 |
+| quadrature error (ps) | 0.001 | 0.002 | 0.001 | 0.002 | 0.001 | 0.001 | 0.001 |
+| clock duty error at the divider input (ps) | 0.02 | 0.02 | 0.02 | 0.02 | 0.02 | 0.04 | 0.01 |
+| ck to p0 (ps) | 35.4 | 46.6 | 28.4 | 43.3 | 33.7 | 29.8 | 44.2 |
+| the same before, single-inverter phases (ps) | 40.7 | 56.9 | 31.1 | 52.5 | 36.8 | 34.9 | 49.7 |
+| divider power (mW) | 0.127 | 0.118 | 0.142 | 0.114 | 0.119 | 0.162 | 0.102 |
+| the same before, single-inverter phases (mW) | 0.089 | 0.086 | 0.096 | 0.084 | 0.079 | 0.115 | 0.069 |
+| window_gen power, one instance (mW) | 0.026 | 0.025 | 0.027 | 0.024 | 0.022 | 0.032 | 0.020 |
 
 | slicer on the integrator (benches/slicer.py) | tt | ss | ff | ss_cold | ff_hot_low | ff_slow_passives | ss_fast_passives |
 |---|---|---|---|---|---|---|---|
@@ -76,11 +89,11 @@ The slicer was redesigned for offset (doc/integrator.md, Mismatch), and the colu
 |---|---|---|---|---|---|---|---|
 | bit errors of 128 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | ck_rd4 errors of 16 words | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| launch after p0 first rises (UI) | 11.73 | 12.07 | 11.51 | 12.02 | 11.62 | 11.61 | 11.90 |
-| setup to the capture edge (ps) | 289 | 278 | 296 | 279 | 294 | 293 | 285 |
-| hold from the capture edge (ps) | 329 | 335 | 324 | 335 | 326 | 326 | 332 |
+| launch after p0 first rises (UI) | 11.73 | 12.04 | 11.51 | 12.02 | 11.62 | 11.61 | 11.90 |
+| setup to the capture edge (ps) | 289 | 276 | 296 | 279 | 294 | 293 | 285 |
+| hold from the capture edge (ps) | 329 | 338 | 324 | 335 | 326 | 326 | 332 |
 | power (uW) | 34.7 | 34.7 | 35.2 | 33.8 | 29.4 | 44.1 | 27.4 |
-| CPU time (s) | 96 | 103 | 100 | 95 | 101 | 100 | 94 |
+| CPU time (s) | 96 | 202 | 100 | 95 | 101 | 100 | 94 |
 
 | write driver (benches/tx_driver.py) | tt | ss | ff | ss_cold | ff_hot_low | ff_slow_passives | ss_fast_passives |
 |---|---|---|---|---|---|---|---|
@@ -90,4 +103,4 @@ The slicer was redesigned for offset (doc/integrator.md, Mismatch), and the colu
 | pull-down resistance (ohm) | 40.3 | 55.4 | 29.4 | 53.9 | 33.4 | 29.4 | 55.6 |
 | CPU time (s) | 5 | 5 | 7 | 5 | 5 | 5 | 4 |
 
-The clocking columns come from this revision's window_gen and integrator window drivers, the doubled-wire row from the same command with SIGNOFF_WIRE=2, and their CPU time was not measured (15 to 19 s a corner before). Every settled win_b window lies within 1.8 ps of one UI on that bench, and every first window after release passes first_edge_ok. window skew grew from under 1.2 ps because win_b now passes one stage where sclk passes two, and the integrator's inverter, which the clocking bench leaves out, makes up the second: in benches/window_mismatch.sp at ss with every wire load doubled, sclk rises 6.8 ps after win falls and dump rises 7.4 ps after sclk falls. The slicer, demux and write driver columns below were not rerun with this revision's window_gen, except one slicer run at ss, which decided from 1 mV in 56.07 ps with an integrator gain of 0.98, against 58.7 ps and 0.79 in the table. The window now ends before sclk rises, where it ended 19 ps after sclk's rise with the previous window_gen (benches/window_mismatch.sp at ss with wire = 2), so the held value at the decision now holds the whole window. The slicer's decision time from 1 mV at tt is 39.8 ps, 0.7 ps over the architecture's 0.5 UI (39.1 ps). At ss it takes 58.7 ps, over that budget as well (listed in signoff/pending). The slicer's columns come from runs with the final bias_gen, with the bias enabled 0.2 ns after the supplies ramp, as idle exit does.
+The clocking columns come from this revision's divider and window_gen, the doubled-wire rows from the same command with SIGNOFF_WIRE=2, and their CPU time was not measured (about 25 s a corner). The first-edge margin and the phase rise time are read from the same run's waveform file (build/clocking/CORNER/clocking.txt): the margin is the time from p0's first rise after release to the ckb edge that first_edge_ok takes as its deadline, the smallest of the four phases', and the rise time is the mean over p0's settled edges. Before this revision the margin was 1.96 ps at ss with wire = 2 on the same measure, the phases rose in 64.6 ps there, and ck to p0 was 70.6 ps. The buffer's first stage loads each latch node as the single inverter did, and the second drives the phase load about four times faster, so the strobe path's fixed delay falls by 2.7 ps at ff, 5.3 ps at tt and 10.3 ps at ss (18.4 ps at ss with wire = 2), and the training finds the code for it. The divider's power rises by about 40 %, to 0.127 mW at tt, within the 0.2 mW of the architecture's block table. The first window after release is 5.5 ps short at ss, and 6.6 ps with wire = 2, where it was 2.0 and 2.5 ps short. The settled figures and the training never take it. The win_b windows of this bench carry 2 fF of load and leave out the integrator's inverter, so they are not the window that the budget counts (Window edges). window skew is large because win_b passes one stage where sclk passes two, and the integrator's inverter, which the clocking bench leaves out, makes up the second. The demux's ss column comes from this revision (`SIGNOFF_CORNER=ss python3 benches/demux.py`, its CPU time taken beside other runs), and its other columns from the single-inverter phases. That bench still loads each phase with 1.7 fF for the window_gen inputs, which now hold about 90 fins a phase. The slicer and write driver columns below were not rerun with the buffered phases, nor with the previous revision's window_gen except one slicer run at ss, which decided from 1 mV in 56.07 ps with an integrator gain of 0.98, against 58.7 ps and 0.79 in the table. The window now ends before sclk rises, where it ended 19 ps after sclk's rise with the previous window_gen (benches/window_mismatch.sp at ss with wire = 2), so the held value at the decision now holds the whole window. The slicer's decision time from 1 mV at tt is 39.8 ps, 0.7 ps over the architecture's 0.5 UI (39.1 ps). At ss it takes 58.7 ps, over that budget as well (listed in signoff/pending). The slicer's columns come from runs with the final bias_gen, with the bias enabled 0.2 ns after the supplies ramp, as idle exit does.

@@ -53,6 +53,9 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - win_b from one stage closed the window 28 ps before sclk rose at ss with wire = 2, and the clocking bench found no sclk edge within half a UI of win_b's rise. sclk's first stage got an 8 and 7-fin pull-down against a 2-fin pp1 pull-up, so that it switches early on the rising phase, and a 6-fin pk pull-up, so that sclk falls before dump rises. With dump's stages as they were, dump rose 26 ps too early and then 18 ps after sclk fell, which left the clocking bench's last sclk fall without a dump edge before the run ended. dump's first stage of 4 and 3 n fins and 3-fin second-stage pull-up put it 7 ps after sclk's fall.
 - A window NAND2 of 22 and 29 fins loaded each phase with about 134 fins of gates, and p0's first edge after release came 2.4 ps after the next ckb edge at ss with wire = 2 (first_edge_ok = 0). The pk pull-up and the pm1 pull-down, whose mismatch moves the window least, went to 6 and 14 fins, which leaves that edge 1.85 ps early, against 7.2 ps before this revision.
 - The window budget of the architecture (worst settled window plus three σ within 3 ps) is not met: at ss with wire = 2 the window is 1.12 ps short with a σ of 1.42 ps over 16 draws, 5.36 ps in all. With the divider's output inverters three times as strong on a trial copy, the phases rise in 30 ps and the one-σ sum falls from 1.30 to 0.77 ps. Open.
+- The divider's single output inverter (7 p and 6 n fins) drove 10.5 fF of wire and gates and 90 fins of window_gen inputs on each phase, and the phases rose in 65 ps at ss with wire = 2, which set the window's σ. Each phase now leaves through a buffer of two inverters, 7 p and 6 n fins on the latch node, which load it as the single inverter did, and 28 p and 24 n fins on the phase. The phases rise in 17.8 ps there, the window's σ over the same 16 draws fell from 1.42 to 0.63 ps, and the first-edge margin grew from 1.96 to 18.6 ps (doc/block_benches.md, Window edges). This closes the budget on the window bench. The lane was not rerun.
+- A buffer of 5 p and 4 n fins before 21 p and 18 n fins let p2 fall 1.4 ps before p0 rose at ss with wire = 2, and one of 3 and 3 fins 3.1 ps after it. The first stage's 7 to 6 ratio keeps the complement skew within 0.7 ps at every corner and crossed corner.
+- With the faster phases dump rose only 1.3 ps after sclk fell at ff with wire = 1 (nominal window deck, 2.1 ps before). sclk's pk pull-up went from 6 to 8 fins, which gives 2.4 ps. A weaker dump first stage (3 and 2 fins) gave 4.1 ps at ff but put dump 15 ps after sclk at ss, which would shorten the dump, and was not kept.
 
 ## Slicer and write driver
 - The slicer decided in 50.6 ps at tt because an NAND latch puts two slow gates in series. A latch driven directly from the StrongARM outputs, with slvt cross-coupled pairs, decides in 29.1 ps.
