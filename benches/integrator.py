@@ -1,8 +1,8 @@
 """Integrator bench: bias_gen and vref_gen feeding one integrator, loaded by its slicer, at one corner.
 
 win_b, dump and sclk come from window_gen, wired as path 0 of the lane. Its four quadrature
-phases at 3.2 GHz come from PWL sources through a kit inverter and an inverter of the
-divider's output size, loaded as the divider's outputs are in the lane. bias_gen's switched
+phases at 3.2 GHz come from PWL sources through the divider's two-stage output buffer,
+loaded as the divider's outputs are in the lane, the other three paths' window_gen included. bias_gen's switched
 capacitor runs from a 6.4 GHz clock through two kit inverters. The held value is read where
 the slicer decides, at sclk's rising crossing.
 
@@ -234,7 +234,7 @@ def deck(folder, corner, dq_source, first, cycles, enable_source, tstop):
     phases = "\n".join(f"vphase{k} phase_source{k} 0 {spice.edge_pwl(edges[k], starts[k], CLOCK_EDGE)}\n"
                         f"xphase{k} phase_source{k} p{k} supply 0 phase_driver\n"
                         f"cw_p{k} p{k} 0 {{4f*wire*cscale}}\n"
-                        f"cload_p{k} p{k} 0 {{3.8f*cscale}}" for k in range(4))
+                        f"cload_p{k} p{k} 0 {{2.5f*cscale}}" for k in range(4))
     high = CLOCK_PERIOD / 2 - CLOCK_EDGE
     probes = " ".join(PROBES)
     return f"""* integrator bench
@@ -248,13 +248,13 @@ nnb y y1 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-0
 cw_y1 y1 vss {{0.15f*wire*cscale}}
 .ends driver
 
-* Each phase leaves through the divider's output inverter, 7 p and 6 n fins, because the
-* bench driver's 3-fin stage on the phase load widened the window by 6 ps at ss.
+* Each phase leaves through the divider's output buffer, because the bench driver's 3-fin
+* stage on the phase load widened the window by 6 ps at ss.
 .subckt phase_driver a y supply vss
-npa y1 a supply supply pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
-nna y1 a vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
-npb y y1 supply supply pmos_lvt l=20n nfin=7 asej=6.426e-15 adej=6.426e-15 psej=4.46e-07 pdej=4.46e-07
-nnb y y1 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
+npa y1 a supply supply pmos_lvt l=20n nfin=7 asej=6.426e-15 adej=6.426e-15 psej=4.46e-07 pdej=4.46e-07
+nna y1 a vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
+npb y y1 supply supply pmos_lvt l=20n nfin=28 asej=2.57e-14 adej=2.57e-14 psej=1.58e-06 pdej=1.58e-06
+nnb y y1 vss vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.364e-06 pdej=1.364e-06
 cw_y1 y1 vss {{0.15f*wire*cscale}}
 .ends phase_driver
 
@@ -288,6 +288,20 @@ cw_win_b win_b 0 {{1f*wire*cscale}}
 cw_sclk sclk 0 {{1f*wire*cscale}}
 cw_dump dump 0 {{1f*wire*cscale}}
 xi vdd 0 dq vref win_b dump half pbias outp outn integrator
+
+* paths 1 to 3 load the phases, their outputs on the integrator inverter, slicer and dump loads
+xw1 vdd_window 0 p0 p1 p2 p3 win_b1 sclk1 dump1 window_gen
+xw2 vdd_window 0 p1 p2 p3 p0 win_b2 sclk2 dump2 window_gen
+xw3 vdd_window 0 p2 p3 p0 p1 win_b3 sclk3 dump3 window_gen
+cload_win_b1 win_b1 0 {{3f*cscale}}
+cload_win_b2 win_b2 0 {{3f*cscale}}
+cload_win_b3 win_b3 0 {{3f*cscale}}
+cload_sclk1 sclk1 0 {{3f*cscale}}
+cload_sclk2 sclk2 0 {{3f*cscale}}
+cload_sclk3 sclk3 0 {{3f*cscale}}
+cload_dump1 dump1 0 {{3f*cscale}}
+cload_dump2 dump2 0 {{3f*cscale}}
+cload_dump3 dump3 0 {{3f*cscale}}
 
 * the slicer that decides on the held value, with the retimer's input on its outputs
 xs vdd_slicer 0 outp outn sclk q qb slicer
