@@ -88,8 +88,10 @@ Other targets:
 | `make delay`, `make logic` | the delay line over every code at one corner, and the logic bench |
 | `make blocks` | every block bench at one corner, outside the sign-off run |
 | `make parameters` | the blocks bench and the model at tt, ss and ff, regenerating model/lane_parameters/CORNER.toml for the logic bench |
-| `make crossed` | each block's shortest bench at the four crossed corners (slow and cold, fast and hot at 0.665 V, passives at the opposite extreme) |
-| `make integrator_mismatch` | 200 mismatch draws of integrator and slicer at tt, about 76 CPU minutes |
+| `make crossed` | each block's shortest bench at the five crossed corners (slow and cold, fast and hot at 0.665 V, passives at the opposite extreme, and ss with vddq at 0.42 V) |
+| `make integrator_mismatch` | 200 mismatch draws of integrator and slicer at tt with each group's bias_gen drawn, about 114 CPU minutes |
+| `make bias_sensitivity` | the tails' current for one σ on each bias_gen device at ss, with the root sum of squares |
+| `make window_mismatch` | 16 draws of window_gen and the integrator's window drivers at ss with every wire load doubled, printing the window's σ |
 | `make slicer_offset` | the slicer's trip shift for one σ on each device at tt, with four whole draws as a check |
 | `make bias_startup` | bias_gen started from supplies ramped in 100 ps, 1 ns and 10 ns, with en during or after the ramp, at every corner and crossed corner |
 | `make synth`, `make tables` | synthesis of the logic in Yosys, and the sizing tables |
