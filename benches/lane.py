@@ -24,6 +24,7 @@ from model import eye, pulses  # noqa: E402
 from readslice import measure, sources, spice  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
+COMMITTED_PARAMETERS = BENCHES.parent / "model" / "lane_parameters"
 
 UI = sources.UI
 CELLS = ["vref_gen", "bias_gen", "strobe_rx", "delay_line", "divider", "window_gen",
@@ -223,6 +224,20 @@ def train(folder):
     return figure(result, "delay_code"), figure(result, "rotation"), blocks
 
 
+def parameters_current(built, committed):
+    """1 when the committed lane parameters equal the ones just built, 0 when they differ."""
+    built, committed = Path(built), Path(committed)
+    for path in (built, committed):
+        if not path.is_file():
+            raise spice.SimulationError(f"no lane parameters at {path}")
+    return int(built.read_text() == committed.read_text())
+
+
+def locked_as_it_stands(name):
+    """True at tt, ss or ff with no corner parameter moved, where committed parameters apply."""
+    return name in ("tt", "ss", "ff") and spice.corner(name) == spice.locked_corner(name)
+
+
 def model_eye(blocks, bursts, phase):
     """The model's held eye on the lane's own sent bits at the lane's window phase."""
     channel = pulses.read_pulses(blocks / "pulses")
@@ -313,6 +328,14 @@ def main():
 
     folder = spice.workdir("lane")
     code, rotation, blocks = train(folder)
+
+    # the logic bench of the sign-off run trains on the committed parameters of this corner
+    name = spice.corner_name()
+    if locked_as_it_stands(name):
+        current = parameters_current(blocks / "lane_parameters.toml", COMMITTED_PARAMETERS / f"{name}.toml")
+        print(f"parameters_current = {current}")
+    else:
+        print(f"parameters_current not judged: {name} with its parameters moved has no committed view")
     vdd = spice.corner()["vdd"]
     vddq = spice.corner()["vddq"]
     stop = START + (SIMULATED_BITS - 4) * UI

@@ -1,6 +1,7 @@
 """Known answers of the lane bench's window timing, decision-to-bit mapping and counts."""
 
 import importlib.util
+import os
 from pathlib import Path
 
 import numpy as np
@@ -280,3 +281,34 @@ def test_simulated_bits_stop_at_the_run_end():
     assert lane.simulated_bits(Run, np.array([0.0, stop - 1e-18])) == 164
     assert lane.simulated_bits(Run, np.array([0.0, stop - 0.5 * UI])) == 163
     assert lane.simulated_bits(Run, np.array([0.0, lane.START + 200 * UI])) == 168
+
+
+# Committed lane parameters against the ones just built
+
+def test_parameters_current_equal_and_changed(tmp_path):
+    built = tmp_path / "built.toml"
+    committed = tmp_path / "committed.toml"
+    built.write_text("[ss]\ncode_step_ps = 0.8908\n")
+    committed.write_text("[ss]\ncode_step_ps = 0.8908\n")
+    assert lane.parameters_current(built, committed) == 1
+    committed.write_text("[ss]\ncode_step_ps = 0.8909\n")
+    assert lane.parameters_current(built, committed) == 0
+    assert lane.parameters_current(committed, built) == 0
+
+
+def test_parameters_current_fails_on_a_missing_file(tmp_path):
+    built = tmp_path / "built.toml"
+    built.write_text("[tt]\n")
+    with pytest.raises(spice.SimulationError):
+        lane.parameters_current(built, tmp_path / "missing.toml")
+    with pytest.raises(spice.SimulationError):
+        lane.parameters_current(tmp_path / "missing.toml", built)
+
+
+def test_parameters_judged_only_at_a_locked_corner_as_it_stands(monkeypatch):
+    for key in [key for key in os.environ if key.startswith("SIGNOFF_")]:
+        monkeypatch.delenv(key)
+    assert lane.locked_as_it_stands("ss")
+    assert not lane.locked_as_it_stands("ss_cold")
+    monkeypatch.setenv("SIGNOFF_WIRE", "2")
+    assert not lane.locked_as_it_stands("tt")

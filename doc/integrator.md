@@ -98,29 +98,30 @@ The tails' current moves by 6.99 % for one σ of bias_gen's mismatch at ss, agai
 
 ## Results
 
-Schematic, with the circuits of this design, from `SIGNOFF_CORNER=CORNER python3 benches/integrator.py` on this machine at each corner. The bench takes win_b, dump and sclk from window_gen, wired as path 0 of the lane, on four quadrature phases from PWL sources through kit inverters of the divider's output size, and drives dq from a 40 ohm source with 20 ps edges. bias_gen's lck comes through two kit inverters. The real slicer loads the outputs and decides on them, and the held value is read at sclk's rising crossing.
+Schematic, with the circuits of this design: the tt, ss and ff columns from `signoff sim signoff/read_slice.toml integrator --corner CORNER`, the crossed corners from `SIGNOFF_CORNER=CORNER python3 benches/integrator.py`, all on this machine with other runs sharing it. The bench takes win_b, dump and sclk from window_gen, wired as path 0 of the lane, on four quadrature phases from PWL sources through a copy of the divider's two-stage output buffer (7 p and 6 n fins, then 28 p and 24 n fins). Each phase carries the lane's 4 fF of wire, 2.5 fF for the retimer and demux gates and the inputs of three more window_gen instances wired as paths 1 to 3. dq comes from a 40 ohm source with 20 ps edges, and bias_gen's lck through two kit inverters. The real slicer loads the outputs and decides on them, and the held value is read at sclk's rising crossing.
 
 | figure | tt | ss | ff | ss_cold | ff_hot_low | ff_slow_passives | ss_fast_passives | ss_high_vddq |
 |---|---|---|---|---|---|---|---|---|
-| gain at the decision | 1.020 | 0.872 | 1.034 | 0.907 | 0.977 | 1.137 | 0.878 | 0.866 |
-| held at ±190 mV, worst sign (mV) | 72.4 | 81.6 | 63.8 | 61.9 | 82.2 | 74.0 | 78.6 | 80.5 |
-| deviation from the small-signal line at 190 mV (%) | 62.6 | 50.7 | 67.5 | 64.0 | 55.6 | 65.7 | 52.8 | 51.0 |
-| smallest slope over the gain | 0.020 | 0.085 | 0.009 | 0.014 | 0.057 | 0.011 | 0.071 | 0.083 |
-| mid-window step error (%) | 18.6 | 28.7 | 8.4 | 29.7 | 12.7 | 20.8 | 18.2 | 28.8 |
-| history, preceding bit flipped (mV) | 3.1 | 0.9 | 6.6 | 1.8 | 5.1 | 1.2 | 4.2 | 0.9 |
-| PRBS7 held eye on the windows, no channel (mV) | 144.8 | 162.4 | 125.2 | 125.1 | 160.1 | 148.6 | 153.4 | 162.7 |
-| lowest 1 and highest 0 of that eye (mV) | 69.7, -75.1 | 78.3, -84.0 | 58.2, -67.0 | 60.0, -65.1 | 76.5, -83.6 | 70.8, -77.8 | 73.8, -79.5 | 78.0, -84.8 |
-| tail source-drain margin, worst of vref and vref ± 190 mV (mV) | 119.8 | 84.0 | 159.2 | 73.3 | 133.4 | 143.4 | 104.8 | 64.1 |
-| on-side margin, dq at 0 V for a whole window (mV) | 136.9 | 35.0 | 174.8 | 159.2 | 56.4 | 161.1 | 53.0 | 34.1 |
-| on-side output, dq at 0 V (mV) | 64.7 | 76.4 | 55.3 | 52.0 | 79.2 | 64.7 | 73.9 | 76.8 |
-| common mode at dq = vref (mV) | 36.7 | 35.9 | 34.5 | 29.3 | 42.1 | 39.0 | 35.8 | 35.6 |
-| outputs at the next window's start (mV) | 8.6 | 13.5 | 9.0 | 9.8 | 8.9 | 8.0 | 12.8 | 13.5 |
-| window at the pin (ps) | 75.98 | 75.62 | 76.73 | 75.14 | 76.50 | 76.07 | 76.04 | 75.62 |
-| power, three blocks (uW) | 131.3 | 133.9 | 139.2 | 113.8 | 134.4 | 159.3 | 117.7 | 135.0 |
+| gain at the decision | 1.204 | 1.102 | 1.163 | 1.153 | 1.115 | 1.311 | 1.064 | 1.095 |
+| held at ±190 mV, worst sign (mV) | 85.6 | 103.3 | 71.9 | 78.9 | 94.0 | 85.5 | 95.5 | 102.0 |
+| deviation from the small-signal line at 190 mV (%) | 62.5 | 50.6 | 67.4 | 63.9 | 55.6 | 65.6 | 52.7 | 50.9 |
+| smallest slope over the gain | 0.020 | 0.085 | 0.009 | 0.014 | 0.057 | 0.011 | 0.072 | 0.084 |
+| mid-window step error (%) | 8.1 | 12.6 | 0.7 | 14.8 | 3.0 | 11.7 | 4.7 | 12.7 |
+| history, preceding bit flipped (mV) | 6.22 | 3.95 | 9.91 | 2.45 | 9.17 | 4.00 | 8.27 | 3.92 |
+| PRBS7 held eye on the windows, no channel (mV) | 165.7 | 193.3 | 136.6 | 150.5 | 176.9 | 167.3 | 175.6 | 194.2 |
+| lowest 1 and highest 0 of that eye (mV) | 79.7, -86.0 | 93.5, -99.8 | 61.7, -74.9 | 72.3, -78.1 | 82.8, -94.1 | 79.8, -87.5 | 82.6, -93.0 | 93.3, -100.9 |
+| tail source-drain margin, worst of vref and vref ± 190 mV (mV) | 119.8 | 84.0 | 159.2 | 73.4 | 133.4 | 143.4 | 104.7 | 64.1 |
+| on-side margin, dq at 0 V for a whole window (mV) | 141.0 | 41.6 | 179.9 | 161.3 | 65.7 | 165.3 | 58.4 | 40.9 |
+| on-side output, dq at 0 V (mV) | 85.8 | 103.2 | 71.6 | 78.9 | 94.2 | 86.8 | 94.3 | 103.7 |
+| common mode at dq = vref (mV) | 42.4 | 48.5 | 37.4 | 37.5 | 47.4 | 43.4 | 45.4 | 48.0 |
+| outputs at the next window's start (mV) | 7.7 | 8.7 | 8.7 | 7.3 | 8.0 | 7.6 | 9.0 | 8.7 |
+| window at the pin (ps) | 78.41 | 78.84 | 78.14 | 78.53 | 78.34 | 78.18 | 78.89 | 78.84 |
+| power, three blocks (uW) | 133.9 | 136.2 | 142.3 | 116.0 | 137.0 | 162.4 | 120.0 | 137.3 |
 | bias settling from enable, 1 % (ns) | 1.64 | 1.72 | 1.56 | 1.85 | 1.58 | 1.44 | 1.89 | 1.72 |
-| CPU time (s) | 167 | 145 | 204 | 253 | 182 | 193 | 175 | 123 |
 
-The gain spans 0.866 (ss_high_vddq) to 1.137 (ff_slow_passives) over the eight corners, 1.31 to 1, and is at least 0.85 at every corner. On the same window_gen-clocked bench the previous integrator, with a 32-fin pair, gave 0.789 at ss (doc/failures.md). The 48-fin pair raises gm/ID at the same tail current: on the PWL-clocked bench it raised the gain by 10.6 % at ss and 8.7 % at ff. The tail keeps 64.1 mV of margin at ss_high_vddq, where vref is 20 mV higher than at ss, and 73.3 mV at ss_cold. The on-side margin is lowest at ss_high_vddq (34.1 mV) and ss (35.0 mV), and the history is highest at ff (6.6 mV). The model's voltage budget at ss, written by the blocks bench in budget.md (`signoff sim signoff/read_slice.toml blocks --corner ss`, model on schematic block runs), ends at 57.6 mV of held eye after the trimmed offset and the noise at 1e-12, -2.4 mV against the 60 mV limit (59.6 mV before), so the higher gain did not close it: the same run gives a transfer gain of 0.857 but a worst-case held eye of 86.8 mV against 87.6 mV before, because the transfer compresses more at large inputs (78.5 mV held at 200 mV). Open. The power of the three blocks is about 50 uW above the previous design's 82.3 uW at ss, nearly all of it in bias_gen.
+The gain spans 1.064 (ss_fast_passives) to 1.311 (ff_slow_passives) over the eight corners, 1.23 to 1, and is at least 0.85 at every corner. On the same bench the 32-fin pair with the previous window_gen gave 0.789 at ss, because the integrator's own window closed 13.5 ps after sclk rose, so the slicer decided before the window ended (doc/failures.md). Two changes took the gain up: the 48-fin pair raises gm/ID at the same tail current (0.872 at ss with the previous window_gen), and the window drivers grown to 16 fins (doc/block_benches.md, Window edges) close the window about 3.5 ps before sclk rises, so the decision holds the whole window. The tail keeps 64.1 mV of margin at ss_high_vddq, where vref is 20 mV higher than at ss, and 73.4 mV at ss_cold. The on-side margin is lowest at ss_high_vddq (40.9 mV) and ss (41.6 mV). The history is highest at ff (9.91 mV, against at most 10 mV) and the smallest slope is lowest there too (0.009), so ff holds the least room on both rows. The power of the three blocks is about 50 uW above the previous design's 82.3 uW at ss, nearly all of it in bias_gen.
+
+The model's voltage budget at ss (`signoff sim signoff/read_slice.toml blocks --corner ss`, model on schematic block runs) ends at 60.80 mV of held eye after the trimmed offset and the noise at 1e-12, 0.80 mV above the 60 mV limit (row model_budget_margin), with a transfer gain of 1.09 and a worst-case held eye of 91.7 mV. The same budget keeps 7.39 mV at tt and 0.09 mV at ff, where the row does not judge it.
 
 The figures mean the following. The gain is outp less outn at the decision over the window average of dq less vref, from windows at vref ± 10 mV. The history is the largest change of a held value for ±50 mV when the bit before its window changes from +190 mV to -190 mV, with the change on the window's opening edge as in the lane. The step error is the held value of a window whose input steps from -150 to +150 mV at its middle, against the mean of the two steady held values, in percent of half their span. The PRBS7 eye drives the pad with full-swing PRBS7 (seed 0x5A) and takes every fourth bit on the window, which is the lane's held eye without the channel. The tail margin is the tail stack's source-drain voltage less 2·ID/gm of its drain-end device, the worst over each window. The on-side margin is the dq device's source-drain voltage less 2·ID/gm where the steering switches open with dq at 0 V, so the switch drop counts against it.
 
@@ -145,7 +146,7 @@ The slicer was redesigned for offset (circuits/slicer.sp). The first column is t
 | gain σ of the 50 groups' means, from bias_gen | not drawn | not drawn | 10.47 % of the mean gain |
 | lowest and highest group mean gain | not drawn | not drawn | 0.8064 to 1.365 |
 
-The requirement divides the slicer's share by the lowest gain over the corners. The lowest gain on window_gen's windows is 0.866 at ss_high_vddq (Results), so the slicer's 11.2 mV at its input counts as 13.0 mV, and with the integrator's 5.7 mV the budgeted σ is 14.2 mV, inside 15 mV. The integrator's own σ fell from 7.0 to 5.7 mV with the 48-fin pair, whose σ alone is 6.1 mV. The staircase reads the gain on PWL windows at tt, 1.086 on average. The 50 bias_gen draws spread the groups' mean gain by 10.47 % (σ), which also holds a quarter of the integrators' own gain spread.
+The requirement divides the slicer's share by the lowest gain over the corners. The lowest gain on window_gen's windows is 1.064 at ss_fast_passives (Results), so the slicer's 11.2 mV at its input counts as 10.5 mV, and with the integrator's 5.7 mV the budgeted σ is 12.0 mV, inside 15 mV. With the previous window_gen the lowest gain was 0.866 and the budgeted σ 14.2 mV. The integrator's own σ fell from 7.0 to 5.7 mV with the 48-fin pair, whose σ alone is 6.1 mV. The staircase reads the gain on PWL windows at tt, 1.086 on average. The 50 bias_gen draws spread the groups' mean gain by 10.47 % (σ), which also holds a quarter of the integrators' own gain spread.
 
 `python3 benches/slicer_offset.py` finds where the offset comes from. It decides on one integrator without mismatch and shifts one slicer device at a time by one σ of delvtrand, then finds the held difference at which q flips to within 0.39 mV of dq (three runs of 9 levels). Each device's trip shift is its contribution. The table gives both slicers at tt (schematic), each side of a pair as p and n.
 
@@ -165,16 +166,16 @@ The bench resolves about 0.4 mV, so the rows under 0.5 mV are at its resolution.
 
 | requirement | figure | met |
 |---|---|---|
-| current source saturated with 50 mV at ss over vref ± 190 mV, also with vddq high (ss_high_vddq) | 84.0 mV at ss, 64.1 mV at ss_high_vddq, 73.3 mV at ss_cold | yes |
-| window steers the drain currents, tail and sources still against the window | steering switches, no switch in the tail | yes, but the tail node follows dq (history up to 6.6 mV, step error up to 29.7 %) |
-| full-steer output under the on-side ceiling with dq at 0 V, every corner and crossing | lowest margin 34.1 mV at ss_high_vddq, 35.0 mV at ss | yes |
-| gain at the decision on window_gen's windows with the slicer load at least 0.85 at every corner | 0.872 at ss, lowest 0.866 at ss_high_vddq | yes |
-| gain spread within 1.4 to 1 over the eight corners | 1.31 to 1 (0.866 to 1.137) | yes |
+| current source saturated with 50 mV at ss over vref ± 190 mV, also with vddq high (ss_high_vddq) | 84.0 mV at ss, 64.1 mV at ss_high_vddq, 73.4 mV at ss_cold | yes |
+| window steers the drain currents, tail and sources still against the window | steering switches, no switch in the tail | yes, but the tail node follows dq (history up to 9.91 mV at ff, step error up to 14.8 %) |
+| full-steer output under the on-side ceiling with dq at 0 V, every corner and crossing | lowest margin 40.9 mV at ss_high_vddq, 41.6 mV at ss | yes |
+| gain at the decision on window_gen's windows with the slicer load at least 0.85 at every corner | 1.102 at ss, lowest 1.064 at ss_fast_passives | yes |
+| gain spread within 1.4 to 1 over the eight corners | 1.23 to 1 (1.064 to 1.311) | yes |
 | bias gm follows C/T, switched capacitor from the 6.4 GHz clock | constant-gm core on lck | yes, with half of C following the process instead of cscale and the reference at half the pair's density |
 | σ of the tails' current from bias_gen's own mismatch at most 8 % at ss (design review V1) | 6.99 % at ss (20.16 % before), from the one-σ sensitivity run; at tt the 200 draws give about 10.2 % of gain σ from bias_gen | yes at ss, not at tt |
 | triode degeneration biased from the core | none | no, see Sizes |
-| bias settled within 5 ns of enable at ss | 1.72 ns in the integrator bench, 1.42 ns in the blocks bench (`signoff sim signoff/read_slice.toml blocks --corner ss`) | yes |
-| offset σ of integrator plus slicer at most 15 mV | 14.2 mV with the slicer's share over the lowest gain (11.7 mV at the tt gain), of which the integrator's own 5.7 mV, bias_gen drawn | yes, from draws at tt only |
+| bias settled within 5 ns of enable at ss | 1.72 ns in the integrator bench | yes |
+| offset σ of integrator plus slicer at most 15 mV | 12.0 mV with the slicer's 11.2 mV over the lowest gain (1.064) and the integrator's own 5.7 mV, bias_gen drawn (draws on the previous window_gen) | yes, from draws at tt only |
 
 ## The gain range of 1.3 to 3
 
@@ -189,14 +190,14 @@ The architecture first asked for a gain between 1.3 and 3 with the on-side devic
 | this design with the first slicer | 1.089 | 0.960 | 1.056 |
 | 32-fin pair, slicer grown for offset, PWL windows | 1.040 | 0.917 | 1.014 |
 | 32-fin pair on window_gen's windows (doc/failures.md) | 0.940 | 0.789 | not recorded |
-| this design, 48-fin pair on window_gen's windows | 1.020 | 0.872 | 1.034 |
+| 48-fin pair on the previous window_gen's windows | 1.020 | 0.872 | 1.034 |
+| this design, window drivers of 16 fins, divider's buffered phases | 1.204 | 1.102 | 1.163 |
 
 ## Open
 
-- The offset was drawn at tt only. The offset bench of the sign-off run, with the trim DAC, is not built yet.
-- The tail node still follows dq: the mid-window step error is 28.7 % at ss (29.7 % at ss_cold) and the history 6.6 mV at ff.
+- The offset was drawn at tt only, and on the previous window_gen. The offset bench of the sign-off run, with the trim DAC, is not built yet.
+- The tail node still follows dq: the mid-window step error is 14.8 % at ss_cold and the history 9.91 mV at ff, against the 10 mV of integrator_history.
 - Half rate doubles only the ideal part of the capacitance, so the gain at 6.4 Gb/s is not equal to the full-rate gain. It was not simulated.
-- The dump leaves both outputs 8 to 14 mV below 0 V at the next window (common mode).
+- The dump leaves the outputs 7 to 9 mV from 0 V at the next window.
 - bias_gen draws about twice the power of the previous design (97.5 uW against 46.6 uW at ss in the sensitivity bench), most of it in the core's current, the pbias branch's current and the larger switch drivers.
-- The model's voltage budget at ss ends at 57.6 mV of held eye after the trimmed offset and the noise, under its 60 mV limit (blocks bench at ss). The higher small-signal gain did not raise the worst-case held eye.
 - At tt the 200 draws give about 10 % of gain σ from bias_gen's mismatch, above the 8 % met at ss.
