@@ -133,6 +133,8 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - With en high during the supply ramp, benches/bias_startup.py found 10 of its 42 cases out of the running state 8 ns after the ramp: every ramp at ss and ss_fast_passives, and the 100 ps and 1 ns ramps at ss_cold and ff_hot_low. At ss pbias sat at 0.570 V and nbias at 0.193 V, as in the lane. It was a slow start, not a second stable point. The core came out of the ramp with nbias at 0.21 to 0.47 V, higher after a faster ramp, coupled up from the rising supply through the ratio device, while the reference device carried under 60 nA. The start-up's 4-fin slvt sense trips at 0.16 to 0.20 V of nbias, below that state. At 105 °C the start-up never fired, and the core's own loop took about 7 ns to leave the state at ff_hot_low and had not left it 8 ns after the ramp at ss. At ss_cold it fired only when nbias had decayed below the trip, about 4 ns after the ramp. A 1-fin lvt sense device moves the trip to 0.26 to 0.29 V over the seven corners, and the running nbias (0.40 V at ff, the lowest) stays at least 105 mV above it. Every case now reaches the running state, the settled pbias and nbias moved by under 0.01 mV at every corner, and the settling from en at ss fell from 2.42 to 2.01 ns on that bench (schematic, `make bias_startup`).
 - The planted fault integrator_capacitor_typo (22 fF integrating capacitors) was caught by model_worst_eye at ss (58 mV against 60) with the first slicer. With the slicer grown for offset, the same typo saturates the ss transfer beyond -180 mV, where the held value falls back 0.36 mV from -210 to -240 mV, and the blocks bench stops there because no memoryless model fits a transfer that is not monotonic. The sign-off run counts that stop as an error, not as a caught fault. The fault stays in as a listed miss (signoff/pending), and a second planted slip, the integrator's input pair written with 3 fins where 32 belong, moves the model's worst eye to 51.8, 35.0 and 59.7 mV at tt, ss and ff (blocks bench on a patched copy, schematic).
 - The model now takes the measured transfer as it is, folded or not, and leaves monotonicity to the integrator bench's own row. With that the typo gives an eye at every corner: the blocks bench on a patched copy (`signoff sim signoff/read_slice.toml blocks --corner C`, model on schematic block runs) gave transfer gains of 0.66, 0.54 and 0.70 and worst-case held eyes of 64.1, 57.2 and 64.1 mV at tt, ss and ff, so model_worst_eye fails at ss and the fault is caught there.
+- With the 48-fin pair, the 16-fin window drivers and the divider's buffered phases together, the typo's 22 fF still fails at ss, but only just: on a patched copy the blocks bench gave a worst-case held eye of 59.2 mV at ss against 60, and 72.1 and 71.2 mV at tt and ff. The voltage budget's margin falls to -20.7 mV at ss there, so both circuit faults now name model_budget_margin, a row at ss alone, which also spares two blocks runs each in the faults' phase.
+- The logic bench's lane parameters were made views that the blocks bench builds, under a [[rebuilt]] entry. On a clean clone the sign-off run reported "there is no file build/lane_parameters/*.toml", because it runs the rebuilt check before the benches. The lane bench now compares the committed parameters of its corner with the ones its own block runs build and prints parameters_current, held by the own row lane_parameters_current, and the rebuilt check stays open in signoff/pending.
 
 ## Sign-off run time
 - The whole sign-off run took about 31 minutes on 8 cores and about 215 CPU minutes with the first slicer, against 30 minutes and about 200 CPU minutes. The lane's four bursts of 184 simulated bits at each corner took about 140 of those CPU minutes.

@@ -47,7 +47,7 @@ The model takes the transfer as measured. Between two levels it interpolates on 
 
 The bias has settled at the first decision after which every held value stays within 5 % of its final value, and the settling time is counted from en. The fixed delay runs from a strobe edge's crossing at the pad to the fall of path 0's win_b, pairing the n-th window with the 2n-th rising strobe edge and averaging the last three windows, which must agree within 1 ps. The delay lines' edges are paired with the strobe's from the end of the burst, because at ss the line at code 255 swallows the strobe's first edge. The code step is the delay of code 255 less code 0, over 255.
 
-`python3 benches/blocks.py` runs one corner (SIGNOFF_CORNER) and writes budget.md and lane_parameters.toml to its run folder. At tt, ss or ff with no corner parameter moved it also writes the same file to build/lane_parameters/CORNER.toml. `make parameters` runs the blocks bench at the three corners and copies those files to model/lane_parameters/, which the logic bench reads, and the sign-off run's rebuilt check holds the committed files equal to the built ones.
+`python3 benches/blocks.py` runs one corner (SIGNOFF_CORNER) and writes budget.md and lane_parameters.toml to its run folder. At tt, ss or ff with no corner parameter moved it also writes the same file to build/lane_parameters/CORNER.toml. `make parameters` runs the blocks bench at the three corners and copies those files to model/lane_parameters/, which the logic bench reads, and the lane bench of the sign-off run compares the committed file of its corner with the one its own block runs build (row lane_parameters_current).
 
 | figure | meaning |
 |---|---|
