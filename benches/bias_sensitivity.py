@@ -10,7 +10,6 @@ With --draws, further cases draw every bias_gen device at once from the seeds of
 benches/slicer_offset.py, so that the sum of the single shifts can be checked against them.
 """
 
-import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -21,7 +20,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from readslice import spice  # noqa: E402
 from integrator_mismatch import CLOCK_EDGE, CLOCK_PERIOD, DRIVER, devices, shifted  # noqa: E402
-from slicer_offset import cases, contributions, predicted, sigma  # noqa: E402
+from slicer_offset import contributions, predicted, sensitivity_arguments, sigma  # noqa: E402
 
 ENABLE_AT = 0.2e-9
 PERIODS = 16                    # lck periods in each of the two averages
@@ -114,20 +113,8 @@ def run_case(corner, bias_text, name, shifts, run_name):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--bias", type=Path, default=spice.CIRCUITS / "bias_gen.sp",
-                        help="bias_gen subcircuit file, circuits/bias_gen.sp unless given")
-    parser.add_argument("--draws", type=int, default=0, help="cases with every device drawn, to check the sum")
-    parser.add_argument("--jobs", type=int, default=3, help="decks run at once, one process each")
-    parser.add_argument("--devices", help="comma-separated devices to shift, every device unless given")
-    parser.add_argument("--name", default="bias_sensitivity", help="run folder under build/")
-    args = parser.parse_args()
+    args, bias_text, chosen, all_cases = sensitivity_arguments(__doc__, "bias_gen", 3, "bias_sensitivity")
     corner = spice.corner()
-    bias_text = args.bias.read_text()
-    chosen = args.devices.split(",") if args.devices else None
-    if chosen and args.draws:
-        parser.error("--draws needs every device shifted one at a time")
-    all_cases = cases(bias_text, args.draws, chosen)
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = dict(zip([name for name, _ in all_cases],
                            pool.map(lambda case: run_case(corner, bias_text, case[0], case[1], args.name), all_cases)))
@@ -142,7 +129,7 @@ def main():
         for _, device, fins in rows:
             handle.write(f"{device},{fins},{1e3 * sigmas[device]:.3f},{shifts[device]:.4f}\n")
     nominal = results["nominal"]
-    print(f"corner {spice.corner_name()}, schematic, bias_gen {args.bias.name}, tail current shift for one sigma of each device")
+    print(f"corner {spice.corner_name()}, schematic, bias_gen {args.bias_gen.name}, tail current shift for one sigma of each device")
     print(f"tail_current_ua = {1e6 * abs(nominal['tail']):.4g}")
     print(f"pbias_v = {nominal['pbias']:.4f}")
     print(f"bias_power_uw = {1e6 * corner['vdd'] * nominal['supply']:.4g}")

@@ -11,7 +11,6 @@ carries the level sweep, a mid-window step and a PRBS7 pattern, with dq's change
 on the measured windows.
 """
 
-import re
 import sys
 from pathlib import Path
 

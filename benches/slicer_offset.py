@@ -177,21 +177,26 @@ def find_trips(corner, slicer_text, all_cases, jobs, name):
     return trips
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--slicer", type=Path, default=spice.CIRCUITS / "slicer.sp",
-                        help="slicer subcircuit file, circuits/slicer.sp unless given")
+def sensitivity_arguments(description, cell, jobs, name):
+    """Options of a one-sigma sensitivity bench, the cell's text, the devices chosen and the cases."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument(f"--{cell}", type=Path, default=spice.CIRCUITS / f"{cell}.sp",
+                        help=f"{cell} subcircuit file, circuits/{cell}.sp unless given")
     parser.add_argument("--draws", type=int, default=0, help="cases with every device drawn, to check the sum")
-    parser.add_argument("--jobs", type=int, default=4, help="decks run at once, one process each")
+    parser.add_argument("--jobs", type=int, default=jobs, help="decks run at once, one process each")
     parser.add_argument("--devices", help="comma-separated devices to shift, every device unless given")
-    parser.add_argument("--name", default="slicer_offset", help="run folder under build/")
+    parser.add_argument("--name", default=name, help="run folder under build/")
     args = parser.parse_args()
-    corner = spice.corner()
-    slicer_text = args.slicer.read_text()
+    text = getattr(args, cell).read_text()
     chosen = args.devices.split(",") if args.devices else None
     if chosen and args.draws:
         parser.error("--draws needs every device shifted one at a time")
-    all_cases = cases(slicer_text, args.draws, chosen)
+    return args, text, chosen, cases(text, args.draws, chosen)
+
+
+def main():
+    args, slicer_text, chosen, all_cases = sensitivity_arguments(__doc__, "slicer", 4, "slicer_offset")
+    corner = spice.corner()
     trips = find_trips(corner, slicer_text, all_cases, args.jobs, args.name)
     found = [entry for entry in devices(slicer_text) if chosen is None or entry[1] in chosen]
     sigmas = {device: sigma(fins) for _, device, fins in found}
