@@ -409,7 +409,9 @@ the case at present.
      - ``make window_mismatch`` draws window_gen and the integrator's drivers together at
        ss with wire = 2: nominal -0.36 ps and σ 0.63 ps. The worst nominal window of the
        same bench at tt, ss and ff with wire = 1 and 2 (+0.56 ps at ff, wire = 2) plus
-       3 σ is 2.46 ps, 2.85 ps with the worst path's σ. LANE_WINDOW
+       3 σ is 2.46 ps, 2.85 ps with the worst path's σ. The lane's worst settled windows of
+       the sign-off run (0.70, 0.46 and 0.94 ps at tt, ss and ff, wire = 1) plus 3 σ come
+       to 2.59, 2.35 and 2.83 ps. The lane with every wire load doubled is not run yet.
    * - V21
      - Two passing runs one UI apart are almost equally wide, so training flips between
        codes 68 and 177 at tt on a trifle.

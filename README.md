@@ -20,15 +20,16 @@ Every figure below comes from the schematic (no block is drawn yet) or from the 
 |---|---|---|---|---|
 | bit errors, PRBS7 with both aggressors switching | 0 | 0 | 0 | 0 |
 | bits compared, four bursts of 128 | 512 | 512 | 512 | at least 508 |
-| held integrator eye height, worst path | 113.3 mV | 113.2 mV | 93.5 mV | at least 60 mV at ss |
-| the model's held eye on the same bits (model) | 105.5 mV | 99.5 mV | 97.3 mV | |
-| model error against the lane | 6.9 % | 12.1 % | 4.1 % | at most 20 % |
-| eye width at the pad, dq less vref | 0.941 UI | 0.940 UI | 0.941 UI | at least 0.6 UI at ss |
-| read energy, clock buffers included | 0.144 pJ/bit | 0.137 pJ/bit | 0.216 pJ/bit | read plus write at most 1.5 pJ/bit at tt |
-| delay code and rotation, trained on the model | 68, 4 | 105, 6 | 175, 4 | |
-| window phase against the bits, settled | -0.004 UI | -0.023 UI | -0.016 UI | |
-| worst settled window less one UI | 1.08 ps | 2.10 ps | 0.72 ps | at most 3 ps (architecture) |
-| CPU time a simulated bit | 2.37 s | 2.33 s | 2.49 s | |
+| held integrator eye height, worst path | 125.0 mV | 119.6 mV | 101.1 mV | at least 60 mV at ss |
+| the model's held eye on the same bits (model) | 118.5 mV | 104.2 mV | 108.1 mV | |
+| model error against the lane | 5.2 % | 12.8 % | 6.9 % | at most 20 % |
+| eye width at the pad, dq less vref | 0.941 UI | 0.939 UI | 0.941 UI | at least 0.6 UI at ss |
+| read energy, clock buffers included | 0.162 pJ/bit | 0.132 pJ/bit | 0.181 pJ/bit | read plus write at most 1.5 pJ/bit at tt |
+| delay code and rotation, trained on the model | 89, 4 | 47, 5 | 64, 3 | |
+| window phase against the bits, settled | -0.009 UI | 0.002 UI | -0.007 UI | |
+| worst settled window less one UI | 0.70 ps | 0.46 ps | 0.94 ps | at most 3 ps (architecture) |
+| committed lane parameters equal to the ones just built | yes | yes | yes | yes (own row) |
+| CPU time a simulated bit, 656 simulated bits | 2.87 s | 2.75 s | 2.90 s | |
 
 doc/held_eye_tt.png shows the held outputs of the four paths at their decisions in a tt lane run of the same circuits, drawn by `python3 benches/lane.py --plot doc/held_eye_tt.png` on this machine. That run took the 1 ps step of the earlier bursts and gave 113.91 mV of held eye with 0 errors on code 68 and rotation 4, where the sign-off run's 2 ps bursts give 113.30 mV. The 0s sit further from zero than the 1s, as the integrator's transfer does for negative inputs (at ss it holds +84 mV at +240 mV and -93 mV at -240 mV in the blocks bench).
 
@@ -36,11 +37,12 @@ The delay code and rotation are found by the training logic on the model at each
 
 | model on the block runs of each corner (benches/blocks.py) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| worst-case held eye at byte width | 94.8 mV | 87.6 mV | 88.7 mV | at least 60 mV (own row) |
-| the same with DBI-AC | 98.0 mV | 91.5 mV | 91.1 mV | |
-| held eye at an estimated 1e-12, 1 ps and 1 mV rms | 103.0 mV | 88.8 mV | 99.9 mV | at least 40 mV (stretch) |
+| worst-case held eye at byte width | 106.6 mV | 91.7 mV | 98.5 mV | at least 60 mV (own row) |
+| the same with DBI-AC | 110.1 mV | 95.6 mV | 101.2 mV | |
+| voltage budget's held eye after trimmed offset and noise, less 60 mV | 7.39 mV | 0.80 mV | 0.09 mV | at least 0 at ss (own row) |
+| held eye at an estimated 1e-12, 1 ps and 1 mV rms | 118.0 mV | 94.9 mV | 112.4 mV | at least 40 mV (stretch) |
 | word clocks from idle exit to the first error-free word | 19 | 19 | 19 | at most 64 |
-| timing bathtub at 60 mV | 0.432 UI | 0.400 UI | 0.393 UI | |
+| timing bathtub at 60 mV | 0.486 UI | 0.420 UI | 0.445 UI | |
 
 | delay line (benches/delay.py) | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -51,24 +53,27 @@ The delay code and rotation are found by the training logic on the model at each
 
 | integrator (benches/integrator.py, slicer as load) | tt | ss | ff | target of the architecture |
 |---|---|---|---|---|
-| gain at the slicer's decision | 1.040 | 0.917 | 1.014 | at least 0.85, spread within 1.4 to 1 (1.27 over seven corners) |
-| current source margin, dq at vref ± 190 mV | 104.5 mV | 62.5 mV | 147.3 mV | at least 50 mV at ss |
-| on-side margin, dq at 0 V for a window | 138.2 mV | 45.1 mV | 178.5 mV | above 0 |
-| held value change after the preceding bit flips | 5.3 mV | 2.2 mV | 8.8 mV | at most 10 mV (own row) |
-| offset σ of integrator and slicer, 200 draws at tt (`make integrator_mismatch`) | 12.5 mV, 14.0 mV with the slicer's share over the lowest gain | | | at most 15 mV (architecture) |
+| gain at the slicer's decision, windows from window_gen | 1.204 | 1.102 | 1.163 | at least 0.85, spread within 1.4 to 1 (1.23 over eight corners) |
+| current source margin, dq at vref ± 190 mV | 119.8 mV | 84.0 mV | 159.2 mV | at least 50 mV at ss (64.1 mV at ss_high_vddq) |
+| on-side margin, dq at 0 V for a window | 141.0 mV | 41.6 mV | 179.9 mV | above 0 |
+| held value change after the preceding bit flips | 6.2 mV | 3.9 mV | 9.9 mV | at most 10 mV (own row) |
+| offset σ of integrator and slicer, 200 draws at tt with bias_gen drawn (`make integrator_mismatch`) | 11.7 mV, 12.0 mV with the slicer's share over the lowest gain | | | at most 15 mV (architecture) |
+| σ of the tails' current from bias_gen's mismatch (`make bias_sensitivity`) | | 6.99 % | | at most 8 % at ss (architecture) |
 
 | logic (benches/logic.py, RTL in Icarus around the lane stand-in) | result |
 |---|---|
 | cases, reset test among them | 11, 0 failures |
-| codes found (tt, ss, ff) | 68 and 4, 105 and 6, 175 and 4 |
+| codes found (tt, ss, ff) | 89 and 4, 47 and 5, 64 and 3 |
 | word clocks from idle exit to the first error-free word | 14 at 12.8 Gb/s, 19 at 6.4 Gb/s |
 | synthesis (`make synth`) | 3,203 generic cells, 585 flip-flops |
 
-The rows that are not met yet, and every block and fault of the specification that is not built yet, are listed in signoff/pending with their reasons, and `make test` prints that list. The largest open items are the trim DAC and the offset bench, the half-rate mode, the write path and the logic's OpenROAD flow. The crossed corners (`make crossed`) are recorded in doc/integrator.md, doc/block_benches.md and doc/failures.md.
+The rows that are not met yet, and every block and fault of the specification that is not built yet, are listed in signoff/pending with their reasons, and `make test` prints that list. The largest open items are the trim DAC and the offset bench, the half-rate mode, the write path and the logic's OpenROAD flow. The crossed corners (`make crossed`) are recorded in doc/integrator.md, doc/block_benches.md and doc/failures.md, and the design review's findings with the test or run that covers each in doc/design_review.rst.
 
-Three slips are planted as patches in tests/faults/, and the sign-off run applies each to a copy. Calibration votes taken after the barrel shift fail the logic bench, and the integrator's input pair written with 3 fins where 32 belong takes the model's worst eye below 60 mV at every corner. The integrating capacitors written as 22 fF are a listed miss: with the slicer grown for offset, the blocks bench stops at ss on a saturated transfer that falls back 0.36 mV, instead of printing a failing eye.
+Window edges are drawn at ss with every wire load doubled (`make window_mismatch`, 16 seeds of window_gen and the integrator's window and hold drivers): the window's σ is 0.63 ps over the 64 paths, so the lane's worst settled windows above plus three σ come to 2.59, 2.35 and 2.83 ps at tt, ss and ff, within the architecture's 3 ps. With the largest σ of one path (0.76 ps) ff would reach 3.22 ps. The lane was not run with every wire load doubled (doc/block_benches.md).
 
-The lane runs as four read bursts of 168 simulated bits side by side at each corner, with a time step of at most 2 ps (doc/lane.md), at 2.3 to 2.5 CPU seconds a simulated bit, so 26 to 28 CPU minutes a corner for the bursts alone. Every bench of every corner starts at once. In `.ci/run` on a clean clone of this design (8 cores, empty HOME) the spec check took 1,290 s and the three faults 412 s, so the whole sign-off run took about 28.4 minutes against the 30 that the plan allows. The whole of `.ci/run`, with installation and pytest, took 28.8 minutes and 194 CPU minutes, and ended SIGNOFF OPEN.
+Three slips are planted as patches in tests/faults/, and the sign-off run applies each to a copy. Calibration votes taken after the barrel shift fail the logic bench. The integrator's input pair written with 4 fins where 48 belong, and the integrating capacitors written as 22 fF where 8 fF belong, each take the model's voltage budget at ss below the held eye limit (row model_budget_margin: -29.5 and -20.7 mV on patched copies of this design), and the 22 fF typo also takes the worst-case held eye at ss to 59.2 mV.
+
+The lane runs as four read bursts side by side at each corner, 164 simulated bits a burst, with a time step of at most 2 ps (doc/lane.md), at 2.7 to 2.9 CPU seconds a simulated bit, so 30 to 32 CPU minutes a corner for the bursts alone. Every bench of every corner starts at once. In `.ci/run` on a clean clone of this design (8 cores, empty HOME) the spec check took 1,472 s and the three faults 223 s, so the whole sign-off run took about 28.3 minutes against the 30 that the plan allows. The whole of `.ci/run`, with installation and pytest, took 28.8 minutes and 201 CPU minutes, and ended SIGNOFF OPEN. The two circuit faults now rerun the blocks bench at ss alone, because the row they fail is held at ss.
 
 ## Using it
 

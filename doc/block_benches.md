@@ -34,6 +34,7 @@ The architecture's check is the worst settled window error plus three σ, within
 |---|---|---|---|
 | this revision, win at ss, wire = 2 (`make window_mismatch`) | -0.36 | 2.26 | yes |
 | this revision, win at tt, ss, ff, wire = 1 and 2 (nominal decks of the same bench) | +0.56 at ff, wire = 2 | 2.46 | yes |
+| lane of the sign-off run, wire = 1 (benches/lane.py, settled windows on win_b) | 0.70 at tt, 0.46 at ss, 0.94 at ff | 2.59, 2.35 and 2.83 | yes |
 | previous revision, single-inverter phases, same bench | -1.12 at ss, wire = 2 | 5.36 | no |
 
 | nominal window less one UI (`SIGNOFF_CORNER=C SIGNOFF_WIRE=W python3 benches/window_mismatch.py --draws 0`, schematic) | tt | ss | ff |

@@ -135,6 +135,7 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - The model now takes the measured transfer as it is, folded or not, and leaves monotonicity to the integrator bench's own row. With that the typo gives an eye at every corner: the blocks bench on a patched copy (`signoff sim signoff/read_slice.toml blocks --corner C`, model on schematic block runs) gave transfer gains of 0.66, 0.54 and 0.70 and worst-case held eyes of 64.1, 57.2 and 64.1 mV at tt, ss and ff, so model_worst_eye fails at ss and the fault is caught there.
 - With the 48-fin pair, the 16-fin window drivers and the divider's buffered phases together, the typo's 22 fF still fails at ss, but only just: on a patched copy the blocks bench gave a worst-case held eye of 59.2 mV at ss against 60, and 72.1 and 71.2 mV at tt and ff. The voltage budget's margin falls to -20.7 mV at ss there, so both circuit faults now name model_budget_margin, a row at ss alone, which also spares two blocks runs each in the faults' phase.
 - The logic bench's lane parameters were made views that the blocks bench builds, under a [[rebuilt]] entry. On a clean clone the sign-off run reported "there is no file build/lane_parameters/*.toml", because it runs the rebuilt check before the benches. The lane bench now compares the committed parameters of its corner with the ones its own block runs build and prints parameters_current, held by the own row lane_parameters_current, and the rebuilt check stays open in signoff/pending.
+- With window_gen's one-NAND win_b and the divider's buffered phases, the blocks bench's transfer run, whose phases still leave through the bench's 3-fin inverters, gives a transfer gain of 0.91 at ss against 1.10 in the integrator bench. The model's held eye at ss is 104.2 mV against the lane's 119.6 mV (12.8 %, within the 20 % of model_agreement). Open.
 
 ## Sign-off run time
 - The whole sign-off run took about 31 minutes on 8 cores and about 215 CPU minutes with the first slicer, against 30 minutes and about 200 CPU minutes. The lane's four bursts of 184 simulated bits at each corner took about 140 of those CPU minutes.

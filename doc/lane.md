@@ -42,5 +42,6 @@ Each path's held value at a rising edge of its sclk belongs to the bit whose win
 | window_phase_ui, window_width_pathK_ps, window_width_error_ps | settled windows, as above; the error is the largest magnitude of a settled window less one UI |
 | read_energy_pj | energy from the slice's vdd and vddq over the compared bits, divided by the bits, mean of the bursts: strobe receiver, delay line, divider, window generators, integrators, slicers, retimer, demux, bias, vref, the write driver's leakage and the last buffers of the 6.4 GHz clock into bias_gen |
 | cpu_seconds_per_bit | CPU time of the four bursts' ngspice runs over simulated_bits |
+| parameters_current | 1 when model/lane_parameters/CORNER.toml, which the logic bench trains on, equals the file that this corner's block runs just built, 0 when it differs. Printed at tt, ss and ff with no corner parameter moved, and held by the own row lane_parameters_current |
 
-A tt run of the schematic lane with these counts (`signoff sim signoff/read_slice.toml lane --corner tt` on the circuits of this tree) printed bits = 512, simulated_bits = 656, 0 errors and the sign-off run's held eye of 113.30 mV on code 68 and rotation 4. Its bursts took 1,940 CPU seconds on a shared machine, 2.96 s a simulated bit. The earlier count of 168 bits a burst (672) would have given 2.89 s, so the CPU a simulated bit in the sign-off figures is about 2.4 % low against the new count.
+The sign-off run on a clean clone of this tree (`signoff run signoff/read_slice.toml` in `.ci/run`, schematic) printed bits = 512, simulated_bits = 656 and 0 errors at each corner, with held eyes of 124.96, 119.58 and 101.13 mV on codes 89, 47 and 64 and rotations 4, 5 and 3 at tt, ss and ff, and parameters_current = 1 at each. Its bursts took 1,884, 1,803 and 1,901 CPU seconds, 2.87, 2.75 and 2.90 s a simulated bit, with every other bench of the run beside them. The earlier count of 168 bits a burst (672) gave figures about 2.4 % lower for the same CPU.

@@ -66,31 +66,32 @@ The bias has settled at the first decision after which every held value stays wi
 
 ## Results
 
-Model on the schematic block runs: `make parameters` (benches/blocks.py --parameters) at tt, ss and ff on the circuits of this tree, which also wrote model/lane_parameters.toml. The sign-off run's blocks bench makes the same figures at each corner.
+Model on the schematic block runs: the blocks bench of the sign-off run (`signoff run signoff/read_slice.toml` in `.ci/run` on a clean clone) at tt, ss and ff on the circuits of this tree. `make parameters` makes the same figures and the committed lane parameters.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | wake words (RTL count of 19, bias settled inside its 4-word wait) | 19 | 19 | 19 | at most 64 (specification) |
-| held eye at 1e-12, 1 ps and 1 mV rms (estimate) | 103.0 mV | 88.8 mV | 99.9 mV | at least 40 mV (stretch) |
-| worst-case held eye, byte width | 94.8 mV | 87.6 mV | 88.7 mV | at least 60 mV (own row) |
-| the same with DBI-AC | 98.0 mV | 91.5 mV | 91.1 mV | |
-| timing bathtub at 60 mV, width | 0.432 UI | 0.400 UI | 0.393 UI | |
-| its centre phase | +0.016 UI | +0.019 UI | +0.011 UI | |
-| worst-case pad eye width | 0.914 UI | 0.914 UI | 0.918 UI | |
-| ISI and crosstalk, input-referred, each side | 133.9 mV | 127.3 mV | 140.4 mV | |
-| held eye on the lane's patterns at its centre | 104.5 mV | 98.4 mV | 96.6 mV | |
-| phases where that eye is open | 0.906 UI | 0.884 UI | 0.915 UI | |
-| transfer gain at 0 V | 0.97 | 0.82 | 0.97 | |
-| g(±200 mV) less g(0), smaller side | 74.2 mV | 82.8 mV | 63.7 mV | |
-| bias settling from en | 1.70 ns | 2.04 ns | 1.69 ns | |
-| fixed delay at code 0, settled | 264.1 ps | 374.5 ps | 202.6 ps | |
-| the same, first window | 267.5 ps | 382.7 ps | 204.8 ps | |
-| code step | 0.716 ps | 0.891 ps | 0.625 ps | |
-| worst window width error | 0.72 ps | 1.61 ps | 0.50 ps | |
-| delay code at the centre phase (first of the passing runs) | 69 | 20 | 52 | |
-| CPU time of the ngspice runs | 313 s | 361 s | 379 s | 5 minutes a corner (architecture) |
+| held eye at 1e-12, 1 ps and 1 mV rms (estimate) | 118.0 mV | 94.9 mV | 112.4 mV | at least 40 mV (stretch) |
+| worst-case held eye, byte width | 106.6 mV | 91.7 mV | 98.5 mV | at least 60 mV (own row) |
+| the same with DBI-AC | 110.1 mV | 95.6 mV | 101.2 mV |  |
+| voltage budget's held eye less the 60 mV limit | 7.39 mV | 0.80 mV | 0.09 mV | at least 0 at ss (own row) |
+| timing bathtub at 60 mV, width | 0.486 UI | 0.420 UI | 0.445 UI |  |
+| its centre phase | +0.022 UI | +0.022 UI | +0.015 UI |  |
+| worst-case pad eye width | 0.914 UI | 0.914 UI | 0.914 UI |  |
+| ISI and crosstalk, input-referred, each side | 134.6 mV | 128.2 mV | 141.0 mV |  |
+| held eye on the lane's patterns at its centre | 117.4 mV | 102.8 mV | 107.4 mV |  |
+| phases where that eye is open | 0.908 UI | 0.889 UI | 0.917 UI |  |
+| transfer gain at 0 V | 1.15 | 0.91 | 1.13 |  |
+| g(±200 mV) less g(0), smaller side | 81.7 mV | 83.1 mV | 69.7 mV |  |
+| bias settling from en | 1.70 ns | 1.40 ns | 1.68 ns |  |
+| fixed delay at code 0, settled | 249.0 ps | 348.7 ps | 194.1 ps |  |
+| the same, first window | 252.1 ps | 356.2 ps | 196.0 ps |  |
+| code step | 0.716 ps | 0.891 ps | 0.625 ps |  |
+| worst window width error | 0.65 ps | 0.29 ps | 0.75 ps |  |
+| delay code at the centre phase (first of the passing runs) | 91 | 49 | 66 |  |
+| CPU time of the ngspice runs | 404 s | 390 s | 459 s | 5 minutes a corner (architecture) |
 
-These are the figures of the circuits with the slicer grown for offset and the bias start-up of a 1-fin lvt sense, and the sign-off run's blocks bench gave the same model figures. The CPU times were taken with a lane and a mismatch run beside them, so they are high.
+These are the figures of the circuits with the 48-fin integrator pair, bias_gen sized for mismatch, window_gen's 4-fin window edges and the divider's buffered phases. The CPU times were taken with every other bench of the sign-off run beside them. The transfer run drives window_gen's phases through the blocks bench's 3-fin inverters, and gives a transfer gain of 0.91 at ss, where the integrator bench, whose phases leave through a copy of the divider's output buffer, gives 1.10. The slower phases of the blocks bench move the window's edges against sclk. The model's held eye is therefore 12.8 % under the lane's at ss (104.2 against 119.6 mV), inside the 20 % of model_agreement. Open: the transfer run should take its phases through the divider's buffer as well.
 
 The worst case at ss leaves the budget below (the run's budget.md). The voltage column is input-referred on each side of vref except the held rows, and offset and noise reach the output through the transfer's small-signal gain. In the timing column, half a step and the jitter can each move the window either way, so each counts twice against the opening of the held eye.
 
