@@ -281,7 +281,9 @@ the case at present.
      - The crossed corner ss_high_vddq joins ``make crossed``. The 48-fin pair sits lower
        on the tail node.
      - ``SIGNOFF_CORNER=ss_high_vddq python3 benches/integrator.py``: 64.1 mV of tail
-       margin. Every bench of ``make crossed`` runs there (doc/block_benches.md).
+       margin on the present circuits. The clocking, slicer, demux and write driver
+       benches of ``make crossed`` ran there on the circuits before the window and divider
+       changes, and each worked (doc/block_benches.md).
    * - V5
      - While the dividers are in reset, path 3's window is open and path 0's dump low, so
        the first window after release integrates on old charge, and bias_gen's phases

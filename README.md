@@ -31,7 +31,7 @@ Every figure below comes from the schematic (no block is drawn yet) or from the 
 | committed lane parameters equal to the ones just built | yes | yes | yes | yes (own row) |
 | CPU time a simulated bit, 656 simulated bits | 2.87 s | 2.75 s | 2.90 s | |
 
-doc/held_eye_tt.png shows the held outputs of the four paths at their decisions in a tt lane run of the same circuits, drawn by `python3 benches/lane.py --plot doc/held_eye_tt.png` on this machine. That run took the 1 ps step of the earlier bursts and gave 113.91 mV of held eye with 0 errors on code 68 and rotation 4, where the sign-off run's 2 ps bursts give 113.30 mV. The 0s sit further from zero than the 1s, as the integrator's transfer does for negative inputs (at ss it holds +84 mV at +240 mV and -93 mV at -240 mV in the blocks bench).
+doc/held_eye_tt.png shows the held outputs of the four paths at their decisions in a tt lane run of the same circuits, drawn by `python3 benches/lane.py --plot doc/held_eye_tt.png` on this machine, which gave the sign-off run's 124.96 mV of held eye with 0 errors on code 89 and rotation 4. The 0s sit further from zero than the 1s, as the integrator's transfer does for negative inputs (at ss it holds +84 mV at +240 mV and -90 mV at -240 mV in the blocks bench).
 
 The delay code and rotation are found by the training logic on the model at each corner (doc/lane.md), and no code is picked by hand. doc/training_trace_tt.png and doc/training_trace_ss.png show the RTL's delay sweep around the lane stand-in (`python3 benches/logic.py --trace tt --plot doc/training_trace_tt.png`).
 
