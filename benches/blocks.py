@@ -519,15 +519,13 @@ def simulate(folder, corner):
     return channel, pulses.read_transfer(folder), settling, strobe, cpu
 
 
-def built_parameters(name, corner):
+def built_parameters(name):
     """build/lane_parameters/NAME.toml for a locked corner as it stands, else None.
 
     A run with a corner parameter moved (--at wire=2) or at a crossed corner builds no view,
     because its parameters are not the corner's.
     """
-    if name not in ("tt", "ss", "ff") or corner != spice.locked_corner(name):
-        return None
-    return BUILT_PARAMETERS / f"{name}.toml"
+    return BUILT_PARAMETERS / f"{name}.toml" if spice.locked_as_it_stands(name) else None
 
 
 def publish(path, text):
@@ -540,7 +538,7 @@ def publish(path, text):
 
 def measure_corner(rtl_latency_words):
     corner = spice.corner()
-    built = built_parameters(spice.corner_name(), corner)
+    built = built_parameters(spice.corner_name())
     # a failed run must leave no view of an earlier one
     if built is not None:
         built.unlink(missing_ok=True)

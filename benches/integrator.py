@@ -269,8 +269,8 @@ ren enable_source en 200
 rhalf half 0 200
 
 * quadrature phases through the phase driver, the controller clock through two kit inverters.
-* Each phase carries the lane's 4 fF of wire, 2.5 fF of retimer and demux gates (estimate)
-* and 1.3 fF for the inputs of the three other window_gen instances.
+* Each phase carries the lane's 4 fF of wire and 2.5 fF of retimer and demux gates (estimate),
+* and the three other window_gen instances below.
 {phases}
 vlck lck_source 0 pulse(0 {{vdd}} 0 {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {high:.4e} {CLOCK_PERIOD:.6e})
 xlck lck_source lck supply 0 driver

@@ -233,11 +233,6 @@ def parameters_current(built, committed):
     return int(built.read_text() == committed.read_text())
 
 
-def locked_as_it_stands(name):
-    """True at tt, ss or ff with no corner parameter moved, where committed parameters apply."""
-    return name in ("tt", "ss", "ff") and spice.corner(name) == spice.locked_corner(name)
-
-
 def model_eye(blocks, bursts, phase):
     """The model's held eye on the lane's own sent bits at the lane's window phase."""
     channel = pulses.read_pulses(blocks / "pulses")
@@ -331,7 +326,7 @@ def main():
 
     # the logic bench of the sign-off run trains on the committed parameters of this corner
     name = spice.corner_name()
-    if locked_as_it_stands(name):
+    if spice.locked_as_it_stands(name):
         current = parameters_current(blocks / "lane_parameters.toml", COMMITTED_PARAMETERS / f"{name}.toml")
         print(f"parameters_current = {current}")
     else:

@@ -127,7 +127,6 @@ def run_one(corner, window_gen, integrator, seed):
     folder = spice.workdir(f"window_mismatch/wire{corner['wire']:g}/{label}")
     (folder / "draws.spice").write_text(draws_file(window_gen, integrator, seed))
     result = folder / RESULT
-    result.unlink(missing_ok=True)
     spice.run_deck(DECK, folder, CELLS)
     columns = ["v(rst)"] + [f"v(win_b{k})" for k in range(PATHS)] + [f"v(xi{k}.win)" for k in range(PATHS)]
     data = spice.read(result, columns)

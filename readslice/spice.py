@@ -69,6 +69,11 @@ def corner(name=None):
     return values
 
 
+def locked_as_it_stands(name):
+    """True at tt, ss or ff with no corner parameter moved, where the committed lane parameters apply."""
+    return name in ("tt", "ss", "ff") and corner(name) == locked_corner(name)
+
+
 def junctions(fins):
     """Junction areas and perimeters of doc/blocks.md for a bench device with both ends contacted."""
     area = fins * 27e-9 * 34e-9

@@ -308,7 +308,7 @@ def test_parameters_current_fails_on_a_missing_file(tmp_path):
 def test_parameters_judged_only_at_a_locked_corner_as_it_stands(monkeypatch):
     for key in [key for key in os.environ if key.startswith("SIGNOFF_")]:
         monkeypatch.delenv(key)
-    assert lane.locked_as_it_stands("ss")
-    assert not lane.locked_as_it_stands("ss_cold")
+    assert spice.locked_as_it_stands("ss")
+    assert not spice.locked_as_it_stands("ss_cold")
     monkeypatch.setenv("SIGNOFF_WIRE", "2")
-    assert not lane.locked_as_it_stands("tt")
+    assert not spice.locked_as_it_stands("tt")

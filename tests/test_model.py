@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from model import budget, eye, pulses, statistical
-from readslice import prbs, spice
+from readslice import prbs
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -300,12 +300,12 @@ def test_parameters_built_only_at_a_locked_corner_as_it_stands(monkeypatch):
     blocks = load_blocks()
     for key in [key for key in os.environ if key.startswith("SIGNOFF_")]:
         monkeypatch.delenv(key)
-    assert blocks.built_parameters("ss", spice.corner("ss")) == ROOT / "build" / "lane_parameters" / "ss.toml"
-    assert blocks.built_parameters("ss_cold", spice.corner("ss_cold")) is None
+    assert blocks.built_parameters("ss") == ROOT / "build" / "lane_parameters" / "ss.toml"
+    assert blocks.built_parameters("ss_cold") is None
     monkeypatch.setenv("SIGNOFF_WIRE", "2")
-    assert blocks.built_parameters("tt", spice.corner("tt")) is None
+    assert blocks.built_parameters("tt") is None
     monkeypatch.setenv("SIGNOFF_WIRE", "1")
-    assert blocks.built_parameters("tt", spice.corner("tt")) == ROOT / "build" / "lane_parameters" / "tt.toml"
+    assert blocks.built_parameters("tt") == ROOT / "build" / "lane_parameters" / "tt.toml"
 
 
 def test_published_parameters_replace_the_old_file(tmp_path):
