@@ -5,7 +5,7 @@ CONFIG := signoff/read_slice.toml
 CORNER ?= tt
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all setup build lane delay blocks parameters logic synth crossed bias_startup bias_sensitivity integrator_mismatch slicer_offset window_mismatch tables test pytest signoff clean
+.PHONY: all setup build lane delay blocks parameters logic synth crossed bias_startup bias_sensitivity integrator_mismatch slicer_offset window_mismatch wire2 datasheet tables test pytest signoff clean
 
 all: build
 
@@ -67,6 +67,20 @@ parameters: build
 	for corner in $(PARAMETER_CORNERS); do signoff sim $(CONFIG) blocks --corner $$corner || exit 1; done
 	mkdir -p model/lane_parameters
 	for corner in $(PARAMETER_CORNERS); do cp build/lane_parameters/$$corner.toml model/lane_parameters/ || exit 1; done
+
+# Every corner bench of the sign-off configuration with every wire load doubled, about
+# 165 CPU minutes on 8 cores. The logic bench has no corners and no wire loads. signoff's
+# own table of the run is kept as build/wire2/summary.md.
+WIRE2_BENCHES ?= lane blocks delay integrator
+WIRE2_CORNERS ?= tt,ss,ff
+WIRE2_JOBS ?= 8
+wire2: build
+	signoff sim $(CONFIG) $(WIRE2_BENCHES) --corner $(WIRE2_CORNERS) --at wire=2 --out build/wire2 -j $(WIRE2_JOBS); \
+	status=$$?; cp build/wire2/spec/table.md build/wire2/summary.md && cat build/wire2/summary.md && exit $$status
+
+# Results table of doc/datasheet.md from the sign-off run and make wire2
+datasheet: setup
+	$(PYTHON) -m readslice.report datasheet --signoff build/signoff/read_slice --wire2 build/wire2
 
 # Training logic around the lane stand-in, and its synthesis
 logic: build

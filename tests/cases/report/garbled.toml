@@ -1,0 +1,4 @@
+# Limits cut short
+[[spec]]
+name = "eye"
+min = 
