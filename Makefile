@@ -79,8 +79,10 @@ wire2: build
 	status=$$?; cp build/wire2/spec/table.md build/wire2/summary.md && cat build/wire2/summary.md && exit $$status
 
 # Results table of doc/datasheet.md from the sign-off run and make wire2
+SIGNOFF_RUN ?= build/signoff/read_slice
+WIRE2_RUN ?= build/wire2
 datasheet: setup
-	$(PYTHON) -m readslice.report datasheet --signoff build/signoff/read_slice --wire2 build/wire2
+	$(PYTHON) -m readslice.report datasheet --signoff $(SIGNOFF_RUN) --wire2 $(WIRE2_RUN)
 
 # Training logic around the lane stand-in, and its synthesis
 logic: build

@@ -315,11 +315,11 @@ def run_plan_table(limits, run, log):
         raise ReportError(f"{spec} is missing")
     times = phase_times(log)
     lines = ["| CPU minutes a run | " + " | ".join(limits.corners) + " |", "|" + "---|" * (len(limits.corners) + 1)]
-    totals = {phase: [0.0, []] for phase in PHASES}
+    totals = {phase: [0.0, {}] for phase in PHASES}
 
-    def add(phase, label, seconds, cell):
+    def add(phase, label, seconds, cell, corner=None):
         if seconds is None and cell == NOT_MEASURED:
-            totals[phase][1].append(label)
+            totals[phase][1].setdefault(label, []).append(corner)
         totals[phase][0] += seconds or 0.0
 
     for name, bench in limits.benches.items():
@@ -331,7 +331,7 @@ def run_plan_table(limits, run, log):
         cells = []
         for corner in limits.corners:
             cell, seconds = cpu_cell(spec / name / corner)
-            add("spec", f"{name} at {corner}", seconds, cell)
+            add("spec", name, seconds, cell, corner)
             cells.append(cell)
         lines.append(f"| {name} | " + " | ".join(cells) + " |")
 
@@ -354,7 +354,10 @@ def run_plan_table(limits, run, log):
         seconds, missing = totals[phase]
         cpu = f"{seconds / 60:.1f}"
         if missing:
-            cpu = f"{cpu}, with {', '.join(missing)} not measured"
+            names = [name if None in corners or len(corners) == len(limits.corners)
+                     else f"{name} at {', '.join(corners)}" for name, corners in missing.items()]
+            names = names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+            cpu = f"{cpu}, without {names}, which printed none"
         lines.append(f"| {label} | {times[phase]:.0f} s ({times[phase] / 60:.1f} minutes) | {cpu} |")
     return "\n".join(lines)
 

@@ -194,7 +194,7 @@ def test_run_plan(run_folder):
     assert "| blocks | 6.5 | 6.5 | 6.5 |" in lines
     assert "| logic | 6.5, one run without corners | | |" in lines
     assert "| fault capacitor_typo, blocks |  | 6.5 |  |" in lines
-    assert ("| every bench of every corner | 1472 s (24.5 minutes) | 62.5, with lane at ff not measured |"
+    assert ("| every bench of every corner | 1472 s (24.5 minutes) | 62.5, without lane at ff, which printed none |"
             in lines)
     assert "| planted faults | 223 s (3.7 minutes) | 6.5 |" in lines
 
@@ -232,3 +232,11 @@ def test_bathtub_of_a_missing_run_fails(tmp_path):
     from readslice import bathtub
     with pytest.raises(pulses.PulseFileError, match="missing"):
         bathtub.scan(tmp_path / "blocks")
+
+
+def test_run_plan_names_a_bench_silent_at_every_corner(run_folder):
+    for corner in ("tt", "ss", "ff"):
+        shutil.copy(CASES / "silent_command.txt", run_folder / "spec" / "blocks" / corner / "command.log")
+    text = report.run_plan_table(limits(), run_folder, CASES / "signoff_run.txt")
+    assert "| blocks | not measured | not measured | not measured |" in text
+    assert "| 43.0, without lane at ff and blocks, which printed none |" in text

@@ -14,6 +14,8 @@ The receiver is four interleaved integrate-and-dump matched filters, after "A CM
 
 ## Results
 
+The datasheet (doc/datasheet.md) gives the slice's ports, registers and modes as built, and every row of the specification with its margin at wire = 1 and with every wire load doubled, in a table that `make datasheet` writes from signoff's figures. The tables below give more of each bench's figures.
+
 Every figure below comes from the schematic (no block is drawn yet) or from the model on schematic block runs, and names the bench that made it. The lane and block figures are those of the sign-off run (`signoff run signoff/read_slice.toml` in `.ci/run` on a clean clone, on 8 cores). The lane compares 512 bits of PRBS7 in four bursts of 128, so it shows that the lane works and proves no low error rate. The eye at 1e-12 is the model's estimate with 1 ps rms jitter and 1 mV rms noise.
 
 | lane (benches/lane.py, schematic) | tt | ss | ff | limit of the specification |
@@ -74,6 +76,26 @@ Window edges are drawn at ss with every wire load doubled (`make window_mismatch
 Three slips are planted as patches in tests/faults/, and the sign-off run applies each to a copy. Calibration votes taken after the barrel shift fail the logic bench. The integrator's input pair written with 4 fins where 48 belong, and the integrating capacitors written as 22 fF where 8 fF belong, each take the model's voltage budget at ss below the held eye limit (row model_budget_margin: -29.5 and -20.7 mV on patched copies of this design), and the 22 fF typo also takes the worst-case held eye at ss to 59.2 mV.
 
 The lane runs as four read bursts side by side at each corner, 164 simulated bits a burst, with a time step of at most 2 ps (doc/lane.md), at 2.7 to 2.9 CPU seconds a simulated bit, so 30 to 32 CPU minutes a corner for the bursts alone. Every bench of every corner starts at once. In `.ci/run` on a clean clone of this design (8 cores, empty HOME) the spec check took 1,472 s and the three faults 223 s, so the whole sign-off run took about 28.3 minutes against the 30 that the plan allows. The whole of `.ci/run`, with installation and pytest, took 28.8 minutes and 201 CPU minutes, and ended SIGNOFF OPEN. The two circuit faults now rerun the blocks bench at ss alone, because the row they fail is held at ss.
+
+The CPU minutes of each bench, as the bench printed them in its command log, and the wall time of each phase come from the sign-off run of commit 8f9e340 in `.ci/run`. The delay and integrator benches printed no CPU time in that run. `.ci/run` keeps its output in build/ci.log, and `python3 -m readslice.report runplan` rewrites this table from that log and build/signoff/read_slice.
+
+<!-- run plan: written by python3 -m readslice.report runplan -->
+| CPU minutes a run | tt | ss | ff |
+|---|---|---|---|
+| lane | 31.4 (2.87 s a simulated bit) | 30.1 (2.75 s a simulated bit) | 31.7 (2.90 s a simulated bit) |
+| delay | not measured | not measured | not measured |
+| blocks | 6.7 | 6.5 | 7.6 |
+| logic | 2.0, one run without corners | | |
+| integrator | not measured | not measured | not measured |
+| fault logic_votes_after_rotation, logic | 1.6 |  |  |
+| fault integrator_capacitor_typo, blocks |  | 6.2 |  |
+| fault integrator_pair_fins, blocks |  | 6.5 |  |
+
+| phase of the sign-off run | wall time | CPU minutes that the benches printed |
+|---|---|---|
+| every bench of every corner | 1472 s (24.5 minutes) | 116.0, without delay and integrator, which printed none |
+| planted faults | 223 s (3.7 minutes) | 14.4 |
+<!-- end of the run plan -->
 
 ## Using it
 

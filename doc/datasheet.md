@@ -1,0 +1,131 @@
+# Read slice datasheet
+
+The read slice is the controller end of one DQ bit of an HBM-style DRAM interface on ASAP7 at 0.7 V. It receives 12.8 Gb/s read data and the forwarded 6.4 GHz read strobe over a 4 mm interposer line. Four interleaved integrate-and-dump paths each integrate the pad against vref for one UI, hold while a StrongARM slicer decides, and dump. Their windows come from the strobe through a strobe receiver, a switched-load delay line and a master-slave divider. A retimer and a 1:2 demux hand 8 bits at 1.6 GHz to the logic, which deserialises them to 16-bit words on the 800 MHz word clock, checks PRBS7 and trains the delay code and word rotation. It is a pre-layout design. Every block is a SPICE subcircuit of kit transistors with ideal resistors and capacitors, and no block is drawn, so every figure below comes from the schematic or from the model on schematic block runs.
+
+## Ports
+
+The analog ports are those of circuits/read_slice.sp. Logic levels are 0 V and vdd, and the pad and strobe pins swing between 0 V and vddq around vref = vddq/2.
+
+| port | direction | supply domain | function |
+|---|---|---|---|
+| vdd | supply | vdd | 0.7 V ±5 % core supply of every block |
+| vss | supply | | ground |
+| vddq | supply | vddq | 0.4 V ±5 % interposer I/O supply of vref_gen and the write driver's output stage |
+| dq | in and out | vddq | data pad: input of the four integrators, output of the write driver |
+| rdqs_t, rdqs_c | in | vddq | forwarded 6.4 GHz read strobe pair, edge-aligned with the data |
+| lck | in | vdd | controller's free-running 6.4 GHz clock, which clocks bias_gen's switched-capacitor resistor |
+| en | in | vdd | enables bias_gen and strobe_rx, low in idle |
+| rst | in | vdd | holds the divider and the demux's dividers in reset, released in the static part of the read preamble |
+| half | in | vdd | 6.4 Gb/s mode of the delay line and the integrators |
+| code0 to code7 | in | vdd | delay code, code0 the LSB (3 thermometer MSBs, 5 binary LSBs) |
+| oe | in | vdd | write driver enable, low on read so the driver is high-Z |
+| txd | in | vdd | write data into the driver |
+| seg0 to seg7 | in | vdd | write driver segment code |
+| rx0 to rx7 | out | vdd | received bits, rx0 the earliest, launched on the rising edge of ck_rd2 |
+| ck_rd2 | out | vdd | 1.6 GHz read clock, on whose falling edge the logic captures rx0 to rx7 |
+| ck_rd4 | out | vdd | 800 MHz clock of the logic's deserialiser |
+
+The trim DAC, the calibration switch and the clock select are not built yet, so the slice has no trim, cal or local clock select ports. The logic's own ports are in doc/logic.md, and each block's ports in doc/blocks.md.
+
+## Registers
+
+The register block (rtl/slice_regs.sv) has 16-bit registers on the word clock, and unused bits read 0. Training writes the trims when calibration ends, and the delay code and rotation of the present rate when the rotation search passes. Idle keeps every code.
+
+| address | name | access | reset | fields |
+|---|---|---|---|---|
+| 0 | CONTROL | rw | 0x0001 | [0] idle, [1] half (6.4 Gb/s), [2] train, [3] calibrate, [4] clear counts (the last three take effect on a write of 1) |
+| 1 | STATUS | r | 0 | [3:0] path offset failures, [8:4] time-out and failure flags, [9] busy, [10] done, [11] pass, [12] run state |
+| 2 to 5 | TRIM0 to TRIM3 | rw | 0 | [4:0] trim code of path k, [5] sign (1 for a negative trim) |
+| 6 | DELAY_FULL | rw | 0 | [7:0] delay code at 12.8 Gb/s |
+| 7 | DELAY_HALF | rw | 0 | [7:0] delay code at 6.4 Gb/s |
+| 8 | ROTATION_FULL | rw | 0 | [3:0] word rotation at 12.8 Gb/s |
+| 9 | ROTATION_HALF | rw | 0 | [3:0] word rotation at 6.4 Gb/s |
+| 10 | SEGMENT | rw | 0x00FF | [7:0] write driver segments |
+| 11 | ERROR_COUNT | r | 0 | bit errors in the run state, saturating |
+| 12 | CHECKED_WORDS | r | 0 | words checked in the run state, saturating |
+| 13 | WAKE_WORDS | r | 0 | [7:0] word clocks from idle exit to the first error-free word, [15] valid |
+| 14 | BIAS_WAIT | rw | 4 | [7:0] word clocks from idle exit to the divider release |
+| 15 | DWELL_TIMEOUT | rw | 64 | [7:0] word clocks that a dwell may take |
+| 16 | LOOP_TIMEOUT | rw | 128 | [7:0] word clocks that a loop may take, in units of 256 |
+
+doc/logic.md gives each STATUS bit and the training sequence.
+
+## Modes as built
+
+**Read at 12.8 Gb/s.** The transistor lane carries PRBS7 from the 40 ohm DRAM bench driver through the interposer model into the whole slice, with both first neighbours switching, at tt, ss and ff. It compares 512 bits at each corner on the delay code and rotation that the logic trained on the model. 512 bits show that the lane works and prove no low error rate. The eye at 1e-12 is the model's estimate with 1 ps rms jitter and 1 mV rms noise.
+
+**Training.** The sequencer in rtl/ calibrates the four paths' offsets, sweeps the delay code, takes the centre of the widest passing run and searches the 16 word rotations. It runs in Icarus around the lane stand-in, a word-level model of the lane built from each corner's block runs, and never around the transistors. The lane bench runs that training at its own corner before its bursts.
+
+**Calibration.** The offset search runs in the RTL against the stand-in's offsets. The trim DAC, the calibration switch and the clock select are not built, so the trim codes reach no circuit, and the offset after trim is not measured.
+
+**Half rate.** half exists at the circuit and in the logic, which stores a delay code and rotation for each rate. With half high the delay line turns off the second half of each stage, and each integrator switches in another 8 fF × cscale on each output. The integrator's NMOS gate part of the integrating capacitance is not doubled, so the gain at 6.4 Gb/s is not yet that of full rate (doc/integrator.md). No bench runs the transistors at 6.4 Gb/s, so the half-rate eye row is not measured.
+
+**Idle.** en low turns off bias_gen, its switched-capacitor clock and strobe_rx, and rst holds the dividers, while vref stays on and the registers keep every code. The word count from idle exit to the first error-free word comes from the model: the RTL's count from the logic bench plus the bias settling of the blocks bench beyond the 4 word clocks of BIAS_WAIT. The lane raises en at idle exit after power-up but does not print its own count yet.
+
+**Write.** The segmented write driver is built and sits high-Z on the pad in every read run. The serialisers and the logic's 16:8 write stage are not built, so the write energy is not measured.
+
+## Results
+
+The table is written by `make datasheet` (readslice/report.py) from signoff's own figures, values.csv of the sign-off run and of `make wire2`, and the limits of signoff/read_slice.limits.toml and signoff/read_slice.toml. Edit the script, not the table. `make wire2` runs the lane, blocks, delay and integrator benches at tt, ss and ff with every wire load doubled (`--at wire=2`), about 165 CPU minutes on 8 cores, and keeps signoff's table as build/wire2/summary.md. The logic bench simulates RTL, which has no corners and no wire loads, so it is not run at wire = 2.
+
+The margin is the figure less the limit for a minimum and the limit less the figure for a maximum, at the worst of the corners where the row holds. A figure in parentheses was measured at a corner where the row does not hold and gives no margin. A row that a run did not measure has no margin. The offset, half-rate, write and flow rows have no bench yet (signoff/pending). The energy goal, read plus write energy, is left out because the write energy is not measured.
+
+In this version the wire = 1 columns come from the sign-off run of commit 8f9e340 (`signoff run signoff/read_slice.toml` in `.ci/run` on a clean clone, 8 cores), whose circuits are those of this tree. The wire = 2 columns come from `make wire2 WIRE2_BENCHES=integrator WIRE2_CORNERS=tt` alone, and the rest of `make wire2` has not been run yet. Two doubled-wire results stand in other documents: the delay line is not monotonic at ss with every wire load doubled (doc/block_benches.md, listed in signoff/pending), and the window width with mismatch at ss with every wire load doubled is in the README.
+
+<!-- results table: written by `make datasheet` (python3 -m readslice.report datasheet) -->
+| Row | Source | Unit | Limit | tt, wire 1 | ss, wire 1 | ff, wire 1 | tt, wire 2 | ss, wire 2 | ff, wire 2 | margin, wire 1 | margin, wire 2 | margin moves, wire 1 to 2 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| `prbs_tt` | schematic lane | errors | at most 0 | 0 |  |  | not measured |  |  | 0 at tt | not measured | not measured |
+| `prbs` | schematic lane | errors | at most 0 | 0 | 0 | 0 | not measured | not measured | not measured | 0 at tt, ss, ff | not measured | not measured |
+| `prbs_bits` | schematic lane | bits | at least 508 | 512 | 512 | 512 | not measured | not measured | not measured | +4 at tt, ss, ff | not measured | not measured |
+| `held_eye` | schematic lane | mV | at least 60 |  | 119.6 |  |  | not measured |  | +59.58 at ss | not measured | not measured |
+| `pad_eye_width` | schematic lane | UI | at least 0.6 |  | 0.9393 |  |  | not measured |  | +0.3393 at ss | not measured | not measured |
+| `model_agreement` | model against schematic lane | % | at most 20 | 5.2 | 12.82 | 6.94 | not measured | not measured | not measured | +7.18 at ss | not measured | not measured |
+| `offset_trimmed` | schematic mismatch bench | mV | at most 10 | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured |
+| `offset_samples` | schematic mismatch bench | paths | at least 64 | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured |
+| `delay_step` | schematic delay line | ps | at most 2.5 | 1.56 | 1.292 | 1.877 | not measured | not measured | not measured | +0.623 at ff | not measured | not measured |
+| `delay_monotonic` | schematic delay line | 1 if every step is positive | at least 1 | 1 | 1 | 1 | not measured | not measured | not measured | 0 at tt, ss, ff | not measured | not measured |
+| `delay_range` | schematic delay line | ps | at least 94 | 181.2 | 224.6 | 158.8 | not measured | not measured | not measured | +64.8 at ff | not measured | not measured |
+| `halfrate_height` | schematic integrator and slicer | % | at most 20 |  | not measured |  |  | not measured |  | not measured | not measured | not measured |
+| `read_energy` | schematic lane | pJ/bit | at most 1.5 | 0.1615 |  |  | not measured |  |  | +1.339 at tt | not measured | not measured |
+| `write_energy` | schematic serialiser and driver into the channel, PRBS7 at 12.8 Gb/s | pJ/bit | at most 1.5 | not measured |  |  | not measured |  |  | not measured | not measured | not measured |
+| `wake_words` | model | word clocks | at most 64 | 19 | 19 | 19 | not measured | not measured | not measured | +45 at tt, ss, ff | not measured | not measured |
+| `eye_1e12` | model | mV | at least 40 (stretch) | 118 | 94.87 | 112.4 | not measured | not measured | not measured | +54.87 at ss | not measured | not measured |
+| `logic_failures` | RTL | failures | at most 0 | 0 |  |  | not run | not run | not run | 0 at tt | not run | not run |
+| `logic_cases` | RTL | cases | at least 8 | 11 |  |  | not run | not run | not run | +3 at tt | not run | not run |
+| `flow_violations` | routed logic | violations | at most 0 | not measured |  |  | not measured |  |  | not measured | not measured | not measured |
+| `flow_setup_slow` | routed logic | ps | at least 0 | not measured |  |  | not measured |  |  | not measured | not measured | not measured |
+| `flow_hold_slow` | routed logic | ps | at least 0 | not measured |  |  | not measured |  |  | not measured | not measured | not measured |
+| `flow_setup_fast` | routed logic | ps | at least 0 | not measured |  |  | not measured |  |  | not measured | not measured | not measured |
+| `flow_hold_fast` | routed logic | ps | at least 0 | not measured |  |  | not measured |  |  | not measured | not measured | not measured |
+| `integrator_gain` | schematic integrator |  | at least 0.85 | 1.204 | 1.102 | 1.163 | 1.174 | not measured | not measured | +0.252 at ss | not measured | not measured |
+| `integrator_headroom` | schematic integrator | mV | at least 0 | 141 | 41.62 | 179.9 | 140.2 | not measured | not measured | +41.62 at ss | not measured | not measured |
+| `integrator_tail_margin` | schematic integrator | mV | at least 50 |  | 84 |  | (120.2) | not measured |  | +34 at ss | not measured | not measured |
+| `integrator_monotonic` | schematic integrator |  | at least 0 | 0.01986 | 0.08543 | 0.009057 | 0.01977 | not measured | not measured | +0.009057 at ff | not measured | not measured |
+| `integrator_history` | schematic integrator | mV | at most 10 | 6.217 | 3.946 | 9.907 | 6.072 | not measured | not measured | +0.093 at ff | not measured | not measured |
+| `model_worst_eye` | model on schematic block runs | mV | at least 60 | 106.6 | 91.68 | 98.53 | not measured | not measured | not measured | +31.68 at ss | not measured | not measured |
+| `model_budget_margin` | model on schematic block runs | mV | at least 0 |  | 0.7984 |  |  | not measured |  | +0.7984 at ss | not measured | not measured |
+| `delay_range_fast` | schematic delay line | ps | at least 140 |  |  | 158.8 |  |  | not measured | +18.8 at ff | not measured | not measured |
+| `strobe_duty` | schematic strobe_rx and delay_line | ps | at least -1, at most 1 | 0.2697 | -0.3696 | 0.3032 | not measured | not measured | not measured | +0.6304 at ss | not measured | not measured |
+| `strobe_rx_power` | schematic strobe_rx | mW | at most 0.5 | 0.1699 | 0.1428 | 0.2136 | not measured | not measured | not measured | +0.2864 at ff | not measured | not measured |
+| `lane_parameters_current` | schematic lane | 1 if equal | at least 1 | 1 | 1 | 1 | not measured | not measured | not measured | 0 at tt, ss, ff | not measured | not measured |
+| `window_width` | schematic lane | ps | at most 3 | 0.7 | 0.46 | 0.94 | not measured | not measured | not measured | +2.06 at ff | not measured | not measured |
+<!-- end of the results table -->
+
+## Plots
+
+![Insertion loss of the interposer line](channel_loss.png)
+
+Insertion loss of the 4 mm line with and without the 150 fF ends, from the project's RLGC channel model, drawn by `python3 channel/rlgc.py` (doc/channel.md).
+
+![Held outputs at tt](held_eye_tt.png)
+
+Held outputs of the four paths at their decisions, schematic lane at tt, drawn by `python3 benches/lane.py --plot doc/held_eye_tt.png`. The run gave 124.96 mV of held eye and 0 errors in 512 bits on code 89 and rotation 4, as the sign-off run did.
+
+![Held outputs at ss](held_eye_ss.png)
+
+The same at ss, schematic lane, drawn by `SIGNOFF_CORNER=ss python3 benches/lane.py --plot doc/held_eye_ss.png`.
+
+![Timing bathtub at ss](bathtub_ss.png)
+
+Worst-case held eye at byte width against the window phase, from the model on schematic block runs at ss. The block runs come from `signoff sim signoff/read_slice.toml blocks --corner ss --out build/sim_blocks_ss` on the circuits of this tree, and the plot from `python3 -m readslice.bathtub build/sim_blocks_ss/spec/blocks/ss/blocks doc/bathtub_ss.png`, which calls the model's own functions on that run's pulse and transfer files. The eye stays at or above the 60 mV limit over 0.420 UI, centred at +0.022 UI, where the worst case is 91.7 mV. Less the trimmed offset and the noise at 1e-12 (dashed), the centre keeps 0.80 mV above the limit, which is the voltage budget's margin (row model_budget_margin). The grey curve is the held eye on the lane's own PRBS patterns, and the green one the worst case under the DBI-AC bound. doc/model.md describes the model.
