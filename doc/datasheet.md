@@ -1,6 +1,6 @@
 # Read slice datasheet
 
-The read slice is the controller end of one DQ bit of an HBM-style DRAM interface on ASAP7 at 0.7 V. It receives 12.8 Gb/s read data and the forwarded 6.4 GHz read strobe over a 4 mm interposer line. Four interleaved integrate-and-dump paths each integrate the pad against vref for one UI, hold while a StrongARM slicer decides, and dump. Their windows come from the strobe through a strobe receiver, a switched-load delay line and a master-slave divider. A retimer and a 1:2 demux hand 8 bits at 1.6 GHz to the logic, which deserialises them to 16-bit words on the 800 MHz word clock, checks PRBS7 and trains the delay code and word rotation. It is a pre-layout design. Every block is a SPICE subcircuit of kit transistors with ideal resistors and capacitors, and no block is drawn, so every figure below comes from the schematic or from the model on schematic block runs.
+The read slice is the controller end of one DQ bit of an HBM-style DRAM interface on ASAP7 at 0.7 V. It receives 12.8 Gb/s read data and the forwarded 6.4 GHz read strobe over a 4 mm interposer line. Four interleaved integrate-and-dump paths each integrate the pad against vref for one UI, hold while a StrongARM slicer decides, and dump. Their windows come from the strobe through a strobe receiver, a switched-load delay line and a master-slave divider. A retimer and a 1:2 demux hand 8 bits at 1.6 GHz to the logic, which makes 16-bit words, brings them to the 800 MHz word clock, checks PRBS7 and trains the delay code and word rotation. It is a pre-layout design. Every block is a SPICE subcircuit of kit transistors with ideal resistors and capacitors, and no block is drawn, so every figure below comes from the schematic or from the model on schematic block runs.
 
 ## Ports
 
@@ -70,7 +70,7 @@ The table is written by `make datasheet` (readslice/report.py) from signoff's ow
 
 The margin is the figure less the limit for a minimum and the limit less the figure for a maximum, at the worst of the corners where the row holds. A figure in parentheses was measured at a corner where the row does not hold and gives no margin. A row that a run did not measure has no margin. The offset, half-rate, write and flow rows have no bench yet (signoff/pending). The energy goal, read plus write energy, is left out because the write energy is not measured.
 
-In this version the wire = 1 columns come from the sign-off run of commit 8f9e340 (`signoff run signoff/read_slice.toml` in `.ci/run` on a clean clone, 8 cores), whose circuits are those of this tree. The wire = 2 columns come from `make wire2 WIRE2_BENCHES=integrator WIRE2_CORNERS=tt` alone, and the rest of `make wire2` has not been run yet. Two doubled-wire results stand in other documents: the delay line is not monotonic at ss with every wire load doubled (doc/block_benches.md, listed in signoff/pending), and the window width with mismatch at ss with every wire load doubled is in the README.
+In this version the wire = 1 columns come from the sign-off run of commit 8f9e340 (`signoff run signoff/read_slice.toml` in `.ci/run` on a clean clone, 8 cores), whose circuits are those of this tree. The wire = 2 columns come from `make wire2 WIRE2_BENCHES=integrator WIRE2_CORNERS=tt` alone, and the rest of `make wire2` has not been run yet. Two doubled-wire results stand in other documents: the delay line is not monotonic at ss with every wire load doubled (doc/failures.md, listed in signoff/pending), and the window width with mismatch at ss with every wire load doubled is in the README.
 
 <!-- results table: written by `make datasheet` (python3 -m readslice.report datasheet) -->
 | Row | Source | Unit | Limit | tt, wire 1 | ss, wire 1 | ff, wire 1 | tt, wire 2 | ss, wire 2 | ff, wire 2 | margin, wire 1 | margin, wire 2 | margin moves, wire 1 to 2 |
