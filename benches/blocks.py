@@ -4,8 +4,9 @@ Three ngspice runs, at most two at a time:
   pulses    one-UI pulses on the victim, a first and a second neighbour through the
             interposer into the pad's real load (disabled tx_driver, four integrators,
             bias, reference and the strobe receiver on the strobe pins)
-  transfer  integrator with window_gen and the slicer as load: bias settling from en, then
-            held outp less outn at sclk's rise against constant levels of dq less vref
+  transfer  integrator with window_gen and the slicer as load, the phases through a copy of
+            the divider's output buffer: bias settling from en, then held outp less outn
+            at sclk's rise against constant levels of dq less vref
   strobe    the whole read slice at code 0 with two more strobe receivers and delay lines
             at codes 128 and 255 on the same pins: fixed delay, code step, window widths
 """
@@ -35,6 +36,10 @@ TOP = spice.CIRCUITS / "read_slice.sp"
 RAMP = 100e-12
 CLOCK_EDGE = 10e-12
 
+# Steps of at most 2 ps: against 1 ps at tt the worst-case held eye moved by 0.4 mV, the fixed
+# delay by 0.5 ps and the code step by 0.001 ps, and the three runs took 58 % of the CPU time.
+STEP = "2p"
+
 # Pulse run
 PULSE_START = 3.0e-9
 PULSE_SPAN_UI = 24
@@ -47,6 +52,8 @@ PHASES_FROM = 0.2e-9
 SETTLE_LEVEL = 0.1
 SETTLE_CYCLES = 24
 SETTLE_TOLERANCE = 0.05
+DATA_EDGE = 20e-12
+DQ_BAND = 2e-3              # dq within 2 mV of its window average through the window
 TRANSFER_LEVELS = [-0.24, -0.21, -0.18, -0.15, -0.12, -0.09, -0.06, -0.03, -0.01,
                    0.0, 0.01, 0.03, 0.06, 0.09, 0.12, 0.15, 0.18, 0.21, 0.24]
 
@@ -72,17 +79,6 @@ BUILD_COMMAND = "signoff sim signoff/read_slice.toml blocks"
 
 # Deck pieces
 
-def driver_subcircuit():
-    """Two kit-sized inverters, so bench clocks reach the blocks with real edges."""
-    return [".subckt bench_driver a y supply vss",
-            f"npa y1 a supply supply pmos_lvt l=20n nfin=2 {spice.junctions(2)}",
-            f"nna y1 a vss vss nmos_lvt l=20n nfin=2 {spice.junctions(2)}",
-            f"npb y y1 supply supply pmos_lvt l=20n nfin=3 {spice.junctions(3)}",
-            f"nnb y y1 vss vss nmos_lvt l=20n nfin=3 {spice.junctions(3)}",
-            "cw_y1 y1 vss {0.15f*wire*cscale}",
-            ".ends bench_driver"]
-
-
 def supplies():
     return [f"vdd vdd 0 pwl(0 0 {RAMP:.4e} {{vdd}})", f"vddq vddq 0 pwl(0 0 {RAMP:.4e} {{vddq}})"]
 
@@ -106,11 +102,16 @@ def instance(label, cell, **nets):
 
 
 def local_clock():
-    """The controller's free-running 6.4 GHz clock for bias_gen, through bench inverters."""
+    """The controller's free-running 6.4 GHz clock for bias_gen, and the clock buffer's subcircuit.
+
+    lck leaves through the same buffer as the divider's phases. Two kit inverters of 2 and 3 fins
+    swung it only from 0.06 to 0.48 V at ss with every wire load doubled, where bias_gen's
+    switched capacitor then left the tails nearly without current.
+    """
     period = 2 * UI
-    return [f"vlck lck_source 0 pulse(0 {{vdd}} 0 {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} "
-            f"{period / 2 - CLOCK_EDGE:.4e} {period:.6e})",
-            "xlck lck_source lck vdd 0 bench_driver", "cw_lck lck 0 {4f*wire*cscale}"]
+    return spice.phase_driver() + [
+        f"vlck lck_source 0 pulse(0 {{vdd}} 0 {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {period / 2 - CLOCK_EDGE:.4e} {period:.6e})",
+        "xlck lck_source lck vdd 0 phase_driver", "cw_lck lck 0 {4f*wire*cscale}"]
 
 
 def bias(label="xbias"):
@@ -122,7 +123,7 @@ def integrator(label, window, dump, outp, outn):
                     half="half", pbias="pbias", outp=outp, outn=outn)
 
 
-def control(folder_file, probes, stop, step="1p"):
+def control(folder_file, probes, stop, step=STEP):
     return [".control", "set wr_singlescale", "set wr_vecnames",
             f"tran {step} {stop:.6e} 0 {step} uic",
             *probes[0], f"wrdata {folder_file} " + " ".join(probes[1]), ".endc", ".end"]
@@ -138,7 +139,7 @@ def pulse_deck(folder):
              f".include {spice.header(folder)}",
              f".include {spice.netlist(folder, CELLS)}",
              f".include {sources.CHANNEL}"]
-    lines += supplies() + [".ic v(vref)={vddq/2}"] + driver_subcircuit() + local_clock()
+    lines += supplies() + [".ic v(vref)={vddq/2}"] + local_clock()
 
     # DRAM side: one-UI pulses, the other lines held low, a strobe step with the victim's pulse
     for line, name in PULSE_LINES.items():
@@ -190,35 +191,51 @@ def run_pulses(folder):
 
 # Transfer run
 
+def phase_lines(first, cycles, vdd):
+    """p0 to p3 through the divider's output buffer, loaded as in the lane.
+
+    pk rises k UI after p0 and stays high for 2 UI. Each phase carries 4 fF of wire, 2.5 fF of
+    retimer and demux gates (estimate) and the window_gen of the three other paths, whose
+    outputs carry 3 fF each for the integrator, slicer and dump loads, as in benches/integrator.py.
+    """
+    lines = []
+    for k in range(4):
+        edges = []
+        for cycle in range(-1, cycles + 1):
+            rise = first + cycle * CYCLE + k * UI
+            edges += [(rise, vdd), (rise + 2 * UI, 0)]
+        lines += [f"vphase{k} phase_source{k} 0 {spice.edge_pwl(edges, 0, CLOCK_EDGE)}",
+                  f"xphase{k} phase_source{k} p{k} vdd 0 phase_driver",
+                  f"cw_p{k} p{k} 0 {{4f*wire*cscale}}", f"cload_p{k} p{k} 0 {{2.5f*cscale}}"]
+    for path in (1, 2, 3):
+        pins = {name: f"p{(path + shift) % 4}" for name, shift in (("pm1", -1), ("pk", 0), ("pp1", 1), ("pp2", 2))}
+        lines.append(instance(f"xwindow{path}", "window_gen", vdd="vdd", win_b=f"win_b{path}",
+                              sclk=f"sclk{path}", dump=f"dump{path}", **pins))
+        lines += [f"cload_{net}{path} {net}{path} 0 {{3f*cscale}}" for net in ("win_b", "sclk", "dump")]
+    return lines
+
+
+def transfer_changes(levels, first, middle):
+    """(time, dq) of each level's change, in the idle quarter 3 UI after a window's nominal opening."""
+    return [(first + (index - 1) * CYCLE + 3 * UI, middle + level) for index, level in enumerate(levels)]
+
+
 def transfer_deck(folder, corner):
     vdd, middle = corner["vdd"], corner["vddq"] / 2
     levels = [SETTLE_LEVEL] * SETTLE_CYCLES + TRANSFER_LEVELS
     first = PHASES_FROM + CYCLE
     cycles = len(levels) + 1
     stop = first + cycles * CYCLE
-
-    # phase k rises k UI after p0 and stays high for 2 UI
-    phase_lines = []
-    for k in range(4):
-        edges = []
-        for cycle in range(-1, cycles + 1):
-            rise = first + cycle * CYCLE + k * UI
-            edges += [(rise, vdd), (rise + 2 * UI, 0)]
-        phase_lines += [f"vphase{k} phase_source{k} 0 {spice.edge_pwl(edges, 0, CLOCK_EDGE)}",
-                        f"xphase{k} phase_source{k} p{k} vdd 0 bench_driver",
-                        f"cw_p{k} p{k} 0 {{4f*wire*cscale}}"]
-
-    # dq changes in the idle quarter of each cycle, 3 UI after its window opens
-    changes = [(first + (index - 1) * CYCLE + 3 * UI, f"{middle + level:.6g}")
-               for index, level in enumerate(levels)]
+    changes = transfer_changes(levels, first, middle)
+    source = spice.edge_pwl([(time, f"{value:.6g}") for time, value in changes], f"{middle:.6g}", DATA_EDGE)
     lines = ["* blocks bench: integrator transfer with the slicer as load",
              f".include {spice.header(folder)}",
              f".include {spice.netlist(folder, CELLS)}"]
-    lines += driver_subcircuit() + supplies() + [".ic v(vref)={vddq/2}"] + local_clock()
-    lines += phase_lines
+    lines += supplies() + [".ic v(vref)={vddq/2}"] + local_clock()
+    lines += phase_lines(first, cycles, vdd)
     lines += [f"ven_source en_source 0 {spice.edge_pwl([(ENABLE_AT, vdd)], 0, 20e-12)}", "ren en_source en 200",
               "rhalf half 0 200",
-              f"vdq dq_source 0 {spice.edge_pwl(changes, f'{middle:.6g}', 20e-12)}", "rdq dq_source dq 40",
+              f"vdq dq_source 0 {source}", "rdq dq_source dq 40",
               instance("xvref", "vref_gen", vddq="vddq", vref="vref"), bias(),
               instance("xwindow", "window_gen", vdd="vdd", pm1="p3", pk="p0", pp1="p1", pp2="p2",
                        win_b="win_b", sclk="sclk", dump="dump"),
@@ -231,24 +248,61 @@ def transfer_deck(folder, corner):
               "cw_dq dq 0 {10f*wire*cscale}", "cw_vref vref 0 {10f*wire*cscale}"]
     lines += control("transfer.txt", ([], ["v(en)", "v(dq)", "v(vref)", "v(win_b)", "v(sclk)",
                                           "v(outp)", "v(outn)"]), stop)
-    return "\n".join(lines) + "\n", levels, stop
+    return "\n".join(lines) + "\n", levels, [time for time, _ in changes], stop
 
 
-def held_at_decisions(table, vdd):
-    """Window averages of dq less vref and outp less outn at each rising sclk after a window."""
+def level_windows(time, win_b, dq, vdd, changes, edge=DATA_EDGE, band=DQ_BAND):
+    """Opening and closing of the window that takes each dq change, the first to open after it.
+
+    dq must change over its whole edge while win_b is high, and stay within BAND of its window
+    average from the opening to the closing. The next change must come after the closing, so
+    a missing window, which would leave two changes to one window, fails as well.
+    """
+    falls = measure.edges(time, win_b, vdd / 2, rising=False)
+    rises = measure.edges(time, win_b, vdd / 2, rising=True)
+    changes = np.asarray(changes, dtype=float)
+    windows = []
+    for index, change in enumerate(changes):
+        begin, end = change - edge / 2, change + edge / 2
+        named = f"the dq change at {change * 1e9:.3f} ns"
+        if begin < time[0]:
+            raise spice.SimulationError(f"{named} starts before the run")
+        edge_inside = np.any((falls >= begin) & (falls <= end)) or np.any((rises >= begin) & (rises <= end))
+        if np.interp(begin, time, win_b) <= vdd / 2 or edge_inside:
+            raise spice.SimulationError(f"{named} falls inside a window")
+        opening = falls[falls > end]
+        if opening.size == 0:
+            raise spice.SimulationError(f"no window opens after {named}")
+        closing = rises[rises > opening[0]]
+        if closing.size == 0:
+            raise spice.SimulationError(f"the window after {named} never closes")
+        fall, rise = opening[0], closing[0]
+        if index + 1 < len(changes) and changes[index + 1] - edge / 2 <= rise:
+            raise spice.SimulationError(f"{named} has no window of its own before the next change")
+        inside = (time > fall) & (time < rise)
+        values = np.concatenate(([np.interp(fall, time, dq)], dq[inside], [np.interp(rise, time, dq)]))
+        average = eye.window_average(time, dq, fall, rise - fall)
+        if np.max(np.abs(values - average)) > band:
+            raise spice.SimulationError(f"dq had not settled when the window after {named} opened")
+        windows.append((fall, rise))
+    return np.array(windows)
+
+
+def held_at_decisions(table, vdd, windows):
+    """Window averages of dq less vref, and outp less outn at the first rising sclk after each window opens.
+
+    That rise must come within a cycle of the opening, so a missing decision fails.
+    """
     time = table["time"]
-    falls = measure.edges(time, table["v(win_b)"], vdd / 2, rising=False)
-    rises = measure.edges(time, table["v(win_b)"], vdd / 2, rising=True)
     decisions = measure.edges(time, table["v(sclk)"], vdd / 2, rising=True)
     difference = table["v(outp)"] - table["v(outn)"]
     pad = table["v(dq)"] - table["v(vref)"]
     rows = []
-    for fall in falls:
-        rise = rises[rises > fall]
+    for fall, rise in windows:
         decision = decisions[decisions > fall]
-        if rise.size == 0 or decision.size == 0:
-            break
-        average = eye.window_average(time, pad, fall, rise[0] - fall)
+        if decision.size == 0 or decision[0] > fall + CYCLE:
+            raise spice.SimulationError(f"no slicer decision after the window at {fall * 1e9:.3f} ns")
+        average = eye.window_average(time, pad, fall, rise - fall)
         rows.append((fall, average, decision[0], float(np.interp(decision[0], time, difference))))
     return np.array(rows)
 
@@ -265,23 +319,14 @@ def settle_time(decisions, held, enable_at, tolerance):
 
 def run_transfer(folder, corner):
     folder.mkdir(parents=True, exist_ok=True)
-    text, levels, stop = transfer_deck(folder, corner)
+    text, levels, changes, stop = transfer_deck(folder, corner)
     spice.run(text, folder, "transfer")
     table = spice.read(folder / "transfer.txt")
     spice.reaches(table["time"], stop, "transfer run")
     vdd = corner["vdd"]
-    rows = held_at_decisions(table, vdd)
+    windows = level_windows(table["time"], table["v(win_b)"], table["v(dq)"], vdd, changes)
+    rows = held_at_decisions(table, vdd, windows)
     enable_at = measure.edges(table["time"], table["v(en)"], vdd / 2, rising=True)[0]
-
-    # each level's window is the one that opens 1 UI after its change
-    changes = PHASES_FROM + CYCLE + (np.arange(len(levels)) - 1) * CYCLE + 3 * UI
-    windows = []
-    for change in changes:
-        later = np.flatnonzero((rows[:, 0] > change) & (rows[:, 0] < change + 2 * UI))
-        if later.size != 1:
-            raise spice.SimulationError(f"no single window after the dq change at {change * 1e9:.3f} ns")
-        windows.append(later[0])
-    rows = rows[windows]
     settle = rows[:SETTLE_CYCLES]
     sweep = rows[SETTLE_CYCLES:]
     if np.any(np.abs(sweep[:, 1] - np.array(TRANSFER_LEVELS)) > 0.01):
@@ -315,7 +360,7 @@ def strobe_deck(folder):
              f".include {spice.netlist(folder, CELLS)}",
              f".include {TOP}",
              f".include {sources.CHANNEL}"]
-    lines += supplies() + [".ic v(xslice.vref)={vddq/2}"] + driver_subcircuit() + local_clock()
+    lines += supplies() + [".ic v(xslice.vref)={vddq/2}"] + local_clock()
     lines += sources.driver("rdqs_t", strobe, STROBE_START, UI, "{vddq}", "0", initial=0, final=None)
     lines += sources.driver("rdqs_c", ~strobe, STROBE_START, UI, "{vddq}", "0", initial=1, final=None)
     lines += ["xline_rdqs_t dram_rdqs_t rdqs_t 0 interposer_line",

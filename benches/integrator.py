@@ -11,6 +11,7 @@ carries the level sweep, a mid-window step and a PRBS7 pattern, with dq's change
 on the measured windows.
 """
 
+import resource
 import sys
 from pathlib import Path
 
@@ -236,6 +237,7 @@ def deck(folder, corner, dq_source, first, cycles, enable_source, tstop):
                         f"cload_p{k} p{k} 0 {{2.5f*cscale}}" for k in range(4))
     high = CLOCK_PERIOD / 2 - CLOCK_EDGE
     probes = " ".join(PROBES)
+    phase_driver = "\n".join(spice.phase_driver())
     return f"""* integrator bench
 .include {spice.header(folder)}
 {cell_includes(folder)}
@@ -247,15 +249,9 @@ nnb y y1 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-0
 cw_y1 y1 vss {{0.15f*wire*cscale}}
 .ends driver
 
-* Each phase leaves through the divider's output buffer, because the bench driver's 3-fin
-* stage on the phase load widened the window by 6 ps at ss.
-.subckt phase_driver a y supply vss
-npa y1 a supply supply pmos_lvt l=20n nfin=7 asej=6.426e-15 adej=6.426e-15 psej=4.46e-07 pdej=4.46e-07
-nna y1 a vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
-npb y y1 supply supply pmos_lvt l=20n nfin=28 asej=2.57e-14 adej=2.57e-14 psej=1.58e-06 pdej=1.58e-06
-nnb y y1 vss vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.364e-06 pdej=1.364e-06
-cw_y1 y1 vss {{0.15f*wire*cscale}}
-.ends phase_driver
+* Each phase leaves through a copy of the divider's output buffer (readslice/spice.py),
+* because the bench driver's 3-fin stage on the phase load widened the window by 6 ps at ss.
+{phase_driver}
 
 vdd vdd 0 {{vdd}}
 vddq vddq 0 {{vddq}}
@@ -380,6 +376,7 @@ def main():
     middle = vddq / 2
 
     enable = spice.edge_pwl([(ENABLE_AT, vdd)], 0.0, DATA_EDGE)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
     # Window times come from a short timing run of the same deck, so that the transfer run
     # places dq's changes on the measured windows and stays one ngspice run.
@@ -420,6 +417,7 @@ def main():
     total = pattern_first + PATTERN_WINDOWS
     tstop = FIRST_WINDOW + total * CYCLE
     data = simulate(folder, "transfer", deck(folder, corner, dq_source, FIRST_WINDOW, total, enable, tstop), tstop)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     time = data["time"]
     pad = data["v(dq)"] - data["v(vref)"]
     all_falls, all_rises = windows(data, vdd, total)
@@ -531,6 +529,7 @@ def main():
         "window_ps": 1e12 * (rises[zero] - falls[zero]),
         "power_uw": 1e6 * power,
         "bias_settle_ns": 1e9 * settle,
+        "cpu_seconds": cpu,
     }
     for name, value in figures.items():
         if not np.isfinite(value):

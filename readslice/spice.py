@@ -81,6 +81,20 @@ def junctions(fins):
     return f"asej={area:.6g} adej={area:.6g} psej={perimeter:.6g} pdej={perimeter:.6g}"
 
 
+def phase_driver():
+    """Subcircuit phase_driver (a y supply vss), a copy of one output buffer of circuits/divider.sp.
+
+    Benches take window_gen's phases through it, so the phases have the lane's edges.
+    """
+    return [".subckt phase_driver a y supply vss",
+            "npa y1 a supply supply pmos_lvt l=20n nfin=7 asej=6.426e-15 adej=6.426e-15 psej=4.46e-07 pdej=4.46e-07",
+            "nna y1 a vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07",
+            "npb y y1 supply supply pmos_lvt l=20n nfin=28 asej=2.57e-14 adej=2.57e-14 psej=1.58e-06 pdej=1.58e-06",
+            "nnb y y1 vss vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.364e-06 pdej=1.364e-06",
+            "cw_y1 y1 vss {0.15f*wire*cscale}",
+            ".ends phase_driver"]
+
+
 def edge_pwl(edges, start_value, edge_time):
     """PWL source text from (time of the 50 % point, new value) pairs, each edge edge_time long.
 
