@@ -9,6 +9,8 @@ Each of these benches drives its blocks the way the lane does and loads them wit
 | benches/slicer.py | slicer on integrator, bias_gen, vref_gen, window_gen | dq from 40 ohm, phases behind 500 ohm | q 2 fF wire and 0.2 fF retimer input, qb 0.15 fF |
 | benches/demux.py | retimer, demux, divider | ck, ckb, rst and d0 to d3 through kit inverters | rx 2.5 fF, ck_rd2 and ck_rd4 5 fF |
 | benches/tx_driver.py | tx_driver | pad through 100 ohm, inputs through 1 kohm | none |
+| benches/integrator.py | bias_gen, vref_gen, window_gen, integrator, slicer | phases from PWL sources through a copy of the divider's output buffer (readslice.spice.phase_driver), lck through two kit inverters, dq from 40 ohm | phases 4 fF wire, 2.5 fF of gates and the three other paths' window_gen, held outputs on the slicer |
+| benches/blocks.py, transfer run | bias_gen, vref_gen, window_gen, integrator, slicer | phases and lck through copies of the divider's output buffer, dq from 40 ohm | as benches/integrator.py, lck 4 fF wire |
 
 ## Window width
 
@@ -105,3 +107,7 @@ The slicer was redesigned for offset (doc/integrator.md, Mismatch), and the colu
 | CPU time (s) | 5 | 5 | 7 | 5 | 5 | 5 | 4 | 7 |
 
 The clocking columns come from this revision's divider and window_gen, the doubled-wire rows from the same command with SIGNOFF_WIRE=2, and their CPU time was not measured (about 25 s a corner). The first-edge margin and the phase rise time are read from the same run's waveform file (build/clocking/CORNER/clocking.txt): the margin is the time from p0's first rise after release to the ckb edge that first_edge_ok takes as its deadline, the smallest of the four phases', and the rise time is the mean over p0's settled edges. Before this revision the margin was 1.96 ps at ss with wire = 2 on the same measure, the phases rose in 64.6 ps there, and ck to p0 was 70.6 ps. The buffer's first stage loads each latch node as the single inverter did, and the second drives the phase load about four times faster, so the strobe path's fixed delay falls by 2.7 ps at ff, 5.3 ps at tt and 10.3 ps at ss (18.4 ps at ss with wire = 2), and the training finds the code for it. The divider's power rises by about 40 %, to 0.127 mW at tt, within the 0.2 mW of the architecture's block table. The first window after release is 5.5 ps short at ss, and 6.6 ps with wire = 2, where it was 2.0 and 2.5 ps short. The settled figures and the training never take it. The win_b windows of this bench carry 2 fF of load and leave out the integrator's inverter, so they are not the window that the budget counts (Window edges). window skew is large because win_b passes one stage where sclk passes two, and the integrator's inverter, which the clocking bench leaves out, makes up the second. The demux's ss column comes from this revision (`SIGNOFF_CORNER=ss python3 benches/demux.py`, its CPU time taken beside other runs), and its other columns from the single-inverter phases. That bench still loads each phase with 1.7 fF for the window_gen inputs, which now hold about 90 fins a phase. The slicer and write driver columns below were not rerun with the buffered phases, nor with the previous revision's window_gen except one slicer run at ss, which decided from 1 mV in 56.07 ps with an integrator gain of 0.98, against 58.7 ps and 0.79 in the table. The window now ends before sclk rises, where it ended 19 ps after sclk's rise with the previous window_gen (benches/window_mismatch.sp at ss with wire = 2), so the held value at the decision now holds the whole window. The slicer's decision time from 1 mV at tt is 39.8 ps, 0.7 ps over the architecture's 0.5 UI (39.1 ps). At ss it takes 58.7 ps, over that budget as well (listed in signoff/pending). The slicer's columns come from runs with the final bias_gen, with the bias enabled 0.2 ns after the supplies ramp, as idle exit does.
+
+## Integrator and blocks benches
+
+benches/integrator.py and the blocks bench's transfer run take window_gen's phases through one copy of the divider's output buffer, readslice.spice.phase_driver, and load each phase as the lane does. The blocks bench's own 2-fin and 3-fin inverters had delayed win_b 87.1 ps after the phase sources at ss with every wire load doubled and shortened it to 63.4 ps, which stopped that bench and gave it a transfer gain of 0.91 at ss against the integrator bench's 1.10 (doc/failures.md). With the buffer the blocks bench gives 1.09 at ss, and it runs at ss and ff with every wire load doubled (doc/model.md, Results). The integrator bench prints the CPU time of its two ngspice runs as cpu_seconds: 148 s at ss (`SIGNOFF_CORNER=ss python3 benches/integrator.py`, schematic, alone), with the same gain of 1.102, history of 3.9 mV and margins as before the buffer moved to readslice/spice.py.

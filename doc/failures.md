@@ -136,6 +136,8 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - With the 48-fin pair, the 16-fin window drivers and the divider's buffered phases together, the typo's 22 fF still fails at ss, but only just: on a patched copy the blocks bench gave a worst-case held eye of 59.2 mV at ss against 60, and 72.1 and 71.2 mV at tt and ff. The voltage budget's margin falls to -20.7 mV at ss there, so both circuit faults now name model_budget_margin, a row at ss alone, which also spares two blocks runs each in the faults' phase.
 - The logic bench's lane parameters were made views that the blocks bench builds, under a [[rebuilt]] entry. On a clean clone the sign-off run reported "there is no file build/lane_parameters/*.toml", because it runs the rebuilt check before the benches. The lane bench now compares the committed parameters of its corner with the ones its own block runs build and prints parameters_current, held by the own row lane_parameters_current, and the rebuilt check stays open in signoff/pending.
 - With window_gen's one-NAND win_b and the divider's buffered phases, the blocks bench's transfer run, whose phases still leave through the bench's 3-fin inverters, gives a transfer gain of 0.91 at ss against 1.10 in the integrator bench. The model's held eye at ss is 104.2 mV against the lane's 119.6 mV (12.8 %, within the 20 % of model_agreement). Open.
+- The blocks bench then stopped at ss with every wire load doubled ("no single window after the dq change at 0.434 ns"). Its transfer run drove window_gen's phases through the bench's 2-fin and 3-fin inverters into about 90 fins of gates a phase, and took each level's window as the one opening within 2 UI of its change. In that deck with the phases probed (ss, wire = 2, schematic), p0 rose 67.3 ps after its source edge and took 91 ps from 20 to 80 %, and win_b fell 19.9 ps after p0, 87.1 ps after the source. p3 fell 16 ps sooner after its source than p0 rose, so win_b was low for only 63.4 ps, which is where the gain of 0.91 at ss came from. window_gen's 20 ps from phase to win_b was its own, so the bench and not the circuit was at fault. The same run showed a second fault of the bench: the 3-fin inverter that stands in for the controller's 6.4 GHz clock swung lck only from 0.06 to 0.48 V, bias_gen's switched capacitor then left pbias at 0.53 V instead of 0.41 V, and the integrator held 7 mV at +120 mV. The transfer run's phases and the three runs' lck now leave through a copy of the divider's output buffer (readslice.spice.phase_driver, which the integrator bench uses too), each phase carries the lane's loads with the other three window_gen instances, and each level's window is the first to open after its change, with dq checked to change while the window is closed and to hold within 2 mV through it. At ss with wire = 2 the phases rise in 16.3 ps, win_b falls 35.7 ps after the source and is low for 78.6 ps. The ss transfer gain is 1.086 against the integrator bench's 1.102, and the model's held eye on the lane's patterns at ss rose from 102.8 to 125.0 mV, 4.5 % above the lane's 119.6 mV of the earlier sign-off run (`make parameters`, model on schematic block runs).
+- bias_gen's current follows lck's edges. With the phases through the buffer at ss and wire = 1, lck through the 3-fin inverter gave a transfer gain of 0.999 and lck through the buffer 1.086 (transfer runs alone, schematic). The lane bench still takes lck through two kit inverters of 2 and 3 fins into the slice's 4 fF lck wire, so its bias at ss is weaker than the blocks bench's. The same drive starved the bias in the blocks bench at ss with every wire load doubled, and the lane was not run there. Open: the lane's lck drive, and bias_gen's dependence on lck's edge.
 
 ## Sign-off run time
 - The whole sign-off run took about 31 minutes on 8 cores and about 215 CPU minutes with the first slicer, against 30 minutes and about 200 CPU minutes. The lane's four bursts of 184 simulated bits at each corner took about 140 of those CPU minutes.

@@ -39,13 +39,15 @@ The model takes the transfer as measured. Between two levels it interpolates on 
 
 `benches/blocks.py` runs three decks at its corner, at most two ngspice processes at a time, then the model. It includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST through readslice/spice.py and wires each block by its port names in circuits/, so a block whose ports it does not wire stops the run with the port's name. The runner stops with an error when PDK_ROOT is unset, because the header and the .spiceinit name the kit's models and bsimcmg.osdi under it. Before ngspice starts, it deletes every file that the deck's wrdata lines name in the run folder, so a run that dies early cannot be read from an older file.
 
+Every run takes steps of at most 2 ps. Against 1 ps at tt the worst-case held eye moved by 0.4 mV, the fixed delay by 0.5 ps, the code step by 0.001 ps and the window width error by 0.002 ps, and the three runs took 273 CPU seconds against 473 (the three decks run alone at tt, schematic). In all three runs bias_gen's lck leaves a copy of the divider's output buffer, because two kit inverters of 2 and 3 fins swung it only from 0.06 to 0.48 V at ss with every wire load doubled and starved the bias (doc/failures.md).
+
 | run | circuit | measures |
 |---|---|---|
 | pulses | one-UI pulses from the 40 ohm DRAM drivers through channel/interposer.sp. The pad carries the disabled tx_driver, four integrators (path 0 integrating with its outputs held by dump, the others shut), bias_gen, vref_gen and the wire loads of read_slice.sp, and the strobe pins carry strobe_rx. A strobe step starts with the victim's pulse. | pulse responses, the strobe's delay to the pad |
-| transfer | bias_gen (with its 6.4 GHz local clock), vref_gen, window_gen fed by four phases through bench inverters, one integrator and its slicer. dq comes from a 40 ohm source and changes in the idle quarter of each cycle. en rises at 0.5 ns with dq 100 mV above vref for 24 windows, then 19 levels from −240 to +240 mV take one window each. | held outp less outn at sclk's rise against the window average of dq less vref, bias settling |
+| transfer | bias_gen, vref_gen, window_gen, one integrator and its slicer. The four phases and the 6.4 GHz local clock leave ideal-timed sources through copies of the divider's output buffer (readslice.spice.phase_driver), and each phase carries 4 fF of wire, 2.5 fF of retimer and demux gates (estimate) and the window_gen of the other three paths, as in the integrator bench. dq comes from a 40 ohm source and changes in the idle quarter of each cycle. en rises at 0.5 ns with dq 100 mV above vref for 24 windows, then 19 levels from −240 to +240 mV take one window each. | held outp less outn at sclk's rise against the window average of dq less vref, bias settling |
 | strobe | the whole read slice at code 0 with rst released at 0.4 ns and 20 strobe edges from 0.6 ns, plus two more strobe_rx and delay_line pairs at codes 128 and 255 on the same pins | fixed delay, code step, the four window widths |
 
-The bias has settled at the first decision after which every held value stays within 5 % of its final value, and the settling time is counted from en. The fixed delay runs from a strobe edge's crossing at the pad to the fall of path 0's win_b, pairing the n-th window with the 2n-th rising strobe edge and averaging the last three windows, which must agree within 1 ps. The delay lines' edges are paired with the strobe's from the end of the burst, because at ss the line at code 255 swallows the strobe's first edge. The code step is the delay of code 255 less code 0, over 255.
+Each level's window in the transfer run is the first to open after its change, from win_b's measured edges. The change's whole 20 ps edge must fall while win_b is high, the next change must come after that window closes, and dq must stay within 2 mV of its window average from the opening to the closing, or the run fails. The held value is outp less outn at the first rising sclk after the opening, within a cycle. The bias has settled at the first decision after which every held value stays within 5 % of its final value, and the settling time is counted from en. The fixed delay runs from a strobe edge's crossing at the pad to the fall of path 0's win_b, pairing the n-th window with the 2n-th rising strobe edge and averaging the last three windows, which must agree within 1 ps. The delay lines' edges are paired with the strobe's from the end of the burst, because at ss the line at code 255 swallows the strobe's first edge. The code step is the delay of code 255 less code 0, over 255.
 
 `python3 benches/blocks.py` runs one corner (SIGNOFF_CORNER) and writes budget.md and lane_parameters.toml to its run folder. At tt, ss or ff with no corner parameter moved it also writes the same file to build/lane_parameters/CORNER.toml. `make parameters` runs the blocks bench at the three corners and copies those files to model/lane_parameters/, which the logic bench reads, and the lane bench of the sign-off run compares the committed file of its corner with the one its own block runs build (row lane_parameters_current).
 
@@ -66,49 +68,62 @@ The bias has settled at the first decision after which every held value stays wi
 
 ## Results
 
-Model on the schematic block runs: the blocks bench of the sign-off run (`signoff run signoff/read_slice.toml` in `.ci/run` on a clean clone) at tt, ss and ff on the circuits of this tree. `make parameters` makes the same figures and the committed lane parameters.
+Model on the schematic block runs: `make parameters` on the circuits of this tree, which runs `signoff sim signoff/read_slice.toml blocks --corner C` at tt, ss and ff and made the committed lane parameters. The CPU times were taken with no other bench of this tree beside them.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | wake words (RTL count of 19, bias settled inside its 4-word wait) | 19 | 19 | 19 | at most 64 (specification) |
-| held eye at 1e-12, 1 ps and 1 mV rms (estimate) | 118.0 mV | 94.9 mV | 112.4 mV | at least 40 mV (stretch) |
-| worst-case held eye, byte width | 106.6 mV | 91.7 mV | 98.5 mV | at least 60 mV (own row) |
-| the same with DBI-AC | 110.1 mV | 95.6 mV | 101.2 mV |  |
-| voltage budget's held eye less the 60 mV limit | 7.39 mV | 0.80 mV | 0.09 mV | at least 0 at ss (own row) |
-| timing bathtub at 60 mV, width | 0.486 UI | 0.420 UI | 0.445 UI |  |
-| its centre phase | +0.022 UI | +0.022 UI | +0.015 UI |  |
-| worst-case pad eye width | 0.914 UI | 0.914 UI | 0.914 UI |  |
-| ISI and crosstalk, input-referred, each side | 134.6 mV | 128.2 mV | 141.0 mV |  |
-| held eye on the lane's patterns at its centre | 117.4 mV | 102.8 mV | 107.4 mV |  |
-| phases where that eye is open | 0.908 UI | 0.889 UI | 0.917 UI |  |
-| transfer gain at 0 V | 1.15 | 0.91 | 1.13 |  |
-| g(±200 mV) less g(0), smaller side | 81.7 mV | 83.1 mV | 69.7 mV |  |
-| bias settling from en | 1.70 ns | 1.40 ns | 1.68 ns |  |
-| fixed delay at code 0, settled | 249.0 ps | 348.7 ps | 194.1 ps |  |
-| the same, first window | 252.1 ps | 356.2 ps | 196.0 ps |  |
-| code step | 0.716 ps | 0.891 ps | 0.625 ps |  |
-| worst window width error | 0.65 ps | 0.29 ps | 0.75 ps |  |
-| delay code at the centre phase (first of the passing runs) | 91 | 49 | 66 |  |
-| CPU time of the ngspice runs | 404 s | 390 s | 459 s | 5 minutes a corner (architecture) |
+| held eye at 1e-12, 1 ps and 1 mV rms (estimate) | 122.0 mV | 113.8 mV | 114.1 mV | at least 40 mV (stretch) |
+| worst-case held eye, byte width | 110.5 mV | 110.7 mV | 100.3 mV | at least 60 mV (own row) |
+| the same with DBI-AC | 114.1 mV | 115.5 mV | 103.0 mV |  |
+| voltage budget's held eye less the 60 mV limit | 9.99 mV | 13.66 mV | 1.35 mV | at least 0 at ss (own row) |
+| timing bathtub at 60 mV, width | 0.500 UI | 0.499 UI | 0.452 UI |  |
+| its centre phase | +0.021 UI | +0.027 UI | +0.014 UI |  |
+| worst-case pad eye width | 0.914 UI | 0.918 UI | 0.914 UI |  |
+| ISI and crosstalk, input-referred, each side | 134.5 mV | 128.5 mV | 140.9 mV |  |
+| held eye on the lane's patterns at its centre | 121.7 mV | 125.0 mV | 109.2 mV |  |
+| phases where that eye is open | 0.909 UI | 0.888 UI | 0.917 UI |  |
+| transfer gain at 0 V | 1.19 | 1.09 | 1.14 |  |
+| g(±200 mV) less g(0), smaller side | 84.5 mV | 102.0 mV | 70.8 mV |  |
+| bias settling from en | 1.68 ns | 1.38 ns | 1.68 ns |  |
+| fixed delay at code 0, settled | 249.6 ps | 349.0 ps | 194.8 ps |  |
+| the same, first window | 252.6 ps | 356.5 ps | 196.8 ps |  |
+| code step | 0.715 ps | 0.890 ps | 0.624 ps |  |
+| worst window width error | 0.65 ps | 0.30 ps | 0.76 ps |  |
+| delay code at the centre phase (first of the passing runs) | 90 | 49 | 65 |  |
+| CPU time of the ngspice runs | 268 s | 247 s | 257 s | 5 minutes a corner (architecture) |
 
-These are the figures of the circuits with the 48-fin integrator pair, bias_gen sized for mismatch, window_gen's 4-fin window edges and the divider's buffered phases. The CPU times were taken with every other bench of the sign-off run beside them. The transfer run drives window_gen's phases through the blocks bench's 3-fin inverters, and gives a transfer gain of 0.91 at ss, where the integrator bench, whose phases leave through a copy of the divider's output buffer, gives 1.10. The slower phases of the blocks bench move the window's edges against sclk. The model's held eye is therefore 12.8 % under the lane's at ss (104.2 against 119.6 mV), inside the 20 % of model_agreement. Open: the transfer run should take its phases through the divider's buffer as well.
+These are the figures of the circuits with the 48-fin integrator pair, bias_gen sized for mismatch, window_gen's 4-fin window edges and the divider's buffered phases, with the transfer run's phases and every run's lck through a copy of the divider's output buffer. The ss transfer gain of 1.09 now stands beside the integrator bench's 1.10. The model's held eye on the lane's patterns at ss is 125.0 mV, 4.5 % above the 119.6 mV that the lane held in the earlier sign-off run, where it was 102.8 mV and 14 % under before. The lane was not rerun with these parameters.
 
-The worst case at ss leaves the budget below (the run's budget.md). The voltage column is input-referred on each side of vref except the held rows, and offset and noise reach the output through the transfer's small-signal gain. In the timing column, half a step and the jitter can each move the window either way, so each counts twice against the opening of the held eye.
+The same bench before and after the repair, at tt, ss and ff, and at ss and ff with every wire load doubled (`signoff sim signoff/read_slice.toml blocks --corner C [--at wire=2]`, model on schematic block runs). The figures before at wire = 1 are those of the sign-off run, which a rerun at ss on this machine repeated to the last digit (310 CPU seconds alone). The runs at wire = 2 were made here, with no other bench of this tree beside them.
+
+| figure, before and after | tt | ss | ff | ss, wire = 2 | ff, wire = 2 |
+|---|---|---|---|---|---|
+| transfer gain at 0 V | 1.15, 1.19 | 0.91, 1.09 | 1.13, 1.14 | stopped, 1.00 | 1.10, 1.11 |
+| worst-case held eye | 106.6, 110.5 mV | 91.7, 110.7 mV | 98.5, 100.3 mV | stopped, 99.9 mV | 95.2, 96.7 mV |
+| voltage budget's margin | 7.39, 9.99 mV | 0.80, 13.66 mV | 0.09, 1.35 mV | stopped, 5.93 mV | -2.27, -1.17 mV |
+| held eye at 1e-12 | 118.0, 122.0 mV | 94.9, 113.8 mV | 112.4, 114.1 mV | stopped, 102.8 mV | 109.0, 110.3 mV |
+| wake words | 19, 19 | 19, 19 | 19, 19 | stopped, 19 | 19, 19 |
+| CPU time of the ngspice runs | 404, 268 s | 390, 247 s | 459, 257 s | stopped, 204 s | 335, 214 s |
+
+Before the repair the bench stopped at ss with wire = 2 in its transfer run ("no single window after the dq change at 0.434 ns", doc/failures.md). The margin at ff with wire = 2 stays below 0, where model_budget_margin, held at ss, does not judge it.
+
+The worst case at ss leaves the budget below (budget.md of `signoff sim signoff/read_slice.toml blocks --corner ss --out build/sim_blocks_ss`, which repeated the figures of `make parameters`). The voltage column is input-referred on each side of vref except the held rows, and offset and noise reach the output through the transfer's small-signal gain. In the timing column, half a step and the jitter can each move the window either way, so each counts twice against the opening of the held eye.
 
 | voltage at ss | mV | timing at ss | ps |
 |---|---|---|---|
 | pad signal, VDDQ/2 | 190.0 | UI | 78.1 |
-| ISI and crosstalk, worst case (model) | 127.3 | pad eye width, worst case (model) | 71.4 |
-| offset after trim | 10.0 | opening of the held eye at 60 mV (model) | 31.3 |
-| noise at 1e-12 (7.03 × 1 mV) | 7.0 | window width error (schematic) | 1.6 |
-| margin, input-referred | 45.7 | delay step / 2, largest step | 1.2 |
-| held eye, worst case (model) | 87.6 | jitter at 1e-12 (7.03 × 1 ps) | 7.0 |
-| held eye less offset and noise | 59.6 | margin | 13.1 |
+| ISI and crosstalk, worst case (model) | 128.5 | pad eye width, worst case (model) | 71.7 |
+| offset after trim | 10.0 | opening of the held eye at 60 mV (model) | 39.0 |
+| noise at 1e-12 (7.03 × 1 mV) | 7.0 | window width error (schematic) | 0.3 |
+| margin, input-referred | 44.5 | delay step / 2, largest step | 1.2 |
+| held eye, worst case (model) | 110.7 | jitter at 1e-12 (7.03 × 1 ps) | 7.0 |
+| held eye less offset and noise | 73.7 | margin | 22.1 |
 | held eye limit | 60.0 | | |
-| margin of the held eye (budget_margin_mv) | -0.4 | | |
+| margin of the held eye (budget_margin_mv) | 13.7 | | |
 
-With the slicer grown for offset the ss gain fell from 0.85 to 0.82, and the worst case less the trimmed offset and the noise at 1e-12 ends 0.4 mV under the 60 mV limit at ss. The blocks bench prints that margin as budget_margin_mv, -0.36 mV in `signoff sim signoff/read_slice.toml blocks --corner ss` on these circuits (model on schematic block runs). Its own row, model_budget_margin, holds it at 0 or more at ss, where the architecture's voltage budget is input-referred, and stands in signoff/pending until the ss gain closes it. The same budget gave +1.65 mV at tt and -4.42 mV at ff (gain 0.97, worst case 88.7 mV), which the row does not judge. The worst case alone and the estimate at 1e-12 hold it. The statistical eye at 1e-12 lies above the worst case, because every worst pattern is rarer than 1e-12. The transfer gain at 0 V spans 1.18 to 1 from tt to ss. The lane compares the model with the transistors on its own bits (doc/lane.md).
+The offset and the noise on both sides take 37.0 mV of the worst case through the ss gain of 1.09, and the row model_budget_margin, held at ss, keeps 13.7 mV. Before the repair the same budget kept 0.80 mV at ss with the gain of 0.91 that the bench inverters' phases gave. At ff the budget keeps 1.35 mV, and -1.17 mV with every wire load doubled, which the row does not judge. The worst case alone and the estimate at 1e-12 hold at every corner run. The statistical eye at 1e-12 lies above the worst case, because every worst pattern is rarer than 1e-12. The transfer gain at 0 V spans 1.19 to 1.09 from tt to ss. The lane compares the model with the transistors on its own bits (doc/lane.md).
 
 ## Tests
 
-tests/test_model.py checks the model on known answers: a rectangular pulse whose worst-case eye is exact at two phases, both first and both second neighbours counted, a ramp through tanh whose integral is exact, each worst pick with unequal values in both orders, the DBI-AC bound on a five-line case worked by hand, the statistical eye against the Gaussian tail with and without an ISI cursor, the wake count's rounding, the budget rows and the budget's margin on known answers. A transfer that folds back is checked at a level a quarter of the way into the fold, where sorting or clipping the held values would give another answer, and through a worst case whose held 0 sits there. tests/test_model_files.py reads a good pulse record back and fails on missing, truncated, cut, garbled, unsorted and mislabelled files, reads a record whose end lies 0.49 mV from its start and fails on one at 0.51 mV (both signs), reads a folded transfer file back as written, and fails on a transfer file with unsorted inputs, too few levels, a cut list or a word among the numbers. tests/test_model_bench.py checks the bench's settling, delay pairing, decision readout and port wiring.
+tests/test_model.py checks the model on known answers: a rectangular pulse whose worst-case eye is exact at two phases, both first and both second neighbours counted, a ramp through tanh whose integral is exact, each worst pick with unequal values in both orders, the DBI-AC bound on a five-line case worked by hand, the statistical eye against the Gaussian tail with and without an ISI cursor, the wake count's rounding, the budget rows and the budget's margin on known answers. A transfer that folds back is checked at a level a quarter of the way into the fold, where sorting or clipping the held values would give another answer, and through a worst case whose held 0 sits there. tests/test_model_files.py reads a good pulse record back and fails on missing, truncated, cut, garbled, unsorted and mislabelled files, reads a record whose end lies 0.49 mV from its start and fails on one at 0.51 mV (both signs), reads a folded transfer file back as written, and fails on a transfer file with unsorted inputs, too few levels, a cut list or a word among the numbers. tests/test_model_bench.py checks the bench's settling, delay pairing, decision readout and port wiring. Its window pick runs on a synthetic win_b with windows 1.3 UI and 2.6 UI after the changes of dq, and with a window a cycle before the first change, and takes the first window after each change. A change inside a window or across its opening edge, a window missing in the middle or at the end, dq still settling when a window opens, and a step of 2.5 mV about the average inside a window each fail, while a step of 1.5 mV passes. A waveform cut short and a change before the run fail too. The tests also hold the phase driver equal to the divider's p0 buffer and the three other paths' window_gen wired as in read_slice.sp.
