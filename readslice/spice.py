@@ -87,9 +87,9 @@ def phase_driver():
     Benches take window_gen's phases through it, so the phases have the lane's edges.
     """
     return [".subckt phase_driver a y supply vss",
-            "npa y1 a supply supply pmos_lvt l=20n nfin=7 asej=6.426e-15 adej=6.426e-15 psej=4.46e-07 pdej=4.46e-07",
+            "npa y1 a supply supply pmos_lvt l=20n nfin=7 asej=6.426e-15 adej=6.426e-15 psej=4.46e-07 pdej=4.46e-07  $ the divider's first stage on its latch node",
             "nna y1 a vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07",
-            "npb y y1 supply supply pmos_lvt l=20n nfin=28 asej=2.57e-14 adej=2.57e-14 psej=1.58e-06 pdej=1.58e-06",
+            "npb y y1 supply supply pmos_lvt l=20n nfin=28 asej=2.57e-14 adej=2.57e-14 psej=1.58e-06 pdej=1.58e-06  $ the divider's phase stage: 18 ps edges into 90 window_gen fins at ss, wire = 2",
             "nnb y y1 vss vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.364e-06 pdej=1.364e-06",
             "cw_y1 y1 vss {0.15f*wire*cscale}",
             ".ends phase_driver"]

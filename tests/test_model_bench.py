@@ -167,7 +167,7 @@ def test_level_windows_fail_on_garbled_input():
 def test_phase_driver_copies_the_divider_buffer():
     text = (spice.CIRCUITS / "divider.sp").read_text()
     divider = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("np0_")}
-    copy = {line.split()[0]: line.split() for line in spice.phase_driver() if line.startswith("n")}
+    copy = {line.split()[0]: line.split("$")[0].split() for line in spice.phase_driver() if line.startswith("n")}
     pairs = {"npa": "np0_first_up", "nna": "np0_first_down", "npb": "np0_up", "nnb": "np0_down"}
     assert len(copy) == len(pairs)
     for device, original in pairs.items():
