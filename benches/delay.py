@@ -5,28 +5,41 @@ each carry 2 fF for the divider's clock inputs, and ck, ckb, cko and ckob carry 
 wire estimates of circuits/read_slice.sp. The code, en and half pins are driven through
 300 ohm.
 
-Five runs first hold codes 0, 31, 32, 128 and 255 static for ten strobe periods. Each
-static delay is summed hop by hop along rdqs_t, ck, every second node of the t chain and
-cko from their settled edges, because the first strobe pulse after the static preamble can
-shrink and die in a heavily loaded line (lost_pulses counts such pulses). The static delays
-set the schedule of the stepped run and check it, and codes 0, 128 and 255 give the duty
-error of cko and ckob and the power of strobe_rx and delay_line. One transient then steps
-through all 256 codes in order. A code that moves no thermometer unit changes only the last
-pair of the line, so it is applied 0.85 periods before its measured edge arrives and held
-one period. A code that moves a unit is applied just after the previous measured edge and
+Five runs first hold codes 0, 31, 32, 128 and 255 static for ten strobe periods after the
+supplies ramp from 0 V. Each static delay is summed hop by hop along rdqs_t, ck, every
+second node of the t chain and cko from their settled edges, so a first pulse lost after
+the preamble cannot add a period to it. The static delays set the schedule of the stepped
+run and check it, and codes 0, 128 and 255 give the duty error of cko and ckob and the
+power of strobe_rx and delay_line. One transient then steps through all 256 codes in
+order. A code that moves no thermometer unit changes only the loads near the end of the
+line, so it is applied 0.85 periods before its measured edge arrives and held one
+period. A code that moves a unit is applied just after the previous measured edge and
 measured on the first edge launched 250 ps after it, since at ss a new unit is not settled
 60 ps after its change. Each measured edge must arrive within a quarter period of the
 static estimate, so a lost edge fails the run. The run's tail covers the longest static
-delay. Run with --half to add the sweep at 3.2 GHz with half = 1, and with --static to run
-only the five static codes.
+delay.
 
-duty_error_ps is the worst high time less half a period of cko and ckob, and power_mw the
-largest power of both blocks, over codes 0, 128 and 255. receiver_duty_error_ps,
-receiver_swing_v and receiver_power_mw are the same for strobe_rx alone, on ck and ckb. The
-bench took about 7 CPU minutes a corner on this machine.
+lost_pulses comes from the idle state. Each of the codes 31, 63, ..., 255, the heaviest
+code of each unit count, starts from the operating point with the supplies up, en low and
+the strobe static with rdqs_t low, where every load sits after a long idle. en rises at
+20 ps, the strobe toggles from 200 ps for four periods and then stays static, and the run
+ends a period after the estimated delay of the last pulse. lost_pulses is the largest
+number of those pulses that never reached cko, idle_first_pulse_ps the narrowest first
+high pulse of cko, and idle_drift_mv the largest excursion of any load node of the line
+before the strobe starts, which must stay within 1 mV to show that the run began at the DC
+state.
+
+Run with --half to add the sweep and the idle runs at 3.2 GHz with half = 1, and with
+--static to run only the five static codes and the idle runs. duty_error_ps is the worst
+high time less half a period of cko and ckob, and power_mw the largest power of both
+blocks, over codes 0, 128 and 255. receiver_duty_error_ps, receiver_swing_v and
+receiver_power_mw are the same for strobe_rx alone, on ck and ckb. cpu_seconds is the CPU
+time of the bench's ngspice runs.
 """
 
 import argparse
+import re
+import resource
 import sys
 from pathlib import Path
 
@@ -54,6 +67,13 @@ STATIC_SKIP = 6
 # t chain nodes between the strobe and cko, each hop shorter than a period
 CHAIN = [f"v(xline.line_t{node})" for node in range(2, 17, 2)]
 PIN_OHMS = 300
+# idle: one code of each unit count with every bit on, the heaviest codes
+IDLE_CODES = tuple(UNIT * units + UNIT - 1 for units in range(CODES // UNIT))
+IDLE_EXIT = 20 * PS
+IDLE_PREAMBLE = 200 * PS
+IDLE_PULSES = 4
+DRIFT_LIMIT = 1e-3
+OP_SHUNT = 1e12
 DIVIDER_LOAD = "2f"
 WIRE_LOAD = "{4f*wire*cscale}"
 
@@ -84,15 +104,71 @@ def chain_delay(chain, period, settled):
     return float(sum((later - earlier) % period for earlier, later in zip(last, last[1:])))
 
 
-def lost_pulses(launches, arrivals, delay, stop):
-    """Launches whose output edge is missing: launches due by stop less arrivals after the first."""
+def lost_pulses(launches, arrivals, pulses):
+    """Strobe pulses that never reached the output, when every pulse had time to arrive.
+
+    launches are the strobe's rising edges and arrivals the output's, both after the
+    strobe started. An output edge without its own pulse fails, since a pulse count that
+    an extra edge makes up for would pass a lost pulse.
+    """
     launches = np.asarray(launches, dtype=float)
     arrivals = np.asarray(arrivals, dtype=float)
-    if launches.size == 0:
-        raise ValueError("the reference never rises")
-    due = launches[launches + delay < stop - 1e-12]
-    found = arrivals[(arrivals > launches[0] + delay / 2) & (arrivals < stop)]
-    return int(due.size - found.size)
+    if launches.size != pulses:
+        raise ValueError(f"{launches.size} strobe pulses, the run gives {pulses}")
+    found = arrivals[arrivals > launches[0]]
+    if found.size > pulses:
+        raise ValueError(f"{found.size} output edges for {pulses} strobe pulses")
+    return int(pulses - found.size)
+
+
+def drift(time, waves, stop):
+    """Largest excursion of any wave from its value at time 0, up to stop, in volts."""
+    time = measure._time(time)
+    keep = time <= stop
+    if keep.sum() < 2 or not waves:
+        raise ValueError("no load nodes or no samples before the first pulse")
+    return float(max(np.max(np.abs(measure._waveform("load", wave, time)[keep] - wave[0])) for wave in waves))
+
+
+def first_high(time, wave, level, start):
+    """Width of the first high pulse of wave after start."""
+    rises = measure.edges(time, wave, level, rising=True)
+    falls = measure.edges(time, wave, level, rising=False)
+    rises = rises[rises > start]
+    if rises.size == 0:
+        raise ValueError("no rising edge after start")
+    later = falls[falls > rises[0]]
+    if later.size == 0:
+        raise ValueError("the first pulse never falls")
+    return float(later[0] - rises[0])
+
+
+def netlist_text(path, depth=0):
+    """Text of a netlist with its .include files in place."""
+    path = Path(path)
+    if depth > 5:
+        raise ValueError(f"includes nest too deep at {path}")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"^\s*\.include\s+(\S+)", line, re.I)
+        if match:
+            included = Path(match.group(1).strip("'\""))
+            lines.append(netlist_text(included if included.is_absolute() else path.parent / included, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def load_nodes(netlist):
+    """Names of the delay line's load nets in a cell netlist, each once."""
+    text = netlist_text(netlist)
+    match = re.search(r"^\.subckt\s+delay_line\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise ValueError(f"no delay_line subcircuit in {netlist}")
+    names = sorted(set(re.findall(r"\b(load_\w+)", match.group(1))))
+    if not names:
+        raise ValueError(f"delay_line in {netlist} has no load_ nets")
+    return names
 
 
 def delays_near(launches, arrivals, estimates, tolerance):
@@ -229,22 +305,52 @@ def code_waves(changes, vdd):
     return waves
 
 
-def deck(folder, period, half, code_lines, control):
-    rise_width = period / 2 - EDGE
+def strobe_sources(start, period, pulses=None):
+    """rdqs_t and rdqs_c sources, static with rdqs_t low until start, then toggling.
+
+    With pulses given, the strobe stops after that many periods and stays as it started.
+    """
+    if pulses is None:
+        rise_width = period / 2 - EDGE
+        return [f"vstrobe_t source_t 0 pulse(0 {{vddq}} {start} {EDGE} {EDGE} {rise_width} {period})",
+                f"vstrobe_c source_c 0 pulse({{vddq}} 0 {start} {EDGE} {EDGE} {rise_width} {period})"]
+    times = start + EDGE / 2 + period / 2 * np.arange(2 * pulses)
+    high = [(time, "{vddq}" if index % 2 == 0 else 0.0) for index, time in enumerate(times)]
+    low = [(time, 0.0 if index % 2 == 0 else "{vddq}") for index, time in enumerate(times)]
+    return [f"vstrobe_t source_t 0 {spice.edge_pwl(high, 0.0, EDGE)}",
+            f"vstrobe_c source_c 0 {spice.edge_pwl(low, '{vddq}', EDGE)}"]
+
+
+def deck(folder, period, half, code_lines, control, idle=False):
+    """Deck of strobe_rx and delay_line.
+
+    idle starts from the operating point with the supplies up and en low, and the strobe
+    gives IDLE_PULSES periods. Otherwise the supplies ramp from 0 V and the strobe runs on.
+    """
     vdd = spice.corner()["vdd"]
+    if idle:
+        start = IDLE_PREAMBLE
+        power = ["* supplies up and en low: the operating point is the idle state",
+                 *[f"vsupply_{name} supply_{name} 0 {{vdd}}" for name in ("rx", "line")],
+                 f"* the operating point at ss needs {OP_SHUNT:g} ohm from every node, under 1 pA a node",
+                 f".option rshunt={OP_SHUNT:g}"]
+        enable = f"venable enable_source 0 pwl(0 0 {IDLE_EXIT} 0 {IDLE_EXIT + EDGE} {{vdd}})"
+    else:
+        start = PREAMBLE
+        power = ["* supplies ramp from 0 V, whose operating point is trivial",
+                 *[f"vsupply_{name} supply_{name} 0 pwl(0 0 {RAMP} {{vdd}})" for name in ("rx", "line")]]
+        enable = f"venable enable_source 0 pwl(0 0 {RAMP} {{vdd}})"
     lines = [
         "* strobe path bench",
         f".include {spice.header(folder)}",
         f".include {spice.netlist(folder, ['strobe_rx', 'delay_line'])}",
-        "* supplies ramp from 0 V, whose operating point is trivial",
-        *[f"vsupply_{name} supply_{name} 0 pwl(0 0 {RAMP} {{vdd}})" for name in ("rx", "line")],
-        "* strobe static low for the preamble, then 20 ps edges through 40 ohm",
-        f"vstrobe_t source_t 0 pulse(0 {{vddq}} {PREAMBLE} {EDGE} {EDGE} {rise_width} {period})",
-        f"vstrobe_c source_c 0 pulse({{vddq}} 0 {PREAMBLE} {EDGE} {EDGE} {rise_width} {period})",
+        *power,
+        "* strobe static, rdqs_t low, for the preamble, then 20 ps edges through 40 ohm",
+        *strobe_sources(start, period, IDLE_PULSES if idle else None),
         f"rstrobe_t source_t rdqs_t {SOURCE_OHMS}",
         f"rstrobe_c source_c rdqs_c {SOURCE_OHMS}",
         f"* control pins through {PIN_OHMS} ohm",
-        f"venable enable_source 0 pwl(0 0 {RAMP} {{vdd}})",
+        enable,
         f"renable enable_source en {PIN_OHMS}",
         f"vhalf half_source 0 {vdd * int(half)}",
         f"rhalf half_source half {PIN_OHMS}",
@@ -299,8 +405,8 @@ def static_runs(folder, prefix, period, half):
 
     The delay is summed along the chain rdqs_t, ck, every second node of the t chain and
     cko, because the first strobe pulse after the preamble can die in a heavily loaded line.
-    lost is the largest number of strobe pulses that never reached cko. The receiver's
-    figures are taken on ck and ckb, its swing as the smallest peak-to-peak of the two.
+    The receiver's figures are taken on ck and ckb, its swing as the smallest peak-to-peak
+    of the two.
     """
     reference_level, output_level, vdd = levels()
     stop = PREAMBLE + STATIC_PERIODS * period
@@ -311,7 +417,7 @@ def static_runs(folder, prefix, period, half):
         control += [f"alterparam bit{b}={value}" for b, value in enumerate(bits(code))]
         control += ["reset", f"tran 1p {stop:.6e} 0 1p", f"wrdata {prefix}static{code:03d} " + " ".join(columns)]
     spice.run(deck(folder, period, half, static_lines(), control), folder, f"{prefix}static")
-    delays, offsets, duty, power, lost = {}, [], [], [], []
+    delays, offsets, duty, power = {}, [], [], []
     receiver_duty, receiver_swing, receiver_power = [], [], []
     for code in STATIC_CODES:
         steady = edge_table(folder / f"{prefix}static{code:03d}", stop, columns)
@@ -322,7 +428,6 @@ def static_runs(folder, prefix, period, half):
         chain += [measure.edges(time, steady[name], output_level, rising=False) for name in CHAIN]
         chain.append(arrivals)
         delays[code] = chain_delay(chain, period, settled)
-        lost.append(lost_pulses(launches, arrivals, delays[code], time[-1]))
         offsets.append(launches[0] - PREAMBLE)
         if code in DUTY_CODES:
             whole = settled + period * np.floor((time[-1] - settled) / period)
@@ -333,18 +438,65 @@ def static_runs(folder, prefix, period, half):
             receiver_swing += [np.ptp(steady[name][keep]) for name in ("v(ck)", "v(ckb)")]
             receiver_power.append(average_power(time, [steady["i(vsupply_rx)"]], vdd, settled, whole))
     return {"delays": delays, "offset": float(np.mean(offsets)), "duty": worst(duty), "power": max(power),
-            "lost": max(lost), "receiver_duty": worst(receiver_duty), "receiver_swing": min(receiver_swing),
+            "receiver_duty": worst(receiver_duty), "receiver_swing": min(receiver_swing),
             "receiver_power": max(receiver_power)}
+
+
+def idle_runs(folder, prefix, period, half, bounds):
+    """Lost pulses, drift and first output pulse of IDLE_CODES started from the idle state.
+
+    Each run starts from the operating point with the supplies up, en low and the strobe
+    static with rdqs_t low, which is where every load sits after a long idle. en rises at
+    IDLE_EXIT, the strobe toggles from IDLE_PREAMBLE for IDLE_PULSES periods and then stays
+    static again, and the run ends bounds[code] after the last launch. Every pulse must then
+    have reached cko, so a pulse still in flight counts as lost, never as passed. drift is
+    the largest excursion of any load node of the line from its operating point before the
+    strobe starts, which shows that the run began at the DC state.
+    """
+    reference_level, output_level, vdd = levels()
+    loads = load_nodes(spice.netlist(folder, ["strobe_rx", "delay_line"]))
+    load_columns = [f"v(xline.{name})" for name in loads]
+    columns = ["v(rdqs_t)", "v(cko)", *load_columns]
+    stops = {code: IDLE_PREAMBLE + IDLE_PULSES * period + bounds[code] for code in IDLE_CODES}
+    control = []
+    for code in IDLE_CODES:
+        control += [f"alterparam bit{b}={value}" for b, value in enumerate(bits(code))]
+        control += ["reset", f"tran 1p {stops[code]:.6e} 0 1p", f"wrdata {prefix}idle{code:03d} " + " ".join(columns)]
+    spice.run(deck(folder, period, half, static_lines(), control, idle=True), folder, f"{prefix}idle")
+    lost, drifts, first = [], [], []
+    for code in IDLE_CODES:
+        table = edge_table(folder / f"{prefix}idle{code:03d}", stops[code], columns)
+        time = table["time"]
+        launches = measure.edges(time, table["v(rdqs_t)"], reference_level, rising=True)
+        arrivals = measure.edges(time, table["v(cko)"], output_level, rising=True)
+        lost.append(lost_pulses(launches, arrivals, IDLE_PULSES))
+        drifts.append(drift(time, [table[name] for name in load_columns], IDLE_PREAMBLE))
+        if arrivals.size:
+            first.append(first_high(time, table["v(cko)"], output_level, launches[0]))
+    worst_drift = max(drifts)
+    if worst_drift > DRIFT_LIMIT:
+        raise ValueError(f"a load node drifted {worst_drift * 1e3:.3g} mV before the first pulse, "
+                         f"over {DRIFT_LIMIT * 1e3:g} mV, so the run did not start from the DC state")
+    if not first:
+        raise ValueError("no code passed a pulse from the idle state")
+    return {"lost": max(lost), "drift": worst_drift, "first": min(first)}
 
 
 def static_summary(prefix, results):
     """Figures that the static runs alone give, with PREFIX on each name."""
     return {f"{prefix}duty_error_ps": results["duty"] / PS,
             f"{prefix}power_mw": results["power"] * 1e3,
-            f"{prefix}lost_pulses": results["lost"],
             f"{prefix}receiver_duty_error_ps": results["receiver_duty"] / PS,
             f"{prefix}receiver_swing_v": float(results["receiver_swing"]),
             f"{prefix}receiver_power_mw": results["receiver_power"] * 1e3}
+
+
+def idle_figures(folder, prefix, period, half, estimate):
+    """Idle-state figures with PREFIX, each run ending a period after its estimated delay."""
+    results = idle_runs(folder, prefix, period, half, {code: estimate(code) + period for code in IDLE_CODES})
+    return {f"{prefix}lost_pulses": results["lost"],
+            f"{prefix}idle_drift_mv": results["drift"] * 1e3,
+            f"{prefix}idle_first_pulse_ps": results["first"] / PS}
 
 
 def sweep(folder, prefix, period, half):
@@ -376,6 +528,7 @@ def sweep(folder, prefix, period, half):
     figures[f"{prefix}monotonic"] = step["monotonic"]
     figures.update(static_summary(prefix, results))
     figures[f"{prefix}static_error_ps"] = worst([delays[code] - static[code] for code in known]) / PS
+    figures.update(idle_figures(folder, prefix, period, half, estimate))
     return figures
 
 
@@ -387,6 +540,10 @@ def static_figures(folder, prefix, period, half):
     figures[f"{prefix}static_range_ps"] = (static[CODES - 1] - static[0]) / PS
     figures[f"{prefix}static_carry_step_ps"] = (static[UNIT] - static[UNIT - 1]) / PS
     figures.update(static_summary(prefix, results))
+    known = sorted(static)
+    def estimate(code):
+        return float(np.interp(code, known, [static[code] for code in known]))
+    figures.update(idle_figures(folder, prefix, period, half, estimate))
     return figures
 
 
@@ -396,10 +553,12 @@ def main():
     parser.add_argument("--static", action="store_true", help="run only the five static codes")
     args = parser.parse_args()
     folder = spice.workdir("delay")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     runs = [("", 156.25 * PS, False)] + ([("half_", 312.5 * PS, True)] if args.half else [])
     figures = {}
     for prefix, period, half in runs:
         figures.update((static_figures if args.static else sweep)(folder, prefix, period, half))
+    figures["cpu_seconds"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -70,17 +70,97 @@ def test_chain_delay_needs_settled_periodic_edges():
         delay.chain_delay([good, good], np.nan, 0)
 
 
-def test_lost_pulses_counts_missing_first_edges():
-    launches = periodic(300 * PS, 8)
-    stop = launches[-1] + PERIOD
+def test_lost_pulses_counts_pulses_that_never_arrive():
+    launches = periodic(300 * PS, 4)
     arrivals = launches + 400 * PS
-    arrivals = arrivals[arrivals < stop]
     startup = np.array([80 * PS])
-    assert delay.lost_pulses(launches, np.concatenate([startup, arrivals]), 400 * PS, stop) == 0
-    assert delay.lost_pulses(launches, np.concatenate([startup, arrivals[1:]]), 400 * PS, stop) == 1
-    assert delay.lost_pulses(launches, arrivals[2:], 400 * PS, stop) == 2
+    assert delay.lost_pulses(launches, np.concatenate([startup, arrivals]), 4) == 0
+    assert delay.lost_pulses(launches, arrivals[1:], 4) == 1
+    assert delay.lost_pulses(launches, arrivals[[0, 3]], 4) == 2
+    assert delay.lost_pulses(launches, [], 4) == 4
+
+
+def test_lost_pulses_fails_on_extra_edges_and_wrong_strobe():
+    launches = periodic(300 * PS, 4)
+    arrivals = launches + 400 * PS
     with pytest.raises(ValueError):
-        delay.lost_pulses([], arrivals, 400 * PS, stop)
+        delay.lost_pulses(launches, np.sort(np.concatenate([arrivals, [900 * PS]])), 4)
+    with pytest.raises(ValueError):
+        delay.lost_pulses(launches[:3], arrivals, 4)
+    with pytest.raises(ValueError):
+        delay.lost_pulses([], arrivals, 4)
+
+
+def test_drift_finds_the_largest_excursion_before_stop():
+    time = np.linspace(0, 400 * PS, 401)
+    steady = np.full_like(time, 0.665)
+    creeping = 0.5 + 2e-3 * time / (400 * PS)
+    late = np.where(time > 300 * PS, 0.3, 0.0)
+    assert delay.drift(time, [steady, late], 250 * PS) == pytest.approx(0, abs=1e-12)
+    assert delay.drift(time, [steady, creeping, late], 200 * PS) == pytest.approx(1e-3, rel=1e-2)
+    assert delay.drift(time, [creeping, steady], 200 * PS) == pytest.approx(1e-3, rel=1e-2)
+    falling = 0.6 - 3e-3 * time / (400 * PS)
+    assert delay.drift(time, [creeping, falling], 400 * PS) == pytest.approx(3e-3, rel=1e-2)
+    with pytest.raises(ValueError):
+        delay.drift(time, [], 200 * PS)
+    with pytest.raises(ValueError):
+        delay.drift(time, [steady[:10]], 200 * PS)
+
+
+def test_first_high_is_the_first_pulse_after_start():
+    wave = square(TIME, 200 * PS, 60 * PS)
+    assert delay.first_high(TIME, wave, 0.5, 100 * PS) == pytest.approx(60 * PS, abs=0.5 * PS)
+    short = np.where((TIME > 190 * PS) & (TIME < 240 * PS), 0.0, wave)
+    short = np.where((TIME > 195 * PS) & (TIME < 225 * PS), 1.0, short)
+    assert delay.first_high(TIME, short, 0.5, 100 * PS) == pytest.approx(30 * PS, abs=1 * PS)
+    with pytest.raises(ValueError):
+        delay.first_high(TIME, np.zeros_like(TIME), 0.5, 0)
+    with pytest.raises(ValueError):
+        delay.first_high(TIME, np.clip(TIME / (10 * PS), 0, 1), 0.5, 0)
+
+
+def test_load_nodes_reads_the_line_only(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a b\nnx load_other a b b nmos_lvt\n.ends other\n"
+                       ".subckt delay_line vdd vss\nnswitch_t1 line_t1 unit1 load_t1_unit1 vss nmos_lvt\n"
+                       "npass_t1 line_t1 unit1_n load_t1_unit1 vdd pmos_lvt\ncw load_c2_bit0 vss 1f\n.ends delay_line\n")
+    assert delay.load_nodes(netlist) == ["load_c2_bit0", "load_t1_unit1"]
+    netlist.write_text(".subckt delay_line vdd vss\nnx a b c d nmos_lvt\n.ends delay_line\n")
+    with pytest.raises(ValueError):
+        delay.load_nodes(netlist)
+    netlist.write_text(".subckt other a\n.ends\n")
+    with pytest.raises(ValueError):
+        delay.load_nodes(netlist)
+
+
+def test_load_nodes_follow_includes(tmp_path):
+    (tmp_path / "line.sp").write_text(".subckt delay_line vdd vss\nnswitch line_t3 unit2 load_t3_unit2 vss nmos_lvt\n.ends\n")
+    top = tmp_path / "cells.spice"
+    top.write_text(f".include {tmp_path / 'line.sp'}\n")
+    assert delay.load_nodes(top) == ["load_t3_unit2"]
+    top.write_text(".include line.sp\n")
+    assert delay.load_nodes(top) == ["load_t3_unit2"]
+    top.write_text(".include missing.sp\n")
+    with pytest.raises(OSError):
+        delay.load_nodes(top)
+
+
+def test_strobe_sources_give_whole_pulses_then_hold():
+    lines = delay.strobe_sources(200 * PS, PERIOD, 3)
+    assert lines[0].startswith("vstrobe_t source_t 0 pwl(") and lines[1].startswith("vstrobe_c source_c 0 pwl(")
+    values = lines[0][lines[0].index("(") + 1:-1].split()
+    times = np.array([float(value) for value in values[0::2]])
+    levels = values[1::2]
+    # each edge starts at start plus half periods and ends EDGE later
+    assert times[1::2] == pytest.approx(200 * PS + PERIOD / 2 * np.arange(6), abs=1e-3 * PS)
+    assert times[2::2] - times[1::2] == pytest.approx(np.full(6, delay.EDGE), abs=1e-3 * PS)
+    assert levels[2::2] == ["{vddq}", "0", "{vddq}", "0", "{vddq}", "0"]
+    assert levels[0] == "0" and levels[-1] == "0"
+    complement = lines[1][lines[1].index("(") + 1:-1].split()[1::2]
+    assert complement[2::2] == ["0", "{vddq}", "0", "{vddq}", "0", "{vddq}"]
+    assert complement[0] == "{vddq}"
+    running = delay.strobe_sources(200 * PS, PERIOD)
+    assert len(running) == 2 and "pulse(0 {vddq} 2e-10" in running[0]
 
 
 def test_delays_near_skip_corrupt_edges():
