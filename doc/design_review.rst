@@ -376,8 +376,11 @@ the case at present.
        divider's start and the stored rotation depend on the code.
      - high
      - Every strobe pulse passes at every code, corner and crossing, an own row at 0.
-     - ``benches/delay.py`` prints ``lost_pulses``. The row and the run at wire = 2 are not
-       covered yet.
+     - Own row ``strobe_lost_pulses`` holds ``lost_pulses`` of ``benches/delay.py`` at 0,
+       counted from the idle state (V18). The present line loses the first pulse at ss with
+       every wire load doubled from code 159 up, and passes at tt and ff (doc/block_benches.md).
+       No circuit change has mended it yet (doc/failures.md), so the row stands in
+       signoff/pending. Crossed corners and half rate are not covered yet.
    * - V16
      - The run plan counted 240 CPU minutes as if the faults ran with the benches.
      - high
@@ -395,7 +398,12 @@ the case at present.
        idle state.
      - high
      - The check starts from the idle state at every corner, both rates and wire = 2.
-     - Not covered yet.
+     - ``benches/delay.py`` starts its lost-pulse runs from the operating point with the
+       supplies up, en low and the strobe static, checks that no load node drifts by more
+       than 1 mV before the first pulse, and counts the pulses lost at cko at the heaviest
+       code of each unit count (31, 63, ..., 255), at tt, ss and ff with wire = 1 and 2.
+       ``--half`` adds the same runs at 3.2 GHz with half = 1, which were not run, and the
+       crossed corners were not run.
    * - V19
      - A layout fault that leaves out the derate or an input delay only eases timing, so no
        slack row catches it.

@@ -46,6 +46,27 @@ The architecture's check is the worst settled window error plus three σ, within
 
 The windows run from 0.40 ps short to 0.56 ps long over these six decks, so window_gen was not recentred. In the same decks sclk rises at least 3.5 ps after win falls (8.8 ps at ss with wire = 2) and dump rises at least 2.4 ps after sclk falls (11.3 ps at ss with wire = 2), both smallest at ff with wire = 1, measured at vdd/2 on the nominal decks' waveforms. sclk's first stage got an 8-fin pk pull-up, from 6, because the faster phases had left dump only 1.3 ps after sclk at ff. The lane's own settled windows were not rerun with this revision, so the check holds on this bench and not yet in the lane.
 
+## Strobe path from the idle state
+
+benches/delay.py counts lost strobe pulses from the idle state. Each run starts from the operating point with the supplies up, en low and the strobe static with rdqs_t low, which is where every load of the line sits after an idle of any length. en rises at 20 ps, the strobe toggles from 200 ps for four periods and then stays static, and the run ends a period after the estimated delay of the last pulse, so a pulse still in flight counts as lost. Before the first pulse no load node of the line may move by more than 1 mV (idle_drift_mv), which shows that the run began at the DC state. The operating point at ss needs an rshunt of 1e12 ohm (under 1 pA a node). The runs take the heaviest code of each unit count, 31, 63, ..., 255, where every bit is on. The lighter codes are argued, not run: in every run below the first output pulse narrows steadily as units are added, by 2 to 9 ps a unit, and a lighter code of the same unit count only switches bit loads off. idle_first_pulse_ps is the narrowest first high pulse of cko, which after a lost pulse belongs to the second strobe pulse.
+
+The table holds `benches/delay.py --static` on the committed strobe_rx and delay_line, run by hand with SIGNOFF_CORNER and SIGNOFF_WIRE (schematic). The line and strobe_rx were not changed, so their delays, duty error and power are the ones of the sign-off runs before the idle check. The static figures below are codes 0, 31, 32 and 255 alone, and the carry step there is only the first one. The full sweep at ss with wire = 2 (carries of -0.92 to -1.14 ps) was run before this revision and was not rerun.
+
+| delay bench from the idle state | tt | ss | ff | tt, wire 2 | ss, wire 2 | ff, wire 2 |
+|---|---|---|---|---|---|---|
+| lost_pulses, worst of the eight codes | 0 | 1 | 0 | 0 | 1 | 0 |
+| codes that lose the first pulse | none | 159 to 255 | none | none | 159 to 255 | none |
+| first output pulse at code 31 and 255 (ps) | 76.4, 52.4 | 74.9, lost | 77.1, 62.1 | 76.0, 50.2 | 73.4, lost | 76.9, 61.5 |
+| first output pulse at code 127, the heaviest that passes at ss (ps) | 66.9 | 54.3 | 70.4 | 66.1 | 45.7 | 70.1 |
+| largest load drift before the first pulse (mV) | 0.0001 | 0.038 | 0.0018 | 0.0001 | 0.038 | 0.0018 |
+| static delay of code 0 (ps) | 197.1 | 277.5 | 151.6 | 214.5 | 308.0 | 161.6 |
+| static range, code 255 less code 0 (ps) | 181.2 | 224.6 | 158.8 | 183.7 | 228.0 | 160.4 |
+| duty error of cko and ckob (ps) | 0.27 | -0.37 | 0.30 | -0.21 | -0.86 | 0.31 |
+| strobe_rx power (mW) | 0.170 | 0.143 | 0.214 | 0.205 | 0.181 | 0.244 |
+| CPU of the static and idle runs (s) | 183 | 204 | 199 | 186 | 206 | 197 |
+
+The idle runs add about 80 CPU seconds a corner to the bench (the five static codes alone took about 120 s), so the full bench should take about 8.5 CPU minutes a corner at full rate, within its 10 minutes. That total was not measured, and the half-rate runs (`--half`) were not run. Half rate is therefore not checked from the idle state yet.
+
 ## Results
 
 All figures come from the schematic, each from `SIGNOFF_CORNER=CORNER python3 benches/BENCH.py` at the three locked corners and the five crossed corners of readslice/spice.py. The ss_high_vddq column (ss with vddq at 0.42 V and vdd at 0.665 V, 105 °C) comes from `SIGNOFF_CORNER=ss_high_vddq python3 benches/BENCH.py` on this machine, with the 48-fin integrator pair and the resized bias_gen of doc/integrator.md. The other columns come from earlier revisions of those two blocks, so the slicer's other columns carry the previous integrator. The clocking and demux benches run on vdd alone and repeat their ss figures there, and the write driver's pull-up and pull-down rise to 58.1 and 62.9 ohm with vddq at 0.42 V. Every block's bench works at ss_high_vddq. The slicer's figures depend on the integrator and bias_gen of the same revision.

@@ -109,6 +109,11 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - After the static preamble the first strobe pulse shrinks at each loaded node, because a load held high for a long time sits above its level in steady running and slows the node's first fall. At ss at code 255 that pulse dies before cko (lost_pulses = 1). The bench took the first output edge as the start of its delay tracking and would have read such a delay one period too long. It now sums the hops rdqs_t, ck, every second node of the t chain and cko from settled edges. The divider then starts one strobe period later at such codes, which only the lane's clock run sees.
 - The junction areas made the units light against the bits: with units of 69 to 74 fins every carry was -1 ps at tt and -2.2 ps at ss. The bits weigh about 5 % more against a unit at ss than at tt and 3 % less at ff, so the units are sized for carries between 0 and 2.5 ps at all three corners.
 - With every wire load doubled the carry from code 31 to 32 falls by 0.5 to 1.3 ps, to -0.6 ps at ss and -0.1 ps at ss_cold, so the line is not monotonic there. Each bit's load net carries 0.15 fF·wire·cscale, switched with the bit, which is about a third of the LSB's load but a small part of a unit's. An unloaded stage between the bits' pair and the predriver did not change it. Open.
+- From the idle state the first strobe pulse dies sooner than after 300 ps of strobe from 0 V. At ss with every wire load doubled at code 255, runs of strobe_rx and delay_line from the operating point (supplies up, en low, rdqs_t low) lost the first pulse between nodes 9 and 10 of each chain, against node 11 after the 0 V ramp. The loads of the nodes that are high at idle (even nodes of the t chain, odd of the c chain) sat at vdd (0.665 V) against 0.515 V while running, and each such node's first fall came 3.5 to 4 ps late against its running fall, each node low at idle 1.4 ps late. The first high pulse of the t chain's odd nodes, 72 ps while running, shrank to 70.5, 65.7, 59.3, 49.3 and 26.0 ps at nodes 1, 3, 5, 7 and 9, faster at each step because a short pulse leaves its loads unsettled. Even with the loads near their running level (0.55 V after the ramp) the first fall of an idle-high node came 2.4 ps late, so the load's excess level alone is not the whole cause. Open.
+- A load whose state at DC equals its state while running cannot be built from one switch and one capacitor with the pairs kept balanced. An NMOS switch passes its load fully low and a PMOS switch fully high, so such loads must sit on nodes low at idle (NMOS) and high at idle (PMOS). Both kinds then slow the edge that leaves the idle level, the rise of an NMOS-switched load (charge to mid-swing at ss, 78-fin switch and 156-fin capacitor: 14.4 fF rising, 4.6 fF falling) and the fall of a PMOS-switched one (4.9 and 10.9 fF). Every loaded node would slow the same strobe edge, a duty error common to both chains that the cross-coupled outputs cannot cancel. An NMOS capacitor behind an NMOS switch did not reverse it (11.1 and 4.5 fF).
+- Transmission-gate loads (NMOS and PMOS switch in parallel, no capacitor, the bits' complements from 2-fin inverters, each bit on one stage) are full-swing and symmetric (14.0 and 13.6 fF at ss for 78 and 78 fins) and keep no state: from the idle state at ss with every wire load doubled at code 255, the first pulse reached cko 65 ps wide against 77 to 79 ps running. They hold the node near both rails, though, where the present load lets go, so the node settles slowly. With units of 62 to 68 fins a device the range was 113.6 ps at ff against the 140 ps row, and with 76 to 92 fins the loaded nodes at ss with wire = 2 swung only 0.03 to 0.62 V and the line stopped at codes 192 and above. A try with 76 to 83 fins and the bit stages twice as strong gave 134.5 ps at ff, lost 2 pulses from the idle state at ss with wire = 2 and a carry step of 5.6 ps. The transmission gates were not kept. Open.
+- With transmission-gate loads the units weighed 35.3 LSB at ss with almost no wire load, 33.4 with wire = 1 and 31.7 with wire = 2, and 35.3 and 34.2 at ff with wire = 1 and 2 (static runs of codes 0, 31 and 32). The wire load of the bits' load nets, fixed while a bit's fins scale with its weight, sets most of the spread of the unit's weight over corners and wire, as it does in the present line. Stronger bit stages with proportionally larger bits shrink that share, but the one try above overshot the bits' weight and was not retuned. Open.
+- The operating point of the present line from the idle state failed at ss with every wire load doubled (gmin and source stepping failed, singular matrix at the capacitors' internal nodes). An rshunt of 1e12 ohm, under 1 pA a node, lets it converge. The idle runs of benches/delay.py use it.
 
 ## Lane
 - The operating point of the whole lane did not converge with KLU or the default solver, even with gmin stepping. The lane starts from 0 V with its supplies ramped in 100 ps, and vref starts at its final value.
