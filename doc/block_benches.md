@@ -65,7 +65,7 @@ The table holds `benches/delay.py --static` on the committed strobe_rx and delay
 | strobe_rx power (mW) | 0.170 | 0.143 | 0.214 | 0.205 | 0.181 | 0.244 |
 | CPU of the static and idle runs (s) | 183 | 204 | 199 | 186 | 206 | 197 |
 
-The idle runs add about 80 CPU seconds a corner to the bench (the five static codes alone took about 120 s), so the full bench should take about 8.5 CPU minutes a corner at full rate, within its 10 minutes. That total was not measured, and the half-rate runs (`--half`) were not run. Half rate is therefore not checked from the idle state yet.
+The idle runs add about 80 CPU seconds a corner to the bench (the five static codes alone took about 120 s). The whole bench at tt (`signoff sim signoff/read_slice.toml delay --corner tt --out build/sim_delay_tt_w1`, machine shared with other runs) met every delay row with lost_pulses = 0 and took 626.5 CPU seconds, over the bench's budget of 10 CPU minutes a corner. The other corners' whole runs and the half-rate runs (`--half`) were not run. Half rate is therefore not checked from the idle state yet.
 
 ## Results
 
