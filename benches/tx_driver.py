@@ -4,7 +4,9 @@ The pad is driven from a source through 100 ohm, and the bench reads the pad's o
 so the series resistor does not enter the figures. d, seg0 to seg7 and oe are static levels
 fed through 1 kohm each. pad_cap_ff is the largest of the pad capacitances at 0 V, vddq/2
 and vddq, and holds the output devices' drain junctions as well as their overlap and
-gate-drain capacitance.
+gate-drain capacitance. Capacitance and leakage are taken with every segment on and with
+every segment off (the read lane's state), the worst of both. The resistances are taken
+with all segments on, and with segment 0 alone on, which should give eight times as much.
 """
 
 import sys
@@ -50,7 +52,12 @@ def worst_leakage(currents):
 # Decks
 
 def deck(folder, data, enable, segments, commands):
-    """Driver with static inputs and the pad fed from vpad through 100 ohm."""
+    """Driver with static inputs and the pad fed from vpad through 100 ohm.
+
+    SEGMENTS is one level for all eight segments or a list of eight levels.
+    """
+    if isinstance(segments, bool):
+        segments = [segments] * SEGMENTS
     level = {True: "{vdd}", False: "0"}
     lines = ["* tx_driver bench", f".include {spice.header(folder)}",
              f".include {spice.netlist(folder, ['tx_driver'])}",
@@ -58,7 +65,7 @@ def deck(folder, data, enable, segments, commands):
              f"vdata data_source 0 {level[data]}", "rdata data_source d {1k*rscale}",
              f"venable enable_source 0 {level[enable]}", "renable enable_source oe {1k*rscale}"]
     for index in range(SEGMENTS):
-        lines += [f"vseg{index} seg{index}_source 0 {level[segments]}",
+        lines += [f"vseg{index} seg{index}_source 0 {level[segments[index]]}",
                   f"rseg{index} seg{index}_source seg{index} {{1k*rscale}}"]
     pins = " ".join(f"seg{index}" for index in range(SEGMENTS))
     lines += ["vpad pad_source 0 dc 0 ac 1", "rpad pad_source dq {100*rscale}",
@@ -76,52 +83,59 @@ def main():
     values = spice.corner()
     vddq = values["vddq"]
     folder = spice.workdir("tx_driver")
+    states = {"on": True, "off": False}
 
-    # pad capacitance, oe low, at 0 V, vddq/2 and vddq
-    caps = []
-    for index, bias in enumerate((0.0, vddq / 2, vddq)):
-        name = f"cap_{index}"
-        commands = [f"alter vpad dc = {bias}", f"ac lin 3 {FREQUENCY:g} {3 * FREQUENCY:g}",
-                    "let susceptance = imag(-i(vpad) / v(dq))", f"wrdata {name}.txt susceptance"]
-        spice.run(deck(folder, False, False, True, commands), folder, name)
-        table = spice.read(folder / f"{name}.txt", ["frequency", "susceptance"])
-        if abs(table["frequency"][0] - FREQUENCY) > 1:
-            raise spice.SimulationError(f"{name}.txt starts at {table['frequency'][0]} Hz")
-        caps.append(table["susceptance"][0] / (2 * np.pi * FREQUENCY))
-    if min(caps) <= 0:
+    # pad capacitance, oe low, at 0 V, vddq/2 and vddq, every segment on and every segment off
+    caps = {}
+    for state, segments in states.items():
+        for index, bias in enumerate((0.0, vddq / 2, vddq)):
+            name = f"cap_{state}_{index}"
+            commands = [f"alter vpad dc = {bias}", f"ac lin 3 {FREQUENCY:g} {3 * FREQUENCY:g}",
+                        "let susceptance = imag(-i(vpad) / v(dq))", f"wrdata {name}.txt susceptance"]
+            spice.run(deck(folder, False, False, segments, commands), folder, name)
+            table = spice.read(folder / f"{name}.txt", ["frequency", "susceptance"])
+            if abs(table["frequency"][0] - FREQUENCY) > 1:
+                raise spice.SimulationError(f"{name}.txt starts at {table['frequency'][0]} Hz")
+            caps[(state, ("0 V", "vddq/2", "vddq")[index])] = table["susceptance"][0] / (2 * np.pi * FREQUENCY)
+    if min(caps.values()) <= 0:
         raise spice.SimulationError(f"pad capacitance {caps} is not positive")
 
-    # leakage, oe low, d both ways, pad at 0 V and vddq
-    leaks = []
-    for data in (False, True):
-        name = f"leak_{int(data)}"
-        commands = [f"dc vpad 0 {vddq} {vddq}", f"wrdata {name}.txt v(dq) i(vpad)"]
-        spice.run(deck(folder, data, False, True, commands), folder, name)
-        table = spice.read(folder / f"{name}.txt", ["v(dq)", "i(vpad)"])
-        if len(table["v(dq)"]) != 2 or abs(table["v(dq)"][-1] - vddq) > 1e-3 or abs(table["v(dq)"][0]) > 1e-3:
-            raise spice.SimulationError(f"{name} did not reach both pad levels: {table['v(dq)']}")
-        leaks += list(pad_current(table))
+    # leakage, oe low, d both ways, pad at 0 V and vddq, segments on and off
+    leaks = {}
+    for state, segments in states.items():
+        for data in (False, True):
+            name = f"leak_{state}_{int(data)}"
+            commands = [f"dc vpad 0 {vddq} {vddq}", f"wrdata {name}.txt v(dq) i(vpad)"]
+            spice.run(deck(folder, data, False, segments, commands), folder, name)
+            table = spice.read(folder / f"{name}.txt", ["v(dq)", "i(vpad)"])
+            if len(table["v(dq)"]) != 2 or abs(table["v(dq)"][-1] - vddq) > 1e-3 or abs(table["v(dq)"][0]) > 1e-3:
+                raise spice.SimulationError(f"{name} did not reach both pad levels: {table['v(dq)']}")
+            for pad, current in zip(("0 V", "vddq"), pad_current(table)):
+                leaks[(state, int(data), pad)] = current
 
-    # resistance, oe high, all segments on
+    # resistance, oe high, all segments on and segment 0 alone
     ohms = {}
-    for data, label in ((True, "pullup"), (False, "pulldown")):
-        name = f"sweep_{label}"
-        # The 100 ohm source divides the sweep, so it spans far beyond the pad range. With
-        # slow passives and a fast driver the pad needs 1.7 V at the source to reach vddq/2.
-        commands = [f"dc vpad {vddq / 2 - 2:.4f} {vddq / 2 + 2:.4f} 0.004",
-                    f"wrdata {name}.txt v(dq) i(vpad)"]
-        spice.run(deck(folder, data, True, True, commands), folder, name)
-        table = spice.read(folder / f"{name}.txt", ["v(dq)", "i(vpad)"])
-        ohms[label] = resistance(table["v(dq)"], pad_current(table), vddq / 2)
+    for segments, suffix in ((True, ""), ([True] + [False] * (SEGMENTS - 1), "_one_segment")):
+        for data, label in ((True, "pullup"), (False, "pulldown")):
+            name = f"sweep_{label}{suffix}"
+            # The 100 ohm source divides the sweep, so it spans far beyond the pad range. With
+            # slow passives and a fast driver the pad needs 1.7 V at the source to reach vddq/2.
+            commands = [f"dc vpad {vddq / 2 - 2:.4f} {vddq / 2 + 2:.4f} 0.004",
+                        f"wrdata {name}.txt v(dq) i(vpad)"]
+            spice.run(deck(folder, data, True, segments, commands), folder, name)
+            table = spice.read(folder / f"{name}.txt", ["v(dq)", "i(vpad)"])
+            ohms[label + suffix] = resistance(table["v(dq)"], pad_current(table), vddq / 2)
 
-    print(f"pad_cap_ff = {max(caps) * 1e15:.2f}")
-    print(f"leak_ua = {worst_leakage(leaks) * 1e6:.4f}")
+    print(f"pad_cap_ff = {max(caps.values()) * 1e15:.2f}")
+    print(f"leak_ua = {worst_leakage(list(leaks.values())) * 1e6:.4f}")
     print(f"r_pullup_ohm = {ohms['pullup']:.2f}")
     print(f"r_pulldown_ohm = {ohms['pulldown']:.2f}")
-    for bias, cap in zip(("0 V", "vddq/2", "vddq"), caps):
-        print(f"  pad capacitance at {bias}: {cap * 1e15:.2f} fF", file=sys.stderr)
-    for (data, pad), leak in zip([(d, p) for d in (0, 1) for p in ("0 V", "vddq")], leaks):
-        print(f"  leakage with d = {data}, pad at {pad}: {leak * 1e9:.2f} nA", file=sys.stderr)
+    print(f"r_pullup_one_segment_ohm = {ohms['pullup_one_segment']:.2f}")
+    print(f"r_pulldown_one_segment_ohm = {ohms['pulldown_one_segment']:.2f}")
+    for (state, bias), cap in caps.items():
+        print(f"  pad capacitance, segments {state}, at {bias}: {cap * 1e15:.2f} fF", file=sys.stderr)
+    for (state, data, pad), leak in leaks.items():
+        print(f"  leakage, segments {state}, d = {data}, pad at {pad}: {leak * 1e9:.2f} nA", file=sys.stderr)
     return 0
 
 
