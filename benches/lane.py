@@ -32,12 +32,13 @@ CELLS = ["vref_gen", "bias_gen", "strobe_rx", "delay_line", "divider", "window_g
 TOP = spice.CIRCUITS / "read_slice.sp"
 
 # Bench timing
-# The bias settles 2.3 ns after power-up at ss, and the first compared window opens near 3 ns.
-# The last compared word leaves the demux 161 UI after START at ss, and the run stops at 164 UI.
+# bias_gen settles 1.5 ns after en (benches/bias_startup.py), by 1.7 ns, and the first compared
+# bit starts 2.2 to 2.4 ns after power-up at the DRAM. The last compared word leaves the demux
+# 161 UI after START at ss, and the run stops at 164 UI.
 RAMP = 100e-12            # supplies rise from 0 V
 ENABLE = 0.15e-9          # idle exit: en rises once the supplies are up
-RELEASE = 1.0e-9          # rst falls while the strobe is static
-START = 1.5e-9            # first strobe edge and first data bit at the DRAM
+RELEASE = 0.45e-9         # rst falls while the strobe is static
+START = 0.7e-9            # first strobe edge and first data bit at the DRAM
 WORD = 8
 LEAD_IN_WORDS = 3         # preamble words, dropped before the comparison
 COMPARED_WORDS = 16       # 128 bits a burst
@@ -73,9 +74,11 @@ def controls(code, half=0):
               f"nrst_p rst rst_b vdd_logic vdd_logic pmos_lvt l=20n nfin=2 {spice.junctions(2)}",
               f"nrst_n rst rst_b 0 0 nmos_lvt l=20n nfin=2 {spice.junctions(2)}",
               f"vdd_logic vdd_logic 0 pwl(0 0 {RAMP:.4e} {{vdd}})"]
-    period = 2 * UI
-    lines += ["* controller's free-running 6.4 GHz clock for bias_gen, its last buffers counted in the read energy",
-              f"vlck lck_source 0 pulse(0 {{vdd}} 0 10p 10p {period / 2 - 10e-12:.4e} {period:.6e})",
+    # A sine sets no breakpoints. A pulse's corners, away from the data's, each cut the time
+    # step to 0.2 ps and added about 10 % to a burst's time points (doc/lane.md).
+    lines += ["* controller's free-running 6.4 GHz clock for bias_gen, a sine squared by two kit inverters,",
+              "* its last buffers counted in the read energy",
+              f"vlck lck_source 0 sin({{vdd/2}} {{vdd/2}} {1 / (2 * UI):.6e})",
               f"nlck_p1 lck_b lck_source vdd vdd pmos_lvt l=20n nfin=2 {spice.junctions(2)}",
               f"nlck_n1 lck_b lck_source 0 0 nmos_lvt l=20n nfin=2 {spice.junctions(2)}",
               f"nlck_p2 lck lck_b vdd vdd pmos_lvt l=20n nfin=3 {spice.junctions(3)}",

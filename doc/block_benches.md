@@ -102,6 +102,10 @@ The slicer was redesigned for offset (doc/integrator.md, Mismatch), and the colu
 | pad leakage, oe low (uA) | 0.030 | 0.304 | 0.015 | 0.005 | 0.722 | 0.015 | 0.304 | 0.312 |
 | pull-up resistance (ohm) | 40.0 | 55.7 | 30.2 | 49.9 | 35.8 | 30.2 | 55.8 | 58.1 |
 | pull-down resistance (ohm) | 40.3 | 55.4 | 29.4 | 53.9 | 33.4 | 29.4 | 55.6 | 62.9 |
-| CPU time (s) | 5 | 5 | 7 | 5 | 5 | 5 | 4 | 7 |
+| pull-up resistance, segment 0 alone (ohm) | 319.4 | 446.0 | 241.5 | 399.8 | 286.1 | 241.7 | 446.3 | 464.4 |
+| pull-down resistance, segment 0 alone (ohm) | 320.7 | 444.3 | 235.2 | 428.8 | 267.7 | 234.5 | 444.3 | 505.7 |
+| CPU time (s) | 8 | 6 | 8 | 9 | 8 | 11 | 8 | 8 |
+
+The write driver's columns come from the design with one gating of d and oe for all segments (doc/blocks.md), `SIGNOFF_CORNER=CORNER python3 benches/tx_driver.py` on this machine beside other runs. Capacitance and leakage are the worst of every segment on and every segment off, which gave the same values. The previous design, with a NAND3 and an inverter on each side of each segment, gave the same figures to the last printed digit at tt, ss and ff on the same bench, the one-segment rows included.
 
 The clocking columns come from this revision's divider and window_gen, the doubled-wire rows from the same command with SIGNOFF_WIRE=2, and their CPU time was not measured (about 25 s a corner). The first-edge margin and the phase rise time are read from the same run's waveform file (build/clocking/CORNER/clocking.txt): the margin is the time from p0's first rise after release to the ckb edge that first_edge_ok takes as its deadline, the smallest of the four phases', and the rise time is the mean over p0's settled edges. Before this revision the margin was 1.96 ps at ss with wire = 2 on the same measure, the phases rose in 64.6 ps there, and ck to p0 was 70.6 ps. The buffer's first stage loads each latch node as the single inverter did, and the second drives the phase load about four times faster, so the strobe path's fixed delay falls by 2.7 ps at ff, 5.3 ps at tt and 10.3 ps at ss (18.4 ps at ss with wire = 2), and the training finds the code for it. The divider's power rises by about 40 %, to 0.127 mW at tt, within the 0.2 mW of the architecture's block table. The first window after release is 5.5 ps short at ss, and 6.6 ps with wire = 2, where it was 2.0 and 2.5 ps short. The settled figures and the training never take it. The win_b windows of this bench carry 2 fF of load and leave out the integrator's inverter, so they are not the window that the budget counts (Window edges). window skew is large because win_b passes one stage where sclk passes two, and the integrator's inverter, which the clocking bench leaves out, makes up the second. The demux's ss column comes from this revision (`SIGNOFF_CORNER=ss python3 benches/demux.py`, its CPU time taken beside other runs), and its other columns from the single-inverter phases. That bench still loads each phase with 1.7 fF for the window_gen inputs, which now hold about 90 fins a phase. The slicer and write driver columns below were not rerun with the buffered phases, nor with the previous revision's window_gen except one slicer run at ss, which decided from 1 mV in 56.07 ps with an integrator gain of 0.98, against 58.7 ps and 0.79 in the table. The window now ends before sclk rises, where it ended 19 ps after sclk's rise with the previous window_gen (benches/window_mismatch.sp at ss with wire = 2), so the held value at the decision now holds the whole window. The slicer's decision time from 1 mV at tt is 39.8 ps, 0.7 ps over the architecture's 0.5 UI (39.1 ps). At ss it takes 58.7 ps, over that budget as well (listed in signoff/pending). The slicer's columns come from runs with the final bias_gen, with the bias enabled 0.2 ns after the supplies ramp, as idle exit does.

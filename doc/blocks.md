@@ -37,7 +37,7 @@ The integrator's outputs rise from 0 V during the window, and outp less outn is 
 
 The retimer brings the four slicer outputs to one clock phase, and the demux gathers two such 4-bit groups into rx0 to rx7 at 1.6 GHz. rx0 is the earliest bit of the word. The demux launches rx0 to rx7 on the rising edge of ck_rd2 (1.6 GHz), and the logic captures them on its falling edge. ck_rd4 (800 MHz) is the word clock of the deserialiser. The demux's own dividers are held by rst with the divider, so the bit that each rx output carries is fixed by the strobe path's delay alone. ck_rd2 first rises on the first rising edge of p3 after release, and its second rising edge, 11 UI after p0 first rises, launches the word whose rx0 is path 0's first decision. ck_rd4 is high during even words.
 
-The tx_driver is high-Z while oe is low. In the read lane it sits on the pad with oe low, because its drain capacitance loads the read.
+The tx_driver is high-Z while oe is low. In the read lane it sits on the pad with oe low, because its drain capacitance loads the read. Each of its eight segments is a 29-fin NMOS pull-up from vddq and a 35-fin NMOS pull-down, 320 ohm each at tt. d and oe are gated once for all segments into up_on and down_on, and each segment passes them to its two output gates through transmission gates while its seg input is high, with a clamp that holds both gates low while it is low. That is 94 device lines, where a NAND3 and an inverter on each side of each segment took 146, and the pad sees the same output devices: benches/tx_driver.py gave the same pad capacitance, leakage and pull resistances to the last printed digit as the previous design at tt, ss and ff (doc/block_benches.md).
 
 ## Device geometry
 
