@@ -48,6 +48,7 @@ BURST_BITS = WORD * COMPARED_WORDS
 MAX_FIRST_BIT = 8         # bits allowed for the strobe path's fixed delay
 SETTLED_WINDOWS = 6       # windows of path 0 after release before phases are read
 BURST_STEP = "2p"         # largest time step of the bursts (doc/lane.md)
+BURST_RELTOL = 5e-3       # Newton's relative tolerance in the bursts, 1e-3 by default (doc/lane.md)
 
 # The demux launches the word that starts with path 0's first window this many words
 # after its first ck_rd2 edge (doc/blocks.md, measured by benches/demux.py).
@@ -110,13 +111,14 @@ def probes():
     return names + ["i(vdd)", "i(vddq)"]
 
 
-def deck(folder, bits, stop, code, first=0, step="1p"):
+def deck(folder, bits, stop, code, first=0, step="1p", reltol=None):
     """One burst from power-up, sending the sequences from bit FIRST.
 
     The operating point of the whole lane does not converge, so the run starts at 0 V and
     ramps the supplies. vref starts at its final value, as after a long time powered, because
     its decoupling would take 25 ns to charge. The short clock run keeps a step of at most
-    1 ps. The bursts take 2 ps, which moved no held value by more than 0.7 mV (doc/lane.md).
+    1 ps and the default tolerances. The bursts take 2 ps and a relative tolerance of 5e-3,
+    each of which moved no held value by more than 0.7 mV (doc/lane.md).
     """
     run = sources.dram(START, bits, first=first)
     lines = [f"* read lane, burst from bit {first}, {bits} bits",
@@ -126,6 +128,8 @@ def deck(folder, bits, stop, code, first=0, step="1p"):
              f"vdd vdd 0 pwl(0 0 {RAMP:.4e} {{vdd}})", f"vddq vddq 0 pwl(0 0 {RAMP:.4e} {{vddq}})",
              ".ic v(xslice.vref)={vddq/2}"]
     lines += run.lines + controls(code) + [top_instance()] + loads()
+    if reltol is not None:
+        lines.append(f".options reltol={reltol:g}")
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {step} {stop:.6e} 0 {step} uic",
               "wrdata lane.txt " + " ".join(probes()), ".endc", ".end"]
@@ -344,7 +348,7 @@ def main():
     for first in firsts:
         burst_folder = folder / f"burst{first}"
         burst_folder.mkdir(parents=True, exist_ok=True)
-        text, run = deck(burst_folder, SIMULATED_BITS, stop, code, first, BURST_STEP)
+        text, run = deck(burst_folder, SIMULATED_BITS, stop, code, first, BURST_STEP, BURST_RELTOL)
         folders.append((burst_folder, text))
         runs.append(run)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime

@@ -4,9 +4,9 @@ The lane bench (benches/lane.py) carries PRBS7 from the DRAM bench through the i
 
 ## Set-up
 
-The DRAM side is readslice/sources.py: 40 ohm drivers with 20 ps edges from 0 V to vddq, PRBS7 on the victim, PRBS9 and PRBS11 from fixed seeds on the first neighbours, and the second neighbours held low, all through the five coupled lines of channel/interposer.sp. The strobe pair comes from two more such drivers through two single lines. The slice (circuits/read_slice.sp) sees the pad with the disabled write driver on it, and the register outputs (delay code, half, enable, segment code) are static levels. rst comes from a kit inverter, and the controller's free-running 6.4 GHz clock reaches bias_gen through two kit inverters on the slice's supply.
+The DRAM side is readslice/sources.py: 40 ohm drivers with 20 ps edges from 0 V to vddq, PRBS7 on the victim, PRBS9 and PRBS11 from fixed seeds on the first neighbours, and the second neighbours held low, all through the five coupled lines of channel/interposer.sp. The strobe pair comes from two more such drivers through two single lines. The slice (circuits/read_slice.sp) sees the pad with the disabled write driver on it, and the register outputs (delay code, half, enable, segment code) are static levels. rst comes from a kit inverter, and the controller's free-running 6.4 GHz clock reaches bias_gen as a sine squared by two kit inverters on the slice's supply.
 
-The whole lane's operating point does not converge, so each run starts at 0 V and ramps the supplies in 100 ps, with vref started at its final value. The bias starts while rst holds the dividers. rst falls at 1.0 ns while the strobe is static, and the strobe and the data start together at 1.5 ns at the DRAM, edge-aligned. The bias has settled by 2.3 ns at ss, and the first compared window opens near 3 ns.
+The whole lane's operating point does not converge, so each run starts at 0 V and ramps the supplies in 100 ps, with vref started at its final value. The bias starts while rst holds the dividers. rst falls at 0.45 ns while the strobe is static, and the strobe and the data start together at 0.7 ns at the DRAM, edge-aligned. en rises at 0.15 ns, bias_gen settles 1.5 ns later at tt, ss and ff (benches/bias_startup.py, doc/integrator.md), and the first compared bit starts at the DRAM 2.2 to 2.4 ns after power-up.
 
 The bursts run with a time step of at most 2 ps, and the short clock run with 1 ps. Burst 0 was run at both steps at each corner on the circuits of the sign-off run, with the codes trained there (schematic, the 1 ps runs are those of the sign-off run). The 2 ps runs took 361, 348 and 396 CPU seconds at tt, ss and ff, against 612 s for 1 ps at tt on the same machine load. The errors stayed at 0, no held value moved by more than 0.69, 0.38 and 0.59 mV at tt, ss and ff, the settled window phase moved 0.2 to 0.4 ps later, the window widths by under 0.02 ps, the pad eye width by 0.001 UI and the read energy by 0.1 %. A 1.5 ps step moved the held values by up to 0.30 mV and took 495 s at tt.
 
