@@ -75,11 +75,13 @@ def controls(code, half=0):
               f"nrst_p rst rst_b vdd_logic vdd_logic pmos_lvt l=20n nfin=2 {spice.junctions(2)}",
               f"nrst_n rst rst_b 0 0 nmos_lvt l=20n nfin=2 {spice.junctions(2)}",
               f"vdd_logic vdd_logic 0 pwl(0 0 {RAMP:.4e} {{vdd}})"]
-    # A sine sets no breakpoints. A pulse's corners, away from the data's, each cut the time
-    # step to 0.2 ps and added about 10 % to a burst's time points (doc/lane.md).
-    lines += ["* controller's free-running 6.4 GHz clock for bias_gen, a sine squared by two kit inverters,",
-              "* its last buffers counted in the read energy",
-              f"vlck lck_source 0 sin({{vdd/2}} {{vdd/2}} {1 / (2 * UI):.6e})",
+    # Every corner of a source cuts the time step to a tenth, so the clock's edges take the
+    # data's edge time and its corners fall on the data's (doc/lane.md).
+    period = 2 * UI
+    delay = (START - sources.EDGE / 2) % period
+    lines += ["* controller's free-running 6.4 GHz clock for bias_gen, its last buffers counted in the read energy",
+              f"vlck lck_source 0 pulse(0 {{vdd}} {delay:.6e} {sources.EDGE:.4e} {sources.EDGE:.4e} "
+              f"{UI - sources.EDGE:.6e} {period:.6e})",
               f"nlck_p1 lck_b lck_source vdd vdd pmos_lvt l=20n nfin=2 {spice.junctions(2)}",
               f"nlck_n1 lck_b lck_source 0 0 nmos_lvt l=20n nfin=2 {spice.junctions(2)}",
               f"nlck_p2 lck lck_b vdd vdd pmos_lvt l=20n nfin=3 {spice.junctions(3)}",
