@@ -134,6 +134,7 @@ def deck(folder, bits, stop, code, first=0, step="1p", reltol=None):
         lines.append(f".options reltol={reltol:g}")
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {step} {stop:.6e} 0 {step} uic",
+              "rusage all",
               "wrdata lane.txt " + " ".join(probes()), ".endc", ".end"]
     return "\n".join(lines) + "\n", run
 
@@ -289,6 +290,17 @@ def held_bits(t, table, vdd, first_bit, reference, first, last):
     return held
 
 
+def solver_counts(log):
+    """Newton iterations and time points of a transient, from ngspice's rusage in LOG."""
+    counts = []
+    for name in ("Transient iterations", "Transient timepoints"):
+        found = re.findall(rf"^{name} = (\d+)\s*$", log, flags=re.MULTILINE)
+        if len(found) != 1:
+            raise spice.SimulationError(f"expected one line '{name} = N' in the ngspice log, found {len(found)}")
+        counts.append(int(found[0]))
+    return tuple(counts)
+
+
 def simulated_bits(run, t):
     """Sent bits whose whole UI at the DRAM lies inside the simulated time."""
     return int(np.count_nonzero(run.times + UI <= t[-1] + 1e-3 * UI))
@@ -355,8 +367,9 @@ def main():
         runs.append(run)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with ThreadPoolExecutor(BURSTS) as pool:
-        list(pool.map(lambda job: spice.run(job[1], job[0], "lane"), folders))
+        logs = list(pool.map(lambda job: spice.run(job[1], job[0], "lane"), folders))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    iterations, points = np.sum([solver_counts(log) for log in logs], axis=0)
     bursts = [analyse(burst_folder, run, first, rotation, vdd, vddq)
               for (burst_folder, _), run, first in zip(folders, runs, firsts)]
 
@@ -397,6 +410,8 @@ def main():
     print(f"simulated_bits = {simulated}")
     print(f"cpu_seconds_per_bit = {cpu / simulated:.3f}")
     print(f"cpu_seconds = {cpu:.0f}")
+    print(f"newton_iterations = {iterations}")
+    print(f"time_points = {points}")
     print(f"uncovered_bit_paths = {missed}")
     print(f"bits = {compared}")
     print(f"errors = {errors}")

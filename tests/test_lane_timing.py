@@ -312,3 +312,18 @@ def test_parameters_judged_only_at_a_locked_corner_as_it_stands(monkeypatch):
     assert not spice.locked_as_it_stands("ss_cold")
     monkeypatch.setenv("SIGNOFF_WIRE", "2")
     assert not spice.locked_as_it_stands("tt")
+
+
+def test_solver_counts_reads_iterations_and_time_points():
+    log = ("Transient iterations = 27979\nTransient timepoints = 7760\n"
+           "Transient iterations for the last time point = 0\n")
+    assert lane.solver_counts(log) == (27979, 7760)
+    swapped = "Transient timepoints = 27979\nTransient iterations = 7760\n"
+    assert lane.solver_counts(swapped) == (7760, 27979)
+
+
+def test_solver_counts_fail_without_rusage():
+    with pytest.raises(spice.SimulationError):
+        lane.solver_counts("Transient timepoints = 7760\n")
+    with pytest.raises(spice.SimulationError):
+        lane.solver_counts("Transient iterations = 1\nTransient iterations = 2\nTransient timepoints = 3\n")
