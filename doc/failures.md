@@ -142,3 +142,7 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - The lane bursts then started the strobe at 1.5 ns instead of 2.5 ns and stopped one word after the last compared word, which took the tt lane's four bursts from 2,922 to 2,634 CPU seconds with the first slicer. In the sign-off run with the slicer grown for offset, the tt lane cost 3.98 CPU seconds a simulated bit against 3.74 in that trial, the blocks bench 384 to 403 CPU seconds a corner against 306 at ss before, and the integrator bench about 220 CPU seconds a corner against 100 to 170. The whole run took about 32.5 minutes (spec 1,750 s, faults 197 s).
 - The bursts now stop 3 UI after the last compared word leaves the demux at ss (164 UI after the strobe starts), 168 simulated bits a burst. With that, the sign-off run on a clean clone took 1,481 s for the spec check and 364 s for the three faults, about 30.8 minutes, and `.ci/run` took 223 CPU minutes. The faults took 167 s more than the two of the first run, because the second circuit fault runs the blocks bench at three corners. Open. The delay code trained at tt moved from 177 to 68, which also lowers the delay line's power in the tt lane.
 - The bursts' time step was at most 1 ps, as in every bench, and in ngspice's output of a tt burst nearly every point was 1 ps from the last, so the step limit and not the truncation error set the run time. A 2 ps limit took a burst from 612 to 361 CPU seconds at tt and moved no held value by more than 0.7 mV at any corner (doc/lane.md). With it the sign-off run on a clean clone took 1,290 s for the spec check and 412 s for the three faults, about 28.4 minutes, and `.ci/run` took 194 CPU minutes. The delay bench, one process of about 450 CPU seconds at each corner, now ends with the lanes, since every bench starts at once and shares the 8 cores.
+- A maximum step of 3 ps took burst 0 at tt from 31,108 to 24,610 Newton iterations, but moved a held value by 2.0 mV and the window phase by 0.76 ps against 2 ps, where 2 ps had moved them by at most 0.69 mV and 0.4 ps against 1 ps. The bursts keep 2 ps.
+- Starting the strobe and data at 0.5 ns, with rst released at 0.3 ns, moved the held values of the first compared bits by up to 0.73 mV at tt against a start at 1.5 ns, more than the 2 ps step had moved them, while bias_gen was still settling. A start at 0.7 ns moved them by at most 0.57 mV, and bits after the first twenty compared by under 0.11 mV, so the bursts start there.
+- Concurrent lane runs with equal iteration counts, the 146-line and the 94-line write driver, took 122 and 126 CPU seconds, because other workers' load moved ngspice's time per iteration by up to 30 % between runs (8.6 to 11.7 ms at tt). Instruction counts under cachegrind, 30.2 and 28.7 million a Newton iteration, show the 4.9 % that the 52 fewer device lines save. CPU comparisons of the bursts now rest on iteration counts and instructions an iteration.
+- A relative tolerance of 2e-3 saved only 1.7 % of a tt burst's iterations. 5e-3 saved 6.1 % and moved no held value by more than 0.26 mV, and is the bursts' setting. 1e-2 saved 8.4 % and moved them by 0.30 mV, and was not taken, because it leaves less room for a node that converges slowly.

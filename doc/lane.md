@@ -10,6 +10,30 @@ The whole lane's operating point does not converge, so each run starts at 0 V an
 
 The bursts run with a time step of at most 2 ps, and the short clock run with 1 ps. Burst 0 was run at both steps at each corner on the circuits of the sign-off run, with the codes trained there (schematic, the 1 ps runs are those of the sign-off run). The 2 ps runs took 361, 348 and 396 CPU seconds at tt, ss and ff, against 612 s for 1 ps at tt on the same machine load. The errors stayed at 0, no held value moved by more than 0.69, 0.38 and 0.59 mV at tt, ss and ff, the settled window phase moved 0.2 to 0.4 ps later, the window widths by under 0.02 ps, the pad eye width by 0.001 UI and the read energy by 0.1 %. A 1.5 ps step moved the held values by up to 0.30 mV and took 495 s at tt.
 
+## Run time
+
+ngspice spends about 85 % of a burst loading the matrix, and nearly all of that evaluating BSIM-CMG devices: every device line is evaluated at every Newton iteration whatever its fins. Under cachegrind a tt run took 30.2 million instructions a Newton iteration with the lane's 1,090 device lines and 28.7 million with 1,038, about 29,000 a device line. A burst's CPU is therefore its iterations times its device lines, and the rest (matrix factor and solve of the 3,894 equations, most of them the channel's) is under 10 %. The bench prints the bursts' Newton iterations and time points (newton_iterations, time_points), which other runs' load does not move, where the CPU time moved by up to 30 % from run to run beside other workers' runs.
+
+A tt burst took 3.7 iterations a time point. With a 2 ps limit it would need 39 time points a UI, and took 51. Every corner of a PWL or pulse source is a breakpoint, after which ngspice restarts at a tenth of the step and doubles it (0.2, 0.4, 0.8, 1.6 ps), about three extra points a breakpoint. The data and strobe corners fall together, 10 ps either side of each bit boundary, but the 6.4 GHz pulse into bias_gen's clock inverters put two more corners in every UI, away from them. That pulse now has the data's 20 ps edges and starts so that its corners fall on the data's. The data and strobe corners of readslice/sources.py still cost about 6 of the 45 points a UI.
+
+Each change was run on burst 0 at tt (code 89, rotation 4, 164 simulated bits, schematic) with the bench's own analysis, on the same tree, against the run named in the last column. The CPU column is ngspice's own transient time, taken beside other workers' runs.
+
+| burst 0 at tt | device lines | Newton iterations | time points | CPU (s) | largest held value move | window phase move | against |
+|---|---|---|---|---|---|---|---|
+| before: lck a pulse from 0 s with 10 ps edges, 146-line write driver, strobe from 1.5 ns, default tolerances | 1,090 | 34,129 | 9,323 | 458 | | | |
+| lck a sine | 1,090 | 31,108 | 8,228 | 429 | 0.20 mV (3.0 mV at ss) | 0.01 ps | before |
+| and the write driver of 94 device lines (doc/blocks.md) | 1,038 | 31,111 | 8,228 | 321 | 0.01 mV | 0.00 ps | the row above |
+| and rst released at 0.45 ns, strobe and data from 0.7 ns | 1,038 | 29,789 | 7,828 | 311 | 0.57 mV | 0.00 ps | the row above |
+| and a relative tolerance of 5e-3 | 1,038 | 27,979 | 7,760 | 289 | 0.26 mV (0.02 mV at ss) | 0.00 ps | the row above |
+| lck a pulse with 20 ps edges on the data's corners, 94-line write driver, start at 0.7 ns, default tolerances | 1,038 | 31,375 | 8,451 | 399 | 1.04 mV, 0.62 mV after the first eight compared bits | 0.01 ps | before |
+| the bench as committed: the row above with a relative tolerance of 5e-3 (burst 0 of the tt lane run below) | 1,038 | 29,373 | 8,395 | 465 | 1.05 mV, 0.64 mV after the first eight compared bits | 0.01 ps | before |
+
+The sine was dropped: it squared into slower edges at bias_gen, and at ss the held values moved by 3.0 mV and the read energy by 0.3 %, where the pulse with the data's edges moved them by 0.59 mV and 0.01 % (0.92 mV at ff). Moving lck's phase against the data moves the held values by about 0.6 mV at every corner, on the later bits as on the first, because its ripple on pbias falls at another point of each window. The start at 0.7 ns moves that phase as well, and it moves the first eight compared bits further, by up to 0.57 mV of the tt figure above, while bias_gen settles. An asynchronous controller clock takes every phase, so no one phase is the reference. With the bench as committed the relative tolerance moved no held value by more than 0.02 mV against the same bench at the default, and against the bench before these changes the window phase moved by at most 0.06 ps at tt, ss and ff, the pad eye by at most 0.0002 UI and the read energy by at most 0.05 %.
+
+Tried and not taken (doc/failures.md): a 3 ps step (24,610 iterations, but held values moved 2.0 mV and the phase 0.76 ps), the strobe from 0.5 ns (held values of the first compared bits moved 0.73 mV), a relative tolerance of 2e-3 (1.7 % fewer iterations) and of 1e-2 (8.4 % fewer, 0.30 mV). The lead-in of three words and the six windows before phases are read stay as they were. The demux and retimer keep their 188 device lines: their latches already are a transmission gate into an inverter with no keeper, and the keepers that remain hold the demux's dividers through idle.
+
+LANE_RESULTS_PLACEHOLDER
+
 ## How the codes are found
 
 No code is chosen by hand. Before its transistor runs, the bench runs at its own corner:
