@@ -146,3 +146,5 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - Starting the strobe and data at 0.5 ns, with rst released at 0.3 ns, moved the held values of the first compared bits by up to 0.73 mV at tt against a start at 1.5 ns, more than the 2 ps step had moved them, while bias_gen was still settling. A start at 0.7 ns moved them by at most 0.57 mV, and bits after the first twenty compared by under 0.11 mV, so the bursts start there.
 - Concurrent lane runs with equal iteration counts, the 146-line and the 94-line write driver, took 122 and 126 CPU seconds, because other workers' load moved ngspice's time per iteration by up to 30 % between runs (8.6 to 11.7 ms at tt). Instruction counts under cachegrind, 30.2 and 28.7 million a Newton iteration, show the 4.9 % that the 52 fewer device lines save. CPU comparisons of the bursts now rest on iteration counts and instructions an iteration.
 - A relative tolerance of 2e-3 saved only 1.7 % of a tt burst's iterations. 5e-3 saved 6.1 % and moved no held value by more than 0.26 mV, and is the bursts' setting. 1e-2 saved 8.4 % and moved them by 0.30 mV, and was not taken, because it leaves less room for a node that converges slowly.
+- The controller's clock into bias_gen was first made a 6.4 GHz sine, squared by its two kit inverters, because a sine sets no breakpoints. It took a tt burst from 34,129 to 31,108 iterations and moved its held values by 0.20 mV, but at ss it moved them by 3.0 mV on every bit and the read energy by 0.3 %: the slower edges shift bias_gen's switched-capacitor current there. The clock is now a pulse with the data's 20 ps edges whose corners fall on the data's, which moved the ss held values by 0.59 mV and the energy by 0.01 %.
+- The tt lane run with the committed bench printed 2.60 CPU seconds a simulated bit, where the bench with the sine clock, 5 % fewer iterations, had printed 1.69 forty minutes before: ngspice took 15.8 ms an iteration beside the other workers' runs of that hour against 8.6 ms at the quietest. cpu_seconds_per_bit follows the machine's load more than the bench, so the bench now prints newton_iterations and time_points beside it.
