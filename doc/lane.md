@@ -4,7 +4,7 @@ The lane bench (benches/lane.py) carries PRBS7 from the DRAM bench through the i
 
 ## Set-up
 
-The DRAM side is readslice/sources.py: 40 ohm drivers with 20 ps edges from 0 V to vddq, PRBS7 on the victim, PRBS9 and PRBS11 from fixed seeds on the first neighbours, and the second neighbours held low, all through the five coupled lines of channel/interposer.sp. The strobe pair comes from two more such drivers through two single lines. The slice (circuits/read_slice.sp) sees the pad with the disabled write driver on it, and the register outputs (delay code, half, enable, segment code) are static levels. rst comes from a kit inverter, and the controller's free-running 6.4 GHz clock reaches bias_gen as a sine squared by two kit inverters on the slice's supply.
+The DRAM side is readslice/sources.py: 40 ohm drivers with 20 ps edges from 0 V to vddq, PRBS7 on the victim, PRBS9 and PRBS11 from fixed seeds on the first neighbours, and the second neighbours held low, all through the five coupled lines of channel/interposer.sp. The strobe pair comes from two more such drivers through two single lines. The slice (circuits/read_slice.sp) sees the pad with the disabled write driver on it, and the register outputs (delay code, half, enable, segment code) are static levels. rst comes from a kit inverter, and the controller's free-running 6.4 GHz clock reaches bias_gen through two kit inverters on the slice's supply, from a pulse with the data's 20 ps edges whose corners fall on the data's (Run time).
 
 The whole lane's operating point does not converge, so each run starts at 0 V and ramps the supplies in 100 ps, with vref started at its final value. The bias starts while rst holds the dividers. rst falls at 0.45 ns while the strobe is static, and the strobe and the data start together at 0.7 ns at the DRAM, edge-aligned. en rises at 0.15 ns, bias_gen settles 1.5 ns later at tt, ss and ff (benches/bias_startup.py, doc/integrator.md), and the first compared bit starts at the DRAM 2.2 to 2.4 ns after power-up.
 
@@ -66,6 +66,7 @@ Each path's held value at a rising edge of its sclk belongs to the bit whose win
 | window_phase_ui, window_width_pathK_ps, window_width_error_ps | settled windows, as above; the error is the largest magnitude of a settled window less one UI |
 | read_energy_pj | energy from the slice's vdd and vddq over the compared bits, divided by the bits, mean of the bursts: strobe receiver, delay line, divider, window generators, integrators, slicers, retimer, demux, bias, vref, the write driver's leakage and the last buffers of the 6.4 GHz clock into bias_gen |
 | cpu_seconds_per_bit | CPU time of the four bursts' ngspice runs over simulated_bits |
+| newton_iterations, time_points | Newton iterations and time points of the four bursts' transients, summed, from ngspice's rusage in each burst's log; the bench stops if a log lacks them |
 | parameters_current | 1 when model/lane_parameters/CORNER.toml, which the logic bench trains on, equals the file that this corner's block runs just built, 0 when it differs. Printed at tt, ss and ff with no corner parameter moved, and held by the own row lane_parameters_current |
 
 The sign-off run on a clean clone of this tree (`signoff run signoff/read_slice.toml` in `.ci/run`, schematic) printed bits = 512, simulated_bits = 656 and 0 errors at each corner, with held eyes of 124.96, 119.58 and 101.13 mV on codes 89, 47 and 64 and rotations 4, 5 and 3 at tt, ss and ff, and parameters_current = 1 at each. Its bursts took 1,884, 1,803 and 1,901 CPU seconds, 2.87, 2.75 and 2.90 s a simulated bit, with every other bench of the run beside them. The earlier count of 168 bits a burst (672) gave figures about 2.4 % lower for the same CPU.
