@@ -32,7 +32,25 @@ The sine was dropped: it squared into slower edges at bias_gen, and at ss the he
 
 Tried and not taken (doc/failures.md): a 3 ps step (24,610 iterations, but held values moved 2.0 mV and the phase 0.76 ps), the strobe from 0.5 ns (held values of the first compared bits moved 0.73 mV), a relative tolerance of 2e-3 (1.7 % fewer iterations) and of 1e-2 (8.4 % fewer, 0.30 mV). The lead-in of three words and the six windows before phases are read stay as they were. The demux and retimer keep their 188 device lines: their latches already are a transmission gate into an inverter with no keeper, and the keepers that remain hold the demux's dividers through idle.
 
-LANE_RESULTS_PLACEHOLDER
+One lane run at each corner with the bench as committed (`signoff sim signoff/read_slice.toml lane --corner C --out build/sim_lane_C`, schematic, one corner after another on this machine beside other workers' runs), against the sign-off run of the README on the circuits before these changes:
+
+| lane run | tt | ss | ff | sign-off run before, tt, ss, ff |
+|---|---|---|---|---|
+| errors, bits | 0 of 512 | 0 of 512 | 0 of 512 | 0 of 512 at each |
+| held eye, worst path | 125.95 mV | 118.94 mV | 102.12 mV | 124.96, 119.58, 101.13 mV |
+| window widths, paths 0 to 3 | 78.71, 78.53, 78.73, 78.55 ps | 78.47, 78.19, 78.49, 78.21 ps | 78.96, 78.85, 78.97, 78.86 ps | |
+| worst settled window less one UI | 0.70 ps | 0.46 ps | 0.94 ps | 0.70, 0.46, 0.94 ps |
+| window phase | -0.009 UI | 0.002 UI | -0.007 UI | -0.009, 0.002, -0.007 UI |
+| pad eye width | 0.9406 UI | 0.9393 UI | 0.9410 UI | 0.941, 0.939, 0.941 UI |
+| read energy | 0.1615 pJ/bit | 0.1317 pJ/bit | 0.1807 pJ/bit | 0.162, 0.132, 0.181 pJ/bit |
+| model error | 5.96 % | 12.38 % | 5.89 % | 5.2, 12.8, 6.9 % |
+| Newton iterations of the four bursts | 117,527 | 109,535 | 124,611 | about 136,500, 132,600 and 140,100 (burst 0 times four) |
+| time points of the four bursts | 33,580 | 33,580 | 33,580 | about 37,300 (burst 0 times four) |
+| CPU seconds of the bursts, a simulated bit | 1,702, 2.60 | 1,344, 2.05 | 1,917, 2.92 | 1,884, 1,803, 1,901; 2.87, 2.75, 2.90 |
+
+Burst 0 of each run, against burst 0 of the bench before these changes at the same corner and code, moved held values by up to 1.05, 0.61 and 0.91 mV at tt, ss and ff on the first eight compared bits and by up to 0.64, 0.53 and 0.69 mV after them, the window phase by 0.01, 0.06 and 0.02 ps, the pad eye by at most 0.0002 UI and the read energy by at most 0.02 %. The bursts' iterations fell by 14, 17 and 11 % at tt, ss and ff, and with 4.9 % fewer instructions an iteration their CPU falls by 15 to 21 % on the same machine load, to about 2.2 to 2.5 CPU seconds a simulated bit at the load of the sign-off run (2.35, 2.16 and 2.45 at tt, ss and ff from its 2.87, 2.75 and 2.90), still over the architecture's 1.5. The CPU seconds above follow the machine's load: the same tt bench printed 2.60 s a bit in this run where an earlier run with 5 % fewer iterations printed 1.69 (doc/failures.md).
+
+The lane_parameters_current row missed at ff in this run: the blocks bench's model held eye at ff came out 107.3 mV where model/lane_parameters/ff.toml holds 107.4, with the same code, rotation and every other parameter. The disabled write driver's output gates are now held through its 2-fin clamps where its 4-fin drivers held them, which moves the pad's load by a hair at high frequency. `make parameters` regenerates the three files.
 
 ## How the codes are found
 
