@@ -50,7 +50,7 @@ One lane run at each corner with the bench as committed (`signoff sim signoff/re
 
 Burst 0 of each run, against burst 0 of the bench before these changes at the same corner and code, moved held values by up to 1.05, 0.61 and 0.91 mV at tt, ss and ff on the first eight compared bits and by up to 0.64, 0.53 and 0.69 mV after them, the window phase by 0.01, 0.06 and 0.02 ps, the pad eye by at most 0.0002 UI and the read energy by at most 0.02 %. The bursts' iterations fell by 14, 17 and 11 % at tt, ss and ff, and with 4.9 % fewer instructions an iteration their CPU falls by 15 to 21 % on the same machine load, to about 2.2 to 2.5 CPU seconds a simulated bit at the load of the sign-off run (2.35, 2.16 and 2.45 at tt, ss and ff from its 2.87, 2.75 and 2.90), still over the architecture's 1.5. The CPU seconds above follow the machine's load: the same tt bench printed 2.60 s a bit in this run where an earlier run with 5 % fewer iterations printed 1.69 (doc/failures.md).
 
-The lane_parameters_current row missed at ff in this run: the blocks bench's model held eye at ff came out 107.3 mV where model/lane_parameters/ff.toml holds 107.4, with the same code, rotation and every other parameter. The disabled write driver's output gates are now held through its 2-fin clamps where its 4-fin drivers held them, which moves the pad's load by a hair at high frequency. `make parameters` regenerates the three files.
+The lane_parameters_current row missed at ff in this run: the blocks bench's model held eye at ff came out 107.3 mV where model/lane_parameters/ff.toml holds 107.4, with the same code, rotation and every other parameter. The blocks bench at ff with the previous write driver (`SIGNOFF_CORNER=ff python3 benches/blocks.py` with that driver in the cell netlist) built the committed file exactly, so the new driver moves the pad's load by a hair: its disabled output gates are held through 2-fin clamps and transmission gates where 4-fin inverters held them. `make parameters` regenerates the three files, and the tt and ss files came out unchanged.
 
 ## How the codes are found
 
