@@ -148,3 +148,4 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - A relative tolerance of 2e-3 saved only 1.7 % of a tt burst's iterations. 5e-3 saved 6.1 % and moved no held value by more than 0.26 mV, and is the bursts' setting. 1e-2 saved 8.4 % and moved them by 0.30 mV, and was not taken, because it leaves less room for a node that converges slowly.
 - The controller's clock into bias_gen was first made a 6.4 GHz sine, squared by its two kit inverters, because a sine sets no breakpoints. It took a tt burst from 34,129 to 31,108 iterations and moved its held values by 0.20 mV, but at ss it moved them by 3.0 mV on every bit and the read energy by 0.3 %: the slower edges shift bias_gen's switched-capacitor current there. The clock is now a pulse with the data's 20 ps edges whose corners fall on the data's, which moved the ss held values by 0.59 mV and the energy by 0.01 %.
 - The tt lane run with the committed bench printed 2.60 CPU seconds a simulated bit, where the bench with the sine clock, 5 % fewer iterations, had printed 1.69 forty minutes before: ngspice took 15.8 ms an iteration beside the other workers' runs of that hour against 8.6 ms at the quietest. cpu_seconds_per_bit follows the machine's load more than the bench, so the bench now prints newton_iterations and time_points beside it.
+- With the 94-line write driver the ff lane run printed parameters_current = 0: its blocks bench gave a model held eye of 107.3 mV where model/lane_parameters/ff.toml holds 107.4, and the same bench with the previous driver gave the committed file exactly. The disabled driver's output gates now sit behind 2-fin clamps and transmission gates instead of 4-fin inverters, which moves the pad's load slightly at high frequency, though benches/tx_driver.py prints the same 1 GHz capacitance. The parameter files need `make parameters`. Open.
