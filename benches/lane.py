@@ -32,12 +32,13 @@ CELLS = ["vref_gen", "bias_gen", "strobe_rx", "delay_line", "divider", "window_g
 TOP = spice.CIRCUITS / "read_slice.sp"
 
 # Bench timing
-# The bias settles 2.3 ns after power-up at ss, and the first compared window opens near 3 ns.
-# The last compared word leaves the demux 161 UI after START at ss, and the run stops at 164 UI.
+# bias_gen settles 1.5 ns after en (benches/bias_startup.py), by 1.7 ns, and the first compared
+# bit starts 2.2 to 2.4 ns after power-up at the DRAM. The last compared word leaves the demux
+# 161 UI after START at ss, and the run stops at 164 UI.
 RAMP = 100e-12            # supplies rise from 0 V
 ENABLE = 0.15e-9          # idle exit: en rises once the supplies are up
-RELEASE = 1.0e-9          # rst falls while the strobe is static
-START = 1.5e-9            # first strobe edge and first data bit at the DRAM
+RELEASE = 0.45e-9         # rst falls while the strobe is static
+START = 0.7e-9            # first strobe edge and first data bit at the DRAM
 WORD = 8
 LEAD_IN_WORDS = 3         # preamble words, dropped before the comparison
 COMPARED_WORDS = 16       # 128 bits a burst
@@ -47,6 +48,7 @@ BURST_BITS = WORD * COMPARED_WORDS
 MAX_FIRST_BIT = 8         # bits allowed for the strobe path's fixed delay
 SETTLED_WINDOWS = 6       # windows of path 0 after release before phases are read
 BURST_STEP = "2p"         # largest time step of the bursts (doc/lane.md)
+BURST_RELTOL = 5e-3       # Newton's relative tolerance in the bursts, 1e-3 by default (doc/lane.md)
 
 # The demux launches the word that starts with path 0's first window this many words
 # after its first ck_rd2 edge (doc/blocks.md, measured by benches/demux.py).
@@ -73,9 +75,13 @@ def controls(code, half=0):
               f"nrst_p rst rst_b vdd_logic vdd_logic pmos_lvt l=20n nfin=2 {spice.junctions(2)}",
               f"nrst_n rst rst_b 0 0 nmos_lvt l=20n nfin=2 {spice.junctions(2)}",
               f"vdd_logic vdd_logic 0 pwl(0 0 {RAMP:.4e} {{vdd}})"]
+    # Every corner of a source cuts the time step to a tenth, so the clock's edges take the
+    # data's edge time and its corners fall on the data's (doc/lane.md).
     period = 2 * UI
+    delay = (START - sources.EDGE / 2) % period
     lines += ["* controller's free-running 6.4 GHz clock for bias_gen, its last buffers counted in the read energy",
-              f"vlck lck_source 0 pulse(0 {{vdd}} 0 10p 10p {period / 2 - 10e-12:.4e} {period:.6e})",
+              f"vlck lck_source 0 pulse(0 {{vdd}} {delay:.6e} {sources.EDGE:.4e} {sources.EDGE:.4e} "
+              f"{UI - sources.EDGE:.6e} {period:.6e})",
               f"nlck_p1 lck_b lck_source vdd vdd pmos_lvt l=20n nfin=2 {spice.junctions(2)}",
               f"nlck_n1 lck_b lck_source 0 0 nmos_lvt l=20n nfin=2 {spice.junctions(2)}",
               f"nlck_p2 lck lck_b vdd vdd pmos_lvt l=20n nfin=3 {spice.junctions(3)}",
@@ -107,13 +113,14 @@ def probes():
     return names + ["i(vdd)", "i(vddq)"]
 
 
-def deck(folder, bits, stop, code, first=0, step="1p"):
+def deck(folder, bits, stop, code, first=0, step="1p", reltol=None):
     """One burst from power-up, sending the sequences from bit FIRST.
 
     The operating point of the whole lane does not converge, so the run starts at 0 V and
     ramps the supplies. vref starts at its final value, as after a long time powered, because
     its decoupling would take 25 ns to charge. The short clock run keeps a step of at most
-    1 ps. The bursts take 2 ps, which moved no held value by more than 0.7 mV (doc/lane.md).
+    1 ps and the default tolerances. The bursts take 2 ps and a relative tolerance of 5e-3,
+    each of which moved no held value by more than 0.7 mV (doc/lane.md).
     """
     run = sources.dram(START, bits, first=first)
     lines = [f"* read lane, burst from bit {first}, {bits} bits",
@@ -123,8 +130,11 @@ def deck(folder, bits, stop, code, first=0, step="1p"):
              f"vdd vdd 0 pwl(0 0 {RAMP:.4e} {{vdd}})", f"vddq vddq 0 pwl(0 0 {RAMP:.4e} {{vddq}})",
              ".ic v(xslice.vref)={vddq/2}"]
     lines += run.lines + controls(code) + [top_instance()] + loads()
+    if reltol is not None:
+        lines.append(f".options reltol={reltol:g}")
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {step} {stop:.6e} 0 {step} uic",
+              "rusage all",
               "wrdata lane.txt " + " ".join(probes()), ".endc", ".end"]
     return "\n".join(lines) + "\n", run
 
@@ -280,6 +290,17 @@ def held_bits(t, table, vdd, first_bit, reference, first, last):
     return held
 
 
+def solver_counts(log):
+    """Newton iterations and time points of a transient, from ngspice's rusage in LOG."""
+    counts = []
+    for name in ("Transient iterations", "Transient timepoints"):
+        found = re.findall(rf"^{name} = (\d+)\s*$", log, flags=re.MULTILINE)
+        if len(found) != 1:
+            raise spice.SimulationError(f"expected one line '{name} = N' in the ngspice log, found {len(found)}")
+        counts.append(int(found[0]))
+    return tuple(counts)
+
+
 def simulated_bits(run, t):
     """Sent bits whose whole UI at the DRAM lies inside the simulated time."""
     return int(np.count_nonzero(run.times + UI <= t[-1] + 1e-3 * UI))
@@ -341,13 +362,14 @@ def main():
     for first in firsts:
         burst_folder = folder / f"burst{first}"
         burst_folder.mkdir(parents=True, exist_ok=True)
-        text, run = deck(burst_folder, SIMULATED_BITS, stop, code, first, BURST_STEP)
+        text, run = deck(burst_folder, SIMULATED_BITS, stop, code, first, BURST_STEP, BURST_RELTOL)
         folders.append((burst_folder, text))
         runs.append(run)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with ThreadPoolExecutor(BURSTS) as pool:
-        list(pool.map(lambda job: spice.run(job[1], job[0], "lane"), folders))
+        logs = list(pool.map(lambda job: spice.run(job[1], job[0], "lane"), folders))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    iterations, points = np.sum([solver_counts(log) for log in logs], axis=0)
     bursts = [analyse(burst_folder, run, first, rotation, vdd, vddq)
               for (burst_folder, _), run, first in zip(folders, runs, firsts)]
 
@@ -388,6 +410,8 @@ def main():
     print(f"simulated_bits = {simulated}")
     print(f"cpu_seconds_per_bit = {cpu / simulated:.3f}")
     print(f"cpu_seconds = {cpu:.0f}")
+    print(f"newton_iterations = {iterations}")
+    print(f"time_points = {points}")
     print(f"uncovered_bit_paths = {missed}")
     print(f"bits = {compared}")
     print(f"errors = {errors}")

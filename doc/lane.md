@@ -4,11 +4,53 @@ The lane bench (benches/lane.py) carries PRBS7 from the DRAM bench through the i
 
 ## Set-up
 
-The DRAM side is readslice/sources.py: 40 ohm drivers with 20 ps edges from 0 V to vddq, PRBS7 on the victim, PRBS9 and PRBS11 from fixed seeds on the first neighbours, and the second neighbours held low, all through the five coupled lines of channel/interposer.sp. The strobe pair comes from two more such drivers through two single lines. The slice (circuits/read_slice.sp) sees the pad with the disabled write driver on it, and the register outputs (delay code, half, enable, segment code) are static levels. rst comes from a kit inverter, and the controller's free-running 6.4 GHz clock reaches bias_gen through two kit inverters on the slice's supply.
+The DRAM side is readslice/sources.py: 40 ohm drivers with 20 ps edges from 0 V to vddq, PRBS7 on the victim, PRBS9 and PRBS11 from fixed seeds on the first neighbours, and the second neighbours held low, all through the five coupled lines of channel/interposer.sp. The strobe pair comes from two more such drivers through two single lines. The slice (circuits/read_slice.sp) sees the pad with the disabled write driver on it, and the register outputs (delay code, half, enable, segment code) are static levels. rst comes from a kit inverter, and the controller's free-running 6.4 GHz clock reaches bias_gen through two kit inverters on the slice's supply, from a pulse with the data's 20 ps edges whose corners fall on the data's (Run time).
 
-The whole lane's operating point does not converge, so each run starts at 0 V and ramps the supplies in 100 ps, with vref started at its final value. The bias starts while rst holds the dividers. rst falls at 1.0 ns while the strobe is static, and the strobe and the data start together at 1.5 ns at the DRAM, edge-aligned. The bias has settled by 2.3 ns at ss, and the first compared window opens near 3 ns.
+The whole lane's operating point does not converge, so each run starts at 0 V and ramps the supplies in 100 ps, with vref started at its final value. The bias starts while rst holds the dividers. rst falls at 0.45 ns while the strobe is static, and the strobe and the data start together at 0.7 ns at the DRAM, edge-aligned. en rises at 0.15 ns, bias_gen settles 1.5 ns later at tt, ss and ff (benches/bias_startup.py, doc/integrator.md), and the first compared bit starts at the DRAM 2.2 to 2.4 ns after power-up.
 
 The bursts run with a time step of at most 2 ps, and the short clock run with 1 ps. Burst 0 was run at both steps at each corner on the circuits of the sign-off run, with the codes trained there (schematic, the 1 ps runs are those of the sign-off run). The 2 ps runs took 361, 348 and 396 CPU seconds at tt, ss and ff, against 612 s for 1 ps at tt on the same machine load. The errors stayed at 0, no held value moved by more than 0.69, 0.38 and 0.59 mV at tt, ss and ff, the settled window phase moved 0.2 to 0.4 ps later, the window widths by under 0.02 ps, the pad eye width by 0.001 UI and the read energy by 0.1 %. A 1.5 ps step moved the held values by up to 0.30 mV and took 495 s at tt.
+
+## Run time
+
+ngspice spends about 85 % of a burst loading the matrix, and nearly all of that evaluating BSIM-CMG devices: every device line is evaluated at every Newton iteration whatever its fins. Under cachegrind a tt run took 30.2 million instructions a Newton iteration with the lane's 1,090 device lines and 28.7 million with 1,038, about 29,000 a device line. A burst's CPU is therefore its iterations times its device lines, and the rest (matrix factor and solve of the 3,894 equations, most of them the channel's) is under 10 %. The bench prints the bursts' Newton iterations and time points (newton_iterations, time_points), which other runs' load does not move, where the CPU time moved by up to 30 % from run to run beside other workers' runs.
+
+A tt burst took 3.7 iterations a time point. With a 2 ps limit it would need 39 time points a UI, and took 51. Every corner of a PWL or pulse source is a breakpoint, after which ngspice restarts at a tenth of the step and doubles it (0.2, 0.4, 0.8, 1.6 ps), about three extra points a breakpoint. The data and strobe corners fall together, 10 ps either side of each bit boundary, but the 6.4 GHz pulse into bias_gen's clock inverters put two more corners in every UI, away from them. That pulse now has the data's 20 ps edges and starts so that its corners fall on the data's. The data and strobe corners of readslice/sources.py still cost about 6 of the 45 points a UI.
+
+Each change was run on burst 0 at tt (code 89, rotation 4, 164 simulated bits, schematic) with the bench's own analysis, on the same tree, against the run named in the last column. The CPU column is ngspice's own transient time, taken beside other workers' runs.
+
+| burst 0 at tt | device lines | Newton iterations | time points | CPU (s) | largest held value move | window phase move | against |
+|---|---|---|---|---|---|---|---|
+| before: lck a pulse from 0 s with 10 ps edges, 146-line write driver, strobe from 1.5 ns, default tolerances | 1,090 | 34,129 | 9,323 | 458 | | | |
+| lck a sine | 1,090 | 31,108 | 8,228 | 429 | 0.20 mV (3.0 mV at ss) | 0.01 ps | before |
+| and the write driver of 94 device lines (doc/blocks.md) | 1,038 | 31,111 | 8,228 | 321 | 0.01 mV | 0.00 ps | the row above |
+| and rst released at 0.45 ns, strobe and data from 0.7 ns | 1,038 | 29,789 | 7,828 | 311 | 0.57 mV | 0.00 ps | the row above |
+| and a relative tolerance of 5e-3 | 1,038 | 27,979 | 7,760 | 289 | 0.26 mV (0.02 mV at ss) | 0.00 ps | the row above |
+| lck a pulse with 20 ps edges on the data's corners, 94-line write driver, start at 0.7 ns, default tolerances | 1,038 | 31,375 | 8,451 | 399 | 1.04 mV, 0.62 mV after the first eight compared bits | 0.01 ps | before |
+| the bench as committed: the row above with a relative tolerance of 5e-3 (burst 0 of the tt lane run below) | 1,038 | 29,373 | 8,395 | 465 | 1.05 mV, 0.64 mV after the first eight compared bits | 0.01 ps | before |
+
+The sine was dropped: it squared into slower edges at bias_gen, and at ss the held values moved by 3.0 mV and the read energy by 0.3 %, where the pulse with the data's edges moved them by 0.59 mV and 0.01 % (0.92 mV at ff). Moving lck's phase against the data moves the held values by about 0.6 mV at every corner, on the later bits as on the first, because its ripple on pbias falls at another point of each window. The start at 0.7 ns moves that phase as well, and it moves the first eight compared bits further, by up to 0.57 mV of the tt figure above, while bias_gen settles. An asynchronous controller clock takes every phase, so no one phase is the reference. With the bench as committed the relative tolerance moved no held value by more than 0.02 mV against the same bench at the default, and against the bench before these changes the window phase moved by at most 0.06 ps at tt, ss and ff, the pad eye by at most 0.0002 UI and the read energy by at most 0.05 %.
+
+Tried and not taken (doc/failures.md): a 3 ps step (24,610 iterations, but held values moved 2.0 mV and the phase 0.76 ps), the strobe from 0.5 ns (held values of the first compared bits moved 0.73 mV), a relative tolerance of 2e-3 (1.7 % fewer iterations) and of 1e-2 (8.4 % fewer, 0.30 mV). The lead-in of three words and the six windows before phases are read stay as they were. The demux and retimer keep their 188 device lines: their latches already are a transmission gate into an inverter with no keeper, and the keepers that remain hold the demux's dividers through idle.
+
+One lane run at each corner with the bench as committed (`signoff sim signoff/read_slice.toml lane --corner C --out build/sim_lane_C`, schematic, one corner after another on this machine beside other workers' runs), against the sign-off run of the README on the circuits before these changes:
+
+| lane run | tt | ss | ff | sign-off run before, tt, ss, ff |
+|---|---|---|---|---|
+| errors, bits | 0 of 512 | 0 of 512 | 0 of 512 | 0 of 512 at each |
+| held eye, worst path | 125.95 mV | 118.94 mV | 102.12 mV | 124.96, 119.58, 101.13 mV |
+| window widths, paths 0 to 3 | 78.71, 78.53, 78.73, 78.55 ps | 78.47, 78.19, 78.49, 78.21 ps | 78.96, 78.85, 78.97, 78.86 ps | |
+| worst settled window less one UI | 0.70 ps | 0.46 ps | 0.94 ps | 0.70, 0.46, 0.94 ps |
+| window phase | -0.009 UI | 0.002 UI | -0.007 UI | -0.009, 0.002, -0.007 UI |
+| pad eye width | 0.9406 UI | 0.9393 UI | 0.9410 UI | 0.941, 0.939, 0.941 UI |
+| read energy | 0.1615 pJ/bit | 0.1317 pJ/bit | 0.1807 pJ/bit | 0.162, 0.132, 0.181 pJ/bit |
+| model error | 5.96 % | 12.38 % | 5.89 % | 5.2, 12.8, 6.9 % |
+| Newton iterations of the four bursts | 117,527 | 109,535 | 124,611 | about 136,500, 132,600 and 140,100 (burst 0 times four) |
+| time points of the four bursts | 33,580 | 33,580 | 33,580 | about 37,300 (burst 0 times four) |
+| CPU seconds of the bursts, a simulated bit | 1,702, 2.60 | 1,344, 2.05 | 1,917, 2.92 | 1,884, 1,803, 1,901; 2.87, 2.75, 2.90 |
+
+Burst 0 of each run, against burst 0 of the bench before these changes at the same corner and code, moved held values by up to 1.05, 0.61 and 0.91 mV at tt, ss and ff on the first eight compared bits and by up to 0.64, 0.53 and 0.69 mV after them, the window phase by 0.01, 0.06 and 0.02 ps, the pad eye by at most 0.0002 UI and the read energy by at most 0.02 %. The bursts' iterations fell by 14, 17 and 11 % at tt, ss and ff, and with 4.9 % fewer instructions an iteration their CPU falls by 15 to 21 % on the same machine load, to about 2.2 to 2.5 CPU seconds a simulated bit at the load of the sign-off run (2.35, 2.16 and 2.45 at tt, ss and ff from its 2.87, 2.75 and 2.90), still over the architecture's 1.5. The CPU seconds above follow the machine's load: the same tt bench printed 2.60 s a bit in this run where an earlier run with 5 % fewer iterations printed 1.69 (doc/failures.md).
+
+The lane_parameters_current row missed at ff in this run: the blocks bench's model held eye at ff came out 107.3 mV where model/lane_parameters/ff.toml holds 107.4, with the same code, rotation and every other parameter. The blocks bench at ff with the previous write driver (`SIGNOFF_CORNER=ff python3 benches/blocks.py` with that driver in the cell netlist) built the committed file exactly, so the new driver moves the pad's load by a hair: its disabled output gates are held through 2-fin clamps and transmission gates where 4-fin inverters held them. `make parameters` regenerates the three files, and the tt and ss files came out unchanged.
 
 ## How the codes are found
 
@@ -42,6 +84,7 @@ Each path's held value at a rising edge of its sclk belongs to the bit whose win
 | window_phase_ui, window_width_pathK_ps, window_width_error_ps | settled windows, as above; the error is the largest magnitude of a settled window less one UI |
 | read_energy_pj | energy from the slice's vdd and vddq over the compared bits, divided by the bits, mean of the bursts: strobe receiver, delay line, divider, window generators, integrators, slicers, retimer, demux, bias, vref, the write driver's leakage and the last buffers of the 6.4 GHz clock into bias_gen |
 | cpu_seconds_per_bit | CPU time of the four bursts' ngspice runs over simulated_bits |
+| newton_iterations, time_points | Newton iterations and time points of the four bursts' transients, summed, from ngspice's rusage in each burst's log; the bench stops if a log lacks them |
 | parameters_current | 1 when model/lane_parameters/CORNER.toml, which the logic bench trains on, equals the file that this corner's block runs just built, 0 when it differs. Printed at tt, ss and ff with no corner parameter moved, and held by the own row lane_parameters_current |
 
 The sign-off run on a clean clone of this tree (`signoff run signoff/read_slice.toml` in `.ci/run`, schematic) printed bits = 512, simulated_bits = 656 and 0 errors at each corner, with held eyes of 124.96, 119.58 and 101.13 mV on codes 89, 47 and 64 and rotations 4, 5 and 3 at tt, ss and ff, and parameters_current = 1 at each. Its bursts took 1,884, 1,803 and 1,901 CPU seconds, 2.87, 2.75 and 2.90 s a simulated bit, with every other bench of the run beside them. The earlier count of 168 bits a burst (672) gave figures about 2.4 % lower for the same CPU.
