@@ -79,14 +79,11 @@ def controls(code, half=0):
     # data's edge time and its corners fall on the data's (doc/lane.md).
     period = 2 * UI
     delay = (START - sources.EDGE / 2) % period
-    lines += ["* controller's free-running 6.4 GHz clock for bias_gen, its last buffers counted in the read energy",
+    lines += ["* controller's free-running 6.4 GHz clock for bias_gen through the blocks bench's clock buffer,",
+              "* its last buffer counted in the read energy",
               f"vlck lck_source 0 pulse(0 {{vdd}} {delay:.6e} {sources.EDGE:.4e} {sources.EDGE:.4e} "
               f"{UI - sources.EDGE:.6e} {period:.6e})",
-              f"nlck_p1 lck_b lck_source vdd vdd pmos_lvt l=20n nfin=2 {spice.junctions(2)}",
-              f"nlck_n1 lck_b lck_source 0 0 nmos_lvt l=20n nfin=2 {spice.junctions(2)}",
-              f"nlck_p2 lck lck_b vdd vdd pmos_lvt l=20n nfin=3 {spice.junctions(3)}",
-              f"nlck_n2 lck lck_b 0 0 nmos_lvt l=20n nfin=3 {spice.junctions(3)}",
-              "cw_lck_b lck_b 0 {0.15f*wire*cscale}"]
+              "xlck lck_source lck vdd 0 phase_driver", *spice.phase_driver()]
     return lines
 
 
