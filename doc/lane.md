@@ -59,7 +59,7 @@ No code is chosen by hand. Before its transistor runs, the bench runs at its own
 1. benches/blocks.py, which simulates the pad's pulse responses, the integrator's transfer with the slicer as load and its phases through a copy of the divider's output buffer, the strobe path's delay against the code and the bias settling, runs the model and writes that corner's lane parameters (doc/model.md);
 2. benches/logic.py --train CORNER --parameters FILE, the training case of the logic bench on those parameters: the RTL in Icarus sweeps the delay code around the lane stand-in, takes the centre of the widest passing run and searches the 16 rotations against the fixed-seed PRBS7 (doc/logic.md).
 
-The block runs and the lane take lck through the same copy of the divider's output buffer, so the bias of both sees the same clock edges (two kit inverters of 2 and 3 fins gave the transfer an 8.7 % lower gain at ss, doc/failures.md). The lane then runs at the delay code that the RTL found, and compares the received words at the RTL's rotation with no alignment search, so a wrong rotation shows as errors.
+The block runs and the lane take lck through the same copy of the divider's output buffer, so the bias of both sees the same clock edges (through two kit inverters of 2 and 3 fins the transfer gain at ss was 0.999 against 1.086, doc/failures.md). The lane then runs at the delay code that the RTL found, and compares the received words at the RTL's rotation with no alignment search, so a wrong rotation shows as errors.
 
 ## Bursts
 
