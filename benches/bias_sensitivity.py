@@ -1,15 +1,21 @@
 """Tail current shift for one sigma of delvtrand on one bias_gen device at a time.
 
-Each case is bias_gen with its real switched capacitor, clocked at 6.4 GHz through two kit
-inverters as in benches/integrator.py, feeding the tail of one integrator without mismatch.
+Each case is bias_gen with its real switched capacitor, clocked at 6.4 GHz through a copy of
+the divider's output buffer on the slice's 4 fF lck wire as in benches/blocks.py, feeding the
+tail of one integrator without mismatch.
 The integrator's window stays closed and dq sits at vref, so its tail current is the one that
 the tail carries in every window. The nominal case has no shift. Every other case shifts one
 bias_gen device by delvtrand = 30 mV/sqrt(fins), one sigma of the mismatch model, and the tail
 current averaged over whole lck periods, once settled, is compared with the nominal case's.
 With --draws, further cases draw every bias_gen device at once from the seeds of
 benches/slicer_offset.py, so that the sum of the single shifts can be checked against them.
+
+With --lck-drives the bench runs only the unshifted case, once with lck from the buffer and
+once from two kit inverters of 2 and 3 fins on the same wire, as benches/lane.py drives it,
+and fails when the two tail currents differ by more than LCK_AGREEMENT.
 """
 
+import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -19,7 +25,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from readslice import spice  # noqa: E402
-from integrator_mismatch import CLOCK_EDGE, CLOCK_PERIOD, DRIVER, devices, shifted  # noqa: E402
+from integrator_mismatch import CLOCK_EDGE, CLOCK_PERIOD, devices, shifted  # noqa: E402
 from slicer_offset import contributions, predicted, sensitivity_arguments, sigma  # noqa: E402
 
 ENABLE_AT = 0.2e-9
@@ -28,6 +34,15 @@ STOP = 9e-9
 SETTLED = 0.002                 # largest change of the mean between the two averages
 TAIL = "@n.xi.ntail_drain_end[ids]"
 PROBES = ["v(pbias)", TAIL, "i(vbias)"]
+LCK_AGREEMENT = 1.0             # percent between the two lck drives
+WEAK_DRIVER = [".subckt weak_driver a y supply vss",
+               "npa y1 a supply supply pmos_lvt l=20n nfin=2 " + spice.junctions(2),
+               "nna y1 a vss vss nmos_lvt l=20n nfin=2 " + spice.junctions(2),
+               "npb y y1 supply supply pmos_lvt l=20n nfin=3 " + spice.junctions(3),
+               "nnb y y1 vss vss nmos_lvt l=20n nfin=3 " + spice.junctions(3),
+               "cw_y1 y1 vss {0.15f*wire*cscale}",
+               ".ends weak_driver"]
+LCK_DRIVERS = {"buffer": "phase_driver", "weak": "weak_driver"}
 
 
 # Measurement
@@ -69,9 +84,16 @@ def percent_shifts(currents, nominal_name="nominal"):
     return contributions(relative, 100.0)
 
 
+def drive_difference(buffered, weak):
+    """Tail current with the weak lck drive against the buffered one, in percent."""
+    if not (np.isfinite(buffered) and np.isfinite(weak)) or buffered == 0:
+        raise ValueError(f"tail currents {buffered} and {weak} are not usable")
+    return 100.0 * (weak / buffered - 1)
+
+
 # Deck
 
-def deck(folder, corner, bias_text):
+def deck(folder, corner, bias_text, drive="buffer"):
     """Deck of one case: bias_gen from BIAS_TEXT (subcircuit bias_case) and one integrator's tail."""
     vdd, vddq = corner["vdd"], corner["vddq"]
     cell_file = Path(folder) / "bias_case.spice"
@@ -80,13 +102,13 @@ def deck(folder, corner, bias_text):
     high = CLOCK_PERIOD / 2 - CLOCK_EDGE
     lines = ["* bias_gen sensitivity: one case", f".include {spice.header(folder)}",
              f".include {spice.netlist(folder, ['vref_gen', 'integrator'])}",
-             f".include {cell_file}"] + DRIVER + [
+             f".include {cell_file}"] + WEAK_DRIVER + spice.phase_driver() + [
              "vdd vdd 0 {vdd}", "vbias vdd_bias 0 {vdd}", "vddq vddq 0 {vddq}", "vdrive supply 0 {vdd}",
              f"ven enable_source 0 {enable}", "ren enable_source en 200", "rhalf half 0 200",
              f"vlck lck_source 0 pulse(0 {{vdd}} 0 {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {high:.4e} {CLOCK_PERIOD:.6e})",
-             "xlck lck_source lck supply 0 driver",
+             f"xlck lck_source lck supply 0 {LCK_DRIVERS[drive]}", "cw_lck lck 0 {4f*wire*cscale}",
              "* window closed and outputs dumped, dq at vref",
-             "xwindow supply win_b supply 0 driver", "xdump supply dump supply 0 driver",
+             "xwindow supply win_b supply 0 phase_driver", "xdump supply dump supply 0 phase_driver",
              f"vdq dq_source 0 {vddq / 2:.6g}", "rdq dq_source dq 40",
              "xb vdd_bias 0 en lck pbias nbias bias_case",
              "xr vddq 0 vref vref_gen",
@@ -97,10 +119,11 @@ def deck(folder, corner, bias_text):
     return "\n".join(lines) + "\n"
 
 
-def run_case(corner, bias_text, name, shifts, run_name):
+def run_case(corner, bias_text, name, shifts, run_name, drive="buffer"):
     """Settled tail current, pbias and bias_gen supply current of one case."""
     folder = spice.workdir(f"{run_name}/{name}")
-    spice.run(deck(folder, corner, shifted(bias_text, "bias_case", shifts)), folder, "sensitivity", timeout=3600)
+    spice.run(deck(folder, corner, shifted(bias_text, "bias_case", shifts), drive), folder, "sensitivity",
+              timeout=3600)
     data = spice.read(folder / "result.txt", PROBES)
     spice.reaches(data["time"], STOP, f"case {name}")
     time = data["time"]
@@ -112,9 +135,40 @@ def run_case(corner, bias_text, name, shifts, run_name):
         raise spice.SimulationError(f"case {name}: {error}") from error
 
 
+def lck_drives_option():
+    """True when --lck-drives is given, which is taken out of the arguments."""
+    parser = argparse.ArgumentParser(add_help=False)
+    parser.add_argument("--lck-drives", action="store_true")
+    known, rest = parser.parse_known_args()
+    sys.argv[1:] = rest
+    return known.lck_drives
+
+
+def compare_drives(args, bias_text, corner):
+    """Unshifted tail current with each lck drive, failing when they differ by more than LCK_AGREEMENT."""
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = dict(zip(LCK_DRIVERS, pool.map(
+            lambda drive: run_case(corner, bias_text, f"lck_{drive}_wire{corner['wire']:g}", {}, args.name, drive),
+            LCK_DRIVERS)))
+    difference = drive_difference(results["buffer"]["tail"], results["weak"]["tail"])
+    print(f"corner {spice.corner_name()}, wire {corner['wire']:g}, schematic, bias_gen {args.bias_gen.name}")
+    for drive, result in results.items():
+        print(f"tail_current_{drive}_ua = {1e6 * abs(result['tail']):.4f}  pbias {result['pbias']:.4f} V")
+    print(f"lck_drive_difference_pct = {difference:+.3f}")
+    if abs(difference) > LCK_AGREEMENT:
+        print(f"the tail current moves by more than {LCK_AGREEMENT} % with lck's drive", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main():
+    drives = lck_drives_option()
     args, bias_text, chosen, all_cases = sensitivity_arguments(__doc__, "bias_gen", 3, "bias_sensitivity")
     corner = spice.corner()
+    if drives:
+        if chosen or args.draws:
+            raise ValueError("--lck-drives runs the unshifted case only")
+        return compare_drives(args, bias_text, corner)
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = dict(zip([name for name, _ in all_cases],
                            pool.map(lambda case: run_case(corner, bias_text, case[0], case[1], args.name), all_cases)))

@@ -2,9 +2,9 @@
 
 win_b, dump and sclk come from window_gen, wired as path 0 of the lane. Its four quadrature
 phases at 3.2 GHz come from PWL sources through the divider's two-stage output buffer,
-loaded as the divider's outputs are in the lane, the other three paths' window_gen included. bias_gen's switched
-capacitor runs from a 6.4 GHz clock through two kit inverters. The held value is read where
-the slicer decides, at sclk's rising crossing.
+loaded as the divider's outputs are in the lane, the other three paths' window_gen included.
+bias_gen's 6.4 GHz lck leaves through the same buffer onto the slice's lck wire, as in
+benches/blocks.py. The held value is read where the slicer decides, at sclk's rising crossing.
 
 A short timing run measures the window's delay after the phases. One transfer run then
 carries the level sweep, a mid-window step and a PRBS7 pattern, with dq's changes placed
@@ -241,15 +241,7 @@ def deck(folder, corner, dq_source, first, cycles, enable_source, tstop):
     return f"""* integrator bench
 .include {spice.header(folder)}
 {cell_includes(folder)}
-.subckt driver a y supply vss
-npa y1 a supply supply pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-nna y1 a vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-npb y y1 supply supply pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
-nnb y y1 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
-cw_y1 y1 vss {{0.15f*wire*cscale}}
-.ends driver
-
-* Each phase leaves through a copy of the divider's output buffer (readslice/spice.py),
+* Each phase and lck leave through a copy of the divider's output buffer (readslice/spice.py),
 * because the bench driver's 3-fin stage on the phase load widened the window by 6 ps at ss.
 {phase_driver}
 
@@ -264,12 +256,13 @@ ven enable_source 0 {enable_source}
 ren enable_source en 200
 rhalf half 0 200
 
-* quadrature phases through the phase driver, the controller clock through two kit inverters.
-* Each phase carries the lane's 4 fF of wire and 2.5 fF of retimer and demux gates (estimate),
-* and the three other window_gen instances below.
+* quadrature phases and the controller clock through the phase driver, as in benches/blocks.py.
+* lck carries the slice's 4 fF of wire. Each phase carries the lane's 4 fF of wire, 2.5 fF of
+* retimer and demux gates (estimate) and the three other window_gen instances below.
 {phases}
 vlck lck_source 0 pulse(0 {{vdd}} 0 {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {high:.4e} {CLOCK_PERIOD:.6e})
-xlck lck_source lck supply 0 driver
+xlck lck_source lck supply 0 phase_driver
+cw_lck lck 0 {{4f*wire*cscale}}
 
 * dq from the 40 ohm bench driver
 vdq dq_source 0 {dq_source}

@@ -5,6 +5,9 @@
 * current density, so the pair's gm follows it and the gain follows cswitched over the
 * integrating capacitance. A second branch copies the current into a diode of the tail's
 * size, which makes pbias. lck is the controller's free-running 6.4 GHz clock.
+* lck is divided by two, and two switched capacitors take turns on degen, one per lck period.
+* Each then has a whole lck period less the non-overlap to settle, and the charge per period
+* depends neither on lck's duty cycle nor on its edges, only on its rising edges' spacing.
 * The devices that set the tails' current are sized for mismatch (benches/bias_sensitivity.py).
 .subckt bias_gen vdd vss en lck pbias nbias
 
@@ -12,32 +15,52 @@
 nenbp en_b en vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 nenbn en_b en vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 
-* non-overlapping phases from lck, active low
+* lck input: a NAND with en squares lck and stops it while en is low
+nlck_p lck_b lck vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07  $ 2 fins: lck's load is this NAND's 2 p and 2 n fins
+nlck_enable_p lck_b en vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07  $ as lck's side
+nlck_n lck_b lck lck_stack vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=8.8e-08 pdej=1.76e-07  $ 2 fins in a stack: squares a 0.06 to 0.49 V lck at ss with every wire doubled
+nlck_enable_n lck_stack en vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=9.18e-16 psej=1.76e-07 pdej=8.8e-08  $ as lck's side
+
+* divide by two on lck_b's rising edge, a true single-phase clock flip-flop fed back
+ntoggle_first_up toggle_first_stack toggle vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=9.18e-16 psej=1.76e-07 pdej=8.8e-08  $ 2 fins in a stack against the 1-fin pull-down
+ntoggle_first_clock toggle_first lck_b toggle_first_stack vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=8.8e-08 pdej=1.76e-07  $ the stack's other half
+ntoggle_first_down toggle_first toggle vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07  $ 1 fin: writes the first stage while lck_b is low
+ntoggle_second_clock toggle_second lck_b vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07  $ 1-fin precharge
+ntoggle_second_down toggle_second toggle_first toggle_second_stack vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=8.8e-08 pdej=1.76e-07  $ 2 fins in a stack: evaluates within 15 ps of lck_b at ss
+ntoggle_second_foot toggle_second_stack lck_b vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=9.18e-16 psej=1.76e-07 pdej=8.8e-08  $ the stack's other half
+ntoggle_up toggle toggle_second vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07  $ 2 fins: toggle drives 11 fins of gates, its edges within 30 ps of lck_b at ss
+ntoggle_clock toggle lck_b toggle_stack vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=8.8e-08 pdej=1.76e-07  $ 2 fins in a stack: toggle falls within 20 ps of lck_b at ss
+ntoggle_down toggle_stack toggle_second vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=9.18e-16 psej=1.76e-07 pdej=8.8e-08  $ the stack's other half
+ntoggle_b_p toggle_b toggle vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07  $ 2 fins: the other NAND's 4 fins
+ntoggle_b_n toggle_b toggle vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07  $ as its p side
+
+* non-overlapping phases from toggle, active low
 * each NAND waits for the other phase's buffered output, so the switches never conduct together
-nlckp lck_b lck vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-nlckn lck_b lck vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-nnanda_pa nanda lck vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+nnanda_pa nanda toggle vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 nnanda_pb nanda phaseb_b vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-nnanda_na nanda lck nanda_stack vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+nnanda_na nanda toggle nanda_stack vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 nnanda_nb nanda_stack phaseb_b vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 nbuffera_p buffera nanda vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ drives the 12-fin stage
 nbuffera_n buffera nanda vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
-nphasea_p phasea_b buffera vdd vdd pmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=7.16e-07 pdej=7.16e-07  $ twice the driver of the 32-fin switch
+nphasea_p phasea_b buffera vdd vdd pmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=7.16e-07 pdej=7.16e-07  $ 128 fins of switches: edges set only the 37 ps of non-overlap at ss
 nphasea_n phasea_b buffera vss vss nmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=7.16e-07 pdej=7.16e-07
-nnandb_pa nandb lck_b vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+nnandb_pa nandb toggle_b vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 nnandb_pb nandb phasea_b vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-nnandb_na nandb lck_b nandb_stack vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+nnandb_na nandb toggle_b nandb_stack vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 nnandb_nb nandb_stack phasea_b vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 nbufferb_p bufferb nandb vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
 nbufferb_n bufferb nandb vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
 nphaseb_p phaseb_b bufferb vdd vdd pmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=7.16e-07 pdej=7.16e-07
 nphaseb_n phaseb_b bufferb vss vss nmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=7.16e-07 pdej=7.16e-07
 
-* switched-capacitor resistor from degen to vdd, 2.6 kohm at tt
-nswitcha switched phasea_b degen vdd pmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=3.524e-06 pdej=3.524e-06  $ twice the fins that settled 26 fF at ss, 6 fins left 40 % of the charge
-nswitchb switched phaseb_b vdd vdd pmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=3.524e-06 pdej=3.524e-06
-cswitched switched vdd {60f*cscale}
-chold degen vdd {130f*cscale}  $ twice cswitched, as before
+* switched-capacitor resistor from degen to vdd: two capacitors take turns
+nswitch_first_degen switched_first phasea_b degen vdd pmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=3.524e-06 pdej=3.524e-06  $ 64 fins: each capacitor settles in the 89 ps of its shortest phase at ss
+nswitch_first_supply switched_first phaseb_b vdd vdd pmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=3.524e-06 pdej=3.524e-06  $ as the degen side
+nswitch_second_degen switched_second phaseb_b degen vdd pmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=3.524e-06 pdej=3.524e-06  $ as the first capacitor's
+nswitch_second_supply switched_second phasea_b vdd vdd pmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=3.524e-06 pdej=3.524e-06  $ as the first capacitor's
+cswitched_first switched_first vdd {50f*cscale}  $ settled, the ss current of the single 60 fF capacitor on a buffered lck
+cswitched_second switched_second vdd {50f*cscale}
+chold degen vdd {130f*cscale}  $ unchanged, 2.6 times each capacitor
 
 * core, about 20 uA a branch at ss
 npreference pcore pcore vdd vdd pmos_rvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=5.252e-06 pdej=5.252e-06  $ the pair's flavour, 96 fins for 3.1 mV of sigma
@@ -93,6 +116,14 @@ cfilter vdd pbias {20f*cscale}
 * wire loads
 cw_en_b en_b vss {0.15f*wire*cscale}
 cw_lck_b lck_b vss {0.15f*wire*cscale}
+cw_lck_stack lck_stack vss {0.15f*wire*cscale}
+cw_toggle_first_stack toggle_first_stack vss {0.15f*wire*cscale}
+cw_toggle_first toggle_first vss {0.15f*wire*cscale}
+cw_toggle_second toggle_second vss {0.15f*wire*cscale}
+cw_toggle_second_stack toggle_second_stack vss {0.15f*wire*cscale}
+cw_toggle toggle vss {0.15f*wire*cscale}
+cw_toggle_stack toggle_stack vss {0.15f*wire*cscale}
+cw_toggle_b toggle_b vss {0.15f*wire*cscale}
 cw_nanda nanda vss {0.15f*wire*cscale}
 cw_nanda_stack nanda_stack vss {0.15f*wire*cscale}
 cw_buffera buffera vss {0.15f*wire*cscale}
@@ -101,7 +132,8 @@ cw_nandb nandb vss {0.15f*wire*cscale}
 cw_nandb_stack nandb_stack vss {0.15f*wire*cscale}
 cw_bufferb bufferb vss {0.15f*wire*cscale}
 cw_phaseb_b phaseb_b vss {0.15f*wire*cscale}
-cw_switched switched vss {0.15f*wire*cscale}
+cw_switched_first switched_first vss {0.15f*wire*cscale}
+cw_switched_second switched_second vss {0.15f*wire*cscale}
 cw_degen degen vss {0.15f*wire*cscale}
 cw_pcore pcore vss {0.15f*wire*cscale}
 cw_ndiode_mid1 ndiode_mid1 vss {0.15f*wire*cscale}

@@ -77,6 +77,33 @@ def test_percent_shifts_without_a_usable_nominal_or_case_fails():
         sensitivity.percent_shifts({"nominal": 1e-6})
 
 
+
+def test_drive_difference_signs_and_scale():
+    # weak drive 2 % below and 2 % above the buffered one, currents as the tail's negative ids
+    assert sensitivity.drive_difference(-40e-6, -39.2e-6) == pytest.approx(-2.0)
+    assert sensitivity.drive_difference(-39.2e-6, -40e-6) == pytest.approx(100 * (40 / 39.2 - 1))
+    assert sensitivity.drive_difference(-40e-6, -40.4e-6) == pytest.approx(1.0)
+
+
+def test_drive_difference_without_usable_currents_fails():
+    for buffered, weak in ((0.0, -40e-6), (np.nan, -40e-6), (-40e-6, np.nan), (-40e-6, np.inf)):
+        with pytest.raises(ValueError):
+            sensitivity.drive_difference(buffered, weak)
+
+
+def test_both_lck_drives_load_lck_with_the_slice_wire():
+    folder = Path(__file__).resolve().parent.parent / "build" / "test_bias_drives"
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = {"vdd": 0.7, "vddq": 0.4}
+    decks = {drive: sensitivity.deck(folder, corner, ".subckt bias_case a\n.ends\n", drive)
+             for drive in ("buffer", "weak")}
+    assert "xlck lck_source lck supply 0 phase_driver" in decks["buffer"]
+    assert "xlck lck_source lck supply 0 weak_driver" in decks["weak"]
+    for text in decks.values():
+        assert "cw_lck lck 0 {4f*wire*cscale}" in text
+    with pytest.raises(KeyError):
+        sensitivity.deck(folder, corner, ".subckt bias_case a\n.ends\n", "strong")
+
 MISMATCH = Path(__file__).resolve().parent.parent / "benches" / "integrator_mismatch.py"
 MISMATCH_SPEC = importlib.util.spec_from_file_location("bench_integrator_mismatch_bias", MISMATCH)
 mismatch = importlib.util.module_from_spec(MISMATCH_SPEC)
