@@ -25,6 +25,7 @@ nlck_enable_n lck_stack en vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=9.1
 ntoggle_first_up toggle_first_stack toggle vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=9.18e-16 psej=1.76e-07 pdej=8.8e-08  $ 2 fins in a stack against the 1-fin pull-down
 ntoggle_first_clock toggle_first lck_b toggle_first_stack vdd pmos_lvt l=20n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=8.8e-08 pdej=1.76e-07  $ the stack's other half
 ntoggle_first_down toggle_first toggle vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07  $ 1 fin: writes the first stage while lck_b is low
+ntoggle_hold toggle_first en_b vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07  $ holds the flip-flop while en is low, which defines the operating point
 ntoggle_second_clock toggle_second lck_b vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07  $ 1-fin precharge
 ntoggle_second_down toggle_second toggle_first toggle_second_stack vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=8.8e-08 pdej=1.76e-07  $ 2 fins in a stack: evaluates within 15 ps of lck_b at ss
 ntoggle_second_foot toggle_second_stack lck_b vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=9.18e-16 psej=1.76e-07 pdej=8.8e-08  $ the stack's other half
