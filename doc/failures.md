@@ -144,3 +144,7 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - The lane bursts then started the strobe at 1.5 ns instead of 2.5 ns and stopped one word after the last compared word, which took the tt lane's four bursts from 2,922 to 2,634 CPU seconds with the first slicer. In the sign-off run with the slicer grown for offset, the tt lane cost 3.98 CPU seconds a simulated bit against 3.74 in that trial, the blocks bench 384 to 403 CPU seconds a corner against 306 at ss before, and the integrator bench about 220 CPU seconds a corner against 100 to 170. The whole run took about 32.5 minutes (spec 1,750 s, faults 197 s).
 - The bursts now stop 3 UI after the last compared word leaves the demux at ss (164 UI after the strobe starts), 168 simulated bits a burst. With that, the sign-off run on a clean clone took 1,481 s for the spec check and 364 s for the three faults, about 30.8 minutes, and `.ci/run` took 223 CPU minutes. The faults took 167 s more than the two of the first run, because the second circuit fault runs the blocks bench at three corners. Open. The delay code trained at tt moved from 177 to 68, which also lowers the delay line's power in the tt lane.
 - The bursts' time step was at most 1 ps, as in every bench, and in ngspice's output of a tt burst nearly every point was 1 ps from the last, so the step limit and not the truncation error set the run time. A 2 ps limit took a burst from 612 to 361 CPU seconds at tt and moved no held value by more than 0.7 mV at any corner (doc/lane.md). With it the sign-off run on a clean clone took 1,290 s for the spec check and 412 s for the three faults, about 28.4 minutes, and `.ci/run` took 194 CPU minutes. The delay bench, one process of about 450 CPU seconds at each corner, now ends with the lanes, since every bench starts at once and shares the 8 cores.
+
+## bias_gen and lck
+- bias_gen's current followed lck's edges. lck fed one phase NAND directly and the other through a 2-fin inverter, and the non-overlap loop took 33 of the 78 ps half period at ss, so the 64-fin switches did not settle the capacitor in either phase. lck from two kit inverters of 2 and 3 fins on 4 fF rose in 41 ps at ss, which cut one phase from 38.5 to 23.0 ps and the tails' current by 10.7 %. With every wire load doubled that lck swung only from 0.06 to 0.48 V, one phase never turned on and the tails carried about 3 uA (probe deck of bias_gen and one tail, schematic). lck now passes a NAND with en (4 fins of load), a flip-flop divides it by two on its falling edges, and two 50 fF capacitors take turns, each with at least 89 ps to settle at ss. The two drives now give the same current within 0.04 % at tt, ss and ff and at ss with wire = 2 (doc/integrator.md, lck drive). This closes bias_gen's part of the open lck note above. The lane bench's lck drive is unchanged.
+- The divider's first stage floats while its clock is held, and with a one-σ shift on the flip-flop's output PMOS the sensitivity bench found no operating point (singular at the phase NANDs). A 1-fin NMOS on en_b now holds the first stage low while en is low.

@@ -2,7 +2,7 @@
 
 The integrator is a PMOS differential pair on one common tail whose drain currents are steered, not switched. During the window (win_b low) two NMOS switches pass the drain currents to outp and outn, and two more switches take them to vss outside it. The tail, the tail node and the pair's sources therefore carry the same current all the time, and no charge is lost or stored when the window opens or closes (design review T12). Each output integrates on an ideal capacitor in parallel with an inverted NMOS gate. The dump switches reset the outputs to 0 V, and between window and dump the outputs hold for the slicer. dq above vref takes current from outn, so outp less outn follows the window average of dq less vref. This is the integrate, hold and dump matched filter of "A CMOS Interface Circuit for Detection of 1.2Gb/s RZ Data", with the hold made by steering.
 
-bias_gen sets the pair's gm with a constant-gm core whose resistor is a switched capacitor clocked by the controller's free-running 6.4 GHz clock (port lck). Its reference device has the pair's flavour at half its current density, so the pair's gm follows fclk·Cswitched. The integrating capacitance is half ideal, following cscale as Cswitched does, and half NMOS gate, following the process and temperature as the reference's gm/ID does. Together they hold the gain within the architecture's 1.4 to 1 over the three corners and the five crossings (Results).
+bias_gen sets the pair's gm with a constant-gm core whose resistor is a switched capacitor clocked by the controller's free-running 6.4 GHz clock (port lck). bias_gen divides lck by two and lets two capacitors take turns, so the charge that each lck period moves depends neither on lck's duty cycle nor on its edges (lck drive, below). Its reference device has the pair's flavour at half its current density, so the pair's gm follows fclk·Cswitched. The integrating capacitance is half ideal, following cscale as Cswitched does, and half NMOS gate, following the process and temperature as the reference's gm/ID does. Together they hold the gain within the architecture's 1.4 to 1 over the three corners (1.10 to 1). The five crossings were last run on the previous bias_gen (1.23 to 1 over the eight, Results).
 
 The tail node follows the lower of dq and vref. After a 0 the tail current alone lifts it within most of a UI, and the 1 that follows loses part of its charge. A 4 fF capacitor from dq to the tail node supplies that charge as dq rises. The pair runs at about 0.4 uA a fin at ss, twice the density of the first designs, so the tail current moves the node quickly.
 
@@ -18,8 +18,8 @@ The tail node follows the lower of dq and vref. After a 0 the tail current alone
 | | pbias | input | tail gate from bias_gen |
 | | outp, outn | output | held difference to the slicer |
 | bias_gen | vdd, vss | supply | |
-| | en | input | high to run; low pulls pbias to vdd and nbias to 0 V |
-| | lck | input | the controller's free-running 6.4 GHz clock, new in this design |
+| | en | input | high to run; low pulls pbias to vdd and nbias to 0 V and stops the switched capacitor's clock |
+| | lck | input | the controller's free-running 6.4 GHz clock, 4 fins of gate load (a 2-fin PMOS and a 2-fin NMOS) |
 | | pbias | output | gate of the four integrator tails |
 | | nbias | output | NMOS mirror gate for other users |
 | vref_gen | vddq, vss, vref | | vddq/2 from two 10 kohm resistors times rscale, 1 pF times cscale, unchanged |
@@ -41,7 +41,8 @@ The integrator's ports are unchanged. bias_gen has the new port lck between en a
 | half rate | 3-fin switch to 8 fF times cscale | doubles the ideal part; the NMOS part is not doubled, so half rate is not yet at the same gain |
 | bias reference | pmos_rvt, 96 fins, single gate | the pair's flavour at half its density, so the pair's gm follows the reference's; 96 fins for mismatch (Bias mismatch) |
 | bias ratio device | pmos_rvt, 384 fins | ratio 4 |
-| switched capacitor | 60 fF times cscale, 64-fin PMOS switches on 12-fin drivers, 130 fF hold | about 2.6 kohm at tt for twice the core current of the first bias_gen; each part twice that of the 26 fF design, whose 32-fin switches settled at ss (6 fins moved only 40 % of the charge) |
+| lck input and divider | NAND of lck and en with 2-fin devices, a true single-phase clock flip-flop of 1- and 2-fin devices fed back on itself, a 2-fin inverter | lck's load is 4 fins, half the previous 8. The NAND squares a 0.06 to 0.49 V lck at ss with every wire load doubled, and the flip-flop toggles on lck's falling edges only, within 30 ps at ss (lck drive) |
+| switched capacitors | two of 50 fF times cscale, each with two 64-fin PMOS switches, 12-fin drivers for 128 fins of switch gates, 130 fF hold | each capacitor has a whole lck period less the non-overlap, at least 89 ps at ss, and ends within 1.1 mV of degen and 0.4 mV of vdd. 50 fF gives the ss tail current that the single 60 fF capacitor gave on a buffered lck, 40.5 against 40.0 uA. The hold is unchanged |
 | NMOS mirror | nmos_lvt, stacks of 8 gates: 8 fins for the diode and the core's mirror, 16 fins for the pbias branch | twice the W/L of the first design's 1-fin pairs at twice the current, so nbias stays where the start-up expects it; the drain-end gate moves the tails most, 2.3 % for one σ against 4.6 % in a trial of 4 gates of 4 fins and 12.0 % in the first design |
 | pbias diode | pmos_lvt, 2 × 64 fins stacked | the tail's size, carrying one tail's current; 2 × 16 fins moved the tails 6.0 and 4.1 % for one σ |
 | start-up kick | nmos_lvt, 2 fins | 1 fin left the start during the supply ramp unsettled at ss with the larger core |
@@ -52,76 +53,106 @@ The design keeps no triode degeneration. A triode device with its gate at vref l
 
 ## Bias and reference
 
-The core is a beta multiplier of PMOS devices: the 96-fin reference is diode-connected at pcore, and the 384-fin ratio device has the switched capacitor between its source and vdd. Two NAND gates, each waiting for the other's buffered phase, make non-overlapping phases from lck, so the two switches never conduct together. 40 fF on pcore is the loop's dominant pole; without it the hold capacitor made the core oscillate. A second NMOS branch copies twice the core current into a 2 × 64-fin lvt diode of the tail's size, which makes pbias. The start-up pulls pcore down while nbias is low and en is high. With en low, pcore and pbias go to vdd and nbias to 0 V.
+The core is a beta multiplier of PMOS devices: the 96-fin reference is diode-connected at pcore, and the 384-fin ratio device has the switched capacitor between its source and vdd. A NAND of lck and en squares lck and stops it while en is low, and a true single-phase clock flip-flop divides it by two. While en is low a 1-fin NMOS holds the flip-flop's first stage low, which also gives the operating point a defined state. Two NAND gates, each waiting for the other's buffered phase, make non-overlapping phases from the flip-flop's output and its complement, so no capacitor ever connects degen to vdd. Each phase connects one capacitor to degen and the other to vdd, so the capacitors take turns and one of them reaches degen every lck period, as the single capacitor did. 40 fF on pcore is the loop's dominant pole; without it the hold capacitor made the core oscillate. A second NMOS branch copies twice the core current into a 2 × 64-fin lvt diode of the tail's size, which makes pbias. The start-up pulls pcore down while nbias is low and en is high. With en low, pcore and pbias go to vdd and nbias to 0 V.
 
-The start-up senses nbias with a weak inverter, a stack of two 1-fin rvt PMOS against one lvt NMOS fin, whose output sup drives a 2-fin NMOS from pcore to vss. Its trip lies at 0.26 to 0.29 V of nbias over the eight corners. That is above the 0.19 to 0.21 V where nbias sat at ss while the core carried about 20 nA after a start during the supply ramp, and at least 111 mV below the running nbias, so the start-up stays off in the running core (doc/failures.md). With en low an 8-fin NMOS holds nbias at 0 V, because a 100 ps supply ramp couples it above the trip through the mirror and ratio devices. benches/bias_startup.py starts bias_gen with its real load, four idle integrators and the pbias wire, from supplies ramped from 0 V in 100 ps, 1 ns and 10 ns, with lck through two kit inverters on the ramped supply. en rises either together with the supply or 50 ps after the ramp, as at idle exit. The bench fails when any of these 6 cases ends outside the running state.
+The start-up senses nbias with a weak inverter, a stack of two 1-fin rvt PMOS against one lvt NMOS fin, whose output sup drives a 2-fin NMOS from pcore to vss. Its trip lies at 0.26 to 0.29 V of nbias over the eight corners. That is above the 0.19 to 0.21 V where nbias sat at ss while the core carried about 20 nA after a start during the supply ramp, and at least 96 mV below the running nbias, so the start-up stays off in the running core (doc/failures.md). With en low an 8-fin NMOS holds nbias at 0 V, because a 100 ps supply ramp couples it above the trip through the mirror and ratio devices. benches/bias_startup.py starts bias_gen with its real load, four idle integrators and the pbias wire, from supplies ramped from 0 V in 100 ps, 1 ns and 10 ns, with lck through two kit inverters on the ramped supply. en rises either together with the supply or 50 ps after the ramp, as at idle exit. The bench fails when any of these 6 cases ends outside the running state.
 
-Schematic, `make bias_startup`, which runs `SIGNOFF_CORNER=CORNER python3 benches/bias_startup.py` at each corner, with the circuits of this design. The last column comes from the same bench on the previous bias_gen (16-fin reference, 1-fin NMOS mirrors). Settling runs to 1 % of pbias's gate drive, from en, or from the end of the ramp when en rises with the supply. The eight corners ran one after another in about 24 minutes on this machine, two runs at a time, shared with other runs (CPU time not measured).
+Schematic, `make bias_startup`, which runs `SIGNOFF_CORNER=CORNER python3 benches/bias_startup.py` at each corner, with the circuits of this design. The last column comes from the same bench on the bias_gen with one 60 fF capacitor clocked by lck itself. Settling runs to 1 % of pbias's gate drive, from en, or from the end of the ramp when en rises with the supply. The eight corners ran one after another, two runs at a time, in 26.2 minutes on the clock and 50.8 CPU minutes on this machine.
 
-| corner | pbias (V) | nbias (V) | trip (V) | nbias above the trip (mV) | settling from en (ns) | slowest start with en during the ramp (ns) | cases running | settling from en, previous bias_gen (ns) |
+| corner | pbias (V) | nbias (V) | trip (V) | nbias above the trip (mV) | settling from en (ns) | slowest start with en during the ramp (ns) | cases running | settling from en, one 60 fF capacitor (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.4302 | 0.4503 | 0.280 | 170.2 | 1.51 | 1.80 | 6 of 6 | 1.75 |
-| ss | 0.4177 | 0.5018 | 0.264 | 237.3 | 1.49 | 4.27 | 6 of 6 | 2.01 |
-| ff | 0.4692 | 0.4026 | 0.291 | 111.6 | 1.51 | 1.64 | 6 of 6 | 1.72 |
-| ss_cold | 0.3734 | 0.4811 | 0.275 | 205.8 | 1.72 | 2.62 | 6 of 6 | 2.21 |
-| ff_hot_low | 0.4469 | 0.4220 | 0.257 | 164.8 | 1.45 | 2.12 | 6 of 6 | 1.15 |
-| ff_slow_passives | 0.4566 | 0.4369 | 0.291 | 145.9 | 1.32 | 1.70 | 6 of 6 | 1.70 |
-| ss_fast_passives | 0.4261 | 0.4792 | 0.264 | 214.8 | 1.72 | 2.42 | 6 of 6 | 1.59 |
-| ss_high_vddq | 0.4177 | 0.5018 | 0.264 | 237.3 | 1.49 | 4.27 | 6 of 6 | not run |
+| tt | 0.4343 | 0.4393 | 0.280 | 159.1 | 1.66 | 2.40 | 6 of 6 | 1.51 |
+| ss | 0.4093 | 0.5255 | 0.264 | 261.0 | 1.47 | 4.31 | 6 of 6 | 1.49 |
+| ff | 0.4752 | 0.3874 | 0.291 | 96.4 | 1.81 | 1.74 | 6 of 6 | 1.51 |
+| ss_cold | 0.3749 | 0.4766 | 0.275 | 201.3 | 1.80 | 2.54 | 6 of 6 | 1.72 |
+| ff_hot_low | 0.4517 | 0.4102 | 0.257 | 152.9 | 1.62 | 2.49 | 6 of 6 | 1.45 |
+| ff_slow_passives | 0.4610 | 0.4245 | 0.291 | 133.5 | 1.52 | 1.84 | 6 of 6 | 1.32 |
+| ss_fast_passives | 0.4288 | 0.4723 | 0.264 | 207.9 | 1.81 | 2.98 | 6 of 6 | 1.72 |
+| ss_high_vddq | 0.4093 | 0.5255 | 0.264 | 261.0 | 1.47 | 4.31 | 6 of 6 | 1.49 |
 
-All 48 cases end in the running state. The slowest start with en rising during the ramp takes 4.27 ns at ss, against 2.78 ns with the previous bias_gen: nbias rises with the supply above the trip, so the kick stays off and the larger core's current grows on its own. The start-up device carries at most 5.85 nA in the running core (ff_hot_low, its leakage), under 0.03 % of the reference current.
+All 48 cases end in the running state, and bias_gen settles within 1.81 ns of en at every corner, inside the 5 ns of the architecture. The slowest start with en rising during the ramp takes 4.31 ns at ss (4.27 ns with one 60 fF capacitor): nbias rises with the supply above the trip, so the kick stays off and the core's current grows on its own. With the lower current at ff the running nbias lies 96.4 mV above the trip there, against 111.6 mV before. The start-up device carries at most 5.99 nA in the running core (ff_hot_low, its leakage), under 0.03 % of the reference current.
 
 vref_gen is two 10 kohm resistors (times rscale) from vddq, 20 uA at tt, with 1 pF (times cscale) to vss. It is unchanged.
 
+## lck drive
+
+lck reaches the slice over a long net from a buffer that the slice does not choose, so bias_gen's current must not depend on lck's edges. The previous bias_gen took lck straight into one phase NAND and through a 2-fin inverter into the other, and each phase lasted half an lck period less the non-overlap and the skew between lck and its complement. A probe deck of this change, bias_gen and one integrator's tail as in benches/bias_sensitivity.py with the phases and the capacitor probed (not kept as a bench), drove lck either from a copy of the divider's output buffer or from two kit inverters of 2 and 3 fins, each onto 4 fF × wire × cscale (schematic):
+
+| corner, wire | lck drive | lck swing (V) | lck rise, 20 to 80 % (ps) | phase a on (ps) | phase b on (ps) | non-overlap (ps) | tail current (uA) |
+|---|---|---|---|---|---|---|---|
+| tt, 1 | buffer | -0.02 to 0.72 | 4.8 | 49.3 | 58.0 | 24.4 | 31.73 |
+| tt, 1 | inverters | -0.01 to 0.70 | 23.8 | 48.6 | 58.7 | 24.4 | 31.71 |
+| ss, 1 | buffer | -0.01 to 0.68 | 7.5 | 38.5 | 50.7 | 33.3 | 39.96 |
+| ss, 1 | inverters | 0.01 to 0.62 | 41.1 | 23.0 | 64.3 | 32.5 | 35.69 |
+| ff, 1 | buffer | -0.02 to 0.76 | 3.4 | 55.5 | 62.3 | 19.2 | 26.66 |
+| ff, 1 | inverters | -0.01 to 0.74 | 14.6 | 56.0 | 61.8 | 19.2 | 26.68 |
+| ss, 2 | buffer | -0.01 to 0.68 | 11.1 | 29.5 | 50.7 | 37.2 | 38.09 |
+| ss, 2 | inverters | 0.06 to 0.48 | not reached | never on | | | about 3 (pbias 0.54 V) |
+
+At ss the non-overlap loop of three gates took 33 of the 78 ps half period, and the 64-fin switches did not settle the 72 fF capacitor (cscale 1.2) even with the buffer: at the end of phase a it still lay 5.8 mV from degen, of a 48 mV drop. From the inverters lck rose in 41 ps and peaked at 0.62 V, so phase a's NAND, which sees lck itself, turned on later and off sooner than phase b's, which sees it through the inverter. Phase a shrank from 38.5 to 23.0 ps, the capacitor stopped 12.8 mV from degen, and the tails' current fell by 10.7 %. At tt and ff lck's edges are faster and the current moved by under 0.1 %. At ss with every wire load doubled the inverters swung lck only from 0.06 to 0.48 V, phase a's NAND with its two series NMOS never pulled its output low, the capacitor stopped switching and the tails were left with about 3 uA. The cause is the shortened on-time of one phase under slow lck edges, on a capacitor that did not settle even with sharp edges, and at wire = 2 the swing as well.
+
+This bias_gen squares lck in the NAND with en and divides it by two on lck's falling edges. Both edges of the divided clock follow lck's falling edges, so neither lck's duty cycle nor its rise sets the on-times, and each of the two capacitors has a whole lck period less the non-overlap to settle. 5 ps before each switch starts to open, its capacitor lies within 1.1 mV of degen and 0.4 mV of vdd in every case of the table below, and the 4.5 ps by which phase a's on-time moves between the drives at ss with wire = 2 moves the current by 0.03 %. `SIGNOFF_CORNER=CORNER python3 benches/bias_sensitivity.py --lck-drives` runs the unshifted case with each drive and fails when the two tail currents differ by more than 1 %. The on-times come from the probe deck on this bias_gen.
+
+| corner, wire | tail current, buffer (uA) | tail current, inverters (uA) | difference (%) | phase a on, buffer and inverters (ps) | phase b on, buffer and inverters (ps) | non-overlap (ps) |
+|---|---|---|---|---|---|---|
+| tt, 1 | 29.099 | 29.100 | +0.003 | 117.9, 117.9 | 140.3, 140.3 | 27.1 |
+| ss, 1 | 40.471 | 40.472 | +0.004 | 101.3, 101.8 | 136.3, 135.9 | 37.3 |
+| ff, 1 | 22.778 | 22.775 | -0.017 | 127.0, 127.0 | 142.8, 142.8 | 21.3 |
+| ss, 2 | 40.310 | 40.323 | +0.032 | 89.0, 93.5 | 138.7, 134.2 | 42.0 |
+
+The tails' current agrees within 0.04 % between the two drives in all four cases, against 10.7 % and a dead bias before. lck's load is 4 fins against 8, and bias_gen's device lines grew from 59 to 75: 4 for the NAND, 12 for the flip-flop, its hold device and the complement inverter, 2 for the second capacitor's switches, less the 2 of the old lck inverter. Because the capacitors now settle, the current no longer falls at ss for want of settling, and the tails at tt and ff carry less than before for the same ss current: 29.1, 40.5 and 22.8 uA at tt, ss and ff against 31.7, 40.0 and 26.7 uA (probe deck, buffer drive). The integrator's gain follows (Results).
+
 ## Bias mismatch
 
-bias_gen's mismatch moves the tails' current, and with it the gain, of all four paths together, and no trim corrects it. The devices that set that current are therefore sized for a σ of at most 8 % from bias_gen's own mismatch at ss (design review V1). benches/bias_sensitivity.py shows it one device at a time. Each case is bias_gen, with its switched capacitor clocked from a 6.4 GHz lck through two kit inverters, feeding the tail of one integrator without mismatch, with the window closed and dq at vref. One bias_gen device is shifted by one σ of delvtrand, 30 mV/√fins (no device has fingers). The tail current, averaged over the 16 lck periods that end at 9 ns after a check that it moved by under 0.2 % from the 16 periods before, is compared with the unshifted case. The root sum of squares of the shifts is the σ of the tails' current from bias_gen's mismatch. `make bias_sensitivity` runs every device at ss.
+bias_gen's mismatch moves the tails' current, and with it the gain, of all four paths together, and no trim corrects it. The devices that set that current are therefore sized for a σ of at most 8 % from bias_gen's own mismatch at ss (design review V1). benches/bias_sensitivity.py shows it one device at a time. Each case is bias_gen, with its switched capacitors clocked from a 6.4 GHz lck through a copy of the divider's output buffer on the 4 fF lck wire, feeding the tail of one integrator without mismatch, with the window closed and dq at vref. One bias_gen device is shifted by one σ of delvtrand, 30 mV/√fins (no device has fingers). The tail current, averaged over the 16 lck periods that end at 9 ns after a check that it moved by under 0.2 % from the 16 periods before, is compared with the unshifted case. The root sum of squares of the shifts is the σ of the tails' current from bias_gen's mismatch. `make bias_sensitivity` runs every device at ss.
 
-Schematic, ss, on this machine. The first column is `SIGNOFF_CORNER=ss python3 benches/bias_sensitivity.py --jobs 1` on the previous bias_gen, every one of its 42 devices. The second is `SIGNOFF_CORNER=ss python3 benches/bias_sensitivity.py --jobs 1 --devices DEVICES` on this bias_gen, with DEVICES its 32 devices of the current's path, the switches and the two start-up devices that changed. Shifts in percent of the tail current for one σ.
+Schematic, ss, on this machine. The first column is `SIGNOFF_CORNER=ss python3 benches/bias_sensitivity.py --jobs 1` on the first bias_gen, every one of its 42 devices. The second is `SIGNOFF_CORNER=ss python3 benches/bias_sensitivity.py --jobs 1 --devices DEVICES` on the bias_gen with one 60 fF capacitor clocked by lck itself, with DEVICES its 32 devices of the current's path, the switches and the two start-up devices that changed, lck through two kit inverters of 2 and 12 fins. The third is `SIGNOFF_CORNER=ss python3 benches/bias_sensitivity.py --jobs 2` on this bias_gen, every one of its 75 devices, which is `make bias_sensitivity` with two processes instead of three, and took 41.0 CPU minutes, 21 minutes on the clock. Shifts in percent of the tail current for one σ.
 
-| devices | previous bias_gen | this bias_gen |
-|---|---|---|
-| reference | 16 fins, -8.14 | 96 fins, -4.16 |
-| ratio device | 64 fins, +3.42 | 384 fins, +2.04 |
-| NMOS diode | 2 gates of 1 fin: nndiode_drain_end -11.98, nndiode_source_end -4.21, together 12.70 | 8 gates of 8 fins: nndiode_8 -2.31, nndiode_7 -1.30, together 3.01 |
-| NMOS core mirror | 2 gates of 1 fin: nnmirror_drain_end +4.17, nnmirror_source_end +1.68, together 4.50 | 8 gates of 8 fins: nnmirror_8 +1.00, nnmirror_7 +0.55, together 1.29 |
-| NMOS pbias branch | 2 gates of 1 fin: nnbranch_drain_end +9.12, nnbranch_source_end +3.36, together 9.72 | 8 gates of 16 fins: nnbranch_8 +1.25, nnbranch_7 +0.68, together 1.61 |
-| pbias diode | 2 gates of 16 fins: npdiode_drain_end -5.97, npdiode_source_end -4.07, together 7.23 | 2 gates of 64 fins: npdiode_2 -3.10, npdiode_1 -2.11, together 3.75 |
-| switched-capacitor switches | 2 devices: nswitcha +0.08, nswitchb +0.07, together 0.11 | 2 devices: nswitcha +0.08, nswitchb +0.08, together 0.11 |
-| start-up kick and nbias pull-down | 2 devices: nnoff -0.02, nkick +0.01, together 0.02 | 2 devices: nnoff -0.02, nkick +0.01, together 0.02 |
-| logic, enable and start-up sense | largest 0.19, together 0.34 | not run (see text) |
-| root sum of squares | 20.160 | 6.988 |
-| tail current (uA) | 38.91 | 40.06 |
-| bias_gen power (uW) | 46.6 | 97.54 |
+| devices | first bias_gen | one 60 fF capacitor | this bias_gen |
+|---|---|---|---|
+| reference | 16 fins, -8.14 | 96 fins, -4.16 | 96 fins, -4.38 |
+| ratio device | 64 fins, +3.42 | 384 fins, +2.04 | 384 fins, +2.13 |
+| NMOS diode | 2 gates of 1 fin: nndiode_drain_end -11.98, nndiode_source_end -4.21, together 12.70 | 8 gates of 8 fins: nndiode_8 -2.31, nndiode_7 -1.30, together 3.01 | 8 gates of 8 fins: nndiode_8 -2.31, nndiode_7 -1.29, together 3.01 |
+| NMOS core mirror | 2 gates of 1 fin: nnmirror_drain_end +4.17, nnmirror_source_end +1.68, together 4.50 | 8 gates of 8 fins: nnmirror_8 +1.00, nnmirror_7 +0.55, together 1.29 | nnmirror_8 +1.04, nnmirror_7 +0.57, together 1.35 |
+| NMOS pbias branch | 2 gates of 1 fin: nnbranch_drain_end +9.12, nnbranch_source_end +3.36, together 9.72 | 8 gates of 16 fins: nnbranch_8 +1.25, nnbranch_7 +0.68, together 1.61 | nnbranch_8 +1.25, nnbranch_7 +0.67, together 1.60 |
+| pbias diode | 2 gates of 16 fins: npdiode_drain_end -5.97, npdiode_source_end -4.07, together 7.23 | 2 gates of 64 fins: npdiode_2 -3.10, npdiode_1 -2.11, together 3.75 | npdiode_2 -3.08, npdiode_1 -2.10, together 3.73 |
+| switched-capacitor switches | 2 devices: nswitcha +0.08, nswitchb +0.07, together 0.11 | 2 devices: nswitcha +0.08, nswitchb +0.08, together 0.11 | 4 devices: largest +0.016, together 0.022 |
+| start-up kick and nbias pull-down | 2 devices: nnoff -0.02, nkick +0.01, together 0.02 | 2 devices: nnoff -0.02, nkick +0.01, together 0.02 | 2 devices: nnoff -0.022, nkick +0.006, together 0.023 |
+| phase NANDs, buffers and drivers | in the next row | not run | 16 devices: largest +0.041, together 0.078 |
+| logic, enable and start-up sense | largest 0.19, together 0.34 | not run | enable and start-up sense, 9 devices: largest 0.009, together 0.012 |
+| lck NAND, divider and its hold | none | none | 16 devices: largest 0.005, together 0.010 |
+| root sum of squares | 20.160 | 6.988 | 7.151 |
+| tail current (uA) | 38.91 | 40.06 | 40.47 |
+| bias_gen power (uW) | 46.6 | 97.54 | 90.12 |
 
-The tails' current moves by 6.99 % for one σ of bias_gen's mismatch at ss, against 20.16 % before, inside the 8 % of design review V1. The reference, now 96 fins at half the pair's density, and the pbias diode, now the tail's size, take the largest shares. In each NMOS stack the drain-end gate moves the current most, so the stacks grew in gates and fins together, which keeps their W/L and nbias. The 200-draw run at tt (Mismatch) shows a larger effect there: the 50 groups' mean gain spreads by 10.5 % (σ), of which the pairs' own gain spread (5.1 % a pair) explains 2.5 %, which leaves about 10.2 % from bias_gen. At tt the devices run in weaker inversion at a lower temperature, so each millivolt of threshold moves more current than at ss, and the tails' current from bias_gen's mismatch exceeds 8 % there. The logic, enable and start-up sense devices were not shifted in the second run. In the first run each moved the tails' current by under 0.2 %, 0.34 % together, and their sizes are unchanged or larger. bias_gen now takes 97.5 uW at ss against 46.6 uW, because the core carries twice its current on twice the switched capacitor, the pbias branch carries one tail's current instead of a quarter, and the switch drivers doubled. The second run took 16.6 CPU minutes, one process.
+The tails' current moves by 7.15 % for one σ of bias_gen's mismatch at ss, inside the 8 % of design review V1, against 6.99 % with one 60 fF capacitor and 20.16 % with the first bias_gen. With settled capacitors the reference's share grew from 4.16 to 4.38 % and the switches' fell from 0.11 to 0.02 %. The reference, now 96 fins at half the pair's density, and the pbias diode, now the tail's size, take the largest shares. In each NMOS stack the drain-end gate moves the current most, so the stacks grew in gates and fins together, which keeps their W/L and nbias. The 200-draw run at tt (Mismatch) shows a larger effect there: the 50 groups' mean gain spreads by 10.5 % (σ), of which the pairs' own gain spread (5.1 % a pair) explains 2.5 %, which leaves about 10.2 % from bias_gen. At tt the devices run in weaker inversion at a lower temperature, so each millivolt of threshold moves more current than at ss, and the tails' current from bias_gen's mismatch exceeds 8 % there. The third run shifted every device: no logic, enable or start-up device moves the current by more than 0.05 %. bias_gen takes 90.1 uW at ss against 46.6 uW in the first design, because the core carries twice its current, the pbias branch carries one tail's current instead of a quarter, and the switch drivers doubled. With the single capacitor it took 97.5 uW, and the difference was not broken down. The second run took 16.6 CPU minutes, one process.
 
 ## Results
 
-Schematic, with the circuits of this design: the tt, ss and ff columns from `signoff sim signoff/read_slice.toml integrator --corner CORNER`, the crossed corners from `SIGNOFF_CORNER=CORNER python3 benches/integrator.py`, all on this machine with other runs sharing it. The bench takes win_b, dump and sclk from window_gen, wired as path 0 of the lane, on four quadrature phases from PWL sources through a copy of the divider's two-stage output buffer (7 p and 6 n fins, then 28 p and 24 n fins). Each phase carries the lane's 4 fF of wire, 2.5 fF for the retimer and demux gates and the inputs of three more window_gen instances wired as paths 1 to 3. dq comes from a 40 ohm source with 20 ps edges, and bias_gen's lck through two kit inverters. The real slicer loads the outputs and decides on them, and the held value is read at sclk's rising crossing.
+Schematic, on this machine with other runs sharing it. The tt, ss and ff columns are this design, from `signoff sim signoff/read_slice.toml integrator --corner CORNER --out build/sim_int_CORNER`, with bias_gen's lck through the same buffer as the phases onto 4 fF × wire × cscale, as in benches/blocks.py. The columns marked * are the bias_gen with one 60 fF capacitor and lck through two kit inverters with no wire, the crossed corners from `SIGNOFF_CORNER=CORNER python3 benches/integrator.py`. The crossed corners were not rerun with this bias_gen. The bench takes win_b, dump and sclk from window_gen, wired as path 0 of the lane, on four quadrature phases from PWL sources through a copy of the divider's two-stage output buffer (7 p and 6 n fins, then 28 p and 24 n fins). Each phase carries the lane's 4 fF of wire, 2.5 fF for the retimer and demux gates and the inputs of three more window_gen instances wired as paths 1 to 3. dq comes from a 40 ohm source with 20 ps edges. The real slicer loads the outputs and decides on them, and the held value is read at sclk's rising crossing. The three runs took 214, 244 and 248 CPU seconds at tt, ss and ff.
 
-| figure | tt | ss | ff | ss_cold | ff_hot_low | ff_slow_passives | ss_fast_passives | ss_high_vddq |
-|---|---|---|---|---|---|---|---|---|
-| gain at the decision | 1.204 | 1.102 | 1.163 | 1.153 | 1.115 | 1.311 | 1.064 | 1.095 |
-| held at ±190 mV, worst sign (mV) | 85.6 | 103.3 | 71.9 | 78.9 | 94.0 | 85.5 | 95.5 | 102.0 |
-| deviation from the small-signal line at 190 mV (%) | 62.5 | 50.6 | 67.4 | 63.9 | 55.6 | 65.6 | 52.7 | 50.9 |
-| smallest slope over the gain | 0.020 | 0.085 | 0.009 | 0.014 | 0.057 | 0.011 | 0.072 | 0.084 |
-| mid-window step error (%) | 8.1 | 12.6 | 0.7 | 14.8 | 3.0 | 11.7 | 4.7 | 12.7 |
-| history, preceding bit flipped (mV) | 6.22 | 3.95 | 9.91 | 2.45 | 9.17 | 4.00 | 8.27 | 3.92 |
-| PRBS7 held eye on the windows, no channel (mV) | 165.7 | 193.3 | 136.6 | 150.5 | 176.9 | 167.3 | 175.6 | 194.2 |
-| lowest 1 and highest 0 of that eye (mV) | 79.7, -86.0 | 93.5, -99.8 | 61.7, -74.9 | 72.3, -78.1 | 82.8, -94.1 | 79.8, -87.5 | 82.6, -93.0 | 93.3, -100.9 |
-| tail source-drain margin, worst of vref and vref ± 190 mV (mV) | 119.8 | 84.0 | 159.2 | 73.4 | 133.4 | 143.4 | 104.7 | 64.1 |
-| on-side margin, dq at 0 V for a whole window (mV) | 141.0 | 41.6 | 179.9 | 161.3 | 65.7 | 165.3 | 58.4 | 40.9 |
-| on-side output, dq at 0 V (mV) | 85.8 | 103.2 | 71.6 | 78.9 | 94.2 | 86.8 | 94.3 | 103.7 |
-| common mode at dq = vref (mV) | 42.4 | 48.5 | 37.4 | 37.5 | 47.4 | 43.4 | 45.4 | 48.0 |
-| outputs at the next window's start (mV) | 7.7 | 8.7 | 8.7 | 7.3 | 8.0 | 7.6 | 9.0 | 8.7 |
-| window at the pin (ps) | 78.41 | 78.84 | 78.14 | 78.53 | 78.34 | 78.18 | 78.89 | 78.84 |
-| power, three blocks (uW) | 133.9 | 136.2 | 142.3 | 116.0 | 137.0 | 162.4 | 120.0 | 137.3 |
-| bias settling from enable, 1 % (ns) | 1.64 | 1.72 | 1.56 | 1.85 | 1.58 | 1.44 | 1.89 | 1.72 |
+| figure | tt | ss | ff | tt* | ss* | ff* | ss_cold* | ff_hot_low* | ff_slow_passives* | ss_fast_passives* | ss_high_vddq* |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| gain at the decision | 1.132 | 1.113 | 1.027 | 1.204 | 1.102 | 1.163 | 1.153 | 1.115 | 1.311 | 1.064 | 1.095 |
+| held at ±190 mV, worst sign (mV) | 79.3 | 104.7 | 62.0 | 85.6 | 103.3 | 71.9 | 78.9 | 94.0 | 85.5 | 95.5 | 102.0 |
+| deviation from the small-signal line at 190 mV (%) | 63.1 | 50.4 | 68.2 | 62.5 | 50.6 | 67.4 | 63.9 | 55.6 | 65.6 | 52.7 | 50.9 |
+| smallest slope over the gain | 0.019 | 0.086 | 0.008 | 0.020 | 0.085 | 0.009 | 0.014 | 0.057 | 0.011 | 0.072 | 0.084 |
+| mid-window step error (%) | 7.5 | 12.8 | -1.9 | 8.1 | 12.6 | 0.7 | 14.8 | 3.0 | 11.7 | 4.7 | 12.7 |
+| history, preceding bit flipped (mV) | 6.10 | 3.98 | 9.88 | 6.22 | 3.95 | 9.91 | 2.45 | 9.17 | 4.00 | 8.27 | 3.92 |
+| PRBS7 held eye on the windows, no channel (mV) | 154.2 | 195.8 | 117.4 | 165.7 | 193.3 | 136.6 | 150.5 | 176.9 | 167.3 | 175.6 | 194.2 |
+| lowest 1 and highest 0 of that eye (mV) | 74.1, -80.1 | 94.7, -101.1 | 52.1, -65.3 | 79.7, -86.0 | 93.5, -99.8 | 61.7, -74.9 | 72.3, -78.1 | 82.8, -94.1 | 79.8, -87.5 | 82.6, -93.0 | 93.3, -100.9 |
+| tail source-drain margin, worst of vref and vref ± 190 mV (mV) | 125.1 | 82.8 | 166.9 | 119.8 | 84.0 | 159.2 | 73.4 | 133.4 | 143.4 | 104.7 | 64.1 |
+| on-side margin, dq at 0 V for a whole window (mV) | 148.2 | 39.4 | 189.8 | 141.0 | 41.6 | 179.9 | 161.3 | 65.7 | 165.3 | 58.4 | 40.9 |
+| on-side output, dq at 0 V (mV) | 79.1 | 104.7 | 60.9 | 85.8 | 103.2 | 71.6 | 78.9 | 94.2 | 86.8 | 94.3 | 103.7 |
+| common mode at dq = vref (mV) | 39.4 | 49.2 | 32.6 | 42.4 | 48.5 | 37.4 | 37.5 | 47.4 | 43.4 | 45.4 | 48.0 |
+| outputs at the next window's start (mV) | 7.7 | 8.7 | 8.7 | 7.7 | 8.7 | 8.7 | 7.3 | 8.0 | 7.6 | 9.0 | 8.7 |
+| window at the pin (ps) | 78.41 | 78.84 | 78.14 | 78.41 | 78.84 | 78.14 | 78.53 | 78.34 | 78.18 | 78.89 | 78.84 |
+| power, three blocks (uW) | 118.8 | 129.4 | 122.1 | 133.9 | 136.2 | 142.3 | 116.0 | 137.0 | 162.4 | 120.0 | 137.3 |
+| bias settling from enable, 1 % (ns) | 1.74 | 1.67 | 1.75 | 1.64 | 1.72 | 1.56 | 1.85 | 1.58 | 1.44 | 1.89 | 1.72 |
 
-The gain spans 1.064 (ss_fast_passives) to 1.311 (ff_slow_passives) over the eight corners, 1.23 to 1, and is at least 0.85 at every corner. On the same bench the 32-fin pair with the previous window_gen gave 0.789 at ss, because the integrator's own window closed 13.5 ps after sclk rose, so the slicer decided before the window ended (doc/failures.md). Two changes took the gain up: the 48-fin pair raises gm/ID at the same tail current (0.872 at ss with the previous window_gen), and the window drivers grown to 16 fins (doc/block_benches.md, Window edges) close the window about 3.5 ps before sclk rises, so the decision holds the whole window. The tail keeps 64.1 mV of margin at ss_high_vddq, where vref is 20 mV higher than at ss, and 73.4 mV at ss_cold. The on-side margin is lowest at ss_high_vddq (40.9 mV) and ss (41.6 mV). The history is highest at ff (9.91 mV, against at most 10 mV) and the smallest slope is lowest there too (0.009), so ff holds the least room on both rows. The power of the three blocks is about 50 uW above the previous design's 82.3 uW at ss, nearly all of it in bias_gen.
+With this bias_gen the gain is 1.132, 1.113 and 1.027 at tt, ss and ff, 1.10 to 1 over the three, and every integrator row holds at the three corners. At tt and ff the gain fell from 1.204 and 1.163, because the tails now carry less current there for the same current at ss (lck drive). The ss gain rose from 1.102 to 1.113. The crossed corners were not rerun with this bias_gen, so its spread over the eight corners is not measured. With the previous bias_gen the gain spanned 1.064 (ss_fast_passives) to 1.311 (ff_slow_passives), 1.23 to 1. On the same bench the 32-fin pair with the previous window_gen gave 0.789 at ss, because the integrator's own window closed 13.5 ps after sclk rose, so the slicer decided before the window ended (doc/failures.md). Two changes took the gain up: the 48-fin pair raises gm/ID at the same tail current (0.872 at ss with the previous window_gen), and the window drivers grown to 16 fins (doc/block_benches.md, Window edges) close the window about 3.5 ps before sclk rises, so the decision holds the whole window. With the previous bias_gen the tail kept 64.1 mV of margin at ss_high_vddq, where vref is 20 mV higher than at ss, and 73.4 mV at ss_cold, and the on-side margin was lowest at ss_high_vddq (40.9 mV). With this bias_gen the on-side margin at ss is 39.4 mV against 41.6 mV, from the 1 % more current there. The history is highest at ff (9.88 mV, against at most 10 mV) and the smallest slope is lowest there too (0.008), so ff holds the least room on both rows. The three blocks take 129.4 uW at ss against 136.2 uW with the previous bias_gen.
 
-The model's voltage budget at ss (`signoff sim signoff/read_slice.toml blocks --corner ss`, model on schematic block runs) ends at 60.80 mV of held eye after the trimmed offset and the noise at 1e-12, 0.80 mV above the 60 mV limit (row model_budget_margin), with a transfer gain of 1.09 and a worst-case held eye of 91.7 mV. The same budget keeps 7.39 mV at tt and 0.09 mV at ff, where the row does not judge it.
+The model's voltage budget at ss (`signoff sim signoff/read_slice.toml blocks --corner ss`, model on schematic block runs) ends at 60.80 mV of held eye after the trimmed offset and the noise at 1e-12, 0.80 mV above the 60 mV limit (row model_budget_margin), with a transfer gain of 1.09 and a worst-case held eye of 91.7 mV. The same budget keeps 7.39 mV at tt and 0.09 mV at ff, where the row does not judge it. These budget figures come from the previous bias_gen and were not rerun with this one, whose tails carry 1.3 % more current at ss and 15 % less at ff than the previous one on the blocks bench's buffered lck (probe deck, lck drive).
 
 The figures mean the following. The gain is outp less outn at the decision over the window average of dq less vref, from windows at vref ± 10 mV. The history is the largest change of a held value for ±50 mV when the bit before its window changes from +190 mV to -190 mV, with the change on the window's opening edge as in the lane. The step error is the held value of a window whose input steps from -150 to +150 mV at its middle, against the mean of the two steady held values, in percent of half their span. The PRBS7 eye drives the pad with full-swing PRBS7 (seed 0x5A) and takes every fourth bit on the window, which is the lane's held eye without the channel. The tail margin is the tail stack's source-drain voltage less 2·ID/gm of its drain-end device, the worst over each window. The on-side margin is the dq device's source-drain voltage less 2·ID/gm where the steering switches open with dq at 0 V, so the switch drop counts against it.
 
@@ -166,16 +197,17 @@ The bench resolves about 0.4 mV, so the rows under 0.5 mV are at its resolution.
 
 | requirement | figure | met |
 |---|---|---|
-| current source saturated with 50 mV at ss over vref ± 190 mV, also with vddq high (ss_high_vddq) | 84.0 mV at ss, 64.1 mV at ss_high_vddq, 73.4 mV at ss_cold | yes |
-| window steers the drain currents, tail and sources still against the window | steering switches, no switch in the tail | yes, but the tail node follows dq (history up to 9.91 mV at ff, step error up to 14.8 %) |
-| full-steer output under the on-side ceiling with dq at 0 V, every corner and crossing | lowest margin 40.9 mV at ss_high_vddq, 41.6 mV at ss | yes |
-| gain at the decision on window_gen's windows with the slicer load at least 0.85 at every corner | 1.102 at ss, lowest 1.064 at ss_fast_passives | yes |
-| gain spread within 1.4 to 1 over the eight corners | 1.23 to 1 (1.064 to 1.311) | yes |
+| current source saturated with 50 mV at ss over vref ± 190 mV, also with vddq high (ss_high_vddq) | 82.8 mV at ss, and with the previous bias_gen 64.1 mV at ss_high_vddq and 73.4 mV at ss_cold (not rerun) | yes at ss, crossings not rerun |
+| window steers the drain currents, tail and sources still against the window | steering switches, no switch in the tail | yes, but the tail node follows dq (history up to 9.88 mV at ff, step error up to 12.8 % at ss, 14.8 % at ss_cold with the previous bias_gen) |
+| full-steer output under the on-side ceiling with dq at 0 V, every corner and crossing | 39.4 mV at ss, and 40.9 mV at ss_high_vddq with the previous bias_gen (not rerun) | yes at tt, ss and ff, crossings not rerun |
+| gain at the decision on window_gen's windows with the slicer load at least 0.85 at every corner | 1.113 at ss, lowest 1.027 at ff, and 1.064 at ss_fast_passives with the previous bias_gen (not rerun) | yes at tt, ss and ff, crossings not rerun |
+| gain spread within 1.4 to 1 over the eight corners | 1.10 to 1 over tt, ss and ff (1.027 to 1.132), and 1.23 to 1 over the eight with the previous bias_gen | not measured over the eight with this bias_gen |
 | bias gm follows C/T, switched capacitor from the 6.4 GHz clock | constant-gm core on lck | yes, with half of C following the process instead of cscale and the reference at half the pair's density |
-| σ of the tails' current from bias_gen's own mismatch at most 8 % at ss (design review V1) | 6.99 % at ss (20.16 % before), from the one-σ sensitivity run; at tt the 200 draws give about 10.2 % of gain σ from bias_gen | yes at ss, not at tt |
+| σ of the tails' current from bias_gen's own mismatch at most 8 % at ss (design review V1) | 7.15 % at ss (6.99 % with one 60 fF capacitor, 20.16 % in the first design), from the one-σ sensitivity run. At tt the 200 draws on the previous bias_gen give about 10.2 % of gain σ from bias_gen | yes at ss, not at tt |
 | triode degeneration biased from the core | none | no, see Sizes |
-| bias settled within 5 ns of enable at ss | 1.72 ns in the integrator bench | yes |
-| offset σ of integrator plus slicer at most 15 mV | 12.0 mV with the slicer's 11.2 mV over the lowest gain (1.064) and the integrator's own 5.7 mV, bias_gen drawn (draws on the previous window_gen) | yes, from draws at tt only |
+| bias settled within 5 ns of enable at ss | 1.67 ns in the integrator bench, at most 1.81 ns at every corner and 4.31 ns with en during a supply ramp (bias_startup) | yes |
+| tails' current independent of lck's drive (buffer or 3-fin inverter on 4 fF × wire × cscale) | within 0.04 % at tt, ss and ff and at ss with wire = 2 | yes |
+| offset σ of integrator plus slicer at most 15 mV | 12.0 mV with the slicer's 11.2 mV over the lowest gain (1.064) and the integrator's own 5.7 mV, bias_gen drawn (draws on the previous window_gen and the previous bias_gen). With the lowest gain at 1.027 the same draws give 12.3 mV | yes, from draws at tt only, not rerun |
 
 ## The gain range of 1.3 to 3
 
@@ -192,12 +224,14 @@ The architecture first asked for a gain between 1.3 and 3 with the on-side devic
 | 32-fin pair on window_gen's windows (doc/failures.md) | 0.940 | 0.789 | not recorded |
 | 48-fin pair on the previous window_gen's windows | 1.020 | 0.872 | 1.034 |
 | this design, window drivers of 16 fins, divider's buffered phases | 1.204 | 1.102 | 1.163 |
+| lck divided by two in bias_gen, two settled 50 fF capacitors, lck through the buffer on its wire | 1.132 | 1.113 | 1.027 |
 
 ## Open
 
 - The offset was drawn at tt only, and on the previous window_gen. The offset bench of the sign-off run, with the trim DAC, is not built yet.
-- The tail node still follows dq: the mid-window step error is 14.8 % at ss_cold and the history 9.91 mV at ff, against the 10 mV of integrator_history.
+- The tail node still follows dq: the mid-window step error is 14.8 % at ss_cold (previous bias_gen) and the history 9.88 mV at ff, against the 10 mV of integrator_history.
 - Half rate doubles only the ideal part of the capacitance, so the gain at 6.4 Gb/s is not equal to the full-rate gain. It was not simulated.
 - The dump leaves the outputs 7 to 9 mV from 0 V at the next window.
-- bias_gen draws about twice the power of the previous design (97.5 uW against 46.6 uW at ss in the sensitivity bench), most of it in the core's current, the pbias branch's current and the larger switch drivers.
+- bias_gen draws about twice the power of the first design (90.1 uW against 46.6 uW at ss in the sensitivity bench), most of it in the core's current, the pbias branch's current and the larger switch drivers.
 - At tt the 200 draws give about 10 % of gain σ from bias_gen's mismatch, above the 8 % met at ss.
+- With the divided lck and two capacitors, the integrator bench ran at tt, ss and ff only. The crossed corners (`make crossed`), the 200-draw `make integrator_mismatch` (about 114 CPU minutes) and the blocks bench with the model's budget were not rerun with this bias_gen, so the gain spread over the eight corners, the offset σ and the ss budget still come from the previous bias_gen. The model's lane parameters follow bias_gen and need regenerating (`make parameters`).
