@@ -156,3 +156,7 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - The controller's clock into bias_gen was first made a 6.4 GHz sine, squared by its two kit inverters, because a sine sets no breakpoints. It took a tt burst from 34,129 to 31,108 iterations and moved its held values by 0.20 mV, but at ss it moved them by 3.0 mV on every bit and the read energy by 0.3 %: the slower edges shift bias_gen's switched-capacitor current there. The clock is now a pulse with the data's 20 ps edges whose corners fall on the data's, which moved the ss held values by 0.59 mV and the energy by 0.01 %.
 - The tt lane run with the committed bench printed 2.60 CPU seconds a simulated bit, where the bench with the sine clock, 5 % fewer iterations, had printed 1.69 forty minutes before: ngspice took 15.8 ms an iteration beside the other workers' runs of that hour against 8.6 ms at the quietest. cpu_seconds_per_bit follows the machine's load more than the bench, so the bench now prints newton_iterations and time_points beside it.
 - With the 94-line write driver the ff lane run printed parameters_current = 0: its blocks bench gave a model held eye of 107.3 mV where model/lane_parameters/ff.toml holds 107.4, and the same bench with the previous driver gave the committed file exactly. The disabled driver's output gates now sit behind 2-fin clamps and transmission gates instead of 4-fin inverters, which moves the pad's load slightly at high frequency, though benches/tx_driver.py prints the same 1 GHz capacitance. The parameter files need `make parameters`. Open.
+
+## bias_gen and lck
+- bias_gen's current followed lck's edges. lck fed one phase NAND directly and the other through a 2-fin inverter, and the non-overlap loop took 33 of the 78 ps half period at ss, so the 64-fin switches did not settle the capacitor in either phase. lck from two kit inverters of 2 and 3 fins on 4 fF rose in 41 ps at ss, which cut one phase from 38.5 to 23.0 ps and the tails' current by 10.7 %. With every wire load doubled that lck swung only from 0.06 to 0.48 V, one phase never turned on and the tails carried about 3 uA (probe deck of bias_gen and one tail, schematic). lck now passes a NAND with en (4 fins of load), a flip-flop divides it by two on its falling edges, and two 50 fF capacitors take turns, each with at least 89 ps to settle at ss. The two drives now give the same current within 0.04 % at tt, ss and ff and at ss with wire = 2 (doc/integrator.md, lck drive). This closes bias_gen's part of the open lck note above. The lane bench's lck drive is unchanged.
+- The divider's first stage floats while its clock is held, and with a one-σ shift on the flip-flop's output PMOS the sensitivity bench found no operating point (singular at the phase NANDs). A 1-fin NMOS on en_b now holds the first stage low while en is low.
