@@ -5,10 +5,10 @@ each carry 2 fF for the divider's clock inputs, and ck, ckb, cko and ckob carry 
 wire estimates of circuits/read_slice.sp. The code, en and half pins are driven through
 300 ohm.
 
-Five runs first hold codes 0, 31, 32, 128 and 255 static for ten strobe periods after the
-supplies ramp from 0 V. Each static delay is summed hop by hop along rdqs_t, ck, every
-second node of the t chain and cko from their settled edges, so a first pulse lost after
-the preamble cannot add a period to it. The static delays set the schedule of the stepped
+Three runs first hold codes 0, 128 and 255 static for ten strobe periods after the
+supplies ramp from 0 V (--static adds codes 31 and 32). Each static delay is summed hop
+by hop along rdqs_t, ck, every second node of the t chain and cko from their settled edges,
+so a first pulse lost after the preamble cannot add a period to it. The static delays set the schedule of the stepped
 run and check it, and codes 0, 128 and 255 give the duty error of cko and ckob and the
 power of strobe_rx and delay_line. One transient then steps through all 256 codes in
 order. A code that moves no thermometer unit changes only the loads near the end of the
@@ -400,7 +400,7 @@ def edge_table(path, tstop, columns):
     return table
 
 
-def static_runs(folder, prefix, period, half):
+def static_runs(folder, prefix, period, half, codes=DUTY_CODES):
     """Steady delays of the static codes, and duty, power and swing figures of DUTY_CODES.
 
     The delay is summed along the chain rdqs_t, ck, every second node of the t chain and
@@ -413,13 +413,13 @@ def static_runs(folder, prefix, period, half):
     settled = PREAMBLE + STATIC_SKIP * period
     columns = ["v(rdqs_t)", "v(ck)", "v(ckb)", *CHAIN, "v(cko)", "v(ckob)", "i(vsupply_rx)", "i(vsupply_line)"]
     control = []
-    for code in STATIC_CODES:
+    for code in codes:
         control += [f"alterparam bit{b}={value}" for b, value in enumerate(bits(code))]
         control += ["reset", f"tran 1p {stop:.6e} 0 1p", f"wrdata {prefix}static{code:03d} " + " ".join(columns)]
     spice.run(deck(folder, period, half, static_lines(), control), folder, f"{prefix}static")
     delays, offsets, duty, power = {}, [], [], []
     receiver_duty, receiver_swing, receiver_power = [], [], []
-    for code in STATIC_CODES:
+    for code in codes:
         steady = edge_table(folder / f"{prefix}static{code:03d}", stop, columns)
         time = steady["time"]
         launches = measure.edges(time, steady["v(rdqs_t)"], reference_level, rising=True)
@@ -534,7 +534,7 @@ def sweep(folder, prefix, period, half):
 
 def static_figures(folder, prefix, period, half):
     """Figures of the five static codes alone: delays, range, the first carry step and duty."""
-    results = static_runs(folder, prefix, period, half)
+    results = static_runs(folder, prefix, period, half, STATIC_CODES)
     static = results["delays"]
     figures = {f"{prefix}static_delay{code}_ps": static[code] / PS for code in STATIC_CODES}
     figures[f"{prefix}static_range_ps"] = (static[CODES - 1] - static[0]) / PS

@@ -380,7 +380,9 @@ the case at present.
        counted from the idle state (V18). The present line loses the first pulse at ss with
        every wire load doubled from code 159 up, and passes at tt and ff (doc/block_benches.md).
        No circuit change has mended it yet (doc/failures.md), so the row stands in
-       signoff/pending. Crossed corners and half rate are not covered yet.
+       signoff/pending. A single-chain line with transmission-gate loads lost no pulse at
+       tt, ff and ss with wire = 2 but failed the step and monotonic rows, and was not
+       kept. Crossed corners and half rate are not covered yet.
    * - V16
      - The run plan counted 240 CPU minutes as if the faults ran with the benches.
      - high

@@ -69,6 +69,23 @@ The table holds `benches/delay.py --static` on the committed strobe_rx and delay
 
 The idle runs add about 80 CPU seconds a corner to the bench (the five static codes alone took about 120 s). The whole bench at tt (`signoff sim signoff/read_slice.toml delay --corner tt --out build/sim_delay_tt_w1`, machine shared with other runs) met every delay row with lost_pulses = 0 and took 626.5 CPU seconds, over the bench's budget of 10 CPU minutes a corner. The other corners' whole runs and the half-rate runs (`--half`) were not run. Half rate is therefore not checked from the idle state yet.
 
+A single-chain line with transmission-gate loads was run through the whole bench and not kept (doc/failures.md, Strobe receiver and delay line). It had 31 stages, four nodes of 43-fin gates for each unit, stage 15 unloaded, bits of 2, 4, 8, 18 and 36 fins on nodes 30 and 31, and an inverter pair at the output, 314 device lines. The table holds `signoff sim signoff/read_slice.toml delay --corner C --out build/sim_delay_C`, with `--at wire=2` at ss (schematic). Its loads keep no state, so no pulse was lost, but its bits were not binary and its sweep failed delay_step and delay_monotonic everywhere. The remaining three columns were not run.
+
+| single-chain line, whole bench | tt | ss, wire 2 | ff |
+|---|---|---|---|
+| lost_pulses | 0 | 0 | 0 |
+| narrowest first cko pulse (ps) | 79.1 | 74.4 | 79.1 |
+| delay of code 0 (ps) | 308.6 | 465.1 | 237.2 |
+| range (ps) | 179.2 | 245.1 | 146.2 |
+| largest step (ps) | 4.48 | 4.67 | 3.85 |
+| smallest step (ps) | -0.36 | -2.21 | -0.08 |
+| duty error of cko and ckob (ps) | 0.96 | 1.62 | 0.94 |
+| strobe_rx power (mW) | 0.168 | 0.180 | 0.212 |
+| strobe_rx and delay_line power (mW) | 1.45 | 1.35 | 1.74 |
+| CPU of the bench (s) | 927 | 859 | 843 |
+
+The sweep now takes its schedule from static runs of codes 0, 128 and 255, which the duty and power figures need anyway, and only `--static` adds codes 31 and 32, whose carry the sweep measures itself. With that the whole bench on the present line at tt (`signoff sim signoff/read_slice.toml delay --corner tt --out build/sim_delay_main_tt`, schematic) met every delay row with lost_pulses = 0, step 1.56 ps, range 181.2 ps, duty error 0.27 ps and a first cko pulse of 52.45 ps, and took 691.9 CPU seconds beside three other delay benches of this work. That is still over the bench's 10 CPU minutes, and most of it is the sweep. The other corners of the present line were not rerun.
+
 ## Results
 
 All figures come from the schematic, each from `SIGNOFF_CORNER=CORNER python3 benches/BENCH.py` at the three locked corners and the five crossed corners of readslice/spice.py. The ss_high_vddq column (ss with vddq at 0.42 V and vdd at 0.665 V, 105 °C) comes from `SIGNOFF_CORNER=ss_high_vddq python3 benches/BENCH.py` on this machine, with the 48-fin integrator pair and the resized bias_gen of doc/integrator.md. The other columns come from earlier revisions of those two blocks, so the slicer's other columns carry the previous integrator. The clocking and demux benches run on vdd alone and repeat their ss figures there, and the write driver's pull-up and pull-down rise to 58.1 and 62.9 ohm with vddq at 0.42 V. Every block's bench works at ss_high_vddq. The slicer's figures depend on the integrator and bias_gen of the same revision.

@@ -114,6 +114,12 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - Transmission-gate loads (NMOS and PMOS switch in parallel, no capacitor, the bits' complements from 2-fin inverters, each bit on one stage) are full-swing and symmetric (14.0 and 13.6 fF at ss for 78 and 78 fins) and keep no state: from the idle state at ss with every wire load doubled at code 255, the first pulse reached cko 65 ps wide against 77 to 79 ps running. They hold the node near both rails, though, where the present load lets go, so the node settles slowly. With units of 62 to 68 fins a device the range was 113.6 ps at ff against the 140 ps row, and with 76 to 92 fins the loaded nodes at ss with wire = 2 swung only 0.03 to 0.62 V and the line stopped at codes 192 and above. A try with 76 to 83 fins and the bit stages twice as strong gave 134.5 ps at ff, lost 2 pulses from the idle state at ss with wire = 2 and a carry step of 5.6 ps. The transmission gates were not kept. Open.
 - With transmission-gate loads the units weighed 35.3 LSB at ss with almost no wire load, 33.4 with wire = 1 and 31.7 with wire = 2, and 35.3 and 34.2 at ff with wire = 1 and 2 (static runs of codes 0, 31 and 32). The wire load of the bits' load nets, fixed while a bit's fins scale with its weight, sets most of the spread of the unit's weight over corners and wire, as it does in the present line. Stronger bit stages with proportionally larger bits shrink that share, but the one try above overshot the bits' weight and was not retuned. Open.
 - The operating point of the present line from the idle state failed at ss with every wire load doubled (gmin and source stepping failed, singular matrix at the capacitors' internal nodes). An rshunt of 1e12 ohm, under 1 pA a node, lets it converge. The idle runs of benches/delay.py use it.
+- Lighter loads on more nodes did not save the first pulse. One chain of 31 stages with the NMOS-switch loads spread over 28 nodes (39 fins a switch, four nodes a unit, 290 device lines) lost it at ss with every wire load doubled at code 255 (lost_pulses = 1). Its first high pulse shrank by about 1.3 ps a node, from 74.1 ps at node 1 to 38.4 ps at node 27 and 26.6 ps at node 29, and died before node 30: the shrink follows the total excess charge of the idle-high loads, not how it is spread. The range was 245.5 ps at ss with wire = 2 and 157.0 ps at ff. Static and idle runs of the benches/delay.py functions on a generated netlist (schematic, codes 0, 31, 32, 255).
+- Transmission-gate loads on the same 28 nodes of one chain (NMOS and PMOS of 40 fins, far side open, 312 device lines) keep no state: from the idle state at ss with wire = 2 and code 255 the first pulse reached cko 78.7 ps wide (lost_pulses = 0). The range was 138.9 ps at ff, 170.1 at tt and 229.8 at ss with wire = 2, the units 31.5 to 32.1 LSB with carries of 0.44 to 0.59 ps. A single chain has no complementary chain to cancel its duty drift, though, and cko's duty error was -9.6 ps at ss with wire = 2 and +3.7 ps at tt: each loaded pair added about -0.2 ps, the input buffer about -2 ps and the output splitter the rest. Same runs as above.
+- In that chain with the NMOS-switch loads the duty error was -26 ps at ss with wire = 2, and -9 ps with every unit gate on the code7 pin: the stacked PMOS of the NOR-type unit gates let the unit nets bounce with the line's edges. With transmission gates and ideal gate nets (vdd and vss) the drift at code 255 matched code 0's. Units 5 to 7 now come from NAND-type gates of the code pins and a 12-fin inverter each, the other decoder gates have three times their fins, and the complements come from 12-fin inverters.
+- An unloaded stage 15 moves the pairing by one node, and the drift of the pairs after it (+0.15 to +0.25 ps a pair at ss) takes back that of the pairs before it. A 5/4 input buffer brought line2 from -2.7 to +0.2 ps at ss with wire = 2. With units of 43 fins and bits of 2, 4, 8, 18 and 36 fins each even node of the line then stayed within ±2.1 ps of ck's duty cycle in the static runs at tt, ff and ss with wire = 2, codes 0 and 255.
+- The output splitter set the rest. A transmission gate from line31 to drive_t against an inverter to drive_c (the phase splitter) moved the pair's duty by about 3 ps between ss with wire = 2 and tt, at every sizing tried (pass gates of 4/4, 6/6, 8/4, 10/6 fins, slvt, predrivers of 4/4 to 9/7): cko's duty error was +1.8 ps at tt and ff with 0.7 ps at ss, or within ±0.5 ps at tt and ff with -3.3 ps at ss. Taking drive_t from line30 left a stage of skew between the sides (-13 ps of duty at drive_t). A second inverter behind drive_c (p 4, n 5) tracked the corners better, but cko's path then has one inverter fewer than ckob's: with drivers of p 14, n 12 cko's duty error was -1.6 ps at ss with wire = 2 and code 0, and a driver of one PMOS fin more or one NMOS fin less moved it by 1.3 to 1.8 ps at ss against 0.4 to 0.6 ps at ff. The best, a cko driver of p 16, n 14, gave -1.09 and -0.06 ps at ss with wire = 2 (codes 0 and 255) and +0.55 and +0.69 ps at ff (static runs of benches/delay.py's functions). That line (314 device lines) was run through the whole bench (below) and was not kept, because strobe_duty holds ±1 ps.
+- The whole bench on that line (`signoff sim signoff/read_slice.toml delay --corner C`, with `--at wire=2` at ss, schematic) passed every strobe pulse from the idle state, with the narrowest first pulse at cko 79.1 ps at tt and ff and 74.4 ps at ss with wire = 2 over the eight codes, and ranges of 179.2, 146.2 and 245.1 ps. Its sweep found what the static runs of codes 31 and 32 could not: the binary bits were not binary. A transmission gate's open far node carries the net's fixed wire load and has no capacitor behind it, so each bit weighs a fixed 0.38 ps at tt plus 0.26 ps a fin, and the 2-fin LSB weighed 0.9 ps against 0.7 ps of range a code. Steps from 15 to 16 were -0.35 ps at tt and -2.21 ps at ss with wire = 2, the carries 2.7 to 4.7 ps, so delay_step and delay_monotonic failed at every corner run, and strobe_duty at ss with wire = 2 (1.62 ps at code 128). By the tt sweep's steps, bits of about 2, 5, 12, 26 and 54 fins would be binary at tt, with units of about 55 fins to match, but these were not tried. The bench took 927, 843 and 859 CPU seconds at tt, ff and ss with wire = 2, mostly its sweep. The line was not kept.
 
 ## Lane
 - The operating point of the whole lane did not converge with KLU or the default solver, even with gmin stepping. The lane starts from 0 V with its supplies ramped in 100 ps, and vref starts at its final value.
