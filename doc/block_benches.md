@@ -69,20 +69,20 @@ The table holds `benches/delay.py --static` on the committed strobe_rx and delay
 
 The idle runs add about 80 CPU seconds a corner to the bench (the five static codes alone took about 120 s). The whole bench at tt (`signoff sim signoff/read_slice.toml delay --corner tt --out build/sim_delay_tt_w1`, machine shared with other runs) met every delay row with lost_pulses = 0 and took 626.5 CPU seconds, over the bench's budget of 10 CPU minutes a corner. The other corners' whole runs and the half-rate runs (`--half`) were not run. Half rate is therefore not checked from the idle state yet.
 
-A single-chain line with transmission-gate loads was run through the whole bench and not kept (doc/failures.md, Strobe receiver and delay line). It had 31 stages, four nodes of 43-fin gates for each unit, stage 15 unloaded, bits of 2, 4, 8, 18 and 36 fins on nodes 30 and 31, and an inverter pair at the output, 314 device lines. The table holds `signoff sim signoff/read_slice.toml delay --corner C --out build/sim_delay_C`, with `--at wire=2` at ss (schematic). Its loads keep no state, so no pulse was lost, but its bits were not binary and its sweep failed delay_step and delay_monotonic everywhere. The remaining three columns were not run.
+A single-chain line with transmission-gate loads was run through the whole bench and not kept (doc/failures.md, Strobe receiver and delay line). It had 31 stages, four nodes of 43-fin gates for each unit, stage 15 unloaded, bits of 2, 4, 8, 18 and 36 fins on nodes 30 and 31, and an inverter pair at the output, 314 device lines. The table holds `signoff sim signoff/read_slice.toml delay --corner C --out build/sim_delay_C`, with `--at wire=2 --out build/sim_delay_C_w2` for the wire 2 columns (schematic). Its loads keep no state, so no pulse was lost, but its bits were not binary and its sweep failed delay_step and delay_monotonic everywhere. ff with wire = 2 was not run.
 
-| single-chain line, whole bench | tt | ss, wire 2 | ff |
-|---|---|---|---|
-| lost_pulses | 0 | 0 | 0 |
-| narrowest first cko pulse (ps) | 79.1 | 74.4 | 79.1 |
-| delay of code 0 (ps) | 308.6 | 465.1 | 237.2 |
-| range (ps) | 179.2 | 245.1 | 146.2 |
-| largest step (ps) | 4.48 | 4.67 | 3.85 |
-| smallest step (ps) | -0.36 | -2.21 | -0.08 |
-| duty error of cko and ckob (ps) | 0.96 | 1.62 | 0.94 |
-| strobe_rx power (mW) | 0.168 | 0.180 | 0.212 |
-| strobe_rx and delay_line power (mW) | 1.45 | 1.35 | 1.74 |
-| CPU of the bench (s) | 927 | 859 | 843 |
+| single-chain line, whole bench | tt | ss | ff | tt, wire 2 | ss, wire 2 |
+|---|---|---|---|---|---|
+| lost_pulses | 0 | 0 | 0 | 0 | 0 |
+| narrowest first cko pulse (ps) | 79.1 | 77.1 | 79.1 | 78.8 | 74.4 |
+| delay of code 0 (ps) | 308.6 | 431.0 | 237.2 | 328.1 | 465.1 |
+| range (ps) | 179.2 | 235.7 | 146.2 | 185.1 | 245.1 |
+| largest step (ps) | 4.48 | 5.85 | 3.85 | 3.67 | 4.67 |
+| smallest step (ps) | -0.36 | -0.79 | -0.08 | -1.21 | -2.21 |
+| duty error of cko and ckob (ps) | 0.96 | 1.50 | 0.94 | 0.87 | 1.62 |
+| strobe_rx power (mW) | 0.168 | 0.142 | 0.212 | 0.203 | 0.180 |
+| strobe_rx and delay_line power (mW) | 1.45 | 1.25 | 1.74 | 1.55 | 1.35 |
+| CPU of the bench (s) | 927 | 777 | 843 | 837 | 859 |
 
 The sweep now takes its schedule from static runs of codes 0, 128 and 255, which the duty and power figures need anyway, and only `--static` adds codes 31 and 32, whose carry the sweep measures itself. With that the whole bench on the present line at tt (`signoff sim signoff/read_slice.toml delay --corner tt --out build/sim_delay_main_tt`, schematic) met every delay row with lost_pulses = 0, step 1.56 ps, range 181.2 ps, duty error 0.27 ps and a first cko pulse of 52.45 ps, and took 691.9 CPU seconds beside three other delay benches of this work. That is still over the bench's 10 CPU minutes, and most of it is the sweep. The other corners of the present line were not rerun.
 

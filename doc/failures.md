@@ -119,7 +119,7 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - In that chain with the NMOS-switch loads the duty error was -26 ps at ss with wire = 2, and -9 ps with every unit gate on the code7 pin: the stacked PMOS of the NOR-type unit gates let the unit nets bounce with the line's edges. With transmission gates and ideal gate nets (vdd and vss) the drift at code 255 matched code 0's. Units 5 to 7 now come from NAND-type gates of the code pins and a 12-fin inverter each, the other decoder gates have three times their fins, and the complements come from 12-fin inverters.
 - An unloaded stage 15 moves the pairing by one node, and the drift of the pairs after it (+0.15 to +0.25 ps a pair at ss) takes back that of the pairs before it. A 5/4 input buffer brought line2 from -2.7 to +0.2 ps at ss with wire = 2. With units of 43 fins and bits of 2, 4, 8, 18 and 36 fins each even node of the line then stayed within ±2.1 ps of ck's duty cycle in the static runs at tt, ff and ss with wire = 2, codes 0 and 255.
 - The output splitter set the rest. A transmission gate from line31 to drive_t against an inverter to drive_c (the phase splitter) moved the pair's duty by about 3 ps between ss with wire = 2 and tt, at every sizing tried (pass gates of 4/4, 6/6, 8/4, 10/6 fins, slvt, predrivers of 4/4 to 9/7): cko's duty error was +1.8 ps at tt and ff with 0.7 ps at ss, or within ±0.5 ps at tt and ff with -3.3 ps at ss. Taking drive_t from line30 left a stage of skew between the sides (-13 ps of duty at drive_t). A second inverter behind drive_c (p 4, n 5) tracked the corners better, but cko's path then has one inverter fewer than ckob's: with drivers of p 14, n 12 cko's duty error was -1.6 ps at ss with wire = 2 and code 0, and a driver of one PMOS fin more or one NMOS fin less moved it by 1.3 to 1.8 ps at ss against 0.4 to 0.6 ps at ff. The best, a cko driver of p 16, n 14, gave -1.09 and -0.06 ps at ss with wire = 2 (codes 0 and 255) and +0.55 and +0.69 ps at ff (static runs of benches/delay.py's functions). That line (314 device lines) was run through the whole bench (below) and was not kept, because strobe_duty holds ±1 ps.
-- The whole bench on that line (`signoff sim signoff/read_slice.toml delay --corner C`, with `--at wire=2` at ss, schematic) passed every strobe pulse from the idle state, with the narrowest first pulse at cko 79.1 ps at tt and ff and 74.4 ps at ss with wire = 2 over the eight codes, and ranges of 179.2, 146.2 and 245.1 ps. Its sweep found what the static runs of codes 31 and 32 could not: the binary bits were not binary. A transmission gate's open far node carries the net's fixed wire load and has no capacitor behind it, so each bit weighs a fixed 0.38 ps at tt plus 0.26 ps a fin, and the 2-fin LSB weighed 0.9 ps against 0.7 ps of range a code. Steps from 15 to 16 were -0.35 ps at tt and -2.21 ps at ss with wire = 2, the carries 2.7 to 4.7 ps, so delay_step and delay_monotonic failed at every corner run, and strobe_duty at ss with wire = 2 (1.62 ps at code 128). By the tt sweep's steps, bits of about 2, 5, 12, 26 and 54 fins would be binary at tt, with units of about 55 fins to match, but these were not tried. The bench took 927, 843 and 859 CPU seconds at tt, ff and ss with wire = 2, mostly its sweep. The line was not kept.
+- The whole bench on that line (`signoff sim signoff/read_slice.toml delay --corner C`, at tt, ss and ff and with `--at wire=2` at tt and ss, schematic, doc/block_benches.md) passed every strobe pulse from the idle state, with the narrowest first pulse at cko 74.4 ps (ss with wire = 2) to 79.1 ps over the eight codes, and ranges of 146.2 ps at ff to 245.1 ps. Its sweep found what the static runs of codes 31 and 32 could not: the binary bits were not binary. A transmission gate's open far node carries the net's fixed wire load and has no capacitor behind it, so each bit weighs a fixed 0.38 ps at tt plus 0.26 ps a fin, and the 2-fin LSB weighed 0.9 ps against 0.7 ps of range a code. Steps from 15 to 16 were -0.35 ps at tt and -2.21 ps at ss with wire = 2, the carries 2.7 to 4.7 ps, so delay_step and delay_monotonic failed at every corner run, and strobe_duty at ss (1.50 ps) and at ss with wire = 2 (1.62 ps). By the tt sweep's steps, bits of about 2, 5, 12, 26 and 54 fins would be binary at tt, with units of about 55 fins to match, but these were not tried. The bench took 777 to 927 CPU seconds a corner, mostly its sweep. The line was not kept.
 
 ## Lane
 - The operating point of the whole lane did not converge with KLU or the default solver, even with gmin stepping. The lane starts from 0 V with its supplies ramped in 100 ps, and vref starts at its final value.
