@@ -35,13 +35,7 @@ SETTLED = 0.002                 # largest change of the mean between the two ave
 TAIL = "@n.xi.ntail_drain_end[ids]"
 PROBES = ["v(pbias)", TAIL, "i(vbias)"]
 LCK_AGREEMENT = 1.0             # percent between the two lck drives
-WEAK_DRIVER = [".subckt weak_driver a y supply vss",
-               "npa y1 a supply supply pmos_lvt l=20n nfin=2 " + spice.junctions(2),
-               "nna y1 a vss vss nmos_lvt l=20n nfin=2 " + spice.junctions(2),
-               "npb y y1 supply supply pmos_lvt l=20n nfin=3 " + spice.junctions(3),
-               "nnb y y1 vss vss nmos_lvt l=20n nfin=3 " + spice.junctions(3),
-               "cw_y1 y1 vss {0.15f*wire*cscale}",
-               ".ends weak_driver"]
+WEAK_DRIVER = spice.inverter_pair("weak_driver", 2, 3)
 LCK_DRIVERS = {"buffer": "phase_driver", "weak": "weak_driver"}
 
 

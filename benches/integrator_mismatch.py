@@ -171,13 +171,7 @@ def summary(offsets):
 
 # Deck
 
-DRIVER = [".subckt driver a y supply vss",
-          "npa y1 a supply supply pmos_lvt l=20n nfin=2 " + spice.junctions(2),
-          "nna y1 a vss vss nmos_lvt l=20n nfin=2 " + spice.junctions(2),
-          "npb y y1 supply supply pmos_lvt l=20n nfin=12 " + spice.junctions(12),
-          "nnb y y1 vss vss nmos_lvt l=20n nfin=12 " + spice.junctions(12),
-          "cw_y1 y1 vss {0.15f*wire*cscale}",
-          ".ends driver"]
+DRIVER = spice.inverter_pair("driver", 2, 12)
 
 
 def pulses(count, vdd, delay, active_low, first=FIRST_WINDOW):

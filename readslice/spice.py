@@ -81,6 +81,17 @@ def junctions(fins):
     return f"asej={area:.6g} adej={area:.6g} psej={perimeter:.6g} pdej={perimeter:.6g}"
 
 
+def inverter_pair(name, first, second):
+    """Subcircuit NAME (a y supply vss) of two inverters of FIRST and SECOND fins, a bench's clock source."""
+    return [f".subckt {name} a y supply vss",
+            f"npa y1 a supply supply pmos_lvt l=20n nfin={first} {junctions(first)}",
+            f"nna y1 a vss vss nmos_lvt l=20n nfin={first} {junctions(first)}",
+            f"npb y y1 supply supply pmos_lvt l=20n nfin={second} {junctions(second)}",
+            f"nnb y y1 vss vss nmos_lvt l=20n nfin={second} {junctions(second)}",
+            "cw_y1 y1 vss {0.15f*wire*cscale}",
+            f".ends {name}"]
+
+
 def phase_driver():
     """Subcircuit phase_driver (a y supply vss), a copy of one output buffer of circuits/divider.sp.
 
