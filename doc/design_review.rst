@@ -377,8 +377,8 @@ the case at present.
      - high
      - Every strobe pulse passes at every code, corner and crossing, an own row at 0.
      - Own row ``strobe_lost_pulses`` holds ``lost_pulses`` of ``benches/delay.py`` at 0,
-       counted from the idle state (V18). The present line loses the first pulse at ss with
-       every wire load doubled from code 159 up, and passes at tt and ff (doc/block_benches.md).
+       counted from the idle state (V18). The present line loses the first pulse at ss from
+       code 159 up, with wire = 1 and 2, and passes at tt and ff (doc/block_benches.md).
        No circuit change has mended it yet (doc/failures.md), so the row stands in
        signoff/pending. A single-chain line with transmission-gate loads lost no pulse at
        tt, ff and ss with wire = 2 but failed the step and monotonic rows, and was not
