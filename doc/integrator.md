@@ -152,7 +152,7 @@ Schematic, on this machine with other runs sharing it. The tt, ss and ff columns
 
 With this bias_gen the gain is 1.132, 1.113 and 1.027 at tt, ss and ff, 1.10 to 1 over the three, and every integrator row holds at the three corners. At tt and ff the gain fell from 1.204 and 1.163, because the tails now carry less current there for the same current at ss (lck drive). The ss gain rose from 1.102 to 1.113. The crossed corners were not rerun with this bias_gen, so its spread over the eight corners is not measured. With the previous bias_gen the gain spanned 1.064 (ss_fast_passives) to 1.311 (ff_slow_passives), 1.23 to 1. On the same bench the 32-fin pair with the previous window_gen gave 0.789 at ss, because the integrator's own window closed 13.5 ps after sclk rose, so the slicer decided before the window ended (doc/failures.md). Two changes took the gain up: the 48-fin pair raises gm/ID at the same tail current (0.872 at ss with the previous window_gen), and the window drivers grown to 16 fins (doc/block_benches.md, Window edges) close the window about 3.5 ps before sclk rises, so the decision holds the whole window. With the previous bias_gen the tail kept 64.1 mV of margin at ss_high_vddq, where vref is 20 mV higher than at ss, and 73.4 mV at ss_cold, and the on-side margin was lowest at ss_high_vddq (40.9 mV). With this bias_gen the on-side margin at ss is 39.4 mV against 41.6 mV, from the 1 % more current there. The history is highest at ff (9.88 mV, against at most 10 mV) and the smallest slope is lowest there too (0.008), so ff holds the least room on both rows. The three blocks take 129.4 uW at ss against 136.2 uW with the previous bias_gen.
 
-The model's voltage budget at ss (`signoff sim signoff/read_slice.toml blocks --corner ss`, model on schematic block runs) ends at 60.80 mV of held eye after the trimmed offset and the noise at 1e-12, 0.80 mV above the 60 mV limit (row model_budget_margin), with a transfer gain of 1.09 and a worst-case held eye of 91.7 mV. The same budget keeps 7.39 mV at tt and 0.09 mV at ff, where the row does not judge it. These budget figures come from the previous bias_gen and were not rerun with this one, whose tails carry 1.3 % more current at ss and 15 % less at ff than the previous one on the blocks bench's buffered lck (probe deck, lck drive).
+The model's voltage budget at ss (`signoff sim signoff/read_slice.toml blocks --corner ss`, model on schematic block runs with this bias_gen) ends at 74.7 mV of held eye after the trimmed offset and the noise at 1e-12, 14.7 mV above the 60 mV limit (row model_budget_margin), with a transfer gain of 1.09 and a worst-case held eye of 112.0 mV. The same budget keeps 4.75 mV at tt and ends 7.5 mV under the limit at ff, where the row does not judge it and the transfer gain is 1.00 (doc/model.md).
 
 The figures mean the following. The gain is outp less outn at the decision over the window average of dq less vref, from windows at vref ± 10 mV. The history is the largest change of a held value for ±50 mV when the bit before its window changes from +190 mV to -190 mV, with the change on the window's opening edge as in the lane. The step error is the held value of a window whose input steps from -150 to +150 mV at its middle, against the mean of the two steady held values, in percent of half their span. The PRBS7 eye drives the pad with full-swing PRBS7 (seed 0x5A) and takes every fourth bit on the window, which is the lane's held eye without the channel. The tail margin is the tail stack's source-drain voltage less 2·ID/gm of its drain-end device, the worst over each window. The on-side margin is the dq device's source-drain voltage less 2·ID/gm where the steering switches open with dq at 0 V, so the switch drop counts against it.
 

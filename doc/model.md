@@ -68,34 +68,34 @@ Each level's window in the transfer run is the first to open after its change, f
 
 ## Results
 
-Model on the schematic block runs: `make parameters` on the circuits of this tree, which runs `signoff sim signoff/read_slice.toml blocks --corner C` at tt, ss and ff and made the committed lane parameters. The CPU times were taken with no other bench of this tree beside them.
+Model on the schematic block runs: `signoff sim signoff/read_slice.toml blocks --corner C` at tt, ss and ff on the circuits of this tree, the three corners side by side, which made the committed lane parameters as `make parameters` does.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | wake words (RTL count of 19, bias settled inside its 4-word wait) | 19 | 19 | 19 | at most 64 (specification) |
-| held eye at 1e-12, 1 ps and 1 mV rms (estimate) | 122.0 mV | 113.8 mV | 114.1 mV | at least 40 mV (stretch) |
-| worst-case held eye, byte width | 110.5 mV | 110.7 mV | 100.3 mV | at least 60 mV (own row) |
-| the same with DBI-AC | 114.1 mV | 115.5 mV | 103.0 mV |  |
-| voltage budget's held eye less the 60 mV limit | 9.99 mV | 13.66 mV | 1.35 mV | at least 0 at ss (own row) |
-| timing bathtub at 60 mV, width | 0.500 UI | 0.499 UI | 0.452 UI |  |
-| its centre phase | +0.021 UI | +0.027 UI | +0.014 UI |  |
+| held eye at 1e-12, 1 ps and 1 mV rms (estimate) | 113.3 mV | 114.8 mV | 98.9 mV | at least 40 mV (stretch) |
+| worst-case held eye, byte width | 102.6 mV | 112.0 mV | 86.7 mV | at least 60 mV (own row) |
+| the same with DBI-AC | 105.9 mV | 116.8 mV | 88.9 mV |  |
+| voltage budget's held eye less the 60 mV limit | 4.75 mV | 14.66 mV | -7.52 mV | at least 0 at ss (own row) |
+| timing bathtub at 60 mV, width | 0.467 UI | 0.504 UI | 0.379 UI |  |
+| its centre phase | +0.019 UI | +0.027 UI | +0.011 UI |  |
 | worst-case pad eye width | 0.914 UI | 0.918 UI | 0.914 UI |  |
-| ISI and crosstalk, input-referred, each side | 134.5 mV | 128.5 mV | 140.9 mV |  |
-| held eye on the lane's patterns at its centre | 121.7 mV | 125.0 mV | 109.2 mV |  |
-| phases where that eye is open | 0.909 UI | 0.888 UI | 0.917 UI |  |
-| transfer gain at 0 V | 1.19 | 1.09 | 1.14 |  |
-| g(±200 mV) less g(0), smaller side | 84.5 mV | 102.0 mV | 70.8 mV |  |
-| bias settling from en | 1.68 ns | 1.38 ns | 1.68 ns |  |
+| ISI and crosstalk, input-referred, each side | 134.1 mV | 128.3 mV | 140.7 mV |  |
+| held eye on the lane's patterns at its centre | 112.4 mV | 126.1 mV | 94.1 mV |  |
+| phases where that eye is open | 0.909 UI | 0.888 UI | 0.918 UI |  |
+| transfer gain at 0 V | 1.11 | 1.09 | 1.00 |  |
+| g(±200 mV) less g(0), smaller side | 77.7 mV | 103.0 mV | 60.7 mV |  |
+| bias settling from en | 1.68 ns | 1.38 ns | 1.99 ns |  |
 | fixed delay at code 0, settled | 249.6 ps | 349.0 ps | 194.8 ps |  |
 | the same, first window | 252.6 ps | 356.5 ps | 196.8 ps |  |
 | code step | 0.715 ps | 0.890 ps | 0.624 ps |  |
 | worst window width error | 0.65 ps | 0.30 ps | 0.76 ps |  |
 | delay code at the centre phase (first of the passing runs) | 90 | 49 | 65 |  |
-| CPU time of the ngspice runs | 268 s | 247 s | 257 s | 5 minutes a corner (architecture) |
+| CPU time of the ngspice runs | 334 s | 323 s | 353 s | 5 minutes a corner (architecture) |
 
-These are the figures of the circuits with the 48-fin integrator pair, bias_gen sized for mismatch, window_gen's 4-fin window edges and the divider's buffered phases, with the transfer run's phases and every run's lck through a copy of the divider's output buffer. The ss transfer gain of 1.09 now stands beside the integrator bench's 1.10. The model's held eye on the lane's patterns at ss is 125.0 mV, 4.5 % above the 119.6 mV that the lane held in the earlier sign-off run, where it was 102.8 mV and 14 % under before. The lane was not rerun with these parameters.
+These are the figures of the present circuits: bias_gen on lck divided by two with two switched capacitors in turn, and the 94-line write driver, with the transfer run's phases and every run's lck through a copy of the divider's output buffer. The new bias_gen settles its capacitors at every corner, so the tails carry 8 % less current at tt and 15 % less at ff than before, and the transfer gain spans 1.11 to 1.00. The ss transfer gain of 1.09 stands beside the integrator bench's 1.11. The lane's own comparison with the model is in doc/lane.md.
 
-The same bench before and after the repair, at tt, ss and ff, and at ss and ff with every wire load doubled (`signoff sim signoff/read_slice.toml blocks --corner C [--at wire=2]`, model on schematic block runs). The figures before at wire = 1 are those of the sign-off run, which a rerun at ss on this machine repeated to the last digit (310 CPU seconds alone). The runs at wire = 2 were made here, with no other bench of this tree beside them.
+The same bench before and after the repair of its transfer run, with the previous bias_gen and write driver, at tt, ss and ff, and at ss and ff with every wire load doubled (`signoff sim signoff/read_slice.toml blocks --corner C [--at wire=2]`, model on schematic block runs). The figures before at wire = 1 are those of the sign-off run, which a rerun at ss on this machine repeated to the last digit (310 CPU seconds alone). The runs at wire = 2 were made here, with no other bench of this tree beside them.
 
 | figure, before and after | tt | ss | ff | ss, wire = 2 | ff, wire = 2 |
 |---|---|---|---|---|---|
@@ -108,21 +108,21 @@ The same bench before and after the repair, at tt, ss and ff, and at ss and ff w
 
 Before the repair the bench stopped at ss with wire = 2 in its transfer run ("no single window after the dq change at 0.434 ns", doc/failures.md). The margin at ff with wire = 2 stays below 0, where model_budget_margin, held at ss, does not judge it.
 
-The worst case at ss leaves the budget below (budget.md of `signoff sim signoff/read_slice.toml blocks --corner ss --out build/sim_blocks_ss`, which repeated the figures of `make parameters`). The voltage column is input-referred on each side of vref except the held rows, and offset and noise reach the output through the transfer's small-signal gain. In the timing column, half a step and the jitter can each move the window either way, so each counts twice against the opening of the held eye.
+The worst case at ss leaves the budget below (budget.md of the ss run above). The voltage column is input-referred on each side of vref except the held rows, and offset and noise reach the output through the transfer's small-signal gain. In the timing column, half a step and the jitter can each move the window either way, so each counts twice against the opening of the held eye.
 
 | voltage at ss | mV | timing at ss | ps |
 |---|---|---|---|
 | pad signal, VDDQ/2 | 190.0 | UI | 78.1 |
-| ISI and crosstalk, worst case (model) | 128.5 | pad eye width, worst case (model) | 71.7 |
-| offset after trim | 10.0 | opening of the held eye at 60 mV (model) | 39.0 |
+| ISI and crosstalk, worst case (model) | 128.3 | pad eye width, worst case (model) | 71.7 |
+| offset after trim | 10.0 | opening of the held eye at 60 mV (model) | 39.4 |
 | noise at 1e-12 (7.03 × 1 mV) | 7.0 | window width error (schematic) | 0.3 |
-| margin, input-referred | 44.5 | delay step / 2, largest step | 1.2 |
-| held eye, worst case (model) | 110.7 | jitter at 1e-12 (7.03 × 1 ps) | 7.0 |
-| held eye less offset and noise | 73.7 | margin | 22.1 |
+| margin, input-referred | 44.7 | delay step / 2, largest step | 1.2 |
+| held eye, worst case (model) | 112.0 | jitter at 1e-12 (7.03 × 1 ps) | 7.0 |
+| held eye less offset and noise | 74.7 | margin | 22.5 |
 | held eye limit | 60.0 | | |
-| margin of the held eye (budget_margin_mv) | 13.7 | | |
+| margin of the held eye (budget_margin_mv) | 14.7 | | |
 
-The offset and the noise on both sides take 37.0 mV of the worst case through the ss gain of 1.09, and the row model_budget_margin, held at ss, keeps 13.7 mV. Before the repair the same budget kept 0.80 mV at ss with the gain of 0.91 that the bench inverters' phases gave. At ff the budget keeps 1.35 mV, and -1.17 mV with every wire load doubled, which the row does not judge. The worst case alone and the estimate at 1e-12 hold at every corner run. The statistical eye at 1e-12 lies above the worst case, because every worst pattern is rarer than 1e-12. The transfer gain at 0 V spans 1.19 to 1.09 from tt to ss. The lane compares the model with the transistors on its own bits (doc/lane.md).
+The offset and the noise on both sides take 37.3 mV of the worst case through the ss gain of 1.09, and the row model_budget_margin, held at ss, keeps 14.7 mV. Before the transfer run's repair the same budget kept 0.80 mV at ss with the gain of 0.91 that the bench inverters' phases gave. At ff the budget now ends 7.5 mV under the limit (1.35 mV above it with the previous bias_gen), because the ff gain fell to 1.00 while the trimmed offset and the noise stay input-referred, and the row, held at ss where the architecture's budget is taken, does not judge it. The worst case alone (86.7 mV) and the estimate at 1e-12 hold at ff. The worst case alone and the estimate at 1e-12 hold at every corner run. The statistical eye at 1e-12 lies above the worst case, because every worst pattern is rarer than 1e-12. The transfer gain at 0 V spans 1.11 at tt to 1.00 at ff. The lane compares the model with the transistors on its own bits (doc/lane.md).
 
 ## Tests
 
