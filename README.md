@@ -22,29 +22,29 @@ Every figure below comes from the schematic (no block is drawn yet) or from the 
 |---|---|---|---|---|
 | bit errors, PRBS7 with both aggressors switching | 0 | 0 | 0 | 0 |
 | bits compared, four bursts of 128 | 512 | 512 | 512 | at least 508 |
-| held integrator eye height, worst path | 125.0 mV | 119.6 mV | 101.1 mV | at least 60 mV at ss |
-| the model's held eye on the same bits (model) | 118.5 mV | 104.2 mV | 108.1 mV | |
-| model error against the lane | 5.2 % | 12.8 % | 6.9 % | at most 20 % |
-| eye width at the pad, dq less vref | 0.941 UI | 0.939 UI | 0.941 UI | at least 0.6 UI at ss |
-| read energy, clock buffers included | 0.162 pJ/bit | 0.132 pJ/bit | 0.181 pJ/bit | read plus write at most 1.5 pJ/bit at tt |
-| delay code and rotation, trained on the model | 89, 4 | 47, 5 | 64, 3 | |
-| window phase against the bits, settled | -0.009 UI | 0.002 UI | -0.007 UI | |
-| worst settled window less one UI | 0.70 ps | 0.46 ps | 0.94 ps | at most 3 ps (architecture) |
+| held integrator eye height, worst path | 115.7 mV | 135.1 mV | 85.5 mV | at least 60 mV at ss |
+| the model's held eye on the same bits (model) | 113.0 mV | 127.7 mV | 94.0 mV |  |
+| model error against the lane | 2.3 % | 5.5 % | 10.0 % | at most 20 % |
+| eye width at the pad, dq less vref | 0.940 UI | 0.939 UI | 0.941 UI | at least 0.6 UI at ss |
+| read energy, clock buffers included | 0.161 pJ/bit | 0.134 pJ/bit | 0.179 pJ/bit | read plus write at most 1.5 pJ/bit at tt |
+| delay code and rotation, trained on the model | 88, 4 | 46, 5 | 63, 3 |  |
+| window phase against the bits, settled | -0.019 UI | -0.014 UI | -0.027 UI |  |
+| worst settled window less one UI | 0.67 ps | 0.49 ps | 0.73 ps | at most 3 ps (architecture) |
 | committed lane parameters equal to the ones just built | yes | yes | yes | yes (own row) |
-| CPU time a simulated bit, 656 simulated bits | 2.87 s | 2.75 s | 2.90 s | |
+| CPU time a simulated bit, 656 simulated bits | 2.67 s | 2.50 s | 2.77 s |  |
 
-doc/held_eye_tt.png shows the held outputs of the four paths at their decisions in a tt lane run of the same circuits, drawn by `python3 benches/lane.py --plot doc/held_eye_tt.png` on this machine, which gave the sign-off run's 124.96 mV of held eye with 0 errors on code 89 and rotation 4. The 0s sit further from zero than the 1s, as the integrator's transfer does for negative inputs (at ss it holds +84 mV at +240 mV and -90 mV at -240 mV in the blocks bench).
+doc/held_eye_tt.png and doc/held_eye_ss.png show the held outputs of the four paths at their decisions in lane runs of the same circuits, drawn by `SIGNOFF_CORNER=C python3 benches/lane.py --plot doc/held_eye_C.png` on this machine (figures in doc/datasheet.md). The 0s sit further from zero than the 1s, as the integrator's transfer does for negative inputs (at ss the integrator bench holds +104.7 mV at +190 mV and -111.1 mV at -190 mV).
 
 The delay code and rotation are found by the training logic on the model at each corner (doc/lane.md), and no code is picked by hand. doc/training_trace_tt.png and doc/training_trace_ss.png show the RTL's delay sweep around the lane stand-in (`python3 benches/logic.py --trace tt --plot doc/training_trace_tt.png`).
 
 | model on the block runs of each corner (benches/blocks.py) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| worst-case held eye at byte width | 106.6 mV | 91.7 mV | 98.5 mV | at least 60 mV (own row) |
-| the same with DBI-AC | 110.1 mV | 95.6 mV | 101.2 mV | |
-| voltage budget's held eye after trimmed offset and noise, less 60 mV | 7.39 mV | 0.80 mV | 0.09 mV | at least 0 at ss (own row) |
-| held eye at an estimated 1e-12, 1 ps and 1 mV rms | 118.0 mV | 94.9 mV | 112.4 mV | at least 40 mV (stretch) |
+| worst-case held eye at byte width | 102.6 mV | 112.0 mV | 86.7 mV | at least 60 mV (own row) |
+| the same with DBI-AC | 105.9 mV | 116.8 mV | 88.9 mV |  |
+| voltage budget's held eye after trimmed offset and noise, less 60 mV | 4.75 mV | 14.66 mV | -7.52 mV | at least 0 at ss (own row) |
+| held eye at an estimated 1e-12, 1 ps and 1 mV rms | 113.3 mV | 114.8 mV | 98.9 mV | at least 40 mV (stretch) |
 | word clocks from idle exit to the first error-free word | 19 | 19 | 19 | at most 64 |
-| timing bathtub at 60 mV | 0.486 UI | 0.420 UI | 0.445 UI | |
+| timing bathtub at 60 mV | 0.467 UI | 0.504 UI | 0.379 UI |  |
 
 | delay line (benches/delay.py) | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -52,20 +52,21 @@ The delay code and rotation are found by the training logic on the model at each
 | monotonic | yes | yes | yes | yes |
 | range, code 255 less code 0 | 181.2 ps | 224.6 ps | 158.8 ps | at least 94 ps (140 ps at ff, architecture) |
 | duty error of cko and ckob | 0.27 ps | -0.37 ps | 0.30 ps | within 1 ps (own row) |
+| strobe pulses lost from the idle state, heaviest code of each unit count | 0 | 1 (codes 159 to 255) | 0 | 0 (own row, open at ss in signoff/pending) |
 
 | integrator (benches/integrator.py, slicer as load) | tt | ss | ff | target of the architecture |
 |---|---|---|---|---|
-| gain at the slicer's decision, windows from window_gen | 1.204 | 1.102 | 1.163 | at least 0.85, spread within 1.4 to 1 (1.23 over eight corners) |
-| current source margin, dq at vref ± 190 mV | 119.8 mV | 84.0 mV | 159.2 mV | at least 50 mV at ss (64.1 mV at ss_high_vddq) |
-| on-side margin, dq at 0 V for a window | 141.0 mV | 41.6 mV | 179.9 mV | above 0 |
-| held value change after the preceding bit flips | 6.2 mV | 3.9 mV | 9.9 mV | at most 10 mV (own row) |
-| offset σ of integrator and slicer, 200 draws at tt with bias_gen drawn (`make integrator_mismatch`) | 11.7 mV, 12.0 mV with the slicer's share over the lowest gain | | | at most 15 mV (architecture) |
-| σ of the tails' current from bias_gen's mismatch (`make bias_sensitivity`) | | 6.99 % | | at most 8 % at ss (architecture) |
+| gain at the slicer's decision, windows from window_gen | 1.132 | 1.113 | 1.027 | at least 0.85, spread within 1.4 to 1 (1.10 over tt, ss and ff) |
+| current source margin, dq at vref ± 190 mV | 125.1 mV | 82.8 mV | 166.9 mV | at least 50 mV at ss (64.1 mV at ss_high_vddq with the previous bias_gen) |
+| on-side margin, dq at 0 V for a window | 148.2 mV | 39.4 mV | 189.8 mV | above 0 |
+| held value change after the preceding bit flips | 6.1 mV | 4.0 mV | 9.9 mV | at most 10 mV (own row) |
+| offset σ of integrator and slicer, 200 draws at tt with bias_gen drawn (`make integrator_mismatch`, previous bias_gen, not rerun) | 11.7 mV, 12.0 mV with the slicer's share over the lowest gain | | | at most 15 mV (architecture) |
+| σ of the tails' current from bias_gen's mismatch (`make bias_sensitivity`) |  | 7.15 % |  | at most 8 % at ss (architecture) |
 
 | logic (benches/logic.py, RTL in Icarus around the lane stand-in) | result |
 |---|---|
 | cases, reset test among them | 11, 0 failures |
-| codes found (tt, ss, ff) | 89 and 4, 47 and 5, 64 and 3 |
+| codes found (tt, ss, ff) | 88 and 4, 46 and 5, 63 and 3 |
 | word clocks from idle exit to the first error-free word | 14 at 12.8 Gb/s, 19 at 6.4 Gb/s |
 | synthesis (`make synth`) | 3,203 generic cells, 585 flip-flops |
 
@@ -73,28 +74,28 @@ The rows that are not met yet, and every block and fault of the specification th
 
 Window edges are drawn at ss with every wire load doubled (`make window_mismatch`, 16 seeds of window_gen and the integrator's window and hold drivers): the window's σ is 0.63 ps over the 64 paths, so the lane's worst settled windows above plus three σ come to 2.59, 2.35 and 2.83 ps at tt, ss and ff, within the architecture's 3 ps. With the largest σ of one path (0.76 ps) ff would reach 3.22 ps. The lane was not run with every wire load doubled (doc/block_benches.md).
 
-Three slips are planted as patches in tests/faults/, and the sign-off run applies each to a copy. Calibration votes taken after the barrel shift fail the logic bench. The integrator's input pair written with 4 fins where 48 belong, and the integrating capacitors written as 22 fF where 8 fF belong, each take the model's voltage budget at ss below the held eye limit (row model_budget_margin: -29.5 and -20.7 mV on patched copies of this design), and the 22 fF typo also takes the worst-case held eye at ss to 59.2 mV.
+Three slips are planted as patches in tests/faults/, and the sign-off run applies each to a copy. Calibration votes taken after the barrel shift fail the logic bench. The integrator's input pair written with 4 fins where 48 belong, and the integrating capacitors written as 22 fF where 8 fF belong, each take the model's voltage budget at ss below the held eye limit (row model_budget_margin: -24.8 and -11.7 mV in the sign-off run's fault phase, with transfer gains of 0.41 and 0.71).
 
-The lane runs as four read bursts side by side at each corner, 164 simulated bits a burst, with a time step of at most 2 ps (doc/lane.md), at 2.7 to 2.9 CPU seconds a simulated bit, so 30 to 32 CPU minutes a corner for the bursts alone. Every bench of every corner starts at once. In `.ci/run` on a clean clone of this design (8 cores, empty HOME) the spec check took 1,472 s and the three faults 223 s, so the whole sign-off run took about 28.3 minutes against the 30 that the plan allows. The whole of `.ci/run`, with installation and pytest, took 28.8 minutes and 201 CPU minutes, and ended SIGNOFF OPEN. The two circuit faults now rerun the blocks bench at ss alone, because the row they fail is held at ss.
+The lane runs as four read bursts side by side at each corner, 164 simulated bits a burst, with a time step of at most 2 ps and a relative tolerance of 5e-3 (doc/lane.md). Every bench of every corner starts at once. In `.ci/run` on a clean clone of commit eff9e94 (8 cores, empty HOME), whose circuits and benches are those of this tree, the spec check took 1,510 s and the three faults 125 s, so the whole sign-off run took 27.3 minutes, inside the 30 minutes that the plan allows. The whole of `.ci/run`, with installation and pytest, took 27.9 minutes and 190 CPU minutes, and ended SIGNOFF OPEN.
 
-The CPU minutes of each bench, as the bench printed them in its command log, and the wall time of each phase come from the sign-off run of commit 8f9e340 in `.ci/run`. The delay and integrator benches printed no CPU time in that run. `.ci/run` keeps its output in build/ci.log, and `python3 -m readslice.report runplan` rewrites this table from that log and build/signoff/read_slice.
+The bench phase's CPU is over its budget. The benches printed 161 CPU minutes against the plan's 150. The lane's bursts took 2.50 to 2.77 CPU seconds a simulated bit against the plan's 1.5 s, and the whole lane bench 27 to 30 CPU minutes a corner against 24. The delay bench took 14.3 to 14.9 CPU minutes a corner against 10, since it gained the runs from the idle state, and it sets the end of the bench phase, about four minutes after the last lane. The table below gives each bench's CPU minutes as the bench printed them in its command log, and each phase's wall time, from that run. `.ci/run` keeps its output in build/ci.log, and `python3 -m readslice.report runplan` rewrites the table from that log and build/signoff/read_slice.
 
 <!-- run plan: written by python3 -m readslice.report runplan -->
 | CPU minutes a run | tt | ss | ff |
 |---|---|---|---|
-| lane | 31.4 (2.87 s a simulated bit) | 30.1 (2.75 s a simulated bit) | 31.7 (2.90 s a simulated bit) |
-| delay | not measured | not measured | not measured |
-| blocks | 6.7 | 6.5 | 7.6 |
-| logic | 2.0, one run without corners | | |
-| integrator | not measured | not measured | not measured |
+| lane | 29.2 (2.67 s a simulated bit) | 27.3 (2.50 s a simulated bit) | 30.2 (2.77 s a simulated bit) |
+| delay | 14.5 | 14.3 | 14.9 |
+| blocks | 5.6 | 5.3 | 5.8 |
+| logic | 2.4, one run without corners | | |
+| integrator | 4.4 | 4.4 | 3.1 |
 | fault logic_votes_after_rotation, logic | 1.6 |  |  |
-| fault integrator_capacitor_typo, blocks |  | 6.2 |  |
-| fault integrator_pair_fins, blocks |  | 6.5 |  |
+| fault integrator_capacitor_typo, blocks |  | 3.7 |  |
+| fault integrator_pair_fins, blocks |  | 3.7 |  |
 
 | phase of the sign-off run | wall time | CPU minutes that the benches printed |
 |---|---|---|
-| every bench of every corner | 1472 s (24.5 minutes) | 116.0, without delay and integrator, which printed none |
-| planted faults | 223 s (3.7 minutes) | 14.4 |
+| every bench of every corner | 1510 s (25.2 minutes) | 161.4 |
+| planted faults | 125 s (2.1 minutes) | 9.0 |
 <!-- end of the run plan -->
 
 ## Using it
