@@ -254,8 +254,9 @@ the case at present.
        or 16 fins) and the pbias diode (the tail's 2 × 64 fins) are sized for mismatch.
        bias_gen's devices are drawn in the 200-draw run.
      - ``make bias_sensitivity`` (``benches/bias_sensitivity.py``) shifts one bias_gen
-       device at a time by one σ at ss: 6.99 % of tail current as a root sum of squares,
-       against 20.16 % before. ``make integrator_mismatch`` draws each group's bias_gen:
+       device at a time by one σ at ss: 7.15 % of tail current as a root sum of squares
+       with the divided lck and two switched capacitors (6.99 % before that change),
+       against 20.16 % before the resizing. ``make integrator_mismatch`` draws each group's bias_gen:
        the 50 groups' mean gain spreads by 10.5 % at tt, about 10 % from bias_gen, above
        8 % there (doc/integrator.md). The offset bench is not built yet.
    * - V2
@@ -290,8 +291,10 @@ the case at present.
        toggle in idle.
      - medium
      - Outputs held dumped during reset, lck gated by en inside bias_gen.
-     - Not covered yet: lck still reaches bias_gen's phases while en is low, and neither
-       the wake run from idle nor the idle current is built.
+     - In part. lck enters bias_gen through a NAND with en, so its phases stop while en
+       is low (circuits/bias_gen.sp, doc/integrator.md). The outputs held dumped during
+       reset, the wake run from idle and the idle current are not covered yet
+       (signoff/pending, lane_wake_count).
    * - V6
      - The wake count's RTL part is a typed-in constant, so a logic change that doubled
        the latency would still pass wake_words.
@@ -362,8 +365,12 @@ the case at present.
        faults still to come.
      - high
      - A CPU budget for each bench, CPU freed before it is spent.
-     - The README gives the sign-off run's wall time. A table of each bench's CPU at each
-       corner is not covered yet.
+     - The README's run-plan table (``python3 -m readslice.report runplan`` on the
+       sign-off run's logs) gives each bench's CPU at each corner. The bench phase took 161
+       CPU minutes against 150: the lane's bursts take 2.50 to 2.77 CPU s a simulated bit
+       against 1.5 s, after 15 to 21 % was freed (94-line write driver, shorter start-up,
+       relative tolerance 5e-3, doc/lane.md), and the delay bench 14.3 to 14.9 CPU minutes
+       a corner against 10. Open.
    * - V14
      - An offset bench with train_seq in the transient would take about 3.9 CPU hours a
        corner.
@@ -387,8 +394,8 @@ the case at present.
      - The run plan counted 240 CPU minutes as if the faults ran with the benches.
      - high
      - Two phases budgeted apart.
-     - The README gives both phases' wall times. A table of each bench's CPU is not
-       covered yet.
+     - The README's run-plan table gives both phases' wall times from the sign-off run's
+       log: 1,510 s for the benches and 125 s for the faults, 27.3 minutes in all.
    * - V17
      - An after-trim offset taken as the bracket of the last two codes cannot fail the
        10 mV row.
