@@ -128,4 +128,4 @@ The same at ss, schematic lane, drawn by `SIGNOFF_CORNER=ss python3 benches/lane
 
 ![Timing bathtub at ss](bathtub_ss.png)
 
-Worst-case held eye at byte width against the window phase, from the model on schematic block runs at ss. The block runs come from `signoff sim signoff/read_slice.toml blocks --corner ss --out build/sim_blocks_ss` on the circuits of this tree, and the plot from `python3 -m readslice.bathtub build/sim_blocks_ss/spec/blocks/ss/blocks doc/bathtub_ss.png`, which calls the model's own functions on that run's pulse and transfer files. The eye stays at or above the 60 mV limit over 0.420 UI, centred at +0.022 UI, where the worst case is 91.7 mV. Less the trimmed offset and the noise at 1e-12 (dashed), the centre keeps 0.80 mV above the limit, which is the voltage budget's margin (row model_budget_margin). The grey curve is the held eye on the lane's own PRBS patterns, and the green one the worst case under the DBI-AC bound. doc/model.md describes the model.
+Worst-case held eye at byte width against the window phase, from the model on schematic block runs at ss. The block runs come from `signoff sim signoff/read_slice.toml blocks --corner ss --out build/sim_param_ss` on the circuits of this tree, which gave the same figures as the sign-off run's blocks bench at ss, and the plot from `python3 -m readslice.bathtub build/sim_param_ss/spec/blocks/ss/blocks doc/bathtub_ss.png`, which calls the model's own functions on that run's pulse and transfer files. The eye stays at or above the 60 mV limit over 0.504 UI, centred at +0.027 UI, where the worst case is 112.0 mV. Less the trimmed offset and the noise at 1e-12 (dashed), the centre keeps 14.7 mV above the limit, which is the voltage budget's margin (row model_budget_margin). The grey curve is the held eye on the lane's own PRBS patterns, and the green one the worst case under the DBI-AC bound. doc/model.md describes the model.
