@@ -120,11 +120,11 @@ Insertion loss of the 4 mm line with and without the 150 fF ends, from the proje
 
 ![Held outputs at tt](held_eye_tt.png)
 
-Held outputs of the four paths at their decisions, schematic lane at tt, drawn by `python3 benches/lane.py --plot doc/held_eye_tt.png`. The run gave 124.96 mV of held eye and 0 errors in 512 bits on code 89 and rotation 4, as the sign-off run did.
+Held outputs of the four paths at their decisions, schematic lane at tt, drawn by `SIGNOFF_CORNER=tt python3 benches/lane.py --plot doc/held_eye_tt.png` on the circuits of this tree. The run gave 115.70 mV of held eye and 0 errors in 512 bits on code 88 and rotation 4, as the sign-off run did.
 
 ![Held outputs at ss](held_eye_ss.png)
 
-The same at ss, schematic lane, drawn by `SIGNOFF_CORNER=ss python3 benches/lane.py --plot doc/held_eye_ss.png`.
+The same at ss, schematic lane, drawn by `SIGNOFF_CORNER=ss python3 benches/lane.py --plot doc/held_eye_ss.png`. The run gave 135.08 mV of held eye and 0 errors in 512 bits on code 46 and rotation 5, as the sign-off run did.
 
 ![Timing bathtub at ss](bathtub_ss.png)
 
