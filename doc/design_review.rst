@@ -429,8 +429,10 @@ the case at present.
        ss with wire = 2: nominal -0.36 ps and σ 0.63 ps. The worst nominal window of the
        same bench at tt, ss and ff with wire = 1 and 2 (+0.56 ps at ff, wire = 2) plus
        3 σ is 2.46 ps, 2.85 ps with the worst path's σ. The lane's worst settled windows of
-       the sign-off run (0.70, 0.46 and 0.94 ps at tt, ss and ff, wire = 1) plus 3 σ come
-       to 2.59, 2.35 and 2.83 ps. The lane with every wire load doubled is not run yet.
+       the sign-off run (0.67, 0.49 and 0.73 ps at tt, ss and ff, wire = 1) plus 3 σ come
+       to 2.56, 2.38 and 2.62 ps. With every wire load doubled (``make wire2``) the lane's
+       windows are 0.99, 1.35 and 1.08 ps long, all four paths alike, and the ss window
+       plus 3 σ is 3.24 ps, over the budget (signoff/pending, window_budget_wire2). Open.
    * - V21
      - Two passing runs one UI apart are almost equally wide, so training flips between
        codes 68 and 177 at tt on a trifle.
