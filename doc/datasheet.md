@@ -70,27 +70,27 @@ The table is written by `make datasheet` (readslice/report.py) from signoff's ow
 
 The margin is the figure less the limit for a minimum and the limit less the figure for a maximum, at the worst of the corners where the row holds. A figure in parentheses was measured at a corner where the row does not hold and gives no margin. A row that a run did not measure has no margin. The offset, half-rate, write and flow rows have no bench yet (signoff/pending). The table holds the specification's and the own [[spec]] rows, so the energy goal (read plus write energy) is not in it. The lane prints its committed lane parameters' check only with no corner parameter moved, so lane_parameters_current has no figure at wire = 2.
 
-In this version the wire = 1 columns come from the sign-off run of commit 8f9e340 (`signoff run signoff/read_slice.toml` in `.ci/run` on a clean clone, 8 cores), whose circuits are those of this tree. The wire = 2 columns come from `make wire2 WIRE2_BENCHES=integrator WIRE2_CORNERS=tt` alone, and the rest of `make wire2` has not been run yet. Two doubled-wire results stand in other documents: the delay line is not monotonic at ss with every wire load doubled (doc/failures.md, listed in signoff/pending), and the window width with mismatch at ss with every wire load doubled is in the README.
+The wire = 1 columns come from the sign-off run of commit eff9e94 (`signoff run signoff/read_slice.toml` in `.ci/run` on a clean clone, 8 cores), whose circuits and benches are those of this tree. The wire = 2 columns come from `make wire2` on the same tree. In that run the delay bench ran out of its 30 minutes at every corner, because two lane runs for the held-eye plots shared the machine, so its rows come from a second run of the delay bench alone (`signoff sim signoff/read_slice.toml delay --corner tt,ss,ff --at wire=2`), whose values.csv rows were added to those of `make wire2` before `make datasheet`. The voltage budget's margin is judged at ss alone, and at ff it ends under the limit at both wire loads (doc/model.md). The window width with mismatch at every wire load is in the README, and the window budget at ss with every wire load doubled is open (signoff/pending).
 
 <!-- results table: written by `make datasheet` (python3 -m readslice.report datasheet) -->
 | Row | Source | Unit | Limit | tt, wire 1 | ss, wire 1 | ff, wire 1 | tt, wire 2 | ss, wire 2 | ff, wire 2 | margin, wire 1 | margin, wire 2 | margin moves, wire 1 to 2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `prbs_tt` | schematic lane | errors | at most 0 | 0 |  |  | not measured |  |  | 0 at tt | not measured | not measured |
-| `prbs` | schematic lane | errors | at most 0 | 0 | 0 | 0 | not measured | not measured | not measured | 0 at tt, ss, ff | not measured | not measured |
-| `prbs_bits` | schematic lane | bits | at least 508 | 512 | 512 | 512 | not measured | not measured | not measured | +4 at tt, ss, ff | not measured | not measured |
-| `held_eye` | schematic lane | mV | at least 60 |  | 119.6 |  |  | not measured |  | +59.58 at ss | not measured | not measured |
-| `pad_eye_width` | schematic lane | UI | at least 0.6 |  | 0.9393 |  |  | not measured |  | +0.3393 at ss | not measured | not measured |
-| `model_agreement` | model against schematic lane | % | at most 20 | 5.2 | 12.82 | 6.94 | not measured | not measured | not measured | +7.18 at ss | not measured | not measured |
+| `prbs_tt` | schematic lane | errors | at most 0 | 0 |  |  | 0 | (0) | (0) | 0 at tt | 0 at tt | 0 |
+| `prbs` | schematic lane | errors | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 at tt, ss, ff | 0 at tt, ss, ff | 0 |
+| `prbs_bits` | schematic lane | bits | at least 508 | 512 | 512 | 512 | 512 | 512 | 512 | +4 at tt, ss, ff | +4 at tt, ss, ff | 0 |
+| `held_eye` | schematic lane | mV | at least 60 |  | 135.1 |  | (110.8) | 126.7 | (83.25) | +75.08 at ss | +66.72 at ss | -8.36 |
+| `pad_eye_width` | schematic lane | UI | at least 0.6 |  | 0.9394 |  | (0.9377) | 0.9362 | (0.9385) | +0.3394 at ss | +0.3362 at ss | -0.0032 |
+| `model_agreement` | model against schematic lane | % | at most 20 | 2.33 | 5.47 | 10.03 | 2.97 | 5.44 | 9.67 | +9.97 at ff | +10.33 at ff | +0.36 |
 | `offset_trimmed` | schematic mismatch bench | mV | at most 10 | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured |
 | `offset_samples` | schematic mismatch bench | paths | at least 64 | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured |
-| `delay_step` | schematic delay line | ps | at most 2.5 | 1.56 | 1.292 | 1.877 | not measured | not measured | not measured | +0.623 at ff | not measured | not measured |
-| `delay_monotonic` | schematic delay line | 1 if every step is positive | at least 1 | 1 | 1 | 1 | not measured | not measured | not measured | 0 at tt, ss, ff | not measured | not measured |
-| `delay_range` | schematic delay line | ps | at least 94 | 181.2 | 224.6 | 158.8 | not measured | not measured | not measured | +64.8 at ff | not measured | not measured |
+| `delay_step` | schematic delay line | ps | at most 2.5 | 1.559 | 1.292 | 1.877 | 1.094 | 1.628 | 1.348 | +0.623 at ff | +0.872 at ss | +0.249 |
+| `delay_monotonic` | schematic delay line | 1 if every step is positive | at least 1 | 1 | 1 | 1 | 0 | 0 | 1 | 0 at tt, ss, ff | -1 at tt, ss | -1 |
+| `delay_range` | schematic delay line | ps | at least 94 | 181.2 | 224.6 | 158.8 | 183.7 | 228 | 160.4 | +64.8 at ff | +66.4 at ff | +1.6 |
 | `halfrate_height` | schematic integrator and slicer | % | at most 20 |  | not measured |  |  | not measured |  | not measured | not measured | not measured |
-| `read_energy` | schematic lane | pJ/bit | at most 1.5 | 0.1615 |  |  | not measured |  |  | +1.339 at tt | not measured | not measured |
+| `read_energy` | schematic lane | pJ/bit | at most 1.5 | 0.1608 |  |  | 0.164 | (0.1596) | (0.2373) | +1.339 at tt | +1.336 at tt | -0.0032 |
 | `write_energy` | schematic serialiser and driver into the channel, PRBS7 at 12.8 Gb/s | pJ/bit | at most 1.5 | not measured |  |  | not measured |  |  | not measured | not measured | not measured |
-| `wake_words` | model | word clocks | at most 64 | 19 | 19 | 19 | not measured | not measured | not measured | +45 at tt, ss, ff | not measured | not measured |
-| `eye_1e12` | model | mV | at least 40 (stretch) | 118 | 94.87 | 112.4 | not measured | not measured | not measured | +54.87 at ss | not measured | not measured |
+| `wake_words` | model | word clocks | at most 64 | 19 | 19 | 19 | 19 | 19 | 19 | +45 at tt, ss, ff | +45 at tt, ss, ff | 0 |
+| `eye_1e12` | model | mV | at least 40 (stretch) | 113.3 | 114.8 | 98.88 | 108.2 | 107.4 | 95.71 | +58.88 at ff | +55.71 at ff | -3.174 |
 | `logic_failures` | RTL | failures | at most 0 | 0 |  |  | not run | not run | not run | 0 at tt | not run | not run |
 | `logic_cases` | RTL | cases | at least 8 | 11 |  |  | not run | not run | not run | +3 at tt | not run | not run |
 | `flow_violations` | routed logic | violations | at most 0 | not measured |  |  | not measured |  |  | not measured | not measured | not measured |
@@ -98,18 +98,19 @@ In this version the wire = 1 columns come from the sign-off run of commit 8f9e34
 | `flow_hold_slow` | routed logic | ps | at least 0 | not measured |  |  | not measured |  |  | not measured | not measured | not measured |
 | `flow_setup_fast` | routed logic | ps | at least 0 | not measured |  |  | not measured |  |  | not measured | not measured | not measured |
 | `flow_hold_fast` | routed logic | ps | at least 0 | not measured |  |  | not measured |  |  | not measured | not measured | not measured |
-| `integrator_gain` | schematic integrator |  | at least 0.85 | 1.204 | 1.102 | 1.163 | 1.174 | not measured | not measured | +0.252 at ss | not measured | not measured |
-| `integrator_headroom` | schematic integrator | mV | at least 0 | 141 | 41.62 | 179.9 | 140.2 | not measured | not measured | +41.62 at ss | not measured | not measured |
-| `integrator_tail_margin` | schematic integrator | mV | at least 50 |  | 84 |  | (120.2) | not measured |  | +34 at ss | not measured | not measured |
-| `integrator_monotonic` | schematic integrator |  | at least 0 | 0.01986 | 0.08543 | 0.009057 | 0.01977 | not measured | not measured | +0.009057 at ff | not measured | not measured |
-| `integrator_history` | schematic integrator | mV | at most 10 | 6.217 | 3.946 | 9.907 | 6.072 | not measured | not measured | +0.093 at ff | not measured | not measured |
-| `model_worst_eye` | model on schematic block runs | mV | at least 60 | 106.6 | 91.68 | 98.53 | not measured | not measured | not measured | +31.68 at ss | not measured | not measured |
-| `model_budget_margin` | model on schematic block runs | mV | at least 0 |  | 0.7984 |  |  | not measured |  | +0.7984 at ss | not measured | not measured |
-| `delay_range_fast` | schematic delay line | ps | at least 140 |  |  | 158.8 |  |  | not measured | +18.8 at ff | not measured | not measured |
-| `strobe_duty` | schematic strobe_rx and delay_line | ps | at least -1, at most 1 | 0.2697 | -0.3696 | 0.3032 | not measured | not measured | not measured | +0.6304 at ss | not measured | not measured |
-| `strobe_rx_power` | schematic strobe_rx | mW | at most 0.5 | 0.1699 | 0.1428 | 0.2136 | not measured | not measured | not measured | +0.2864 at ff | not measured | not measured |
+| `integrator_gain` | schematic integrator |  | at least 0.85 | 1.132 | 1.113 | 1.027 | 1.109 | 1.077 | 1.014 | +0.177 at ff | +0.164 at ff | -0.013 |
+| `integrator_headroom` | schematic integrator | mV | at least 0 | 148.2 | 39.44 | 189.8 | 146.8 | 38.99 | 188.9 | +39.44 at ss | +38.99 at ss | -0.45 |
+| `integrator_tail_margin` | schematic integrator | mV | at least 50 |  | 82.77 |  | (125) | 83.41 | (166.8) | +32.77 at ss | +33.41 at ss | +0.64 |
+| `integrator_monotonic` | schematic integrator |  | at least 0 | 0.01875 | 0.08629 | 0.008238 | 0.0187 | 0.08589 | 0.008233 | +0.008238 at ff | +0.008233 at ff | -5e-06 |
+| `integrator_history` | schematic integrator | mV | at most 10 | 6.095 | 3.979 | 9.88 | 5.998 | 3.749 | 9.918 | +0.12 at ff | +0.082 at ff | -0.038 |
+| `model_worst_eye` | model on schematic block runs | mV | at least 60 | 102.6 | 112 | 86.72 | 97.59 | 104.8 | 83.66 | +26.72 at ff | +23.66 at ff | -3.062 |
+| `model_budget_margin` | model on schematic block runs | mV | at least 0 |  | 14.66 |  | (1.158) | 9.326 | (-9.621) | +14.66 at ss | +9.326 at ss | -5.33 |
+| `delay_range_fast` | schematic delay line | ps | at least 140 |  |  | 158.8 | (183.7) | (228) | 160.4 | +18.8 at ff | +20.4 at ff | +1.6 |
+| `strobe_duty` | schematic strobe_rx and delay_line | ps | at least -1, at most 1 | 0.2697 | -0.3696 | 0.3032 | -0.2129 | -0.8636 | 0.3074 | +0.6304 at ss | +0.1364 at ss | -0.494 |
+| `strobe_lost_pulses` | schematic strobe_rx and delay_line from the idle state | pulses | at most 0 | 0 | 1 | 0 | 0 | 1 | 0 | -1 at ss | -1 at ss | 0 |
+| `strobe_rx_power` | schematic strobe_rx | mW | at most 0.5 | 0.1699 | 0.1428 | 0.2136 | 0.2047 | 0.1808 | 0.2444 | +0.2864 at ff | +0.2556 at ff | -0.0308 |
 | `lane_parameters_current` | schematic lane | 1 if equal | at least 1 | 1 | 1 | 1 | not measured | not measured | not measured | 0 at tt, ss, ff | not measured | not measured |
-| `window_width` | schematic lane | ps | at most 3 | 0.7 | 0.46 | 0.94 | not measured | not measured | not measured | +2.06 at ff | not measured | not measured |
+| `window_width` | schematic lane | ps | at most 3 | 0.67 | 0.49 | 0.73 | 0.99 | 1.35 | 1.08 | +2.27 at ff | +1.65 at ss | -0.62 |
 <!-- end of the results table -->
 
 ## Plots
