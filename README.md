@@ -122,6 +122,8 @@ Other targets:
 | `make window_mismatch` | 16 draws of window_gen and the integrator's window drivers at ss with every wire load doubled, printing the window's σ |
 | `make slicer_offset` | the slicer's trip shift for one σ on each device at tt, with four whole draws as a check |
 | `make bias_startup` | bias_gen started from supplies ramped in 100 ps, 1 ns and 10 ns, with en during or after the ramp, at every corner and crossed corner |
+| `make wire2` | the lane, blocks, delay and integrator benches at tt, ss and ff with every wire load doubled, about 165 CPU minutes on 8 cores, keeping signoff's table as build/wire2/summary.md |
+| `make datasheet` | the results table of doc/datasheet.md from the sign-off run's and `make wire2`'s values.csv |
 | `make synth`, `make tables` | synthesis of the logic in Yosys, and the sizing tables |
 
 Each block bench also runs alone, for example `SIGNOFF_CORNER=ss python3 benches/integrator.py`, and SIGNOFF_CORNER may name a crossed corner of readslice/spice.py.
@@ -138,5 +140,5 @@ Each block bench also runs alone, for example `SIGNOFF_CORNER=ss python3 benches
 | readslice/ | the ngspice runner, PRBS generators, DRAM bench sources and measurement code |
 | sizing/ | gm/ID and inverter delay tables of the kit, with their generator |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | block notes, the design review and the design failures |
+| doc/ | the datasheet, block notes, the design review and the design failures |
 | tests/ | pytest tests, with inputs written by the project in tests/cases/, the cocotb cases of the logic in tests/logic/ and the planted faults in tests/faults/ |
