@@ -159,7 +159,7 @@ the case at present.
        and ckb.
      - ``benches/delay.py`` at wire = 2 at tt, ss, ff and the four crossings (the static
        codes): ck and ckb swing at least 0.674 V. Recorded in doc/failures.md. The lane at
-       wire = 2 is not run yet.
+       wire = 2 (``make wire2``) reads 0 errors at tt, ss and ff.
    * - T6
      - The delay line's half-rate mode did nothing.
      - high
