@@ -76,7 +76,7 @@ Window edges are drawn at ss with every wire load doubled (`make window_mismatch
 
 Three slips are planted as patches in tests/faults/, and the sign-off run applies each to a copy. Calibration votes taken after the barrel shift fail the logic bench. The integrator's input pair written with 4 fins where 48 belong, and the integrating capacitors written as 22 fF where 8 fF belong, each take the model's voltage budget at ss below the held eye limit (row model_budget_margin: -24.8 and -11.7 mV in the sign-off run's fault phase, with transfer gains of 0.41 and 0.71).
 
-The lane runs as four read bursts side by side at each corner, 164 simulated bits a burst, with a time step of at most 2 ps and a relative tolerance of 5e-3 (doc/lane.md). Every bench of every corner starts at once. In `.ci/run` on a clean clone of commit eff9e94 (8 cores, empty HOME), whose circuits and benches are those of this tree, the spec check took 1,510 s and the three faults 125 s, so the whole sign-off run took 27.3 minutes, inside the 30 minutes that the plan allows. The whole of `.ci/run`, with installation and pytest, took 27.9 minutes and 190 CPU minutes, and ended SIGNOFF OPEN.
+The lane runs as four read bursts side by side at each corner, 164 simulated bits a burst, with a time step of at most 2 ps and a relative tolerance of 5e-3 (doc/lane.md). Every bench of every corner starts at once. In `.ci/run` on a clean clone of commit eff9e94 (8 cores, empty HOME), whose circuits and benches are those of this tree, the spec check took 1,510 s and the three faults 125 s, so the whole sign-off run took 27.3 minutes, inside the 30 minutes that the plan allows. The whole of `.ci/run`, with installation and pytest, took 27.9 minutes and 190 CPU minutes, and ended SIGNOFF OPEN. A second such run, on a clean clone of ac4c86f (the same circuits and benches, with the delay bench's time-out raised to 45 minutes), took 1,638 s and 159 s, 30.7 minutes in all and 205 CPU minutes, so the run ends near the plan's 30 minutes and can pass it.
 
 The bench phase's CPU is over its budget. The benches printed 161 CPU minutes against the plan's 150. The lane's bursts took 2.50 to 2.77 CPU seconds a simulated bit against the plan's 1.5 s, and the whole lane bench 27 to 30 CPU minutes a corner against 24. The delay bench took 14.3 to 14.9 CPU minutes a corner against 10, since it gained the runs from the idle state, and it sets the end of the bench phase, about four minutes after the last lane. The table below gives each bench's CPU minutes as the bench printed them in its command log, and each phase's wall time, from that run. `.ci/run` keeps its output in build/ci.log, and `python3 -m readslice.report runplan` rewrites the table from that log and build/signoff/read_slice.
 
