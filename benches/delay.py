@@ -7,7 +7,7 @@ wire estimates of circuits/read_slice.sp. The code, en and half pins are driven 
 
 Three runs first hold codes 0, 128 and 255 static for ten strobe periods after the
 supplies ramp from 0 V (--static adds codes 31 and 32). Each static delay is summed hop
-by hop along rdqs_t, ck, every second node of the t chain and cko from their settled edges,
+by hop along rdqs_t, ck, every second node of the line and cko from their settled edges,
 so a first pulse lost after the preamble cannot add a period to it. The static delays set the schedule of the stepped
 run and check it, and codes 0, 128 and 255 give the duty error of cko and ckob and the
 power of strobe_rx and delay_line. One transient then steps through all 256 codes in
@@ -64,8 +64,8 @@ PREAMBLE = 300 * PS
 RAMP = 50 * PS
 STATIC_PERIODS = 10
 STATIC_SKIP = 6
-# t chain nodes between the strobe and cko, each hop shorter than a period
-CHAIN = [f"v(xline.line_t{node})" for node in range(2, 17, 2)]
+# even nodes of the line between the strobe and cko, each hop shorter than a period
+CHAIN = [f"v(xline.line{node})" for node in range(2, 35, 2)]
 PIN_OHMS = 300
 # idle: one code of each unit count with every bit on, the heaviest codes
 IDLE_CODES = tuple(UNIT * units + UNIT - 1 for units in range(CODES // UNIT))
@@ -403,7 +403,7 @@ def edge_table(path, tstop, columns):
 def static_runs(folder, prefix, period, half, codes=DUTY_CODES):
     """Steady delays of the static codes, and duty, power and swing figures of DUTY_CODES.
 
-    The delay is summed along the chain rdqs_t, ck, every second node of the t chain and
+    The delay is summed along the chain rdqs_t, ck, every second node of the line and
     cko, because the first strobe pulse after the preamble can die in a heavily loaded line.
     The receiver's figures are taken on ck and ckb, its swing as the smallest peak-to-peak
     of the two.
