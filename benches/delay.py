@@ -12,7 +12,7 @@ so a first pulse lost after the preamble cannot add a period to it. The static d
 run and check it, and codes 0, 128 and 255 give the duty error of cko and ckob and the
 power of strobe_rx and delay_line. One transient then steps through all 256 codes in
 order. A code that moves no thermometer unit changes only the loads near the end of the
-line, so it is applied 0.85 periods before its measured edge arrives and held one
+line, so it is applied 0.95 periods before its measured edge arrives and held one
 period. A code that moves a unit is applied just after the previous measured edge and
 measured on the first edge launched 250 ps after it, since at ss a new unit is not settled
 60 ps after its change. Each measured edge must arrive within a quarter period of the
@@ -57,7 +57,8 @@ MIDDLE = 128
 STATIC_CODES = (0, UNIT - 1, UNIT, MIDDLE, CODES - 1)
 DUTY_CODES = (0, MIDDLE, CODES - 1)
 WARM_PERIODS = 3
-FOLLOW = 0.85
+# line30, the first bit node, switches up to 112 ps before cko rises (ss, wire = 2)
+FOLLOW = 0.95
 SETTLE = 250 * PS
 ESTIMATE_TOLERANCE = 0.25
 PREAMBLE = 300 * PS

@@ -120,6 +120,13 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - An unloaded stage 15 moves the pairing by one node, and the drift of the pairs after it (+0.15 to +0.25 ps a pair at ss) takes back that of the pairs before it. A 5/4 input buffer brought line2 from -2.7 to +0.2 ps at ss with wire = 2. With units of 43 fins and bits of 2, 4, 8, 18 and 36 fins each even node of the line then stayed within ±2.1 ps of ck's duty cycle in the static runs at tt, ff and ss with wire = 2, codes 0 and 255.
 - The output splitter set the rest. A transmission gate from line31 to drive_t against an inverter to drive_c (the phase splitter) moved the pair's duty by about 3 ps between ss with wire = 2 and tt, at every sizing tried (pass gates of 4/4, 6/6, 8/4, 10/6 fins, slvt, predrivers of 4/4 to 9/7): cko's duty error was +1.8 ps at tt and ff with 0.7 ps at ss, or within ±0.5 ps at tt and ff with -3.3 ps at ss. Taking drive_t from line30 left a stage of skew between the sides (-13 ps of duty at drive_t). A second inverter behind drive_c (p 4, n 5) tracked the corners better, but cko's path then has one inverter fewer than ckob's: with drivers of p 14, n 12 cko's duty error was -1.6 ps at ss with wire = 2 and code 0, and a driver of one PMOS fin more or one NMOS fin less moved it by 1.3 to 1.8 ps at ss against 0.4 to 0.6 ps at ff. The best, a cko driver of p 16, n 14, gave -1.09 and -0.06 ps at ss with wire = 2 (codes 0 and 255) and +0.55 and +0.69 ps at ff (static runs of benches/delay.py's functions). That line (314 device lines) was run through the whole bench (below) and was not kept, because strobe_duty holds ±1 ps.
 - The whole bench on that line (`signoff sim signoff/read_slice.toml delay --corner C`, at tt, ss and ff and with `--at wire=2` at tt and ss, schematic, doc/block_benches.md) passed every strobe pulse from the idle state, with the narrowest first pulse at cko 74.4 ps (ss with wire = 2) to 79.1 ps over the eight codes, and ranges of 146.2 ps at ff to 245.1 ps. Its sweep found what the static runs of codes 31 and 32 could not: the binary bits were not binary. A transmission gate's open far node carries the net's fixed wire load and has no capacitor behind it, so each bit weighs a fixed 0.38 ps at tt plus 0.26 ps a fin, and the 2-fin LSB weighed 0.9 ps against 0.7 ps of range a code. Steps from 15 to 16 were -0.35 ps at tt and -2.21 ps at ss with wire = 2, the carries 2.7 to 4.7 ps, so delay_step and delay_monotonic failed at every corner run, and strobe_duty at ss (1.50 ps) and at ss with wire = 2 (1.62 ps). By the tt sweep's steps, bits of about 2, 5, 12, 26 and 54 fins would be binary at tt, with units of about 55 fins to match, but these were not tried. The bench took 777 to 927 CPU seconds a corner, mostly its sweep. The line was not kept.
+- Dummy gates that are on while their bit is off (bits 0 to 2, 1 fin) cancelled the fixed weight of the bits' wire load at tt (0.04 ps left), but at ss with wire = 2 the small bits still weighed 0.19 ps more than their fins, because a 1-fin gate does not show its far net's wire load within an edge as fully as the bit's own gate does. Dummies of 2 fins with bits of 5, 8 and 14 fins were kept. Bits 3 and 4 have no dummy, so that the wire load of their four far nets, switched off at each carry, cancels that of the unit's four. Static runs of benches/delay.py's functions on generated netlists (schematic, codes 0 to 32).
+- With all five bits on nodes 30 and 31 (up to 98 fins a node), bits added up to less than their single weights: at ss, codes 7, 8 and 16 summed to 26.9 ps against 24.0 ps for code 31 in the line without gated halves. Bit 4 now sits alone on nodes 30 and 31 and bits 0 to 3 on nodes 32 and 33, and stages 34 and 35 carry no load, so the output stage sees sharp edges at every code. Same kind of runs.
+- In the earlier single chain, code 128 loaded seven pairs before stage 15 and one after it, and its duty error was the worst of the three codes (1.50 and 1.62 ps at ss with wire = 1 and 2). Each unit now takes one pair before stage 15 and the mirror pair after it.
+- cko from line31 and ckob from line30 through two inverters each, with cross-coupled pairs after the predrivers and at the outputs, gave cko -1.7 to -5.0 ps and ckob +1.5 to +5.4 ps at ss with wire = 1 and 2 and at tt with wire = 2. Stage 31's own rise and fall asymmetry on the slow edge of the loaded line30 sits in one path only, so it shows as opposite duty errors of cko and ckob, which cross-coupling cannot cancel. Not kept. Static runs as above.
+- Stronger output coupling pairs (10 and 14 fins each way against 6) moved cko's duty error at tt from +0.60 to -0.83 and -1.85 ps with ckob almost unmoved. Not kept.
+- The gated half stages were dropped, since half = 1 moved the delay by under 4 %: each stage is one inverter of p 15, n 12 fins, which also keeps the unloaded stages' duty drift under 0.1 ps over 14 stages.
+- With one gate net for the four nodes of a unit, the unit weights at tt ranged from 22.3 to 29.4 ps and the carries from -1.9 to +6.9 ps (static runs of codes 31, 32, 63, 64, ..., 224). Unloaded hops stayed put while every loaded hop moved by 0.2 to 0.6 ps with units far away, and probes showed the unit nets bouncing by 35 to 65 mV with the line's edges, more when edges of the two halves, whose spacing modulo the strobe period changes with the code, met on the net. Unit nets from identical 12-fin inverters, and drivers and complements of 24 fins, left it. A gate net for each half of a unit (14 drivers and 14 complements) gave units of 25.3 to 26.7 ps at tt, and the duty error of cko and ckob no longer moved with the code (within 0.15 ps over codes 0, 128 and 255). That line, with units resized to 47, 45, 45, 45, 45, 45 and 46 fins, was kept.
 
 ## Lane
 - The operating point of the whole lane did not converge with KLU or the default solver, even with gmin stepping. The lane starts from 0 V with its supplies ramped in 100 ps, and vref starts at its final value.
