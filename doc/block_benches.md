@@ -52,7 +52,30 @@ The windows run from 0.40 ps short to 0.56 ps long over these six decks, so wind
 
 benches/delay.py counts lost strobe pulses from the idle state. Each run starts from the operating point with the supplies up, en low and the strobe static with rdqs_t low, which is where every load of the line sits after an idle of any length. en rises at 20 ps, the strobe toggles from 200 ps for four periods and then stays static, and the run ends a period after the estimated delay of the last pulse, so a pulse still in flight counts as lost. Before the first pulse no load node of the line may move by more than 1 mV (idle_drift_mv), which shows that the run began at the DC state. The operating point at ss needs an rshunt of 1e12 ohm (under 1 pA a node). The runs take the heaviest code of each unit count, 31, 63, ..., 255, where every bit is on. The lighter codes are argued, not run: in every run below the first output pulse narrows steadily as units are added, by 2 to 9 ps a unit, and a lighter code of the same unit count only switches bit loads off. idle_first_pulse_ps is the narrowest first high pulse of cko, which after a lost pulse belongs to the second strobe pulse.
 
-The table holds `benches/delay.py --static` on the committed strobe_rx and delay_line, run by hand with SIGNOFF_CORNER and SIGNOFF_WIRE (schematic). The line and strobe_rx were not changed, so their delays, duty error and power are the ones of the sign-off runs before the idle check. The static figures below are codes 0, 31, 32 and 255 alone, and the carry step there is only the first one. The full sweep at ss with wire = 2 (carries of -0.92 to -1.14 ps) was run before this revision and was not rerun.
+The present delay line (doc/blocks.md, Delay line: one chain of 35 stages with transmission-gate loads, 272 device lines) was run through the whole bench with `signoff sim signoff/read_slice.toml delay --corner C --out build/sim_delay_C_w1`, and with `--at wire=2 --out build/sim_delay_C_w2` for the wire 2 columns (schematic, the bench of this revision). It met every delay row in all six runs. Its loads keep no state, so the first cko pulse from the idle state is as wide as a running one at every code run, and a lighter code of a unit count only switches bit loads off. The bench took 551 to 632 CPU seconds a run beside two other benches on the machine, over its budget of 10 CPU minutes a corner, mostly in the sweep.
+
+| delay line, whole bench | tt | ss | ff | tt, wire 2 | ss, wire 2 | ff, wire 2 |
+|---|---|---|---|---|---|---|
+| lost_pulses, worst of the eight idle codes | 0 | 0 | 0 | 0 | 0 | 0 |
+| narrowest first cko pulse from idle (ps) | 79.0 | 77.6 | 79.0 | 78.7 | 75.5 | 79.0 |
+| largest load drift before the first pulse (mV) | 0.00007 | 0.00014 | 0.00014 | 0.00011 | 0.00009 | 0.00014 |
+| delay of code 0 (ps) | 327.9 | 458.1 | 251.3 | 349.0 | 495.2 | 263.6 |
+| range (ps) | 199.3 | 264.1 | 162.1 | 204.9 | 273.3 | 165.4 |
+| largest step (ps) | 1.70 | 2.34 | 1.29 | 1.62 | 2.04 | 1.29 |
+| smallest step (ps) | 0.70 | 0.90 | 0.54 | 0.69 | 0.87 | 0.45 |
+| largest carry step (ps) | 1.18 | 1.79 | 0.90 | 1.07 | 1.66 | 0.85 |
+| monotonic | 1 | 1 | 1 | 1 | 1 | 1 |
+| sweep less static delay, worst (ps) | -0.008 | -0.004 | -0.008 | -0.005 | +0.015 | -0.001 |
+| duty error of cko and ckob (ps) | +0.95 | +0.88 | +0.88 | +0.66 | +0.73 | +0.87 |
+| duty error of ck and ckb (ps) | +0.71 | +0.61 | +0.67 | +0.67 | +0.24 | +0.74 |
+| swing of ck and ckb (V) | 0.719 | 0.679 | 0.758 | 0.714 | 0.674 | 0.754 |
+| strobe_rx power (mW) | 0.168 | 0.142 | 0.212 | 0.203 | 0.180 | 0.242 |
+| strobe_rx and delay_line power (mW) | 1.53 | 1.33 | 1.84 | 1.63 | 1.44 | 1.93 |
+| CPU of the bench (s) | 615 | 552 | 627 | 551 | 632 | 561 |
+
+The largest step of every run is the last step into bit 4, code 239 to 240, the only one with unit 7's node 29 loaded just before bit 4's node 30, and at ss it leaves 0.16 ps to the 2.5 ps row. The worst duty error is cko's high time, long by 0.66 to 0.95 ps, except at ss with wire = 2, where it is ckob's. It moves by at most 0.1 ps over codes 0, 128 and 255 (the same runs' static files) and leaves 0.05 ps to the row at tt with wire = 1.
+
+The next table holds `benches/delay.py --static` on strobe_rx and the two-chain delay line that came before, run by hand with SIGNOFF_CORNER and SIGNOFF_WIRE (schematic). The line and strobe_rx were not changed, so their delays, duty error and power are the ones of the sign-off runs before the idle check. The static figures below are codes 0, 31, 32 and 255 alone, and the carry step there is only the first one. The full sweep at ss with wire = 2 (carries of -0.92 to -1.14 ps) was run before this revision and was not rerun.
 
 | delay bench from the idle state | tt | ss | ff | tt, wire 2 | ss, wire 2 | ff, wire 2 |
 |---|---|---|---|---|---|---|
@@ -84,7 +107,7 @@ A single-chain line with transmission-gate loads was run through the whole bench
 | strobe_rx and delay_line power (mW) | 1.45 | 1.25 | 1.74 | 1.55 | 1.35 |
 | CPU of the bench (s) | 927 | 777 | 843 | 837 | 859 |
 
-The sweep now takes its schedule from static runs of codes 0, 128 and 255, which the duty and power figures need anyway, and only `--static` adds codes 31 and 32, whose carry the sweep measures itself. With that the whole bench on the present line at tt (`signoff sim signoff/read_slice.toml delay --corner tt --out build/sim_delay_main_tt`, schematic) met every delay row with lost_pulses = 0, step 1.56 ps, range 181.2 ps, duty error 0.27 ps and a first cko pulse of 52.45 ps, and took 691.9 CPU seconds beside three other delay benches of this work. That is still over the bench's 10 CPU minutes, and most of it is the sweep. The other corners of the present line were not rerun.
+The sweep now takes its schedule from static runs of codes 0, 128 and 255, which the duty and power figures need anyway, and only `--static` adds codes 31 and 32, whose carry the sweep measures itself. With that the whole bench on the two-chain line at tt (`signoff sim signoff/read_slice.toml delay --corner tt --out build/sim_delay_main_tt`, schematic) met every delay row with lost_pulses = 0, step 1.56 ps, range 181.2 ps, duty error 0.27 ps and a first cko pulse of 52.45 ps, and took 691.9 CPU seconds beside three other delay benches of this work. That is still over the bench's 10 CPU minutes, and most of it is the sweep. The other corners of that line were not rerun.
 
 ## Results
 

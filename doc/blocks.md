@@ -55,7 +55,19 @@ Each loaded pair has one rising and one falling node at every edge, and stage 15
 
 ckib is not used inside the line, since strobe_rx's cross-coupled outputs hold ck and ckb complementary. half is not used either: the gated half stages of the earlier lines moved the delay by under 4 %, and half rate is to be built later, so the port stays only for read_slice's wiring.
 
-RESULTS_TABLE
+The table holds `signoff sim signoff/read_slice.toml delay --corner C`, with `--at wire=2` for the wire 2 columns (schematic, doc/block_benches.md). Every delay row is met in all six runs.
+
+| whole delay bench (schematic) | tt | ss | ff | tt, wire 2 | ss, wire 2 | ff, wire 2 |
+|---|---|---|---|---|---|---|
+| lost_pulses, worst of the eight idle codes | 0 | 0 | 0 | 0 | 0 | 0 |
+| narrowest first cko pulse from idle (ps) | 79.0 | 77.6 | 79.0 | 78.7 | 75.5 | 79.0 |
+| delay of code 0 (ps) | 327.9 | 458.1 | 251.3 | 349.0 | 495.2 | 263.6 |
+| range (ps) | 199.3 | 264.1 | 162.1 | 204.9 | 273.3 | 165.4 |
+| largest step (ps) | 1.70 | 2.34 | 1.29 | 1.62 | 2.04 | 1.29 |
+| smallest step (ps) | 0.70 | 0.90 | 0.54 | 0.69 | 0.87 | 0.45 |
+| monotonic | 1 | 1 | 1 | 1 | 1 | 1 |
+| duty error of cko and ckob (ps) | +0.95 | +0.88 | +0.88 | +0.66 | +0.73 | +0.87 |
+| strobe_rx and delay_line power (mW) | 1.53 | 1.33 | 1.84 | 1.63 | 1.44 | 1.93 |
 
 ## Device geometry
 

@@ -126,7 +126,8 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - cko from line31 and ckob from line30 through two inverters each, with cross-coupled pairs after the predrivers and at the outputs, gave cko -1.7 to -5.0 ps and ckob +1.5 to +5.4 ps at ss with wire = 1 and 2 and at tt with wire = 2. Stage 31's own rise and fall asymmetry on the slow edge of the loaded line30 sits in one path only, so it shows as opposite duty errors of cko and ckob, which cross-coupling cannot cancel. Not kept. Static runs as above.
 - Stronger output coupling pairs (10 and 14 fins each way against 6) moved cko's duty error at tt from +0.60 to -0.83 and -1.85 ps with ckob almost unmoved. Not kept.
 - The gated half stages were dropped, since half = 1 moved the delay by under 4 %: each stage is one inverter of p 15, n 12 fins, which also keeps the unloaded stages' duty drift under 0.1 ps over 14 stages.
-- With one gate net for the four nodes of a unit, the unit weights at tt ranged from 22.3 to 29.4 ps and the carries from -1.9 to +6.9 ps (static runs of codes 31, 32, 63, 64, ..., 224). Unloaded hops stayed put while every loaded hop moved by 0.2 to 0.6 ps with units far away, and probes showed the unit nets bouncing by 35 to 65 mV with the line's edges, more when edges of the two halves, whose spacing modulo the strobe period changes with the code, met on the net. Unit nets from identical 12-fin inverters, and drivers and complements of 24 fins, left it. A gate net for each half of a unit (14 drivers and 14 complements) gave units of 25.3 to 26.7 ps at tt, and the duty error of cko and ckob no longer moved with the code (within 0.15 ps over codes 0, 128 and 255). That line, with units resized to 47, 45, 45, 45, 45, 45 and 46 fins, was kept.
+- With one gate net for the four nodes of a unit, the unit weights at tt ranged from 22.3 to 29.4 ps and the carries from -1.9 to +6.9 ps (static runs of codes 31, 32, 63, 64, ..., 224). Unloaded hops stayed put while every loaded hop moved by 0.2 to 0.6 ps with units far away, and probes showed the unit nets bouncing by 35 to 65 mV with the line's edges, more when edges of the two halves, whose spacing modulo the strobe period changes with the code, met on the net. Unit nets from identical 12-fin inverters left it. Drivers and complements of 24 fins, tried before on the older decoder, moved the duty drift at codes 128 and 255 by up to 0.2 ps at tt, and their effect on the unit weights was not measured. A gate net for each half of a unit (14 drivers and 14 complements) gave units of 25.3 to 26.7 ps at tt, and the duty error of cko and ckob no longer moved with the code (within 0.15 ps over codes 0, 128 and 255). That line, with units resized to 47, 45, 45, 45, 45, 45 and 46 fins, was kept.
+- The first whole bench on the kept line at ss with wire = 2 stepped -0.94 ps from code 15 to 16 and +3.68 ps from 16 to 17, and 0.4 and 2.3 ps around each later carry of bit 4, so delay_monotonic and delay_step failed there while the static runs of those codes were monotonic. The sweep applied a code that moves no unit 0.85 periods (133 ps) before its edge reached cko, but line30, bit 4's first node, switches up to 112 ps before cko at ss with wire = 2, so bit 4 turned on while the measured edge was passing it. The bench now applies such codes 0.95 periods before; the edge of the period before still clears the bit nodes, which switch at least 19 ps before cko at ff.
 
 ## Lane
 - The operating point of the whole lane did not converge with KLU or the default solver, even with gmin stepping. The lane starts from 0 V with its supplies ramped in 100 ps, and vref starts at its final value.
