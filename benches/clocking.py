@@ -9,7 +9,9 @@ in reset, then ck stops low, rst falls, and ck starts again. Figures are printed
 `name = number`. power_mw is the divider's supply alone and window_gen_power_mw one
 window_gen's.
 
-Window widths are the low times of win_b at vdd/2. The first SETTLED_WINDOWS windows of
+Window widths are the low times of win_b at vdd/2. conduction_levels and
+integrating_windows measure the window that an integrator integrates over, on its win
+node, for the lane and window mismatch benches. The first SETTLED_WINDOWS windows of
 each path after release are left out of the settled figures and shown alone as
 first_window_error_ps.
 
@@ -167,6 +169,73 @@ def low_times(time, wave, level, start):
 def high_times(time, wave, level, start):
     """Durations of the whole high pulses of wave that begin after start."""
     return low_times(time, -np.asarray(wave, dtype=float), -level, start)
+
+
+def conduction_levels(time, win, steering, pair, vdd, start, ui, data_edges=()):
+    """win's levels where an integrator's steering switches take half of their share of the pair's current.
+
+    steering is the sum of the two steering switches' currents and pair the sum of the input
+    pair's. Each window is a high pulse of win at vdd/2 that begins after start. Its share,
+    steering over pair, is taken relative to its median over the window's middle half. The
+    opening is the share's first rise through one half within a quarter UI of win's rise,
+    and the closing its last fall through one half within a quarter UI of win's fall.
+    A window edge within a quarter UI of one of data_edges, the times where dq crosses
+    vref, is left out, because the pair's current swings there with dq.
+    Returns win's levels at the openings and at the closings kept.
+    """
+    time = np.asarray(time, dtype=float)
+    waves = [np.asarray(wave, dtype=float) for wave in (win, steering, pair)]
+    if any(wave.shape != time.shape for wave in waves) or time.size < 2:
+        raise ValueError("win, steering and pair must match time")
+    if not all(np.all(np.isfinite(wave)) for wave in [time] + waves):
+        raise ValueError("waveforms must be finite")
+    win, steering, pair = waves
+    if np.any(np.abs(pair) <= 0):
+        raise ValueError("the pair's current must not vanish")
+    share = np.abs(steering) / np.abs(pair)
+    data_edges = np.asarray(data_edges, dtype=float).reshape(-1)
+
+    def quiet(edge):
+        return not np.any(np.abs(data_edges - edge) < ui / 4)
+
+    rises = measure.edges(time, win, vdd / 2, rising=True)
+    falls = measure.edges(time, win, vdd / 2, rising=False)
+    openings, closings = [], []
+    for rise in rises[rises > start]:
+        fall = _rising_after(falls, rise)
+        if fall is None:
+            break
+        middle = np.linspace(rise + (fall - rise) / 4, fall - (fall - rise) / 4, 101)
+        plateau = float(np.median(np.interp(middle, time, share)))
+        if plateau <= 0:
+            raise ValueError(f"no steering current in the window at {rise:.4e} s")
+        near_rise = (time > rise - ui / 4) & (time < rise + ui / 4)
+        near_fall = (time > fall - ui / 4) & (time < fall + ui / 4)
+        up = measure.edges(time[near_rise], share[near_rise] / plateau, 0.5, rising=True)
+        down = measure.edges(time[near_fall], share[near_fall] / plateau, 0.5, rising=False)
+        if up.size == 0 or down.size == 0:
+            raise ValueError(f"the window at {rise:.4e} s has no half-conduction edge")
+        if quiet(rise):
+            openings.append(float(np.interp(up[0], time, win)))
+        if quiet(fall):
+            closings.append(float(np.interp(down[-1], time, win)))
+    if not openings or not closings:
+        raise ValueError("no whole window after start with an opening and a closing away from dq's edges")
+    return np.array(openings), np.array(closings)
+
+
+def integrating_windows(time, win, opening, closing, start):
+    """Widths from each rise of win through opening after start to its next fall through closing."""
+    rises = measure.edges(time, win, opening, rising=True)
+    falls = measure.edges(time, win, closing, rising=False)
+    widths = []
+    for rise in rises[rises > start]:
+        end = _rising_after(falls, rise)
+        if end is not None:
+            widths.append(end - rise)
+    if not widths:
+        raise ValueError("no whole window after start")
+    return np.array(widths)
 
 
 def duty_error(time, waves, level, start, ui):

@@ -23,6 +23,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import eye, pulses  # noqa: E402
 from readslice import measure, sources, spice  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from clocking import conduction_levels, integrating_windows  # noqa: E402
+
 BENCHES = Path(__file__).resolve().parent
 COMMITTED_PARAMETERS = BENCHES.parent / "model" / "lane_parameters"
 
@@ -101,12 +104,19 @@ def loads():
     return lines
 
 
+def switch_probes(path):
+    """The gate of path's steering switches, their currents and the input pair's currents."""
+    integrator = f"xslice.xintegrator{path}"
+    return ([f"v({integrator}.win)"]
+            + [f"@n.{integrator}.{device}[ids]" for device in ("nsteerdq", "nsteerref", "ninputdq", "ninputref")])
+
+
 def probes():
     names = ["v(dq)", "v(xslice.vref)", "v(rdqs_t)", "v(rdqs_c)", "v(ck_rd2)"]
     names += [f"v(rx{bit})" for bit in range(8)]
     for path in range(4):
         names += [f"v(xslice.outp{path})", f"v(xslice.outn{path})", f"v(xslice.sclk{path})",
-                  f"v(xslice.win_b{path})"]
+                  f"v(xslice.win_b{path})"] + switch_probes(path)
     return names + ["i(vdd)", "i(vddq)"]
 
 
@@ -130,6 +140,7 @@ def deck(folder, bits, stop, code, first=0, step="1p", reltol=None):
     if reltol is not None:
         lines.append(f".options reltol={reltol:g}")
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              "save " + " ".join(probes()),
               f"tran {step} {stop:.6e} 0 {step} uic",
               "rusage all",
               "wrdata lane.txt " + " ".join(probes()), ".endc", ".end"]
@@ -180,6 +191,48 @@ def window_timing(t, table, vdd):
             raise spice.SimulationError(f"path {path} has {len(width)} settled windows")
         widths.append(np.array(width))
     return first_bit, float(np.mean(phase)), widths, starts[SETTLED_WINDOWS]
+
+
+def integrating_timing(t, table, vdd, start):
+    """Each path's integrating windows from START on, and the two levels of win that bound them.
+
+    The integrator integrates while its steering switches pass the pair's current, and
+    their gate is the integrator's win node. The switches take half of their share at
+    win's opening level on its rise and stop at its closing level on its fall. Each level
+    is the median over every path's windows of win at those points, taken only at window
+    edges that dq does not cross vref near, and every window is measured on win at the two levels.
+    Returns the widths of each path and the opening and closing levels.
+    """
+    pad = table["v(dq)"] - table["v(xslice.vref)"]
+    data_edges = np.concatenate([measure.edges(t, pad, 0.0, rising=True), measure.edges(t, pad, 0.0, rising=False)])
+    openings, closings = [], []
+    for path in range(4):
+        win, steer_dq, steer_ref, pair_dq, pair_ref = (table[name] for name in switch_probes(path))
+        opened, closed = conduction_levels(t, win, np.abs(steer_dq) + np.abs(steer_ref),
+                                           np.abs(pair_dq) + np.abs(pair_ref), vdd, start, UI, data_edges)
+        openings.append(opened)
+        closings.append(closed)
+    opening = float(np.median(np.concatenate(openings)))
+    closing = float(np.median(np.concatenate(closings)))
+    widths = []
+    for path in range(4):
+        width = integrating_windows(t, table[switch_probes(path)[0]], opening, closing, start)
+        if width.size < 4:
+            raise spice.SimulationError(f"path {path} has {width.size} settled integrating windows")
+        widths.append(width)
+    return widths, opening, closing
+
+
+def window_parts(widths, ui):
+    """Mean window less one UI over the four paths, and half the excess of paths 0 and 2 over 1 and 3.
+
+    A duty error at the divider input makes alternate windows long and short, which the
+    second part holds. The first holds what the four paths share.
+    """
+    if len(widths) != 4:
+        raise ValueError(f"{len(widths)} paths, four expected")
+    means = [float(np.mean(width)) for width in widths]
+    return float(np.mean(means) - ui), float((means[0] + means[2] - means[1] - means[3]) / 4)
 
 
 def clock_delay(folder, code):
@@ -309,7 +362,8 @@ def analyse(folder, run, first, rotation, vdd, vddq):
     stop = START + (SIMULATED_BITS - 4) * UI
     spice.reaches(table["time"], stop, f"burst from bit {first}")
     t = table["time"]
-    first_bit, phase, widths, reference = window_timing(t, table, vdd)
+    first_bit, phase, win_b_widths, reference = window_timing(t, table, vdd)
+    widths, opening, closing = integrating_timing(t, table, vdd, reference)
 
     after = t > RELEASE
     received = measure.word_bits(t[after], [table[f"v(rx{bit})"][after] for bit in range(8)],
@@ -329,7 +383,8 @@ def analyse(folder, run, first, rotation, vdd, vddq):
     width = measure.pad_eye_width(t, dq, vref, run.bits[compared], run.times[compared] + delay, UI)
     energy = (measure.energy_per_bit(t, table["i(vdd)"], vdd, len(compared), t0, t1)
               + measure.energy_per_bit(t, table["i(vddq)"], vddq, len(compared), t0, t1))
-    return {"first_bit": first_bit, "phase": phase, "widths": widths, "errors": errors,
+    return {"first_bit": first_bit, "phase": phase, "widths": widths, "win_b_widths": win_b_widths,
+            "levels": (opening, closing), "errors": errors,
             "bits": len(compared), "simulated_bits": simulated_bits(run, t),
             "compared": compared, "held": held, "pad_width": width, "energy": energy}
 
@@ -392,9 +447,14 @@ def main():
         print(f"held_eye_path{path}_mv = {eyes[-1] * 1e3:.2f}")
     worst, worst_index = measure.worst_path(eyes)
     widths = [np.concatenate([burst["widths"][path] for burst in bursts]) for path in range(4)]
+    win_b_widths = [np.concatenate([burst["win_b_widths"][path] for burst in bursts]) for path in range(4)]
     for path in range(4):
         print(f"window_width_path{path}_ps = {np.mean(widths[path]) * 1e12:.2f}")
+        print(f"win_b_width_path{path}_ps = {np.mean(win_b_widths[path]) * 1e12:.2f}")
     width_error = max(np.max(np.abs(width - UI)) for width in widths)
+    win_b_error = max(np.max(np.abs(width - UI)) for width in win_b_widths)
+    common, alternate = window_parts(widths, UI)
+    opening, closing = np.mean([burst["levels"] for burst in bursts], axis=0) / vdd
 
     model = model_eye(blocks, list(zip(firsts, bursts)), float(np.mean(phases)))
     print(f"model_held_eye_mv = {model * 1e3:.2f}")
@@ -404,6 +464,11 @@ def main():
     print(f"first_bit = {first_bit}")
     print(f"window_phase_ui = {np.mean(phases):.3f}")
     print(f"window_width_error_ps = {width_error * 1e12:.2f}")
+    print(f"window_common_error_ps = {common * 1e12:.2f}")
+    print(f"window_alternate_ps = {alternate * 1e12:.2f}")
+    print(f"window_open_level_vdd = {opening:.3f}")
+    print(f"window_close_level_vdd = {closing:.3f}")
+    print(f"win_b_width_error_ps = {win_b_error * 1e12:.2f}")
     print(f"simulated_bits = {simulated}")
     print(f"cpu_seconds_per_bit = {cpu / simulated:.3f}")
     print(f"cpu_seconds = {cpu:.0f}")

@@ -7,9 +7,12 @@ nwindown, nholdp and nholdn get delvtrand drawn with sigma = 30 mV/sqrt(fins x f
 The nominal deck has no draws. The integrators' pair, tail and capacitors and the
 divider, bias_gen and slicers stay undrawn.
 
-The window is the time the steering switches are on: the high time of the integrator's
-internal win node at vdd/2. win_b's low time is measured as well. Each path's width in
-a deck is the mean of its whole windows that begin after SETTLED, and the figures are
+The window is the time the steering switches conduct, measured as the lane measures it:
+the integrator's win node, the switches' gate, from its rise through the level where the
+switches take half of their share of the pair's current to its fall through the level
+where they give it up, each level the median over the deck's windows (doc/lane.md).
+win's high time at vdd/2 and win_b's low time are measured as well. Each path's width
+in a deck is the mean of its whole windows that begin after SETTLED, and the figures are
 the nominal width less one UI, the sigma of the width over the draws, and the nominal
 magnitude plus three sigma, for each path and over all paths.
 """
@@ -26,7 +29,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from readslice import spice  # noqa: E402
-from clocking import high_times, low_times  # noqa: E402
+from clocking import conduction_levels, high_times, integrating_windows, low_times  # noqa: E402
 from integrator_mismatch import SIGMA_ONE_FIN, devices, shifted  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "window_mismatch.sp"
@@ -121,21 +124,49 @@ def window_figures(nominal, draws, ui):
 
 # Runs
 
+def switch_columns(path):
+    """win of PATH's integrator, its steering switches' currents and its input pair's."""
+    return [f"v(xi{path}.win)"] + [f"@n.xi{path}.{device}[ids]"
+                                   for device in ("nsteerdq", "nsteerref", "ninputdq", "ninputref")]
+
+
+def integrating_widths(time, data, vdd, start, ui):
+    """Mean integrating window of each path, and the opening and closing levels on win."""
+    openings, closings = [], []
+    for path in range(PATHS):
+        win, steer_dq, steer_ref, pair_dq, pair_ref = (data[name] for name in switch_columns(path))
+        opened, closed = conduction_levels(time, win, np.abs(steer_dq) + np.abs(steer_ref),
+                                           np.abs(pair_dq) + np.abs(pair_ref), vdd, start, ui)
+        openings.append(opened)
+        closings.append(closed)
+    opening = float(np.median(np.concatenate(openings)))
+    closing = float(np.median(np.concatenate(closings)))
+    widths = []
+    for path in range(PATHS):
+        width = integrating_windows(time, data[f"v(xi{path}.win)"], opening, closing, start)
+        if width.size < 2:
+            raise ValueError(f"{width.size} whole integrating window after start, fewer than 2")
+        widths.append(float(np.mean(width)))
+    return widths, opening, closing
+
+
 def run_one(corner, window_gen, integrator, seed):
-    """Window and win_b widths of the four paths of one deck (SEED None: nominal)."""
+    """Integrating window, win and win_b widths of the four paths of one deck (SEED None: nominal)."""
     label = "nominal" if seed is None else f"seed{seed}"
     folder = spice.workdir(f"window_mismatch/wire{corner['wire']:g}/{label}")
     (folder / "draws.spice").write_text(draws_file(window_gen, integrator, seed))
     result = folder / RESULT
     spice.run_deck(DECK, folder, CELLS)
-    columns = ["v(rst)"] + [f"v(win_b{k})" for k in range(PATHS)] + [f"v(xi{k}.win)" for k in range(PATHS)]
+    columns = (["v(rst)"] + [f"v(win_b{k})" for k in range(PATHS)]
+               + [name for k in range(PATHS) for name in switch_columns(k)])
     data = spice.read(result, columns)
     time = data["time"]
     spice.reaches(time, STOP, label)
     level = corner["vdd"] / 2
-    window = [settled_width(time, data[f"v(xi{k}.win)"], level, SETTLED, True) for k in range(PATHS)]
+    window, opening, closing = integrating_widths(time, data, corner["vdd"], SETTLED, UI)
+    win = [settled_width(time, data[f"v(xi{k}.win)"], level, SETTLED, True) for k in range(PATHS)]
     win_b = [settled_width(time, data[f"v(win_b{k})"], level, SETTLED, False) for k in range(PATHS)]
-    return window, win_b
+    return window, win, win_b, (opening / corner["vdd"], closing / corner["vdd"])
 
 
 def report(name, paths, every):
@@ -162,21 +193,24 @@ def main():
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     print(f"corner {spice.corner_name()}, wire {corner['wire']:g}, schematic, {args.draws} draws, "
           f"seeds {FIRST_SEED} to {FIRST_SEED + args.draws - 1}")
-    nominal_window, nominal_win_b = results[0]
+    nominal_window, nominal_win, nominal_win_b, levels = results[0]
     for k in range(PATHS):
-        print(f"nominal_path{k}: window_ps = {nominal_window[k] / 1e-12:.3f}, win_b_ps = {nominal_win_b[k] / 1e-12:.3f}")
+        print(f"nominal_path{k}: window_ps = {nominal_window[k] / 1e-12:.3f}, win_ps = {nominal_win[k] / 1e-12:.3f}, "
+              f"win_b_ps = {nominal_win_b[k] / 1e-12:.3f}")
+    print(f"nominal_open_level_vdd = {levels[0]:.3f}")
+    print(f"nominal_close_level_vdd = {levels[1]:.3f}")
     if args.draws >= 2:
-        table = np.array([window + win_b for window, win_b in results])
+        table = np.array([window + win + win_b for window, win, win_b, _ in results])
         folder = spice.workdir(f"window_mismatch/wire{corner['wire']:g}")
-        header = ",".join([f"window{k}_s" for k in range(PATHS)] + [f"win_b{k}_s" for k in range(PATHS)])
+        header = ",".join([f"{name}{k}_s" for name in ("window", "win", "win_b") for k in range(PATHS)])
         np.savetxt(folder / "draws.csv", table, delimiter=",", header="first row nominal\n" + header)
-        report("window", *window_figures(table[0, :PATHS], table[1:, :PATHS], UI))
-        report("win_b", *window_figures(table[0, PATHS:], table[1:, PATHS:], UI))
+        for index, name in enumerate(("window", "win", "win_b")):
+            columns = slice(index * PATHS, (index + 1) * PATHS)
+            report(name, *window_figures(table[0, columns], table[1:, columns], UI))
     else:
-        errors = np.array(nominal_window) - UI
-        print(f"window_error_ps = {errors[np.argmax(np.abs(errors))] / 1e-12:.4g}")
-        errors = np.array(nominal_win_b) - UI
-        print(f"win_b_error_ps = {errors[np.argmax(np.abs(errors))] / 1e-12:.4g}")
+        for name, widths in (("window", nominal_window), ("win", nominal_win), ("win_b", nominal_win_b)):
+            errors = np.array(widths) - UI
+            print(f"{name}_error_ps = {errors[np.argmax(np.abs(errors))] / 1e-12:.4g}")
     print(f"cpu_minutes = {cpu / 60:.3g}")
     return 0
 

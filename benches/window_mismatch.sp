@@ -2,7 +2,8 @@
 *
 * draws.spice holds window_gen_path0 to 3 and integrator_path0 to 3, each with its own
 * delvtrand on window_gen and on the integrator's window and hold drivers (none in the
-* nominal deck). ck and ckb have ideal duty and 20 ps edges behind 500 ohm, as in
+* nominal deck). The steering switches' and input pairs' currents give the integrating
+* window. ck and ckb have ideal duty and 20 ps edges behind 500 ohm, as in
 * benches/clocking.py. The divider is released at 1.8 ns with ck low, and ck starts at 2 ns.
 .include corner.spice
 .include circuits.spice
@@ -101,8 +102,8 @@ cqb3 qb3 0 {0.15f*wire*cscale}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rst) v(p0) v(p1) v(p2) v(p3) v(win_b0) v(win_b1) v(win_b2) v(win_b3) v(xi0.win) v(xi1.win) v(xi2.win) v(xi3.win) v(xi0.hold) v(xi1.hold) v(xi2.hold) v(xi3.hold) v(sclk0) v(sclk1) v(sclk2) v(sclk3) v(dump0) v(dump1) v(dump2) v(dump3) v(pbias)
+save v(rst) v(p0) v(p1) v(p2) v(p3) v(win_b0) v(win_b1) v(win_b2) v(win_b3) v(xi0.win) v(xi1.win) v(xi2.win) v(xi3.win) v(xi0.hold) v(xi1.hold) v(xi2.hold) v(xi3.hold) v(sclk0) v(sclk1) v(sclk2) v(sclk3) v(dump0) v(dump1) v(dump2) v(dump3) v(pbias) @n.xi0.nsteerdq[ids] @n.xi0.nsteerref[ids] @n.xi0.ninputdq[ids] @n.xi0.ninputref[ids] @n.xi1.nsteerdq[ids] @n.xi1.nsteerref[ids] @n.xi1.ninputdq[ids] @n.xi1.ninputref[ids] @n.xi2.nsteerdq[ids] @n.xi2.nsteerref[ids] @n.xi2.ninputdq[ids] @n.xi2.ninputref[ids] @n.xi3.nsteerdq[ids] @n.xi3.nsteerref[ids] @n.xi3.ninputdq[ids] @n.xi3.ninputref[ids]
 tran 1p 4n 0 1p uic
-wrdata window_mismatch.txt v(rst) v(p0) v(p1) v(p2) v(p3) v(win_b0) v(win_b1) v(win_b2) v(win_b3) v(xi0.win) v(xi1.win) v(xi2.win) v(xi3.win) v(xi0.hold) v(xi1.hold) v(xi2.hold) v(xi3.hold) v(sclk0) v(sclk1) v(sclk2) v(sclk3) v(dump0) v(dump1) v(dump2) v(dump3) v(pbias)
+wrdata window_mismatch.txt v(rst) v(p0) v(p1) v(p2) v(p3) v(win_b0) v(win_b1) v(win_b2) v(win_b3) v(xi0.win) v(xi1.win) v(xi2.win) v(xi3.win) v(xi0.hold) v(xi1.hold) v(xi2.hold) v(xi3.hold) v(sclk0) v(sclk1) v(sclk2) v(sclk3) v(dump0) v(dump1) v(dump2) v(dump3) v(pbias) @n.xi0.nsteerdq[ids] @n.xi0.nsteerref[ids] @n.xi0.ninputdq[ids] @n.xi0.ninputref[ids] @n.xi1.nsteerdq[ids] @n.xi1.nsteerref[ids] @n.xi1.ninputdq[ids] @n.xi1.ninputref[ids] @n.xi2.nsteerdq[ids] @n.xi2.nsteerref[ids] @n.xi2.ninputdq[ids] @n.xi2.ninputref[ids] @n.xi3.nsteerdq[ids] @n.xi3.nsteerref[ids] @n.xi3.ninputdq[ids] @n.xi3.ninputref[ids]
 .endc
 .end

@@ -14,39 +14,46 @@ Each of these benches drives its blocks the way the lane does and loads them wit
 
 ## Window width
 
-Path k integrates while the integrator's win node is high, which is win_b low through the integrator's inverter. win_b is one NAND2 of p(k-1) and pk in window_gen. The window opens when pk rises, through the NAND2's pull-down stack and the inverter's pull-up, and closes when p(k-1) falls, through the NAND2's pull-up and the inverter's pull-down. Its width is one UI plus the divider's complement skew (p(k-1) falling less p(k+1) rising) plus the difference between the two edge paths. Each edge falls where the phase crosses the NAND2's switching level, so the ratio of its pull-up to its pull-down sets the width, and the phase's edge time sets how far a shift of that level moves the edge. The divider drives each phase through a buffer of two inverters (7 p and 6 n fins on the latch node, 28 p and 24 n fins on the phase), and the phases take 17.8 ps to rise from 20 to 80 % at ss with every wire load doubled (benches/clocking.py), against 65 ps with the single 7 p and 6 n inverter before. benches/clocking.py measures win_b, loaded by 2 fF, while benches/window_mismatch.py measures win inside the integrator. The settled figures leave out the first two windows of each path after release.
+Path k integrates while the integrator's win node is high, which is win_b low through the integrator's inverter. win_b is one NAND2 of p(k-1) and pk in window_gen. The window opens when pk rises, through the NAND2's pull-down stack and the inverter's pull-up, and closes when p(k-1) falls, through the NAND2's pull-up and the inverter's pull-down. Its width is one UI plus the divider's complement skew (p(k-1) falling less p(k+1) rising) plus the difference between the two edge paths. Each edge falls where the phase crosses the NAND2's switching level, so the ratio of its pull-up to its pull-down sets the width, and the phase's edge time sets how far a shift of that level moves the edge. The divider drives each phase through a buffer of two inverters (7 p and 6 n fins on the latch node, 28 p and 24 n fins on the phase), and the phases take 17.8 ps to rise from 20 to 80 % at ss with every wire load doubled (benches/clocking.py), against 65 ps with the single 7 p and 6 n inverter before. benches/clocking.py measures win_b, loaded by 2 fF, while benches/window_mismatch.py and the lane measure the window over which the integrator integrates. That is the time its steering switches conduct, on the integrator's win node from the level where they take half of the pair's current on win's rise to the level where they give it up on its fall (doc/lane.md, Integrating window). The switches are lvt NMOS whose source is the output, so these levels sit near a threshold above the outputs: about 0.40 and 0.60 vdd at ss, 0.34 to 0.36 and 0.39 to 0.44 vdd at tt and 0.27 to 0.30 and 0.23 to 0.31 vdd at ff on the window bench. At tt and ff the switches therefore conduct 1.3 to 2.1 ps longer than win is above vdd/2. The settled figures leave out the first two windows of each path after release.
 
 ## Window edges
 
-benches/window_mismatch.py (`make window_mismatch`) runs 16 seeds at ss with every wire load doubled. Each seed draws delvtrand with σ = 30 mV/√(fins × fingers) on every device of the four window_gen copies and on the integrators' nwindowp, nwindown, nholdp and nholdn together. The integrator's core, the divider, bias_gen and the slicers stay undrawn, so the phases are common to the four paths. The window is the high time of the integrator's win node at vdd/2. The nominal deck has no draws.
+benches/window_mismatch.py (`make window_mismatch`) runs 16 seeds at ss with every wire load doubled. Each seed draws delvtrand with σ = 30 mV/√(fins × fingers) on every device of the four window_gen copies and on the integrators' nwindowp, nwindown, nholdp and nholdn together. The integrator's core with its steering switches, the divider, bias_gen and the slicers stay undrawn, so the phases are common to the four paths. The window is the integrating window of Window width, measured as the lane measures it with the levels taken from each deck's own windows, and win's high time at vdd/2 (the bench's figure before) and win_b's low time are printed beside it. The nominal deck has no draws.
 
 | window at ss, wire = 2 (`make window_mismatch`, schematic) | path 0 | path 1 | path 2 | path 3 | all paths |
 |---|---|---|---|---|---|
-| nominal window less one UI (ps) | -0.35 | -0.36 | -0.36 | -0.35 | -0.36 |
-| σ of the window over 16 draws (ps) | 0.48 | 0.70 | 0.76 | 0.55 | 0.63 (pooled) |
-| nominal magnitude plus 3 σ (ps) | 1.79 | 2.46 | 2.64 | 2.01 | 2.64 (worst path) |
+| nominal integrating window less one UI (ps) | -0.10 | -0.10 | -0.10 | -0.10 | -0.10 |
+| σ of the integrating window over 16 draws (ps) | 0.47 | 0.69 | 0.73 | 0.54 | 0.62 (pooled) |
+| nominal magnitude plus 3 σ (ps) | 1.51 | 2.18 | 2.30 | 1.71 | 2.30 (worst path) |
+| nominal win at vdd/2 less one UI (ps) | -0.36 | -0.36 | -0.36 | -0.36 | -0.36 |
+| σ of win at vdd/2 (ps) | 0.48 | 0.70 | 0.76 | 0.55 | 0.63 (pooled) |
 | σ of win_b's low time (ps) | 0.44 | 0.53 | 0.56 | 0.38 | 0.48 (pooled) |
-| σ of the window with the single-inverter phases before (ps) | 1.15 | 1.52 | 1.71 | 1.21 | 1.42 (pooled) |
+| σ of win at vdd/2 with the single-inverter phases before (ps) | 1.15 | 1.52 | 1.71 | 1.21 | 1.42 (pooled) |
 
-The run took 14.1 CPU minutes. The per-device shares were not rerun with the buffered phases. With the single-inverter phases the largest were nwindow_k_down (0.85 ps) and nwindow_m_up (0.77 ps), the two devices whose switching level meets the phase edges. The draw run is at ss alone, and its σ stands for the other corners in the check below.
+The run took 14.1 CPU minutes, and the steering switches' levels in its nominal deck were 0.40 and 0.60 vdd. The per-device shares were not rerun with the buffered phases. With the single-inverter phases the largest were nwindow_k_down (0.85 ps) and nwindow_m_up (0.77 ps), the two devices whose switching level meets the phase edges. The draw run is at ss alone, and its σ stands for the other corners in the check below.
 
-The architecture's check is the worst settled window error plus three σ, within 3 ps of one UI at every corner with every wire load doubled. On this bench it is met: the worst nominal window, 0.56 ps long at ff with wire = 2, plus three pooled σ gives 2.46 ps, and plus three σ of the worst path (0.76 ps) 2.85 ps.
+The architecture's check is the worst settled window error plus three σ, within 3 ps of one UI at every corner with every wire load doubled. It is not met once the window is the integrating one. The window bench's clock has ideal duty, so its figures hold window_gen, the integrator's inverter and switches and the divider under clean clocks, and the lane adds the delay line's clock edges and duty error (doc/lane.md, Integrating window).
 
-| worst settled window less one UI, with 3 σ = 1.90 ps of this draw run | error (ps) | error plus 3 σ (ps) | within 3 ps |
+| worst settled window less one UI, with 3 σ = 1.85 ps of this draw run | error (ps) | error plus 3 σ (ps) | within 3 ps |
 |---|---|---|---|
-| this revision, win at ss, wire = 2 (`make window_mismatch`) | -0.36 | 2.26 | yes |
-| this revision, win at tt, ss, ff, wire = 1 and 2 (nominal decks of the same bench) | +0.56 at ff, wire = 2 | 2.46 | yes |
-| lane of the sign-off run, wire = 1 (benches/lane.py, settled windows on win_b) | 0.70 at tt, 0.46 at ss, 0.94 at ff | 2.59, 2.35 and 2.83 | yes |
-| previous revision, single-inverter phases, same bench | -1.12 at ss, wire = 2 | 5.36 | no |
+| window bench, integrating window at tt, ss, ff, wire = 1 and 2 (nominal decks) | +2.59 at ff, wire = 2 | 4.44 | no |
+| short lane runs, integrating window (doc/lane.md) | 3.51 at ff, wire = 2 (1.45 at ss) | 5.36 | no |
+| lane of `make wire2`, win_b at vdd/2 | 1.35 at ss | 3.20 | no |
+| window bench, win at vdd/2, the measure before | +0.56 at ff, wire = 2 | 2.41 | yes, but not the window the integrator integrates over |
+| previous revision, single-inverter phases, win at vdd/2 | -1.12 at ss, wire = 2 | 5.36 | no |
 
 | nominal window less one UI (`SIGNOFF_CORNER=C SIGNOFF_WIRE=W python3 benches/window_mismatch.py --draws 0`, schematic) | tt | ss | ff |
 |---|---|---|---|
-| wire = 1 (ps) | +0.22 | -0.40 | +0.43 |
-| wire = 2 (ps) | +0.33 | -0.36 | +0.56 |
-| wire = 1, single-inverter phases before (ps) | +0.23 | +0.77 | -0.14 |
-| wire = 2, single-inverter phases before (ps) | +0.48 | -1.12 | +0.02 |
+| integrating window, wire = 1 (ps) | NOM_TT1 | NOM_SS1 | NOM_FF1 |
+| integrating window, wire = 2 (ps) | NOM_TT2 | NOM_SS2 | NOM_FF2 |
+| switches' levels rising and falling, wire = 1 (vdd) | LEV_TT1 | LEV_SS1 | LEV_FF1 |
+| switches' levels rising and falling, wire = 2 (vdd) | LEV_TT2 | LEV_SS2 | LEV_FF2 |
+| win at vdd/2, wire = 1 (ps) | WIN_TT1 | WIN_SS1 | WIN_FF1 |
+| win at vdd/2, wire = 2 (ps) | WIN_TT2 | WIN_SS2 | WIN_FF2 |
+| win at vdd/2, wire = 1, single-inverter phases before (ps) | +0.23 | +0.77 | -0.14 |
+| win at vdd/2, wire = 2, single-inverter phases before (ps) | +0.48 | -1.12 | +0.02 |
 
-The windows run from 0.40 ps short to 0.56 ps long over these six decks, so window_gen was not recentred. In the same decks sclk rises at least 3.5 ps after win falls (8.8 ps at ss with wire = 2) and dump rises at least 2.4 ps after sclk falls (11.3 ps at ss with wire = 2), both smallest at ff with wire = 1, measured at vdd/2 on the nominal decks' waveforms. sclk's first stage got an 8-fin pk pull-up, from 6, because the faster phases had left dump only 1.3 ps after sclk at ff. The lane's own settled windows were not rerun with this revision, so the check holds on this bench and not yet in the lane.
+The integrating window runs from 0.10 ps short at ss to 2.6 ps long at ff over these six decks, where win at vdd/2 ran from 0.40 ps short to 0.57 ps long. Recentring window_gen on it was tried and not kept (doc/failures.md): every change of the NAND2 moves ss about 1.7 times as far as ff, so it cannot take out a spread that grows from ss to ff, and the one that centred ss and ff on this bench (-1.68 and +1.65 ps) left ff 3.13 ps long in the lane and moved the trained code at ss with wire = 2 by one UI. In the same decks sclk rises at least 3.5 ps after win falls (8.8 ps at ss with wire = 2) and dump rises at least 2.4 ps after sclk falls (11.3 ps at ss with wire = 2), both smallest at ff with wire = 1, measured at vdd/2 on the nominal decks' waveforms. sclk's first stage got an 8-fin pk pull-up, from 6, because the faster phases had left dump only 1.3 ps after sclk at ff.
 
 ## Strobe path from the idle state
 

@@ -38,8 +38,8 @@ One lane run at each corner with the bench as committed (`signoff sim signoff/re
 |---|---|---|---|---|
 | errors, bits | 0 of 512 | 0 of 512 | 0 of 512 | 0 of 512 at each |
 | held eye, worst path | 125.95 mV | 118.94 mV | 102.12 mV | 124.96, 119.58, 101.13 mV |
-| window widths, paths 0 to 3 | 78.71, 78.53, 78.73, 78.55 ps | 78.47, 78.19, 78.49, 78.21 ps | 78.96, 78.85, 78.97, 78.86 ps | |
-| worst settled window less one UI | 0.70 ps | 0.46 ps | 0.94 ps | 0.70, 0.46, 0.94 ps |
+| win_b's low time at vdd/2, paths 0 to 3 (the bench's window then) | 78.71, 78.53, 78.73, 78.55 ps | 78.47, 78.19, 78.49, 78.21 ps | 78.96, 78.85, 78.97, 78.86 ps | |
+| worst settled win_b less one UI | 0.70 ps | 0.46 ps | 0.94 ps | 0.70, 0.46, 0.94 ps |
 | window phase | -0.009 UI | 0.002 UI | -0.007 UI | -0.009, 0.002, -0.007 UI |
 | pad eye width | 0.9406 UI | 0.9393 UI | 0.9410 UI | 0.941, 0.939, 0.941 UI |
 | read energy | 0.1615 pJ/bit | 0.1317 pJ/bit | 0.1807 pJ/bit | 0.162, 0.132, 0.181 pJ/bit |
@@ -71,6 +71,26 @@ The window phase, the bit that path 0 takes first and each path's window width c
 
 Each path's held value at a rising edge of its sclk belongs to the bit whose window ended just before it. A decision k UI after the start of path 0's seventh settled window, which covers bit n0 + 24, holds bit n0 + 23 + k, rounded to the nearest UI. tests/test_lane_timing.py checks window_timing and this mapping on a synthetic strobe with windows, slicer clocks and held outputs at a known phase (+0.23 and −0.18 UI), with the four window widths unequal and path 1 longer than path 2 in one case and shorter in the other, and held values that name their bit. The tests also show that exchanged outp and outn, inverted windows, two paths swapped, a UI scaled by 2 in a copy of the bench, a phase off by a factor of 2 and a first window on another bit are caught.
 
+### Integrating window
+
+The integrator integrates while its steering switches (nsteerdq and nsteerref, 12-fin lvt NMOS) pass the input pair's drain currents to its outputs. Their gate is the integrator's win node, which its own inverter makes from win_b, and their source is the output they feed. They start to conduct when win rises a threshold above the dumped outputs and stop when it falls to a threshold above the held outputs, so the interval they integrate over is set by win at those two levels, and neither is vdd/2. The bench therefore measures each window on win (xslice.xintegratorK.win), from its rise through the opening level to its fall through the closing level. The opening level is win where the steering switches carry half of their share of the pair's current (steering current over pair current, relative to its median over the window's middle half) on the way up, and the closing level the same on the way down. Each level is the median over the settled windows of the four paths of a burst, and a window edge within a quarter UI of a crossing of dq and vref is left out of the medians, because there the pair's current swings through the tail's feed capacitor and the half-share point moves by up to 0.1 vdd. window_width_pathK_ps and window_width_error_ps (the row window_width) are these windows. win_b's low time at vdd/2, which the bench measured before, is printed beside them as win_b_width_pathK_ps and win_b_width_error_ps, with window_open_level_vdd, window_close_level_vdd, window_common_error_ps (the four paths' mean less one UI) and window_alternate_ps (half the excess of paths 0 and 2 over paths 1 and 3, which a duty error at the divider input makes). tests/test_integrating_window.py checks the levels and widths on synthetic windows and currents with known half-share points below and above vdd/2, unequal widths in both orders, a share scaled by 2, an edge next to a data crossing, and garbled or missing waves.
+
+The table holds short runs of the lane's own deck with these probes (one burst from bit 0, 72 bits, 2 ps step, relative tolerance 5e-3, codes 46, 88 and 63 as trained at wire = 1, so the windows sit off the bits at wire = 2), on the window_gen of the sign-off run (schematic). Their win_b figures agree with the sign-off run and `make wire2` within 0.05 ps except ff with wire = 2 (0.83 against 1.08 ps, another code).
+
+| short lane run | ss, wire 1 | tt, wire 1 | ff, wire 1 | ss, wire 2 | tt, wire 2 | ff, wire 2 |
+|---|---|---|---|---|---|---|
+| opening and closing levels (vdd) | 0.400, 0.559 | 0.357, 0.391 | 0.240, 0.211 | 0.407, 0.567 | 0.323, 0.513 | 0.258, 0.246 |
+| integrating window less one UI, worst (ps) | 0.66 | 1.95 | 3.37 | 1.45 | 1.88 | 3.51 |
+| of which the four paths share (ps) | +0.44 | +1.77 | +3.27 | +1.25 | +1.74 | +3.40 |
+| of which alternate paths, duty error at the divider input (ps) | ±0.17 | ±0.09 | ±0.05 | ±0.10 | ±0.07 | ±0.05 |
+| win_b at vdd/2 less one UI, worst (ps) | 0.44 | 0.64 | 0.69 | 1.39 | 0.97 | 0.83 |
+| divider's complement skew, p(k-1) falling less p(k+1) rising (ps) | +0.18 | +0.46 | +0.55 | +1.32 | +0.85 | +0.79 |
+| window phase (UI) | -0.014 | -0.019 | -0.027 | first window on another bit | +0.291 | +0.162 |
+
+So win_b understated the window at tt and ff, where the lvt switches conduct from win levels well under vdd/2, and the row window_width misses at ff (3.37 and 3.51 ps against 3 ps) once the window is the integrating one. At ss the switches' levels straddle vdd/2 and win_b's figure lies within 0.1 ps of the integrating one.
+
+The window bench (benches/window_mismatch.py) runs the same window_gen, integrators and slicers from a divider whose clock has ideal duty and 14 ps edges, with dq held 100 mV above vref, and measures its windows the same way. At ss with wire = 2 its integrating window is 0.10 ps short and the lane's 1.25 ps long. The 1.35 ps between them are the divider's complement skew, +1.32 ps in the lane against +0.04 ps on the bench: the delay line's ckd and ckdb rise in 20.8 ps and fall in 17.6 ps there (20 to 80 %), against 13.7 ps both ways on the bench, and the phases stay high 1.3 ps longer than low. The divider's master node rises through its ckb-clocked PMOS head and falls through its ck-clocked NMOS tail, so the clocks' edges set the skew between complementary phases. A trial of the window bench whose ck and ckb rose in 20.1 ps and fell in 16.7 ps (their crossings 3 ps apart as well) raised the complement skew from +0.04 to +0.93 ps. The duty error at the divider input, 0.045 ps between the crossings of ckd and ckdb, leaves ±0.10 ps between alternate windows. The phases rise in 15.2 ps in the lane against 17.1 ps on the bench, whose 2.5 fF for the retimer and demux gates is heavier than theirs, and that and the loads of win_b move the window by under 0.1 ps. The clocking bench's win_b (+0.56 ps there) carries 2 fF of load and no integrator inverter, so it is neither window.
+
 ## Figures
 
 | figure | how it is measured |
@@ -81,7 +101,10 @@ Each path's held value at a rising edge of its sclk belongs to the bit whose win
 | held_eye_mv | at each rising edge of a path's sclk, outp less outn, the lowest value of the 1 bits less the highest of the 0 bits over the compared bits, worst of the four paths (each path is also printed); each path must decide each of its compared bits exactly once (measure.path_decisions) |
 | model_held_eye_mv, model_error_pct | the model's held eye on the same sent bits of the four bursts at the lane's window phase, from the pulse files and transfer of the block runs at this corner, and its error against held_eye_mv |
 | pad_eye_width_ui | the longest span of sampling phases, after each compared bit's start at the pad, where every 1 has v(dq) above the probed v(xslice.vref) and every 0 below (readslice.measure.pad_eye_span), worst burst; the starts at the pad are the DRAM's plus the delay of the data's first crossing |
-| window_phase_ui, window_width_pathK_ps, window_width_error_ps | settled windows, as above; the error is the largest magnitude of a settled window less one UI |
+| window_phase_ui | settled windows of win_b0, as above |
+| window_width_pathK_ps, window_width_error_ps | settled integrating windows on the integrator's win at the steering switches' levels (Integrating window), mean of each path and the largest magnitude of a settled window less one UI |
+| win_b_width_pathK_ps, win_b_width_error_ps | the same for win_b's low time at vdd/2, the figure the bench printed before |
+| window_common_error_ps, window_alternate_ps, window_open_level_vdd, window_close_level_vdd | the four paths' mean integrating window less one UI, half the excess of paths 0 and 2 over paths 1 and 3, and the two levels on win as fractions of vdd, mean of the bursts |
 | read_energy_pj | energy from the slice's vdd and vddq over the compared bits, divided by the bits, mean of the bursts: strobe receiver, delay line, divider, window generators, integrators, slicers, retimer, demux, bias, vref, the write driver's leakage and the last buffers of the 6.4 GHz clock into bias_gen |
 | cpu_seconds_per_bit | CPU time of the four bursts' ngspice runs over simulated_bits |
 | newton_iterations, time_points | Newton iterations and time points of the four bursts' transients, summed, from ngspice's rusage in each burst's log; the bench stops if a log lacks them |
