@@ -36,24 +36,25 @@ The architecture's check is the worst settled window error plus three σ, within
 
 | worst settled window less one UI, with 3 σ = 1.85 ps of this draw run | error (ps) | error plus 3 σ (ps) | within 3 ps |
 |---|---|---|---|
-| window bench, integrating window at tt, ss, ff, wire = 1 and 2 (nominal decks) | +2.59 at ff, wire = 2 | 4.44 | no |
-| short lane runs, integrating window (doc/lane.md) | 3.51 at ff, wire = 2 (1.45 at ss) | 5.36 | no |
+| window bench, integrating window at tt, ss, ff, wire = 1 and 2 (nominal decks) | +2.60 at ff, wire = 2 | 4.45 | no |
+| lane at ss with wire = 2 (benches/lane.py, four bursts, integrating window) | 1.50 | 3.35 | no |
+| short lane runs, integrating window (doc/lane.md) | 3.51 at ff, wire = 2 | 5.36 | no |
 | lane of `make wire2`, win_b at vdd/2 | 1.35 at ss | 3.20 | no |
-| window bench, win at vdd/2, the measure before | +0.56 at ff, wire = 2 | 2.41 | yes, but not the window the integrator integrates over |
+| window bench, win at vdd/2, the measure before | +0.57 at ff, wire = 2 | 2.42 | yes, but not the window the integrator integrates over |
 | previous revision, single-inverter phases, win at vdd/2 | -1.12 at ss, wire = 2 | 5.36 | no |
 
 | nominal window less one UI (`SIGNOFF_CORNER=C SIGNOFF_WIRE=W python3 benches/window_mismatch.py --draws 0`, schematic) | tt | ss | ff |
 |---|---|---|---|
-| integrating window, wire = 1 (ps) | NOM_TT1 | NOM_SS1 | NOM_FF1 |
-| integrating window, wire = 2 (ps) | NOM_TT2 | NOM_SS2 | NOM_FF2 |
-| switches' levels rising and falling, wire = 1 (vdd) | LEV_TT1 | LEV_SS1 | LEV_FF1 |
-| switches' levels rising and falling, wire = 2 (vdd) | LEV_TT2 | LEV_SS2 | LEV_FF2 |
-| win at vdd/2, wire = 1 (ps) | WIN_TT1 | WIN_SS1 | WIN_FF1 |
-| win at vdd/2, wire = 2 (ps) | WIN_TT2 | WIN_SS2 | WIN_FF2 |
+| integrating window, wire = 1 (ps) | +1.81 | -0.03 | +2.51 |
+| integrating window, wire = 2 (ps) | +1.64 | -0.10 | +2.60 |
+| switches' levels rising and falling, wire = 1 (vdd) | 0.336, 0.389 | 0.392, 0.594 | 0.302, 0.233 |
+| switches' levels rising and falling, wire = 2 (vdd) | 0.363, 0.439 | 0.399, 0.602 | 0.274, 0.310 |
+| win at vdd/2, wire = 1 (ps) | +0.23 | -0.40 | +0.43 |
+| win at vdd/2, wire = 2 (ps) | +0.34 | -0.36 | +0.57 |
 | win at vdd/2, wire = 1, single-inverter phases before (ps) | +0.23 | +0.77 | -0.14 |
 | win at vdd/2, wire = 2, single-inverter phases before (ps) | +0.48 | -1.12 | +0.02 |
 
-The integrating window runs from 0.10 ps short at ss to 2.6 ps long at ff over these six decks, where win at vdd/2 ran from 0.40 ps short to 0.57 ps long. Recentring window_gen on it was tried and not kept (doc/failures.md): every change of the NAND2 moves ss about 1.7 times as far as ff, so it cannot take out a spread that grows from ss to ff, and the one that centred ss and ff on this bench (-1.68 and +1.65 ps) left ff 3.13 ps long in the lane and moved the trained code at ss with wire = 2 by one UI. In the same decks sclk rises at least 3.5 ps after win falls (8.8 ps at ss with wire = 2) and dump rises at least 2.4 ps after sclk falls (11.3 ps at ss with wire = 2), both smallest at ff with wire = 1, measured at vdd/2 on the nominal decks' waveforms. sclk's first stage got an 8-fin pk pull-up, from 6, because the faster phases had left dump only 1.3 ps after sclk at ff.
+The integrating window runs from 0.10 ps short at ss to 2.60 ps long at ff over these six decks, where win at vdd/2 runs from 0.40 ps short to 0.57 ps long. Each deck took 0.7 to 1.0 CPU minutes. Recentring window_gen on it was tried and not kept (doc/failures.md): every change of the NAND2 moves ss about 1.7 times as far as ff, so it cannot take out a spread that grows from ss to ff, and the one that centred ss and ff on this bench (-1.68 and +1.65 ps) left ff 3.13 ps long in the lane and moved the trained code at ss with wire = 2 by one UI. In the same decks sclk rises at least 3.5 ps after win falls (8.8 ps at ss with wire = 2) and dump rises at least 2.4 ps after sclk falls (11.3 ps at ss with wire = 2), both smallest at ff with wire = 1, measured at vdd/2 on the nominal decks' waveforms. sclk's first stage got an 8-fin pk pull-up, from 6, because the faster phases had left dump only 1.3 ps after sclk at ff.
 
 ## Strobe path from the idle state
 
