@@ -38,7 +38,7 @@ The architecture's check is the worst settled window error plus three σ, within
 |---|---|---|---|
 | window bench, integrating window at tt, ss, ff, wire = 1 and 2 (nominal decks) | +2.60 at ff, wire = 2 | 4.45 | no |
 | lane at ss with wire = 2 (benches/lane.py, four bursts, integrating window) | 1.50 | 3.35 | no |
-| short lane runs, integrating window (doc/lane.md) | 3.51 at ff, wire = 2 | 5.36 | no |
+| short lane runs, integrating window (doc/lane.md) | 3.31 at ff, wire = 2 | 5.16 | no |
 | lane of `make wire2`, win_b at vdd/2 | 1.35 at ss | 3.20 | no |
 | window bench, win at vdd/2, the measure before | +0.57 at ff, wire = 2 | 2.42 | yes, but not the window the integrator integrates over |
 | previous revision, single-inverter phases, win at vdd/2 | -1.12 at ss, wire = 2 | 5.36 | no |

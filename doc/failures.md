@@ -64,7 +64,7 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - The divider's single output inverter (7 p and 6 n fins) drove 10.5 fF of wire and gates and 90 fins of window_gen inputs on each phase, and the phases rose in 65 ps at ss with wire = 2, which set the window's σ. Each phase now leaves through a buffer of two inverters, 7 p and 6 n fins on the latch node, which load it as the single inverter did, and 28 p and 24 n fins on the phase. The phases rise in 17.8 ps there, the window's σ over the same 16 draws fell from 1.42 to 0.63 ps, and the first-edge margin grew from 1.96 to 18.6 ps (doc/block_benches.md, Window edges). This closes the budget on the window bench. The lane was not rerun.
 - A buffer of 5 p and 4 n fins before 21 p and 18 n fins let p2 fall 1.4 ps before p0 rose at ss with wire = 2, and one of 3 and 3 fins 3.1 ps after it. The first stage's 7 to 6 ratio keeps the complement skew within 0.7 ps at every corner and crossed corner.
 - With the faster phases dump rose only 1.3 ps after sclk fell at ff with wire = 1 (nominal window deck, 2.1 ps before). sclk's pk pull-up went from 6 to 8 fins, which gives 2.4 ps. A weaker dump first stage (3 and 2 fins) gave 4.1 ps at ff but put dump 15 ps after sclk at ss, which would shorten the dump, and was not kept.
-- The lane measured its window on win_b at vdd/2 and the window bench on the integrator's win at vdd/2, but the integrator integrates while its steering switches conduct. In short lane runs and the window bench (schematic) they take half of their share of the pair's current at win levels of about 0.40 vdd rising and 0.56 to 0.60 vdd falling at ss, 0.32 to 0.36 and 0.39 to 0.51 at tt, and 0.21 to 0.31 at ff, so at tt and ff they conduct longer than win's high time at vdd/2. With the window_gen of the sign-off run the windows they integrate over were 3.3 to 3.5 ps long at ff and 1.9 to 2.0 ps at tt in the lane, where win_b read 0.7 to 0.8 and 0.6 to 1.0 ps. The lane and the window bench now measure win at those levels (doc/lane.md, Integrating window).
+- The lane measured its window on win_b at vdd/2 and the window bench on the integrator's win at vdd/2, but the integrator integrates while its steering switches conduct. In short lane runs and the window bench (schematic) they take half of their share of the pair's current at win levels of about 0.40 vdd rising and 0.56 to 0.60 vdd falling at ss, 0.32 to 0.36 and 0.39 to 0.51 at tt, and 0.21 to 0.31 at ff, so at tt and ff they conduct longer than win's high time at vdd/2. With the window_gen of the sign-off run the windows they integrate over were 3.3 to 3.4 ps long at ff and 1.9 to 2.0 ps at tt in the lane, where win_b read 0.7 to 1.0 and 0.6 to 1.0 ps. The lane and the window bench now measure win at those levels (doc/lane.md, Integrating window).
 - Shortening the window in window_gen, each tried on the window bench's nominal deck at ss and ff with wire = 2 (`benches/window_mismatch.py --draws 0` with the steering currents, schematic), from -0.10 ps at ss and +2.60 ps at ff. Every change of the NAND2 moved ss about 1.7 times as far as ff, because the phases' edges are slower at ss (17 against 7 ps), while the excess grows from ss to ff with the switches' levels. The pull-down of pk from 20 to 16 fins gave -1.59 and +1.73 ps, and was not kept because that device's mismatch moves the window most. The pm1 pull-up from 16 to 22 fins gave -3.17 and +0.81 ps. The pk pull-up from 6 to 10 fins gave -0.37 and +2.43 ps. The whole NAND2 at 1.5 times its fins gave +0.26 and +2.74 ps, so faster win_b edges do not move the switches' levels. The pm1 pull-down from 14 to 8 fins gave -4.28 and +0.34 ps.
 - The pm1 pull-down from 14 to 11 fins opened the window later and gave -1.68 ps at ss and +1.65 ps at ff with wire = 2 on the window bench, the two corners centred, with σ = 0.64 ps over the 16 draws at ss (against 0.62 ps before), and the clocking bench's first-edge margin and sclk and dump spacings moved by at most 0.1 ps at every corner. It was not kept. In a short lane run at ff with wire = 1 the window was still 3.13 ps long (3.37 before), because the switches' levels on win fell with it. At ss with wire = 2 the blocks bench and the training then chose code 174 where the present window_gen gives 89, one UI later, and the lane stopped because path 0 took bit 9 first, beyond its allowance of 8 (its integrating windows there were 0.49 ps long at worst). Every change of the NAND2 moves every corner the same way, while the excess runs from about 0 at ss to 2.5 ps at ff on the window bench, so the spread over corners is the integrator's (the level at which its 12-fin lvt steering switches conduct on win's edges), and the lane adds the divider's complement skew under the delay line's clock edges. The row window_width and the window budget stay open (signoff/pending).
 

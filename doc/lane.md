@@ -75,21 +75,23 @@ Each path's held value at a rising edge of its sclk belongs to the bit whose win
 
 The integrator integrates while its steering switches (nsteerdq and nsteerref, 12-fin lvt NMOS) pass the input pair's drain currents to its outputs. Their gate is the integrator's win node, which its own inverter makes from win_b, and their source is the output they feed. They start to conduct when win rises a threshold above the dumped outputs and stop when it falls to a threshold above the held outputs, so the interval they integrate over is set by win at those two levels, and neither is vdd/2. The bench therefore measures each window on win (xslice.xintegratorK.win), from its rise through the opening level to its fall through the closing level. The opening level is win where the steering switches carry half of their share of the pair's current (steering current over pair current, relative to its median over the window's middle half) on the way up, and the closing level the same on the way down. Each level is the median over the settled windows of the four paths of a burst, and a window edge within a quarter UI of a crossing of dq and vref is left out of the medians, because there the pair's current swings through the tail's feed capacitor and the median half-share point moved by up to 0.08 vdd in the short runs below when those edges were kept. window_width_pathK_ps and window_width_error_ps (the row window_width) are these windows. win_b's low time at vdd/2, which the bench measured before, is printed beside them as win_b_width_pathK_ps and win_b_width_error_ps, with window_open_level_vdd, window_close_level_vdd, window_common_error_ps (the four paths' mean less one UI) and window_alternate_ps (half the excess of paths 0 and 2 over paths 1 and 3, which a duty error at the divider input makes). tests/test_integrating_window.py checks the levels and widths on synthetic windows and currents with known half-share points below and above vdd/2, unequal widths in both orders, a share scaled by 2, an edge next to a data crossing, and garbled or missing waves.
 
-The table holds short runs of the lane's own deck with these probes (one burst from bit 0, 72 bits, 2 ps step, relative tolerance 5e-3, codes 46, 88 and 63 as trained at wire = 1, so the windows sit off the bits at wire = 2), on the window_gen of the sign-off run (schematic). Their win_b figures agree with the sign-off run and `make wire2` within 0.05 ps except ff with wire = 2 (0.83 against 1.08 ps, another code).
+The table holds short runs of the lane's own deck with these probes (one burst from bit 0, 72 bits, 2 ps step, relative tolerance 5e-3), on the window_gen of the sign-off run (schematic). They take codes 46, 88 and 63 as trained at wire = 1, and at wire = 2 codes 56 and 42 at tt and ff, picked to put the windows on the bits, and 46 at ss, where the windows sit off the bits. Their win_b figures agree with the sign-off run and `make wire2` within 0.05 ps except ff with wire = 2 (0.98 against 1.08 ps, another code).
 
 | short lane run | ss, wire 1 | tt, wire 1 | ff, wire 1 | ss, wire 2 | tt, wire 2 | ff, wire 2 |
 |---|---|---|---|---|---|---|
-| opening and closing levels (vdd) | 0.400, 0.559 | 0.357, 0.391 | 0.240, 0.211 | 0.407, 0.567 | 0.323, 0.513 | 0.258, 0.246 |
-| integrating window less one UI, worst (ps) | 0.66 | 1.95 | 3.37 | 1.45 | 1.88 | 3.51 |
-| of which the four paths share (ps) | +0.44 | +1.77 | +3.27 | +1.25 | +1.74 | +3.40 |
-| of which alternate paths, duty error at the divider input (ps) | ±0.17 | ±0.09 | ±0.05 | ±0.10 | ±0.07 | ±0.05 |
-| win_b at vdd/2 less one UI, worst (ps) | 0.44 | 0.64 | 0.69 | 1.39 | 0.97 | 0.83 |
-| divider's complement skew, p(k-1) falling less p(k+1) rising (ps) | +0.18 | +0.46 | +0.55 | +1.32 | +0.85 | +0.79 |
-| window phase (UI) | -0.014 | -0.019 | -0.027 | first window on another bit | +0.291 | +0.162 |
+| opening and closing levels (vdd) | 0.400, 0.559 | 0.357, 0.391 | 0.240, 0.211 | 0.407, 0.567 | 0.382, 0.415 | 0.262, 0.266 |
+| integrating window less one UI, worst (ps) | 0.66 | 1.95 | 3.37 | 1.45 | 2.02 | 3.31 |
+| of which the four paths share (ps) | +0.44 | +1.77 | +3.27 | +1.25 | +1.86 | +3.21 |
+| of which alternate paths, duty error at the divider input (ps) | ±0.17 | ±0.09 | ±0.05 | ±0.10 | ±0.08 | ±0.04 |
+| win_b at vdd/2 less one UI, worst (ps) | 0.44 | 0.64 | 0.69 | 1.39 | 0.99 | 0.98 |
+| divider's complement skew, p(k-1) falling less p(k+1) rising (ps) | +0.18 | +0.46 | +0.55 | +1.32 | +0.85 | +0.90 |
+| window phase (UI) | -0.014 | -0.019 | -0.027 | first window on another bit | -0.003 | -0.006 |
 
-One whole lane run at ss with wire = 2 on the same circuits (`SIGNOFF_CORNER=ss SIGNOFF_WIRE=2 python3 benches/lane.py`, run with two bursts at a time, schematic) trained code 89 and rotation 6 and gave 0 errors in 512 bits, a held eye of 126.72 mV and win_b_width_error_ps = 1.35, as `make wire2` did. Its integrating windows were 79.50, 79.27, 79.50 and 79.29 ps long on paths 0 to 3, window_width_error_ps = 1.50 (common +1.27 ps, alternate ±0.11 ps), on levels of 0.396 and 0.569 vdd, and its bursts took 1,313 CPU seconds. So win_b understated the window at tt and ff, where the lvt switches conduct from win levels well under vdd/2, and the row window_width misses at ff (3.37 and 3.51 ps against 3 ps) once the window is the integrating one. At ss the switches' levels straddle vdd/2 and win_b's figure lies within 0.1 ps of the integrating one.
+One whole lane run at ss with wire = 2 on the same circuits (`SIGNOFF_CORNER=ss SIGNOFF_WIRE=2 python3 benches/lane.py`, run with two bursts at a time, schematic) trained code 89 and rotation 6 and gave 0 errors in 512 bits, a held eye of 126.72 mV and win_b_width_error_ps = 1.35, as `make wire2` did. Its integrating windows were 79.50, 79.27, 79.50 and 79.29 ps long on paths 0 to 3, window_width_error_ps = 1.50 (common +1.27 ps, alternate ±0.11 ps), on levels of 0.396 and 0.569 vdd, and its bursts took 1,313 CPU seconds. So win_b understated the window at tt and ff, where the lvt switches conduct from win levels well under vdd/2, and the row window_width misses at ff (3.37 and 3.31 ps against 3 ps) once the window is the integrating one. At ss the switches' levels straddle vdd/2 and win_b's figure lies within 0.1 ps of the integrating one.
 
 The window bench (benches/window_mismatch.py) runs the same window_gen, integrators and slicers from a divider whose clock has ideal duty and 14 ps edges, with dq held 100 mV above vref, and measures its windows the same way. At ss with wire = 2 its integrating window is 0.10 ps short and the lane's 1.25 ps long. The 1.35 ps between them are the divider's complement skew, +1.32 ps in the lane against +0.04 ps on the bench: the delay line's ckd and ckdb rise in 20.8 ps and fall in 17.6 ps there (20 to 80 %), against 13.7 ps both ways on the bench, and the phases stay high 1.3 ps longer than low. The divider's master node rises through its ckb-clocked PMOS head and falls through its ck-clocked NMOS tail, so the clocks' edges set the skew between complementary phases. A trial of the window bench whose ck and ckb rose in 20.1 ps and fell in 16.7 ps (their crossings 3 ps apart as well) raised the complement skew from +0.04 to +0.93 ps. The duty error at the divider input, 0.045 ps between the crossings of ckd and ckdb, leaves ±0.10 ps between alternate windows. The phases rise in 15.2 ps in the lane against 17.1 ps on the bench, whose 2.5 fF for the retimer and demux gates is heavier than theirs, and that and the loads of win_b move the window by under 0.1 ps. The clocking bench's win_b (+0.56 ps there) carries 2 fF of load and no integrator inverter, so it is neither window.
+
+Over the six corners and wire loads the parts are these. window_gen with the integrator's inverter, measured on win at vdd/2 less the divider's complement skew on the window bench, leaves the window 0.03 to 0.40 ps short. The steering switches' levels add +0.26 to +0.37 ps at ss, +1.30 to +1.58 ps at tt and +2.03 to +2.08 ps at ff (the window bench's integrating window less its win at vdd/2). The divider's complement skew is -0.28 to +0.73 ps under the window bench's clean clocks, and the delay line's clock edges add +0.09 to +0.46 ps to it in the lane at wire = 1 and +0.17 to +1.28 ps at wire = 2, the most at ss. The duty error at the divider input alone makes alternate windows ±0.04 to ±0.17 ps long and short. Only the first part is window_gen's, and the delay line now being redesigned will move the last two.
 
 ## Figures
 
