@@ -384,12 +384,11 @@ the case at present.
      - high
      - Every strobe pulse passes at every code, corner and crossing, an own row at 0.
      - Own row ``strobe_lost_pulses`` holds ``lost_pulses`` of ``benches/delay.py`` at 0,
-       counted from the idle state (V18). The present line loses the first pulse at ss from
-       code 159 up, with wire = 1 and 2, and passes at tt and ff (doc/block_benches.md).
-       No circuit change has mended it yet (doc/failures.md), so the row stands in
-       signoff/pending. A single-chain line with transmission-gate loads lost no pulse at
-       tt, ff and ss with wire = 2 but failed the step and monotonic rows, and was not
-       kept. Crossed corners and half rate are not covered yet.
+       counted from the idle state (V18). The line's loads are now transmission gates,
+       which keep no charge from one edge to the next, in one chain of 35 stages
+       (doc/blocks.md). It loses no pulse at tt, ss and ff with wire = 1 and 2, the
+       narrowest first pulse at cko being 75.5 ps at ss with wire = 2 (delay bench,
+       schematic, doc/block_benches.md). Crossed corners and half rate are not covered yet.
    * - V16
      - The run plan counted 240 CPU minutes as if the faults ran with the benches.
      - high
@@ -411,8 +410,8 @@ the case at present.
        supplies up, en low and the strobe static, checks that no load node drifts by more
        than 1 mV before the first pulse, and counts the pulses lost at cko at the heaviest
        code of each unit count (31, 63, ..., 255), at tt, ss and ff with wire = 1 and 2.
-       ``--half`` adds the same runs at 3.2 GHz with half = 1, which were not run, and the
-       crossed corners were not run.
+       ``--half`` adds the same runs at 3.2 GHz with half = 1, which were not run, since the
+       line's half pin does nothing yet, and the crossed corners were not run.
    * - V19
      - A layout fault that leaves out the derate or an input delay only eases timing, so no
        slack row catches it.
