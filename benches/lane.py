@@ -36,8 +36,8 @@ TOP = spice.CIRCUITS / "read_slice.sp"
 
 # Bench timing
 # bias_gen settles 1.5 ns after en (benches/bias_startup.py), by 1.7 ns, and the first compared
-# bit starts 2.2 to 2.4 ns after power-up at the DRAM. The last compared word leaves the demux
-# 161 UI after START at ss, and the run stops at 164 UI.
+# bit starts 2.2 to 2.4 ns after power-up at the DRAM. The strobe path's fixed delay at ss
+# puts path 0's first window on bit 9 at code 159 and on bit 11 at most at code 255.
 RAMP = 100e-12            # supplies rise from 0 V
 ENABLE = 0.15e-9          # idle exit: en rises once the supplies are up
 RELEASE = 0.45e-9         # rst falls while the strobe is static
@@ -48,7 +48,7 @@ COMPARED_WORDS = 16       # 128 bits a burst
 TAIL_WORDS = 0            # MAX_FIRST_BIT and DEMUX_FIRST_WORD already cover the words in flight
 BURSTS = 4
 BURST_BITS = WORD * COMPARED_WORDS
-MAX_FIRST_BIT = 8         # bits allowed for the strobe path's fixed delay
+MAX_FIRST_BIT = 12        # bits allowed for the strobe path's fixed delay
 SETTLED_WINDOWS = 6       # windows of path 0 after release before phases are read
 BURST_STEP = "2p"         # largest time step of the bursts (doc/lane.md)
 BURST_RELTOL = 5e-3       # Newton's relative tolerance in the bursts, 1e-3 by default (doc/lane.md)

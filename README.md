@@ -2,7 +2,7 @@
 
 tavintegrating_read_slice is the controller end of one DQ bit of an HBM-style DRAM interface. It receives 12.8 Gb/s read data (UI 78.1 ps) and the forwarded 6.4 GHz read strobe over a 4 mm silicon-interposer line, on ASAP7 at 0.7 V. It is a pre-layout design: every block is a hand-written SPICE subcircuit of ASAP7 transistors with ideal resistors and capacitors scaled over the corners.
 
-The receiver is four interleaved integrate-and-dump matched filters, after "A CMOS Interface Circuit for Detection of 1.2Gb/s RZ Data" (the matched filter and its integrate, hold and dump phases). Each path integrates the pad voltage against VREF for exactly one UI, over a window formed by two overlapping quadrature phases. It then holds for one UI while its StrongARM slicer decides, and dumps. Quarter-rate clocking gives each path that hold time without return-to-zero data. The quadrature 3.2 GHz phases come from the strobe through a strobe receiver, a delay line with switched MOS-gate loads and a master-slave divider.
+The receiver is four interleaved integrate-and-dump matched filters, after "A CMOS Interface Circuit for Detection of 1.2Gb/s RZ Data" (the matched filter and its integrate, hold and dump phases). Each path integrates the pad voltage against VREF for exactly one UI, over a window formed by two overlapping quadrature phases. It then holds for one UI while its StrongARM slicer decides, and dumps. Quarter-rate clocking gives each path that hold time without return-to-zero data. The quadrature 3.2 GHz phases come from the strobe through a strobe receiver, a delay line with switched transmission-gate loads and a master-slave divider.
 
 ```
  DRAM bench (40 ohm, PRBS)             read slice
@@ -76,7 +76,7 @@ Window edges are drawn at ss with every wire load doubled (`make window_mismatch
 
 Three slips are planted as patches in tests/faults/, and the sign-off run applies each to a copy. Calibration votes taken after the barrel shift fail the logic bench. The integrator's input pair written with 4 fins where 48 belong, and the integrating capacitors written as 22 fF where 8 fF belong, each take the model's voltage budget at ss below the held eye limit (row model_budget_margin: -24.8 and -11.7 mV in the sign-off run's fault phase, with transfer gains of 0.41 and 0.71).
 
-The lane runs as four read bursts side by side at each corner, 164 simulated bits a burst, with a time step of at most 2 ps and a relative tolerance of 5e-3 (doc/lane.md). Every bench of every corner starts at once. In `.ci/run` on a clean clone of commit eff9e94 (8 cores, empty HOME), whose circuits and benches are those of this tree, the spec check took 1,510 s and the three faults 125 s, so the whole sign-off run took 27.3 minutes, inside the 30 minutes that the plan allows. The whole of `.ci/run`, with installation and pytest, took 27.9 minutes and 190 CPU minutes, and ended SIGNOFF OPEN. A second such run, on a clean clone of ac4c86f (the same circuits and benches, with the delay bench's time-out raised to 45 minutes), took 1,638 s and 159 s, 30.7 minutes in all and 205 CPU minutes, so the run ends near the plan's 30 minutes and can pass it.
+The lane runs as four read bursts side by side at each corner, 168 simulated bits a burst, with a time step of at most 2 ps and a relative tolerance of 5e-3 (doc/lane.md). Every bench of every corner starts at once. In `.ci/run` on a clean clone of commit eff9e94 (8 cores, empty HOME), whose circuits and benches are those of this tree, the spec check took 1,510 s and the three faults 125 s, so the whole sign-off run took 27.3 minutes, inside the 30 minutes that the plan allows. The whole of `.ci/run`, with installation and pytest, took 27.9 minutes and 190 CPU minutes, and ended SIGNOFF OPEN. A second such run, on a clean clone of ac4c86f (the same circuits and benches, with the delay bench's time-out raised to 45 minutes), took 1,638 s and 159 s, 30.7 minutes in all and 205 CPU minutes, so the run ends near the plan's 30 minutes and can pass it.
 
 The bench phase's CPU is over its budget. The benches printed 161 CPU minutes against the plan's 150. The lane's bursts took 2.50 to 2.77 CPU seconds a simulated bit against the plan's 1.5 s, and the whole lane bench 27 to 30 CPU minutes a corner against 24. The delay bench took 14.3 to 14.9 CPU minutes a corner against 10, since it gained the runs from the idle state, and it sets the end of the bench phase, about four minutes after the last lane. The table below gives each bench's CPU minutes as the bench printed them in its command log, and each phase's wall time, from that run. `.ci/run` keeps its output in build/ci.log, and `python3 -m readslice.report runplan` rewrites the table from that log and build/signoff/read_slice.
 

@@ -58,7 +58,7 @@ doc/logic.md gives each STATUS bit and the training sequence.
 
 **Calibration.** The offset search runs in the RTL against the stand-in's offsets. The trim DAC, the calibration switch and the clock select are not built, so the trim codes reach no circuit, and the offset after trim is not measured.
 
-**Half rate.** half exists at the circuit and in the logic, which stores a delay code and rotation for each rate. With half high the delay line turns off the second half of each stage, and each integrator switches in another 8 fF × cscale on each output. The integrator's NMOS gate part of the integrating capacitance is not doubled, so the gain at 6.4 Gb/s is not yet that of full rate (doc/integrator.md). No bench runs the transistors at 6.4 Gb/s, so the half-rate eye row is not measured.
+**Half rate.** half exists at the circuit and in the logic, which stores a delay code and rotation for each rate. The delay line does not use half yet, so its steps stay those of full rate, and with half high each integrator switches in another 8 fF × cscale on each output. The integrator's NMOS gate part of the integrating capacitance is not doubled, so the gain at 6.4 Gb/s is not yet that of full rate (doc/integrator.md). No bench runs the transistors at 6.4 Gb/s, so the half-rate eye row is not measured.
 
 **Idle.** en low turns off bias_gen, its switched-capacitor clock and strobe_rx, and rst holds the dividers, while vref stays on and the registers keep every code. The word count from idle exit to the first error-free word comes from the model: the RTL's count from the logic bench plus the bias settling of the blocks bench beyond the 4 word clocks of BIAS_WAIT. The lane raises en at idle exit after power-up but does not print its own count yet.
 

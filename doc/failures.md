@@ -131,6 +131,7 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - The gated half stages were dropped, since half = 1 moved the delay by under 4 %: each stage is one inverter of p 15, n 12 fins, which also keeps the unloaded stages' duty drift under 0.1 ps over 14 stages.
 - With one gate net for the four nodes of a unit, the unit weights at tt ranged from 22.3 to 29.4 ps and the carries from -1.9 to +6.9 ps (static runs of codes 31, 32, 63, 64, ..., 224). Unloaded hops stayed put while every loaded hop moved by 0.2 to 0.6 ps with units far away, and probes showed the unit nets bouncing by 35 to 65 mV with the line's edges, more when edges of the two halves, whose spacing modulo the strobe period changes with the code, met on the net. Unit nets from identical 12-fin inverters left it. Drivers and complements of 24 fins, tried before on the older decoder, moved the duty drift at codes 128 and 255 by up to 0.2 ps at tt, and their effect on the unit weights was not measured. A gate net for each half of a unit (14 drivers and 14 complements) gave units of 25.3 to 26.7 ps at tt, and the duty error of cko and ckob no longer moved with the code (within 0.15 ps over codes 0, 128 and 255). That line, with units resized to 47, 45, 45, 45, 45, 45 and 46 fins, was kept.
 - The first whole bench on the kept line at ss with wire = 2 stepped -0.94 ps from code 15 to 16 and +3.68 ps from 16 to 17, and 0.4 and 2.3 ps around each later carry of bit 4, so delay_monotonic and delay_step failed there while the static runs of those codes were monotonic. The sweep applied a code that moves no unit 0.85 periods (133 ps) before its edge reached cko, but line30, bit 4's first node, switches up to 112 ps before cko at ss with wire = 2, so bit 4 turned on while the measured edge was passing it. The bench now applies such codes 0.95 periods before; the edge of the period before still clears the bit nodes, which switch at least 19 ps before cko at ff.
+- Two complementary chains of 32 stages (p 14, n 11 fins, no gated halves) with transmission-gate loads, kept cross-coupled at the input, the predrivers and the outputs, were built beside the single chain: units of 43 and 44 fins on four nodes each among nodes 1 to 28, bit 4 (43 fins) alone on the pair 29 and 30, and bits 0 to 3 (3, 6, 11 and 19 fins, 1-fin dummies on bits 0 to 2) on the pair 31 and 32. The whole bench met every delay row at tt, ss and ff with wire = 1 and 2, with duty errors of -0.71 to +0.30 ps, the narrowest first pulse from the idle state 73.7 ps (ss with wire = 2), steps of at most 2.01 ps and ranges of 174.0 ps at ff to 289.3 ps (`signoff sim signoff/read_slice.toml delay --corner C [--at wire=2]`, schematic). It was not kept: it has 394 device lines against the single chain's 272, draws 2.26 to 3.28 mW for strobe_rx and the line against 1.33 to 1.93 mW, and its bench took 896 to 1,069 CPU seconds a corner against 552 to 632. With all five bits on one pair of that line the bit nodes swung only 0.06 to 0.56 V at ss with wire = 2 and the first pulse died at code 255. With unit 2 at 44 fins the carry from 63 to 64 was 2.53 ps at ss.
 
 ## Lane
 - The operating point of the whole lane did not converge with KLU or the default solver, even with gmin stepping. The lane starts from 0 V with its supplies ramped in 100 ps, and vref starts at its final value.
@@ -148,6 +149,7 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - At ss the delay line at code 255 swallowed the strobe's first edge after a static period, so pairing the n-th output edge with the n-th strobe edge gave 363 ps for code 255 instead of 207 ps. The delay lines' edges are now paired from the end of the burst.
 - bias_gen gained a local clock port, lck, which circuits/read_slice.sp does not wire yet. The whole-slice strobe run fails on that until read_slice.sp passes lck through. Open.
 - The voltage budget at ss ends at 59.64 mV of held eye after the trimmed offset and the noise at 1e-12, so the budget's margin is -0.36 mV against the 60 mV limit (budget_margin_mv, `signoff sim signoff/read_slice.toml blocks --corner ss`, model on schematic block runs). The ss transfer gain of 0.82 leaves it short: the worst case holds 87.6 mV, and the offset and noise take 27.9 mV of it through that gain. At ff the same budget ends at -4.42 mV (gain 0.97, worst case 88.7 mV), which model_budget_margin, held at ss only, does not judge. Open, and the row model_budget_margin stands in signoff/pending.
+- With the single-chain delay line the strobe path's fixed delay grew by about 136 ps at tt and 188 ps at ss (model/lane_parameters), and the lane bench stopped at ss because path 0's first window fell on bit 9 at the trained code 159, beyond its allowance of 8 bits (`signoff sim signoff/read_slice.toml lane --corner ss`, schematic). At code 255 it would fall on bit 11. The allowance is now 12 bits, which adds four simulated bits to each burst.
 
 ## Lane on trained codes
 - The first lane on trained codes held no eye at ss (held values within 2 mV, 9 errors of 512), although the model on the same corner's block runs expected 103 mV. pbias sat at 0.56 V and nbias at 0.185 V: bias_gen had started while its supply was still ramping, because the bench held en at vdd from time 0, and its core settled in the low-current state with the start-up device just off. The registers reset to idle, so en rises only at idle exit, after power-up. The bench now raises en through a logic inverter at 0.15 ns, and pbias settles to 0.41 V at ss. bias_gen's start-up should still recover from a start during the supply ramp (next note).

@@ -98,7 +98,7 @@ Over the six corners and wire loads the parts are these. window_gen with the int
 | figure | how it is measured |
 |---|---|
 | errors, bits | received bits against the sent PRBS7 at the trained rotation; bits counts the received bits that were compared with sent bits, summed over the four bursts, and a burst that gives fewer than 128 stops the bench |
-| simulated_bits | sent bits whose whole UI at the DRAM lies inside each burst's transient, summed over the bursts (164 a burst, since each run stops 4 UI before the last of its 168 bits) |
+| simulated_bits | sent bits whose whole UI at the DRAM lies inside each burst's transient, summed over the bursts (168 a burst, since each run stops 4 UI before the last of its 172 bits; the first 12 leave room for the strobe path's fixed delay, which puts path 0's first window on bit 9 at ss at the trained code) |
 | uncovered_bit_paths | pairs of PRBS7 bit and path never compared over the bursts, from the bits that each burst compared and the path that decided them; the bench stops unless it is 0 |
 | held_eye_mv | at each rising edge of a path's sclk, outp less outn, the lowest value of the 1 bits less the highest of the 0 bits over the compared bits, worst of the four paths (each path is also printed); each path must decide each of its compared bits exactly once (measure.path_decisions) |
 | model_held_eye_mv, model_error_pct | the model's held eye on the same sent bits of the four bursts at the lane's window phase, from the pulse files and transfer of the block runs at this corner, and its error against held_eye_mv |
