@@ -164,8 +164,9 @@ the case at present.
      - The delay line's half-rate mode did nothing.
      - high
      - Each stage has its own enable pair.
-     - Not covered yet. The half-rate sweep is later work, listed in signoff/pending with the
-       half-rate row.
+     - Not covered yet. The single-chain line with transmission-gate loads dropped the
+       gated half stages, so half does nothing in the line. Half rate is later work, listed
+       in signoff/pending with the half-rate row.
    * - T7
      - Phases and codes were taken from the first window after release, which runs late.
      - medium
@@ -173,7 +174,9 @@ the case at present.
      - ``benches/lane.py`` reads the phase and the four window widths from settled windows,
        fails if the first window gives another bit, and row ``window_width`` holds the
        worst window within 3 ps. The ss duty error was fixed at its cause (row
-       ``strobe_duty``).
+       ``strobe_duty``). The widths are now those of the integrating window, on the
+       integrator's win at its steering switches' levels, and they miss 3 ps at ff
+       (3.28 ps in the sign-off run), which stands in signoff/pending.
    * - T8
      - The integrator bench loaded the block with 0.5 fF and read a quarter UI after the
        window, which overstated the gain.
@@ -394,7 +397,8 @@ the case at present.
      - high
      - Two phases budgeted apart.
      - The README's run-plan table gives both phases' wall times from the sign-off run's
-       log: 1,510 s for the benches and 125 s for the faults, 27.3 minutes in all.
+       log: 1,234 s for the benches and 145 s for the faults, 23.0 minutes in all, on a
+       clean clone of 1374290.
    * - V17
      - An after-trim offset taken as the bracket of the last two codes cannot fail the
        10 mV row.

@@ -22,16 +22,17 @@ Every figure below comes from the schematic (no block is drawn yet) or from the 
 |---|---|---|---|---|
 | bit errors, PRBS7 with both aggressors switching | 0 | 0 | 0 | 0 |
 | bits compared, four bursts of 128 | 512 | 512 | 512 | at least 508 |
-| held integrator eye height, worst path | 115.7 mV | 135.1 mV | 85.5 mV | at least 60 mV at ss |
-| the model's held eye on the same bits (model) | 113.0 mV | 127.7 mV | 94.0 mV |  |
-| model error against the lane | 2.3 % | 5.5 % | 10.0 % | at most 20 % |
+| held integrator eye height, worst path | 116.1 mV | 129.5 mV | 85.9 mV | at least 60 mV at ss |
+| the model's held eye on the same bits (model) | 113.0 mV | 126.6 mV | 94.6 mV |  |
+| model error against the lane | 2.6 % | 2.2 % | 10.0 % | at most 20 % |
 | eye width at the pad, dq less vref | 0.940 UI | 0.939 UI | 0.941 UI | at least 0.6 UI at ss |
-| read energy, clock buffers included | 0.161 pJ/bit | 0.134 pJ/bit | 0.179 pJ/bit | read plus write at most 1.5 pJ/bit at tt |
-| delay code and rotation, trained on the model | 88, 4 | 46, 5 | 63, 3 |  |
-| window phase against the bits, settled | -0.019 UI | -0.014 UI | -0.027 UI |  |
-| worst settled window less one UI | 0.67 ps | 0.49 ps | 0.73 ps | at most 3 ps (architecture) |
+| read energy, clock buffers included | 0.170 pJ/bit | 0.147 pJ/bit | 0.185 pJ/bit | read plus write at most 1.5 pJ/bit at tt |
+| delay code and rotation, trained on the model | 205, 7 | 159, 9 | 143, 5 |  |
+| window phase against the bits, settled | -0.019 UI | -0.032 UI | -0.015 UI |  |
+| worst settled integrating window less one UI | 1.39 ps | 0.74 ps | 3.28 ps | at most 3 ps (architecture, open at ff in signoff/pending) |
+| the same on win_b at vdd/2, the measure before | 0.40 ps | 0.67 ps | 0.54 ps |  |
 | committed lane parameters equal to the ones just built | yes | yes | yes | yes (own row) |
-| CPU time a simulated bit, 656 simulated bits | 2.67 s | 2.50 s | 2.77 s |  |
+| CPU time a simulated bit, 672 simulated bits | 2.12 s | 1.89 s | 2.24 s |  |
 
 doc/held_eye_tt.png and doc/held_eye_ss.png show the held outputs of the four paths at their decisions in lane runs of the same circuits, drawn by `SIGNOFF_CORNER=C python3 benches/lane.py --plot doc/held_eye_C.png` on this machine (figures in doc/datasheet.md). The 0s sit further from zero than the 1s, as the integrator's transfer does for negative inputs (at ss the integrator bench holds +104.7 mV at +190 mV and -111.1 mV at -190 mV).
 
@@ -48,11 +49,12 @@ The delay code and rotation are found by the training logic on the model at each
 
 | delay line (benches/delay.py) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| largest step | 1.56 ps | 1.29 ps | 1.88 ps | at most 2.5 ps |
+| largest step | 1.70 ps | 2.34 ps | 1.30 ps | at most 2.5 ps |
 | monotonic | yes | yes | yes | yes |
-| range, code 255 less code 0 | 181.2 ps | 224.6 ps | 158.8 ps | at least 94 ps (140 ps at ff, architecture) |
-| duty error of cko and ckob | 0.27 ps | -0.37 ps | 0.30 ps | within 1 ps (own row) |
-| strobe pulses lost from the idle state, heaviest code of each unit count | 0 | 1 (codes 159 to 255) | 0 | 0 (own row, open at ss in signoff/pending) |
+| range, code 255 less code 0 | 199.3 ps | 264.1 ps | 162.1 ps | at least 94 ps (140 ps at ff, architecture) |
+| duty error of cko and ckob | 0.95 ps | 0.88 ps | 0.88 ps | within 1 ps (own row) |
+| strobe pulses lost from the idle state, heaviest code of each unit count | 0 | 0 | 0 | 0 (own row) |
+| narrowest first pulse at cko from the idle state | 79.0 ps | 77.6 ps | 79.0 ps |  |
 
 | integrator (benches/integrator.py, slicer as load) | tt | ss | ff | target of the architecture |
 |---|---|---|---|---|
@@ -76,26 +78,26 @@ Window edges are drawn at ss with every wire load doubled (`make window_mismatch
 
 Three slips are planted as patches in tests/faults/, and the sign-off run applies each to a copy. Calibration votes taken after the barrel shift fail the logic bench. The integrator's input pair written with 4 fins where 48 belong, and the integrating capacitors written as 22 fF where 8 fF belong, each take the model's voltage budget at ss below the held eye limit (row model_budget_margin: -24.8 and -11.7 mV in the sign-off run's fault phase, with transfer gains of 0.41 and 0.71).
 
-The lane runs as four read bursts side by side at each corner, 168 simulated bits a burst, with a time step of at most 2 ps and a relative tolerance of 5e-3 (doc/lane.md). Every bench of every corner starts at once. In `.ci/run` on a clean clone of commit eff9e94 (8 cores, empty HOME), whose circuits and benches are those of this tree, the spec check took 1,510 s and the three faults 125 s, so the whole sign-off run took 27.3 minutes, inside the 30 minutes that the plan allows. The whole of `.ci/run`, with installation and pytest, took 27.9 minutes and 190 CPU minutes, and ended SIGNOFF OPEN. A second such run, on a clean clone of ac4c86f (the same circuits and benches, with the delay bench's time-out raised to 45 minutes), took 1,638 s and 159 s, 30.7 minutes in all and 205 CPU minutes, so the run ends near the plan's 30 minutes and can pass it.
+The lane runs as four read bursts side by side at each corner, 168 simulated bits a burst, with a time step of at most 2 ps and a relative tolerance of 5e-3 (doc/lane.md). Every bench of every corner starts at once. In `.ci/run` on a clean clone of commit 1374290 (8 cores, empty HOME), whose circuits and benches are those of this tree, the spec check took 1,234 s and the three faults 145 s, so the whole sign-off run took 23.0 minutes, inside the 30 minutes that the plan allows. The whole of `.ci/run`, with installation and pytest, took 23.5 minutes and 161 CPU minutes, and ended SIGNOFF OPEN.
 
-The bench phase's CPU is over its budget. The benches printed 161 CPU minutes against the plan's 150. The lane's bursts took 2.50 to 2.77 CPU seconds a simulated bit against the plan's 1.5 s, and the whole lane bench 27 to 30 CPU minutes a corner against 24. The delay bench took 14.3 to 14.9 CPU minutes a corner against 10, since it gained the runs from the idle state, and it sets the end of the bench phase, about four minutes after the last lane. The table below gives each bench's CPU minutes as the bench printed them in its command log, and each phase's wall time, from that run. `.ci/run` keeps its output in build/ci.log, and `python3 -m readslice.report runplan` rewrites the table from that log and build/signoff/read_slice.
+The benches printed 134 CPU minutes against the bench phase's 150. The single-chain delay line has 272 device lines against the previous line's 320, which took the lane to 990. The lane's bursts took 1.89 to 2.24 CPU seconds a simulated bit, still over the plan's 1.5 s, and the whole lane bench 21 to 25 CPU minutes a corner against 24. The delay bench took 11.9 to 12.5 CPU minutes a corner against 10, and it sets the end of the bench phase, about three minutes after the last lane. The table below gives each bench's CPU minutes as the bench printed them in its command log, and each phase's wall time, from that run. `.ci/run` keeps its output in build/ci.log, and `python3 -m readslice.report runplan` rewrites the table from that log and build/signoff/read_slice.
 
 <!-- run plan: written by python3 -m readslice.report runplan -->
 | CPU minutes a run | tt | ss | ff |
 |---|---|---|---|
-| lane | 29.2 (2.67 s a simulated bit) | 27.3 (2.50 s a simulated bit) | 30.2 (2.77 s a simulated bit) |
-| delay | 14.5 | 14.3 | 14.9 |
-| blocks | 5.6 | 5.3 | 5.8 |
-| logic | 2.4, one run without corners | | |
-| integrator | 4.4 | 4.4 | 3.1 |
-| fault logic_votes_after_rotation, logic | 1.6 |  |  |
-| fault integrator_capacitor_typo, blocks |  | 3.7 |  |
-| fault integrator_pair_fins, blocks |  | 3.7 |  |
+| lane | 23.7 (2.12 s a simulated bit) | 21.2 (1.89 s a simulated bit) | 25.1 (2.24 s a simulated bit) |
+| delay | 12.1 | 12.5 | 11.9 |
+| blocks | 4.8 | 4.4 | 4.8 |
+| logic | 2.0, one run without corners | | |
+| integrator | 3.6 | 3.8 | 4.1 |
+| fault logic_votes_after_rotation, logic | 2.0 |  |  |
+| fault integrator_capacitor_typo, blocks |  | 4.2 |  |
+| fault integrator_pair_fins, blocks |  | 4.0 |  |
 
 | phase of the sign-off run | wall time | CPU minutes that the benches printed |
 |---|---|---|
-| every bench of every corner | 1510 s (25.2 minutes) | 161.4 |
-| planted faults | 125 s (2.1 minutes) | 9.0 |
+| every bench of every corner | 1234 s (20.6 minutes) | 133.9 |
+| planted faults | 145 s (2.4 minutes) | 10.2 |
 <!-- end of the run plan -->
 
 ## Using it

@@ -70,7 +70,7 @@ The table is written by `make datasheet` (readslice/report.py) from signoff's ow
 
 The margin is the figure less the limit for a minimum and the limit less the figure for a maximum, at the worst of the corners where the row holds. A figure in parentheses was measured at a corner where the row does not hold and gives no margin. A row that a run did not measure has no margin. The offset, half-rate, write and flow rows have no bench yet (signoff/pending). The table holds the specification's and the own [[spec]] rows, so the energy goal (read plus write energy) is not in it. The lane prints its committed lane parameters' check only with no corner parameter moved, so lane_parameters_current has no figure at wire = 2.
 
-The wire = 1 columns come from the sign-off run of commit eff9e94 (`signoff run signoff/read_slice.toml` in `.ci/run` on a clean clone, 8 cores), whose circuits and benches are those of this tree. The wire = 2 columns come from `make wire2` on the same tree. In that run the delay bench ran out of its 30 minutes at every corner, because two lane runs for the held-eye plots shared the machine, so its rows come from a second run of the delay bench alone (`signoff sim signoff/read_slice.toml delay --corner tt,ss,ff --at wire=2`), whose values.csv rows were added to those of `make wire2` before `make datasheet`. The voltage budget's margin is judged at ss alone, and at ff it ends under the limit at both wire loads (doc/model.md). The window width with mismatch at every wire load is in the README, and the window budget at ss with every wire load doubled is open (signoff/pending).
+The wire = 1 columns come from the sign-off run of commit 1374290 (`signoff run signoff/read_slice.toml` in `.ci/run` on a clean clone, 8 cores), whose circuits and benches are those of this tree. The wire = 2 columns come from `make wire2` on the same tree, run alone on the machine. The voltage budget's margin is judged at ss alone, and at ff it ends under the limit at both wire loads (doc/model.md). window_width is now the integrating window, measured on the integrator's win at the levels where its steering switches take half their share of the current (doc/lane.md). It misses the architecture's 3 ps at ff at both wire loads, because at ff the switches conduct from win levels near 0.24 vdd, and it stands open in signoff/pending. win_b at vdd/2, the measure before, gave 0.40, 0.67 and 0.54 ps at wire = 1 and 1.06, 2.28 and 0.77 ps at wire = 2. The window budget with mismatch at every wire load is open as well (signoff/pending).
 
 <!-- results table: written by `make datasheet` (python3 -m readslice.report datasheet) -->
 | Row | Source | Unit | Limit | tt, wire 1 | ss, wire 1 | ff, wire 1 | tt, wire 2 | ss, wire 2 | ff, wire 2 | margin, wire 1 | margin, wire 2 | margin moves, wire 1 to 2 |
@@ -78,16 +78,16 @@ The wire = 1 columns come from the sign-off run of commit eff9e94 (`signoff run 
 | `prbs_tt` | schematic lane | errors | at most 0 | 0 |  |  | 0 | (0) | (0) | 0 at tt | 0 at tt | 0 |
 | `prbs` | schematic lane | errors | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 at tt, ss, ff | 0 at tt, ss, ff | 0 |
 | `prbs_bits` | schematic lane | bits | at least 508 | 512 | 512 | 512 | 512 | 512 | 512 | +4 at tt, ss, ff | +4 at tt, ss, ff | 0 |
-| `held_eye` | schematic lane | mV | at least 60 |  | 135.1 |  | (110.8) | 126.7 | (83.25) | +75.08 at ss | +66.72 at ss | -8.36 |
-| `pad_eye_width` | schematic lane | UI | at least 0.6 |  | 0.9394 |  | (0.9377) | 0.9362 | (0.9385) | +0.3394 at ss | +0.3362 at ss | -0.0032 |
-| `model_agreement` | model against schematic lane | % | at most 20 | 2.33 | 5.47 | 10.03 | 2.97 | 5.44 | 9.67 | +9.97 at ff | +10.33 at ff | +0.36 |
+| `held_eye` | schematic lane | mV | at least 60 |  | 129.5 |  | (110.5) | 120.7 | (83.3) | +69.47 at ss | +60.7 at ss | -8.77 |
+| `pad_eye_width` | schematic lane | UI | at least 0.6 |  | 0.9393 |  | (0.9378) | 0.9363 | (0.9384) | +0.3393 at ss | +0.3363 at ss | -0.003 |
+| `model_agreement` | model against schematic lane | % | at most 20 | 2.63 | 2.19 | 10.03 | 2.48 | 1.77 | 9.68 | +9.97 at ff | +10.32 at ff | +0.35 |
 | `offset_trimmed` | schematic mismatch bench | mV | at most 10 | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured |
 | `offset_samples` | schematic mismatch bench | paths | at least 64 | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured |
-| `delay_step` | schematic delay line | ps | at most 2.5 | 1.559 | 1.292 | 1.877 | 1.094 | 1.628 | 1.348 | +0.623 at ff | +0.872 at ss | +0.249 |
-| `delay_monotonic` | schematic delay line | 1 if every step is positive | at least 1 | 1 | 1 | 1 | 0 | 0 | 1 | 0 at tt, ss, ff | -1 at tt, ss | -1 |
-| `delay_range` | schematic delay line | ps | at least 94 | 181.2 | 224.6 | 158.8 | 183.7 | 228 | 160.4 | +64.8 at ff | +66.4 at ff | +1.6 |
+| `delay_step` | schematic delay line | ps | at most 2.5 | 1.702 | 2.338 | 1.295 | 1.625 | 2.045 | 1.292 | +0.162 at ss | +0.455 at ss | +0.293 |
+| `delay_monotonic` | schematic delay line | 1 if every step is positive | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | 0 at tt, ss, ff | 0 at tt, ss, ff | 0 |
+| `delay_range` | schematic delay line | ps | at least 94 | 199.3 | 264.1 | 162.1 | 204.9 | 273.3 | 165.4 | +68.1 at ff | +71.4 at ff | +3.3 |
 | `halfrate_height` | schematic integrator and slicer | % | at most 20 |  | not measured |  |  | not measured |  | not measured | not measured | not measured |
-| `read_energy` | schematic lane | pJ/bit | at most 1.5 | 0.1608 |  |  | 0.164 | (0.1596) | (0.2373) | +1.339 at tt | +1.336 at tt | -0.0032 |
+| `read_energy` | schematic lane | pJ/bit | at most 1.5 | 0.17 |  |  | 0.1604 | (0.1441) | (0.1919) | +1.33 at tt | +1.34 at tt | +0.0096 |
 | `write_energy` | schematic serialiser and driver into the channel, PRBS7 at 12.8 Gb/s | pJ/bit | at most 1.5 | not measured |  |  | not measured |  |  | not measured | not measured | not measured |
 | `wake_words` | model | word clocks | at most 64 | 19 | 19 | 19 | 19 | 19 | 19 | +45 at tt, ss, ff | +45 at tt, ss, ff | 0 |
 | `eye_1e12` | model | mV | at least 40 (stretch) | 113.3 | 114.8 | 98.88 | 108.2 | 107.4 | 95.71 | +58.88 at ff | +55.71 at ff | -3.174 |
@@ -105,12 +105,12 @@ The wire = 1 columns come from the sign-off run of commit eff9e94 (`signoff run 
 | `integrator_history` | schematic integrator | mV | at most 10 | 6.095 | 3.979 | 9.88 | 5.998 | 3.749 | 9.918 | +0.12 at ff | +0.082 at ff | -0.038 |
 | `model_worst_eye` | model on schematic block runs | mV | at least 60 | 102.6 | 112 | 86.72 | 97.59 | 104.8 | 83.66 | +26.72 at ff | +23.66 at ff | -3.062 |
 | `model_budget_margin` | model on schematic block runs | mV | at least 0 |  | 14.66 |  | (1.158) | 9.326 | (-9.621) | +14.66 at ss | +9.326 at ss | -5.33 |
-| `delay_range_fast` | schematic delay line | ps | at least 140 |  |  | 158.8 | (183.7) | (228) | 160.4 | +18.8 at ff | +20.4 at ff | +1.6 |
-| `strobe_duty` | schematic strobe_rx and delay_line | ps | at least -1, at most 1 | 0.2697 | -0.3696 | 0.3032 | -0.2129 | -0.8636 | 0.3074 | +0.6304 at ss | +0.1364 at ss | -0.494 |
-| `strobe_lost_pulses` | schematic strobe_rx and delay_line from the idle state | pulses | at most 0 | 0 | 1 | 0 | 0 | 1 | 0 | -1 at ss | -1 at ss | 0 |
-| `strobe_rx_power` | schematic strobe_rx | mW | at most 0.5 | 0.1699 | 0.1428 | 0.2136 | 0.2047 | 0.1808 | 0.2444 | +0.2864 at ff | +0.2556 at ff | -0.0308 |
+| `delay_range_fast` | schematic delay line | ps | at least 140 |  |  | 162.1 | (204.9) | (273.3) | 165.4 | +22.1 at ff | +25.4 at ff | +3.3 |
+| `strobe_duty` | schematic strobe_rx and delay_line | ps | at least -1, at most 1 | 0.9497 | 0.8797 | 0.8804 | 0.6628 | 0.7315 | 0.8703 | +0.0503 at tt | +0.1297 at ff | +0.0794 |
+| `strobe_lost_pulses` | schematic strobe_rx and delay_line from the idle state | pulses | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 at tt, ss, ff | 0 at tt, ss, ff | 0 |
+| `strobe_rx_power` | schematic strobe_rx | mW | at most 0.5 | 0.1684 | 0.1417 | 0.2117 | 0.2033 | 0.1797 | 0.2425 | +0.2883 at ff | +0.2575 at ff | -0.0308 |
 | `lane_parameters_current` | schematic lane | 1 if equal | at least 1 | 1 | 1 | 1 | not measured | not measured | not measured | 0 at tt, ss, ff | not measured | not measured |
-| `window_width` | schematic lane | ps | at most 3 | 0.67 | 0.49 | 0.73 | 0.99 | 1.35 | 1.08 | +2.27 at ff | +1.65 at ss | -0.62 |
+| `window_width` | schematic lane | ps | at most 3 | 1.39 | 0.74 | 3.28 | 2.39 | 2.31 | 3.18 | -0.28 at ff | -0.18 at ff | +0.1 |
 <!-- end of the results table -->
 
 ## Plots
@@ -121,11 +121,11 @@ Insertion loss of the 4 mm line with and without the 150 fF ends, from the proje
 
 ![Held outputs at tt](held_eye_tt.png)
 
-Held outputs of the four paths at their decisions, schematic lane at tt, drawn by `SIGNOFF_CORNER=tt python3 benches/lane.py --plot doc/held_eye_tt.png` on the circuits of this tree. The run gave 115.70 mV of held eye and 0 errors in 512 bits on code 88 and rotation 4, as the sign-off run did.
+Held outputs of the four paths at their decisions, schematic lane at tt, drawn by `SIGNOFF_CORNER=tt python3 benches/lane.py --plot doc/held_eye_tt.png` on the circuits of this tree. The run gave 116.08 mV of held eye and 0 errors in 512 bits on code 205 and rotation 7, as the sign-off run did.
 
 ![Held outputs at ss](held_eye_ss.png)
 
-The same at ss, schematic lane, drawn by `SIGNOFF_CORNER=ss python3 benches/lane.py --plot doc/held_eye_ss.png`. The run gave 135.08 mV of held eye and 0 errors in 512 bits on code 46 and rotation 5, as the sign-off run did.
+The same at ss, schematic lane, drawn by `SIGNOFF_CORNER=ss python3 benches/lane.py --plot doc/held_eye_ss.png`. The run gave 129.47 mV of held eye and 0 errors in 512 bits on code 159 and rotation 9, as the sign-off run did.
 
 ![Timing bathtub at ss](bathtub_ss.png)
 

@@ -112,4 +112,4 @@ Over the six corners and wire loads the parts are these. window_gen with the int
 | newton_iterations, time_points | Newton iterations and time points of the four bursts' transients, summed, from ngspice's rusage in each burst's log; the bench stops if a log lacks them |
 | parameters_current | 1 when model/lane_parameters/CORNER.toml, which the logic bench trains on, equals the file that this corner's block runs just built, 0 when it differs. Printed at tt, ss and ff with no corner parameter moved, and held by the own row lane_parameters_current |
 
-The sign-off run on a clean clone of this tree (`signoff run signoff/read_slice.toml` in `.ci/run`, schematic) printed bits = 512, simulated_bits = 656 and 0 errors at each corner, with held eyes of 124.96, 119.58 and 101.13 mV on codes 89, 47 and 64 and rotations 4, 5 and 3 at tt, ss and ff, and parameters_current = 1 at each. Its bursts took 1,884, 1,803 and 1,901 CPU seconds, 2.87, 2.75 and 2.90 s a simulated bit, with every other bench of the run beside them. The earlier count of 168 bits a burst (672) gave figures about 2.4 % lower for the same CPU.
+The sign-off run on a clean clone of commit 1374290 (`signoff run signoff/read_slice.toml` in `.ci/run`, schematic), with the single-chain delay line, printed bits = 512, simulated_bits = 672 and 0 errors at each corner, with held eyes of 116.08, 129.47 and 85.94 mV on codes 205, 159 and 143 and rotations 7, 9 and 5 at tt, ss and ff, and parameters_current = 1 at each. Path 0's first window fell on bits 7, 9 and 5. Its bursts took 1,422, 1,273 and 1,504 CPU seconds, 2.12, 1.89 and 2.24 s a simulated bit, with every other bench of the run beside them. The integrating windows were 1.39, 0.74 and 3.28 ps from one UI at their worst (win_b 0.40, 0.67 and 0.54 ps), with the switches' levels at 0.34 and 0.46 vdd at tt, 0.38 and 0.55 at ss and 0.24 and 0.23 at ff.
