@@ -43,6 +43,12 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - With the 48-fin pair and 2 fF from dq to the tail node, the history at ff on window_gen's windows was 11.4 mV against the 10 mV of integrator_history: after a -190 mV bit the held values of ±50 mV came out 9 to 11 mV smaller, because the larger pair's sources take more charge to lift. 4 fF gives 6.6 mV at ff.
 - The 48-fin pair raised the gain at ss from 0.789 to 0.872 on window_gen's windows, but the blocks bench at ss gives a model budget of 57.6 mV of held eye after offset and noise, against 59.6 mV before and a 60 mV limit: its worst-case held eye fell from 87.6 to 86.8 mV, as the transfer compresses more at large inputs. Open.
 - The 200 mismatch draws at tt, with bias_gen drawn, spread the mean gain of the 50 bias_gen groups by 10.5 % (σ), about 10 % from bias_gen, where the sensitivity run at ss gives 7.0 % of tail current. Open at tt.
+- The integrating window at ff was 3.28 ps longer than one UI in the lane (sign-off run, schematic, wire = 1) against the 3 ps of window_width, because the 12-fin lvt steering switches conduct from low levels on win. Four integrator changes were tried on trial copies, each on the window bench's nominal deck (`benches/window_mismatch.py --draws 0`, schematic) at tt, ss and ff with wire = 1 and 2. The present integrator gives +1.81 and +1.64 ps at tt, -0.03 and -0.10 ps at ss, and +2.51 and +2.60 ps at ff, with switch levels of 0.30 and 0.23 vdd at ff with wire = 1. Its integrator bench gives a gain of 1.113 at ss and 1.027 at ff and an on-side margin of 39.4 mV at ss.
+- nmos_rvt steering switches (12 fins, 65 mV more threshold in the kit's cards) gave +0.30 and +0.49 ps at tt, -1.70 and -2.02 ps at ss, and +1.56 and +1.61 ps at ff, with levels of 0.35 and 0.40 vdd at ff. The integrator bench (schematic) gave a gain of 1.089 at ss and 1.015 at ff, an on-side margin of 28.6 mV at ss (39.4 mV with lvt) and 190.0 mV at ff, a tail margin of 82.7 mV at ss and a history of 9.65 mV at ff, so every integrator row holds. ss moved about 1.8 times as far as ff, because win's edges are slower at ss.
+- nmos_sram steering switches (12 fins, 143 mV more threshold) gave -0.93 and -1.15 ps at tt, -3.76 and -4.45 ps at ss, and +0.54 ps at ff. The window at ss is then too short, and the integrator bench was not run.
+- A 24-fin window inverter (nwindowp and nwindown, 16 fins before) with lvt switches gave +1.24 and +1.27 ps at tt, -0.43 ps at ss, and +2.18 and +2.10 ps at ff. Faster win edges shorten ff by only 0.4 to 0.5 ps, because the larger inverter loads win_b and moves ss as well.
+- nmos_rvt switches with the 24-fin window inverter gave +0.11 and +0.04 ps at tt, -2.02 and -2.29 ps at ss, and +0.97 and +1.38 ps at ff. The integrator bench gave a gain of 1.086 at ss and 1.010 at ff, an on-side margin of 29.9 and 190.6 mV, a tail margin of 82.7 mV at ss and a history of 9.80 mV at ff, so every integrator row holds. Over 16 draws with wire = 2 (seeds 7000 to 7015) the window's σ was 0.60 ps at ss and 0.26 ps at ff, and its bound 4.47 and 2.38 ps, against 0.62 and 0.30 ps and 2.30 and 3.66 ps with the present integrator. The architecture's window budget of 3 ps would then miss at ss instead of ff.
+- None of these changes was kept, and the lane was not run on any of them. The lane reads about 0.7 to 1 ps longer than the window bench at ff and about 0.8 ps longer at ss, so rvt switches with the 24-fin inverter would put the lane near -1.5 ps at ss and +1.7 to +2.4 ps at ff. That is the best centred of the four for window_width, and it is the one to run through the lane next. The window budget wants the nominal windows nearer together instead: the threshold moves ss about 1.8 times as far as ff, so it widens the spread from ss to ff from 2.7 to 3.7 ps with wire = 2, while the 24-fin inverter alone narrows it to 2.5 ps. The steering switches are not drawn in the window bench, so their mismatch at the higher threshold is not yet known. Open.
 
 ## Divider and window generator
 - NAND2 followed by inverters cannot give an active-low win_b and an active-high sclk and dump with the same number of stages. win_b is built from the complement phases.
