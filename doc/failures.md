@@ -49,6 +49,7 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - A 24-fin window inverter (nwindowp and nwindown, 16 fins before) with lvt switches gave +1.24 and +1.27 ps at tt, -0.43 ps at ss, and +2.18 and +2.10 ps at ff. Faster win edges shorten ff by only 0.4 to 0.5 ps, because the larger inverter loads win_b and moves ss as well.
 - nmos_rvt switches with the 24-fin window inverter gave +0.11 and +0.04 ps at tt, -2.02 and -2.29 ps at ss, and +0.97 and +1.38 ps at ff. The integrator bench gave a gain of 1.086 at ss and 1.010 at ff, an on-side margin of 29.9 and 190.6 mV, a tail margin of 82.7 mV at ss and a history of 9.80 mV at ff, so every integrator row holds. Over 16 draws with wire = 2 (seeds 7000 to 7015) the window's σ was 0.60 ps at ss and 0.26 ps at ff, and its bound 4.47 and 2.38 ps, against 0.62 and 0.30 ps and 2.30 and 3.66 ps with the present integrator. The architecture's window budget of 3 ps would then miss at ss instead of ff.
 - None of these changes was kept, and the lane was not run on any of them. The lane reads about 0.7 to 1 ps longer than the window bench at ff and about 0.8 ps longer at ss, so rvt switches with the 24-fin inverter would put the lane near -1.5 ps at ss and +1.7 to +2.4 ps at ff. That is the best centred of the four for window_width, and it is the one to run through the lane next. The window budget wants the nominal windows nearer together instead: the threshold moves ss about 1.8 times as far as ff, so it widens the spread from ss to ff from 2.7 to 3.7 ps with wire = 2, while the 24-fin inverter alone narrows it to 2.5 ps. The steering switches are not drawn in the window bench, so their mismatch at the higher threshold is not yet known. Open.
+- The lane was then run on the last of them, nmos_rvt switches with the 24-fin window inverter, at ss and ff with wire = 1 on a trial copy (`signoff sim signoff/read_slice.toml lane --corner C`, schematic, trained on the committed lane parameters of the present integrator, so parameters_current = 0). It read 0 errors in 512 bits at both, held eyes of 128.70 and 84.21 mV, and worst integrating windows 2.58 ps short at ss and 1.84 ps long at ff, both within window_width's 3 ps, with the switches' levels at 0.50 and 0.67 vdd at ss and 0.29 and 0.33 vdd at ff. With the draws' σ of 0.60 ps the budget with mismatch would be 4.38 ps at ss, so it would still miss there. The change was not kept in this revision, because tt, wire = 2, the rebuilt lane parameters, the crossed corners and the steering switches' own mismatch were not run on it.
 
 ## Divider and window generator
 - NAND2 followed by inverters cannot give an active-low win_b and an active-high sclk and dump with the same number of stages. win_b is built from the complement phases.
