@@ -151,24 +151,32 @@ def quadrature_error(phase_rising, ui, start):
     return float(np.max(np.abs(spacing - ui)))
 
 
+def _pulse_widths(starts, ends, start, missing):
+    """Time from each of starts after start to the first of ends after it."""
+    widths = []
+    for edge in starts[starts > start]:
+        end = _rising_after(ends, edge)
+        if end is not None:
+            widths.append(end - edge)
+    if not widths:
+        raise ValueError(missing)
+    return np.array(widths)
+
+
 def low_times(time, wave, level, start):
     """Durations of the whole low pulses of wave that begin after start."""
     falling = measure.edges(time, wave, level, rising=False)
     rising = measure.edges(time, wave, level, rising=True)
-    falling = falling[falling > start]
-    widths = []
-    for edge in falling:
-        end = _rising_after(rising, edge)
-        if end is not None:
-            widths.append(end - edge)
-    if not widths:
-        raise ValueError("no whole low pulse after start")
-    return np.array(widths)
+    return _pulse_widths(falling, rising, start, "no whole low pulse after start")
 
 
 def high_times(time, wave, level, start):
     """Durations of the whole high pulses of wave that begin after start."""
     return low_times(time, -np.asarray(wave, dtype=float), -level, start)
+
+
+# an integrator's steering switches and input pair, whose currents give its integrating window
+STEERING_DEVICES = ("nsteerdq", "nsteerref", "ninputdq", "ninputref")
 
 
 def conduction_levels(time, win, steering, pair, vdd, start, ui, data_edges=()):
@@ -228,14 +236,26 @@ def integrating_windows(time, win, opening, closing, start):
     """Widths from each rise of win through opening after start to its next fall through closing."""
     rises = measure.edges(time, win, opening, rising=True)
     falls = measure.edges(time, win, closing, rising=False)
-    widths = []
-    for rise in rises[rises > start]:
-        end = _rising_after(falls, rise)
-        if end is not None:
-            widths.append(end - rise)
-    if not widths:
-        raise ValueError("no whole window after start")
-    return np.array(widths)
+    return _pulse_widths(rises, falls, start, "no whole window after start")
+
+
+def paths_integrating_windows(time, paths, vdd, start, ui, data_edges=()):
+    """Integrating windows of each path at opening and closing levels shared by every path.
+
+    paths holds, for each path, win and the currents of STEERING_DEVICES in that order.
+    Each level is the median over every path's windows of conduction_levels.
+    Returns the widths of each path and the opening and closing levels.
+    """
+    openings, closings = [], []
+    for win, steer_dq, steer_ref, pair_dq, pair_ref in paths:
+        opened, closed = conduction_levels(time, win, np.abs(steer_dq) + np.abs(steer_ref),
+                                           np.abs(pair_dq) + np.abs(pair_ref), vdd, start, ui, data_edges)
+        openings.append(opened)
+        closings.append(closed)
+    opening = float(np.median(np.concatenate(openings)))
+    closing = float(np.median(np.concatenate(closings)))
+    widths = [integrating_windows(time, path[0], opening, closing, start) for path in paths]
+    return widths, opening, closing
 
 
 def duty_error(time, waves, level, start, ui):

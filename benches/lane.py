@@ -24,7 +24,7 @@ from model import eye, pulses  # noqa: E402
 from readslice import measure, sources, spice  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from clocking import conduction_levels, integrating_windows  # noqa: E402
+from clocking import STEERING_DEVICES, paths_integrating_windows  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 COMMITTED_PARAMETERS = BENCHES.parent / "model" / "lane_parameters"
@@ -108,7 +108,7 @@ def switch_probes(path):
     """The gate of path's steering switches, their currents and the input pair's currents."""
     integrator = f"xslice.xintegrator{path}"
     return ([f"v({integrator}.win)"]
-            + [f"@n.{integrator}.{device}[ids]" for device in ("nsteerdq", "nsteerref", "ninputdq", "ninputref")])
+            + [f"@n.{integrator}.{device}[ids]" for device in STEERING_DEVICES])
 
 
 def probes():
@@ -205,21 +205,11 @@ def integrating_timing(t, table, vdd, start):
     """
     pad = table["v(dq)"] - table["v(xslice.vref)"]
     data_edges = np.concatenate([measure.edges(t, pad, 0.0, rising=True), measure.edges(t, pad, 0.0, rising=False)])
-    openings, closings = [], []
-    for path in range(4):
-        win, steer_dq, steer_ref, pair_dq, pair_ref = (table[name] for name in switch_probes(path))
-        opened, closed = conduction_levels(t, win, np.abs(steer_dq) + np.abs(steer_ref),
-                                           np.abs(pair_dq) + np.abs(pair_ref), vdd, start, UI, data_edges)
-        openings.append(opened)
-        closings.append(closed)
-    opening = float(np.median(np.concatenate(openings)))
-    closing = float(np.median(np.concatenate(closings)))
-    widths = []
-    for path in range(4):
-        width = integrating_windows(t, table[switch_probes(path)[0]], opening, closing, start)
+    paths = [[table[name] for name in switch_probes(path)] for path in range(4)]
+    widths, opening, closing = paths_integrating_windows(t, paths, vdd, start, UI, data_edges)
+    for path, width in enumerate(widths):
         if width.size < 4:
             raise spice.SimulationError(f"path {path} has {width.size} settled integrating windows")
-        widths.append(width)
     return widths, opening, closing
 
 

@@ -29,7 +29,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from readslice import spice  # noqa: E402
-from clocking import conduction_levels, high_times, integrating_windows, low_times  # noqa: E402
+from clocking import STEERING_DEVICES, high_times, low_times, paths_integrating_windows  # noqa: E402
 from integrator_mismatch import SIGMA_ONE_FIN, devices, shifted  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "window_mismatch.sp"
@@ -126,28 +126,17 @@ def window_figures(nominal, draws, ui):
 
 def switch_columns(path):
     """win of PATH's integrator, its steering switches' currents and its input pair's."""
-    return [f"v(xi{path}.win)"] + [f"@n.xi{path}.{device}[ids]"
-                                   for device in ("nsteerdq", "nsteerref", "ninputdq", "ninputref")]
+    return [f"v(xi{path}.win)"] + [f"@n.xi{path}.{device}[ids]" for device in STEERING_DEVICES]
 
 
 def integrating_widths(time, data, vdd, start, ui):
     """Mean integrating window of each path, and the opening and closing levels on win."""
-    openings, closings = [], []
-    for path in range(PATHS):
-        win, steer_dq, steer_ref, pair_dq, pair_ref = (data[name] for name in switch_columns(path))
-        opened, closed = conduction_levels(time, win, np.abs(steer_dq) + np.abs(steer_ref),
-                                           np.abs(pair_dq) + np.abs(pair_ref), vdd, start, ui)
-        openings.append(opened)
-        closings.append(closed)
-    opening = float(np.median(np.concatenate(openings)))
-    closing = float(np.median(np.concatenate(closings)))
-    widths = []
-    for path in range(PATHS):
-        width = integrating_windows(time, data[f"v(xi{path}.win)"], opening, closing, start)
+    paths = [[data[name] for name in switch_columns(path)] for path in range(PATHS)]
+    widths, opening, closing = paths_integrating_windows(time, paths, vdd, start, ui)
+    for width in widths:
         if width.size < 2:
             raise ValueError(f"{width.size} whole integrating window after start, fewer than 2")
-        widths.append(float(np.mean(width)))
-    return widths, opening, closing
+    return [float(np.mean(width)) for width in widths], opening, closing
 
 
 def run_one(corner, window_gen, integrator, seed):
