@@ -35,8 +35,8 @@ RTL = sorted((ROOT / "rtl").glob("*.sv"))
 TOP = "slice_logic"
 PREAMBLE_WORDS = 2
 CASES = ["train_tt", "train_ss", "train_ff", "offset_beyond_range", "pad_stuck_low",
-         "pad_stuck_high", "strobe_stopped", "all_rotations", "recalibration_rotation",
-         "rate_change"]
+         "pad_stuck_high", "strobe_stopped", "all_rotations", "two_runs_one_ui_apart",
+         "three_runs_out_of_order", "recalibration_rotation", "rate_change"]
 RESET_CASE = "reset_outputs"
 CORNERS = ("tt", "ss", "ff")
 
@@ -114,7 +114,7 @@ def figures(folder, name):
 
 
 def plot_trace(rows, corner, rotation, path):
-    """Pass and fail against code, the widest passing run, the chosen centre and rotation."""
+    """Pass and fail against code, the widest and the centred run, the centre and rotation."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -126,10 +126,12 @@ def plot_trace(rows, corner, rotation, path):
         if codes:
             axes.scatter(codes, [int(outcome == "pass")] * len(codes), s=6, color=colour,
                          marker=marker, label=f"{outcome} ({len(codes)})")
-    best = sweep_trace.widest_run(sweep_trace.passing_runs(rows))
-    if best is not None:
-        axes.axvspan(best[0] - 0.5, best[0] + best[1] - 0.5, color="tab:green", alpha=0.15,
-                     label=f"widest run {best[0]} to {best[0] + best[1] - 1}")
+    runs = sweep_trace.passing_runs(rows)
+    for run, label, colour in ((sweep_trace.widest_run(runs), "widest run", "tab:gray"),
+                               (sweep_trace.centred_run(runs), "centred run", "tab:green")):
+        if run is not None:
+            axes.axvspan(run[0] - 0.5, run[0] + run[1] - 0.5, color=colour, alpha=0.15,
+                         label=f"{label} {run[0]} to {run[0] + run[1] - 1}")
     chosen = sweep_trace.chosen_code(rows)
     if chosen is not None:
         axes.axvline(chosen, color="tab:blue",
@@ -159,12 +161,16 @@ def trace(folder, corner, plot, environment):
     if record is None or "rotation" not in record["figures"]:
         raise SystemExit(f"{name} left no codes")
     rows = sweep_trace.read_trace(path)
-    best = sweep_trace.widest_run(sweep_trace.passing_runs(rows))
+    runs = sweep_trace.passing_runs(rows)
     rotation = record["figures"]["rotation"]
     print(f"trace = {path}")
     print(f"codes = {len(rows)}")
     print(f"passing_codes = {sum(row['dwell'] == 'pass' for row in rows)}")
-    print(f"widest_run = {best[0]} to {best[0] + best[1] - 1}" if best else "widest_run = none")
+    print("passing_runs = " + ", ".join(f"{start} to {start + length - 1}"
+                                        for start, length in runs))
+    for label, run in (("widest_run", sweep_trace.widest_run(runs)),
+                       ("centred_run", sweep_trace.centred_run(runs))):
+        print(f"{label} = {run[0]} to {run[0] + run[1] - 1}" if run else f"{label} = none")
     print(f"delay_code = {sweep_trace.chosen_code(rows)}")
     print(f"rotation = {rotation}")
     if plot:

@@ -3,14 +3,18 @@
 // calibration, delay centring and the rotation search when asked. Calibration sets the
 // trims of all four paths at once by successive approximation on majority votes, taken
 // from each path's own bits before the barrel shift. Delay centring sweeps every code and
-// takes the centre of the widest run of error-free dwells, and the rotation search keeps
+// centres on the lowest run of error-free dwells within CENTRE_TOLERANCE codes of the
+// widest, which costs the least delay-line power and jitter, and the rotation search keeps
 // the first of the 16 rotations that matches the fixed-seed PRBS7. Every dwell and every
 // loop has a time-out, and each path and loop has a failure flag.
 module train_seq #(
   parameter int SETTLE_WORDS = 8,
   parameter int VOTE_WORDS = 8,
   parameter int DWELL_WORDS = 8,
-  parameter int HOLD_CLOCKS = 4
+  parameter int HOLD_CLOCKS = 4,
+  // runs one UI apart differ by a code or two from quantisation, and 4 codes are
+  // 3.1 ps at tt and 4.2 ps at ss, a small share of the eye
+  parameter int CENTRE_TOLERANCE = 4
 ) (
   input  logic        clock,
   input  logic        reset_n,
@@ -65,7 +69,7 @@ module train_seq #(
   typedef enum logic [3:0] {
     OFF, WAKE, HOLD, RUN,
     CAL_MEASURE, CAL_DECIDE,
-    DELAY_MEASURE, DELAY_DECIDE,
+    DELAY_MEASURE, DELAY_DECIDE, DELAY_CENTRE,
     ROTATION_MEASURE, ROTATION_DECIDE
   } state_type;
 
@@ -91,6 +95,9 @@ module train_seq #(
   logic [7:0]  run_start;
   logic [8:0]  best_length;
   logic [7:0]  best_start;
+  // earlier runs 1 to CENTRE_TOLERANCE codes shorter than the widest
+  logic [CENTRE_TOLERANCE-1:0]       near_valid;
+  logic [CENTRE_TOLERANCE-1:0][7:0]  near_start;
   logic        wake_counting;
 
   logic        measuring;
@@ -106,6 +113,10 @@ module train_seq #(
   logic [7:0]  run_start_next;
   logic [8:0]  best_length_next;
   logic [7:0]  best_start_next;
+  logic        widest_grows;
+  logic        widest_is_current;
+  logic [7:0]  centre_start;
+  logic [8:0]  centre_length;
   logic [4:0]  tested_bit;
   logic [19:0] code_kept;
 
@@ -140,8 +151,23 @@ module train_seq #(
 
   assign run_length_next  = dwell_good ? run_length + 9'd1 : 9'd0;
   assign run_start_next   = (dwell_good && run_length == 9'd0) ? delay_code : run_start;
-  assign best_length_next = run_length_next > best_length ? run_length_next : best_length;
-  assign best_start_next  = run_length_next > best_length ? run_start_next : best_start;
+  assign widest_grows      = run_length_next > best_length;
+  assign best_length_next = widest_grows ? run_length_next : best_length;
+  assign best_start_next  = widest_grows ? run_start_next : best_start;
+  assign widest_is_current = run_length != 9'd0 && run_start == best_start;
+
+  // Slot k holds the run k + 1 codes shorter than the widest that is longer than every
+  // run before it. Only such a run can be the lowest within the tolerance, and as the
+  // widest grows a code at a time, each one moves up a slot until it drops out.
+  always_comb begin
+    centre_start  = best_start;
+    centre_length = best_length;
+    for (int k = 0; k < CENTRE_TOLERANCE; k++)
+      if (near_valid[k]) begin
+        centre_start  = near_start[k];
+        centre_length = best_length - 9'(k + 1);
+      end
+  end
 
   assign bias_enable = state != OFF;
   assign running     = state == RUN;
@@ -158,6 +184,7 @@ module train_seq #(
       delay_active    <= 1'b1;
       run_length      <= '0;
       best_length     <= '0;
+      near_valid      <= '0;
       dwell_timed_out <= 1'b0;
     end else begin
       after_hold <= RUN;
@@ -188,6 +215,8 @@ module train_seq #(
       run_start         <= '0;
       best_length       <= '0;
       best_start        <= '0;
+      near_valid        <= '0;
+      near_start        <= '0;
       divider_reset     <= 1'b1;
       cal               <= 1'b0;
       trim_sign         <= '0;
@@ -361,28 +390,39 @@ module train_seq #(
           end
         end
 
-        // widest run of passing codes, the first of equals
+        // widest run of passing codes, the first of equals, and the runs just shorter
         DELAY_DECIDE: begin
           run_length  <= run_length_next;
           run_start   <= run_start_next;
           best_length <= best_length_next;
           best_start  <= best_start_next;
+          if (widest_grows) begin
+            near_valid[0] <= !widest_is_current && best_length != 9'd0;
+            near_start[0] <= best_start;
+            for (int k = 1; k < CENTRE_TOLERANCE; k++) begin
+              near_valid[k] <= near_valid[k - 1];
+              near_start[k] <= near_start[k - 1];
+            end
+          end
           if (delay_code == 8'hFF || loop_expired) begin
-            rotation        <= '0;
-            rotation_active <= 1'b1;
-            state           <= ROTATION_MEASURE;
-            loop_clock      <= '0;
-            dwell_timed_out <= 1'b0;
+            state           <= DELAY_CENTRE;
             delay_timeout   <= dwell_timed_out || loop_expired;
-            if (loop_expired || best_length_next == 9'd0) begin
-              delay_fail <= 1'b1;
-              delay_code <= delay_stored;
-            end else
-              delay_code <= best_start_next + 8'((best_length_next - 9'd1) >> 1);
+            delay_fail      <= loop_expired || best_length_next == 9'd0;
           end else begin
             delay_code <= delay_code + 8'd1;
             state      <= DELAY_MEASURE;
           end
+        end
+
+        // lowest run within the tolerance of the widest
+        DELAY_CENTRE: begin
+          rotation        <= '0;
+          rotation_active <= 1'b1;
+          state           <= ROTATION_MEASURE;
+          loop_clock      <= '0;
+          dwell_timed_out <= 1'b0;
+          delay_code      <= delay_fail ? delay_stored
+                                        : centre_start + 8'((centre_length - 9'd1) >> 1);
         end
 
         ROTATION_MEASURE: begin

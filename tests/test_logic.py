@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
 import lane_standin  # noqa: E402
 import sweep_trace  # noqa: E402
-from lane_standin import Lane, load_parameters, widest_run_centre  # noqa: E402
+from lane_standin import Lane, load_parameters  # noqa: E402
 from readslice import prbs  # noqa: E402
 
 SPEC = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
@@ -73,12 +73,18 @@ def test_garbled_parameters_fail(tmp_path):
         load_parameters("tt", write(tmp_path, TOML.replace("= 0.5", "= ")))
 
 
-def test_widest_run_unequal_both_orders():
-    assert widest_run_centre([1, 1, 1, 0, 1, 1]) == 1
-    assert widest_run_centre([1, 1, 0, 1, 1, 1]) == 4
-    assert widest_run_centre([0, 1, 1, 0, 1, 1]) == 1
-    assert widest_run_centre([0, 0, 0]) is None
-    assert widest_run_centre([1] * 256) == 127
+def test_lane_centres_on_lowest_run_within_tolerance(tmp_path):
+    model = lane(tmp_path)
+    assert model.runs() == [(0, 26), (75, 51), (175, 51)]
+    assert model.centre() == 100
+    # the later run wider by the tolerance, then by one code more
+    model.closed = frozenset(range(122, 126))
+    assert model.runs() == [(0, 26), (75, 47), (175, 51)]
+    assert model.centre() == 98 and model.rotation() == 1
+    model.closed = frozenset(range(121, 126))
+    assert model.centre() == 200 and model.rotation() == 2
+    model.closed = frozenset(range(0, 256))
+    assert model.runs() == [] and model.centre() is None and model.rotation() is None
 
 
 def test_strobe_path_known_answers(tmp_path):
@@ -231,11 +237,28 @@ def test_trace_file_missing_or_garbled_fails(tmp_path):
 def test_passing_runs_and_widest_both_orders():
     rows = sweep_rows("PPFFPPPTP")
     assert sweep_trace.passing_runs(rows) == [(0, 2), (4, 3), (8, 1)]
+    assert sweep_trace.code_runs([3, 4, 5, 9, 11, 12]) == [(3, 3), (9, 1), (11, 2)]
     assert sweep_trace.widest_run([(0, 2), (4, 3), (8, 1)]) == (4, 3)
     assert sweep_trace.widest_run([(0, 3), (4, 2)]) == (0, 3)
     assert sweep_trace.widest_run([(0, 2), (5, 2)]) == (0, 2)
     assert sweep_trace.widest_run([]) is None
     assert sweep_trace.passing_runs(sweep_rows("FTF")) == []
+
+
+def test_centred_run_lowest_within_tolerance():
+    # a single-pass rule that replaces only a run more than 4 codes wider takes 98 here
+    assert sweep_trace.centred_run([(0, 90), (95, 94), (195, 98)]) == (95, 94)
+    assert sweep_trace.centred_run([(0, 98), (100, 94), (200, 90)]) == (0, 98)
+    assert sweep_trace.centred_run([(0, 94), (100, 98), (200, 90)]) == (0, 94)
+    assert sweep_trace.centred_run([(0, 90), (100, 98), (200, 94)]) == (100, 98)
+    # equal runs, then the later wider by 4 and by 5
+    assert sweep_trace.centred_run([(10, 80), (110, 80)]) == (10, 80)
+    assert sweep_trace.centred_run([(10, 80), (110, 84)]) == (10, 80)
+    assert sweep_trace.centred_run([(10, 80), (110, 85)]) == (110, 85)
+    assert sweep_trace.centred_run([(10, 85), (110, 80)]) == (10, 85)
+    assert sweep_trace.centred_run([(10, 80), (110, 85)], tolerance=5) == (10, 80)
+    assert sweep_trace.centred_run([(10, 80), (110, 85)], tolerance=0) == (110, 85)
+    assert sweep_trace.centred_run([]) is None
 
 
 def test_centre_of_odd_and_even_runs():
@@ -247,28 +270,40 @@ def test_centre_of_odd_and_even_runs():
 def test_trace_agrees_with_sequencer():
     outcomes = "F" * 10 + "P" * 20 + "F" * 200 + "P" * 26
     rows = sweep_rows(outcomes, chosen=242)
-    assert sweep_trace.trace_misses(rows, 230, 26, 242) == []
+    assert sweep_trace.trace_misses(rows, (230, 26), (230, 26), 242) == []
+    # the earlier run within the tolerance of the later, wider one
+    outcomes = "F" * 10 + "P" * 22 + "F" * 200 + "P" * 24
+    rows = sweep_rows(outcomes, chosen=20)
+    assert sweep_trace.trace_misses(rows, (232, 24), (10, 22), 20) == []
 
 
 def test_trace_disagreements_found():
     outcomes = "F" * 10 + "P" * 20 + "F" * 200 + "P" * 26
     rows = sweep_rows(outcomes, chosen=242)
     assert any("chose code 19" in miss
-               for miss in sweep_trace.trace_misses(rows, 230, 26, 19))
+               for miss in sweep_trace.trace_misses(rows, (230, 26), (230, 26), 19))
     assert any("widest run 10+20" in miss
-               for miss in sweep_trace.trace_misses(rows, 10, 20, 242))
+               for miss in sweep_trace.trace_misses(rows, (10, 20), (230, 26), 242))
+    assert any("centred on run 10+20" in miss
+               for miss in sweep_trace.trace_misses(rows, (230, 26), (10, 20), 242))
     broken = [dict(row) for row in rows]
     broken[12]["run_length"] = 5
     assert any(miss.startswith("code 12:")
-               for miss in sweep_trace.trace_misses(broken, 230, 26, 242))
+               for miss in sweep_trace.trace_misses(broken, (230, 26), (230, 26), 242))
     broken = [dict(row) for row in rows]
     broken[3]["run_length"] = 1
     assert any(miss.startswith("code 3: fail")
-               for miss in sweep_trace.trace_misses(broken, 230, 26, 242))
+               for miss in sweep_trace.trace_misses(broken, (230, 26), (230, 26), 242))
     assert any("255 codes" in miss
-               for miss in sweep_trace.trace_misses(rows[:-1], 230, 25, 242))
+               for miss in sweep_trace.trace_misses(rows[:-1], (230, 25), (230, 25), 242))
     assert "no passing code in the sweep" in sweep_trace.trace_misses(
-        sweep_rows("F" * 256), 0, 0, 0)
+        sweep_rows("F" * 256), (0, 0), (0, 0), 0)
+    # the sequencer centred on the wider, later run
+    outcomes = "F" * 10 + "P" * 22 + "F" * 200 + "P" * 24
+    rows = sweep_rows(outcomes, chosen=243)
+    misses = sweep_trace.trace_misses(rows, (232, 24), (232, 24), 243)
+    assert any("lowest within 4 codes of the widest is 10+22" in miss for miss in misses)
+    assert any("chose code 243" in miss for miss in misses)
 
 
 def test_plot_size(tmp_path):

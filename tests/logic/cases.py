@@ -10,7 +10,7 @@ from harness import (BUSY, CHECKED_WORDS, CONTROL, DELAY_FAIL, DELAY_FULL, DELAY
                      ROTATION_FULL, ROTATION_HALF, ROTATION_TIMEOUT, WAKE_WORDS,
                      WORD_CLOCK_FS, Harness, LaneDriver, Record, SweepMonitor, has_corner,
                      parameters)
-from lane_standin import UI_FULL_PS, Lane
+from lane_standin import CODES, UI_FULL_PS, Lane
 import sweep_trace
 
 # unequal offsets as shares of the trim range, both signs
@@ -19,6 +19,11 @@ RECAL_SHARES = (-0.71, 0.47, -0.22, 0.93)
 # centre code of the widest run in the rotation case
 ROTATION_CENTRE = 117
 RECAL_ROTATION = 5               # not a multiple of four (S1)
+# near-equal runs: run lengths in code order and the index of the run to centre on,
+# for a centring tolerance of 4 codes
+FIRST_RUN_CODE = 8
+TWO_RUNS = (((80, 80), 0), ((80, 84), 0), ((84, 80), 0), ((80, 85), 1), ((85, 80), 0))
+THREE_RUNS = (((55, 59, 63), 1), ((63, 59, 55), 0), ((59, 63, 55), 0), ((55, 63, 59), 1))
 ERROR_FREE_CLOCKS = 128
 OTHER_CORNER = {"ss": "ff", "ff": "ss"}
 
@@ -58,7 +63,7 @@ def check_codes(record, lane, delay, rotation):
     centre, expected = lane.centre(), lane.rotation()
     record.figures.update(delay_code=delay, rotation=rotation, expected_delay_code=centre,
                           expected_rotation=expected)
-    record.check(delay == centre, f"delay code {delay}, centre of the widest run {centre}")
+    record.check(delay == centre, f"delay code {delay}, expected centre {centre}")
     record.check(rotation == expected, f"rotation {rotation}, expected {expected}")
 
 
@@ -79,10 +84,10 @@ def record_sweep(record, monitor, path, delay):
     """Writes the sweep trace and checks it against the sequencer's runs and choice."""
     monitor.mark_chosen()
     sweep_trace.write_trace(path, monitor.rows)
-    record.figures.update(sweep_codes=len(monitor.rows), sweep_best_start=monitor.best_start,
-                          sweep_best_length=monitor.best_length, sweep_chosen=monitor.chosen)
+    record.figures.update(sweep_codes=len(monitor.rows), sweep_widest=monitor.widest,
+                          sweep_centred=monitor.centred, sweep_chosen=monitor.chosen)
     for miss in monitor.misses + sweep_trace.trace_misses(
-            monitor.rows, monitor.best_start, monitor.best_length, monitor.chosen):
+            monitor.rows, monitor.widest, monitor.centred, monitor.chosen):
         record.check(False, f"sweep trace: {miss}")
     record.check(monitor.chosen == delay,
                  f"sweep trace: sequencer chose {monitor.chosen}, register holds {delay}")
@@ -226,6 +231,83 @@ async def all_rotations(dut):
         record.figures["distinct_rotations"] = len(set(found))
     finally:
         record.save()
+
+
+def fixed_delay_first_run(values):
+    """Fixed delay that opens the eye at FIRST_RUN_CODE, half a code inside its edge."""
+    bits = round(values["fixed_delay_ps"] / UI_FULL_PS)
+    return ((bits - values["eye_width_ui"] / 2) * UI_FULL_PS
+            + (0.5 - FIRST_RUN_CODE) * values["code_step_ps"])
+
+
+def inner_runs(runs):
+    """The runs that touch neither end of the sweep."""
+    return [run for run in runs if run[0] > 0 and run[0] + run[1] < CODES]
+
+
+def carve_runs(lane, lengths):
+    """Closed codes that cut the runs inside the sweep to LENGTHS, each from its top end."""
+    closed = set()
+    for (start, length), kept in zip(inner_runs(lane.runs()), lengths):
+        closed.update(range(start + kept, start + length))
+    return closed
+
+
+async def run_choice_case(dut, name, corner, scenarios):
+    """Trains on each set of carved runs and expects the given run's centre and rotation."""
+    record = Record(name)
+    try:
+        tolerance = int(dut.sequencer.CENTRE_TOLERANCE.value)
+        record.check(tolerance == sweep_trace.CENTRE_TOLERANCE,
+                     f"train_seq's tolerance is {tolerance}, the trace's"
+                     f" {sweep_trace.CENTRE_TOLERANCE}")
+        values = parameters(corner)
+        driver = LaneDriver(dut, values, offsets(values, OFFSET_SHARES))
+        driver.set_fixed_delay(fixed_delay_first_run(values))
+        harness = Harness(dut)
+        await harness.start(driver)
+        found = []
+        for lengths, index in scenarios:
+            label = "+".join(str(length) for length in lengths)
+            lane = driver.lanes[0]
+            driver.set_closed_codes(())
+            driver.set_closed_codes(carve_runs(lane, lengths))
+            runs = lane.runs()
+            inner = inner_runs(runs)
+            ends = [run[1] for run in runs if run not in inner]
+            record.check([length for _, length in inner] == list(lengths),
+                         f"{label}: the stand-in's runs are {runs}")
+            record.check(all(length < min(lengths) - tolerance for length in ends),
+                         f"{label}: runs at the sweep's ends of {ends} codes")
+            if len(inner) != len(lengths):
+                continue
+            start, length = inner[index]
+            centre = start + (length - 1) // 2
+            expected = lane.first_bit(centre) % 16
+            others = {lane.first_bit(sweep_trace.centre(run)) % 16 for run in inner} - {expected}
+            record.check(lane.centre() == centre,
+                         f"{label}: the stand-in centres on {lane.centre()}, not {centre}")
+            record.check(len(others) == len(inner) - 1,
+                         f"{label}: the runs do not each give their own rotation")
+            status, delay, rotation = await train(harness, record)
+            found.append((delay, rotation))
+            record.check(status & PASS, f"{label}: status {status:#06x}")
+            record.check(delay == centre, f"{label}: delay code {delay}, expected {centre}")
+            record.check(rotation == expected,
+                         f"{label}: rotation {rotation}, expected {expected}")
+        record.figures["codes_found"] = found
+    finally:
+        record.save()
+
+
+@cocotb.test()
+async def two_runs_one_ui_apart(dut):
+    await run_choice_case(dut, "two_runs_one_ui_apart", "tt", TWO_RUNS)
+
+
+@cocotb.test()
+async def three_runs_out_of_order(dut):
+    await run_choice_case(dut, "three_runs_out_of_order", "ss", THREE_RUNS)
 
 
 @cocotb.test()

@@ -86,6 +86,10 @@ class LaneDriver:
         for lane in self.lanes.values():
             lane.parameters["fixed_delay_ps"] = float(delay_ps)
 
+    def set_closed_codes(self, codes):
+        for lane in self.lanes.values():
+            lane.closed = frozenset(codes)
+
     async def run(self):
         dut = self.dut
         dut.ck_rd2.value = 0
@@ -251,14 +255,15 @@ class SweepMonitor:
 
     Sampled on the falling word clock edge, mid-cycle. A DELAY_MEASURE clock whose dwell
     ends gives the outcome, the DELAY_DECIDE clock that follows gives the code and the run
-    registers' next values, and the clock after the last code gives the chosen centre.
+    registers' next values. The clock after the last code (DELAY_CENTRE) gives the widest
+    run and the run to centre on, and the clock after that the chosen centre.
     """
 
     def __init__(self, dut):
         self.dut = dut
         self.rows = []
-        self.best_start = None
-        self.best_length = None
+        self.widest = None
+        self.centred = None
         self.chosen = None
         self.misses = []
 
@@ -267,16 +272,11 @@ class SweepMonitor:
         sequencer = dut.sequencer
         outcome = None
         last = False
-        while True:
+        while not last:
             await FallingEdge(dut.clock)
-            sweeping = int(sequencer.self_sync.value)
-            measuring = int(sequencer.measuring.value)
-            if last:
-                self.chosen = int(sequencer.delay_code.value)
-                return
-            if not sweeping:
+            if not int(sequencer.self_sync.value):
                 continue
-            if measuring:
+            if int(sequencer.measuring.value):
                 if int(sequencer.dwell_passed.value):
                     outcome = "pass"
                 elif int(sequencer.dwell_failed.value):
@@ -296,10 +296,18 @@ class SweepMonitor:
                 "run_length": int(sequencer.run_length_next.value),
                 "chosen": 0,
             })
-            self.best_start = int(sequencer.best_start_next.value)
-            self.best_length = int(sequencer.best_length_next.value)
             outcome = None
             last = code == 0xFF or int(sequencer.loop_expired.value)
+        # DELAY_CENTRE, then the rotation search's first clock
+        await FallingEdge(dut.clock)
+        if int(sequencer.rotation_active.value):
+            self.misses.append("the rotation search began without a centring clock")
+        self.widest = (int(sequencer.best_start.value), int(sequencer.best_length.value))
+        self.centred = (int(sequencer.centre_start.value), int(sequencer.centre_length.value))
+        await FallingEdge(dut.clock)
+        if not int(sequencer.rotation_active.value):
+            self.misses.append("no rotation search after the centring clock")
+        self.chosen = int(sequencer.delay_code.value)
 
     def mark_chosen(self):
         for row in self.rows:

@@ -12,6 +12,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from readslice import prbs  # noqa: E402
+import sweep_trace  # noqa: E402
 
 PARAMETERS = ROOT / "model" / "lane_parameters"
 KEYS = ("fixed_delay_ps", "code_step_ps", "eye_width_ui", "held_eye_mv", "trim_step_mv",
@@ -54,26 +55,6 @@ def load_parameters(corner, path=None):
     return values
 
 
-def widest_run_centre(passes):
-    """Centre of the widest run of passing codes, the first of equals, or None.
-
-    The centre of an even run is its lower middle code, as the sequencer takes it.
-    """
-    best_start, best_length, start, length = 0, 0, 0, 0
-    for code, passed in enumerate(passes):
-        if passed:
-            if length == 0:
-                start = code
-            length += 1
-            if length > best_length:
-                best_start, best_length = start, length
-        else:
-            length = 0
-    if best_length == 0:
-        return None
-    return best_start + (best_length - 1) // 2
-
-
 def nearest(value):
     """Round half up, so a phase of exactly -0.5 UI belongs to the later bit."""
     return math.floor(value + 0.5)
@@ -83,7 +64,8 @@ class Lane:
     """The lane at one corner and rate.
 
     At 6.4 Gb/s the UI and the delay line's code step both double, and the fixed delay
-    stays. Offsets are input-referred, in mV, one a path.
+    stays. Offsets are input-referred, in mV, one a path. Closed codes fail whatever
+    their phase, to shape the passing runs.
     """
 
     def __init__(self, parameters, half=False, offsets_mv=(0.0, 0.0, 0.0, 0.0),
@@ -98,6 +80,7 @@ class Lane:
         self.ui_ps = UI_FULL_PS * scale
         self.step_ps = self.parameters["code_step_ps"] * scale
         self.errors = np.random.default_rng(ERROR_SEED).random(8192) < ERROR_SHARE
+        self.closed = frozenset()
 
     # strobe path
     def delay_ps(self, code):
@@ -110,10 +93,20 @@ class Lane:
         return self.delay_ps(code) / self.ui_ps - self.first_bit(code)
 
     def passes(self, code):
-        return abs(self.phase_ui(code)) <= self.parameters["eye_width_ui"] / 2
+        return code not in self.closed and \
+            abs(self.phase_ui(code)) <= self.parameters["eye_width_ui"] / 2
+
+    def runs(self):
+        """(start, length) of each run of passing codes."""
+        return sweep_trace.code_runs(code for code in range(CODES) if self.passes(code))
 
     def centre(self):
-        return widest_run_centre([self.passes(code) for code in range(CODES)])
+        """Centre of the lowest passing run within the tolerance of the widest, or None.
+
+        The centre of an even run is its lower middle code, as the sequencer takes it.
+        """
+        run = sweep_trace.centred_run(self.runs())
+        return None if run is None else sweep_trace.centre(run)
 
     def rotation(self):
         """Rotation that aligns path 0's first bit to a word at the centre code."""

@@ -2,8 +2,9 @@
 
 Each row is one code the sequencer tried: the dwell's outcome (pass, fail or timeout) and
 the sequencer's own run registers after that code (run_start, run_length), with chosen set
-on the code the sequencer took as the centre. The runs are found again here from the
-outcomes alone, so the file can be checked against the sequencer's registers.
+on the code the sequencer took as the centre. The runs, the widest and the run to centre
+on are found again here from the outcomes alone, so the file can be checked against the
+sequencer's registers.
 """
 
 import csv
@@ -11,6 +12,8 @@ import csv
 COLUMNS = ("code", "dwell", "run_start", "run_length", "chosen")
 OUTCOMES = ("pass", "fail", "timeout")
 CODES = 256
+# CENTRE_TOLERANCE of train_seq
+CENTRE_TOLERANCE = 4
 
 
 def write_trace(path, rows):
@@ -48,17 +51,20 @@ def read_trace(path):
     return rows
 
 
-def passing_runs(rows):
-    """(start, length) of each run of passing codes, in code order."""
+def code_runs(codes):
+    """(start, length) of each run of consecutive codes, in code order."""
     runs = []
-    for row in rows:
-        if row["dwell"] != "pass":
-            continue
-        if runs and runs[-1][0] + runs[-1][1] == row["code"]:
+    for code in codes:
+        if runs and runs[-1][0] + runs[-1][1] == code:
             runs[-1] = (runs[-1][0], runs[-1][1] + 1)
         else:
-            runs.append((row["code"], 1))
+            runs.append((code, 1))
     return runs
+
+
+def passing_runs(rows):
+    """(start, length) of each run of passing codes, in code order."""
+    return code_runs(row["code"] for row in rows if row["dwell"] == "pass")
 
 
 def widest_run(runs):
@@ -70,6 +76,14 @@ def widest_run(runs):
     return best
 
 
+def centred_run(runs, tolerance=CENTRE_TOLERANCE):
+    """The lowest run at most TOLERANCE codes shorter than the widest, or None."""
+    best = widest_run(runs)
+    if best is None:
+        return None
+    return min((run for run in runs if run[1] >= best[1] - tolerance), key=lambda run: run[0])
+
+
 def centre(run):
     """Centre code of a run, the lower middle of an even one."""
     return run[0] + (run[1] - 1) // 2
@@ -79,11 +93,11 @@ def chosen_code(rows):
     return next((row["code"] for row in rows if row["chosen"]), None)
 
 
-def trace_misses(rows, best_start, best_length, chosen):
+def trace_misses(rows, widest, centred, chosen):
     """Disagreements between the outcomes, the sequencer's run registers and its choice.
 
-    BEST_START and BEST_LENGTH are the sequencer's widest run after the last code, and
-    CHOSEN the code it set for the rotation search.
+    WIDEST is the sequencer's widest run after the last code, CENTRED the run it centred
+    on, each as (start, length), and CHOSEN the code it set for the rotation search.
     """
     misses = []
     if len(rows) != CODES:
@@ -105,11 +119,16 @@ def trace_misses(rows, best_start, best_length, chosen):
     if best is None:
         misses.append("no passing code in the sweep")
         return misses
-    if (best_start, best_length) != best:
-        misses.append(f"sequencer's widest run {best_start}+{best_length}, outcomes give "
+    if tuple(widest) != best:
+        misses.append(f"sequencer's widest run {widest[0]}+{widest[1]}, outcomes give "
                       f"{best[0]}+{best[1]}")
-    if chosen != centre(best):
-        misses.append(f"sequencer chose code {chosen}, centre of the widest run {centre(best)}")
+    lowest = centred_run(runs)
+    if tuple(centred) != lowest:
+        misses.append(f"sequencer centred on run {centred[0]}+{centred[1]}, the lowest within "
+                      f"{CENTRE_TOLERANCE} codes of the widest is {lowest[0]}+{lowest[1]}")
+    if chosen != centre(lowest):
+        misses.append(f"sequencer chose code {chosen}, centre of the lowest run within "
+                      f"{CENTRE_TOLERANCE} codes of the widest {centre(lowest)}")
     if chosen_code(rows) != chosen:
         misses.append(f"trace marks code {chosen_code(rows)}, sequencer chose {chosen}")
     return misses
