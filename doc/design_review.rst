@@ -441,7 +441,12 @@ the case at present.
        codes 68 and 177 at tt on a trifle.
      - medium
      - Among runs within a few codes of the widest, training takes the lowest code.
-     - Not covered yet by a logic case with two equal runs.
+     - The logic bench's ``two_runs_one_ui_apart`` trains on two runs one UI apart of 80
+       and 80, 80 and 84, 84 and 80, 80 and 85, and 85 and 80 codes and expects the lower
+       run's code and rotation except where the later is 5 codes wider, and
+       ``three_runs_out_of_order`` trains on three runs of 55, 59 and 63 codes in four
+       orders. At tt on the committed parameters training now takes code 105 and
+       rotation 6 where it took 205 and 7. The lane has not been rerun on the new codes.
 
 The gain range of 1.3 to 3 in S2 came from a linear pair whose held value is gm·T/C times
 the window average up to ±190 mV. At ff that range puts the on-side output above the

@@ -67,10 +67,10 @@ The delay code and rotation are found by the training logic on the model at each
 
 | logic (benches/logic.py, RTL in Icarus around the lane stand-in) | result |
 |---|---|
-| cases, reset test among them | 11, 0 failures |
-| codes found (tt, ss, ff) | 88 and 4, 46 and 5, 63 and 3 |
+| cases, reset test among them | 13, 0 failures |
+| codes found (tt, ss, ff), lowest run within 4 codes of the widest | 105 and 6, 84 and 8, 143 and 5 |
 | word clocks from idle exit to the first error-free word | 14 at 12.8 Gb/s, 19 at 6.4 Gb/s |
-| synthesis (`make synth`) | 3,203 generic cells, 585 flip-flops |
+| synthesis (`make synth`) | 3,308 generic cells, 621 flip-flops |
 
 The rows that are not met yet, and every block and fault of the specification that is not built yet, are listed in signoff/pending with their reasons, and `make test` prints that list. The largest open items are the trim DAC and the offset bench, the half-rate mode, the write path and the logic's OpenROAD flow. The crossed corners (`make crossed`) are recorded in doc/integrator.md, doc/block_benches.md and doc/failures.md, and the design review's findings with the test or run that covers each in doc/design_review.rst.
 

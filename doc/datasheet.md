@@ -54,7 +54,7 @@ doc/logic.md gives each STATUS bit and the training sequence.
 
 **Read at 12.8 Gb/s.** The transistor lane carries PRBS7 from the 40 ohm DRAM bench driver through the interposer model into the whole slice, with both first neighbours switching, at tt, ss and ff. It compares 512 bits at each corner on the delay code and rotation that the logic trained on the model. 512 bits show that the lane works and prove no low error rate. The eye at 1e-12 is the model's estimate with 1 ps rms jitter and 1 mV rms noise.
 
-**Training.** The sequencer in rtl/ calibrates the four paths' offsets, sweeps the delay code, takes the centre of the widest passing run and searches the 16 word rotations. It runs in Icarus around the lane stand-in, a word-level model of the lane built from each corner's block runs, and never around the transistors. The lane bench runs that training at its own corner before its bursts.
+**Training.** The sequencer in rtl/ calibrates the four paths' offsets, sweeps the delay code, takes the centre of the lowest passing run within 4 codes of the widest and searches the 16 word rotations. It runs in Icarus around the lane stand-in, a word-level model of the lane built from each corner's block runs, and never around the transistors. The lane bench runs that training at its own corner before its bursts.
 
 **Calibration.** The offset search runs in the RTL against the stand-in's offsets. The trim DAC, the calibration switch and the clock select are not built, so the trim codes reach no circuit, and the offset after trim is not measured.
 

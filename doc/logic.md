@@ -109,10 +109,20 @@ Writing train with idle clear runs the whole sequence. Writing calibrate runs of
 | offset code bits 4 to 0 | trial code with the tested bit set | same | bit kept while the decision keeps its first sign | same |
 | second look | code + 1 | same | code + 1 if the decision still keeps its sign | same |
 | delay sweep, codes 0 to 255 | cal = 0, strobe | 8 checked words, self-synchronising | pass if none has an error | DWELL_TIMEOUT for each code, LOOP_TIMEOUT |
-| delay centre | | widest run of passing codes, the first of equals | delay code = first + (length − 1) / 2 | |
+| delay centre | | lowest run of passing codes at most 4 codes shorter than the widest | delay code = first + (length − 1) / 2 | |
 | rotation search, 0 to 15 | centre code | 8 checked words against the generator | first rotation with no error | DWELL_TIMEOUT for each rotation, LOOP_TIMEOUT |
 
 The four paths calibrate at once. A path whose code reaches 31 with its decision still on its first sign lies beyond the trim range, and its flag is set while the others go on. The second look costs one vote and catches a vote that noise turned at a near tie, which would otherwise leave the path more than one step off. An all-0 or all-1 word is never checked, so a stuck pad or a stopped strobe makes every dwell time out, and the loop ends with its failure and time-out flags. A failed delay loop leaves the stored delay code for the rotation search.
+
+Delay centring keeps the widest run of passing codes, but of the runs at most CENTRE_TOLERANCE codes shorter than it (a parameter of train_seq, 4) it takes the lowest. Two runs one UI apart differ by a code or two from the code grid alone, and the lower code costs the least delay-line power and jitter (doc/design_review.rst, V21). Four codes are 3.1 ps at tt and 4.2 ps at ss, so the run taken gives up at most 2 codes of margin a side against the widest. Beside the widest run the sequencer keeps the start of each earlier run that is 1 to 4 codes shorter than the widest and longer than every run before it, in four slots of 8 bits and a valid bit. Only such a run can be the lowest within the tolerance, and as the widest grows one code at a time each kept run moves up one slot until it drops out, so the choice is exact for any order of run lengths and any number of runs. In the word clock after the sweep (DELAY_CENTRE) the sequencer centres on the run in the highest valid slot, or on the widest if no slot is valid. For runs of 55, 59 and 63 codes in that order (three_runs_out_of_order below) it takes the 59, where a single pass that replaces the kept run only by one more than 4 codes wider would take the 63.
+
+| corner | delay code and rotation that training finds | before, widest run and the first of equals |
+|---|---|---|
+| tt | 105 and 6 | 205 and 7 |
+| ss | 84 and 8 | 159 and 9 |
+| ff | 143 and 5 | 143 and 5 |
+
+The codes come from `python3 benches/logic.py --train C` for C in tt, ss and ff, the RTL in Icarus around the lane stand-in at the committed lane parameters (model/lane_parameters/), and the earlier codes from the same command on a copy of commit 9a1c032. At tt and ss the lower run is one UI earlier than the one taken before and one code narrower. At ff only one full run lies in the sweep. The lane bench trains with the same logic on its own corner's parameters (benches/lane.py), so its codes follow at its next run, and the lane's figures in README.md and doc/lane.md are still those of the earlier codes.
 
 A training at 12.8 Gb/s takes about 3,800 word clocks (4.8 us), and about 7,200 at 6.4 Gb/s. With every dwell timing out at the reset time-outs, it ends after about 18,200 word clocks.
 
@@ -125,7 +135,7 @@ Idle turns off bias_enable and strobe_enable and holds divider_reset, and it kee
 | 12.8 Gb/s | 14 | 4 |
 | 6.4 Gb/s | 19 | 4 |
 
-These come from the logic bench at the tt lane parameters (delay codes 68 and 143). Both the bench's own count and WAKE_WORDS gave them. The lane stand-in starts the strobe 4 UI after the release, and the demux launches the first word 11 UI after path 0's first phase. From the release to the deserialiser edge that takes the first PRBS7 word is 79 UI plus the strobe path delay, 6.4 ns at 12.8 Gb/s, and the FIFO crossing, read and checker add 3 to 4 word clocks. The DRAM's read latency is not in the count. A bias that settles in more than 4 word clocks needs a larger BIAS_WAIT, which adds to the count one for one.
+These come from the logic bench at the tt lane parameters (delay codes 105 and 52). Both the bench's own count and WAKE_WORDS gave them. The lane stand-in starts the strobe 4 UI after the release, and the demux launches the first word 11 UI after path 0's first phase. From the release to the deserialiser edge that takes the first PRBS7 word is 79 UI plus the strobe path delay, 6.6 ns at 12.8 Gb/s and code 105, and the FIFO crossing, read and checker add 3 to 4 word clocks. The DRAM's read latency is not in the count. A bias that settles in more than 4 word clocks needs a larger BIAS_WAIT, which adds to the count one for one.
 
 ## Logic bench
 
@@ -137,22 +147,24 @@ At 6.4 Gb/s the stand-in doubles the UI and the code step, because the delay lin
 
 | case | what it does | result (tt parameters unless named) |
 |---|---|---|
-| train_tt, train_ss, train_ff | training with offsets of 0.38, −0.62, 0.15 and −0.85 of trim_range_mv | pass, residuals 2.8, −1.2, 1.0, −3.0 mV, codes 68, 105, 175, rotations 4, 6, 4 as the stand-in expects (ss and ff differ), then 132 words without error |
+| train_tt, train_ss, train_ff | training with offsets of 0.38, −0.62, 0.15 and −0.85 of trim_range_mv | pass, residuals 2.8, −1.2, 1.0, −3.0 mV, codes 105, 84, 143, rotations 6, 8, 5 as the stand-in expects (ss and ff differ), then 132 words without error |
 | offset_beyond_range | path 2 at 33 trim steps | pass, path 2 flagged at code 31, the others within one step, delay and rotation trained |
 | pad_stuck_low, pad_stuck_high | the pad shorted through calibration and data | pass, every path flagged, delay and rotation failed by time-out, no word checked |
 | strobe_stopped | the strobe never starts, calibration on the local clock | pass, paths calibrated, delay and rotation failed by time-out, no word checked |
 | all_rotations | fixed delay n UI less 117 codes, n = 0 to 15 | pass, all 16 rotations found, each at the expected centre code |
+| two_runs_one_ui_apart | two runs one UI apart cut with closed codes to 80 and 80, 80 and 84, 84 and 80, 80 and 85, 85 and 80 codes | pass, codes 47, 47, 49, 149, 50 and rotations 5, 5, 5, 6, 5: the lower run, and the later only where it is 5 codes wider |
+| three_runs_out_of_order | ss parameters, three runs one UI apart cut to 55, 59, 63, then 63, 59, 55, then 59, 63, 55, then 55, 63, 59 codes | pass, codes 112, 39, 37, 114 and rotations 8, 7, 7, 8: the 59, 63, 59 and 63 runs |
 | recalibration_rotation | training with the fixed delay set for rotation 5, then calibration alone with offsets of −0.71, 0.47, −0.22 and 0.93 of the range | pass, residuals −2.6, 0.2, −1.2, 3.8 mV, codes kept, no error after |
-| rate_change | trains 12.8 and 6.4 Gb/s, then 12.8, 6.4, 12.8 through idle | pass, codes (68, 4) and (143, 3) kept, wake 14, 19, 14 word clocks, no error after each wake |
+| rate_change | trains 12.8 and 6.4 Gb/s, then 12.8, 6.4, 12.8 through idle | pass, codes (105, 6) and (52, 3) kept, wake 14, 19, 14 word clocks, no error after each wake |
 | reset_outputs | every output port (from yosys's port list) after reset in idle and for 2,000 word clocks through idle exit and calibration | pass, no X or Z |
 
-The whole bench took 84 CPU seconds. The rotation case needs a fixed delay below zero for rotation 0, which the stand-in accepts as it is only a reference for path 0.
+The two run cases carve their runs from the stand-in's eye with closed codes, which fail whatever their phase, and the fixed delay opens the eye at code 8 so that both ends of the sweep hold only short runs. Each case checks first that the stand-in gives the runs it asks for, that its own rule agrees with the case's answer and that every run gives its own rotation. On a copy with the previous train_seq (widest run, first of equals), 80 and 84 trained to code 148 and rotation 6, and 55, 59, 63 and 59, 63, 55 to codes 189 and 114, so both cases failed. The whole bench took 128 CPU seconds in the sign-off command's run (`signoff sim signoff/read_slice.toml logic --out build/sim_logic`), against 121 for the 11 cases of commit 9a1c032 (`python3 benches/logic.py` on a copy). The rotation case needs a fixed delay below zero for rotation 0, which the stand-in accepts as it is only a reference for path 0.
 
-tests/faults/logic_votes_after_rotation.patch is a deliberate test bug that takes the calibration votes from the rotated word. With it, recalibration_rotation and all_rotations fail and `failures` is 2.
+tests/faults/logic_votes_after_rotation.patch is a deliberate test bug that takes the calibration votes from the rotated word. With it, recalibration_rotation, all_rotations, two_runs_one_ui_apart and three_runs_out_of_order fail and `failures` is 4, since the last three train again at a stored rotation that is not a multiple of four.
 
 ## Delay sweep trace
 
-`python3 benches/logic.py --trace CORNER --plot doc/training_trace_CORNER.png` runs the training case at one corner with a monitor on the sequencer (SweepMonitor in tests/logic/harness.py). On each falling word clock edge it reads the sequencer's own signals: the dwell's end (dwell_passed, dwell_failed, dwell_expired, loop_expired) in DELAY_MEASURE, then in DELAY_DECIDE the code under trial, dwell_good and the next values of the run registers, and after the last code the centre it chose. It writes training_trace_CORNER.csv to the run folder and the case also fails if the trace disagrees with the sequencer.
+`python3 benches/logic.py --trace CORNER --plot doc/training_trace_CORNER.png` runs the training case at one corner with a monitor on the sequencer (SweepMonitor in tests/logic/harness.py). On each falling word clock edge it reads the sequencer's own signals: the dwell's end (dwell_passed, dwell_failed, dwell_expired, loop_expired) in DELAY_MEASURE, then in DELAY_DECIDE the code under trial, dwell_good and the next values of the run registers. After the last code it reads the widest run and the run to centre on in DELAY_CENTRE, and the centre it chose in the clock after. It writes training_trace_CORNER.csv to the run folder and the case also fails if the trace disagrees with the sequencer.
 
 | column | content |
 |---|---|
@@ -161,21 +173,21 @@ tests/faults/logic_votes_after_rotation.patch is a deliberate test bug that take
 | run_start, run_length | the sequencer's run registers after this code (run_start is stale where run_length is 0) |
 | chosen | 1 on the code the sequencer set for the rotation search |
 
-tests/logic/sweep_trace.py reads the file back and finds the passing runs and the widest from the dwell column alone. The case checks them against the sequencer's run registers, its widest run and its chosen code, and the chosen code against DELAY_FULL.
+tests/logic/sweep_trace.py reads the file back and finds the passing runs, the widest (the first of equals) and the lowest run within 4 codes of the widest from the dwell column alone. The case checks them against the sequencer's run registers, its widest run, the run it centred on and its chosen code, and the chosen code against DELAY_FULL.
 
-| corner | passing codes | passing runs | widest run | centre | rotation |
-|---|---|---|---|---|---|
-| tt | 225 | 0 to 7, 19 to 117, 128 to 226, 237 to 255 | 19 to 117 | 68 | 4 |
-| ss | 226 | 0 to 56, 67 to 144, 155 to 232, 243 to 255 | 67 to 144 | 105 | 6 |
+| corner | passing codes | passing runs | widest run | centred run | centre | rotation |
+|---|---|---|---|---|---|---|
+| tt | 233 | 0 to 51, 61 to 150, 160 to 250 | 160 to 250 | 61 to 150 | 105 | 6 |
+| ss | 231 | 0 to 42, 52 to 117, 126 to 192, 201 to 255 | 126 to 192 | 52 to 117 | 84 | 8 |
 
-At tt the two middle runs are both 99 codes wide, one UI apart, and the sequencer takes the first of equals. Either centre puts the window on the same phase of a bit, and the rotation follows the one chosen.
+At tt the two full runs are 90 and 91 codes wide, one UI apart, and at ss 66 and 67. The widest is the later one at both corners, and the sequencer centres on the earlier one, 100 codes (78.6 ps) lower at tt and 75 codes (78.3 ps) lower at ss. Either centre puts the window on the same phase of a bit, and the rotation follows the one chosen.
 
 ![Delay sweep at tt](training_trace_tt.png)
 
 ![Delay sweep at ss](training_trace_ss.png)
 
-The figures come from the RTL in Icarus around the lane stand-in at the model's lane parameters, not from the schematic. They were made by `python3 benches/logic.py --trace tt --plot doc/training_trace_tt.png` and the same with ss. The lane parameters of each corner are generated by the blocks bench from the block runs and the model at that corner (doc/model.md). It writes them to build/lane_parameters/CORNER.toml, `make parameters` runs it at tt, ss and ff and copies the three files to model/lane_parameters/, and the lane bench of the sign-off run fails its row lane_parameters_current when the committed file of its corner differs from the one its own block runs built, so the logic bench cannot train on parameters of older circuits unseen. The sign-off run's rebuilt check of the same files runs before the benches and stays open in signoff/pending. The eye width is the span of window phases over which the model's held eye on the lane's patterns is open, so the failing runs are short and the centre of the widest run puts the window on a bit boundary.
+The figures come from the RTL in Icarus around the lane stand-in at the model's lane parameters, not from the schematic. They were made by `python3 benches/logic.py --trace tt --plot doc/training_trace_tt.png` and the same with ss. The lane parameters of each corner are generated by the blocks bench from the block runs and the model at that corner (doc/model.md). It writes them to build/lane_parameters/CORNER.toml, `make parameters` runs it at tt, ss and ff and copies the three files to model/lane_parameters/, and the lane bench of the sign-off run fails its row lane_parameters_current when the committed file of its corner differs from the one its own block runs built, so the logic bench cannot train on parameters of older circuits unseen. The sign-off run's rebuilt check of the same files runs before the benches and stays open in signoff/pending. The eye width is the span of window phases over which the model's held eye on the lane's patterns is open, so the failing runs are short.
 
 ## Synthesis
 
-`yosys -p "read_slang rtl/*.sv; synth -top slice_logic"` synthesises the top into 3,203 generic cells, 585 of them flip-flops. The kit's OpenROAD flow and its timing constraints (the ck_rd2 falling edge capture, the half-period path to ck_rd4, the FIFO crossing) are not set up yet.
+`yosys -p "read_slang rtl/*.sv; synth -top slice_logic"` synthesises the top into 3,308 generic cells, 621 of them flip-flops (`make synth`). Delay centring's kept runs take 36 of the flip-flops and 105 of the cells more than the widest run alone, which gave 3,203 and 585. The kit's OpenROAD flow and its timing constraints (the ck_rd2 falling edge capture, the half-period path to ck_rd4, the FIFO crossing) are not set up yet.
