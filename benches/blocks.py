@@ -9,6 +9,10 @@ Three ngspice runs, at most two at a time:
             at sclk's rise against constant levels of dq less vref
   strobe    the whole read slice at code 0 with two more strobe receivers and delay lines
             at codes 128 and 255 on the same pins: fixed delay, code step, window widths
+
+The model's lane parameters then drive the logic's idle exit in Icarus (benches/logic.py,
+tests/logic/wake.py) at 12.8 and 6.4 Gb/s, and the wake count takes the RTL's latency from
+that run.
 """
 
 import argparse
@@ -25,6 +29,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+sys.path.insert(0, str(ROOT / "benches"))
+
+import logic as logic_bench  # noqa: E402
 from model import budget, eye, pulses, statistical  # noqa: E402
 from readslice import measure, sources, spice  # noqa: E402
 
@@ -476,7 +483,7 @@ def lane_eye(channel, transfer, phases):
     return np.array([eye.sequence_eye(row[compared], victim[compared]) for row in held])
 
 
-def run_model(channel, transfer, settling, strobe, corner, rtl_latency_words, folder):
+def run_model(channel, transfer, settling, strobe, corner, folder):
     figures = {}
     eyes, width, centre = eye.bathtub(channel, transfer, budget.HELD_EYE_LIMIT, PHASES)
     worst = eye.worst_case(channel, transfer, centre)
@@ -491,7 +498,6 @@ def run_model(channel, transfer, settling, strobe, corner, rtl_latency_words, fo
     delays = strobe["delays"]
     code_step = (delays[255] - delays[0]) / 255
     window_error = float(np.max(np.abs(strobe["widths"] - UI)))
-    words = budget.wake_words(settling, rtl_latency_words)
     if code_step <= 0:
         raise spice.SimulationError("code 255 is not slower than code 0")
     centre_code = int(round(((centre * UI - delays[0]) % UI) / code_step))
@@ -530,8 +536,6 @@ def run_model(channel, transfer, settling, strobe, corner, rtl_latency_words, fo
         "centre_code": centre_code,
         "lane_pattern_eye_mv": 1e3 * lane_held,
         "lane_pattern_width_ui": lane_width,
-        "rtl_latency_words": rtl_latency_words,
-        "wake_words": words,
     })
     parameters = {
         "fixed_delay_ps": round(1e12 * delays[0], 2),
@@ -541,9 +545,35 @@ def run_model(channel, transfer, settling, strobe, corner, rtl_latency_words, fo
         "trim_step_mv": 1e3 * budget.TRIM_STEP,
         "trim_range_mv": 1e3 * budget.TRIM_RANGE,
         "centre_phase_ui": round(centre, 3),
-        "wake_words": words,
     }
     return figures, parameters
+
+
+# Idle exit in Icarus
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def rtl_wake(folder, name, parameters, rtl=ROOT / "rtl"):
+    """The logic's idle exit in Icarus at both rates on the lane parameters just built.
+
+    Returns the word clocks to the first error-free word at each rate and BIAS_WAIT's
+    reset value, from the run, and the CPU seconds it took.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "lane_parameters.toml"
+    path.write_text(budget.parameters_text({name: parameters}, "benches/blocks.py for its idle exit in Icarus"))
+    before = children_cpu()
+    latency = logic_bench.wake(folder, name, path, rtl)
+    return latency, children_cpu() - before
+
+
+def wake_count(settling, latency):
+    """The model's wake count from the bias settling and the RTL's latencies of one run."""
+    return budget.wake_words(settling, [latency[rate] for rate in logic_bench.WAKE_RATES],
+                             latency["bias_wait"])
 
 
 # Runs
@@ -581,7 +611,7 @@ def publish(path, text):
     os.replace(partial, path)
 
 
-def measure_corner(rtl_latency_words):
+def measure_corner():
     corner = spice.corner()
     built = built_parameters(spice.corner_name())
     # a failed run must leave no view of an earlier one
@@ -589,12 +619,24 @@ def measure_corner(rtl_latency_words):
         built.unlink(missing_ok=True)
     folder = spice.workdir("blocks")
     channel, transfer, settling, strobe, cpu = simulate(folder, corner)
-    figures, parameters = run_model(channel, transfer, settling, strobe, corner, rtl_latency_words, folder)
+    figures, parameters = run_model(channel, transfer, settling, strobe, corner, folder)
+    latency, wake_cpu = rtl_wake(folder / "wake", spice.corner_name(), parameters)
+    parameters["wake_words"] = wake_count(settling, latency)
+    figures.update({
+        "rtl_wake_full_words": latency["full"],
+        "rtl_wake_half_words": latency["half"],
+        "rtl_bias_wait_words": latency["bias_wait"],
+        "wake_words": parameters["wake_words"],
+    })
     text = budget.parameters_text({spice.corner_name(): parameters},
                                   f"benches/blocks.py ({BUILD_COMMAND} --corner {spice.corner_name()})")
     (folder / "lane_parameters.toml").write_text(text)
-    figures["cpu_seconds"] = cpu
-    print(f"corner {spice.corner_name()}: model on schematic block runs")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    figures["block_runs_cpu_seconds"] = cpu
+    figures["rtl_wake_cpu_seconds"] = wake_cpu
+    figures["cpu_seconds"] = own.ru_utime + own.ru_stime + children_cpu()
+    print(f"corner {spice.corner_name()}: model on schematic block runs, RTL latency from Icarus")
+    print("# wake_words counts from idle exit and leaves out the DRAM's read latency")
     for name, value in figures.items():
         if not np.isfinite(value):
             raise spice.SimulationError(f"{name} is not a number")
@@ -606,10 +648,8 @@ def measure_corner(rtl_latency_words):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("--rtl-latency-words", type=int, default=budget.RTL_LATENCY_WORDS,
-                        help="word clocks from idle exit to the first checked word in the RTL")
-    args = parser.parse_args()
-    measure_corner(args.rtl_latency_words)
+    parser.parse_args()
+    measure_corner()
 
 
 if __name__ == "__main__":

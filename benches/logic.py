@@ -7,7 +7,8 @@ as a failure. A simulation that cannot be built or leaves no results ends the be
 an error. `--train CORNER` runs the training case alone and prints its delay code
 and rotation. `--trace CORNER` runs it with the delay-centring sweep recorded from the
 sequencer into training_trace_CORNER.csv in the run folder, and `--plot PNG` draws that
-trace.
+trace. `--wake CORNER --parameters FILE` runs only the idle exit with stored codes at both
+rates and prints the word clocks to the first error-free word, as the blocks bench runs it.
 """
 
 import argparse
@@ -38,6 +39,8 @@ CASES = ["train_tt", "train_ss", "train_ff", "offset_beyond_range", "pad_stuck_l
          "pad_stuck_high", "strobe_stopped", "all_rotations", "recalibration_rotation",
          "rate_change"]
 RESET_CASE = "reset_outputs"
+WAKE_CASE = "idle_exit"
+WAKE_RATES = ("full", "half")
 CORNERS = ("tt", "ss", "ff")
 
 
@@ -91,10 +94,10 @@ def verdicts(expected, ran, passed):
     return rows, len(ran), sum(verdict != "pass" for verdict in rows.values())
 
 
-def simulate(folder, module, cases, environment):
+def simulate(folder, module, cases, environment, sources=RTL):
     runner = get_runner("icarus")
     build = folder / "sim_build"
-    runner.build(sources=RTL, hdl_toplevel=TOP, build_dir=build, always=True,
+    runner.build(sources=sources, hdl_toplevel=TOP, build_dir=build, always=True,
                  parameters={"PREAMBLE_WORDS": PREAMBLE_WORDS}, timescale=("1ps", "1fs"),
                  log_file=folder / "build.log")
     results = folder / f"{module}.xml"
@@ -111,6 +114,42 @@ def figures(folder, name):
     if not path.is_file():
         return None
     return json.loads(path.read_text())
+
+
+def wake(folder, corner, parameters, rtl=ROOT / "rtl"):
+    """Word clocks from idle exit to the first error-free word at each rate, and BIAS_WAIT.
+
+    Runs tests/logic/wake.py on the SystemVerilog of RTL around the stand-in at PARAMETERS,
+    with the codes at which the stand-in passes written through the register bus. A
+    simulation that fails or leaves no figure raises SimulationError.
+    """
+    folder = Path(folder).resolve()
+    sources = sorted(Path(rtl).resolve().glob("*.sv"))
+    if not sources:
+        raise spice.SimulationError(f"no SystemVerilog in {rtl}")
+    results = folder / "results"
+    results.mkdir(parents=True, exist_ok=True)
+    (results / f"{WAKE_CASE}.json").unlink(missing_ok=True)
+    environment = {"LOGIC_RESULTS": str(results), "LOGIC_PREAMBLE_WORDS": str(PREAMBLE_WORDS),
+                   "LOGIC_PARAMETERS": str(Path(parameters).resolve()), "LOGIC_CORNER": corner}
+    # under pytest the runner exits on a failed case
+    ended = f"see {folder / 'wake.log'}"
+    try:
+        _, passed = simulate(folder, "wake", [WAKE_CASE], environment, sources)
+    except (RuntimeError, SystemExit) as error:
+        passed, ended = set(), f"the simulation ended with {error!r}, see {folder / 'wake.log'}"
+    record = figures(folder, WAKE_CASE)
+    if WAKE_CASE not in passed:
+        misses = "; ".join(record["misses"]) if record else ""
+        raise spice.SimulationError(f"idle exit in Icarus failed: {misses or ended}")
+    if record is None:
+        raise spice.SimulationError(f"idle exit in Icarus left no figures in {results}")
+    names = {rate: f"wake_{rate}_words" for rate in WAKE_RATES}
+    names["bias_wait"] = "bias_wait_words"
+    missing = [name for name in names.values() if name not in record["figures"]]
+    if missing:
+        raise spice.SimulationError(f"idle exit in Icarus left no {', '.join(missing)}")
+    return {key: int(record["figures"][name]) for key, name in names.items()}
 
 
 def plot_trace(rows, corner, rotation, path):
@@ -182,14 +221,28 @@ def main():
     modes.add_argument("--train", choices=CORNERS, help="run only the training case there")
     modes.add_argument("--trace", choices=CORNERS,
                        help="run the training case there and record the delay sweep")
+    modes.add_argument("--wake", choices=CORNERS,
+                       help="run only the idle exit with stored codes there, with --parameters")
     parser.add_argument("--plot", type=Path, help="PNG of the sweep trace, with --trace")
     parser.add_argument("--parameters", type=Path,
                         help="lane parameters to train on, in place of model/lane_parameters/CORNER.toml")
     arguments = parser.parse_args()
     if arguments.plot and not arguments.trace:
         parser.error("--plot needs --trace")
+    if arguments.parameters and not arguments.parameters.is_file():
+        parser.error(f"no parameter file {arguments.parameters}")
 
     folder = spice.workdir("logic")
+    if arguments.wake:
+        if not arguments.parameters:
+            parser.error("--wake needs --parameters")
+        latency = wake(folder / "wake", arguments.wake, arguments.parameters)
+        print(f"rtl_wake_full_words = {latency['full']}")
+        print(f"rtl_wake_half_words = {latency['half']}")
+        print(f"rtl_bias_wait_words = {latency['bias_wait']}")
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
+        return 0
     results = folder / "results"
     results.mkdir(exist_ok=True)
     for old in results.glob("*.json"):
@@ -200,8 +253,6 @@ def main():
         "LOGIC_OUTPUTS": " ".join(output_ports(folder)),
     }
     if arguments.parameters:
-        if not arguments.parameters.is_file():
-            parser.error(f"no parameter file {arguments.parameters}")
         environment["LOGIC_PARAMETERS"] = str(arguments.parameters.resolve())
 
     if arguments.trace:

@@ -5,10 +5,6 @@ import math
 from scipy.stats import norm
 
 WORD_CLOCK = 1.25e-9
-# Idle exit to the first error-free word in the RTL, worst of 12.8 and 6.4 Gb/s, from the
-# logic bench's rate_change case (doc/logic.md). It already holds BIAS_WAIT_WORDS.
-RTL_LATENCY_WORDS = 19
-BIAS_WAIT_WORDS = 4
 HELD_EYE_LIMIT = 60e-3
 OFFSET_AFTER_TRIM = 10e-3
 WINDOW_WIDTH_ERROR = 3e-12
@@ -22,16 +18,20 @@ def q_of(rate):
     return float(-norm.ppf(rate))
 
 
-def wake_words(bias_settle, rtl_latency_words=RTL_LATENCY_WORDS, bias_wait_words=BIAS_WAIT_WORDS):
-    """Word clocks from idle exit to the first error-free word.
+def wake_words(bias_settle, rtl_latencies, bias_wait_words):
+    """Word clocks from idle exit to the first error-free word, the worst of the rates.
 
-    The RTL waits bias_wait_words before it releases the dividers, so only settling beyond
-    that wait adds to its latency.
+    rtl_latencies holds the RTL's count at each rate, from an Icarus run of its idle exit.
+    The RTL waits bias_wait_words before it releases the dividers, and its counts hold that
+    wait, so only settling beyond it adds to them. The DRAM's read latency is not counted.
     """
-    if bias_settle < 0 or rtl_latency_words < 0 or bias_wait_words < 0:
+    latencies = [int(words) for words in rtl_latencies]
+    if not latencies:
+        raise ValueError("no RTL latency to count from")
+    if bias_settle < 0 or min(latencies) < 0 or bias_wait_words < 0:
         raise ValueError("settling time, latency and wait cannot be negative")
     settle_words = math.ceil(bias_settle / WORD_CLOCK - 1e-9)
-    return int(rtl_latency_words) + max(0, settle_words - int(bias_wait_words))
+    return max(latencies) + max(0, settle_words - int(bias_wait_words))
 
 
 def held_eye_left(eye, gain, noise_rms=1e-3, rate=1e-12):

@@ -240,16 +240,36 @@ def test_jitter_closes_the_statistical_eye():
 
 def test_wake_words_round_up():
     # settling inside the RTL's bias wait adds nothing
-    assert budget.wake_words(2.5e-9) == 19
-    assert budget.wake_words(5.0e-9) == 19
-    assert budget.wake_words(5.1e-9) == 19 + 1
-    assert budget.wake_words(7.6e-9) == 19 + 3
-    assert budget.wake_words(0.0, rtl_latency_words=9) == 9
-    assert budget.wake_words(3.0e-9, rtl_latency_words=9, bias_wait_words=1) == 9 + 2
+    assert budget.wake_words(2.5e-9, [14, 19], 4) == 19
+    assert budget.wake_words(5.0e-9, [14, 19], 4) == 19
+    assert budget.wake_words(5.1e-9, [14, 19], 4) == 19 + 1
+    assert budget.wake_words(7.6e-9, [14, 19], 4) == 19 + 3
+    assert budget.wake_words(0.0, [9], 4) == 9
+    assert budget.wake_words(3.0e-9, [9], 1) == 9 + 2
+    # a longer wait takes more of the settling
+    assert budget.wake_words(7.6e-9, [14, 19], 8) == 19
+
+
+def test_wake_words_worst_rate_in_both_orders():
+    assert budget.wake_words(0.0, [14, 19], 4) == 19
+    assert budget.wake_words(0.0, [19, 14], 4) == 19
+    assert budget.wake_words(0.0, {"full": 27, "half": 13}.values(), 4) == 27
+    # one word more at either rate moves the count when that rate is the worst
+    assert budget.wake_words(0.0, [14, 20], 4) == budget.wake_words(0.0, [14, 19], 4) + 1
+    assert budget.wake_words(0.0, [15, 19], 4) == 19
+
+
+def test_wake_words_without_latency_fails():
     with pytest.raises(ValueError):
-        budget.wake_words(-1e-9)
+        budget.wake_words(1e-9, [], 4)
     with pytest.raises(ValueError):
-        budget.wake_words(1e-9, bias_wait_words=-1)
+        budget.wake_words(-1e-9, [19], 4)
+    with pytest.raises(ValueError):
+        budget.wake_words(1e-9, [19], -1)
+    with pytest.raises(ValueError):
+        budget.wake_words(1e-9, [19, -2], 4)
+    with pytest.raises(TypeError):
+        budget.wake_words(1e-9, [19, None], 4)
 
 
 def test_voltage_budget_rows():
