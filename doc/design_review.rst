@@ -304,8 +304,12 @@ the case at present.
      - high
      - The bench that prints wake_words runs the logic's idle exit in Icarus in the same
        run.
-     - Not covered yet: ``benches/blocks.py`` still adds the RTL latency from
-       ``model/budget.py``. The logic bench measures it separately (``wake_latency_words``).
+     - ``benches/blocks.py`` runs the logic's idle exit in Icarus on the lane parameters
+       of its own run at 12.8 and 6.4 Gb/s (``tests/logic/wake.py``) and takes the worse
+       into ``blocks.wake_words``: 14 and 19 word clocks at tt, ss and ff.
+       ``tests/test_wake.py`` applies a test bug with one more read stage in rx_fifo
+       (``tests/cases/rtl_fifo_extra_stage.patch``) to a copy of rtl/ and expects
+       wake_words one word higher: 20 against 19.
    * - V7
      - The sign-off logic bench trained on committed lane parameters that nothing checked
        against the circuits.

@@ -44,7 +44,7 @@ The delay code and rotation are found by the training logic on the model at each
 | the same with DBI-AC | 105.9 mV | 116.8 mV | 88.9 mV |  |
 | voltage budget's held eye after trimmed offset and noise, less 60 mV | 4.75 mV | 14.66 mV | -7.52 mV | at least 0 at ss (own row) |
 | held eye at an estimated 1e-12, 1 ps and 1 mV rms | 113.3 mV | 114.8 mV | 98.9 mV | at least 40 mV (stretch) |
-| word clocks from idle exit to the first error-free word | 19 | 19 | 19 | at most 64 |
+| word clocks from idle exit to the first error-free word, the DRAM's read latency not counted (the RTL's part from Icarus in the bench's own run, doc/logic.md) | 19 | 19 | 19 | at most 64 |
 | timing bathtub at 60 mV | 0.467 UI | 0.504 UI | 0.379 UI |  |
 
 | delay line (benches/delay.py) | tt | ss | ff | limit |
@@ -69,7 +69,7 @@ The delay code and rotation are found by the training logic on the model at each
 |---|---|
 | cases, reset test among them | 11, 0 failures |
 | codes found (tt, ss, ff) | 88 and 4, 46 and 5, 63 and 3 |
-| word clocks from idle exit to the first error-free word | 14 at 12.8 Gb/s, 19 at 6.4 Gb/s |
+| word clocks from idle exit to the first error-free word | 14 at 12.8 Gb/s, 19 at 6.4 Gb/s, at tt, ss and ff in the blocks bench's own idle exit (doc/logic.md), the same in rate_change at tt |
 | synthesis (`make synth`) | 3,203 generic cells, 585 flip-flops |
 
 The rows that are not met yet, and every block and fault of the specification that is not built yet, are listed in signoff/pending with their reasons, and `make test` prints that list. The largest open items are the trim DAC and the offset bench, the half-rate mode, the write path and the logic's OpenROAD flow. The crossed corners (`make crossed`) are recorded in doc/integrator.md, doc/block_benches.md and doc/failures.md, and the design review's findings with the test or run that covers each in doc/design_review.rst.

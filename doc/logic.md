@@ -120,12 +120,20 @@ A training at 12.8 Gb/s takes about 3,800 word clocks (4.8 us), and about 7,200 
 
 Idle turns off bias_enable and strobe_enable and holds divider_reset, and it keeps every code. At idle exit the sequencer waits BIAS_WAIT word clocks, then releases the dividers in the static part of the read preamble and checks words with the stored codes. WAKE_WORDS counts from the word clock edge that writes idle = 0 to the edge that registers the first error-free checked word.
 
-| rate | word clocks, idle exit to the first error-free word | of which BIAS_WAIT |
-|---|---|---|
-| 12.8 Gb/s | 14 | 4 |
-| 6.4 Gb/s | 19 | 4 |
+The blocks bench takes the RTL's part of the model's wake count (doc/model.md) from an Icarus run of the idle exit in its own run, never from a typed-in figure. After its block runs and the model at a corner it writes the lane parameters it has just built to wake/lane_parameters.toml in its run folder, and runs tests/logic/wake.py on slice_logic around the lane stand-in through the function `wake` of benches/logic.py (`python3 benches/logic.py --wake CORNER --parameters FILE` runs it alone). The case reads BIAS_WAIT's reset value. It writes through the register bus the delay code and rotation at which the stand-in passes at each rate (the centre of the widest passing run and the rotation there, as training stores them) and trims that null four unequal path offsets. It then enters and leaves idle at 12.8 Gb/s and then at 6.4 Gb/s, and counts the word clocks from the edge that writes idle = 0 to the first error-free checked word. It fails unless WAKE_WORDS reads the same count with its valid bit, the delay_code output and the rotation are the stored ones and the trims are kept. It also fails after 1,000 word clocks without an error-free word, or after 20 us of simulated time. A case that fails, a simulation that ends abnormally and a record without either rate's figure each end the blocks bench with an error. The model's wake_words is the worse of the two rates plus the bias settling beyond BIAS_WAIT.
 
-These come from the logic bench at the tt lane parameters (delay codes 68 and 143). Both the bench's own count and WAKE_WORDS gave them. The lane stand-in starts the strobe 4 UI after the release, and the demux launches the first word 11 UI after path 0's first phase. From the release to the deserialiser edge that takes the first PRBS7 word is 79 UI plus the strobe path delay, 6.4 ns at 12.8 Gb/s, and the FIFO crossing, read and checker add 3 to 4 word clocks. The DRAM's read latency is not in the count. A bias that settles in more than 4 word clocks needs a larger BIAS_WAIT, which adds to the count one for one.
+| rate | word clocks, idle exit to the first error-free word (RTL), tt, ss, ff | of which BIAS_WAIT |
+|---|---|---|
+| 12.8 Gb/s | 14, 14, 14 | 4 |
+| 6.4 Gb/s | 19, 19, 19 | 4 |
+| model's wake_words, bias settled within BIAS_WAIT | 19, 19, 19 | |
+| DRAM's read latency | not part of the count | |
+
+These come from the RTL in Icarus around the lane stand-in inside the blocks bench's runs `signoff sim signoff/read_slice.toml blocks --corner C --out build/sim_blocks_C` at tt, ss and ff, on the lane parameters that the schematic block runs and the model built in the same run. The stored delay codes and rotations were 205 and 7 at 12.8 Gb/s and 152 and 4 at 6.4 Gb/s at tt, 159 and 9, 42 and 4 at ss, and 143 and 5, 133 and 3 at ff. Icarus took 1.9, 1.9 and 1.1 CPU seconds of the bench's 229, 269 and 333 (doc/model.md). The logic bench's rate_change case, which trains at the committed tt parameters before each wake, gives the same 14 and 19.
+
+The lane stand-in starts the strobe 4 UI after the release, and the demux launches the first word 11 UI after path 0's first phase. From the release to the deserialiser edge that takes the first PRBS7 word is 79 UI plus the strobe path delay, 6.7 ns at 12.8 Gb/s at tt (code 205), and the FIFO crossing, read and checker add 3 to 4 word clocks. The DRAM's read latency, from the read command to its preamble, is not part of the count: the stand-in's preamble begins at the release, as if the command had gone out that latency earlier, and a read right after idle exit adds the DRAM's latency beside these figures. A bias that settles in more than BIAS_WAIT word clocks adds its excess to the count one for one.
+
+tests/cases/rtl_fifo_extra_stage.patch is a deliberate test bug that adds one register stage to the read side of rx_fifo. tests/test_wake.py applies it to a copy of rtl/, runs the same idle exit as the blocks bench on the copy and on rtl/ at the committed tt parameters, and expects each rate's latency and the model's wake_words one word higher, with the bias settled within BIAS_WAIT and 3 word clocks beyond it. On this tree the copy gave 15 and 20 against 14 and 19, and wake_words 20 against 19. It runs in pytest in about 6 s, with a case whose stand-in passes at no code, which must end with an error.
 
 ## Logic bench
 

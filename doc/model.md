@@ -21,11 +21,11 @@ Peak-distortion analysis picks the bits from the linear cursors c_line[k] = (1/U
 | pad eye width | the same worst-case picks made at each instant of the UI on the pad voltage itself, open where the worst 1 is above vref and the worst 0 below it |
 | statistical eye at 1e-12 | below |
 | held eye on given bits | `model.eye.sequence_held(pulses, transfer, victim_bits, neighbours, phase)` gives every bit's held value, with every line low before bit 0, and `model.eye.sequence_eye` the lowest 1 less the highest 0 |
-| wake words | the RTL's count from idle exit to the first error-free word, plus the bias settling in word clocks (1.25 ns, rounded up) beyond the RTL's 4-word bias wait |
+| wake words | the worse of the RTL's counts at 12.8 and 6.4 Gb/s from idle exit to the first error-free word, from an Icarus run in the same bench, plus the bias settling in word clocks (1.25 ns, rounded up) beyond the RTL's bias wait (BIAS_WAIT, read in that run) |
 
 The statistical eye treats every bit other than the victim's own as an independent fair coin. The density of the window average is the product of two-point factors, built by convolution on a 20 uV grid. Jitter of 1 ps rms moves the window phase (both edges together), so the density is a mixture over phase offsets out to ±8 σ in steps of σ/4 with Gaussian weights, and 1 mV rms of input noise is convolved in last. The inner levels x1 and x0 are where the 1 and the 0 each reach a tail of 1e-12, and the eye is g(x1) − g(x0). Passing the window average through g rather than each waveform is exact for a linear integrator and slightly understates the compression of the inner levels.
 
-The RTL latency is 19 word clocks (`--rtl-latency-words`), the worst of 12.8 and 6.4 Gb/s in the logic bench's rate_change case (doc/logic.md). That count already holds the 4 word clocks that the sequencer waits for the bias (BIAS_WAIT), so the block runs' settling adds only what lies beyond them. The DRAM's read latency is not counted.
+The RTL's latency comes from the blocks bench's own run: after the model it runs the logic's idle exit in Icarus on the lane parameters it has just built, at both rates, with the stored codes written through the register bus (doc/logic.md, Idle and wake), and model/budget.py holds no figure of the RTL. The RTL's count already holds the word clocks that the sequencer waits for the bias (BIAS_WAIT, 4 at reset), so the block runs' settling adds only what lies beyond them. The DRAM's read latency is not part of the count and is stated beside it.
 
 ## Files
 
@@ -37,7 +37,7 @@ The model takes the transfer as measured. Between two levels it interpolates on 
 
 ## Blocks bench
 
-`benches/blocks.py` runs three decks at its corner, at most two ngspice processes at a time, then the model. It includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST through readslice/spice.py and wires each block by its port names in circuits/, so a block whose ports it does not wire stops the run with the port's name. The runner stops with an error when PDK_ROOT is unset, because the header and the .spiceinit name the kit's models and bsimcmg.osdi under it. Before ngspice starts, it deletes every file that the deck's wrdata lines name in the run folder, so a run that dies early cannot be read from an older file.
+`benches/blocks.py` runs three decks at its corner, at most two ngspice processes at a time, then the model, then the logic's idle exit in Icarus on the model's lane parameters. It includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST through readslice/spice.py and wires each block by its port names in circuits/, so a block whose ports it does not wire stops the run with the port's name. The runner stops with an error when PDK_ROOT is unset, because the header and the .spiceinit name the kit's models and bsimcmg.osdi under it. Before ngspice starts, it deletes every file that the deck's wrdata lines name in the run folder, so a run that dies early cannot be read from an older file.
 
 Every run takes steps of at most 2 ps. Against 1 ps at tt the worst-case held eye moved by 0.4 mV, the fixed delay by 0.5 ps, the code step by 0.001 ps and the window width error by 0.002 ps, and the three runs took 273 CPU seconds against 473 (the three decks run alone at tt, schematic). In all three runs bias_gen's lck leaves a copy of the divider's output buffer, because two kit inverters of 2 and 3 fins swung it only from 0.06 to 0.48 V at ss with every wire load doubled and starved the bias (doc/failures.md).
 
@@ -53,7 +53,8 @@ Each level's window in the transfer run is the first to open after its change, f
 
 | figure | meaning |
 |---|---|
-| wake_words | word clocks from idle exit to the first error-free word |
+| wake_words | word clocks from idle exit to the first error-free word, the DRAM's read latency not counted |
+| rtl_wake_full_words, rtl_wake_half_words, rtl_bias_wait_words | the RTL's count at 12.8 and 6.4 Gb/s and BIAS_WAIT's reset value, from the Icarus run of the same bench |
 | eye_1e12_mv | statistical held eye at 1e-12 at the centre phase |
 | worst_eye_mv, worst_eye_dbi_mv | worst-case held eye without and with DBI-AC at the centre phase |
 | budget_margin_mv | held eye left at the end of the voltage budget at the bench's corner, less the specification's 60 mV held eye limit (model/budget.py budget_margin) |
@@ -64,15 +65,18 @@ Each level's window in the transfer run is the first to open after its change, f
 | transfer_gain, held_mv_at_200mv | small-signal gain of g at 0 V, and the smaller of g(±200 mV) less g(0) |
 | bias_settle_ns, fixed_delay_ps, code_step_ps, window_width_error_ps, strobe_delay_ps | from the block runs |
 | centre_code | delay code that puts the window at the bathtub's centre |
-| cpu_seconds | CPU time of the ngspice runs |
+| cpu_seconds | CPU time of the whole bench, its own and its children's, user and system |
+| block_runs_cpu_seconds, rtl_wake_cpu_seconds | user CPU time of the ngspice runs, and CPU time of Icarus in the idle exit |
 
 ## Results
 
-Model on the schematic block runs: `signoff sim signoff/read_slice.toml blocks --corner C` at tt, ss and ff on the circuits of this tree, the three corners side by side, which made the committed lane parameters as `make parameters` does.
+Model on the schematic block runs, with the RTL's idle exit in Icarus in the same run: `signoff sim signoff/read_slice.toml blocks --corner C --out build/sim_blocks_C` at tt, ss and ff on the circuits of this tree, one corner at a time on a machine shared with other runs. Each built lane parameters equal to the committed ones.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| wake words (RTL count of 19, bias settled inside its 4-word wait) | 19 | 19 | 19 | at most 64 (specification) |
+| wake words, the DRAM's read latency not counted | 19 | 19 | 19 | at most 64 (specification) |
+| the RTL's count at 12.8 and 6.4 Gb/s (Icarus, same run) | 14, 19 | 14, 19 | 14, 19 |  |
+| BIAS_WAIT at reset (Icarus, same run) | 4 | 4 | 4 |  |
 | held eye at 1e-12, 1 ps and 1 mV rms (estimate) | 113.3 mV | 114.8 mV | 98.9 mV | at least 40 mV (stretch) |
 | worst-case held eye, byte width | 102.6 mV | 112.0 mV | 86.7 mV | at least 60 mV (own row) |
 | the same with DBI-AC | 105.9 mV | 116.8 mV | 88.9 mV |  |
@@ -86,12 +90,14 @@ Model on the schematic block runs: `signoff sim signoff/read_slice.toml blocks -
 | transfer gain at 0 V | 1.11 | 1.09 | 1.00 |  |
 | g(±200 mV) less g(0), smaller side | 77.7 mV | 103.0 mV | 60.7 mV |  |
 | bias settling from en | 1.68 ns | 1.38 ns | 1.99 ns |  |
-| fixed delay at code 0, settled | 249.6 ps | 349.0 ps | 194.8 ps |  |
-| the same, first window | 252.6 ps | 356.5 ps | 196.8 ps |  |
-| code step | 0.715 ps | 0.890 ps | 0.624 ps |  |
-| worst window width error | 0.65 ps | 0.30 ps | 0.76 ps |  |
-| delay code at the centre phase (first of the passing runs) | 90 | 49 | 65 |  |
-| CPU time of the ngspice runs | 334 s | 323 s | 353 s | 5 minutes a corner (architecture) |
+| fixed delay at code 0, settled | 386.0 ps | 536.9 ps | 299.3 ps |  |
+| the same, first window | 389.0 ps | 544.3 ps | 301.2 ps |  |
+| code step | 0.785 ps | 1.044 ps | 0.636 ps |  |
+| worst window width error | 0.43 ps | 1.00 ps | 0.56 ps |  |
+| delay code at the centre phase (first of the passing runs) | 8 | 12 | 22 |  |
+| user CPU time of the ngspice runs | 218.7 s | 258.2 s | 323.3 s |  |
+| CPU time of Icarus in the idle exit | 1.9 s | 1.9 s | 1.1 s |  |
+| CPU time of the whole bench | 229.3 s (3.8 minutes) | 269.5 s (4.5 minutes) | 333.3 s (5.6 minutes) | 4 minutes a corner (run plan) |
 
 These are the figures of the present circuits: bias_gen on lck divided by two with two switched capacitors in turn, and the 94-line write driver, with the transfer run's phases and every run's lck through a copy of the divider's output buffer. The new bias_gen settles its capacitors at every corner, so the tails carry 8 % less current at tt and 15 % less at ff than before, and the transfer gain spans 1.11 to 1.00. The ss transfer gain of 1.09 stands beside the integrator bench's 1.11. The lane's own comparison with the model is in doc/lane.md.
 
@@ -126,4 +132,4 @@ The offset and the noise on both sides take 37.3 mV of the worst case through th
 
 ## Tests
 
-tests/test_model.py checks the model on known answers: a rectangular pulse whose worst-case eye is exact at two phases, both first and both second neighbours counted, a ramp through tanh whose integral is exact, each worst pick with unequal values in both orders, the DBI-AC bound on a five-line case worked by hand, the statistical eye against the Gaussian tail with and without an ISI cursor, the wake count's rounding, the budget rows and the budget's margin on known answers. A transfer that folds back is checked at a level a quarter of the way into the fold, where sorting or clipping the held values would give another answer, and through a worst case whose held 0 sits there. tests/test_model_files.py reads a good pulse record back and fails on missing, truncated, cut, garbled, unsorted and mislabelled files, reads a record whose end lies 0.49 mV from its start and fails on one at 0.51 mV (both signs), reads a folded transfer file back as written, and fails on a transfer file with unsorted inputs, too few levels, a cut list or a word among the numbers. tests/test_model_bench.py checks the bench's settling, delay pairing, decision readout and port wiring. Its window pick runs on a synthetic win_b with windows 1.3 UI and 2.6 UI after the changes of dq, and with a window a cycle before the first change, and takes the first window after each change. A change inside a window or across its opening edge, a window missing in the middle or at the end, dq still settling when a window opens, and a step of 2.5 mV about the average inside a window each fail, while a step of 1.5 mV passes. A waveform cut short and a change before the run fail too. The tests also hold the phase driver equal to the divider's p0 buffer and the three other paths' window_gen wired as in read_slice.sp.
+tests/test_model.py checks the model on known answers: a rectangular pulse whose worst-case eye is exact at two phases, both first and both second neighbours counted, a ramp through tanh whose integral is exact, each worst pick with unequal values in both orders, the DBI-AC bound on a five-line case worked by hand, the statistical eye against the Gaussian tail with and without an ISI cursor, the wake count's rounding, its worse rate with unequal latencies in both orders and an empty or negative latency that must fail, the budget rows and the budget's margin on known answers. A transfer that folds back is checked at a level a quarter of the way into the fold, where sorting or clipping the held values would give another answer, and through a worst case whose held 0 sits there. tests/test_model_files.py reads a good pulse record back and fails on missing, truncated, cut, garbled, unsorted and mislabelled files, reads a record whose end lies 0.49 mV from its start and fails on one at 0.51 mV (both signs), reads a folded transfer file back as written, and fails on a transfer file with unsorted inputs, too few levels, a cut list or a word among the numbers. tests/test_model_bench.py checks the bench's settling, delay pairing, decision readout and port wiring. Its window pick runs on a synthetic win_b with windows 1.3 UI and 2.6 UI after the changes of dq, and with a window a cycle before the first change, and takes the first window after each change. A change inside a window or across its opening edge, a window missing in the middle or at the end, dq still settling when a window opens, and a step of 2.5 mV about the average inside a window each fail, while a step of 1.5 mV passes. A waveform cut short and a change before the run fail too. The tests also hold the phase driver equal to the divider's p0 buffer and the three other paths' window_gen wired as in read_slice.sp. tests/test_wake.py runs the bench's idle exit in Icarus on rtl/ and on a copy with one more read stage in rx_fifo (a deliberate test bug in tests/cases/), and expects both rates' latencies and wake_words one word higher. It also reads each rate's figure by name from a record written by hand, and fails on a stand-in that passes at no code, a folder without SystemVerilog, a record without a rate's figure, a missing record and a failed case.
