@@ -16,6 +16,7 @@ that run.
 """
 
 import argparse
+import importlib.util
 import os
 import re
 import resource
@@ -29,11 +30,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-sys.path.insert(0, str(ROOT / "benches"))
-
-import logic as logic_bench  # noqa: E402
 from model import budget, eye, pulses, statistical  # noqa: E402
 from readslice import measure, sources, spice  # noqa: E402
+
+# the logic bench, by path, as tests/logic holds a folder of the same name
+_LOGIC = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+logic_bench = importlib.util.module_from_spec(_LOGIC)
+_LOGIC.loader.exec_module(logic_bench)
 
 UI = sources.UI
 CYCLE = 4 * UI
