@@ -64,6 +64,13 @@ def test_folder_without_logic_fails(tmp_path):
         blocks.rtl_wake(tmp_path / "run", "tt", committed(), tmp_path / "rtl")
 
 
+def test_logic_that_does_not_build_fails(tmp_path):
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "slice_logic.sv").write_text("module slice_logic (\n")
+    with pytest.raises(spice.SimulationError, match="idle exit in Icarus failed"):
+        blocks.rtl_wake(tmp_path / "run", "tt", committed(), tmp_path / "rtl")
+
+
 def fake_run(tmp_path, monkeypatch, figures, passed=True):
     """The wake readout on a record written by hand, without a simulation."""
     def simulate(folder, module, cases, environment, sources):

@@ -132,4 +132,4 @@ The offset and the noise on both sides take 37.3 mV of the worst case through th
 
 ## Tests
 
-tests/test_model.py checks the model on known answers: a rectangular pulse whose worst-case eye is exact at two phases, both first and both second neighbours counted, a ramp through tanh whose integral is exact, each worst pick with unequal values in both orders, the DBI-AC bound on a five-line case worked by hand, the statistical eye against the Gaussian tail with and without an ISI cursor, the wake count's rounding, its worse rate with unequal latencies in both orders and an empty or negative latency that must fail, the budget rows and the budget's margin on known answers. A transfer that folds back is checked at a level a quarter of the way into the fold, where sorting or clipping the held values would give another answer, and through a worst case whose held 0 sits there. tests/test_model_files.py reads a good pulse record back and fails on missing, truncated, cut, garbled, unsorted and mislabelled files, reads a record whose end lies 0.49 mV from its start and fails on one at 0.51 mV (both signs), reads a folded transfer file back as written, and fails on a transfer file with unsorted inputs, too few levels, a cut list or a word among the numbers. tests/test_model_bench.py checks the bench's settling, delay pairing, decision readout and port wiring. Its window pick runs on a synthetic win_b with windows 1.3 UI and 2.6 UI after the changes of dq, and with a window a cycle before the first change, and takes the first window after each change. A change inside a window or across its opening edge, a window missing in the middle or at the end, dq still settling when a window opens, and a step of 2.5 mV about the average inside a window each fail, while a step of 1.5 mV passes. A waveform cut short and a change before the run fail too. The tests also hold the phase driver equal to the divider's p0 buffer and the three other paths' window_gen wired as in read_slice.sp. tests/test_wake.py runs the bench's idle exit in Icarus on rtl/ and on a copy with one more read stage in rx_fifo (a deliberate test bug in tests/cases/), and expects both rates' latencies and wake_words one word higher. It also reads each rate's figure by name from a record written by hand, and fails on a stand-in that passes at no code, a folder without SystemVerilog, a record without a rate's figure, a missing record and a failed case.
+tests/test_model.py checks the model on known answers: a rectangular pulse whose worst-case eye is exact at two phases, both first and both second neighbours counted, a ramp through tanh whose integral is exact, each worst pick with unequal values in both orders, the DBI-AC bound on a five-line case worked by hand, the statistical eye against the Gaussian tail with and without an ISI cursor, the wake count's rounding, its worse rate with unequal latencies in both orders and an empty or negative latency that must fail, the budget rows and the budget's margin on known answers. A transfer that folds back is checked at a level a quarter of the way into the fold, where sorting or clipping the held values would give another answer, and through a worst case whose held 0 sits there. tests/test_model_files.py reads a good pulse record back and fails on missing, truncated, cut, garbled, unsorted and mislabelled files, reads a record whose end lies 0.49 mV from its start and fails on one at 0.51 mV (both signs), reads a folded transfer file back as written, and fails on a transfer file with unsorted inputs, too few levels, a cut list or a word among the numbers. tests/test_model_bench.py checks the bench's settling, delay pairing, decision readout and port wiring. Its window pick runs on a synthetic win_b with windows 1.3 UI and 2.6 UI after the changes of dq, and with a window a cycle before the first change, and takes the first window after each change. A change inside a window or across its opening edge, a window missing in the middle or at the end, dq still settling when a window opens, and a step of 2.5 mV about the average inside a window each fail, while a step of 1.5 mV passes. A waveform cut short and a change before the run fail too. The tests also hold the phase driver equal to the divider's p0 buffer and the three other paths' window_gen wired as in read_slice.sp. tests/test_wake.py runs the bench's idle exit in Icarus on rtl/ and on a copy with one more read stage in rx_fifo (a deliberate test bug in tests/cases/), and expects both rates' latencies and wake_words one word higher. It also reads each rate's figure by name from a record written by hand, and fails on a stand-in that passes at no code, a folder without SystemVerilog, logic that does not build, a record without a rate's figure, a missing record and a failed case.
