@@ -99,6 +99,8 @@ Model on the schematic block runs, with the RTL's idle exit in Icarus in the sam
 | CPU time of Icarus in the idle exit | 1.9 s | 1.9 s | 1.1 s |  |
 | CPU time of the whole bench | 229.3 s (3.8 minutes) | 269.5 s (4.5 minutes) | 333.3 s (5.6 minutes) | 4 minutes a corner (run plan) |
 
+A second run at tt after the last change to the bench gave every figure above again, with 318.3 s of ngspice, 1.9 s of Icarus and 329.3 s (5.5 minutes) in all. The ngspice runs' CPU time moves with the load of the shared machine, and the Icarus run adds about 2 CPU seconds a corner. The whole bench stays over the run plan's 4 minutes at ss and ff in these runs, and at tt in the second.
+
 These are the figures of the present circuits: bias_gen on lck divided by two with two switched capacitors in turn, and the 94-line write driver, with the transfer run's phases and every run's lck through a copy of the divider's output buffer. The new bias_gen settles its capacitors at every corner, so the tails carry 8 % less current at tt and 15 % less at ff than before, and the transfer gain spans 1.11 to 1.00. The ss transfer gain of 1.09 stands beside the integrator bench's 1.11. The lane's own comparison with the model is in doc/lane.md.
 
 The same bench before and after the repair of its transfer run, with the previous bias_gen and write driver, at tt, ss and ff, and at ss and ff with every wire load doubled (`signoff sim signoff/read_slice.toml blocks --corner C [--at wire=2]`, model on schematic block runs). The figures before at wire = 1 are those of the sign-off run, which a rerun at ss on this machine repeated to the last digit (310 CPU seconds alone). The runs at wire = 2 were made here, with no other bench of this tree beside them.
