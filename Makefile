@@ -5,7 +5,7 @@ CONFIG := signoff/read_slice.toml
 CORNER ?= tt
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all setup build lane delay blocks parameters logic synth crossed bias_startup bias_sensitivity integrator_mismatch slicer_offset window_mismatch wire2 datasheet tables test pytest signoff clean
+.PHONY: all setup build lane delay blocks parameters logic synth flow flow_plot crossed bias_startup bias_sensitivity integrator_mismatch slicer_offset window_mismatch wire2 datasheet tables test pytest signoff clean
 
 all: build
 
@@ -90,6 +90,16 @@ logic: build
 
 synth:
 	yosys -p "read_slang rtl/*.sv; synth -top slice_logic; stat"
+
+# Training logic through the stock OpenROAD flow on ASAP7 (flow/config.mk), work folder outside
+# the sources; the flow bench runs the same script in its own run folder
+FLOW_WORK ?= build/flow
+flow:
+	./flow/run.sh $(FLOW_WORK)
+
+# doc/logic_routed.png from the flow's GDS, drawn by KLayout's Python
+flow_plot:
+	$(PYTHON_EXE) flow/plot.py $(FLOW_WORK)/results/asap7/slice_logic/base/6_final.gds doc/logic_routed.png
 
 tables: setup
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) sizing/sweep.py
