@@ -35,9 +35,6 @@ set_max_delay 1250 -ignore_clock_latency -from [get_clocks ck_rd4] \
 # FIFO entries: read two word clocks after the first edge that can take their pointer
 set_max_delay 2500 -ignore_clock_latency -from [get_clocks ck_rd4] \
     -to [get_pins fifo.read_data*/D]
-# Rotation into ck_rd4: one ck_rd4 period, so a change settles within the dwell's dropped words
-set_max_delay 1250 -ignore_clock_latency -from [get_clocks clock] \
-    -to [get_pins deserialiser.rotation_meta*/D]
 # divider_reset's release of the ck_rd2 and ck_rd4 registers: both clocks are stopped
 # while it is high, and the demux's first edge after release comes 11.51 UI after p0's
 # first rise at ff (benches/demux.py), so the release has 11 UI (859 ps)

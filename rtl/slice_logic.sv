@@ -75,9 +75,10 @@ module slice_logic #(
   logic [3:0]  rotation;
   logic        deser_write;
   logic [15:0] deser_raw;
-  logic [15:0] deser_aligned;
+  logic [15:0] deser_previous;
   logic        word_valid;
   logic [15:0] raw_word;
+  logic [15:0] previous_word;
   logic [15:0] aligned_word;
   logic        pattern_active;
   logic [15:0] pattern;
@@ -181,27 +182,36 @@ module slice_logic #(
   );
 
   rx_deser deserialiser (
-    .ck_rd2       (ck_rd2),
-    .ck_rd4       (ck_rd4),
-    .reset        (divider_reset),
-    .rx_data      (rx_data),
-    .rotation     (rotation),
-    .word_write   (deser_write),
-    .raw_word     (deser_raw),
-    .aligned_word (deser_aligned)
+    .ck_rd2        (ck_rd2),
+    .ck_rd4        (ck_rd4),
+    .reset         (divider_reset),
+    .rx_data       (rx_data),
+    .word_write    (deser_write),
+    .raw_word      (deser_raw),
+    .previous_word (deser_previous)
   );
 
   rx_fifo #(.WIDTH(32)) fifo (
     .write_clock (ck_rd4),
     .write_reset (divider_reset),
     .write       (deser_write),
-    .write_data  ({deser_aligned, deser_raw}),
+    .write_data  ({deser_previous, deser_raw}),
     .clock       (clock),
     .reset_n     (word_reset_n),
     .flush       (divider_reset),
     .read_valid  (word_valid),
-    .read_data   ({aligned_word, raw_word})
+    .read_data   ({previous_word, raw_word})
   );
+
+  // Two-word barrel shift on the word clock, a whole period before the checker's registers
+  function automatic logic [15:0] rotate(input logic [15:0] current, input logic [15:0] previous,
+                                         input logic [3:0] amount);
+    logic [31:0] both;
+    both = {current, previous};
+    rotate = both[5'd16 - {1'b0, amount} +: 16];
+  endfunction
+
+  assign aligned_word = rotate(raw_word, previous_word, rotation);
 
   // The deserialiser writes its first word one word after the demux's first complete one.
   prbs_gen #(.START_WORD(PREAMBLE_WORDS - 1)) generator (

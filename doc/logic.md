@@ -4,16 +4,17 @@ The logic (rtl/) takes the demux's 8-bit words, makes 16-bit words, brings them 
 
 ```
  rx_data[7:0], ck_rd2, ck_rd4                    word clock (800 MHz)
- ──► rx_deser ──► rx_fifo ─┬─ aligned word ─► prbs_check ◄─ prbs_gen
-     8:16, rotation  Gray  │                      │
-                           └─ raw word ─► train_seq ◄──┘ ──► slice_regs ◄─► register bus
+ ──► rx_deser ──► rx_fifo ─┬─ rotation ─► aligned word ─► prbs_check ◄─ prbs_gen
+     8:16         Gray     │                                  │
+                           └─ raw word ─► train_seq ◄─────────┘ ──► slice_regs ◄─► register bus
                                           (votes, sweeps)        codes, status, counts
 ```
 
 | module | function |
 |---|---|
-| rx_deser | captures rx_data on the falling edge of ck_rd2, makes a 16-bit word on each rising edge of ck_rd4 and rotates it by 0 to 15 bits over two words |
+| rx_deser | captures rx_data on the falling edge of ck_rd2 and makes a 16-bit word on each rising edge of ck_rd4, written to the FIFO with the word before it |
 | rx_fifo | 4-entry mesochronous FIFO from ck_rd4 to the word clock, Gray pointers through two flip-flops, a valid flag on every word read |
+| slice_logic | the two-word barrel shift on the word clock side, from the FIFO's read register to the checker's registers |
 | prbs_gen | 16-bit parallel PRBS7 (x^7 + x^6 + 1) from the fixed seed 0x7F, started at the first PRBS word of a burst and stepped on valid words |
 | prbs_check | checks valid words that hold both 0s and 1s, against the generator or, during delay centring, self-synchronising |
 | train_seq | idle and wake control, offset calibration, delay centring, rotation search, time-outs and failure flags |
@@ -33,10 +34,10 @@ Offset calibration votes on the raw word, before the rotation, so each path's vo
 | domain | clock | contents |
 |---|---|---|
 | capture | ck_rd2, falling edge | two 8-bit capture registers |
-| deserialiser | ck_rd4, rising edge | 16-bit word, rotation, write side of the FIFO |
-| word | clock, 800 MHz | read side of the FIFO, checker, generator, sequencer, registers |
+| deserialiser | ck_rd4, rising edge | 16-bit word and the word before it, write side of the FIFO |
+| word | clock, 800 MHz | read side of the FIFO, rotation, checker, generator, sequencer, registers |
 
-The capture registers are read by ck_rd4 half a ck_rd2 period after the later one is written. The rotation crosses into ck_rd4 through two flip-flops a bit. It changes only between dwells, and the dwell's settling words cover a word taken during a change. divider_reset, a word clock register, resets the capture and deserialiser domains asynchronously, and both of their clocks are stopped while it is high. reset_n is asserted asynchronously and released through two word clock flip-flops.
+The capture registers are read by ck_rd4 half a ck_rd2 period after the later one is written, with no logic between them, because that half period also holds the skew between the two read clocks' trees. The barrel shift therefore sits on the word clock side, where it has a whole period before the checker's registers, and the rotation needs no crossing. It changes only between dwells, and the dwell's settling words cover a word taken during a change. divider_reset, a word clock register, resets the capture and deserialiser domains asynchronously, and both of their clocks are stopped while it is high. reset_n is asserted asynchronously and released through two word clock flip-flops.
 
 ## Ports
 
