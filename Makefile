@@ -99,7 +99,8 @@ flow:
 
 # doc/logic_routed.png from the flow's GDS, drawn by KLayout's Python
 flow_plot:
-	$(PYTHON_EXE) flow/plot.py $(FLOW_WORK)/results/asap7/slice_logic/base/6_final.gds doc/logic_routed.png
+	"$${PYTHON_EXE:?set PYTHON_EXE to a Python with the klayout module}" flow/plot.py \
+		$(FLOW_WORK)/results/asap7/slice_logic/base/6_final.gds doc/logic_routed.png
 
 tables: setup
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) sizing/sweep.py

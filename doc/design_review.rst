@@ -87,7 +87,9 @@ the case at present.
      - The logic captures on the opposite ck_rd2 edge, and the demux bench's valid window
        becomes the flow's input delays.
      - ``benches/demux.py`` prints the setup and hold window about the falling ck_rd2 edge
-       at tt, ss and ff. The flow is not built yet.
+       at tt, ss and ff, and flow/constraint.sdc takes its ss and ff figures as rx_data's
+       input delays. The flow bench's slack rows hold at the slow and fast corners on the
+       routed logic (doc/logic.md, Flow).
    * - R9
      - The write stage on the word clock cannot feed the 1.6 GHz serialiser loads.
      - medium
@@ -421,7 +423,9 @@ the case at present.
        slack row catches it.
      - medium
      - A slip that fails a row, or rows that read back the constraints.
-     - Not covered yet: the flow is not built.
+     - The planted fault flow_word_clock_in_ns (the word clock's period in ns) fails
+       flow_setup_slow, and the own rows flow_unconstrained and flow_derate read back
+       OpenSTA's unconstrained endpoints and the late derate as applied.
    * - V20
      - A window σ of 1 ps spends the 3 ps budget at three σ on top of the nominal error,
        and the integrator's own 3-fin window and 2-fin hold drivers set edges too.

@@ -71,16 +71,17 @@ The delay code and rotation are found by the training logic on the model at each
 | codes found (tt, ss, ff) | 88 and 4, 46 and 5, 63 and 3 |
 | word clocks from idle exit to the first error-free word | 14 at 12.8 Gb/s, 19 at 6.4 Gb/s |
 | synthesis (`make synth`) | 3,203 generic cells, 585 flip-flops |
+| routed layout through the stock OpenROAD flow (benches/flow.py, `signoff sim` at eb1813c) | 0 violations, setup slack 12.38 ps at the slow corner and 163.19 ps at the fast, hold slack 43.71 and 22.06 ps, with a 5 % derate; 551 um² of cells at 54 % utilisation; 37.2 CPU minutes (doc/logic.md, Flow) |
 
-The rows that are not met yet, and every block and fault of the specification that is not built yet, are listed in signoff/pending with their reasons, and `make test` prints that list. The largest open items are the trim DAC and the offset bench, the half-rate mode, the write path and the logic's OpenROAD flow. The crossed corners (`make crossed`) are recorded in doc/integrator.md, doc/block_benches.md and doc/failures.md, and the design review's findings with the test or run that covers each in doc/design_review.rst.
+The rows that are not met yet, and every block and fault of the specification that is not built yet, are listed in signoff/pending with their reasons, and `make test` prints that list. The largest open items are the trim DAC and the offset bench, the half-rate mode and the write path. The crossed corners (`make crossed`) are recorded in doc/integrator.md, doc/block_benches.md and doc/failures.md, and the design review's findings with the test or run that covers each in doc/design_review.rst.
 
 Window edges are drawn at ss with every wire load doubled (`make window_mismatch`, 16 seeds of window_gen and the integrator's window and hold drivers): the window's σ is 0.63 ps over the 64 paths. The lane's worst settled windows of the sign-off run plus three σ come to 2.56, 2.38 and 2.62 ps at tt, ss and ff, within the architecture's 3 ps, and 3.01 ps at ff with the largest σ of one path (0.76 ps), just over it. With every wire load doubled (`make wire2`) the lane's settled windows are 0.99, 1.35 and 1.08 ps long at tt, ss and ff, every path alike, so the ss window plus three σ comes to 3.24 ps, over the 3 ps budget (signoff/pending, window_budget_wire2). The lane itself reads 0 errors at every corner with every wire load doubled, and 126.7 mV of held eye at ss (doc/datasheet.md).
 
-Three slips are planted as patches in tests/faults/, and the sign-off run applies each to a copy. Calibration votes taken after the barrel shift fail the logic bench. The integrator's input pair written with 4 fins where 48 belong, and the integrating capacitors written as 22 fF where 8 fF belong, each take the model's voltage budget at ss below the held eye limit (row model_budget_margin: -24.8 and -11.7 mV in the sign-off run's fault phase, with transfer gains of 0.41 and 0.71).
+Four slips are planted as patches in tests/faults/, and the sign-off run applies each to a copy. Calibration votes taken after the barrel shift fail the logic bench. The word clock's period written in ns in the flow's SDC stops the flow bench at its synthesis gate with −995 ps of setup slack (row flow_setup_slow). The integrator's input pair written with 4 fins where 48 belong, and the integrating capacitors written as 22 fF where 8 fF belong, each take the model's voltage budget at ss below the held eye limit (row model_budget_margin: -24.8 and -11.7 mV in the sign-off run's fault phase, with transfer gains of 0.41 and 0.71).
 
 The lane runs as four read bursts side by side at each corner, 168 simulated bits a burst, with a time step of at most 2 ps and a relative tolerance of 5e-3 (doc/lane.md). Every bench of every corner starts at once. In `.ci/run` on a clean clone of commit 1374290 (8 cores, empty HOME), whose circuits and benches are those of this tree, the spec check took 1,234 s and the three faults 145 s, so the whole sign-off run took 23.0 minutes, inside the 30 minutes that the plan allows. The whole of `.ci/run`, with installation and pytest, took 23.5 minutes and 161 CPU minutes, and ended SIGNOFF OPEN.
 
-The benches printed 134 CPU minutes against the bench phase's 150. The single-chain delay line has 272 device lines against the previous line's 320, which took the lane to 990. The lane's bursts took 1.89 to 2.24 CPU seconds a simulated bit, still over the plan's 1.5 s, and the whole lane bench 21 to 25 CPU minutes a corner against 24. The delay bench took 11.9 to 12.5 CPU minutes a corner against 10, and it sets the end of the bench phase, about three minutes after the last lane. The table below gives each bench's CPU minutes as the bench printed them in its command log, and each phase's wall time, from that run. `.ci/run` keeps its output in build/ci.log, and `python3 -m readslice.report runplan` rewrites the table from that log and build/signoff/read_slice.
+The benches printed 134 CPU minutes against the bench phase's 150. The single-chain delay line has 272 device lines against the previous line's 320, which took the lane to 990. The lane's bursts took 1.89 to 2.24 CPU seconds a simulated bit, still over the plan's 1.5 s, and the whole lane bench 21 to 25 CPU minutes a corner against 24. The delay bench took 11.9 to 12.5 CPU minutes a corner against 10, and it sets the end of the bench phase, about three minutes after the last lane. The flow bench is newer than that run: on this machine, with other work beside it, it took 37.2 CPU minutes and 15.0 minutes of wall time on 4 cores against the plan's 10 CPU minutes (signoff/pending, flow_cpu_budget), so it adds about 27 CPU minutes to the bench phase. The table below gives each bench's CPU minutes as the bench printed them in its command log, and each phase's wall time, from that run. `.ci/run` keeps its output in build/ci.log, and `python3 -m readslice.report runplan` rewrites the table from that log and build/signoff/read_slice.
 
 <!-- run plan: written by python3 -m readslice.report runplan -->
 | CPU minutes a run | tt | ss | ff |
@@ -127,6 +128,7 @@ Other targets:
 | `make wire2` | the lane, blocks, delay and integrator benches at tt, ss and ff with every wire load doubled, about 165 CPU minutes on 8 cores, keeping signoff's table as build/wire2/summary.md |
 | `make datasheet` | the results table of doc/datasheet.md from the sign-off run's and `make wire2`'s values.csv |
 | `make synth`, `make tables` | synthesis of the logic in Yosys, and the sizing tables |
+| `make flow` | the logic through the stock OpenROAD flow on ASAP7 to a routed layout in build/flow (flow/, doc/logic.md), 15.4 minutes and 37.1 CPU minutes on 4 cores; `make flow_plot` draws doc/logic_routed.png from its GDS |
 
 Each block bench also runs alone, for example `SIGNOFF_CORNER=ss python3 benches/integrator.py`, and SIGNOFF_CORNER may name a crossed corner of readslice/spice.py.
 

@@ -178,4 +178,69 @@ The figures come from the RTL in Icarus around the lane stand-in at the model's 
 
 ## Synthesis
 
-`yosys -p "read_slang rtl/*.sv; synth -top slice_logic"` synthesises the top into 3,203 generic cells, 585 of them flip-flops. The kit's OpenROAD flow and its timing constraints (the ck_rd2 falling edge capture, the half-period path to ck_rd4, the FIFO crossing) are not set up yet.
+`yosys -p "read_slang rtl/*.sv; synth -top slice_logic"` synthesises the top into 3,203 generic cells, 585 of them flip-flops. The kit's flow maps it to 3,735 ASAP7 cells (below).
+
+## Flow
+
+`make flow` takes the logic through the stock OpenROAD flow on the asap7 platform of the machine's OpenROAD-flow-scripts ($FLOW_HOME). flow/run.sh calls the flow's own Makefile with flow/config.mk and a work folder of its own (build/flow for `make flow`), so nothing is written into the sources or into $FLOW_HOME. Synthesis reads the SystemVerilog with slang and maps it on the slow Liberty, and every later repair and report loads the slow and the fast Liberty together.
+
+| setting (flow/config.mk) | value | reason |
+|---|---|---|
+| SYNTH_HDL_FRONTEND | slang | the RTL is SystemVerilog |
+| CORNER | WC | the flow's default is the fast Liberty |
+| CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | slow fast, $(WC_NLDM_LIB_FILES), $(BC_NLDM_LIB_FILES) | repair at both corners |
+| ASAP7_USE_VT | LVT | the half ck_rd2 period through the rotation (below) |
+| ABC_CLOCK_PERIOD_IN_PS | 1250 | the word clock, written here so that a slip in the SDC cannot change synthesis |
+| CORE_UTILIZATION, PLACE_DENSITY | 50 %, 0.60 | |
+| HOLD_SLACK_MARGIN | 20 ps | |
+| OR_SEED | 1 | the router's seed, the flow's only one |
+| NUM_CORES | 4 (flow/run.sh) | |
+
+The SDC (flow/constraint.sdc) is in ps and fF, the ASAP7 Liberty's units.
+
+| constraint | value | source |
+|---|---|---|
+| clock (word clock) | 1250 ps | 800 MHz |
+| ck_rd2 | 625 ps | 1.6 GHz from the demux |
+| ck_rd4 | 1250 ps, rising with ck_rd2's rising edge | the demux's divider |
+| derate | early 0.95, late 1.05 | the specification's 5 % |
+| rx_data input delay on ck_rd2, max | 36.5 ps | 312.5 ps less the setup of 276 ps to the falling capture edge at ss (benches/demux.py, doc/block_benches.md) |
+| rx_data input delay on ck_rd2, min | 11.5 ps | 312.5 ps plus the hold of 324 ps from that edge at ff, less 625 ps |
+| register bus and reset_n input delay, register bus, word_checked, word_error and lane control output delay | 250 ps on clock | a fifth of the word clock for the controller's and the lane's side |
+| Gray write pointer into the word clock's first flip-flops, max delay | 1250 ps | one ck_rd4 period, so at most one bit is in flight at each word clock edge |
+| FIFO entries to the word clock's read register, max delay | 2500 ps | an entry is read two word clocks after the first edge that can take its pointer |
+| rotation into ck_rd4, max delay | 1250 ps | one ck_rd4 period, so a change settles within the dwell's dropped words |
+| divider_reset to the ck_rd2 and ck_rd4 registers' asynchronous resets, max delay | 859 ps (11 UI) | both clocks stop while it is high, and the demux's first launch after release came 11.51 UI after p0's first rise at ff (benches/demux.py) |
+| the same crossings, min delay | 0 | any arrival is taken by the next edge |
+
+The crossings' delays are data path only (-ignore_clock_latency). rx_data's two numbers are the envelope of ss and ff, so each corner is timed against the tighter of the two. No path is false, and OpenSTA finds no unconstrained endpoint.
+
+The flow bench (benches/flow.py, row flow_* of signoff/read_slice.toml) runs flow/run.sh in its run folder. After synthesis it times the synthesised netlist at the slow corner with ideal clocks and no wires, and it stops the run there, before floorplan, when the worst setup slack of the data checks lies below −500 ps: it then prints that stage's setup and hold slack, says that they come from the synthesised netlist, and exits 0. The clean design's slack there is +29.5 ps, and from there to the routed layout the worst setup slack moved by 17 ps on LVT and by about 1 ps on RVT (−89 to −90 ps), so the gate stops only a constraint or netlist that no repair can save. On the routed design the bench reads the detailed router's DRC markers that 6_final.odb keeps (category DRC), runs check_antennas and counts signal nets without wires (flow/checks.tcl). It then runs OpenSTA (openroad) on 6_final.odb with the flow's extracted parasitics (6_final.spef) and flow/constraint.sdc, one process with the slow Liberty and one with the fast, clocks propagated through the built tree (flow/timing.tcl). At the slow corner it also prints OpenSTA's count of unconstrained endpoints and reads the late derate back: the worst word clock register path's arrival with the SDC's derate against the same path after unset_timing_derate.
+
+| routed logic (`signoff sim signoff/read_slice.toml flow --out build/sim_flow` at eb1813c, routed layout with the flow's extracted parasitics) | value | limit |
+|---|---|---|
+| violations: router DRC markers, antenna nets, unrouted nets | 0 (0, 0, 0) | at most 0 |
+| setup slack at the slow corner | 12.38 ps | at least 0 |
+| hold slack at the slow corner | 43.71 ps | at least 0 |
+| setup slack at the fast corner | 163.19 ps | at least 0 |
+| hold slack at the fast corner | 22.06 ps | at least 0 |
+| unconstrained endpoints at the slow corner | 0 | at most 0 (own row flow_unconstrained) |
+| late derate as applied | 5.00 % | at least 5 % (own row flow_derate) |
+| synthesis stage's worst data setup slack at the slow corner | 29.53 ps | above −500 ps (the gate) |
+| die, core | 34.07 by 34.07 um, 1,020 um² | |
+| standard cell area, utilisation | 551 um², 54 % | |
+| cells after routing | 4,144: 585 flip-flops, 2,352 other logic cells, 552 inverters, 142 repair buffers, 95 clock buffers and inverters, 459 tie cells; and 296 tap and 5,437 fill cells | |
+| cells after synthesis | 3,735, 514 um² | |
+| CPU and wall time of the bench | 37.2 CPU minutes, 15.0 minutes on 4 cores | run plan: 10 CPU minutes |
+
+The worst setup path at the slow corner is the half ck_rd2 period from a falling-edge capture register through the rotation into aligned_word on ck_rd4: 312.5 ps less both clock trees' difference for a flip-flop and eight gates. On RVT cells alone it missed by 73 to 106 ps from synthesis to the routed layout, and repair_timing could not move it (synthesis with a 300 ps target for ABC gave the same netlist). RVT with LVT for threshold swaps left it at −1.2 ps, and −2.8 ps with a 25 ps setup margin. LVT throughout gives the 12.38 ps above. The worst hold path at the fast corner is the reset synchroniser's second flip-flop (22.06 ps), and at the slow corner the FIFO's Gray pointer into its first word clock flip-flop.
+
+The bench took 37.2 CPU minutes against the run plan's 10, and it is listed in signoff/pending (flow_cpu_budget). The detailed router took 26.3 of them, two full passes of about 9 CPU minutes each and pin access of about 3, and global routing 4.3, of which pin access took about 3. On RVT, a core utilisation of 30 % took 33.7 CPU minutes against 36.8 at 50 %, and one thread instead of four took 39.6 CPU minutes in 39.8 minutes of wall time. No stage that the sign-off reads was skipped. `make flow` on a clean clone of b1f5e25 took 15.4 minutes and 37.1 CPU minutes on 4 cores, left the clone's sources untouched, and OpenSTA on its final odb gave the bench's four slacks to the last printed digit.
+
+Two checks are not in the bench. OpenROAD's standalone re-check of the router's rules (drt::check_drc) on the final odb reported 61 markers where the router's last iteration had none, and 5 on the flow's own gcd example. At least one of them is not in the layout: its "Metal Spacing" marker on net _2757_ lies inside one merged M2 rectangle of the GDS (3.739 to 3.803 um by 3.96 to 3.978 um), so the bench counts the router's own markers. The platform's KLayout DRC deck took 29.4 CPU minutes on one earlier layout (RVT, utilisation 50 %) and reported 140 markers, among them spacing of M4, M1 and V1 and rules inside the cells (LIG and LISD), so it does not fit the bench's budget and its markers were not resolved. KLAYOUT_FINAL
+
+doc/logic_routed.png shows the routed logic's metal layers M2 to M7 (M2 blue, M3 green, M4 red, M5 yellow, M6 purple, M7 cyan, the power rails and stripes among them), drawn from the GDS of the `make flow` run above by `make flow_plot` (flow/plot.py, KLayout's Python from $PYTHON_EXE). It is the routed layout, not an extracted analog view.
+
+![Routed slice_logic](logic_routed.png)
+
+tests/faults/flow_word_clock_in_ns.patch is a deliberate test bug that writes the word clock's period as 1.25 where the SDC is in ps. On a patched copy the bench stopped at the gate with a synthesis-stage setup slack of −995.42 ps at the slow corner, so flow_setup_slow fails, in 35 CPU seconds and 37 seconds of wall time (`signoff sim signoff/read_slice.toml flow` on a clone of dfe69e6 with the patch applied).
