@@ -454,7 +454,10 @@ the case at present.
        run's code and rotation except where the later is 5 codes wider, and
        ``three_runs_out_of_order`` trains on three runs of 55, 59 and 63 codes in four
        orders. At tt on the committed parameters training now takes code 105 and
-       rotation 6 where it took 205 and 7. The lane has not been rerun on the new codes.
+       rotation 6 where it took 205 and 7. A lane run at tt on the new code
+       (``signoff sim signoff/read_slice.toml lane --corner tt``) read 0 errors in 512 bits
+       with 115.2 mV of held eye and 0.153 pJ/bit, against 0.170 pJ/bit at code 205 in the
+       previous sign-off run.
 
 The gain range of 1.3 to 3 in S2 came from a linear pair whose held value is gm·T/C times
 the window average up to ±190 mV. At ff that range puts the on-side output above the

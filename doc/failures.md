@@ -149,6 +149,8 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - A train request written together with idle = 0 was lost, because the sequencer cleared its pending requests while it still stood in the idle state. Pending requests are now cleared only while idle is set.
 - Recalibration left one path 4.2 mV off with a 4 mV step. The vote at code 7, which left 0.2 mV against 1 mV rms of noise, was a near tie, and a turned majority on the last bit leaves a successive approximation one step low. A second vote at the next code up after the last bit fixed it.
 - The recalibration case took the stored rotation from training on the tt lane parameters, and checks first that it is not a multiple of four, as S1 needs. With the redesigned slicer the tt parameters moved (held eye 108.7 to 104.5 mV, centre phase 0.017 to 0.016 UI), and the widest passing run moved one UI, from code 177 and rotation 5 to code 68 and rotation 4, so the case stopped on that check before it recalibrated. The two runs are within a code of each other in width. The case now sets the stand-in's fixed delay so that the centre lies at rotation 5, as the rotation case sets each rotation, and the planted vote fault still fails it.
+- In the stock flow on RVT cells the half ck_rd2 period from the falling-edge capture registers through the two-word barrel shift into the ck_rd4 word register missed setup at the slow corner by 73 to 106 ps, from synthesis to the routed layout, and repair_timing could not move it. That half period also holds the skew between the two read clocks' trees. LVT cells throughout met it by 12.38 ps (benches/flow.py at eb1813c). The barrel shift now sits on the word clock side after the FIFO, which carries each word with the one before it, so the capture registers feed the ck_rd4 register with no logic between them (205 ps of slack there on LVT) and the rotation needs no crossing into ck_rd4.
+- The flow's detailed router took 26 of the flow bench's 37 CPU minutes on ASAP7 (two full passes of about 9 minutes and pin access of about 3), against the run plan's 10 for the whole bench. A core utilisation of 30 % and one thread instead of four took as long. Open (signoff/pending, flow_cpu_budget).
 
 ## Model and blocks bench
 - The pulse records carried the slow settling of vref over the run, about 0.1 to 0.2 mV/ns, and peak-distortion analysis added it up over 30 cursors as 5 to 10 mV of false ISI on each line. The reader now takes each pulse less the straight line through its start and the end of its record.
