@@ -229,15 +229,15 @@ The flow bench (benches/flow.py, row flow_* of signoff/read_slice.toml) runs flo
 | synthesis stage's worst data setup slack at the slow corner | 29.53 ps | above −500 ps (the gate) |
 | die, core | 34.07 by 34.07 um, 1,020 um² | |
 | standard cell area, utilisation | 551 um², 54 % | |
-| cells after routing | 4,144: 585 flip-flops, 2,352 other logic cells, 552 inverters, 142 repair buffers, 95 clock buffers and inverters, 459 tie cells; and 296 tap and 5,437 fill cells | |
+| cells after routing | 4,144: 585 flip-flops, 2,352 other logic cells, 511 inverters, 142 repair buffers, 54 clock buffers, 41 clock inverters and 459 tie cells; and 296 tap and 5,437 fill cells | |
 | cells after synthesis | 3,735, 514 um² | |
 | CPU and wall time of the bench | 37.2 CPU minutes, 15.0 minutes on 4 cores | run plan: 10 CPU minutes |
 
-The worst setup path at the slow corner is the half ck_rd2 period from a falling-edge capture register through the rotation into aligned_word on ck_rd4: 312.5 ps less both clock trees' difference for a flip-flop and eight gates. On RVT cells alone it missed by 73 to 106 ps from synthesis to the routed layout, and repair_timing could not move it (synthesis with a 300 ps target for ABC gave the same netlist). RVT with LVT for threshold swaps left it at −1.2 ps, and −2.8 ps with a 25 ps setup margin. LVT throughout gives the 12.38 ps above. The worst hold path at the fast corner is the reset synchroniser's second flip-flop (22.06 ps), and at the slow corner the FIFO's Gray pointer into its first word clock flip-flop.
+The worst setup path at the slow corner is the half ck_rd2 period from a falling-edge capture register through the rotation into aligned_word on ck_rd4: 312.5 ps, less the difference of the two clock trees, for a flip-flop and eight gates. On RVT cells alone it missed by 73 to 106 ps from synthesis to the routed layout, and repair_timing could not move it (synthesis with a 300 ps target for ABC gave the same netlist). RVT with LVT for threshold swaps left it at −1.2 ps, and −2.8 ps with a 25 ps setup margin. LVT throughout gives the 12.38 ps above. The worst hold path at the fast corner is the reset synchroniser's second flip-flop (22.06 ps), and at the slow corner the deserialiser's release flip-flop into its write strobe (43.71 ps).
 
 The bench took 37.2 CPU minutes against the run plan's 10, and it is listed in signoff/pending (flow_cpu_budget). The detailed router took 26.3 of them, two full passes of about 9 CPU minutes each and pin access of about 3, and global routing 4.3, of which pin access took about 3. On RVT, a core utilisation of 30 % took 33.7 CPU minutes against 36.8 at 50 %, and one thread instead of four took 39.6 CPU minutes in 39.8 minutes of wall time. No stage that the sign-off reads was skipped. `make flow` on a clean clone of b1f5e25 took 15.4 minutes and 37.1 CPU minutes on 4 cores, left the clone's sources untouched, and OpenSTA on its final odb gave the bench's four slacks to the last printed digit.
 
-Two checks are not in the bench. OpenROAD's standalone re-check of the router's rules (drt::check_drc) on the final odb reported 61 markers where the router's last iteration had none, and 5 on the flow's own gcd example. At least one of them is not in the layout: its "Metal Spacing" marker on net _2757_ lies inside one merged M2 rectangle of the GDS (3.739 to 3.803 um by 3.96 to 3.978 um), so the bench counts the router's own markers. The platform's KLayout DRC deck took 29.4 CPU minutes on one earlier layout (RVT, utilisation 50 %) and reported 140 markers, among them spacing of M4, M1 and V1 and rules inside the cells (LIG and LISD), so it does not fit the bench's budget and its markers were not resolved. KLAYOUT_FINAL
+Two checks are not in the bench. OpenROAD's standalone re-check of the router's rules (drt::check_drc) on the final odb of the `make flow` run reported 48 markers (38 end-of-line keep-out, 8 metal spacing, 1 corner spacing, 1 end-of-line spacing) where the router's last iteration had none, and 5 on the flow's own gcd example routed here. Markers it gives are not all in the layout: each of three of its metal spacing markers, on nets _0795_, net665 and _3234_, lies inside one rectangle of the same net when the GDS's shapes on that layer are merged (KLayout), such as _0795_'s M2 from 4.279 to 4.343 um by 3.96 to 3.978 um. So the bench counts the router's own markers, and the re-check's were not resolved one by one. The platform's KLayout DRC deck (`klayout -zz -rd in_gds=... -r $FLOW_HOME/platforms/asap7/drc/asap7.lydrc`) took 31.0 CPU minutes on the GDS of the `make flow` run, three times the bench's whole budget, so the bench leaves it out. It reported 110 markers: 93 on metal and vias (33 M1.S.2 and 18 M1.S.6 of M1 spacing, 20 M4.S.5 of M4 parallel run length, 15 V1.S.4 of V1 corner spacing, 2 M4.S.3 and 5 via enclosures on M3, M5 and M6) and 17 on layers inside the cells (LIG, LISD, V0 and gate spacing). None of them was resolved, and they stand in signoff/pending (flow_klayout_drc). On an earlier layout (RVT) the same deck took 29.9 CPU minutes and reported 140 markers of the same rules.
 
 doc/logic_routed.png shows the routed logic's metal layers M2 to M7 (M2 blue, M3 green, M4 red, M5 yellow, M6 purple, M7 cyan, the power rails and stripes among them), drawn from the GDS of the `make flow` run above by `make flow_plot` (flow/plot.py, KLayout's Python from $PYTHON_EXE). It is the routed layout, not an extracted analog view.
 
