@@ -140,6 +140,7 @@ Each block bench also runs alone, for example `SIGNOFF_CORNER=ss python3 benches
 | channel/ | the interposer model and its generator (doc/channel.md) |
 | benches/ | the lane bench and the block benches, each a Python script that writes and runs ngspice decks, and the logic bench |
 | rtl/ | the training logic in SystemVerilog (doc/logic.md) |
+| flow/ | the logic's configuration, constraints and scripts for the stock OpenROAD flow, and its timing and routing checks (doc/logic.md, Flow) |
 | model/ | the peak-distortion model and the lane parameters it writes (doc/model.md) |
 | readslice/ | the ngspice runner, PRBS generators, DRAM bench sources and measurement code |
 | sizing/ | gm/ID and inverter delay tables of the kit, with their generator |
