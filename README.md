@@ -86,19 +86,21 @@ The benches printed 134 CPU minutes against the bench phase's 150. The single-ch
 <!-- run plan: written by python3 -m readslice.report runplan -->
 | CPU minutes a run | tt | ss | ff |
 |---|---|---|---|
-| lane | 23.7 (2.12 s a simulated bit) | 21.2 (1.89 s a simulated bit) | 25.1 (2.24 s a simulated bit) |
-| delay | 12.1 | 12.5 | 11.9 |
-| blocks | 4.8 | 4.4 | 4.8 |
-| logic | 2.0, one run without corners | | |
-| integrator | 3.6 | 3.8 | 4.1 |
-| fault logic_votes_after_rotation, logic | 2.0 |  |  |
-| fault integrator_capacitor_typo, blocks |  | 4.2 |  |
-| fault integrator_pair_fins, blocks |  | 4.0 |  |
+| lane | 29.2 (2.61 s a simulated bit) | 26.7 (2.39 s a simulated bit) | 30.2 (2.70 s a simulated bit) |
+| delay | 13.5 | 13.8 | 13.6 |
+| blocks | 5.5 | 5.3 | 5.8 |
+| logic | 3.1, one run without corners | | |
+| flow | 39.6, one run without corners | | |
+| integrator | 4.6 | 4.0 | 3.5 |
+| fault logic_votes_after_rotation, logic | 2.5 |  |  |
+| fault flow_word_clock_in_ns, flow | 0.6 |  |  |
+| fault integrator_capacitor_typo, blocks |  | 4.8 |  |
+| fault integrator_pair_fins, blocks |  | 4.6 |  |
 
 | phase of the sign-off run | wall time | CPU minutes that the benches printed |
 |---|---|---|
-| every bench of every corner | 1234 s (20.6 minutes) | 133.9 |
-| planted faults | 145 s (2.4 minutes) | 10.2 |
+| every bench of every corner | 2124 s (35.4 minutes) | 198.3 |
+| planted faults | 158 s (2.6 minutes) | 12.5 |
 <!-- end of the run plan -->
 
 ## Using it
