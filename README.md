@@ -22,19 +22,19 @@ Every figure below comes from the schematic (no block is drawn yet) or from the 
 |---|---|---|---|---|
 | bit errors, PRBS7 with both aggressors switching | 0 | 0 | 0 | 0 |
 | bits compared, four bursts of 128 | 512 | 512 | 512 | at least 508 |
-| held integrator eye height, worst path | 116.1 mV | 129.5 mV | 85.9 mV | at least 60 mV at ss |
-| the model's held eye on the same bits (model) | 113.0 mV | 126.6 mV | 94.6 mV |  |
-| model error against the lane | 2.6 % | 2.2 % | 10.0 % | at most 20 % |
-| eye width at the pad, dq less vref | 0.940 UI | 0.939 UI | 0.941 UI | at least 0.6 UI at ss |
-| read energy, clock buffers included | 0.170 pJ/bit | 0.147 pJ/bit | 0.185 pJ/bit | read plus write at most 1.5 pJ/bit at tt |
-| delay code and rotation, trained on the model | 205, 7 | 159, 9 | 143, 5 |  |
-| window phase against the bits, settled | -0.019 UI | -0.032 UI | -0.015 UI |  |
-| worst settled integrating window less one UI | 1.39 ps | 0.74 ps | 3.28 ps | at most 3 ps (architecture, open at ff in signoff/pending) |
-| the same on win_b at vdd/2, the measure before | 0.40 ps | 0.67 ps | 0.54 ps |  |
+| held integrator eye height, worst path | 115.2 mV | 130.6 mV | 85.9 mV | at least 60 mV at ss |
+| the model's held eye on the same bits (model) | 113.2 mV | 127.4 mV | 94.6 mV |  |
+| model error against the lane | 1.7 % | 2.4 % | 10.0 % | at most 20 % |
+| eye width at the pad, dq less vref | 0.941 UI | 0.940 UI | 0.941 UI | at least 0.6 UI at ss |
+| read energy, clock buffers included | 0.153 pJ/bit | 0.136 pJ/bit | 0.185 pJ/bit | read plus write at most 1.5 pJ/bit at tt |
+| delay code and rotation, trained on the model (lowest run within 4 codes of the widest) | 105, 6 | 84, 8 | 143, 5 | 205, 7 and 159, 9 at tt and ss with the widest run before |
+| window phase against the bits, settled | -0.016 UI | -0.021 UI | -0.015 UI |  |
+| worst settled integrating window less one UI | 1.84 ps | 0.60 ps | 3.28 ps | at most 3 ps (architecture, open at ff in signoff/pending) |
+| the same on win_b at vdd/2, the measure before | 0.47 ps | 0.77 ps | 0.54 ps |  |
 | committed lane parameters equal to the ones just built | yes | yes | yes | yes (own row) |
-| CPU time a simulated bit, 672 simulated bits | 2.12 s | 1.89 s | 2.24 s |  |
+| CPU time a simulated bit, 672 simulated bits | 2.61 s | 2.39 s | 2.70 s |  |
 
-doc/held_eye_tt.png and doc/held_eye_ss.png show the held outputs of the four paths at their decisions in lane runs of the same circuits, drawn by `SIGNOFF_CORNER=C python3 benches/lane.py --plot doc/held_eye_C.png` on this machine (figures in doc/datasheet.md). The 0s sit further from zero than the 1s, as the integrator's transfer does for negative inputs (at ss the integrator bench holds +104.7 mV at +190 mV and -111.1 mV at -190 mV).
+doc/held_eye_tt.png and doc/held_eye_ss.png show the held outputs of the four paths at their decisions in lane runs of the same circuits at the previous codes (205 at tt and 159 at ss), not redrawn at the present ones, drawn by `SIGNOFF_CORNER=C python3 benches/lane.py --plot doc/held_eye_C.png` on this machine (figures in doc/datasheet.md). The 0s sit further from zero than the 1s, as the integrator's transfer does for negative inputs (at ss the integrator bench holds +104.7 mV at +190 mV and -111.1 mV at -190 mV).
 
 The delay code and rotation are found by the training logic on the model at each corner (doc/lane.md), and no code is picked by hand. doc/training_trace_tt.png and doc/training_trace_ss.png show the RTL's delay sweep around the lane stand-in (`python3 benches/logic.py --trace tt --plot doc/training_trace_tt.png`).
 
@@ -79,33 +79,33 @@ Window edges are drawn at ss with every wire load doubled (`make window_mismatch
 
 Four slips are planted as patches in tests/faults/, and the sign-off run applies each to a copy. Calibration votes taken after the barrel shift fail the logic bench. The word clock's period written in ns in the flow's SDC stops the flow bench at its synthesis gate with −995 ps of setup slack (row flow_setup_slow). The integrator's input pair written with 4 fins where 48 belong, and the integrating capacitors written as 22 fF where 8 fF belong, each take the model's voltage budget at ss below the held eye limit (row model_budget_margin: -24.8 and -11.7 mV in the sign-off run's fault phase, with transfer gains of 0.41 and 0.71).
 
-The lane runs as four read bursts side by side at each corner, 168 simulated bits a burst, with a time step of at most 2 ps and a relative tolerance of 5e-3 (doc/lane.md). Every bench of every corner starts at once. In `.ci/run` on a clean clone of commit 1374290 (8 cores, empty HOME), whose circuits and benches are those of this tree, the spec check took 1,234 s and the three faults 145 s, so the whole sign-off run took 23.0 minutes, inside the 30 minutes that the plan allows. The whole of `.ci/run`, with installation and pytest, took 23.5 minutes and 161 CPU minutes, and ended SIGNOFF OPEN.
+The lane runs as four read bursts side by side at each corner, 168 simulated bits a burst, with a time step of at most 2 ps and a relative tolerance of 5e-3 (doc/lane.md). signoff runs eight bench runs at a time in an order of its own. In `.ci/run` on a clean clone of commit 77b5815 (8 cores, empty HOME), whose circuits, logic and benches are those of this tree, the spec check took 2,141 s and the four faults 181 s, so the whole sign-off run took 38.7 minutes, 8.7 minutes over the 30 minutes that the plan aims at. The whole of `.ci/run`, with installation and pytest, took 39.5 minutes and 246 CPU minutes, and ended SIGNOFF OPEN with 710 tests passed, 32 of 37 spec items and 4 of 4 faults. An earlier clean-clone run of e5e24a2, the same tree but for this text, the pending list and the order of the configuration's benches, took 38.0 minutes with the same figures.
 
-The benches printed 134 CPU minutes against the bench phase's 150. The single-chain delay line has 272 device lines against the previous line's 320, which took the lane to 990. The lane's bursts took 1.89 to 2.24 CPU seconds a simulated bit, still over the plan's 1.5 s, and the whole lane bench 21 to 25 CPU minutes a corner against 24. The delay bench took 11.9 to 12.5 CPU minutes a corner against 10, and it sets the end of the bench phase, about three minutes after the last lane. The flow bench is newer than that run: on this machine, with other work beside it, it took 37.2 CPU minutes and 15.0 minutes of wall time on 4 cores against the plan's 10 CPU minutes (signoff/pending, flow_cpu_budget), so it adds about 27 CPU minutes to the bench phase. The table below gives each bench's CPU minutes as the bench printed them in its command log, and each phase's wall time, from that run. `.ci/run` keeps its output in build/ci.log, and `python3 -m readslice.report runplan` rewrites the table from that log and build/signoff/read_slice.
+The flow bench sets the end of the sign-off run. signoff started it 12.3 minutes into the bench phase, once the delay, blocks, lane and logic runs had taken the first slots, and it ran for 23.3 minutes on 4 cores, ending 8.5 minutes after the last analog bench (27.2 minutes in). It printed 43.8 CPU minutes against the run plan's 10 (signoff/pending, flow_cpu_budget), of which the detailed router takes about two thirds. The benches printed 212 CPU minutes in all against the bench phase's 175. Every analog bench printed 20 to 25 % more CPU than in the sign-off run of 1374290 on the same circuits (the lane 2.48 to 2.81 CPU seconds a simulated bit against 1.89 to 2.24), while the flow's four router threads shared the same cores for their last 15 minutes. The cause of the rise was not isolated. The table below gives each bench's CPU minutes as the bench printed them in its command log, and each phase's wall time, from the run of 77b5815. `.ci/run` keeps its output in build/ci.log, and `python3 -m readslice.report runplan` rewrites the table from that log and build/signoff/read_slice.
 
 <!-- run plan: written by python3 -m readslice.report runplan -->
 | CPU minutes a run | tt | ss | ff |
 |---|---|---|---|
-| lane | 29.2 (2.61 s a simulated bit) | 26.7 (2.39 s a simulated bit) | 30.2 (2.70 s a simulated bit) |
-| delay | 13.5 | 13.8 | 13.6 |
-| blocks | 5.5 | 5.3 | 5.8 |
-| logic | 3.1, one run without corners | | |
-| flow | 39.6, one run without corners | | |
-| integrator | 4.6 | 4.0 | 3.5 |
-| fault logic_votes_after_rotation, logic | 2.5 |  |  |
-| fault flow_word_clock_in_ns, flow | 0.6 |  |  |
-| fault integrator_capacitor_typo, blocks |  | 4.8 |  |
-| fault integrator_pair_fins, blocks |  | 4.6 |  |
+| flow | 43.8, one run without corners | | |
+| lane | 29.9 (2.67 s a simulated bit) | 27.8 (2.48 s a simulated bit) | 31.4 (2.81 s a simulated bit) |
+| delay | 14.6 | 15.0 | 14.9 |
+| blocks | 5.7 | 5.4 | 6.1 |
+| logic | 3.3, one run without corners | | |
+| integrator | 4.8 | 4.6 | 4.6 |
+| fault logic_votes_after_rotation, logic | 2.9 |  |  |
+| fault flow_word_clock_in_ns, flow | 0.7 |  |  |
+| fault integrator_capacitor_typo, blocks |  | 5.2 |  |
+| fault integrator_pair_fins, blocks |  | 5.2 |  |
 
 | phase of the sign-off run | wall time | CPU minutes that the benches printed |
 |---|---|---|
-| every bench of every corner | 2124 s (35.4 minutes) | 198.3 |
-| planted faults | 158 s (2.6 minutes) | 12.5 |
+| every bench of every corner | 2141 s (35.7 minutes) | 212.2 |
+| planted faults | 181 s (3.0 minutes) | 14.0 |
 <!-- end of the run plan -->
 
 ## Using it
 
-The project needs these tools on the machine: ngspice 45 with the ASAP7 kit under $PDK_ROOT (BSIM-CMG through OSDI), Icarus Verilog 13, Yosys with read_slang, Python 3.11 with the packages of requirements.txt (cocotb among them), GNU make, and `signoff`, the sign-off command of this workplace. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs these tools on the machine: ngspice 45 with the ASAP7 kit under $PDK_ROOT (BSIM-CMG through OSDI), Icarus Verilog 13, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts and their asap7 platform in $FLOW_HOME, KLayout's Python module in $PYTHON_EXE for the routed plot, Python 3.11 with the packages of requirements.txt (cocotb among them), GNU make, and `signoff`, the sign-off command of this workplace. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Two commands do everything on a fresh machine:
 
@@ -130,7 +130,7 @@ Other targets:
 | `make wire2` | the lane, blocks, delay and integrator benches at tt, ss and ff with every wire load doubled, about 165 CPU minutes on 8 cores, keeping signoff's table as build/wire2/summary.md |
 | `make datasheet` | the results table of doc/datasheet.md from the sign-off run's and `make wire2`'s values.csv |
 | `make synth`, `make tables` | synthesis of the logic in Yosys, and the sizing tables |
-| `make flow` | the logic through the stock OpenROAD flow on ASAP7 to a routed layout in build/flow (flow/, doc/logic.md), 15.4 minutes and 37.1 CPU minutes on 4 cores; `make flow_plot` draws doc/logic_routed.png from its GDS |
+| `make flow` | the logic through the stock OpenROAD flow on ASAP7 to a routed layout in build/flow (flow/, doc/logic.md), 15.4 minutes and 37.1 CPU minutes on 4 cores at b1f5e25 (the flow bench took 43.8 CPU minutes in the sign-off run of 77b5815); `make flow_plot` draws doc/logic_routed.png from its GDS |
 
 Each block bench also runs alone, for example `SIGNOFF_CORNER=ss python3 benches/integrator.py`, and SIGNOFF_CORNER may name a crossed corner of readslice/spice.py.
 

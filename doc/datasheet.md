@@ -60,7 +60,7 @@ doc/logic.md gives each STATUS bit and the training sequence.
 
 **Half rate.** half exists at the circuit and in the logic, which stores a delay code and rotation for each rate. The delay line does not use half yet, so its steps stay those of full rate, and with half high each integrator switches in another 8 fF × cscale on each output. The integrator's NMOS gate part of the integrating capacitance is not doubled, so the gain at 6.4 Gb/s is not yet that of full rate (doc/integrator.md). No bench runs the transistors at 6.4 Gb/s, so the half-rate eye row is not measured.
 
-**Idle.** en low turns off bias_gen, its switched-capacitor clock and strobe_rx, and rst holds the dividers, while vref stays on and the registers keep every code. The word count from idle exit to the first error-free word comes from the model: the RTL's count from the logic bench plus the bias settling of the blocks bench beyond the 4 word clocks of BIAS_WAIT. The lane raises en at idle exit after power-up but does not print its own count yet.
+**Idle.** en low turns off bias_gen, its switched-capacitor clock and strobe_rx, and rst holds the dividers, while vref stays on and the registers keep every code. The word count from idle exit to the first error-free word comes from the model: the RTL's count from an Icarus run of the logic's idle exit inside the blocks bench's own run, the worse of 12.8 and 6.4 Gb/s, plus the bias settling of the same run beyond the 4 word clocks of BIAS_WAIT. The DRAM's read latency is not part of the count. The lane raises en at idle exit after power-up but does not print its own count yet.
 
 **Write.** The segmented write driver is built and sits high-Z on the pad in every read run. The serialisers and the logic's 16:8 write stage are not built, so the write energy is not measured.
 
@@ -68,7 +68,7 @@ doc/logic.md gives each STATUS bit and the training sequence.
 
 The table is written by `make datasheet` (readslice/report.py) from signoff's own figures, values.csv of the sign-off run and of `make wire2`, and the limits of signoff/read_slice.limits.toml and signoff/read_slice.toml. Edit the script, not the table. `make wire2` runs the lane, blocks, delay and integrator benches at tt, ss and ff with every wire load doubled (`--at wire=2`), about 165 CPU minutes on 8 cores, and keeps signoff's table as build/wire2/summary.md. The logic bench simulates RTL, which has no corners and no wire loads, so it is not run at wire = 2.
 
-The margin is the figure less the limit for a minimum and the limit less the figure for a maximum, at the worst of the corners where the row holds. A figure in parentheses was measured at a corner where the row does not hold and gives no margin. A row that a run did not measure has no margin. The offset, half-rate, write and flow rows have no bench yet (signoff/pending). The table holds the specification's and the own [[spec]] rows, so the energy goal (read plus write energy) is not in it. The lane prints its committed lane parameters' check only with no corner parameter moved, so lane_parameters_current has no figure at wire = 2.
+The margin is the figure less the limit for a minimum and the limit less the figure for a maximum, at the worst of the corners where the row holds. A figure in parentheses was measured at a corner where the row does not hold and gives no margin. A row that a run did not measure has no margin. The offset, half-rate and write rows have no bench yet (signoff/pending). The flow rows are the routed logic's, which has no corners and no wire loads (doc/logic.md, Flow). The table holds the specification's and the own [[spec]] rows, so the energy goal (read plus write energy) is not in it. The lane prints its committed lane parameters' check only with no corner parameter moved, so lane_parameters_current has no figure at wire = 2.
 
 The wire = 1 columns come from the sign-off run of commit 1374290 (`signoff run signoff/read_slice.toml` in `.ci/run` on a clean clone, 8 cores), whose circuits and benches are those of this tree. The wire = 2 columns come from `make wire2` on the same tree, run alone on the machine. The voltage budget's margin is judged at ss alone, and at ff it ends under the limit at both wire loads (doc/model.md). window_width is now the integrating window, measured on the integrator's win at the levels where its steering switches take half their share of the current (doc/lane.md). It misses the architecture's 3 ps at ff at both wire loads, because at ff the switches conduct from win levels near 0.24 vdd, and it stands open in signoff/pending. win_b at vdd/2, the measure before, gave 0.40, 0.67 and 0.54 ps at wire = 1 and 1.06, 2.28 and 0.77 ps at wire = 2. The window budget with mismatch at every wire load is open as well (signoff/pending).
 
@@ -121,11 +121,11 @@ Insertion loss of the 4 mm line with and without the 150 fF ends, from the proje
 
 ![Held outputs at tt](held_eye_tt.png)
 
-Held outputs of the four paths at their decisions, schematic lane at tt, drawn by `SIGNOFF_CORNER=tt python3 benches/lane.py --plot doc/held_eye_tt.png` on the circuits of this tree. The run gave 116.08 mV of held eye and 0 errors in 512 bits on code 205 and rotation 7, as the sign-off run did.
+Held outputs of the four paths at their decisions, schematic lane at tt, drawn by `SIGNOFF_CORNER=tt python3 benches/lane.py --plot doc/held_eye_tt.png` on the circuits of this tree. The run gave 116.08 mV of held eye and 0 errors in 512 bits on code 205 and rotation 7, which training found before it took the lowest run within 4 codes of the widest. It was not redrawn at the present code 105 and rotation 6, on which the sign-off run held 115.16 mV.
 
 ![Held outputs at ss](held_eye_ss.png)
 
-The same at ss, schematic lane, drawn by `SIGNOFF_CORNER=ss python3 benches/lane.py --plot doc/held_eye_ss.png`. The run gave 129.47 mV of held eye and 0 errors in 512 bits on code 159 and rotation 9, as the sign-off run did.
+The same at ss, schematic lane, drawn by `SIGNOFF_CORNER=ss python3 benches/lane.py --plot doc/held_eye_ss.png`. The run gave 129.47 mV of held eye and 0 errors in 512 bits on code 159 and rotation 9, the code before the centring change. It was not redrawn at the present code 84 and rotation 8, on which the sign-off run held 130.55 mV.
 
 ![Timing bathtub at ss](bathtub_ss.png)
 

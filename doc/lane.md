@@ -113,3 +113,5 @@ Over the six corners and wire loads the parts are these. window_gen with the int
 | parameters_current | 1 when model/lane_parameters/CORNER.toml, which the logic bench trains on, equals the file that this corner's block runs just built, 0 when it differs. Printed at tt, ss and ff with no corner parameter moved, and held by the own row lane_parameters_current |
 
 The sign-off run on a clean clone of commit 1374290 (`signoff run signoff/read_slice.toml` in `.ci/run`, schematic), with the single-chain delay line, printed bits = 512, simulated_bits = 672 and 0 errors at each corner, with held eyes of 116.08, 129.47 and 85.94 mV on codes 205, 159 and 143 and rotations 7, 9 and 5 at tt, ss and ff, and parameters_current = 1 at each. Path 0's first window fell on bits 7, 9 and 5. Its bursts took 1,422, 1,273 and 1,504 CPU seconds, 2.12, 1.89 and 2.24 s a simulated bit, with every other bench of the run beside them. The integrating windows were 1.39, 0.74 and 3.28 ps from one UI at their worst (win_b 0.40, 0.67 and 0.54 ps), with the switches' levels at 0.34 and 0.46 vdd at tt, 0.38 and 0.55 at ss and 0.24 and 0.23 at ff.
+
+Delay centring now takes the lowest passing run within 4 codes of the widest (doc/logic.md, Training sequence). The sign-off run on a clean clone of commit e5e24a2, with the same circuits, trained codes 105, 84 and 143 and rotations 6, 8 and 5 at tt, ss and ff, and printed bits = 512 and 0 errors at each corner, with held eyes of 115.16, 130.55 and 85.94 mV, read energies of 0.1526, 0.1357 and 0.1851 pJ/bit and parameters_current = 1 at each. Path 0's first window fell on bits 6, 8 and 5. The integrating windows were 1.84, 0.60 and 3.28 ps from one UI at their worst (win_b 0.47, 0.77 and 0.54 ps). The bursts took 1,755, 1,603 and 1,813 CPU seconds, 2.61, 2.39 and 2.70 s a simulated bit, on a machine more loaded than in the run above, since the flow bench's router ran four threads beside them. ff trained to the same code as before and gave the same figures.
