@@ -70,7 +70,7 @@ The table is written by `make datasheet` (readslice/report.py) from signoff's ow
 
 The margin is the figure less the limit for a minimum and the limit less the figure for a maximum, at the worst of the corners where the row holds. A figure in parentheses was measured at a corner where the row does not hold and gives no margin. A row that a run did not measure has no margin. The offset, half-rate and write rows have no bench yet (signoff/pending). The flow rows are the routed logic's, which has no corners and no wire loads (doc/logic.md, Flow). The table holds the specification's and the own [[spec]] rows, so the energy goal (read plus write energy) is not in it. The lane prints its committed lane parameters' check only with no corner parameter moved, so lane_parameters_current has no figure at wire = 2.
 
-The wire = 1 columns come from the sign-off run of commit 1374290 (`signoff run signoff/read_slice.toml` in `.ci/run` on a clean clone, 8 cores), whose circuits and benches are those of this tree. The wire = 2 columns come from `make wire2` on the same tree, run alone on the machine. The voltage budget's margin is judged at ss alone, and at ff it ends under the limit at both wire loads (doc/model.md). window_width is now the integrating window, measured on the integrator's win at the levels where its steering switches take half their share of the current (doc/lane.md). It misses the architecture's 3 ps at ff at both wire loads, because at ff the switches conduct from win levels near 0.24 vdd, and it stands open in signoff/pending. win_b at vdd/2, the measure before, gave 0.40, 0.67 and 0.54 ps at wire = 1 and 1.06, 2.28 and 0.77 ps at wire = 2. The window budget with mismatch at every wire load is open as well (signoff/pending).
+The wire = 1 columns come from the sign-off run of commit 77b5815 (`signoff run signoff/read_slice.toml` in `.ci/run` on a clean clone, 8 cores), whose circuits, logic and benches are those of this tree. The wire = 2 columns come from `make wire2` on commit d261470, the same circuits, logic and benches, run alone on the machine. There the lane trained to codes 68, 37 and 115 and rotations 6, 8 and 5 at tt, ss and ff, and its figures equal those of the `make wire2` run of 1374290. The voltage budget's margin is judged at ss alone, and at ff it ends under the limit at both wire loads (doc/model.md). window_width is now the integrating window, measured on the integrator's win at the levels where its steering switches take half their share of the current (doc/lane.md). It misses the architecture's 3 ps at ff at both wire loads, because at ff the switches conduct from win levels near 0.24 vdd, and it stands open in signoff/pending. win_b at vdd/2, the measure before, gave 0.47, 0.77 and 0.54 ps at wire = 1 and 1.06, 2.28 and 0.77 ps at wire = 2. The window budget with mismatch at every wire load is open as well (signoff/pending).
 
 <!-- results table: written by `make datasheet` (python3 -m readslice.report datasheet) -->
 | Row | Source | Unit | Limit | tt, wire 1 | ss, wire 1 | ff, wire 1 | tt, wire 2 | ss, wire 2 | ff, wire 2 | margin, wire 1 | margin, wire 2 | margin moves, wire 1 to 2 |
@@ -78,26 +78,26 @@ The wire = 1 columns come from the sign-off run of commit 1374290 (`signoff run 
 | `prbs_tt` | schematic lane | errors | at most 0 | 0 |  |  | 0 | (0) | (0) | 0 at tt | 0 at tt | 0 |
 | `prbs` | schematic lane | errors | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 at tt, ss, ff | 0 at tt, ss, ff | 0 |
 | `prbs_bits` | schematic lane | bits | at least 508 | 512 | 512 | 512 | 512 | 512 | 512 | +4 at tt, ss, ff | +4 at tt, ss, ff | 0 |
-| `held_eye` | schematic lane | mV | at least 60 |  | 129.5 |  | (110.5) | 120.7 | (83.3) | +69.47 at ss | +60.7 at ss | -8.77 |
-| `pad_eye_width` | schematic lane | UI | at least 0.6 |  | 0.9393 |  | (0.9378) | 0.9363 | (0.9384) | +0.3393 at ss | +0.3363 at ss | -0.003 |
-| `model_agreement` | model against schematic lane | % | at most 20 | 2.63 | 2.19 | 10.03 | 2.48 | 1.77 | 9.68 | +9.97 at ff | +10.32 at ff | +0.35 |
+| `held_eye` | schematic lane | mV | at least 60 |  | 130.6 |  | (110.5) | 120.7 | (83.3) | +70.55 at ss | +60.7 at ss | -9.85 |
+| `pad_eye_width` | schematic lane | UI | at least 0.6 |  | 0.9395 |  | (0.9378) | 0.9363 | (0.9384) | +0.3395 at ss | +0.3363 at ss | -0.0032 |
+| `model_agreement` | model against schematic lane | % | at most 20 | 1.74 | 2.44 | 10.03 | 2.48 | 1.77 | 9.68 | +9.97 at ff | +10.32 at ff | +0.35 |
 | `offset_trimmed` | schematic mismatch bench | mV | at most 10 | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured |
 | `offset_samples` | schematic mismatch bench | paths | at least 64 | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured |
 | `delay_step` | schematic delay line | ps | at most 2.5 | 1.702 | 2.338 | 1.295 | 1.625 | 2.045 | 1.292 | +0.162 at ss | +0.455 at ss | +0.293 |
 | `delay_monotonic` | schematic delay line | 1 if every step is positive | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | 0 at tt, ss, ff | 0 at tt, ss, ff | 0 |
 | `delay_range` | schematic delay line | ps | at least 94 | 199.3 | 264.1 | 162.1 | 204.9 | 273.3 | 165.4 | +68.1 at ff | +71.4 at ff | +3.3 |
 | `halfrate_height` | schematic integrator and slicer | % | at most 20 |  | not measured |  |  | not measured |  | not measured | not measured | not measured |
-| `read_energy` | schematic lane | pJ/bit | at most 1.5 | 0.17 |  |  | 0.1604 | (0.1441) | (0.1919) | +1.33 at tt | +1.34 at tt | +0.0096 |
+| `read_energy` | schematic lane | pJ/bit | at most 1.5 | 0.1526 |  |  | 0.1604 | (0.1441) | (0.1919) | +1.347 at tt | +1.34 at tt | -0.0078 |
 | `write_energy` | schematic serialiser and driver into the channel, PRBS7 at 12.8 Gb/s | pJ/bit | at most 1.5 | not measured |  |  | not measured |  |  | not measured | not measured | not measured |
 | `wake_words` | model | word clocks | at most 64 | 19 | 19 | 19 | 19 | 19 | 19 | +45 at tt, ss, ff | +45 at tt, ss, ff | 0 |
 | `eye_1e12` | model | mV | at least 40 (stretch) | 113.3 | 114.8 | 98.88 | 108.2 | 107.4 | 95.71 | +58.88 at ff | +55.71 at ff | -3.174 |
 | `logic_failures` | RTL | failures | at most 0 | 0 |  |  | not run | not run | not run | 0 at tt | not run | not run |
-| `logic_cases` | RTL | cases | at least 8 | 11 |  |  | not run | not run | not run | +3 at tt | not run | not run |
-| `flow_violations` | routed logic | violations | at most 0 | not measured |  |  | not measured |  |  | not measured | not measured | not measured |
-| `flow_setup_slow` | routed logic | ps | at least 0 | not measured |  |  | not measured |  |  | not measured | not measured | not measured |
-| `flow_hold_slow` | routed logic | ps | at least 0 | not measured |  |  | not measured |  |  | not measured | not measured | not measured |
-| `flow_setup_fast` | routed logic | ps | at least 0 | not measured |  |  | not measured |  |  | not measured | not measured | not measured |
-| `flow_hold_fast` | routed logic | ps | at least 0 | not measured |  |  | not measured |  |  | not measured | not measured | not measured |
+| `logic_cases` | RTL | cases | at least 8 | 13 |  |  | not run | not run | not run | +5 at tt | not run | not run |
+| `flow_violations` | routed logic | violations | at most 0 | 0 |  |  | not run | not run | not run | 0 at tt | not run | not run |
+| `flow_setup_slow` | routed logic | ps | at least 0 | 57.18 |  |  | not run | not run | not run | +57.18 at tt | not run | not run |
+| `flow_hold_slow` | routed logic | ps | at least 0 | 42.14 |  |  | not run | not run | not run | +42.14 at tt | not run | not run |
+| `flow_setup_fast` | routed logic | ps | at least 0 | 265.4 |  |  | not run | not run | not run | +265.4 at tt | not run | not run |
+| `flow_hold_fast` | routed logic | ps | at least 0 | 22.4 |  |  | not run | not run | not run | +22.4 at tt | not run | not run |
 | `integrator_gain` | schematic integrator |  | at least 0.85 | 1.132 | 1.113 | 1.027 | 1.109 | 1.077 | 1.014 | +0.177 at ff | +0.164 at ff | -0.013 |
 | `integrator_headroom` | schematic integrator | mV | at least 0 | 148.2 | 39.44 | 189.8 | 146.8 | 38.99 | 188.9 | +39.44 at ss | +38.99 at ss | -0.45 |
 | `integrator_tail_margin` | schematic integrator | mV | at least 50 |  | 82.77 |  | (125) | 83.41 | (166.8) | +32.77 at ss | +33.41 at ss | +0.64 |
@@ -110,7 +110,9 @@ The wire = 1 columns come from the sign-off run of commit 1374290 (`signoff run 
 | `strobe_lost_pulses` | schematic strobe_rx and delay_line from the idle state | pulses | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 at tt, ss, ff | 0 at tt, ss, ff | 0 |
 | `strobe_rx_power` | schematic strobe_rx | mW | at most 0.5 | 0.1684 | 0.1417 | 0.2117 | 0.2033 | 0.1797 | 0.2425 | +0.2883 at ff | +0.2575 at ff | -0.0308 |
 | `lane_parameters_current` | schematic lane | 1 if equal | at least 1 | 1 | 1 | 1 | not measured | not measured | not measured | 0 at tt, ss, ff | not measured | not measured |
-| `window_width` | schematic lane | ps | at most 3 | 1.39 | 0.74 | 3.28 | 2.39 | 2.31 | 3.18 | -0.28 at ff | -0.18 at ff | +0.1 |
+| `window_width` | schematic lane | ps | at most 3 | 1.84 | 0.6 | 3.28 | 2.39 | 2.31 | 3.18 | -0.28 at ff | -0.18 at ff | +0.1 |
+| `flow_unconstrained` | routed logic | endpoints | at most 0 | 0 |  |  | not run | not run | not run | 0 at tt | not run | not run |
+| `flow_derate` | routed logic | % | at least 5 | 5 |  |  | not run | not run | not run | 0 at tt | not run | not run |
 <!-- end of the results table -->
 
 ## Plots
