@@ -105,7 +105,7 @@ def deck(folder, corner, bias_text, drive="buffer"):
              "xwindow supply win_b supply 0 phase_driver", "xdump supply dump supply 0 phase_driver",
              f"vdq dq_source 0 {vddq / 2:.6g}", "rdq dq_source dq 40",
              "xb vdd_bias 0 en lck pbias nbias bias_case",
-             "xr vddq 0 vref vref_gen",
+             "xr vddq 0 vref 0 vref_gen",
              "xi vdd 0 dq vref win_b dump half pbias outp outn integrator",
              ".option noopiter", ".control", "set wr_singlescale", "set wr_vecnames",
              "save " + " ".join(PROBES), f"tran 1p {STOP:.6e}",

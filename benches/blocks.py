@@ -2,8 +2,8 @@
 
 Three ngspice runs, at most two at a time:
   pulses    one-UI pulses on the victim, a first and a second neighbour through the
-            interposer into the pad's real load (disabled tx_driver, four integrators,
-            bias, reference and the strobe receiver on the strobe pins)
+            interposer into the pad's real load (disabled tx_driver, cal_switch off, four
+            integrators, bias, reference and the strobe receiver on the strobe pins)
   transfer  integrator with window_gen and the slicer as load, the phases through a copy of
             the divider's output buffer: bias settling from en, then held outp less outn
             at sclk's rise against constant levels of dq less vref
@@ -41,7 +41,7 @@ _LOGIC.loader.exec_module(logic_bench)
 UI = sources.UI
 CYCLE = 4 * UI
 CELLS = ["vref_gen", "bias_gen", "strobe_rx", "delay_line", "divider", "window_gen",
-         "integrator", "slicer", "retimer", "demux", "tx_driver"]
+         "integrator", "slicer", "retimer", "demux", "tx_driver", "cal_switch"]
 TOP = spice.CIRCUITS / "read_slice.sp"
 RAMP = 100e-12
 CLOCK_EDGE = 10e-12
@@ -161,16 +161,18 @@ def pulse_deck(folder):
               "xline_rdqs_t dram_rdqs_t rdqs_t 0 interposer_line",
               "xline_rdqs_c dram_rdqs_c rdqs_c 0 interposer_line"]
 
-    # pad load: path 0 integrating with its outputs held by dump, the other three shut.
+    # pad load: path 0 integrating with its outputs held by dump, the other three shut, cal low.
     # ck and ckb carry the 4 fF wire of read_slice.sp and about 1 fF of delay line input.
     lines += ["ven en 0 pwl(0 0 {:.4e} {{vdd}})".format(RAMP), "rhalf half 0 200",
-              instance("xvref", "vref_gen", vddq="vddq", vref="vref"), bias(),
+              instance("xvref", "vref_gen", vddq="vddq", vref="vref", cal="0"), bias(),
               instance("xstrobe", "strobe_rx", vdd="vdd", rdqs_t="rdqs_t", rdqs_c="rdqs_c", en="en",
                        ck="ck", ckb="ckb"),
               "cload_ck ck 0 {5f*wire*cscale}", "cload_ckb ckb 0 {5f*wire*cscale}",
               instance("xdriver", "tx_driver", vdd="vdd", vddq="vddq", d="txd", oe="oe", dq="dq",
                        **{f"seg{bit}": f"seg{bit}" for bit in range(8)}),
-              "voe oe 0 0", "vtxd txd 0 0"] + [f"vseg{bit} seg{bit} 0 0" for bit in range(8)]
+              "voe oe 0 0", "vtxd txd 0 0",
+              instance("xcal_switch", "cal_switch", vdd="vdd", cal="0", dq="dq", vref="vref")]
+    lines += [f"vseg{bit} seg{bit} 0 0" for bit in range(8)]
     for path in range(4):
         window = "0" if path == 0 else "vdd"
         lines += [f"rwin_b{path} win_b{path} {window} 200", f"rdump{path} dump{path} vdd 200",
@@ -246,7 +248,7 @@ def transfer_deck(folder, corner):
     lines += [f"ven_source en_source 0 {spice.edge_pwl([(ENABLE_AT, vdd)], 0, 20e-12)}", "ren en_source en 200",
               "rhalf half 0 200",
               f"vdq dq_source 0 {source}", "rdq dq_source dq 40",
-              instance("xvref", "vref_gen", vddq="vddq", vref="vref"), bias(),
+              instance("xvref", "vref_gen", vddq="vddq", vref="vref", cal="0"), bias(),
               instance("xwindow", "window_gen", vdd="vdd", pm1="p3", pk="p0", pp1="p1", pp2="p2",
                        win_b="win_b", sclk="sclk", dump="dump"),
               integrator("xintegrator", "win_b", "dump", "outp", "outn"),
@@ -350,7 +352,7 @@ def run_transfer(folder, corner):
 
 KNOWN_TOP_PORTS = ["vdd", "vss", "vddq", "dq", "rdqs_t", "rdqs_c", "en", "rst", "half",
                    *[f"code{bit}" for bit in range(8)], "oe", "txd", *[f"seg{bit}" for bit in range(8)],
-                   *[f"rx{bit}" for bit in range(8)], "ck_rd2", "ck_rd4", "lck"]
+                   *[f"rx{bit}" for bit in range(8)], "ck_rd2", "ck_rd4", "lck", "cal"]
 
 
 def top_instance():
@@ -379,7 +381,8 @@ def strobe_deck(folder):
 
     # register outputs and rst from a logic inverter
     lines += [f"vcode{bit} code{bit} 0 0" for bit in range(8)]
-    lines += ["vhalf half 0 0", "ven en 0 pwl(0 0 {:.4e} {{vdd}})".format(RAMP), "voe oe 0 0", "vtxd txd 0 0"]
+    lines += ["vhalf half 0 0", "ven en 0 pwl(0 0 {:.4e} {{vdd}})".format(RAMP), "voe oe 0 0", "vtxd txd 0 0",
+              "vcal cal 0 0"]
     lines += [f"vseg{bit} seg{bit} 0 0" for bit in range(8)]
     lines += [f"vrst_b rst_b 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 20e-12:.4e} {{vdd}})",
               f"nrst_p rst rst_b vdd vdd pmos_lvt l=20n nfin=2 {spice.junctions(2)}",

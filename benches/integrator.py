@@ -269,7 +269,7 @@ vdq dq_source 0 {dq_source}
 rdq dq_source dq 40
 
 xb vdd 0 en lck pbias nbias bias_gen
-xr vddq 0 vref vref_gen
+xr vddq 0 vref 0 vref_gen
 * path 0 of the lane, with its local wires
 xw vdd_window 0 p3 p0 p1 p2 win_b sclk dump window_gen
 cw_win_b win_b 0 {{1f*wire*cscale}}

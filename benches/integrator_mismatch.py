@@ -228,7 +228,7 @@ def deck(folder, corner, first_draw, count):
              f".include {cell_file}"] + DRIVER + [
              *sources(windows, vdd),
              f"vdq dq_source 0 {dq}", "rdq dq_source dq 40",
-             "xr vddq 0 vref vref_gen"]
+             "xr vddq 0 vref 0 vref_gen"]
     probes = ["v(dq)", "v(vref)"]
     if first_draw % PAIRS_PER_BIAS:
         raise ValueError(f"a deck must start a bias_gen group, not at draw {first_draw}")

@@ -31,7 +31,7 @@ COMMITTED_PARAMETERS = BENCHES.parent / "model" / "lane_parameters"
 
 UI = sources.UI
 CELLS = ["vref_gen", "bias_gen", "strobe_rx", "delay_line", "divider", "window_gen",
-         "integrator", "slicer", "retimer", "demux", "tx_driver"]
+         "integrator", "slicer", "retimer", "demux", "tx_driver", "cal_switch"]
 TOP = spice.CIRCUITS / "read_slice.sp"
 
 # Bench timing
@@ -67,7 +67,7 @@ def controls(code, half=0):
         level = "{vdd}" if (code >> bit) & 1 else "0"
         lines.append(f"vcode{bit} code{bit} 0 {level}")
     lines += [f"vhalf half 0 {'{vdd}' if half else '0'}",
-              "voe oe 0 0", "vtxd txd 0 0"]
+              "voe oe 0 0", "vtxd txd 0 0", "vcal cal 0 0"]
     lines += [f"vseg{bit} seg{bit} 0 0" for bit in range(8)]
     lines += ["* en from a logic inverter, rising at idle exit after power-up",
               f"ven_b en_b 0 pwl(0 {{vdd}} {ENABLE:.4e} {{vdd}} {ENABLE + 20e-12:.4e} 0)",
@@ -93,7 +93,7 @@ def controls(code, half=0):
 def top_instance():
     ports = (["vdd", "0", "vddq", "dq", "rdqs_t", "rdqs_c", "en", "rst", "half"]
              + [f"code{bit}" for bit in range(8)] + ["oe", "txd"] + [f"seg{bit}" for bit in range(8)]
-             + [f"rx{bit}" for bit in range(8)] + ["ck_rd2", "ck_rd4", "lck"])
+             + [f"rx{bit}" for bit in range(8)] + ["ck_rd2", "ck_rd4", "lck", "cal"])
     return "xslice " + " ".join(ports) + " read_slice"
 
 

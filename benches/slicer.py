@@ -300,7 +300,7 @@ def transient_deck(folder, values, levels):
              "nclock_second_n lck clock_first 0 0 nmos_lvt l=20n nfin=3 " + spice.junctions(3),
              "cw_clock_first clock_first 0 {0.15f*wire*cscale}", "cw_lck lck 0 {0.15f*wire*cscale}",
              "xbias vdd 0 en lck pbias nbias bias_gen",
-             "xreference vddq 0 vref vref_gen",
+             "xreference vddq 0 vref 0 vref_gen",
              "* phases behind 500 ohm, with the wire of read_slice.sp"]
     for index in range(4):
         lines += [f"vphase{index} phase_source{index} 0 {pwl(phase_points(index, cycles))}",

@@ -108,7 +108,7 @@ def deck(folder, corner, slicer_text, group, levels):
              f".include {spice.netlist(folder, ['bias_gen', 'vref_gen', 'integrator'])}",
              f".include {cell_file}"] + DRIVER + [
              *sources(windows, vdd, FIRST_WINDOW),
-             "xr vddq 0 vref vref_gen"]
+             "xr vddq 0 vref 0 vref_gen"]
     probes = []
     middle = vddq / 2
     for number in range(len(group)):

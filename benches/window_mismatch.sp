@@ -28,7 +28,7 @@ nclock_second_n lck clock_first 0 0 nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.
 cw_clock_first clock_first 0 {0.15f*wire*cscale}
 cw_lck lck 0 {0.15f*wire*cscale}
 xbias vdd 0 en lck pbias nbias bias_gen
-xreference vddq 0 vref vref_gen
+xreference vddq 0 vref 0 vref_gen
 
 * ck and ckb at 6.4 GHz with ideal duty, static with ck low until 2 ns
 vck ck_source 0 pulse(0 {vdd} 1.99n 20p 20p 58.125p 156.25p)

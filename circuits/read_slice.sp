@@ -6,9 +6,10 @@
 + code0 code1 code2 code3 code4 code5 code6 code7
 + oe txd seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7
 + rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 ck_rd2 ck_rd4 lck
++ cal
 
 * references
-xvref vddq vss vref vref_gen
+xvref vddq vss vref cal vref_gen
 xbias vdd vss en lck pbias nbias bias_gen
 
 * strobe path
@@ -41,11 +42,16 @@ xdemux vdd vss r0 r1 r2 r3 p0 p1 p2 p3 rst rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 ck_rd
 * write driver, high-Z on read
 xdriver vdd vss vddq txd seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 oe dq tx_driver
 
+* offset calibration: the pad tied to vref
+xcal_switch vdd vss cal dq vref cal_switch
+
 * long nets
 * dq and vref run 50 um to the four integrators
 cw_dq dq vss {10f*wire*cscale}
 cw_vref vref vss {10f*wire*cscale}
 cw_pbias pbias vss {6f*wire*cscale}
+* cal reaches the pad's switch and vref_gen over 20 um
+cw_cal cal vss {4f*wire*cscale}
 * the controller's 6.4 GHz clock reaches bias_gen over 20 um
 cw_lck lck vss {4f*wire*cscale}
 * strobe and phases cross the slice, 20 um each
