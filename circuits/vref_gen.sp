@@ -3,8 +3,9 @@
 * 20 uA from vddq at tt
 rtop vddq vref {10k*rscale}
 rbottom vref vss {10k*rscale}
-* absorbs kick from the vref gates of four integrators
-cdecouple vref vss {1p*cscale}
+* absorbs kick from the vref gates of four integrators and from the calibration
+* switches, whose channels leave about 7 fC on vref as cal falls: 3 pF keeps that to 2.5 mV
+cdecouple vref vss {3p*cscale}
 
 * calibration divider, 100 uA from vddq at tt while cal is high
 * cal_switch hands the pad's leakage to vref, up to 0.3 uA at ss, which the
