@@ -36,7 +36,9 @@ COLUMNS = ["time", "v(dq)", "v(vref)", "v(vddq)", "v(cal)", "i(vsense)"]
 
 # Deck timing (calibration.sp)
 DRIVER_OFF = 1.5e-9
-STOP = 84e-9
+STOP = 125e-9
+RELEASE_SPAN = 40e-9                # after cal falls
+SETTLE_TOLERANCE = 1e-3
 LEAKAGE_SPAN = (0.5e-9, 1.4e-9)     # line held by the DRAM's driver, cal low
 
 # Gate run (calibration_gates.sp)
@@ -63,6 +65,50 @@ def value_at(time, wave, at, name):
     if not time[0] <= at <= time[-1]:
         raise spice.SimulationError(f"{name} is not there at {at * 1e9:.3f} ns, the run ends at {time[-1] * 1e9:.3f} ns")
     return float(np.interp(at, time, wave))
+
+
+def cal_fall(time, cal, vdd):
+    """Time at which cal first crosses vdd/2 downward; it must fall exactly once."""
+    falls = measure.edges(time, cal, vdd / 2, rising=False)
+    if falls.size != 1:
+        raise spice.SimulationError(f"cal fell {falls.size} times, not once")
+    return float(falls[0])
+
+
+def settle_time(time, error, start, end, tolerance=SETTLE_TOLERANCE):
+    """Time from START after which |ERROR| stays within TOLERANCE up to END.
+
+    The error must be inside at END, and the run must reach END.
+    """
+    time = np.asarray(time, dtype=float)
+    error = np.asarray(error, dtype=float)
+    if time.size < 2 or time[-1] < end or start >= end:
+        raise spice.SimulationError(f"the run does not reach {end * 1e9:.3f} ns")
+    inside = (time >= start) & (time <= end)
+    if not np.all(np.isfinite(error[inside])):
+        raise spice.SimulationError("the error is not finite")
+    outside = np.flatnonzero(inside & (np.abs(error) > tolerance))
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if time[last] >= end or last + 1 >= time.size:
+        raise spice.SimulationError(f"the error is still beyond {tolerance * 1e3:g} mV at {end * 1e9:.3f} ns")
+    # crossing of the tolerance between the last sample outside and the next
+    level = np.sign(error[last]) * tolerance
+    fraction = (level - error[last]) / (error[last + 1] - error[last])
+    return float(time[last] + fraction * (time[last + 1] - time[last]) - start)
+
+
+def release(table, vdd, span=RELEASE_SPAN):
+    """Largest |vref less vddq/2| after cal falls, and its value SPAN later."""
+    time = table["time"]
+    fall = cal_fall(time, table["v(cal)"], vdd)
+    error = table["v(vref)"] - table["v(vddq)"] / 2
+    after = time >= fall
+    if time[-1] < fall + span or np.count_nonzero(after) < 2:
+        raise spice.SimulationError(f"the run ends before {(fall + span) * 1e9:.3f} ns")
+    peak = float(np.max(np.abs(error[after & (time <= fall + span)])))
+    return peak, value_at(time, error, fall + span, "vref")
 
 
 def vote_error(table, vdd, wait=FIRST_VOTE):
@@ -146,9 +192,13 @@ def measure_corner():
     with ThreadPoolExecutor(2) as pool:
         jobs = {level: pool.submit(run_level, folder / level, level) for level in START_LEVELS}
         tables = {level: job.result() for level, job in jobs.items()}
-    errors, differences, leakages, idle = {}, {}, {}, {}
+    errors, differences, leakages, idle, settling, kicks, recovered = {}, {}, {}, {}, {}, {}, {}
     for level, table in tables.items():
         errors[level], differences[level] = vote_error(table, corner["vdd"])
+        rise = cal_rise(table["time"], table["v(cal)"], corner["vdd"])
+        settling[level] = settle_time(table["time"], table["v(vref)"] - table["v(vddq)"] / 2, rise,
+                                      rise + FIRST_VOTE)
+        kicks[level], recovered[level] = release(table, corner["vdd"])
         leakages[level] = span_leakage(table["time"], table["i(vsense)"])
         idle[level] = value_at(table["time"], table["v(vref)"], LEAKAGE_SPAN[1], "vref") \
             - value_at(table["time"], table["v(vddq)"], LEAKAGE_SPAN[1], "vddq") / 2
@@ -161,11 +211,16 @@ def measure_corner():
     for level in START_LEVELS:
         print(f"# line left {level}: vref less vddq/2 at the vote {1e3 * errors[level]:+.4f} mV, "
               f"dq less vref {1e3 * differences[level]:+.4f} mV, switch current off {1e6 * leakages[level]:.4f} uA, "
-              f"vref less vddq/2 with cal low {1e3 * idle[level]:+.4f} mV")
+              f"vref less vddq/2 with cal low {1e3 * idle[level]:+.4f} mV, within 1 mV "
+              f"{1e9 * settling[level]:.2f} ns after cal rises, {1e3 * kicks[level]:.3f} mV at most after cal falls "
+              f"and {1e3 * recovered[level]:+.4f} mV {RELEASE_SPAN * 1e9:g} ns later")
     figures = {"vref_error_mv": 1e3 * error,
                "switch_leakage_ua": 1e6 * leakage,
                "vote_dq_less_vref_mv": 1e3 * max(abs(value) for value in differences.values()),
                "idle_vref_error_mv": 1e3 * max(abs(value) for value in idle.values()),
+               "settle_ns": 1e9 * max(settling.values()),
+               "release_kick_mv": 1e3 * max(kicks.values()),
+               "release_error_mv": 1e3 * max(abs(value) for value in recovered.values()),
                "cpu_seconds": own.ru_utime + own.ru_stime + children_cpu()}
     for name, value in figures.items():
         if not np.isfinite(value):

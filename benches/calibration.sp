@@ -3,7 +3,8 @@
 * start.spice sets start_level, the level at which the line was left (0 V or vddq). The
 * DRAM's driver holds the victim there until 1.5 ns and then turns off, which a bench switch
 * at the DRAM end stands for, so the line floats with the DRAM end open. The neighbours are
-* parked low through their 40 ohm drivers. cal rises at 2.5 ns through a logic inverter.
+* parked low through their 40 ohm drivers. cal rises at 2.5 ns through a logic inverter and
+* falls at 84 ns, after the first vote.
 .include corner.spice
 .include circuits.spice
 .include start.spice
@@ -53,14 +54,14 @@ vsense dq switch_dq 0
 xswitch vdd 0 cal switch_dq vref cal_switch
 
 * cal from a logic inverter
-vcal_b cal_b 0 pwl(0 {vdd} 2.5n {vdd} 2.52n 0)
+vcal_b cal_b 0 pwl(0 {vdd} 2.5n {vdd} 2.52n 0 84n 0 84.02n {vdd})
 ncal_p cal cal_b vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
 ncal_n cal cal_b 0 0 nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 84n 0 200p
+tran 5p 125n 0 200p
 wrdata calibration.txt v(dq) v(vref) v(vddq) v(cal) i(vsense)
 .endc
 .end

@@ -125,7 +125,7 @@ def deck(folder, bits, stop, code, first=0, step="1p", reltol=None):
 
     The operating point of the whole lane does not converge, so the run starts at 0 V and
     ramps the supplies. vref starts at its final value, as after a long time powered, because
-    its decoupling would take 25 ns to charge. The short clock run keeps a step of at most
+    its decoupling would take 75 ns to charge. The short clock run keeps a step of at most
     1 ps and the default tolerances. The bursts take 2 ps and a relative tolerance of 5e-3,
     each of which moved no held value by more than 0.7 mV (doc/lane.md).
     """

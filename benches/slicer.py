@@ -5,7 +5,7 @@ vref_gen as in the lane, so it sees the integrator's output impedance and common
 win_b, sclk and dump come from window_gen, whose phases are complementary sources with
 20 ps edges behind 500 ohm. dq comes from the 40 ohm bench driver and holds one level
 from the middle of the idle UI before each window to the middle of the one after it.
-Supplies ramp from 0 V, vref starts at its final value (its decoupling takes 25 ns to
+Supplies ramp from 0 V, vref starts at its final value (its decoupling takes 75 ns to
 charge) and the first SETTLE_CYCLES cycles (12 ns) let the bias settle, which took 9 ns at
 ss from power-up.
 

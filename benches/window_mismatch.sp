@@ -11,7 +11,7 @@
 
 vdd vdd 0 pwl(0 0 100p {vdd})
 vddq vddq 0 pwl(0 0 100p {vddq})
-* vref_gen's decoupling takes 25 ns to charge
+* vref_gen's decoupling takes 75 ns to charge
 .ic v(vref)={vddq/2}
 
 * bias enabled after power-up, half rate off, both through 200 ohm

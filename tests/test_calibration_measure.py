@@ -22,12 +22,22 @@ TAU = 10e-9
 STEP = 50e-12
 
 
-def run(start=0.1, offset=0.0, dq_offset=0.0, stop=bench.STOP, cal_at=CAL_AT):
-    """vref starts START above vddq/2 when cal rises and decays with TAU to OFFSET; dq sits DQ_OFFSET above vref."""
+FALL_AT = 84e-9
+RELEASE_TAU = 15e-9
+
+
+def run(start=0.1, offset=0.0, dq_offset=0.0, stop=bench.STOP, cal_at=CAL_AT, kick=-0.0025):
+    """vref starts START above vddq/2 when cal rises and decays with TAU to OFFSET; dq sits DQ_OFFSET above vref.
+
+    cal falls at FALL_AT, where vref jumps by KICK and decays back with RELEASE_TAU.
+    """
     time = np.arange(0.0, stop + STEP / 2, STEP)
     after = np.clip(time - cal_at, 0.0, None)
     vref = VDDQ / 2 + offset + np.where(time < cal_at, 0.0, start * np.exp(-after / TAU))
+    released = time >= FALL_AT
+    vref = vref + np.where(released, kick * np.exp(-np.clip(time - FALL_AT, 0.0, None) / RELEASE_TAU), 0.0)
     cal = np.clip((time - cal_at) / 20e-12 + 0.5, 0.0, 1.0) * VDD
+    cal = np.minimum(cal, np.clip((FALL_AT - time) / 20e-12 + 0.5, 0.0, 1.0) * VDD)
     return {"time": time, "v(vref)": vref, "v(vddq)": np.full(time.size, VDDQ), "v(cal)": cal,
             "v(dq)": vref + dq_offset, "i(vsense)": np.zeros(time.size)}
 
@@ -138,3 +148,41 @@ def test_step_capacitance_fails_on_the_wrong_sign_or_a_short_run():
 def test_a_truncated_garbled_or_missing_output_fails(name):
     with pytest.raises((SimulationError, ValueError)):
         bench.read_run(CASES / name, name)
+
+
+def test_settle_time_known_answer_for_both_signs():
+    for sign in (1, -1):
+        table = run(start=sign * 0.1)
+        error = table["v(vref)"] - VDDQ / 2
+        value = bench.settle_time(table["time"], error, CAL_AT, CAL_AT + bench.FIRST_VOTE)
+        assert value == pytest.approx(TAU * math.log(100), abs=0.2e-9)
+
+
+def test_settle_time_is_zero_inside_and_fails_outside():
+    table = run(start=0.0005)
+    error = table["v(vref)"] - VDDQ / 2
+    assert bench.settle_time(table["time"], error, CAL_AT, CAL_AT + bench.FIRST_VOTE) == 0.0
+    table = run(start=0.1, offset=0.002)
+    error = table["v(vref)"] - VDDQ / 2
+    with pytest.raises(SimulationError):
+        bench.settle_time(table["time"], error, CAL_AT, CAL_AT + bench.FIRST_VOTE)
+    with pytest.raises(SimulationError):
+        bench.settle_time(table["time"][:100], error[:100], CAL_AT, CAL_AT + bench.FIRST_VOTE)
+
+
+def test_release_known_answer():
+    peak, later = bench.release(run(kick=-0.0025), VDD)
+    assert peak == pytest.approx(0.0025, rel=0.02)
+    assert later == pytest.approx(-0.0025 * math.exp(-bench.RELEASE_SPAN / RELEASE_TAU), rel=0.01)
+    peak, later = bench.release(run(kick=0.004), VDD)
+    assert peak == pytest.approx(0.004, rel=0.02)
+    assert later > 0
+
+
+def test_release_fails_without_a_fall_or_a_whole_span():
+    table = run()
+    table["v(cal)"] = np.where(table["time"] > CAL_AT, VDD, 0.0)
+    with pytest.raises(SimulationError):
+        bench.release(table, VDD)
+    with pytest.raises(SimulationError):
+        bench.release(run(stop=100e-9), VDD)
