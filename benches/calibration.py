@@ -2,7 +2,8 @@
 
 benches/calibration.sp runs once with the idle line left at 0 V and once at vddq. With
 --gates it runs benches/calibration_gates.sp instead, which measures the integrator gate
-capacitance that calibration.sp puts on dq and vref.
+capacitance that calibration.sp puts on dq and vref, and with --pad benches/calibration_pad.sp,
+which measures cal_switch's load on the pad.
 """
 
 import argparse
@@ -22,6 +23,8 @@ from readslice import measure, sources, spice  # noqa: E402
 BENCHES = Path(__file__).resolve().parent
 DECK = BENCHES / "calibration.sp"
 GATES_DECK = BENCHES / "calibration_gates.sp"
+PAD_DECK = BENCHES / "calibration_pad.sp"
+PAD_FREQUENCY = 1e9
 CELLS = ["vref_gen", "cal_switch", "tx_driver"]
 GATES_CELLS = ["bias_gen", "integrator"]
 
@@ -164,6 +167,21 @@ def step_capacitance(time, stepped, reference, span, step=GATE_STEP):
     return capacitance
 
 
+def ac_capacitance(frequency, susceptance_current, at=PAD_FREQUENCY):
+    """Capacitance from the imaginary part of a 1 V source's current at frequency AT."""
+    frequency = np.asarray(frequency, dtype=float)
+    current = np.asarray(susceptance_current, dtype=float)
+    if frequency.size == 0 or current.shape != frequency.shape or not np.all(np.isfinite(current)):
+        raise spice.SimulationError("the ac run holds no finite currents")
+    near = np.flatnonzero(np.isclose(frequency, at, rtol=1e-2))
+    if near.size == 0:
+        raise spice.SimulationError(f"the ac run holds no point at {at:g} Hz")
+    capacitance = float(current[near[0]] / (2 * np.pi * frequency[near[0]]))
+    if capacitance <= 0:
+        raise spice.SimulationError(f"capacitance {capacitance:.3g} F is not positive")
+    return capacitance
+
+
 # Runs
 
 def run_level(folder, level):
@@ -241,12 +259,24 @@ def measure_gates():
         print(f"{pin}_gate_ff = {1e15 * capacitance:.4g}")
 
 
+def measure_pad():
+    folder = spice.workdir("calibration_pad")
+    spice.run_deck(PAD_DECK, folder, ["vref_gen", "cal_switch"])
+    table = spice.read(folder / "pad.txt", ["frequency", "low", "middle", "high"])
+    print(f"corner {spice.corner_name()}: schematic cal_switch with cal low")
+    for level in ("low", "middle", "high"):
+        print(f"pad_{level}_ff = {1e15 * ac_capacitance(table['frequency'], table[level]):.4g}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--gates", action="store_true", help="measure one integrator's dq and vref gate capacitance")
+    parser.add_argument("--pad", action="store_true", help="measure cal_switch's capacitance on the pad with cal low")
     arguments = parser.parse_args()
     if arguments.gates:
         measure_gates()
+    elif arguments.pad:
+        measure_pad()
     else:
         measure_corner()
 

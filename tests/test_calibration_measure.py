@@ -186,3 +186,21 @@ def test_release_fails_without_a_fall_or_a_whole_span():
         bench.release(table, VDD)
     with pytest.raises(SimulationError):
         bench.release(run(stop=100e-9), VDD)
+
+
+def test_ac_capacitance_known_answer():
+    frequency = np.array([0.9e9, 1.0e9, 1.1e9])
+    current = 2 * np.pi * frequency * 0.65e-15
+    assert bench.ac_capacitance(frequency, current) == pytest.approx(0.65e-15, rel=1e-9)
+    assert bench.ac_capacitance(frequency, 2 * current) == pytest.approx(1.3e-15, rel=1e-9)
+
+
+def test_ac_capacitance_fails_without_the_point_or_with_the_wrong_sign():
+    frequency = np.array([0.9e9, 1.1e9])
+    with pytest.raises(SimulationError):
+        bench.ac_capacitance(frequency, 2 * np.pi * frequency * 0.65e-15)
+    frequency = np.array([1.0e9])
+    with pytest.raises(SimulationError):
+        bench.ac_capacitance(frequency, -2 * np.pi * frequency * 0.65e-15)
+    with pytest.raises(SimulationError):
+        bench.ac_capacitance(frequency, np.array([np.nan]))
