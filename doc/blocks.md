@@ -4,7 +4,7 @@ Each leaf block is one subcircuit in circuits/NAME.sp, and the subcircuit has th
 
 | block | ports, in order |
 |---|---|
-| vref_gen | vddq vss vref |
+| vref_gen | vddq vss vref cal |
 | bias_gen | vdd vss en lck pbias nbias |
 | strobe_rx | vdd vss rdqs_t rdqs_c en ck ckb |
 | delay_line | vdd vss cki ckib code0 code1 code2 code3 code4 code5 code6 code7 half cko ckob |
@@ -15,8 +15,9 @@ Each leaf block is one subcircuit in circuits/NAME.sp, and the subcircuit has th
 | retimer | vdd vss d0 d1 d2 d3 p0 p1 p2 p3 r0 r1 r2 r3 |
 | demux | vdd vss r0 r1 r2 r3 p0 p1 p2 p3 rst rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 ck_rd2 ck_rd4 |
 | tx_driver | vdd vss vddq d seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 oe dq |
+| cal_switch | vdd vss cal dq vref |
 
-Logic levels are 0 V and vdd. bias_gen's lck is the controller's free-running 6.4 GHz clock, which clocks its switched-capacitor resistor, and read_slice takes it as its last port. lck loads the slice with 4 fins of gate, bias_gen divides it by two on its falling edges, so its current does not depend on the buffer that drives lck or on lck's duty cycle, and it stops the clock while en is low. The pad dq and the strobe pins swing between 0 V and vddq around vref = vddq/2.
+Logic levels are 0 V and vdd. bias_gen's lck is the controller's free-running 6.4 GHz clock, which clocks its switched-capacitor resistor, and read_slice takes it as the port before cal. lck loads the slice with 4 fins of gate, bias_gen divides it by two on its falling edges, so its current does not depend on the buffer that drives lck or on lck's duty cycle, and it stops the clock while en is low. The pad dq and the strobe pins swing between 0 V and vddq around vref = vddq/2.
 
 ## Clocks and path timing
 

@@ -22,7 +22,7 @@ The tail node follows the lower of dq and vref. After a 0 the tail current alone
 | | lck | input | the controller's free-running 6.4 GHz clock, 4 fins of gate load (a 2-fin PMOS and a 2-fin NMOS) |
 | | pbias | output | gate of the four integrator tails |
 | | nbias | output | NMOS mirror gate for other users |
-| vref_gen | vddq, vss, vref | | vddq/2 from two 10 kohm resistors times rscale, 1 pF times cscale, unchanged |
+| vref_gen | vddq, vss, vref, cal | | vddq/2 from two 10 kohm resistors times rscale, 3 pF times cscale, and a 2 kohm pair while cal is high (doc/calibration.md) |
 
 The integrator's ports are unchanged. bias_gen has the new port lck between en and pbias, and read_slice has lck as its last port (doc/blocks.md and benches/lane.py must follow).
 
@@ -72,7 +72,7 @@ Schematic, `make bias_startup`, which runs `SIGNOFF_CORNER=CORNER python3 benche
 
 All 48 cases end in the running state, and bias_gen settles within 1.81 ns of en at every corner, inside the 5 ns of the architecture. The slowest start with en rising during the ramp takes 4.31 ns at ss (4.27 ns with one 60 fF capacitor): nbias rises with the supply above the trip, so the kick stays off and the core's current grows on its own. With the lower current at ff the running nbias lies 96.4 mV above the trip there, against 111.6 mV before. The start-up device carries at most 5.99 nA in the running core (ff_hot_low, its leakage), under 0.03 % of the reference current.
 
-vref_gen is two 10 kohm resistors (times rscale) from vddq, 20 uA at tt, with 1 pF (times cscale) to vss. It is unchanged.
+vref_gen is two 10 kohm resistors (times rscale) from vddq, 20 uA at tt, with 1 pF (times cscale) to vss in the runs of this page. It has since gained 3 pF of decoupling and a 2 kohm pair that cal switches in (doc/calibration.md), and these runs were not repeated with it.
 
 ## lck drive
 
