@@ -47,6 +47,11 @@ The delay code and rotation are found by the training logic on the model at each
 | word clocks from idle exit to the first error-free word, the DRAM's read latency not counted (the RTL's part from Icarus in the bench's own run, doc/logic.md) | 19 | 19 | 19 | at most 64 |
 | timing bathtub at 60 mV | 0.467 UI | 0.504 UI | 0.379 UI |  |
 
+| calibration (benches/calibration.py, schematic, `signoff sim` runs, doc/calibration.md) | tt | ss | ff | limit |
+|---|---|---|---|---|
+| vref less vddq/2 at the first vote, 64 word clocks after cal rises, line left at 0 V or vddq | 0.051 mV | 0.317 mV | 0.030 mV | at most 1 mV (own row, architecture) |
+| cal_switch off, current at dq of 0 V or vddq | 0.0014 uA | 0.0150 uA | 0.0007 uA | at most 1 uA (own row, architecture) |
+
 | delay line (benches/delay.py) | tt | ss | ff | limit |
 |---|---|---|---|---|
 | largest step | 1.70 ps | 2.34 ps | 1.30 ps | at most 2.5 ps |
@@ -96,6 +101,7 @@ The flow bench sets the end of the sign-off run. signoff started it 12.3 minutes
 | fault flow_word_clock_in_ns, flow | 0.7 |  |  |
 | fault integrator_capacitor_typo, blocks |  | 5.2 |  |
 | fault integrator_pair_fins, blocks |  | 5.2 |  |
+| calibration | budget about 1, added after this run | budget about 1 | budget about 1 |
 
 | phase of the sign-off run | wall time | CPU minutes that the benches printed |
 |---|---|---|

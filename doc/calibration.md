@@ -41,6 +41,29 @@ The bench prints vref less vddq/2 at the first vote, 64 word clocks after cal cr
 
 Schematic. The tt, ss and ff columns come from `signoff sim signoff/read_slice.toml calibration --corner C --out build/sim_cal_C` on branch cal, and the crossed corners from `SIGNOFF_CORNER=C python3 benches/calibration.py` on the same tree. The pad capacitance comes from `SIGNOFF_CORNER=C python3 benches/calibration.py --pad` (1 GHz, worst of dq at 0 V, vddq/2 and vddq).
 
-RESULTS_TABLE
+| schematic | tt | ss | ff | ss_cold | ff_hot_low | ff_slow_passives | ss_fast_passives | ss_high_vddq | ff at 105 °C |
+|---|---|---|---|---|---|---|---|---|---|
+| vref less vddq/2 at the first vote, worse start level (mV) | 0.051 | 0.317 | 0.030 | 0.053 | 0.458 | 0.021 | 0.288 | 0.356 | 0.452 |
+| dq less vref at the first vote (mV) | 0.012 | 0.162 | 0.003 | 0.002 | 0.255 | 0.004 | 0.162 | 0.175 | 0.234 |
+| vref within 1 mV from this long after cal rises (ns) | 14.4 | 20.6 | 10.5 | 18.9 | 11.7 | 18.9 | 11.6 | 21.5 | 11.9 |
+| cal_switch off, current at dq of 0 V or vddq (µA) | 0.0014 | 0.0150 | 0.0007 | 0.0002 | 0.0353 | 0.0007 | 0.0150 | 0.0153 | 0.0359 |
+| vref less vddq/2 with cal low (mV) | 0.013 | 0.228 | 0.005 | 0.003 | 0.360 | 0.007 | 0.152 | 0.232 | 0.367 |
+| largest kick of vref after cal falls (mV) | 2.29 | 1.96 | 3.57 | 1.53 | 3.50 | 2.34 | 2.76 | 1.93 | 4.02 |
+| vref less vddq/2 40 ns after cal falls (mV) | 0.171 | 0.430 | 0.060 | 0.247 | 0.272 | 0.376 | 0.136 | 0.427 | 0.285 |
+| cal_switch's load on the pad, cal low (fF) | 0.65 | 0.64 | 0.67 | not run | 0.67 | not run | not run | not run | not run |
+| CPU (s) | 5.6 | 5.0 | 5.6 | 6.2 | 5.7 | 6.1 | 5.7 | 5.5 | 6.5 |
+
+vref is below vddq/2 in every case at the vote, because the pad's leakage pulls it down through the switch, and the error follows that leakage: it is largest hot and fast (ff_hot_low, ff at 105 °C) and smallest cold. The limit of 1 mV (own row cal_vref_error) leaves about twice the worst figure. The switch's own leakage is far below its 1 µA limit (own row cal_switch_leakage), because with dq at vddq its gate sits 0.2 V below its source, and with dq at 0 V only 16 lvt fins see 0.2 V. The ff at 105 °C column is the same bench with SIGNOFF_TEMP=105.
+
+cal_switch adds 0.64 to 0.67 fF to the pad, against about 20.5 fF of the disabled write driver and 150 fF of bump and ESD. In the blocks bench, whose pulse run now carries cal_switch on the pad and vref_gen with 3 pF, the model's figures moved by at most 0.15 mV (`signoff sim signoff/read_slice.toml blocks --corner C`, model on schematic block runs, against `SIGNOFF_CORNER=tt python3 benches/blocks.py` on the tree before at tt and the sign-off run of 77b5815 at ss and ff):
+
+| model on schematic block runs | tt before | tt | ss before | ss | ff before | ff |
+|---|---|---|---|---|---|---|
+| worst-case held eye at byte width (mV) | 102.64 | 102.59 | 112.0 | 112.11 | 86.7 | 86.89 |
+| voltage budget's margin (mV) | 4.75 | 4.70 | 14.66 | 14.81 | -7.52 | -7.36 |
+| held eye at an estimated 1e-12 (mV) | 113.29 | 113.27 | 114.8 | 114.79 | 98.9 | 98.86 |
+| held_eye_mv of model/lane_parameters (mV) | 112.4 | 112.4 | 126.1 | 126.1 | 94.07 | 94.09 |
+
+The lane parameters at tt and ss came out as committed, and at ff the held eye moved from 94.07 to 94.09 mV, so model/lane_parameters/ff.toml was copied from that run, as `make parameters` does. The lane itself was not run with these circuits.
 
 The first vote at 64 word clocks is met at every corner run, with vref inside 1 mV after 10 to 21 ns. CAL_WAIT can stay at its reset value of 64.

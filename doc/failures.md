@@ -188,3 +188,9 @@ Each failure met while building the read slice, with its cause and fix, newest a
 ## bias_gen and lck
 - bias_gen's current followed lck's edges. lck fed one phase NAND directly and the other through a 2-fin inverter, and the non-overlap loop took 33 of the 78 ps half period at ss, so the 64-fin switches did not settle the capacitor in either phase. lck from two kit inverters of 2 and 3 fins on 4 fF rose in 41 ps at ss, which cut one phase from 38.5 to 23.0 ps and the tails' current by 10.7 %. With every wire load doubled that lck swung only from 0.06 to 0.48 V, one phase never turned on and the tails carried about 3 uA (probe deck of bias_gen and one tail, schematic). lck now passes a NAND with en (4 fins of load), a flip-flop divides it by two on its falling edges, and two 50 fF capacitors take turns, each with at least 89 ps to settle at ss. The two drives now give the same current within 0.04 % at tt, ss and ff and at ss with wire = 2 (doc/integrator.md, lck drive). This closes bias_gen's part of the open lck note above. The lane bench's lck drive is unchanged.
 - The divider's first stage floats while its clock is held, and with a one-σ shift on the flip-flop's output PMOS the sensitivity bench found no operating point (singular at the phase NANDs). A 1-fin NMOS on en_b now holds the first stage low while en is low.
+
+## Calibration switch and vref
+- With cal_switch closed and vref_gen's 10 kohm pair alone (the 2 kohm pair's switches held open, 1 pF), vref at the first vote lay 2.01 mV below vddq/2 at ss and 2.68 mV at ff_hot_low, and 0.19 mV at tt (benches/calibration.py, schematic). The line's charge had long settled by then. The error is the pad's leakage, mostly the disabled write driver's pull-down, flowing into vref through the switch. vref_gen now switches a 2 kohm pair onto vref while cal is high, which leaves 0.32 and 0.46 mV (doc/calibration.md).
+- Smaller switches in that pair raised the error, because both carry the pair's current and the lower one conducts better by its own drop. With 64 rvt fins each the error at ss was 0.67 mV, with 4 kohm resistors and 96 rvt fins 0.50 mV at ss and 0.75 mV at ff_hot_low, against 0.32 and 0.46 mV with 2 kohm and 192 fins (same bench on trial copies of vref_gen).
+- With the 2 kohm pair and 1 pF, the blocks bench at tt stopped on its pulse run: "the victim record ends -0.710 mV from its start, beyond the 0.5 mV that the detrend may remove" (`signoff sim signoff/read_slice.toml blocks --corner tt`). The run starts from 0 V with vref set to vddq/2 by .ic, and the charge of the devices on vref is not set with it, so vref started about 3 mV lower with the pair's 384 fins on it and drifted back over the records (-1.4 mV with the 10 kohm pair alone). The same device charge, about 7 fC, comes off the switches' channels into vref when cal falls. The decoupling is now 3 pF. On a trial pulse deck at ff, the corner with the smallest capacitance, 2 pF left a drift of -0.499 mV and 3 pF -0.274 mV, and the blocks bench now runs at tt, ss and ff.
+- The calibration bench first listed only cal_switch and vref_gen as its cells, and under signoff its deck found no tx_driver ("unknown subckt"). It now lists tx_driver, which loads the pad.
