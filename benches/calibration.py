@@ -38,7 +38,6 @@ START_LEVELS = {"low": "0", "high": "{vddq}"}
 COLUMNS = ["time", "v(dq)", "v(vref)", "v(vddq)", "v(cal)", "i(vsense)"]
 
 # Deck timing (calibration.sp)
-DRIVER_OFF = 1.5e-9
 STOP = 125e-9
 RELEASE_SPAN = 40e-9                # after cal falls
 SETTLE_TOLERANCE = 1e-3
@@ -52,7 +51,7 @@ GATE_SPANS = {"dq": (3.9e-9, 5.8e-9), "vref": (5.9e-9, 7.9e-9)}
 # Measurement
 
 def cal_rise(time, cal, vdd):
-    """Time at which cal first crosses vdd/2 upward; it must rise exactly once."""
+    """Time at which cal crosses vdd/2 upward, which it must do exactly once."""
     rises = measure.edges(time, cal, vdd / 2, rising=True)
     if rises.size != 1:
         raise spice.SimulationError(f"cal rose {rises.size} times, not once")
@@ -71,7 +70,7 @@ def value_at(time, wave, at, name):
 
 
 def cal_fall(time, cal, vdd):
-    """Time at which cal first crosses vdd/2 downward; it must fall exactly once."""
+    """Time at which cal crosses vdd/2 downward, which it must do exactly once."""
     falls = measure.edges(time, cal, vdd / 2, rising=False)
     if falls.size != 1:
         raise spice.SimulationError(f"cal fell {falls.size} times, not once")
@@ -224,7 +223,7 @@ def measure_corner():
     leakage_level, leakage = worst(leakages)
     own = resource.getrusage(resource.RUSAGE_SELF)
     print(f"corner {spice.corner_name()}: schematic vref_gen, cal_switch and tx_driver on the interposer")
-    print(f"# first vote {CAL_WAIT} word clocks after cal rises; worst start level {error_level} for vref, "
+    print(f"# first vote {CAL_WAIT} word clocks after cal rises, worst start level {error_level} for vref, "
           f"{leakage_level} for leakage")
     for level in START_LEVELS:
         print(f"# line left {level}: vref less vddq/2 at the vote {1e3 * errors[level]:+.4f} mV, "

@@ -4,12 +4,12 @@
 rtop vddq vref {10k*rscale}
 rbottom vref vss {10k*rscale}
 * absorbs kick from the vref gates of four integrators and from the calibration
-* switches, whose channels leave about 7 fC on vref as cal falls: 3 pF keeps that to 2.5 mV
+* switches, whose channels leave about 7 fC on vref as cal falls: 2.3 mV at tt with 3 pF
 cdecouple vref vss {3p*cscale}
 
 * calibration divider, 100 uA from vddq at tt while cal is high
-* cal_switch hands the pad's leakage to vref, up to 0.3 uA at ss, which the
-* 10 kohm pair alone turns into 1.8 mV.
+* cal_switch hands the pad's leakage to vref, about 0.25 uA at ss, which the
+* 10 kohm pair alone turned into 2.0 mV at the first vote.
 rtop_cal vddq top_cal {2k*rscale}
 rbottom_cal bottom_cal vss {2k*rscale}
 * Both switches sit at vref, so their gate drives match. 192 rvt fins: about 75 ohm at ss,

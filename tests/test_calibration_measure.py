@@ -27,7 +27,7 @@ RELEASE_TAU = 15e-9
 
 
 def run(start=0.1, offset=0.0, dq_offset=0.0, stop=bench.STOP, cal_at=CAL_AT, kick=-0.0025):
-    """vref starts START above vddq/2 when cal rises and decays with TAU to OFFSET; dq sits DQ_OFFSET above vref.
+    """vref starts START above vddq/2 when cal rises and decays with TAU to OFFSET, and dq sits DQ_OFFSET above vref.
 
     cal falls at FALL_AT, where vref jumps by KICK and decays back with RELEASE_TAU.
     """
