@@ -4,9 +4,9 @@
 
 During offset calibration the bus is idle and the DRAM's driver is off, so the line floats at whatever level it was left, anywhere from 0 V to vddq. cal high closes cal_switch, which ties the pad to vref, so every path integrates zero input while train_seq takes its votes. The line and its bumps hold about 1 pF, and when the switch closes they share their charge with vref's node. vref must be back within 1 mV of vddq/2 at the first vote, which train_seq takes CAL_WAIT word clocks after cal rises (reset value 64, so 80 ns).
 
-Charge sharing is the smaller problem. Once the pad is tied to vref, the pad's leakage flows into vref, mostly the disabled write driver's pull-down, whose gates sit at 0 V with 0.2 V across it. At ss that is about 0.25 µA, and the 10 kΩ pair of vref_gen alone turned it into 2.0 mV of error at the first vote (doc/failures.md). vref_gen therefore switches a second, 2 kΩ pair onto vref while cal is high. Together with the 10 kΩ pair this gives about 0.83 kΩ at tt, and the error at the first vote stays under 0.5 mV at every corner run. While cal is low the extra pair carries no current, so reading and idle cost what they did before.
+Charge sharing is the smaller problem. Once the pad is tied to vref, the pad's leakage flows into vref, mostly the disabled write driver's pull-down, whose gates sit at 0 V with 0.2 V across it. At ss that is about 0.25 µA, and the 10 kΩ pair of vref_gen alone turned it into 2.0 mV of error at the first vote (doc/failures.md). vref_gen therefore switches a second, 2 kΩ pair onto vref while cal is high. Together with the 10 kΩ pair this gives about 0.85 kΩ at tt, and the error at the first vote stays under 0.5 mV at every corner run. While cal is low the extra pair carries no current, so reading and idle cost what they did before.
 
-The two switches of the extra pair both sit at vref, one above it and one below it, so their gates see the same drive. They carry the pair's current, and the lower one's source sits one drop below vref, so it conducts a little better than the upper one. The drops are kept to a few mV so that this difference stays under 0.1 mV.
+The two switches of the extra pair both sit at vref, one above it and one below it, so their gates see the same drive. They carry the pair's current, and the lower one's source sits one drop below vref, so it conducts a little better than the upper one. The drops are kept to a few mV, and vref_gen alone with cal high sits 0.03, 0.05 and 0.02 mV below vddq/2 at tt, ss and ff (its operating point in a scratch deck, not kept as a bench).
 
 | block | ports, in order |
 |---|---|
@@ -23,13 +23,13 @@ read_slice takes cal as the port after lck and routes it to both blocks over an 
 
 | device | size | reason |
 |---|---|---|
-| cal_switch nswitch | nmos_lvt, 16 fins | about 0.65 kΩ at ss with dq and vref near 0.2 V, so the line reaches vref in well under a ns. Off, 35 nA at ff and 105 °C with dq at 0 V. It adds about 0.65 fF to the pad |
+| cal_switch nswitch | nmos_lvt, 16 fins | about 0.7 kΩ at ss with dq and vref near 0.2 V, so the line reaches vref in well under a ns. Off, 35 nA at ff and 105 °C with dq at 0 V. It adds about 0.65 fF to the pad |
 | vref_gen rtop, rbottom | 10 kΩ × rscale | unchanged, 20 µA from vddq at tt, on in read and idle |
 | vref_gen cdecouple | 3 pF × cscale | was 1 pF. The extra pair's switches leave about 7 fC on vref as cal falls, 2.3 mV at tt with 3 pF. Larger decoupling also keeps the pulse records of the blocks bench within their 0.5 mV drift limit (doc/failures.md) |
 | vref_gen rtop_cal, rbottom_cal | 2 kΩ × rscale | 100 µA from vddq at tt while cal is high. 1 kΩ in parallel with 5 kΩ turns the pad's 0.25 µA at ss into about 0.3 mV |
 | vref_gen ntop_cal, nbottom_cal | nmos_rvt, 192 fins | about 75 Ω at ss, so the two drops differ by under 0.1 mV. rvt rather than lvt because the lower switch leaks from vref while reading (23 nA at ss). With 64 fins the error at ss rose to 0.67 mV |
 
-The extra pair costs 40 µW from vddq at tt, and only while cal is high. While reading, vref_gen draws its 20 µA as before, plus the nA leakage of its open switches, so the read energy gains nothing measurable. That leakage leaves vref 0.23 mV below vddq/2 at ss and 0.36 mV at ff_hot_low while reading (row "vref with cal low" below, which includes cal_switch's own leakage with dq at 0 V).
+The extra pair costs about 40 µW from vddq at tt, and only while cal is high. While reading, vref_gen draws its 20 µA as before, plus the nA leakage of its open switches, so the read energy gains nothing measurable. That leakage leaves vref 0.23 mV below vddq/2 at ss and 0.36 mV at ff_hot_low while reading (row "vref with cal low" below, which includes cal_switch's own leakage with dq at 0 V).
 
 ### Bench
 
@@ -55,7 +55,7 @@ Schematic. The tt, ss and ff columns come from `signoff sim signoff/read_slice.t
 
 vref is below vddq/2 in every case at the vote, because the pad's leakage pulls it down through the switch, and the error follows that leakage: it is largest hot and fast (ff_hot_low, ff at 105 °C) and smallest cold. The limit of 1 mV (own row cal_vref_error) leaves about twice the worst figure. The switch's own leakage is far below its 1 µA limit (own row cal_switch_leakage), because with dq at vddq its gate sits 0.2 V below its source, and with dq at 0 V only 16 lvt fins see 0.2 V. The ff at 105 °C column is the same bench with SIGNOFF_TEMP=105.
 
-cal_switch adds 0.64 to 0.67 fF to the pad, against about 20.5 fF of the disabled write driver and 150 fF of bump and ESD. In the blocks bench, whose pulse run now carries cal_switch on the pad and vref_gen with 3 pF, the model's figures moved by at most 0.15 mV (`signoff sim signoff/read_slice.toml blocks --corner C`, model on schematic block runs, against `SIGNOFF_CORNER=tt python3 benches/blocks.py` on the tree before at tt and the sign-off run of 77b5815 at ss and ff):
+cal_switch adds 0.64 to 0.67 fF to the pad, against about 20.5 fF of the disabled write driver and 150 fF of bump and ESD. In the blocks bench, whose pulse run now carries cal_switch on the pad and vref_gen with 3 pF, the model's figures moved by at most 0.2 mV (`signoff sim signoff/read_slice.toml blocks --corner C`, model on schematic block runs, against `SIGNOFF_CORNER=tt python3 benches/blocks.py` on the tree before at tt and the sign-off run of 77b5815 at ss and ff):
 
 | model on schematic block runs | tt before | tt | ss before | ss | ff before | ff |
 |---|---|---|---|---|---|---|
