@@ -71,7 +71,7 @@ parameters: build
 # Every corner bench of the sign-off configuration with every wire load doubled, about
 # 165 CPU minutes on 8 cores. The logic bench has no corners and no wire loads. signoff's
 # own table of the run is kept as build/wire2/summary.md.
-WIRE2_BENCHES ?= lane blocks delay integrator
+WIRE2_BENCHES ?= lane blocks delay integrator calibration
 WIRE2_CORNERS ?= tt,ss,ff
 WIRE2_JOBS ?= 8
 wire2: build

@@ -66,4 +66,6 @@ cal_switch adds 0.64 to 0.67 fF to the pad, against about 20.5 fF of the disable
 
 The lane parameters at tt and ss came out as committed, and at ff the held eye moved from 94.07 to 94.09 mV, so model/lane_parameters/ff.toml was copied from that run, as `make parameters` does. The lane itself was not run with these circuits.
 
+With every wire load doubled (`signoff sim signoff/read_slice.toml calibration --corner tt,ss,ff --at wire=2 --out build/sim_cal_wire2`, which `make wire2` now includes) vref at the first vote is 0.051, 0.317 and 0.029 mV from vddq/2 at tt, ss and ff, and the switch's leakage is unchanged.
+
 The first vote at 64 word clocks is met at every corner run, with vref inside 1 mV after 10 to 21 ns. CAL_WAIT can stay at its reset value of 64.

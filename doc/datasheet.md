@@ -66,7 +66,7 @@ doc/logic.md gives each STATUS bit and the training sequence.
 
 ## Results
 
-The table is written by `make datasheet` (readslice/report.py) from signoff's own figures, values.csv of the sign-off run and of `make wire2`, and the limits of signoff/read_slice.limits.toml and signoff/read_slice.toml. Edit the script, not the table. `make wire2` runs the lane, blocks, delay and integrator benches at tt, ss and ff with every wire load doubled (`--at wire=2`), about 165 CPU minutes on 8 cores, and keeps signoff's table as build/wire2/summary.md. The logic bench simulates RTL, which has no corners and no wire loads, so it is not run at wire = 2.
+The table is written by `make datasheet` (readslice/report.py) from signoff's own figures, values.csv of the sign-off run and of `make wire2`, and the limits of signoff/read_slice.limits.toml and signoff/read_slice.toml. Edit the script, not the table. `make wire2` runs the lane, blocks, delay, integrator and calibration benches at tt, ss and ff with every wire load doubled (`--at wire=2`), about 165 CPU minutes on 8 cores, and keeps signoff's table as build/wire2/summary.md. The logic bench simulates RTL, which has no corners and no wire loads, so it is not run at wire = 2.
 
 The margin is the figure less the limit for a minimum and the limit less the figure for a maximum, at the worst of the corners where the row holds. A figure in parentheses was measured at a corner where the row does not hold and gives no margin. A row that a run did not measure has no margin. The offset, half-rate and write rows have no bench yet (signoff/pending). The flow rows are the routed logic's, which has no corners and no wire loads (doc/logic.md, Flow). The table holds the specification's and the own [[spec]] rows, so the energy goal (read plus write energy) is not in it. The lane prints its committed lane parameters' check only with no corner parameter moved, so lane_parameters_current has no figure at wire = 2.
 
