@@ -69,3 +69,5 @@ The lane parameters at tt and ss came out as committed, and at ff the held eye m
 With every wire load doubled (`signoff sim signoff/read_slice.toml calibration --corner tt,ss,ff --at wire=2 --out build/sim_cal_wire2`, which `make wire2` now includes) vref at the first vote is 0.051, 0.317 and 0.029 mV from vddq/2 at tt, ss and ff, and the switch's leakage is unchanged.
 
 The first vote at 64 word clocks is met at every corner run, with vref inside 1 mV after 10 to 21 ns. CAL_WAIT can stay at its reset value of 64.
+
+When cal falls, the pair's switches put their channel charge on vref, which kicks it down by 1.5 to 4.0 mV. vref then returns through the 10 kΩ pair with a time constant of 15 ns at tt, and 40 ns later it lies within 0.43 mV of vddq/2 at every corner run. Whatever reads after calibration should leave vref that long. The 3 pF also takes about 75 ns to charge at power-up, five time constants, but vref stays on through idle, so idle exit does not wait for it.
