@@ -24,8 +24,9 @@ The analog ports are those of circuits/read_slice.sp. Logic levels are 0 V and v
 | rx0 to rx7 | out | vdd | received bits, rx0 the earliest, launched on the rising edge of ck_rd2 |
 | ck_rd2 | out | vdd | 1.6 GHz read clock, on whose falling edge the logic captures rx0 to rx7 |
 | ck_rd4 | out | vdd | 800 MHz clock of the logic's deserialiser |
+| cal | in | vdd | offset calibration: ties dq to vref through cal_switch and stiffens vref_gen (doc/calibration.md) |
 
-The trim DAC, the calibration switch and the clock select are not built yet, so the slice has no trim, cal or local clock select ports. The logic's own ports are in doc/logic.md, and each block's ports in doc/blocks.md.
+The trim DAC and the clock select are not built yet, so the slice has no trim or local clock select ports. The logic's own ports are in doc/logic.md, and each block's ports in doc/blocks.md.
 
 ## Registers
 
