@@ -35,7 +35,8 @@ import sweep_trace  # noqa: E402
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 TOP = "slice_logic"
 PREAMBLE_WORDS = 2
-CASES = ["train_tt", "train_ss", "train_ff", "offset_beyond_range", "pad_stuck_low",
+CASES = ["train_tt", "train_ss", "train_ff", "offset_beyond_range", "offset_draws",
+         "calibration_idle_bus", "cal_wait", "bring_up_controls", "pad_stuck_low",
          "pad_stuck_high", "strobe_stopped", "all_rotations", "two_runs_one_ui_apart",
          "three_runs_out_of_order", "recalibration_rotation", "rate_change"]
 RESET_CASE = "reset_outputs"
@@ -114,6 +115,24 @@ def figures(folder, name):
     if not path.is_file():
         return None
     return json.loads(path.read_text())
+
+
+def run_cases(folder, names, rtl=ROOT / "rtl"):
+    """Runs cases of tests/logic/cases.py on the SystemVerilog of RTL.
+
+    Returns the names that passed and each case's record (None where it left none).
+    """
+    folder = Path(folder).resolve()
+    sources = sorted(Path(rtl).resolve().glob("*.sv"))
+    if not sources:
+        raise SystemExit(f"no SystemVerilog in {rtl}")
+    results = folder / "results"
+    results.mkdir(parents=True, exist_ok=True)
+    for name in names:
+        (results / f"{name}.json").unlink(missing_ok=True)
+    environment = {"LOGIC_RESULTS": str(results), "LOGIC_PREAMBLE_WORDS": str(PREAMBLE_WORDS)}
+    _, passed = simulate(folder, "cases", list(names), environment, sources)
+    return passed, {name: figures(folder, name) for name in names}
 
 
 def wake(folder, corner, parameters, rtl=ROOT / "rtl"):

@@ -24,6 +24,7 @@ module slice_logic #(
   output logic        strobe_enable,
   output logic        divider_reset,
   output logic        cal,
+  output logic        local_clock,
   output logic        half,
   output logic [7:0]  delay_code,
   output logic [3:0]  trim_sign,
@@ -41,7 +42,10 @@ module slice_logic #(
   logic        idle;
   logic        train_request;
   logic        calibrate_request;
+  logic        cal_set;
+  logic        local_clock_set;
   logic [7:0]  bias_wait;
+  logic [7:0]  cal_wait;
   logic [7:0]  dwell_timeout;
   logic [7:0]  loop_timeout;
   logic [3:0]  stored_trim_sign;
@@ -49,6 +53,8 @@ module slice_logic #(
   logic [7:0]  stored_delay_code;
   logic [3:0]  stored_rotation;
 
+  logic        calibrating;
+  logic        calibrating_clock;
   logic        self_sync;
   logic        running;
   logic        trim_active;
@@ -94,6 +100,9 @@ module slice_logic #(
   assign word_reset_n = reset_sync[1];
 
   assign strobe_enable = bias_enable;
+  // the sequencer's calibration, or software's for bring-up
+  assign cal           = calibrating || cal_set;
+  assign local_clock   = calibrating_clock || local_clock_set;
   assign trim_sign     = trim_active ? trial_trim_sign : stored_trim_sign;
   assign trim_code     = trim_active ? trial_trim_code : stored_trim_code;
   assign delay_code    = delay_active ? trial_delay_code : stored_delay_code;
@@ -110,7 +119,10 @@ module slice_logic #(
     .half               (half),
     .train_request      (train_request),
     .calibrate_request  (calibrate_request),
+    .cal_set            (cal_set),
+    .local_clock_set    (local_clock_set),
     .bias_wait          (bias_wait),
+    .cal_wait           (cal_wait),
     .dwell_timeout      (dwell_timeout),
     .loop_timeout       (loop_timeout),
     .segment            (segment),
@@ -147,6 +159,7 @@ module slice_logic #(
     .train_request     (train_request),
     .calibrate_request (calibrate_request),
     .bias_wait         (bias_wait),
+    .cal_wait          (cal_wait),
     .dwell_timeout     (dwell_timeout),
     .loop_timeout      (loop_timeout),
     .delay_stored      (stored_delay_code),
@@ -156,7 +169,8 @@ module slice_logic #(
     .word_error        (word_error),
     .bias_enable       (bias_enable),
     .divider_reset     (divider_reset),
-    .cal               (cal),
+    .cal               (calibrating),
+    .local_clock       (calibrating_clock),
     .self_sync         (self_sync),
     .running           (running),
     .trim_active       (trim_active),

@@ -17,7 +17,10 @@ module slice_regs (
   output logic        half,
   output logic        train_request,
   output logic        calibrate_request,
+  output logic        cal_set,
+  output logic        local_clock_set,
   output logic [7:0]  bias_wait,
+  output logic [7:0]  cal_wait,
   output logic [7:0]  dwell_timeout,
   output logic [7:0]  loop_timeout,
   output logic [7:0]  segment,
@@ -67,6 +70,7 @@ module slice_regs (
   localparam logic [4:0] BIAS_WAIT     = 5'd14;
   localparam logic [4:0] DWELL_TIMEOUT = 5'd15;
   localparam logic [4:0] LOOP_TIMEOUT  = 5'd16;
+  localparam logic [4:0] CAL_WAIT      = 5'd17;
 
   logic [7:0]  delay_full;
   logic [7:0]  delay_half;
@@ -95,6 +99,8 @@ module slice_regs (
       half              <= 1'b0;
       train_request     <= 1'b0;
       calibrate_request <= 1'b0;
+      cal_set           <= 1'b0;
+      local_clock_set   <= 1'b0;
       trim_sign         <= '0;
       trim_code         <= '0;
       delay_full        <= '0;
@@ -103,6 +109,8 @@ module slice_regs (
       rotation_half     <= '0;
       segment           <= 8'hFF;
       bias_wait         <= 8'd4;
+      // 80 ns for vref to settle within 1 mV of vddq/2
+      cal_wait          <= 8'd64;
       dwell_timeout     <= 8'd64;
       loop_timeout      <= 8'd128;
       error_count       <= '0;
@@ -120,6 +128,8 @@ module slice_regs (
             half              <= write_data[1];
             train_request     <= write_data[2];
             calibrate_request <= write_data[3];
+            cal_set           <= write_data[5];
+            local_clock_set   <= write_data[6];
           end
           TRIM0, TRIM0 + 5'd1, TRIM0 + 5'd2, TRIM0 + 5'd3: begin
             trim_code[5*(address - TRIM0) +: 5] <= write_data[4:0];
@@ -133,6 +143,7 @@ module slice_regs (
           BIAS_WAIT:     bias_wait     <= write_data[7:0];
           DWELL_TIMEOUT: dwell_timeout <= write_data[7:0];
           LOOP_TIMEOUT:  loop_timeout  <= write_data[7:0];
+          CAL_WAIT:      cal_wait      <= write_data[7:0];
           default: ;
         endcase
 
@@ -165,7 +176,7 @@ module slice_regs (
       end
 
       case (address)
-        CONTROL:       read_data <= {14'd0, half, idle};
+        CONTROL:       read_data <= {9'd0, local_clock_set, cal_set, 3'd0, half, idle};
         STATUS:        read_data <= status;
         TRIM0:         read_data <= {10'd0, trim_sign[0], trim_code[4:0]};
         TRIM0 + 5'd1:  read_data <= {10'd0, trim_sign[1], trim_code[9:5]};
@@ -182,6 +193,7 @@ module slice_regs (
         BIAS_WAIT:     read_data <= {8'd0, bias_wait};
         DWELL_TIMEOUT: read_data <= {8'd0, dwell_timeout};
         LOOP_TIMEOUT:  read_data <= {8'd0, loop_timeout};
+        CAL_WAIT:      read_data <= {8'd0, cal_wait};
         default:       read_data <= '0;
       endcase
     end

@@ -1,8 +1,10 @@
 // Training sequencer of the read slice, on the word clock.
 // It powers the lane up at idle exit and releases the dividers, then runs offset
-// calibration, delay centring and the rotation search when asked. Calibration sets the
-// trims of all four paths at once by successive approximation on majority votes, taken
-// from each path's own bits before the barrel shift. Delay centring sweeps every code and
+// calibration, delay centring and the rotation search when asked. Calibration ties the pad
+// to vref and clocks the windows from the local clock, as the bus is idle and sends no
+// strobe, and it votes only from CAL_WAIT word clocks after cal rises, once vref has
+// settled. It sets the trims of all four paths at once by successive approximation on
+// majority votes, taken from each path's own bits before the barrel shift. Delay centring sweeps every code and
 // centres on the lowest run of error-free dwells within CENTRE_TOLERANCE codes of the
 // widest, which costs the least delay-line power and jitter, and the rotation search keeps
 // the first of the 16 rotations that matches the fixed-seed PRBS7. Every dwell and every
@@ -24,6 +26,7 @@ module train_seq #(
   input  logic        train_request,
   input  logic        calibrate_request,
   input  logic [7:0]  bias_wait,
+  input  logic [7:0]  cal_wait,
   input  logic [7:0]  dwell_timeout,
   input  logic [7:0]  loop_timeout,
   input  logic [7:0]  delay_stored,
@@ -38,6 +41,7 @@ module train_seq #(
   output logic        bias_enable,
   output logic        divider_reset,
   output logic        cal,
+  output logic        local_clock,
   output logic        self_sync,
   output logic        running,
 
@@ -81,6 +85,7 @@ module train_seq #(
   logic        calibrate_pending;
   logic        full_training;
   logic [7:0]  wait_count;
+  logic [7:0]  cal_clock;
   logic [7:0]  dwell_clock;
   logic [15:0] loop_clock;
   logic [5:0]  words_seen;
@@ -107,6 +112,8 @@ module train_seq #(
   logic        dwell_expired;
   logic        loop_expired;
   logic        votes_complete;
+  logic        vote_open;
+  logic        vote;
   logic [3:0]  majority;
   logic [23:0] ones_next;
   logic [8:0]  run_length_next;
@@ -128,12 +135,16 @@ module train_seq #(
   assign dwell_expired = dwell_clock == dwell_timeout;
   assign loop_expired  = loop_clock >= {loop_timeout, 8'h00};
   assign votes_complete = words_seen == SETTLE_WORDS + VOTE_WORDS;
+  // a word taken at this edge is cal_clock + 1 word clocks after cal rose
+  assign vote_open = !cal || {1'b0, cal_clock} + 9'd1 >= {1'b0, cal_wait};
+  assign vote      = state == CAL_MEASURE && word_valid && settled && !votes_complete &&
+                     vote_open;
 
   // votes of each path from the unrotated word, bits k, k+4, k+8 and k+12
   always_comb
     for (int k = 0; k < 4; k++) begin
       ones_next[6*k +: 6] = ones[6*k +: 6];
-      if (word_valid && settled && !votes_complete)
+      if (vote)
         ones_next[6*k +: 6] = ones[6*k +: 6] + {5'd0, raw_word[k]} + {5'd0, raw_word[k + 4]} +
                               {5'd0, raw_word[k + 8]} + {5'd0, raw_word[k + 12]};
     end
@@ -173,11 +184,12 @@ module train_seq #(
   assign running     = state == RUN;
   assign self_sync   = (state == DELAY_MEASURE) || (state == DELAY_DECIDE);
   assign trim_active = cal;
+  assign local_clock = cal;
 
   // calibration over: delay centring follows in a full training, else the burst restarts
   task automatic end_calibration();
-    cal   <= 1'b0;
-    state <= HOLD;
+    divider_reset <= 1'b1;
+    state         <= HOLD;
     if (full_training) begin
       after_hold      <= DELAY_MEASURE;
       delay_code      <= 8'd0;
@@ -201,6 +213,7 @@ module train_seq #(
       calibrate_pending <= 1'b0;
       full_training     <= 1'b0;
       wait_count        <= '0;
+      cal_clock         <= '0;
       dwell_clock       <= '0;
       loop_clock        <= '0;
       words_seen        <= '0;
@@ -250,10 +263,17 @@ module train_seq #(
       if (calibrate_request)
         calibrate_pending <= 1'b1;
 
-      // dwell counters run only while measuring
+      // word clocks since cal rose, saturating
+      if (!cal)
+        cal_clock <= '0;
+      else if (cal_clock != 8'hFF)
+        cal_clock <= cal_clock + 8'd1;
+
+      // dwell counters run only while measuring, and a dwell's time starts with its votes
       if (measuring) begin
-        dwell_clock <= dwell_clock + 8'd1;
-        if (word_valid && !votes_complete)
+        if (vote_open)
+          dwell_clock <= dwell_clock + 8'd1;
+        if (word_valid && !votes_complete && (!settled || vote_open))
           words_seen <= words_seen + 6'd1;
         if (settled && checked && !word_error)
           good_words <= good_words + 6'd1;
@@ -305,8 +325,10 @@ module train_seq #(
           end
         end
 
+        // cal and the clock select change only while the dividers are held
         HOLD: begin
           divider_reset <= 1'b1;
+          cal           <= after_hold == CAL_MEASURE;
           wait_count    <= wait_count + 8'd1;
           if (wait_count == 8'(HOLD_CLOCKS)) begin
             divider_reset <= 1'b0;
@@ -330,12 +352,12 @@ module train_seq #(
               rotation_fail    <= 1'b0;
               rotation_timeout <= 1'b0;
             end
-            cal        <= 1'b1;
-            trim_sign  <= '0;
-            trim_code  <= '0;
-            step       <= '0;
-            state      <= HOLD;
-            after_hold <= CAL_MEASURE;
+            divider_reset <= 1'b1;
+            trim_sign     <= '0;
+            trim_code     <= '0;
+            step          <= '0;
+            state         <= HOLD;
+            after_hold    <= CAL_MEASURE;
           end
         end
 

@@ -1,21 +1,32 @@
-"""Cases of the logic bench: training, failures, rotations, recalibration and rate change."""
+"""Cases of the logic bench: training, calibration, failures, rotations and rate change."""
 
 import os
 
 import cocotb
 from cocotb.triggers import Timer
 
-from harness import (BUSY, CHECKED_WORDS, CONTROL, DELAY_FAIL, DELAY_FULL, DELAY_HALF,
-                     DELAY_TIMEOUT, DONE, ERROR_COUNT, PASS, ROTATION_FAIL,
-                     ROTATION_FULL, ROTATION_HALF, ROTATION_TIMEOUT, WAKE_WORDS,
-                     WORD_CLOCK_FS, Harness, LaneDriver, Record, SweepMonitor, has_corner,
-                     parameters)
-from lane_standin import CODES, UI_FULL_PS, Lane
+from harness import (BUSY, CAL_WAIT, CHECKED_WORDS, CONTROL, DELAY_FAIL, DELAY_FULL,
+                     DELAY_HALF, DELAY_TIMEOUT, DONE, ERROR_COUNT, OFFSET_TIMEOUT, PASS,
+                     RUNNING, ROTATION_FAIL, ROTATION_FULL, ROTATION_HALF, ROTATION_TIMEOUT,
+                     STATUS, WAKE_WORDS, WORD_CLOCK_FS, CalibrationMonitor, Harness,
+                     LaneDriver, Record, SweepMonitor, has_corner, parameters)
+from lane_standin import CODES, NOISE_MV, TRIM_CODES, UI_FULL_PS, Lane, drawn_offsets
 import sweep_trace
 
-# unequal offsets as shares of the trim range, both signs
-OFFSET_SHARES = (0.38, -0.62, 0.15, -0.85)
-RECAL_SHARES = (-0.71, 0.47, -0.22, 0.93)
+# seeds of the path offsets, drawn with a sigma of 15 mV
+TRAIN_SEEDS = {"tt": 1, "ss": 2, "ff": 3}
+BEYOND_SEED = 4
+RECAL_SEEDS = (5, 6)
+CASE_SEED = 1                    # rotations, runs, rate change and the calibration cases
+DRAW_SEEDS = range(101, 117)     # offset_draws, at each corner
+# the path placed beyond the trim range, and by how many steps
+BEYOND_PATH, BEYOND_STEPS = 2, 2
+# within this of the largest trim, noise decides between trimmed and flagged
+NEAR_REACH_MV = 3 * NOISE_MV
+CAL_WAIT_RESET = 64
+CAL_WAIT_LONGER = 100
+# words at vref that a calibration needs: seven steps of 16 words
+CAL_WORDS = 7 * 16
 # centre code of the widest run in the rotation case
 ROTATION_CENTRE = 117
 RECAL_ROTATION = 5               # not a multiple of four (S1)
@@ -33,20 +44,45 @@ def fixed_delay_for(rotation, values):
     return rotation * UI_FULL_PS - ROTATION_CENTRE * values["code_step_ps"]
 
 
-def offsets(values, shares):
-    return tuple(share * values["trim_range_mv"] for share in shares)
+def path_verdicts(lane, flags, trims):
+    """Misses of one calibration, the residual of each path and the flags it should give.
 
-
-def check_trims(record, lane, trims, skip=()):
+    A path beyond the largest trim must be flagged at code 31 with the offset's sign, any
+    other must be unflagged and trimmed within one step, and one within NEAR_REACH_MV of the
+    largest trim may end either way.
+    """
     step = lane.parameters["trim_step_mv"]
+    misses, residuals, expected = [], [], 0
     for path, (sign, code) in enumerate(trims):
+        offset = lane.offsets_mv[path]
         residual = lane.residual_mv(path, sign, code)
-        record.figures[f"residual_path{path}_mv"] = round(residual, 3)
-        if path in skip:
-            continue
-        record.check(abs(residual) <= step,
-                     f"path {path} offset {lane.offsets_mv[path]:.1f} mV left {residual:.2f} mV"
-                     f" with sign {sign} code {code}")
+        residuals.append(round(residual, 3))
+        flagged = bool(flags >> path & 1)
+        beyond = lane.beyond_range(path)
+        expected |= int(beyond) << path
+        saturated = flagged and code == TRIM_CODES and sign == int(offset > 0)
+        trimmed = not flagged and abs(residual) <= step
+        label = f"path {path} offset {offset:.2f} mV, sign {sign} code {code}"
+        if lane.near_reach(path, NEAR_REACH_MV):
+            if not (saturated or trimmed):
+                misses.append(f"{label}: near the largest trim, neither flagged at code 31 nor"
+                              f" trimmed ({residual:.2f} mV left, flag {int(flagged)})")
+        elif beyond and not saturated:
+            misses.append(f"{label}: beyond the trim range, not flagged at code 31")
+        elif not beyond and not trimmed:
+            misses.append(f"{label}: {residual:.2f} mV left, flag {int(flagged)}")
+    return misses, residuals, expected
+
+
+def check_calibration(record, lane, status, trims, label=""):
+    """Checks the flags and trims of one calibration. Returns the flags it should give."""
+    misses, residuals, expected = path_verdicts(lane, status & 0xF, trims)
+    prefix = f"{label}: " if label else ""
+    for miss in misses:
+        record.check(False, prefix + miss)
+    record.figures[f"{label or 'calibration'}_offsets_mv"] = [round(v, 3) for v in lane.offsets_mv]
+    record.figures[f"{label or 'calibration'}_residuals_mv"] = residuals
+    return expected
 
 
 async def train(harness, record, half=False):
@@ -97,7 +133,7 @@ async def training_case(dut, corner):
     record = Record(f"train_{corner}")
     try:
         values = parameters(corner)
-        driver = LaneDriver(dut, values, offsets(values, OFFSET_SHARES))
+        driver = LaneDriver(dut, values, drawn_offsets(TRAIN_SEEDS[corner]))
         harness = Harness(dut)
         await harness.start(driver)
         # sweep trace only when the bench asks for one
@@ -109,8 +145,9 @@ async def training_case(dut, corner):
         lane = driver.lanes[0]
         if trace:
             record_sweep(record, monitor, trace, delay)
-        record.check(status & PASS, f"status {status:#06x} is not a pass")
-        check_trims(record, lane, await harness.trims())
+        flags = check_calibration(record, lane, status, await harness.trims())
+        record.check(bool(status & PASS) == (flags == 0),
+                     f"status {status:#06x}, paths beyond the range {flags:04b}")
         check_codes(record, lane, delay, rotation)
         # the slow and fast insertion delays put path 0 on different bits
         if corner in OTHER_CORNER and not has_corner(OTHER_CORNER[corner]):
@@ -145,19 +182,22 @@ async def offset_beyond_range(dut):
     record = Record("offset_beyond_range")
     try:
         values = parameters("tt")
-        beyond = 33 * values["trim_step_mv"]
-        path_offsets = list(offsets(values, OFFSET_SHARES))
-        path_offsets[2] = beyond
+        path_offsets = list(drawn_offsets(BEYOND_SEED))
         driver = LaneDriver(dut, values, path_offsets)
         lane = driver.lanes[0]
-        record.check(lane.beyond_range(2), "path 2's offset is not beyond the trim range")
+        path_offsets[BEYOND_PATH] = lane.reach_mv() + BEYOND_STEPS * values["trim_step_mv"]
+        driver.set_offsets(path_offsets)
+        record.check(lane.beyond_range(BEYOND_PATH) and
+                     not lane.near_reach(BEYOND_PATH, NEAR_REACH_MV),
+                     f"path {BEYOND_PATH}'s offset is not clearly beyond the trim range")
         harness = Harness(dut)
         await harness.start(driver)
         status, delay, rotation = await train(harness, record)
-        record.check(status & 0xF == 0b0100, f"path flags {status & 0xF:04b}, expected 0100")
+        flags = check_calibration(record, lane, status, await harness.trims())
+        record.check(flags == 1 << BEYOND_PATH and status & 0xF == flags,
+                     f"path flags {status & 0xF:04b}, expected {1 << BEYOND_PATH:04b}")
         record.check(not status & PASS, "status shows a pass")
         record.check(not status & (DELAY_FAIL | ROTATION_FAIL), "delay or rotation flagged")
-        check_trims(record, lane, await harness.trims(), skip=(2,))
         check_codes(record, lane, delay, rotation)
     finally:
         record.save()
@@ -167,7 +207,7 @@ async def dead_lane_case(dut, name, stuck=None, strobe_stopped=False):
     record = Record(name)
     try:
         values = parameters("tt")
-        driver = LaneDriver(dut, values, offsets(values, OFFSET_SHARES), stuck=stuck,
+        driver = LaneDriver(dut, values, drawn_offsets(CASE_SEED), stuck=stuck,
                             strobe_stopped=strobe_stopped)
         harness = Harness(dut)
         await harness.start(driver)
@@ -210,7 +250,7 @@ async def all_rotations(dut):
     record = Record("all_rotations")
     try:
         values = parameters("tt")
-        driver = LaneDriver(dut, values, offsets(values, OFFSET_SHARES))
+        driver = LaneDriver(dut, values, drawn_offsets(CASE_SEED))
         harness = Harness(dut)
         await harness.start(driver)
         found = []
@@ -262,7 +302,7 @@ async def run_choice_case(dut, name, corner, scenarios):
                      f"train_seq's tolerance is {tolerance}, the trace's"
                      f" {sweep_trace.CENTRE_TOLERANCE}")
         values = parameters(corner)
-        driver = LaneDriver(dut, values, offsets(values, OFFSET_SHARES))
+        driver = LaneDriver(dut, values, drawn_offsets(CASE_SEED))
         driver.set_fixed_delay(fixed_delay_first_run(values))
         harness = Harness(dut)
         await harness.start(driver)
@@ -315,19 +355,22 @@ async def recalibration_rotation(dut):
     record = Record("recalibration_rotation")
     try:
         values = parameters("tt")
-        driver = LaneDriver(dut, values, offsets(values, OFFSET_SHARES))
+        driver = LaneDriver(dut, values, drawn_offsets(RECAL_SEEDS[0]))
         driver.set_fixed_delay(fixed_delay_for(RECAL_ROTATION, values))
         harness = Harness(dut)
         await harness.start(driver)
         status, delay, rotation = await train(harness, record)
         record.check(status & PASS, f"first training: status {status:#06x}")
+        check_calibration(record, driver.lanes[0], status, await harness.trims(), "training")
         record.check(rotation % 4 != 0, f"stored rotation {rotation} is a multiple of four")
-        driver.set_offsets(offsets(values, RECAL_SHARES))
+        driver.set_offsets(drawn_offsets(RECAL_SEEDS[1]))
         await harness.control(idle=False, calibrate=True)
         status, _ = await harness.wait_done()
         record.figures["recalibration_status"] = status
-        record.check(status & PASS, f"recalibration: status {status:#06x}")
-        check_trims(record, driver.lanes[0], await harness.trims())
+        flags = check_calibration(record, driver.lanes[0], status, await harness.trims(),
+                                  "recalibration")
+        record.check(bool(status & PASS) == (flags == 0),
+                     f"recalibration: status {status:#06x}, paths beyond the range {flags:04b}")
         record.check(await harness.read(ROTATION_FULL) == rotation, "rotation changed")
         record.check(await harness.read(DELAY_FULL) == delay, "delay code changed")
         await error_free(harness, record, False, "after_recalibration")
@@ -340,7 +383,7 @@ async def rate_change(dut):
     record = Record("rate_change")
     try:
         values = parameters("tt")
-        driver = LaneDriver(dut, values, offsets(values, OFFSET_SHARES))
+        driver = LaneDriver(dut, values, drawn_offsets(CASE_SEED))
         harness = Harness(dut)
         await harness.start(driver)
         trained = {}
@@ -374,5 +417,142 @@ async def rate_change(dut):
         record.figures["wake_latency_words"] = max(latencies)
         control = await harness.read(CONTROL)
         record.check(control == 0, f"control reads {control:#06x} at the end")
+    finally:
+        record.save()
+
+
+async def wake_to_run(harness):
+    """Idle exit and the run state, where a calibration request is taken."""
+    await harness.control(idle=False)
+    await harness.clocks(32)
+    status = await harness.read(STATUS)
+    if not status & RUNNING:
+        raise AssertionError(f"no run state after idle exit: status {status:#06x}")
+
+
+async def calibrate(harness, record, label):
+    """Calibration alone from the run state. Returns the status and the stored trims."""
+    await harness.control(idle=False, calibrate=True)
+    status, clocks = await harness.wait_done()
+    record.figures[f"{label}_status"] = status
+    return status, await harness.trims()
+
+
+@cocotb.test()
+async def offset_draws(dut):
+    record = Record("offset_draws")
+    try:
+        harness = Harness(dut)
+        driver = LaneDriver(dut, parameters("tt"))
+        await harness.start(driver)
+        await wake_to_run(harness)
+        paths = beyond = worst = 0
+        for corner in ("tt", "ss", "ff"):
+            driver.set_parameters(parameters(corner))
+            for seed in DRAW_SEEDS:
+                driver.set_offsets(drawn_offsets(seed))
+                status, trims = await calibrate(harness, record, f"{corner}_seed{seed}")
+                lane = driver.lanes[0]
+                flags = check_calibration(record, lane, status, trims, f"{corner}_seed{seed}")
+                record.check(status & 0xF == flags and not status & OFFSET_TIMEOUT,
+                             f"{corner} seed {seed}: status {status:#06x}, expected flags"
+                             f" {flags:04b}")
+                paths += 4
+                beyond += bin(flags).count("1")
+                worst = max([worst] + [abs(lane.residual_mv(path, sign, code))
+                                       for path, (sign, code) in enumerate(trims)
+                                       if not flags >> path & 1])
+        record.figures.update(paths=paths, paths_beyond_range=beyond,
+                              worst_trimmed_residual_mv=round(worst, 3))
+    finally:
+        record.save()
+
+
+@cocotb.test()
+async def cal_wait(dut):
+    record = Record("cal_wait")
+    try:
+        harness = Harness(dut)
+        driver = LaneDriver(dut, parameters("tt"), drawn_offsets(CASE_SEED))
+        await harness.start(driver)
+        monitor = CalibrationMonitor(dut)
+        monitor.start()
+        wait = await harness.read(CAL_WAIT)
+        record.figures["cal_wait_reset"] = wait
+        record.check(wait == CAL_WAIT_RESET, f"CAL_WAIT resets to {wait}, not {CAL_WAIT_RESET}")
+        await wake_to_run(harness)
+        for index, label in enumerate(("reset", "longer")):
+            if label == "longer":
+                await harness.write(CAL_WAIT, CAL_WAIT_LONGER)
+                wait = await harness.read(CAL_WAIT)
+                record.check(wait == CAL_WAIT_LONGER, f"CAL_WAIT reads {wait} after a write")
+            status, trims = await calibrate(harness, record, label)
+            flags = check_calibration(record, driver.lanes[0], status, trims, label)
+            record.check(status & 0xF == flags and not status & OFFSET_TIMEOUT,
+                         f"{label}: status {status:#06x}")
+            if len(monitor.first_vote) <= index:
+                record.check(False, f"{label}: no vote after cal rose")
+                continue
+            clocks = monitor.first_vote[index]
+            record.figures[f"{label}_cal_to_first_vote_words"] = clocks
+            record.figures[f"{label}_cal_wait_words"] = wait
+            record.check(clocks >= wait, f"{label}: first vote {clocks} word clocks after cal"
+                         f" rose, CAL_WAIT {wait}")
+        for miss in monitor.misses:
+            record.check(False, miss)
+        record.check(len(monitor.first_vote) == 2,
+                     f"{len(monitor.first_vote)} rises of cal with a vote, not 2")
+    finally:
+        record.save()
+
+
+@cocotb.test()
+async def bring_up_controls(dut):
+    record = Record("bring_up_controls")
+    try:
+        harness = Harness(dut)
+        driver = LaneDriver(dut, parameters("tt"))
+        await harness.start(driver)
+        settings = ((False, False), (True, False), (False, True), (True, True), (False, False))
+        seen = []
+        for cal, local_clock in settings:
+            await harness.control(idle=True, cal=cal, local_clock=local_clock)
+            control = await harness.read(CONTROL)
+            pins = (int(dut.cal.value), int(dut.local_clock.value))
+            seen.append([control, *pins])
+            expected = 1 | int(cal) << 5 | int(local_clock) << 6
+            record.check(control == expected,
+                         f"cal {int(cal)} local {int(local_clock)}: CONTROL reads {control:#06x},"
+                         f" expected {expected:#06x}")
+            record.check(pins == (int(cal), int(local_clock)),
+                         f"cal {int(cal)} local {int(local_clock)}: pins {pins}")
+        record.figures["control_cal_local"] = seen
+        status = await harness.read(STATUS)
+        record.check(not status & (BUSY | DONE), f"software's bits started the sequencer:"
+                     f" status {status:#06x}")
+    finally:
+        record.save()
+
+
+@cocotb.test()
+async def calibration_idle_bus(dut):
+    record = Record("calibration_idle_bus")
+    try:
+        harness = Harness(dut)
+        driver = LaneDriver(dut, parameters("tt"), drawn_offsets(CASE_SEED))
+        await harness.start(driver)
+        await wake_to_run(harness)
+        before = dict(driver.words)
+        status, trims = await calibrate(harness, record, "calibration")
+        words = {pad: driver.words[pad] - before[pad] for pad in before}
+        record.figures.update(words_at_vref=words["vref"], words_idle=words["idle"],
+                              offset_timeout=int(bool(status & OFFSET_TIMEOUT)),
+                              path_flags=status & 0xF)
+        flags = check_calibration(record, driver.lanes[0], status, trims)
+        record.check(status & 0xF == flags, f"path flags {status & 0xF:04b}, expected {flags:04b}")
+        record.check(not status & OFFSET_TIMEOUT, "calibration timed out")
+        record.check(words["vref"] >= CAL_WORDS,
+                     f"{words['vref']} words with the pad at vref, fewer than {CAL_WORDS}")
+        record.check(words["idle"] == 0, f"{words['idle']} words on the idle pad")
     finally:
         record.save()

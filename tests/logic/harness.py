@@ -9,10 +9,10 @@ import numpy as np
 import cocotb
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import Edge, FallingEdge, First, ReadOnly, RisingEdge, Timer
 
 import lane_standin
-from lane_standin import Lane, NOISE_MV, NOISE_SEED, bits_word
+from lane_standin import Lane, NOISE_MV, NOISE_SEED, bits_word, lane_activity
 
 WORD_CLOCK_FS = 1_250_000
 # static part of the read preamble, from divider release to the first strobe edge
@@ -25,6 +25,10 @@ CONTROL, STATUS, TRIM0 = 0, 1, 2
 DELAY_FULL, DELAY_HALF, ROTATION_FULL, ROTATION_HALF = 6, 7, 8, 9
 SEGMENT, ERROR_COUNT, CHECKED_WORDS, WAKE_WORDS = 10, 11, 12, 13
 BIAS_WAIT, DWELL_TIMEOUT, LOOP_TIMEOUT = 14, 15, 16
+
+CAL_WAIT = 17
+# control bits
+CONTROL_CAL, CONTROL_LOCAL_CLOCK = 1 << 5, 1 << 6
 
 # status bits
 OFFSET_TIMEOUT, DELAY_FAIL, DELAY_TIMEOUT = 1 << 4, 1 << 5, 1 << 6
@@ -62,10 +66,13 @@ def has_corner(corner):
 class LaneDriver:
     """Drives rx_data, ck_rd2 and ck_rd4 as the demux would, burst by burst.
 
-    A burst starts when divider_reset falls and ends when it rises. In calibration each
-    path decides the sign of its offset, trim and noise. Otherwise path 0's first window
-    takes bit round(delay / UI) of the burst, and the word whose rx0 is that decision is
-    launched on the second rising edge of ck_rd2.
+    A burst starts when divider_reset falls and ends when it rises, and cal and local_clock
+    at its start set what runs (lane_standin.lane_activity). Without windows no clock runs
+    and no word comes. With the pad at vref each path decides the sign of its offset, trim
+    and noise, and with the pad idle every decision is the pad's last level. Otherwise path
+    0's first window takes bit round(delay / UI) of the burst, and the word whose rx0 is
+    that decision is launched on the second rising edge of ck_rd2. The local clock takes
+    the strobe path's timing at the present code, which no calibration decision depends on.
     """
 
     def __init__(self, dut, values, offsets_mv=(0.0, 0.0, 0.0, 0.0), stuck=None,
@@ -77,6 +84,9 @@ class LaneDriver:
         self.noise = np.random.default_rng(NOISE_SEED).normal(0.0, NOISE_MV, 4096)
         self.noise_index = 0
         self.bursts = 0
+        self.pad_level = 0
+        # words launched with the pad at vref, carrying data, or idle
+        self.words = {"vref": 0, "data": 0, "idle": 0}
 
     def set_offsets(self, offsets_mv):
         for lane in self.lanes.values():
@@ -85,6 +95,11 @@ class LaneDriver:
     def set_fixed_delay(self, delay_ps):
         for lane in self.lanes.values():
             lane.parameters["fixed_delay_ps"] = float(delay_ps)
+
+    def set_parameters(self, values):
+        """Lane parameters of another corner, with the present offsets."""
+        offsets = self.lanes[0].offsets_mv
+        self.lanes = {half: Lane(values, half, offsets, preamble_words()) for half in (0, 1)}
 
     def set_closed_codes(self, codes):
         for lane in self.lanes.values():
@@ -103,10 +118,11 @@ class LaneDriver:
     async def burst(self):
         dut = self.dut
         self.bursts += 1
-        cal = int(dut.cal.value)
+        windows, pad = lane_activity(int(dut.cal.value), int(dut.local_clock.value),
+                                     self.strobe_stopped)
         lane = self.lanes[int(dut.half.value)]
         ui_fs = round(lane.ui_ps * 1000)
-        if self.strobe_stopped and not cal:
+        if not windows:
             await RisingEdge(dut.divider_reset)
             return
         code = int(dut.delay_code.value)
@@ -130,16 +146,19 @@ class LaneDriver:
             # the first edge launches word -1, whose bits precede path 0's first decision
             word = round((get_sim_time("fs") - first_edge) / (8 * ui_fs)) - 1
             if word >= 0:
-                dut.rx_data.value = self.word(lane, word, cal)
+                dut.rx_data.value = self.word(lane, word, pad)
+                self.words[pad] += 1
         half_rate.stop()
         quarter_rate.stop()
         dut.ck_rd2.value = 0
         dut.ck_rd4.value = 1
 
-    def word(self, lane, word, cal):
+    def word(self, lane, word, pad):
         if self.stuck is not None:
             return 0xFF if self.stuck else 0x00
-        if cal:
+        if pad == "idle":
+            return 0xFF if self.pad_level else 0x00
+        if pad == "vref":
             signs = int(self.dut.trim_sign.value)
             codes = int(self.dut.trim_code.value)
             bits = []
@@ -151,6 +170,7 @@ class LaneDriver:
                                               (codes >> (5 * path)) & 31, noise))
             return bits_word(bits)
         code = int(self.dut.delay_code.value)
+        self.pad_level = lane.sent(lane.first_bit(code) + 8 * word + 7)
         return bits_word([lane.received(8 * word + index, code) for index in range(8)])
 
 
@@ -193,9 +213,11 @@ class Harness:
         await FallingEdge(dut.clock)
         return int(dut.reg_read_data.value)
 
-    async def control(self, idle=False, half=False, train=False, calibrate=False, clear=False):
+    async def control(self, idle=False, half=False, train=False, calibrate=False, clear=False,
+                      cal=False, local_clock=False):
         await self.write(CONTROL, int(idle) | int(half) << 1 | int(train) << 2 |
-                         int(calibrate) << 3 | int(clear) << 4)
+                         int(calibrate) << 3 | int(clear) << 4 | int(cal) << 5 |
+                         int(local_clock) << 6)
 
     async def wait_done(self, limit_clocks=400_000):
         """Status once training or calibration has ended. Fails past LIMIT_CLOCKS."""
@@ -248,6 +270,58 @@ class Record:
         (folder / f"{self.name}.json").write_text(
             json.dumps({"figures": self.figures, "misses": self.misses}, indent=1))
         assert not self.misses, "; ".join(self.misses)
+
+
+class CalibrationMonitor:
+    """Word clocks from each rise of cal to the sequencer's first vote, and the pins' order.
+
+    After each rise of cal it counts word clock edges up to the first that takes a vote
+    (train_seq's vote, sampled mid-cycle before the edge). It notes a change of cal or
+    local_clock while divider_reset is low, and a word clock at which the two differ.
+    """
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.first_vote = []
+        self.misses = []
+
+    def start(self):
+        cocotb.start_soon(self.votes())
+        cocotb.start_soon(self.changes(self.dut.cal))
+        cocotb.start_soon(self.changes(self.dut.local_clock))
+        cocotb.start_soon(self.together())
+
+    async def votes(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.cal)
+            clocks = 0
+            while True:
+                await FallingEdge(dut.clock)
+                clocks += 1
+                if not int(dut.cal.value):
+                    self.misses.append(f"cal fell {clocks} word clocks after its rise, before any vote")
+                    break
+                if int(dut.sequencer.vote.value):
+                    self.first_vote.append(clocks)
+                    break
+
+    async def changes(self, signal):
+        while True:
+            await Edge(signal)
+            await ReadOnly()
+            if not int(self.dut.divider_reset.value):
+                self.misses.append(f"{signal._name} changed to {int(signal.value)} with the"
+                                   f" dividers running at {get_sim_time('ns'):.2f} ns")
+
+    async def together(self):
+        dut = self.dut
+        while True:
+            await FallingEdge(dut.clock)
+            if int(dut.cal.value) != int(dut.local_clock.value):
+                self.misses.append(f"cal {int(dut.cal.value)} and local_clock"
+                                   f" {int(dut.local_clock.value)} at {get_sim_time('ns'):.2f} ns")
+                return
 
 
 class SweepMonitor:

@@ -1,4 +1,11 @@
-"""Word-level stand-in of the analog read lane for the logic bench."""
+"""Word-level stand-in of the analog read lane for the logic bench.
+
+Bus model: the controller reads only while cal and local_clock are both low, and the DRAM
+then sends its strobe and data. Otherwise the bus is idle and sends no strobe. The windows
+run on the local clock when local_clock is high, else on the strobe while it runs. With
+cal high the pad is tied to vref, and with the bus idle and cal low it floats at the level
+the DRAM drove last (low after power-up), half a swing from vref, beyond every trim.
+"""
 
 import math
 import sys
@@ -25,6 +32,8 @@ ERROR_SHARE = 0.25
 ERROR_SEED = 7
 NOISE_SEED = 11
 NOISE_MV = 1.0
+# path offsets of the calibration cases, the budget that the offset bench holds
+OFFSET_SIGMA_MV = 15.0
 PATTERN = prbs.prbs7(127)
 
 
@@ -130,20 +139,46 @@ class Lane:
         return bit
 
     # calibration
+    def reach_mv(self):
+        """Largest trim: code 31 of the step, or the range where that is less."""
+        return min(TRIM_CODES * self.parameters["trim_step_mv"], self.parameters["trim_range_mv"])
+
     def trim_mv(self, sign, code):
+        """Input-referred trim: code times the step, held at the range beyond it."""
         if not 0 <= code <= TRIM_CODES:
             raise ValueError(f"trim code {code} outside 0 to {TRIM_CODES}")
-        return (-1 if sign else 1) * code * self.parameters["trim_step_mv"]
+        magnitude = min(code * self.parameters["trim_step_mv"], self.parameters["trim_range_mv"])
+        return (-1 if sign else 1) * magnitude
 
     def residual_mv(self, path, sign, code):
         return self.offsets_mv[path] + self.trim_mv(sign, code)
 
     def beyond_range(self, path):
-        return abs(self.offsets_mv[path]) > TRIM_CODES * self.parameters["trim_step_mv"]
+        return abs(self.offsets_mv[path]) > self.reach_mv()
+
+    def near_reach(self, path, margin_mv):
+        """Whether the offset lies within MARGIN_MV of the largest trim, where noise decides."""
+        return abs(abs(self.offsets_mv[path]) - self.reach_mv()) <= margin_mv
 
     def cal_decision(self, path, sign, code, noise_mv):
         """Decision with dq tied to vref: the sign of offset, trim and noise."""
         return int(self.residual_mv(path, sign, code) + noise_mv > 0)
+
+
+def drawn_offsets(seed, sigma_mv=OFFSET_SIGMA_MV):
+    """Four path offsets in mV, normal with SIGMA_MV, from the fixed SEED."""
+    return tuple(float(value) for value in np.random.default_rng(seed).normal(0.0, sigma_mv, 4))
+
+
+def lane_activity(cal, local_clock, strobe_stopped=False):
+    """(windows, pad) from the calibration pins, by the bus model above.
+
+    windows is whether any window runs, and pad is "vref", "data" or "idle".
+    """
+    reading = not cal and not local_clock
+    windows = bool(local_clock) or (reading and not strobe_stopped)
+    pad = "vref" if cal else ("data" if reading else "idle")
+    return windows, pad
 
 
 def word_bits(word):
