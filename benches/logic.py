@@ -120,7 +120,8 @@ def figures(folder, name):
 def run_cases(folder, names, rtl=ROOT / "rtl"):
     """Runs cases of tests/logic/cases.py on the SystemVerilog of RTL.
 
-    Returns the names that passed and each case's record (None where it left none).
+    Returns the names that passed and each case's record (None where it left none). A
+    simulation that cannot be built passes no case and leaves no record.
     """
     folder = Path(folder).resolve()
     sources = sorted(Path(rtl).resolve().glob("*.sv"))
@@ -131,7 +132,11 @@ def run_cases(folder, names, rtl=ROOT / "rtl"):
     for name in names:
         (results / f"{name}.json").unlink(missing_ok=True)
     environment = {"LOGIC_RESULTS": str(results), "LOGIC_PREAMBLE_WORDS": str(PREAMBLE_WORDS)}
-    _, passed = simulate(folder, "cases", list(names), environment, sources)
+    # under pytest the runner exits on a failed case, which then counts as not passed
+    try:
+        _, passed = simulate(folder, "cases", list(names), environment, sources)
+    except (RuntimeError, SystemExit):
+        passed = set()
     return passed, {name: figures(folder, name) for name in names}
 
 

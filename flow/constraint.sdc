@@ -24,7 +24,7 @@ set_input_delay 250 -clock clock [get_ports {reset_n reg_write reg_address* reg_
 set_output_delay 250 -clock clock [get_ports {reg_read_data* word_checked word_error}]
 
 # Lane controls: a fifth of the word clock to the lane's blocks
-set_output_delay 250 -clock clock [get_ports {bias_enable strobe_enable divider_reset cal half \
+set_output_delay 250 -clock clock [get_ports {bias_enable strobe_enable divider_reset cal local_clock half \
     delay_code* trim_sign* trim_code* segment*}]
 
 # Crossings between the word clock and the demux clocks, data path only.

@@ -1,11 +1,14 @@
 """Known answers of the logic bench's lane stand-in and result reading."""
 
 import importlib.util
+import shutil
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
 from xml.etree.ElementTree import ParseError
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,7 +16,8 @@ sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
 import lane_standin  # noqa: E402
 import sweep_trace  # noqa: E402
-from lane_standin import Lane, load_parameters  # noqa: E402
+from lane_standin import Lane, calibration_verdicts, drawn_offsets, lane_activity  # noqa: E402
+from lane_standin import load_parameters  # noqa: E402
 from readslice import prbs  # noqa: E402
 
 SPEC = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
@@ -133,6 +137,105 @@ def test_trim_sign_and_range(tmp_path):
     assert model.beyond_range(3) and not model.beyond_range(1)
     with pytest.raises(ValueError):
         model.trim_mv(0, 32)
+
+
+def test_trim_held_at_the_range(tmp_path):
+    model = lane(tmp_path)
+    assert model.reach_mv() == pytest.approx(60.0)
+    assert model.trim_mv(0, 14) == pytest.approx(56.0)
+    assert model.trim_mv(0, 15) == pytest.approx(60.0)
+    assert model.trim_mv(1, 31) == pytest.approx(-60.0)
+    # 31 steps short of the range set the largest trim
+    short = lane(tmp_path, trim_step_mv=1.5)
+    assert short.reach_mv() == pytest.approx(46.5)
+    assert short.trim_mv(1, 31) == pytest.approx(-46.5)
+    assert short.beyond_range(3) and not short.beyond_range(0)
+
+
+def test_near_the_largest_trim_both_signs(tmp_path):
+    model = lane(tmp_path)
+    model.offsets_mv = (61.0, -58.0, 64.0, -56.9)
+    assert [model.near_reach(path, 3.0) for path in range(4)] == [True, True, False, False]
+    assert [model.beyond_range(path) for path in range(4)] == [True, False, True, False]
+
+
+def test_lane_activity_from_the_pins():
+    # (cal, local_clock, strobe stopped): windows, pad
+    answers = {
+        (0, 0, False): (True, "data"),
+        (0, 0, True): (False, "data"),
+        (1, 1, False): (True, "vref"),
+        (1, 1, True): (True, "vref"),
+        (1, 0, False): (False, "vref"),
+        (0, 1, False): (True, "idle"),
+        (0, 1, True): (True, "idle"),
+    }
+    for pins, answer in answers.items():
+        assert lane_activity(*pins) == answer, pins
+
+
+def test_drawn_offsets_fixed_seed_and_sigma():
+    assert drawn_offsets(1) == pytest.approx((5.184, 12.324, 4.957, -19.547), abs=1e-3)
+    assert drawn_offsets(1) == drawn_offsets(1) != drawn_offsets(2)
+    values = np.concatenate([drawn_offsets(seed) for seed in range(500)])
+    assert np.std(values) == pytest.approx(15.0, rel=0.06)
+    assert abs(np.mean(values)) < 1.5
+
+
+def verdicts_lane(tmp_path, offsets):
+    model = lane(tmp_path)
+    model.offsets_mv = offsets
+    return model
+
+
+def test_calibration_verdicts_known_answers(tmp_path):
+    model = verdicts_lane(tmp_path, (10.0, -10.0, 0.5, -130.0))
+    good = [(1, 2), (0, 2), (0, 0), (0, 31)]
+    misses, residuals, expected = calibration_verdicts(model, 0b1000, good, 3.0)
+    assert misses == [] and expected == 0b1000
+    assert residuals == pytest.approx([2.0, -2.0, 0.5, -70.0])
+    # a swapped sign, two steps left, flags on the wrong path, the beyond path's sign
+    cases = {
+        "sign": ([(0, 2), (0, 2), (0, 0), (0, 31)], 0b1000, ["path 0"]),
+        "two steps": ([(1, 2), (0, 1), (0, 0), (0, 31)], 0b1000, ["path 1"]),
+        "order": (good, 0b0001, ["path 0", "path 3"]),
+        "unflagged": (good, 0b0000, ["path 3"]),
+        "beyond sign": ([(1, 2), (0, 2), (0, 0), (1, 31)], 0b1000, ["path 3"]),
+    }
+    for name, (trims, flags, paths) in cases.items():
+        misses, _, _ = calibration_verdicts(model, flags, trims, 3.0)
+        assert [miss.split(" offset")[0] for miss in misses] == paths, name
+
+
+def test_calibration_verdicts_step_edge(tmp_path):
+    model = verdicts_lane(tmp_path, (4.0, -4.5, 7.9, -8.1))
+    trims = [(0, 0), (0, 0), (1, 1), (0, 1)]
+    misses, _, _ = calibration_verdicts(model, 0, trims, 3.0)
+    assert [miss.split(" offset")[0] for miss in misses] == ["path 1", "path 3"]
+
+
+def test_calibration_verdicts_near_the_largest_trim(tmp_path):
+    model = verdicts_lane(tmp_path, (61.0, -58.0, 10.0, -10.0))
+    flagged = [(1, 31), (0, 31), (1, 2), (0, 2)]
+    misses, _, expected = calibration_verdicts(model, 0b0011, flagged, 3.0)
+    assert misses == [] and expected == 0b0011
+    trimmed = [(1, 15), (0, 14), (1, 2), (0, 2)]
+    misses, _, expected = calibration_verdicts(model, 0b0000, trimmed, 3.0)
+    assert misses == [] and expected == 0
+    # neither: flagged at a code short of 31
+    misses, _, _ = calibration_verdicts(model, 0b0001, [(1, 10), (0, 14), (1, 2), (0, 2)], 3.0)
+    assert len(misses) == 1 and misses[0].startswith("path 0")
+    # without the margin the same draws must end as the range says
+    misses, _, expected = calibration_verdicts(model, 0b0000, trimmed, 0.0)
+    assert expected == 0b0001 and [miss.split(" offset")[0] for miss in misses] == ["path 0"]
+
+
+def test_calibration_verdicts_garbled_input(tmp_path):
+    model = verdicts_lane(tmp_path, (10.0, -10.0, 0.5, -130.0))
+    with pytest.raises(ValueError):
+        calibration_verdicts(model, 0, [(0, 0)] * 3, 3.0)
+    with pytest.raises(ValueError):
+        calibration_verdicts(model, 0, [(0, 0), (0, 0), (0, 0), (0, 32)], 3.0)
 
 
 def test_case_results_pass_and_fail(tmp_path):
@@ -311,3 +414,85 @@ def test_plot_size(tmp_path):
     path = tmp_path / "trace.png"
     bench.plot_trace(sweep_rows("F" * 10 + "P" * 20 + "F" * 226, chosen=19), "tt", 3, path)
     assert image.imread(path).shape[:2] == (270, 720)
+
+
+# Deliberate test bugs on copies of rtl/, each run on the case that must catch it
+PATCHES = ROOT / "tests" / "cases"
+FAULTS = ROOT / "tests" / "faults"
+CAL_WORDS = 7 * 16
+
+
+def patched_rtl(folder, name):
+    """A copy of rtl/ with the named patch, failing if the patch changed nothing."""
+    shutil.copytree(ROOT / "rtl", folder / "rtl")
+    with open(PATCHES / f"{name}.patch") as patch:
+        subprocess.run(["patch", "-p1", "--batch", "--forward", "-d", str(folder)], stdin=patch,
+                       check=True, capture_output=True)
+    changed = [path.name for path in (folder / "rtl").glob("*.sv")
+               if path.read_text() != (ROOT / "rtl" / path.name).read_text()]
+    assert len(changed) == 1, changed
+    return folder / "rtl"
+
+
+def test_patches_say_they_are_test_bugs():
+    patches = sorted(PATCHES.glob("*.patch")) + sorted(FAULTS.glob("*.patch"))
+    assert len(patches) >= 7
+    for path in patches:
+        assert path.read_text().splitlines()[0].startswith("Deliberate test bug"), path.name
+
+
+@pytest.mark.parametrize("name", ["logic_votes_after_rotation", "flow_word_clock_in_ns"])
+def test_fault_patches_apply_to_the_sources(tmp_path, name):
+    for folder in ("rtl", "flow"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    with open(FAULTS / f"{name}.patch") as patch:
+        result = subprocess.run(["patch", "-p1", "--batch", "--forward", "-d", str(tmp_path)],
+                                stdin=patch, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "offset" not in result.stdout and "fuzz" not in result.stdout, result.stdout
+
+
+def test_clean_calibration_cases_pass(tmp_path):
+    passed, records = bench.run_cases(tmp_path, ["calibration_idle_bus", "cal_wait"])
+    assert passed == {"calibration_idle_bus", "cal_wait"}
+    figures = records["calibration_idle_bus"]["figures"]
+    assert figures["words_at_vref"] >= CAL_WORDS and figures["words_idle"] == 0
+    figures = records["cal_wait"]["figures"]
+    assert figures["reset_cal_to_first_vote_words"] >= figures["reset_cal_wait_words"] == 64
+    assert figures["longer_cal_to_first_vote_words"] >= figures["longer_cal_wait_words"] == 100
+
+
+def test_calibration_without_local_clock_times_out(tmp_path):
+    rtl = patched_rtl(tmp_path / "copy", "rtl_calibration_without_local_clock")
+    passed, records = bench.run_cases(tmp_path / "run", ["calibration_idle_bus"], rtl)
+    assert "calibration_idle_bus" not in passed
+    figures = records["calibration_idle_bus"]["figures"]
+    assert figures["words_at_vref"] == 0 and figures["words_idle"] == 0
+    assert figures["offset_timeout"] == 1 and figures["path_flags"] == 0b1111
+
+
+def test_calibration_without_cal_votes_on_the_idle_pad(tmp_path):
+    rtl = patched_rtl(tmp_path / "copy", "rtl_calibration_without_cal")
+    passed, records = bench.run_cases(tmp_path / "run", ["calibration_idle_bus"], rtl)
+    assert "calibration_idle_bus" not in passed
+    figures = records["calibration_idle_bus"]["figures"]
+    assert figures["words_at_vref"] == 0 and figures["words_idle"] >= CAL_WORDS
+    assert figures["offset_timeout"] == 0 and figures["path_flags"] == 0b1111
+
+
+def test_votes_before_cal_wait_are_caught(tmp_path):
+    rtl = patched_rtl(tmp_path / "copy", "rtl_votes_before_cal_wait")
+    passed, records = bench.run_cases(tmp_path / "run", ["cal_wait"], rtl)
+    assert "cal_wait" not in passed
+    figures = records["cal_wait"]["figures"]
+    assert figures["reset_cal_to_first_vote_words"] < figures["reset_cal_wait_words"] == 64
+    assert any("first vote" in miss for miss in records["cal_wait"]["misses"])
+
+
+def test_logic_that_does_not_build_passes_nothing(tmp_path):
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "slice_logic.sv").write_text("module slice_logic (\n")
+    passed, records = bench.run_cases(tmp_path / "run", ["cal_wait"], tmp_path / "rtl")
+    assert passed == set() and records == {"cal_wait": None}
+    with pytest.raises(SystemExit, match="no SystemVerilog"):
+        bench.run_cases(tmp_path / "run", ["cal_wait"], tmp_path / "none")

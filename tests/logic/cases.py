@@ -10,7 +10,8 @@ from harness import (BUSY, CAL_WAIT, CHECKED_WORDS, CONTROL, DELAY_FAIL, DELAY_F
                      RUNNING, ROTATION_FAIL, ROTATION_FULL, ROTATION_HALF, ROTATION_TIMEOUT,
                      STATUS, WAKE_WORDS, WORD_CLOCK_FS, CalibrationMonitor, Harness,
                      LaneDriver, Record, SweepMonitor, has_corner, parameters)
-from lane_standin import CODES, NOISE_MV, TRIM_CODES, UI_FULL_PS, Lane, drawn_offsets
+from lane_standin import (CODES, NOISE_MV, UI_FULL_PS, Lane, calibration_verdicts,
+                          drawn_offsets)
 import sweep_trace
 
 # seeds of the path offsets, drawn with a sigma of 15 mV
@@ -44,39 +45,10 @@ def fixed_delay_for(rotation, values):
     return rotation * UI_FULL_PS - ROTATION_CENTRE * values["code_step_ps"]
 
 
-def path_verdicts(lane, flags, trims):
-    """Misses of one calibration, the residual of each path and the flags it should give.
-
-    A path beyond the largest trim must be flagged at code 31 with the offset's sign, any
-    other must be unflagged and trimmed within one step, and one within NEAR_REACH_MV of the
-    largest trim may end either way.
-    """
-    step = lane.parameters["trim_step_mv"]
-    misses, residuals, expected = [], [], 0
-    for path, (sign, code) in enumerate(trims):
-        offset = lane.offsets_mv[path]
-        residual = lane.residual_mv(path, sign, code)
-        residuals.append(round(residual, 3))
-        flagged = bool(flags >> path & 1)
-        beyond = lane.beyond_range(path)
-        expected |= int(beyond) << path
-        saturated = flagged and code == TRIM_CODES and sign == int(offset > 0)
-        trimmed = not flagged and abs(residual) <= step
-        label = f"path {path} offset {offset:.2f} mV, sign {sign} code {code}"
-        if lane.near_reach(path, NEAR_REACH_MV):
-            if not (saturated or trimmed):
-                misses.append(f"{label}: near the largest trim, neither flagged at code 31 nor"
-                              f" trimmed ({residual:.2f} mV left, flag {int(flagged)})")
-        elif beyond and not saturated:
-            misses.append(f"{label}: beyond the trim range, not flagged at code 31")
-        elif not beyond and not trimmed:
-            misses.append(f"{label}: {residual:.2f} mV left, flag {int(flagged)}")
-    return misses, residuals, expected
-
-
 def check_calibration(record, lane, status, trims, label=""):
     """Checks the flags and trims of one calibration. Returns the flags it should give."""
-    misses, residuals, expected = path_verdicts(lane, status & 0xF, trims)
+    misses, residuals, expected = calibration_verdicts(lane, status & 0xF, trims,
+                                                       NEAR_REACH_MV)
     prefix = f"{label}: " if label else ""
     for miss in misses:
         record.check(False, prefix + miss)

@@ -165,6 +165,40 @@ class Lane:
         return int(self.residual_mv(path, sign, code) + noise_mv > 0)
 
 
+def calibration_verdicts(lane, flags, trims, near_mv):
+    """Misses of one calibration, the residual of each path and the flags it should give.
+
+    A path beyond the largest trim must be flagged at code 31 with the offset's sign, any
+    other must be unflagged and trimmed within one step, and one within NEAR_MV of the
+    largest trim may end either way, its flag then being the one expected. FLAGS holds
+    path k's failure flag in bit k.
+    """
+    if len(trims) != 4:
+        raise ValueError(f"{len(trims)} trims, not four")
+    step = lane.parameters["trim_step_mv"]
+    misses, residuals, expected = [], [], 0
+    for path, (sign, code) in enumerate(trims):
+        offset = lane.offsets_mv[path]
+        residual = lane.residual_mv(path, sign, code)
+        residuals.append(round(residual, 3))
+        flagged = bool(flags >> path & 1)
+        beyond = lane.beyond_range(path)
+        near = lane.near_reach(path, near_mv)
+        expected |= int(flagged if near else beyond) << path
+        saturated = flagged and code == TRIM_CODES and sign == int(offset > 0)
+        trimmed = not flagged and abs(residual) <= step
+        label = f"path {path} offset {offset:.2f} mV, sign {sign} code {code}"
+        if near:
+            if not (saturated or trimmed):
+                misses.append(f"{label}: near the largest trim, neither flagged at code 31 nor"
+                              f" trimmed ({residual:.2f} mV left, flag {int(flagged)})")
+        elif beyond and not saturated:
+            misses.append(f"{label}: beyond the trim range, not flagged at code 31")
+        elif not beyond and not trimmed:
+            misses.append(f"{label}: {residual:.2f} mV left, flag {int(flagged)}")
+    return misses, residuals, expected
+
+
 def drawn_offsets(seed, sigma_mv=OFFSET_SIGMA_MV):
     """Four path offsets in mV, normal with SIGMA_MV, from the fixed SEED."""
     return tuple(float(value) for value in np.random.default_rng(seed).normal(0.0, sigma_mv, 4))
