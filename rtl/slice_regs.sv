@@ -1,7 +1,8 @@
 // Register block of the read slice, on the word clock.
 // Software writes control, codes and time-outs over a simple word bus. Training
 // overwrites the trims, and the delay code and rotation of the present rate, when its
-// loops pass. Every code is kept through idle. Read data is registered.
+// loops pass. Every code is kept through idle, and software can hold cal and the local
+// clock for bring-up. Read data is registered.
 module slice_regs (
   input  logic        clock,
   input  logic        reset_n,

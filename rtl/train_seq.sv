@@ -1,14 +1,9 @@
 // Training sequencer of the read slice, on the word clock.
-// It powers the lane up at idle exit and releases the dividers, then runs offset
-// calibration, delay centring and the rotation search when asked. Calibration ties the pad
-// to vref and clocks the windows from the local clock, as the bus is idle and sends no
-// strobe, and it votes only from CAL_WAIT word clocks after cal rises, once vref has
-// settled. It sets the trims of all four paths at once by successive approximation on
-// majority votes, taken from each path's own bits before the barrel shift. Delay centring sweeps every code and
-// centres on the lowest run of error-free dwells within CENTRE_TOLERANCE codes of the
-// widest, which costs the least delay-line power and jitter, and the rotation search keeps
-// the first of the 16 rotations that matches the fixed-seed PRBS7. Every dwell and every
-// loop has a time-out, and each path and loop has a failure flag.
+// It powers the lane up at idle exit and runs offset calibration, delay centring and the
+// rotation search when asked. Calibration ties the pad to vref, clocks the windows from the
+// local clock and votes from CAL_WAIT word clocks after cal rises, once vref has settled.
+// Delay centring takes the lowest run of error-free dwells within CENTRE_TOLERANCE codes of
+// the widest, and every dwell and loop has a time-out and a failure flag.
 module train_seq #(
   parameter int SETTLE_WORDS = 8,
   parameter int VOTE_WORDS = 8,

@@ -441,11 +441,13 @@ def test_patches_say_they_are_test_bugs():
         assert path.read_text().splitlines()[0].startswith("Deliberate test bug"), path.name
 
 
-@pytest.mark.parametrize("name", ["logic_votes_after_rotation", "flow_word_clock_in_ns"])
-def test_fault_patches_apply_to_the_sources(tmp_path, name):
+@pytest.mark.parametrize("path", sorted(FAULTS.glob("logic_*.patch")) +
+                         sorted(FAULTS.glob("flow_*.patch")) + sorted(PATCHES.glob("rtl_*.patch")),
+                         ids=lambda path: path.stem)
+def test_logic_patches_apply_to_the_sources(tmp_path, path):
     for folder in ("rtl", "flow"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
-    with open(FAULTS / f"{name}.patch") as patch:
+    with open(path) as patch:
         result = subprocess.run(["patch", "-p1", "--batch", "--forward", "-d", str(tmp_path)],
                                 stdin=patch, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
