@@ -317,6 +317,15 @@ def main():
         if record and "delay_code" in record["figures"]:
             print(f"delay_code_{corner} = {record['figures']['delay_code']}")
             print(f"rotation_{corner} = {record['figures']['rotation']}")
+    record = figures(folder, "cal_wait")
+    if record and "reset_cal_to_first_vote_words" in record["figures"]:
+        print(f"cal_wait_words = {record['figures']['reset_cal_wait_words']}")
+        print(f"cal_to_first_vote_words = {record['figures']['reset_cal_to_first_vote_words']}")
+    record = figures(folder, "offset_draws")
+    if record and "paths" in record["figures"]:
+        print(f"offset_draw_paths = {record['figures']['paths']}")
+        print(f"offset_draw_paths_beyond_range = {record['figures']['paths_beyond_range']}")
+        print(f"offset_draw_worst_residual_mv = {record['figures']['worst_trimmed_residual_mv']}")
     rate = figures(folder, "rate_change")
     if rate:
         for key, value in sorted(rate["figures"].items()):

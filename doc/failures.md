@@ -151,6 +151,8 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - The recalibration case took the stored rotation from training on the tt lane parameters, and checks first that it is not a multiple of four, as S1 needs. With the redesigned slicer the tt parameters moved (held eye 108.7 to 104.5 mV, centre phase 0.017 to 0.016 UI), and the widest passing run moved one UI, from code 177 and rotation 5 to code 68 and rotation 4, so the case stopped on that check before it recalibrated. The two runs are within a code of each other in width. The case now sets the stand-in's fixed delay so that the centre lies at rotation 5, as the rotation case sets each rotation, and the planted vote fault still fails it.
 - In the stock flow on RVT cells the half ck_rd2 period from the falling-edge capture registers through the two-word barrel shift into the ck_rd4 word register missed setup at the slow corner by 73 to 106 ps, from synthesis to the routed layout, and repair_timing could not move it. That half period also holds the skew between the two read clocks' trees. LVT cells throughout met it by 12.38 ps (benches/flow.py at eb1813c). The barrel shift now sits on the word clock side after the FIFO, which carries each word with the one before it, so the capture registers feed the ck_rd4 register with no logic between them (205 ps of slack there on LVT) and the rotation needs no crossing into ck_rd4.
 - The flow's detailed router took 26 of the flow bench's 37 CPU minutes on ASAP7 (two full passes of about 9 minutes and pin access of about 3), against the run plan's 10 for the whole bench. A core utilisation of 30 % and one thread instead of four took as long. Open (signoff/pending, flow_cpu_budget).
+- The sequencer raised cal in the word clock that entered its hold, and divider_reset only one word clock later, and it dropped cal the same way at the end, so the clock select (driven with cal) would have switched between the strobe and the local clock under a running divider. This was found by reading train_seq when local_clock was added, not in a run. cal and local_clock now change one word clock after divider_reset rises, and the cal_wait case fails if either changes while divider_reset is low.
+- Under pytest the cocotb runner exits on a failed case, so the first tests of the planted calibration bugs ended with SystemExit instead of reading the failed case's record. run_cases in benches/logic.py now counts a runner that exits as no case passed and returns the records, as the wake readout already did.
 
 ## Model and blocks bench
 - The pulse records carried the slow settling of vref over the run, about 0.1 to 0.2 mV/ns, and peak-distortion analysis added it up over 30 cursors as 5 to 10 mV of false ISI on each line. The reader now takes each pulse less the straight line through its start and the end of its record.
