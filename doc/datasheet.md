@@ -33,7 +33,7 @@ The register block (rtl/slice_regs.sv) has 16-bit registers on the word clock, a
 
 | address | name | access | reset | fields |
 |---|---|---|---|---|
-| 0 | CONTROL | rw | 0x0001 | [0] idle, [1] half (6.4 Gb/s), [2] train, [3] calibrate, [4] clear counts (the last three take effect on a write of 1) |
+| 0 | CONTROL | rw | 0x0001 | [0] idle, [1] half (6.4 Gb/s), [2] train, [3] calibrate, [4] clear counts (the last three take effect on a write of 1), [5] cal and [6] local clock for bring-up, which the sequencer also raises while it calibrates |
 | 1 | STATUS | r | 0 | [3:0] path offset failures, [8:4] time-out and failure flags, [9] busy, [10] done, [11] pass, [12] run state |
 | 2 to 5 | TRIM0 to TRIM3 | rw | 0 | [4:0] trim code of path k, [5] sign (1 for a negative trim) |
 | 6 | DELAY_FULL | rw | 0 | [7:0] delay code at 12.8 Gb/s |
@@ -47,6 +47,7 @@ The register block (rtl/slice_regs.sv) has 16-bit registers on the word clock, a
 | 14 | BIAS_WAIT | rw | 4 | [7:0] word clocks from idle exit to the divider release |
 | 15 | DWELL_TIMEOUT | rw | 64 | [7:0] word clocks that a dwell may take |
 | 16 | LOOP_TIMEOUT | rw | 128 | [7:0] word clocks that a loop may take, in units of 256 |
+| 17 | CAL_WAIT | rw | 64 | [7:0] word clocks from the rise of cal to the first word that calibration votes on (80 ns for vref to settle) |
 
 doc/logic.md gives each STATUS bit and the training sequence.
 
