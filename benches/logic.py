@@ -1,9 +1,9 @@
 """Logic bench: slice_logic in Icarus through cocotb, around the lane stand-in.
 
 Runs the cases of tests/logic/cases.py in one simulation and the reset test in a fresh one,
-and prints one line a case with failures, cases and wake_latency_words. cases counts the
-cases that ran, from the simulations' results, and a case that fails or did not run counts
-as a failure. A simulation that cannot be built or leaves no results ends the bench with
+and prints one line a case with failures, cases, wake_latency_words and the calibration
+figures. cases counts the cases that ran, from the simulations' results, and a case that
+fails or did not run counts as a failure. A simulation that cannot be built or leaves no results ends the bench with
 an error. `--train CORNER` runs the training case alone and prints its delay code
 and rotation. `--trace CORNER` runs it with the delay-centring sweep recorded from the
 sequencer into training_trace_CORNER.csv in the run folder, and `--plot PNG` draws that
@@ -321,6 +321,9 @@ def main():
     if record and "reset_cal_to_first_vote_words" in record["figures"]:
         print(f"cal_wait_words = {record['figures']['reset_cal_wait_words']}")
         print(f"cal_to_first_vote_words = {record['figures']['reset_cal_to_first_vote_words']}")
+        margin = (record["figures"]["reset_cal_to_first_vote_words"] -
+                  record["figures"]["reset_cal_wait_words"])
+        print(f"cal_wait_margin_words = {margin}")
     record = figures(folder, "offset_draws")
     if record and "paths" in record["figures"]:
         print(f"offset_draw_paths = {record['figures']['paths']}")
