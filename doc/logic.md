@@ -154,7 +154,7 @@ tests/cases/rtl_fifo_extra_stage.patch is a deliberate test bug that adds one re
 
 ## Logic bench
 
-`python3 benches/logic.py` builds slice_logic in Icarus through cocotb's Python runner and runs the cases of tests/logic/cases.py in one simulation and the reset test (tests/logic/reset_check.py) in a fresh one. It prints one line a case and the figures `failures`, `cases` and `wake_latency_words`. `cases` counts the cases that ran, read from the xUnit results of both simulations, so the reset test counts only when it ran. `failures` counts every case that failed and every case of the list that did not run (a skipped case did not run), and a simulation that leaves no results ends the bench with an error. `python3 benches/logic.py --train tt` runs the training case alone at a corner's parameters and prints `delay_code` and `rotation`. `--trace tt` runs the same case with the delay sweep recorded (see below). Its run folder is $SIGNOFF_DIR/logic, or build/logic/tt.
+`python3 benches/logic.py` builds slice_logic in Icarus through cocotb's Python runner and runs the cases of tests/logic/cases.py in one simulation and the reset test (tests/logic/reset_check.py) in a fresh one. It prints one line a case and the figures `failures`, `cases` and `wake_latency_words`, and from the calibration cases `cal_wait_words`, `cal_to_first_vote_words`, `cal_wait_margin_words` and the offset draws' path count, paths beyond the range and worst residual. `cases` counts the cases that ran, read from the xUnit results of both simulations, so the reset test counts only when it ran. `failures` counts every case that failed and every case of the list that did not run (a skipped case did not run), and a simulation that leaves no results ends the bench with an error. `python3 benches/logic.py --train tt` runs the training case alone at a corner's parameters and prints `delay_code` and `rotation`. `--trace tt` runs the same case with the delay sweep recorded (see below). Its run folder is $SIGNOFF_DIR/logic, or build/logic/tt.
 
 The lane stand-in (tests/logic/lane_standin.py and the driver in tests/logic/harness.py) is a word-level model of the analog lane, read by key from model/lane_parameters/CORNER.toml, one file a corner. The strobe path delay at a code is fixed_delay_ps + code × code_step_ps, and path 0's first window takes bit round(delay / UI). A decision is right while the window phase (delay / UI less that bit) lies within ±eye_width_ui / 2, and otherwise one bit in four is wrong, drawn from a fixed seed. The controller reads only while cal and local_clock are both low, and the DRAM then sends its strobe and data. Otherwise the bus is idle and sends no strobe. The windows run on the local clock while local_clock is high, else on the strobe while it runs, and without windows the driver starts no clock and launches no word. With cal high the pad is tied to vref, and each path decides the sign of its offset plus its trim plus 1 mV rms of seeded noise. With the bus idle and cal low the pad floats at the level the DRAM drove last (low after power-up), half a swing from vref and beyond every trim, so every decision is that level. The trim is sign × code × trim_step_mv, held at trim_range_mv beyond it, so an offset beyond the smaller of 31 × trim_step_mv and trim_range_mv cannot be trimmed. Both keys are read from the lane parameters, which hold the architecture's targets (4 mV and 60 mV) until trim_dac's measured figures replace them. The calibration cases draw each path's offset from a normal distribution with σ = 15 mV, the budget that the offset bench holds the paths within, from fixed seeds (numpy's default_rng). The driver starts ck_rd2 and ck_rd4 after each release as the demux does (doc/blocks.md) and launches one 8-bit word on each rising edge of ck_rd2. The DRAM sends 2 words of 0s and then PRBS7 from the fixed seed. A code change moves the bits at once but not the clock edges, since the logic sees only the bits.
 
@@ -189,7 +189,7 @@ Three deliberate test bugs in tests/cases/ check the new pins on copies of rtl/.
 
 Every patch of tests/cases/ and the logic and flow faults of tests/faults/ must apply to the present sources without an offset (test_logic_patches_apply_to_the_sources).
 
-The two run cases carve their runs from the stand-in's eye with closed codes, which fail whatever their phase, and the fixed delay opens the eye at code 8 so that both ends of the sweep hold only short runs. Each case checks first that the stand-in gives the runs it asks for, that its own rule agrees with the case's answer and that every run gives its own rotation. On a copy with the previous train_seq (widest run, first of equals), 80 and 84 trained to code 148 and rotation 6, and 55, 59, 63 and 59, 63, 55 to codes 189 and 114, so both cases failed. The whole bench took 128 CPU seconds in the sign-off command's run (`signoff sim signoff/read_slice.toml logic --out build/sim_logic`), against 121 for the 11 cases of commit 9a1c032 (`python3 benches/logic.py` on a copy). The rotation case needs a fixed delay below zero for rotation 0, which the stand-in accepts as it is only a reference for path 0.
+The two run cases carve their runs from the stand-in's eye with closed codes, which fail whatever their phase, and the fixed delay opens the eye at code 8 so that both ends of the sweep hold only short runs. Each case checks first that the stand-in gives the runs it asks for, that its own rule agrees with the case's answer and that every run gives its own rotation. On a copy with the previous train_seq (widest run, first of equals), 80 and 84 trained to code 148 and rotation 6, and 55, 59, 63 and 59, 63, 55 to codes 189 and 114, so both cases failed. The whole bench took 170 CPU seconds for its 17 cases in the sign-off command's run (`signoff sim signoff/read_slice.toml logic --out build/sim_logic` on the tree of commit 2ce2f1f), against 128 for 13 cases before the calibration pins and 121 for the 11 cases of commit 9a1c032. That run printed cal_wait_words = 64, cal_to_first_vote_words = 64 and cal_wait_margin_words = 0, which the own row logic_cal_wait holds at 0 or more, and failures = 0. The rotation case needs a fixed delay below zero for rotation 0, which the stand-in accepts as it is only a reference for path 0.
 
 tests/faults/logic_votes_after_rotation.patch is a deliberate test bug that takes the calibration votes from the rotated word. With it, recalibration_rotation, all_rotations, two_runs_one_ui_apart and three_runs_out_of_order fail and `failures` is 4, since the last three train again at a stored rotation that is not a multiple of four (`python3 benches/logic.py` on a copy of commit e9429e2 with the patch applied, offsets drawn from σ = 15 mV; in recalibration_rotation path 1 and path 3 end flagged at code 31 and path 0 and path 2 untrimmed).
 
