@@ -110,8 +110,8 @@ the case at present.
      - The votes must be taken before the barrel shift, or the rotation forced to 0 during
        calibration. The logic case must recalibrate with unequal path offsets at a stored
        rotation that is not a multiple of four.
-     - Logic bench case ``recalibration_rotation`` at stored rotation 3 with unequal path
-       offsets, and the planted fault ``logic_votes_after_rotation`` (votes taken after the
+     - Logic bench case ``recalibration_rotation`` at stored rotation 5 with path offsets
+       drawn from σ = 15 mV (seeds 5 and 6), and the planted fault ``logic_votes_after_rotation`` (votes taken after the
        barrel shift), which that case catches in the sign-off run.
    * - S2
      - At ff, dq at 0 V lies 210 mV below vref. A held difference of at least 1.3 times that
