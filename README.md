@@ -67,7 +67,8 @@ The delay code and rotation are found by the training logic on the model at each
 
 | logic (benches/logic.py, RTL in Icarus around the lane stand-in) | result |
 |---|---|
-| cases, reset test among them | 13, 0 failures |
+| cases, reset test among them | 17, 0 failures |
+| calibration: first vote after the rise of cal, offset draws of σ = 15 mV | 64 word clocks at CAL_WAIT 64, 192 paths within one trim step |
 | codes found (tt, ss, ff), lowest run within 4 codes of the widest | 105 and 6, 84 and 8, 143 and 5 |
 | word clocks from idle exit to the first error-free word | 14 at 12.8 Gb/s, 19 at 6.4 Gb/s, at tt, ss and ff in the blocks bench's own idle exit (doc/logic.md), the same in rate_change at tt |
 | synthesis (`make synth`) | 3,454 generic cells, 631 flip-flops |
