@@ -73,6 +73,7 @@ The delay code and rotation are found by the training logic on the model at each
 | word clocks from idle exit to the first error-free word | 14 at 12.8 Gb/s, 19 at 6.4 Gb/s, at tt, ss and ff in the blocks bench's own idle exit (doc/logic.md), the same in rate_change at tt |
 | synthesis (`make synth`) | 3,454 generic cells, 631 flip-flops |
 | routed layout through the stock OpenROAD flow (benches/flow.py, `signoff sim` on the RTL of 0f4da5f) | 0 violations, setup slack 57.18 ps at the slow corner and 265.36 ps at the fast, hold slack 42.14 and 22.40 ps, with a 5 % derate; 598 um² of cells at 54 % utilisation; 44.2 CPU minutes (doc/logic.md, Flow) |
+| routed layout by `make flow` on the RTL of abf9d50 with the calibration pins, read with the flow bench's checks and timing (doc/logic.md, Flow) | 0 violations, setup slack 53.04 ps at the slow corner and 267.60 ps at the fast, hold slack 40.55 and 22.48 ps, 0 unconstrained endpoints |
 
 The rows that are not met yet, and every block and fault of the specification that is not built yet, are listed in signoff/pending with their reasons, and `make test` prints that list. The largest open items are the trim DAC and the offset bench, the half-rate mode and the write path. The crossed corners (`make crossed`) are recorded in doc/integrator.md, doc/block_benches.md and doc/failures.md, and the design review's findings with the test or run that covers each in doc/design_review.rst.
 

@@ -275,6 +275,19 @@ The flow bench (benches/flow.py, row flow_* of signoff/read_slice.toml) runs flo
 | cells after synthesis | 4,054, 558 um² | |
 | CPU and wall time of the bench | 44.2 CPU minutes, 21.4 minutes on 4 cores, beside two other flows | run plan: 10 CPU minutes |
 
+The table above is the RTL before the calibration pins. `NUM_CORES=2 make flow` on the RTL and SDC of commit abf9d50 (cal and local_clock, CAL_WAIT, the bring-up bits, local_clock's output delay) routed the logic in 32.2 minutes of wall time on 2 cores beside other runs, and about 48 CPU minutes by the flow's step logs. The figures below were read from its build/flow with the flow bench's own routing checks and OpenSTA timing (flow/checks.tcl and flow/timing.tcl through the functions of benches/flow.py), not from a `signoff sim` run.
+
+| routed logic, `make flow` on abf9d50 | value |
+|---|---|
+| violations: router DRC markers, antenna nets, unrouted nets | 0 (0, 0, 0) |
+| setup slack at the slow corner | 53.04 ps (registers.half through the checker into error_bits) |
+| hold slack at the slow corner | 40.55 ps (the capture registers' late_half into early_half) |
+| setup slack at the fast corner | 267.60 ps |
+| hold slack at the fast corner | 22.48 ps (the deserialiser's release_sync into word_write) |
+| unconstrained endpoints at the slow corner, late derate as applied | 0, 5.00 % |
+| cells after synthesis | 4,219, 578 um² |
+| cells after routing | 4,999: 631 flip-flops, 2,729 other logic cells, 545 inverters, 173 repair buffers, 103 clock buffers and inverters, 505 tie cells, 313 tap cells; and 6,117 fill cells, 619 um² without fill |
+
 The worst setup path at the slow corner was at first the half ck_rd2 period from a falling-edge capture register through the rotation into the aligned word on ck_rd4: 312.5 ps less both clock trees' difference for a flip-flop and eight gates. On RVT cells alone it missed by 73 to 106 ps from synthesis to the routed layout, and repair_timing could not move it (synthesis with a 300 ps target for ABC gave the same netlist). RVT with LVT for threshold swaps left it at −1.2 ps, and LVT throughout at 12.38 ps (at eb1813c) and 19.95 ps (with the centring change). The rotation now sits on the word clock side after the FIFO, so the capture registers feed the ck_rd4 word register with no logic between them, and that path has 205.37 ps of slack. The worst setup path at the slow corner is now the half-rate flag through the rotation and the checker's compare and count into error_bits (57.18 ps) on the word clock. The worst hold paths are the reset synchroniser's release into the sequencer's registers at the slow corner (42.14 ps) and the reset synchroniser's second flip-flop at the fast corner (22.40 ps).
 
 The bench took 37.2 CPU minutes at eb1813c and 44.2 on the present RTL with two other flows beside it, against the run plan's 10, and it is listed in signoff/pending (flow_cpu_budget). The detailed router took 26.3 of them, two full passes of about 9 CPU minutes each and pin access of about 3, and global routing 4.3, of which pin access took about 3. On RVT, a core utilisation of 30 % took 33.7 CPU minutes against 36.8 at 50 %, and one thread instead of four took 39.6 CPU minutes in 39.8 minutes of wall time. No stage that the sign-off reads was skipped. `make flow` on a clean clone of b1f5e25 took 15.4 minutes and 37.1 CPU minutes on 4 cores, left the clone's sources untouched, and OpenSTA on its final odb gave the bench's four slacks to the last printed digit.
