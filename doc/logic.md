@@ -221,7 +221,7 @@ The figures come from the RTL in Icarus around the lane stand-in at the model's 
 
 ## Synthesis
 
-`yosys -p "read_slang rtl/*.sv; synth -top slice_logic"` synthesises the top into 3,454 generic cells, 631 of them flip-flops (`make synth` on commit 9653660). CAL_WAIT, the count from the rise of cal and CONTROL's two bring-up bits take 18 of them, and the whole calibration change 149 generic cells against the 3,305 before it. Delay centring's kept runs take 36 flip-flops more than the widest run alone, and the rotation's move to the word clock side (Clock domains) saved 8. The kit's flow maps it to 4,054 ASAP7 cells (below).
+`yosys -p "read_slang rtl/*.sv; synth -top slice_logic"` synthesises the top into 3,454 generic cells, 631 of them flip-flops (`make synth` on commit 9653660). CAL_WAIT, the count from the rise of cal and CONTROL's two bring-up bits take 18 of them, and the whole calibration change 149 generic cells against the 3,305 before it. Delay centring's kept runs take 36 flip-flops more than the widest run alone, and the rotation's move to the word clock side (Clock domains) saved 8. The kit's flow mapped it to 4,054 ASAP7 cells before the calibration pins and to 4,219 with them (below).
 
 ## Flow
 
