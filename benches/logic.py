@@ -1,9 +1,9 @@
 """Logic bench: slice_logic in Icarus through cocotb, around the lane stand-in.
 
 Runs the cases of tests/logic/cases.py in one simulation and the reset test in a fresh one,
-and prints one line a case with failures, cases and wake_latency_words. cases counts the
-cases that ran, from the simulations' results, and a case that fails or did not run counts
-as a failure. A simulation that cannot be built or leaves no results ends the bench with
+and prints one line a case with failures, cases, wake_latency_words and the calibration
+figures. cases counts the cases that ran, from the simulations' results, and a case that
+fails or did not run counts as a failure. A simulation that cannot be built or leaves no results ends the bench with
 an error. `--train CORNER` runs the training case alone and prints its delay code
 and rotation. `--trace CORNER` runs it with the delay-centring sweep recorded from the
 sequencer into training_trace_CORNER.csv in the run folder, and `--plot PNG` draws that
@@ -35,7 +35,8 @@ import sweep_trace  # noqa: E402
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 TOP = "slice_logic"
 PREAMBLE_WORDS = 2
-CASES = ["train_tt", "train_ss", "train_ff", "offset_beyond_range", "pad_stuck_low",
+CASES = ["train_tt", "train_ss", "train_ff", "offset_beyond_range", "offset_draws",
+         "calibration_idle_bus", "cal_wait", "bring_up_controls", "pad_stuck_low",
          "pad_stuck_high", "strobe_stopped", "all_rotations", "two_runs_one_ui_apart",
          "three_runs_out_of_order", "recalibration_rotation", "rate_change"]
 RESET_CASE = "reset_outputs"
@@ -114,6 +115,29 @@ def figures(folder, name):
     if not path.is_file():
         return None
     return json.loads(path.read_text())
+
+
+def run_cases(folder, names, rtl=ROOT / "rtl"):
+    """Runs cases of tests/logic/cases.py on the SystemVerilog of RTL.
+
+    Returns the names that passed and each case's record (None where it left none). A
+    simulation that cannot be built passes no case and leaves no record.
+    """
+    folder = Path(folder).resolve()
+    sources = sorted(Path(rtl).resolve().glob("*.sv"))
+    if not sources:
+        raise SystemExit(f"no SystemVerilog in {rtl}")
+    results = folder / "results"
+    results.mkdir(parents=True, exist_ok=True)
+    for name in names:
+        (results / f"{name}.json").unlink(missing_ok=True)
+    environment = {"LOGIC_RESULTS": str(results), "LOGIC_PREAMBLE_WORDS": str(PREAMBLE_WORDS)}
+    # under pytest the runner exits on a failed case, which then counts as not passed
+    try:
+        _, passed = simulate(folder, "cases", list(names), environment, sources)
+    except (RuntimeError, SystemExit):
+        passed = set()
+    return passed, {name: figures(folder, name) for name in names}
 
 
 def wake(folder, corner, parameters, rtl=ROOT / "rtl"):
@@ -293,6 +317,18 @@ def main():
         if record and "delay_code" in record["figures"]:
             print(f"delay_code_{corner} = {record['figures']['delay_code']}")
             print(f"rotation_{corner} = {record['figures']['rotation']}")
+    record = figures(folder, "cal_wait")
+    if record and "reset_cal_to_first_vote_words" in record["figures"]:
+        print(f"cal_wait_words = {record['figures']['reset_cal_wait_words']}")
+        print(f"cal_to_first_vote_words = {record['figures']['reset_cal_to_first_vote_words']}")
+        margin = (record["figures"]["reset_cal_to_first_vote_words"] -
+                  record["figures"]["reset_cal_wait_words"])
+        print(f"cal_wait_margin_words = {margin}")
+    record = figures(folder, "offset_draws")
+    if record and "paths" in record["figures"]:
+        print(f"offset_draw_paths = {record['figures']['paths']}")
+        print(f"offset_draw_paths_beyond_range = {record['figures']['paths_beyond_range']}")
+        print(f"offset_draw_worst_residual_mv = {record['figures']['worst_trimmed_residual_mv']}")
     rate = figures(folder, "rate_change")
     if rate:
         for key, value in sorted(rate["figures"].items()):
