@@ -35,33 +35,51 @@ CELLS = ["vref_gen", "bias_gen", "strobe_rx", "delay_line", "divider", "window_g
 TOP = spice.CIRCUITS / "read_slice.sp"
 
 # Bench timing
-# bias_gen settles 1.5 ns after en (benches/bias_startup.py), by 1.7 ns, and the first compared
-# bit starts 2.2 to 2.4 ns after power-up at the DRAM. The strobe path's fixed delay at ss
-# puts path 0's first window on bit 9 at code 159 and on bit 11 at most at code 255.
-RAMP = 100e-12            # supplies rise from 0 V
-ENABLE = 0.15e-9          # idle exit: en rises once the supplies are up
-RELEASE = 0.45e-9         # rst falls while the strobe is static
-START = 0.7e-9            # first strobe edge and first data bit at the DRAM
+# The bursts are the read bursts of a lane whose bias stays on through idle, as the
+# architecture's run plan budgets them. A settling run of the same deck powers the lane up
+# idle (supplies ramped, en high, rst high, strobe static) until bias_gen has settled, and
+# every burst starts from that run's last state, all nodes given as initial conditions.
+RAMP = 100e-12            # settling run: supplies rise from 0 V
+ENABLE = 0.15e-9          # settling run: en rises once the supplies are up
+SETTLE_PERIODS = 32       # settling run: 5 ns, lck periods so that lck's phase carries on
+SETTLE_WINDOW = 1e-9      # settling run: pbias and nbias must be still over its last ns
+SETTLE_TOLERANCE = 0.1e-3
+RELEASE = 50e-12          # burst: rst falls while the strobe is static
+START = 0.2e-9            # burst: first strobe edge and first data bit at the DRAM
 WORD = 8
-LEAD_IN_WORDS = 3         # preamble words, dropped before the comparison
+LEAD_IN_WORDS = 2         # the word before the data and the preamble word of the first windows
 COMPARED_WORDS = 16       # 128 bits a burst
-TAIL_WORDS = 0            # MAX_FIRST_BIT and DEMUX_FIRST_WORD already cover the words in flight
+TAIL_BITS = 2             # after the last compared word's bits, for its sample at ck_rd2
 BURSTS = 4
 BURST_BITS = WORD * COMPARED_WORDS
 MAX_FIRST_BIT = 12        # bits allowed for the strobe path's fixed delay
 SETTLED_WINDOWS = 6       # windows of path 0 after release before phases are read
 BURST_STEP = "2p"         # largest time step of the bursts (doc/lane.md)
 BURST_RELTOL = 5e-3       # Newton's relative tolerance in the bursts, 1e-3 by default (doc/lane.md)
+LCK_PERIOD = 2 * UI
 
 # The demux launches the word that starts with path 0's first window this many words
 # after its first ck_rd2 edge (doc/blocks.md, measured by benches/demux.py).
 DEMUX_FIRST_WORD = 1
 
-SIMULATED_BITS = MAX_FIRST_BIT + WORD * (LEAD_IN_WORDS + COMPARED_WORDS + DEMUX_FIRST_WORD + TAIL_WORDS)
+
+def burst_bits(rotation):
+    """Bits a burst sends: path 0's first window takes bit ROTATION, then the lead-in and compared words.
+
+    The training's rotation is the bit that path 0 takes first (doc/logic.md), and a lane that
+    takes a later one gives too few words and stops the bench.
+    """
+    if not 0 <= rotation < MAX_FIRST_BIT:
+        raise spice.SimulationError(f"rotation {rotation} puts path 0's first window beyond the bench's allowance")
+    return rotation + WORD * (LEAD_IN_WORDS + COMPARED_WORDS) + TAIL_BITS
 
 
-def controls(code, half=0):
-    """Register outputs: static levels of the logic, and rst with a real edge."""
+def controls(code, settling, half=0):
+    """Register outputs: static levels of the logic, and en and rst from logic inverters.
+
+    In the settling run the supplies rise from 0 V, en rises at idle exit and rst stays
+    high. In a burst the supplies and en stay where the settling run left them, and rst falls.
+    """
     lines = ["* register outputs"]
     for bit in range(8):
         level = "{vdd}" if (code >> bit) & 1 else "0"
@@ -69,25 +87,46 @@ def controls(code, half=0):
     lines += [f"vhalf half 0 {'{vdd}' if half else '0'}",
               "voe oe 0 0", "vtxd txd 0 0"]
     lines += [f"vseg{bit} seg{bit} 0 0" for bit in range(8)]
+    if settling:
+        enable = f"pwl(0 {{vdd}} {ENABLE:.4e} {{vdd}} {ENABLE + 20e-12:.4e} 0)"
+        reset = "0"
+        logic_supply = f"pwl(0 0 {RAMP:.4e} {{vdd}})"
+    else:
+        enable = "0"
+        reset = f"pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 20e-12:.4e} {{vdd}})"
+        logic_supply = "{vdd}"
     lines += ["* en from a logic inverter, rising at idle exit after power-up",
-              f"ven_b en_b 0 pwl(0 {{vdd}} {ENABLE:.4e} {{vdd}} {ENABLE + 20e-12:.4e} 0)",
+              f"ven_b en_b 0 {enable}",
               f"nen_p en en_b vdd_logic vdd_logic pmos_lvt l=20n nfin=2 {spice.junctions(2)}",
               f"nen_n en en_b 0 0 nmos_lvt l=20n nfin=2 {spice.junctions(2)}"]
     lines += ["* rst from a logic inverter",
-              f"vrst_b rst_b 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 20e-12:.4e} {{vdd}})",
+              f"vrst_b rst_b 0 {reset}",
               f"nrst_p rst rst_b vdd_logic vdd_logic pmos_lvt l=20n nfin=2 {spice.junctions(2)}",
               f"nrst_n rst rst_b 0 0 nmos_lvt l=20n nfin=2 {spice.junctions(2)}",
-              f"vdd_logic vdd_logic 0 pwl(0 0 {RAMP:.4e} {{vdd}})"]
-    # Every corner of a source cuts the time step to a tenth, so the clock's edges take the
-    # data's edge time and its corners fall on the data's (doc/lane.md).
-    period = 2 * UI
-    delay = (START - sources.EDGE / 2) % period
+              f"vdd_logic vdd_logic 0 {logic_supply}"]
     lines += ["* controller's free-running 6.4 GHz clock for bias_gen through the blocks bench's clock buffer,",
               "* its last buffer counted in the read energy",
-              f"vlck lck_source 0 pulse(0 {{vdd}} {delay:.6e} {sources.EDGE:.4e} {sources.EDGE:.4e} "
-              f"{UI - sources.EDGE:.6e} {period:.6e})",
-              "xlck lck_source lck vdd 0 phase_driver", *spice.phase_driver()]
+              lck_source(), "xlck lck_source lck vdd 0 phase_driver", *spice.phase_driver()]
     return lines
+
+
+def lck_delay():
+    """Delay of lck's pulse source, the same in the settling run and in the bursts.
+
+    Every corner of a source cuts the time step to a tenth, so the clock's edges take the
+    data's edge time and its corners fall on the data's (doc/lane.md). The settling run lasts
+    whole lck periods, so a burst's lck carries on from it; that needs lck to have fallen
+    before the pulse's delay ends, as it has in the source's first period.
+    """
+    delay = (START - sources.EDGE / 2) % LCK_PERIOD
+    if delay + UI + sources.EDGE > LCK_PERIOD:
+        raise ValueError(f"lck's delay {delay:.3e} s leaves lck high at the start of a burst")
+    return delay
+
+
+def lck_source():
+    return (f"vlck lck_source 0 pulse(0 {{vdd}} {lck_delay():.6e} {sources.EDGE:.4e} {sources.EDGE:.4e} "
+            f"{UI - sources.EDGE:.6e} {LCK_PERIOD:.6e})")
 
 
 def top_instance():
@@ -120,31 +159,90 @@ def probes():
     return names + ["i(vdd)", "i(vddq)"]
 
 
-def deck(folder, bits, stop, code, first=0, step="1p", reltol=None):
-    """One burst from power-up, sending the sequences from bit FIRST.
+def deck(folder, bits, stop, code, first=0, settled=None, step=BURST_STEP, reltol=BURST_RELTOL):
+    """One read burst that sends the sequences from bit FIRST, or the settling run.
 
-    The operating point of the whole lane does not converge, so the run starts at 0 V and
-    ramps the supplies. vref starts at its final value, as after a long time powered, because
-    its decoupling would take 25 ns to charge. The short clock run keeps a step of at most
-    1 ps and the default tolerances. The bursts take 2 ps and a relative tolerance of 5e-3,
-    each of which moved no held value by more than 0.7 mV (doc/lane.md).
+    A burst starts from the settling run's last state, every node given in the file
+    SETTLED, with the supplies and en at their levels. The settling run (SETTLED None)
+    starts at 0 V, because the operating point of the whole lane does not converge, ramps
+    the supplies, raises en and holds rst with the strobe static, until STOP; vref starts
+    at its final value there, as after a long time powered, because its decoupling would
+    take 25 ns to charge. Both take a step of at most 2 ps and a relative tolerance of
+    5e-3, each of which moved no held value by more than 0.7 mV (doc/lane.md).
     """
-    run = sources.dram(START, bits, first=first)
-    lines = [f"* read lane, burst from bit {first}, {bits} bits",
+    settling = settled is None
+    run = sources.dram(START + (stop if settling else 0), bits, first=first)
+    kind = "settling run of the idle lane" if settling else f"burst from bit {first}, {bits} bits"
+    lines = [f"* read lane, {kind}",
              f".include {spice.header(folder)}",
              f".include {spice.netlist(folder, CELLS)}",
-             f".include {TOP}",
-             f"vdd vdd 0 pwl(0 0 {RAMP:.4e} {{vdd}})", f"vddq vddq 0 pwl(0 0 {RAMP:.4e} {{vddq}})",
-             ".ic v(xslice.vref)={vddq/2}"]
-    lines += run.lines + controls(code) + [top_instance()] + loads()
+             f".include {TOP}"]
+    if settling:
+        lines += [f"vdd vdd 0 pwl(0 0 {RAMP:.4e} {{vdd}})", f"vddq vddq 0 pwl(0 0 {RAMP:.4e} {{vddq}})",
+                  ".ic v(xslice.vref)={vddq/2}"]
+    else:
+        lines += ["vdd vdd 0 {vdd}", "vddq vddq 0 {vddq}", f".include {settled}"]
+    lines += run.lines + controls(code, settling) + [top_instance()] + loads()
     if reltol is not None:
         lines.append(f".options reltol={reltol:g}")
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              "save " + " ".join(probes()),
-              f"tran {step} {stop:.6e} 0 {step} uic",
-              "rusage all",
-              "wrdata lane.txt " + " ".join(probes()), ".endc", ".end"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    if settling:
+        lines += [f"tran {step} {stop:.6e} {stop - SETTLE_WINDOW - 10e-12:.6e} {step} uic", "rusage all",
+                  "wrdata settling.txt all"]
+    else:
+        lines += ["save " + " ".join(probes()),
+                  f"tran {step} {stop:.6e} 0 {step}", "rusage all",
+                  "wrdata lane.txt " + " ".join(probes())]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", run
+
+
+def settle(folder, code, step=BURST_STEP, reltol=BURST_RELTOL):
+    """Settling run of the idle lane; writes FOLDER/settled.spice, the .ic of its last state.
+
+    Returns the file, the run's log, and the largest move of pbias or nbias over the run's
+    last SETTLE_WINDOW, each taken as its mean over one lck period at either end.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    stop = SETTLE_PERIODS * LCK_PERIOD
+    text, _ = deck(folder, 1, stop, code, step=step, reltol=reltol)
+    log = spice.run(text, folder, "settling")
+    table = spice.read(folder / "settling.txt", ["xslice.pbias", "xslice.nbias", "xslice.vref"])
+    t = table["time"]
+    spice.reaches(t, stop, "settling run")
+    drift = settle_drift(t, [table["xslice.pbias"], table["xslice.nbias"]], stop)
+    path = folder / "settled.spice"
+    path.write_text(initial_conditions(table))
+    return path, log, drift
+
+
+def settle_drift(t, waves, stop):
+    """Largest move of any wave's time mean from the window's first two lck periods to its last two.
+
+    bias_gen divides lck by two, so its ripple repeats every two lck periods.
+    """
+    span = 2 * LCK_PERIOD
+    if t[0] > stop - SETTLE_WINDOW + 1e-15 or t[-1] < stop * (1 - 1e-9) or t.size < 100:
+        raise spice.SimulationError("the settling run's data do not cover the window that judges its bias")
+    early = np.linspace(stop - SETTLE_WINDOW, stop - SETTLE_WINDOW + span, 2001)
+    late = np.linspace(stop - span, stop, 2001)
+    return max(abs(np.mean(np.interp(late, t, wave)) - np.mean(np.interp(early, t, wave))) for wave in waves)
+
+
+def initial_conditions(table):
+    """.ic lines that hold every node inside the slice at its value at the last time point.
+
+    The burst's operating point is solved with these nodes held, so every charge in the
+    slice starts where the settling run left it. The channel, the sources and the bench's
+    logic are left to that operating point: the lines are idle, and a held node at either
+    end of a line inductor would force a current through it.
+    """
+    names = [name for name in table if name.startswith("xslice.") and "#" not in name]
+    if not names:
+        raise spice.SimulationError("the settling run wrote no node voltages of the slice")
+    lines = ["* last state of the slice in the settling run, written by benches/lane.py"]
+    lines += [f".ic v({name})={table[name][-1]:.9g}" for name in names]
+    return "\n".join(lines) + "\n"
 
 
 def window_timing(t, table, vdd):
@@ -228,11 +326,13 @@ def window_parts(widths, ui):
 def clock_delay(folder, code):
     """Settled delay from the strobe's crossing at a bit's start to path 0's window on it.
 
-    A short run of the same deck, for choosing codes and for the strobe phase bench.
+    A short run of the same deck from its own settling run, with a step of at most 1 ps and
+    the default tolerances, for choosing codes and for the strobe phase bench.
     """
     bits = MAX_FIRST_BIT + 4 * (SETTLED_WINDOWS + 6)
     stop = START + bits * UI
-    text, _ = deck(folder, bits, stop, code)
+    settled, _, _ = settle(folder / "settling", code, "1p", None)
+    text, _ = deck(folder, bits, stop, code, settled=settled, step="1p", reltol=None)
     spice.run(text, folder, "clock")
     table = spice.read(folder / "lane.txt", probes())
     spice.reaches(table["time"], stop, "clock run")
@@ -283,13 +383,13 @@ def parameters_current(built, committed):
     return int(built.read_text() == committed.read_text())
 
 
-def model_eye(blocks, bursts, phase):
-    """The model's held eye on the lane's own sent bits at the lane's window phase."""
+def model_eye(blocks, bursts, phase, bits):
+    """The model's held eye on the lane's own sent bits at the lane's window phase, BITS a burst."""
     channel = pulses.read_pulses(blocks / "pulses")
     transfer = pulses.read_transfer(blocks)
     held, sent = [], []
     for first, burst in bursts:
-        lines = sources.patterns(SIMULATED_BITS, first)
+        lines = sources.patterns(bits, first)
         values = eye.sequence_held(channel, transfer, lines["v"], lines, phase)
         held.append(values[burst["compared"]])
         sent.append(lines["v"][burst["compared"]])
@@ -346,10 +446,9 @@ def simulated_bits(run, t):
     return int(np.count_nonzero(run.times + UI <= t[-1] + 1e-3 * UI))
 
 
-def analyse(folder, run, first, rotation, vdd, vddq):
+def analyse(folder, run, stop, first, rotation, vdd, vddq):
     """Errors, held values, pad eye and energy of one burst."""
     table = spice.read(folder / "lane.txt", probes())
-    stop = START + (SIMULATED_BITS - 4) * UI
     spice.reaches(table["time"], stop, f"burst from bit {first}")
     t = table["time"]
     first_bit, phase, win_b_widths, reference = window_timing(t, table, vdd)
@@ -382,6 +481,7 @@ def analyse(folder, run, first, rotation, vdd, vddq):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--plot", help="write the held eye of the four paths to this PNG")
+    parser.add_argument("--jobs", type=int, default=BURSTS, help="bursts run at a time")
     args = parser.parse_args()
 
     folder = spice.workdir("lane")
@@ -396,23 +496,30 @@ def main():
         print(f"parameters_current not judged: {name} with its parameters moved has no committed view")
     vdd = spice.corner()["vdd"]
     vddq = spice.corner()["vddq"]
-    stop = START + (SIMULATED_BITS - 4) * UI
+    bits = burst_bits(rotation)
+    stop = START + bits * UI
 
-    # four bursts side by side
+    # the idle lane settles once, then four bursts side by side from its last state
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    settled, settling_log, drift = settle(folder / "settling", code)
+    print(f"settling_drift_mv = {drift * 1e3:.3f}")
+    if drift > SETTLE_TOLERANCE:
+        raise spice.SimulationError(f"pbias or nbias still moved {drift * 1e3:.3f} mV over the settling "
+                                    f"run's last {SETTLE_WINDOW * 1e9:g} ns")
     firsts = [BURST_BITS * burst for burst in range(BURSTS)]
     folders, runs = [], []
     for first in firsts:
         burst_folder = folder / f"burst{first}"
         burst_folder.mkdir(parents=True, exist_ok=True)
-        text, run = deck(burst_folder, SIMULATED_BITS, stop, code, first, BURST_STEP, BURST_RELTOL)
+        text, run = deck(burst_folder, bits, stop, code, first, settled)
         folders.append((burst_folder, text))
         runs.append(run)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with ThreadPoolExecutor(BURSTS) as pool:
+    with ThreadPoolExecutor(args.jobs) as pool:
         logs = list(pool.map(lambda job: spice.run(job[1], job[0], "lane"), folders))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    settling_iterations, settling_points = solver_counts(settling_log)
     iterations, points = np.sum([solver_counts(log) for log in logs], axis=0)
-    bursts = [analyse(burst_folder, run, first, rotation, vdd, vddq)
+    bursts = [analyse(burst_folder, run, stop, first, rotation, vdd, vddq)
               for (burst_folder, _), run, first in zip(folders, runs, firsts)]
 
     # the bursts share one timing
@@ -446,7 +553,7 @@ def main():
     common, alternate = window_parts(widths, UI)
     opening, closing = np.mean([burst["levels"] for burst in bursts], axis=0) / vdd
 
-    model = model_eye(blocks, list(zip(firsts, bursts)), float(np.mean(phases)))
+    model = model_eye(blocks, list(zip(firsts, bursts)), float(np.mean(phases)), bits)
     print(f"model_held_eye_mv = {model * 1e3:.2f}")
     print(f"model_error_pct = {abs(model - worst) / worst * 100:.2f}")
     print(f"code = {code}")
@@ -462,8 +569,10 @@ def main():
     print(f"simulated_bits = {simulated}")
     print(f"cpu_seconds_per_bit = {cpu / simulated:.3f}")
     print(f"cpu_seconds = {cpu:.0f}")
-    print(f"newton_iterations = {iterations}")
-    print(f"time_points = {points}")
+    print(f"newton_iterations = {iterations + settling_iterations}")
+    print(f"time_points = {points + settling_points}")
+    print(f"settling_newton_iterations = {settling_iterations}")
+    print(f"settling_time_points = {settling_points}")
     print(f"uncovered_bit_paths = {missed}")
     print(f"bits = {compared}")
     print(f"errors = {errors}")
