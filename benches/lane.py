@@ -55,7 +55,8 @@ BURST_BITS = WORD * COMPARED_WORDS
 MAX_FIRST_BIT = 12        # bits allowed for the strobe path's fixed delay
 SETTLED_WINDOWS = 6       # windows of path 0 after release before phases are read
 BURST_STEP = "2p"         # largest time step of the bursts (doc/lane.md)
-BURST_RELTOL = 5e-3       # Newton's relative tolerance in the bursts, 1e-3 by default (doc/lane.md)
+# Newton's tolerances in the bursts, by default reltol 1e-3, vntol 1 uV and abstol 1 pA (doc/lane.md)
+BURST_TOLERANCES = "reltol=5e-3 vntol=1e-4 abstol=1e-9"
 LCK_PERIOD = 2 * UI
 
 # The demux launches the word that starts with path 0's first window this many words
@@ -74,7 +75,7 @@ def burst_bits(rotation):
     return rotation + WORD * (LEAD_IN_WORDS + COMPARED_WORDS) + TAIL_BITS
 
 
-def controls(code, settling, half=0):
+def controls(code, settling, stop, half=0):
     """Register outputs: static levels of the logic, and en and rst from logic inverters.
 
     In the settling run the supplies rise from 0 V, en rises at idle exit and rst stays
@@ -106,7 +107,7 @@ def controls(code, settling, half=0):
               f"vdd_logic vdd_logic 0 {logic_supply}"]
     lines += ["* controller's free-running 6.4 GHz clock for bias_gen through the blocks bench's clock buffer,",
               "* its last buffer counted in the read energy",
-              lck_source(), "xlck lck_source lck vdd 0 phase_driver", *spice.phase_driver()]
+              *lck_source(stop), "xlck lck_source lck vdd 0 phase_driver", *spice.phase_driver()]
     return lines
 
 
@@ -124,9 +125,14 @@ def lck_delay():
     return delay
 
 
-def lck_source():
-    return (f"vlck lck_source 0 pulse(0 {{vdd}} {lck_delay():.6e} {sources.EDGE:.4e} {sources.EDGE:.4e} "
-            f"{UI - sources.EDGE:.6e} {LCK_PERIOD:.6e})")
+def lck_source(stop):
+    """lck's source until STOP, behavioural like the data's (readslice.sources.pwl_source)."""
+    points = [(0.0, 0)]
+    rise = lck_delay()
+    while rise < stop:
+        points += [(rise, 0), (rise + sources.EDGE, 1), (rise + UI, 1), (rise + UI + sources.EDGE, 0)]
+        rise += LCK_PERIOD
+    return sources.pwl_source("lck", "lck_source", "0", points, "{vdd}", breakpoints=False)
 
 
 def top_instance():
@@ -159,7 +165,7 @@ def probes():
     return names + ["i(vdd)", "i(vddq)"]
 
 
-def deck(folder, bits, stop, code, first=0, settled=None, step=BURST_STEP, reltol=BURST_RELTOL):
+def deck(folder, bits, stop, code, first=0, settled=None, step=BURST_STEP, tolerances=BURST_TOLERANCES):
     """One read burst that sends the sequences from bit FIRST, or the settling run.
 
     A burst starts from the settling run's last state, every node given in the file
@@ -171,7 +177,7 @@ def deck(folder, bits, stop, code, first=0, settled=None, step=BURST_STEP, relto
     5e-3, each of which moved no held value by more than 0.7 mV (doc/lane.md).
     """
     settling = settled is None
-    run = sources.dram(START + (stop if settling else 0), bits, first=first)
+    run = sources.dram(START + (stop if settling else 0), bits, first=first, breakpoints=False)
     kind = "settling run of the idle lane" if settling else f"burst from bit {first}, {bits} bits"
     lines = [f"* read lane, {kind}",
              f".include {spice.header(folder)}",
@@ -182,9 +188,9 @@ def deck(folder, bits, stop, code, first=0, settled=None, step=BURST_STEP, relto
                   ".ic v(xslice.vref)={vddq/2}"]
     else:
         lines += ["vdd vdd 0 {vdd}", "vddq vddq 0 {vddq}", f".include {settled}"]
-    lines += run.lines + controls(code, settling) + [top_instance()] + loads()
-    if reltol is not None:
-        lines.append(f".options reltol={reltol:g}")
+    lines += run.lines + controls(code, settling, stop) + [top_instance()] + loads()
+    if tolerances is not None:
+        lines.append(f".options {tolerances}")
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     if settling:
         lines += [f"tran {step} {stop:.6e} {stop - SETTLE_WINDOW - 10e-12:.6e} {step} uic", "rusage all",
@@ -197,7 +203,7 @@ def deck(folder, bits, stop, code, first=0, settled=None, step=BURST_STEP, relto
     return "\n".join(lines) + "\n", run
 
 
-def settle(folder, code, step=BURST_STEP, reltol=BURST_RELTOL):
+def settle(folder, code, step=BURST_STEP, tolerances=BURST_TOLERANCES):
     """Settling run of the idle lane; writes FOLDER/settled.spice, the .ic of its last state.
 
     Returns the file, the run's log, and the largest move of pbias or nbias over the run's
@@ -205,7 +211,7 @@ def settle(folder, code, step=BURST_STEP, reltol=BURST_RELTOL):
     """
     folder.mkdir(parents=True, exist_ok=True)
     stop = SETTLE_PERIODS * LCK_PERIOD
-    text, _ = deck(folder, 1, stop, code, step=step, reltol=reltol)
+    text, _ = deck(folder, 1, stop, code, step=step, tolerances=tolerances)
     log = spice.run(text, folder, "settling")
     table = spice.read(folder / "settling.txt", ["xslice.pbias", "xslice.nbias", "xslice.vref"])
     t = table["time"]
@@ -332,7 +338,7 @@ def clock_delay(folder, code):
     bits = MAX_FIRST_BIT + 4 * (SETTLED_WINDOWS + 6)
     stop = START + bits * UI
     settled, _, _ = settle(folder / "settling", code, "1p", None)
-    text, _ = deck(folder, bits, stop, code, settled=settled, step="1p", reltol=None)
+    text, _ = deck(folder, bits, stop, code, settled=settled, step="1p", tolerances=None)
     spice.run(text, folder, "clock")
     table = spice.read(folder / "lane.txt", probes())
     spice.reaches(table["time"], stop, "clock run")

@@ -60,13 +60,29 @@ def pwl_points(levels, start, ui=UI, edge=EDGE, initial=0, final=0):
     return points
 
 
-def pwl_source(name, node, ground, points, high):
-    """Voltage source lines; HIGH is a number or a brace expression such as {vddq}."""
+def pwl_source(name, node, ground, points, high, breakpoints=True):
+    """Voltage source lines; HIGH is a number or a brace expression such as {vddq}.
+
+    With BREAKPOINTS false the source is behavioural, HIGH times a pwl() of time with the
+    same corners. ngspice sets no breakpoint at its corners, so the time step does not fall
+    to a tenth after each of them, and the waveform at every time point is the same.
+    """
     def value(level):
         if level == 0:
             return "0"
         return high if isinstance(high, str) else f"{high:.6g}"
 
+    if not breakpoints:
+        scale = high if isinstance(high, str) else f"{high:.6g}"
+        # pwl() needs two points, and holds its last level after them
+        held = list(points) + [(points[-1][0] + 1.0, points[-1][1])]
+        pairs = [f"{time:.6e}, {level:d}" for time, level in held]
+        rows = [f"b{name} {node} {ground} v={scale}*pwl(time,"]
+        for first in range(0, len(pairs), 6):
+            last = first + 6 >= len(pairs)
+            rows.append("+ " + ", ".join(pairs[first:first + 6]) + ("" if last else ","))
+        rows.append("+ )")
+        return rows
     pairs = [f"{time:.6e} {value(level)}" for time, level in points]
     rows = [f"v{name} {node} {ground} pwl("]
     for first in range(0, len(pairs), 6):
@@ -75,10 +91,10 @@ def pwl_source(name, node, ground, points, high):
     return rows
 
 
-def driver(name, levels, start, ui, high, ground, initial=0, final=0):
+def driver(name, levels, start, ui, high, ground, initial=0, final=0, breakpoints=True):
     """PWL source behind the 40 ohm bench resistor, driving node dram_NAME."""
     points = pwl_points(levels, start, ui, EDGE, initial, final)
-    rows = pwl_source(f"dram_{name}", f"dram_{name}_source", ground, points, high)
+    rows = pwl_source(f"dram_{name}", f"dram_{name}_source", ground, points, high, breakpoints)
     rows.append(f"rdram_{name} dram_{name}_source dram_{name} {DRIVER_RESISTANCE:g}")
     return rows
 
@@ -92,12 +108,13 @@ def patterns(count, first=0):
 
 
 def dram(start, count, ui=UI, vddq="{vddq}", receivers=None, ground="0", include=True, tail=TAIL,
-         first=0):
+         first=0, breakpoints=True):
     """Deck lines of the DRAM, interposer and strobe lines for one run.
 
     Returns the lines with the victim's COUNT bits and the time each bit starts at the DRAM.
     RECEIVERS maps v, n1, p1, n2, p2, rdqs_t and rdqs_c to the receiver-end nodes. Every
     pattern starts at bit FIRST of its sequence, so a read burst can continue the sequences.
+    BREAKPOINTS false writes behavioural sources (pwl_source).
     """
     if count < 1:
         raise ValueError(f"bit count {count} must be positive")
@@ -110,11 +127,11 @@ def dram(start, count, ui=UI, vddq="{vddq}", receivers=None, ground="0", include
     if include:
         rows.append(f".include {CHANNEL}")
     for name, bits in sent.items():
-        rows += driver(name, bits, start, ui, vddq, ground)
+        rows += driver(name, bits, start, ui, vddq, ground, breakpoints=breakpoints)
     for name in ("n2", "p2"):
         rows.append(f"rdram_{name} dram_{name} {ground} {DRIVER_RESISTANCE:g}")
-    rows += driver("rdqs_t", strobe, start, ui, vddq, ground, initial=0, final=None)
-    rows += driver("rdqs_c", ~strobe, start, ui, vddq, ground, initial=1, final=None)
+    rows += driver("rdqs_t", strobe, start, ui, vddq, ground, initial=0, final=None, breakpoints=breakpoints)
+    rows += driver("rdqs_c", ~strobe, start, ui, vddq, ground, initial=1, final=None, breakpoints=breakpoints)
     lines = ["n2", "n1", "v", "p1", "p2"]
     rows.append("xinterposer " + " ".join(f"dram_{n}" for n in lines) + " "
                 + " ".join(nodes[n] for n in lines) + f" {ground} interposer")

@@ -268,8 +268,9 @@ def test_compare_words_short_input_fails():
     with pytest.raises(spice.SimulationError, match="127 bits"):
         lane.compare_words(received, sent, 0)
     received = np.zeros(lane.WORD * (lane.LEAD_IN_WORDS + lane.COMPARED_WORDS), dtype=int)
+    offset = lane.WORD * (lane.LEAD_IN_WORDS - lane.DEMUX_FIRST_WORD)
     with pytest.raises(spice.SimulationError, match="sent 100 bits"):
-        lane.compare_words(received, sent[:116], 0)
+        lane.compare_words(received, sent[:offset + 100], 0)
 
 
 def test_simulated_bits_stop_at_the_run_end():
