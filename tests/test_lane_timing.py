@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from readslice import prbs, spice
+from readslice import prbs, sources, spice
 
 PATH = Path(__file__).resolve().parent.parent / "benches" / "lane.py"
 
@@ -328,3 +328,85 @@ def test_solver_counts_fail_without_rusage():
         lane.solver_counts("Transient timepoints = 7760\n")
     with pytest.raises(spice.SimulationError):
         lane.solver_counts("Transient iterations = 1\nTransient iterations = 2\nTransient timepoints = 3\n")
+
+
+# Settled start of the bursts
+
+SETTLE_STOP = lane.SETTLE_PERIODS * lane.LCK_PERIOD
+
+
+def bias_wave(t, drift):
+    """A bias node whose ripple repeats every two lck periods, moving by DRIFT over the settling window."""
+    start = SETTLE_STOP - lane.SETTLE_WINDOW
+    ripple = 3e-3 * np.sin(np.pi * t / lane.LCK_PERIOD) + 1e-3 * np.sin(2 * np.pi * t / lane.LCK_PERIOD)
+    return 0.44 + ripple + drift * np.clip((t - start) / lane.SETTLE_WINDOW, 0, 1)
+
+
+def settle_time():
+    return np.arange(SETTLE_STOP - lane.SETTLE_WINDOW, SETTLE_STOP + 0.1 * PS, 0.5 * PS)
+
+
+def test_settle_drift_finds_the_larger_move_in_either_order():
+    t = settle_time()
+    # a linear move of 0.3 mV over the window reads 0.3 mV less one two-period mean of it
+    read = 0.3e-3 * (1 - 2 * lane.LCK_PERIOD / lane.SETTLE_WINDOW)
+    for drifts in ((0.3e-3, -0.1e-3), (-0.1e-3, 0.3e-3), (-0.3e-3, 0.1e-3)):
+        waves = [bias_wave(t, drift) for drift in drifts]
+        assert lane.settle_drift(t, waves, SETTLE_STOP) == pytest.approx(read, rel=0.02)
+    # ripple alone, with its period of two lck periods, is no move
+    assert lane.settle_drift(t, [bias_wave(t, 0.0)], SETTLE_STOP) < 1e-5
+
+
+def test_settle_drift_fails_on_a_short_run():
+    t = settle_time()
+    late = t > SETTLE_STOP - lane.SETTLE_WINDOW / 2
+    with pytest.raises(spice.SimulationError):
+        lane.settle_drift(t[late], [bias_wave(t[late], 0.0)], SETTLE_STOP)
+    early = t < SETTLE_STOP - 10 * PS
+    with pytest.raises(spice.SimulationError):
+        lane.settle_drift(t[early], [bias_wave(t[early], 0.0)], SETTLE_STOP)
+
+
+def test_initial_conditions_hold_the_slice_at_its_last_values():
+    table = {"time": np.array([0.0, 1e-9]), "xslice.pbias": np.array([0.5, 0.434]),
+             "xslice.xbias.degen": np.array([0.7, 0.661]), "dq": np.array([0.1, 0.0]),
+             "xinterposer.v_3": np.array([0.2, 0.3]), "xslice.xdriver.n#branch": np.array([1.0, 2.0])}
+    lines = lane.initial_conditions(table).splitlines()
+    assert lines[1:] == [".ic v(xslice.pbias)=0.434", ".ic v(xslice.xbias.degen)=0.661"]
+
+
+def test_initial_conditions_fail_without_slice_nodes():
+    with pytest.raises(spice.SimulationError):
+        lane.initial_conditions({"time": np.array([0.0, 1.0]), "dq": np.array([0.0, 0.1])})
+
+
+def test_burst_bits_follow_the_rotation():
+    words = lane.LEAD_IN_WORDS + lane.COMPARED_WORDS
+    assert lane.burst_bits(6) == 6 + lane.WORD * words + lane.TAIL_BITS
+    assert lane.burst_bits(9) - lane.burst_bits(2) == 7
+    for rotation in (-1, lane.MAX_FIRST_BIT):
+        with pytest.raises(spice.SimulationError):
+            lane.burst_bits(rotation)
+
+
+def lck_corners(stop):
+    """(time, level) corners of lck's source as the bench writes it."""
+    rows = lane.lck_source(stop)
+    assert rows[0] == "blck lck_source 0 v={vdd}*pwl(time,"
+    numbers = " ".join(row[2:] for row in rows[1:-1]).replace(",", " ").split()
+    return np.array([float(value) for value in numbers[0::2]]), np.array([int(value) for value in numbers[1::2]])
+
+
+def test_lck_rises_on_the_data_corners_and_continues_across_the_settling_run():
+    times, levels = lck_corners(SETTLE_STOP)
+    rises = times[1:-1:4]
+    assert np.all(levels[2:-1:4] == 1) and np.all(levels[1:-1:4] == 0)
+    # each rise starts where a data edge starts, half an edge before a bit boundary
+    periods = (rises - (lane.START - sources.EDGE / 2)) / (2 * UI)
+    assert np.allclose(periods, np.round(periods), rtol=0, atol=1e-6)
+    assert np.allclose(np.diff(rises), 2 * UI, rtol=1e-9)
+    assert np.allclose(times[3:-1:4] - times[2:-1:4], UI - sources.EDGE, rtol=1e-6)
+    # the settling run ends a whole number of periods in, with lck low
+    assert SETTLE_STOP / lane.LCK_PERIOD == pytest.approx(round(SETTLE_STOP / lane.LCK_PERIOD))
+    assert np.interp(SETTLE_STOP - 0.01 * PS, times, levels) == 0
+    assert rises[0] == pytest.approx(lane.lck_delay())

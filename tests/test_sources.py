@@ -48,6 +48,32 @@ def test_source_values():
     assert rows[1] == "+ 0.000000e+00 {vddq}"
 
 
+def test_behavioural_source_rows():
+    rows = sources.pwl_source("x", "a", "0", [(0, 0), (1e-10, 1)], 0.38, breakpoints=False)
+    assert rows == ["bx a 0 v=0.38*pwl(time,", "+ 0.000000e+00, 0, 1.000000e-10, 1, 1.000000e+00, 1", "+ )"]
+    rows = sources.pwl_source("x", "a", "0", [(0, 1)], "{vddq}", breakpoints=False)
+    assert rows[0] == "bx a 0 v={vddq}*pwl(time," and rows[1] == "+ 0.000000e+00, 1, 1.000000e+00, 1"
+
+
+def test_behavioural_source_follows_the_pwl_source():
+    # the same corners as a PWL source at every time point, and held after the last corner
+    points = sources.pwl_points([1, 0, 0, 1, 1, 0, 1], START)
+    stop = START + 9 * UI
+    deck = "\n".join(["* sources", ".param vddq=0.4"]
+                     + sources.pwl_source("pwl", "a", "0", points, "{vddq}")
+                     + sources.pwl_source("behavioural", "b", "0", points, "{vddq}", breakpoints=False)
+                     + sources.pwl_source("held", "c", "0", [(0.0, 1)], "{vddq}", breakpoints=False)
+                     + ["ra a 0 1k", "rb b 0 1k", "rc c 0 1k", ".control", "set wr_singlescale",
+                        "set wr_vecnames", f"tran 1p {stop}", "wrdata both.txt v(a) v(b) v(c)", ".endc", ".end"]) + "\n"
+    folder = spice.workdir("test_sources_behavioural")
+    spice.run(deck, folder, "both")
+    table = spice.read(folder / "both.txt", ["time", "v(a)", "v(b)", "v(c)"])
+    spice.reaches(table["time"], stop, "behavioural sources")
+    assert np.max(np.abs(table["v(b)"] - table["v(a)"])) < 1e-9
+    assert np.ptp(table["v(a)"]) == pytest.approx(0.4)
+    assert table["v(c)"] == pytest.approx(np.full(table["time"].size, 0.4))
+
+
 def test_run_bits_and_times():
     run = sources.dram(START, 20)
     assert np.array_equal(run.bits, prbs.prbs7(20))
