@@ -1,6 +1,7 @@
 """Transistor read lane: PRBS7 from the DRAM bench through the interposer into the read slice.
 
-The lane runs as four read bursts side by side, each from power-up through its own preamble.
+The lane runs as four read bursts side by side, each from the settled idle lane through its
+own preamble. They are the read bursts of a lane whose bias stays on through idle.
 Burst b sends the sequences from bit 128·b on, so over the four bursts every bit of PRBS7
 meets each of the four paths. The window phase, each path's window width and the bit that
 path 0 takes first come from settled windows of the bursts themselves, and the received
@@ -112,12 +113,12 @@ def controls(code, settling, stop, half=0):
 
 
 def lck_delay():
-    """Delay of lck's pulse source, the same in the settling run and in the bursts.
+    """Time of lck's first rise, the same in the settling run and in the bursts.
 
-    Every corner of a source cuts the time step to a tenth, so the clock's edges take the
-    data's edge time and its corners fall on the data's (doc/lane.md). The settling run lasts
-    whole lck periods, so a burst's lck carries on from it; that needs lck to have fallen
-    before the pulse's delay ends, as it has in the source's first period.
+    lck takes the data's edge time and its corners fall on the data's, as when its corners
+    were breakpoints (doc/lane.md), so its phase against the data is the one the figures were
+    taken at. The settling run lasts whole lck periods, so a burst's lck carries on from it.
+    That needs lck low at the start of a period, as it is before its first rise.
     """
     delay = (START - sources.EDGE / 2) % LCK_PERIOD
     if delay + UI + sources.EDGE > LCK_PERIOD:

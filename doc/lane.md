@@ -6,9 +6,9 @@ The lane bench (benches/lane.py) carries PRBS7 from the DRAM bench through the i
 
 The DRAM side is readslice/sources.py: 40 ohm drivers with 20 ps edges from 0 V to vddq, PRBS7 on the victim, PRBS9 and PRBS11 from fixed seeds on the first neighbours, and the second neighbours held low, all through the five coupled lines of channel/interposer.sp. The strobe pair comes from two more such drivers through two single lines. The slice (circuits/read_slice.sp) sees the pad with the disabled write driver on it, and the register outputs (delay code, half, enable, segment code) are static levels. rst comes from a kit inverter, and the controller's free-running 6.4 GHz clock reaches bias_gen through two kit inverters on the slice's supply, from a pulse with the data's 20 ps edges whose corners fall on the data's (Run time).
 
-The whole lane's operating point does not converge, so each run starts at 0 V and ramps the supplies in 100 ps, with vref started at its final value. The bias starts while rst holds the dividers. rst falls at 0.45 ns while the strobe is static, and the strobe and the data start together at 0.7 ns at the DRAM, edge-aligned. en rises at 0.15 ns, bias_gen settles 1.5 ns later at tt, ss and ff (benches/bias_startup.py, doc/integrator.md), and the first compared bit starts at the DRAM 2.2 to 2.4 ns after power-up.
+The bursts are the read bursts of a lane whose bias stays on through idle, as the architecture's run plan budgets them (design review W9). Before them, one settling run of the same deck at the same corner powers the lane up idle: the supplies ramp from 0 V in 100 ps, en rises at 0.15 ns, rst stays high, the strobe is static (rdqs_t low, rdqs_c high), every data line is low and lck runs. vref starts at its final value there, as after a long time powered, because its decoupling would take 25 ns to charge. The run lasts 5 ns, 32 lck periods, the bias settling time of the architecture, and the bench stops unless pbias and nbias, each averaged over two lck periods (bias_gen divides lck by two), moved by under 0.1 mV over its last ns (settling_drift_mv, 0.06 mV at tt). Its last state of every node inside the slice becomes a file of .ic lines in the run folder, never committed. Each burst then holds those nodes while ngspice solves its operating point, so every charge in the slice starts where the settling run left it, and the channel, the sources and the bench's inverters take their idle operating point. The supplies and en stay at their levels, lck carries on in phase, rst falls at 50 ps while the strobe is static, and the strobe and the data start together at 0.2 ns at the DRAM, edge-aligned.
 
-The bursts run with a time step of at most 2 ps, and the short clock run with 1 ps. Burst 0 was run at both steps at each corner on the circuits of the sign-off run, with the codes trained there (schematic, the 1 ps runs are those of the sign-off run). The 2 ps runs took 361, 348 and 396 CPU seconds at tt, ss and ff, against 612 s for 1 ps at tt on the same machine load. The errors stayed at 0, no held value moved by more than 0.69, 0.38 and 0.59 mV at tt, ss and ff, the settled window phase moved 0.2 to 0.4 ps later, the window widths by under 0.02 ps, the pad eye width by 0.001 UI and the read energy by 0.1 %. A 1.5 ps step moved the held values by up to 0.30 mV and took 495 s at tt.
+The first word after release holds path 0's first window and the three after it, which open up to 0.1 UI away from the settled windows while the divider and the strobe's first edges settle (burst 0 of the sign-off run of e5e24a2: path 0's first window 4.4, 9.0 and 3.4 ps later than the settled ones at tt, ss and ff, the second within 0.1 ps of them). So the received word before the data and that preamble word are dropped as lead-in, two words, and the next 16 words are compared. A burst sends as many bits as path 0's first bit at the trained rotation, the 18 words and two more bits need for the last compared word to leave the demux (its sample at ck_rd2 comes 0.3 UI after its last bit's start plus 8 UI at ss), 152 bits at tt.
 
 ## Run time
 
@@ -63,7 +63,7 @@ The block runs and the lane take lck through the same copy of the divider's outp
 
 ## Bursts
 
-The lane runs as four read bursts side by side, four ngspice processes, each from power-up through its own preamble. Burst b sends every line's sequence from bit 128·b on. In each burst the first three words after release are dropped as lead-in, and the next 16 words (128 bits) are compared, 512 bits together. Over the four bursts every bit of PRBS7 meets each of the four paths, which the bench checks (uncovered_bit_paths), and it checks that each path decided each of its compared bits exactly once.
+The lane runs as four read bursts side by side, four ngspice processes (`--jobs` sets how many at a time), each from the settled idle lane through its own preamble. Burst b sends every line's sequence from bit 128·b on. In each burst the first two words after release are dropped as lead-in, and the next 16 words (128 bits) are compared, 512 bits together. Over the four bursts every bit of PRBS7 meets each of the four paths, which the bench checks (uncovered_bit_paths), and it checks that each path decided each of its compared bits exactly once.
 
 ## Window timing
 
@@ -98,7 +98,7 @@ Over the six corners and wire loads the parts are these. window_gen with the int
 | figure | how it is measured |
 |---|---|
 | errors, bits | received bits against the sent PRBS7 at the trained rotation; bits counts the received bits that were compared with sent bits, summed over the four bursts, and a burst that gives fewer than 128 stops the bench |
-| simulated_bits | sent bits whose whole UI at the DRAM lies inside each burst's transient, summed over the bursts (168 a burst, since each run stops 4 UI before the last of its 172 bits; the first 12 leave room for the strobe path's fixed delay, which puts path 0's first window on bit 9 at ss at the trained code) |
+| simulated_bits | sent bits whose whole UI at the DRAM lies inside each burst's transient, summed over the bursts (the trained rotation plus 146 a burst, 152 at tt; path 0's first window must fall before bit 12, the allowance for the strobe path's fixed delay, which puts it on bit 8 at ss at the trained code) |
 | uncovered_bit_paths | pairs of PRBS7 bit and path never compared over the bursts, from the bits that each burst compared and the path that decided them; the bench stops unless it is 0 |
 | held_eye_mv | at each rising edge of a path's sclk, outp less outn, the lowest value of the 1 bits less the highest of the 0 bits over the compared bits, worst of the four paths (each path is also printed); each path must decide each of its compared bits exactly once (measure.path_decisions) |
 | model_held_eye_mv, model_error_pct | the model's held eye on the same sent bits of the four bursts at the lane's window phase, from the pulse files and transfer of the block runs at this corner, and its error against held_eye_mv |
@@ -108,8 +108,9 @@ Over the six corners and wire loads the parts are these. window_gen with the int
 | win_b_width_pathK_ps, win_b_width_error_ps | the same for win_b's low time at vdd/2, the figure the bench printed before |
 | window_common_error_ps, window_alternate_ps, window_open_level_vdd, window_close_level_vdd | the four paths' mean integrating window less one UI, half the excess of paths 0 and 2 over paths 1 and 3, and the two levels on win as fractions of vdd, mean of the bursts |
 | read_energy_pj | energy from the slice's vdd and vddq over the compared bits, divided by the bits, mean of the bursts: strobe receiver, delay line, divider, window generators, integrators, slicers, retimer, demux, bias, vref, the write driver's leakage and the last buffers of the 6.4 GHz clock into bias_gen |
-| cpu_seconds_per_bit | CPU time of the four bursts' ngspice runs over simulated_bits |
-| newton_iterations, time_points | Newton iterations and time points of the four bursts' transients, summed, from ngspice's rusage in each burst's log; the bench stops if a log lacks them |
+| cpu_seconds_per_bit | CPU time of the settling run's and the four bursts' ngspice runs over simulated_bits |
+| newton_iterations, time_points | Newton iterations and time points of the settling run's and the four bursts' transients, summed, from ngspice's rusage in each run's log; the bench stops if a log lacks them. settling_newton_iterations and settling_time_points are the settling run's share |
+| settling_drift_mv | largest move of pbias or nbias, each averaged over two lck periods, from the start of the settling run's last ns to its end; the bench stops above 0.1 mV |
 | parameters_current | 1 when model/lane_parameters/CORNER.toml, which the logic bench trains on, equals the file that this corner's block runs just built, 0 when it differs. Printed at tt, ss and ff with no corner parameter moved, and held by the own row lane_parameters_current |
 
 The sign-off run on a clean clone of commit 1374290 (`signoff run signoff/read_slice.toml` in `.ci/run`, schematic), with the single-chain delay line, printed bits = 512, simulated_bits = 672 and 0 errors at each corner, with held eyes of 116.08, 129.47 and 85.94 mV on codes 205, 159 and 143 and rotations 7, 9 and 5 at tt, ss and ff, and parameters_current = 1 at each. Path 0's first window fell on bits 7, 9 and 5. Its bursts took 1,422, 1,273 and 1,504 CPU seconds, 2.12, 1.89 and 2.24 s a simulated bit, with every other bench of the run beside them. The integrating windows were 1.39, 0.74 and 3.28 ps from one UI at their worst (win_b 0.40, 0.67 and 0.54 ps), with the switches' levels at 0.34 and 0.46 vdd at tt, 0.38 and 0.55 at ss and 0.24 and 0.23 at ff.
