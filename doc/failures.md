@@ -184,6 +184,11 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - The controller's clock into bias_gen was first made a 6.4 GHz sine, squared by its two kit inverters, because a sine sets no breakpoints. It took a tt burst from 34,129 to 31,108 iterations and moved its held values by 0.20 mV, but at ss it moved them by 3.0 mV on every bit and the read energy by 0.3 %: the slower edges shift bias_gen's switched-capacitor current there. The clock is now a pulse with the data's 20 ps edges whose corners fall on the data's, which moved the ss held values by 0.59 mV and the energy by 0.01 %.
 - The tt lane run with the committed bench printed 2.60 CPU seconds a simulated bit, where the bench with the sine clock, 5 % fewer iterations, had printed 1.69 forty minutes before: ngspice took 15.8 ms an iteration beside the other workers' runs of that hour against 8.6 ms at the quietest. cpu_seconds_per_bit follows the machine's load more than the bench, so the bench now prints newton_iterations and time_points beside it.
 - With the 94-line write driver the ff lane run printed parameters_current = 0: its blocks bench gave a model held eye of 107.3 mV where model/lane_parameters/ff.toml holds 107.4, and the same bench with the previous driver gave the committed file exactly. The disabled driver's output gates now sit behind 2-fin clamps and transmission gates instead of 4-fin inverters, which moves the pad's load slightly at high frequency, though benches/tx_driver.py prints the same 1 GHz capacitance. The parameter files need `make parameters`. Open.
+- The bursts were first started from the settling run's last state as `.ic` lines with `uic`. The held nodes did not hold: at the first time point of a tt burst pbias read 0.492 V and nbias 0.172 V where the lines gave 0.434 and 0.439 V, and the held values of the first twenty compared bits came out up to 60 mV below those of the bench that starts from power-up. Without `uic` ngspice solves the operating point with the `.ic` nodes held, and pbias starts at 0.434 V.
+- With every node of the settling run held, the channel's included, the burst stopped at its first time point ("Timestep too small; trouble with node dq"): nodes at both ends of a line inductor were held a few microvolts apart, which forces a current through it. Only the nodes inside the slice are held now, and the channel and sources take their idle operating point.
+- The settling run's check read a 0.36 mV move of nbias over its last ns at tt, where the bias had moved 0.04 mV. It took means of samples over one lck period, but bias_gen divides lck by two, so its ripple repeats every two periods, and the samples are uneven in time. The check now takes time means over two lck periods.
+- A behavioural source's pwl() of time with one point stopped ngspice ("the abscissa of points must be monotonic"), and after its last point it carries on along its last segment (1.73 V at 0.8 ns in a test source of 0.4 V). Each behavioural source now ends with a point 1 s after its last corner, at its last level.
+- Gear integration (method=gear) took a short tt burst from 5,545 to 5,567 iterations and moved every window edge 2.07 ps later. It was not taken. ngspice's bypass option changed nothing in the same run.
 
 ## bias_gen and lck
 - bias_gen's current followed lck's edges. lck fed one phase NAND directly and the other through a 2-fin inverter, and the non-overlap loop took 33 of the 78 ps half period at ss, so the 64-fin switches did not settle the capacitor in either phase. lck from two kit inverters of 2 and 3 fins on 4 fF rose in 41 ps at ss, which cut one phase from 38.5 to 23.0 ps and the tails' current by 10.7 %. With every wire load doubled that lck swung only from 0.06 to 0.48 V, one phase never turned on and the tails carried about 3 uA (probe deck of bias_gen and one tail, schematic). lck now passes a NAND with en (4 fins of load), a flip-flop divides it by two on its falling edges, and two 50 fF capacitors take turns, each with at least 89 ps to settle at ss. The two drives now give the same current within 0.04 % at tt, ss and ff and at ss with wire = 2 (doc/integrator.md, lck drive). This closes bias_gen's part of the open lck note above. The lane bench's lck drive is unchanged.
