@@ -60,7 +60,7 @@ doc/logic.md gives each STATUS bit and the training sequence.
 
 **Half rate.** half exists at the circuit and in the logic, which stores a delay code and rotation for each rate. The delay line does not use half yet, so its steps stay those of full rate, and with half high each integrator switches in another 8 fF × cscale on each output. The integrator's NMOS gate part of the integrating capacitance is not doubled, so the gain at 6.4 Gb/s is not yet that of full rate (doc/integrator.md). No bench runs the transistors at 6.4 Gb/s, so the half-rate eye row is not measured.
 
-**Idle.** en low turns off bias_gen, its switched-capacitor clock and strobe_rx, and rst holds the dividers, while vref stays on and the registers keep every code. The word count from idle exit to the first error-free word comes from the model: the RTL's count from an Icarus run of the logic's idle exit inside the blocks bench's own run, the worse of 12.8 and 6.4 Gb/s, plus the bias settling of the same run beyond the 4 word clocks of BIAS_WAIT. The DRAM's read latency is not part of the count. The lane raises en at idle exit after power-up but does not print its own count yet.
+**Idle.** en low turns off bias_gen, its switched-capacitor clock and strobe_rx, and rst holds the dividers, while vref stays on and the registers keep every code. The word count from idle exit to the first error-free word comes from the model: the RTL's count from an Icarus run of the logic's idle exit inside the blocks bench's own run, the worse of 12.8 and 6.4 Gb/s, plus the bias settling of the same run beyond the 4 word clocks of BIAS_WAIT. The DRAM's read latency is not part of the count. The lane's read bursts start from the settled idle lane with en high, so the lane does not print a count of its own yet.
 
 **Write.** The segmented write driver is built and sits high-Z on the pad in every read run. The serialisers and the logic's 16:8 write stage are not built, so the write energy is not measured.
 
