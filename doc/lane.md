@@ -52,6 +52,55 @@ Burst 0 of each run, against burst 0 of the bench before these changes at the sa
 
 The lane_parameters_current row missed at ff in this run: the blocks bench's model held eye at ff came out 107.3 mV where model/lane_parameters/ff.toml holds 107.4, with the same code, rotation and every other parameter. The blocks bench at ff with the previous write driver (`SIGNOFF_CORNER=ff python3 benches/blocks.py` with that driver in the cell netlist) built the committed file exactly, so the new driver moves the pad's load by a hair: its disabled output gates are held through 2-fin clamps and transmission gates where 4-fin inverters held them. `make parameters` regenerates the three files, and the tt and ss files came out unchanged.
 
+### Bursts from the settled idle lane
+
+The bursts now start from the settled idle lane (Set-up) with two lead-in words where they had three and a stop that follows the trained rotation, their data, strobe and lck sources are behavioural, and Newton stops at looser absolute tolerances (vntol 1e-4 V and abstol 1e-9 A, against 1e-6 V and 1e-12 A by default, with reltol 5e-3 as before). The device lines did not change: 1,008, of which the slice holds 1,000 (delay line 272, demux 144, write driver 94, bias_gen 75, four slicers 100, four integrators 96, four window generators 80, divider 54, retimer 44, strobe receiver 41) and the bench 8.
+
+A behavioural source (readslice.sources.pwl_source with breakpoints false) is a pwl() of time with the same corners, which ngspice evaluates exactly at every time point. Unlike a PWL or pulse source it sets no breakpoint at its corners, so the step no longer falls to a tenth after each of them: the bursts take 39.1 time points a UI, what the 2 ps limit gives, against 47.8 before. lck keeps the data's 20 ps edges and its corners on theirs, so its phase against the data is the one the figures were taken at.
+
+Each setting was first run as a short burst at tt (code 105, 32 bits from one settling run's state, 2 ps, schematic), against the same burst with PWL sources, lck's pulse and reltol 5e-3 alone. The moves leave out the lead-in word and each path's last decision, which falls at the run's end.
+
+| short tt burst, 32 bits | Newton iterations | time points | largest held value move | largest win_b edge move |
+|---|---|---|---|---|
+| PWL sources, lck a pulse, reltol 5e-3 | 5,545 | 1,569 | | |
+| and vntol 1e-5 | 5,446 | 1,569 | 0.03 mV | 0.004 ps |
+| and vntol 1e-4 | 5,375 | 1,569 | 0.04 mV | 0.01 ps |
+| and abstol 1e-9 | 5,357 | 1,569 | 0.06 mV | 0.02 ps |
+| and vntol 1e-4 with abstol 1e-9 | 5,059 | 1,569 | 0.12 mV | 0.04 ps |
+| behavioural sources | 4,909 | 1,364 | 0.60 mV | 0.14 ps |
+| behavioural sources, vntol 1e-4 and abstol 1e-9, as the bench now runs | 4,467 | 1,364 | 0.51 mV | 0.13 ps |
+| and reltol 1e-2, not taken | 4,348 | 1,364 | 0.50 mV | 0.13 ps |
+| Gear integration, not taken | 5,567 | 1,569 | 2.88 mV | 2.08 ps |
+
+On 48-bit bursts from one settling state the bench's settings against the PWL sources with reltol 5e-3 alone moved held values by up to 0.64 mV at tt and 0.66 mV at ff, the window phase by 0.01 and 0.05 ps and win_b's widths by under 0.08 ps. They moved the integrating windows by +0.27 to +0.44 ps at tt and by −0.72 to −0.84 ps at ff, with the switches' levels on win at 0.327 and 0.413 vdd at tt (0.319 and 0.480 before) and 0.295 and 0.295 at ff (0.232 and 0.206). Those levels are read where the steering currents, sampled on the 2 ps grid, cross half their share, so they follow the grid. A third run at 1 ps with PWL sources and the default tolerances, from the same 2 ps settling state, read integrating windows 1.07 to 1.14 ps shorter than the old settings at ff and 0.29 to 0.35 ps shorter than the new, at levels of 0.306 and 0.307 vdd. At tt the old settings lay within 0.09 ps of it and the new 0.34 ps long. Both 2 ps runs lay 2.0 to 2.8 mV from its held values and about 1 ps from its window phase, more than the 0.69 mV and 0.4 ps of the full 1 ps runs from power-up above. Its bias was settled at 2 ps, so it may have been settling again at 1 ps, and that was not checked.
+
+Whole lane runs with the bench as committed (`SIGNOFF_CORNER=C python3 benches/lane.py --jobs 2`, schematic, two bursts at a time beside other workers' runs, branch lane), against the clean-clone sign-off run of e5e24a2 of the last section on the same circuits, codes and rotations:
+
+| lane run | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| errors, bits | 0 of 512 | 0 of 512 | 0 of 512 | 0 of 512 | 0 of 512 | 0 of 512 |
+| held eye, worst path (mV) | 115.16 | 114.59 | 130.55 | 129.98 | 85.94 | 85.32 |
+| held eye, paths 0 to 3 (mV) | 120.21, 122.24, 115.16, 117.39 | 122.84, 122.92, 114.59, 116.83 | 136.49, 130.55, 142.12, 140.78 | 136.52, 129.98, 141.95, 141.45 | 93.63, 92.87, 90.54, 85.94 | 93.84, 95.06, 91.39, 85.32 |
+| model held eye (mV), model error | 113.15, 1.74 % | 113.16, 1.25 % | 127.35, 2.44 % | 127.40, 1.98 % | 94.56, 10.03 % | 94.54, 10.81 % |
+| window phase (UI), first bit | −0.016, 6 | −0.016, 6 | −0.021, 8 | −0.020, 8 | −0.015, 5 | −0.016, 5 |
+| integrating windows, paths 0 to 3 (ps) | 79.12, 79.71, 79.14, 79.72 | 79.32, 79.78, 79.33, 79.78 | 77.76, 78.60, 77.77, 78.60 | 77.90, 78.64, 77.94, 78.67 | 80.77, 81.21, 80.79, 81.22 | 80.61, 80.96, 80.63, 80.98 |
+| window_width_error_ps | 1.84 | 1.88 | 0.60 | 0.66 | 3.28 | 3.06 |
+| switches' levels on win (vdd) | 0.330, 0.428 | 0.318, 0.428 | 0.392, 0.559 | 0.383, 0.556 | 0.239, 0.226 | 0.245, 0.260 |
+| win_b_width_error_ps | 0.47 | 0.49 | 0.77 | 0.74 | 0.54 | 0.53 |
+| pad eye width (UI) | 0.9405 | 0.9401 | 0.9395 | 0.9393 | 0.9406 | 0.9401 |
+| read energy (pJ/bit) | 0.1526 | 0.1527 | 0.1357 | 0.1357 | 0.1851 | 0.1852 |
+| simulated bits | 672 | 608 | 672 | 616 | 672 | 604 |
+| Newton iterations, settling run's share | 121,976 | 88,211, 7,175 | 110,101 | 83,101, 7,285 | 127,527 | 94,190, 7,317 |
+| time points, settling run's share | 34,508 | 26,725, 2,521 | 34,508 | 27,041, 2,521 | 34,508 | 26,569, 2,521 |
+| Newton iterations a simulated bit | 181.5 | 145.1 | 163.8 | 134.9 | 189.8 | 155.9 |
+| CPU seconds, a simulated bit | 1,755, 2.61 | 1,284, 2.11 | 1,603, 2.39 | 1,243, 2.02 | 1,813, 2.70 | 1,308, 2.17 |
+
+The iterations of a corner fell by 27.7, 24.5 and 26.1 % at tt, ss and ff, and by 20.0, 17.6 and 17.9 % a simulated bit, since a burst now simulates 152 bits at tt where it simulated 168. A burst took 20,262 iterations at tt against 30,489, and the settling run, shared by the four bursts, 7,175. The CPU seconds follow the machine's load, which was about the same in both (14.4 ms an iteration in the sign-off run, 14.6 ms in these runs): the settling run and the bursts took 20.7 to 21.8 CPU minutes a corner against 26.7 to 30.2, still over the run plan's 13 with the block runs and training. With 120 more device lines, 1,128 against 1,008, and the same iterations, the lane would take about 2.3 to 2.4 CPU seconds a simulated bit at that load.
+
+Every path's held eye moved by at most 0.85 mV but two, which moved because the compared bits moved. The bursts now compare bits r + 8 to r + 135 of each burst at rotation r, where they compared r + 16 to r + 143, so bit 142 of the fourth burst is no longer compared at tt and ff. That bit held the lowest 1 of path 0 at tt (50.45 mV) and of path 1 at ff (31.67 mV). The lowest 1s are now bit 66 of the first burst at tt (52.78 mV, 52.52 mV before) and bit 130 of the fourth burst at ff (33.83 mV, 33.87 mV before). On the 120 bits of each burst compared by both benches, the largest held value move was 1.52, 1.18 and 1.41 mV at tt, ss and ff on the first eight bits that the power-up bench compared, where its bias was still settling, and 0.91, 0.77 and 0.99 mV after them. Of that, up to 0.64 to 0.66 mV is the settings' (short runs above). The rest is the bias: after the same power-up as the old bursts', pbias and nbias at tt still moved by 0.4 and 0.8 mV from 2.4 ns to 5 ns, over the old bursts' first compared bits, and by 0.2 and 0.4 mV from 3.1 ns (the settling run's trajectory). vref follows the traffic and moved by under 0.1 mV. The held eyes of the worst paths moved by 0.57, 0.57 and 0.62 mV, the window phase by at most 0.07 ps, the pad eye by at most 0.0005 UI and the read energy by 0.1 %. The integrating windows moved by −0.25 to +0.20 ps, the most at ff, where window_width_error fell from 3.28 to 3.06 ps, still over the 3 ps of window_width. That move comes from the bench, not the circuits.
+
+Also tried and not taken: reltol 1e-2 on top of these settings took another 2.7 % of the iterations, and ngspice's bypass option changed nothing. A settling run shorter than 5 ns would not pass its own 0.1 mV check at tt: pbias and nbias still moved 0.2 and 0.4 mV between 3 and 4 ns.
+
 ## How the codes are found
 
 No code is chosen by hand. Before its transistor runs, the bench runs at its own corner:
