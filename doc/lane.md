@@ -14,9 +14,9 @@ The first word after release holds path 0's first window and the three after it,
 
 ngspice spends about 85 % of a burst loading the matrix, and nearly all of that evaluating BSIM-CMG devices: every device line is evaluated at every Newton iteration whatever its fins. Under cachegrind a tt run took 30.2 million instructions a Newton iteration with the lane's 1,090 device lines and 28.7 million with 1,038, about 29,000 a device line. A burst's CPU is therefore its iterations times its device lines, and the rest (matrix factor and solve of the 3,894 equations, most of them the channel's) is under 10 %. The bench prints the bursts' Newton iterations and time points (newton_iterations, time_points), which other runs' load does not move, where the CPU time moved by up to 30 % from run to run beside other workers' runs.
 
-A tt burst took 3.7 iterations a time point. With a 2 ps limit it would need 39 time points a UI, and took 51. Every corner of a PWL or pulse source is a breakpoint, after which ngspice restarts at a tenth of the step and doubles it (0.2, 0.4, 0.8, 1.6 ps), about three extra points a breakpoint. The data and strobe corners fall together, 10 ps either side of each bit boundary, but the 6.4 GHz pulse into bias_gen's clock inverters put two more corners in every UI, away from them. That pulse now has the data's 20 ps edges and starts so that its corners fall on the data's. The data and strobe corners of readslice/sources.py still cost about 6 of the 45 points a UI.
+A tt burst took 3.7 iterations a time point. With a 2 ps limit it would need 39 time points a UI, and took 51. Every corner of a PWL or pulse source is a breakpoint, after which ngspice restarts at a tenth of the step and doubles it (0.2, 0.4, 0.8, 1.6 ps), about three extra points a breakpoint. The data and strobe corners fall together, 10 ps either side of each bit boundary, but the 6.4 GHz pulse into bias_gen's clock inverters put two more corners in every UI, away from them. That pulse now has the data's 20 ps edges and starts so that its corners fall on the data's. The data and strobe corners of readslice/sources.py still cost about 6 of the 45 points a UI, until the sources became behavioural (Bursts from the settled idle lane, below).
 
-Each change was run on burst 0 at tt (code 89, rotation 4, 164 simulated bits, schematic) with the bench's own analysis, on the same tree, against the run named in the last column. The CPU column is ngspice's own transient time, taken beside other workers' runs.
+The previous revision's changes, on bursts from power-up, were each run on burst 0 at tt (code 89, rotation 4, 164 simulated bits, schematic) with the bench's own analysis, on the same tree, against the run named in the last column. The CPU column is ngspice's own transient time, taken beside other workers' runs.
 
 | burst 0 at tt | device lines | Newton iterations | time points | CPU (s) | largest held value move | window phase move | against |
 |---|---|---|---|---|---|---|---|
@@ -30,7 +30,7 @@ Each change was run on burst 0 at tt (code 89, rotation 4, 164 simulated bits, s
 
 The sine was dropped: it squared into slower edges at bias_gen, and at ss the held values moved by 3.0 mV and the read energy by 0.3 %, where the pulse with the data's edges moved them by 0.59 mV and 0.01 % (0.92 mV at ff). Moving lck's phase against the data moves the held values by about 0.6 mV at every corner, on the later bits as on the first, because its ripple on pbias falls at another point of each window. The start at 0.7 ns moves that phase as well, and it moves the first eight compared bits further, by up to 0.57 mV of the tt figure above, while bias_gen settles. An asynchronous controller clock takes every phase, so no one phase is the reference. With the bench as committed the relative tolerance moved no held value by more than 0.02 mV against the same bench at the default, and against the bench before these changes the window phase moved by at most 0.06 ps at tt, ss and ff, the pad eye by at most 0.0002 UI and the read energy by at most 0.05 %.
 
-Tried and not taken (doc/failures.md): a 3 ps step (24,610 iterations, but held values moved 2.0 mV and the phase 0.76 ps), the strobe from 0.5 ns (held values of the first compared bits moved 0.73 mV), a relative tolerance of 2e-3 (1.7 % fewer iterations) and of 1e-2 (8.4 % fewer, 0.30 mV). The lead-in of three words and the six windows before phases are read stay as they were. The demux and retimer keep their 188 device lines: their latches already are a transmission gate into an inverter with no keeper, and the keepers that remain hold the demux's dividers through idle.
+Tried and not taken (doc/failures.md): a 3 ps step (24,610 iterations, but held values moved 2.0 mV and the phase 0.76 ps), the strobe from 0.5 ns (held values of the first compared bits moved 0.73 mV), a relative tolerance of 2e-3 (1.7 % fewer iterations) and of 1e-2 (8.4 % fewer, 0.30 mV). The lead-in of three words and the six windows before phases are read stayed as they were then. The demux and retimer keep their 188 device lines: their latches already are a transmission gate into an inverter with no keeper, and the keepers that remain hold the demux's dividers through idle.
 
 One lane run at each corner with the bench as committed (`signoff sim signoff/read_slice.toml lane --corner C --out build/sim_lane_C`, schematic, one corner after another on this machine beside other workers' runs), against the sign-off run of the README on the circuits before these changes:
 
@@ -97,7 +97,7 @@ Whole lane runs with the bench as committed (`SIGNOFF_CORNER=C python3 benches/l
 
 The iterations of a corner fell by 27.7, 24.5 and 26.1 % at tt, ss and ff, and by 20.0, 17.6 and 17.9 % a simulated bit, since a burst now simulates 152 bits at tt where it simulated 168. A burst took 20,262 iterations at tt against 30,489, and the settling run, shared by the four bursts, 7,175. The CPU seconds follow the machine's load, which was about the same in both (14.4 ms an iteration in the sign-off run, 14.6 ms in these runs): the settling run and the bursts took 20.7 to 21.8 CPU minutes a corner against 26.7 to 30.2, still over the run plan's 13 with the block runs and training. With 120 more device lines, 1,128 against 1,008, and the same iterations, the lane would take about 2.3 to 2.4 CPU seconds a simulated bit at that load.
 
-Every path's held eye moved by at most 0.85 mV but two, which moved because the compared bits moved. The bursts now compare bits r + 8 to r + 135 of each burst at rotation r, where they compared r + 16 to r + 143, so bit 142 of the fourth burst is no longer compared at tt and ff. That bit held the lowest 1 of path 0 at tt (50.45 mV) and of path 1 at ff (31.67 mV). The lowest 1s are now bit 66 of the first burst at tt (52.78 mV, 52.52 mV before) and bit 130 of the fourth burst at ff (33.83 mV, 33.87 mV before). On the 120 bits of each burst compared by both benches, the largest held value move was 1.52, 1.18 and 1.41 mV at tt, ss and ff on the first eight bits that the power-up bench compared, where its bias was still settling, and 0.91, 0.77 and 0.99 mV after them. Of that, up to 0.64 to 0.66 mV is the settings' (short runs above). The rest is the bias: after the same power-up as the old bursts', pbias and nbias at tt still moved by 0.4 and 0.8 mV from 2.4 ns to 5 ns, over the old bursts' first compared bits, and by 0.2 and 0.4 mV from 3.1 ns (the settling run's trajectory). vref follows the traffic and moved by under 0.1 mV. The held eyes of the worst paths moved by 0.57, 0.57 and 0.62 mV, the window phase by at most 0.07 ps, the pad eye by at most 0.0005 UI and the read energy by 0.1 %. The integrating windows moved by −0.25 to +0.20 ps, the most at ff, where window_width_error fell from 3.28 to 3.06 ps, still over the 3 ps of window_width. That move comes from the bench, not the circuits.
+Every path's held eye moved by at most 0.85 mV but two, which moved because the compared bits moved. The bursts now compare bits r + 8 to r + 135 of each burst at rotation r, where they compared r + 16 to r + 143, so bit 142 of the fourth burst is no longer compared at tt and ff. That bit held the lowest 1 of path 0 at tt (50.45 mV) and of path 1 at ff (31.67 mV). The lowest 1s are now bit 66 of the first burst at tt (52.78 mV, 52.52 mV before) and bit 130 of the fourth burst at ff (33.83 mV, 33.87 mV before). On the 120 bits of each burst compared by both benches, the largest held value move was 1.52, 1.18 and 1.41 mV at tt, ss and ff on the first eight bits that the power-up bench compared, where its bias was still settling, and 0.91, 0.77 and 0.99 mV after them. Of that, up to 0.64 to 0.66 mV is the settings' (short runs above). The rest is the bias: after the same power-up as the old bursts', pbias and nbias at tt still moved by 0.4 and 1.2 mV from 2.5 ns to 5 ns, over the old bursts' first compared bits, and by 0.2 and 0.4 mV from 3.1 ns (the settling run's trajectory). vref follows the traffic and moved by under 0.1 mV. The held eyes of the worst paths moved by 0.57, 0.57 and 0.62 mV, the window phase by at most 0.07 ps, the pad eye by at most 0.0005 UI and the read energy by 0.1 %. The integrating windows moved by −0.25 to +0.20 ps, the most at ff, where window_width_error fell from 3.28 to 3.06 ps, still over the 3 ps of window_width. That move comes from the bench, not the circuits.
 
 Also tried and not taken: reltol 1e-2 on top of these settings took another 2.7 % of the iterations, and ngspice's bypass option changed nothing. A settling run shorter than 5 ns would not pass its own 0.1 mV check at tt: pbias and nbias still moved 0.2 and 0.4 mV between 3 and 4 ns.
 
