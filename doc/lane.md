@@ -10,6 +10,8 @@ The bursts are the read bursts of a lane whose bias stays on through idle, as th
 
 The first word after release holds path 0's first window and the three after it, which open up to 0.1 UI away from the settled windows while the divider and the strobe's first edges settle (burst 0 of the sign-off run of e5e24a2: path 0's first window 4.4, 9.0 and 3.4 ps later than the settled ones at tt, ss and ff, the second within 0.1 ps of them). So the received word before the data and that preamble word are dropped as lead-in, two words, and the next 16 words are compared. A burst sends as many bits as path 0's first bit at the trained rotation, the 18 words and two more bits need for the last compared word to leave the demux (its sample at ck_rd2 comes 0.3 UI after its last bit's start plus 8 UI at ss), 152 bits at tt.
 
+The bursts and their settling run take a time step of at most 2 ps, and the short clock run and its settling run 1 ps. Burst 0 was run at both steps at each corner on the circuits of the sign-off run, with the codes trained there (schematic, the 1 ps runs are those of the sign-off run). The 2 ps runs took 361, 348 and 396 CPU seconds at tt, ss and ff, against 612 s for 1 ps at tt on the same machine load. The errors stayed at 0, no held value moved by more than 0.69, 0.38 and 0.59 mV at tt, ss and ff, the settled window phase moved 0.2 to 0.4 ps later, the window widths by under 0.02 ps, the pad eye width by 0.001 UI and the read energy by 0.1 %. A 1.5 ps step moved the held values by up to 0.30 mV and took 495 s at tt.
+
 ## Run time
 
 ngspice spends about 85 % of a burst loading the matrix, and nearly all of that evaluating BSIM-CMG devices: every device line is evaluated at every Newton iteration whatever its fins. Under cachegrind a tt run took 30.2 million instructions a Newton iteration with the lane's 1,090 device lines and 28.7 million with 1,038, about 29,000 a device line. A burst's CPU is therefore its iterations times its device lines, and the rest (matrix factor and solve of the 3,894 equations, most of them the channel's) is under 10 %. The bench prints the bursts' Newton iterations and time points (newton_iterations, time_points), which other runs' load does not move, where the CPU time moved by up to 30 % from run to run beside other workers' runs.
