@@ -79,7 +79,7 @@ Window edges are drawn at ss with every wire load doubled (`make window_mismatch
 
 Four slips are planted as patches in tests/faults/, and the sign-off run applies each to a copy. Calibration votes taken after the barrel shift fail the logic bench. The word clock's period written in ns in the flow's SDC stops the flow bench at its synthesis gate with −995 ps of setup slack (row flow_setup_slow). The integrator's input pair written with 4 fins where 48 belong, and the integrating capacitors written as 22 fF where 8 fF belong, each take the model's voltage budget at ss below the held eye limit (row model_budget_margin: -24.8 and -11.7 mV in the sign-off run's fault phase, with transfer gains of 0.41 and 0.71).
 
-The lane runs as four read bursts side by side at each corner, 168 simulated bits a burst, with a time step of at most 2 ps and a relative tolerance of 5e-3 (doc/lane.md). signoff runs eight bench runs at a time in an order of its own. In `.ci/run` on a clean clone of commit 77b5815 (8 cores, empty HOME), whose circuits, logic and benches are those of this tree, the spec check took 2,141 s and the four faults 181 s, so the whole sign-off run took 38.7 minutes, 8.7 minutes over the 30 minutes that the plan aims at. The whole of `.ci/run`, with installation and pytest, took 39.5 minutes and 246 CPU minutes, and ended SIGNOFF OPEN with 710 tests passed, 32 of 37 spec items and 4 of 4 faults. An earlier clean-clone run of e5e24a2, the same tree but for this text, the pending list and the order of the configuration's benches, took 38.0 minutes with the same figures.
+The lane runs as four read bursts side by side at each corner, each from the last state of one settling run of the idle lane, the trained rotation plus 146 simulated bits a burst (152 at tt), with a time step of at most 2 ps, behavioural sources and Newton tolerances of reltol 5e-3, vntol 0.1 mV and abstol 1 nA (doc/lane.md). In lane runs of branch lane with two bursts at a time (`SIGNOFF_CORNER=C python3 benches/lane.py --jobs 2`) the settling run and bursts took 88,211, 83,101 and 94,190 Newton iterations at tt, ss and ff, 24.5 to 27.7 % fewer than in the sign-off run of e5e24a2, and 2.02 to 2.17 CPU seconds a simulated bit at about that run's CPU an iteration, against 2.39 to 2.70. The table below is from the run of 77b5815, before that change. signoff runs eight bench runs at a time in an order of its own. In `.ci/run` on a clean clone of commit 77b5815 (8 cores, empty HOME), whose circuits, logic and benches are those of this tree, the spec check took 2,141 s and the four faults 181 s, so the whole sign-off run took 38.7 minutes, 8.7 minutes over the 30 minutes that the plan aims at. The whole of `.ci/run`, with installation and pytest, took 39.5 minutes and 246 CPU minutes, and ended SIGNOFF OPEN with 710 tests passed, 32 of 37 spec items and 4 of 4 faults. An earlier clean-clone run of e5e24a2, the same tree but for this text, the pending list and the order of the configuration's benches, took 38.0 minutes with the same figures.
 
 The flow bench sets the end of the sign-off run. signoff started it 12.3 minutes into the bench phase, once the delay, blocks, lane and logic runs had taken the first slots, and it ran for 23.3 minutes on 4 cores, ending 8.5 minutes after the last analog bench (27.2 minutes in). It printed 43.8 CPU minutes against the run plan's 10 (signoff/pending, flow_cpu_budget), of which the detailed router takes about two thirds. The benches printed 212 CPU minutes in all against the bench phase's 175. Every analog bench printed 20 to 25 % more CPU than in the sign-off run of 1374290 on the same circuits (the lane 2.48 to 2.81 CPU seconds a simulated bit against 1.89 to 2.24), while the flow's four router threads shared the same cores for their last 15 minutes. The cause of the rise was not isolated. The table below gives each bench's CPU minutes as the bench printed them in its command log, and each phase's wall time, from the run of 77b5815. `.ci/run` keeps its output in build/ci.log, and `python3 -m readslice.report runplan` rewrites the table from that log and build/signoff/read_slice.
 

@@ -6,7 +6,7 @@ The lane bench (benches/lane.py) carries PRBS7 from the DRAM bench through the i
 
 The DRAM side is readslice/sources.py: 40 ohm drivers with 20 ps edges from 0 V to vddq, PRBS7 on the victim, PRBS9 and PRBS11 from fixed seeds on the first neighbours, and the second neighbours held low, all through the five coupled lines of channel/interposer.sp. The strobe pair comes from two more such drivers through two single lines. The slice (circuits/read_slice.sp) sees the pad with the disabled write driver on it, and the register outputs (delay code, half, enable, segment code) are static levels. rst comes from a kit inverter, and the controller's free-running 6.4 GHz clock reaches bias_gen through two kit inverters on the slice's supply, from a pulse with the data's 20 ps edges whose corners fall on the data's (Run time).
 
-The bursts are the read bursts of a lane whose bias stays on through idle, as the architecture's run plan budgets them (design review W9). Before them, one settling run of the same deck at the same corner powers the lane up idle: the supplies ramp from 0 V in 100 ps, en rises at 0.15 ns, rst stays high, the strobe is static (rdqs_t low, rdqs_c high), every data line is low and lck runs. vref starts at its final value there, as after a long time powered, because its decoupling would take 25 ns to charge. The run lasts 5 ns, 32 lck periods, the bias settling time of the architecture, and the bench stops unless pbias and nbias, each averaged over two lck periods (bias_gen divides lck by two), moved by under 0.1 mV over its last ns (settling_drift_mv, 0.06 mV at tt). Its last state of every node inside the slice becomes a file of .ic lines in the run folder, never committed. Each burst then holds those nodes while ngspice solves its operating point, so every charge in the slice starts where the settling run left it, and the channel, the sources and the bench's inverters take their idle operating point. The supplies and en stay at their levels, lck carries on in phase, rst falls at 50 ps while the strobe is static, and the strobe and the data start together at 0.2 ns at the DRAM, edge-aligned.
+The bursts are the read bursts of a lane whose bias stays on through idle, as the architecture's run plan budgets them (design review W9). Before them, one settling run of the same deck at the same corner powers the lane up idle, from 0 V because the whole lane's operating point does not converge: the supplies ramp in 100 ps, en rises at 0.15 ns, rst stays high, the strobe is static (rdqs_t low, rdqs_c high), every data line is low and lck runs. vref starts at its final value there, as after a long time powered, because its decoupling would take 25 ns to charge. The run lasts 5 ns, 32 lck periods, the bias settling time of the architecture, and the bench stops unless pbias and nbias, each averaged over two lck periods (bias_gen divides lck by two), moved by under 0.1 mV over its last ns (settling_drift_mv, 0.06 mV at tt). Its last state of every node inside the slice becomes a file of .ic lines in the run folder, never committed. Each burst then holds those nodes while ngspice solves its operating point, so every charge in the slice starts where the settling run left it, and the channel, the sources and the bench's inverters take their idle operating point. The supplies and en stay at their levels, lck carries on in phase, rst falls at 50 ps while the strobe is static, and the strobe and the data start together at 0.2 ns at the DRAM, edge-aligned.
 
 The first word after release holds path 0's first window and the three after it, which open up to 0.1 UI away from the settled windows while the divider and the strobe's first edges settle (burst 0 of the sign-off run of e5e24a2: path 0's first window 4.4, 9.0 and 3.4 ps later than the settled ones at tt, ss and ff, the second within 0.1 ps of them). So the received word before the data and that preamble word are dropped as lead-in, two words, and the next 16 words are compared. A burst sends as many bits as path 0's first bit at the trained rotation, the 18 words and two more bits need for the last compared word to leave the demux (its sample at ck_rd2 comes 0.3 UI after its last bit's start plus 8 UI at ss), 152 bits at tt.
 
