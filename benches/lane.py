@@ -39,7 +39,7 @@ TOP = spice.CIRCUITS / "read_slice.sp"
 # The bursts are the read bursts of a lane whose bias stays on through idle, as the
 # architecture's run plan budgets them. A settling run of the same deck powers the lane up
 # idle (supplies ramped, en high, rst high, strobe static) until bias_gen has settled, and
-# every burst starts from that run's last state, all nodes given as initial conditions.
+# every burst starts from that run's last state of every node in the slice.
 RAMP = 100e-12            # settling run: supplies rise from 0 V
 ENABLE = 0.15e-9          # settling run: en rises once the supplies are up
 SETTLE_PERIODS = 32       # settling run: 5 ns, lck periods so that lck's phase carries on
@@ -169,13 +169,13 @@ def probes():
 def deck(folder, bits, stop, code, first=0, settled=None, step=BURST_STEP, tolerances=BURST_TOLERANCES):
     """One read burst that sends the sequences from bit FIRST, or the settling run.
 
-    A burst starts from the settling run's last state, every node given in the file
-    SETTLED, with the supplies and en at their levels. The settling run (SETTLED None)
-    starts at 0 V, because the operating point of the whole lane does not converge, ramps
-    the supplies, raises en and holds rst with the strobe static, until STOP; vref starts
-    at its final value there, as after a long time powered, because its decoupling would
-    take 25 ns to charge. Both take a step of at most 2 ps and a relative tolerance of
-    5e-3, each of which moved no held value by more than 0.7 mV (doc/lane.md).
+    A burst holds every node of the slice at its value in the file SETTLED, the settling
+    run's last state, while ngspice solves its operating point, with the supplies and en at
+    their levels. The settling run (SETTLED None) starts at 0 V, because the operating point
+    of the whole lane does not converge, ramps the supplies, raises en and holds rst with
+    the strobe static, until STOP. vref starts at its final value there, as after a long
+    time powered, because its decoupling would take 25 ns to charge. Both take behavioural
+    sources and the bursts' step and tolerances unless told otherwise (doc/lane.md).
     """
     settling = settled is None
     run = sources.dram(START + (stop if settling else 0), bits, first=first, breakpoints=False)
@@ -208,13 +208,13 @@ def settle(folder, code, step=BURST_STEP, tolerances=BURST_TOLERANCES):
     """Settling run of the idle lane; writes FOLDER/settled.spice, the .ic of its last state.
 
     Returns the file, the run's log, and the largest move of pbias or nbias over the run's
-    last SETTLE_WINDOW, each taken as its mean over one lck period at either end.
+    last SETTLE_WINDOW, each taken as its mean over two lck periods at either end.
     """
     folder.mkdir(parents=True, exist_ok=True)
     stop = SETTLE_PERIODS * LCK_PERIOD
     text, _ = deck(folder, 1, stop, code, step=step, tolerances=tolerances)
     log = spice.run(text, folder, "settling")
-    table = spice.read(folder / "settling.txt", ["xslice.pbias", "xslice.nbias", "xslice.vref"])
+    table = spice.read(folder / "settling.txt", ["xslice.pbias", "xslice.nbias"])
     t = table["time"]
     spice.reaches(t, stop, "settling run")
     drift = settle_drift(t, [table["xslice.pbias"], table["xslice.nbias"]], stop)
