@@ -101,6 +101,8 @@ The iterations of a corner fell by 27.7, 24.5 and 26.1 % at tt, ss and ff, and b
 
 Every path's held eye moved by at most 0.85 mV but two, which moved because the compared bits moved. The bursts now compare bits r + 8 to r + 135 of each burst at rotation r, where they compared r + 16 to r + 143, so bit 142 of the fourth burst is no longer compared at tt and ff. That bit held the lowest 1 of path 0 at tt (50.45 mV) and of path 1 at ff (31.67 mV). The lowest 1s are now bit 66 of the first burst at tt (52.78 mV, 52.52 mV before) and bit 130 of the fourth burst at ff (33.83 mV, 33.87 mV before). On the 120 bits of each burst compared by both benches, the largest held value move was 1.52, 1.18 and 1.41 mV at tt, ss and ff on the first eight bits that the power-up bench compared, where its bias was still settling, and 0.91, 0.77 and 0.99 mV after them. Of that, up to 0.64 to 0.66 mV is the settings' (short runs above). The rest is the bias: after the same power-up as the old bursts', pbias and nbias at tt still moved by 0.4 and 1.2 mV from 2.5 ns to 5 ns, over the old bursts' first compared bits, and by 0.2 and 0.4 mV from 3.1 ns (the settling run's trajectory). vref follows the traffic and moved by under 0.1 mV. The held eyes of the worst paths moved by 0.57, 0.57 and 0.62 mV, the window phase by at most 0.07 ps, the pad eye by at most 0.0005 UI and the read energy by 0.1 %. The integrating windows moved by −0.25 to +0.20 ps, the most at ff, where window_width_error fell from 3.28 to 3.06 ps, still over the 3 ps of window_width. That move comes from the bench, not the circuits.
 
+The short clock run (clock_delay, which benches/strobe_phase.py uses) now starts from a settling run of its own at 1 ps and the default tolerances. `SIGNOFF_CORNER=tt python3 benches/strobe_phase.py 105` on branch lane gave a delay of 466.56 ps and a phase of −0.028 UI, where the tt lane's 2 ps bursts read −0.016 UI at that code.
+
 Also tried and not taken: reltol 1e-2 on top of these settings took another 2.7 % of the iterations, and ngspice's bypass option changed nothing. A settling run shorter than 5 ns would not pass its own 0.1 mV check at tt: pbias and nbias still moved 0.2 and 0.4 mV between 3 and 4 ns.
 
 ## How the codes are found
