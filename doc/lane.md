@@ -74,7 +74,7 @@ Each setting was first run as a short burst at tt (code 105, 32 bits from one se
 | and reltol 1e-2, not taken | 4,348 | 1,364 | 0.50 mV | 0.13 ps |
 | Gear integration, not taken | 5,567 | 1,569 | 2.88 mV | 2.08 ps |
 
-On 48-bit bursts from one settling state the bench's settings against the PWL sources with reltol 5e-3 alone moved held values by up to 0.64 mV at tt and 0.66 mV at ff, the window phase by 0.01 and 0.05 ps and win_b's widths by under 0.08 ps. They moved the integrating windows by +0.27 to +0.44 ps at tt and by −0.72 to −0.84 ps at ff, with the switches' levels on win at 0.327 and 0.413 vdd at tt (0.319 and 0.480 before) and 0.295 and 0.295 at ff (0.232 and 0.206). Those levels are read where the steering currents, sampled on the 2 ps grid, cross half their share, so they follow the grid. A third run at 1 ps with PWL sources and the default tolerances, from the same 2 ps settling state, read integrating windows 1.07 to 1.14 ps shorter than the old settings at ff and 0.29 to 0.35 ps shorter than the new, at levels of 0.306 and 0.307 vdd. At tt the old settings lay within 0.09 ps of it and the new 0.34 ps long. Both 2 ps runs lay 2.0 to 2.8 mV from its held values and about 1 ps from its window phase, more than the 0.69 mV and 0.4 ps of the full 1 ps runs from power-up above. Its bias was settled at 2 ps, so it may have been settling again at 1 ps, and that was not checked.
+On 48-bit bursts from one settling state the bench's settings against the PWL sources with reltol 5e-3 alone moved held values by up to 0.64 mV at tt and 0.66 mV at ff, the window phase by 0.01 and 0.05 ps and win_b's widths by under 0.08 ps. They moved the integrating windows by +0.27 to +0.44 ps at tt and by −0.72 to −0.84 ps at ff, with the switches' levels on win at 0.327 and 0.413 vdd at tt (0.319 and 0.480 before) and 0.295 and 0.295 at ff (0.232 and 0.206). Those levels are read where the steering currents, sampled on the 2 ps grid, cross half their share, so they follow the grid. A third run at 1 ps with PWL sources and the default tolerances, from the same 2 ps settling state, read integrating windows 1.07 to 1.14 ps shorter than the old settings at ff and 0.29 to 0.35 ps shorter than the new, at levels of 0.306 and 0.307 vdd. At tt the old settings lay within 0.09 ps of it and the new 0.34 ps long. Both 2 ps runs lay 2.0 to 2.8 mV from its held values and 0.96 to 1.23 ps from its window phase, the old settings as far as the new, which is more than the 0.69 mV and 0.4 ps of the full 1 ps runs from power-up above. A 1 ps run at tt from a settling run of its own at 1 ps gave the same held values within 0.01 mV, so the difference is the step's and not a bias settling again. The bursts keep 2 ps, and that difference stands for the step, not for these settings.
 
 Whole lane runs with the bench as committed (`SIGNOFF_CORNER=C python3 benches/lane.py --jobs 2`, schematic, two bursts at a time beside other workers' runs, branch lane), against the clean-clone sign-off run of e5e24a2 of the last section on the same circuits, codes and rotations:
 
