@@ -6,17 +6,19 @@ The lane bench (benches/lane.py) carries PRBS7 from the DRAM bench through the i
 
 The DRAM side is readslice/sources.py: 40 ohm drivers with 20 ps edges from 0 V to vddq, PRBS7 on the victim, PRBS9 and PRBS11 from fixed seeds on the first neighbours, and the second neighbours held low, all through the five coupled lines of channel/interposer.sp. The strobe pair comes from two more such drivers through two single lines. The slice (circuits/read_slice.sp) sees the pad with the disabled write driver on it, and the register outputs (delay code, half, enable, segment code) are static levels. rst comes from a kit inverter, and the controller's free-running 6.4 GHz clock reaches bias_gen through two kit inverters on the slice's supply, from a pulse with the data's 20 ps edges whose corners fall on the data's (Run time).
 
-The whole lane's operating point does not converge, so each run starts at 0 V and ramps the supplies in 100 ps, with vref started at its final value. The bias starts while rst holds the dividers. rst falls at 0.45 ns while the strobe is static, and the strobe and the data start together at 0.7 ns at the DRAM, edge-aligned. en rises at 0.15 ns, bias_gen settles 1.5 ns later at tt, ss and ff (benches/bias_startup.py, doc/integrator.md), and the first compared bit starts at the DRAM 2.2 to 2.4 ns after power-up.
+The bursts are the read bursts of a lane whose bias stays on through idle, as the architecture's run plan budgets them (design review W9). Before them, one settling run of the same deck at the same corner powers the lane up idle, from 0 V because the whole lane's operating point does not converge: the supplies ramp in 100 ps, en rises at 0.15 ns, rst stays high, the strobe is static (rdqs_t low, rdqs_c high), every data line is low and lck runs. vref starts at its final value there, as after a long time powered, because its decoupling would take 25 ns to charge. The run lasts 5 ns, 32 lck periods, the bias settling time of the architecture, and the bench stops unless pbias and nbias, each averaged over two lck periods (bias_gen divides lck by two), moved by under 0.1 mV over its last ns (settling_drift_mv, 0.06 mV at tt). Its last state of every node inside the slice becomes a file of .ic lines in the run folder, never committed. Each burst then holds those nodes while ngspice solves its operating point, so every charge in the slice starts where the settling run left it, and the channel, the sources and the bench's inverters take their idle operating point. The supplies and en stay at their levels, lck carries on in phase, rst falls at 50 ps while the strobe is static, and the strobe and the data start together at 0.2 ns at the DRAM, edge-aligned.
 
-The bursts run with a time step of at most 2 ps, and the short clock run with 1 ps. Burst 0 was run at both steps at each corner on the circuits of the sign-off run, with the codes trained there (schematic, the 1 ps runs are those of the sign-off run). The 2 ps runs took 361, 348 and 396 CPU seconds at tt, ss and ff, against 612 s for 1 ps at tt on the same machine load. The errors stayed at 0, no held value moved by more than 0.69, 0.38 and 0.59 mV at tt, ss and ff, the settled window phase moved 0.2 to 0.4 ps later, the window widths by under 0.02 ps, the pad eye width by 0.001 UI and the read energy by 0.1 %. A 1.5 ps step moved the held values by up to 0.30 mV and took 495 s at tt.
+The first word after release holds path 0's first window and the three after it, which open up to 0.1 UI away from the settled windows while the divider and the strobe's first edges settle (burst 0 of the sign-off run of e5e24a2: path 0's first window 4.4, 9.0 and 3.4 ps later than the settled ones at tt, ss and ff, the second within 0.1 ps of them). So the received word before the data and that preamble word are dropped as lead-in, two words, and the next 16 words are compared. A burst sends as many bits as path 0's first bit at the trained rotation, the 18 words and two more bits need for the last compared word to leave the demux (its sample at ck_rd2 comes 0.3 UI after its last bit's start plus 8 UI at ss), 152 bits at tt.
+
+The bursts and their settling run take a time step of at most 2 ps, and the short clock run and its settling run 1 ps. Burst 0 was run at both steps at each corner on the circuits of the sign-off run, with the codes trained there (schematic, the 1 ps runs are those of the sign-off run). The 2 ps runs took 361, 348 and 396 CPU seconds at tt, ss and ff, against 612 s for 1 ps at tt on the same machine load. The errors stayed at 0, no held value moved by more than 0.69, 0.38 and 0.59 mV at tt, ss and ff, the settled window phase moved 0.2 to 0.4 ps later, the window widths by under 0.02 ps, the pad eye width by 0.001 UI and the read energy by 0.1 %. A 1.5 ps step moved the held values by up to 0.30 mV and took 495 s at tt.
 
 ## Run time
 
 ngspice spends about 85 % of a burst loading the matrix, and nearly all of that evaluating BSIM-CMG devices: every device line is evaluated at every Newton iteration whatever its fins. Under cachegrind a tt run took 30.2 million instructions a Newton iteration with the lane's 1,090 device lines and 28.7 million with 1,038, about 29,000 a device line. A burst's CPU is therefore its iterations times its device lines, and the rest (matrix factor and solve of the 3,894 equations, most of them the channel's) is under 10 %. The bench prints the bursts' Newton iterations and time points (newton_iterations, time_points), which other runs' load does not move, where the CPU time moved by up to 30 % from run to run beside other workers' runs.
 
-A tt burst took 3.7 iterations a time point. With a 2 ps limit it would need 39 time points a UI, and took 51. Every corner of a PWL or pulse source is a breakpoint, after which ngspice restarts at a tenth of the step and doubles it (0.2, 0.4, 0.8, 1.6 ps), about three extra points a breakpoint. The data and strobe corners fall together, 10 ps either side of each bit boundary, but the 6.4 GHz pulse into bias_gen's clock inverters put two more corners in every UI, away from them. That pulse now has the data's 20 ps edges and starts so that its corners fall on the data's. The data and strobe corners of readslice/sources.py still cost about 6 of the 45 points a UI.
+A tt burst took 3.7 iterations a time point. With a 2 ps limit it would need 39 time points a UI, and took 51. Every corner of a PWL or pulse source is a breakpoint, after which ngspice restarts at a tenth of the step and doubles it (0.2, 0.4, 0.8, 1.6 ps), about three extra points a breakpoint. The data and strobe corners fall together, 10 ps either side of each bit boundary, but the 6.4 GHz pulse into bias_gen's clock inverters put two more corners in every UI, away from them. That pulse now has the data's 20 ps edges and starts so that its corners fall on the data's. The data and strobe corners of readslice/sources.py still cost about 6 of the 45 points a UI, until the sources became behavioural (Bursts from the settled idle lane, below).
 
-Each change was run on burst 0 at tt (code 89, rotation 4, 164 simulated bits, schematic) with the bench's own analysis, on the same tree, against the run named in the last column. The CPU column is ngspice's own transient time, taken beside other workers' runs.
+The previous revision's changes, on bursts from power-up, were each run on burst 0 at tt (code 89, rotation 4, 164 simulated bits, schematic) with the bench's own analysis, on the same tree, against the run named in the last column. The CPU column is ngspice's own transient time, taken beside other workers' runs.
 
 | burst 0 at tt | device lines | Newton iterations | time points | CPU (s) | largest held value move | window phase move | against |
 |---|---|---|---|---|---|---|---|
@@ -30,7 +32,7 @@ Each change was run on burst 0 at tt (code 89, rotation 4, 164 simulated bits, s
 
 The sine was dropped: it squared into slower edges at bias_gen, and at ss the held values moved by 3.0 mV and the read energy by 0.3 %, where the pulse with the data's edges moved them by 0.59 mV and 0.01 % (0.92 mV at ff). Moving lck's phase against the data moves the held values by about 0.6 mV at every corner, on the later bits as on the first, because its ripple on pbias falls at another point of each window. The start at 0.7 ns moves that phase as well, and it moves the first eight compared bits further, by up to 0.57 mV of the tt figure above, while bias_gen settles. An asynchronous controller clock takes every phase, so no one phase is the reference. With the bench as committed the relative tolerance moved no held value by more than 0.02 mV against the same bench at the default, and against the bench before these changes the window phase moved by at most 0.06 ps at tt, ss and ff, the pad eye by at most 0.0002 UI and the read energy by at most 0.05 %.
 
-Tried and not taken (doc/failures.md): a 3 ps step (24,610 iterations, but held values moved 2.0 mV and the phase 0.76 ps), the strobe from 0.5 ns (held values of the first compared bits moved 0.73 mV), a relative tolerance of 2e-3 (1.7 % fewer iterations) and of 1e-2 (8.4 % fewer, 0.30 mV). The lead-in of three words and the six windows before phases are read stay as they were. The demux and retimer keep their 188 device lines: their latches already are a transmission gate into an inverter with no keeper, and the keepers that remain hold the demux's dividers through idle.
+Tried and not taken (doc/failures.md): a 3 ps step (24,610 iterations, but held values moved 2.0 mV and the phase 0.76 ps), the strobe from 0.5 ns (held values of the first compared bits moved 0.73 mV), a relative tolerance of 2e-3 (1.7 % fewer iterations) and of 1e-2 (8.4 % fewer, 0.30 mV). The lead-in of three words and the six windows before phases are read stayed as they were then. The demux and retimer keep their 188 device lines: their latches already are a transmission gate into an inverter with no keeper, and the keepers that remain hold the demux's dividers through idle.
 
 One lane run at each corner with the bench as committed (`signoff sim signoff/read_slice.toml lane --corner C --out build/sim_lane_C`, schematic, one corner after another on this machine beside other workers' runs), against the sign-off run of the README on the circuits before these changes:
 
@@ -52,6 +54,57 @@ Burst 0 of each run, against burst 0 of the bench before these changes at the sa
 
 The lane_parameters_current row missed at ff in this run: the blocks bench's model held eye at ff came out 107.3 mV where model/lane_parameters/ff.toml holds 107.4, with the same code, rotation and every other parameter. The blocks bench at ff with the previous write driver (`SIGNOFF_CORNER=ff python3 benches/blocks.py` with that driver in the cell netlist) built the committed file exactly, so the new driver moves the pad's load by a hair: its disabled output gates are held through 2-fin clamps and transmission gates where 4-fin inverters held them. `make parameters` regenerates the three files, and the tt and ss files came out unchanged.
 
+### Bursts from the settled idle lane
+
+The bursts now start from the settled idle lane (Set-up) with two lead-in words where they had three and a stop that follows the trained rotation, their data, strobe and lck sources are behavioural, and Newton stops at looser absolute tolerances (vntol 1e-4 V and abstol 1e-9 A, against 1e-6 V and 1e-12 A by default, with reltol 5e-3 as before). The device lines did not change: 1,008, of which the slice holds 1,000 (delay line 272, demux 144, write driver 94, bias_gen 75, four slicers 100, four integrators 96, four window generators 80, divider 54, retimer 44, strobe receiver 41) and the bench 8.
+
+A behavioural source (readslice.sources.pwl_source with breakpoints false) is a pwl() of time with the same corners, which ngspice evaluates exactly at every time point. Unlike a PWL or pulse source it sets no breakpoint at its corners, so the step no longer falls to a tenth after each of them: the bursts take 39.1 time points a UI, what the 2 ps limit gives, against 47.8 before. lck keeps the data's 20 ps edges and its corners on theirs, so its phase against the data is the one the figures were taken at.
+
+Each setting was first run as a short burst at tt (code 105, 32 bits from one settling run's state, 2 ps, schematic), against the same burst with PWL sources, lck's pulse and reltol 5e-3 alone. The moves leave out the lead-in word and each path's last decision, which falls at the run's end.
+
+| short tt burst, 32 bits | Newton iterations | time points | largest held value move | largest win_b edge move |
+|---|---|---|---|---|
+| PWL sources, lck a pulse, reltol 5e-3 | 5,545 | 1,569 | | |
+| and vntol 1e-5 | 5,446 | 1,569 | 0.03 mV | 0.004 ps |
+| and vntol 1e-4 | 5,375 | 1,569 | 0.04 mV | 0.01 ps |
+| and abstol 1e-9 | 5,357 | 1,569 | 0.06 mV | 0.02 ps |
+| and vntol 1e-4 with abstol 1e-9 | 5,059 | 1,569 | 0.12 mV | 0.04 ps |
+| behavioural sources | 4,909 | 1,364 | 0.60 mV | 0.14 ps |
+| behavioural sources, vntol 1e-4 and abstol 1e-9, as the bench now runs | 4,467 | 1,364 | 0.51 mV | 0.13 ps |
+| and reltol 1e-2, not taken | 4,348 | 1,364 | 0.50 mV | 0.13 ps |
+| Gear integration, not taken | 5,567 | 1,569 | 2.88 mV | 2.08 ps |
+
+On 48-bit bursts from one settling state the bench's settings against the PWL sources with reltol 5e-3 alone moved held values by up to 0.64 mV at tt and 0.66 mV at ff, the window phase by 0.01 and 0.05 ps and win_b's widths by under 0.08 ps. They moved the integrating windows by +0.27 to +0.44 ps at tt and by −0.72 to −0.84 ps at ff, with the switches' levels on win at 0.327 and 0.413 vdd at tt (0.319 and 0.480 before) and 0.295 and 0.295 at ff (0.232 and 0.206). Those levels are read where the steering currents, sampled on the 2 ps grid, cross half their share, so they follow the grid. A third run at 1 ps with PWL sources and the default tolerances, from the same 2 ps settling state, read integrating windows 1.07 to 1.14 ps shorter than the old settings at ff and 0.29 to 0.35 ps shorter than the new, at levels of 0.306 and 0.307 vdd. At tt the old settings lay within 0.09 ps of it and the new 0.34 ps long. Both 2 ps runs lay 2.0 to 2.8 mV from its held values and 0.96 to 1.23 ps from its window phase, the old settings as far as the new, which is more than the 0.69 mV and 0.4 ps of the full 1 ps runs from power-up above. A 1 ps run at tt from a settling run of its own at 1 ps gave the same held values within 0.01 mV, so the difference is the step's and not a bias settling again. The bursts keep 2 ps, and that difference stands for the step, not for these settings.
+
+Whole lane runs with the bench as committed (`SIGNOFF_CORNER=C python3 benches/lane.py --jobs 2`, schematic, two bursts at a time beside other workers' runs, branch lane), against the clean-clone sign-off run of e5e24a2 of the last section on the same circuits, codes and rotations:
+
+| lane run | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| errors, bits | 0 of 512 | 0 of 512 | 0 of 512 | 0 of 512 | 0 of 512 | 0 of 512 |
+| held eye, worst path (mV) | 115.16 | 114.59 | 130.55 | 129.98 | 85.94 | 85.32 |
+| held eye, paths 0 to 3 (mV) | 120.21, 122.24, 115.16, 117.39 | 122.84, 122.92, 114.59, 116.83 | 136.49, 130.55, 142.12, 140.78 | 136.52, 129.98, 141.95, 141.45 | 93.63, 92.87, 90.54, 85.94 | 93.84, 95.06, 91.39, 85.32 |
+| model held eye (mV), model error | 113.15, 1.74 % | 113.16, 1.25 % | 127.35, 2.44 % | 127.40, 1.98 % | 94.56, 10.03 % | 94.54, 10.81 % |
+| window phase (UI), first bit | −0.016, 6 | −0.016, 6 | −0.021, 8 | −0.020, 8 | −0.015, 5 | −0.016, 5 |
+| integrating windows, paths 0 to 3 (ps) | 79.12, 79.71, 79.14, 79.72 | 79.32, 79.78, 79.33, 79.78 | 77.76, 78.60, 77.77, 78.60 | 77.90, 78.64, 77.94, 78.67 | 80.77, 81.21, 80.79, 81.22 | 80.61, 80.96, 80.63, 80.98 |
+| window_width_error_ps | 1.84 | 1.88 | 0.60 | 0.66 | 3.28 | 3.06 |
+| switches' levels on win (vdd) | 0.330, 0.428 | 0.318, 0.428 | 0.392, 0.559 | 0.383, 0.556 | 0.239, 0.226 | 0.245, 0.260 |
+| win_b_width_error_ps | 0.47 | 0.49 | 0.77 | 0.74 | 0.54 | 0.53 |
+| pad eye width (UI) | 0.9405 | 0.9401 | 0.9395 | 0.9393 | 0.9406 | 0.9401 |
+| read energy (pJ/bit) | 0.1526 | 0.1527 | 0.1357 | 0.1357 | 0.1851 | 0.1852 |
+| simulated bits | 672 | 608 | 672 | 616 | 672 | 604 |
+| Newton iterations, settling run's share | 121,976 | 88,211, 7,175 | 110,101 | 83,101, 7,285 | 127,527 | 94,190, 7,317 |
+| time points, settling run's share | 34,508 | 26,725, 2,521 | 34,508 | 27,041, 2,521 | 34,508 | 26,569, 2,521 |
+| Newton iterations a simulated bit | 181.5 | 145.1 | 163.8 | 134.9 | 189.8 | 155.9 |
+| CPU seconds, a simulated bit | 1,755, 2.61 | 1,284, 2.11 | 1,603, 2.39 | 1,243, 2.02 | 1,813, 2.70 | 1,308, 2.17 |
+
+The iterations of a corner fell by 27.7, 24.5 and 26.1 % at tt, ss and ff, and by 20.0, 17.6 and 17.9 % a simulated bit, since a burst now simulates 152 bits at tt where it simulated 168. A burst took 20,262 iterations at tt against 30,489, and the settling run, shared by the four bursts, 7,175. The CPU seconds follow the machine's load, which was about the same in both (14.4 ms an iteration in the sign-off run, 14.6 ms in these runs): the settling run and the bursts took 20.7 to 21.8 CPU minutes a corner against 26.7 to 30.2, still over the run plan's 13 with the block runs and training. With 120 more device lines, 1,128 against 1,008, and the same iterations, the lane would take about 2.3 to 2.4 CPU seconds a simulated bit at that load.
+
+Every path's held eye moved by at most 0.85 mV but two, which moved because the compared bits moved. The bursts now compare bits r + 8 to r + 135 of each burst at rotation r, where they compared r + 16 to r + 143, so bit 142 of the fourth burst is no longer compared at tt and ff. That bit held the lowest 1 of path 0 at tt (50.45 mV) and of path 1 at ff (31.67 mV). The lowest 1s are now bit 66 of the first burst at tt (52.78 mV, 52.52 mV before) and bit 130 of the fourth burst at ff (33.83 mV, 33.87 mV before). On the 120 bits of each burst compared by both benches, the largest held value move was 1.52, 1.18 and 1.41 mV at tt, ss and ff on the first eight bits that the power-up bench compared, where its bias was still settling, and 0.91, 0.77 and 0.99 mV after them. Of that, up to 0.64 to 0.66 mV is the settings' (short runs above). The rest is the bias: after the same power-up as the old bursts', pbias and nbias at tt still moved by 0.4 and 1.2 mV from 2.5 ns to 5 ns, over the old bursts' first compared bits, and by 0.2 and 0.4 mV from 3.1 ns (the settling run's trajectory). vref follows the traffic and moved by under 0.1 mV. The held eyes of the worst paths moved by 0.57, 0.57 and 0.62 mV, the window phase by at most 0.07 ps, the pad eye by at most 0.0005 UI and the read energy by 0.1 %. The integrating windows moved by −0.25 to +0.20 ps, the most at ff, where window_width_error fell from 3.28 to 3.06 ps, still over the 3 ps of window_width. That move comes from the bench, not the circuits.
+
+The short clock run (clock_delay, which benches/strobe_phase.py uses) now starts from a settling run of its own at 1 ps and the default tolerances. `SIGNOFF_CORNER=tt python3 benches/strobe_phase.py 105` on branch lane gave a delay of 466.56 ps and a phase of −0.028 UI, where the tt lane's 2 ps bursts read −0.016 UI at that code.
+
+Also tried and not taken: reltol 1e-2 on top of these settings took another 2.7 % of the iterations, and ngspice's bypass option changed nothing. A settling run shorter than 5 ns would not pass its own 0.1 mV check at tt: pbias and nbias still moved 0.2 and 0.4 mV between 3 and 4 ns.
+
 ## How the codes are found
 
 No code is chosen by hand. Before its transistor runs, the bench runs at its own corner:
@@ -63,7 +116,7 @@ The block runs and the lane take lck through the same copy of the divider's outp
 
 ## Bursts
 
-The lane runs as four read bursts side by side, four ngspice processes, each from power-up through its own preamble. Burst b sends every line's sequence from bit 128·b on. In each burst the first three words after release are dropped as lead-in, and the next 16 words (128 bits) are compared, 512 bits together. Over the four bursts every bit of PRBS7 meets each of the four paths, which the bench checks (uncovered_bit_paths), and it checks that each path decided each of its compared bits exactly once.
+The lane runs as four read bursts side by side, four ngspice processes (`--jobs` sets how many at a time), each from the settled idle lane through its own preamble. Burst b sends every line's sequence from bit 128·b on. In each burst the first two words after release are dropped as lead-in, and the next 16 words (128 bits) are compared, 512 bits together. Over the four bursts every bit of PRBS7 meets each of the four paths, which the bench checks (uncovered_bit_paths), and it checks that each path decided each of its compared bits exactly once.
 
 ## Window timing
 
@@ -98,7 +151,7 @@ Over the six corners and wire loads the parts are these. window_gen with the int
 | figure | how it is measured |
 |---|---|
 | errors, bits | received bits against the sent PRBS7 at the trained rotation; bits counts the received bits that were compared with sent bits, summed over the four bursts, and a burst that gives fewer than 128 stops the bench |
-| simulated_bits | sent bits whose whole UI at the DRAM lies inside each burst's transient, summed over the bursts (168 a burst, since each run stops 4 UI before the last of its 172 bits; the first 12 leave room for the strobe path's fixed delay, which puts path 0's first window on bit 9 at ss at the trained code) |
+| simulated_bits | sent bits whose whole UI at the DRAM lies inside each burst's transient, summed over the bursts (the trained rotation plus 146 a burst, 152 at tt; path 0's first window must fall before bit 12, the allowance for the strobe path's fixed delay, which puts it on bit 8 at ss at the trained code) |
 | uncovered_bit_paths | pairs of PRBS7 bit and path never compared over the bursts, from the bits that each burst compared and the path that decided them; the bench stops unless it is 0 |
 | held_eye_mv | at each rising edge of a path's sclk, outp less outn, the lowest value of the 1 bits less the highest of the 0 bits over the compared bits, worst of the four paths (each path is also printed); each path must decide each of its compared bits exactly once (measure.path_decisions) |
 | model_held_eye_mv, model_error_pct | the model's held eye on the same sent bits of the four bursts at the lane's window phase, from the pulse files and transfer of the block runs at this corner, and its error against held_eye_mv |
@@ -108,8 +161,9 @@ Over the six corners and wire loads the parts are these. window_gen with the int
 | win_b_width_pathK_ps, win_b_width_error_ps | the same for win_b's low time at vdd/2, the figure the bench printed before |
 | window_common_error_ps, window_alternate_ps, window_open_level_vdd, window_close_level_vdd | the four paths' mean integrating window less one UI, half the excess of paths 0 and 2 over paths 1 and 3, and the two levels on win as fractions of vdd, mean of the bursts |
 | read_energy_pj | energy from the slice's vdd and vddq over the compared bits, divided by the bits, mean of the bursts: strobe receiver, delay line, divider, window generators, integrators, slicers, retimer, demux, bias, vref, the write driver's leakage and the last buffers of the 6.4 GHz clock into bias_gen |
-| cpu_seconds_per_bit | CPU time of the four bursts' ngspice runs over simulated_bits |
-| newton_iterations, time_points | Newton iterations and time points of the four bursts' transients, summed, from ngspice's rusage in each burst's log; the bench stops if a log lacks them |
+| cpu_seconds_per_bit | CPU time of the settling run's and the four bursts' ngspice runs over simulated_bits |
+| newton_iterations, time_points | Newton iterations and time points of the settling run's and the four bursts' transients, summed, from ngspice's rusage in each run's log; the bench stops if a log lacks them. settling_newton_iterations and settling_time_points are the settling run's share |
+| settling_drift_mv | largest move of pbias or nbias, each averaged over two lck periods, from the start of the settling run's last ns to its end; the bench stops above 0.1 mV |
 | parameters_current | 1 when model/lane_parameters/CORNER.toml, which the logic bench trains on, equals the file that this corner's block runs just built, 0 when it differs. Printed at tt, ss and ff with no corner parameter moved, and held by the own row lane_parameters_current |
 
 The sign-off run on a clean clone of commit 1374290 (`signoff run signoff/read_slice.toml` in `.ci/run`, schematic), with the single-chain delay line, printed bits = 512, simulated_bits = 672 and 0 errors at each corner, with held eyes of 116.08, 129.47 and 85.94 mV on codes 205, 159 and 143 and rotations 7, 9 and 5 at tt, ss and ff, and parameters_current = 1 at each. Path 0's first window fell on bits 7, 9 and 5. Its bursts took 1,422, 1,273 and 1,504 CPU seconds, 2.12, 1.89 and 2.24 s a simulated bit, with every other bench of the run beside them. The integrating windows were 1.39, 0.74 and 3.28 ps from one UI at their worst (win_b 0.40, 0.67 and 0.54 ps), with the switches' levels at 0.34 and 0.46 vdd at tt, 0.38 and 0.55 at ss and 0.24 and 0.23 at ff.
