@@ -4,9 +4,10 @@ Three ngspice runs, at most two at a time:
   pulses    one-UI pulses on the victim, a first and a second neighbour through the
             interposer into the pad's real load (disabled tx_driver, four integrators,
             bias, reference and the strobe receiver on the strobe pins)
-  transfer  integrator with window_gen and the slicer as load, the phases through a copy of
-            the divider's output buffer: bias settling from en, then held outp less outn
-            at sclk's rise against constant levels of dq less vref
+  transfer  integrator and trim_dac with window_gen and the slicer as load, the phases
+            through a copy of the divider's output buffer: bias settling from en, held outp
+            less outn at sclk's rise against constant levels of dq less vref, then at
+            dq = vref with the trim code stepped through every signed code
   strobe    the whole read slice at code 0 with two more strobe receivers and delay lines
             at codes 128 and 255 on the same pins: fixed delay, code step, window widths
 
@@ -31,7 +32,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import budget, eye, pulses, statistical  # noqa: E402
-from readslice import measure, sources, spice  # noqa: E402
+from readslice import measure, sources, spice, trim  # noqa: E402
 
 # the logic bench, by path, as tests/logic holds a folder of the same name
 _LOGIC = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
@@ -41,7 +42,7 @@ _LOGIC.loader.exec_module(logic_bench)
 UI = sources.UI
 CYCLE = 4 * UI
 CELLS = ["vref_gen", "bias_gen", "strobe_rx", "delay_line", "divider", "window_gen",
-         "integrator", "slicer", "retimer", "demux", "tx_driver"]
+         "integrator", "trim_dac", "slicer", "retimer", "demux", "tx_driver"]
 TOP = spice.CIRCUITS / "read_slice.sp"
 RAMP = 100e-12
 CLOCK_EDGE = 10e-12
@@ -66,6 +67,8 @@ DATA_EDGE = 20e-12
 DQ_BAND = 2e-3              # dq within 2 mV of its window average through the window
 TRANSFER_LEVELS = [-0.24, -0.21, -0.18, -0.15, -0.12, -0.09, -0.06, -0.03, -0.01,
                    0.0, 0.01, 0.03, 0.06, 0.09, 0.12, 0.15, 0.18, 0.21, 0.24]
+TRIM_CODES = trim.signed_codes()    # one window each at dq = vref, after the levels
+CODE_EDGE = 20e-12                  # register outputs' edges on the trim pins
 
 # Strobe run
 RELEASE = 0.4e-9
@@ -230,9 +233,28 @@ def transfer_changes(levels, first, middle):
     return [(first + (index - 1) * CYCLE + 3 * UI, middle + level) for index, level in enumerate(levels)]
 
 
+def trim_sources(changes, vdd):
+    """sign and code0 to code4 of the trim DAC as PWL sources: code 0 until the code windows.
+
+    The code of each window changes with its dq change, in the idle quarter before it.
+    """
+    times = changes[-len(TRIM_CODES):]
+    pins = [trim.pins(code) for code in TRIM_CODES]
+    lines = []
+    for name, level in [("sign", lambda pin: pin[0])] + [(f"code{bit}", lambda pin, bit=bit: (pin[1] >> bit) & 1)
+                                                         for bit in range(5)]:
+        edges, value = [], 0
+        for time, pin in zip(times, pins):
+            if level(pin) != value:
+                value = level(pin)
+                edges.append((time, vdd * value))
+        lines.append(f"vtrim_{name} trim_{name} 0 {spice.edge_pwl(edges, 0, CODE_EDGE)}")
+    return lines
+
+
 def transfer_deck(folder, corner):
     vdd, middle = corner["vdd"], corner["vddq"] / 2
-    levels = [SETTLE_LEVEL] * SETTLE_CYCLES + TRANSFER_LEVELS
+    levels = [SETTLE_LEVEL] * SETTLE_CYCLES + TRANSFER_LEVELS + [0.0] * len(TRIM_CODES)
     first = PHASES_FROM + CYCLE
     cycles = len(levels) + 1
     stop = first + cycles * CYCLE
@@ -250,12 +272,15 @@ def transfer_deck(folder, corner):
               instance("xwindow", "window_gen", vdd="vdd", pm1="p3", pk="p0", pp1="p1", pp2="p2",
                        win_b="win_b", sclk="sclk", dump="dump"),
               integrator("xintegrator", "win_b", "dump", "outp", "outn"),
+              instance("xtrim", "trim_dac", vdd="vdd", pbias="pbias", win_b="win_b", sign="trim_sign",
+                       outp="outp", outn="outn", **{f"code{bit}": f"trim_code{bit}" for bit in range(5)}),
               instance("xslicer", "slicer", vdd="vdd", inp="outp", inn="outn", sclk="sclk", q="q", qb="qb"),
               "cw_win_b win_b 0 {1f*wire*cscale}", "cw_sclk sclk 0 {1f*wire*cscale}",
               "cw_dump dump 0 {1f*wire*cscale}", "cw_outp outp 0 {0.5f*wire*cscale}",
               "cw_outn outn 0 {0.5f*wire*cscale}", "cw_q q 0 {2f*wire*cscale}",
               "cw_qb qb 0 {0.15f*wire*cscale}", "cw_pbias pbias 0 {6f*wire*cscale}",
               "cw_dq dq 0 {10f*wire*cscale}", "cw_vref vref 0 {10f*wire*cscale}"]
+    lines += trim_sources([time for time, _ in changes], vdd)
     lines += control("transfer.txt", ([], ["v(en)", "v(dq)", "v(vref)", "v(win_b)", "v(sclk)",
                                           "v(outp)", "v(outn)"]), stop)
     return "\n".join(lines) + "\n", levels, [time for time, _ in changes], stop
@@ -338,19 +363,25 @@ def run_transfer(folder, corner):
     rows = held_at_decisions(table, vdd, windows)
     enable_at = measure.edges(table["time"], table["v(en)"], vdd / 2, rising=True)[0]
     settle = rows[:SETTLE_CYCLES]
-    sweep = rows[SETTLE_CYCLES:]
-    if np.any(np.abs(sweep[:, 1] - np.array(TRANSFER_LEVELS)) > 0.01):
+    sweep = rows[SETTLE_CYCLES:SETTLE_CYCLES + len(TRANSFER_LEVELS)]
+    codes = rows[SETTLE_CYCLES + len(TRANSFER_LEVELS):]
+    if len(codes) != len(TRIM_CODES):
+        raise spice.SimulationError(f"{len(codes)} code windows of {len(TRIM_CODES)}")
+    if np.any(np.abs(sweep[:, 1] - np.array(TRANSFER_LEVELS)) > 0.01) or np.any(np.abs(codes[:, 1]) > 0.01):
         raise spice.SimulationError("a window average of dq less vref is more than 10 mV off its level")
     transfer = pulses.Transfer(sweep[:, 1], sweep[:, 3])
     settling = settle_time(settle[:, 2], settle[:, 3], enable_at, SETTLE_TOLERANCE)
-    return transfer, settling
+    trimmed = trim.figures(TRIM_CODES, codes[:, 3], transfer.gain())
+    return transfer, settling, trimmed
 
 
 # Strobe run
 
 KNOWN_TOP_PORTS = ["vdd", "vss", "vddq", "dq", "rdqs_t", "rdqs_c", "en", "rst", "half",
                    *[f"code{bit}" for bit in range(8)], "oe", "txd", *[f"seg{bit}" for bit in range(8)],
-                   *[f"rx{bit}" for bit in range(8)], "ck_rd2", "ck_rd4", "lck"]
+                   *[f"rx{bit}" for bit in range(8)], "ck_rd2", "ck_rd4", "lck",
+                   *[f"sign{path}" for path in range(4)],
+                   *[f"trim{path}_{bit}" for path in range(4) for bit in range(5)]]
 
 
 def top_instance():
@@ -381,6 +412,7 @@ def strobe_deck(folder):
     lines += [f"vcode{bit} code{bit} 0 0" for bit in range(8)]
     lines += ["vhalf half 0 0", "ven en 0 pwl(0 0 {:.4e} {{vdd}})".format(RAMP), "voe oe 0 0", "vtxd txd 0 0"]
     lines += [f"vseg{bit} seg{bit} 0 0" for bit in range(8)]
+    lines += [f"v{pin} {pin} 0 0" for pin in KNOWN_TOP_PORTS if pin.startswith(("sign", "trim"))]
     lines += [f"vrst_b rst_b 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 20e-12:.4e} {{vdd}})",
               f"nrst_p rst rst_b vdd vdd pmos_lvt l=20n nfin=2 {spice.junctions(2)}",
               f"nrst_n rst rst_b 0 0 nmos_lvt l=20n nfin=2 {spice.junctions(2)}"]
@@ -486,7 +518,7 @@ def lane_eye(channel, transfer, phases):
     return np.array([eye.sequence_eye(row[compared], victim[compared]) for row in held])
 
 
-def run_model(channel, transfer, settling, strobe, corner, folder):
+def run_model(channel, transfer, settling, trimmed, strobe, corner, folder):
     figures = {}
     eyes, width, centre = eye.bathtub(channel, transfer, budget.HELD_EYE_LIMIT, PHASES)
     worst = eye.worst_case(channel, transfer, centre)
@@ -539,14 +571,20 @@ def run_model(channel, transfer, settling, strobe, corner, folder):
         "centre_code": centre_code,
         "lane_pattern_eye_mv": 1e3 * lane_held,
         "lane_pattern_width_ui": lane_width,
+        "trim_step_max_mv": 1e3 * trimmed["step_max"],
+        "trim_step_min_mv": 1e3 * trimmed["step_min"],
+        "trim_step_mean_mv": 1e3 * trimmed["step_mean"],
+        "trim_range_mv": 1e3 * trimmed["range"],
+        "trim_monotonic": trimmed["monotonic"],
+        "trim_worst_step_code": trimmed["worst_step_code"],
     })
     parameters = {
         "fixed_delay_ps": round(1e12 * delays[0], 2),
         "code_step_ps": round(1e12 * code_step, 4),
         "eye_width_ui": round(lane_width, 3),
         "held_eye_mv": round(1e3 * lane_held, 2),
-        "trim_step_mv": 1e3 * budget.TRIM_STEP,
-        "trim_range_mv": 1e3 * budget.TRIM_RANGE,
+        "trim_step_mv": round(1e3 * trimmed["step_mean"], 3),
+        "trim_range_mv": round(1e3 * trimmed["range"], 2),
         "centre_phase_ui": round(centre, 3),
     }
     return figures, parameters
@@ -589,12 +627,12 @@ def simulate(folder, corner):
         pulse_job = pool.submit(run_pulses, folder / "pulses")
         transfer_job = pool.submit(run_transfer, folder / "transfer", corner)
         channel = pulse_job.result()
-        transfer, settling = transfer_job.result()
+        transfer, settling, trimmed = transfer_job.result()
         strobe = strobe_job.result()
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     pulses.write_transfer(folder, transfer, f"held outp less outn at sclk's rise against dq less vref, "
                                             f"{spice.corner_name()}, benches/blocks.py")
-    return channel, pulses.read_transfer(folder), settling, strobe, cpu
+    return channel, pulses.read_transfer(folder), settling, trimmed, strobe, cpu
 
 
 def built_parameters(name):
@@ -621,8 +659,8 @@ def measure_corner():
     if built is not None:
         built.unlink(missing_ok=True)
     folder = spice.workdir("blocks")
-    channel, transfer, settling, strobe, cpu = simulate(folder, corner)
-    figures, parameters = run_model(channel, transfer, settling, strobe, corner, folder)
+    channel, transfer, settling, trimmed, strobe, cpu = simulate(folder, corner)
+    figures, parameters = run_model(channel, transfer, settling, trimmed, strobe, corner, folder)
     latency, wake_cpu = rtl_wake(folder / "wake", spice.corner_name(), parameters)
     parameters["wake_words"] = wake_count(settling, latency)
     figures.update({

@@ -31,7 +31,8 @@ COMMITTED_PARAMETERS = BENCHES.parent / "model" / "lane_parameters"
 
 UI = sources.UI
 CELLS = ["vref_gen", "bias_gen", "strobe_rx", "delay_line", "divider", "window_gen",
-         "integrator", "slicer", "retimer", "demux", "tx_driver"]
+         "integrator", "trim_dac", "slicer", "retimer", "demux", "tx_driver"]
+TRIM_PINS = [f"sign{path}" for path in range(4)] + [f"trim{path}_{bit}" for path in range(4) for bit in range(5)]
 TOP = spice.CIRCUITS / "read_slice.sp"
 
 # Bench timing
@@ -69,6 +70,7 @@ def controls(code, half=0):
     lines += [f"vhalf half 0 {'{vdd}' if half else '0'}",
               "voe oe 0 0", "vtxd txd 0 0"]
     lines += [f"vseg{bit} seg{bit} 0 0" for bit in range(8)]
+    lines += ["* offset trims at code 0"] + [f"v{pin} {pin} 0 0" for pin in TRIM_PINS]
     lines += ["* en from a logic inverter, rising at idle exit after power-up",
               f"ven_b en_b 0 pwl(0 {{vdd}} {ENABLE:.4e} {{vdd}} {ENABLE + 20e-12:.4e} 0)",
               f"nen_p en en_b vdd_logic vdd_logic pmos_lvt l=20n nfin=2 {spice.junctions(2)}",
@@ -93,7 +95,7 @@ def controls(code, half=0):
 def top_instance():
     ports = (["vdd", "0", "vddq", "dq", "rdqs_t", "rdqs_c", "en", "rst", "half"]
              + [f"code{bit}" for bit in range(8)] + ["oe", "txd"] + [f"seg{bit}" for bit in range(8)]
-             + [f"rx{bit}" for bit in range(8)] + ["ck_rd2", "ck_rd4", "lck"])
+             + [f"rx{bit}" for bit in range(8)] + ["ck_rd2", "ck_rd4", "lck"] + TRIM_PINS)
     return "xslice " + " ".join(ports) + " read_slice"
 
 

@@ -6,6 +6,11 @@
 + code0 code1 code2 code3 code4 code5 code6 code7
 + oe txd seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7
 + rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 ck_rd2 ck_rd4 lck
++ sign0 sign1 sign2 sign3
++ trim0_0 trim0_1 trim0_2 trim0_3 trim0_4
++ trim1_0 trim1_1 trim1_2 trim1_3 trim1_4
++ trim2_0 trim2_1 trim2_2 trim2_3 trim2_4
++ trim3_0 trim3_1 trim3_2 trim3_3 trim3_4
 
 * references
 xvref vddq vss vref vref_gen
@@ -27,6 +32,12 @@ xintegrator0 vdd vss dq vref win_b0 dump0 half pbias outp0 outn0 integrator
 xintegrator1 vdd vss dq vref win_b1 dump1 half pbias outp1 outn1 integrator
 xintegrator2 vdd vss dq vref win_b2 dump2 half pbias outp2 outn2 integrator
 xintegrator3 vdd vss dq vref win_b3 dump3 half pbias outp3 outn3 integrator
+
+* offset trims, one a path on its outputs, window and the tails' bias
+xtrim0 vdd vss pbias win_b0 sign0 trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 outp0 outn0 trim_dac
+xtrim1 vdd vss pbias win_b1 sign1 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 outp1 outn1 trim_dac
+xtrim2 vdd vss pbias win_b2 sign2 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 outp2 outn2 trim_dac
+xtrim3 vdd vss pbias win_b3 sign3 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 outp3 outn3 trim_dac
 
 * slicers
 xslicer0 vdd vss outp0 outn0 sclk0 d0 db0 slicer

@@ -9,8 +9,6 @@ HELD_EYE_LIMIT = 60e-3
 OFFSET_AFTER_TRIM = 10e-3
 WINDOW_WIDTH_ERROR = 3e-12
 DELAY_STEP = 2.5e-12
-TRIM_STEP = 4e-3
-TRIM_RANGE = 60e-3
 
 
 def q_of(rate):
@@ -101,8 +99,8 @@ PARAMETER_NOTES = {
     "code_step_ps": "delay of code 255 less code 0, over 255",
     "eye_width_ui": "window phases over which the model's held eye on the lane's patterns is open",
     "held_eye_mv": "model's held eye on the lane's patterns at the centre phase",
-    "trim_step_mv": "target of the architecture, trim_dac not built",
-    "trim_range_mv": "target of the architecture, trim_dac not built",
+    "trim_step_mv": "trim_dac's mean input-referred step, -31 to +31, from the transfer run",
+    "trim_range_mv": "trim_dac's smaller input-referred full-scale shift from code 0, transfer run",
     "centre_phase_ui": "window phase of the centre of the worst-case bathtub (model)",
     "wake_words": "word clocks from idle exit to the first error-free word (model)",
 }

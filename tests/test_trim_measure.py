@@ -1,0 +1,81 @@
+import numpy as np
+import pytest
+
+from readslice import trim
+
+CODES = np.arange(-31, 32)
+
+
+def held_of(shift, gain=1.2, offset=2e-3):
+    return offset + gain * np.asarray(shift)
+
+
+def test_straight_dac():
+    result = trim.figures(CODES, held_of(CODES * 3e-3), 1.2)
+    assert result["step_max"] == pytest.approx(3e-3)
+    assert result["step_min"] == pytest.approx(3e-3)
+    assert result["range"] == pytest.approx(93e-3)
+    assert result["monotonic"] == pytest.approx(1.0)
+
+
+def test_gain_divides():
+    # the same held values read at twice the gain give half the step
+    result = trim.figures(CODES, held_of(CODES * 3e-3), 2.4)
+    assert result["step_mean"] == pytest.approx(1.5e-3)
+    assert result["range"] == pytest.approx(46.5e-3)
+
+
+def test_reversed_carry_is_found():
+    shift = CODES * 3e-3
+    shift[CODES >= 16] -= 4e-3
+    result = trim.figures(CODES, held_of(shift), 1.2)
+    assert result["step_min"] == pytest.approx(-1e-3)
+    assert result["monotonic"] < 0
+    assert result["worst_step_code"] == 16
+    assert result["step_max"] == pytest.approx(3e-3)
+
+
+def test_wide_step_at_sign_change():
+    shift = CODES * 3e-3 + np.where(CODES > 0, 2e-3, 0.0)
+    result = trim.figures(CODES, held_of(shift), 1.2)
+    assert result["step_max"] == pytest.approx(5e-3)
+    assert result["worst_step_code"] != 1
+
+
+def test_range_takes_smaller_side_either_way():
+    positive_short = CODES * np.where(CODES > 0, 2.9e-3, 3.1e-3)
+    negative_short = CODES * np.where(CODES > 0, 3.1e-3, 2.9e-3)
+    assert trim.figures(CODES, held_of(positive_short), 1.2)["range"] == pytest.approx(31 * 2.9e-3)
+    assert trim.figures(CODES, held_of(negative_short), 1.2)["range"] == pytest.approx(31 * 2.9e-3)
+
+
+def test_code_order_does_not_matter():
+    shuffled = np.random.default_rng(5).permutation(CODES.size)
+    result = trim.figures(CODES[shuffled], held_of(CODES * 3e-3)[shuffled], 1.2)
+    assert result["step_min"] == pytest.approx(3e-3)
+
+
+def test_wrong_sign_fails():
+    with pytest.raises(ValueError, match="does not rise"):
+        trim.figures(CODES, held_of(-CODES * 3e-3), 1.2)
+
+
+@pytest.mark.parametrize("codes, held, gain", [
+    (CODES[:-1], held_of(CODES[:-1] * 3e-3), 1.2),                        # +31 missing
+    (np.where(CODES == 5, 4, CODES), held_of(CODES * 3e-3), 1.2),         # 4 twice, 5 missing
+    (CODES, np.where(CODES == 9, np.nan, held_of(CODES * 3e-3)), 1.2),    # a held value missing
+    (CODES, held_of(CODES * 3e-3)[:-1], 1.2),                              # one held value short
+    (CODES, held_of(CODES * 3e-3), 0.0),                                   # no gain
+    (CODES, held_of(CODES * 3e-3), float("nan")),
+])
+def test_missing_or_garbled_input_fails(codes, held, gain):
+    with pytest.raises(ValueError):
+        trim.figures(codes, held, gain)
+
+
+def test_pins():
+    assert trim.pins(-31) == (1, 31)
+    assert trim.pins(0) == (0, 0)
+    assert trim.pins(5) == (0, 5)
+    with pytest.raises(ValueError):
+        trim.pins(32)
