@@ -67,8 +67,18 @@ DATA_EDGE = 20e-12
 DQ_BAND = 2e-3              # dq within 2 mV of its window average through the window
 TRANSFER_LEVELS = [-0.24, -0.21, -0.18, -0.15, -0.12, -0.09, -0.06, -0.03, -0.01,
                    0.0, 0.01, 0.03, 0.06, 0.09, 0.12, 0.15, 0.18, 0.21, 0.24]
-TRIM_CODES = trim.signed_codes()    # one window each at dq = vref, after the levels
+# Trim codes at dq = vref after the levels, one window each, -31 to -1 and then +1 to +31.
+# Code 0 is read on the level at 0 V, where the DAC has sat at code 0 since power-up,
+# because at code 0 its sum and side nodes fall towards 0 V and a window at code 0 after a
+# code with current takes part of their charge (doc/calibration.md). -31 follows the
+# largest level and +1 the sign change, which settle over more windows: those codes are held
+# longer, the last window is read, and the last two must agree within SETTLED_STEPS of a step.
+TRIM_CODES = trim.signed_codes()
+TRIM_HOLD = {-31: 2, 1: 3}
+SETTLED_STEPS = 0.1
+TRIM_WINDOWS = [code for code in TRIM_CODES if code != 0 for _ in range(TRIM_HOLD.get(code, 1))]
 CODE_EDGE = 20e-12                  # register outputs' edges on the trim pins
+CODE_LEAD = 1.25 * UI               # code changes this long before dq's, after the decision
 
 # Strobe run
 RELEASE = 0.4e-9
@@ -233,13 +243,19 @@ def transfer_changes(levels, first, middle):
     return [(first + (index - 1) * CYCLE + 3 * UI, middle + level) for index, level in enumerate(levels)]
 
 
+def code_times(changes):
+    """Times of the trim code changes, one for each code window."""
+    return [time - CODE_LEAD for time in changes[-len(TRIM_WINDOWS):]]
+
+
 def trim_sources(changes, vdd):
     """sign and code0 to code4 of the trim DAC as PWL sources: code 0 until the code windows.
 
-    The code of each window changes with its dq change, in the idle quarter before it.
+    The code of each window changes CODE_LEAD before its dq change, after the decision on
+    the window before, so the DAC's nodes have 2 UI to settle.
     """
-    times = changes[-len(TRIM_CODES):]
-    pins = [trim.pins(code) for code in TRIM_CODES]
+    times = code_times(changes)
+    pins = [trim.pins(code) for code in TRIM_WINDOWS]
     lines = []
     for name, level in [("sign", lambda pin: pin[0])] + [(f"code{bit}", lambda pin, bit=bit: (pin[1] >> bit) & 1)
                                                          for bit in range(5)]:
@@ -254,7 +270,7 @@ def trim_sources(changes, vdd):
 
 def transfer_deck(folder, corner):
     vdd, middle = corner["vdd"], corner["vddq"] / 2
-    levels = [SETTLE_LEVEL] * SETTLE_CYCLES + TRANSFER_LEVELS + [0.0] * len(TRIM_CODES)
+    levels = [SETTLE_LEVEL] * SETTLE_CYCLES + TRANSFER_LEVELS + [0.0] * len(TRIM_WINDOWS)
     first = PHASES_FROM + CYCLE
     cycles = len(levels) + 1
     stop = first + cycles * CYCLE
@@ -365,13 +381,24 @@ def run_transfer(folder, corner):
     settle = rows[:SETTLE_CYCLES]
     sweep = rows[SETTLE_CYCLES:SETTLE_CYCLES + len(TRANSFER_LEVELS)]
     codes = rows[SETTLE_CYCLES + len(TRANSFER_LEVELS):]
-    if len(codes) != len(TRIM_CODES):
-        raise spice.SimulationError(f"{len(codes)} code windows of {len(TRIM_CODES)}")
+    if len(codes) != len(TRIM_WINDOWS):
+        raise spice.SimulationError(f"{len(codes)} code windows of {len(TRIM_WINDOWS)}")
     if np.any(np.abs(sweep[:, 1] - np.array(TRANSFER_LEVELS)) > 0.01) or np.any(np.abs(codes[:, 1]) > 0.01):
         raise spice.SimulationError("a window average of dq less vref is more than 10 mV off its level")
     transfer = pulses.Transfer(sweep[:, 1], sweep[:, 3])
     settling = settle_time(settle[:, 2], settle[:, 3], enable_at, SETTLE_TOLERANCE)
-    trimmed = trim.figures(TRIM_CODES, codes[:, 3], transfer.gain())
+    previous = rows[SETTLE_CYCLES + len(TRANSFER_LEVELS) - 1:-1]
+    for time, before, window in zip(code_times(changes), previous, codes):
+        if time - CODE_EDGE / 2 <= before[2] or time + CODE_EDGE / 2 >= window[0]:
+            raise spice.SimulationError(f"the trim code change at {time * 1e9:.3f} ns does not fall "
+                                        "between a decision and the next window")
+    held = trim.last_of_each(TRIM_WINDOWS, codes[:, 3])
+    held[0] = [sweep[TRANSFER_LEVELS.index(0.0), 3]]
+    trimmed = trim.figures(TRIM_CODES, [held[code][-1] for code in TRIM_CODES], transfer.gain())
+    for code, values in sorted(held.items()):
+        print(f"trim code {code:+d}: held {', '.join(f'{1e3 * value:.3f}' for value in values)} mV")
+        if len(values) > 1 and abs(values[-1] - values[-2]) > SETTLED_STEPS * trimmed["step_mean"] * transfer.gain():
+            raise spice.SimulationError(f"trim code {code:+d} has not settled in {len(values)} windows")
     return transfer, settling, trimmed
 
 

@@ -1,8 +1,9 @@
 """Integrator bench: bias_gen and vref_gen feeding one integrator, loaded by its slicer, at one corner.
 
-win_b, dump and sclk come from window_gen, wired as path 0 of the lane. Its four quadrature
-phases at 3.2 GHz come from PWL sources through the divider's two-stage output buffer,
-loaded as the divider's outputs are in the lane, the other three paths' window_gen included.
+win_b, dump and sclk come from window_gen, wired as path 0 of the lane, and the path's trim_dac
+sits on the outputs at code 0. The four quadrature phases at 3.2 GHz come from PWL sources
+through the divider's two-stage output buffer, loaded as the divider's outputs are in the
+lane, the other three paths' window_gen included.
 bias_gen's 6.4 GHz lck leaves through the same buffer onto the slice's lck wire, as in
 benches/blocks.py. The held value is read where the slicer decides, at sclk's rising crossing.
 
@@ -224,7 +225,7 @@ def phase_edges(first, cycles, vdd):
 
 def cell_includes(folder):
     """Include line of the bench's cells."""
-    path = spice.netlist(folder, ["bias_gen", "vref_gen", "window_gen", "integrator", "slicer"])
+    path = spice.netlist(folder, ["bias_gen", "vref_gen", "window_gen", "integrator", "trim_dac", "slicer"])
     return f".include {path}"
 
 
@@ -276,6 +277,8 @@ cw_win_b win_b 0 {{1f*wire*cscale}}
 cw_sclk sclk 0 {{1f*wire*cscale}}
 cw_dump dump 0 {{1f*wire*cscale}}
 xi vdd 0 dq vref win_b dump half pbias outp outn integrator
+* the path's trim DAC at code 0, its load on the outputs and on pbias
+xt vdd 0 pbias win_b 0 0 0 0 0 0 outp outn trim_dac
 
 * paths 1 to 3 load the phases, their outputs on the integrator inverter, slicer and dump loads
 xw1 vdd_window 0 p0 p1 p2 p3 win_b1 sclk1 dump1 window_gen

@@ -17,6 +17,16 @@ def pins(signed):
     return (1 if signed < 0 else 0), abs(int(signed))
 
 
+def last_of_each(windows, held):
+    """{code: held values of its windows in order} from the code of each window and its held value."""
+    if len(windows) != len(held):
+        raise ValueError(f"{len(held)} held values for {len(windows)} windows")
+    values = {}
+    for code, value in zip(windows, held):
+        values.setdefault(int(code), []).append(float(value))
+    return values
+
+
 def input_referred(signed, held, gain):
     """Held outp less outn at each signed code, less that at code 0, over the gain.
 

@@ -215,3 +215,16 @@ def test_delay_from_end_survives_a_swallowed_first_edge():
     late[-1] += 3 * PS
     with pytest.raises(spice.SimulationError, match="settled"):
         bench.delay_from_end(launches, late, "test")
+
+
+def test_trim_sources_step_every_code_once():
+    changes = [1 * NS + k * bench.CYCLE for k in range(len(bench.TRIM_WINDOWS) + 3)]
+    lines = bench.trim_sources(changes, VDD)
+    assert [line.split()[0] for line in lines] == ["vtrim_sign"] + [f"vtrim_code{bit}" for bit in range(5)]
+    times = bench.code_times(changes)
+    assert len(times) == len(bench.TRIM_WINDOWS) and times[0] == changes[3] - bench.CODE_LEAD
+    # sign rises once, at the first window, and falls once, at +1
+    sign = lines[0].split("pwl(")[1].split()
+    assert len(sign) == 2 * (1 + 2 * 2)
+    assert 0 not in bench.TRIM_WINDOWS and bench.TRIM_WINDOWS.count(1) == bench.TRIM_HOLD[1]
+    assert sorted(set(bench.TRIM_WINDOWS)) == [code for code in range(-31, 32) if code != 0]

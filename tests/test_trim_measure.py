@@ -79,3 +79,11 @@ def test_pins():
     assert trim.pins(5) == (0, 5)
     with pytest.raises(ValueError):
         trim.pins(32)
+
+
+def test_last_of_each_keeps_window_order():
+    values = trim.last_of_each([-1, 0, 0, 0, 1, 1], [-3.0, 0.6, 0.2, 0.0, 2.5, 3.0])
+    assert values[0] == [0.6, 0.2, 0.0]
+    assert values[1][-1] == 3.0
+    with pytest.raises(ValueError):
+        trim.last_of_each([0, 1], [0.0])
