@@ -71,10 +71,11 @@ TRANSFER_LEVELS = [-0.24, -0.21, -0.18, -0.15, -0.12, -0.09, -0.06, -0.03, -0.01
 # Code 0 is read on the level at 0 V, where the DAC has sat at code 0 since power-up,
 # because at code 0 its sum and side nodes fall towards 0 V and a window at code 0 after a
 # code with current takes part of their charge (doc/calibration.md). -31 follows the
-# largest level and +1 the sign change, which settle over more windows: those codes are held
-# longer, the last window is read, and the last two must agree within SETTLED_STEPS of a step.
+# largest level, whose history moves its first window, and +1 the sign change: those codes
+# are held for three windows, the last is read, and the last two must agree within
+# SETTLED_STEPS of a step.
 TRIM_CODES = trim.signed_codes()
-TRIM_HOLD = {-31: 2, 1: 3}
+TRIM_HOLD = {-31: 3, 1: 3}
 SETTLED_STEPS = 0.1
 TRIM_WINDOWS = [code for code in TRIM_CODES if code != 0 for _ in range(TRIM_HOLD.get(code, 1))]
 CODE_EDGE = 20e-12                  # register outputs' edges on the trim pins
@@ -397,6 +398,7 @@ def run_transfer(folder, corner):
     trimmed = trim.figures(TRIM_CODES, [held[code][-1] for code in TRIM_CODES], transfer.gain())
     for code, values in sorted(held.items()):
         print(f"trim code {code:+d}: held {', '.join(f'{1e3 * value:.3f}' for value in values)} mV")
+    for code, values in sorted(held.items()):
         if len(values) > 1 and abs(values[-1] - values[-2]) > SETTLED_STEPS * trimmed["step_mean"] * transfer.gain():
             raise spice.SimulationError(f"trim code {code:+d} has not settled in {len(values)} windows")
     return transfer, settling, trimmed

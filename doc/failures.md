@@ -188,3 +188,10 @@ Each failure met while building the read slice, with its cause and fix, newest a
 ## bias_gen and lck
 - bias_gen's current followed lck's edges. lck fed one phase NAND directly and the other through a 2-fin inverter, and the non-overlap loop took 33 of the 78 ps half period at ss, so the 64-fin switches did not settle the capacitor in either phase. lck from two kit inverters of 2 and 3 fins on 4 fF rose in 41 ps at ss, which cut one phase from 38.5 to 23.0 ps and the tails' current by 10.7 %. With every wire load doubled that lck swung only from 0.06 to 0.48 V, one phase never turned on and the tails carried about 3 uA (probe deck of bias_gen and one tail, schematic). lck now passes a NAND with en (4 fins of load), a flip-flop divides it by two on its falling edges, and two 50 fF capacitors take turns, each with at least 89 ps to settle at ss. The two drives now give the same current within 0.04 % at tt, ss and ff and at ss with wire = 2 (doc/integrator.md, lck drive). This closes bias_gen's part of the open lck note above. The lane bench's lck drive is unchanged.
 - The divider's first stage floats while its clock is held, and with a one-σ shift on the flip-flop's output PMOS the sensitivity bench found no operating point (singular at the phase NANDs). A 1-fin NMOS on en_b now holds the first stage low while en is low.
+
+## Trim DAC
+- The first DAC put an lvt NMOS code switch of 1 to 4 fins in series with each source and an lvt NMOS sign switch. At full current those switches had about 0.28 V of gate drive, the most significant source sat 0.03 to 0.1 V below vdd, and code 31 gave 33.6 mV at tt where code 15 gave 28.5 mV (probe run on the integrator bench's deck). slvt sign switches, slvt PMOS window switches, which hold the side near 0.3 V, and code switches of 2 to 32 fins give the sources 0.25 V at ss.
+- With slvt code switches and no path for an off bit's current, an off source rose to vdd and its code switch leaked into sum, which reached the chosen output in each window. Each bit now has a PMOS that takes its current to vss while it is off, and lvt code switches.
+- A code held for one window after code 0 or a sign change read low: code +1 after code 0 gave 1.24 mV and then 2.25 mV in the next window at tt, because at code 0 sum and the side fall towards 0 V and one step's current, about 1.1 uA, recharges about 5 fF to 0.25 V. A window at code 0 after code 1 read 1.30, 0.63, 0.41 and 0.31 mV in turn, the charge that sum held. The blocks bench reads code 0 on the transfer level at 0 V, where the DAC has sat at code 0 since power-up, holds +1 for three windows and -31 for two, and fails when the last two differ by more than a tenth of a step. Open in the circuit: a search that leaves code 0 should wait about 1 ns.
+- With each code held for one window and changed 1 UI before it, the steps alternated with bit 0: 1.97, 3.37, 1.82 and 2.90 mV from code -1 to -5 at tt, and 1.40 mV from -16 to -15 against 3.97 mV from -15 to -14. The code changes now come 2 UI before the window, right after the decision on the window before.
+- The sources copy the tails' density and run in weak inversion, so one σ (30 mV/√fins) moves the 2 + 3-fin step's current by 28 % at tt, and the σ of the step error at the 15 to 16 carry is about 1.7 steps at tt and 1.1 at ss, against under half a step. Stacks 8 to 10 devices long would meet it at about 45 device lines a DAC. Open: the offset bench draws the DAC's devices and judges the trimmed offset.
