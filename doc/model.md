@@ -44,7 +44,7 @@ Every run takes steps of at most 2 ps. Against 1 ps at tt the worst-case held ey
 | run | circuit | measures |
 |---|---|---|
 | pulses | one-UI pulses from the 40 ohm DRAM drivers through channel/interposer.sp. The pad carries the disabled tx_driver, four integrators (path 0 integrating with its outputs held by dump, the others shut), bias_gen, vref_gen and the wire loads of read_slice.sp, and the strobe pins carry strobe_rx. A strobe step starts with the victim's pulse. | pulse responses, the strobe's delay to the pad |
-| transfer | bias_gen, vref_gen, window_gen, one integrator and its slicer. The four phases and the 6.4 GHz local clock leave ideal-timed sources through copies of the divider's output buffer (readslice.spice.phase_driver), and each phase carries 4 fF of wire, 2.5 fF of retimer and demux gates (estimate) and the window_gen of the other three paths, as in the integrator bench. dq comes from a 40 ohm source and changes in the idle quarter of each cycle. en rises at 0.5 ns with dq 100 mV above vref for 24 windows, then 19 levels from −240 to +240 mV take one window each. | held outp less outn at sclk's rise against the window average of dq less vref, bias settling |
+| transfer | bias_gen, vref_gen, window_gen, one integrator with its trim_dac and its slicer. The four phases and the 6.4 GHz local clock leave ideal-timed sources through copies of the divider's output buffer (readslice.spice.phase_driver), and each phase carries 4 fF of wire, 2.5 fF of retimer and demux gates (estimate) and the window_gen of the other three paths, as in the integrator bench. dq comes from a 40 ohm source and changes in the idle quarter of each cycle. en rises at 0.5 ns with dq 100 mV above vref for 24 windows, then 19 levels from −240 to +240 mV take one window each at trim code 0, then dq stays at vref while the trim code steps from −31 to −1 and from +1 to +31, one window each (−31 and +1 three). | held outp less outn at sclk's rise against the window average of dq less vref, bias settling, the trim DAC's step, range and monotonicity (doc/calibration.md) |
 | strobe | the whole read slice at code 0 with rst released at 0.4 ns and 20 strobe edges from 0.6 ns, plus two more strobe_rx and delay_line pairs at codes 128 and 255 on the same pins | fixed delay, code step, the four window widths |
 
 Each level's window in the transfer run is the first to open after its change, from win_b's measured edges. The change's whole 20 ps edge must fall while win_b is high, the next change must come after that window closes, and dq must stay within 2 mV of its window average from the opening to the closing, or the run fails. The held value is outp less outn at the first rising sclk after the opening, within a cycle. The bias has settled at the first decision after which every held value stays within 5 % of its final value, and the settling time is counted from en. The fixed delay runs from a strobe edge's crossing at the pad to the fall of path 0's win_b, pairing the n-th window with the 2n-th rising strobe edge and averaging the last three windows, which must agree within 1 ps. The delay lines' edges are paired with the strobe's from the end of the burst, because at ss the line at code 255 swallows the strobe's first edge. The code step is the delay of code 255 less code 0, over 255.
@@ -57,6 +57,9 @@ Each level's window in the transfer run is the first to open after its change, f
 | rtl_wake_full_words, rtl_wake_half_words, rtl_bias_wait_words | the RTL's count at 12.8 and 6.4 Gb/s and BIAS_WAIT's reset value, from the Icarus run of the same bench |
 | eye_1e12_mv | statistical held eye at 1e-12 at the centre phase |
 | worst_eye_mv, worst_eye_dbi_mv | worst-case held eye without and with DBI-AC at the centre phase |
+| trim_step_max_mv, trim_step_min_mv, trim_step_mean_mv | largest, smallest and mean input-referred trim step from −31 to +31: held outp less outn at each code with dq at vref, less that at code 0, over the transfer gain |
+| trim_range_mv | smaller of the two input-referred full-scale trim shifts from code 0 |
+| trim_monotonic | smallest trim step over the mean step, negative where the shift falls between neighbouring codes |
 | budget_margin_mv | held eye left at the end of the voltage budget at the bench's corner, less the specification's 60 mV held eye limit (model/budget.py budget_margin) |
 | bathtub_width_ui, bathtub_centre_ui | timing bathtub at the 60 mV limit |
 | pad_eye_width_ui | worst-case eye width at vref on the pad |
@@ -131,6 +134,8 @@ The worst case at ss leaves the budget below (budget.md of the ss run above). Th
 | margin of the held eye (budget_margin_mv) | 14.7 | | |
 
 The offset and the noise on both sides take 37.3 mV of the worst case through the ss gain of 1.09, and the row model_budget_margin, held at ss, keeps 14.7 mV. Before the transfer run's repair the same budget kept 0.80 mV at ss with the gain of 0.91 that the bench inverters' phases gave. At ff the budget now ends 7.5 mV under the limit (1.35 mV above it with the previous bias_gen), because the ff gain fell to 1.00 while the trimmed offset and the noise stay input-referred, and the row, held at ss where the architecture's budget is taken, does not judge it. The worst case alone (86.7 mV) and the estimate at 1e-12 hold at ff. The worst case alone and the estimate at 1e-12 hold at every corner run. The statistical eye at 1e-12 lies above the worst case, because every worst pattern is rarer than 1e-12. The transfer gain at 0 V spans 1.11 at tt to 1.00 at ff. The lane compares the model with the transistors on its own bits (doc/lane.md).
+
+The budget's offset after trim is the specification's 10 mV, the limit that the offset bench judges, and not half of the trim DAC's measured step (about 1.2 mV at tt, doc/calibration.md), because the trimmed offset also holds the DAC's mismatch at its carries. The lane parameters trim_step_mv and trim_range_mv are the transfer run's mean trim step and trim range at the corner, which the logic bench's stand-in uses for its trims.
 
 ## Tests
 
