@@ -23,7 +23,7 @@ In read_slice.sp path P's DAC takes sign P and trimP_0 to trimP_4, after lck in 
 
 | device | size | reason |
 |---|---|---|
-| sources | pmos_lvt, stacks of 2·2^b (source end) and 3·2^b (drain end) fins, bit b | the tail's stack at pbias, so the current follows the tail's; the ratio sets the step between 1.94 and 4 mV at tt, ss and ff, where 2 + 2 fins gave about 2.1 mV at tt and 3 + 3 fins about 3.9 mV at ss (probe runs); the larger drain end takes the larger share of the mismatch |
+| sources | pmos_lvt, stacks of 2·2^b (source end) and 3·2^b (drain end) fins, bit b | the tail's stack at pbias, so the current follows the tail's. 2 + 3 fins a step give 2.15 to 3.08 mV over ff to ss, inside 1.94 to 4 mV, where 3 + 3 fins gave about 3.9 mV at ss (probe run) |
 | code switches | nmos_lvt, 2·2^b fins | under 0.1 V at full current at ss, so the sources stay saturated (source 4 at 0.41 V against vdd 0.665 V in a probe run with 3 + 2 fins); 1, 1, 2, 4 and 8 fins left source 4 at 0.58 V and compressed code 31 by 20 % at ss |
 | off-bit switches | pmos_lvt, 2^b fins | hold an off source near its on level, so its code switch leaks little into sum |
 | sign switches | nmos_slvt, 16 fins | sum within 50 mV of the side at the full current of about 50 uA at ss |
@@ -32,7 +32,7 @@ In read_slice.sp path P's DAC takes sign P and trimP_0 to trimP_4, after lck in 
 
 ### Mismatch
 
-With σ = 30 mV/√fins on each device, one σ of the least significant source's drain end moves its current by 15 % at tt and its source end by 24 % (2 and 3 fins, `ngspice` operating points of one stack at the tt pbias of 0.434 V, not kept as a bench). The sources run at the tails' density, in weak inversion, so each device's share is near the weak-inversion gm/ID. The error of the step from code 15 to 16 is the most significant source's error less the sum of the four others, and its σ is the root sum of their absolute errors: about 1.7 steps at tt and 1.1 steps at ss. That is not under half a step. A binary DAC at this current needs the area of long devices: with σ of the carry at a sixth of a step, each source's stack would be 8 to 10 devices long, about 45 device lines a DAC against 30, and the four DACs would then hold about 15 % of the lane's device lines. The offset bench draws every device and shows what this does to the trimmed offset (doc/failures.md).
+With σ = 30 mV/√fins on each device, one σ of the least significant source's source end (2 fins) moves its current by 24 % at tt and its drain end (3 fins) by 15 %, and the most significant source's by 6.4 and 4.1 % (operating points of one stack with its gates at the tt pbias of 0.434 V and its drain at 0.33 V, probe decks not kept as a bench). The sources run at the tails' density, in weak inversion, so each device's share is near the weak-inversion gm/ID. The error of the step from code 15 to 16 is the most significant source's error less the sum of the four others, and its σ is the root sum of their absolute errors: about 1.7 steps at tt and 1.1 steps at ss. That is not under half a step. A binary DAC at this current needs the area of long devices: with σ of the carry at a sixth of a step, each source's stack would be 8 to 10 devices long, about 45 device lines a DAC against 30, and the four DACs would then hold about 15 % of the lane's device lines. The offset bench draws every device and shows what this does to the trimmed offset (doc/failures.md).
 
 ### Settling
 
@@ -40,4 +40,30 @@ At code 0 no current reaches sum, and sum and the side fall towards 0 V. After c
 
 ### Results
 
-RESULTS
+Schematic, from the blocks bench's transfer run: integrator, trim_dac, window_gen, bias_gen and the slicer as load (benches/blocks.py, doc/model.md). After the levels dq stays at vref and the code steps from -31 to -1 and from +1 to +31. The held outp less outn at each decision, less the held value at code 0, over the same run's transfer gain, is the input-referred shift. Runs: `signoff sim signoff/read_slice.toml blocks --corner CORNER --out build/sim_blocks_CORNER` on branch trim at 12adb02, one corner at a time with other work on the machine.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| largest step (trim_dac_step) | 2.95 mV, from -1 to 0 | 3.56 mV, from -1 to 0 | 2.66 mV, from -1 to 0 | at most 4 mV |
+| smallest step | 2.09 mV, from -2 to -1 | 2.67 mV, from 0 to +1 | 1.80 mV, from -2 to -1 | |
+| mean step, -31 to +31 (lane parameter trim_step_mv) | 2.404 mV | 3.076 mV | 2.152 mV | 1.94 to 4 mV |
+| range, smaller side (trim_dac_range, trim_range_mv) | 74.4 mV | 95.2 mV | 66.7 mV | at least 60 mV |
+| smallest step over the mean (trim_dac_monotonic) | 0.871 | 0.869 | 0.839 | at least 0 |
+| step from 15 to 16 and from -16 to -15 | 2.65 and 2.42 mV | 3.42 and 3.21 mV | 2.38 and 2.09 mV | |
+| transfer gain | 1.090 | 1.075 | 0.993 | |
+| model's worst-case held eye, without and with the DAC | 102.6 and 100.7 mV | 112.0 and 109.9 mV | 86.7 and 85.7 mV | at least 60 mV |
+
+The step follows the tails' current over gm: from ff to ss it spans 1.43 to 1, inside the 2.06 to 1 that 1.94 to 4 mV leaves. The largest step lies at code 0, whose held value comes from the level at 0 V, 0.3 to 0.4 mV of held value above the middle of codes -1 and +1 at each corner. The carries add no step of their own without mismatch.
+
+The DAC's load on the outputs, one 8-fin PMOS drain and 0.15 fF of wire on each, lowers the gain. In the integrator bench (`signoff sim signoff/read_slice.toml integrator --corner CORNER --out build/sim_int_CORNER`, branch trim at 678b522) with the DAC at code 0:
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| gain, without and with the DAC | 1.132 and 1.116 (-1.4 %) | 1.113 and 1.091 (-2.0 %) | 1.027 and 1.013 (-1.4 %) | at least 0.85 |
+| history (integrator_history) | 6.10 and 5.69 mV | 3.98 and 3.72 mV | 9.88 and 9.42 mV | at most 10 mV |
+| on-side margin (integrator_headroom) | 148.2 and 148.7 mV | 39.4 and 41.1 mV | 189.8 and 191.4 mV | at least 0 |
+| tail margin (integrator_tail_margin) | 125.1 and 125.1 mV | 82.8 and 82.9 mV | 166.9 and 166.9 mV | at least 50 mV at ss |
+| smallest slope over the gain (integrator_monotonic) | 0.019 and 0.019 | 0.086 and 0.086 | 0.008 and 0.008 | at least 0 |
+| power of the bench's blocks | 118.8 and 145.0 uW | 129.4 and 163.1 uW | 122.1 and 144.4 uW | |
+
+The figures without the DAC are doc/integrator.md's at ss and ff, and at tt a rerun of the same bench without the DAC line on this branch, which gave the same 1.132. Every integrator row holds at the three corners with the DAC. The DAC draws its whole current at every code, because an off bit's current goes to vss: about 26 uW a path at tt and 34 uW at ss, about 100 uW for the slice at tt.
