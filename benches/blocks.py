@@ -652,9 +652,10 @@ def simulate(folder, corner):
     """The three block runs, at most two at a time, and the CPU seconds they took."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with ThreadPoolExecutor(2) as pool:
+        # the transfer run, the longest since it steps the trim codes, starts first
+        transfer_job = pool.submit(run_transfer, folder / "transfer", corner)
         strobe_job = pool.submit(run_strobe, folder / "strobe", corner)
         pulse_job = pool.submit(run_pulses, folder / "pulses")
-        transfer_job = pool.submit(run_transfer, folder / "transfer", corner)
         channel = pulse_job.result()
         transfer, settling, trimmed = transfer_job.result()
         strobe = strobe_job.result()
