@@ -5,7 +5,7 @@ CONFIG := signoff/read_slice.toml
 CORNER ?= tt
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all setup build lane delay blocks parameters logic synth flow flow_plot crossed bias_startup bias_sensitivity integrator_mismatch slicer_offset window_mismatch wire2 datasheet tables test pytest signoff clean
+.PHONY: all setup build lane delay blocks parameters logic synth flow flow_plot crossed bias_startup bias_sensitivity integrator_mismatch trim_mismatch slicer_offset window_mismatch wire2 datasheet tables test pytest signoff clean
 
 all: build
 
@@ -51,6 +51,10 @@ bias_sensitivity: build
 # 200-draw mismatch run of integrator and slicer at tt, outside the sign-off run
 integrator_mismatch: build
 	SIGNOFF_CORNER=tt $(PYTHON) benches/integrator_mismatch.py
+
+# Static steps of the trim DAC over 200 mismatch draws at tt, ss and ff
+trim_mismatch: build
+	for corner in tt ss ff; do SIGNOFF_CORNER=$$corner $(PYTHON) benches/trim_mismatch.py || exit 1; done
 
 # Trip shift of the slicer for one sigma on each device at tt, with four whole draws as a check
 slicer_offset: build

@@ -68,3 +68,21 @@ def figures(signed, held, gain):
         "monotonic": float(np.min(steps) / mean),
         "worst_step_code": int(signed_codes()[int(np.argmin(steps)) + 1]),
     }
+
+
+def static_steps(currents):
+    """Steps of one sign from the DAC's output current at codes 0 to 31, over the mean step.
+
+    Returns the mean step in amperes, the largest and the smallest step over the mean, and
+    the error of the step from 15 to 16 in mean steps. The current may come with either sign.
+    """
+    current = np.asarray(currents, dtype=float)
+    if current.shape != (CODES + 1,) or not np.all(np.isfinite(current)):
+        raise ValueError(f"need {CODES + 1} finite currents, codes 0 to {CODES}")
+    current = current * np.sign(current[-1] - current[0])
+    mean = (current[-1] - current[0]) / CODES
+    if mean <= 0:
+        raise ValueError("the current does not change from code 0 to 31")
+    ratio = np.diff(current) / mean
+    return {"mean": float(mean), "largest": float(np.max(ratio)), "smallest": float(np.min(ratio)),
+            "carry_error": float(ratio[15] - 1)}

@@ -87,3 +87,29 @@ def test_last_of_each_keeps_window_order():
     assert values[1][-1] == 3.0
     with pytest.raises(ValueError):
         trim.last_of_each([0, 1], [0.0])
+
+
+def test_static_steps_find_a_short_carry():
+    unit = -1e-6 * np.ones(5)
+    unit[4] *= 0.95                                   # the 16-step source is 5 % short
+    codes = np.arange(32)
+    current = np.array([sum(unit[bit] * 2 ** bit for bit in range(5) if (code >> bit) & 1) for code in codes])
+    result = trim.static_steps(current)
+    mean = (16 * 0.95 + 15) / 31 * 1e-6
+    assert result["mean"] == pytest.approx(mean)
+    assert result["carry_error"] == pytest.approx((16 * 0.95 - 15) * 1e-6 / mean - 1)
+    assert result["smallest"] == pytest.approx(result["carry_error"] + 1)
+    assert result["largest"] == pytest.approx(1e-6 / mean)
+    # a carry that falls back is not monotonic
+    unit[4] = -14e-6 / 16
+    assert trim.static_steps(np.array([sum(unit[bit] * 2 ** bit for bit in range(5) if (code >> bit) & 1)
+                                       for code in codes]))["smallest"] < 0
+
+
+def test_static_steps_need_every_code():
+    with pytest.raises(ValueError):
+        trim.static_steps(np.arange(31) * 1e-6)
+    with pytest.raises(ValueError):
+        trim.static_steps(np.where(np.arange(32) == 3, np.nan, np.arange(32) * 1e-6))
+    with pytest.raises(ValueError):
+        trim.static_steps(np.zeros(32))
