@@ -32,7 +32,20 @@ In read_slice.sp path P's DAC takes sign P and trimP_0 to trimP_4, after lck in 
 
 ### Mismatch
 
-With σ = 30 mV/√fins on each device, one σ of the least significant source's source end (2 fins) moves its current by 24 % at tt and its drain end (3 fins) by 15 %, and the most significant source's by 6.4 and 4.1 % (operating points of one stack with its gates at the tt pbias of 0.434 V and its drain at 0.33 V, probe decks not kept as a bench). The sources run at the tails' density, in weak inversion, so each device's share is near the weak-inversion gm/ID. The error of the step from code 15 to 16 is the most significant source's error less the sum of the four others, and its σ is the root sum of their absolute errors: about 1.7 steps at tt and 1.1 steps at ss. That is not under half a step. A binary DAC at this current needs the area of long devices: with σ of the carry at a sixth of a step, each source's stack would be 8 to 10 devices long, about 45 device lines a DAC against 30, and the four DACs would then hold about 15 % of the lane's device lines. The offset bench draws every device and shows what this does to the trimmed offset (doc/failures.md).
+With σ = 30 mV/√fins on each device, one σ of the least significant source's source end (2 fins) moves its current by 24 % at tt and its drain end (3 fins) by 15 %, and the most significant source's by 6.4 and 4.1 % (operating points of one stack with its gates at the tt pbias of 0.434 V and its drain at 0.33 V, probe decks not kept as a bench). The sources run at the tails' density, in weak inversion, so each device's share is near the weak-inversion gm/ID. The error of the step from code 15 to 16 is the most significant source's error less the sum of the four others, and the root sum of their absolute errors gives a σ of about 1.7 steps at tt and 1.1 steps at ss.
+
+benches/trim_mismatch.py (`make trim_mismatch`) draws delvtrand on every device of 200 DACs and steps the code of each with its window open, its outputs at 50 mV and pbias at the corner's settled level, in a DC sweep. The current into outp gives each draw's steps over its mean step (schematic, `SIGNOFF_CORNER=CORNER python3 benches/trim_mismatch.py` on branch trim at 21923ec, seeds 5000 to 5199, two decks at a time, 21 CPU minutes at tt):
+
+| figure, 200 draws | tt | ss | ff |
+|---|---|---|---|
+| σ of the step error from 15 to 16, in mean steps | 1.70 | 1.14 | FF_SIGMA |
+| worst step error from 15 to 16 | -4.74 | -3.13 | FF_WORST |
+| largest step over the mean step, worst draw | 5.42 | 4.09 | FF_LARGEST |
+| smallest step over the mean step, worst draw | -3.74 | -2.13 | FF_SMALLEST |
+| draws with a step that falls (not monotonic) | 92 | 56 | FF_COUNT |
+| mean step current | 1.132 uA | 1.523 uA | FF_MEAN |
+
+That is far from the architecture's step error well under half a step: about half the DACs are not monotonic at some carry, and their largest step is several mean steps wide. A binary DAC at this current needs the area of long devices, because at a fixed current σ of a source's current falls as its stack grows longer, in proportion: with σ of the carry at a quarter of a step, each source's stack would be about 14 devices long, about 90 device lines a DAC against 30, and the four DACs would then hold about a quarter of the lane's device lines. The offset bench draws every device and shows what this does to the trimmed offset.
 
 ### Settling
 
