@@ -4,7 +4,7 @@ Each of the four paths cancels its own input-referred offset, integrator plus sl
 
 ## Trim DAC
 
-circuits/trim_dac.sp. Five binary current sources are stacks of two PMOS at pbias, as the integrator's tail is. A code switch passes a bit's current to the node sum, and an off bit's current goes to vss through a PMOS of its own, so every source always carries its current and the code switch of an off bit sees almost no voltage. Two sign switches take sum to the plus or the minus side. On each side two PMOS with joined sources steer the current into the output while win_b is low and into vss otherwise, so the side, sum and the sources keep one level in and out of the window, as the integrator's drain steering keeps its tail node. Both outputs carry one window switch whatever the sign. The DAC has 30 device lines.
+circuits/trim_dac.sp. Five binary current sources are stacks of two PMOS at pbias, as the integrator's tail is. A code switch passes a bit's current to the node sum, and an off bit's current goes to vss through a PMOS of its own, so every source always carries its current and the code switch of an off bit sees almost no voltage. Two sign switches take sum to the plus or the minus side. On each side two PMOS with joined sources steer the current into the output while win_b is low and into vss otherwise, so the side, sum and the sources keep one level in and out of the window, as the integrator's drain steering keeps its tail node. Both outputs carry one window switch whatever the sign. The DAC has 30 device lines, so the four add 120 to the lane's device lines.
 
 ### Ports
 
@@ -27,7 +27,7 @@ In read_slice.sp path P's DAC takes sign P and trimP_0 to trimP_4, after lck in 
 | code switches | nmos_lvt, 2·2^b fins | under 0.1 V at full current at ss, so the sources stay saturated (source 4 at 0.41 V against vdd 0.665 V in a probe run with 3 + 2 fins); 1, 1, 2, 4 and 8 fins left source 4 at 0.58 V and compressed code 31 by 20 % at ss |
 | off-bit switches | pmos_lvt, 2^b fins | hold an off source near its on level, so its code switch leaks little into sum |
 | sign switches | nmos_slvt, 16 fins | sum within 50 mV of the side at the full current of about 50 uA at ss |
-| window switches | pmos_slvt, 8 fins, four | slvt holds the side near 0.3 V at full current, so the sources keep their headroom; one 8-fin drain on each output |
+| window switches | pmos_slvt, 8 fins, four | slvt holds the side at 0.34 V at full current at ss, so the sources keep their headroom; one 8-fin drain on each output |
 | window and sign inverters | 3 and 1 fins | the off switches' gates; the sign is static |
 
 ### Mismatch
@@ -49,11 +49,11 @@ That is far from the architecture's step error well under half a step: about hal
 
 ### Settling
 
-At code 0 no current reaches sum, and sum and the side fall towards 0 V. After code 0, the first window at code +1 loses part of its charge while the nodes charge to their working level (about 17 % at ss), and after code ±1 a window at code 0 still takes the charge that sum held (0.62 mV held, then 0.21 mV, at ss). Between codes that both carry current the nodes move by tens of millivolts and settle within the idle part of a cycle. The blocks bench therefore holds code 0 for four windows and code +1 for two and reads the last, and fails when the last two differ by more than a tenth of a step. A search that reads a decision soon after a code change should wait about 1 ns after leaving code 0.
+At code 0 no current reaches sum, and sum and the side fall towards 0 V. In a blocks run at tt on a first version of the bench, never committed, which changed the code 1 UI before each window, held code 0 for four windows after code -1 and +1 for two, code 0 after code -1 read 1.30, 0.63, 0.41 and 0.31 mV of held value in four windows, the charge that sum held, and code +1 after code 0 read 1.24 and then 2.25 mV, where the settled value is about 2.6 mV: one step's current, about 1.1 uA, recharges about 5 fF to some 0.25 V. Between codes that both carry current the nodes move by tens of millivolts and settle within the 2 UI between a decision and the next window. The blocks bench therefore reads code 0 on the level at 0 V, where the DAC has sat at code 0 since power-up, holds +1 (after the sign change) and -31 (after the largest level) for three windows and reads the last, and fails when the last two differ by more than a tenth of a step. A search that reads a decision soon after leaving code 0 or changing the sign at a small code should wait about 1 ns.
 
 ### Results
 
-Schematic, from the blocks bench's transfer run: integrator, trim_dac, window_gen, bias_gen and the slicer as load (benches/blocks.py, doc/model.md). After the levels dq stays at vref and the code steps from -31 to -1 and from +1 to +31. The held outp less outn at each decision, less the held value at code 0, over the same run's transfer gain, is the input-referred shift. Runs: `signoff sim signoff/read_slice.toml blocks --corner CORNER --out build/sim_blocks_CORNER` on branch trim at 12adb02, one corner at a time with other work on the machine.
+Schematic, from the blocks bench's transfer run: integrator, trim_dac, window_gen, bias_gen and the slicer as load (benches/blocks.py, doc/model.md). After the levels dq stays at vref and the code steps from -31 to -1 and from +1 to +31. The held outp less outn at each decision, less the held value at code 0, over the same run's transfer gain, is the input-referred shift. Runs: `signoff sim signoff/read_slice.toml blocks --corner CORNER --out build/sim_blocks_CORNER` on branch trim at 12adb02 (the ss and ff runs on later commits whose circuits differ only in comments), one corner at a time with other work on the machine.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -79,4 +79,4 @@ The DAC's load on the outputs, one 8-fin PMOS drain and 0.15 fF of wire on each,
 | smallest slope over the gain (integrator_monotonic) | 0.019 and 0.019 | 0.086 and 0.086 | 0.008 and 0.008 | at least 0 |
 | power of the bench's blocks | 118.8 and 145.0 uW | 129.4 and 163.1 uW | 122.1 and 144.4 uW | |
 
-The figures without the DAC are doc/integrator.md's at ss and ff, and at tt a rerun of the same bench without the DAC line on this branch, which gave the same 1.132. Every integrator row holds at the three corners with the DAC. The DAC draws its whole current at every code, because an off bit's current goes to vss: about 26 uW a path at tt and 34 uW at ss, about 100 uW for the slice at tt.
+The figures without the DAC are doc/integrator.md's at ss and ff, and at tt a rerun of the same bench without the DAC line on this branch, which gave the same 1.132. Every integrator row holds at the three corners with the DAC, integrator_history at ff with the least room (9.42 of 10 mV). The DAC draws its whole current at every code, because an off bit's current goes to vss: about 26 uW a path at tt and 34 uW at ss, about 100 uW for the slice at tt.
