@@ -38,14 +38,14 @@ benches/trim_mismatch.py (`make trim_mismatch`) draws delvtrand on every device 
 
 | figure, 200 draws | tt | ss | ff |
 |---|---|---|---|
-| σ of the step error from 15 to 16, in mean steps | 1.70 | 1.14 | FF_SIGMA |
-| worst step error from 15 to 16 | -4.74 | -3.13 | FF_WORST |
-| largest step over the mean step, worst draw | 5.42 | 4.09 | FF_LARGEST |
-| smallest step over the mean step, worst draw | -3.74 | -2.13 | FF_SMALLEST |
-| draws with a step that falls (not monotonic) | 92 | 56 | FF_COUNT |
-| mean step current | 1.132 uA | 1.523 uA | FF_MEAN |
+| σ of the step error from 15 to 16, in mean steps | 1.70 | 1.14 | 2.17 |
+| worst step error from 15 to 16 | -4.74 | -3.13 | -6.21 |
+| largest step over the mean step, worst draw | 5.42 | 4.09 | 6.46 |
+| smallest step over the mean step, worst draw | -3.74 | -2.13 | -5.21 |
+| draws with a step that falls (not monotonic) | 92 | 56 | 117 |
+| mean step current | 1.132 uA | 1.523 uA | 0.906 uA |
 
-That is far from the architecture's step error well under half a step: about half the DACs are not monotonic at some carry, and their largest step is several mean steps wide. A binary DAC at this current needs the area of long devices, because at a fixed current σ of a source's current falls as its stack grows longer, in proportion: with σ of the carry at a quarter of a step, each source's stack would be about 14 devices long, about 90 device lines a DAC against 30, and the four DACs would then hold about a quarter of the lane's device lines. The offset bench draws every device and shows what this does to the trimmed offset.
+That is far from the architecture's step error well under half a step: between 28 and 59 % of the DACs are not monotonic at some carry, and their largest step is several mean steps wide. A binary DAC at this current needs the area of long devices, because at a fixed current σ of a source's current falls as its stack grows longer, in proportion: with σ of the carry at a quarter of a step, each source's stack would be about 14 devices long, about 90 device lines a DAC against 30, and the four DACs would then hold about a quarter of the lane's device lines. The offset bench draws every device and shows what this does to the trimmed offset.
 
 ### Settling
 
