@@ -141,7 +141,10 @@ the case at present.
      - 32-fin input pair, with the slicer's pair and latch grown as well (T15).
      - ``benches/integrator_mismatch.py``, 200 draws at tt outside CI: 12.5 mV σ, 14.0 mV
        with the slicer's share over the lowest gain, recorded in doc/integrator.md. The
-       offset bench in CI is not built yet.
+       offset bench in CI is not built yet. The trim DAC's range is 66.7 to 95.2 mV with
+       steps of at most 3.56 mV at tt, ss and ff (rows trim_dac_range and trim_dac_step,
+       ``benches/blocks.py``), and its carries under mismatch are open
+       (``benches/trim_mismatch.py``, signoff/pending trim_dac_carry).
    * - T3
      - l=30n and l=40n devices simulate with extrapolated parameters and cannot be built.
      - high
