@@ -18,8 +18,8 @@ nsignn sign_b sign vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 pse
 
 * binary sources: 2 + 3 fins a step, about 1.1 uA at tt. At the tail's density, in weak
 * inversion, one sigma of a step's two devices moves its current by 28 % at tt, so the step
-* error at the 15 to 16 carry has a sigma of about 1.7 steps at tt and 1.1 at ss
-* (doc/calibration.md, Mismatch)
+* error at the 15 to 16 carry has a sigma of 1.70, 1.14 and 2.17 steps at tt, ss and ff
+* over 200 draws (benches/trim_mismatch.py), not under half a step (doc/calibration.md)
 nsource0_source_end source0_mid pbias vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=9.18e-16 psej=1.76e-07 pdej=8.8e-08  $ one step: 2.40 mV at tt, 3.08 at ss, 2.15 at ff
 nsource0_drain_end source0 pbias source0_mid vdd pmos_lvt l=20n nfin=3 asej=1.377e-15 adej=2.754e-15 psej=1.15e-07 pdej=2.3e-07  $ more fins at the drain end, whose threshold moves the current most a fin
 nsource1_source_end source1_mid pbias vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=1.836e-15 psej=2.84e-07 pdej=1.42e-07
