@@ -66,7 +66,7 @@ Schematic, from the blocks bench's transfer run: integrator, trim_dac, window_ge
 | transfer gain | 1.090 | 1.075 | 0.993 | |
 | model's worst-case held eye, without and with the DAC | 102.6 and 100.7 mV | 112.0 and 109.9 mV | 86.7 and 85.7 mV | at least 60 mV |
 
-The code sweep adds 65 windows to the transfer run, which took 218.2 CPU seconds at tt against 67.6 without it (run_transfer of benches/blocks.py at 2645588 and at 9fa4ad3, side by side on this machine), so the blocks bench grows by about 150 CPU seconds a corner; the whole bench printed 365 CPU seconds at tt on f198d23 with other work beside it. The step follows the tails' current over gm: from ff to ss it spans 1.43 to 1, inside the 2.06 to 1 that 1.94 to 4 mV leaves. The largest step lies at code 0, whose held value comes from the level at 0 V, 0.3 to 0.4 mV of held value above the middle of codes -1 and +1 at each corner. The carries add no step of their own without mismatch.
+The code sweep adds 65 windows to the transfer run, which took 218.2 CPU seconds at tt against 67.6 without it (run_transfer of benches/blocks.py at 2645588 and at 9fa4ad3, side by side on this machine), so the blocks bench grows by about 150 CPU seconds a corner; the whole bench printed 365 CPU seconds at tt on 7ce2c7b with other work beside it, against 342 in the sign-off run of 77b5815. The step follows the tails' current over gm: from ff to ss it spans 1.43 to 1, inside the 2.06 to 1 that 1.94 to 4 mV leaves. The largest step lies at code 0, whose held value comes from the level at 0 V, 0.3 to 0.4 mV of held value above the middle of codes -1 and +1 at each corner. The carries add no step of their own without mismatch.
 
 The DAC's load on the outputs, one 8-fin PMOS drain and 0.15 fF of wire on each, lowers the gain. In the integrator bench (`signoff sim signoff/read_slice.toml integrator --corner CORNER --out build/sim_int_CORNER`, branch trim at 678b522) with the DAC at code 0:
 
