@@ -4,9 +4,10 @@ Three ngspice runs, at most two at a time:
   pulses    one-UI pulses on the victim, a first and a second neighbour through the
             interposer into the pad's real load (disabled tx_driver, cal_switch off, four
             integrators, bias, reference and the strobe receiver on the strobe pins)
-  transfer  integrator with window_gen and the slicer as load, the phases through a copy of
-            the divider's output buffer: bias settling from en, then held outp less outn
-            at sclk's rise against constant levels of dq less vref
+  transfer  integrator and trim_dac with window_gen and the slicer as load, the phases
+            through a copy of the divider's output buffer: bias settling from en, held outp
+            less outn at sclk's rise against constant levels of dq less vref, then at
+            dq = vref with the trim code stepped through every signed code
   strobe    the whole read slice at code 0 with two more strobe receivers and delay lines
             at codes 128 and 255 on the same pins: fixed delay, code step, window widths
 
@@ -31,7 +32,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import budget, eye, pulses, statistical  # noqa: E402
-from readslice import measure, sources, spice  # noqa: E402
+from readslice import measure, sources, spice, trim  # noqa: E402
 
 # the logic bench, by path, as tests/logic holds a folder of the same name
 _LOGIC = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
@@ -41,7 +42,7 @@ _LOGIC.loader.exec_module(logic_bench)
 UI = sources.UI
 CYCLE = 4 * UI
 CELLS = ["vref_gen", "bias_gen", "strobe_rx", "delay_line", "divider", "window_gen",
-         "integrator", "slicer", "retimer", "demux", "tx_driver", "cal_switch"]
+         "integrator", "trim_dac", "slicer", "retimer", "demux", "tx_driver", "cal_switch"]
 TOP = spice.CIRCUITS / "read_slice.sp"
 RAMP = 100e-12
 CLOCK_EDGE = 10e-12
@@ -66,6 +67,19 @@ DATA_EDGE = 20e-12
 DQ_BAND = 2e-3              # dq within 2 mV of its window average through the window
 TRANSFER_LEVELS = [-0.24, -0.21, -0.18, -0.15, -0.12, -0.09, -0.06, -0.03, -0.01,
                    0.0, 0.01, 0.03, 0.06, 0.09, 0.12, 0.15, 0.18, 0.21, 0.24]
+# Trim codes at dq = vref after the levels, one window each, -31 to -1 and then +1 to +31.
+# Code 0 is read on the level at 0 V, where the DAC has sat at code 0 since power-up,
+# because at code 0 its sum and side nodes fall towards 0 V and a window at code 0 after a
+# code with current takes part of their charge (doc/calibration.md). -31 follows the
+# largest level, whose history moves its first window, and +1 the sign change: those codes
+# are held for three windows, the last is read, and the last two must agree within
+# SETTLED_STEPS of a step.
+TRIM_CODES = trim.signed_codes()
+TRIM_HOLD = {-31: 3, 1: 3}
+SETTLED_STEPS = 0.1
+TRIM_WINDOWS = [code for code in TRIM_CODES if code != 0 for _ in range(TRIM_HOLD.get(code, 1))]
+CODE_EDGE = 20e-12                  # register outputs' edges on the trim pins
+CODE_LEAD = 1.25 * UI               # code changes this long before dq's, after the decision
 
 # Strobe run
 RELEASE = 0.4e-9
@@ -232,9 +246,34 @@ def transfer_changes(levels, first, middle):
     return [(first + (index - 1) * CYCLE + 3 * UI, middle + level) for index, level in enumerate(levels)]
 
 
+def code_times(changes):
+    """Times of the trim code changes, one for each code window."""
+    return [time - CODE_LEAD for time in changes[-len(TRIM_WINDOWS):]]
+
+
+def trim_sources(changes, vdd):
+    """sign and code0 to code4 of the trim DAC as PWL sources: code 0 until the code windows.
+
+    The code of each window changes CODE_LEAD before its dq change, after the decision on
+    the window before, so the DAC's nodes have 2 UI to settle.
+    """
+    times = code_times(changes)
+    pins = [trim.pins(code) for code in TRIM_WINDOWS]
+    lines = []
+    for name, level in [("sign", lambda pin: pin[0])] + [(f"code{bit}", lambda pin, bit=bit: (pin[1] >> bit) & 1)
+                                                         for bit in range(5)]:
+        edges, value = [], 0
+        for time, pin in zip(times, pins):
+            if level(pin) != value:
+                value = level(pin)
+                edges.append((time, vdd * value))
+        lines.append(f"vtrim_{name} trim_{name} 0 {spice.edge_pwl(edges, 0, CODE_EDGE)}")
+    return lines
+
+
 def transfer_deck(folder, corner):
     vdd, middle = corner["vdd"], corner["vddq"] / 2
-    levels = [SETTLE_LEVEL] * SETTLE_CYCLES + TRANSFER_LEVELS
+    levels = [SETTLE_LEVEL] * SETTLE_CYCLES + TRANSFER_LEVELS + [0.0] * len(TRIM_WINDOWS)
     first = PHASES_FROM + CYCLE
     cycles = len(levels) + 1
     stop = first + cycles * CYCLE
@@ -252,12 +291,15 @@ def transfer_deck(folder, corner):
               instance("xwindow", "window_gen", vdd="vdd", pm1="p3", pk="p0", pp1="p1", pp2="p2",
                        win_b="win_b", sclk="sclk", dump="dump"),
               integrator("xintegrator", "win_b", "dump", "outp", "outn"),
+              instance("xtrim", "trim_dac", vdd="vdd", pbias="pbias", win_b="win_b", sign="trim_sign",
+                       outp="outp", outn="outn", **{f"code{bit}": f"trim_code{bit}" for bit in range(5)}),
               instance("xslicer", "slicer", vdd="vdd", inp="outp", inn="outn", sclk="sclk", q="q", qb="qb"),
               "cw_win_b win_b 0 {1f*wire*cscale}", "cw_sclk sclk 0 {1f*wire*cscale}",
               "cw_dump dump 0 {1f*wire*cscale}", "cw_outp outp 0 {0.5f*wire*cscale}",
               "cw_outn outn 0 {0.5f*wire*cscale}", "cw_q q 0 {2f*wire*cscale}",
               "cw_qb qb 0 {0.15f*wire*cscale}", "cw_pbias pbias 0 {6f*wire*cscale}",
               "cw_dq dq 0 {10f*wire*cscale}", "cw_vref vref 0 {10f*wire*cscale}"]
+    lines += trim_sources([time for time, _ in changes], vdd)
     lines += control("transfer.txt", ([], ["v(en)", "v(dq)", "v(vref)", "v(win_b)", "v(sclk)",
                                           "v(outp)", "v(outn)"]), stop)
     return "\n".join(lines) + "\n", levels, [time for time, _ in changes], stop
@@ -340,19 +382,37 @@ def run_transfer(folder, corner):
     rows = held_at_decisions(table, vdd, windows)
     enable_at = measure.edges(table["time"], table["v(en)"], vdd / 2, rising=True)[0]
     settle = rows[:SETTLE_CYCLES]
-    sweep = rows[SETTLE_CYCLES:]
-    if np.any(np.abs(sweep[:, 1] - np.array(TRANSFER_LEVELS)) > 0.01):
+    sweep = rows[SETTLE_CYCLES:SETTLE_CYCLES + len(TRANSFER_LEVELS)]
+    codes = rows[SETTLE_CYCLES + len(TRANSFER_LEVELS):]
+    if len(codes) != len(TRIM_WINDOWS):
+        raise spice.SimulationError(f"{len(codes)} code windows of {len(TRIM_WINDOWS)}")
+    if np.any(np.abs(sweep[:, 1] - np.array(TRANSFER_LEVELS)) > 0.01) or np.any(np.abs(codes[:, 1]) > 0.01):
         raise spice.SimulationError("a window average of dq less vref is more than 10 mV off its level")
     transfer = pulses.Transfer(sweep[:, 1], sweep[:, 3])
     settling = settle_time(settle[:, 2], settle[:, 3], enable_at, SETTLE_TOLERANCE)
-    return transfer, settling
+    previous = rows[SETTLE_CYCLES + len(TRANSFER_LEVELS) - 1:-1]
+    for time, before, window in zip(code_times(changes), previous, codes):
+        if time - CODE_EDGE / 2 <= before[2] or time + CODE_EDGE / 2 >= window[0]:
+            raise spice.SimulationError(f"the trim code change at {time * 1e9:.3f} ns does not fall "
+                                        "between a decision and the next window")
+    held = trim.last_of_each(TRIM_WINDOWS, codes[:, 3])
+    held[0] = [sweep[TRANSFER_LEVELS.index(0.0), 3]]
+    trimmed = trim.figures(TRIM_CODES, [held[code][-1] for code in TRIM_CODES], transfer.gain())
+    for code, values in sorted(held.items()):
+        print(f"trim code {code:+d}: held {', '.join(f'{1e3 * value:.3f}' for value in values)} mV")
+    for code, values in sorted(held.items()):
+        if len(values) > 1 and abs(values[-1] - values[-2]) > SETTLED_STEPS * trimmed["step_mean"] * transfer.gain():
+            raise spice.SimulationError(f"trim code {code:+d} has not settled in {len(values)} windows")
+    return transfer, settling, trimmed
 
 
 # Strobe run
 
 KNOWN_TOP_PORTS = ["vdd", "vss", "vddq", "dq", "rdqs_t", "rdqs_c", "en", "rst", "half",
                    *[f"code{bit}" for bit in range(8)], "oe", "txd", *[f"seg{bit}" for bit in range(8)],
-                   *[f"rx{bit}" for bit in range(8)], "ck_rd2", "ck_rd4", "lck", "cal"]
+                   *[f"rx{bit}" for bit in range(8)], "ck_rd2", "ck_rd4", "lck", "cal",
+                   *[f"sign{path}" for path in range(4)],
+                   *[f"trim{path}_{bit}" for path in range(4) for bit in range(5)]]
 
 
 def top_instance():
@@ -384,6 +444,7 @@ def strobe_deck(folder):
     lines += ["vhalf half 0 0", "ven en 0 pwl(0 0 {:.4e} {{vdd}})".format(RAMP), "voe oe 0 0", "vtxd txd 0 0",
               "vcal cal 0 0"]
     lines += [f"vseg{bit} seg{bit} 0 0" for bit in range(8)]
+    lines += [f"v{pin} {pin} 0 0" for pin in KNOWN_TOP_PORTS if pin.startswith(("sign", "trim"))]
     lines += [f"vrst_b rst_b 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 20e-12:.4e} {{vdd}})",
               f"nrst_p rst rst_b vdd vdd pmos_lvt l=20n nfin=2 {spice.junctions(2)}",
               f"nrst_n rst rst_b 0 0 nmos_lvt l=20n nfin=2 {spice.junctions(2)}"]
@@ -489,7 +550,7 @@ def lane_eye(channel, transfer, phases):
     return np.array([eye.sequence_eye(row[compared], victim[compared]) for row in held])
 
 
-def run_model(channel, transfer, settling, strobe, corner, folder):
+def run_model(channel, transfer, settling, trimmed, strobe, corner, folder):
     figures = {}
     eyes, width, centre = eye.bathtub(channel, transfer, budget.HELD_EYE_LIMIT, PHASES)
     worst = eye.worst_case(channel, transfer, centre)
@@ -542,14 +603,20 @@ def run_model(channel, transfer, settling, strobe, corner, folder):
         "centre_code": centre_code,
         "lane_pattern_eye_mv": 1e3 * lane_held,
         "lane_pattern_width_ui": lane_width,
+        "trim_step_max_mv": 1e3 * trimmed["step_max"],
+        "trim_step_min_mv": 1e3 * trimmed["step_min"],
+        "trim_step_mean_mv": 1e3 * trimmed["step_mean"],
+        "trim_range_mv": 1e3 * trimmed["range"],
+        "trim_monotonic": trimmed["monotonic"],
+        "trim_worst_step_code": trimmed["worst_step_code"],
     })
     parameters = {
         "fixed_delay_ps": round(1e12 * delays[0], 2),
         "code_step_ps": round(1e12 * code_step, 4),
         "eye_width_ui": round(lane_width, 3),
         "held_eye_mv": round(1e3 * lane_held, 2),
-        "trim_step_mv": 1e3 * budget.TRIM_STEP,
-        "trim_range_mv": 1e3 * budget.TRIM_RANGE,
+        "trim_step_mv": round(1e3 * trimmed["step_mean"], 3),
+        "trim_range_mv": round(1e3 * trimmed["range"], 2),
         "centre_phase_ui": round(centre, 3),
     }
     return figures, parameters
@@ -588,16 +655,17 @@ def simulate(folder, corner):
     """The three block runs, at most two at a time, and the CPU seconds they took."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with ThreadPoolExecutor(2) as pool:
+        # the transfer run, the longest since it steps the trim codes, starts first
+        transfer_job = pool.submit(run_transfer, folder / "transfer", corner)
         strobe_job = pool.submit(run_strobe, folder / "strobe", corner)
         pulse_job = pool.submit(run_pulses, folder / "pulses")
-        transfer_job = pool.submit(run_transfer, folder / "transfer", corner)
         channel = pulse_job.result()
-        transfer, settling = transfer_job.result()
+        transfer, settling, trimmed = transfer_job.result()
         strobe = strobe_job.result()
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     pulses.write_transfer(folder, transfer, f"held outp less outn at sclk's rise against dq less vref, "
                                             f"{spice.corner_name()}, benches/blocks.py")
-    return channel, pulses.read_transfer(folder), settling, strobe, cpu
+    return channel, pulses.read_transfer(folder), settling, trimmed, strobe, cpu
 
 
 def built_parameters(name):
@@ -624,8 +692,8 @@ def measure_corner():
     if built is not None:
         built.unlink(missing_ok=True)
     folder = spice.workdir("blocks")
-    channel, transfer, settling, strobe, cpu = simulate(folder, corner)
-    figures, parameters = run_model(channel, transfer, settling, strobe, corner, folder)
+    channel, transfer, settling, trimmed, strobe, cpu = simulate(folder, corner)
+    figures, parameters = run_model(channel, transfer, settling, trimmed, strobe, corner, folder)
     latency, wake_cpu = rtl_wake(folder / "wake", spice.corner_name(), parameters)
     parameters["wake_words"] = wake_count(settling, latency)
     figures.update({

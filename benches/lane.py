@@ -32,7 +32,8 @@ COMMITTED_PARAMETERS = BENCHES.parent / "model" / "lane_parameters"
 
 UI = sources.UI
 CELLS = ["vref_gen", "bias_gen", "strobe_rx", "delay_line", "divider", "window_gen",
-         "integrator", "slicer", "retimer", "demux", "tx_driver", "cal_switch"]
+         "integrator", "trim_dac", "slicer", "retimer", "demux", "tx_driver", "cal_switch"]
+TRIM_PINS = [f"sign{path}" for path in range(4)] + [f"trim{path}_{bit}" for path in range(4) for bit in range(5)]
 TOP = spice.CIRCUITS / "read_slice.sp"
 
 # Bench timing
@@ -89,6 +90,7 @@ def controls(code, settling, stop, half=0):
     lines += [f"vhalf half 0 {'{vdd}' if half else '0'}",
               "voe oe 0 0", "vtxd txd 0 0", "vcal cal 0 0"]
     lines += [f"vseg{bit} seg{bit} 0 0" for bit in range(8)]
+    lines += ["* offset trims at code 0"] + [f"v{pin} {pin} 0 0" for pin in TRIM_PINS]
     if settling:
         enable = f"pwl(0 {{vdd}} {ENABLE:.4e} {{vdd}} {ENABLE + 20e-12:.4e} 0)"
         reset = "0"
@@ -139,7 +141,7 @@ def lck_source(stop):
 def top_instance():
     ports = (["vdd", "0", "vddq", "dq", "rdqs_t", "rdqs_c", "en", "rst", "half"]
              + [f"code{bit}" for bit in range(8)] + ["oe", "txd"] + [f"seg{bit}" for bit in range(8)]
-             + [f"rx{bit}" for bit in range(8)] + ["ck_rd2", "ck_rd4", "lck", "cal"])
+             + [f"rx{bit}" for bit in range(8)] + ["ck_rd2", "ck_rd4", "lck", "cal"] + TRIM_PINS)
     return "xslice " + " ".join(ports) + " read_slice"
 
 
