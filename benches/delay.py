@@ -1,16 +1,19 @@
-"""Strobe path bench: strobe_rx into delay_line over every code.
+"""Strobe path bench: strobe_rx, clock_select and delay_line over every code.
 
-The strobe pins are driven from 0 to vddq with 20 ps edges through 40 ohm. cko and ckob
-each carry 2 fF for the divider's clock inputs, and ck, ckb, cko and ckob carry the 4 fF
-wire estimates of circuits/read_slice.sp. The code, en and half pins are driven through
-300 ohm.
+The strobe pins are driven from 0 to vddq with 20 ps edges through 40 ohm. clock_select
+passes ck and ckb (cal low) as cks and cksb into the line. cko and ckob each carry 2 fF for
+the divider's clock inputs, and ck, ckb, cko and ckob carry the 4 fF wire estimates of
+circuits/read_slice.sp. The code, en, cal and half pins are driven through 300 ohm. The
+local clock lck and its complement lckb each come through the blocks bench's clock buffer
+and carry 4 fF of wire. In the static runs they toggle with a period of 9/8 strobe periods,
+so their edges cross the strobe's, and in the stepped and idle runs they sit static.
 
 Three runs first hold codes 0, 128 and 255 static for ten strobe periods after the
 supplies ramp from 0 V (--static adds codes 31 and 32). Each static delay is summed hop
-by hop along rdqs_t, ck, every second node of the line and cko from their settled edges,
-so a first pulse lost after the preamble cannot add a period to it. The static delays set the schedule of the stepped
-run and check it, and codes 0, 128 and 255 give the duty error of cko and ckob and the
-power of strobe_rx and delay_line. One transient then steps through all 256 codes in
+by hop along rdqs_t, ck, cks, every second node of the line and cko from their settled
+edges, so a first pulse lost after the preamble cannot add a period to it. The static
+delays set the schedule of the stepped run and check it, and codes 0, 128 and 255 give the
+duty error of cko and ckob and the power of the three blocks. One transient then steps through all 256 codes in
 order. A code that moves no thermometer unit changes only the loads near the end of the
 line, so it is applied 0.95 periods before its measured edge arrives and held one
 period. A code that moves a unit is applied just after the previous measured edge and
@@ -29,12 +32,21 @@ high pulse of cko, and idle_drift_mv the largest excursion of any load node of t
 before the strobe starts, which must stay within 1 mV to show that the run began at the DC
 state.
 
+The local run passes lck and lckb (cal high) at code 0 with the strobe static, for ten
+periods of 6.4 GHz from the supply ramp. local_duty_error_ps is the worst high time less
+half a period of cks and cksb there, local_line_duty_error_ps the same of cko and ckob,
+local_clock_duty_error_ps that of lck and lckb themselves, and local_lost_pulses the lck
+pulses that never reached cko. select_delay_ps is the mean delay from ck and ckb to cks
+and cksb over both edges at codes 0, 128 and 255, select_duty_error_ps the worst duty error
+of cks and cksb there, and select_coupling_ps the largest spread of those hop delays over
+the settled edges of one output and direction, which lck's crossing edges would widen.
+
 Run with --half to add the sweep and the idle runs at 3.2 GHz with half = 1, and with
 --static to run only the five static codes and the idle runs. duty_error_ps is the worst
-high time less half a period of cko and ckob, and power_mw the largest power of both
-blocks, over codes 0, 128 and 255. receiver_duty_error_ps, receiver_swing_v and
-receiver_power_mw are the same for strobe_rx alone, on ck and ckb. cpu_seconds is the CPU
-time of the bench's ngspice runs.
+high time less half a period of cko and ckob, and power_mw the largest power of the
+three blocks, over codes 0, 128 and 255. select_power_mw is clock_select's share, with lck
+running. receiver_duty_error_ps, receiver_swing_v and receiver_power_mw are the same for
+strobe_rx alone, on ck and ckb. cpu_seconds is the CPU time of the bench's ngspice runs.
 """
 
 import argparse
@@ -75,8 +87,14 @@ IDLE_PREAMBLE = 200 * PS
 IDLE_PULSES = 4
 DRIFT_LIMIT = 1e-3
 OP_SHUNT = 1e12
+CELLS = ["strobe_rx", "clock_select", "delay_line"]
 DIVIDER_LOAD = "2f"
 WIRE_LOAD = "{4f*wire*cscale}"
+# lck's period in the static runs, so that its edges cross the strobe's
+CROSSING_PERIODS = 9 / 8
+LOCAL_CODE = 0
+LOCAL_PULSES = 10
+LOCAL_START = 100 * PS
 
 
 # Measurement
@@ -237,6 +255,28 @@ def duty_error(time, wave, level, period, start):
     return float(np.mean(highs) - period / 2)
 
 
+def hop_delays(launches, arrivals, settled, period):
+    """Delay of each output edge after settled from the last input edge before it.
+
+    launches and arrivals are edges of one direction at a gate's input and output. An
+    output edge more than half a period after its input edge, or without one, fails, since
+    it would pair with the wrong input edge.
+    """
+    period = measure._scalar("period", period)
+    launches = np.asarray(launches, dtype=float)
+    arrivals = np.asarray(arrivals, dtype=float)
+    arrivals = arrivals[arrivals >= settled]
+    if arrivals.size < 2:
+        raise ValueError("fewer than two settled output edges")
+    delays = []
+    for arrival in arrivals:
+        before = launches[launches < arrival]
+        if before.size == 0 or arrival - before[-1] >= period / 2:
+            raise ValueError(f"output edge at {arrival:.4g} s has no input edge within half a period")
+        delays.append(arrival - before[-1])
+    return np.array(delays)
+
+
 def worst(values):
     """The value of largest magnitude, with its sign."""
     values = np.asarray(values, dtype=float)
@@ -322,32 +362,64 @@ def strobe_sources(start, period, pulses=None):
             f"vstrobe_c source_c 0 {spice.edge_pwl(low, '{vddq}', EDGE)}"]
 
 
-def deck(folder, period, half, code_lines, control, idle=False):
-    """Deck of strobe_rx and delay_line.
+def local_sources(period, crossing):
+    """lck and lckb through the clock buffer: toggling on, or LOCAL_PULSES periods from LOCAL_START."""
+    lines = spice.phase_driver()
+    if crossing:
+        local_period = CROSSING_PERIODS * period
+        high = local_period / 2 - EDGE
+        lines += [f"vlocal local_source 0 pulse(0 {{vdd}} {PREAMBLE} {EDGE} {EDGE} {high} {local_period})",
+                  f"vlocal_b local_b_source 0 pulse({{vdd}} 0 {PREAMBLE} {EDGE} {EDGE} {high} {local_period})"]
+    else:
+        times = LOCAL_START + EDGE / 2 + period / 2 * np.arange(2 * LOCAL_PULSES)
+        high = [(time, "{vdd}" if index % 2 == 0 else 0.0) for index, time in enumerate(times)]
+        low = [(time, 0.0 if index % 2 == 0 else "{vdd}") for index, time in enumerate(times)]
+        lines += [f"vlocal local_source 0 {spice.edge_pwl(high, 0.0, EDGE)}",
+                  f"vlocal_b local_b_source 0 {spice.edge_pwl(low, '{vdd}', EDGE)}"]
+    return lines + ["xlocal local_source lck supply_clock 0 phase_driver",
+                    "xlocal_b local_b_source lckb supply_clock 0 phase_driver",
+                    f"vsupply_clock supply_clock 0 pwl(0 0 {RAMP} {{vdd}})"]
+
+
+def deck(folder, period, half, code_lines, control, idle=False, clock=None):
+    """Deck of strobe_rx, clock_select and delay_line.
 
     idle starts from the operating point with the supplies up and en low, and the strobe
     gives IDLE_PULSES periods. Otherwise the supplies ramp from 0 V and the strobe runs on.
+    clock "crossing" runs lck and lckb on with cal low, "local" sets cal high and gives
+    LOCAL_PULSES of lck and lckb with the strobe static, and None holds lck low and lckb high.
     """
     vdd = spice.corner()["vdd"]
+    if clock is None:
+        local = ["* local clock static, lck low", "vlocal lck 0 0", "vlocal_b lckb 0 {vdd}"]
+    elif clock in ("crossing", "local"):
+        local = [f"* local clock through the clock buffer{', crossing the strobe' if clock == 'crossing' else ''}",
+                 *local_sources(period, clock == "crossing")]
+    else:
+        raise ValueError(f"unknown clock {clock}")
     if idle:
         start = IDLE_PREAMBLE
         power = ["* supplies up and en low: the operating point is the idle state",
-                 *[f"vsupply_{name} supply_{name} 0 {{vdd}}" for name in ("rx", "line")],
+                 *[f"vsupply_{name} supply_{name} 0 {{vdd}}" for name in ("rx", "select", "line")],
                  f"* the operating point at ss needs {OP_SHUNT:g} ohm from every node, under 1 pA a node",
                  f".option rshunt={OP_SHUNT:g}"]
         enable = f"venable enable_source 0 pwl(0 0 {IDLE_EXIT} 0 {IDLE_EXIT + EDGE} {{vdd}})"
     else:
         start = PREAMBLE
         power = ["* supplies ramp from 0 V, whose operating point is trivial",
-                 *[f"vsupply_{name} supply_{name} 0 pwl(0 0 {RAMP} {{vdd}})" for name in ("rx", "line")]]
+                 *[f"vsupply_{name} supply_{name} 0 pwl(0 0 {RAMP} {{vdd}})" for name in ("rx", "select", "line")]]
         enable = f"venable enable_source 0 pwl(0 0 {RAMP} {{vdd}})"
+    if clock == "local":
+        strobe = ["* strobe static, rdqs_t low", "vstrobe_t source_t 0 0", "vstrobe_c source_c 0 {vddq}"]
+    else:
+        strobe = ["* strobe static, rdqs_t low, for the preamble, then 20 ps edges through 40 ohm",
+                  *strobe_sources(start, period, IDLE_PULSES if idle else None)]
     lines = [
         "* strobe path bench",
         f".include {spice.header(folder)}",
-        f".include {spice.netlist(folder, ['strobe_rx', 'delay_line'])}",
+        f".include {spice.netlist(folder, CELLS)}",
         *power,
-        "* strobe static, rdqs_t low, for the preamble, then 20 ps edges through 40 ohm",
-        *strobe_sources(start, period, IDLE_PULSES if idle else None),
+        *strobe,
         f"rstrobe_t source_t rdqs_t {SOURCE_OHMS}",
         f"rstrobe_c source_c rdqs_c {SOURCE_OHMS}",
         f"* control pins through {PIN_OHMS} ohm",
@@ -355,12 +427,18 @@ def deck(folder, period, half, code_lines, control, idle=False):
         f"renable enable_source en {PIN_OHMS}",
         f"vhalf half_source 0 {vdd * int(half)}",
         f"rhalf half_source half {PIN_OHMS}",
+        f"vcal cal_source 0 {vdd * int(clock == 'local')}",
+        f"rcal cal_source cal {PIN_OHMS}",
         *code_lines,
+        *local,
         "xreceiver supply_rx 0 rdqs_t rdqs_c en ck ckb strobe_rx",
-        "xline supply_line 0 ck ckb " + " ".join(f"code{b}" for b in range(8)) + " half cko ckob delay_line",
+        "xselect supply_select 0 ck ckb lck lckb cal cks cksb clock_select",
+        "xline supply_line 0 cks cksb " + " ".join(f"code{b}" for b in range(8)) + " half cko ckob delay_line",
         "* divider clock inputs, 2 fF each, and the wire estimates of read_slice.sp",
         f"cwire_ck ck 0 {WIRE_LOAD}",
         f"cwire_ckb ckb 0 {WIRE_LOAD}",
+        f"cwire_lck lck 0 {WIRE_LOAD}",
+        f"cwire_lckb lckb 0 {WIRE_LOAD}",
         f"cwire_cko cko 0 {WIRE_LOAD}",
         f"cwire_ckob ckob 0 {WIRE_LOAD}",
         f"cload_cko cko 0 {{{DIVIDER_LOAD}*cscale}}",
@@ -404,28 +482,32 @@ def edge_table(path, tstop, columns):
 def static_runs(folder, prefix, period, half, codes=DUTY_CODES):
     """Steady delays of the static codes, and duty, power and swing figures of DUTY_CODES.
 
-    The delay is summed along the chain rdqs_t, ck, every second node of the line and
+    The delay is summed along the chain rdqs_t, ck, cks, every second node of the line and
     cko, because the first strobe pulse after the preamble can die in a heavily loaded line.
     The receiver's figures are taken on ck and ckb, its swing as the smallest peak-to-peak
-    of the two.
+    of the two, and clock_select's on cks and cksb, with lck and lckb crossing the strobe.
     """
     reference_level, output_level, vdd = levels()
     stop = PREAMBLE + STATIC_PERIODS * period
     settled = PREAMBLE + STATIC_SKIP * period
-    columns = ["v(rdqs_t)", "v(ck)", "v(ckb)", *CHAIN, "v(cko)", "v(ckob)", "i(vsupply_rx)", "i(vsupply_line)"]
+    columns = ["v(rdqs_t)", "v(ck)", "v(ckb)", "v(cks)", "v(cksb)", *CHAIN, "v(cko)", "v(ckob)",
+               "i(vsupply_rx)", "i(vsupply_select)", "i(vsupply_line)"]
+    supplies = ["i(vsupply_rx)", "i(vsupply_select)", "i(vsupply_line)"]
     control = []
     for code in codes:
         control += [f"alterparam bit{b}={value}" for b, value in enumerate(bits(code))]
         control += ["reset", f"tran 1p {stop:.6e} 0 1p", f"wrdata {prefix}static{code:03d} " + " ".join(columns)]
-    spice.run(deck(folder, period, half, static_lines(), control), folder, f"{prefix}static")
+    spice.run(deck(folder, period, half, static_lines(), control, clock="crossing"), folder, f"{prefix}static")
     delays, offsets, duty, power = {}, [], [], []
     receiver_duty, receiver_swing, receiver_power = [], [], []
+    select_duty, select_power, select_hops, select_spread = [], [], [], []
     for code in codes:
         steady = edge_table(folder / f"{prefix}static{code:03d}", stop, columns)
         time = steady["time"]
         launches = measure.edges(time, steady["v(rdqs_t)"], reference_level, rising=True)
         arrivals = measure.edges(time, steady["v(cko)"], output_level, rising=True)
-        chain = [launches, measure.edges(time, steady["v(ck)"], output_level, rising=True)]
+        chain = [launches, measure.edges(time, steady["v(ck)"], output_level, rising=True),
+                 measure.edges(time, steady["v(cks)"], output_level, rising=True)]
         chain += [measure.edges(time, steady[name], output_level, rising=False) for name in CHAIN]
         chain.append(arrivals)
         delays[code] = chain_delay(chain, period, settled)
@@ -434,13 +516,56 @@ def static_runs(folder, prefix, period, half, codes=DUTY_CODES):
             whole = settled + period * np.floor((time[-1] - settled) / period)
             keep = time >= settled
             duty += [duty_error(time, steady[name], output_level, period, settled) for name in ("v(cko)", "v(ckob)")]
-            power.append(average_power(time, [steady["i(vsupply_rx)"], steady["i(vsupply_line)"]], vdd, settled, whole))
+            power.append(average_power(time, [steady[name] for name in supplies], vdd, settled, whole))
             receiver_duty += [duty_error(time, steady[name], output_level, period, settled) for name in ("v(ck)", "v(ckb)")]
             receiver_swing += [np.ptp(steady[name][keep]) for name in ("v(ck)", "v(ckb)")]
             receiver_power.append(average_power(time, [steady["i(vsupply_rx)"]], vdd, settled, whole))
+            select_duty += [duty_error(time, steady[name], output_level, period, settled) for name in ("v(cks)", "v(cksb)")]
+            select_power.append(average_power(time, [steady["i(vsupply_select)"]], vdd, settled, whole))
+            for source, output in (("v(ck)", "v(cks)"), ("v(ckb)", "v(cksb)")):
+                for rising in (True, False):
+                    hops = hop_delays(measure.edges(time, steady[source], output_level, rising=rising),
+                                      measure.edges(time, steady[output], output_level, rising=rising),
+                                      settled, period)
+                    select_hops += list(hops)
+                    select_spread.append(np.ptp(hops))
     return {"delays": delays, "offset": float(np.mean(offsets)), "duty": worst(duty), "power": max(power),
             "receiver_duty": worst(receiver_duty), "receiver_swing": min(receiver_swing),
-            "receiver_power": max(receiver_power)}
+            "receiver_power": max(receiver_power), "select_duty": worst(select_duty),
+            "select_power": max(select_power), "select_delay": float(np.mean(select_hops)),
+            "select_coupling": float(max(select_spread))}
+
+
+def local_figures(folder, prefix, period, half, estimate):
+    """Figures of the local clock passed by clock_select at LOCAL_CODE, with PREFIX.
+
+    The run ends estimate plus a period after the last lck pulse, so every pulse has had
+    time to reach cko, and a pulse still in flight counts as lost.
+    """
+    reference_level, output_level, vdd = levels()
+    stop = LOCAL_START + LOCAL_PULSES * period + estimate + period
+    settled = LOCAL_START + STATIC_SKIP * period
+    columns = ["v(lck)", "v(lckb)", "v(cks)", "v(cksb)", "v(cko)", "v(ckob)"]
+    static = [f"vcode{b} code{b} 0 {vdd * value}" for b, value in enumerate(bits(LOCAL_CODE))]
+    control = [f"tran 1p {stop:.6e} 0 1p", f"wrdata {prefix}local " + " ".join(columns)]
+    spice.run(deck(folder, period, half, static, control, clock="local"), folder, f"{prefix}local")
+    table = edge_table(folder / f"{prefix}local", stop, columns)
+    time = table["time"]
+    def duty(names, start):
+        return worst([duty_error(time, table[name], output_level, period, start) for name in names])
+    hops = []
+    for source, output in (("v(lck)", "v(cks)"), ("v(lckb)", "v(cksb)")):
+        for rising in (True, False):
+            hops += list(hop_delays(measure.edges(time, table[source], output_level, rising=rising),
+                                    measure.edges(time, table[output], output_level, rising=rising),
+                                    settled, period))
+    launches = measure.edges(time, table["v(lck)"], output_level, rising=True)
+    arrivals = measure.edges(time, table["v(cko)"], output_level, rising=True)
+    return {f"{prefix}local_duty_error_ps": duty(("v(cks)", "v(cksb)"), settled) / PS,
+            f"{prefix}local_line_duty_error_ps": duty(("v(cko)", "v(ckob)"), settled + estimate) / PS,
+            f"{prefix}local_clock_duty_error_ps": duty(("v(lck)", "v(lckb)"), settled) / PS,
+            f"{prefix}local_select_delay_ps": float(np.mean(hops)) / PS,
+            f"{prefix}local_lost_pulses": lost_pulses(launches, arrivals, LOCAL_PULSES)}
 
 
 def idle_runs(folder, prefix, period, half, bounds):
@@ -455,7 +580,7 @@ def idle_runs(folder, prefix, period, half, bounds):
     strobe starts, which shows that the run began at the DC state.
     """
     reference_level, output_level, vdd = levels()
-    loads = load_nodes(spice.netlist(folder, ["strobe_rx", "delay_line"]))
+    loads = load_nodes(spice.netlist(folder, CELLS))
     load_columns = [f"v(xline.{name})" for name in loads]
     columns = ["v(rdqs_t)", "v(cko)", *load_columns]
     stops = {code: IDLE_PREAMBLE + IDLE_PULSES * period + bounds[code] for code in IDLE_CODES}
@@ -489,7 +614,11 @@ def static_summary(prefix, results):
             f"{prefix}power_mw": results["power"] * 1e3,
             f"{prefix}receiver_duty_error_ps": results["receiver_duty"] / PS,
             f"{prefix}receiver_swing_v": float(results["receiver_swing"]),
-            f"{prefix}receiver_power_mw": results["receiver_power"] * 1e3}
+            f"{prefix}receiver_power_mw": results["receiver_power"] * 1e3,
+            f"{prefix}select_duty_error_ps": results["select_duty"] / PS,
+            f"{prefix}select_delay_ps": results["select_delay"] / PS,
+            f"{prefix}select_coupling_ps": results["select_coupling"] / PS,
+            f"{prefix}select_power_mw": results["select_power"] * 1e3}
 
 
 def idle_figures(folder, prefix, period, half, estimate):
@@ -530,6 +659,8 @@ def sweep(folder, prefix, period, half):
     figures.update(static_summary(prefix, results))
     figures[f"{prefix}static_error_ps"] = worst([delays[code] - static[code] for code in known]) / PS
     figures.update(idle_figures(folder, prefix, period, half, estimate))
+    if not half:
+        figures.update(local_figures(folder, prefix, period, half, static[0]))
     return figures
 
 
@@ -545,6 +676,8 @@ def static_figures(folder, prefix, period, half):
     def estimate(code):
         return float(np.interp(code, known, [static[code] for code in known]))
     figures.update(idle_figures(folder, prefix, period, half, estimate))
+    if not half:
+        figures.update(local_figures(folder, prefix, period, half, static[0]))
     return figures
 
 
