@@ -7,8 +7,9 @@ Three ngspice runs, at most two at a time:
   transfer  integrator with window_gen and the slicer as load, the phases through a copy of
             the divider's output buffer: bias settling from en, then held outp less outn
             at sclk's rise against constant levels of dq less vref
-  strobe    the whole read slice at code 0 with two more strobe receivers and delay lines
-            at codes 128 and 255 on the same pins: fixed delay, code step, window widths
+  strobe    the whole read slice at code 0 with two more strobe receivers, clock selects and
+            delay lines at codes 128 and 255 on the same pins: fixed delay, code step, window
+            widths
 
 The model's lane parameters then drive the logic's idle exit in Icarus (benches/logic.py,
 tests/logic/wake.py) at 12.8 and 6.4 Gb/s, and the wake count takes the RTL's latency from
@@ -40,7 +41,7 @@ _LOGIC.loader.exec_module(logic_bench)
 
 UI = sources.UI
 CYCLE = 4 * UI
-CELLS = ["vref_gen", "bias_gen", "strobe_rx", "delay_line", "divider", "window_gen",
+CELLS = ["vref_gen", "bias_gen", "strobe_rx", "clock_select", "delay_line", "divider", "window_gen",
          "integrator", "slicer", "retimer", "demux", "tx_driver"]
 TOP = spice.CIRCUITS / "read_slice.sp"
 RAMP = 100e-12
@@ -124,6 +125,13 @@ def local_clock():
         "xlck lck_source lck vdd 0 phase_driver", "cw_lck lck 0 {4f*wire*cscale}"]
 
 
+def local_complement():
+    """lckb, the complement of local_clock's lck through the same buffer, for clock_select."""
+    period = 2 * UI
+    return [f"vlckb lckb_source 0 pulse({{vdd}} 0 0 {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {period / 2 - CLOCK_EDGE:.4e} {period:.6e})",
+            "xlckb lckb_source lckb vdd 0 phase_driver"]
+
+
 def bias(label="xbias"):
     return instance(label, "bias_gen", vdd="vdd", en="en", lck="lck", pbias="pbias", nbias="nbias")
 
@@ -162,7 +170,7 @@ def pulse_deck(folder):
               "xline_rdqs_c dram_rdqs_c rdqs_c 0 interposer_line"]
 
     # pad load: path 0 integrating with its outputs held by dump, the other three shut.
-    # ck and ckb carry the 4 fF wire of read_slice.sp and about 1 fF of delay line input.
+    # ck and ckb carry the 4 fF wire of read_slice.sp and about 1 fF of clock_select input.
     lines += ["ven en 0 pwl(0 0 {:.4e} {{vdd}})".format(RAMP), "rhalf half 0 200",
               instance("xvref", "vref_gen", vddq="vddq", vref="vref"), bias(),
               instance("xstrobe", "strobe_rx", vdd="vdd", rdqs_t="rdqs_t", rdqs_c="rdqs_c", en="en",
@@ -350,7 +358,7 @@ def run_transfer(folder, corner):
 
 KNOWN_TOP_PORTS = ["vdd", "vss", "vddq", "dq", "rdqs_t", "rdqs_c", "en", "rst", "half",
                    *[f"code{bit}" for bit in range(8)], "oe", "txd", *[f"seg{bit}" for bit in range(8)],
-                   *[f"rx{bit}" for bit in range(8)], "ck_rd2", "ck_rd4", "lck"]
+                   *[f"rx{bit}" for bit in range(8)], "ck_rd2", "ck_rd4", "lck", "lckb", "local"]
 
 
 def top_instance():
@@ -370,7 +378,7 @@ def strobe_deck(folder):
              f".include {spice.netlist(folder, CELLS)}",
              f".include {TOP}",
              f".include {sources.CHANNEL}"]
-    lines += supplies() + [".ic v(xslice.vref)={vddq/2}"] + local_clock()
+    lines += supplies() + [".ic v(xslice.vref)={vddq/2}"] + local_clock() + local_complement()
     lines += sources.driver("rdqs_t", strobe, STROBE_START, UI, "{vddq}", "0", initial=0, final=None)
     lines += sources.driver("rdqs_c", ~strobe, STROBE_START, UI, "{vddq}", "0", initial=1, final=None)
     lines += ["xline_rdqs_t dram_rdqs_t rdqs_t 0 interposer_line",
@@ -379,7 +387,8 @@ def strobe_deck(folder):
 
     # register outputs and rst from a logic inverter
     lines += [f"vcode{bit} code{bit} 0 0" for bit in range(8)]
-    lines += ["vhalf half 0 0", "ven en 0 pwl(0 0 {:.4e} {{vdd}})".format(RAMP), "voe oe 0 0", "vtxd txd 0 0"]
+    lines += ["vhalf half 0 0", "ven en 0 pwl(0 0 {:.4e} {{vdd}})".format(RAMP), "voe oe 0 0", "vtxd txd 0 0",
+              "vlocal local 0 0"]
     lines += [f"vseg{bit} seg{bit} 0 0" for bit in range(8)]
     lines += [f"vrst_b rst_b 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 20e-12:.4e} {{vdd}})",
               f"nrst_p rst rst_b vdd vdd pmos_lvt l=20n nfin=2 {spice.junctions(2)}",
@@ -393,7 +402,9 @@ def strobe_deck(folder):
         pins = {f"code{bit}": "vdd" if (code >> bit) & 1 else "0" for bit in range(8)}
         lines += [instance(f"xstrobe{code}", "strobe_rx", vdd="vdd", rdqs_t="rdqs_t", rdqs_c="rdqs_c",
                            en="en", ck=f"ck{code}", ckb=f"ckb{code}"),
-                  instance(f"xdelay{code}", "delay_line", vdd="vdd", cki=f"ck{code}", ckib=f"ckb{code}",
+                  instance(f"xselect{code}", "clock_select", vdd="vdd", ck=f"ck{code}", ckb=f"ckb{code}",
+                           lck="lck", lckb="lckb", cal="local", cko=f"cks{code}", ckob=f"cksb{code}"),
+                  instance(f"xdelay{code}", "delay_line", vdd="vdd", cki=f"cks{code}", ckib=f"cksb{code}",
                            half="0", cko=f"cko{code}", ckob=f"ckob{code}", **pins),
                   f"cw_ck{code} ck{code} 0 {{4f*wire*cscale}}", f"cw_ckb{code} ckb{code} 0 {{4f*wire*cscale}}",
                   f"cload_cko{code} cko{code} 0 {{2f*cscale+4f*wire*cscale}}",

@@ -30,7 +30,7 @@ BENCHES = Path(__file__).resolve().parent
 COMMITTED_PARAMETERS = BENCHES.parent / "model" / "lane_parameters"
 
 UI = sources.UI
-CELLS = ["vref_gen", "bias_gen", "strobe_rx", "delay_line", "divider", "window_gen",
+CELLS = ["vref_gen", "bias_gen", "strobe_rx", "clock_select", "delay_line", "divider", "window_gen",
          "integrator", "slicer", "retimer", "demux", "tx_driver"]
 TOP = spice.CIRCUITS / "read_slice.sp"
 
@@ -82,18 +82,22 @@ def controls(code, half=0):
     # data's edge time and its corners fall on the data's (doc/lane.md).
     period = 2 * UI
     delay = (START - sources.EDGE / 2) % period
-    lines += ["* controller's free-running 6.4 GHz clock for bias_gen through the blocks bench's clock buffer,",
-              "* its last buffer counted in the read energy",
+    lines += ["* controller's free-running 6.4 GHz clock for bias_gen and clock_select and its complement,",
+              "* each through the blocks bench's clock buffer, their last buffers counted in the read energy",
               f"vlck lck_source 0 pulse(0 {{vdd}} {delay:.6e} {sources.EDGE:.4e} {sources.EDGE:.4e} "
               f"{UI - sources.EDGE:.6e} {period:.6e})",
-              "xlck lck_source lck vdd 0 phase_driver", *spice.phase_driver()]
+              f"vlckb lckb_source 0 pulse({{vdd}} 0 {delay:.6e} {sources.EDGE:.4e} {sources.EDGE:.4e} "
+              f"{UI - sources.EDGE:.6e} {period:.6e})",
+              "xlck lck_source lck vdd 0 phase_driver", "xlckb lckb_source lckb vdd 0 phase_driver",
+              *spice.phase_driver()]
+    lines += ["* clock_select passes the strobe", "vlocal local 0 0"]
     return lines
 
 
 def top_instance():
     ports = (["vdd", "0", "vddq", "dq", "rdqs_t", "rdqs_c", "en", "rst", "half"]
              + [f"code{bit}" for bit in range(8)] + ["oe", "txd"] + [f"seg{bit}" for bit in range(8)]
-             + [f"rx{bit}" for bit in range(8)] + ["ck_rd2", "ck_rd4", "lck"])
+             + [f"rx{bit}" for bit in range(8)] + ["ck_rd2", "ck_rd4", "lck", "lckb", "local"])
     return "xslice " + " ".join(ports) + " read_slice"
 
 

@@ -6,6 +6,7 @@
 + code0 code1 code2 code3 code4 code5 code6 code7
 + oe txd seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7
 + rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 ck_rd2 ck_rd4 lck
++ lckb local
 
 * references
 xvref vddq vss vref vref_gen
@@ -13,7 +14,8 @@ xbias vdd vss en lck pbias nbias bias_gen
 
 * strobe path
 xstrobe vdd vss rdqs_t rdqs_c en ck ckb strobe_rx
-xdelay vdd vss ck ckb code0 code1 code2 code3 code4 code5 code6 code7 half ckd ckdb delay_line
+xselect vdd vss ck ckb lck lckb local cks cksb clock_select
+xdelay vdd vss cks cksb code0 code1 code2 code3 code4 code5 code6 code7 half ckd ckdb delay_line
 xdivider vdd vss ckd ckdb rst p0 p1 p2 p3 divider
 
 * path timing
@@ -46,8 +48,9 @@ xdriver vdd vss vddq txd seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 oe dq tx_driver
 cw_dq dq vss {10f*wire*cscale}
 cw_vref vref vss {10f*wire*cscale}
 cw_pbias pbias vss {6f*wire*cscale}
-* the controller's 6.4 GHz clock reaches bias_gen over 20 um
+* the controller's 6.4 GHz clock runs 20 um to bias_gen and clock_select, its complement to clock_select
 cw_lck lck vss {4f*wire*cscale}
+cw_lckb lckb vss {4f*wire*cscale}
 * strobe and phases cross the slice, 20 um each
 cw_ck ck vss {4f*wire*cscale}
 cw_ckb ckb vss {4f*wire*cscale}
