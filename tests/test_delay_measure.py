@@ -294,3 +294,55 @@ def test_tail_periods_cover_the_longest_delay():
     for bad in (-5 * PS, 0.0, np.nan, None):
         with pytest.raises(ValueError):
             delay.tail_periods(bad, PERIOD)
+
+
+def test_hop_delays_pair_each_output_edge_with_its_input():
+    inputs = periodic(100 * PS, count=6)
+    outputs = inputs + np.array([9, 9, 12, 7, 9.5, 9]) * PS
+    found = delay.hop_delays(inputs, outputs, 0, PERIOD)
+    assert found == pytest.approx(np.array([9, 9, 12, 7, 9.5, 9]) * PS)
+    assert np.ptp(found) == pytest.approx(5 * PS)
+    # only the settled output edges count
+    settled = delay.hop_delays(inputs, outputs, outputs[3], PERIOD)
+    assert settled == pytest.approx(np.array([7, 9.5, 9]) * PS)
+
+
+def test_hop_delays_fail_on_a_lost_or_missing_input_edge():
+    inputs = periodic(100 * PS, count=6)
+    outputs = inputs + 10 * PS
+    # an input edge missing: its output pairs with the edge a period back
+    with pytest.raises(ValueError):
+        delay.hop_delays(np.delete(inputs, 3), outputs, 0, PERIOD)
+    # an output edge before any input edge
+    with pytest.raises(ValueError):
+        delay.hop_delays(inputs[1:], outputs, 0, PERIOD)
+    with pytest.raises(ValueError):
+        delay.hop_delays(inputs, outputs[:1], 0, PERIOD)
+    with pytest.raises(ValueError):
+        delay.hop_delays(inputs, outputs, 0, None)
+
+
+def test_hop_delays_of_an_inverting_gate_keep_the_direction():
+    clock = square(TIME, 60 * PS, PERIOD / 2 + 2 * PS)
+    output = 1 - square(TIME, 60 * PS + 8 * PS, PERIOD / 2 + 1 * PS)
+    rising_in = delay.measure.edges(TIME, clock, 0.5, rising=True)
+    falling_out = delay.measure.edges(TIME, output, 0.5, rising=False)
+    assert delay.hop_delays(rising_in, falling_out, 0, PERIOD) == pytest.approx(8 * PS, abs=0.01 * PS)
+    falling_in = delay.measure.edges(TIME, clock, 0.5, rising=False)
+    rising_out = delay.measure.edges(TIME, output, 0.5, rising=True)
+    # the output's low pulse is 1 ps shorter than the input's high one, so its rise comes 7 ps late
+    assert delay.hop_delays(falling_in, rising_out, 0, PERIOD) == pytest.approx(7 * PS, abs=0.01 * PS)
+
+
+def test_local_sources_run_on_or_stop_after_their_pulses(monkeypatch):
+    crossing = "\n".join(delay.local_sources(PERIOD, True))
+    assert f"{delay.CROSSING_PERIODS * PERIOD}" in crossing
+    assert "xlocal local_source lck supply_clock 0 phase_driver" in crossing
+    assert "xlocal_b local_b_source lckb supply_clock 0 phase_driver" in crossing
+    burst = [line for line in delay.local_sources(PERIOD, False) if line.startswith("vlocal ")][0]
+    values = burst.split("pwl(")[1].rstrip(")").split()
+    times, levels = np.array(values[0::2], dtype=float), values[1::2]
+    assert levels[0] == "0" and levels[-1] in ("0", "0.0")
+    rises = sum(1 for before, after in zip(levels, levels[1:]) if before in ("0", "0.0") and after == "{vdd}")
+    assert rises == delay.LOCAL_PULSES
+    assert times[-1] < delay.LOCAL_START + delay.LOCAL_PULSES * PERIOD
