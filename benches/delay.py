@@ -32,8 +32,8 @@ high pulse of cko, and idle_drift_mv the largest excursion of any load node of t
 before the strobe starts, which must stay within 1 mV to show that the run began at the DC
 state.
 
-The local run passes lck and lckb (cal high) at code 0 with the strobe static, for ten
-periods of 6.4 GHz from the supply ramp. local_duty_error_ps is the worst high time less
+The local run passes lck and lckb (cal high) at code 0 with the strobe static, for six
+periods of 6.4 GHz from the supply ramp, and measures the last three. local_duty_error_ps is the worst high time less
 half a period of cks and cksb there, local_line_duty_error_ps the same of cko and ckob,
 local_clock_duty_error_ps that of lck and lckb themselves, and local_lost_pulses the lck
 pulses that never reached cko. select_delay_ps is the mean delay from ck and ckb to cks
@@ -93,7 +93,8 @@ WIRE_LOAD = "{4f*wire*cscale}"
 # lck's period in the static runs, so that its edges cross the strobe's
 CROSSING_PERIODS = 9 / 8
 LOCAL_CODE = 0
-LOCAL_PULSES = 10
+LOCAL_PULSES = 6
+LOCAL_SKIP = 3
 LOCAL_START = 100 * PS
 
 
@@ -544,7 +545,7 @@ def local_figures(folder, prefix, period, half, estimate):
     """
     reference_level, output_level, vdd = levels()
     stop = LOCAL_START + LOCAL_PULSES * period + estimate + period
-    settled = LOCAL_START + STATIC_SKIP * period
+    settled = LOCAL_START + LOCAL_SKIP * period
     columns = ["v(lck)", "v(lckb)", "v(cks)", "v(cksb)", "v(cko)", "v(ckob)"]
     static = [f"vcode{b} code{b} 0 {vdd * value}" for b, value in enumerate(bits(LOCAL_CODE))]
     control = [f"tran 1p {stop:.6e} 0 1p", f"wrdata {prefix}local " + " ".join(columns)]
