@@ -140,6 +140,11 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - The first whole bench on the kept line at ss with wire = 2 stepped -0.94 ps from code 15 to 16 and +3.68 ps from 16 to 17, and 0.4 and 2.3 ps around each later carry of bit 4, so delay_monotonic and delay_step failed there while the static runs of those codes were monotonic. The sweep applied a code that moves no unit 0.85 periods (133 ps) before its edge reached cko, but line30, bit 4's first node, switches up to 112 ps before cko at ss with wire = 2, so bit 4 turned on while the measured edge was passing it. The bench now applies such codes 0.95 periods before; the edge of the period before still clears the bit nodes, which switch at least 19 ps before cko at ff.
 - Two complementary chains of 32 stages (p 14, n 11 fins, no gated halves) with transmission-gate loads, kept cross-coupled at the input, the predrivers and the outputs, were built beside the single chain: units of 43 and 44 fins on four nodes each among nodes 1 to 28, bit 4 (43 fins) alone on the pair 29 and 30, and bits 0 to 3 (3, 6, 11 and 19 fins, 1-fin dummies on bits 0 to 2) on the pair 31 and 32. The whole bench met every delay row at tt, ss and ff with wire = 1 and 2, with duty errors of -0.71 to +0.30 ps, the narrowest first pulse from the idle state 73.7 ps (ss with wire = 2), steps of at most 2.01 ps and ranges of 174.0 ps at ff to 289.3 ps (`signoff sim signoff/read_slice.toml delay --corner C [--at wire=2]`, schematic). It was not kept: it has 394 device lines against the single chain's 272, draws 2.26 to 3.28 mW for strobe_rx and the line against 1.33 to 1.93 mW, and its bench took 896 to 1,069 CPU seconds a corner against 552 to 632. With all five bits on one pair of that line the bit nodes swung only 0.06 to 0.56 V at ss with wire = 2 and the first pulse died at code 255. With unit 2 at 44 fins the carry from 63 to 64 was 2.53 ps at ss.
 
+## Clock select
+- An AOI22 for each output, with the strobe's and the local clock's PMOS each in parallel with a select PMOS, let the idle lck's PMOS add its drive to the strobe's pull-up whenever lck was low. With lck toggling at 9/8 of the strobe period, the hop from ck to the select's output moved by 2.0 ps from edge to edge, and the delay line's nodes by 3.0 ps, at tt (static run of code 0 of benches/delay.py's functions, schematic). Each output is now two tristate inverters with the select devices next to the output, which left 0.01 to 0.04 ps at tt, ss and ff.
+- A transmission-gate multiplexer (6 fins each way) added only 1.3 to 2.7 ps, but it passes strobe_rx's duty error uninverted, and the delay line's cko and ckob came out 0.99, 1.32 and 0.82 ps long at tt, ss and ff, over the strobe_duty row at ss (static runs of code 0, schematic). Not kept.
+- Tristate inverters of n 4 and p 5 fins per device left the strobe's output 1.0 ps short at tt, and n 4 and p 6 fins 0.55 ps long. The delay line's cko came out 0.5 to 1.0 ps longer than its input, and cko's and ckob's errors summed to about 1.4 ps at tt whatever the input, so the strobe branch's ratio was set between those (n 5 and 6, p 7 and 8 fins) to make them about equal. A local branch of n 3 and p 4 fins moved its own skew by 0.95 ps from ss to ff, short at ss, where the select's inversion of lck's own error from the clock buffer (0.89 ps long at ss, 0.32 at ff) adds to it, so cks came out 1.34 ps short at ss. The local branch now has n 5 and p 7 fins per device, whose skew moves by about 0.5 ps. Static runs of code 0 and the local run of benches/delay.py's functions, schematic.
+
 ## Lane
 - The operating point of the whole lane did not converge with KLU or the default solver, even with gmin stepping. The lane starts from 0 V with its supplies ramped in 100 ps, and vref starts at its final value.
 - A maximum step of 0.5 ps took 6.7 times as long as 1 ps on the lane (24,577 against 3,947 iterations over 1.5 ns), and KLU was slower than the default solver. The lane uses 1 ps and the default solver.
