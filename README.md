@@ -9,7 +9,7 @@ The receiver is four interleaved integrate-and-dump matched filters, after "A CM
  aggressors ─┐
  dq driver ──┼═ 4 mm coupled RLGC ═► dq pad ─┬─► integrator x4 ─► slicer x4 ─► retimer ─► demux 1:2 ─► rx0..rx7 @ 1.6 GHz
  aggressors ─┘   (150 fF each end)          └─ tx_driver (high-Z on read)            vref_gen, bias_gen
- rdqs_t/c ══ 4 mm lines ════════════════► strobe_rx ─► delay_line ─► divider ─► window_gen x4 (p0..p3, 3.2 GHz)
+ rdqs_t/c ══ 4 mm lines ════════════════► strobe_rx ─► clock_select ─► delay_line ─► divider ─► window_gen x4 (p0..p3, 3.2 GHz)
 ```
 
 ## Results

@@ -1,6 +1,6 @@
 # Read slice datasheet
 
-The read slice is the controller end of one DQ bit of an HBM-style DRAM interface on ASAP7 at 0.7 V. It receives 12.8 Gb/s read data and the forwarded 6.4 GHz read strobe over a 4 mm interposer line. Four interleaved integrate-and-dump paths each integrate the pad against vref for one UI, hold while a StrongARM slicer decides, and dump. Their windows come from the strobe through a strobe receiver, a switched-load delay line and a master-slave divider. A retimer and a 1:2 demux hand 8 bits at 1.6 GHz to the logic, which makes 16-bit words, brings them to the 800 MHz word clock, checks PRBS7 and trains the delay code and word rotation. It is a pre-layout design. Every block is a SPICE subcircuit of kit transistors with ideal resistors and capacitors, and no block is drawn, so every figure below comes from the schematic or from the model on schematic block runs.
+The read slice is the controller end of one DQ bit of an HBM-style DRAM interface on ASAP7 at 0.7 V. It receives 12.8 Gb/s read data and the forwarded 6.4 GHz read strobe over a 4 mm interposer line. Four interleaved integrate-and-dump paths each integrate the pad against vref for one UI, hold while a StrongARM slicer decides, and dump. Their windows come from the strobe through a strobe receiver, a clock select, a switched-load delay line and a master-slave divider. A retimer and a 1:2 demux hand 8 bits at 1.6 GHz to the logic, which makes 16-bit words, brings them to the 800 MHz word clock, checks PRBS7 and trains the delay code and word rotation. It is a pre-layout design. Every block is a SPICE subcircuit of kit transistors with ideal resistors and capacitors, and no block is drawn, so every figure below comes from the schematic or from the model on schematic block runs.
 
 ## Ports
 
@@ -14,6 +14,8 @@ The analog ports are those of circuits/read_slice.sp. Logic levels are 0 V and v
 | dq | in and out | vddq | data pad: input of the four integrators, output of the write driver |
 | rdqs_t, rdqs_c | in | vddq | forwarded 6.4 GHz read strobe pair, edge-aligned with the data |
 | lck | in | vdd | controller's free-running 6.4 GHz clock, which clocks bias_gen's switched-capacitor resistor |
+| lckb | in | vdd | complement of lck, to the clock select |
+| local | in | vdd | high during calibration: the clock select passes lck and lckb to the delay line instead of the strobe |
 | en | in | vdd | enables bias_gen and strobe_rx, low in idle |
 | rst | in | vdd | holds the divider and the demux's dividers in reset, released in the static part of the read preamble |
 | half | in | vdd | 6.4 Gb/s mode of the delay line and the integrators |
@@ -25,7 +27,7 @@ The analog ports are those of circuits/read_slice.sp. Logic levels are 0 V and v
 | ck_rd2 | out | vdd | 1.6 GHz read clock, on whose falling edge the logic captures rx0 to rx7 |
 | ck_rd4 | out | vdd | 800 MHz clock of the logic's deserialiser |
 
-The trim DAC, the calibration switch and the clock select are not built yet, so the slice has no trim, cal or local clock select ports. The logic's own ports are in doc/logic.md, and each block's ports in doc/blocks.md.
+The trim DAC and the calibration switch are not built yet, so the slice has no trim or cal ports. The logic's own ports are in doc/logic.md, and each block's ports in doc/blocks.md.
 
 ## Registers
 
@@ -56,7 +58,7 @@ doc/logic.md gives each STATUS bit and the training sequence.
 
 **Training.** The sequencer in rtl/ calibrates the four paths' offsets, sweeps the delay code, takes the centre of the lowest passing run within 4 codes of the widest and searches the 16 word rotations. It runs in Icarus around the lane stand-in, a word-level model of the lane built from each corner's block runs, and never around the transistors. The lane bench runs that training at its own corner before its bursts.
 
-**Calibration.** The offset search runs in the RTL against the stand-in's offsets. The trim DAC, the calibration switch and the clock select are not built, so the trim codes reach no circuit, and the offset after trim is not measured.
+**Calibration.** The offset search runs in the RTL against the stand-in's offsets. The trim DAC and the calibration switch are not built, so the trim codes reach no circuit, and the offset after trim is not measured. The clock select is built (doc/calibration.md), but no bench runs the lane on the local clock yet.
 
 **Half rate.** half exists at the circuit and in the logic, which stores a delay code and rotation for each rate. The delay line does not use half yet, so its steps stay those of full rate, and with half high each integrator switches in another 8 fF × cscale on each output. The integrator's NMOS gate part of the integrating capacitance is not doubled, so the gain at 6.4 Gb/s is not yet that of full rate (doc/integrator.md). No bench runs the transistors at 6.4 Gb/s, so the half-rate eye row is not measured.
 
