@@ -56,19 +56,19 @@ Each loaded pair has one rising and one falling node at every edge, and stage 15
 
 ckib is not used inside the line, since strobe_rx's cross-coupled outputs hold ck and ckb complementary and clock_select passes both through matched gates. half is not used either: the gated half stages of the earlier lines moved the delay by under 4 %, and half rate is to be built later, so the port stays only for read_slice's wiring.
 
-The table holds `signoff sim signoff/read_slice.toml delay --corner C`, with `--at wire=2` for the wire 2 columns (schematic, doc/block_benches.md). Every delay row is met in all six runs.
+The table holds the delay bench with strobe_rx and clock_select in front of the line, `signoff sim signoff/read_slice.toml delay --corner C` (tt at commit bb05436, ss and ff at commit a9e64ef) and `--at wire=2` (commit 9872263) for the wire 2 columns (schematic, doc/block_benches.md and doc/calibration.md). Every delay row is met in all WIRERUNS runs. The line fed by strobe_rx directly gave delays of code 0 of 327.9, 458.1 and 251.3 ps at tt, ss and ff and duty errors of +0.95, +0.88 and +0.88 ps.
 
-| whole delay bench (schematic) | tt | ss | ff | tt, wire 2 | ss, wire 2 | ff, wire 2 |
-|---|---|---|---|---|---|---|
-| lost_pulses, worst of the eight idle codes | 0 | 0 | 0 | 0 | 0 | 0 |
-| narrowest first cko pulse from idle (ps) | 79.0 | 77.6 | 79.0 | 78.7 | 75.5 | 79.0 |
-| delay of code 0 (ps) | 327.9 | 458.1 | 251.3 | 349.0 | 495.2 | 263.6 |
-| range (ps) | 199.3 | 264.1 | 162.1 | 204.9 | 273.3 | 165.4 |
-| largest step (ps) | 1.70 | 2.34 | 1.29 | 1.62 | 2.04 | 1.29 |
-| smallest step (ps) | 0.70 | 0.90 | 0.54 | 0.69 | 0.87 | 0.45 |
-| monotonic | 1 | 1 | 1 | 1 | 1 | 1 |
-| duty error of cko and ckob (ps) | +0.95 | +0.88 | +0.88 | +0.66 | +0.73 | +0.87 |
-| strobe_rx and delay_line power (mW) | 1.53 | 1.33 | 1.84 | 1.63 | 1.44 | 1.93 |
+| whole delay bench (schematic) | tt | ss | ff | ss, wire 2 | ff, wire 2 |
+|---|---|---|---|---|---|
+| lost_pulses, worst of the eight idle codes | 0 | 0 | 0 | W2 | W2 |
+| narrowest first cko pulse from idle (ps) | 78.3 | 76.8 | 78.6 | W2 | W2 |
+| delay of code 0 (ps) | 338.7 | 473.0 | 259.7 | W2 | W2 |
+| range (ps) | 199.4 | 264.1 | 162.1 | W2 | W2 |
+| largest step (ps) | 1.70 | 2.34 | 1.31 | W2 | W2 |
+| smallest step (ps) | 0.70 | 0.91 | 0.53 | W2 | W2 |
+| monotonic | 1 | 1 | 1 | W2 | W2 |
+| duty error of cko and ckob (ps) | +0.83 | +0.55 | +0.77 | W2 | W2 |
+| strobe_rx, clock_select and delay_line power (mW) | 1.55 | 1.34 | 1.87 | W2 | W2 |
 
 ## Device geometry
 
