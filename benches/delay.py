@@ -1,22 +1,23 @@
 """Strobe path bench: strobe_rx, clock_select and delay_line over every code.
 
 The strobe pins are driven from 0 to vddq with 20 ps edges through 40 ohm. clock_select
-passes ck and ckb (cal low) as cks and cksb into the line. cko and ckob each carry 2 fF for
-the divider's clock inputs, and ck, ckb, cko and ckob carry the 4 fF wire estimates of
+passes ck and ckb (cal low) as cks and cksb into the line. cko and ckob each carry 2 fF
+for the divider's clock inputs, and ck, ckb, cko and ckob carry the 4 fF wire estimates of
 circuits/read_slice.sp. The code, en, cal and half pins are driven through 300 ohm. The
 local clock lck and its complement lckb each come through the blocks bench's clock buffer
-and carry 4 fF of wire. In the static runs they toggle with a period of 9/8 strobe periods,
-so their edges cross the strobe's, and in the stepped and idle runs they sit static.
+and carry 4 fF of wire. In the static runs they toggle with a period of 9/8 strobe
+periods, so their edges cross the strobe's, and in the stepped and idle runs they sit
+static.
 
 Three runs first hold codes 0, 128 and 255 static for ten strobe periods after the
-supplies ramp from 0 V (--static adds codes 31 and 32). Each static delay is summed hop
-by hop along rdqs_t, ck, cks, every second node of the line and cko from their settled
-edges, so a first pulse lost after the preamble cannot add a period to it. The static
-delays set the schedule of the stepped run and check it, and codes 0, 128 and 255 give the
-duty error of cko and ckob and the power of the three blocks. One transient then steps through all 256 codes in
-order. A code that moves no thermometer unit changes only the loads near the end of the
-line, so it is applied 0.95 periods before its measured edge arrives and held one
-period. A code that moves a unit is applied just after the previous measured edge and
+supplies ramp from 0 V (--static adds codes 31 and 32). Each static delay is summed hop by
+hop along rdqs_t, ck, cks, every second node of the line and cko from their settled edges,
+so a first pulse lost after the preamble cannot add a period to it. The static delays set
+the schedule of the stepped run and check it, and codes 0, 128 and 255 give the duty error
+of cko and ckob and the power of the three blocks. One transient then steps through all
+256 codes in order. A code that moves no thermometer unit changes only the loads near the
+end of the line, so it is applied 0.95 periods before its measured edge arrives and held
+one period. A code that moves a unit is applied just after the previous measured edge and
 measured on the first edge launched 250 ps after it, since at ss a new unit is not settled
 60 ps after its change. Each measured edge must arrive within a quarter period of the
 static estimate, so a lost edge fails the run. The run's tail covers the longest static
@@ -24,8 +25,8 @@ delay.
 
 lost_pulses comes from the idle state. Each of the codes 31, 63, ..., 255, the heaviest
 code of each unit count, starts from the operating point with the supplies up, en low and
-the strobe static with rdqs_t low, where every load sits after a long idle. en rises at
-20 ps, the strobe toggles from 200 ps for four periods and then stays static, and the run
+the strobe static with rdqs_t low, where every load sits after a long idle. en rises at 20
+ps, the strobe toggles from 200 ps for four periods and then stays static, and the run
 ends a period after the estimated delay of the last pulse. lost_pulses is the largest
 number of those pulses that never reached cko, idle_first_pulse_ps the narrowest first
 high pulse of cko, and idle_drift_mv the largest excursion of any load node of the line
@@ -33,18 +34,19 @@ before the strobe starts, which must stay within 1 mV to show that the run began
 state.
 
 The local run passes lck and lckb (cal high) at code 0 with the strobe static, for six
-periods of 6.4 GHz from the supply ramp, and measures the last three. local_duty_error_ps is the worst high time less
-half a period of cks and cksb there, local_line_duty_error_ps the same of cko and ckob,
-local_clock_duty_error_ps that of lck and lckb themselves, and local_lost_pulses the lck
-pulses that never reached cko. select_delay_ps is the mean delay from ck and ckb to cks
-and cksb over both edges at codes 0, 128 and 255, select_duty_error_ps the worst duty error
-of cks and cksb there, and select_coupling_ps the largest spread of those hop delays over
-the settled edges of one output and direction, which lck's crossing edges would widen.
+periods of 6.4 GHz from the supply ramp, and measures the last three. local_duty_error_ps
+is the worst high time less half a period of cks and cksb there, local_line_duty_error_ps
+the same of cko and ckob, local_clock_duty_error_ps that of lck and lckb themselves, and
+local_lost_pulses the lck pulses that never reached cko. select_delay_ps is the mean delay
+from ck and ckb to cks and cksb over both edges at codes 0, 128 and 255,
+select_duty_error_ps the worst duty error of cks and cksb there, and select_coupling_ps
+the largest spread of those hop delays over the settled edges of one output and direction,
+which lck's crossing edges would widen.
 
 Run with --half to add the sweep and the idle runs at 3.2 GHz with half = 1, and with
 --static to run only the five static codes and the idle runs. duty_error_ps is the worst
-high time less half a period of cko and ckob, and power_mw the largest power of the
-three blocks, over codes 0, 128 and 255. select_power_mw is clock_select's share, with lck
+high time less half a period of cko and ckob, and power_mw the largest power of the three
+blocks, over codes 0, 128 and 255. select_power_mw is clock_select's share, with lck
 running. receiver_duty_error_ps, receiver_swing_v and receiver_power_mw are the same for
 strobe_rx alone, on ck and ckb. cpu_seconds is the CPU time of the bench's ngspice runs.
 """
