@@ -83,7 +83,7 @@ The present delay line (doc/blocks.md, Delay line: one chain of 35 stages with t
 
 The largest step of every run is the last step into bit 4, code 239 to 240, the only one with unit 7's node 29 loaded just before bit 4's node 30, and at ss it leaves 0.16 ps to the 2.5 ps row. The worst duty error is cko's high time, long by 0.66 to 0.95 ps, except at ss with wire = 2, where it is ckob's. It moves by at most 0.1 ps over codes 0, 128 and 255 (the same runs' static files) and leaves 0.05 ps to the row at tt with wire = 1.
 
-Those runs fed the line from strobe_rx directly. With clock_select between them (doc/calibration.md, Clock select) the bench also runs the select's local clock run and prints the select's own figures. `signoff sim signoff/read_slice.toml delay --corner C --out build/sim_delay_C` (tt at commit bb05436, ss and ff at a9e64ef) and `--at wire=2 --out build/sim_delay_C_w2B` at ss and ff (commit 9872263), schematic, met every delay row in all five runs (doc/blocks.md, Delay line). The delay of code 0 grew by 10.8, 14.9 and 8.4 ps at tt, ss and ff, the largest step and the range moved by at most 0.03 and 0.1 ps, and no pulse was lost from the idle state. The worst duty error became ckob's, +0.83, +0.55 and +0.77 ps at tt, ss and ff. tt with wire = 2 was not run with the present select.
+Those runs fed the line from strobe_rx directly. With clock_select between them (doc/calibration.md, Clock select) the bench also runs the select's local clock run and prints the select's own figures. `signoff sim signoff/read_slice.toml delay --corner C --out build/sim_delay_C_final`, with `--at wire=2 --out build/sim_delay_C_w2` for wire = 2 (schematic, commit ac39b65), met every delay row in all six runs except strobe_duty at ss with wire = 2, where cko's duty error is 1.04 ps at code 255 (doc/blocks.md, Delay line). The delay of code 0 grew by 8.8 to 17.0 ps, the largest step and the range moved by at most 0.04 and 0.2 ps, and no pulse was lost from the idle state.
 
 The next table holds `benches/delay.py --static` on strobe_rx and the two-chain delay line that came before, run by hand with SIGNOFF_CORNER and SIGNOFF_WIRE (schematic). The line and strobe_rx were not changed, so their delays, duty error and power are the ones of the sign-off runs before the idle check. The static figures below are codes 0, 31, 32 and 255 alone, and the carry step there is only the first one. The full sweep at ss with wire = 2 (carries of -0.92 to -1.14 ps) was run before this revision and was not rerun.
 

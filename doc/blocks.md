@@ -56,19 +56,19 @@ Each loaded pair has one rising and one falling node at every edge, and stage 15
 
 ckib is not used inside the line, since strobe_rx's cross-coupled outputs hold ck and ckb complementary and clock_select passes both through matched gates. half is not used either: the gated half stages of the earlier lines moved the delay by under 4 %, and half rate is to be built later, so the port stays only for read_slice's wiring.
 
-The table holds the delay bench with strobe_rx and clock_select in front of the line, `signoff sim signoff/read_slice.toml delay --corner C` (tt at commit bb05436, ss and ff at commit a9e64ef) and `--at wire=2` (commit 9872263) for the wire 2 columns (schematic, doc/block_benches.md and doc/calibration.md). Every delay row is met in all WIRERUNS runs. The line fed by strobe_rx directly gave delays of code 0 of 327.9, 458.1 and 251.3 ps at tt, ss and ff and duty errors of +0.95, +0.88 and +0.88 ps.
+The table holds the delay bench with strobe_rx and clock_select in front of the line, `signoff sim signoff/read_slice.toml delay --corner C`, with `--at wire=2` for the wire 2 columns (schematic, commit ac39b65, doc/block_benches.md and doc/calibration.md). Every delay row is met in all six runs except strobe_duty at ss with wire = 2 (signoff/pending). The line fed by strobe_rx directly gave delays of code 0 of 327.9, 458.1 and 251.3 ps at tt, ss and ff and duty errors of +0.95, +0.88 and +0.88 ps (+0.73 ps at ss with wire = 2).
 
-| whole delay bench (schematic) | tt | ss | ff | ss, wire 2 | ff, wire 2 |
-|---|---|---|---|---|---|
-| lost_pulses, worst of the eight idle codes | 0 | 0 | 0 | W2 | W2 |
-| narrowest first cko pulse from idle (ps) | 78.3 | 76.8 | 78.6 | W2 | W2 |
-| delay of code 0 (ps) | 338.7 | 473.0 | 259.7 | W2 | W2 |
-| range (ps) | 199.4 | 264.1 | 162.1 | W2 | W2 |
-| largest step (ps) | 1.70 | 2.34 | 1.31 | W2 | W2 |
-| smallest step (ps) | 0.70 | 0.91 | 0.53 | W2 | W2 |
-| monotonic | 1 | 1 | 1 | W2 | W2 |
-| duty error of cko and ckob (ps) | +0.83 | +0.55 | +0.77 | W2 | W2 |
-| strobe_rx, clock_select and delay_line power (mW) | 1.55 | 1.34 | 1.87 | W2 | W2 |
+| whole delay bench (schematic) | tt | ss | ff | tt, wire 2 | ss, wire 2 | ff, wire 2 |
+|---|---|---|---|---|---|---|
+| lost_pulses, worst of the eight idle codes | 0 | 0 | 0 | 0 | 0 | 0 |
+| narrowest first cko pulse from idle (ps) | 78.6 | 77.2 | 78.8 | 78.2 | 75.9 | 78.6 |
+| delay of code 0 (ps) | 339.3 | 473.9 | 260.1 | 361.5 | 512.2 | 273.0 |
+| range (ps) | 199.4 | 264.1 | 162.1 | 204.9 | 273.1 | 165.4 |
+| largest step (ps) | 1.69 | 2.34 | 1.30 | 1.63 | 2.08 | 1.28 |
+| smallest step (ps) | 0.71 | 0.91 | 0.55 | 0.69 | 0.86 | 0.49 |
+| monotonic | 1 | 1 | 1 | 1 | 1 | 1 |
+| duty error of cko and ckob (ps) | +0.88 | +0.94 | +0.94 | +0.69 | +1.04 | +0.80 |
+| strobe_rx, clock_select and delay_line power (mW) | 1.55 | 1.34 | 1.86 | 1.66 | 1.46 | 1.96 |
 
 ## Device geometry
 

@@ -144,7 +144,7 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - An AOI22 for each output, with the strobe's and the local clock's PMOS each in parallel with a select PMOS, let the idle lck's PMOS add its drive to the strobe's pull-up whenever lck was low. With lck toggling at 9/8 of the strobe period, the hop from ck to the select's output moved by 2.0 ps from edge to edge, and the delay line's nodes by 3.0 ps, at tt (static run of code 0 of benches/delay.py's functions, schematic). Each output is now two tristate inverters with the select devices next to the output, which left 0.01 to 0.04 ps at tt, ss and ff.
 - A transmission-gate multiplexer (6 fins each way) added only 1.3 to 2.7 ps, but it passes strobe_rx's duty error uninverted, and the delay line's cko and ckob came out 0.99, 1.32 and 0.82 ps long at tt, ss and ff, over the strobe_duty row at ss (static runs of code 0, schematic). Not kept.
 - Tristate inverters of n 4 and p 5 fins per device left the strobe's output 1.0 ps short at tt, and n 4 and p 6 fins 0.55 ps long. The delay line's cko came out 0.5 to 1.0 ps longer than its input, and cko's and ckob's errors summed to about 1.4 ps at tt whatever the input. A local branch of n 3 and p 4 fins moved its own skew by 0.95 ps from ss to ff, short at ss, where the select's inversion of lck's own error from the clock buffer (0.89 ps long at ss, 0.32 at ff) adds to it, so cks came out 1.34 ps short at ss. The local branch now has n 5 and p 7 fins per device, whose skew moves by about 0.5 ps. Static runs of code 0 and the local run of benches/delay.py's functions, schematic.
-- A strobe branch of n 5 and 6, p 7 and 8 fins brings cko and ckob to about equal errors, +0.57 and +0.83 ps at tt, and strobe_duty to 0.83, 0.55 and 0.77 ps at tt, ss and ff (`signoff sim signoff/read_slice.toml delay --corner C` at commit a9e64ef). The model's window width error at tt rose from 0.43 to 0.92 ps with it, though (`signoff sim signoff/read_slice.toml blocks --corner tt`). ckob lags cko by about 4.5 ps, so the divider's phases rise on ckob's edges and the windows alternate by ckob's duty error, which had been 0.45 ps without the select. The select can move ckob's error only against cko's. n 5 and p 7 fins in the strobe branch (commit ac39b65) brought the window width error at tt to 0.58 ps and ckob's error to 0.54, 0.14 and 0.52 ps at tt, ss and ff, with strobe_duty at 0.88, 0.94 and 0.94 ps. With every wire load doubled at ss, though, strobe_rx's ck is only 0.17 ps long, the inversion left cks 0.49 ps long, and the delay line made cko 1.04 ps long at code 255, over the row (`--at wire=2`). The strobe branch went back to n 5 and 6, p 7 and 8 fins, which left the delay line's outputs within 0.26 ps there (static runs of codes 0 and 255). Open: the windows at tt carry about 0.5 ps more of ckob's error than without the select.
+- A strobe branch of n 5 and 6, p 7 and 8 fins brought cko and ckob to about equal errors, +0.57 and +0.83 ps at tt, and strobe_duty to 0.83, 0.55 and 0.77 ps at tt, ss and ff (`signoff sim signoff/read_slice.toml delay --corner C` at commit a9e64ef). The model's window width error at tt rose from 0.43 to 0.92 ps with it, though (`signoff sim signoff/read_slice.toml blocks --corner tt`). ckob lags cko by about 4.5 ps, so the divider's phases rise on ckob's edges and the windows alternate by ckob's duty error, which had been 0.45 ps without the select. The select can move ckob's error only against cko's. With n 5 and p 7 fins (commit ac39b65) the window width error at tt is 0.58 ps and strobe_duty 0.88, 0.94 and 0.94 ps, but with every wire load doubled at ss strobe_rx's ck is only 0.17 ps long, the inversion leaves cks 0.49 ps long, and the delay line makes cko 1.04 ps long at code 255, over the row (`--at wire=2`). Back at n 5 and 6, p 7 and 8 fins (commit 9872263) that run gave 0.26 ps, but ckob came out 1.02 ps long at ff with wire = 2. n 6 and 7, p 9 and 9 fins gave 0.41 ps at ss and 0.99 ps at ff with wire = 2 (static runs of codes 0 and 255) and 0.77 ps of ckob's error at tt. n 5 and p 7 fins were kept for the windows, and strobe_duty at ss with wire = 2 is open (signoff/pending).
 
 ## Lane
 - The operating point of the whole lane did not converge with KLU or the default solver, even with gmin stepping. The lane starts from 0 V with its supplies ramped in 100 ps, and vref starts at its final value.
