@@ -53,6 +53,6 @@ The table holds `signoff sim signoff/read_slice.toml delay --corner C --out buil
 
 The strobe path's delay grows by 11.4 ps at tt, 15.8 ps at ss and 8.8 ps at ff, of which the select's own hop is 9.6, 13.6 and 7.2 ps and the rest the heavier load on ck and ckb. The select's own duty error on lck leaves 0.21 ps to its row at ss, where the clock buffer's +0.89 ps comes through inverted. The delay line adds its own error to the local clock, so cko's duty error in calibration reaches 1.32 ps at ff. No row holds it. The lck pulses are counted at the delay line's cko, so every pulse passed both blocks.
 
-The blocks bench's strobe run of the whole read slice (`signoff sim signoff/read_slice.toml blocks --corner tt --out build/sim_blocks_tt_5757` at commit ac39b65, model on schematic block runs) gave a fixed delay of 397.32 ps against 385.96 ps on commit 9fa4ad3 (the same command), a code step of 0.7858 ps against 0.7855 ps, and a window width error of 0.58 ps against 0.43 ps, as ckob's duty error at tt rose from 0.45 ps to 0.54 ps. The centre code of the model's bathtub moved from 8 to 93, one UI less the 11.4 ps. The same command at ss and ff (commit c316580) gave 396.27 and 308.27 ps against 536.9 and 299.3 ps in doc/model.md. At ss the strobe path's power-up wave now reaches the divider after rst's release and opens a window before the first strobe edge, so that run pairs each window with the strobe edge a period earlier (536.9 + 15.8 - 156.25 ps, doc/failures.md). The lane was not run with the select, and the committed lane parameters (model/lane_parameters) were not rebuilt.
+The blocks bench's strobe run of the whole read slice (`signoff sim signoff/read_slice.toml blocks --corner tt --out build/sim_blocks_tt_5757` at commit ac39b65, model on schematic block runs) gave a fixed delay of 397.32 ps against 385.96 ps on commit 9fa4ad3 (the same command), a code step of 0.7858 ps against 0.7855 ps, and a window width error of 0.58 ps against 0.43 ps, as ckob's duty error at tt rose from 0.45 ps to 0.54 ps. The centre code of the model's bathtub moved from 8 to 93, one UI less the 11.4 ps. The same command at ss and ff (commit c316580) gave 396.27 and 308.27 ps against 536.9 and 299.3 ps in doc/model.md. At ss the strobe path's power-up wave now reaches the divider after rst's release and opens a window before the first strobe edge, so that run pairs each window with the strobe edge a period earlier (about 536.9 + 15.8 - 156.25 ps, doc/failures.md). The lane was not run with the select, and the committed lane parameters (model/lane_parameters) were not rebuilt.
 
 The delay bench took 728.6 CPU seconds at tt before (commit 9fa4ad3) and 725.2 s with the select (commit ac39b65), and 861.1 and 875.5 s in two other runs with the select (commits a9e64ef and bb05436) while the machine was more loaded. Measured back to back on one machine state, the three static runs took 78.3 s without the select and 89.8 s with it and the crossing lck, and the local run takes 17.5 s, so the select adds about 30 CPU seconds of static and local runs a corner besides its 18 device lines in the sweep and the idle runs.
