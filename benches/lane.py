@@ -31,7 +31,7 @@ BENCHES = Path(__file__).resolve().parent
 COMMITTED_PARAMETERS = BENCHES.parent / "model" / "lane_parameters"
 
 UI = sources.UI
-CELLS = ["vref_gen", "bias_gen", "strobe_rx", "delay_line", "divider", "window_gen",
+CELLS = ["vref_gen", "bias_gen", "strobe_rx", "clock_select", "delay_line", "divider", "window_gen",
          "integrator", "trim_dac", "slicer", "retimer", "demux", "tx_driver", "cal_switch"]
 TRIM_PINS = [f"sign{path}" for path in range(4)] + [f"trim{path}_{bit}" for path in range(4) for bit in range(5)]
 TOP = spice.CIRCUITS / "read_slice.sp"
@@ -108,9 +108,12 @@ def controls(code, settling, stop, half=0):
               f"nrst_p rst rst_b vdd_logic vdd_logic pmos_lvt l=20n nfin=2 {spice.junctions(2)}",
               f"nrst_n rst rst_b 0 0 nmos_lvt l=20n nfin=2 {spice.junctions(2)}",
               f"vdd_logic vdd_logic 0 {logic_supply}"]
-    lines += ["* controller's free-running 6.4 GHz clock for bias_gen through the blocks bench's clock buffer,",
-              "* its last buffer counted in the read energy",
-              *lck_source(stop), "xlck lck_source lck vdd 0 phase_driver", *spice.phase_driver()]
+    lines += ["* controller's free-running 6.4 GHz clock for bias_gen and clock_select and its complement,",
+              "* each through the blocks bench's clock buffer, their last buffers counted in the read energy",
+              *lck_source(stop), *lck_source(stop, complement=True),
+              "xlck lck_source lck vdd 0 phase_driver", "xlckb lckb_source lckb vdd 0 phase_driver",
+              *spice.phase_driver()]
+    lines += ["* clock_select passes the strobe", "vlocal local 0 0"]
     return lines
 
 
@@ -128,20 +131,22 @@ def lck_delay():
     return delay
 
 
-def lck_source(stop):
-    """lck's source until STOP, behavioural like the data's (readslice.sources.pwl_source)."""
-    points = [(0.0, 0)]
+def lck_source(stop, complement=False):
+    """lck's source until STOP, or lckb's, behavioural like the data's (readslice.sources.pwl_source)."""
+    low, high = (1, 0) if complement else (0, 1)
+    points = [(0.0, low)]
     rise = lck_delay()
     while rise < stop:
-        points += [(rise, 0), (rise + sources.EDGE, 1), (rise + UI, 1), (rise + UI + sources.EDGE, 0)]
+        points += [(rise, low), (rise + sources.EDGE, high), (rise + UI, high), (rise + UI + sources.EDGE, low)]
         rise += LCK_PERIOD
-    return sources.pwl_source("lck", "lck_source", "0", points, "{vdd}", breakpoints=False)
+    name = "lckb" if complement else "lck"
+    return sources.pwl_source(name, f"{name}_source", "0", points, "{vdd}", breakpoints=False)
 
 
 def top_instance():
     ports = (["vdd", "0", "vddq", "dq", "rdqs_t", "rdqs_c", "en", "rst", "half"]
              + [f"code{bit}" for bit in range(8)] + ["oe", "txd"] + [f"seg{bit}" for bit in range(8)]
-             + [f"rx{bit}" for bit in range(8)] + ["ck_rd2", "ck_rd4", "lck", "cal"] + TRIM_PINS)
+             + [f"rx{bit}" for bit in range(8)] + ["ck_rd2", "ck_rd4", "lck", "lckb", "local", "cal"] + TRIM_PINS)
     return "xslice " + " ".join(ports) + " read_slice"
 
 
