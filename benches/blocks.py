@@ -83,8 +83,8 @@ CODE_EDGE = 20e-12                  # register outputs' edges on the trim pins
 CODE_LEAD = 1.25 * UI               # code changes this long before dq's, after the decision
 
 # Strobe run
-RELEASE = 0.4e-9
-STROBE_START = 0.6e-9
+RELEASE = 0.8e-9
+STROBE_START = 1.0e-9
 STROBE_BITS = 20
 STROBE_TAIL_UI = 10
 SETTLED_WINDOWS = 3

@@ -146,7 +146,7 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - Tristate inverters of n 4 and p 5 fins per device left the strobe's output 1.0 ps short at tt, and n 4 and p 6 fins 0.55 ps long. The delay line's cko came out 0.5 to 1.0 ps longer than its input, and cko's and ckob's errors summed to about 1.4 ps at tt whatever the input. A local branch of n 3 and p 4 fins moved its own skew by 0.95 ps from ss to ff, short at ss, where the select's inversion of lck's own error from the clock buffer (0.89 ps long at ss, 0.32 at ff) adds to it, so cks came out 1.34 ps short at ss. The local branch now has n 5 and p 7 fins per device, whose skew moves by about 0.5 ps. Static runs of code 0 and the local run of benches/delay.py's functions, schematic.
 - A strobe branch of n 5 and 6, p 7 and 8 fins brought cko and ckob to about equal errors, +0.57 and +0.83 ps at tt, and strobe_duty to 0.83, 0.55 and 0.77 ps at tt, ss and ff (`signoff sim signoff/read_slice.toml delay --corner C` at commit a9e64ef). The model's window width error at tt rose from 0.43 to 0.92 ps with it, though (`signoff sim signoff/read_slice.toml blocks --corner tt`). ckob lags cko by about 4.5 ps, so the divider's phases rise on ckob's edges and the windows alternate by ckob's duty error, which had been 0.45 ps without the select. The select can move ckob's error only against cko's. With n 5 and p 7 fins (commit ac39b65) the window width error at tt is 0.58 ps and strobe_duty 0.88, 0.94 and 0.94 ps, but with every wire load doubled at ss strobe_rx's ck is only 0.17 ps long, the inversion leaves cks 0.49 ps long, and the delay line makes cko 1.04 ps long at code 255, over the row (`--at wire=2`). Back at n 5 and 6, p 7 and 8 fins (commit 9872263) that run gave 0.26 ps, but ckob came out 1.02 ps long at ff with wire = 2. n 6 and 7, p 9 and 9 fins gave 0.41 ps at ss and 0.99 ps at ff with wire = 2 (static runs of codes 0 and 255) and 0.77 ps of ckob's error at tt. n 5 and p 7 fins were kept for the windows, and strobe_duty at ss with wire = 2 is open (signoff/pending).
 
-- With the select in the path the blocks bench's strobe run at ss (`signoff sim signoff/read_slice.toml blocks --corner ss` at commit c316580) printed a fixed delay of 396.27 ps and a first window 152.2 ps before its strobe edge, against 536.9 and 544.3 ps before. The strobe path settles from the supply ramp in a wave that leaves the delay line's ckd at 120.8, 312.9, 341.2 and 473.2 ps, and its last edge, now 15.8 ps later, reaches the divider after rst's release at 0.4 ns and opens path 0's window at 484.5 ps, before the strobe's first edge. The run then pairs each window with the strobe edge a period earlier, so the printed fixed delay is about 536.9 + 15.8 - 156.25 ps. After a real idle the line is settled when rst falls, so this is the bench's power-up start, but the lane's release at 0.45 ns is as close. Open: rst's release in the blocks and lane benches after the strobe path's power-up wave at ss.
+- With the select in the path the blocks bench's strobe run at ss (`signoff sim signoff/read_slice.toml blocks --corner ss` at commit c316580) printed a fixed delay of 396.27 ps and a first window 152.2 ps before its strobe edge, against 536.9 and 544.3 ps before. The strobe path settles from the supply ramp in a wave that leaves the delay line's ckd at 120.8, 312.9, 341.2 and 473.2 ps, and its last edge, now 15.8 ps later, reaches the divider after rst's release at 0.4 ns and opens path 0's window at 484.5 ps, before the strobe's first edge. The run then pairs each window with the strobe edge a period earlier, so the printed fixed delay is about 536.9 + 15.8 - 156.25 ps. After a real idle the line is settled when rst falls, so this is the bench's power-up start, but the lane's release at 0.45 ns is as close. Fixed: the strobe run now releases rst at 0.8 ns and starts the strobe at 1.0 ns, and at ss it printed a fixed delay of 553.42 ps and its first window 561.28 ps after its strobe edge (`signoff sim signoff/read_slice.toml blocks --corner ss` after the merge of the clock select). The lane's bursts now start from the settled idle lane, so its strobe path is settled when rst falls.
 
 ## Lane
 - The operating point of the whole lane did not converge with KLU or the default solver, even with gmin stepping. The lane starts from 0 V with its supplies ramped in 100 ps, and vref starts at its final value.

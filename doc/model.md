@@ -45,7 +45,7 @@ Every run takes steps of at most 2 ps. Against 1 ps at tt the worst-case held ey
 |---|---|---|
 | pulses | one-UI pulses from the 40 ohm DRAM drivers through channel/interposer.sp. The pad carries the disabled tx_driver, four integrators (path 0 integrating with its outputs held by dump, the others shut), bias_gen, vref_gen and the wire loads of read_slice.sp, and the strobe pins carry strobe_rx. A strobe step starts with the victim's pulse. | pulse responses, the strobe's delay to the pad |
 | transfer | bias_gen, vref_gen, window_gen, one integrator with its trim_dac and its slicer. The four phases and the 6.4 GHz local clock leave ideal-timed sources through copies of the divider's output buffer (readslice.spice.phase_driver), and each phase carries 4 fF of wire, 2.5 fF of retimer and demux gates (estimate) and the window_gen of the other three paths, as in the integrator bench. dq comes from a 40 ohm source and changes in the idle quarter of each cycle. en rises at 0.5 ns with dq 100 mV above vref for 24 windows, then 19 levels from −240 to +240 mV take one window each at trim code 0, then dq stays at vref while the trim code steps from −31 to −1 and from +1 to +31, one window each (−31 and +1 three). | held outp less outn at sclk's rise against the window average of dq less vref, bias settling, the trim DAC's step, range and monotonicity (doc/calibration.md) |
-| strobe | the whole read slice at code 0 with rst released at 0.4 ns and 20 strobe edges from 0.6 ns, plus two more strobe_rx, clock_select and delay_line paths at codes 128 and 255 on the same pins | fixed delay, code step, the four window widths |
+| strobe | the whole read slice at code 0 with rst released at 0.8 ns and 20 strobe edges from 1.0 ns, plus two more strobe_rx, clock_select and delay_line paths at codes 128 and 255 on the same pins | fixed delay, code step, the four window widths |
 
 Each level's window in the transfer run is the first to open after its change, from win_b's measured edges. The change's whole 20 ps edge must fall while win_b is high, the next change must come after that window closes, and dq must stay within 2 mV of its window average from the opening to the closing, or the run fails. The held value is outp less outn at the first rising sclk after the opening, within a cycle. The bias has settled at the first decision after which every held value stays within 5 % of its final value, and the settling time is counted from en. The fixed delay runs from a strobe edge's crossing at the pad to the fall of path 0's win_b, pairing the n-th window with the 2n-th rising strobe edge and averaging the last three windows, which must agree within 1 ps. The delay lines' edges are paired with the strobe's from the end of the burst, because at ss the line at code 255 swallows the strobe's first edge. The code step is the delay of code 255 less code 0, over 255.
 
