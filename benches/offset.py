@@ -58,9 +58,10 @@ PATHS = 4
 SEEDS = 16
 FIRST_SEED = 11000
 FIRST = 0.3e-9                  # first window of path 0
-SETTLE = 2                      # windows of each path before its first step
+SETTLE = 3                      # windows of each path before its first step
 WINDOWS = 1                     # windows a step
 TOP_WINDOWS = 3                 # the top bit's step: the DAC settles for about 1 ns after code 0
+STAIR_WINDOWS = 2               # the staircase's first step: the DAC settles after the last code change
 SAMPLE = 117e-12                # q read 1.5 UI after sclk rises, in the dump UI
 MIDDLE = 32                     # staircase level of vref
 LSB = 0.5e-3                    # staircase unit
@@ -76,7 +77,8 @@ BIAS_NODES = ["pbias", "nbias", "xbias.pcore", "xbias.degen"]
 
 # Search
 
-def replay(decisions, settle=SETTLE, windows=WINDOWS, top_windows=TOP_WINDOWS, stair_steps=STAIR_STEPS):
+def replay(decisions, settle=SETTLE, windows=WINDOWS, top_windows=TOP_WINDOWS, stair_windows=STAIR_WINDOWS,
+           stair_steps=STAIR_STEPS):
     """State of one path's controller in each window, from its decisions (0 or 1).
 
     Returns a list of dicts, one a window: step (None while settling, or in a window whose
@@ -123,7 +125,7 @@ def replay(decisions, settle=SETTLE, windows=WINDOWS, top_windows=TOP_WINDOWS, s
                 state["low"] = state["level"]
             state["level"] = (state["low"] + state["high"]) // 2
         step += 1
-        left = top_windows if step == 2 else windows
+        left = top_windows if step == 2 else stair_windows if step == SEARCH_STEPS else windows
     return result
 
 
@@ -263,7 +265,7 @@ def analyse(windows, stair_steps=STAIR_STEPS):
 
 def compile_controller(folder):
     """offset_control.vvp in FOLDER, with the bench's constants."""
-    parameters = {"SETTLE": SETTLE, "WINDOWS": WINDOWS, "TOP_WINDOWS": TOP_WINDOWS, "SAMPLE": round(SAMPLE * 1e12),
+    parameters = {"SETTLE": SETTLE, "WINDOWS": WINDOWS, "TOP_WINDOWS": TOP_WINDOWS, "STAIR_WINDOWS": STAIR_WINDOWS, "SAMPLE": round(SAMPLE * 1e12),
                   "GAIN_STEP": GAIN_STEP, "STAIR_STEPS": STAIR_STEPS, "IGNORED": round(IGNORED * 1e12)}
     command = ["iverilog", "-g2005", "-o", str(Path(folder) / "offset_control.vvp")]
     command += [f"-Poffset_control.{name}={value}" for name, value in parameters.items()]
@@ -273,7 +275,7 @@ def compile_controller(folder):
 
 
 def windows_each_path():
-    return SETTLE + WINDOWS * (SEARCH_STEPS + STAIR_STEPS - 1) + TOP_WINDOWS
+    return SETTLE + WINDOWS * (SEARCH_STEPS + STAIR_STEPS - 2) + TOP_WINDOWS + STAIR_WINDOWS
 
 
 def stop_time():

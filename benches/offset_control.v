@@ -5,9 +5,10 @@
 // step of dq between the sign and the first bit, and then a successive approximation of
 // its own dq source around vref. d_cosim maps the ports in order, each from its top bit down.
 module offset_control #(
-  parameter integer SETTLE = 2,       // windows of a path before its first step
+  parameter integer SETTLE = 3,       // windows of a path before its first step
   parameter integer WINDOWS = 1,      // windows a step, the decision taken in the last
   parameter integer TOP_WINDOWS = 3,  // windows of the top bit's step, the first after code 0
+  parameter integer STAIR_WINDOWS = 2, // windows of the staircase's first step, after the last code change
   parameter integer SAMPLE = 117,     // ps from sclk's rise to reading q
   parameter integer GAIN_STEP = 16,   // dq of the gain window, in staircase units
   parameter integer STAIR_STEPS = 5,
@@ -94,7 +95,7 @@ module offset_control #(
           level[path] = (low[path] + high[path]) / 2;
         end
         step[path] = step[path] + 1;
-        left[path] = step[path] == 2 ? TOP_WINDOWS : WINDOWS;
+        left[path] = step[path] == 2 ? TOP_WINDOWS : step[path] == 8 ? STAIR_WINDOWS : WINDOWS;
       end
       seen[path] = seen[path] + 1;
     end

@@ -93,7 +93,7 @@ def test_missing_staircase_steps_fail():
 
 def test_replay_follows_train_seq():
     # sign 0, then bit 4 overshoots, bits 3 to 0 kept: code 15, and the look at 16 overshoots
-    decisions = [1, 1, 0, 0, 0, 0, 1, 0, 0, 0, 0, 1] + [0] * offset.STAIR_STEPS
+    decisions = [1] * offset.SETTLE + [0, 0, 0, 0, 1, 0, 0, 0, 0, 1] + [0] * (offset.STAIR_STEPS + 1)
     states = offset.replay(decisions)
     steps = offset.step_windows(states)
     assert steps[0] == offset.SETTLE
@@ -102,6 +102,7 @@ def test_replay_follows_train_seq():
     assert states[steps[8]]["code"] == 15
     assert states[steps[1]]["level"] == offset.MIDDLE + offset.GAIN_STEP
     assert [states[steps[8 + k]]["level"] for k in range(offset.STAIR_STEPS)] == [32, 48, 56, 60, 62]
+    assert steps[9] == steps[7] + offset.STAIR_WINDOWS + 1
 
 
 def test_replay_rejects_garbled_decisions():
