@@ -5,7 +5,7 @@ CONFIG := signoff/read_slice.toml
 CORNER ?= tt
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all setup build lane delay blocks parameters logic synth flow flow_plot crossed bias_startup bias_sensitivity integrator_mismatch slicer_offset window_mismatch wire2 datasheet tables test pytest signoff clean
+.PHONY: all setup build lane delay blocks parameters logic synth flow flow_plot crossed bias_startup bias_sensitivity integrator_mismatch offset_step slicer_offset window_mismatch wire2 datasheet tables test pytest signoff clean
 
 all: build
 
@@ -55,6 +55,10 @@ integrator_mismatch: build
 # Trip shift of the slicer for one sigma on each device at tt, with four whole draws as a check
 slicer_offset: build
 	SIGNOFF_CORNER=tt $(PYTHON) benches/slicer_offset.py --jobs 2 --draws 4
+
+# Offset bench's seed 11000 at tt with a 2 ps and a 1 ps maximum step, side by side
+offset_step: build
+	SIGNOFF_CORNER=tt $(PYTHON) benches/offset.py --compare-step 1p
 
 # Window width under mismatch of window_gen and the integrator's window drivers, 16 seeds at ss with every wire load doubled
 window_mismatch: build
