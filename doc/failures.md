@@ -188,3 +188,8 @@ Each failure met while building the read slice, with its cause and fix, newest a
 ## bias_gen and lck
 - bias_gen's current followed lck's edges. lck fed one phase NAND directly and the other through a 2-fin inverter, and the non-overlap loop took 33 of the 78 ps half period at ss, so the 64-fin switches did not settle the capacitor in either phase. lck from two kit inverters of 2 and 3 fins on 4 fF rose in 41 ps at ss, which cut one phase from 38.5 to 23.0 ps and the tails' current by 10.7 %. With every wire load doubled that lck swung only from 0.06 to 0.48 V, one phase never turned on and the tails carried about 3 uA (probe deck of bias_gen and one tail, schematic). lck now passes a NAND with en (4 fins of load), a flip-flop divides it by two on its falling edges, and two 50 fF capacitors take turns, each with at least 89 ps to settle at ss. The two drives now give the same current within 0.04 % at tt, ss and ff and at ss with wire = 2 (doc/integrator.md, lck drive). This closes bias_gen's part of the open lck note above. The lane bench's lck drive is unchanged.
 - The divider's first stage floats while its clock is held, and with a one-σ shift on the flip-flop's output PMOS the sensitivity bench found no operating point (singular at the phase NANDs). A 1-fin NMOS on en_b now holds the first stage low while en is low.
+
+## Offset bench
+- The first controller drove one 48-bit output vector, and the transient stalled at 0 s whenever a bit in the middle of it was high at the start (ngspice 45's d_cosim under Icarus; a constant with only the top or bottom 12 bits high ran). One 12-bit output port a path fixed it.
+- The bench's replay of the search counted a step's windows only once, so it expected code 0 where the pins held 16, and the check of every window's pins against the replay stopped the run. The count now restarts at every step.
+- The first staircase step was decided in the first window after the look at the next code up, where the DAC had not settled: after code 4 to 3 the held value was 1.25 mV off the settled line at tt, and ten after-trim offsets at tt lay outside their bracket, by up to 1.44 mV. The staircase's first step now waits one window (eae9469), and none lay outside at ss.
