@@ -155,9 +155,9 @@ xtrim3_3 trim3_3_b trim3_3 supply 0 pin_driver
 xtrim3_4 trim3_4_b trim3_4 supply 0 pin_driver
 xsign3 sign3_b sign3 supply 0 pin_driver
 
-* The first Newton step of the operating point meets nodes that only leakage defines,
-* so the operating point goes straight to gmin stepping.
-.option noopiter
+* The operating point starts with a plain Newton step: with noopiter, seed 11008 at ff
+* failed its operating point with bias_gen's levels held, where without it source
+* stepping found it.
 
 .control
 set wr_singlescale
