@@ -155,9 +155,10 @@ xtrim3_3 trim3_3_b trim3_3 supply 0 pin_driver
 xtrim3_4 trim3_4_b trim3_4 supply 0 pin_driver
 xsign3 sign3_b sign3 supply 0 pin_driver
 
-* The operating point starts with a plain Newton step: with noopiter, seed 11008 at ff
-* failed its operating point with bias_gen's levels held, where without it source
-* stepping found it.
+* With bias_gen's levels held and the supplies steady, the operating point failed at ff
+* (0 C) for seed 11008 with noopiter and for seed 11010 without it. 1 Tohm from every node
+* to ground, under 1 pA, lets it start from a plain Newton step at every corner.
+.option rshunt=1e12
 
 .control
 set wr_singlescale

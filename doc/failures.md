@@ -194,3 +194,4 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - The bench's replay of the search counted a step's windows only once, so it expected code 0 where the pins held 16, and the check of every window's pins against the replay stopped the run. The count now restarts at every step.
 - The first staircase step was decided in the first window after the look at the next code up, where the DAC had not settled: after code 4 to 3 the held value was 1.25 mV off the settled line at tt, and four after-trim offsets at tt lay more than 0.5 mV outside their bracket, the largest by 1.44 mV (52415ae). The staircase's first step now waits one window (eae9469), and none lay outside at tt or ss.
 - At ff (0 °C) seed 11008's operating point failed with `.option noopiter`, bias_gen's levels held by .ic and the supplies steady: gmin stepping ended in NaN. Without noopiter source stepping found it, and pbias moved by 5.4 mV towards this seed's own level over the first 1.2 ns. A .nodeset of the same levels let the operating point land 190 mV away on pbias, and uic started every other node at 0 V.
+- Without noopiter, seed 11010's operating point failed at ff in turn, and with noopiter too. `.option rshunt=1e12` (1 Tohm from every node to ground, under 1 pA) found the operating points of seeds 11008 and 11010 at ff and of seed 11000 at tt and ss.
