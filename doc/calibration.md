@@ -55,20 +55,20 @@ Every path's row (pre-trim offset, sign, code, after-trim offset, flip interval,
 
 The worst paths are set by the trim DAC's mismatch at a carry, not by the search. Seed 11006 path 2 is the worst at tt and ff: it ends at code 3, 6.5 mV short of zero at tt and 9.5 mV at ff, because the step from code 3 to code 4 moves it by 10.2 and 11.9 mV against a nominal step of about 3.5 mV. At ss seed 11000 path 2 ends at code 7, 7.5 mV over zero, where code 8 is 9.8 mV further. The largest one-code step at a final code is at ff, seed 11009 path 1: code 15 to 16 moves it by 25 mV. That path's offset of -29.9 mV lands 2.5 mV from zero at code 15, but a path whose offset fell in that step would be left up to 25 mV off. The trim DAC's own estimate of the carry's σ, 1.1 to 1.7 steps (trim DAC, Mismatch), is of this size. The 16 seeds meet the row at every corner, by 0.5 mV at ff, and do not show that the DAC holds it for every path of a larger population.
 
-The flip intervals are set to 1 mV but measured on the window averages of dq less vref, which move by up to about 0.15 mV from the set levels where another path's source steps on the shared pad, so the intervals are 0.77 to 1.26 mV wide and each figure lies within 0.63 mV of its flip. At ff one after-trim offset lies outside its bracket by more than 0.5 mV (seed 11011 path 0, 4.49 mV against 0 to 3.93 mV), so a search decision or held value there was still off by about 0.6 mV, from settling or from the slicer's trip moving with the code; its figure is the staircase's. A bracket is open where the decisions at the last two codes agree at vref, which happens when the trimmed path's flip lies within a few tenths of a millivolt of vref (the after-trim offsets of the open brackets are at most 0.6 mV). The pre-trim σ of 13.4, 13.9 and 15.4 mV at tt, ss and ff is above the 11.7 mV of the 200-draw run at tt (doc/integrator.md, Mismatch), which had no trim DAC, window_gen or cal_switch drawn, and 64 paths give σ only to about ±9 %. At ff it is at the architecture's 15 mV budget. The held values at code 0 still move by up to 0.55 mV between the last settling window and the sign window on path 2, whose window is open while the phases rest before the first cycle, so its gain can be a few per cent off and its pre-trim offset about 1 mV.
+The flip intervals are set to 1 mV but measured on the window averages of dq less vref, which move by up to about 0.15 mV from the set levels where another path's source steps on the shared pad, so the intervals are 0.77 to 1.26 mV wide and each figure lies within 0.63 mV of its flip. At ff one after-trim offset lies outside its bracket by more than 0.5 mV (seed 11011 path 0, 4.49 mV against 0 to 3.93 mV), so a search decision or held value there was still off by about 0.6 mV, from settling or from the slicer's trip moving with the code. Its figure is the staircase's. A bracket is open where the decisions at the last two codes agree at vref. That happened on 9 to 15 paths a corner, whose after-trim offsets are at most 1.55 mV, where the search's decision at one of the two codes and the staircase's first decision at the final code disagree by about the size of those effects. The pre-trim σ of 13.4, 13.9 and 15.4 mV at tt, ss and ff is above the 11.7 mV of the 200-draw run at tt (doc/integrator.md, Mismatch), which had no trim DAC, window_gen or cal_switch drawn, and 64 paths give σ only to about ±9 %. At ff it is at the architecture's 15 mV budget. The held values at code 0 still move by up to 0.55 mV between the last settling window and the sign window on path 2, whose window is open while the phases rest before the first cycle, so its gain can be a few per cent off and its pre-trim offset about 1 mV.
 
 ### Time step
 
-`make offset_step` runs seed 11000 at tt with a 2 ps and a 1 ps maximum step side by side. At 52415ae, which had two settling windows and decided the staircase's first step in one window, both runs took the same sign and code on every path, the after-trim offsets moved by at most 0.0007 mV and the pre-trim offsets by at most 0.011 mV. The largest move of a step window's held value was 0.104 mV, on path 2's top bit at code 16 with 40 mV held, far from its trip; every other held value moved by at most 0.075 mV. The bench keeps the 2 ps step. The deck and step are unchanged since, and the check was not rerun at eae9469.
+`make offset_step` runs seed 11000 at tt with a 2 ps and a 1 ps maximum step side by side. At 52415ae, which had two settling windows and decided the staircase's first step in one window, both runs took the same sign and code on every path, the after-trim offsets moved by at most 0.0007 mV and the pre-trim offsets by at most 0.011 mV. The largest move of a step window's held value was 0.104 mV, on path 2's top bit at code 16 with 40 mV held, far from its trip; every other held value moved by at most 0.075 mV. The bench keeps the 2 ps step. The deck's circuit and step are unchanged since, apart from the operating point's options at 9df8d50, and the check was not rerun.
 
 ### CPU
 
-The bench took 28.0 CPU minutes at tt and 28.3 at ss (26.0 at ff, three processes), against the run plan's 12 a corner and design review R4's 10. The settling run takes 85 to 88 s of it, and each seed about 100 s for its 6.43 ns, about 15.6 CPU s a simulated ns for the deck's 540 device lines (bias_gen 75, four trim DACs 120, four slicers 100, four integrators 96, four window_gens 80, phase, lck and pin drivers 68, cal_switch 1) with 2 ps steps. Twelve minutes would need about 40 s a seed, a 2.6 ns transient at this cost. The transient is set by the search itself: 19 windows of each path, of which three settle the start, two wait for the DAC after code 0 and one before the staircase. The measured parts that could go are the settling windows (with a cleaner rest state of the phases), the top bit's wait (with a DAC that settles faster after code 0), and the window_gen copies (driving win_b, sclk and dump from kit inverters instead, about 50 device lines). None of these was tried.
+The bench took 28.0 CPU minutes at tt and 28.3 at ss (26.0 at ff, three processes), against the run plan's 12 a corner and design review R4's 10. The settling run takes 85 to 88 s of it, and each seed about 100 s for its 6.43 ns, about 15.6 CPU s a simulated ns for the deck's 540 device lines (bias_gen 75, four trim DACs 120, four slicers 100, four integrators 96, four window_gens 80, phase, lck and pin drivers 68, cal_switch 1) with 2 ps steps. Twelve minutes would need about 40 s a seed, a 2.6 ns transient at this cost. The transient is set by the search itself: 19 windows of each path, of which three settle the start, two wait for the DAC after code 0 and one before the staircase. The parts that could go are the settling windows (with a cleaner rest state of the phases), the top bit's wait (with a DAC that settles faster after code 0), and the window_gen copies (driving win_b, sclk and dump from kit inverters instead, about 50 device lines). None of these was tried.
 
 ### Not done
 
 - tt and ss were not rerun at 9df8d50, and no corner was run with every wire load doubled or at the crossed corners.
 - vref is ideal, and the pad carries only its wire and cal_switch: vref_gen, the channel, the pad's ESD and the disabled write driver are not in the deck.
-- train_seq's votes are not in the transient: one decision serves each step, and train_seq's own search with its votes is proven in the logic bench on the model.
+- train_seq's votes are not in the transient: one decision serves each step, and train_seq's own search with its votes is left to the logic bench on the model.
 - The pre-trim offset assumes that the slicer's trip as a held difference does not move with the code, and the bracket is only a cross-check.
 - The bench's CPU is over the run plan's budget (above), listed in signoff/pending.
