@@ -32,7 +32,7 @@ offset.trimmed_max_mv is the largest after-trim magnitude over every path of eve
 
 ### Results
 
-Schematic, `signoff sim signoff/read_slice.toml offset --corner C` at eae9469 for tt and ss (two processes) and at 9df8d50 for ff (three processes), wire = 1, 16 seeds of four paths at each corner. 9df8d50 differs from eae9469 only in the operating point's options (1 Tohm from every node to ground in place of noopiter, doc/failures.md), without which two seeds at ff found no operating point.
+Schematic, `signoff sim signoff/read_slice.toml offset --corner C` at eae9469 for tt and ss (two processes) and at 9df8d50 for ff (three processes), wire = 1, 16 seeds of four paths at each corner. 9df8d50 differs from eae9469 only in the operating point's options (1 Tohm from every node to ground in place of noopiter, doc/failures.md), without which two seeds at ff found no operating point. tt rerun at 9df8d50 (three processes) printed the same table, one gain 0.001 apart, in 1742 CPU s.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -67,7 +67,7 @@ The bench took 28.0 CPU minutes at tt and 28.3 at ss (26.0 at ff, three processe
 
 ### Not done
 
-- tt and ss were not rerun at 9df8d50, and no corner was run with every wire load doubled or at the crossed corners.
+- ss was not rerun at 9df8d50, and no corner was run with every wire load doubled or at the crossed corners.
 - vref is ideal, and the pad carries only its wire and cal_switch: vref_gen, the channel, the pad's ESD and the disabled write driver are not in the deck.
 - train_seq's votes are not in the transient: one decision serves each step, and train_seq's own search with its votes is left to the logic bench on the model.
 - The pre-trim offset assumes that the slicer's trip as a held difference does not move with the code, and the bracket is only a cross-check.
