@@ -216,3 +216,10 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - A code held for one window after code 0 or a sign change read low: code +1 after code 0 gave 1.24 mV and then 2.25 mV in the next window at tt, because at code 0 sum and the side fall towards 0 V and one step's current, about 1.1 uA, recharges about 5 fF to 0.25 V. A window at code 0 after code 1 read 1.30, 0.63, 0.41 and 0.31 mV in turn, the charge that sum held. The blocks bench reads code 0 on the transfer level at 0 V, where the DAC has sat at code 0 since power-up, holds +1 and -31 for three windows, and fails when the last two differ by more than a tenth of a step. Open in the circuit: a search that leaves code 0 should wait about 1 ns.
 - With each code held for one window and changed 1 UI before it, the steps alternated with bit 0: 1.97, 3.37, 1.82 and 2.90 mV from code -1 to -5 at tt, and 1.40 mV from -16 to -15 against 3.97 mV from -15 to -14. The code changes now come 2 UI before the window, right after the decision on the window before, and the steps at tt lie between 2.09 and 2.95 mV with no alternation (doc/calibration.md, Results).
 - The sources copy the tails' density and run in weak inversion, so one σ (30 mV/√fins) moves the 2 + 3-fin step's current by 28 % at tt, and the σ of the step error at the 15 to 16 carry is about 1.7 steps at tt and 1.1 at ss, against under half a step. A σ of a quarter of a step needs stacks about 14 devices long, about 90 device lines a DAC. benches/trim_mismatch.py confirms the spread over 200 draws (doc/calibration.md, Mismatch). Open: the offset bench draws the DAC's devices and judges the trimmed offset.
+
+## Offset bench
+- The first controller drove one 48-bit output vector, and the transient stalled at 0 s whenever a bit in the middle of it was high at the start (ngspice 45's d_cosim under Icarus; a constant with only the top or bottom 12 bits high ran). One 12-bit output port a path fixed it.
+- The bench's replay of the search counted a step's windows only once, so it expected code 0 where the pins held 16, and the check of every window's pins against the replay stopped the run. The count now restarts at every step.
+- The first staircase step was decided in the first window after the look at the next code up, where the DAC had not settled: after code 4 to 3 the held value was 1.25 mV off the settled line at tt, and four after-trim offsets at tt lay more than 0.5 mV outside their bracket, the largest by 1.44 mV (52415ae). The staircase's first step now waits one window (eae9469), and none lay outside at tt or ss.
+- At ff (0 °C) seed 11008's operating point failed with `.option noopiter`, bias_gen's levels held by .ic and the supplies steady: gmin stepping ended in NaN. Without noopiter source stepping found it, and pbias moved by 5.4 mV towards this seed's own level over the first 1.2 ns. A .nodeset of the same levels let the operating point land 190 mV away on pbias, and uic started every other node at 0 V.
+- Without noopiter, seed 11010's operating point failed at ff in turn, and with noopiter too. `.option rshunt=1e12` (1 Tohm from every node to ground, under 1 pA) found the operating points of seeds 11008 and 11010 at ff and of seed 11000 at tt and ss.
