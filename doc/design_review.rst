@@ -57,7 +57,9 @@ the case at present.
      - All seeds and paths side by side, each trim search in one transient, ``minutes`` on
        every bench, and the lane's CPU time per bit measured before the run plan is fixed.
      - The lane prints ``cpu_seconds_per_bit`` and the README gives it with the whole run's
-       time. The offset bench is not built yet.
+       time. The offset bench (``benches/offset.py``) runs the 16 seeds side by side, each
+       search inside one transient, and took 26.0 to 28.3 CPU minutes a corner in
+       ``signoff sim`` runs, over its 12 (signoff/pending offset_cpu_budget).
    * - R5
      - With ideal R and C at 20 %, gm T/C spans 1.39 to 3.13, and at ff the on-side output
        leaves saturation.
@@ -141,7 +143,9 @@ the case at present.
      - 32-fin input pair, with the slicer's pair and latch grown as well (T15).
      - ``benches/integrator_mismatch.py``, 200 draws at tt outside CI: 12.5 mV σ, 14.0 mV
        with the slicer's share over the lowest gain, recorded in doc/integrator.md. The
-       offset bench in CI is not built yet. The trim DAC's range is 66.7 to 95.2 mV with
+       offset bench of the sign-off run (``benches/offset.py``, 16 seeds of four paths at
+       each corner) trims every path to within 6.5, 7.5 and 9.5 mV at tt, ss and ff in
+       ``signoff sim`` runs, row offset_trimmed. The trim DAC's range is 66.7 to 95.2 mV with
        steps of at most 3.56 mV at tt, ss and ff (rows trim_dac_range and trim_dac_step,
        ``benches/blocks.py``), and its carries under mismatch are open
        (``benches/trim_mismatch.py``, signoff/pending trim_dac_carry).
@@ -246,7 +250,9 @@ the case at present.
      - ``benches/integrator_mismatch.py``, 200 draws at tt: σ of integrator plus slicer
        12.5 mV, the integrator's own 7.0 mV and the slicer's share 10.9 mV (35.2, 7.0 and
        33.0 mV with the first slicer). ``benches/slicer_offset.py`` gives each device's
-       share: the cross-coupled PMOS set it, and they grew from 6 to 40 fins.
+       share: the cross-coupled PMOS set it, and they grew from 6 to 40 fins. The offset
+       bench's pre-trim σ over 64 paths is 13.4, 13.9 and 15.4 mV at tt, ss and ff, the
+       last over the architecture's 15 mV (signoff/pending offset_sigma).
    * - T16
      - Four bursts of 127 bits put each bit on one path only.
      - medium
@@ -266,7 +272,8 @@ the case at present.
        with the divided lck and two switched capacitors (6.99 % before that change),
        against 20.16 % before the resizing. ``make integrator_mismatch`` draws each group's bias_gen:
        the 50 groups' mean gain spreads by 10.5 % at tt, about 10 % from bias_gen, above
-       8 % there (doc/integrator.md). The offset bench is not built yet.
+       8 % there (doc/integrator.md). The offset bench draws each seed's bias_gen with its
+       four paths (doc/calibration.md, Offset bench).
    * - V2
      - The half-rate bank adds only the ideal part of the output capacitance, so the gain
        at 6.4 Gb/s is about 1.44 times the full-rate gain.
@@ -389,7 +396,9 @@ the case at present.
      - high
      - One decision a search step in the bench's own controller, four paths and bias_gen
        of one seed to a deck.
-     - Not covered yet: the offset bench is not built.
+     - ``benches/offset.py``: one decision a search step in its own d_cosim controller,
+       four paths, bias_gen and cal_switch of one seed to a deck. Its CPU is in the
+       sign-off log, and it is over its budget (signoff/pending offset_cpu_budget).
    * - V15
      - The first strobe pulse after the static preamble dies near code 255 at ss, so the
        divider's start and the stored rotation depend on the code.
@@ -413,7 +422,9 @@ the case at present.
        10 mV row.
      - high
      - The dq at which the trimmed path's decision flips, to 1 mV or better.
-     - Not covered yet: the offset bench is not built.
+     - ``benches/offset.py`` finds each trimmed path's flip by a successive approximation of
+       its own dq source to 1 mV, prints the bracket of the last two codes beside it, and
+       ``tests/test_offset_measure.py`` tests the flip finder on known answers.
    * - V18
      - The lost-pulse check starts after 300 ps of static strobe from 0 V, not from the
        idle state.

@@ -194,10 +194,10 @@ def test_calibration_verdicts_known_answers(tmp_path):
     misses, residuals, expected = calibration_verdicts(model, 0b1000, good, 3.0)
     assert misses == [] and expected == 0b1000
     assert residuals == pytest.approx([2.0, -2.0, 0.5, -70.0])
-    # a swapped sign, two steps left, flags on the wrong path, the beyond path's sign
+    # a swapped sign, 10 mV left, flags on the wrong path, the beyond path's sign
     cases = {
         "sign": ([(0, 2), (0, 2), (0, 0), (0, 31)], 0b1000, ["path 0"]),
-        "two steps": ([(1, 2), (0, 1), (0, 0), (0, 31)], 0b1000, ["path 1"]),
+        "untrimmed": ([(1, 2), (0, 0), (0, 0), (0, 31)], 0b1000, ["path 1"]),
         "order": (good, 0b0001, ["path 0", "path 3"]),
         "unflagged": (good, 0b0000, ["path 3"]),
         "beyond sign": ([(1, 2), (0, 2), (0, 0), (1, 31)], 0b1000, ["path 3"]),
@@ -208,7 +208,8 @@ def test_calibration_verdicts_known_answers(tmp_path):
 
 
 def test_calibration_verdicts_step_edge(tmp_path):
-    model = verdicts_lane(tmp_path, (4.0, -4.5, 7.9, -8.1))
+    # one step (4 mV) and the 3 mV that the noise decides
+    model = verdicts_lane(tmp_path, (6.9, -7.2, 10.8, -11.1))
     trims = [(0, 0), (0, 0), (1, 1), (0, 1)]
     misses, _, _ = calibration_verdicts(model, 0, trims, 3.0)
     assert [miss.split(" offset")[0] for miss in misses] == ["path 1", "path 3"]

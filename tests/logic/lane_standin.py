@@ -169,9 +169,10 @@ def calibration_verdicts(lane, flags, trims, near_mv):
     """Misses of one calibration, the residual of each path and the flags it should give.
 
     A path beyond the largest trim must be flagged at code 31 with the offset's sign, any
-    other must be unflagged and trimmed within one step, and one within NEAR_MV of the
-    largest trim may end either way, its flag then being the one expected. FLAGS holds
-    path k's failure flag in bit k.
+    other must be unflagged and trimmed within one step and NEAR_MV, and one within NEAR_MV
+    of the largest trim may end either way, its flag then being the one expected. A residual
+    within NEAR_MV of a code's edge is decided by the noise, so the search may end one code
+    short of it. FLAGS holds path k's failure flag in bit k.
     """
     if len(trims) != 4:
         raise ValueError(f"{len(trims)} trims, not four")
@@ -186,7 +187,7 @@ def calibration_verdicts(lane, flags, trims, near_mv):
         near = lane.near_reach(path, near_mv)
         expected |= int(flagged if near else beyond) << path
         saturated = flagged and code == TRIM_CODES and sign == int(offset > 0)
-        trimmed = not flagged and abs(residual) <= step
+        trimmed = not flagged and abs(residual) <= step + near_mv
         label = f"path {path} offset {offset:.2f} mV, sign {sign} code {code}"
         if near:
             if not (saturated or trimmed):

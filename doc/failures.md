@@ -223,3 +223,6 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - The first staircase step was decided in the first window after the look at the next code up, where the DAC had not settled: after code 4 to 3 the held value was 1.25 mV off the settled line at tt, and four after-trim offsets at tt lay more than 0.5 mV outside their bracket, the largest by 1.44 mV (52415ae). The staircase's first step now waits one window (eae9469), and none lay outside at tt or ss.
 - At ff (0 °C) seed 11008's operating point failed with `.option noopiter`, bias_gen's levels held by .ic and the supplies steady: gmin stepping ended in NaN. Without noopiter source stepping found it, and pbias moved by 5.4 mV towards this seed's own level over the first 1.2 ns. A .nodeset of the same levels let the operating point land 190 mV away on pbias, and uic started every other node at 0 V.
 - Without noopiter, seed 11010's operating point failed at ff in turn, and with noopiter too. `.option rshunt=1e12` (1 Tohm from every node to ground, under 1 pA) found the operating points of seeds 11008 and 11010 at ff and of seed 11000 at tt and ss.
+
+## Logic bench with the measured trim step
+- With the trim step measured on the trim DAC (3.076 mV at ss and 2.152 mV at ff, against the 4 mV target before), the case offset_draws failed on three of its 192 paths: 3.21 mV left at ss and 2.22 and 2.31 mV at ff, each a little more than one step. Each path's offset lay within 0.2 mV of a code's edge, where the stand-in's 1 mV noise decides the votes, and the search stopped one code short. The case's bound of one step held only for noiseless votes. It is now one step and the 3 mV (three σ of the noise) already used at the largest trim, and tests/test_logic.py checks the new edge with residuals on both sides of it.

@@ -177,7 +177,7 @@ At 6.4 Gb/s the stand-in doubles the UI and the code step, because the delay lin
 | rate_change | trains 12.8 and 6.4 Gb/s, then 12.8, 6.4, 12.8 through idle | pass, codes (105, 6) and (52, 3) kept, wake 14, 19, 14 word clocks, no error after each wake |
 | reset_outputs | every output port (from yosys's port list) after reset in idle and for 2,000 word clocks through idle exit and calibration | pass, no X or Z |
 
-The other cases draw their offsets from seed 1. A calibration case expects a path beyond the largest trim to be flagged at code 31 with its offset's sign and every other path unflagged within one trim step, and it accepts either for a path within 3 mV (three σ of the noise) of the largest trim, where the noise decides. The status must show a pass exactly when no path is flagged. None of the drawn paths lies beyond the range, as 60 mV is four σ: the largest is 43.9 mV (seed 108). The search keeps the last code at which the decision holds its first sign, so a residual lies within one step but not always within half a step (−3.5 mV on path 3 at tt, where code 5 would leave 0.5 mV).
+The other cases draw their offsets from seed 1. A calibration case expects a path beyond the largest trim to be flagged at code 31 with its offset's sign and every other path unflagged within one trim step and 3 mV (three σ of the noise), and it accepts either for a path within 3 mV of the largest trim, where the noise decides. A residual within the noise of a code's edge lets the votes at that code go either way, so the search may stop one code short of it and leave a little more than one step. The status must show a pass exactly when no path is flagged. None of the drawn paths lies beyond the range, as 60 mV is four σ: the largest is 43.9 mV (seed 108). The search keeps the last code at which the decision holds its first sign, so a residual lies within one step but not always within half a step (−3.5 mV on path 3 at tt, where code 5 would leave 0.5 mV).
 
 Three deliberate test bugs in tests/cases/ check the new pins on copies of rtl/. tests/test_logic.py applies each to a copy, runs the case named below on it through run_cases of benches/logic.py, and runs both cases on rtl/ as well, where they must pass.
 
