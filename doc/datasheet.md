@@ -27,8 +27,10 @@ The analog ports are those of circuits/read_slice.sp. Logic levels are 0 V and v
 | ck_rd2 | out | vdd | 1.6 GHz read clock, on whose falling edge the logic captures rx0 to rx7 |
 | ck_rd4 | out | vdd | 800 MHz clock of the logic's deserialiser |
 | cal | in | vdd | offset calibration: ties dq to vref through cal_switch and stiffens vref_gen (doc/calibration.md) |
+| sign0 to sign3 | in | vdd | trim sign of path k, high for a negative trim |
+| trim0_0 to trim3_4 | in | vdd | trim code of path k, bit b on trimk_b, trimk_0 the LSB |
 
-The trim DAC, the calibration switch and the clock select are read_slice's ports sign0 to sign3, trim0_0 to trim3_4, cal, local and lckb (doc/calibration.md). The logic's own ports are in doc/logic.md, and each block's ports in doc/blocks.md.
+The trim DAC, the calibration switch and the clock select are described in doc/calibration.md. The logic's own ports are in doc/logic.md, and each block's ports in doc/blocks.md.
 
 ## Registers
 
@@ -60,7 +62,7 @@ doc/logic.md gives each STATUS bit and the training sequence.
 
 **Training.** The sequencer in rtl/ calibrates the four paths' offsets, sweeps the delay code, takes the centre of the lowest passing run within 4 codes of the widest and searches the 16 word rotations. It runs in Icarus around the lane stand-in, a word-level model of the lane built from each corner's block runs, and never around the transistors. The lane bench runs that training at its own corner before its bursts.
 
-**Calibration.** The offset search runs in the RTL against the stand-in's offsets. The trim DAC and the calibration switch are not built, so the trim codes reach no circuit, and the offset after trim is not measured. The clock select is built (doc/calibration.md), but no bench runs the lane on the local clock yet.
+**Calibration.** While the bus is idle, the sequencer raises cal and local_clock together. cal_switch ties the pad to vref, vref_gen switches a 2 kΩ pair onto vref, and clock_select feeds the delay line from the controller's 6.4 GHz clock. After CAL_WAIT word clocks (64, 80 ns) the sequencer searches each path's trim by successive approximation on majority votes, sign first and then each code bit from the top. Each path's trim DAC adds a signed current to one integrator output while its window is open. In the sign-off run of e1d1691 (schematic) its input-referred step was at most 3.22, 3.63 and 3.14 mV at tt, ss and ff, its range ±74.0, ±95.0 and ±66.1 mV, and it was monotonic at each corner without mismatch. With mismatch its carries are not monotonic in every draw (signoff/pending trim_dac_carry). The offset bench drew 16 seeds of four paths at each corner and trimmed every path to within 6.51, 7.46 and 9.48 mV at tt, ss and ff, from pre-trim offsets of σ 13.4, 13.9 and 15.4 mV. vref was within 0.32 mV of vddq/2 at the first vote at every corner. The lane runs no calibration on transistors. The offset bench runs the search there with one decision a step.
 
 **Half rate.** half exists at the circuit and in the logic, which stores a delay code and rotation for each rate. The delay line does not use half yet, so its steps stay those of full rate, and with half high each integrator switches in another 8 fF × cscale on each output. The integrator's NMOS gate part of the integrating capacitance is not doubled, so the gain at 6.4 Gb/s is not yet that of full rate (doc/integrator.md). No bench runs the transistors at 6.4 Gb/s, so the half-rate eye row is not measured.
 
