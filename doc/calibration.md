@@ -67,6 +67,8 @@ Schematic, from the blocks bench's transfer run: integrator, trim_dac, window_ge
 | transfer gain | 1.090 | 1.075 | 0.993 | |
 | model's worst-case held eye, without and with the DAC | 102.6 and 100.7 mV | 112.0 and 109.9 mV | 86.7 and 85.7 mV | at least 60 mV |
 
+In the sign-off run of e1d1691, on the merged tree with the calibration switch's vref_gen (3 pF and the switched 2 kΩ pair), the same bench printed a largest step of 3.22, 3.63 and 3.14 mV, a smallest of 1.93, 2.59 and 1.57 mV, a range of 74.0, 95.0 and 66.1 mV and a smallest step over the mean of 0.80, 0.84 and 0.73 at tt, ss and ff, so every trim row still holds. The mean steps (2.399, 3.074 and 2.145 mV) moved by under 0.01 mV. The steps next to code 0 moved most: code 0 held 0.81, 0.80 and 0.75 mV at tt, ss and ff, about 0.7 mV above the middle of codes -1 and +1, where the table above has it near that middle. Code 0 is read on the 0 V level, earlier in the run than the sweep, so a shift of the held values between the two moves only those two steps. The cause of the shift was not isolated (doc/failures.md).
+
 The code sweep adds 65 windows to the transfer run, which took 218.2 CPU seconds at tt against 67.6 without it (run_transfer of benches/blocks.py at 2645588 and at 9fa4ad3, side by side on this machine), so the blocks bench grows by about 150 CPU seconds a corner; the whole bench printed 365 CPU seconds at tt on 7ce2c7b with other work beside it, against 342 in the sign-off run of 77b5815. The step follows the tails' current over gm: from ff to ss it spans 1.43 to 1, inside the 2.06 to 1 that 1.94 to 4 mV leaves. The largest step lies at code 0, whose held value comes from the level at 0 V, 0.3 to 0.4 mV of held value above the middle of codes -1 and +1 at each corner. The carries add no step of their own without mismatch.
 
 The DAC's load on the outputs, one 8-fin PMOS drain and 0.15 fF of wire on each, lowers the gain. In the integrator bench (`signoff sim signoff/read_slice.toml integrator --corner CORNER --out build/sim_int_CORNER`, branch trim at 678b522) with the DAC at code 0:

@@ -226,3 +226,4 @@ Each failure met while building the read slice, with its cause and fix, newest a
 
 ## Logic bench with the measured trim step
 - With the trim step measured on the trim DAC (3.076 mV at ss and 2.152 mV at ff, against the 4 mV target before), the case offset_draws failed on three of its 192 paths: 3.21 mV left at ss and 2.22 and 2.31 mV at ff, each a little more than one step. Each path's offset lay within 0.2 mV of a code's edge, where the stand-in's 1 mV noise decides the votes, and the search stopped one code short. The case's bound of one step held only for noiseless votes. It is now one step and the 3 mV (three σ of the noise) already used at the largest trim, and tests/test_logic.py checks the new edge with residuals on both sides of it.
+- Open: after the merge of the calibration switch, the blocks bench's transfer run read code 0 about 0.7 mV above the middle of codes -1 and +1 at tt, ss and ff (sign-off run of e1d1691), against near that middle on branch trim. Code 0 is read on the 0 V level before the sweep, and vref_gen now has 3 pF and a switched pair whose charge its .ic does not set, so vref may still move between the two. The largest and smallest steps then sit next to code 0 (3.63 and 1.57 mV at their worst), within the trim rows, but the figure is not the DAC's own. Reading code 0 inside the sweep, after a settling window, would remove it.
