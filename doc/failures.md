@@ -216,6 +216,7 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - A code held for one window after code 0 or a sign change read low: code +1 after code 0 gave 1.24 mV and then 2.25 mV in the next window at tt, because at code 0 sum and the side fall towards 0 V and one step's current, about 1.1 uA, recharges about 5 fF to 0.25 V. A window at code 0 after code 1 read 1.30, 0.63, 0.41 and 0.31 mV in turn, the charge that sum held. The blocks bench reads code 0 on the transfer level at 0 V, where the DAC has sat at code 0 since power-up, holds +1 and -31 for three windows, and fails when the last two differ by more than a tenth of a step. Open in the circuit: a search that leaves code 0 should wait about 1 ns.
 - With each code held for one window and changed 1 UI before it, the steps alternated with bit 0: 1.97, 3.37, 1.82 and 2.90 mV from code -1 to -5 at tt, and 1.40 mV from -16 to -15 against 3.97 mV from -15 to -14. The code changes now come 2 UI before the window, right after the decision on the window before, and the steps at tt lie between 2.09 and 2.95 mV with no alternation (doc/calibration.md, Results).
 - The sources copy the tails' density and run in weak inversion, so one σ (30 mV/√fins) moves the 2 + 3-fin step's current by 28 % at tt, and the σ of the step error at the 15 to 16 carry is about 1.7 steps at tt and 1.1 at ss, against under half a step. A σ of a quarter of a step needs stacks about 14 devices long, about 90 device lines a DAC. benches/trim_mismatch.py confirms the spread over 200 draws (doc/calibration.md, Mismatch). Open: the offset bench draws the DAC's devices and judges the trimmed offset.
+- Open: after the merge of the calibration switch, the blocks bench's transfer run read code 0 about 0.7 mV above the middle of codes -1 and +1 at tt, ss and ff (sign-off run of e1d1691), against near that middle on branch trim. Code 0 is read on the 0 V level before the sweep, and vref_gen now has 3 pF and a switched pair whose charge its .ic does not set, so vref may still move between the two. The largest and smallest steps then sit next to code 0 (3.63 and 1.57 mV at their worst), within the trim rows, but the figure is not the DAC's own. Reading code 0 inside the sweep, after a settling window, would remove it.
 
 ## Offset bench
 - The first controller drove one 48-bit output vector, and the transient stalled at 0 s whenever a bit in the middle of it was high at the start (ngspice 45's d_cosim under Icarus; a constant with only the top or bottom 12 bits high ran). One 12-bit output port a path fixed it.
@@ -226,4 +227,3 @@ Each failure met while building the read slice, with its cause and fix, newest a
 
 ## Logic bench with the measured trim step
 - With the trim step measured on the trim DAC (3.076 mV at ss and 2.152 mV at ff, against the 4 mV target before), the case offset_draws failed on three of its 192 paths: 3.21 mV left at ss and 2.22 and 2.31 mV at ff, each a little more than one step. Each path's offset lay within 0.2 mV of a code's edge, where the stand-in's 1 mV noise decides the votes, and the search stopped one code short. The case's bound of one step held only for noiseless votes. It is now one step and the 3 mV (three σ of the noise) already used at the largest trim, and tests/test_logic.py checks the new edge with residuals on both sides of it.
-- Open: after the merge of the calibration switch, the blocks bench's transfer run read code 0 about 0.7 mV above the middle of codes -1 and +1 at tt, ss and ff (sign-off run of e1d1691), against near that middle on branch trim. Code 0 is read on the 0 V level before the sweep, and vref_gen now has 3 pF and a switched pair whose charge its .ic does not set, so vref may still move between the two. The largest and smallest steps then sit next to code 0 (3.63 and 1.57 mV at their worst), within the trim rows, but the figure is not the DAC's own. Reading code 0 inside the sweep, after a settling window, would remove it.
