@@ -1,6 +1,5 @@
 # Offset calibration
 
-<<<<<<< HEAD
 Each of the four paths cancels its own input-referred offset, integrator plus slicer, with a signed current DAC on its integrator outputs. Calibration runs while the bus is idle. The logic raises cal and local_clock together: cal_switch ties the pad to vref, and clock_select feeds the delay line from the controller's local 6.4 GHz clock, since the DRAM sends no strobe. After CAL_WAIT word clocks, when vref has settled, the logic takes the path's decisions and searches the sign and then each code bit from the top (train_seq, doc/logic.md). The DAC adds a current to one output while the window is open, so it shifts the held difference as a dq offset would, and its step in dq is the DAC current over the pair's gm. Its current sources copy the tails' stack at pbias, so the current follows the tails' current and the step follows the gain over the corners. The codes are static levels from the register block, one sign and five code bits a path.
 
 ## Trim DAC
@@ -212,7 +211,6 @@ The strobe path's delay grows by 11.4 ps at tt, 15.8 ps at ss and 8.8 ps at ff, 
 The blocks bench's strobe run of the whole read slice (`signoff sim signoff/read_slice.toml blocks --corner tt --out build/sim_blocks_tt_5757` at commit ac39b65, model on schematic block runs) gave a fixed delay of 397.32 ps against 385.96 ps on commit 9fa4ad3 (the same command), a code step of 0.7858 ps against 0.7855 ps, and a window width error of 0.58 ps against 0.43 ps, as ckob's duty error at tt rose from 0.45 ps to 0.54 ps. The centre code of the model's bathtub moved from 8 to 93, one UI less the 11.4 ps. The same command at ss and ff (commit c316580) gave 396.27 and 308.27 ps against 536.9 and 299.3 ps in doc/model.md. At ss the strobe path's power-up wave now reaches the divider after rst's release and opens a window before the first strobe edge, so that run pairs each window with the strobe edge a period earlier (about 536.9 + 15.8 - 156.25 ps, doc/failures.md). The lane was not run with the select, and the committed lane parameters (model/lane_parameters) were not rebuilt.
 
 The delay bench took 728.6 CPU seconds at tt before (commit 9fa4ad3) and 725.2 s with the select (commit ac39b65), and 861.1 and 875.5 s in two other runs with the select (commits a9e64ef and bb05436) while the machine was more loaded. Measured back to back on one machine state, the three static runs took 78.3 s without the select and 89.8 s with it and the crossing lck, and the local run takes 17.5 s, so the select adds about 30 CPU seconds of static and local runs a corner besides its 18 device lines in the sweep and the idle runs.
-=======
 ## Offset bench
 
 benches/offset.py measures the input-referred offset of integrator plus slicer before and after trim on the schematic, 16 fixed seeds of four paths at each corner, for the rows offset_trimmed (offset.trimmed_max_mv, at most 10 mV) and offset_samples (offset.paths, at least 64). It runs as `signoff sim signoff/read_slice.toml offset --corner C`, its deck is benches/offset.sp and its controller benches/offset_control.v.
@@ -245,7 +243,7 @@ offset.trimmed_max_mv is the largest after-trim magnitude over every path of eve
 
 ### Results
 
-Schematic, `signoff sim signoff/read_slice.toml offset --corner C` at eae9469 for tt and ss (two processes) and at 9df8d50 for ff (three processes), wire = 1, 16 seeds of four paths at each corner. 9df8d50 differs from eae9469 only in the operating point's options (1 Tohm from every node to ground in place of noopiter, doc/failures.md), without which two seeds at ff found no operating point. tt rerun at 9df8d50 (three processes) printed the same table, one gain 0.001 apart, in 1742 CPU s.
+Schematic, `signoff sim signoff/read_slice.toml offset --corner C` at eae9469 for tt and ss (two processes) and at 9df8d50 for ff (three processes), wire = 1, 16 seeds of four paths at each corner. 9df8d50 differs from eae9469 only in the operating point's options (1 Tohm from every node to ground in place of noopiter, doc/failures.md), without which two seeds at ff found no operating point. tt rerun at 9df8d50 (three processes) printed the same table, one gain 0.001 apart, in 1742 CPU s. The sign-off run of e1d1691 printed the same worst after-trim offsets (6.505, 7.456 and 9.475 mV), 64 paths and pre-trim σ at each corner.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -276,7 +274,7 @@ The flip intervals are set to 1 mV but measured on the window averages of dq les
 
 ### CPU
 
-The bench took 28.0 CPU minutes at tt and 28.3 at ss (26.0 at ff, three processes), against the run plan's 12 a corner and design review R4's 10. The settling run takes 85 to 88 s of it, and each seed about 100 s for its 6.43 ns, about 15.6 CPU s a simulated ns for the deck's 540 device lines (bias_gen 75, four trim DACs 120, four slicers 100, four integrators 96, four window_gens 80, phase, lck and pin drivers 68, cal_switch 1) with 2 ps steps. Twelve minutes would need about 40 s a seed, a 2.6 ns transient at this cost. The transient is set by the search itself: 19 windows of each path, of which three settle the start, two wait for the DAC after code 0 and one before the staircase. The parts that could go are the settling windows (with a cleaner rest state of the phases), the top bit's wait (with a DAC that settles faster after code 0), and the window_gen copies (driving win_b, sclk and dump from kit inverters instead, about 50 device lines). None of these was tried.
+The bench took 28.0 CPU minutes at tt and 28.3 at ss (26.0 at ff, three processes), against the run plan's 12 a corner and design review R4's 10. In the sign-off run of e1d1691, with four processes a corner beside the lane's, it printed 31.7, 30.5 and 31.4 CPU minutes. The settling run takes 85 to 88 s of it, and each seed about 100 s for its 6.43 ns, about 15.6 CPU s a simulated ns for the deck's 540 device lines (bias_gen 75, four trim DACs 120, four slicers 100, four integrators 96, four window_gens 80, phase, lck and pin drivers 68, cal_switch 1) with 2 ps steps. Twelve minutes would need about 40 s a seed, a 2.6 ns transient at this cost. The transient is set by the search itself: 19 windows of each path, of which three settle the start, two wait for the DAC after code 0 and one before the staircase. The parts that could go are the settling windows (with a cleaner rest state of the phases), the top bit's wait (with a DAC that settles faster after code 0), and the window_gen copies (driving win_b, sclk and dump from kit inverters instead, about 50 device lines). None of these was tried.
 
 ### Not done
 
@@ -285,4 +283,3 @@ The bench took 28.0 CPU minutes at tt and 28.3 at ss (26.0 at ff, three processe
 - train_seq's votes are not in the transient: one decision serves each step, and train_seq's own search with its votes is left to the logic bench on the model.
 - The pre-trim offset assumes that the slicer's trip as a held difference does not move with the code, and the bracket is only a cross-check.
 - The bench's CPU is over the run plan's budget (above), listed in signoff/pending.
->>>>>>> offset
