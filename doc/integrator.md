@@ -228,7 +228,7 @@ The architecture first asked for a gain between 1.3 and 3 with the on-side devic
 
 ## Open
 
-- The offset was drawn at tt only, and on the previous window_gen. The offset bench of the sign-off run, with the trim DAC, is not built yet.
+- The 200 draws ran at tt only, and on the previous window_gen. The offset bench of the sign-off run (benches/offset.py, doc/calibration.md) draws 64 paths at tt, ss and ff with the trim DAC: σ 13.4, 13.9 and 15.4 mV before trim in the sign-off run of e1d1691.
 - The tail node still follows dq: the mid-window step error is 14.8 % at ss_cold (previous bias_gen) and the history 9.88 mV at ff, against the 10 mV of integrator_history.
 - Half rate doubles only the ideal part of the capacitance, so the gain at 6.4 Gb/s is not equal to the full-rate gain. It was not simulated.
 - The dump leaves the outputs 7 to 9 mV from 0 V at the next window.

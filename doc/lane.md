@@ -105,6 +105,10 @@ The short clock run (clock_delay, which benches/strobe_phase.py uses) now starts
 
 Also tried and not taken: reltol 1e-2 on top of these settings took another 2.7 % of the iterations, and ngspice's bypass option changed nothing. A settling run shorter than 5 ns would not pass its own 0.1 mV check at tt: pbias and nbias still moved 0.2 and 0.4 mV between 3 and 4 ns.
 
+### With the calibration blocks
+
+The sign-off run of e1d1691 (`signoff run` in `.ci/run` on a clean clone, schematic) ran the lane with the trim DACs at code 0 on each path's outputs, cal_switch off on the pad, vref_gen with its 3 pF and switched pair, and clock_select passing the strobe. The logic trained codes 90, 68 and 129 with rotations 6, 8 and 5 at tt, ss and ff, one UI less the clock select's 9.6 to 13.6 ps earlier than 105, 84 and 143. The lane read 0 errors in 512 bits at each corner, with held eyes of 115.52, 128.41 and 88.30 mV, model errors of 3.74, 2.70 and 6.04 %, read energies of 0.1630, 0.1482 and 0.1943 pJ/bit (the four DACs draw their current at every code) and integrating windows 1.77, 0.53 and 3.32 ps from one UI. The settling run and bursts took 147, 136 and 160 Newton iterations a simulated bit and 2.59, 2.43 and 2.90 CPU seconds a simulated bit, 17.7 to 18.1 ms of CPU an iteration, with about 1,150 device lines and a load of 16 to 19 processes on the 8 cores. The held eye at ss is 2.1 mV lower than in the run of e5e24a2 and at ff 2.4 mV higher, on other codes, so the change is not the settled start's alone. It was not broken down further.
+
 ## How the codes are found
 
 No code is chosen by hand. Before its transistor runs, the bench runs at its own corner:
