@@ -16,7 +16,7 @@ The receiver is four interleaved integrate-and-dump matched filters, after "A CM
 
 The datasheet (doc/datasheet.md) gives the slice's ports, registers and modes as built, and every row of the specification with its margin at wire = 1 and with every wire load doubled, in a table that `make datasheet` writes from signoff's figures. The tables below give more of each bench's figures.
 
-Every figure below comes from the schematic (no block is drawn yet) or from the model on schematic block runs, and names the bench that made it. The lane and block figures are those of the sign-off run (`signoff run signoff/read_slice.toml` in `.ci/run` on a clean clone, on 8 cores). The lane compares 512 bits of PRBS7 in four bursts of 128, so it shows that the lane works and proves no low error rate. The eye at 1e-12 is the model's estimate with 1 ps rms jitter and 1 mV rms noise.
+Every figure below comes from the schematic (no block is drawn yet) or from the model on schematic block runs, and names the bench that made it. The lane and block figures are those of the sign-off run of e1d1691 (`signoff run signoff/read_slice.toml` in `.ci/run` on a clean clone, on 8 cores). The lane compares 512 bits of PRBS7 in four bursts of 128, so it shows that the lane works and proves no low error rate. The eye at 1e-12 is the model's estimate with 1 ps rms jitter and 1 mV rms noise.
 
 | lane (benches/lane.py, schematic) | tt | ss | ff | limit of the specification |
 |---|---|---|---|---|
@@ -144,6 +144,8 @@ Other targets:
 | `make parameters` | the blocks bench and the model at tt, ss and ff, regenerating model/lane_parameters/CORNER.toml for the logic bench |
 | `make crossed` | each block's shortest bench at the five crossed corners (slow and cold, fast and hot at 0.665 V, passives at the opposite extreme, and ss with vddq at 0.42 V) |
 | `make integrator_mismatch` | 200 mismatch draws of integrator and slicer at tt with each group's bias_gen drawn, about 114 CPU minutes |
+| `make trim_mismatch` | the trim DAC's static steps over 200 mismatch draws at tt, ss and ff (doc/calibration.md, Mismatch) |
+| `make offset_step` | the offset bench's seed 11000 at tt with a 2 ps and a 1 ps maximum step side by side |
 | `make bias_sensitivity` | the tails' current for one σ on each bias_gen device at ss, with the root sum of squares |
 | `make window_mismatch` | 16 draws of window_gen and the integrator's window drivers at ss with every wire load doubled, printing the window's σ |
 | `make slicer_offset` | the slicer's trip shift for one σ on each device at tt, with four whole draws as a check |
