@@ -81,44 +81,51 @@ The wire = 1 columns come from the sign-off run of commit 77b5815 (`signoff run 
 <!-- results table: written by `make datasheet` (python3 -m readslice.report datasheet) -->
 | Row | Source | Unit | Limit | tt, wire 1 | ss, wire 1 | ff, wire 1 | tt, wire 2 | ss, wire 2 | ff, wire 2 | margin, wire 1 | margin, wire 2 | margin moves, wire 1 to 2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `prbs_tt` | schematic lane | errors | at most 0 | 0 |  |  | 0 | (0) | (0) | 0 at tt | 0 at tt | 0 |
-| `prbs` | schematic lane | errors | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 at tt, ss, ff | 0 at tt, ss, ff | 0 |
-| `prbs_bits` | schematic lane | bits | at least 508 | 512 | 512 | 512 | 512 | 512 | 512 | +4 at tt, ss, ff | +4 at tt, ss, ff | 0 |
-| `held_eye` | schematic lane | mV | at least 60 |  | 130.6 |  | (110.5) | 120.7 | (83.3) | +70.55 at ss | +60.7 at ss | -9.85 |
-| `pad_eye_width` | schematic lane | UI | at least 0.6 |  | 0.9395 |  | (0.9378) | 0.9363 | (0.9384) | +0.3395 at ss | +0.3363 at ss | -0.0032 |
-| `model_agreement` | model against schematic lane | % | at most 20 | 1.74 | 2.44 | 10.03 | 2.48 | 1.77 | 9.68 | +9.97 at ff | +10.32 at ff | +0.35 |
-| `offset_trimmed` | schematic mismatch bench | mV | at most 10 | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured |
-| `offset_samples` | schematic mismatch bench | paths | at least 64 | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured |
-| `delay_step` | schematic delay line | ps | at most 2.5 | 1.702 | 2.338 | 1.295 | 1.625 | 2.045 | 1.292 | +0.162 at ss | +0.455 at ss | +0.293 |
+| `prbs_tt` | schematic lane | errors | at most 0 | 0 |  |  | not measured |  |  | 0 at tt | not measured | not measured |
+| `prbs` | schematic lane | errors | at most 0 | 0 | 0 | 0 | not measured | not measured | not measured | 0 at tt, ss, ff | not measured | not measured |
+| `prbs_bits` | schematic lane | bits | at least 508 | 512 | 512 | 512 | not measured | not measured | not measured | +4 at tt, ss, ff | not measured | not measured |
+| `held_eye` | schematic lane | mV | at least 60 |  | 128.4 |  |  | not measured |  | +68.41 at ss | not measured | not measured |
+| `pad_eye_width` | schematic lane | UI | at least 0.6 |  | 0.9392 |  |  | not measured |  | +0.3392 at ss | not measured | not measured |
+| `model_agreement` | model against schematic lane | % | at most 20 | 3.74 | 2.7 | 6.04 | not measured | not measured | not measured | +13.96 at ff | not measured | not measured |
+| `offset_trimmed` | schematic mismatch bench | mV | at most 10 | 6.505 | 7.456 | 9.475 | not measured | not measured | not measured | +0.525 at ff | not measured | not measured |
+| `offset_samples` | schematic mismatch bench | paths | at least 64 | 64 | 64 | 64 | not measured | not measured | not measured | 0 at tt, ss, ff | not measured | not measured |
+| `delay_step` | schematic delay line | ps | at most 2.5 | 1.689 | 2.34 | 1.304 | 1.633 | 2.081 | 1.282 | +0.16 at ss | +0.419 at ss | +0.259 |
 | `delay_monotonic` | schematic delay line | 1 if every step is positive | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | 0 at tt, ss, ff | 0 at tt, ss, ff | 0 |
-| `delay_range` | schematic delay line | ps | at least 94 | 199.3 | 264.1 | 162.1 | 204.9 | 273.3 | 165.4 | +68.1 at ff | +71.4 at ff | +3.3 |
+| `delay_range` | schematic delay line | ps | at least 94 | 199.4 | 264.1 | 162.1 | 204.9 | 273.1 | 165.4 | +68.1 at ff | +71.4 at ff | +3.3 |
 | `halfrate_height` | schematic integrator and slicer | % | at most 20 |  | not measured |  |  | not measured |  | not measured | not measured | not measured |
-| `read_energy` | schematic lane | pJ/bit | at most 1.5 | 0.1526 |  |  | 0.1604 | (0.1441) | (0.1919) | +1.347 at tt | +1.34 at tt | -0.0078 |
+| `read_energy` | schematic lane | pJ/bit | at most 1.5 | 0.163 |  |  | not measured |  |  | +1.337 at tt | not measured | not measured |
 | `write_energy` | schematic serialiser and driver into the channel, PRBS7 at 12.8 Gb/s | pJ/bit | at most 1.5 | not measured |  |  | not measured |  |  | not measured | not measured | not measured |
-| `wake_words` | model | word clocks | at most 64 | 19 | 19 | 19 | 19 | 19 | 19 | +45 at tt, ss, ff | +45 at tt, ss, ff | 0 |
-| `eye_1e12` | model | mV | at least 40 (stretch) | 113.3 | 114.8 | 98.88 | 108.2 | 107.4 | 95.71 | +58.88 at ff | +55.71 at ff | -3.174 |
+| `wake_words` | model | word clocks | at most 64 | 19 | 19 | 19 | not measured | not measured | not measured | +45 at tt, ss, ff | not measured | not measured |
+| `eye_1e12` | model | mV | at least 40 (stretch) | 111.1 | 112.7 | 97.73 | not measured | not measured | not measured | +57.73 at ff | not measured | not measured |
 | `logic_failures` | RTL | failures | at most 0 | 0 |  |  | not run | not run | not run | 0 at tt | not run | not run |
-| `logic_cases` | RTL | cases | at least 8 | 13 |  |  | not run | not run | not run | +5 at tt | not run | not run |
+| `logic_cases` | RTL | cases | at least 8 | 17 |  |  | not run | not run | not run | +9 at tt | not run | not run |
 | `flow_violations` | routed logic | violations | at most 0 | 0 |  |  | not run | not run | not run | 0 at tt | not run | not run |
-| `flow_setup_slow` | routed logic | ps | at least 0 | 57.18 |  |  | not run | not run | not run | +57.18 at tt | not run | not run |
-| `flow_hold_slow` | routed logic | ps | at least 0 | 42.14 |  |  | not run | not run | not run | +42.14 at tt | not run | not run |
-| `flow_setup_fast` | routed logic | ps | at least 0 | 265.4 |  |  | not run | not run | not run | +265.4 at tt | not run | not run |
-| `flow_hold_fast` | routed logic | ps | at least 0 | 22.4 |  |  | not run | not run | not run | +22.4 at tt | not run | not run |
-| `integrator_gain` | schematic integrator |  | at least 0.85 | 1.132 | 1.113 | 1.027 | 1.109 | 1.077 | 1.014 | +0.177 at ff | +0.164 at ff | -0.013 |
-| `integrator_headroom` | schematic integrator | mV | at least 0 | 148.2 | 39.44 | 189.8 | 146.8 | 38.99 | 188.9 | +39.44 at ss | +38.99 at ss | -0.45 |
-| `integrator_tail_margin` | schematic integrator | mV | at least 50 |  | 82.77 |  | (125) | 83.41 | (166.8) | +32.77 at ss | +33.41 at ss | +0.64 |
-| `integrator_monotonic` | schematic integrator |  | at least 0 | 0.01875 | 0.08629 | 0.008238 | 0.0187 | 0.08589 | 0.008233 | +0.008238 at ff | +0.008233 at ff | -5e-06 |
-| `integrator_history` | schematic integrator | mV | at most 10 | 6.095 | 3.979 | 9.88 | 5.998 | 3.749 | 9.918 | +0.12 at ff | +0.082 at ff | -0.038 |
-| `model_worst_eye` | model on schematic block runs | mV | at least 60 | 102.6 | 112 | 86.72 | 97.59 | 104.8 | 83.66 | +26.72 at ff | +23.66 at ff | -3.062 |
-| `model_budget_margin` | model on schematic block runs | mV | at least 0 |  | 14.66 |  | (1.158) | 9.326 | (-9.621) | +14.66 at ss | +9.326 at ss | -5.33 |
-| `delay_range_fast` | schematic delay line | ps | at least 140 |  |  | 162.1 | (204.9) | (273.3) | 165.4 | +22.1 at ff | +25.4 at ff | +3.3 |
-| `strobe_duty` | schematic strobe_rx and delay_line | ps | at least -1, at most 1 | 0.9497 | 0.8797 | 0.8804 | 0.6628 | 0.7315 | 0.8703 | +0.0503 at tt | +0.1297 at ff | +0.0794 |
-| `strobe_lost_pulses` | schematic strobe_rx and delay_line from the idle state | pulses | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 at tt, ss, ff | 0 at tt, ss, ff | 0 |
-| `strobe_rx_power` | schematic strobe_rx | mW | at most 0.5 | 0.1684 | 0.1417 | 0.2117 | 0.2033 | 0.1797 | 0.2425 | +0.2883 at ff | +0.2575 at ff | -0.0308 |
+| `flow_setup_slow` | routed logic | ps | at least 0 | 53.04 |  |  | not run | not run | not run | +53.04 at tt | not run | not run |
+| `flow_hold_slow` | routed logic | ps | at least 0 | 40.55 |  |  | not run | not run | not run | +40.55 at tt | not run | not run |
+| `flow_setup_fast` | routed logic | ps | at least 0 | 267.6 |  |  | not run | not run | not run | +267.6 at tt | not run | not run |
+| `flow_hold_fast` | routed logic | ps | at least 0 | 22.48 |  |  | not run | not run | not run | +22.48 at tt | not run | not run |
+| `cal_vref_error` | schematic vref_gen, cal_switch and the pad on the interposer with the DRAM end open | mV | at most 1 | 0.05102 | 0.3174 | 0.02999 | 0.05111 | 0.3174 | 0.02946 | +0.6826 at ss | +0.6826 at ss | -1e-05 |
+| `cal_switch_leakage` | schematic cal_switch with cal low | uA | at most 1 | 0.001397 | 0.01503 | 0.0006651 | 0.001397 | 0.01503 | 0.0006651 | +0.985 at ss | +0.985 at ss | 0 |
+| `integrator_gain` | schematic integrator |  | at least 0.85 | 1.116 | 1.091 | 1.013 | 1.094 | 1.058 | 0.9991 | +0.163 at ff | +0.1491 at ff | -0.0139 |
+| `integrator_headroom` | schematic integrator | mV | at least 0 | 148.7 | 41.14 | 191.4 | 147.5 | 40.97 | 189 | +41.14 at ss | +40.97 at ss | -0.17 |
+| `integrator_tail_margin` | schematic integrator | mV | at least 50 |  | 83.06 |  | (125.1) | 83.68 | (166.9) | +33.06 at ss | +33.68 at ss | +0.62 |
+| `integrator_monotonic` | schematic integrator |  | at least 0 | 0.0187 | 0.086 | 0.008232 | 0.01865 | 0.0856 | 0.008245 | +0.008232 at ff | +0.008245 at ff | +1.3e-05 |
+| `integrator_history` | schematic integrator | mV | at most 10 | 5.68 | 3.692 | 9.421 | 5.65 | 3.493 | 9.478 | +0.579 at ff | +0.522 at ff | -0.057 |
+| `trim_dac_step` | schematic trim_dac on the integrator with window_gen and the slicer as load | mV | at most 4 | 3.217 | 3.63 | 3.136 | not measured | not measured | not measured | +0.3703 at ss | not measured | not measured |
+| `trim_dac_range` | schematic trim_dac on the integrator with window_gen and the slicer as load | mV | at least 60 | 74.03 | 95 | 66.07 | not measured | not measured | not measured | +6.067 at ff | not measured | not measured |
+| `trim_dac_monotonic` | schematic trim_dac on the integrator with window_gen and the slicer as load |  | at least 0 | 0.8039 | 0.8435 | 0.7305 | not measured | not measured | not measured | +0.7305 at ff | not measured | not measured |
+| `model_worst_eye` | model on schematic block runs | mV | at least 60 | 100.7 | 110 | 85.88 | not measured | not measured | not measured | +25.88 at ff | not measured | not measured |
+| `model_budget_margin` | model on schematic block runs | mV | at least 0 |  | 13.42 |  |  | not measured |  | +13.42 at ss | not measured | not measured |
+| `delay_range_fast` | schematic delay line | ps | at least 140 |  |  | 162.1 | (204.9) | (273.1) | 165.4 | +22.1 at ff | +25.4 at ff | +3.3 |
+| `strobe_duty` | schematic strobe_rx, clock_select and delay_line | ps | at least -1, at most 1 | 0.883 | 0.9434 | 0.9361 | 0.6898 | 1.036 | 0.8047 | +0.0566 at ss | -0.036 at ss | -0.0926 |
+| `clock_select_duty` | schematic clock_select passing lck and lckb from the clock buffer | ps | at least -1, at most 1 | -0.1584 | -0.7945 | 0.2924 | -0.1231 | -0.6204 | 0.2965 | +0.2055 at ss | +0.3796 at ss | +0.1741 |
+| `strobe_lost_pulses` | schematic strobe_rx, clock_select and delay_line from the idle state | pulses | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 at tt, ss, ff | 0 at tt, ss, ff | 0 |
+| `strobe_rx_power` | schematic strobe_rx | mW | at most 0.5 | 0.1713 | 0.144 | 0.2155 | 0.2061 | 0.182 | 0.2463 | +0.2845 at ff | +0.2537 at ff | -0.0308 |
 | `lane_parameters_current` | schematic lane | 1 if equal | at least 1 | 1 | 1 | 1 | not measured | not measured | not measured | 0 at tt, ss, ff | not measured | not measured |
-| `window_width` | schematic lane | ps | at most 3 | 1.84 | 0.6 | 3.28 | 2.39 | 2.31 | 3.18 | -0.28 at ff | -0.18 at ff | +0.1 |
+| `window_width` | schematic lane | ps | at most 3 | 1.77 | 0.53 | 3.32 | not measured | not measured | not measured | -0.32 at ff | not measured | not measured |
 | `flow_unconstrained` | routed logic | endpoints | at most 0 | 0 |  |  | not run | not run | not run | 0 at tt | not run | not run |
 | `flow_derate` | routed logic | % | at least 5 | 5 |  |  | not run | not run | not run | 0 at tt | not run | not run |
+| `logic_cal_wait` | RTL | word clocks | at least 0 | 0 |  |  | not run | not run | not run | 0 at tt | not run | not run |
 <!-- end of the results table -->
 
 ## Plots
