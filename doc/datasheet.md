@@ -76,7 +76,7 @@ The table is written by `make datasheet` (readslice/report.py) from signoff's ow
 
 The margin is the figure less the limit for a minimum and the limit less the figure for a maximum, at the worst of the corners where the row holds. A figure in parentheses was measured at a corner where the row does not hold and gives no margin. A row that a run did not measure has no margin. The offset, half-rate and write rows have no bench yet (signoff/pending). The flow rows are the routed logic's, which has no corners and no wire loads (doc/logic.md, Flow). The table holds the specification's and the own [[spec]] rows, so the energy goal (read plus write energy) is not in it. The lane prints its committed lane parameters' check only with no corner parameter moved, so lane_parameters_current has no figure at wire = 2.
 
-The wire = 1 columns come from the sign-off run of commit 77b5815 (`signoff run signoff/read_slice.toml` in `.ci/run` on a clean clone, 8 cores), whose circuits, logic and benches are those of this tree. The wire = 2 columns come from `make wire2` on commit d261470, the same circuits, logic and benches, run alone on the machine. There the lane trained to codes 68, 37 and 115 and rotations 6, 8 and 5 at tt, ss and ff, and its figures equal those of the `make wire2` run of 1374290. The voltage budget's margin is judged at ss alone, and at ff it ends under the limit at both wire loads (doc/model.md). window_width is now the integrating window, measured on the integrator's win at the levels where its steering switches take half their share of the current (doc/lane.md). It misses the architecture's 3 ps at ff at both wire loads, because at ff the switches conduct from win levels near 0.24 vdd, and it stands open in signoff/pending. win_b at vdd/2, the measure before, gave 0.47, 0.77 and 0.54 ps at wire = 1 and 1.06, 2.28 and 0.77 ps at wire = 2. The window budget with mismatch at every wire load is open as well (signoff/pending).
+The wire = 1 columns come from the sign-off run of commit e1d1691 (`signoff run signoff/read_slice.toml` in `.ci/run` on a clean clone, 8 cores), whose circuits, logic and benches are those of this tree. The wire = 2 columns come from `make wire2` on the same circuits and benches, run alone on the machine after it. Two of its runs stopped on their own checks: the blocks bench at ss, whose trim sweep's code change fell after a window had begun, and the lane at ff, whose settling run's bias still moved 0.27 mV in its last ns (signoff/pending, wire2_blocks_ss and wire2_lane_ff). signoff kept none of the lane's wire = 2 figures, so those cells read not measured. The lane's own run at tt with wire = 2 read 0 errors in 512 bits on code 52 and rotation 6, with a held eye of 110.73 mV and an integrating window 2.13 ps from one UI (build/wire2, not in the table). The voltage budget's margin is judged at ss alone, and at ff it ends under the limit (doc/model.md). window_width is the integrating window, measured on the integrator's win at the levels where its steering switches take half their share of the current (doc/lane.md). It misses the architecture's 3 ps at ff, because at ff the switches conduct from win levels near 0.24 vdd, and it stands open in signoff/pending.
 
 <!-- results table: written by `make datasheet` (python3 -m readslice.report datasheet) -->
 | Row | Source | Unit | Limit | tt, wire 1 | ss, wire 1 | ff, wire 1 | tt, wire 2 | ss, wire 2 | ff, wire 2 | margin, wire 1 | margin, wire 2 | margin moves, wire 1 to 2 |
