@@ -94,7 +94,7 @@ The delay code and rotation are found by the training logic on the model at each
 
 The rows that are not met yet, and every block and fault of the specification that is not built yet, are listed in signoff/pending with their reasons, and `make test` prints that list. The largest open items are the half-rate mode, the write path, the window width at ff, the trim DAC's carries under mismatch and the run's time. The crossed corners (`make crossed`) are recorded in doc/integrator.md, doc/block_benches.md and doc/failures.md, and the design review's findings with the test or run that covers each in doc/design_review.rst.
 
-Window edges are drawn at ss with every wire load doubled (`make window_mismatch`, 16 seeds of window_gen and the integrator's window and hold drivers): the window's σ is 0.63 ps over the 64 paths. The lane's worst settled windows of the sign-off run plus three σ come to 2.56, 2.38 and 2.62 ps at tt, ss and ff, within the architecture's 3 ps, and 3.01 ps at ff with the largest σ of one path (0.76 ps), just over it. With every wire load doubled (`make wire2`) the lane's settled windows are 0.99, 1.35 and 1.08 ps long at tt, ss and ff, every path alike, so the ss window plus three σ comes to 3.24 ps, over the 3 ps budget (signoff/pending, window_budget_wire2). The lane itself reads 0 errors at every corner with every wire load doubled, and 120.7 mV of held eye at ss (`make wire2` of d261470, doc/datasheet.md).
+Window edges are drawn at ss with every wire load doubled (`make window_mismatch`, 16 seeds of window_gen and the integrator's window and hold drivers): the window's σ is 0.63 ps over the 64 paths. The lane's worst settled windows of the sign-off run plus three σ come to 2.56, 2.38 and 2.62 ps at tt, ss and ff, within the architecture's 3 ps, and 3.01 ps at ff with the largest σ of one path (0.76 ps), just over it. With every wire load doubled (`make wire2`) the lane's settled windows are 0.99, 1.35 and 1.08 ps long at tt, ss and ff, every path alike, so the ss window plus three σ comes to 3.24 ps, over the 3 ps budget (signoff/pending, window_budget_wire2). The lane read 0 errors at every corner with every wire load doubled, and 120.7 mV of held eye at ss, before the calibration blocks (`make wire2` of d261470). On the circuits of e1d1691 `make wire2` read 0 errors at tt, and stopped on its own checks at ss (blocks bench) and ff (lane's settling run), both open in signoff/pending (doc/datasheet.md).
 
 Four slips are planted as patches in tests/faults/, and the sign-off run applies each to a copy. Calibration votes taken after the barrel shift fail the logic bench. The word clock's period written in ns in the flow's SDC stops the flow bench at its synthesis gate with −995 ps of setup slack (row flow_setup_slow). The integrator's input pair written with 4 fins where 48 belong, and the integrating capacitors written as 22 fF where 8 fF belong, each take the model's voltage budget at ss below the held eye limit (row model_budget_margin: -24.8 and -11.7 mV in the sign-off run's fault phase, with transfer gains of 0.41 and 0.71).
 
