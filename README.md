@@ -90,7 +90,7 @@ The delay code and rotation are found by the training logic on the model at each
 | codes found (tt, ss, ff), lowest run within 4 codes of the widest | 90 and 6, 68 and 8, 129 and 5 |
 | word clocks from idle exit to the first error-free word | 14 at 12.8 Gb/s, 19 at 6.4 Gb/s, at tt, ss and ff in the blocks bench's own idle exit (doc/logic.md), the same in rate_change at tt |
 | synthesis (`make synth`) | 3,454 generic cells, 631 flip-flops |
-| routed layout through the stock OpenROAD flow (benches/flow.py, sign-off run of e1d1691, RTL with the calibration pins) | 0 violations, setup slack 53.04 ps at the slow corner and 267.60 ps at the fast, hold slack 40.55 and 22.48 ps, 0 unconstrained endpoints, with a 5 % derate; 52.1 CPU minutes (doc/logic.md, Flow) |
+| routed layout through the stock OpenROAD flow (benches/flow.py, sign-off run of e1d1691, RTL with the calibration pins) | 0 violations, setup slack 53.04 ps at the slow corner and 267.60 ps at the fast, hold slack 40.55 and 22.48 ps, 0 unconstrained endpoints, with a 5 % derate. 52.1 CPU minutes (doc/logic.md, Flow) |
 
 The rows that are not met yet, and every block and fault of the specification that is not built yet, are listed in signoff/pending with their reasons, and `make test` prints that list. The largest open items are the half-rate mode, the write path, the window width at ff, the trim DAC's carries under mismatch and the run's time. The crossed corners (`make crossed`) are recorded in doc/integrator.md, doc/block_benches.md and doc/failures.md, and the design review's findings with the test or run that covers each in doc/design_review.rst.
 

@@ -24,11 +24,11 @@ In read_slice.sp path P's DAC takes sign P and trimP_0 to trimP_4, after lck in 
 | device | size | reason |
 |---|---|---|
 | sources | pmos_lvt, stacks of 2·2^b (source end) and 3·2^b (drain end) fins, bit b | the tail's stack at pbias, so the current follows the tail's. 2 + 3 fins a step give 2.15 to 3.08 mV over ff to ss, inside 1.94 to 4 mV, where 3 + 3 fins gave about 3.9 mV at ss (probe run) |
-| code switches | nmos_lvt, 2·2^b fins | under 0.1 V at full current at ss, so the sources stay saturated (source 4 at 0.41 V against vdd 0.665 V in a probe run with 3 + 2 fins); 1, 1, 2, 4 and 8 fins left source 4 at 0.58 V and compressed code 31 by 20 % at ss |
+| code switches | nmos_lvt, 2·2^b fins | under 0.1 V at full current at ss, so the sources stay saturated (source 4 at 0.41 V against vdd 0.665 V in a probe run with 3 + 2 fins). 1, 1, 2, 4 and 8 fins left source 4 at 0.58 V and compressed code 31 by 20 % at ss |
 | off-bit switches | pmos_lvt, 2^b fins | hold an off source near its on level, so its code switch leaks little into sum |
 | sign switches | nmos_slvt, 16 fins | sum within 50 mV of the side at the full current of about 50 uA at ss |
-| window switches | pmos_slvt, 8 fins, four | slvt holds the side at 0.34 V at full current at ss, so the sources keep their headroom; one 8-fin drain on each output |
-| window and sign inverters | 3 and 1 fins | the off switches' gates; the sign is static |
+| window switches | pmos_slvt, 8 fins, four | slvt holds the side at 0.34 V at full current at ss, so the sources keep their headroom. One 8-fin drain on each output |
+| window and sign inverters | 3 and 1 fins | the off switches' gates. The sign is static |
 
 ### Mismatch
 
@@ -68,7 +68,7 @@ Schematic, from the blocks bench's transfer run: integrator, trim_dac, window_ge
 
 In the sign-off run of e1d1691, on the merged tree with the calibration switch's vref_gen (3 pF and the switched 2 kΩ pair), the same bench printed a largest step of 3.22, 3.63 and 3.14 mV, a smallest of 1.93, 2.59 and 1.57 mV, a range of 74.0, 95.0 and 66.1 mV and a smallest step over the mean of 0.80, 0.84 and 0.73 at tt, ss and ff, so every trim row still holds. The mean steps (2.399, 3.074 and 2.145 mV) moved by under 0.01 mV. The steps next to code 0 moved most: code 0 held 0.81, 0.80 and 0.75 mV at tt, ss and ff, about 0.7 mV above the middle of codes -1 and +1, where the table above has it near that middle. Code 0 is read on the 0 V level, earlier in the run than the sweep, so a shift of the held values between the two moves only those two steps. The cause of the shift was not isolated (doc/failures.md).
 
-The code sweep adds 65 windows to the transfer run, which took 218.2 CPU seconds at tt against 67.6 without it (run_transfer of benches/blocks.py at 2645588 and at 9fa4ad3, side by side on this machine), so the blocks bench grows by about 150 CPU seconds a corner; the whole bench printed 365 CPU seconds at tt on 7ce2c7b with other work beside it, against 342 in the sign-off run of 77b5815. The step follows the tails' current over gm: from ff to ss it spans 1.43 to 1, inside the 2.06 to 1 that 1.94 to 4 mV leaves. The largest step lies at code 0, whose held value comes from the level at 0 V, 0.3 to 0.4 mV of held value above the middle of codes -1 and +1 at each corner. The carries add no step of their own without mismatch.
+The code sweep adds 65 windows to the transfer run, which took 218.2 CPU seconds at tt against 67.6 without it (run_transfer of benches/blocks.py at 2645588 and at 9fa4ad3, side by side on this machine), so the blocks bench grows by about 150 CPU seconds a corner. The whole bench printed 365 CPU seconds at tt on 7ce2c7b with other work beside it, against 342 in the sign-off run of 77b5815. The step follows the tails' current over gm: from ff to ss it spans 1.43 to 1, inside the 2.06 to 1 that 1.94 to 4 mV leaves. The largest step lies at code 0, whose held value comes from the level at 0 V, 0.3 to 0.4 mV of held value above the middle of codes -1 and +1 at each corner. The carries add no step of their own without mismatch.
 
 The DAC's load on the outputs, one 8-fin PMOS drain and 0.15 fF of wire on each, lowers the gain. In the integrator bench (`signoff sim signoff/read_slice.toml integrator --corner CORNER --out build/sim_int_CORNER`, branch trim at 678b522) with the DAC at code 0:
 
@@ -270,7 +270,7 @@ The flip intervals are set to 1 mV but measured on the window averages of dq les
 
 ### Time step
 
-`make offset_step` runs seed 11000 at tt with a 2 ps and a 1 ps maximum step side by side. At 52415ae, which had two settling windows and decided the staircase's first step in one window, both runs took the same sign and code on every path, the after-trim offsets moved by at most 0.0007 mV and the pre-trim offsets by at most 0.011 mV. The largest move of a step window's held value was 0.104 mV, on path 2's top bit at code 16 with 40 mV held, far from its trip; every other held value moved by at most 0.075 mV. The bench keeps the 2 ps step. The deck's circuit and step are unchanged since, apart from the operating point's options at 9df8d50, and the check was not rerun.
+`make offset_step` runs seed 11000 at tt with a 2 ps and a 1 ps maximum step side by side. At 52415ae, which had two settling windows and decided the staircase's first step in one window, both runs took the same sign and code on every path, the after-trim offsets moved by at most 0.0007 mV and the pre-trim offsets by at most 0.011 mV. The largest move of a step window's held value was 0.104 mV, on path 2's top bit at code 16 with 40 mV held, far from its trip. Every other held value moved by at most 0.075 mV. The bench keeps the 2 ps step. The deck's circuit and step are unchanged since, apart from the operating point's options at 9df8d50, and the check was not rerun.
 
 ### CPU
 

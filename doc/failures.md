@@ -219,7 +219,7 @@ Each failure met while building the read slice, with its cause and fix, newest a
 - Open: after the merge of the calibration switch, the blocks bench's transfer run read code 0 about 0.7 mV above the middle of codes -1 and +1 at tt, ss and ff (sign-off run of e1d1691), against near that middle on branch trim. Code 0 is read on the 0 V level before the sweep, and vref_gen now has 3 pF and a switched pair whose charge its .ic does not set, so vref may still move between the two. The largest and smallest steps then sit next to code 0 (3.63 and 1.57 mV at their worst), within the trim rows, but the figure is not the DAC's own. Reading code 0 inside the sweep, after a settling window, would remove it.
 
 ## Offset bench
-- The first controller drove one 48-bit output vector, and the transient stalled at 0 s whenever a bit in the middle of it was high at the start (ngspice 45's d_cosim under Icarus; a constant with only the top or bottom 12 bits high ran). One 12-bit output port a path fixed it.
+- The first controller drove one 48-bit output vector, and the transient stalled at 0 s whenever a bit in the middle of it was high at the start (ngspice 45's d_cosim under Icarus. A constant with only the top or bottom 12 bits high ran). One 12-bit output port a path fixed it.
 - The bench's replay of the search counted a step's windows only once, so it expected code 0 where the pins held 16, and the check of every window's pins against the replay stopped the run. The count now restarts at every step.
 - The first staircase step was decided in the first window after the look at the next code up, where the DAC had not settled: after code 4 to 3 the held value was 1.25 mV off the settled line at tt, and four after-trim offsets at tt lay more than 0.5 mV outside their bracket, the largest by 1.44 mV (52415ae). The staircase's first step now waits one window (eae9469), and none lay outside at tt or ss.
 - At ff (0 °C) seed 11008's operating point failed with `.option noopiter`, bias_gen's levels held by .ic and the supplies steady: gmin stepping ended in NaN. Without noopiter source stepping found it, and pbias moved by 5.4 mV towards this seed's own level over the first 1.2 ns. A .nodeset of the same levels let the operating point land 190 mV away on pbias, and uic started every other node at 0 V.

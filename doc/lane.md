@@ -155,7 +155,7 @@ Over the six corners and wire loads the parts are these. window_gen with the int
 | figure | how it is measured |
 |---|---|
 | errors, bits | received bits against the sent PRBS7 at the trained rotation; bits counts the received bits that were compared with sent bits, summed over the four bursts, and a burst that gives fewer than 128 stops the bench |
-| simulated_bits | sent bits whose whole UI at the DRAM lies inside each burst's transient, summed over the bursts (the trained rotation plus 146 a burst, 152 at tt; path 0's first window must fall before bit 12, the allowance for the strobe path's fixed delay, which puts it on bit 8 at ss at the trained code) |
+| simulated_bits | sent bits whose whole UI at the DRAM lies inside each burst's transient, summed over the bursts (the trained rotation plus 146 a burst, 152 at tt. Path 0's first window must fall before bit 12, the allowance for the strobe path's fixed delay, which puts it on bit 8 at ss at the trained code) |
 | uncovered_bit_paths | pairs of PRBS7 bit and path never compared over the bursts, from the bits that each burst compared and the path that decided them; the bench stops unless it is 0 |
 | held_eye_mv | at each rising edge of a path's sclk, outp less outn, the lowest value of the 1 bits less the highest of the 0 bits over the compared bits, worst of the four paths (each path is also printed); each path must decide each of its compared bits exactly once (measure.path_decisions) |
 | model_held_eye_mv, model_error_pct | the model's held eye on the same sent bits of the four bursts at the lane's window phase, from the pulse files and transfer of the block runs at this corner, and its error against held_eye_mv |
@@ -166,8 +166,8 @@ Over the six corners and wire loads the parts are these. window_gen with the int
 | window_common_error_ps, window_alternate_ps, window_open_level_vdd, window_close_level_vdd | the four paths' mean integrating window less one UI, half the excess of paths 0 and 2 over paths 1 and 3, and the two levels on win as fractions of vdd, mean of the bursts |
 | read_energy_pj | energy from the slice's vdd and vddq over the compared bits, divided by the bits, mean of the bursts: strobe receiver, delay line, divider, window generators, integrators, slicers, retimer, demux, bias, vref, the write driver's leakage and the last buffers of the 6.4 GHz clock into bias_gen |
 | cpu_seconds_per_bit | CPU time of the settling run's and the four bursts' ngspice runs over simulated_bits |
-| newton_iterations, time_points | Newton iterations and time points of the settling run's and the four bursts' transients, summed, from ngspice's rusage in each run's log; the bench stops if a log lacks them. settling_newton_iterations and settling_time_points are the settling run's share |
-| settling_drift_mv | largest move of pbias or nbias, each averaged over two lck periods, from the start of the settling run's last ns to its end; the bench stops above 0.1 mV |
+| newton_iterations, time_points | Newton iterations and time points of the settling run's and the four bursts' transients, summed, from ngspice's rusage in each run's log. The bench stops if a log lacks them. settling_newton_iterations and settling_time_points are the settling run's share |
+| settling_drift_mv | largest move of pbias or nbias, each averaged over two lck periods, from the start of the settling run's last ns to its end. The bench stops above 0.1 mV |
 | parameters_current | 1 when model/lane_parameters/CORNER.toml, which the logic bench trains on, equals the file that this corner's block runs just built, 0 when it differs. Printed at tt, ss and ff with no corner parameter moved, and held by the own row lane_parameters_current |
 
 The sign-off run on a clean clone of commit 1374290 (`signoff run signoff/read_slice.toml` in `.ci/run`, schematic), with the single-chain delay line, printed bits = 512, simulated_bits = 672 and 0 errors at each corner, with held eyes of 116.08, 129.47 and 85.94 mV on codes 205, 159 and 143 and rotations 7, 9 and 5 at tt, ss and ff, and parameters_current = 1 at each. Path 0's first window fell on bits 7, 9 and 5. Its bursts took 1,422, 1,273 and 1,504 CPU seconds, 2.12, 1.89 and 2.24 s a simulated bit, with every other bench of the run beside them. The integrating windows were 1.39, 0.74 and 3.28 ps from one UI at their worst (win_b 0.40, 0.67 and 0.54 ps), with the switches' levels at 0.34 and 0.46 vdd at tt, 0.38 and 0.55 at ss and 0.24 and 0.23 at ff.

@@ -191,7 +191,7 @@ Every patch of tests/cases/ and the logic and flow faults of tests/faults/ must 
 
 The two run cases carve their runs from the stand-in's eye with closed codes, which fail whatever their phase, and the fixed delay opens the eye at code 8 so that both ends of the sweep hold only short runs. Each case checks first that the stand-in gives the runs it asks for, that its own rule agrees with the case's answer and that every run gives its own rotation. On a copy with the previous train_seq (widest run, first of equals), 80 and 84 trained to code 148 and rotation 6, and 55, 59, 63 and 59, 63, 55 to codes 189 and 114, so both cases failed. The whole bench took 170 CPU seconds for its 17 cases in the sign-off command's run (`signoff sim signoff/read_slice.toml logic --out build/sim_logic` on the tree of commit 2ce2f1f), against 128 for 13 cases before the calibration pins and 121 for the 11 cases of commit 9a1c032. That run printed cal_wait_words = 64, cal_to_first_vote_words = 64 and cal_wait_margin_words = 0, which the own row logic_cal_wait holds at 0 or more, and failures = 0. The rotation case needs a fixed delay below zero for rotation 0, which the stand-in accepts as it is only a reference for path 0.
 
-tests/faults/logic_votes_after_rotation.patch is a deliberate test bug that takes the calibration votes from the rotated word. With it, recalibration_rotation, all_rotations, two_runs_one_ui_apart and three_runs_out_of_order fail and `failures` is 4, since the last three train again at a stored rotation that is not a multiple of four (`python3 benches/logic.py` on a copy of commit e9429e2 with the patch applied, offsets drawn from σ = 15 mV; in recalibration_rotation path 1 and path 3 end flagged at code 31 and path 0 and path 2 untrimmed).
+tests/faults/logic_votes_after_rotation.patch is a deliberate test bug that takes the calibration votes from the rotated word. With it, recalibration_rotation, all_rotations, two_runs_one_ui_apart and three_runs_out_of_order fail and `failures` is 4, since the last three train again at a stored rotation that is not a multiple of four (`python3 benches/logic.py` on a copy of commit e9429e2 with the patch applied, offsets drawn from σ = 15 mV. In recalibration_rotation path 1 and path 3 end flagged at code 31 and path 0 and path 2 untrimmed).
 
 ## Delay sweep trace
 
@@ -286,7 +286,7 @@ The table above is the RTL before the calibration pins. `NUM_CORES=2 make flow` 
 | hold slack at the fast corner | 22.48 ps (the deserialiser's release_sync into word_write) |
 | unconstrained endpoints at the slow corner, late derate as applied | 0, 5.00 % |
 | cells after synthesis | 4,219, 578 um² |
-| cells after routing | 4,999: 631 flip-flops, 2,729 other logic cells, 545 inverters, 173 repair buffers, 103 clock buffers and inverters, 505 tie cells, 313 tap cells; and 6,117 fill cells, 619 um² without fill |
+| cells after routing | 4,999: 631 flip-flops, 2,729 other logic cells, 545 inverters, 173 repair buffers, 103 clock buffers and inverters, 505 tie cells, 313 tap cells. And 6,117 fill cells, 619 um² without fill |
 
 The worst setup path at the slow corner was at first the half ck_rd2 period from a falling-edge capture register through the rotation into the aligned word on ck_rd4: 312.5 ps less both clock trees' difference for a flip-flop and eight gates. On RVT cells alone it missed by 73 to 106 ps from synthesis to the routed layout, and repair_timing could not move it (synthesis with a 300 ps target for ABC gave the same netlist). RVT with LVT for threshold swaps left it at −1.2 ps, and LVT throughout at 12.38 ps (at eb1813c) and 19.95 ps (with the centring change). The rotation now sits on the word clock side after the FIFO, so the capture registers feed the ck_rd4 word register with no logic between them, and that path has 205.37 ps of slack. The worst setup path at the slow corner is now the half-rate flag through the rotation and the checker's compare and count into error_bits (57.18 ps) on the word clock. The worst hold paths are the reset synchroniser's release into the sequencer's registers at the slow corner (42.14 ps) and the reset synchroniser's second flip-flop at the fast corner (22.40 ps).
 
