@@ -472,6 +472,12 @@ the case at present.
        (``signoff sim signoff/read_slice.toml lane --corner tt``) read 0 errors in 512 bits
        with 115.2 mV of held eye and 0.153 pJ/bit, against 0.170 pJ/bit at code 205 in the
        previous sign-off run.
+   * - W1
+     - Codes trained at ss and 105 °C read with errors at 0 °C, because the strobe path's
+       delay follows temperature and supply and the data path's does not.
+     - medium
+     - None. The datasheet says to train again.
+     - Not covered yet.
 
 The gain range of 1.3 to 3 in S2 came from a linear pair whose held value is gm·T/C times
 the window average up to ±190 mV. At ff that range puts the on-side output above the

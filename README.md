@@ -45,7 +45,7 @@ The delay code and rotation are found by the training logic on the model at each
 | the same with DBI-AC | 103.8 mV | 114.8 mV | 88.0 mV |  |
 | voltage budget's held eye after trimmed offset and noise, less 60 mV | 3.53 mV | 13.42 mV | -7.96 mV | at least 0 at ss (own row) |
 | held eye at an estimated 1e-12, 1 ps and 1 mV rms | 111.1 mV | 112.7 mV | 97.7 mV | at least 40 mV (stretch) |
-| word clocks from idle exit to the first error-free word, the DRAM's read latency not counted (the RTL's part from Icarus in the bench's own run, doc/logic.md) | 19 | 19 | 19 | at most 64 |
+| word clocks from idle exit to the first error-free word with codes trained at the same corner, the DRAM's read latency not counted (the RTL's part from Icarus in the bench's own run, doc/logic.md) | 19 | 19 | 19 | at most 64 |
 | timing bathtub at 60 mV | 0.458 UI | 0.498 UI | 0.373 UI |  |
 | trim DAC's largest and smallest step, input-referred, no mismatch | 3.22, 1.93 mV | 3.63, 2.59 mV | 3.14, 1.57 mV | at most 4 mV (own row, architecture) |
 | trim DAC's range, smaller full-scale shift | 74.0 mV | 95.0 mV | 66.1 mV | at least 60 mV (own row, architecture) |

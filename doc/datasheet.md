@@ -66,7 +66,7 @@ doc/logic.md gives each STATUS bit and the training sequence.
 
 **Half rate.** half exists at the circuit and in the logic, which stores a delay code and rotation for each rate. The delay line does not use half yet, so its steps stay those of full rate, and with half high each integrator switches in another 8 fF × cscale on each output. The integrator's NMOS gate part of the integrating capacitance is not doubled, so the gain at 6.4 Gb/s is not yet that of full rate (doc/integrator.md). No bench runs the transistors at 6.4 Gb/s, so the half-rate eye row is not measured.
 
-**Idle.** en low turns off bias_gen, its switched-capacitor clock and strobe_rx, and rst holds the dividers, while vref stays on and the registers keep every code. The word count from idle exit to the first error-free word comes from the model: the RTL's count from an Icarus run of the logic's idle exit inside the blocks bench's own run, the worse of 12.8 and 6.4 Gb/s, plus the bias settling of the same run beyond the 4 word clocks of BIAS_WAIT. The DRAM's read latency is not part of the count. The lane's read bursts start from the settled idle lane with en high, so the lane does not print a count of its own yet.
+**Idle.** en low turns off bias_gen, its switched-capacitor clock and strobe_rx, and rst holds the dividers, while vref stays on and the registers keep every code. Stored codes hold only near the temperature and supply at which they were trained, because the strobe path's delay follows both and the data path's does not. At the slow corner, codes trained at 105 °C read with bit errors at 0 °C, so the slice must be trained again after such a move. The word count from idle exit to the first error-free word, with codes trained at the same corner, comes from the model: the RTL's count from an Icarus run of the logic's idle exit inside the blocks bench's own run, the worse of 12.8 and 6.4 Gb/s, plus the bias settling of the same run beyond the 4 word clocks of BIAS_WAIT. The DRAM's read latency is not part of the count. The lane's read bursts start from the settled idle lane with en high, so the lane does not print a count of its own yet.
 
 **Write.** The segmented write driver is built and sits high-Z on the pad in every read run. The serialisers and the logic's 16:8 write stage are not built, so the write energy is not measured.
 
@@ -74,7 +74,7 @@ doc/logic.md gives each STATUS bit and the training sequence.
 
 The table is written by `make datasheet` (readslice/report.py) from signoff's own figures, values.csv of the sign-off run and of `make wire2`, and the limits of signoff/read_slice.limits.toml and signoff/read_slice.toml. Edit the script, not the table. `make wire2` runs the lane, blocks, delay, integrator and calibration benches at tt, ss and ff with every wire load doubled (`--at wire=2`), about 165 CPU minutes on 8 cores, and keeps signoff's table as build/wire2/summary.md. The logic bench simulates RTL, which has no corners and no wire loads, so it is not run at wire = 2.
 
-The margin is the figure less the limit for a minimum and the limit less the figure for a maximum, at the worst of the corners where the row holds. A figure in parentheses was measured at a corner where the row does not hold and gives no margin. A row that a run did not measure has no margin. The offset, half-rate and write rows have no bench yet (signoff/pending). The flow rows are the routed logic's, which has no corners and no wire loads (doc/logic.md, Flow). The table holds the specification's and the own [[spec]] rows, so the energy goal (read plus write energy) is not in it. The lane prints its committed lane parameters' check only with no corner parameter moved, so lane_parameters_current has no figure at wire = 2.
+The margin is the figure less the limit for a minimum and the limit less the figure for a maximum, at the worst of the corners where the row holds. A figure in parentheses was measured at a corner where the row does not hold and gives no margin. A row that a run did not measure has no margin. The offset, half-rate and write rows have no bench yet (signoff/pending). The wake_words figures hold with codes trained at the same corner (Idle, above). The flow rows are the routed logic's, which has no corners and no wire loads (doc/logic.md, Flow). The table holds the specification's and the own [[spec]] rows, so the energy goal (read plus write energy) is not in it. The lane prints its committed lane parameters' check only with no corner parameter moved, so lane_parameters_current has no figure at wire = 2.
 
 The wire = 1 columns come from the sign-off run of commit e1d1691 (`signoff run signoff/read_slice.toml` in `.ci/run` on a clean clone, 8 cores), whose circuits, logic and benches are those of this tree. The wire = 2 columns come from `make wire2` on the same circuits and benches, run alone on the machine after it. Two of its runs stopped on their own checks: the blocks bench at ss, whose trim sweep's code change fell after a window had begun, and the lane at ff, whose settling run's bias still moved 0.27 mV in its last ns (signoff/pending, wire2_blocks_ss and wire2_lane_ff). signoff kept none of the lane's wire = 2 figures, so those cells read not measured. The lane's own run at tt with wire = 2 read 0 errors in 512 bits on code 52 and rotation 6, with a held eye of 110.73 mV and an integrating window 2.13 ps from one UI (build/wire2, not in the table). The voltage budget's margin is judged at ss alone, and at ff it ends under the limit (doc/model.md). window_width is the integrating window, measured on the integrator's win at the levels where its steering switches take half their share of the current (doc/lane.md). It misses the architecture's 3 ps at ff, because at ff the switches conduct from win levels near 0.24 vdd, and it stands open in signoff/pending.
 

@@ -135,7 +135,7 @@ A training at 12.8 Gb/s took about 3,800 word clocks (4.8 us) and about 7,200 at
 
 ## Idle and wake
 
-Idle turns off bias_enable and strobe_enable and holds divider_reset, and it keeps every code. At idle exit the sequencer waits BIAS_WAIT word clocks, then releases the dividers in the static part of the read preamble and checks words with the stored codes. WAKE_WORDS counts from the word clock edge that writes idle = 0 to the edge that registers the first error-free checked word.
+Idle turns off bias_enable and strobe_enable and holds divider_reset, and it keeps every code. At idle exit the sequencer waits BIAS_WAIT word clocks, then releases the dividers in the static part of the read preamble and checks words with the stored codes. Stored codes hold only near the temperature and supply of training, because the strobe path's delay follows both and the data path's does not, so after a move of either the slice must be trained again. WAKE_WORDS counts from the word clock edge that writes idle = 0 to the edge that registers the first error-free checked word.
 
 The blocks bench takes the RTL's part of the model's wake count (doc/model.md) from an Icarus run of the idle exit in its own run, never from a typed-in figure. After its block runs and the model at a corner it writes the lane parameters it has just built to wake/lane_parameters.toml in its run folder, and runs tests/logic/wake.py on slice_logic around the lane stand-in through the function `wake` of benches/logic.py (`python3 benches/logic.py --wake CORNER --parameters FILE` runs it alone). The case reads BIAS_WAIT's reset value. It writes through the register bus the delay code and rotation at which the stand-in passes at each rate (the centre of the lowest passing run within 4 codes of the widest and the rotation there, as training stores them) and trims that null four unequal path offsets. It then enters and leaves idle at 12.8 Gb/s and then at 6.4 Gb/s, and counts the word clocks from the edge that writes idle = 0 to the first error-free checked word. It fails unless WAKE_WORDS reads the same count with its valid bit, the delay_code output and the rotation are the stored ones and the trims are kept. It also fails after 1,000 word clocks without an error-free word, or after 20 us of simulated time. A case that fails, a simulation that ends abnormally and a record without either rate's figure each end the blocks bench with an error. The model's wake_words is the worse of the two rates plus the bias settling beyond BIAS_WAIT.
 
